@@ -1,0 +1,31 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER ?= tt
+BLOCK ?= vco
+PYTHON ?= python3
+
+LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
+SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
+NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
+
+.PHONY: all netlist bench loop test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+bench: netlist
+	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

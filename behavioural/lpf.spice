@@ -1,0 +1,6 @@
+* behavioural filter: ideal r and c of the plan's values
+.subckt lpf vctrl vss
+r1 vctrl mid 32k
+c1 mid vss 14.3p
+c2 vctrl vss 0.95p
+.ends lpf

@@ -1,0 +1,111 @@
+"""Deck assembly and ngspice runs for the project's command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+LEAVES = ["bias", "vco_core", "div2", "cml2cmos", "outbuf", "div16", "pfd", "cp", "lpf", "peakdet"]
+
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"},
+    "ss_hot": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"},
+    "ff_cold": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_from_environment():
+    """The corner that signoff set, or None outside a signoff run."""
+    if "SIGNOFF_CORNER" not in os.environ:
+        return None
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def plain_header(corner_name):
+    """Model includes for a run outside signoff, in the same form as signoff's own header."""
+    corner = CORNERS[corner_name]
+    nominal = {"typical": "nom", "high": "high", "low": "low"}
+    rescap = f"res_{corner['res']}__cap_{corner['cap']}"
+    lines = [
+        f"* {corner_name}, plain run",
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {COMBINED}/continuous/parameters_fet_{corner['process']}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{nominal[corner['res']]}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{nominal[corner['cap']]}.spice",
+    ]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {COMBINED}/continuous/models_{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{corner['process']}.spice",
+        f".include {COMBINED}/corners/{corner['process']}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n", corner
+
+
+def defined_subcircuits(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def used_stdcells(text):
+    return {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", text, re.I)}
+
+
+def stdcell_library(needed):
+    """The kit's subcircuits for the standard cells named, taken from its SPICE views."""
+    source = STDCELLS.read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", source, re.M | re.S | re.I):
+        blocks[match.group(1).lower()] = match.group(0)
+    missing = sorted(set(needed) - set(blocks))
+    if missing:
+        raise SimulationError(f"the kit has no standard cell {', '.join(missing)}")
+    return "\n".join(blocks[name] for name in sorted(needed)) + "\n"
+
+
+def cell_sources(behavioural=()):
+    """Netlist text of every leaf: the transistor netlist, or the behavioural stand-in where named."""
+    unknown = set(behavioural) - set(LEAVES) - {"coil"}
+    if unknown:
+        raise SimulationError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
+    parts = []
+    for leaf in LEAVES:
+        path = ROOT / ("behavioural" if leaf in behavioural else "build/netlist") / f"{leaf}.spice"
+        if not path.exists():
+            raise SimulationError(f"{path.relative_to(ROOT)} is missing; run make netlist")
+        parts.append(path.read_text())
+    coil = ROOT / ("behavioural" if "coil" in behavioural or "vco_core" in behavioural else "cells") / "coil.spice"
+    parts.append(coil.read_text())
+    return "\n".join(parts)
+
+
+def run_ngspice(deck_path, log_path):
+    """Runs one batch ngspice job and fails on any error that ngspice reports."""
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
+    for pattern in [r"^Error", r"\berror:", r"singular matrix", r"timestep too small", r"simulation\(s\) aborted"]:
+        hit = re.search(pattern, text, re.M | re.I)
+        if hit:
+            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
+            raise SimulationError(f"ngspice reported '{line.strip()}'; see {log_path}")
+    return text
