@@ -9,6 +9,7 @@ closes the loop for a set number of reference cycles.
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -25,6 +26,9 @@ F_TARGET = 3.2e9
 T_REF = 1 / F_REF
 TMAX = 6.25e-12
 EDGE = 100e-12
+TANK_STOP = 40e-9
+TANK_WINDOW = 15e-9
+KVCO_STEP = 0.1
 
 
 def arguments():
@@ -70,15 +74,17 @@ class Deck:
 
         # kit cells that the core and bench use beyond those in the cell netlists
         known = cells
-        needed = (used_stdcells(core.read_text()) | {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"}) \
+        needed = (used_stdcells(known + core.read_text())
+                  | {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"}) \
             - defined_subcircuits(known)
         if needed:
             extra = run_dir / "stdcells.spice"
             extra.write_text(stdcell_library(needed))
             includes.append(extra)
         self.includes = includes
+        self.filter_node = integrating_node(cells)
 
-    def write(self, name, band, amp, tstop, ref_pwl, preset_release, saves):
+    def preamble(self, name, band, amp):
         vdd = self.vdd
         levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
         levels.update({f"amp{bit}": (amp >> bit) & 1 for bit in range(4)})
@@ -92,15 +98,62 @@ class Deck:
             "vddd vddd 0 {vdd}",
             "vlogic vlogic 0 {vdd}",
             "",
-            "* reference from 50 ohm with 100 ps edges",
-            f"vref ref_source 0 pwl({ref_pwl})",
-            "rref ref_source ref_in 50",
-            "",
             "* logic outputs held by kit buffers",
         ]
         for net, level in levels.items():
             lines.append(f"v{net} {net}_level 0 {vdd * level}")
             lines.append(f"xhold_{net} {net}_level 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
+        return lines
+
+    def control(self, name, tstop, saves):
+        return [
+            ".control",
+            "set num_threads=1",
+            "set norefvalue",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save " + " ".join(saves),
+            f"tran {TMAX:.4e} {tstop:.6e} 0 {TMAX:.4e}",
+            f"wrdata {name}.txt " + " ".join(saves),
+            ".endc",
+            ".end",
+        ]
+
+    def write_tank(self, name, band, amp, vctrl, tstop):
+        """The tank with its real bias and loads, tuned from a fixture source through 1 kOhm."""
+        lines = self.preamble(name, band, amp)
+        lines += [
+            "",
+            f"vtune tune 0 {vctrl:.5f}",
+            "rtune tune vctrl 1k",
+            "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
+            "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
+            "xcoil tankp tankn 0 coil",
+            "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
+            "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",
+            "xconv vdda 0 d2p d2n clk1g6 pd cml2cmos",
+            "xclk_load clk1g6 0 0 vddd vddd clk_sink sky130_fd_sc_hd__inv_2",
+            "ricp icp_ref 0 8k",
+            "ramp ib_cpamp 0 40k",
+            "cw_tankp tankp 0 6f",
+            "cw_tankn tankn 0 6f",
+            ".ic v(tankp)=1.0 v(tankn)=0.8",
+            "",
+        ]
+        lines += self.control(name, tstop, ["v(tankp)", "v(tankn)"])
+        path = self.run_dir / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def write(self, name, band, amp, tstop, ref_pwl, preset_release, saves, filter_start):
+        vdd = self.vdd
+        lines = self.preamble(name, band, amp)
+        lines += [
+            "",
+            "* reference from 50 ohm with 100 ps edges",
+            f"vref ref_source 0 pwl({ref_pwl})",
+            "rref ref_source ref_in 50",
+        ]
         if preset_release is None:
             lines.append(f"vpreset preset_level 0 {vdd}")
         else:
@@ -118,30 +171,38 @@ class Deck:
             "xcnt_load cnt_clk 0 0 vlogic vlogic cnt_sink sky130_fd_sc_hd__inv_1",
             "xamp_load amp_ok 0 0 vlogic vlogic amp_sink sky130_fd_sc_hd__inv_1",
             "",
-            "* start the tank with a small differential kick",
+            "* tank kick, and the filter's integrating capacitor preset",
             ".ic v(xpll.tankp)=1.0 v(xpll.tankn)=0.8",
+            f".ic v(xpll.xlpf.{self.filter_node})={filter_start:.5f}",
             "",
-            ".control",
-            "set num_threads=1",
-            "set norefvalue",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "save " + " ".join(saves),
-            f"tran {TMAX:.4e} {tstop:.6e} 0 {TMAX:.4e}",
-            f"wrdata {name}.txt " + " ".join(saves),
-            ".endc",
-            ".end",
         ]
+        lines += self.control(name, tstop, saves)
         path = self.run_dir / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, name, **settings):
-        path = self.write(name, **settings)
+    def run(self, name, tank=False, **settings):
+        path = (self.write_tank if tank else self.write)(name, **settings)
         before = child_cpu()
         run_ngspice(path, self.run_dir / f"{name}.log")
         data = measure.read_wrdata(self.run_dir / f"{name}.txt")
         return data, child_cpu() - before
+
+
+def integrating_node(cells):
+    """The lpf node between R and C1: the MIM terminal that is neither vctrl nor vss."""
+    match = re.search(r"^\.subckt\s+lpf\s.*?^\.ends", cells, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("the cell netlist has no lpf")
+    nodes = set()
+    for line in match.group(0).splitlines():
+        words = line.split()
+        capacitor = words and (words[0][0] in "cC" or (words[0][0] in "xX" and any("cap_mim" in w for w in words)))
+        if capacitor:
+            nodes.update(word for word in words[1:3] if word.lower() not in ("vctrl", "vss"))
+    if len(nodes) != 1:
+        raise SimulationError(f"cannot tell the integrating node of lpf from {sorted(nodes)}")
+    return nodes.pop()
 
 
 def child_cpu():
@@ -165,30 +226,43 @@ def reference_pwl(vdd, falling_midpoints, tstop):
 
 
 def tank_frequency(data, start):
-    return measure.frequency(data["time"], data["v(xpll.tankp)"] - data["v(xpll.tankn)"], 0.0, start=start)
+    return measure.frequency(data["time"], data["v(tankp)"] - data["v(tankn)"], 0.0, start=start)
 
 
-def search_band(deck, amp, log):
-    """Binary search of the band code at preset, then the nearer of the last two codes."""
-    saves = ["v(xpll.tankp)", "v(xpll.tankn)"]
-    tstop = 60e-9
-    frequencies = {}
+class Tank:
+    """Short runs of the tank at a held control voltage, cached by code and voltage."""
 
-    def measure_code(code):
-        if code not in frequencies:
-            data, seconds = deck.run(f"band{code}", band=code, amp=amp, tstop=tstop,
-                                     ref_pwl=quiet_reference(deck.vdd), preset_release=None, saves=saves)
-            frequencies[code] = tank_frequency(data, start=30e-9)
-            log(f"band {code}: {frequencies[code] / 1e9:.4f} GHz at vmid ({seconds:.0f} s)")
-        return frequencies[code]
+    def __init__(self, deck, amp, log):
+        self.deck, self.amp, self.log = deck, amp, log
+        self.frequencies = {}
 
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if measure_code(trial) <= F_TARGET:
-            code = trial
-    candidates = [code, min(code + 1, 15)]
-    return min(candidates, key=lambda c: abs(measure_code(c) - F_TARGET)), frequencies
+    def frequency(self, code, vctrl):
+        key = (code, round(vctrl, 4))
+        if key not in self.frequencies:
+            name = f"tank_b{code}_v{int(round(vctrl * 1000))}"
+            data, seconds = self.deck.run(name, tank=True, band=code, amp=self.amp, vctrl=vctrl, tstop=TANK_STOP)
+            self.frequencies[key] = tank_frequency(data, start=TANK_STOP - TANK_WINDOW)
+            self.log(f"band {code} at {vctrl:.3f} V: {self.frequencies[key] / 1e9:.4f} GHz ({seconds:.0f} s)")
+        return self.frequencies[key]
+
+    def search(self, vmid):
+        """Binary search at vmid, then the nearer of the highest code below target and the next code up."""
+        code = 0
+        for bit in (3, 2, 1, 0):
+            trial = code | (1 << bit)
+            if self.frequency(trial, vmid) <= F_TARGET:
+                code = trial
+        candidates = [code, min(code + 1, 15)]
+        return min(candidates, key=lambda c: abs(self.frequency(c, vmid) - F_TARGET))
+
+    def lock_voltage(self, code, vmid):
+        """Control voltage for 3.2 GHz in the band, from the slope on the side where it lies."""
+        at_mid = self.frequency(code, vmid)
+        side = KVCO_STEP if at_mid < F_TARGET else -KVCO_STEP
+        slope = (self.frequency(code, vmid + side) - at_mid) / side
+        if slope <= 0:
+            raise SimulationError(f"the tank's frequency does not rise with vctrl in band {code}")
+        return vmid + (F_TARGET - at_mid) / slope, slope
 
 
 def main():
@@ -207,20 +281,22 @@ def main():
 
     deck = Deck(run_dir, behavioural, args.corner)
     vdd = deck.vdd
+    vmid = vdd / 2
 
-    if args.band is None:
-        band, _ = search_band(deck, args.amp, log)
-    else:
-        band = args.band
-    log(f"band code {band}")
+    # band search and lock voltage on the tank alone
+    tank = Tank(deck, args.amp, log)
+    band = tank.search(vmid) if args.band is None else args.band
+    lock_voltage, kvco = tank.lock_voltage(band, vmid)
+    log(f"band code {band}, lock voltage {lock_voltage:.4f} V, kvco {kvco / 1e6:.1f} MHz/V")
 
-    # pre-run under preset for the feedback edges and the reference inverter's delay
+    # pre-run under preset: feedback edges, the reference inverter's delay, and the filter's drift
     release = args.preroll_ns * 1e-9
     pre_stop = release + 2 * T_REF
     probe = [20e-9 + k * T_REF for k in range(int((pre_stop - 20e-9) / T_REF))]
-    saves = ["v(ref_in)", "v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)"]
+    saves = ["v(ref_in)", "v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", f"v(xpll.xlpf.{deck.filter_node})"]
     pre, seconds = deck.run("prerun", band=band, amp=args.amp, tstop=pre_stop,
-                            ref_pwl=reference_pwl(vdd, probe, pre_stop), preset_release=None, saves=saves)
+                            ref_pwl=reference_pwl(vdd, probe, pre_stop), preset_release=None, saves=saves,
+                            filter_start=lock_voltage)
     log(f"pre-run {seconds:.0f} s")
     half = vdd / 2
     fb_edges = measure.crossings(pre["time"], pre["v(xpll.fb)"], half, "rise")
@@ -231,16 +307,25 @@ def main():
     if len(fb_edges) < 3:
         raise SimulationError("the divider gave fewer than three feedback edges under preset")
 
+    # preset holds vctrl, so C1 relaxes towards it through R; start C1 so that it reaches the lock voltage at release
+    release = float(fb_edges[-2] + T_REF / 2)
+    held = float(np.interp(release, pre["time"], pre["v(xpll.vctrl)"]))
+    drifted = float(np.interp(release, pre["time"], pre[f"v(xpll.xlpf.{deck.filter_node})"]))
+    if abs(lock_voltage - held) > 1e-3 and abs(drifted - held) > 1e-4:
+        filter_start = held + (lock_voltage - held) ** 2 / (drifted - held)
+    else:
+        filter_start = lock_voltage
+    log(f"held {held:.4f} V, C1 {drifted:.4f} V at release, C1 start {filter_start:.4f} V")
+
     # reference placed behind the feedback by the start error, then free at 100 MHz
     error = args.error_ps * 1e-12
     aligned = [edge + error - inverter_delay for edge in fb_edges]
     last = aligned[-1]
     tstop = fb_edges[-1] + args.cycles * T_REF + T_REF / 2
     free = [last + k * T_REF for k in range(1, args.cycles + 2) if last + k * T_REF < tstop]
-    release = float(fb_edges[-2] + T_REF / 2)
     data, seconds = deck.run("lock", band=band, amp=args.amp, tstop=tstop,
                              ref_pwl=reference_pwl(vdd, aligned + free, tstop), preset_release=release,
-                             saves=saves + ["i(vdda)", "i(vddd)", "v(clk_out)"])
+                             saves=saves + ["i(vdda)", "i(vddd)", "v(clk_out)"], filter_start=filter_start)
     log(f"lock run {seconds:.0f} s")
 
     t = data["time"]
@@ -256,6 +341,8 @@ def main():
     window = t >= ref_edges[-10] - T_REF
     power = -vdd * (data["i(vdda)"] + data["i(vddd)"])
     print(f"band_code = {band}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"lock_voltage_v = {lock_voltage:.4f}")
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[-10:])) * 1e12:.2f}")
     print(f"final_error_ps = {errors[-1] * 1e12:.2f}")

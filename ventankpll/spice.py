@@ -19,6 +19,10 @@ CORNERS = {
 }
 
 
+FATAL = [r"^\s*(Error|Fatal)\b(?!\s*=)", r"\berror:", r"singular matrix", r"timestep too small",
+         r"simulation\(s\) aborted", r"interrupted due to error", r"no such command", r"unable to open"]
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -103,7 +107,7 @@ def run_ngspice(deck_path, log_path):
     text = Path(log_path).read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
-    for pattern in [r"^Error", r"\berror:", r"singular matrix", r"timestep too small", r"simulation\(s\) aborted"]:
+    for pattern in FATAL:
         hit = re.search(pattern, text, re.M | re.I)
         if hit:
             line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]

@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and arithmetic only. Each finding below was fixed in the plan, and no requirement was eased. The last column names the test or run that covers the finding in this project, or says that it is pending and why. A pending entry is also a row of ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - A 256-cycle count of the 100 MHz feedback resolves 12.5 MHz, so the binary search can end a whole band low and the loop then needs 1.49 V (1.71 V after one misread count), outside the 0.4 to 1.4 V window. A band of about 60 MHz at 60 MHz/V also breaks the claim that two bands reach every frequency, while the 1 MHz overlap row still passes.
+     - Bank span of about 6.5 % with steps of at most 28 MHz, counting on the 200 MHz stage of div16, a last 512-cycle count that keeps the nearer of the last two codes, Kvco of 60 to 100 MHz/V over 0.55 to 1.25 V, and an overlap design target of half a step plus 18 MHz.
+     - ``bank`` bench rows range_low, range_high and band_overlap at every corner, and the goal on ``bank.overlap_margin_mhz``. The model's landing voltage and the cocotb band-edge case are pending, because the model and the logic are not built yet.
+   * - DR2
+     - serious
+     - The detector's up/dn overlap is 0.40 to 0.65 ns at tt and up to 1.1 ns at the slow corner. With 5 to 10 % up/down mismatch the static phase error is 42 ps at tt and 63 to 160 ps at ss_hot, against 40 ps.
+     - Overlap budgeted at 1.0 ns at ss_hot with the least reset delay that clears both flops at ff_cold, and a replica branch whose second amplifier sets the down current equal to the up current at vctrl, so up and down match within 2.5 %.
+     - ``pfd_cp`` bench, row static_phase_error with 10 mismatch samples at every corner, at 0.4, 0.55, 0.9, 1.25 and 1.4 V.
+   * - DR3
+     - serious
+     - The first filter gave 2.18 MHz of closed-loop bandwidth, and 3.07 to 3.23 MHz at Kvco = 100 MHz/V and 1.89 V with the passive spread, above 2.8 MHz.
+     - R = 32 kOhm, C1 = 14.3 pF and C2 = 0.95 pF at 100 uA, computed at the landed lock voltage.
+     - Pending: the model rows bandwidth and phase_margin need the model bench.
+   * - DR4
+     - serious
+     - A 32-cycle count accepts 3 to 6 % of frequency error, so in band hold with a code two bands off the loop slips a cycle each microsecond while ``lock`` sets and ``lost`` never does.
+     - Lock and loss of lock read cycle slips from the running difference of counted feedback and reference cycles.
+     - Pending: cocotb cases of the control logic, which is not built yet.
+   * - DR5
+     - serious
+     - When the reference stops in lock the logic's clock stops too, so ``lock`` stays set while the output runs off frequency.
+     - A watchdog on ``fb_clk`` clears ``lock`` and sets ``lost`` after eight feedback cycles with no reference edge.
+     - Pending: cocotb case of the control logic, which is not built yet.
+   * - DR6
+     - moderate
+     - The kit's ``dfrtp`` has an active-low RESET_B, so an AND of up and dn into it holds both flops clear and the pump never acts.
+     - A NAND and an even number of inverters drive RESET_B.
+     - ``pfd_cp`` bench figure ``pulses_ok`` (up and dn pulse at every offset) and the transistor loop bench.
+   * - DR7
+     - moderate
+     - The plan's own noise contributors integrate to 0.74 to 0.82 ps, not 0.6 ps.
+     - Jitter target 0.8 ps with its breakdown by source, under the 1.5 ps limit.
+     - Pending: the model's jitter row and the phase-noise plot need the ISF and ``.noise`` runs.
+   * - DR8
+     - moderate
+     - From a 0.6 ns start the linear loop undershoots to -103 ps at cycle 37, so 40 cycles cannot show lock.
+     - ``make loop`` starts from 0.3 ns over 40 cycles, and the sign-off loop bench keeps 0.6 ns and 150 cycles.
+     - ``loop`` bench rows lock_start, lock_typical and lock, and ``make loop`` in the README's results.
+   * - DR9
+     - moderate
+     - The transistor loop takes about 240,000 steps a corner, so a whole CI run was estimated at 45 to 60 minutes on 8 cores.
+     - Mismatch samples stay on short benches, the loop bench measures only what it needs, and each run's CPU time is recorded.
+     - ``loop.cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README.
