@@ -8,7 +8,7 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist bench loop test clean
+.PHONY: all setup netlist bench loop test clean
 
 all: netlist
 
@@ -21,10 +21,21 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
-bench: netlist
+setup: build/setup.done
+
+build/setup.done: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -e '.[test]'
+	@touch $@
+
+bench: setup netlist
 	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(CORNER)
 
-test:
+# 40 cycles from a 0.3 ns error, short enough to settle as a phase step
+loop: setup netlist
+	LOOP_CYCLES=40 LOOP_ERROR_PS=300 signoff sim signoff/ventankpll.toml loop --corner $(CORNER)
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -34,8 +34,10 @@ KVCO_STEP = 0.1
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="corner of a plain run (ignored under signoff)")
-    parser.add_argument("--cycles", type=int, default=150, help="reference cycles after preset release")
-    parser.add_argument("--error-ps", type=float, default=600.0, help="start phase error, reference behind feedback")
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOOP_CYCLES", 150)),
+                        help="reference cycles after preset release")
+    parser.add_argument("--error-ps", type=float, default=float(os.environ.get("LOOP_ERROR_PS", 600)),
+                        help="start phase error, reference behind feedback")
     parser.add_argument("--behavioural", default="", help="comma-separated leaves replaced by their stand-ins")
     parser.add_argument("--band", type=int, default=None, help="skip the band search and use this code")
     parser.add_argument("--amp", type=int, default=8, help="amplitude trim code")
