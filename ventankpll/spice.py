@@ -99,10 +99,18 @@ def cell_sources(behavioural=()):
     return "\n".join(parts)
 
 
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
 def run_ngspice(deck_path, log_path):
     """Runs one batch ngspice job and fails on any error that ngspice reports."""
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        # the kit's models need hsa behaviour; signoff sets the same for its own runs
+        (deck_path.parent / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(deck_path.parent)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = Path(log_path).read_text(errors="replace")
     if result.returncode != 0:
