@@ -1,0 +1,91 @@
+drift: band calibrated at one end of the temperature range, held across it
+.include ../cells/coil.spice
+
+.param code=8 vc=0.9
+
+* supplies and fixture
+vdda vdda 0 {vdd}
+iib vdda ib 100u
+vpd pd 0 0
+vctrl vctrl 0 {vc}
+vband0 band0 0 {vdd*(code - 2*floor(code/2))}
+vband1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vband2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vband3 band3 0 {vdd*floor(code/8)}
+vamp0 amp0 0 0
+vamp1 amp1 0 0
+vamp2 amp2 0 0
+vamp3 amp3 0 {vdd}
+
+xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 amp0 amp1 amp2 amp3 ib pd vco_core
+xcoil tankp tankn 0 coil
+cw_tankp tankp 0 6f
+cw_tankn tankn 0 6f
+
+* div2 clock pair stand-in
+vdivs divs 0 0.35
+xdivpm divs tankp divs 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdivps divs tankp divs 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdivnm divs tankn divs 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdivns divs tankn divs 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* peak detector input stand-in
+xpkp vdda tankp pks 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkn vdda tankn pks 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cpk pks 0 200f
+rpk pks 0 100k
+
+.ic v(tankp)=0.95 v(tankn)=0.85
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+
+* the deck overrides the corner's temperature on purpose, after every reset, to calibrate
+* at one end of the range and hold the band at the other (process and supply stay the corner's)
+foreach cal -40 125
+  if $cal < 0
+    set other = 125
+    set tag = cold
+  else
+    set other = -40
+    set tag = hot
+  end
+
+  * band whose 0.9 V frequency is nearest 3.2 GHz at the calibration temperature
+  set near = 0
+  set distance = 1e12
+  alterparam vc = 0.9
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam code = $code
+    reset
+    option temp=$cal
+    tran 1p 12n 7n 6.25p
+    let vd = v(tankp) - v(tankn)
+    meas tran ta when vd=0 rise=2
+    meas tran tb when vd=0 rise=10
+    let fcode = abs(8/(tb - ta) - 3.2e9)
+    if fcode < $distance
+      set near = $code
+      set distance = $&fcode
+    end
+  end
+  echo "cal_band_$tag = $near"
+  alterparam code = $near
+
+  * control voltage sweep in that band at both temperatures
+  foreach held $cal $other
+    foreach vv 0.2 0.4 0.65 0.9 1.15 1.4 1.6
+      alterparam vc = $vv
+      reset
+      option temp=$held
+      tran 1p 12n 7n 6.25p
+      let vd = v(tankp) - v(tankn)
+      wrdata drift_cal{$cal}_t{$held}_v{$vv}.txt vd
+    end
+  end
+end
+.endc
+.end

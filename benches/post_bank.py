@@ -1,0 +1,42 @@
+"""Band table and oscillator gain from the bank bench's waveforms."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ventankpll import measure  # noqa: E402
+
+GAIN_POINTS = (0.55, 0.725, 0.9, 1.075, 1.25)
+SETTLED = 8e-9
+
+
+def tank_frequency(path):
+    data = measure.read_wrdata(path)
+    return measure.frequency(data["time"], data["vd"], 0.0, start=SETTLED)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    f_low = [tank_frequency(folder / f"bank_c{code}_lo.txt") for code in range(16)]
+    f_high = [tank_frequency(folder / f"bank_c{code}_hi.txt") for code in range(16)]
+    table = measure.band_table(f_low, f_high)
+
+    gain = [tank_frequency(folder / f"kvco_{volts:g}.txt") for volts in GAIN_POINTS]
+    slopes = [(gain[index + 1] - gain[index]) / (GAIN_POINTS[index + 1] - GAIN_POINTS[index]) / 1e6
+              for index in range(len(GAIN_POINTS) - 1)]
+
+    table["kvco_min_mhz_v"] = min(slopes)
+    table["kvco_max_mhz_v"] = max(slopes)
+    table["overlap_margin_mhz"] = table["overlap_min_mhz"] - (0.5 * table["step_max_mhz"] + 18)
+    for name, value in table.items():
+        print(f"{name} = {value:.4f}")
+    for code in range(16):
+        print(f"band{code}_low_ghz = {f_low[code] / 1e9:.5f}")
+        print(f"band{code}_high_ghz = {f_high[code] / 1e9:.5f}")
+    for volts, frequency in zip(GAIN_POINTS, gain):
+        print(f"gain_band_f{int(round(volts * 1000))}mv_ghz = {frequency / 1e9:.5f}")
+
+
+if __name__ == "__main__":
+    main()
