@@ -1,0 +1,215 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=vddd}
+C {iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
+C {ipin.sym} -200 -360 0 0 {name=p3 lab=ref}
+C {ipin.sym} -200 -340 0 0 {name=p4 lab=fb}
+C {opin.sym} -200 -320 0 0 {name=p5 lab=up}
+C {opin.sym} -200 -300 0 0 {name=p6 lab=upb}
+C {opin.sym} -200 -280 0 0 {name=p7 lab=dn}
+C {opin.sym} -200 -260 0 0 {name=p8 lab=dnb}
+C {ipin.sym} -200 -240 0 0 {name=p9 lab=pd}
+T {state flops} 340 -110 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfrtp_1.sym} 400 0 0 0 {name=xup VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 310 -20 0 0 {name=l1 lab=ref}
+C {lab_pin.sym} 310 0 0 0 {name=l2 lab=vddd}
+C {lab_pin.sym} 310 20 0 0 {name=l3 lab=rstb}
+C {lab_pin.sym} 490 -20 0 0 {name=l4 lab=qup}
+C {sky130_stdcells/dfrtp_1.sym} 880 0 0 0 {name=xdn VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 790 -20 0 0 {name=l5 lab=fb}
+C {lab_pin.sym} 790 0 0 0 {name=l6 lab=vddd}
+C {lab_pin.sym} 790 20 0 0 {name=l7 lab=rstb}
+C {lab_pin.sym} 970 -20 0 0 {name=l8 lab=qdn}
+T {reset path, the least delay that clears both flops} 340 130 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 400 240 0 0 {name=xnand VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 340 220 0 0 {name=l9 lab=qup}
+C {lab_pin.sym} 340 260 0 0 {name=l10 lab=qdn}
+C {lab_pin.sym} 460 240 0 0 {name=l11 lab=both_b}
+C {sky130_stdcells/inv_1.sym} 880 240 0 0 {name=xinv VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 840 240 0 0 {name=l12 lab=both_b}
+C {lab_pin.sym} 920 240 0 0 {name=l13 lab=both}
+T {nor with pd into RESET_B, 2/1 for two flop loads} 340 370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPR1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 450 0 0 {name=l14 lab=vddd}
+C {lab_pin.sym} 420 510 0 0 {name=l15 lab=rst_mid}
+C {lab_pin.sym} 380 480 0 0 {name=l16 lab=pd}
+C {lab_pin.sym} 420 480 0 0 {name=l17 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 640 480 0 0 {name=MPR2 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 450 0 0 {name=l18 lab=rst_mid}
+C {lab_pin.sym} 660 510 0 0 {name=l19 lab=rstb}
+C {lab_pin.sym} 620 480 0 0 {name=l20 lab=both}
+C {lab_pin.sym} 660 480 0 0 {name=l21 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 880 480 0 0 {name=MNR1 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 450 0 0 {name=l22 lab=rstb}
+C {lab_pin.sym} 900 510 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 860 480 0 0 {name=l24 lab=both}
+C {lab_pin.sym} 900 480 0 0 {name=l25 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 480 0 0 {name=MNR2 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 450 0 0 {name=l26 lab=rstb}
+C {lab_pin.sym} 1140 510 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1100 480 0 0 {name=l28 lab=pd}
+C {lab_pin.sym} 1140 480 0 0 {name=l29 lab=vss}
+T {up true path, weak pmos so the pair crosses low} 340 610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MPUA L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 690 0 0 {name=l30 lab=vddd}
+C {lab_pin.sym} 420 750 0 0 {name=l31 lab=qup_n}
+C {lab_pin.sym} 380 720 0 0 {name=l32 lab=qup}
+C {lab_pin.sym} 420 720 0 0 {name=l33 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 640 720 0 0 {name=MNUA L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 690 0 0 {name=l34 lab=qup_n}
+C {lab_pin.sym} 660 750 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 620 720 0 0 {name=l36 lab=qup}
+C {lab_pin.sym} 660 720 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 880 720 0 0 {name=MPUB L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 690 0 0 {name=l38 lab=vddd}
+C {lab_pin.sym} 900 750 0 0 {name=l39 lab=up}
+C {lab_pin.sym} 860 720 0 0 {name=l40 lab=qup_n}
+C {lab_pin.sym} 900 720 0 0 {name=l41 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 720 0 0 {name=MNUB L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 690 0 0 {name=l42 lab=up}
+C {lab_pin.sym} 1140 750 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1100 720 0 0 {name=l44 lab=qup_n}
+C {lab_pin.sym} 1140 720 0 0 {name=l45 lab=vss}
+T {up complement path, pass gate in place of the first inverter} 340 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MNUT L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 930 0 0 {name=l46 lab=qup_d}
+C {lab_pin.sym} 420 990 0 0 {name=l47 lab=qup}
+C {lab_pin.sym} 380 960 0 0 {name=l48 lab=vddd}
+C {lab_pin.sym} 420 960 0 0 {name=l49 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 640 960 0 0 {name=MPUT L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 930 0 0 {name=l50 lab=qup}
+C {lab_pin.sym} 660 990 0 0 {name=l51 lab=qup_d}
+C {lab_pin.sym} 620 960 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 660 960 0 0 {name=l53 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 880 960 0 0 {name=MPUC L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 930 0 0 {name=l54 lab=vddd}
+C {lab_pin.sym} 900 990 0 0 {name=l55 lab=upb}
+C {lab_pin.sym} 860 960 0 0 {name=l56 lab=qup_d}
+C {lab_pin.sym} 900 960 0 0 {name=l57 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 960 0 0 {name=MNUC L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 930 0 0 {name=l58 lab=upb}
+C {lab_pin.sym} 1140 990 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1100 960 0 0 {name=l60 lab=qup_d}
+C {lab_pin.sym} 1140 960 0 0 {name=l61 lab=vss}
+T {dn true path, weak nmos so the pair crosses high} 340 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPDA L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l62 lab=vddd}
+C {lab_pin.sym} 420 1230 0 0 {name=l63 lab=qdn_n}
+C {lab_pin.sym} 380 1200 0 0 {name=l64 lab=qdn}
+C {lab_pin.sym} 420 1200 0 0 {name=l65 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=MNDA L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1170 0 0 {name=l66 lab=qdn_n}
+C {lab_pin.sym} 660 1230 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 620 1200 0 0 {name=l68 lab=qdn}
+C {lab_pin.sym} 660 1200 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1200 0 0 {name=MPDB L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1170 0 0 {name=l70 lab=vddd}
+C {lab_pin.sym} 900 1230 0 0 {name=l71 lab=dn}
+C {lab_pin.sym} 860 1200 0 0 {name=l72 lab=qdn_n}
+C {lab_pin.sym} 900 1200 0 0 {name=l73 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1200 0 0 {name=MNDB L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1170 0 0 {name=l74 lab=dn}
+C {lab_pin.sym} 1140 1230 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 1100 1200 0 0 {name=l76 lab=qdn_n}
+C {lab_pin.sym} 1140 1200 0 0 {name=l77 lab=vss}
+T {dn complement path, pass gate in place of the first inverter} 340 1330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1440 0 0 {name=MNDT L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1410 0 0 {name=l78 lab=qdn_d}
+C {lab_pin.sym} 420 1470 0 0 {name=l79 lab=qdn}
+C {lab_pin.sym} 380 1440 0 0 {name=l80 lab=vddd}
+C {lab_pin.sym} 420 1440 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1440 0 0 {name=MPDT L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1410 0 0 {name=l82 lab=qdn}
+C {lab_pin.sym} 660 1470 0 0 {name=l83 lab=qdn_d}
+C {lab_pin.sym} 620 1440 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 660 1440 0 0 {name=l85 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1440 0 0 {name=MPDC L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1410 0 0 {name=l86 lab=vddd}
+C {lab_pin.sym} 900 1470 0 0 {name=l87 lab=dnb}
+C {lab_pin.sym} 860 1440 0 0 {name=l88 lab=qdn_d}
+C {lab_pin.sym} 900 1440 0 0 {name=l89 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1440 0 0 {name=MNDC L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1410 0 0 {name=l90 lab=dnb}
+C {lab_pin.sym} 1140 1470 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 1100 1440 0 0 {name=l92 lab=qdn_d}
+C {lab_pin.sym} 1140 1440 0 0 {name=l93 lab=vss}
+T {wire loads} 340 1570 0 0 0.25 0.25 {}
+C {capa.sym} 400 1680 0 0 {name=cw_rstb value=2f}
+C {lab_pin.sym} 400 1650 0 0 {name=l94 lab=rstb}
+C {lab_pin.sym} 400 1710 0 0 {name=l95 lab=vss}
+C {capa.sym} 640 1680 0 0 {name=cw_qup value=1f}
+C {lab_pin.sym} 640 1650 0 0 {name=l96 lab=qup}
+C {lab_pin.sym} 640 1710 0 0 {name=l97 lab=vss}
+C {capa.sym} 880 1680 0 0 {name=cw_qdn value=1f}
+C {lab_pin.sym} 880 1650 0 0 {name=l98 lab=qdn}
+C {lab_pin.sym} 880 1710 0 0 {name=l99 lab=vss}
+C {capa.sym} 1120 1680 0 0 {name=cw_both_b value=0.5f}
+C {lab_pin.sym} 1120 1650 0 0 {name=l100 lab=both_b}
+C {lab_pin.sym} 1120 1710 0 0 {name=l101 lab=vss}
+C {capa.sym} 1360 1680 0 0 {name=cw_both value=0.5f}
+C {lab_pin.sym} 1360 1650 0 0 {name=l102 lab=both}
+C {lab_pin.sym} 1360 1710 0 0 {name=l103 lab=vss}
