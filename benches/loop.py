@@ -29,6 +29,7 @@ EDGE = 100e-12
 TANK_STOP = 40e-9
 TANK_WINDOW = 15e-9
 KVCO_STEP = 0.1
+DIVIDER_LATCH = "mp"
 
 
 def arguments():
@@ -85,6 +86,13 @@ class Deck:
             includes.append(extra)
         self.includes = includes
         self.filter_node = integrating_node(cells)
+        self.kick_divider = divider_has_latch(cells)
+
+    def divider_kick(self, prefix):
+        """A noiseless divider can sit balanced for ever, so its master latch starts unbalanced."""
+        if not self.kick_divider:
+            return []
+        return [f".ic v({prefix}xdiv2.{DIVIDER_LATCH})={self.vdd}"]
 
     def preamble(self, name, band, amp):
         vdd = self.vdd
@@ -95,7 +103,7 @@ class Deck:
         lines += [f".include {path}" for path in self.includes]
         lines += [
             f".param vdd={vdd}",
-            ".options method=trap",
+            ".options method=trap klu",
             "vdda vdda 0 {vdd}",
             "vddd vddd 0 {vdd}",
             "vlogic vlogic 0 {vdd}",
@@ -105,6 +113,9 @@ class Deck:
         for net, level in levels.items():
             lines.append(f"v{net} {net}_level 0 {vdd * level}")
             lines.append(f"xhold_{net} {net}_level 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
+
+        # without these, and vctrl held in the operating point, gmin stepping overflows the varactor model
+        lines.append(".nodeset " + " ".join(f"v({net})={vdd * level}" for net, level in levels.items()))
         return lines
 
     def control(self, name, tstop, saves):
@@ -140,6 +151,7 @@ class Deck:
             "cw_tankp tankp 0 6f",
             "cw_tankn tankn 0 6f",
             ".ic v(tankp)=1.0 v(tankn)=0.8",
+            *self.divider_kick(""),
             "",
         ]
         lines += self.control(name, tstop, ["v(tankp)", "v(tankn)"])
@@ -163,6 +175,7 @@ class Deck:
                          f"{preset_release + EDGE:.6e} 0)")
         lines += [
             "xhold_preset preset_level 0 0 vlogic vlogic preset sky130_fd_sc_hd__buf_2",
+            f".nodeset v(preset)={vdd} v(xpll.vctrl)={vdd / 2} v(xpll.vmid)={vdd / 2}",
             "",
             "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok band3 band2 band1 band0",
             "+ amp3 amp2 amp1 amp0 preset bypass pd pll_core",
@@ -173,9 +186,10 @@ class Deck:
             "xcnt_load cnt_clk 0 0 vlogic vlogic cnt_sink sky130_fd_sc_hd__inv_1",
             "xamp_load amp_ok 0 0 vlogic vlogic amp_sink sky130_fd_sc_hd__inv_1",
             "",
-            "* tank kick, and the filter's integrating capacitor preset",
+            "* tank and divider kicks, and the filter's integrating capacitor preset",
             ".ic v(xpll.tankp)=1.0 v(xpll.tankn)=0.8",
-            f".ic v(xpll.xlpf.{self.filter_node})={filter_start:.5f}",
+            *self.divider_kick("xpll."),
+            f".ic v(xpll.xlpf.{self.filter_node})={filter_start:.5f} v(xpll.vctrl)={vdd / 2}",
             "",
         ]
         lines += self.control(name, tstop, saves)
@@ -205,6 +219,17 @@ def integrating_node(cells):
     if len(nodes) != 1:
         raise SimulationError(f"cannot tell the integrating node of lpf from {sorted(nodes)}")
     return nodes.pop()
+
+
+def divider_has_latch(cells):
+    match = re.search(r"^\.subckt\s+div2\s.*?^\.ends", cells, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("the cell netlist has no div2")
+    if re.search(r"^\s*a", match.group(0), re.M | re.I):
+        return False
+    if not re.search(rf"\s{DIVIDER_LATCH}\s", match.group(0)):
+        raise SimulationError(f"div2 has no node {DIVIDER_LATCH} to start its latch from")
+    return True
 
 
 def child_cpu():

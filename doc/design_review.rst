@@ -60,3 +60,37 @@ First review
      - The transistor loop takes about 240,000 steps a corner, so a whole CI run was estimated at 45 to 60 minutes on 8 cores.
      - Mismatch samples stay on short benches, the loop bench measures only what it needs, and each run's CPU time is recorded.
      - ``loop.cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan raised five cases. Each was checked with the shortest simulation that could show it, or, for a part not built yet, its rule is given here and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - Calibrated at −40 °C with the lock voltage at the edge of its landing range, the chip warms to 125 °C with the band held. The tank drifts by tens of MHz, so the loop leaves the 0.4 to 1.4 V window, where the pump is matched.
+     - Still open. The ``drift`` bench measures the shift of the lock voltage at a held band between the two temperature ends, and it is 0.29 to 0.36 V, about twice what a fixed 0.9 V preset allows. A preset that follows temperature, or a varactor bias that cancels the drift, is needed.
+     - ``drift`` bench goals ``window_margin_warm_v`` and ``window_margin_cool_v``, unmet and pending. The pump bench measures the static phase error out to 0.4 and 1.4 V.
+   * - R2-2
+     - In band hold with a band that cannot reach the target, the cycle-slip rule sets ``lock`` for most of the time, and in start-up the flag can rise while the loop is still settling, so the lock-time row can pass on the flag alone.
+     - Rule for the logic: ``lock`` also needs the reference and feedback edges within about 1 ns for 128 consecutive cycles, and lock time is taken to the later of the flag and the model's phase error staying inside 100 ps.
+     - Pending: the control logic and the model are not built yet.
+   * - R2-3
+     - One ``pd`` both powers the loop down and reaches ``outbuf``, so an output buffer that lets ``pd`` force its output low kills the reference-bypass clock.
+     - ``outbuf`` truth table: ``bypass`` overrides ``pd``, and ``clk_out`` is held low only when ``pd`` = 1 and ``bypass`` = 0.
+     - ``buf`` bench on transistors, goals ``bypass_freq_mhz``, ``bypass_swing_v`` (``pd`` = 1, ``bypass`` = 1) and ``pd_out_v`` (``pd`` = 1, ``bypass`` = 0).
+   * - R2-4
+     - In band hold the filter can charge to a rail. At vdda the replica's up source has no headroom, its second amplifier then sets the down current to zero, and nothing discharges the filter.
+     - The replica branch sees vctrl clamped into the window, so the down current keeps its value out of the window. Rule for the logic: preset is applied for about 3 µs before every entry to TRACK.
+     - ``cp_rail`` bench goals ``recover_from_top_ns`` and ``recover_from_bottom_ns``. The logic's part is pending.
+   * - R2-5
+     - The final band comparison between the last two codes tried can leave out the nearest code (code 8 rejected 3 MHz high, then 4, 6 and 7 tried, and 7 kept 25 MHz low).
+     - Rule: the final comparison is between the highest code found below the target and the next code up.
+     - The loop bench's band search follows the rule, and ``tests/test_loop_deck.py`` checks it on the case above. The cocotb sweep across every band boundary is pending with the logic.

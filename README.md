@@ -1,0 +1,46 @@
+# ventankpll
+
+ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that gives the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in an LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC divide-by-16 returns 100 MHz to the detector. Reference spur and deterministic jitter come first, so the pump never switches its current sources off: its up and down currents are steered between the loop filter and a dummy node that an amplifier holds at the control voltage, and a replica branch sets the down current equal to the up current.
+
+```
+ref_in ─► inv ─┬─► pfd ─► cp ─► lpf ──vctrl──► vco_core ══ coil ─► div2 ─► cml2cmos ─┬─► outbuf ─► clk_out 1.6 GHz
+               │    ▲     ▲                     ▲    ▲    │                            │     ▲
+               │    │   preset, vmid          band  amp   └─► peakdet ─► amp_ok         │   bypass
+               │    └──── fb 100 MHz ◄── div16 (TSPC) ◄──────────────────────────────────┘     │
+               └────────────────────────────────────────────────────────────────────────────────┘
+```
+
+Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The control logic, the loop model and the layout of the oscillator core are not built yet (see `signoff/pending`).
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+On a fresh machine with the tools of this repository's CI image, two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make loop CORNER=tt` | installs the Python package, netlists every cell, and runs the whole loop on transistors for 40 reference cycles from a 0.3 ns phase error in the calibrated band, printing the lock figures |
+| `make test` | installs the Python package and runs the project's tests (pytest) |
+
+`make bench BLOCK=vco|bank|pfd_cp|div|buf|bias CORNER=ss_hot` runs one block bench at one corner. `make netlist` writes the cells' netlists to `build/netlist/`. `python3 benches/loop.py --behavioural div2,cml2cmos` runs the loop outside sign-off with the named leaves replaced by the stand-ins in `behavioural/`, which is how each block was swapped in.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every figure against the specification's locked limits. `signoff run signoff/ventankpll.toml` runs every bench at the corners tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C), with ten fixed-seed mismatch samples on the pump and buffer benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row that is not built or not met yet stands in `signoff/pending` with its reason, which makes the verdict SIGNOFF OPEN. `.ci/run` installs what it uses, builds every netlist, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| `cells/` | leaf schematics, `pll_core.spice`, the coil model |
+| `benches/` | block benches (ngspice decks with their post scripts) and the loop bench `loop.py` |
+| `behavioural/` | behavioural stand-ins of every leaf, with the same ports |
+| `ventankpll/` | measurement code and deck assembly |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and notes of design failures |
+| `tests/` | pytest tests and their input cases |
+
+Python 3.11 with numpy, scipy, pytest and cocotb is used, all served by PyPI.
