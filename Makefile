@@ -8,7 +8,8 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist bench loop test clean
+.PHONY: all setup netlist bench loop test plots clean
+.DELETE_ON_ERROR:
 
 all: netlist
 
@@ -19,7 +20,7 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
-	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
 
 setup: build/setup.done
 
@@ -40,3 +41,7 @@ test: setup
 
 clean:
 	rm -rf build
+
+# after a signoff run
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/ventankpll

@@ -18,8 +18,10 @@ PIN_REFERENCE = 0.8
 
 def settle_time(t, value, start, final_window):
     window = (t >= final_window[0]) & (t <= final_window[1])
-    final = float(np.mean(value[window]))
     keep = (t >= start) & (t <= final_window[1])
+    if not window.any() or keep.sum() < 2 or not np.all(np.isfinite(value[keep])):
+        raise measure.MeasureError("no usable samples between the ramp and the end of the final window")
+    final = float(np.mean(value[window]))
     error = np.abs(value[keep] - final) - 0.02 * abs(final)
     if np.all(error <= 0):
         return 0.0

@@ -31,6 +31,10 @@ def sweep(folder, cal, temp):
 
 def lock_voltage(volts, frequency):
     """The control voltage that gives the target, extrapolated from the end segment outside the sweep."""
+    if len(volts) < 2 or len(volts) != len(frequency) or not np.all(np.isfinite(frequency)):
+        raise measure.MeasureError("a tuning sweep needs two or more finite points")
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("the frequency does not rise with vctrl over the sweep")
     if frequency[0] <= TARGET_HZ <= frequency[-1]:
         return measure.zero_crossing(volts, frequency - TARGET_HZ)
     end = slice(0, 2) if TARGET_HZ < frequency[0] else slice(-2, None)
