@@ -16,10 +16,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ventankpll import measure
-from ventankpll.spice import (LEAVES, ROOT, SimulationError, cell_sources, corner_from_environment,
-                              defined_subcircuits, plain_header, run_ngspice, stdcell_library,
-                              used_stdcells)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ventankpll import measure  # noqa: E402
+from ventankpll.spice import (ROOT, SimulationError, cell_sources,  # noqa: E402
+                              corner_from_environment, defined_subcircuits, plain_header, run_ngspice,
+                              stdcell_library, used_stdcells)
 
 F_REF = 100e6
 F_TARGET = 3.2e9
