@@ -104,7 +104,7 @@ class Deck:
         lines += [f".include {path}" for path in self.includes]
         lines += [
             f".param vdd={vdd}",
-            ".options method=trap klu",
+            ".options method=trap",
             "vdda vdda 0 {vdd}",
             "vddd vddd 0 {vdd}",
             "vlogic vlogic 0 {vdd}",

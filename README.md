@@ -14,7 +14,25 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/ventankpll.toml` on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. The rows of the model and the logic are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency reached (range_low) | at most 3.12 GHz | 2.984 | 2.871 | 3.096 | bank |
+| Highest frequency reached (range_high) | at least 3.28 GHz | 3.409 | 3.303 | 3.508 | bank |
+| Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 51.95 | 40.77 | 58.52 | bank |
+| Overlap over half a step plus 18 MHz (DR1 goal) | at least 0 MHz | 21.06 | 9.09 | 28.46 | bank |
+| Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 80.9 to 85.6 | 76.1 to 80.3 | 70.4 to 89.3 | bank |
+| Static phase error, 10 samples (static_phase_error) | at most 40 ps | 16.8 to 47.3, one sample 463 | 22.9 to 66.2 | 16.8 to 49.3 | pfd_cp, unmet |
+| Duty cycle at 1.6 GHz, 10 samples (duty_cycle) | 48 to 52 % | 49.62 to 50.90 | 49.67 to 51.45 | 48.74 to 49.75 | buf |
+| Duty cycle, stretch (duty_cycle_tight) | 49 to 51 % | met | 51.45 high | 48.74 low | buf, stretch |
+LOOP_ROWS
+
+LOOP_TEXT
+
+![Tuning curves](doc/img/tuning.png)
+
+![Lock transient](doc/img/lock.png)
 
 ## Use
 
