@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lock run of the whole pll_core.
-
-The band is found first by the same binary search the control logic makes, on short runs of
-the whole core with preset asserted. A pre-run then gives the feedback edges under preset, so
-the reference can be placed a set phase error behind them. The lock run releases preset and
-closes the loop for a set number of reference cycles.
-"""
+"""Transistor lock run of the whole pll_core."""
 
 import argparse
 import os
@@ -236,10 +230,6 @@ def divider_has_latch(cells):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def quiet_reference(vdd):
-    return f"0 {vdd} 1 {vdd}"
 
 
 def reference_pwl(vdd, falling_midpoints, tstop):

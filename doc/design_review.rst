@@ -59,7 +59,7 @@ First review
      - moderate
      - The transistor loop takes about 240,000 steps a corner, so a whole CI run was estimated at 45 to 60 minutes on 8 cores.
      - Mismatch samples stay on short benches, the loop bench measures only what it needs, and each run's CPU time is recorded.
-     - ``loop.cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README.
+     - ``loop.cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README. The CI run took 28.8, 27.2 and 31.1 CPU minutes at tt, ss_hot and ff_cold, so ff_cold is past the 30-minute mark and the two-run scheme is pending.
 
 Second review
 -------------

@@ -39,7 +39,7 @@ def tuning(run, out):
     axes.set_ylabel("frequency (GHz)")
     axes.set_title("bands 0 to 15 at the window ends (bank bench, schematic)", fontsize=9)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"doc/plots.py from {run.name}/spec/bank", fontsize=6, color="0.5")
+    figure.text(0.01, 0.01, f"doc/plots.py from spec/bank of a signoff run", fontsize=6, color="0.5")
     figure.tight_layout()
     figure.savefig(out / "tuning.png")
 
@@ -58,7 +58,7 @@ def lock(run, out, corner="tt"):
     bottom.plot((data["time"][keep] - release) * 1e6, data["v(xpll.vctrl)"][keep], linewidth=0.5)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after release (us)")
-    figure.text(0.01, 0.01, f"doc/plots.py from {run.name}/spec/loop/{corner}", fontsize=6, color="0.5")
+    figure.text(0.01, 0.01, f"doc/plots.py from spec/loop/{corner} of a signoff run", fontsize=6, color="0.5")
     figure.tight_layout()
     figure.savefig(out / "lock.png")
 

@@ -14,21 +14,45 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
-Every figure below is from one `signoff run signoff/ventankpll.toml` on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. The rows of the model and the logic are not built yet and stand in `signoff/pending`.
+Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 739d6d4, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. The rows of the model and the logic are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Lowest frequency reached (range_low) | at most 3.12 GHz | 2.984 | 2.871 | 3.096 | bank |
 | Highest frequency reached (range_high) | at least 3.28 GHz | 3.409 | 3.303 | 3.508 | bank |
 | Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 51.95 | 40.77 | 58.52 | bank |
-| Overlap over half a step plus 18 MHz (DR1 goal) | at least 0 MHz | 21.06 | 9.09 | 28.46 | bank |
 | Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 80.9 to 85.6 | 76.1 to 80.3 | 70.4 to 89.3 | bank |
-| Static phase error, 10 samples (static_phase_error) | at most 40 ps | 16.8 to 47.3, one sample 463 | 22.9 to 66.2 | 16.8 to 49.3 | pfd_cp, unmet |
+| Static phase error, 10 samples (static_phase_error) | at most 40 ps | 16.8 to 47.3, and 463 in one sample whose pump charge has not settled | 22.9 to 66.2 | 16.8 to 49.3 | pfd_cp, unmet |
 | Duty cycle at 1.6 GHz, 10 samples (duty_cycle) | 48 to 52 % | 49.62 to 50.90 | 49.67 to 51.45 | 48.74 to 49.75 | buf |
 | Duty cycle, stretch (duty_cycle_tight) | 49 to 51 % | met | 51.45 high | 48.74 low | buf, stretch |
-LOOP_ROWS
+| Phase error at the start of the lock run (lock_start) | at least 500 ps | 605.1 | 599.1 | 603.6 | loop |
+| Largest phase error over the last ten cycles (lock_typical, lock) | at most 100 ps | 27.0 | 45.0 | 17.3 | loop |
+| Power from both supplies in lock (power) | at most 36 mW | 14.8 | 13.3 | 16.7 | loop, judged at tt |
+| Calibrated band, its lock voltage and Kvco | | 8, 1.018 V, 80.6 MHz/V | 13, 0.802 V, 78.3 MHz/V | 3, 1.009 V, 87.4 MHz/V | loop |
+| CPU time of the loop bench (lock run alone) | | 28.8 min (25.6) | 27.2 min (24.2) | 31.1 min (27.9) | loop |
 
-LOOP_TEXT
+The loop bench runs the whole `pll_core` on transistors with trap and a 6.25 ps step limit. It first searches the band at vmid with short runs of the tank, using the bracketing rule of the control logic, estimates the lock voltage from the band's gain, holds the loop under preset while C1 is preset to that voltage, and releases preset with the reference 0.6 ns behind the feedback. The loop then runs 150 reference cycles. The residual error at the end (26 ps at tt) is a static offset of the detector path. At ff_cold the bench takes 31 CPU minutes, over the 30-minute mark at which the architecture's two-run scheme takes over, and that scheme is not built yet.
+
+`make loop CORNER=tt` is a plain run of the same bench for 40 cycles from a 0.3 ns error, which the design review found short enough to settle as a phase step. Run on the tree of this README, it started at 305 ps and ended at 90.5 ps over its last ten cycles, with 14.8 mW, in 11.4 CPU minutes.
+
+The project's own rows sit beside the specification's in `signoff/ventankpll.toml`. In the same run:
+
+| Project row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Overlap over half a step plus 18 MHz (overlap_target, DR1) | at least 0 MHz | 21.06 | 9.09 | 28.46 | bank |
+| Window margin after warming with the band held (drift_warm) | at least 0 V | −0.203 | −0.143 | −0.152 | drift, unmet |
+| Window margin after cooling with the band held (drift_cool) | at least 0 V | −0.206 | −0.152 | −0.196 | drift, unmet |
+| clk_out with pd and bypass asserted (bypass_clock, bypass_swing) | 100 MHz, at least 1.5 V | 100.0, 1.85 V | 100.0, 1.74 V | 99.99, 1.94 V | buf |
+| clk_out with pd alone (power_down_low) | at most 0.1 V | 0 | 0 | 0 | buf |
+| Recovery from the top and bottom rails (rail_recovery_top, rail_recovery_bottom) | at most 1000 ns | 40.2, 44.0 | 39.2, 44.0 | 48.5, 43.9 | cp_rail |
+| Up and dn pulse at every offset (detector_pulses, DR6) | 1 | 1 | 1 | 1 | pfd_cp |
+| div16 ratios and 2 GHz margin, div2 at 2.8 and 3.6 GHz | 16, 8, 1, 1 | met | met | met | div, buf |
+| Least amp code reaching 1.0 V (amplitude_reach) | at most 15 | 4 | 7 | 3 | vco |
+| amp_ok trip amplitude (amplitude_trip) | 0.9 to 1.1 V | 1.004 | 0.983 | 1.034 | peak |
+| Bias settling after the supply ramp (bias_settling) | at most 1 us | 0.38 | 0.40 | 0.46 | bias |
+| clk_out in lock (lock_frequency) | 1.599 to 1.601 GHz | 1.600 | 1.600 | 1.600 | loop |
+
+The plots below were made by `make plots` (`doc/plots.py`) from the same run.
 
 ![Tuning curves](doc/img/tuning.png)
 
