@@ -33,7 +33,7 @@ Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/r
 
 The loop bench runs the whole `pll_core` on transistors with trap and a 6.25 ps step limit. It first searches the band at vmid with short runs of the tank, using the bracketing rule of the control logic, estimates the lock voltage from the band's gain, holds the loop under preset while C1 is preset to that voltage, and releases preset with the reference 0.6 ns behind the feedback. The loop then runs 150 reference cycles. The residual error at the end (26 ps at tt) is a static offset of the detector path. At ff_cold the bench takes 31 CPU minutes, over the 30-minute mark at which the architecture's two-run scheme takes over, and that scheme is not built yet.
 
-`make loop CORNER=tt` is a plain run of the same bench for 40 cycles from a 0.3 ns error, which the design review found short enough to settle as a phase step. Run on the tree of this README, it started at 305 ps and ended at 90.5 ps over its last ten cycles, with 14.8 mW, in 11.4 CPU minutes.
+`make loop CORNER=tt` is a plain run of the same bench for 40 cycles from a 0.3 ns error, which the design review found short enough to settle as a phase step. Run on the schematic netlists of the tree of this README, it started at 305 ps and ended at 90.5 ps over its last ten cycles, with 14.8 mW, in 11.4 CPU minutes.
 
 The project's own rows sit beside the specification's in `signoff/ventankpll.toml`. In the same run:
 
