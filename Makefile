@@ -1,6 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
+# the specification's commands name the slow and fast corners ss and ff
+corner_name = $(or $(if $(filter ss,$(1)),ss_hot),$(if $(filter ff,$(1)),ff_cold),$(1))
+SIGNOFF_CORNER_NAME := $(call corner_name,$(CORNER))
 BLOCK ?= vco
 PYTHON ?= python3
 
@@ -30,11 +33,11 @@ build/setup.done: pyproject.toml
 	@touch $@
 
 bench: setup netlist
-	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(CORNER)
+	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(SIGNOFF_CORNER_NAME)
 
 # plain run, because signoff sim would hold this 0.3 ns start to the 500 ps start row of the sign-off run
 loop: setup netlist
-	$(PYTHON) benches/loop.py --corner $(CORNER) --cycles 40 --error-ps 300
+	$(PYTHON) benches/loop.py --corner $(SIGNOFF_CORNER_NAME) --cycles 40 --error-ps 300
 
 test: setup
 	$(PYTHON) -m pytest -q tests

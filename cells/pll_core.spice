@@ -1,14 +1,14 @@
 * ventankpll core: the leaf cells, the coil and the wire loads between them
 * band and amp buses are msb first, as on the logic's ports
 
-.subckt pll_core vdda vddd vss ref_in clk_out fb_clk cnt_clk amp_ok
-+ band3 band2 band1 band0 amp3 amp2 amp1 amp0 preset bypass pd
+.subckt pll_core vdda vddd vss ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse
++ band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 preset bypass pd
 
 * bias
 xbias vdda vss pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias
 
 * tank
-xvco vdda vss tankp tankn vctrl band0 band1 band2 band3 amp0 amp1 amp2 amp3 ib_vco pd vco_core
+xvco vdda vss tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core
 xcoil tankp tankn vss coil
 xpeak vdda vss tankp tankn ib_cmp pd amp_ok peakdet
 
@@ -24,7 +24,7 @@ xcntbuf cnt vss vss vddd vddd cnt_clk sky130_fd_sc_hd__buf_2
 
 * detector, pump and filter
 xrefinv ref_in vss vss vddd vddd ref sky130_fd_sc_hd__inv_2
-xpfd vddd vss ref fb up upb dn dnb pd pfd
+xpfd vddd vss ref fb up upb dn dnb wide_pulse pd pfd
 xcp vdda vss up upb dn dnb icp_ref ib_cpamp vmid preset pd vctrl cp
 xlpf vctrl vss lpf
 

@@ -1,16 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from ventankpll import measure
 from ventankpll.spice import SimulationError, defined_subcircuits, stdcell_library, used_stdcells
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
+from ventankpll import loopdeck as loop
 
 
 def pwl_waveform(text):
@@ -74,31 +68,31 @@ class TableTank(loop.Tank):
         return self.table[code] + 80e6 * (vctrl - 0.9)
 
 
-def bands(step=28e6, code8=3.203e9):
-    return [code8 + (code - 8) * step for code in range(16)]
+def bands(step=19e6, code16=3.203e9):
+    return [code16 + (code - 16) * step for code in range(32)]
 
 
 def test_search_keeps_the_code_just_above_target():
-    # code 8 is 3 MHz high and code 7 is 25 MHz low: the nearer code 8 must win
-    assert TableTank(bands()).search(0.9) == 8
+    # code 16 is 3 MHz high and code 15 is 16 MHz low: the nearer code 16 must win
+    assert TableTank(bands()).search(0.9) == 16
 
 
 def test_search_keeps_the_code_just_below_target():
-    assert TableTank(bands(code8=3.225e9)).search(0.9) == 7
+    assert TableTank(bands(code16=3.215e9)).search(0.9) == 15
 
 
 def test_search_at_the_ends():
-    assert TableTank(bands(code8=3.5e9)).search(0.9) == 0
-    assert TableTank(bands(code8=2.9e9)).search(0.9) == 15
+    assert TableTank(bands(code16=3.6e9)).search(0.9) == 0
+    assert TableTank(bands(code16=2.8e9)).search(0.9) == 31
 
 
 def test_lock_voltage_both_sides():
-    tank = TableTank(bands(code8=3.216e9))
-    voltage, slope = tank.lock_voltage(8, 0.9)
+    tank = TableTank(bands(code16=3.216e9))
+    voltage, slope = tank.lock_voltage(16, 0.9)
     assert voltage == pytest.approx(0.7, abs=1e-9)
     assert slope == pytest.approx(80e6)
-    voltage, _ = tank.lock_voltage(7, 0.9)
-    assert voltage == pytest.approx(0.9 + 12e6 / 80e6, abs=1e-9)
+    voltage, _ = tank.lock_voltage(15, 0.9)
+    assert voltage == pytest.approx(0.9 + 3e6 / 80e6, abs=1e-9)
 
 
 def test_lock_voltage_refuses_a_falling_tuning_law():
@@ -106,4 +100,4 @@ def test_lock_voltage_refuses_a_falling_tuning_law():
         def frequency(self, code, vctrl):
             return self.table[code] - 80e6 * (vctrl - 0.9)
     with pytest.raises(SimulationError):
-        Falling(bands()).lock_voltage(7, 0.9)
+        Falling(bands()).lock_voltage(15, 0.9)

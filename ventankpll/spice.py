@@ -16,6 +16,8 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"},
     "ss_hot": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"},
     "ff_cold": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"},
 }
 
 

@@ -1,0 +1,265 @@
+"""Decks of the whole pll_core and of its tank, shared by the loop and model benches."""
+
+import os
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from ventankpll import measure
+from ventankpll.spice import (ROOT, SimulationError, cell_sources, corner_from_environment,
+                              defined_subcircuits, plain_header, run_ngspice, stdcell_library, used_stdcells)
+
+F_REF = 100e6
+F_TARGET = 3.2e9
+T_REF = 1 / F_REF
+TMAX = 6.25e-12
+EDGE = 100e-12
+TANK_STOP = 40e-9
+TANK_WINDOW = 15e-9
+KVCO_STEP = 0.1
+DIVIDER_LATCH = "mp"
+BAND_BITS = 5
+BAND_TOP = (1 << BAND_BITS) - 1
+
+
+class Deck:
+    """Writes decks of the whole core around one set of model and cell files."""
+
+    def __init__(self, run_dir, behavioural, corner_name):
+        self.run_dir = run_dir
+        corner = corner_from_environment()
+        if corner is not None:
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            cells = netlist.read_text()
+            self.vdd = corner["vdd"]
+            self.corner = corner["name"]
+            includes = [header, netlist, ROOT / "cells/coil.spice"]
+            if behavioural:
+                raise SimulationError("behavioural stand-ins are for plain runs only")
+        else:
+            text, corner = plain_header(corner_name)
+            header = run_dir / "header.spice"
+            header.write_text(text)
+            cells = cell_sources(behavioural)
+            netlist = run_dir / "cells.spice"
+            netlist.write_text(cells)
+            self.vdd = corner["vdd"]
+            self.corner = corner_name
+            includes = [header, netlist]
+        core = ROOT / "cells/pll_core.spice"
+        includes.append(core)
+
+        # kit cells that the core and bench use beyond those in the cell netlists
+        known = cells
+        needed = (used_stdcells(known + core.read_text())
+                  | {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"}) \
+            - defined_subcircuits(known)
+        if needed:
+            extra = run_dir / "stdcells.spice"
+            extra.write_text(stdcell_library(needed))
+            includes.append(extra)
+        self.includes = includes
+        self.filter_node = integrating_node(cells)
+        self.kick_divider = divider_has_latch(cells)
+
+    def divider_kick(self, prefix):
+        """A noiseless divider can sit balanced for ever, so its master latch starts unbalanced."""
+        if not self.kick_divider:
+            return []
+        return [f".ic v({prefix}xdiv2.{DIVIDER_LATCH})={self.vdd}"]
+
+    def preamble(self, name, band, amp):
+        vdd = self.vdd
+        levels = {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
+        levels.update({f"amp{bit}": (amp >> bit) & 1 for bit in range(4)})
+        levels.update({"bypass": 0, "pd": 0})
+        lines = [f"ventankpll loop {name} at {self.corner}"]
+        lines += [f".include {path}" for path in self.includes]
+        lines += [
+            f".param vdd={vdd}",
+            ".options method=trap",
+            "vdda vdda 0 {vdd}",
+            "vddd vddd 0 {vdd}",
+            "vlogic vlogic 0 {vdd}",
+            "",
+            "* logic outputs held by kit buffers",
+        ]
+        for net, level in levels.items():
+            lines.append(f"v{net} {net}_level 0 {vdd * level}")
+            lines.append(f"xhold_{net} {net}_level 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
+
+        # without these, and vctrl held in the operating point, gmin stepping overflows the varactor model
+        lines.append(".nodeset " + " ".join(f"v({net})={vdd * level}" for net, level in levels.items()))
+        return lines
+
+    def control(self, name, tstop, saves):
+        return [
+            ".control",
+            "set num_threads=1",
+            "set norefvalue",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save " + " ".join(saves),
+            f"tran {TMAX:.4e} {tstop:.6e} 0 {TMAX:.4e}",
+            f"wrdata {name}.txt " + " ".join(saves),
+            ".endc",
+            ".end",
+        ]
+
+    def write_tank(self, name, band, amp, vctrl, tstop):
+        """The tank with its real bias and loads, tuned from a fixture source through 1 kOhm."""
+        lines = self.preamble(name, band, amp)
+        lines += [
+            "",
+            f"vtune tune 0 {vctrl:.5f}",
+            "rtune tune vctrl 1k",
+            "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
+            "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
+            "xcoil tankp tankn 0 coil",
+            "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
+            "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",
+            "xconv vdda 0 d2p d2n clk1g6 pd cml2cmos",
+            "xclk_load clk1g6 0 0 vddd vddd clk_sink sky130_fd_sc_hd__inv_2",
+            "ricp icp_ref 0 8k",
+            "ramp ib_cpamp 0 40k",
+            "cw_tankp tankp 0 6f",
+            "cw_tankn tankn 0 6f",
+            ".ic v(tankp)=1.0 v(tankn)=0.8",
+            *self.divider_kick(""),
+            "",
+        ]
+        lines += self.control(name, tstop, ["v(tankp)", "v(tankn)"])
+        path = self.run_dir / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def write(self, name, band, amp, tstop, ref_pwl, preset_release, saves, filter_start):
+        vdd = self.vdd
+        lines = self.preamble(name, band, amp)
+        lines += [
+            "",
+            "* reference from 50 ohm with 100 ps edges",
+            f"vref ref_source 0 pwl({ref_pwl})",
+            "rref ref_source ref_in 50",
+        ]
+        if preset_release is None:
+            lines.append(f"vpreset preset_level 0 {vdd}")
+        else:
+            lines.append(f"vpreset preset_level 0 pwl(0 {vdd} {preset_release:.6e} {vdd} "
+                         f"{preset_release + EDGE:.6e} 0)")
+        lines += [
+            "xhold_preset preset_level 0 0 vlogic vlogic preset sky130_fd_sc_hd__buf_2",
+            f".nodeset v(preset)={vdd} v(xpll.vctrl)={vdd / 2} v(xpll.vmid)={vdd / 2}",
+            "",
+            "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",
+            "+ amp3 amp2 amp1 amp0 preset bypass pd pll_core",
+            "",
+            "* adc clock load and logic inputs",
+            "cload clk_out 0 250f",
+            "xfb_load fb_clk 0 0 vlogic vlogic fb_sink sky130_fd_sc_hd__inv_1",
+            "xcnt_load cnt_clk 0 0 vlogic vlogic cnt_sink sky130_fd_sc_hd__inv_1",
+            "xamp_load amp_ok 0 0 vlogic vlogic amp_sink sky130_fd_sc_hd__inv_1",
+            "",
+            "* tank and divider kicks, and the filter's integrating capacitor preset",
+            ".ic v(xpll.tankp)=1.0 v(xpll.tankn)=0.8",
+            *self.divider_kick("xpll."),
+            f".ic v(xpll.xlpf.{self.filter_node})={filter_start:.5f} v(xpll.vctrl)={vdd / 2}",
+            "",
+        ]
+        lines += self.control(name, tstop, saves)
+        path = self.run_dir / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def run(self, name, tank=False, **settings):
+        path = (self.write_tank if tank else self.write)(name, **settings)
+        before = child_cpu()
+        run_ngspice(path, self.run_dir / f"{name}.log")
+        data = measure.read_wrdata(self.run_dir / f"{name}.txt")
+        return data, child_cpu() - before
+
+
+def integrating_node(cells):
+    """The lpf node between R and C1: the MIM terminal that is neither vctrl nor vss."""
+    match = re.search(r"^\.subckt\s+lpf\s.*?^\.ends", cells, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("the cell netlist has no lpf")
+    nodes = set()
+    for line in match.group(0).splitlines():
+        words = line.split()
+        capacitor = words and (words[0][0] in "cC" or (words[0][0] in "xX" and any("cap_mim" in w for w in words)))
+        if capacitor:
+            nodes.update(word for word in words[1:3] if word.lower() not in ("vctrl", "vss"))
+    if len(nodes) != 1:
+        raise SimulationError(f"cannot tell the integrating node of lpf from {sorted(nodes)}")
+    return nodes.pop()
+
+
+def divider_has_latch(cells):
+    match = re.search(r"^\.subckt\s+div2\s.*?^\.ends", cells, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("the cell netlist has no div2")
+    if re.search(r"^\s*a", match.group(0), re.M | re.I):
+        return False
+    if not re.search(rf"\s{DIVIDER_LATCH}\s", match.group(0)):
+        raise SimulationError(f"div2 has no node {DIVIDER_LATCH} to start its latch from")
+    return True
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def reference_pwl(vdd, falling_midpoints, tstop):
+    """A 100 MHz reference whose falling edges (rising at the detector, after the kit inverter) sit at the given midpoints."""
+    points = [(0.0, vdd)]
+    for mid in falling_midpoints:
+        fall = mid - EDGE / 2
+        rise = mid + T_REF / 2 - EDGE / 2
+        points += [(fall, vdd), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
+    points.append((tstop + 1e-9, vdd))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def tank_frequency(data, start):
+    return measure.frequency(data["time"], data["v(tankp)"] - data["v(tankn)"], 0.0, start=start)
+
+
+class Tank:
+    """Short runs of the tank at a held control voltage, cached by code and voltage."""
+
+    def __init__(self, deck, amp, log):
+        self.deck, self.amp, self.log = deck, amp, log
+        self.frequencies = {}
+
+    def frequency(self, code, vctrl):
+        key = (code, round(vctrl, 4))
+        if key not in self.frequencies:
+            name = f"tank_b{code}_v{int(round(vctrl * 1000))}"
+            data, seconds = self.deck.run(name, tank=True, band=code, amp=self.amp, vctrl=vctrl, tstop=TANK_STOP)
+            self.frequencies[key] = tank_frequency(data, start=TANK_STOP - TANK_WINDOW)
+            self.log(f"band {code} at {vctrl:.3f} V: {self.frequencies[key] / 1e9:.4f} GHz ({seconds:.0f} s)")
+        return self.frequencies[key]
+
+    def search(self, vmid):
+        """Binary search at vmid, then the nearer of the highest code below target and the next code up."""
+        code = 0
+        for bit in reversed(range(BAND_BITS)):
+            trial = code | (1 << bit)
+            if self.frequency(trial, vmid) <= F_TARGET:
+                code = trial
+        candidates = [code, min(code + 1, BAND_TOP)]
+        return min(candidates, key=lambda c: abs(self.frequency(c, vmid) - F_TARGET))
+
+    def lock_voltage(self, code, vmid):
+        """Control voltage for 3.2 GHz in the band, from the slope on the side where it lies."""
+        at_mid = self.frequency(code, vmid)
+        side = KVCO_STEP if at_mid < F_TARGET else -KVCO_STEP
+        slope = (self.frequency(code, vmid + side) - at_mid) / side
+        if slope <= 0:
+            raise SimulationError(f"the tank's frequency does not rise with vctrl in band {code}")
+        return vmid + (F_TARGET - at_mid) / slope, slope
