@@ -11,7 +11,7 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist bench loop test plots clean
+.PHONY: all setup netlist bench loop model logic crossings test plots clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -38,6 +38,20 @@ bench: setup netlist
 # plain run, because signoff sim would hold this 0.3 ns start to the 500 ps start row of the sign-off run
 loop: setup netlist
 	$(PYTHON) benches/loop.py --corner $(SIGNOFF_CORNER_NAME) --cycles 40 --error-ps 300
+
+model: setup netlist
+	$(PYTHON) benches/model.py --corner $(SIGNOFF_CORNER_NAME)
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+# every block bench once at the specification's crossings, recorded in doc/crossings.md
+CROSSING_BENCHES := bias peak div buf pfd_cp cp_rail vco bank drift
+CROSSINGS_COMMAND = signoff sim signoff/ventankpll.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --out build/crossings
+crossings: setup netlist
+	$(CROSSINGS_COMMAND)
+	$(PYTHON) doc/crossings.py build/crossings '$(CROSSINGS_COMMAND)' > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

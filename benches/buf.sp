@@ -89,5 +89,6 @@ alterparam ibon=0
 reset
 tran 20p 2n 0 50p
 wrdata static.txt i(vdiv) i(vconv) i(vbuf)
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

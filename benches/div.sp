@@ -48,6 +48,7 @@ option method=trap
 save clk pd fb cnt clkf fbf cntf i(vdut) i(vclkin)
 tran 6.25p 37n 0 6.25p
 wrdata div.txt clk pd fb cnt clkf fbf cntf i(vdut) i(vclkin)
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

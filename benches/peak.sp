@@ -52,6 +52,7 @@ wrdata peak_wave.txt amplitude ok hold rep
 ac lin 1 3.2e9 3.2e9
 let input_ff = -imag(i(vsmall_p)) / (2 * 3.14159265 * 3.2e9) * 1e15
 echo "input_ff = $&input_ff"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end
