@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""cocotb cases of pll_ctrl around the model, and the Icarus reset test.
+
+Run by signoff in $SIGNOFF_DIR, or by hand in build/logic. `startup` runs the RTL's
+start-up against a Plant built from a Parameters JSON file, for the model bench.
+"""
+
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "logic"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "pll_ctrl"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def case_names(module):
+    """Names of the cocotb tests in a case module, in file order."""
+    text = (BENCH / f"{module}.py").read_text()
+    return re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)\(", text)
+
+
+def case_results(results_xml, names):
+    """1 for a passed case and 0 for a failed one, from cocotb's xUnit file, and the names
+    that the file does not hold (a crash). A missing case counts as failed, and an
+    unreadable file leaves every case missing."""
+    results = {name: 0 for name in names}
+    seen = set()
+    try:
+        tree = ElementTree.parse(results_xml)
+    except (OSError, ElementTree.ParseError):
+        return results, list(names)
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if name not in results:
+            continue
+        failed = any(child.tag in ("failure", "error", "skipped") for child in case)
+        results[name] = 0 if failed or (name in seen and not results[name]) else 1
+        seen.add(name)
+    return results, [name for name in names if name not in seen]
+
+
+def run_cocotb(work, module, extra_env=None, build=True, cases=None):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build_dir = work / "sim_build"
+    if build:
+        runner.build(sources=RTL, hdl_toplevel=TOP, build_args=["-g2012"], build_dir=build_dir,
+                     timescale=("1ns", "1ps"), always=True)
+    # the runner sets the simulator's PYTHONPATH from sys.path
+    for folder in (str(ROOT), str(BENCH)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    environment = {"PYTHONDONTWRITEBYTECODE": "1"}
+    environment.update(extra_env or {})
+    results = work / f"{module}.xml"
+    results.unlink(missing_ok=True)
+    runner.test(hdl_toplevel=TOP, test_module=module, test_dir=work, build_dir=build_dir, seed=1,
+                results_xml=str(results), extra_env=environment, log_file=work / f"{module}.log",
+                timescale=("1ns", "1ps"), testcase=cases)
+    return results
+
+
+def reset_test(work):
+    """Compiles and runs reset_tb; returns (checked bits, unknown bits)."""
+    image = work / "reset_tb.vvp"
+    compile_log = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), *map(str, RTL),
+                                  str(BENCH / "reset_tb.sv")], capture_output=True, text=True)
+    if compile_log.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test:\n{compile_log.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work, timeout=300)
+    (work / "reset_tb.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp failed on the reset test:\n{run.stderr}")
+    return parse_reset(run.stdout)
+
+
+def parse_reset(text):
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(reset_checked_bits|reset_unknown_bits) = (\d+)", line.strip())
+        if match:
+            if match.group(1) in figures:
+                raise BenchError(f"{match.group(1)} printed twice by the reset test")
+            figures[match.group(1)] = int(match.group(2))
+    if set(figures) != {"reset_checked_bits", "reset_unknown_bits"}:
+        raise BenchError("the reset test printed no bit counts")
+    return figures["reset_checked_bits"], figures["reset_unknown_bits"]
+
+
+def bench(work, only=None):
+    if not RTL:
+        raise BenchError("no SystemVerilog found in rtl/")
+    work.mkdir(parents=True, exist_ok=True)
+    names = case_names("cases")
+    if only:
+        names = [name for name in names if name in only]
+    if not names:
+        raise BenchError("no cocotb cases found")
+    checked, unknown = reset_test(work)
+
+    results_xml = run_cocotb(work, "cases", cases=names if only else None)
+    results, missing = case_results(results_xml, names)
+    for name, passed in results.items():
+        print(f"case_{name} = {passed}")
+    passed = sum(results.values())
+    print(f"passed = {passed}")
+    print(f"failed = {len(names) - passed}")
+    print(f"reset_checked_bits = {checked}")
+    print(f"reset_unknown_bits = {unknown}")
+    if missing:
+        raise BenchError(f"the simulator gave no result for {', '.join(missing)}; see {work / 'cases.log'}")
+
+
+def startup(parameters, work):
+    """Start-up of the RTL in run mode against the Plant of the parameters file. Returns a dict with
+    lock_time_us (None without lock), band_code, amp_code, landed_vctrl_v and locked."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    result = work / "startup.json"
+    result.unlink(missing_ok=True)
+    results_xml = run_cocotb(work, "startup_case", {"STARTUP_PARAMETERS": str(Path(parameters).resolve()),
+                                                    "STARTUP_RESULT": str(result.resolve())})
+    results, _ = case_results(results_xml, ["startup"])
+    if not results["startup"] or not result.exists():
+        raise BenchError(f"the start-up run failed, see {work / 'startup_case.log'}")
+    return json.loads(result.read_text())
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("action", nargs="?", default="bench", choices=("bench", "startup"))
+    parser.add_argument("--parameters", help="Parameters JSON file (startup)")
+    parser.add_argument("--dir", help="work folder")
+    parser.add_argument("--case", action="append", help="run only this case (by hand, repeatable)")
+    args = parser.parse_args()
+
+    if args.action == "startup":
+        if not args.parameters or not args.dir:
+            parser.error("startup needs --parameters and --dir")
+        outcome = startup(args.parameters, args.dir)
+        print(f"locked = {int(outcome['locked'])}")
+        if not outcome["locked"]:
+            raise BenchError(f"no lock: band {outcome['band_code']}, amp {outcome['amp_code']}, "
+                             f"cal_fail {int(outcome['cal_fail'])}")
+        print(f"lock_time_us = {outcome['lock_time_us']:.3f}")
+        print(f"band_code = {outcome['band_code']}")
+        print(f"amp_code = {outcome['amp_code']}")
+        print(f"landed_vctrl_v = {outcome['landed_vctrl_v']:.4f}")
+    else:
+        work = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+        bench(work, args.case)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as failure:  # a crash is reported and fails the bench
+        print(f"error: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+// counts the output bits that are ever x or z over 400 reference cycles after reset
+module reset_tb;
+    logic       ref_clk = 1'b0;
+    logic       fb_clk = 1'b0;
+    logic       cnt_clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       amp_ok = 1'b0;
+    logic       wide_pulse = 1'b0;
+    logic [3:0] reg_addr = 4'd3;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_we = 1'b0;
+
+    logic [4:0] band;
+    logic [3:0] amp;
+    logic       preset;
+    logic       bypass;
+    logic       pd;
+    logic       lock;
+    logic       lost;
+    logic       cal_fail;
+    logic [7:0] reg_rdata;
+
+    logic [22:0] outputs;
+    logic [22:0] unknown = '0;
+    int          unknown_bits;
+
+    pll_ctrl dut (.*);
+
+    assign outputs = {band, amp, preset, bypass, pd, lock, lost, cal_fail, reg_rdata};
+
+    always #5.0 ref_clk = !ref_clk;
+    always #2.5 cnt_clk = !cnt_clk;
+    initial begin
+        #3.1;
+        forever #5.0 fb_clk = !fb_clk;
+    end
+
+    initial begin
+        repeat (20) @(posedge ref_clk);
+        #1 rst_n = 1'b1;
+
+        repeat (400) begin
+            @(posedge ref_clk);
+            #1;
+            for (int i = 0; i < $bits(outputs); i++)
+                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                    unknown[i] = 1'b1;
+            reg_addr = reg_addr == 4'd7 ? 4'd0 : reg_addr + 1'b1;
+            amp_ok = amp >= 4'd6;
+        end
+
+        unknown_bits = 0;
+        for (int i = 0; i < $bits(outputs); i++)
+            unknown_bits += unknown[i];
+        $display("reset_checked_bits = %0d", $bits(outputs));
+        $display("reset_unknown_bits = %0d", unknown_bits);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,128 @@
+`timescale 1ns / 1ps
+
+// the final pair is the highest code counted below the target and the next one
+// up, never the last two codes tried (a misread bit must cost at most one code)
+module pll_band_search #(
+    parameter int SETTLE_CYCLES = 16,
+    parameter int SHORT_CYCLES  = 128,
+    parameter int LONG_CYCLES   = 512,
+    parameter int SHORT_TARGET  = 256,
+    parameter int LONG_TARGET   = 1024,
+    // the 12.5 MHz bracketing bound plus one long count of 3.125 MHz
+    parameter int TOLERANCE     = 5
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [11:0] count,
+    output logic [4:0]  band,
+    output logic [11:0] last_count,
+    output logic        done,
+    output logic        fail
+);
+    typedef enum logic [1:0] {
+        STEP_BITS,
+        STEP_LOWER,
+        STEP_UPPER
+    } step_t;
+
+    step_t       step;
+    logic        busy;
+    logic [2:0]  bit_index;
+    logic [4:0]  below;
+    logic        settling;
+    logic [9:0]  timer;
+    logic [11:0] window_start;
+    logic [11:0] window_count;
+    logic [11:0] lower_error;
+    logic [11:0] upper_error;
+    logic        out_of_tolerance;
+
+    function automatic logic [11:0] distance(input logic [11:0] value, input logic [11:0] target);
+        return value > target ? value - target : target - value;
+    endfunction
+
+    assign window_count     = count - window_start;
+    assign upper_error      = distance(window_count, 12'(LONG_TARGET));
+    assign out_of_tolerance = upper_error > 12'(TOLERANCE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step         <= STEP_BITS;
+            bit_index    <= '0;
+            below        <= '0;
+            band         <= 5'd16;
+            settling     <= 1'b0;
+            timer        <= '0;
+            window_start <= '0;
+            last_count   <= '0;
+            lower_error  <= '0;
+            busy         <= 1'b0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+        end else begin
+            done <= 1'b0;
+
+            if (start) begin
+                step      <= STEP_BITS;
+                bit_index <= 3'd4;
+                below     <= '0;
+                band      <= 5'd16;
+                settling  <= 1'b1;
+                timer     <= 10'(SETTLE_CYCLES - 1);
+                busy      <= 1'b1;
+                fail      <= 1'b0;
+            end else if (busy && timer != 0) begin
+                timer <= timer - 1'b1;
+            end else if (busy && settling) begin
+                settling     <= 1'b0;
+                window_start <= count;
+                timer        <= step == STEP_BITS ? 10'(SHORT_CYCLES - 1) : 10'(LONG_CYCLES - 1);
+            end else if (busy) begin
+                last_count <= window_count;
+                settling   <= 1'b1;
+                timer      <= 10'(SETTLE_CYCLES - 1);
+
+                case (step)
+                    STEP_BITS: begin
+                        if (window_count < 12'(SHORT_TARGET)) begin
+                            below <= band;
+                        end
+                        if (bit_index != 0) begin
+                            bit_index <= bit_index - 1'b1;
+                            band      <= (window_count < 12'(SHORT_TARGET) ? band : below)
+                                         | (5'd1 << (bit_index - 1'b1));
+                        end else begin
+                            step <= STEP_LOWER;
+                            band <= window_count < 12'(SHORT_TARGET) ? band : below;
+                        end
+                    end
+
+                    STEP_LOWER: begin
+                        lower_error <= upper_error;
+                        if (band == 5'd31) begin
+                            busy <= 1'b0;
+                            done <= 1'b1;
+                            fail <= out_of_tolerance;
+                        end else begin
+                            step <= STEP_UPPER;
+                            band <= band + 1'b1;
+                        end
+                    end
+
+                    default: begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                        // ties go to the lower code
+                        if (lower_error <= upper_error) begin
+                            band <= band - 1'b1;
+                            fail <= band == 5'd1 && lower_error > 12'(TOLERANCE);
+                        end else begin
+                            fail <= band == 5'd31 && out_of_tolerance;
+                        end
+                    end
+                endcase
+            end
+        end
+    end
+endmodule
