@@ -11,13 +11,14 @@ vctrl vctrl 0 {vc}
 vband0 band0 0 {vdd*(code - 2*floor(code/2))}
 vband1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vband2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vband3 band3 0 {vdd*floor(code/8)}
+vband3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vband4 band4 0 {vdd*floor(code/16)}
 vamp0 amp0 0 0
 vamp1 amp1 0 0
 vamp2 amp2 0 0
 vamp3 amp3 0 {vdd}
 
-xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 amp0 amp1 amp2 amp3 ib pd vco_core
+xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd vco_core
 xcoil tankp tankn 0 coil
 cw_tankp tankp 0 6f
 cw_tankn tankn 0 6f
@@ -46,11 +47,11 @@ option method=trap
 * window ends for every code, and the band whose centre is nearest 3.2 GHz
 set near = 0
 set distance = 1e12
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   alterparam vc = 0.4
   reset
-  tran 1p 12n 7n 6.25p
+  tran 1p 10n 6n 6.25p
   let vd = v(tankp) - v(tankn)
   wrdata bank_c{$code}_lo.txt vd
   meas tran ta when vd=0 rise=2
@@ -59,7 +60,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set flow = $&fcode
   alterparam vc = 1.4
   reset
-  tran 1p 12n 7n 6.25p
+  tran 1p 10n 6n 6.25p
   let vd = v(tankp) - v(tankn)
   wrdata bank_c{$code}_hi.txt vd
   meas tran ta when vd=0 rise=2
@@ -77,9 +78,10 @@ alterparam code = $near
 foreach vv 0.55 0.725 0.9 1.075 1.25
   alterparam vc = $vv
   reset
-  tran 1p 12n 7n 6.25p
+  tran 1p 10n 6n 6.25p
   let vd = v(tankp) - v(tankn)
   wrdata kvco_{$vv}.txt vd
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

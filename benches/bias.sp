@@ -97,6 +97,12 @@ let cmp = i(vp_cmp)
 let cpamp = i(vp_cpamp)
 let icp = i(vp_icp)
 wrdata bias_pin.txt vco div cmp cpamp icp
+
+* preset voltage over the junction range, from the pinned copy
+dc temp -40 125 5
+let mid = v(pin_vmid)
+wrdata bias_temp.txt mid
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

@@ -20,12 +20,12 @@ xfastinv fastin vss vss vdd vdd fast sky130_fd_sc_hd__inv_2
 xslowinv slowin vss vss vdd vdd slow sky130_fd_sc_hd__inv_2
 
 * from the top rail, asking down
-xpfd_t vdd vss ref fast up_t upb_t dn_t dnb_t pd pfd
+xpfd_t vdd vss ref fast up_t upb_t dn_t dnb_t wide_t pd pfd
 xcp_t vdd vss up_t upb_t dn_t dnb_t icp_t iba_t vmid preset pd vctrl_t cp
 xlpf_t vctrl_t vss lpf
 
 * from the bottom rail, asking up
-xpfd_b vdd vss ref slow up_b upb_b dn_b dnb_b pd pfd
+xpfd_b vdd vss ref slow up_b upb_b dn_b dnb_b wide_b pd pfd
 xcp_b vdd vss up_b upb_b dn_b dnb_b icp_b iba_b vmid preset pd vctrl_b cp
 xlpf_b vctrl_b vss lpf
 
@@ -41,6 +41,8 @@ cw_up_b up_b vss 3f
 cw_upb_b upb_b vss 3f
 cw_dn_b dn_b vss 3f
 cw_dnb_b dnb_b vss 3f
+cw_wide_t wide_t vss 10f
+cw_wide_b wide_b vss 10f
 cw_vctrl_t vctrl_t vss 15f
 cw_vctrl_b vctrl_b vss 15f
 

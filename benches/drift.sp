@@ -1,26 +1,32 @@
-drift: band calibrated at one end of the temperature range, held across it
+drift: band found at one end of the temperature range at vmid, held across it
 .include ../cells/coil.spice
 
-.param code=8 vc=0.9
+.param code=16 vc=0.9
 
-* supplies and fixture
+* supplies; the bias cell gives the oscillator its current and the preset voltage vmid
 vdda vdda 0 {vdd}
-iib vdda ib 100u
 vpd pd 0 0
 vctrl vctrl 0 {vc}
 vband0 band0 0 {vdd*(code - 2*floor(code/2))}
 vband1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vband2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vband3 band3 0 {vdd*floor(code/8)}
+vband3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vband4 band4 0 {vdd*floor(code/16)}
 vamp0 amp0 0 0
 vamp1 amp1 0 0
 vamp2 amp2 0 0
 vamp3 amp3 0 {vdd}
 
-xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 amp0 amp1 amp2 amp3 ib pd vco_core
+xbias vdda 0 pd ib 0 0 0 0 vmid bias
+xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd vco_core
 xcoil tankp tankn 0 coil
 cw_tankp tankp 0 6f
 cw_tankn tankn 0 6f
+cw_ib ib 0 20f
+cw_vmid vmid 0 30f
+
+* pump amplifier input on vmid
+xvmid_load 0 vmid 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * div2 clock pair stand-in
 vdivs divs 0 0.35
@@ -43,8 +49,8 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* the deck overrides the corner's temperature on purpose, after every reset, to calibrate
-* at one end of the range and hold the band at the other (process and supply stay the corner's)
+* the deck overrides the corner's temperature on purpose, after every reset, to find
+* the band at one end of the range and hold it at the other (process and supply stay the corner's)
 foreach cal -40 125
   if $cal < 0
     set other = 125
@@ -54,21 +60,56 @@ foreach cal -40 125
     set tag = hot
   end
 
-  * band whose 0.9 V frequency is nearest 3.2 GHz at the calibration temperature
-  set near = 0
-  set distance = 1e12
-  alterparam vc = 0.9
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam code = $code
+  * preset voltage at both ends
+  foreach held $cal $other
+    reset
+    option temp=$held
+    op
+    let vm = v(vmid)
+    echo "$&vm" > vmid_t{$held}.txt
+  end
+  reset
+  option temp=$cal
+  op
+  let vm = v(vmid)
+  set preset = $&vm
+  alterparam vc = $preset
+
+  * binary search at vmid for the highest code below 3.2 GHz, then the nearer of it and the next code up
+  set found = 0
+  foreach weight 16 8 4 2 1
+    let trialv = $found + $weight
+    set trial = $&trialv
+    alterparam code = $trial
     reset
     option temp=$cal
-    tran 1p 12n 7n 6.25p
+    tran 1p 10n 6n 6.25p
+    let vd = v(tankp) - v(tankn)
+    meas tran ta when vd=0 rise=2
+    meas tran tb when vd=0 rise=10
+    let fcode = 8/(tb - ta)
+    if fcode < 3.2e9
+      set found = $trial
+    end
+  end
+  set near = $found
+  set distance = 1e12
+  let abovev = $found + 1
+  set above = $&abovev
+  if $found = 31
+    set above = 31
+  end
+  foreach trial $found $above
+    alterparam code = $trial
+    reset
+    option temp=$cal
+    tran 1p 10n 6n 6.25p
     let vd = v(tankp) - v(tankn)
     meas tran ta when vd=0 rise=2
     meas tran tb when vd=0 rise=10
     let fcode = abs(8/(tb - ta) - 3.2e9)
     if fcode < $distance
-      set near = $code
+      set near = $trial
       set distance = $&fcode
     end
   end
@@ -77,15 +118,16 @@ foreach cal -40 125
 
   * control voltage sweep in that band at both temperatures
   foreach held $cal $other
-    foreach vv 0.2 0.4 0.65 0.9 1.15 1.4 1.6
+    foreach vv 0.2 0.45 0.7 0.95 1.2 1.45 1.7
       alterparam vc = $vv
       reset
       option temp=$held
-      tran 1p 12n 7n 6.25p
+      tran 1p 10n 6n 6.25p
       let vd = v(tankp) - v(tankn)
       wrdata drift_cal{$cal}_t{$held}_v{$vv}.txt vd
     end
   end
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,6 +1,9 @@
 pfd_cp: charge per reference cycle against phase offset
 
-.param off=0 vc=0.9 static_off=0
+* cycles 0 to 3 put fb 50 ps early, late, early and late, and cycle 0 only settles the pump
+* cycles 4 to 6 of the 0.9 V run put fb 2 ns late, on time and 2 ns early for wide_pulse
+.param vc=0.9 static_off=0
+.param o0=-50p o1=50p o2=-50p o3=50p o4=2n o5=0 o6=-2n
 
 * supplies and fixture
 vdd vdd 0 {vdd}
@@ -12,23 +15,49 @@ iicp vdd icp_ref 100u
 iamp vdd ib_cpamp 20u
 vfix vctrl 0 {vc}
 
+* the detector is held clear for the first nanosecond, so that no start-up pulse upsets the pump
+vpdpfd pdpfd 0 pwl(0 {vdd} 0.9n {vdd} 1n 0)
+
 * 100 MHz clocks, 100 ps edges, one kit inverter each
 vrefin refin 0 pulse({vdd} 0 2n 100p 100p 4.9n 10n)
-vfbin fbin 0 pulse({vdd} 0 {2n+off} 100p 100p 4.9n 10n)
+vfbin fbin 0 pwl(0 {vdd}
++ {2n+o0} {vdd} {2.1n+o0} 0 {7n+o0} 0 {7.1n+o0} {vdd}
++ {12n+o1} {vdd} {12.1n+o1} 0 {17n+o1} 0 {17.1n+o1} {vdd}
++ {22n+o2} {vdd} {22.1n+o2} 0 {27n+o2} 0 {27.1n+o2} {vdd}
++ {32n+o3} {vdd} {32.1n+o3} 0 {37n+o3} 0 {37.1n+o3} {vdd}
++ {42n+o4} {vdd} {42.1n+o4} 0 {47n+o4} 0 {47.1n+o4} {vdd}
++ {52n+o5} {vdd} {52.1n+o5} 0 {57n+o5} 0 {57.1n+o5} {vdd}
++ {62n+o6} {vdd} {62.1n+o6} 0 {67n+o6} 0 {67.1n+o6} {vdd})
 xrefinv refin vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
 xfbinv fbin vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 
-xpfd vdd vss ref fb up upb dn dnb pd pfd
+* time-step marks every 20 ps over the pulses and every 50 ps over the wide-pulse delay line
+* with 50 ps steps and no marks the flops' edges land several ps off, and 10 ps steps throughout cost twice the time
+vmarks marks 0 pwl(0n 0 1.9n 0 1.92n 0 1.94n 0 1.96n 0 1.98n 0 2n 0 2.02n 0 2.04n 0 2.06n 0 2.08n 0
++ 2.1n 0 2.12n 0 2.14n 0 2.16n 0 2.18n 0 2.2n 0 2.22n 0 2.24n 0 2.26n 0 2.28n 0 2.3n 0 2.32n 0
++ 2.34n 0 2.36n 0 2.38n 0 2.4n 0 2.42n 0 2.44n 0 2.46n 0 2.48n 0 2.5n 0 2.52n 0 2.54n 0 2.56n 0
++ 2.58n 0 2.6n 0 2.62n 0 2.64n 0 2.66n 0 2.68n 0 2.7n 0 2.72n 0 2.74n 0 2.76n 0 2.78n 0 2.8n 0
++ 2.82n 0 2.84n 0 2.86n 0 2.88n 0 2.9n 0 2.92n 0 2.94n 0 2.96n 0 2.98n 0 3n 0 3.02n 0 3.04n 0
++ 3.06n 0 3.08n 0 3.1n 0 3.12n 0 3.14n 0 3.16n 0 3.18n 0 3.2n 0 3.22n 0 3.24n 0 3.26n 0 3.28n 0
++ 3.3n 0 3.35n 0 3.4n 0 3.45n 0 3.5n 0 3.55n 0 3.6n 0 3.65n 0 3.7n 0 3.75n 0 3.8n 0 3.85n 0 3.9n 0
++ 3.95n 0 4n 0 4.05n 0 4.1n 0 10n 0) r=0
+rmarks marks 0 1k
+
+xpfd vdd vss ref fb up upb dn dnb wide_pulse pdpfd pfd
 xcp vdd vss up upb dn dnb icp_ref ib_cpamp vmid preset pd vctrl cp
 
+* the logic's synchroniser flop takes wide_pulse
+vpdb pdb 0 {vdd}
+xsync wide_pulse vdd pdb vss vss vdd vdd wide_sync sky130_fd_sc_hd__dfrtp_1
+
 * wire loads between blocks, as in pll_core
-* fb gets the same load as ref so that the fixture adds no skew of its own
 cw_ref ref vss 20f
 cw_fb fb vss 20f
 cw_up up vss 3f
 cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
+cw_wide_pulse wide_pulse vss 10f
 cw_ib_cpamp ib_cpamp vss 20f
 cw_icp_ref icp_ref vss 20f
 
@@ -51,7 +80,8 @@ set wr_vecnames
 option method=trap
 
 * current match over the control window
-dc vhold 0.4 1.4 0.05
+dc vhold 0.4 1.4 0.2
+rusage time > pfd_cp_cpu.txt
 let iup = i(vupalone)
 let inet = i(vupdown)
 wrdata pfd_cp_match.txt iup inet
@@ -61,31 +91,24 @@ setplot const
 alterparam static_off = 1
 
 * no filter, because an ideal source holds vctrl
-let volts = vector(5)
+let volts = vector(3)
 let volts[0] = 0.4
-let volts[1] = 0.55
-let volts[2] = 0.9
-let volts[3] = 1.25
-let volts[4] = 1.4
-let offsets = vector(3)
-let offsets[0] = -60p
-let offsets[1] = 0
-let offsets[2] = 60p
+let volts[1] = 0.9
+let volts[2] = 1.4
 
 let iv = 0
-while iv < 5
-  let io = 0
-  while io < 3
-    let vnow = volts[iv]
-    let onow = offsets[io]
-    alterparam vc = $&vnow
-    alterparam off = $&onow
-    reset
-    tran 10p 28n 0 10p
-    let ifix = i(vfix)
-    wrdata pfd_cp_{$&iv}_{$&io}.txt ifix v(up) v(dn) v(ref) v(fb)
-    let io = io + 1
+while iv < 3
+  let vnow = volts[iv]
+  alterparam vc = $&vnow
+  let stop = 39n
+  if iv = 1
+    let stop = 68.5n
   end
+  reset
+  tran 10p $&stop 0 200p
+  rusage time >> pfd_cp_cpu.txt
+  let ifix = i(vfix)
+  wrdata pfd_cp_{$&iv}.txt ifix v(up) v(dn) v(ref) v(fb) v(wide_pulse) v(xpfd.any_b) v(xpfd.wide_d)
   let iv = iv + 1
 end
 .endc

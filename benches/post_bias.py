@@ -14,6 +14,7 @@ RELEASE_FINAL = (5.8e-6, 5.95e-6)
 OUTPUTS = ["vco", "div", "cmp", "cpamp", "icp", "mid"]
 PIN_WINDOWS = {"pin_error_pct": (0.6, 1.0), "pin_error_wide_pct": (0.6, 1.2)}
 PIN_REFERENCE = 0.8
+JUNCTION = (-40.0, 27.0, 125.0)
 
 
 def settle_time(t, value, start, final_window):
@@ -29,6 +30,20 @@ def settle_time(t, value, start, final_window):
     if error[-1] > 0 or entries.size == 0:
         raise measure.MeasureError("output never settles inside 2 %")
     return float(entries[-1] - start)
+
+
+def preset_over_temperature(data):
+    """vmid at the junction range's ends and at room temperature, and its mean slope in mV/C."""
+    names = list(data)
+    if len(names) < 2 or "mid" not in data:
+        raise measure.MeasureError("the temperature sweep has no vmid column")
+    temp, mid = data[names[0]], data["mid"]
+    if temp.size < 2 or np.any(np.diff(temp) <= 0):
+        raise measure.MeasureError("the temperature sweep does not rise")
+    if temp[0] > JUNCTION[0] + 1e-6 or temp[-1] < JUNCTION[-1] - 1e-6:
+        raise measure.MeasureError(f"the temperature sweep spans {temp[0]:g} to {temp[-1]:g} C, short of the junction range")
+    cold, room, hot = (float(np.interp(point, temp, mid)) for point in JUNCTION)
+    return cold, room, hot, 1e3 * (hot - cold) / (JUNCTION[-1] - JUNCTION[0])
 
 
 def main():
@@ -54,6 +69,12 @@ def main():
             reference = np.interp(PIN_REFERENCE, pin, current)
             errors.append(100.0 * (current[inside] / reference - 1.0))
         print(f"{figure} = {measure.worst(np.concatenate(errors)):.3f}")
+
+    cold, room, hot, slope = preset_over_temperature(measure.read_wrdata(folder / "bias_temp.txt"))
+    print(f"vmid_cold_v = {cold:.4f}")
+    print(f"vmid_room_v = {room:.4f}")
+    print(f"vmid_hot_v = {hot:.4f}")
+    print(f"vmid_slope_mv_c = {slope:.4f}")
 
 
 if __name__ == "__main__":

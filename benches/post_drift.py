@@ -1,4 +1,4 @@
-"""Control voltage after a temperature swing with the calibrated band held."""
+"""Control voltage after a temperature swing with the band found at vmid held."""
 
 import os
 import re
@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ventankpll import measure  # noqa: E402
 
 TARGET_HZ = 3.2e9
-SETTLED = 8e-9
-LANDING = (0.55, 1.25)
+SETTLED = 7e-9
+LANDING = 0.21
 WINDOW = (0.4, 1.4)
 
 
@@ -42,19 +42,42 @@ def lock_voltage(volts, frequency):
     return volts[end][0] + (TARGET_HZ - frequency[end][0]) / slope
 
 
+def preset(folder, temp):
+    """vmid of the bias cell at one temperature, as the deck wrote it."""
+    words = (folder / f"vmid_t{temp}.txt").read_text().split()
+    if len(words) != 1:
+        raise measure.MeasureError(f"vmid at {temp} C is not one number: {' '.join(words)[:40]!r}")
+    try:
+        volts = float(words[0])
+    except ValueError:
+        raise measure.MeasureError(f"vmid at {temp} C is not a number: {words[0]!r}") from None
+    if not 0.0 < volts < 2.0:
+        raise measure.MeasureError(f"vmid at {temp} C is {volts} V, outside any supply")
+    return volts
+
+
+def window_margin(volts):
+    return min(volts - WINDOW[0], WINDOW[1] - volts)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    figures = {}
+    figures = {"vmid_cold_v": preset(folder, -40), "vmid_hot_v": preset(folder, 125)}
     for cal, other, name in ((-40, 125, "warm"), (125, -40, "cool")):
+        centre = preset(folder, cal)
         at_cal = lock_voltage(*sweep(folder, cal, cal))
         after = lock_voltage(*sweep(folder, cal, other))
         shift = after - at_cal
-        edge = LANDING[1] + shift if shift > 0 else LANDING[0] + shift
+
+        # a landing anywhere within vmid +/- LANDING moves by the same shift
+        low = centre - LANDING + shift
+        high = centre + LANDING + shift
         figures[f"vctrl_cal_{name}_v"] = at_cal
         figures[f"vctrl_after_{name}_v"] = after
         figures[f"vctrl_shift_{name}_v"] = shift
-        figures[f"vctrl_edge_after_{name}_v"] = edge
-        figures[f"window_margin_{name}_v"] = min(edge - WINDOW[0], WINDOW[1] - edge)
+        figures[f"landing_{name}_v"] = at_cal - centre
+        figures[f"landed_margin_{name}_v"] = window_margin(after)
+        figures[f"window_margin_{name}_v"] = min(window_margin(low), window_margin(high))
 
     volts, cold = sweep(folder, -40, -40)
     _, hot = sweep(folder, -40, 125)

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -7,20 +8,41 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ventankpll import measure  # noqa: E402
 
-VOLTS = [0.4, 0.55, 0.9, 1.25, 1.4]
-OFFSETS = 3
-WINDOW = (17e-9, 27e-9)
+VOLTS = [0.4, 0.9, 1.4]
+WIDE_RUN = 1
+PERIOD = 10e-9
+EDGE = 2e-9
+CYCLES = 4
+WIDE_CYCLES = 7
+# a charge change of more than this share of the step between offsets (2 ps of phase) is not settled
+SETTLE = 0.02
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 half = vdd / 2
 
 
-def cycle(index_volt, index_offset):
-    data = measure.read_wrdata(folder / f"pfd_cp_{index_volt}_{index_offset}.txt")
-    keep = (data["time"] >= WINDOW[0]) & (data["time"] <= WINDOW[1])
-    t = data["time"][keep]
-    wave = {name: values[keep] for name, values in data.items()}
+class Unsettled(measure.MeasureError):
+    """Charge per cycle still moving between two cycles at the same offset."""
+
+
+def read_run(index_volt):
+    return measure.read_wrdata(folder / f"pfd_cp_{index_volt}.txt")
+
+
+def window(data, index_cycle):
+    # from 1 ns before the reference edge to 1 ns before the next one
+    start = index_cycle * PERIOD + EDGE - 3e-9
+    keep = (data["time"] >= start) & (data["time"] <= start + PERIOD)
+    return data["time"][keep], {name: values[keep] for name, values in data.items()}
+
+
+def level(data, name, time):
+    return float(np.interp(time, data["time"], data[name]))
+
+
+def cycle(data, index_cycle):
+    t, wave = window(data, index_cycle)
 
     # offset at the detector's own inputs, positive when fb lags
     ref_edge = measure.crossings(t, wave["v(ref)"], half, "rise")
@@ -38,34 +60,85 @@ def cycle(index_volt, index_offset):
     return offset, charge, pulsed, overlap
 
 
+def static_error(points):
+    """Zero of the charge between the last two cycles, once cycles 1 and 3 at one offset agree."""
+    (_, late_first), (x_early, early), (x_late, late) = [(point[0], point[1]) for point in points[1:4]]
+    step = late - early
+    if not step > 0:
+        raise measure.MeasureError(f"charge does not rise with fb lag ({early:.3e} C, then {late:.3e} C)")
+    if abs(late - late_first) > SETTLE * step:
+        raise Unsettled(f"charge per cycle moved from {late_first:.4e} C to {late:.4e} C at one offset")
+    return x_early - early * (x_late - x_early) / step
+
+
+def threshold(data):
+    # delay line from the start of a 2 ns pulse at the nor to the flop's data input
+    start = 4 * PERIOD
+    falls = measure.crossings(data["time"], data["v(xpfd.any_b)"], half, "fall")
+    rises = measure.crossings(data["time"], data["v(xpfd.wide_d)"], half, "rise")
+    falls, rises = falls[falls > start], rises[rises > start]
+    if not len(falls) or not len(rises):
+        raise measure.MeasureError("no wide pulse reached the delay line's end")
+    return rises[0] - falls[0]
+
+
+def cpu_seconds():
+    path = folder / "pfd_cp_cpu.txt"
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing")
+    times = re.findall(r"Total analysis time \(seconds\) = (\S+)", path.read_text())
+    if len(times) != 1 + len(VOLTS):
+        raise measure.MeasureError(f"{path} holds {len(times)} analysis times, not {1 + len(VOLTS)}")
+    return sum(float(value) for value in times)
+
+
 spe = {}
 pulses = True
-overlap = None
+overlap = 0.0
+wide_at_lock = 0
 for index_volt, volt in enumerate(VOLTS):
-    points = [cycle(index_volt, index_offset) for index_offset in range(OFFSETS)]
-    offsets = np.array([point[0] for point in points])
-    charges = np.array([point[1] for point in points])
-    order = np.argsort(offsets)
-    try:
-        spe[volt] = measure.zero_crossing(offsets[order], charges[order])
-    except measure.MeasureError:
-        # no sign change inside the sweep: extrapolate the straight line, which still fails the row
-        slope, intercept = np.polyfit(offsets, charges, 1)
-        spe[volt] = -intercept / slope
+    data = read_run(index_volt)
+    count = WIDE_CYCLES if index_volt == WIDE_RUN else CYCLES
+    points = [cycle(data, index_cycle) for index_cycle in range(count)]
     pulses = pulses and all(point[2] for point in points)
-    if volt == 0.9:
-        overlap = points[OFFSETS // 2][3]
+    if pulses:
+        spe[volt] = static_error(points[:CYCLES])
+    overlap = max([overlap] + [point[3] for point in points[1:CYCLES]])
+
+    lock = np.concatenate([window(data, index_cycle)[1]["v(wide_pulse)"] for index_cycle in range(1, CYCLES)])
+    wide_at_lock = max(wide_at_lock, int(lock.max() > half))
+
+    if index_volt == WIDE_RUN:
+        # sampled 6 ns after each reference edge, between one pulse's end and the next
+        late, settled, early = (level(data, "v(wide_pulse)", index_cycle * PERIOD + EDGE + 6e-9) > half
+                                for index_cycle in range(CYCLES, WIDE_CYCLES))
+        wide_late, wide_early = int(late), int(early)
+        wide_at_lock = max(wide_at_lock, int(settled))
+        wide_run = data
 
 match = measure.read_wrdata(folder / "pfd_cp_match.txt")
 scale = next(iter(match))
 inside = (match[scale] > 0.4 - 1e-6) & (match[scale] < 1.4 + 1e-6)
 mismatch = np.abs(match["inet"][inside]) / match["iup"][inside] * 100
 icp = np.interp(0.9, match[scale], match["iup"])
+cpu = cpu_seconds()
 
-print(f"spe_ps = {max(abs(value) for value in spe.values()) * 1e12:.2f}")
-for volt in VOLTS:
-    print(f"spe_{str(volt).replace('.', 'p')}_ps = {spe[volt] * 1e12:.2f}")
+# without every pulse the charge and the delay line say nothing, so their rows go unmeasured
+if pulses:
+    wide_threshold = threshold(wide_run)
+    print(f"spe_ps = {max(abs(value) for value in spe.values()) * 1e12:.2f}")
+    for volt in VOLTS:
+        print(f"spe_{str(volt).replace('.', 'p')}_ps = {spe[volt] * 1e12:.2f}")
+else:
+    print("up or dn missed a pulse, so neither the phase error nor the threshold is printed", file=sys.stderr)
 print(f"mismatch_pct = {mismatch.max():.3f}")
 print(f"icp_ua = {icp * 1e6:.2f}")
 print(f"overlap_ns = {overlap * 1e9:.3f}")
 print(f"pulses_ok = {int(pulses)}")
+if pulses:
+    print(f"wide_threshold_ns = {wide_threshold * 1e9:.3f}")
+    print(f"wide_margin_ns = {(wide_threshold - 2 * overlap) * 1e9:.3f}")
+print(f"wide_at_lock = {wide_at_lock}")
+print(f"wide_late = {wide_late}")
+print(f"wide_early = {wide_early}")
+print(f"cpu_s = {cpu:.1f}")

@@ -12,13 +12,14 @@ vctrl vctrl 0 0.9
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
-vband3 band3 0 {vdd}
+vband3 band3 0 0
+vband4 band4 0 {vdd}
 vamp0 amp0 0 {vdd*(acode - 2*floor(acode/2))}
 vamp1 amp1 0 {vdd*(floor(acode/2) - 2*floor(acode/4))}
 vamp2 amp2 0 {vdd*(floor(acode/4) - 2*floor(acode/8))}
 vamp3 amp3 0 {vdd*floor(acode/8)}
 
-xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 amp0 amp1 amp2 amp3 ib pd vco_core
+xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd vco_core
 xcoil tankp tankn 0 coil
 
 * the 2 fF route imbalance is what starts the oscillator from the ib ramp
@@ -78,5 +79,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let supply = v(vdda)
   wrdata amp_{$code}.txt vd cm power supply
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -129,15 +129,15 @@ C {lab_pin.sym} 1220 270 0 0 {name=l52 lab=bpr}
 C {lab_pin.sym} 1180 240 0 0 {name=l53 lab=pdb}
 C {lab_pin.sym} 1220 210 0 0 {name=l54 lab=vdda}
 C {lab_pin.sym} 1220 240 0 0 {name=l55 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 240 0 0 {name=M14 L=2 W=8 nf=1 mult=10
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 240 0 0 {name=M14 L=2 W=8 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 270 0 0 {name=l56 lab=ib_vco}
-C {lab_pin.sym} 1420 240 0 0 {name=l57 lab=bp}
+C {lab_pin.sym} 1420 240 0 0 {name=l57 lab=bpr}
 C {lab_pin.sym} 1460 210 0 0 {name=l58 lab=vdda}
 C {lab_pin.sym} 1460 240 0 0 {name=l59 lab=vdda}
-T {10 units, 100 uA} 1380 160 0 0 0.2 0.2 {}
+T {10 v/r units, 120 uA that barely moves with temperature, so the tank's drift stays small} 1380 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 240 0 0 {name=M15 L=2 W=8 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,11 +176,11 @@ C {lab_pin.sym} 500 480 0 0 {name=l75 lab=vdda}
 T {wide so its drop is negligible} 420 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 480 0 0 {name=R2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 450 0 0 {name=l76 lab=dtop}
-C {lab_pin.sym} 720 510 0 0 {name=l77 lab=vmid}
+C {lab_pin.sym} 720 510 0 0 {name=l77 lab=vref}
 C {lab_pin.sym} 700 480 0 0 {name=l78 lab=vss}
-T {equal halves, about 3 uA} 660 400 0 0 0.2 0.2 {}
+T {equal halves, about 3 uA, set the v/r reference at vdda/2} 660 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 480 0 0 {name=R3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 960 450 0 0 {name=l79 lab=vmid}
+C {lab_pin.sym} 960 450 0 0 {name=l79 lab=vref}
 C {lab_pin.sym} 960 510 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} 940 480 0 0 {name=l81 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
@@ -210,7 +210,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 690 0 0 {name=l92 lab=bpr}
-C {lab_pin.sym} -20 720 0 0 {name=l93 lab=vmid}
+C {lab_pin.sym} -20 720 0 0 {name=l93 lab=vref}
 C {lab_pin.sym} 20 750 0 0 {name=l94 lab=tail}
 C {lab_pin.sym} 20 720 0 0 {name=l95 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 720 0 0 {name=M22 L=1 W=4 nf=1 mult=1
@@ -278,3 +278,28 @@ C {lab_pin.sym} 960 990 0 0 {name=l128 lab=vss}
 C {capa.sym} 1200 960 0 0 {name=cw_pdb value=4f}
 C {lab_pin.sym} 1200 930 0 0 {name=l129 lab=pdb}
 C {lab_pin.sym} 1200 990 0 0 {name=l130 lab=vss}
+T {one unit into the divider adds 0.57 V that rises with temperature} 1380 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1200 0 0 {name=M26 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1230 0 0 {name=l131 lab=vmid}
+C {lab_pin.sym} 1420 1200 0 0 {name=l132 lab=bp}
+C {lab_pin.sym} 1460 1170 0 0 {name=l133 lab=vdda}
+C {lab_pin.sym} 1460 1200 0 0 {name=l134 lab=vdda}
+T {vmid divider sets 0.33 V, 54 k thevenin} 1620 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1200 0 0 {name=R5 W=0.35 L=302 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1170 0 0 {name=l135 lab=dtop}
+C {lab_pin.sym} 1680 1230 0 0 {name=l136 lab=vmid}
+C {lab_pin.sym} 1660 1200 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1920 1200 0 0 {name=R6 W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 1170 0 0 {name=l138 lab=vmid}
+C {lab_pin.sym} 1920 1230 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1900 1200 0 0 {name=l140 lab=vss}
+T {quiets the v/r reference} 2100 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1200 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2160 1170 0 0 {name=l141 lab=vref}
+C {lab_pin.sym} 2160 1230 0 0 {name=l142 lab=vss}
+C {capa.sym} 2400 1200 0 0 {name=cw_vref value=4f}
+C {lab_pin.sym} 2400 1170 0 0 {name=l143 lab=vref}
+C {lab_pin.sym} 2400 1230 0 0 {name=l144 lab=vss}

@@ -12,8 +12,9 @@ C {opin.sym} -200 -320 0 0 {name=p5 lab=up}
 C {opin.sym} -200 -300 0 0 {name=p6 lab=upb}
 C {opin.sym} -200 -280 0 0 {name=p7 lab=dn}
 C {opin.sym} -200 -260 0 0 {name=p8 lab=dnb}
-C {ipin.sym} -200 -240 0 0 {name=p9 lab=pd}
-T {state flops} 340 -110 0 0 0.25 0.25 {}
+C {opin.sym} -200 -240 0 0 {name=p10 lab=wide_pulse}
+C {ipin.sym} -200 -220 0 0 {name=p9 lab=pd}
+T {state flops, three in parallel on each side to average their clock-to-q mismatch} 340 -110 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfrtp_1.sym} 400 0 0 0 {name=xup VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 310 -20 0 0 {name=l1 lab=ref}
 C {lab_pin.sym} 310 0 0 0 {name=l2 lab=vddd}
@@ -24,47 +25,32 @@ C {lab_pin.sym} 790 -20 0 0 {name=l5 lab=fb}
 C {lab_pin.sym} 790 0 0 0 {name=l6 lab=vddd}
 C {lab_pin.sym} 790 20 0 0 {name=l7 lab=rstb}
 C {lab_pin.sym} 970 -20 0 0 {name=l8 lab=qdn}
-T {reset path, the least delay that clears both flops} 340 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 400 240 0 0 {name=xnand VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfrtp_1.sym} 1360 0 0 0 {name=xup2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1270 -20 0 0 {name=l301 lab=ref}
+C {lab_pin.sym} 1270 0 0 0 {name=l302 lab=vddd}
+C {lab_pin.sym} 1270 20 0 0 {name=l303 lab=rstb}
+C {lab_pin.sym} 1450 -20 0 0 {name=l304 lab=qup}
+C {sky130_stdcells/dfrtp_1.sym} 1840 0 0 0 {name=xup3 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1750 -20 0 0 {name=l305 lab=ref}
+C {lab_pin.sym} 1750 0 0 0 {name=l306 lab=vddd}
+C {lab_pin.sym} 1750 20 0 0 {name=l307 lab=rstb}
+C {lab_pin.sym} 1930 -20 0 0 {name=l308 lab=qup}
+C {sky130_stdcells/dfrtp_1.sym} 2320 0 0 0 {name=xdn2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2230 -20 0 0 {name=l309 lab=fb}
+C {lab_pin.sym} 2230 0 0 0 {name=l310 lab=vddd}
+C {lab_pin.sym} 2230 20 0 0 {name=l311 lab=rstb}
+C {lab_pin.sym} 2410 -20 0 0 {name=l312 lab=qdn}
+C {sky130_stdcells/dfrtp_1.sym} 2800 0 0 0 {name=xdn3 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2710 -20 0 0 {name=l313 lab=fb}
+C {lab_pin.sym} 2710 0 0 0 {name=l314 lab=vddd}
+C {lab_pin.sym} 2710 20 0 0 {name=l315 lab=rstb}
+C {lab_pin.sym} 2890 -20 0 0 {name=l316 lab=qdn}
+T {reset gate, one and-or-invert stage so the overlap is the least that clears all six flops} 340 130 0 0 0.25 0.25 {}
+C {sky130_stdcells/a21oi_2.sym} 420 260 0 0 {name=xreset VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 220 0 0 {name=l9 lab=qup}
 C {lab_pin.sym} 340 260 0 0 {name=l10 lab=qdn}
-C {lab_pin.sym} 460 240 0 0 {name=l11 lab=both_b}
-C {sky130_stdcells/inv_1.sym} 880 240 0 0 {name=xinv VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 840 240 0 0 {name=l12 lab=both_b}
-C {lab_pin.sym} 920 240 0 0 {name=l13 lab=both}
-T {nor with pd into RESET_B, 2/1 for two flop loads} 340 370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPR1 L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 450 0 0 {name=l14 lab=vddd}
-C {lab_pin.sym} 420 510 0 0 {name=l15 lab=rst_mid}
-C {lab_pin.sym} 380 480 0 0 {name=l16 lab=pd}
-C {lab_pin.sym} 420 480 0 0 {name=l17 lab=vddd}
-C {sky130_fd_pr/pfet_01v8.sym} 640 480 0 0 {name=MPR2 L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 450 0 0 {name=l18 lab=rst_mid}
-C {lab_pin.sym} 660 510 0 0 {name=l19 lab=rstb}
-C {lab_pin.sym} 620 480 0 0 {name=l20 lab=both}
-C {lab_pin.sym} 660 480 0 0 {name=l21 lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 480 0 0 {name=MNR1 L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 450 0 0 {name=l22 lab=rstb}
-C {lab_pin.sym} 900 510 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 860 480 0 0 {name=l24 lab=both}
-C {lab_pin.sym} 900 480 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 480 0 0 {name=MNR2 L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 450 0 0 {name=l26 lab=rstb}
-C {lab_pin.sym} 1140 510 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1100 480 0 0 {name=l28 lab=pd}
-C {lab_pin.sym} 1140 480 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 340 300 0 0 {name=l11 lab=pd}
+C {lab_pin.sym} 500 260 0 0 {name=l12 lab=rstb}
 T {up true path, weak pmos so the pair crosses low} 340 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MPUA L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -207,9 +193,35 @@ C {lab_pin.sym} 640 1710 0 0 {name=l97 lab=vss}
 C {capa.sym} 880 1680 0 0 {name=cw_qdn value=1f}
 C {lab_pin.sym} 880 1650 0 0 {name=l98 lab=qdn}
 C {lab_pin.sym} 880 1710 0 0 {name=l99 lab=vss}
-C {capa.sym} 1120 1680 0 0 {name=cw_both_b value=0.5f}
-C {lab_pin.sym} 1120 1650 0 0 {name=l100 lab=both_b}
-C {lab_pin.sym} 1120 1710 0 0 {name=l101 lab=vss}
-C {capa.sym} 1360 1680 0 0 {name=cw_both value=0.5f}
-C {lab_pin.sym} 1360 1650 0 0 {name=l102 lab=both}
-C {lab_pin.sym} 1360 1710 0 0 {name=l103 lab=vss}
+T {wide pulse, the flop samples the delayed pulse at the pulse's end} 340 1810 0 0 0.25 0.25 {}
+C {sky130_stdcells/nor2_1.sym} 400 1900 0 0 {name=xany VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 340 1880 0 0 {name=l201 lab=qup}
+C {lab_pin.sym} 340 1920 0 0 {name=l202 lab=qdn}
+C {lab_pin.sym} 460 1900 0 0 {name=l203 lab=any_b}
+T {replica of the reset gate} 580 1810 0 0 0.25 0.25 {}
+C {sky130_stdcells/a21oi_2.sym} 660 1900 0 0 {name=xrep VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 580 1860 0 0 {name=l204 lab=any_b}
+C {lab_pin.sym} 580 1900 0 0 {name=l205 lab=vddd}
+C {lab_pin.sym} 580 1940 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 740 1900 0 0 {name=l211 lab=rep3}
+T {margin, three delay gates so the threshold stays above twice the reset overlap at the slow corners} 340 1990 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 400 2040 0 0 {name=xdly1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 2040 0 0 {name=l212 lab=rep3}
+C {lab_pin.sym} 440 2040 0 0 {name=l213 lab=dly1}
+C {sky130_stdcells/dlygate4sd3_1.sym} 640 2040 0 0 {name=xdly2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 600 2040 0 0 {name=l214 lab=dly1}
+C {lab_pin.sym} 680 2040 0 0 {name=l215 lab=dly2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 880 2040 0 0 {name=xdly3 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 840 2040 0 0 {name=l230 lab=dly2}
+C {lab_pin.sym} 920 2040 0 0 {name=l231 lab=wide_d}
+C {sky130_stdcells/inv_1.sym} 400 2160 0 0 {name=xpdinv VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 2160 0 0 {name=l216 lab=pd}
+C {lab_pin.sym} 440 2160 0 0 {name=l217 lab=pdb}
+C {sky130_stdcells/dfrtp_1.sym} 880 2160 0 0 {name=xwide VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 790 2140 0 0 {name=l218 lab=any_b}
+C {lab_pin.sym} 790 2160 0 0 {name=l219 lab=wide_d}
+C {lab_pin.sym} 790 2180 0 0 {name=l220 lab=pdb}
+C {lab_pin.sym} 970 2140 0 0 {name=l221 lab=wide_pulse}
+C {capa.sym} 1360 2040 0 0 {name=cw_any_b value=1f}
+C {lab_pin.sym} 1360 2010 0 0 {name=l222 lab=any_b}
+C {lab_pin.sym} 1360 2070 0 0 {name=l223 lab=vss}

@@ -19,7 +19,7 @@ xout vddd vss clk1g6 ref bypass pd clk_out outbuf
 
 * feedback path
 xdiv16 vddd vss clk1g6 pd fb cnt div16
-xfbbuf fb vss vss vddd vddd fb_clk sky130_fd_sc_hd__buf_2
+xfbbuf fb vss vss vddd vddd fb_clk sky130_fd_sc_hd__buf_8
 xcntbuf cnt vss vss vddd vddd cnt_clk sky130_fd_sc_hd__buf_2
 
 * detector, pump and filter
@@ -34,7 +34,7 @@ cw_tankn tankn vss 6f
 cw_d2p d2p vss 3f
 cw_d2n d2n vss 3f
 cw_clk1g6 clk1g6 vss 15f
-cw_fb fb vss 12f
+cw_fb fb vss 20f
 cw_cnt cnt vss 12f
 cw_ref ref vss 20f
 cw_up up vss 3f

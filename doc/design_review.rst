@@ -19,7 +19,7 @@ First review
      - serious
      - A 256-cycle count of the 100 MHz feedback resolves 12.5 MHz, so the binary search can end a whole band low and the loop then needs 1.49 V (1.71 V after one misread count), outside the 0.4 to 1.4 V window. A band of about 60 MHz at 60 MHz/V also breaks the claim that two bands reach every frequency, while the 1 MHz overlap row still passes.
      - Bank span of about 6.5 % with steps of at most 28 MHz, counting on the 200 MHz stage of div16, a last 512-cycle count that keeps the nearer of the last two codes, Kvco of 60 to 100 MHz/V over 0.55 to 1.25 V, and an overlap design target of half a step plus 18 MHz.
-     - ``bank`` bench rows range_low, range_high and band_overlap at every corner, and the goal on ``bank.overlap_margin_mhz``. The model's landing voltage and the cocotb band-edge case are pending, because the model and the logic are not built yet.
+     - ``bank`` bench rows range_low, range_high and band_overlap at every corner, and the project row overlap_target on ``bank.overlap_margin_mhz``. The ``logic`` bench case ``band_boundary_sweep`` covers the band edge, and the ``model`` bench prints the landed lock voltage ``lock_voltage_v`` at every corner.
    * - DR2
      - serious
      - The detector's up/dn overlap is 0.40 to 0.65 ns at tt and up to 1.1 ns at the slow corner. With 5 to 10 % up/down mismatch the static phase error is 42 ps at tt and 63 to 160 ps at ss_hot, against 40 ps.
@@ -29,17 +29,17 @@ First review
      - serious
      - The first filter gave 2.18 MHz of closed-loop bandwidth, and 3.07 to 3.23 MHz at Kvco = 100 MHz/V and 1.89 V with the passive spread, above 2.8 MHz.
      - R = 32 kOhm, C1 = 14.3 pF and C2 = 0.95 pF at 100 uA, computed at the landed lock voltage.
-     - Pending: the model rows bandwidth and phase_margin need the model bench.
+     - ``model`` bench rows bandwidth and phase_margin at every corner, computed at the landed lock voltage.
    * - DR4
      - serious
      - A 32-cycle count accepts 3 to 6 % of frequency error, so in band hold with a code two bands off the loop slips a cycle each microsecond while ``lock`` sets and ``lost`` never does.
      - Lock and loss of lock read cycle slips from the running difference of counted feedback and reference cycles.
-     - Pending: cocotb cases of the control logic, which is not built yet.
+     - ``logic`` bench cases ``band_hold_wrong`` (code 20 held with the feedback near 100.46 MHz: ``lost`` sets, ``lock`` never asserts, and preset runs again before TRACK), ``no_lock_off_frequency`` and ``startup_lock``, rows logic_failures and logic_cases.
    * - DR5
      - serious
      - When the reference stops in lock the logic's clock stops too, so ``lock`` stays set while the output runs off frequency.
      - A watchdog on ``fb_clk`` clears ``lock`` and sets ``lost`` after eight feedback cycles with no reference edge.
-     - Pending: cocotb case of the control logic, which is not built yet.
+     - ``logic`` bench cases ``reference_stops`` (``lock`` falls and ``lost`` rises within 150 ns, ``lost`` stays in STATUS, and run mode searches again) and ``reset_without_reference`` (reset clears both with no ``ref_clk`` edge). The logic fault ``tests/faults/logic_watchdog_clock.patch`` clocks the watchdog from ``ref_clk``, and both cases catch it.
    * - DR6
      - moderate
      - The kit's ``dfrtp`` has an active-low RESET_B, so an AND of up and dn into it holds both flops clear and the pump never acts.
@@ -49,7 +49,7 @@ First review
      - moderate
      - The plan's own noise contributors integrate to 0.74 to 0.82 ps, not 0.6 ps.
      - Jitter target 0.8 ps with its breakdown by source, under the 1.5 ps limit.
-     - Pending: the model's jitter row and the phase-noise plot need the ISF and ``.noise`` runs.
+     - ``model`` bench row jitter (an estimate from the ISF and ``.noise``) with its breakdown by source, and the phase-noise-by-source plot ``doc/img/phase_noise.png``.
    * - DR8
      - moderate
      - From a 0.6 ns start the linear loop undershoots to -103 ps at cycle 37, so 40 cycles cannot show lock.
@@ -81,7 +81,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
    * - R2-2
      - In band hold with a band that cannot reach the target, the cycle-slip rule sets ``lock`` for most of the time, and in start-up the flag can rise while the loop is still settling, so the lock-time row can pass on the flag alone.
      - Rule for the logic: ``lock`` also needs the reference and feedback edges within about 1 ns for 128 consecutive cycles, and lock time is taken to the later of the flag and the model's phase error staying inside 100 ps.
-     - Pending: the control logic and the model are not built yet.
+     - The lock detector needs 128 consecutive cycles with ``wide_pulse`` low, and the start-up's lock time is taken to the later of ``lock`` and the model's phase error staying inside 100 ps (``tests/test_logic_runner.py``), row lock_time of the ``model`` bench.
    * - R2-3
      - One ``pd`` both powers the loop down and reaches ``outbuf``, so an output buffer that lets ``pd`` force its output low kills the reference-bypass clock.
      - ``outbuf`` truth table: ``bypass`` overrides ``pd``, and ``clk_out`` is held low only when ``pd`` = 1 and ``bypass`` = 0.
@@ -89,8 +89,48 @@ A second reading of the plan raised five cases. Each was checked with the shorte
    * - R2-4
      - In band hold the filter can charge to a rail. At vdda the replica's up source has no headroom, its second amplifier then sets the down current to zero, and nothing discharges the filter.
      - The replica branch sees vctrl clamped into the window, so the down current keeps its value out of the window. Rule for the logic: preset is applied for about 3 µs before every entry to TRACK.
-     - ``cp_rail`` bench goals ``recover_from_top_ns`` and ``recover_from_bottom_ns``. The logic's part is pending.
+     - ``cp_rail`` bench rows rail_recovery_top and rail_recovery_bottom. The logic presets for 300 cycles before TRACK in band hold and after a loss (``logic`` cases ``band_hold_right`` and ``band_hold_wrong``), and an entry from BAND follows 17.8 µs of preset.
    * - R2-5
      - The final band comparison between the last two codes tried can leave out the nearest code (code 8 rejected 3 MHz high, then 4, 6 and 7 tried, and 7 kept 25 MHz low).
      - Rule: the final comparison is between the highest code found below the target and the next code up.
-     - The loop bench's band search follows the rule, and ``tests/test_loop_deck.py`` checks it on the case above. The cocotb sweep across every band boundary is pending with the logic.
+     - The loop bench's band search follows the rule, and ``tests/test_loop_deck.py`` checks it. The ``logic`` bench case ``band_boundary_sweep`` places the target 2 MHz either side of all 31 boundaries with random start phases, and the landed band must be one of the two bracketing codes with the lock voltage within 0.21 V of vmid.
+
+Review of the changed plan
+--------------------------
+
+After the first loop was measured the plan moved to a 5-bit bank, a preset voltage that follows temperature, a phase condition on ``lock`` and five corners. That change was reviewed in the same way, by reading and arithmetic, and each finding was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR10
+     - serious
+     - A 64-cycle count of the 200 MHz stage is 25 MHz a count, more than the 19 MHz step, so with code 16 at 22 MHz below target the search can end at 15 and the loop lock at vmid + 0.37 V. The 13.8 µs search also counted only one bracketing code over 512 cycles.
+     - Every bit counted over 128 cycles and both bracketing codes over 512, no preset on entry to TRACK from BAND, landing within 0.21 V, a search of 17.8 µs and a lock budget of 22.8 µs.
+     - ``logic`` bench case ``band_boundary_sweep`` (62 targets, 2 MHz either side of every boundary, seeded random start phases), the ``model`` bench's landed lock voltage at every corner, and row lock_time.
+   * - DR11
+     - serious
+     - Matching the detector's ref and fb paths removes only the systematic 20 ps, so the same ten seeds still give about 46 ps against 40 ps. The budget charged a 1.0 ns overlap where 0.36 ns was measured and left out the random timing term.
+     - Budget redone with the measured overlap and the random path mismatch as the main term, the ten samples run with mismatch in the detector alone and in the pump alone, and the part that sets the error sized.
+     - Row static_phase_error, 10 samples at five corners. The split runs and the sizing attempts are recorded in ``doc/failures/``.
+   * - DR12
+     - serious
+     - With ``band[4:0]``, ``cal_fail`` still tested code 15, so a bank whose code 31 reaches only 3.15 GHz ends the search with no flag and the loop returns to BAND every 20 µs for ever.
+     - ``cal_fail`` tests band codes 0 and 31.
+     - ``logic`` bench cases ``cal_fail_below_code_0`` and ``cal_fail_above_code_31``.
+   * - DR13
+     - moderate
+     - Five corners bring CI to about 203 to 215 CPU minutes, past the 200-minute ceiling that a 2-core machine needs inside the 120-minute CI limit.
+     - Benches run only where a row or the model needs them, and the loop bench stays under 30 CPU minutes a corner.
+     - ``cpu_s`` printed by every bench, summed in the README's results.
+   * - DR14
+     - moderate
+     - A ``wide_pulse`` threshold of about 1 ns equalled the 1.0 ns overlap that the old budget allowed at ss_hot, so every locked cycle there would be flagged and ``lock`` would never set.
+     - The threshold comes from a replica of the reset path plus margin and stays above twice the slowest measured overlap.
+     - ``pfd_cp`` bench figures of the threshold, of ``wide_pulse`` at lock and at a 2 ns offset each way, at every corner.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the README from a signoff run's folders; writes doc/img/*.png."""
 
+import argparse
 import importlib.util
 import sys
 from pathlib import Path
@@ -63,12 +64,58 @@ def lock(run, out, corner="tt"):
     figure.savefig(out / "lock.png")
 
 
+def read_phase_noise(path):
+    lines = Path(path).read_text().splitlines()
+    names = next((line.lstrip("# ").split() for line in lines if line.startswith("# f_hz")), None)
+    if names is None:
+        raise ValueError(f"{path} has no header line of column names")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != len(names) or table.shape[0] < 2:
+        raise ValueError(f"{path} has {table.shape[1]} columns for {len(names)} names")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def phase_noise(table_path, out, label):
+    columns = read_phase_noise(table_path)
+    f = columns.pop("f_hz")
+    total = columns.pop("total")
+    power = {name: 10 ** (level / 10) for name, level in columns.items()}
+    lines = {"oscillator": sum(value for name, value in power.items() if name.startswith("oscillator_"))}
+    lines.update({name: value for name, value in power.items() if not name.startswith("oscillator_")})
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    axes.semilogx(f, total, color="black", linewidth=2, label="total")
+    for name, value in lines.items():
+        if np.any(value > 0):
+            axes.semilogx(f, 10 * np.log10(np.maximum(value, 1e-30)), label=name.replace("_", " "))
+    axes.set_ylim(max(total.min() - 40, -180), total.max() + 5)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at 3.2 GHz (dBc/Hz)")
+    axes.set_title("closed-loop phase noise by source, estimate from ISF and .noise", fontsize=9)
+    axes.grid(True, which="both", color="0.9")
+    axes.legend(fontsize=7, ncol=2)
+    figure.text(0.01, 0.01, f"doc/plots.py from {label}", fontsize=6, color="0.5")
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png")
+
+
 def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/ventankpll")
+    parser = argparse.ArgumentParser(description="README plots from a signoff run's folders")
+    parser.add_argument("run", nargs="?", default=ROOT / "build/signoff/ventankpll", type=Path)
+    parser.add_argument("--phase-noise", type=Path, help="phase_noise.txt to plot instead of the model bench's tt run")
+    parser.add_argument("--only", choices=["tuning", "lock", "phase_noise"], help="make this plot alone")
+    arguments = parser.parse_args()
+    run = arguments.run
     out = ROOT / "doc/img"
     out.mkdir(exist_ok=True)
-    tuning(run, out)
-    lock(run, out)
+    if arguments.only in (None, "tuning"):
+        tuning(run, out)
+    if arguments.only in (None, "lock"):
+        lock(run, out)
+    if arguments.only in (None, "phase_noise"):
+        table = arguments.phase_noise or run / "spec/model/tt/phase_noise.txt"
+        if not table.exists():
+            sys.exit(f"no phase-noise table at {table}")
+        phase_noise(table, out, table.name if arguments.phase_noise else "spec/model/tt of a signoff run")
 
 
 if __name__ == "__main__":

@@ -101,3 +101,126 @@ def test_lock_voltage_refuses_a_falling_tuning_law():
             return self.table[code] - 80e6 * (vctrl - 0.9)
     with pytest.raises(SimulationError):
         Falling(bands()).lock_voltage(15, 0.9)
+
+
+# tone amplitude and spur
+
+def ripple(amplitude=3e-3, phase=0.7, points=20001, span=100e-9):
+    t = np.linspace(0, span, points)
+    v = 0.9 + amplitude * np.cos(2 * np.pi * 100e6 * t + phase) + 20e-3 * np.sin(2 * np.pi * 3.2e9 * t)
+    return t, v
+
+
+def test_tone_amplitude_of_a_known_ripple():
+    t, v = ripple()
+    assert loop.tone_amplitude(t, v, 100e6, 20e-9, 90e-9) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_tone_amplitude_ignores_a_settling_drift():
+    t, v = ripple(amplitude=1e-3)
+    drifting = v + 50e-3 * t / 100e-9
+    assert loop.tone_amplitude(t, drifting, 100e6, 20e-9, 90e-9) == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_tone_amplitude_on_uneven_samples_and_inner_window():
+    t, v = ripple(amplitude=1e-3)
+    keep = np.sort(np.random.default_rng(1).choice(t.size, 9000, replace=False))
+    assert loop.tone_amplitude(t[keep], v[keep], 100e6, 25.3e-9, 75.3e-9) == pytest.approx(1e-3, rel=2e-2)
+
+
+def test_tone_amplitude_refuses_bad_windows_and_input():
+    t, v = ripple()
+    with pytest.raises(measure.MeasureError):
+        loop.tone_amplitude(t, v, 100e6, 20e-9, 85e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.tone_amplitude(t, v, 100e6, 50e-9, 150e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.tone_amplitude(t[::-1], v, 100e6, 20e-9, 90e-9)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.tone_amplitude(t, bad, 100e6, 20e-9, 90e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.tone_amplitude(t, v[:-1], 100e6, 20e-9, 90e-9)
+
+
+def test_spur_of_one_millivolt_at_80_mhz_per_volt():
+    # beta / 2 = 80e6 * 1e-3 / (2 * 100e6) = 4e-4
+    assert loop.spur_dbc(80e6, 1e-3) == pytest.approx(20 * np.log10(4e-4), abs=1e-9)
+    assert loop.spur_dbc(80e6, 2e-3) - loop.spur_dbc(80e6, 1e-3) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.spur_dbc(80e6, 0.0)
+
+
+# model comparison
+
+def test_model_error_is_the_largest_gap_over_the_step():
+    transistor = np.array([-600e-12, -300e-12, 100e-12, 30e-12])
+    model = np.array([-600e-12, -360e-12, 130e-12, 30e-12])
+    assert loop.model_error_pct(transistor, model, transistor[0]) == pytest.approx(10.0)
+    assert loop.model_error_pct(model, transistor, transistor[0]) == pytest.approx(10.0)
+    assert loop.model_error_pct(transistor[::-1], model[::-1], transistor[0]) == pytest.approx(10.0)
+
+
+def test_model_error_picks_the_worst_in_either_order():
+    transistor = np.zeros(4)
+    first = np.array([0.0, 90e-12, -30e-12, 0.0])
+    last = np.array([0.0, 30e-12, 0.0, -90e-12])
+    assert loop.model_error_pct(transistor, first, 600e-12) == pytest.approx(15.0)
+    assert loop.model_error_pct(transistor, last, 600e-12) == pytest.approx(15.0)
+
+
+def test_model_error_refuses_mismatched_or_missing_responses():
+    with pytest.raises(measure.MeasureError):
+        loop.model_error_pct(np.zeros(5), np.zeros(4), 600e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.model_error_pct(np.zeros(0), np.zeros(0), 600e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.model_error_pct(np.zeros(3), np.array([0, np.nan, 0]), 600e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.model_error_pct(np.zeros(3), np.zeros(3), 0.0)
+
+
+# progress from the simulator's log
+
+def test_last_progress_time_in_a_log_chunk():
+    chunk = b"simulation interrupted\nsimulated to 1E-07 s\nDoing analysis\nsimulated to 2.5E-07 s\n"
+    assert loop.last_progress_time(chunk) == pytest.approx(2.5e-07)
+    assert loop.last_progress_time(b"Initial Transient Solution\n") is None
+
+
+def test_watched_job_reports_times_and_passes_failures(tmp_path):
+    log = tmp_path / "run.log"
+    seen = []
+
+    def job():
+        log.write_bytes(b"simulated to 2.5E-08 s\nsimulated to 5E-08 s\n")
+
+    loop.watched(job, log, seen.append, poll=0.01)
+    assert seen == [pytest.approx(5e-8)]
+
+    def failing():
+        raise SimulationError("ngspice exited 1")
+
+    with pytest.raises(SimulationError):
+        loop.watched(failing, log, seen.append, poll=0.01)
+
+
+class BareDeck(loop.Deck):
+    def __init__(self):
+        pass
+
+
+def test_control_pauses_at_each_mark_in_order():
+    lines = BareDeck().control("lock", 300e-9, ["v(a)"], marks=[250e-9, 100e-9, 400e-9])
+    stops = [line for line in lines if line.startswith("stop when time >")]
+    assert [float(line.split(">")[1]) for line in stops] == pytest.approx([100e-9, 250e-9])
+    assert lines.index(stops[0]) < next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.count("resume") == 2
+    assert sum(loop.PROGRESS_TEXT in line for line in lines) == 2
+
+
+def test_control_without_marks_runs_straight_through():
+    lines = BareDeck().control("tank", 40e-9, ["v(a)"])
+    assert not any(line.startswith(("stop", "resume", "delete")) for line in lines)
+    assert lines[-3].startswith("wrdata tank.txt")

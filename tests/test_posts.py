@@ -158,6 +158,9 @@ def bias_folder(folder, ramp_taus, release_taus):
     sweep["div"] = BIAS_FINALS["div"] * (1 + 0.2 * np.clip(pin - 1.0, 0, None))
     write_wrdata(folder / "bias_pin.txt", sweep)
 
+    temp = np.arange(-40.0, 125.1, 5.0)
+    write_wrdata(folder / "bias_temp.txt", {"temp-sweep": temp, "mid": 0.9 + 2.2e-3 * (temp - 42)})
+
 
 @pytest.mark.parametrize("slowest, restart_slowest", [("cmp", "mid"), ("mid", "vco")])
 def test_bias_main(bias, tmp_path, monkeypatch, capsys, slowest, restart_slowest):
@@ -169,13 +172,18 @@ def test_bias_main(bias, tmp_path, monkeypatch, capsys, slowest, restart_slowest
     result = figures(capsys.readouterr().out)
 
     assert list(result) == ["settle_us", "restart_us", "pin_vco_v", "pin_icp_v",
-                            "pin_error_pct", "pin_error_wide_pct"]
+                            "pin_error_pct", "pin_error_wide_pct",
+                            "vmid_cold_v", "vmid_room_v", "vmid_hot_v", "vmid_slope_mv_c"]
     assert result["settle_us"] == pytest.approx(0.150 * np.log(50), abs=2e-4)
     assert result["restart_us"] == pytest.approx(0.160 * np.log(50), abs=2e-4)
     assert result["pin_vco_v"] == 0.81
     assert result["pin_icp_v"] == 0.75
     assert result["pin_error_pct"] == -1.5
     assert result["pin_error_wide_pct"] == 4.0
+    assert result["vmid_cold_v"] == pytest.approx(0.7196, abs=1e-4)
+    assert result["vmid_room_v"] == pytest.approx(0.867, abs=1e-4)
+    assert result["vmid_hot_v"] == pytest.approx(1.0826, abs=1e-4)
+    assert result["vmid_slope_mv_c"] == pytest.approx(2.2, abs=1e-4)
 
 
 def test_bias_main_missing_file(bias, tmp_path, monkeypatch):
@@ -539,6 +547,8 @@ def drift_folder(folder):
     for cal, temp in ((-40, -40), (-40, 125), (125, 125), (125, -40)):
         for volts in DRIFT_VOLTS:
             write_tank(folder / f"drift_cal{cal}_t{temp}_v{volts:g}.txt", drift_law(cal, temp, volts))
+    (folder / "vmid_t-40.txt").write_text("0.75\n")
+    (folder / "vmid_t125.txt").write_text("1.05\n")
 
 
 def test_sweep_sorted_by_voltage(drift, tmp_path):
@@ -571,119 +581,17 @@ def test_drift_main(drift, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     drift.main()
     result = figures(capsys.readouterr().out)
+    # the warm case is held by its high landing, the cool case by its low one
     expected = {
+        "vmid_cold_v": 0.75, "vmid_hot_v": 1.05,
         "vctrl_cal_warm_v": 0.9, "vctrl_after_warm_v": 1.2, "vctrl_shift_warm_v": 0.3,
-        "vctrl_edge_after_warm_v": 1.55, "window_margin_warm_v": -0.15,
+        "landing_warm_v": 0.15, "landed_margin_warm_v": 0.2, "window_margin_warm_v": 0.14,
         "vctrl_cal_cool_v": 0.8, "vctrl_after_cool_v": 0.6, "vctrl_shift_cool_v": -0.2,
-        "vctrl_edge_after_cool_v": 0.35, "window_margin_cool_v": -0.05,
+        "landing_cool_v": -0.25, "landed_margin_cool_v": 0.2, "window_margin_cool_v": 0.24,
         "drift_mhz": -60.0,
     }
     assert list(result) == list(expected)
     assert result == pytest.approx(expected, abs=1e-4)
-
-
-# pfd_cp: static phase error and pump pulses
-
-PFD_VOLTS = [0.4, 0.55, 0.9, 1.25, 1.4]
-PFD_OFFSETS = [-60e-12, 0.0, 60e-12]
-
-
-def pfd_cycle(path, offset, current, overlap=250e-12, up_pulses=1):
-    ref = 20e-9
-    fb = ref + offset
-    reset = max(ref, fb) + 30e-12 + overlap
-    up = [(ref + 30e-12, reset)]
-    dn = [(fb + 30e-12, reset)]
-    if up_pulses == 2:
-        up.append((24e-9, 24.5e-9))
-        dn.append((24.1e-9, 24.5e-9))
-    t, wave = sample(
-        (16.5e-9, 27.5e-9), 50e-12,
-        ref=pulses([(16.6e-9, 16.8e-9), (ref, ref + 2.5e-9)]),
-        fb=pulses([(fb, fb + 2.5e-9)]),
-        up=pulses(up),
-        dn=pulses(dn),
-        window=[(17e-9, 0), (27e-9, 0)],
-    )
-    write_wrdata(path, {"time": t, "ifix": np.full(t.size, current), "v(up)": wave["up"],
-                        "v(dn)": wave["dn"], "v(ref)": wave["ref"], "v(fb)": wave["fb"]})
-
-
-def pfd_folder(folder, errors):
-    # the pump charge is 1 pC per ns of offset from the static phase error
-    for index_volt, error in enumerate(errors):
-        for index_offset, offset in enumerate(PFD_OFFSETS):
-            current = 1e-12 * (offset - error) * 1e9 / 10e-9
-            pfd_cycle(folder / f"pfd_cp_{index_volt}_{index_offset}.txt", offset, current)
-
-    # mismatch peaks at 0.4 V inside the window and is larger outside it
-    volts = np.round(np.arange(0.0, 1.8001, 0.05), 6)
-    iup = 100e-6 + 10e-6 * (volts - 0.9)
-    inet = 2e-6 * (volts - 0.9) / 0.5
-    write_wrdata(folder / "pfd_cp_match.txt", {"v-sweep": volts, "iup": iup, "inet": inet})
-
-
-@pytest.mark.parametrize("errors, worst", [([4e-12, -9e-12, 2e-12, 7e-12, -3e-12], 9.0),
-                                           ([4e-12, 3e-12, 2e-12, -1e-12, 75e-12], 75.0)])
-def test_pfd_cp_script(tmp_path, monkeypatch, capsys, errors, worst):
-    pfd_folder(tmp_path, errors)
-    run_post("pfd_cp", monkeypatch, tmp_path)
-    result = figures(capsys.readouterr().out)
-    expected = {"spe_ps": worst}
-    expected |= {f"spe_{str(volt).replace('.', 'p')}_ps": error * 1e12 for volt, error in zip(PFD_VOLTS, errors)}
-    expected |= {"mismatch_pct": 2.105, "icp_ua": 100.0, "overlap_ns": 0.25, "pulses_ok": 1}
-    assert list(result) == list(expected)
-    assert result == pytest.approx(expected, abs=1e-9)
-
-
-def test_pfd_cp_missing_file(tmp_path, monkeypatch):
-    pfd_folder(tmp_path, [0.0] * 5)
-    (tmp_path / "pfd_cp_4_2.txt").unlink()
-    with pytest.raises(MeasureError):
-        run_post("pfd_cp", monkeypatch, tmp_path)
-
-
-@pytest.fixture(scope="module")
-def pfd_cp(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pfd_cp")
-    pfd_folder(folder, [0.0] * 5)
-    with pytest.MonkeyPatch.context() as patch:
-        return run_post("pfd_cp", patch, folder)
-
-
-@pytest.mark.parametrize("offset", [60e-12, -45e-12])
-def test_cycle(pfd_cp, tmp_path, monkeypatch, offset):
-    pfd_cycle(tmp_path / "pfd_cp_1_2.txt", offset, 3e-6, overlap=180e-12)
-    monkeypatch.setattr(pfd_cp, "folder", tmp_path)
-    measured, charge, pulsed, overlap = pfd_cp.cycle(1, 2)
-    assert measured == pytest.approx(offset, abs=1e-18)
-    assert charge == pytest.approx(3e-6 * 10e-9, rel=1e-9)
-    assert pulsed is True
-    assert overlap == pytest.approx(180e-12, abs=1e-18)
-
-
-def test_cycle_second_pulses(pfd_cp, tmp_path, monkeypatch):
-    pfd_cycle(tmp_path / "pfd_cp_0_0.txt", 0.0, 0.0, up_pulses=2)
-    monkeypatch.setattr(pfd_cp, "folder", tmp_path)
-    _, _, pulsed, overlap = pfd_cp.cycle(0, 0)
-    assert pulsed is False
-    assert overlap == pytest.approx(250e-12, abs=1e-18)
-
-
-@pytest.mark.parametrize("fault", ["missing", "no_fb", "nan"])
-def test_cycle_garbled(pfd_cp, tmp_path, monkeypatch, fault):
-    path = tmp_path / "pfd_cp_0_0.txt"
-    if fault != "missing":
-        pfd_cycle(path, 0.0, 1e-6)
-        lines = path.read_text().splitlines()
-        if fault == "no_fb":
-            lines = [lines[0]] + [" ".join(line.split()[:-1] + ["0"]) for line in lines[1:]]
-        else:
-            lines[100] = " ".join(lines[100].split()[:-1] + ["nan"])
-        path.write_text("\n".join(lines) + "\n")
-    monkeypatch.setattr(pfd_cp, "folder", tmp_path)
-    with pytest.raises(MeasureError):
-        pfd_cp.cycle(0, 0)
 
 
 # vco: envelope, start-up and trim
@@ -788,7 +696,7 @@ def bank():
 def test_tank_frequency(bank, tmp_path):
     # a slower tail before SETTLED must not count
     t = np.arange(0.0, 10e-9, 5e-12)
-    vd = np.where(t < 8e-9, triangle(t, 1.5e9), triangle(t, 3.1e9))
+    vd = np.where(t < bank.SETTLED, triangle(t, 1.5e9), triangle(t, 3.1e9))
     write_wrdata(tmp_path / "tank.txt", {"time": t, "vd": vd})
     assert bank.tank_frequency(tmp_path / "tank.txt") == pytest.approx(3.1e9, rel=1e-9)
 
@@ -800,15 +708,15 @@ def test_tank_frequency_garbled(bank, tmp_path, fault):
     if fault == "flat":
         write_wrdata(path, {"time": t, "vd": np.full(t.size, 0.1)})
     elif fault == "short":
-        write_wrdata(path, {"time": t, "vd": np.where(t < 8.2e-9, triangle(t, 3.1e9), -0.3)})
+        write_wrdata(path, {"time": t, "vd": np.where(t < bank.SETTLED + 0.2e-9, triangle(t, 3.1e9), -0.3)})
     with pytest.raises(MeasureError):
         bank.tank_frequency(path)
 
 
 def bank_folder(folder, slopes):
-    # code 6 steps 40 MHz, and code 11 spans only 50 MHz
-    for code in range(16):
-        low = 2.9e9 + 30e6 * code + (10e6 if code >= 6 else 0.0)
+    # code 6 steps 40 MHz below the output range, and code 11 spans only 50 MHz inside it
+    for code in range(32):
+        low = 2.875e9 + 30e6 * code + (10e6 if code >= 6 else 0.0)
         high = low + (50e6 if code == 11 else 60e6)
         write_tank(folder / f"bank_c{code}_lo.txt", low)
         write_tank(folder / f"bank_c{code}_hi.txt", high)
@@ -825,11 +733,12 @@ def test_bank_main(bank, tmp_path, monkeypatch, capsys, slopes):
     bank.main()
     result = figures(capsys.readouterr().out)
     expected = {
-        "f_low_ghz": 2.9, "f_high_ghz": 3.42, "overlap_min_mhz": 20.0, "step_max_mhz": 40.0,
+        "f_low_ghz": 2.875, "f_high_ghz": 3.875, "overlap_min_mhz": 20.0, "step_max_mhz": 40.0,
         "span_min_mhz": 50.0, "kvco_min_mhz_v": 60.0, "kvco_max_mhz_v": 120.0, "overlap_margin_mhz": -18.0,
+        "step_in_range_mhz": 35.0, "span_in_range_mhz": 50.0, "low_margin_mhz": 245.0, "high_margin_mhz": 595.0,
     }
-    for code in range(16):
-        low = 2.9 + 0.03 * code + (0.01 if code >= 6 else 0.0)
+    for code in range(32):
+        low = 2.875 + 0.03 * code + (0.01 if code >= 6 else 0.0)
         expected |= {f"band{code}_low_ghz": low, f"band{code}_high_ghz": low + (0.05 if code == 11 else 0.06)}
     for millivolts, hertz in zip((550, 725, 900, 1075, 1250), gain):
         expected[f"gain_band_f{millivolts}mv_ghz"] = hertz / 1e9

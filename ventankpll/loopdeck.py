@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,8 @@ TMAX = 6.25e-12
 EDGE = 100e-12
 TANK_STOP = 40e-9
 TANK_WINDOW = 15e-9
+VMID_STOP = 5e-9
+VMID_DRIFT = 2e-3
 KVCO_STEP = 0.1
 DIVIDER_LATCH = "mp"
 BAND_BITS = 5
@@ -95,21 +98,40 @@ class Deck:
         lines.append(".nodeset " + " ".join(f"v({net})={vdd * level}" for net, level in levels.items()))
         return lines
 
-    def control(self, name, tstop, saves):
-        return [
+    def control(self, name, tstop, saves, marks=()):
+        """The transient, paused at each mark to append the simulated time to NAME.progress.
+
+        Batch ngspice shows no progress of its own, and its stdout is flushed only at the end.
+        """
+        lines = [
             ".control",
             "set num_threads=1",
             "set norefvalue",
             "set wr_singlescale",
             "set wr_vecnames",
             "save " + " ".join(saves),
-            f"tran {TMAX:.4e} {tstop:.6e} 0 {TMAX:.4e}",
+        ]
+        marks = [mark for mark in sorted(marks) if 0 < mark < tstop]
+        if marks:
+            lines.append(f"stop when time > {marks[0]:.6e}")
+        lines.append(f"tran {TMAX:.4e} {tstop:.6e} 0 {TMAX:.4e}")
+        for following in (marks[1:] + [None]) if marks else []:
+            lines += [
+                "let now = time[length(time) - 1]",
+                f'echo "{PROGRESS_TEXT} $&now s" >> {name}.progress',
+                "delete all",
+            ]
+            if following is not None:
+                lines.append(f"stop when time > {following:.6e}")
+            lines.append("resume")
+        lines += [
             f"wrdata {name}.txt " + " ".join(saves),
             ".endc",
             ".end",
         ]
+        return lines
 
-    def write_tank(self, name, band, amp, vctrl, tstop):
+    def write_tank(self, name, band, amp, vctrl, tstop, saves=("v(tankp)", "v(tankn)")):
         """The tank with its real bias and loads, tuned from a fixture source through 1 kOhm."""
         lines = self.preamble(name, band, amp)
         lines += [
@@ -131,12 +153,12 @@ class Deck:
             *self.divider_kick(""),
             "",
         ]
-        lines += self.control(name, tstop, ["v(tankp)", "v(tankn)"])
+        lines += self.control(name, tstop, list(saves))
         path = self.run_dir / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def write(self, name, band, amp, tstop, ref_pwl, preset_release, saves, filter_start):
+    def write(self, name, band, amp, tstop, ref_pwl, preset_release, saves, filter_start, marks=()):
         vdd = self.vdd
         lines = self.preamble(name, band, amp)
         lines += [
@@ -169,17 +191,35 @@ class Deck:
             f".ic v(xpll.xlpf.{self.filter_node})={filter_start:.5f} v(xpll.vctrl)={vdd / 2}",
             "",
         ]
-        lines += self.control(name, tstop, saves)
+        lines += self.control(name, tstop, saves, marks)
         path = self.run_dir / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, name, tank=False, **settings):
+    def run(self, name, tank=False, watch=None, **settings):
+        """Runs one deck; watch, if given, is called with the simulated time as the run goes on."""
         path = (self.write_tank if tank else self.write)(name, **settings)
+        log_path = self.run_dir / f"{name}.log"
+        progress = self.run_dir / f"{name}.progress"
+        progress.unlink(missing_ok=True)
         before = child_cpu()
-        run_ngspice(path, self.run_dir / f"{name}.log")
+        if watch is None:
+            run_ngspice(path, log_path)
+        else:
+            watched(lambda: run_ngspice(path, log_path), progress, watch)
         data = measure.read_wrdata(self.run_dir / f"{name}.txt")
         return data, child_cpu() - before
+
+    def vmid(self, amp):
+        """The bias cell's preset voltage at this corner, from the tank deck's operating point."""
+        data, _ = self.run("vmid", tank=True, band=0, amp=amp, vctrl=self.vdd / 2, tstop=VMID_STOP,
+                           saves=["v(vmid)"])
+        vmid = data["v(vmid)"]
+        if abs(vmid[-1] - vmid[0]) > VMID_DRIFT:
+            raise SimulationError(f"vmid moved from {vmid[0]:.4f} V to {vmid[-1]:.4f} V in the vmid run")
+        if not 0 < vmid[-1] < self.vdd:
+            raise SimulationError(f"vmid is {vmid[-1]:.4f} V, outside the supply")
+        return float(vmid[-1])
 
 
 def integrating_node(cells):
@@ -212,6 +252,54 @@ def divider_has_latch(cells):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+PROGRESS_TEXT = "simulated to"
+PROGRESS = re.compile(PROGRESS_TEXT.encode() + rb" ([-+0-9.eE]+) s")
+
+
+def last_progress_time(text):
+    """The latest simulated time in a chunk of a progress file, or None."""
+    values = PROGRESS.findall(text)
+    return float(values[-1]) if values else None
+
+
+def watched(job, progress_path, watch, poll=5.0):
+    """Runs job in a thread and passes each new simulated time found in its progress file to watch."""
+    failure = []
+
+    def target():
+        try:
+            job()
+        except BaseException as error:
+            failure.append(error)
+
+    thread = threading.Thread(target=target)
+    thread.start()
+    offset = 0
+    running = True
+    while running:
+        thread.join(poll)
+        running = thread.is_alive()
+        try:
+            with open(progress_path, "rb") as progress:
+                progress.seek(offset)
+                chunk = progress.read()
+        except OSError:
+            continue
+        # keep the last partial line for the next read
+        cut = chunk.rfind(b"\n") + 1
+        offset += cut
+        time = last_progress_time(chunk[:cut])
+        if time is not None:
+            watch(time)
+    if failure:
+        raise failure[0]
 
 
 def reference_pwl(vdd, falling_midpoints, tstop):
@@ -263,3 +351,48 @@ class Tank:
         if slope <= 0:
             raise SimulationError(f"the tank's frequency does not rise with vctrl in band {code}")
         return vmid + (F_TARGET - at_mid) / slope, slope
+
+
+def tone_amplitude(t, v, frequency, start, stop):
+    """Amplitude of the component of v at frequency, over start to stop, a whole number of its periods."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise measure.MeasureError("time and value must be vectors of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise measure.MeasureError("the waveform holds nan or inf")
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("time does not rise")
+    if frequency <= 0 or not start < stop or start < t[0] or stop > t[-1]:
+        raise measure.MeasureError(f"window {start:.4e} to {stop:.4e} s lies outside the waveform")
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise measure.MeasureError(f"the window holds {periods:.4f} periods, not a whole number")
+
+    # trapezoids on the simulator's own points, with the window's ends interpolated and the drift between them removed
+    inside = (t > start) & (t < stop)
+    time = np.concatenate([[start], t[inside], [stop]])
+    value = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    value = value - (value[-1] - value[0]) * (time - start) / (stop - start)
+    phasor = np.trapezoid(value * np.exp(-2j * np.pi * frequency * time), time)
+    return float(2 * abs(phasor) / (stop - start))
+
+
+def spur_dbc(kvco, ripple, f_ref=F_REF):
+    """Reference sideband of a tone of ripple volts on vctrl, by narrowband FM."""
+    if kvco <= 0 or ripple <= 0:
+        raise measure.MeasureError(f"spur needs positive gain and ripple, got {kvco} and {ripple}")
+    return float(20 * np.log10(kvco * ripple / (2 * f_ref)))
+
+
+def model_error_pct(transistor, model, step):
+    """Largest difference between two phase-error responses, in percent of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.size == 0 or transistor.shape != model.shape:
+        raise measure.MeasureError(f"responses of {transistor.shape} and {model.shape} cycles cannot be compared")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise measure.MeasureError("a response holds nan or inf")
+    if not np.isfinite(step) or step == 0:
+        raise measure.MeasureError(f"the step is {step}")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(step))

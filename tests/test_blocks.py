@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from ventankpll import measure
+from ventankpll.blocks import (BlockError, amp_ok_code, detector_timing, divider_delay, fit_filter, fit_tuning,
+                               pump_curves, search_band)
+from ventankpll.model import Parameters
+
+
+# filter
+
+def admittance(frequency, r, c1, c2):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def test_filter_fit_recovers_plan_values():
+    frequency = np.logspace(4, 9, 51)
+    r, c1, c2, error = fit_filter(frequency, admittance(frequency, 32e3, 14.3e-12, 0.95e-12))
+    assert r == pytest.approx(32e3, rel=1e-4)
+    assert c1 == pytest.approx(14.3e-12, rel=1e-4)
+    assert c2 == pytest.approx(0.95e-12, rel=1e-4)
+    assert error < 1e-6
+
+
+def test_filter_fit_tells_c1_from_c2():
+    frequency = np.logspace(4, 9, 51)
+    r, c1, c2, _ = fit_filter(frequency, admittance(frequency, 16e3, 2e-12, 4e-12))
+    assert (r, c1, c2) == (pytest.approx(16e3, rel=1e-3), pytest.approx(2e-12, rel=1e-3), pytest.approx(4e-12, rel=1e-3))
+
+
+def test_filter_fit_refuses_bad_input():
+    frequency = np.logspace(4, 9, 51)
+    with pytest.raises(BlockError):
+        fit_filter(frequency, -admittance(frequency, 32e3, 14.3e-12, 0.95e-12))
+    with pytest.raises(BlockError):
+        fit_filter(frequency, admittance(frequency, 32e3, 14.3e-12, 0.95e-12)[:-1])
+    with pytest.raises(measure.MeasureError):
+        fit_filter(frequency[:3], admittance(frequency[:3], 32e3, 14.3e-12, 0.95e-12))
+
+
+# tuning law
+
+def law_points(parameters, bands=(0, 1, 2, 4, 8, 16, 31), landing=16, offsets=(-0.45, 0, 0.2, 0.45)):
+    points = [(band, parameters.vmid, parameters.band_frequency(band, parameters.vmid)) for band in bands]
+    points += [(landing, parameters.vmid + offset, parameters.band_frequency(landing, parameters.vmid + offset))
+               for offset in offsets if offset]
+    return points
+
+
+def test_tuning_fit_recovers_law():
+    truth = Parameters.nominal(varactor_center=0.8, varactor_width=0.7)
+    fields, error = fit_tuning(law_points(truth), truth.vdd)
+    fitted = Parameters.nominal(**fields)
+    assert error < 1e3
+    for band in (3, 16, 29):
+        for vctrl in (0.5, 0.9, 1.3):
+            assert fitted.band_frequency(band, vctrl) == pytest.approx(truth.band_frequency(band, vctrl), abs=0.2e6)
+    assert fitted.kvco(16, 1.0) == pytest.approx(truth.kvco(16, 1.0), rel=0.01)
+
+
+# listed miss: ten points against nine parameters let the fit absorb most of a 20 MHz error
+@pytest.mark.xfail(strict=True, reason="listed miss: the tuning fit absorbs a bad point with ten points and nine parameters")
+def test_tuning_fit_reports_a_bad_point():
+    truth = Parameters.nominal()
+    points = law_points(truth)
+    band, vctrl, frequency = points[-1]
+    points[-1] = (band, vctrl, frequency + 20e6)
+    _, error = fit_tuning(points, truth.vdd)
+    assert error > 5e6
+
+
+def test_tuning_fit_refuses_too_few_points():
+    truth = Parameters.nominal()
+    with pytest.raises(BlockError):
+        fit_tuning(law_points(truth)[:6], truth.vdd)
+    with pytest.raises(BlockError):
+        fit_tuning(law_points(truth, offsets=(0.2,)), truth.vdd)
+
+
+def test_search_brackets_the_target():
+    truth = Parameters.nominal()
+    assert search_band(lambda band: truth.band_frequency(band, truth.vmid)) == 16
+    shifted = Parameters.nominal(frequency_scale=1.012)
+    code = search_band(lambda band: shifted.band_frequency(band, shifted.vmid))
+    errors = {c: abs(shifted.band_frequency(c, shifted.vmid) - 3.2e9) for c in range(32)}
+    assert code == min(errors, key=errors.get)
+
+
+# pump
+
+def test_pump_curves_signs():
+    v = np.linspace(0, 1.8, 37)
+    up = 100e-6 * np.ones(v.size)
+    down = -95e-6 * np.ones(v.size)
+    points, up_out, down_out, both, idle = pump_curves(v, up, down, up + down, np.full(v.size, -1e-9))
+    assert np.all(up_out == 100e-6) and np.all(down_out == 95e-6)
+    assert both[0] == pytest.approx(5e-6) and idle[0] == -1e-9
+    with pytest.raises(BlockError):
+        pump_curves(v, down, up, up + down, np.zeros(v.size))
+    with pytest.raises(BlockError):
+        pump_curves(v, up, down[:-1], up + down, np.zeros(v.size))
+
+
+# detector
+
+def square(t, rises, width, vdd=1.8, edge=50e-12):
+    wave = np.zeros(t.size)
+    for rise in rises:
+        wave += np.clip((t - rise) / edge + 0.5, 0, 1) - np.clip((t - rise - width) / edge + 0.5, 0, 1)
+    return vdd * wave
+
+
+def test_detector_timing_known_pulses():
+    t = np.arange(0, 52e-9, 2e-12)
+    ref_rises = 2e-9 + 10e-9 * np.arange(5)
+    fb_rises = ref_rises + 30e-12
+    ref, fb = square(t, ref_rises, 5e-9), square(t, fb_rises, 5e-9)
+    up = square(t, ref_rises + 120e-12, 30e-12 + 400e-12)
+    dn = square(t, fb_rises + 120e-12, 400e-12)
+    delay, overlap = detector_timing(t, ref, fb, up, dn, 0.9, 7e-9)
+    assert delay == pytest.approx(120e-12, abs=3e-12)
+    assert overlap == pytest.approx(400e-12, abs=3e-12)
+
+
+def test_detector_timing_refuses_missing_pulses():
+    t = np.arange(0, 52e-9, 2e-12)
+    ref_rises = 2e-9 + 10e-9 * np.arange(5)
+    ref = square(t, ref_rises, 5e-9)
+    with pytest.raises((BlockError, measure.MeasureError)):
+        detector_timing(t, ref, ref, np.zeros(t.size), np.zeros(t.size), 0.9, 7e-9)
+
+
+# divider
+
+def test_divider_delay_sums_stages():
+    t = np.arange(0, 40e-9, 1e-12)
+    period = 1 / 3.2e9
+    tank = np.sin(2 * np.pi * t / period)
+    halves = np.sin(np.pi * (t - 40e-12) / period)
+    clock_rises = 80e-12 + 2 * period * np.arange(-1, 70) + 60e-12
+    clock = square(t, clock_rises, period)
+    fb_rises = clock_rises[::16][3:] + 150e-12
+    fb = square(t, fb_rises, 5e-9)
+    # 40 ps in div2, 100 ps more to the converter's rising edge, 150 ps in the retime
+    assert divider_delay(t, tank, halves, clock, fb, 0.9) == pytest.approx(290e-12, abs=3e-12)
+
+
+def test_divider_delay_needs_feedback():
+    t = np.arange(0, 40e-9, 1e-12)
+    tank = np.sin(2 * np.pi * 3.2e9 * t)
+    with pytest.raises(BlockError):
+        divider_delay(t, tank, tank, tank, np.zeros(t.size), 0.9)
+
+
+# amplitude
+
+def test_amp_ok_code():
+    assert amp_ok_code(1.24, 8) == 5
+    assert amp_ok_code(2.0, 8) == 1
+    assert amp_ok_code(2.1, 8) == 0
+    assert amp_ok_code(0.5, 8) == 16
+    with pytest.raises(BlockError):
+        amp_ok_code(0.0, 8)

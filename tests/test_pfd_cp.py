@@ -1,0 +1,246 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ventankpll.measure import MeasureError
+
+POST = Path(__file__).resolve().parents[1] / "benches" / "post_pfd_cp.py"
+
+VOLTS = [0.4, 0.9, 1.4]
+OFFSETS = [-50e-12, 50e-12, -50e-12, 50e-12, 2e-9, 0.0, -2e-9]
+PERIOD = 10e-9
+EDGE = 20e-12
+SLOPE = 0.1e-15 / 1e-12
+DELAY = 0.45e-9
+THRESHOLD = 0.9e-9
+HIGH = 1.8
+
+
+def trapezoids(spans, high=HIGH):
+    """Corners of pulses that cross mid-level at each (rise, fall), starting and ending low."""
+    corners = [(-1.0, 0.0)]
+    for rise, fall in spans:
+        corners += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, high), (fall - EDGE / 2, high), (fall + EDGE / 2, 0.0)]
+    return corners + [(1.0, 0.0)]
+
+
+def inverted(spans):
+    return [(time, HIGH - value) for time, value in trapezoids(spans)]
+
+
+def write_run(path, errors_s, cycles, overlap=0.3e-9, settle=0.0, missing_dn=False, wide_glitch=None):
+    """One transient of the bench: clocks, pulses and pump current whose charge is SLOPE * (offset - error).
+
+    errors_s gives the static phase error of each cycle, so that a drift between cycles can be set.
+    """
+    ref_spans, fb_spans, up_spans, dn_spans, any_spans, current, wide_spans = [], [], [], [], [], [], []
+    for index in range(cycles):
+        ref = index * PERIOD + 2.15e-9
+        fb = ref + OFFSETS[index]
+        ref_spans.append((ref, ref + 5e-9))
+        fb_spans.append((fb, fb + 5e-9))
+        end = max(ref, fb) + DELAY + overlap
+        up_spans.append((ref + DELAY, end))
+        if not missing_dn:
+            dn_spans.append((fb + DELAY, end))
+        start = min(ref, fb) + DELAY
+        any_spans.append((start, end))
+        if end - start > THRESHOLD:
+            wide_spans.append((end + 0.1e-9, (index + 1) * PERIOD + 2.15e-9 + DELAY + overlap + 0.1e-9))
+
+        # a 2 ns block of current well inside the cycle's window
+        charge = SLOPE * (OFFSETS[index] - errors_s[index]) + (settle if index == 1 else 0.0)
+        current.append((index * PERIOD + 4e-9, index * PERIOD + 6e-9, charge / 2e-9))
+    if wide_glitch is not None:
+        wide_spans.append(wide_glitch)
+
+    stop = cycles * PERIOD - 1e-9
+    grid = np.round(np.arange(0.0, stop + 1e-12, 5e-12) * 1e15) / 1e15
+
+    def wave(corners):
+        times, values = np.array(corners, dtype=float).T
+        return np.interp(grid, times, values)
+
+    ifix = np.zeros(grid.size)
+    for start, stop_time, amps in current:
+        ifix += wave([(-1.0, 0.0), (start - EDGE / 2, 0.0), (start + EDGE / 2, amps),
+                      (stop_time - EDGE / 2, amps), (stop_time + EDGE / 2, 0.0), (1.0, 0.0)])
+    line = [(start + THRESHOLD, end + THRESHOLD) for start, end in any_spans]
+    vectors = {
+        "time": grid, "ifix": ifix, "v(up)": wave(trapezoids(up_spans)), "v(dn)": wave(trapezoids(dn_spans)),
+        "v(ref)": wave(trapezoids(ref_spans)), "v(fb)": wave(trapezoids(fb_spans)),
+        "v(wide_pulse)": wave(trapezoids(wide_spans)), "v(xpfd.any_b)": wave(inverted(any_spans)),
+        "v(xpfd.wide_d)": wave(trapezoids(line)),
+    }
+    table = np.column_stack(list(vectors.values()))
+    with open(path, "w") as handle:
+        handle.write(" ".join(vectors) + "\n")
+        np.savetxt(handle, table, fmt=" %.15e")
+
+
+def write_folder(folder, errors, **options):
+    for index, error in enumerate(errors):
+        cycles = 7 if index == 1 else 4
+        write_run(folder / f"pfd_cp_{index}.txt", [error] * cycles, cycles, **options)
+
+    volts = np.round(np.arange(0.4, 1.4001, 0.1), 6)
+    iup = 100e-6 + 10e-6 * (volts - 0.9)
+    inet = 2e-6 * (volts - 0.9) / 0.5
+    with open(folder / "pfd_cp_match.txt", "w") as handle:
+        handle.write("v-sweep iup inet\n")
+        np.savetxt(handle, np.column_stack([volts, iup, inet]), fmt=" %.15e")
+    (folder / "pfd_cp_cpu.txt").write_text("".join(f"Total analysis time (seconds) = {value}\n"
+                                                  for value in (4.5, 6.0, 11.25, 6.25)))
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(POST)], env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    pairs = (line.split(" = ") for line in text.splitlines() if " = " in line)
+    return {name: float(value) for name, value in pairs}
+
+
+@pytest.fixture(scope="module")
+def post(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pfd_cp")
+    write_folder(folder, [0.0] * 3)
+    spec = importlib.util.spec_from_file_location("post_pfd_cp", POST)
+    module = importlib.util.module_from_spec(spec)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SIGNOFF_DIR", str(folder))
+        patch.delenv("SIGNOFF_VDD", raising=False)
+        spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("errors, worst", [([-21e-12, 6e-12, 4e-12], 21.0), ([3e-12, -8e-12, 33e-12], 33.0)])
+def test_known_errors(tmp_path, errors, worst):
+    write_folder(tmp_path, errors)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    expected = {"spe_ps": worst}
+    expected |= {f"spe_{str(volt).replace('.', 'p')}_ps": error * 1e12 for volt, error in zip(VOLTS, errors)}
+    expected |= {"mismatch_pct": 2.105, "icp_ua": 100.0, "overlap_ns": 0.3, "pulses_ok": 1,
+                 "wide_threshold_ns": 0.9, "wide_margin_ns": 0.3, "wide_at_lock": 0, "wide_late": 1,
+                 "wide_early": 1, "cpu_s": 28.0}
+    assert list(result) == list(expected)
+    assert result == pytest.approx(expected, abs=0.011)
+
+
+def test_unsettled_fails(tmp_path):
+    # cycle 1 carries 0.5 fC more than cycle 3 at the same offset, 5 ps of phase
+    write_folder(tmp_path, [0.0] * 3, settle=0.5e-15)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "spe_ps" not in done.stdout
+    assert "Unsettled" in done.stderr
+
+
+def test_settled_within_tolerance(tmp_path):
+    write_folder(tmp_path, [0.0] * 3, settle=0.1e-15)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["spe_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_missing_pulse(tmp_path):
+    write_folder(tmp_path, [0.0] * 3, missing_dn=True)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["pulses_ok"] == 0
+    assert "spe_ps" not in result and "wide_threshold_ns" not in result
+
+
+def test_wide_at_lock(tmp_path):
+    write_folder(tmp_path, [0.0] * 3, wide_glitch=(25e-9, 25.5e-9))
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["wide_at_lock"] == 1
+
+
+@pytest.mark.parametrize("name", ["pfd_cp_2.txt", "pfd_cp_match.txt", "pfd_cp_cpu.txt"])
+def test_missing_file(tmp_path, name):
+    write_folder(tmp_path, [0.0] * 3)
+    (tmp_path / name).unlink()
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "cpu_s" not in done.stdout
+
+
+def test_cpu_count(tmp_path):
+    write_folder(tmp_path, [0.0] * 3)
+    (tmp_path / "pfd_cp_cpu.txt").write_text("Total analysis time (seconds) = 4.5\n")
+    done = run(tmp_path)
+    assert done.returncode != 0
+
+
+def test_garbled_run(tmp_path):
+    write_folder(tmp_path, [0.0] * 3)
+    path = tmp_path / "pfd_cp_0.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[500].split()
+    lines[500] = " ".join(fields[:1] + ["nan"] + fields[2:])
+    path.write_text("\n".join(lines) + "\n")
+    done = run(tmp_path)
+    assert done.returncode != 0
+
+
+@pytest.mark.parametrize("error", [12e-12, -30e-12])
+def test_static_error_sign(post, error):
+    offsets = [-50e-12, 50e-12, -50e-12, 50e-12]
+    points = [(offset, SLOPE * (offset - error), True, 0.3e-9) for offset in offsets]
+    assert post.static_error(points) == pytest.approx(error, abs=1e-16)
+
+
+def test_static_error_wrong_direction(post):
+    # a pump that discharges when fb lags
+    offsets = [-50e-12, 50e-12, -50e-12, 50e-12]
+    points = [(offset, -SLOPE * offset, True, 0.3e-9) for offset in offsets]
+    with pytest.raises(MeasureError):
+        post.static_error(points)
+
+
+def test_cycle_offsets(post, tmp_path):
+    path = tmp_path / "run.txt"
+    write_run(path, [10e-12] * 7, 7, overlap=0.25e-9)
+    data = post.measure.read_wrdata(path)
+    for index, offset in enumerate(OFFSETS):
+        measured, charge, pulsed, overlap = post.cycle(data, index)
+        assert measured == pytest.approx(offset, abs=1e-15)
+        assert charge == pytest.approx(SLOPE * (offset - 10e-12), abs=1e-19)
+        assert pulsed is True
+        assert overlap == pytest.approx(0.25e-9, abs=1e-15)
+
+
+def test_cycle_second_pulse(post, tmp_path):
+    path = tmp_path / "run.txt"
+    write_run(path, [0.0] * 4, 4)
+    data = post.measure.read_wrdata(path)
+    middle = (data["time"] > 15e-9) & (data["time"] < 15.5e-9)
+    data["v(up)"][middle] = HIGH
+    assert post.cycle(data, 1)[2] is False
+    assert post.cycle(data, 2)[2] is True
+
+
+def test_cycle_without_fb(post, tmp_path):
+    path = tmp_path / "run.txt"
+    write_run(path, [0.0] * 4, 4)
+    data = post.measure.read_wrdata(path)
+    data["v(fb)"][:] = 0.0
+    with pytest.raises(MeasureError):
+        post.cycle(data, 1)
+
+
+def test_threshold(post, tmp_path):
+    path = tmp_path / "run.txt"
+    write_run(path, [0.0] * 7, 7)
+    assert post.threshold(post.measure.read_wrdata(path)) == pytest.approx(THRESHOLD, abs=1e-15)

@@ -1,0 +1,495 @@
+"""Block measurements at one corner, and the loop model's parameters fitted to them.
+
+Every deck is written from an existing loopdeck.Deck, so the model and loop benches share this code and
+the corner's models, never each other's results.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from ventankpll import measure
+from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, TANK_STOP, TANK_WINDOW, child_cpu
+from ventankpll.model import Parameters
+from ventankpll.spice import SimulationError, run_ngspice
+
+INDUCTANCE = 2e-9
+BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
+VARACTOR_OFFSETS = (-0.45, 0.2, 0.45)
+DEFAULT_AMP = 8
+TRIP_AMPLITUDE = 1.0
+TAIL_UNITS = 15
+SWEEP_POINTS = 73
+DETECTOR_CYCLES = 5
+DETECTOR_FIRST_EDGE = 2e-9
+PUMP_COPIES = {"up": (1, 0), "down": (0, 1), "both": (1, 1), "idle": (0, 0)}
+FIT_LIMIT_MHZ = 5.0
+DIVIDER_NODES = ("v(d2p)", "v(d2n)", "v(clk1g6)", "v(fb)")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def absolute_preamble(deck, name, band, amp):
+    lines = deck.preamble(name, band, amp)
+    return [f".include {Path(line.split(None, 1)[1]).resolve()}" if line.startswith(".include ") else line
+            for line in lines]
+
+
+def bench_lines(deck, title):
+    """Title, the deck's includes and the supplies."""
+    lines = [f"ventankpll blocks {title} at {deck.corner}"]
+    lines += [f".include {Path(path).resolve()}" for path in deck.includes]
+    lines += [
+        f".param vdd={deck.vdd}",
+        ".options method=trap",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        "",
+    ]
+    return lines
+
+
+# pump, filter and detector deck
+
+def write_pump_deck(deck, directory):
+    """Four pumps on their own bias cells with the detector's outputs held (up alone, down alone, both,
+    idle) swept against vctrl, the lpf cell driven for AC, and the detector driving a pump on aligned
+    100 MHz edges."""
+    vdd = deck.vdd
+    lines = bench_lines(deck, "pump, filter and detector")
+    high = {0: "0", 1: "vdda"}
+    low = {0: "vdda", 1: "0"}
+    for name, (up, dn) in PUMP_COPIES.items():
+        lines += [
+            f"* pump {name}",
+            f"xbias_{name} vdda 0 0 ibv_{name} ibd_{name} ibc_{name} iba_{name} icp_{name} vmid_{name} bias",
+            f"rload_v_{name} ibv_{name} 0 4k",
+            f"rload_d_{name} ibd_{name} 0 4k",
+            f"rload_c_{name} ibc_{name} 0 8k",
+            f"xcp_{name} vdda 0 {high[up]} {low[up]} {high[dn]} {low[dn]} icp_{name} iba_{name} vmid_{name} 0 0 "
+            f"out_{name} cp",
+            f"vm_{name} out_{name} hold 0",
+            f"cw_icp_{name} icp_{name} 0 20f",
+            f"cw_iba_{name} iba_{name} 0 20f",
+            "",
+        ]
+    lines += [
+        f"vhold hold 0 {vdd / 2:.4f}",
+        "",
+        "* filter for AC",
+        f"vlpf lpfin 0 dc {vdd / 2:.4f} ac 1",
+        "xlpf_ac lpfin 0 lpf",
+        "",
+        "* detector with a pump held at mid-supply, clocks from 50 ohm through kit inverters",
+        "xbias_det vdda 0 0 ibv_det ibd_det ibc_det iba_det icp_det vmid_det bias",
+        "rload_v_det ibv_det 0 4k",
+        "rload_d_det ibd_det 0 4k",
+        "rload_c_det ibc_det 0 8k",
+    ]
+    first = DETECTOR_FIRST_EDGE
+    for source in ("ref", "fb"):
+        lines += [
+            f"v{source}src {source}src 0 pulse({vdd} 0 {first - 50e-12:.4e} 100p 100p 4.9n 10n)",
+            f"r{source}src {source}src {source}in 50",
+            f"x{source}inv {source}in 0 0 vddd vddd {source} sky130_fd_sc_hd__inv_2",
+        ]
+    lines += [
+        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse 0 pfd",
+        "xcp_det vdda 0 up upb dn dnb icp_det iba_det vmid_det 0 0 vctrl_det cp",
+        f"vctrl_det vctrl_det 0 {vdd / 2:.4f}",
+        "xwide_load wide_pulse 0 0 vddd vddd wide_sink sky130_fd_sc_hd__inv_1",
+        "cw_ref ref 0 20f",
+        "cw_fb fb 0 20f",
+        "cw_up up 0 3f",
+        "cw_upb upb 0 3f",
+        "cw_dn dn 0 3f",
+        "cw_dnb dnb 0 3f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "wrdata blocks_op.txt " + " ".join(f"v(vmid_{name})" for name in PUMP_COPIES),
+        f"dc vhold 0 {vdd:.4f} {vdd / (SWEEP_POINTS - 1):.6f}",
+        "wrdata blocks_dc.txt " + " ".join(f"i(vm_{name})" for name in PUMP_COPIES),
+        "ac dec 10 10k 1g",
+        "let yr = real(-i(vlpf))",
+        "let yi = imag(-i(vlpf))",
+        "wrdata blocks_ac.txt yr yi",
+        f"tran 5p {first + DETECTOR_CYCLES * 10e-9:.4e} 0 20p",
+        "wrdata blocks_tran.txt v(ref) v(fb) v(up) v(dn)",
+        ".endc",
+        ".end",
+    ]
+    path = directory / "blocks.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pump_curves(vctrl, into_up, into_down, into_both, into_idle):
+    """Currents into the filter from the sweep: up and down as magnitudes, both and idle with sign."""
+    vctrl = measure._ascending(measure._vector(vctrl, "vctrl", minimum=3), "vctrl")
+    curves = [measure._vector(values, name, minimum=3) for values, name in
+              ((into_up, "up"), (into_down, "down"), (into_both, "both"), (into_idle, "idle"))]
+    if any(curve.size != vctrl.size for curve in curves):
+        raise BlockError("the pump curves and the vctrl sweep differ in length")
+    up, down, both, idle = curves
+    middle = np.abs(vctrl - vctrl[-1] / 2) < 0.2 * vctrl[-1]
+    if not np.all(up[middle] > 0):
+        raise BlockError("the up current does not flow into the filter in the middle of the range")
+    if not np.all(down[middle] < 0):
+        raise BlockError("the down current does not flow out of the filter in the middle of the range")
+    return vctrl, np.maximum(up, 0.0), np.maximum(-down, 0.0), both, idle
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 from the lpf's admittance Y = s C2 + s C1 / (1 + s R C1), fitted over the sweep."""
+    frequency = measure._vector(frequency, "frequency", minimum=6)
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.shape != frequency.shape or not np.all(np.isfinite(admittance)):
+        raise BlockError("the admittance does not match the frequency sweep")
+    s = 2j * np.pi * frequency
+    if np.any(admittance.imag <= 0):
+        raise BlockError("the filter's admittance is not capacitive over the sweep")
+
+    # start from the ends of the sweep: all capacitance at the bottom, C2 alone at the top
+    total = admittance[0].imag / (2 * np.pi * frequency[0])
+    c2 = admittance[-1].imag / (2 * np.pi * frequency[-1])
+    c1 = max(total - c2, 0.1 * total)
+    branch = (1 / (admittance - s * c2)).real
+    r = float(np.median(branch[branch > 0])) if np.any(branch > 0) else 1e4
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        model = s * c2 + s * c1 / (1 + s * r * c1)
+        return np.concatenate([np.log(np.abs(model) / np.abs(admittance)),
+                               np.angle(model / admittance)])
+
+    result = least_squares(residual, np.log([r, c1, c2]), xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise BlockError(f"the filter fit failed: {result.message}")
+    r, c1, c2 = np.exp(result.x)
+    error = float(np.max(np.abs(result.fun)))
+    return float(r), float(c1), float(c2), error
+
+
+def detector_timing(t, ref, fb, up, dn, level, start):
+    """Detector delay (input edge to up or dn rising) and reset overlap (later rising to the pulses'
+    end), averaged over the cycles after start."""
+    edges = {}
+    for name, wave in (("ref", ref), ("fb", fb), ("up", up), ("dn", dn)):
+        edges[name] = {edge: measure.crossings(t, wave, level, edge) for edge in ("rise", "fall")}
+    delays, overlaps = [], []
+    for ref_edge in edges["ref"]["rise"][edges["ref"]["rise"] > start]:
+        fb_edge = _nearest(edges["fb"]["rise"], ref_edge)
+        up_rise = _first_after(edges["up"]["rise"], ref_edge)
+        dn_rise = _first_after(edges["dn"]["rise"], fb_edge)
+        later = max(up_rise, dn_rise)
+        up_fall = _first_after(edges["up"]["fall"], later)
+        dn_fall = _first_after(edges["dn"]["fall"], later)
+        delays += [up_rise - ref_edge, dn_rise - fb_edge]
+        overlaps.append(0.5 * (up_fall + dn_fall) - later)
+    if len(overlaps) < 2:
+        raise BlockError("fewer than two detector cycles after the start")
+    delay, overlap = float(np.mean(delays)), float(np.mean(overlaps))
+    if not 0 < delay < 2e-9 or not 0 < overlap < 3e-9:
+        raise BlockError(f"detector delay {delay * 1e12:.0f} ps or overlap {overlap * 1e12:.0f} ps is implausible")
+    return delay, overlap
+
+
+def _first_after(edges, time):
+    later = edges[edges >= time]
+    if later.size == 0:
+        raise BlockError(f"no edge after {time * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def _last_before(edges, time):
+    earlier = edges[edges <= time]
+    if earlier.size == 0:
+        raise BlockError(f"no edge before {time * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def _nearest(edges, time):
+    if edges.size == 0:
+        raise BlockError("a clock has no edge")
+    return float(edges[np.argmin(np.abs(edges - time))])
+
+
+def measure_pump_filter_detector(deck, directory):
+    path = write_pump_deck(deck, directory)
+    run_ngspice(path, directory / "blocks.log")
+    op = measure.read_wrdata(directory / "blocks_op.txt")
+    dc = measure.read_wrdata(directory / "blocks_dc.txt")
+    ac = measure.read_wrdata(directory / "blocks_ac.txt")
+    tran = measure.read_wrdata(directory / "blocks_tran.txt")
+
+    vmid = float(op["v(vmid_idle)"][-1])
+    if not 0 < vmid < deck.vdd:
+        raise BlockError(f"vmid is {vmid:.4f} V, outside the supply")
+    sweep = dc[next(iter(dc))]
+    points, up, down, both, idle = pump_curves(sweep, *(dc[f"i(vm_{name})"] for name in PUMP_COPIES))
+    r, c1, c2, filter_error = fit_filter(ac["frequency"], ac["yr"] + 1j * ac["yi"])
+    delay, overlap = detector_timing(tran["time"], tran["v(ref)"], tran["v(fb)"], tran["v(up)"], tran["v(dn)"],
+                                     deck.vdd / 2, DETECTOR_FIRST_EDGE + 5e-9)
+    return dict(vmid=vmid, vctrl_points=points, up_current=up, down_current=down, both_current=both,
+                idle_current=idle, r=r, c1=c1, c2=c2, filter_error=filter_error, detector_delay=delay,
+                reset_overlap=overlap)
+
+
+# oscillator
+
+def write_tank_deck(deck, directory, name, band, amp, vctrl, saves):
+    """The tank with its real bias, dividers and loads, tuned from a fixture source through 1 kOhm."""
+    lines = absolute_preamble(deck, name, band, amp)
+    lines += [
+        "",
+        f"vtune tune 0 {vctrl:.5f}",
+        "rtune tune vctrl 1k",
+        "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
+        "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
+        "xcoil tankp tankn 0 coil",
+        "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
+        "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",
+        "xconv vdda 0 d2p d2n clk1g6 pd cml2cmos",
+        "xout vddd 0 clk1g6 0 bypass pd clk_out outbuf",
+        "xdiv16 vddd 0 clk1g6 pd fb cnt div16",
+        "xfbbuf fb 0 0 vddd vddd fb_clk sky130_fd_sc_hd__buf_2",
+        "xcntbuf cnt 0 0 vddd vddd cnt_clk sky130_fd_sc_hd__buf_2",
+        "xfb_detector fb 0 0 vddd vddd fb_sink sky130_fd_sc_hd__inv_2",
+        "xfb_load fb_clk 0 0 vddd vddd fb_clk_sink sky130_fd_sc_hd__inv_1",
+        "xcnt_load cnt_clk 0 0 vddd vddd cnt_sink sky130_fd_sc_hd__inv_1",
+        "xamp_load amp_ok 0 0 vddd vddd amp_sink sky130_fd_sc_hd__inv_1",
+        "cload clk_out 0 250f",
+        "ricp icp_ref 0 8k",
+        "ramp ib_cpamp 0 40k",
+        "cw_tankp tankp 0 6f",
+        "cw_tankn tankn 0 6f",
+        "cw_d2p d2p 0 3f",
+        "cw_d2n d2n 0 3f",
+        "cw_clk1g6 clk1g6 0 15f",
+        "cw_fb fb 0 12f",
+        "cw_cnt cnt 0 12f",
+        "cw_clk_out clk_out 0 10f",
+        ".ic v(tankp)=1.0 v(tankn)=0.8",
+        *deck.divider_kick(""),
+        "",
+    ]
+    lines += deck.control(name, TANK_STOP, list(saves))
+    path = directory / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def tank_figures(data, vdd):
+    """Frequency and differential peak amplitude over the window, and amp_ok at the end."""
+    t = data["time"]
+    difference = data["v(tankp)"] - data["v(tankn)"]
+    start = TANK_STOP - TANK_WINDOW
+    frequency = measure.frequency(t, difference, 0.0, start=start)
+    window = difference[t >= start]
+    amplitude = float(0.5 * (window.max() - window.min()))
+    amp_ok = float(data["v(amp_ok)"][-1]) > vdd / 2
+    return frequency, amplitude, amp_ok
+
+
+def divider_delay(t, tank, halves, clock, fb, level):
+    """Tank zero crossing to fb rising, as the sum of the three stages' delays, each taken from the latest
+    edge of its input before its output edge (each stage is faster than its input's period)."""
+    tank_edges = np.sort(np.concatenate([measure.crossings(t, tank, 0.0, "rise"),
+                                         measure.crossings(t, tank, 0.0, "fall")]))
+    half_edges = np.sort(np.concatenate([measure.crossings(t, halves, 0.0, "rise"),
+                                         measure.crossings(t, halves, 0.0, "fall")]))
+    clock_edges = measure.crossings(t, clock, level, "rise")
+    fb_edges = measure.crossings(t, fb, level, "rise")
+    fb_edges = fb_edges[fb_edges > t[-1] / 3]
+    if fb_edges.size == 0:
+        raise BlockError("the divider gave no feedback edge in the tank run")
+    delays = []
+    for edge in fb_edges:
+        clock_edge = _last_before(clock_edges, edge)
+        half_edge = _last_before(half_edges, clock_edge)
+        tank_edge = _last_before(tank_edges, half_edge)
+        delays.append(edge - tank_edge)
+    return float(np.mean(delays))
+
+
+def fit_tuning(points, vdd, inductance=INDUCTANCE):
+    """The bank and varactor law fitted to (band, vctrl, frequency) points; returns the law's fields and the
+    largest error in Hz."""
+    points = [(int(band), float(v), float(f)) for band, v, f in points]
+    if len(points) < BAND_BITS + 4:
+        raise BlockError(f"the tuning fit needs at least {BAND_BITS + 4} points, got {len(points)}")
+    bands = np.array([band for band, _, _ in points])
+    volts = np.array([v for _, v, _ in points])
+    freqs = np.array([f for _, _, f in points])
+    if len(set(volts.round(4))) < 4:
+        raise BlockError("the tuning fit needs at least four control voltages")
+    if np.any(freqs <= 0) or not np.all(np.isfinite(freqs)):
+        raise BlockError("tuning frequencies must be positive")
+    off = np.array([[0.0 if (band >> bit) & 1 else 1.0 for bit in range(BAND_BITS)] for band in bands])
+    capacitance = 1 / (inductance * (2 * np.pi * freqs) ** 2)
+    scale = 1e-15
+
+    def linear(center, width):
+        matrix = np.column_stack([np.ones(len(points)), off, -np.tanh((volts - center) / width)])
+        solution, *_ = np.linalg.lstsq(matrix, capacitance / scale, rcond=None)
+        return solution
+
+    def law(x):
+        fixed, *rest = x
+        bits, span, center, width = rest[:BAND_BITS], rest[BAND_BITS], rest[BAND_BITS + 1], rest[BAND_BITS + 2]
+        total = (fixed + off @ np.array(bits) - span * np.tanh((volts - center) / width)) * scale
+        return 1 / (2 * np.pi * np.sqrt(inductance * np.maximum(total, 1e-18)))
+
+    start = np.concatenate([linear(vdd / 2, 1.0), [vdd / 2, 1.0]])
+    lower = [0.0] + [0.0] * BAND_BITS + [0.0, -vdd, 0.05]
+    upper = [np.inf] * (BAND_BITS + 2) + [2 * vdd, 10.0]
+    start = np.clip(start, np.array(lower) + 1e-9, np.array(upper) - 1e-9)
+    result = least_squares(lambda x: (law(x) - freqs) / 1e6, start, bounds=(lower, upper),
+                           xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    fixed, *rest = result.x
+    fields = dict(inductance=inductance, fixed_capacitance=fixed * scale,
+                  bit_capacitance=np.array(rest[:BAND_BITS]) * scale, varactor_span=rest[BAND_BITS] * scale,
+                  varactor_center=rest[BAND_BITS + 1], varactor_width=rest[BAND_BITS + 2])
+    error = float(np.max(np.abs(law(result.x) - freqs)))
+    return fields, error
+
+
+def search_band(frequency_at_vmid):
+    """The band search's bracketing rule: highest code at or below the target, then the nearer of it and the
+    next code up."""
+    code = 0
+    for bit in reversed(range(BAND_BITS)):
+        if frequency_at_vmid(code | (1 << bit)) <= F_TARGET:
+            code |= 1 << bit
+    candidates = [code, min(code + 1, BAND_TOP)]
+    return min(candidates, key=lambda c: abs(frequency_at_vmid(c) - F_TARGET))
+
+
+def amp_ok_code(amplitude, amp, trip=TRIP_AMPLITUDE):
+    """Least amp code whose amplitude reaches the trip, with the amplitude proportional to the tail
+    (15 units plus 2 a code step); 16 when no code reaches it."""
+    if amplitude <= 0:
+        raise BlockError("the tank has no amplitude")
+    per_unit = amplitude / (TAIL_UNITS + 2 * amp)
+    for code in range(16):
+        if per_unit * (TAIL_UNITS + 2 * code) >= trip:
+            return code
+    return 16
+
+
+class Tuning:
+    """Tank runs at held control voltages."""
+
+    def __init__(self, deck, directory, amp, log):
+        self.deck, self.directory, self.amp, self.log = deck, directory, amp, log
+        self.runs = {}
+
+    def run(self, band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in self.runs:
+            name = f"tank_b{band}_v{int(round(vctrl * 1000))}"
+            saves = ["v(tankp)", "v(tankn)", "v(amp_ok)", *DIVIDER_NODES]
+            path = write_tank_deck(self.deck, self.directory, name, band, self.amp, vctrl, saves)
+            before = child_cpu()
+            run_ngspice(path, self.directory / f"{name}.log")
+            data = measure.read_wrdata(self.directory / f"{name}.txt")
+            frequency, amplitude, amp_ok = tank_figures(data, self.deck.vdd)
+            self.runs[key] = dict(band=band, vctrl=vctrl, frequency=frequency, amplitude=amplitude, amp_ok=amp_ok,
+                                  data=data)
+            self.log(f"band {band} at {vctrl:.3f} V: {frequency / 1e9:.4f} GHz, {amplitude:.3f} V "
+                     f"({child_cpu() - before:.0f} s)")
+        return self.runs[key]
+
+    def points(self):
+        return [(run["band"], run["vctrl"], run["frequency"]) for run in self.runs.values()]
+
+
+def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
+    """Parameters of the model at the deck's corner, and a table of what was measured."""
+    log = log or (lambda text: None)
+    directory = Path(directory).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    vdd = deck.vdd
+
+    log("pump, filter and detector")
+    before = child_cpu()
+    blocks = measure_pump_filter_detector(deck, directory)
+    vmid = blocks["vmid"]
+    log(f"vmid {vmid:.4f} V, R {blocks['r'] / 1e3:.2f} kOhm, C1 {blocks['c1'] * 1e12:.3f} pF, "
+        f"C2 {blocks['c2'] * 1e12:.3f} pF, detector delay {blocks['detector_delay'] * 1e12:.0f} ps, "
+        f"overlap {blocks['reset_overlap'] * 1e12:.0f} ps ({child_cpu() - before:.0f} s)")
+
+    # bank at vmid, then the band the search would land in across the window
+    tuning = Tuning(deck, directory, amp, log)
+    for code in BANK_CODES:
+        tuning.run(code, vmid)
+    bank_points = [(band, vctrl, f) for band, vctrl, f in tuning.points()]
+    bank = _bank_at_vmid(bank_points)
+    landing = search_band(bank)
+    log(f"search lands in band {landing}")
+    landed = tuning.run(landing, vmid)
+    for offset in VARACTOR_OFFSETS:
+        tuning.run(landing, vmid + offset)
+    law, error = fit_tuning(tuning.points(), vdd)
+    log(f"tuning law fits {len(tuning.runs)} points within {error / 1e6:.2f} MHz")
+    if error > FIT_LIMIT_MHZ * 1e6:
+        raise BlockError(f"the tuning law misses a measured point by {error / 1e6:.2f} MHz")
+
+    data = landed["data"]
+    delay = divider_delay(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(d2p)"] - data["v(d2n)"],
+                          data["v(clk1g6)"], data["v(fb)"], vdd / 2)
+    code = amp_ok_code(landed["amplitude"], amp)
+    if landed["amp_ok"] and code > amp:
+        code = amp
+    if not landed["amp_ok"] and code <= amp:
+        code = amp + 1
+
+    parameters = Parameters(
+        vdd=vdd, vctrl_points=blocks["vctrl_points"], up_current=blocks["up_current"],
+        down_current=blocks["down_current"], both_current=blocks["both_current"], leakage=0.0,
+        r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], vmid=vmid, **law,
+        reset_overlap=blocks["reset_overlap"], detector_delay=blocks["detector_delay"], divider_delay=delay,
+        amp_ok_code=code)
+
+    # idle current at the landed lock voltage
+    lock = parameters.lock_voltage(landing)
+    at = vmid if lock is None else lock
+    parameters.leakage = float(np.interp(at, blocks["vctrl_points"], blocks["idle_current"]))
+
+    table = dict(corner=deck.corner, vmid_v=vmid, r_ohm=blocks["r"], c1_f=blocks["c1"], c2_f=blocks["c2"],
+                 filter_fit_error=blocks["filter_error"], detector_delay_s=blocks["detector_delay"],
+                 reset_overlap_s=blocks["reset_overlap"], divider_delay_s=delay, leakage_a=parameters.leakage,
+                 landing_band=landing, tuning_fit_error_hz=error, amplitude_v=landed["amplitude"],
+                 amp_ok_at_amp=landed["amp_ok"], amp=amp, amp_ok_code=code,
+                 tank_points=[dict(band=band, vctrl=v, frequency=f) for band, v, f in tuning.points()])
+    return parameters, table
+
+
+def measure_corner(deck, directory, log=None):
+    """The model's parameters at the deck's corner."""
+    return measure_blocks(deck, directory, log)[0]
+
+
+def _bank_at_vmid(points):
+    """Frequency of any band at vmid from codes 0 and single bits, bits adding in capacitance."""
+    measured = {band: f for band, _, f in points}
+    for code in [0] + [1 << bit for bit in range(BAND_BITS)]:
+        if code not in measured:
+            raise BlockError(f"band {code} was not measured at vmid")
+    base = 1 / measured[0] ** 2
+    steps = [base - 1 / measured[1 << bit] ** 2 for bit in range(BAND_BITS)]
+
+    def frequency(band):
+        inverse = base - sum(step for bit, step in enumerate(steps) if (band >> bit) & 1)
+        if inverse <= 0:
+            raise BlockError("the bank's steps add up to more than its capacitance")
+        return 1 / math.sqrt(inverse)
+    return frequency

@@ -10,7 +10,7 @@ ref_in ─► inv ─┬─► pfd ─► cp ─► lpf ──vctrl──► vco
                └────────────────────────────────────────────────────────────────────────────────┘
 ```
 
-Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The control logic, the loop model and the layout of the oscillator core are not built yet (see `signoff/pending`).
+Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The control logic is SystemVerilog in `rtl/`, and `ventankpll/` holds the edge-by-edge loop model, the block measurements it is fitted to and the phase-noise estimate. The layout of the oscillator core is not drawn yet (see `signoff/pending`).
 
 ## Results
 
