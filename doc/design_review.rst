@@ -76,8 +76,8 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - Covered by
    * - R2-1
      - Calibrated at −40 °C with the lock voltage at the edge of its landing range, the chip warms to 125 °C with the band held. The tank drifts by tens of MHz, so the loop leaves the 0.4 to 1.4 V window, where the pump is matched.
-     - Still open. The ``drift`` bench measures the shift of the lock voltage at a held band between the two temperature ends, and it is 0.29 to 0.36 V, about twice what a fixed 0.9 V preset allows. A preset that follows temperature, or a varactor bias that cancels the drift, is needed.
-     - ``drift`` bench goals ``window_margin_warm_v`` and ``window_margin_cool_v``, unmet and pending. The pump bench measures the static phase error out to 0.4 and 1.4 V.
+     - The preset voltage vmid from the bias cell follows temperature at the tank's drift slope (0.73 V at −40 °C, 0.87 V at 27 °C and 1.09 V at 125 °C at 1.8 V), and the 5-bit bank narrows the landing range to vmid ± 0.21 V. The ``drift`` bench finds the band at one temperature end and locks it at the other.
+     - ``drift`` bench rows drift_warm and drift_cool, met at all five corners in the CI run of commit aa2559b (least margin 0.107 V, at ff_cold). The pump bench measures the static phase error out to 0.4 and 1.4 V.
    * - R2-2
      - In band hold with a band that cannot reach the target, the cycle-slip rule sets ``lock`` for most of the time, and in start-up the flag can rise while the loop is still settling, so the lock-time row can pass on the flag alone.
      - Rule for the logic: ``lock`` also needs the reference and feedback edges within about 1 ns for 128 consecutive cycles, and lock time is taken to the later of the flag and the model's phase error staying inside 100 ps.
