@@ -61,4 +61,5 @@ clean:
 
 # after a signoff run
 plots: setup
+	$(PYTHON) -m pip install -q -e '.[plots]'
 	$(PYTHON) doc/plots.py build/signoff/ventankpll

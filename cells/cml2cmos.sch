@@ -277,7 +277,7 @@ C {lab_pin.sym} 780 1100 0 0 {name=l133 lab=n2}
 C {lab_pin.sym} 820 1130 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 820 1100 0 0 {name=l135 lab=vss}
 T {first inverters match their replicas, later stages taper up to the load} -100 420 0 0 0.2 0.2 {}
-T {n3 is a dummy so both chains see equal loads, last pmos set for 50 % at clk_out} 700 1220 0 0 0.2 0.2 {}
+T {n3 is a dummy so both chains see equal loads, the trim loop in outbuf sets the duty cycle} 700 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1100 0 0 {name=Cdummy model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1070 0 0 {name=l136 lab=n3}
 C {lab_pin.sym} 1000 1130 0 0 {name=l137 lab=vss}

@@ -192,3 +192,187 @@ C {lab_pin.sym} 4200 -170 0 0 {name=l90 lab=vss}
 C {capa.sym} 4400 -200 0 0 {name=cw_selin m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 4400 -230 0 0 {name=l91 lab=selin}
 C {lab_pin.sym} 4400 -170 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=Mtrimp1 L=0.15 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=l200 lab=vddd}
+C {lab_pin.sym} 2380 800 0 0 {name=l201 lab=mux}
+C {lab_pin.sym} 2420 830 0 0 {name=l202 lab=trim_p}
+C {lab_pin.sym} 2420 800 0 0 {name=l203 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=Mtrimp2 L=0.15 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l204 lab=trim_p}
+C {lab_pin.sym} 2380 1000 0 0 {name=l205 lab=vc}
+C {lab_pin.sym} 2420 1030 0 0 {name=l206 lab=mid}
+C {lab_pin.sym} 2420 1000 0 0 {name=l207 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=Mtrimn2 L=0.15 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l208 lab=mid}
+C {lab_pin.sym} 2380 1200 0 0 {name=l209 lab=vc}
+C {lab_pin.sym} 2420 1230 0 0 {name=l210 lab=trim_n}
+C {lab_pin.sym} 2420 1200 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=Mtrimn1 L=0.15 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 0 {name=l212 lab=trim_n}
+C {lab_pin.sym} 2380 1400 0 0 {name=l213 lab=mux}
+C {lab_pin.sym} 2420 1430 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 2420 1400 0 0 {name=l215 lab=vss}
+T {trim inverter beside drv1, about 20 % of duty cycle a volt of vc} 2300 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mpdbp L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l216 lab=vddd}
+C {lab_pin.sym} -20 800 0 0 {name=l217 lab=pd}
+C {lab_pin.sym} 20 830 0 0 {name=l218 lab=pdb}
+C {lab_pin.sym} 20 800 0 0 {name=l219 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Mpdbn L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l220 lab=pdb}
+C {lab_pin.sym} -20 1000 0 0 {name=l221 lab=pd}
+C {lab_pin.sym} 20 1030 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=Ravg1 W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 770 0 0 {name=l224 lab=out}
+C {lab_pin.sym} 600 830 0 0 {name=l225 lab=avg1}
+C {lab_pin.sym} 580 800 0 0 {name=l226 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=Cavg1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l227 lab=avg1}
+C {lab_pin.sym} 800 930 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=Ravg2 W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1070 0 0 {name=l229 lab=avg1}
+C {lab_pin.sym} 600 1130 0 0 {name=l230 lab=vavg}
+C {lab_pin.sym} 580 1100 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=Cavg2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l232 lab=vavg}
+C {lab_pin.sym} 800 1230 0 0 {name=l233 lab=vss}
+T {two 10 kohm poles near 0.3 ns, so the loop stays fast and the pair sees only symmetric ripple} 500 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=Mrefsw L=0.15 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l234 lab=vddd}
+C {lab_pin.sym} 1180 800 0 0 {name=l235 lab=pd}
+C {lab_pin.sym} 1220 830 0 0 {name=l236 lab=ref_t}
+C {lab_pin.sym} 1220 800 0 0 {name=l237 lab=vddd}
+C {sky130_fd_pr/res_high_po.sym} 1200 1050 0 0 {name=Rreft W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1020 0 0 {name=l238 lab=ref_t}
+C {lab_pin.sym} 1200 1080 0 0 {name=l239 lab=vref}
+C {lab_pin.sym} 1180 1050 0 0 {name=l240 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 1250 0 0 {name=Rrefb W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1220 0 0 {name=l241 lab=vref}
+C {lab_pin.sym} 1200 1280 0 0 {name=l242 lab=ref_b}
+C {lab_pin.sym} 1180 1250 0 0 {name=l243 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mrefswn L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l244 lab=ref_b}
+C {lab_pin.sym} 1180 1500 0 0 {name=l245 lab=pdb}
+C {lab_pin.sym} 1220 1530 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=l247 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=Cref model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 0 {name=l248 lab=vref}
+C {lab_pin.sym} 1400 1230 0 0 {name=l249 lab=vss}
+T {vdd/2 at about 30 uA, switched off in power-down} 1100 700 0 0 0.2 0.2 {}
+T {30 kohm arms, so the switches move the duty cycle by about 0.1 %} 1100 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=Mbiassw L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l250 lab=vddd}
+C {lab_pin.sym} 1780 800 0 0 {name=l251 lab=pd}
+C {lab_pin.sym} 1820 830 0 0 {name=l252 lab=bias_t}
+C {lab_pin.sym} 1820 800 0 0 {name=l253 lab=vddd}
+C {sky130_fd_pr/res_high_po.sym} 1800 1050 0 0 {name=Rbias W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1020 0 0 {name=l254 lab=bias_t}
+C {lab_pin.sym} 1800 1080 0 0 {name=l255 lab=nbias}
+C {lab_pin.sym} 1780 1050 0 0 {name=l256 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=Mbias L=0.5 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1270 0 0 {name=l257 lab=nbias}
+C {lab_pin.sym} 1780 1300 0 0 {name=l258 lab=nbias}
+C {lab_pin.sym} 1820 1330 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 1820 1300 0 0 {name=l260 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1300 0 0 {name=Mbiasoff L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1270 0 0 {name=l261 lab=nbias}
+C {lab_pin.sym} 1980 1300 0 0 {name=l262 lab=pd}
+C {lab_pin.sym} 2020 1330 0 0 {name=l263 lab=vss}
+C {lab_pin.sym} 2020 1300 0 0 {name=l264 lab=vss}
+T {20 uA} 1700 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1400 0 0 {name=Mtail L=0.5 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1370 0 0 {name=l265 lab=tail}
+C {lab_pin.sym} 2980 1400 0 0 {name=l266 lab=nbias}
+C {lab_pin.sym} 3020 1430 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 3020 1400 0 0 {name=l268 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1200 0 0 {name=Minref L=0.5 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 1170 0 0 {name=l269 lab=ota_d}
+C {lab_pin.sym} 2880 1200 0 0 {name=l270 lab=vref}
+C {lab_pin.sym} 2920 1230 0 0 {name=l271 lab=tail}
+C {lab_pin.sym} 2920 1200 0 0 {name=l272 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 1200 0 0 {name=Minavg L=0.5 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 1170 0 0 {name=l273 lab=vc}
+C {lab_pin.sym} 3080 1200 0 0 {name=l274 lab=vavg}
+C {lab_pin.sym} 3120 1230 0 0 {name=l275 lab=tail}
+C {lab_pin.sym} 3120 1200 0 0 {name=l276 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 1000 0 0 {name=Mloadd L=1 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 970 0 0 {name=l277 lab=vddd}
+C {lab_pin.sym} 2880 1000 0 0 {name=l278 lab=ota_d}
+C {lab_pin.sym} 2920 1030 0 0 {name=l279 lab=ota_d}
+C {lab_pin.sym} 2920 1000 0 0 {name=l280 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 1000 0 0 {name=Mloadm L=1 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 970 0 0 {name=l281 lab=vddd}
+C {lab_pin.sym} 3080 1000 0 0 {name=l282 lab=ota_d}
+C {lab_pin.sym} 3120 1030 0 0 {name=l283 lab=vc}
+C {lab_pin.sym} 3120 1000 0 0 {name=l284 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1400 0 0 {name=Mvcoff L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 1370 0 0 {name=l285 lab=vc}
+C {lab_pin.sym} 3280 1400 0 0 {name=l286 lab=pd}
+C {lab_pin.sym} 3320 1430 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 3320 1400 0 0 {name=l288 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 1100 0 0 {name=Cint model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 1070 0 0 {name=l289 lab=vc}
+C {lab_pin.sym} 3300 1130 0 0 {name=l290 lab=vss}
+T {wide pair and long mirror, their offset sets the spread of about 0.2 % of duty} 2800 1500 0 0 0.2 0.2 {}
+T {vc rises while clk_out is high less than half the time} 2800 850 0 0 0.2 0.2 {}
+C {capa.sym} 3600 800 0 0 {name=cw_vc m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3600 770 0 0 {name=l291 lab=vc}
+C {lab_pin.sym} 3600 830 0 0 {name=l292 lab=vss}
+C {capa.sym} 3800 800 0 0 {name=cw_vavg m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3800 770 0 0 {name=l293 lab=vavg}
+C {lab_pin.sym} 3800 830 0 0 {name=l294 lab=vss}
+C {capa.sym} 4000 800 0 0 {name=cw_vref m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4000 770 0 0 {name=l295 lab=vref}
+C {lab_pin.sym} 4000 830 0 0 {name=l296 lab=vss}

@@ -15,7 +15,8 @@ import numpy as np
 from ventankpll import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
+CORNERS = {"tt": "-", "ss_hot": "--", "ff_cold": ":", "ss_cold": "-.", "ff_hot": (0, (1, 3))}
+CODES = 32
 
 
 def load_script(name):
@@ -30,15 +31,15 @@ def tuning(run, out):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
     for corner, style in CORNERS.items():
         folder = run / "spec/bank" / corner
-        for code in range(16):
+        for code in range(CODES):
             low = post_bank.tank_frequency(folder / f"bank_c{code}_lo.txt")
             high = post_bank.tank_frequency(folder / f"bank_c{code}_hi.txt")
-            axes.plot([0.4, 1.4], [low / 1e9, high / 1e9], style, color=plt.cm.viridis(code / 15),
+            axes.plot([0.4, 1.4], [low / 1e9, high / 1e9], style, color=plt.cm.viridis(code / (CODES - 1)),
                       label=corner if code == 0 else None)
     axes.axhspan(3.12, 3.28, color="0.9", zorder=0, label="3.12 to 3.28 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("bands 0 to 15 at the window ends (bank bench, schematic)", fontsize=9)
+    axes.set_title(f"bands 0 to {CODES - 1} at the window ends (bank bench, schematic)", fontsize=9)
     axes.legend(fontsize=8)
     figure.text(0.01, 0.01, f"doc/plots.py from spec/bank of a signoff run", fontsize=6, color="0.5")
     figure.tight_layout()
