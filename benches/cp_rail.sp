@@ -63,13 +63,16 @@ set wr_vecnames
 option method=trap
 
 op
+rusage time > cp_rail_cpu.txt
 let idn_top = -1e6 * i(vtop)
 echo "idn_top_ua = $&idn_top"
 
 * the static copy is powered down for the transient
+* 20 reference cycles, and the post script fails the run unless vctrl spent the last five back inside the window
 alterparam static_off = 1
 reset
-tran 20p 1100n 0 20p
-wrdata cp_rail.txt v(vctrl_t) v(vctrl_b) v(xlpf_t.vzero) v(xlpf_b.vzero)
+tran 50p 200n 0 50p
+rusage time >> cp_rail_cpu.txt
+wrdata cp_rail.txt v(vctrl_t) v(vctrl_b)
 .endc
 .end

@@ -14,7 +14,7 @@ C {opin.sym} -200 -280 0 0 {name=p7 lab=dn}
 C {opin.sym} -200 -260 0 0 {name=p8 lab=dnb}
 C {opin.sym} -200 -240 0 0 {name=p10 lab=wide_pulse}
 C {ipin.sym} -200 -220 0 0 {name=p9 lab=pd}
-T {state flops, three in parallel on each side to average their clock-to-q mismatch} 340 -110 0 0 0.25 0.25 {}
+T {state flops, five in parallel on each side to average their clock-to-q mismatch} 340 -110 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfrtp_1.sym} 400 0 0 0 {name=xup VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 310 -20 0 0 {name=l1 lab=ref}
 C {lab_pin.sym} 310 0 0 0 {name=l2 lab=vddd}
@@ -45,7 +45,27 @@ C {lab_pin.sym} 2710 -20 0 0 {name=l313 lab=fb}
 C {lab_pin.sym} 2710 0 0 0 {name=l314 lab=vddd}
 C {lab_pin.sym} 2710 20 0 0 {name=l315 lab=rstb}
 C {lab_pin.sym} 2890 -20 0 0 {name=l316 lab=qdn}
-T {reset gate, one and-or-invert stage so the overlap is the least that clears all six flops} 340 130 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfrtp_1.sym} 3280 0 0 0 {name=xup4 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3190 -20 0 0 {name=l317 lab=ref}
+C {lab_pin.sym} 3190 0 0 0 {name=l318 lab=vddd}
+C {lab_pin.sym} 3190 20 0 0 {name=l319 lab=rstb}
+C {lab_pin.sym} 3370 -20 0 0 {name=l320 lab=qup}
+C {sky130_stdcells/dfrtp_1.sym} 3760 0 0 0 {name=xup5 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3670 -20 0 0 {name=l321 lab=ref}
+C {lab_pin.sym} 3670 0 0 0 {name=l322 lab=vddd}
+C {lab_pin.sym} 3670 20 0 0 {name=l323 lab=rstb}
+C {lab_pin.sym} 3850 -20 0 0 {name=l324 lab=qup}
+C {sky130_stdcells/dfrtp_1.sym} 4240 0 0 0 {name=xdn4 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 4150 -20 0 0 {name=l325 lab=fb}
+C {lab_pin.sym} 4150 0 0 0 {name=l326 lab=vddd}
+C {lab_pin.sym} 4150 20 0 0 {name=l327 lab=rstb}
+C {lab_pin.sym} 4330 -20 0 0 {name=l328 lab=qdn}
+C {sky130_stdcells/dfrtp_1.sym} 4720 0 0 0 {name=xdn5 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 4630 -20 0 0 {name=l329 lab=fb}
+C {lab_pin.sym} 4630 0 0 0 {name=l330 lab=vddd}
+C {lab_pin.sym} 4630 20 0 0 {name=l331 lab=rstb}
+C {lab_pin.sym} 4810 -20 0 0 {name=l332 lab=qdn}
+T {reset gate, one and-or-invert stage so the overlap is the least that clears all ten flops} 340 130 0 0 0.25 0.25 {}
 C {sky130_stdcells/a21oi_2.sym} 420 260 0 0 {name=xreset VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 220 0 0 {name=l9 lab=qup}
 C {lab_pin.sym} 340 260 0 0 {name=l10 lab=qdn}
@@ -183,14 +203,14 @@ C {lab_pin.sym} 1140 1410 0 0 {name=l90 lab=dnb}
 C {lab_pin.sym} 1140 1470 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1100 1440 0 0 {name=l92 lab=qdn_d}
 C {lab_pin.sym} 1140 1440 0 0 {name=l93 lab=vss}
-T {wire loads} 340 1570 0 0 0.25 0.25 {}
+T {wire loads, qup and qdn run about 50 um along five flops} 340 1570 0 0 0.25 0.25 {}
 C {capa.sym} 400 1680 0 0 {name=cw_rstb value=2f}
 C {lab_pin.sym} 400 1650 0 0 {name=l94 lab=rstb}
 C {lab_pin.sym} 400 1710 0 0 {name=l95 lab=vss}
-C {capa.sym} 640 1680 0 0 {name=cw_qup value=1f}
+C {capa.sym} 640 1680 0 0 {name=cw_qup value=5f}
 C {lab_pin.sym} 640 1650 0 0 {name=l96 lab=qup}
 C {lab_pin.sym} 640 1710 0 0 {name=l97 lab=vss}
-C {capa.sym} 880 1680 0 0 {name=cw_qdn value=1f}
+C {capa.sym} 880 1680 0 0 {name=cw_qdn value=5f}
 C {lab_pin.sym} 880 1650 0 0 {name=l98 lab=qdn}
 C {lab_pin.sym} 880 1710 0 0 {name=l99 lab=vss}
 T {wide pulse, the flop samples the delayed pulse at the pulse's end} 340 1810 0 0 0.25 0.25 {}

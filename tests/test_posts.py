@@ -17,7 +17,7 @@ def load(name):
 
 
 def run_post(name, monkeypatch, folder):
-    # set the folder before the import, because post_cp_rail, post_div and post_pfd_cp measure at import
+    # set the folder before the import, because post_div and post_pfd_cp measure at import
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     return load(name)
@@ -290,75 +290,105 @@ def test_buf_main_missing_file(buf, tmp_path):
 
 # cp_rail: recovery from the rails
 
-def cp_rail_folder(folder):
-    t = np.arange(0.0, 1100e-9 + 1e-12, 1e-9)
+def cp_rail_folder(folder, top_end=120e-9, times=(0.5, 40.25)):
+    t = np.arange(0.0, 200e-9 + 1e-12, 0.5e-9)
     write_wrdata(folder / "cp_rail.txt", {
         "time": t,
-        "v(vctrl_t)": np.interp(t, [0, 100e-9, 800e-9, 1100e-9], [1.8, 1.8, 0.4, 0.2]),
-        "v(vctrl_b)": np.interp(t, [0, 150e-9, 950e-9], [0.0, 0.0, 1.6]),
-        "v(xlpf_t.vzero)": np.full(t.size, 1.8),
-        "v(xlpf_b.vzero)": np.interp(t, [0, 200e-9, 400e-9, 500e-9, 700e-9, 1100e-9],
-                                     [0.0, 0.6, 0.2, 0.2, 1.0, 1.0]),
+        "v(vctrl_t)": np.interp(t, [0, 20e-9, top_end], [1.8, 1.8, 1.0]),
+        "v(vctrl_b)": np.interp(t, [0, 30e-9, 130e-9], [0.0, 0.0, 0.8]),
     })
+    (folder / "cp_rail_cpu.txt").write_text("".join(f"Total analysis time (seconds) = {value}\n" for value in times))
 
 
 @pytest.fixture
 def cp_rail(tmp_path, monkeypatch):
-    cp_rail_folder(tmp_path)
     return run_post("cp_rail", monkeypatch, tmp_path)
 
 
-def test_cp_rail_script(tmp_path, monkeypatch, capsys):
+def test_cp_rail_script(cp_rail, tmp_path, capsys):
     cp_rail_folder(tmp_path)
-    run_post("cp_rail", monkeypatch, tmp_path)
+    cp_rail.main(tmp_path)
     assert figures(capsys.readouterr().out) == {
-        "recover_from_top_ns": 300.0,
-        "recover_from_bottom_ns": 350.0,
-        "c1_from_top_ns": 1e6,
-        "c1_from_bottom_ns": 550.0,
+        "recover_from_top_ns": 70.0,
+        "recover_from_bottom_ns": 80.0,
+        "cpu_s": 40.8,
     }
 
 
-def test_cp_rail_missing_file(tmp_path, monkeypatch):
+def test_cp_rail_ends_too_soon(cp_rail, tmp_path, capsys):
+    # vctrl_t crosses 1.4 V at 170 ns, 30 ns before the run ends
+    cp_rail_folder(tmp_path, top_end=320e-9)
+    with pytest.raises(cp_rail.NotRecovered):
+        cp_rail.main(tmp_path)
+    assert "recover_from" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["cp_rail.txt", "cp_rail_cpu.txt"])
+def test_cp_rail_missing_file(cp_rail, tmp_path, name):
+    cp_rail_folder(tmp_path)
+    (tmp_path / name).unlink()
     with pytest.raises(MeasureError):
-        run_post("cp_rail", monkeypatch, tmp_path)
+        cp_rail.main(tmp_path)
 
 
-def test_recovery_last_entry_counts(cp_rail, monkeypatch):
+def test_cp_rail_cpu_count(cp_rail, tmp_path):
+    cp_rail_folder(tmp_path, times=(40.25,))
+    with pytest.raises(MeasureError):
+        cp_rail.main(tmp_path)
+
+
+def test_recovery_last_entry_counts(cp_rail):
     t = np.arange(0.0, 1000e-9, 1e-9)
-    monkeypatch.setattr(cp_rail, "t", t)
     top = np.interp(t, [0, 100e-9, 300e-9, 400e-9, 600e-9], [1.8, 1.8, 1.0, 1.8, 1.0])
-    assert cp_rail.recovery(top, 1.4, "fall", lambda v: v < 1.4) == pytest.approx(500.0, abs=1e-6)
+    assert cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4) == pytest.approx(500.0, abs=1e-6)
     bottom = 1.8 - top
-    assert cp_rail.recovery(bottom, 0.4, "rise", lambda v: v > 0.4) == pytest.approx(500.0, abs=1e-6)
+    assert cp_rail.recovery(t, bottom, 0.4, "rise", lambda v: v > 0.4) == pytest.approx(500.0, abs=1e-6)
 
 
-def test_recovery_wrong_edge_is_stuck(cp_rail, monkeypatch):
+def test_recovery_wrong_edge_fails(cp_rail):
     t = np.arange(0.0, 1000e-9, 1e-9)
-    monkeypatch.setattr(cp_rail, "t", t)
     top = np.interp(t, [0, 100e-9, 300e-9], [1.8, 1.8, 1.0])
-    assert cp_rail.recovery(top, 1.4, "rise", lambda v: v > 1.4) == cp_rail.STUCK
+    with pytest.raises(MeasureError):
+        cp_rail.recovery(t, top, 1.4, "rise", lambda v: v > 1.4)
 
 
-def test_recovery_back_on_the_rail_is_stuck(cp_rail, monkeypatch):
+def test_recovery_back_on_the_rail_fails(cp_rail):
     t = np.arange(0.0, 1000e-9, 1e-9)
-    monkeypatch.setattr(cp_rail, "t", t)
     top = np.interp(t, [0, 100e-9, 300e-9, 600e-9], [1.8, 1.8, 1.0, 1.8])
-    assert cp_rail.recovery(top, 1.4, "fall", lambda v: v < 1.4) == cp_rail.STUCK
-    assert cp_rail.recovery(np.full(t.size, 1.8), 1.4, "fall", lambda v: v < 1.4) == cp_rail.STUCK
+    with pytest.raises(cp_rail.NotRecovered):
+        cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4)
+    with pytest.raises(cp_rail.NotRecovered):
+        cp_rail.recovery(t, np.full(t.size, 1.8), 1.4, "fall", lambda v: v < 1.4)
+
+
+def test_recovery_hold(cp_rail):
+    t = np.arange(0.0, 200e-9 + 1e-12, 1e-9)
+    for crossing, recovered in [(149e-9, True), (151e-9, False)]:
+        top = np.interp(t, [0, crossing - 10e-9, crossing + 10e-9], [1.8, 1.8, 1.0])
+        if recovered:
+            assert cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4) == pytest.approx(crossing * 1e9)
+        else:
+            with pytest.raises(cp_rail.NotRecovered):
+                cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4)
+
+
+def test_recovery_starting_inside(cp_rail):
+    t = np.arange(0.0, 200e-9, 1e-9)
+    top = np.interp(t, [0, 50e-9], [1.3, 1.0])
+    with pytest.raises(MeasureError):
+        cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4)
 
 
 @pytest.mark.parametrize("fault", ["nan", "empty"])
-def test_recovery_garbled(cp_rail, monkeypatch, fault):
+def test_recovery_garbled(cp_rail, fault):
     t = np.arange(0.0, 1000e-9, 1e-9)
     top = np.interp(t, [0, 100e-9, 300e-9], [1.8, 1.8, 1.0])
     if fault == "nan":
         top[50] = np.nan
     else:
         t, top = t[:0], top[:0]
-    monkeypatch.setattr(cp_rail, "t", t)
     with pytest.raises(MeasureError):
-        cp_rail.recovery(top, 1.4, "fall", lambda v: v < 1.4)
+        cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4)
 
 
 # div: division ratio
