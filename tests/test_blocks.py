@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from ventankpll import measure
-from ventankpll.blocks import (BlockError, amp_ok_code, detector_timing, divider_delay, fit_filter, fit_tuning,
-                               pump_curves, search_band)
+from ventankpll.blocks import (FREQUENCY_START, TANK_STOP, BlockError, amp_ok_code, detector_timing, divider_delay,
+                               fit_filter, fit_tuning, join_sweeps, pump_curves, search_band, sweep_segments,
+                               tank_figures)
 from ventankpll.model import Parameters
 
 
@@ -100,6 +101,64 @@ def test_pump_curves_signs():
         pump_curves(v, down, up, up + down, np.zeros(v.size))
     with pytest.raises(BlockError):
         pump_curves(v, up, down[:-1], up + down, np.zeros(v.size))
+
+
+def sweep_tables(vdd):
+    tables = []
+    for start, stop, step in sweep_segments(vdd):
+        points = start + step * np.arange(round((stop - start) / step) + 1)
+        tables.append({"v-sweep": points, "i(vm_up)": 1e-4 * np.ones(points.size)})
+    return tables
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_sweep_segments_cover_the_supply(vdd):
+    joined = join_sweeps(sweep_tables(vdd), vdd)
+    points = joined["v-sweep"]
+    steps = np.diff(points)
+    assert points[0] == 0 and points[-1] == pytest.approx(vdd)
+    assert np.all(steps[points[1:] <= 0.3 + 1e-9] == pytest.approx(0.025))
+    assert np.all(steps[points[:-1] >= vdd - 0.3 - 1e-9] == pytest.approx(0.025))
+    assert steps.max() < 0.11
+    assert joined["i(vm_up)"].size == points.size
+
+
+def test_join_sweeps_refuses_gaps_and_overlaps():
+    tables = sweep_tables(1.8)
+    with pytest.raises(BlockError):
+        join_sweeps([tables[0], tables[2]], 1.8)
+    with pytest.raises(BlockError):
+        join_sweeps([tables[0], tables[0], tables[1], tables[2]], 1.8)
+    with pytest.raises(BlockError):
+        join_sweeps(tables[:2], 1.8)
+    renamed = [dict(table) for table in tables]
+    renamed[1] = {"v-sweep": tables[1]["v-sweep"], "i(vm_dn)": tables[1]["i(vm_up)"]}
+    with pytest.raises(BlockError):
+        join_sweeps(renamed, 1.8)
+
+
+# tank
+
+def tank_run(stop, hertz=3.2e9, early=3.1e9, late=3.3e9, amplitude=0.6):
+    t = np.arange(0, stop, 1e-12)
+    frequency = np.where(t < FREQUENCY_START, early, np.where(t <= TANK_STOP, hertz, late))
+    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
+    return {"time": t, "v(tankp)": 0.9 + amplitude / 2 * np.sin(phase), "v(tankn)": 0.9 - amplitude / 2 * np.sin(phase),
+            "v(amp_ok)": np.full(t.size, 1.8)}
+
+
+def test_tank_figures_read_the_frequency_window():
+    frequency, amplitude, amp_ok = tank_figures(tank_run(TANK_STOP), 1.8)
+    assert frequency == pytest.approx(3.2e9, rel=1e-4)
+    assert amplitude == pytest.approx(0.6, rel=1e-3)
+    assert amp_ok
+    # a longer run with the dividers reads the same window, not its end
+    assert tank_figures(tank_run(TANK_STOP + 6e-9), 1.8)[0] == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_tank_figures_refuse_a_short_run():
+    with pytest.raises(BlockError):
+        tank_figures(tank_run(TANK_STOP - 1e-9), 1.8)
 
 
 # detector

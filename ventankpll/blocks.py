@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ventankpll import measure
-from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, TANK_STOP, TANK_WINDOW, child_cpu
+from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, child_cpu
 from ventankpll.model import Parameters
 from ventankpll.spice import SimulationError, run_ngspice
 
@@ -21,12 +21,22 @@ VARACTOR_OFFSETS = (-0.45, 0.2, 0.45)
 DEFAULT_AMP = 8
 TRIP_AMPLITUDE = 1.0
 TAIL_UNITS = 15
-SWEEP_POINTS = 73
 DETECTOR_CYCLES = 5
 DETECTOR_FIRST_EDGE = 2e-9
 PUMP_COPIES = {"up": (1, 0), "down": (0, 1), "both": (1, 1), "idle": (0, 0)}
 FIT_LIMIT_MHZ = 5.0
 DIVIDER_NODES = ("v(d2p)", "v(d2n)", "v(clk1g6)", "v(fb)")
+
+# pump sweep: fine steps where the sources leave saturation near either rail
+KNEE = 0.3
+FINE_STEP = 0.025
+COARSE_STEP = 0.1
+
+# tank runs: every frequency over the same window, so the slow drift after start-up is common to all points
+TANK_STOP = 16e-9
+FREQUENCY_START = 10e-9
+AMPLITUDE_WINDOW = 6e-9
+DIVIDER_STOP = 22e-9
 
 
 class BlockError(RuntimeError):
@@ -53,14 +63,25 @@ def bench_lines(deck, title):
     return lines
 
 
-# pump, filter and detector deck
+# pump, filter and detector decks
+
+def sweep_segments(vdd, knee=KNEE, fine=FINE_STEP, coarse=COARSE_STEP):
+    """(start, stop, step) of the dc sweeps that cover 0 to vdd, fine within knee of either rail."""
+    middle = vdd - 2 * knee
+    count = max(1, round(middle / coarse))
+    step = middle / count
+    segments = [(0.0, knee, fine)]
+    if count > 1:
+        segments.append((knee + step, vdd - knee - step, step))
+    segments.append((vdd - knee, vdd, fine))
+    return segments
+
 
 def write_pump_deck(deck, directory):
     """Four pumps on their own bias cells with the detector's outputs held (up alone, down alone, both,
-    idle) swept against vctrl, the lpf cell driven for AC, and the detector driving a pump on aligned
-    100 MHz edges."""
+    idle), swept against vctrl."""
     vdd = deck.vdd
-    lines = bench_lines(deck, "pump, filter and detector")
+    lines = bench_lines(deck, "pump")
     high = {0: "0", 1: "vdda"}
     low = {0: "vdda", 1: "0"}
     for name, (up, dn) in PUMP_COPIES.items():
@@ -80,6 +101,27 @@ def write_pump_deck(deck, directory):
     lines += [
         f"vhold hold 0 {vdd / 2:.4f}",
         "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "wrdata pump_op.txt " + " ".join(f"v(vmid_{name})" for name in PUMP_COPIES),
+    ]
+    for number, (start, stop, step) in enumerate(sweep_segments(vdd)):
+        lines += [f"dc vhold {start:.6f} {stop + step / 100:.6f} {step:.6f}",
+                  f"wrdata pump_dc{number}.txt " + " ".join(f"i(vm_{name})" for name in PUMP_COPIES)]
+    lines += [".endc", ".end"]
+    path = directory / "pump.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_detector_deck(deck, directory):
+    """The lpf cell driven for AC, and the detector driving a pump on aligned 100 MHz edges."""
+    vdd = deck.vdd
+    lines = bench_lines(deck, "filter and detector")
+    lines += [
         "* filter for AC",
         f"vlpf lpfin 0 dc {vdd / 2:.4f} ac 1",
         "xlpf_ac lpfin 0 lpf",
@@ -113,22 +155,35 @@ def write_pump_deck(deck, directory):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
-        "wrdata blocks_op.txt " + " ".join(f"v(vmid_{name})" for name in PUMP_COPIES),
-        f"dc vhold 0 {vdd:.4f} {vdd / (SWEEP_POINTS - 1):.6f}",
-        "wrdata blocks_dc.txt " + " ".join(f"i(vm_{name})" for name in PUMP_COPIES),
         "ac dec 10 10k 1g",
         "let yr = real(-i(vlpf))",
         "let yi = imag(-i(vlpf))",
-        "wrdata blocks_ac.txt yr yi",
+        "wrdata detector_ac.txt yr yi",
         f"tran 5p {first + DETECTOR_CYCLES * 10e-9:.4e} 0 20p",
-        "wrdata blocks_tran.txt v(ref) v(fb) v(up) v(dn)",
+        "wrdata detector_tran.txt v(ref) v(fb) v(up) v(dn)",
         ".endc",
         ".end",
     ]
-    path = directory / "blocks.sp"
+    path = directory / "detector.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def join_sweeps(tables, vdd):
+    """One sweep from the dc segments, in order, each point once."""
+    names = list(tables[0])
+    if any(list(table) != names for table in tables):
+        raise BlockError("the pump sweep segments hold different vectors")
+    joined = {name: np.concatenate([table[name] for table in tables]) for name in names}
+    sweep = joined[names[0]]
+    if np.any(np.diff(sweep) <= 0):
+        raise BlockError("the pump sweep segments overlap or are out of order")
+    if abs(sweep[0]) > 1e-6 or abs(sweep[-1] - vdd) > 1e-6:
+        raise BlockError(f"the pump sweep runs from {sweep[0]:.4f} to {sweep[-1]:.4f} V, not 0 to {vdd} V")
+    gaps = np.diff(sweep)
+    if np.max(gaps) > 1.5 * COARSE_STEP:
+        raise BlockError(f"the pump sweep has a gap of {np.max(gaps) * 1e3:.0f} mV")
+    return joined
 
 
 def pump_curves(vctrl, into_up, into_down, into_both, into_idle):
@@ -223,12 +278,16 @@ def _nearest(edges, time):
 
 
 def measure_pump_filter_detector(deck, directory):
-    path = write_pump_deck(deck, directory)
-    run_ngspice(path, directory / "blocks.log")
-    op = measure.read_wrdata(directory / "blocks_op.txt")
-    dc = measure.read_wrdata(directory / "blocks_dc.txt")
-    ac = measure.read_wrdata(directory / "blocks_ac.txt")
-    tran = measure.read_wrdata(directory / "blocks_tran.txt")
+    pump = write_pump_deck(deck, directory)
+    run_ngspice(pump, directory / "pump.log")
+    detector = write_detector_deck(deck, directory)
+    run_ngspice(detector, directory / "detector.log")
+    op = measure.read_wrdata(directory / "pump_op.txt")
+    segments = len(sweep_segments(deck.vdd))
+    dc = join_sweeps([measure.read_wrdata(directory / f"pump_dc{number}.txt") for number in range(segments)],
+                     deck.vdd)
+    ac = measure.read_wrdata(directory / "detector_ac.txt")
+    tran = measure.read_wrdata(directory / "detector_tran.txt")
 
     vmid = float(op["v(vmid_idle)"][-1])
     if not 0 < vmid < deck.vdd:
@@ -245,8 +304,12 @@ def measure_pump_filter_detector(deck, directory):
 
 # oscillator
 
-def write_tank_deck(deck, directory, name, band, amp, vctrl, saves):
-    """The tank with its real bias, dividers and loads, tuned from a fixture source through 1 kOhm."""
+def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_STOP, dividers=False):
+    """The tank with its real bias, peak detector and div2, tuned from a fixture source through 1 kOhm.
+
+    With dividers, cml2cmos drives outbuf and div16 with their loads as in the core. Without, a kit
+    inverter stands in for them, which moved the tank's frequency by 3 kHz at tt.
+    """
     lines = absolute_preamble(deck, name, band, amp)
     lines += [
         "",
@@ -258,15 +321,25 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves):
         "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
         "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",
         "xconv vdda 0 d2p d2n clk1g6 pd cml2cmos",
-        "xout vddd 0 clk1g6 0 bypass pd clk_out outbuf",
-        "xdiv16 vddd 0 clk1g6 pd fb cnt div16",
-        "xfbbuf fb 0 0 vddd vddd fb_clk sky130_fd_sc_hd__buf_2",
-        "xcntbuf cnt 0 0 vddd vddd cnt_clk sky130_fd_sc_hd__buf_2",
-        "xfb_detector fb 0 0 vddd vddd fb_sink sky130_fd_sc_hd__inv_2",
-        "xfb_load fb_clk 0 0 vddd vddd fb_clk_sink sky130_fd_sc_hd__inv_1",
-        "xcnt_load cnt_clk 0 0 vddd vddd cnt_sink sky130_fd_sc_hd__inv_1",
+    ]
+    if dividers:
+        lines += [
+            "xout vddd 0 clk1g6 0 bypass pd clk_out outbuf",
+            "xdiv16 vddd 0 clk1g6 pd fb cnt div16",
+            "xfbbuf fb 0 0 vddd vddd fb_clk sky130_fd_sc_hd__buf_2",
+            "xcntbuf cnt 0 0 vddd vddd cnt_clk sky130_fd_sc_hd__buf_2",
+            "xfb_detector fb 0 0 vddd vddd fb_sink sky130_fd_sc_hd__inv_2",
+            "xfb_load fb_clk 0 0 vddd vddd fb_clk_sink sky130_fd_sc_hd__inv_1",
+            "xcnt_load cnt_clk 0 0 vddd vddd cnt_sink sky130_fd_sc_hd__inv_1",
+            "cload clk_out 0 250f",
+            "cw_fb fb 0 12f",
+            "cw_cnt cnt 0 12f",
+            "cw_clk_out clk_out 0 10f",
+        ]
+    else:
+        lines.append("xclk_load clk1g6 0 0 vddd vddd clk_sink sky130_fd_sc_hd__inv_2")
+    lines += [
         "xamp_load amp_ok 0 0 vddd vddd amp_sink sky130_fd_sc_hd__inv_1",
-        "cload clk_out 0 250f",
         "ricp icp_ref 0 8k",
         "ramp ib_cpamp 0 40k",
         "cw_tankp tankp 0 6f",
@@ -274,26 +347,26 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves):
         "cw_d2p d2p 0 3f",
         "cw_d2n d2n 0 3f",
         "cw_clk1g6 clk1g6 0 15f",
-        "cw_fb fb 0 12f",
-        "cw_cnt cnt 0 12f",
-        "cw_clk_out clk_out 0 10f",
         ".ic v(tankp)=1.0 v(tankn)=0.8",
         *deck.divider_kick(""),
         "",
     ]
-    lines += deck.control(name, TANK_STOP, list(saves))
+    lines += deck.control(name, stop, list(saves))
     path = directory / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def tank_figures(data, vdd):
-    """Frequency and differential peak amplitude over the window, and amp_ok at the end."""
+    """Frequency from FREQUENCY_START to TANK_STOP, differential peak amplitude over the last
+    AMPLITUDE_WINDOW of the run, and amp_ok at its end."""
     t = data["time"]
+    if t[-1] < TANK_STOP * (1 - 1e-6):
+        raise BlockError(f"the tank run ends at {t[-1] * 1e9:.2f} ns, before {TANK_STOP * 1e9:.0f} ns")
     difference = data["v(tankp)"] - data["v(tankn)"]
-    start = TANK_STOP - TANK_WINDOW
-    frequency = measure.frequency(t, difference, 0.0, start=start)
-    window = difference[t >= start]
+    inside = t <= TANK_STOP * (1 + 1e-6)
+    frequency = measure.frequency(t[inside], difference[inside], 0.0, start=FREQUENCY_START)
+    window = difference[t >= t[-1] - AMPLITUDE_WINDOW]
     amplitude = float(0.5 * (window.max() - window.min()))
     amp_ok = float(data["v(amp_ok)"][-1]) > vdd / 2
     return frequency, amplitude, amp_ok
@@ -391,25 +464,31 @@ class Tuning:
     def __init__(self, deck, directory, amp, log):
         self.deck, self.directory, self.amp, self.log = deck, directory, amp, log
         self.runs = {}
+        self.measured = {}
 
-    def run(self, band, vctrl):
-        key = (band, round(vctrl, 4))
+    def run(self, band, vctrl, dividers=False):
+        key = (band, round(vctrl, 4), dividers)
         if key not in self.runs:
-            name = f"tank_b{band}_v{int(round(vctrl * 1000))}"
-            saves = ["v(tankp)", "v(tankn)", "v(amp_ok)", *DIVIDER_NODES]
-            path = write_tank_deck(self.deck, self.directory, name, band, self.amp, vctrl, saves)
+            name = f"tank_b{band}_v{int(round(vctrl * 1000))}" + ("_div" if dividers else "")
+            saves = ["v(tankp)", "v(tankn)", "v(amp_ok)"]
+            if dividers:
+                saves += DIVIDER_NODES
+            stop = DIVIDER_STOP if dividers else TANK_STOP
+            path = write_tank_deck(self.deck, self.directory, name, band, self.amp, vctrl, saves, stop, dividers)
             before = child_cpu()
             run_ngspice(path, self.directory / f"{name}.log")
             data = measure.read_wrdata(self.directory / f"{name}.txt")
             frequency, amplitude, amp_ok = tank_figures(data, self.deck.vdd)
             self.runs[key] = dict(band=band, vctrl=vctrl, frequency=frequency, amplitude=amplitude, amp_ok=amp_ok,
                                   data=data)
-            self.log(f"band {band} at {vctrl:.3f} V: {frequency / 1e9:.4f} GHz, {amplitude:.3f} V "
-                     f"({child_cpu() - before:.0f} s)")
+            self.measured.setdefault(key[:2], (band, vctrl, frequency))
+            self.log(f"band {band} at {vctrl:.3f} V{' with dividers' if dividers else ''}: "
+                     f"{frequency / 1e9:.4f} GHz, {amplitude:.3f} V ({child_cpu() - before:.0f} s)")
         return self.runs[key]
 
     def points(self):
-        return [(run["band"], run["vctrl"], run["frequency"]) for run in self.runs.values()]
+        """(band, vctrl, frequency) once for every band and voltage measured."""
+        return list(self.measured.values())
 
 
 def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
@@ -435,11 +514,11 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
     bank = _bank_at_vmid(bank_points)
     landing = search_band(bank)
     log(f"search lands in band {landing}")
-    landed = tuning.run(landing, vmid)
+    landed = tuning.run(landing, vmid, dividers=True)
     for offset in VARACTOR_OFFSETS:
         tuning.run(landing, vmid + offset)
     law, error = fit_tuning(tuning.points(), vdd)
-    log(f"tuning law fits {len(tuning.runs)} points within {error / 1e6:.2f} MHz")
+    log(f"tuning law fits {len(tuning.points())} points within {error / 1e6:.2f} MHz")
     if error > FIT_LIMIT_MHZ * 1e6:
         raise BlockError(f"the tuning law misses a measured point by {error / 1e6:.2f} MHz")
 

@@ -11,7 +11,7 @@ figure here is an estimate from simulated sensitivities and device noise:
 deck is a loopdeck.Deck at the corner. measure_sources runs one kicked transient of the tank
 with its real bias and loads (ISF and tail pushing) and three short noise decks (the tank held
 at 16 points of its cycle, the pump with its filter, a kit inverter at its switching point),
-about 100 s of ngspice at tt, and leaves its decks and results in run_dir. L(f) is quoted at
+about 65 s of ngspice at tt, and leaves its decks and results in run_dir. L(f) is quoted at
 the 3.2 GHz oscillator; the time jitter is the same at clk_out.
 """
 
@@ -32,7 +32,7 @@ F_LOW = 10e3
 F_HIGH = 50e6
 
 # isf transient; the step is set for a tank up to 3 % fast
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 STEP_MARGIN = 1.03
 KICKS = 20
 KICK_CHARGE = 10e-15
