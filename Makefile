@@ -47,7 +47,8 @@ logic: setup
 
 # every block bench once at the specification's crossings, recorded in doc/crossings.md
 CROSSING_BENCHES := bias peak div buf pfd_cp cp_rail vco bank drift
-CROSSINGS_COMMAND = signoff sim signoff/ventankpll.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --out build/crossings
+CROSSING_JOBS ?= 2
+CROSSINGS_COMMAND = signoff sim signoff/ventankpll.toml $(CROSSING_BENCHES) --corner ss_cold,ff_hot --out build/crossings -j $(CROSSING_JOBS)
 crossings: setup netlist
 	$(CROSSINGS_COMMAND)
 	$(PYTHON) doc/crossings.py build/crossings '$(CROSSINGS_COMMAND)' > build/crossings.md
