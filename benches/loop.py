@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Transistor lock run of the whole pll_core, and its comparison with the loop model."""
+"""Loop bench: a settling run with the oscillator and dividers behavioural, ten cycles of the whole pll_core on
+transistors started in lock from its end, and the loop model over the settling run's cycles."""
 
 import argparse
-import importlib
 import os
 import sys
 from pathlib import Path
@@ -10,27 +10,41 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ventankpll import measure  # noqa: E402
-from ventankpll.loopdeck import (EDGE, T_REF, Deck, Tank, child_cpu, model_error_pct, own_cpu,  # noqa: E402
+from ventankpll import blocks, measure, model, settle  # noqa: E402
+from ventankpll.loopdeck import (EDGE, F_REF, T_REF, Deck, Tank, child_cpu, model_error_pct, own_cpu,  # noqa: E402
                                  reference_pwl, spur_dbc, tone_amplitude)
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment  # noqa: E402
 
-CYCLES = 100
+SETTLE_CYCLES = 250
+LOCK_CYCLES = 10
 LAST = 10
+KICK_PS = 30.0
+FB_EDGE = 250e-12
+SETTLE_STEP = 500e-12
+FIRST_EDGE_STOP = 16e-9
+CHARGE_WINDOW = 2e-9
+LAW_SPAN = 0.05
+CLEAR_EDGE = 0.3e-9
+PRESET_RELEASE = 1e-9
+PRERUNS = 6
+UP_CLEAR_TIME = 2e-9
+START_TOLERANCE = 1e-3
 
 
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="corner of a plain run (ignored under signoff)")
-    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOOP_CYCLES", CYCLES)),
-                        help="reference cycles after preset release")
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOOP_CYCLES", SETTLE_CYCLES)),
+                        help="reference cycles of the settling run after preset release")
     parser.add_argument("--error-ps", type=float, default=float(os.environ.get("LOOP_ERROR_PS", 600)),
-                        help="start phase error, reference behind feedback")
-    parser.add_argument("--behavioural", default="", help="comma-separated leaves replaced by their stand-ins")
+                        help="start phase error of the settling run, reference behind feedback")
+    parser.add_argument("--kick-ps", type=float, default=KICK_PS,
+                        help="phase moved from the settled error, towards zero, at the start of the transistor run")
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated leaves of the transistor run replaced by their stand-ins")
     parser.add_argument("--band", type=int, default=None, help="skip the band search and use this code")
     parser.add_argument("--amp", type=int, default=8, help="amplitude trim code")
-    parser.add_argument("--preroll-ns", type=float, default=80.0, help="preset time before the loop closes")
-    parser.add_argument("--no-model", action="store_true", help="skip the block measurements and the model")
+    parser.add_argument("--preroll-ns", type=float, default=80.0, help="preset time before the settling run starts")
     parser.add_argument("--run-dir", default=None)
     return parser.parse_args()
 
@@ -46,31 +60,28 @@ class Progress:
             stream.write(text + "\n")
             stream.flush()
 
-    def cycles(self, release, total, every=10):
-        """A watch for the lock run that reports every few reference cycles after release."""
+    def cycles(self, name, first, total, every):
+        """A watch that reports every few reference cycles after first."""
         reported = [-1]
 
         def watch(time):
-            if time < release:
+            if time < first:
                 return
-            cycle = min(int((time - release) / T_REF), total)
+            cycle = min(int((time - first) / T_REF), total)
             if cycle // every > reported[0]:
                 reported[0] = cycle // every
-                self(f"lock run: cycle {cycle} of {total} ({child_cpu():.0f} s of CPU so far)")
-        return watch
-
-    def nanoseconds(self, name, total):
-        def watch(time):
-            self(f"{name}: {time * 1e9:.0f} of {total * 1e9:.0f} ns")
+                self(f"{name}: cycle {cycle} of {total}")
         return watch
 
 
-def model_modules():
-    """The block measurements and the loop model, or None when they are not in the package yet."""
-    try:
-        return importlib.import_module("ventankpll.blocks"), importlib.import_module("ventankpll.model")
-    except ImportError as missing:
-        return None, missing
+class FittedBank(Tank):
+    """The bank as the block measurements fitted it, for the search rule of the control logic."""
+
+    def __init__(self, parameters):
+        self.parameters = parameters
+
+    def frequency(self, code, vctrl):
+        return self.parameters.band_frequency(code, vctrl)
 
 
 def main():
@@ -85,56 +96,57 @@ def main():
 
     deck = Deck(run_dir, behavioural, args.corner)
     vdd = deck.vdd
-
-    # preset voltage of the bias cell at this corner
+    half = vdd / 2
     vmid = deck.vmid(args.amp)
     log(f"vmid {vmid:.4f} V")
 
-    # block measurements and model first, so that a model fault shows before the long run
-    model, parameters = None, None
-    if not args.no_model:
-        blocks, model = model_modules()
-        if blocks is None:
-            log(f"model_error_pct will not be printed: {model}")
-            model = None
-        else:
-            log("block measurements for the model")
-            parameters = blocks.measure_corner(deck, run_dir / "blocks", log)
+    # block measurements for the model and the stand-in's divider delay
+    log("block measurements")
+    parameters = blocks.measure_corner(deck, run_dir / "blocks", log)
+    log(f"divider delay {parameters.divider_delay * 1e12:.0f} ps")
 
-    # band search and lock voltage on the tank alone
+    # band search on the fitted bank at vmid, then short tank runs of that band around its lock voltage
+    band = FittedBank(parameters).search(vmid) if args.band is None else args.band
+    centre = parameters.lock_voltage(band)
+    centre = vmid if centre is None else min(max(centre, LAW_SPAN), vdd - LAW_SPAN)
     tank = Tank(deck, args.amp, log)
-    band = tank.search(vmid) if args.band is None else args.band
-    lock_voltage, kvco = tank.lock_voltage(band, vmid)
-    log(f"band code {band}, lock voltage {lock_voltage:.4f} V, kvco {kvco / 1e6:.1f} MHz/V")
+    for offset in (-LAW_SPAN, 0.0, LAW_SPAN):
+        tank.frequency(band, centre + offset)
+    law = settle.fit_law(band, [(v, f) for (code, v), f in tank.frequencies.items() if code == band])
+    if abs(law.v_lock - centre) > LAW_SPAN:
+        tank.frequency(band, law.v_lock)
+        law = settle.fit_law(band, [(v, f) for (code, v), f in tank.frequencies.items() if code == band])
+    log(f"band code {band}, lock voltage {law.v_lock:.4f} V, kvco {law.kvco / 1e6:.1f} MHz/V "
+        f"from {len(tank.frequencies)} tank runs")
 
-    # pre-run under preset: feedback edges, the reference inverter's delay, and the filter's drift
+    # settling run: pre-run under preset for the feedback edges and the reference inverter's delay
+    settle_before = child_cpu()
+    c1_node = f"v(xpll.xlpf.{deck.filter_node})"
+    saves = ["v(ref_in)", "v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", c1_node]
+    stand_in = dict(writer=settle.write_settling_deck, law=law, divider_delay=parameters.divider_delay,
+                    edge=FB_EDGE, max_step=SETTLE_STEP)
     release = args.preroll_ns * 1e-9
     pre_stop = release + 2 * T_REF
     probe = [20e-9 + k * T_REF for k in range(int((pre_stop - 20e-9) / T_REF))]
-    c1_node = f"v(xpll.xlpf.{deck.filter_node})"
-    saves = ["v(ref_in)", "v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", c1_node]
-    pre, seconds = deck.run("prerun", band=band, amp=args.amp, tstop=pre_stop,
-                            ref_pwl=reference_pwl(vdd, probe, pre_stop), preset_release=None, saves=saves,
-                            filter_start=lock_voltage, marks=[edge - EDGE / 2 for edge in probe[1::2]],
-                            watch=log.nanoseconds("pre-run", pre_stop))
-    log(f"pre-run {seconds:.0f} s")
-    half = vdd / 2
+    pre, seconds = deck.run("settle_prerun", tstop=pre_stop, ref_pwl=reference_pwl(vdd, probe, pre_stop),
+                            preset_release=None, filter_start=law.v_lock, saves=saves, marks=[], **stand_in)
+    log(f"settling pre-run {seconds:.0f} s")
     fb_edges = measure.crossings(pre["time"], pre["v(xpll.fb)"], half, "rise")
     source_falls = measure.crossings(pre["time"], pre["v(ref_in)"], half, "fall")
     detector_rises = measure.crossings(pre["time"], pre["v(xpll.ref)"], half, "rise")
     inverter_delay = float(np.median(measure.phase_errors(source_falls, detector_rises)))
     fb_edges = fb_edges[fb_edges > 20e-9]
     if len(fb_edges) < 3:
-        raise SimulationError("the divider gave fewer than three feedback edges under preset")
+        raise SimulationError("the stand-in gave fewer than three feedback edges under preset")
 
     # preset holds vctrl, so C1 relaxes towards it through R; start C1 so that it reaches the lock voltage at release
     release = float(fb_edges[-2] + T_REF / 2)
     held = float(np.interp(release, pre["time"], pre["v(xpll.vctrl)"]))
     drifted = float(np.interp(release, pre["time"], pre[c1_node]))
-    if abs(lock_voltage - held) > 1e-3 and abs(drifted - held) > 1e-4:
-        filter_start = held + (lock_voltage - held) ** 2 / (drifted - held)
+    if abs(law.v_lock - held) > 1e-3 and abs(drifted - held) > 1e-4:
+        filter_start = held + (law.v_lock - held) ** 2 / (drifted - held)
     else:
-        filter_start = lock_voltage
+        filter_start = law.v_lock
     log(f"held {held:.4f} V, C1 {drifted:.4f} V at release, C1 start {filter_start:.4f} V")
 
     # reference placed behind the feedback by the start error, then free at 100 MHz
@@ -143,60 +155,171 @@ def main():
     last = aligned[-1]
     tstop = fb_edges[-1] + args.cycles * T_REF + T_REF / 2
     free = [last + k * T_REF for k in range(1, args.cycles + 2) if last + k * T_REF < tstop]
-    log(f"lock run: {args.cycles} cycles from {args.error_ps:.0f} ps")
-    data, lock_seconds = deck.run("lock", band=band, amp=args.amp, tstop=tstop,
-                                  ref_pwl=reference_pwl(vdd, aligned + free, tstop), preset_release=release,
-                                  saves=saves + ["v(xpll.vmid)", "i(vdda)", "i(vddd)", "v(clk_out)"],
-                                  filter_start=filter_start, marks=[edge - EDGE / 2 for edge in free[9::10]],
-                                  watch=log.cycles(release, args.cycles))
-    log(f"lock run {lock_seconds:.0f} s")
+    log(f"settling run: {args.cycles} cycles from {args.error_ps:.0f} ps")
+    data, seconds = deck.run("settle", tstop=tstop, ref_pwl=reference_pwl(vdd, aligned + free, tstop),
+                             preset_release=release, filter_start=filter_start, saves=saves,
+                             marks=[edge - EDGE / 2 for edge in free[24::25]],
+                             watch=log.cycles("settling run", release, args.cycles, 25), **stand_in)
+    settle_seconds = child_cpu() - settle_before
+    log(f"settling run {seconds:.0f} s")
 
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(xpll.ref)"], half, "rise")
-    fb_lock = measure.crossings(t, data["v(xpll.fb)"], half, "rise")
+    fb_settle = measure.crossings(t, data["v(xpll.fb)"], half, "rise")
     ref_edges = ref_edges[ref_edges > release]
-    errors = measure.phase_errors(ref_edges, fb_lock)
+    errors = measure.phase_errors(ref_edges, fb_settle)
     if len(errors) < LAST:
         raise SimulationError(f"fewer than {LAST} reference cycles after preset release")
     np.savetxt(run_dir / "phase_error.txt", np.column_stack([ref_edges, errors]),
-               header="ref_edge_s phase_error_s (feedback minus reference)")
+               header="ref_edge_s phase_error_s (feedback minus reference), settling run")
+    settled_error, drift = settle.settling_figures(errors, LAST)
 
     # the model starts half a period before the first feedback edge after release, from the state there
-    start = float(fb_lock[fb_lock > release][0] - T_REF / 2)
+    start = float(fb_settle[fb_settle > release][0] - T_REF / 2)
     start_vctrl = float(np.interp(start, t, data["v(xpll.vctrl)"]))
     start_c1 = float(np.interp(start, t, data[c1_node]))
     log(f"start at {start * 1e9:.2f} ns: vctrl {start_vctrl:.4f} V, C1 {start_c1:.4f} V, "
         f"error {errors[0] * 1e12:.1f} ps")
+    loop = model.Loop(parameters, band, start_vctrl, c1_voltage=start_c1, phase_error=float(errors[0]))
+    response = np.asarray(loop.run(len(errors)), dtype=float)
+    np.savetxt(run_dir / "model_phase_error.txt", np.column_stack([ref_edges, errors, response]),
+               header="ref_edge_s transistor_s model_s (feedback minus reference), settling run and model")
+    model_times, model_vctrl = loop.ripple()
+    model_ripple = model.ripple_amplitude(model_times, model_vctrl, F_REF)
+    model_kvco = parameters.kvco(band, loop.vctrl)
 
-    # lock figures over the last ten cycles
+    # ripple of the settling run's last ten cycles, where the pump and filter are the corner's transistors
     window_start = ref_edges[-LAST] - T_REF
-    window = t >= window_start
-    power = -vdd * (data["i(vdda)"] + data["i(vddd)"])
-    ripple_stop = window_start + LAST * T_REF
-    ripple = tone_amplitude(t, data["v(xpll.vctrl)"], 1 / T_REF, window_start, ripple_stop)
+    ripple = tone_amplitude(t, data["v(xpll.vctrl)"], F_REF, window_start, window_start + LAST * T_REF)
 
+    # transistor run: the whole core from the settled state, phase moved towards zero by the kick
+    end = float(t[-1])
+    end_vctrl = float(data["v(xpll.vctrl)"][-1])
+    end_c1 = float(data[c1_node][-1])
+    final_error = float(errors[-1])
+    kick = -np.copysign(args.kick_ps * 1e-12, final_error)
+    lock_start = final_error + kick
+    log(f"settled at {end * 1e9:.1f} ns: vctrl {end_vctrl:.4f} V, C1 {end_c1:.4f} V, error "
+        f"{final_error * 1e12:.1f} ps; transistor run from {lock_start * 1e12:.1f} ps")
+
+    # transistor pre-runs up to the first feedback edge: preset is held through the operating point and the
+    # first ns, and the filter's start is moved until it holds the settled state at that edge
+    lock_before = child_cpu()
+    clearing = []
+    release_at = PRESET_RELEASE
+    start_c1_ic, start_vctrl_ic = end_c1, end_vctrl
+    prerun_saves = ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", c1_node]
+    for _ in range(PRERUNS):
+        pre_stop = max(FIRST_EDGE_STOP, release_at + T_REF + 2e-9)
+        first_run, seconds = deck.run("lock_prerun", band=band, amp=args.amp, tstop=pre_stop,
+                                      ref_pwl=reference_pwl(vdd, clearing, pre_stop), preset_release=release_at,
+                                      vctrl_start=start_vctrl_ic, filter_start=start_c1_ic, saves=prerun_saves,
+                                      clear_detector=True)
+        pre_t = first_run["time"]
+        all_edges = measure.crossings(pre_t, first_run["v(xpll.fb)"], half, "rise")
+        first_edges = all_edges[all_edges > max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)]
+        if first_edges.size == 0:
+            raise SimulationError(f"no feedback edge within {FIRST_EDGE_STOP * 1e9:.0f} ns of the transistor start")
+        first = float(first_edges[0])
+        before = first - EDGE
+        idle = [float(np.interp(before, pre_t, first_run[f"v(xpll.{name})"])) < half for name in ("up", "dn")]
+        c1_there = float(np.interp(before, pre_t, first_run[c1_node]))
+        vctrl_there = float(np.interp(before, pre_t, first_run["v(xpll.vctrl)"]))
+        log(f"transistor pre-run {seconds:.0f} s: first feedback edge at {first * 1e9:.3f} ns, "
+            f"up {'low' if idle[0] else 'high'}, dn {'low' if idle[1] else 'high'}, "
+            f"C1 {c1_there:.4f} V and vctrl {vctrl_there:.4f} V before it")
+        if not all(idle):
+            # the detector can come out of the operating point with dn or up set; a reference edge under preset
+            # clears dn, and preset held past the first feedback edge clears up
+            if not idle[1] and idle[0] and not clearing:
+                clearing = [CLEAR_EDGE]
+            elif not idle[0] and idle[1] and release_at == PRESET_RELEASE:
+                release_at = float(all_edges[all_edges > 0][0]) + UP_CLEAR_TIME
+            else:
+                raise SimulationError("the detector is not idle before the first feedback edge of the transistor run")
+            continue
+        if release_at != PRESET_RELEASE and not np.any((all_edges > 0) & (all_edges < release_at - EDGE)):
+            raise SimulationError("no feedback edge came under preset to clear up in the transistor run")
+        if abs(c1_there - end_c1) < START_TOLERANCE and abs(vctrl_there - end_vctrl) < START_TOLERANCE:
+            break
+        moved_c1, moved_vctrl = settle.start_offsets(parameters.r, parameters.c1, parameters.c2,
+                                                     end_c1 - c1_there, end_vctrl - vctrl_there,
+                                                     first - release_at + PRESET_RELEASE)
+        start_c1_ic += moved_c1
+        start_vctrl_ic += moved_vctrl
+    else:
+        raise SimulationError(f"the transistor run's filter did not reach the settled state in {PRERUNS} pre-runs")
+
+    # the runs are the same up to the first reference edge, which meets that feedback edge
+    detector = [first - lock_start + k * T_REF for k in range(LOCK_CYCLES + 1)]
+    lock_stop = detector[LOCK_CYCLES - 1] + T_REF / 2 + CHARGE_WINDOW
+    sources = clearing + [edge - inverter_delay for edge in detector]
+    lock_saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", c1_node, "v(xpll.tankp)", "v(xpll.tankn)",
+                  "i(vdda)", "i(vddd)", "v(clk_out)"]
+    lock, seconds = deck.run("lock", band=band, amp=args.amp, tstop=lock_stop,
+                             ref_pwl=reference_pwl(vdd, sources, lock_stop), preset_release=release_at,
+                             vctrl_start=start_vctrl_ic, filter_start=start_c1_ic, saves=lock_saves, clear_detector=True,
+                             marks=[edge - inverter_delay - EDGE / 2 for edge in detector[1:LOCK_CYCLES:2]],
+                             watch=log.cycles("transistor run", detector[0], LOCK_CYCLES, 2))
+    lock_seconds = child_cpu() - lock_before
+    log(f"transistor run {seconds:.0f} s")
+
+    t = lock["time"]
+    lock_ref = measure.crossings(t, lock["v(xpll.ref)"], half, "rise")
+    lock_fb = measure.crossings(t, lock["v(xpll.fb)"], half, "rise")
+    window = (detector[0] - T_REF / 2, detector[0] + (LOCK_CYCLES - 0.5) * T_REF)
+    lock_ref = lock_ref[(lock_ref > window[0]) & (lock_ref < window[1])]
+    counted_fb = lock_fb[(lock_fb > window[0]) & (lock_fb < window[1])]
+    if lock_ref.size != LOCK_CYCLES:
+        raise SimulationError(f"the transistor run has {lock_ref.size} reference edges, not {LOCK_CYCLES}")
+    lock_errors = measure.phase_errors(lock_ref, lock_fb)
+    tank_rises = measure.crossings(t, lock["v(xpll.tankp)"] - lock["v(xpll.tankn)"], 0.0, "rise")
+    counts = settle.cycles_between(counted_fb, tank_rises)
+    middles = np.concatenate([[lock_ref[0] - T_REF / 2], lock_ref + T_REF / 2])
+    charge = settle.filter_charge(t, lock[c1_node], lock["v(xpll.vctrl)"], parameters.c1, parameters.c2,
+                                  middles, CHARGE_WINDOW)
+    gain, balance = settle.correction_fit(lock_errors, np.diff(charge))
+    np.savetxt(run_dir / "lock_phase_error.txt", np.column_stack([lock_ref, lock_errors, np.diff(charge)]),
+               header="ref_edge_s phase_error_s charge_c (feedback minus reference, charge into the filter), "
+                      "transistor run")
+    inside = (t >= window[0]) & (t <= window[1])
+    fb_edge = settle.rise_time(t[inside], lock["v(xpll.fb)"][inside], 0.1 * vdd, 0.9 * vdd)
+    power = -vdd * (lock["i(vdda)"] + lock["i(vddd)"])
+
+    # band and law, both runs
     print(f"vmid_v = {vmid:.4f}")
     print(f"band_code = {band}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"lock_voltage_v = {lock_voltage:.4f}")
+    print(f"kvco_mhz_v = {law.kvco / 1e6:.2f}")
+    print(f"lock_voltage_v = {law.v_lock:.4f}")
+
+    # settling run (stand-in oscillator and dividers, the corner's detector, pump, filter and bias)
+    print(f"settle_cycles = {len(errors)}")
     print(f"start_vctrl_v = {start_vctrl:.4f}")
     print(f"start_c1_v = {start_c1:.4f}")
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
-    print(f"lock_error_ps = {np.max(np.abs(errors[-LAST:])) * 1e12:.2f}")
-    print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
-    print(f"power_mw = {measure.mean_power(t[window], power[window]) * 1e3:.3f}")
-    print(f"vctrl_final_v = {data['v(xpll.vctrl)'][-1]:.4f}")
-    print(f"clk_out_ghz = {measure.frequency(t[window], data['v(clk_out)'][window], half) / 1e9:.4f}")
+    print(f"settle_error_ps = {settled_error * 1e12:.2f}")
+    print(f"settle_drift_ps = {drift * 1e12:.2f}")
+    print(f"settle_final_error_ps = {final_error * 1e12:.2f}")
+    print(f"settle_vctrl_v = {end_vctrl:.4f}")
     print(f"ripple_100mhz_mv = {ripple * 1e3:.4f}")
-    print(f"spur_dbc_transistor = {spur_dbc(kvco, ripple):.2f}")
+    print(f"spur_dbc_transistor = {spur_dbc(law.kvco, ripple):.2f}")
+    print(f"spur_dbc_model = {spur_dbc(model_kvco, model_ripple):.2f}")
+    print(f"model_error_pct = {model_error_pct(errors, response, errors[0]):.2f}")
+    print(f"settle_cpu_s = {settle_seconds:.0f}")
 
-    # the model from the same state, over the same cycles
-    if model is not None:
-        loop = model.Loop(parameters, band, start_vctrl, c1_voltage=start_c1, phase_error=float(errors[0]))
-        response = np.asarray(loop.run(len(errors)), dtype=float)
-        np.savetxt(run_dir / "model_phase_error.txt", np.column_stack([ref_edges, errors, response]),
-                   header="ref_edge_s transistor_s model_s (feedback minus reference)")
-        print(f"model_error_pct = {model_error_pct(errors, response, errors[0]):.2f}")
+    # transistor run (the whole pll_core, ten cycles from the settled state)
+    print(f"lock_start_error_ps = {lock_start * 1e12:.2f}")
+    print(f"lock_error_ps = {np.max(np.abs(lock_errors)) * 1e12:.2f}")
+    print(f"lock_final_error_ps = {lock_errors[-1] * 1e12:.2f}")
+    print(f"ref_cycles = {lock_ref.size}")
+    print(f"fb_cycles = {counted_fb.size}")
+    print(f"osc_cycles_min = {counts.min()}")
+    print(f"osc_cycles_max = {counts.max()}")
+    print(f"fb_edge_ps = {fb_edge * 1e12:.1f}")
+    print(f"correction_fc_per_ps = {gain * 1e15 * 1e-12:.4f}")
+    print(f"balance_error_ps = {balance * 1e12:.2f}")
+    print(f"power_mw = {measure.mean_power(t[inside], power[inside]) * 1e3:.3f}")
+    print(f"clk_out_ghz = {measure.frequency(t[inside], lock['v(clk_out)'][inside], half) / 1e9:.4f}")
     print(f"lock_run_cpu_s = {lock_seconds:.0f}")
     print(f"cpu_s = {child_cpu() + own_cpu():.0f}")
 

@@ -118,7 +118,7 @@ After the first loop was measured the plan moved to a 5-bit bank, a preset volta
      - serious
      - Matching the detector's ref and fb paths removes only the systematic 20 ps, so the same ten seeds still give about 46 ps against 40 ps. The budget charged a 1.0 ns overlap where 0.36 ns was measured and left out the random timing term.
      - Budget redone with the measured overlap and the random path mismatch as the main term, the ten samples run with mismatch in the detector alone and in the pump alone, and the part that sets the error sized.
-     - Row static_phase_error, 10 samples at five corners. The split runs and the sizing attempts are recorded in ``doc/failures/``.
+     - Row static_phase_error, 10 samples at five corners. The split runs (``doc/failures/pfd-flop-mismatch.md``) showed the detector's flip-flops setting the error, and the third sizing attempt, five ``dfrtp_1`` in parallel a side (``doc/failures/pfd-five-flops.md``), gave at most 32.35 ps over the ten samples of every corner.
    * - DR12
      - serious
      - With ``band[4:0]``, ``cal_fail`` still tested code 15, so a bank whose code 31 reaches only 3.15 GHz ends the search with no flag and the loop returns to BAND every 20 µs for ever.
@@ -133,4 +133,4 @@ After the first loop was measured the plan moved to a 5-bit bank, a preset volta
      - moderate
      - A ``wide_pulse`` threshold of about 1 ns equalled the 1.0 ns overlap that the old budget allowed at ss_hot, so every locked cycle there would be flagged and ``lock`` would never set.
      - The threshold comes from a replica of the reset path plus margin and stays above twice the slowest measured overlap.
-     - ``pfd_cp`` bench figures of the threshold, of ``wide_pulse`` at lock and at a 2 ns offset each way, at every corner.
+     - ``pfd_cp`` bench figures of the threshold, of ``wide_pulse`` at lock and at a 2 ns offset each way, at every corner. With five flip-flops a side the least margin of the threshold over twice the overlap is 0.14 ns, at ss_cold (``doc/failures/pfd-five-flops.md``).

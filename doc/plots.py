@@ -48,14 +48,17 @@ def tuning(run, out):
 
 def lock(run, out, corner="tt"):
     folder = run / "spec/loop" / corner
-    edges, errors = np.loadtxt(folder / "phase_error.txt", unpack=True)
-    data = measure.read_wrdata(folder / "lock.txt")
+    edges, errors, model_errors = np.loadtxt(folder / "model_phase_error.txt", unpack=True)
+    data = measure.read_wrdata(folder / "settle.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=90, sharex=True)
     release = edges[0] - 10e-9
-    top.plot((edges - release) * 1e6, errors * 1e12, ".-", markersize=3)
+    top.plot((edges - release) * 1e6, errors * 1e12, ".-", markersize=3, label="settling run")
+    top.plot((edges - release) * 1e6, model_errors * 1e12, "-", linewidth=1, label="model")
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"transistor loop at {corner} after preset release (loop bench, schematic)", fontsize=9)
+    top.set_title(f"settling run at {corner} after preset release (loop bench, schematic pump and filter)",
+                  fontsize=9)
+    top.legend(fontsize=8)
     keep = data["time"] >= release
     bottom.plot((data["time"][keep] - release) * 1e6, data["v(xpll.vctrl)"][keep], linewidth=0.5)
     bottom.set_ylabel("vctrl (V)")

@@ -128,6 +128,15 @@ def test_tone_amplitude_on_uneven_samples_and_inner_window():
     assert loop.tone_amplitude(t[keep], v[keep], 100e6, 25.3e-9, 75.3e-9) == pytest.approx(1e-3, rel=2e-2)
 
 
+def test_tone_amplitude_on_a_level_with_long_steps():
+    # 0.9 V with a 1 mV tone, sampled finely on the tone's peaks and every 500 ps elsewhere
+    t = np.unique(np.concatenate([np.arange(0, 100e-9, 500e-12), np.arange(0, 100e-9, 1e-12)[::997]]))
+    v = 0.9 + 1e-3 * np.cos(2 * np.pi * 100e6 * t)
+    assert loop.tone_amplitude(t, v, 100e6, 10e-9, 90e-9) == pytest.approx(1e-3, rel=2e-2)
+    flat = np.full_like(t, 0.9)
+    assert loop.tone_amplitude(t, flat, 100e6, 10e-9, 90e-9) < 1e-9
+
+
 def test_tone_amplitude_refuses_bad_windows_and_input():
     t, v = ripple()
     with pytest.raises(measure.MeasureError):
@@ -224,3 +233,18 @@ def test_control_without_marks_runs_straight_through():
     lines = BareDeck().control("tank", 40e-9, ["v(a)"])
     assert not any(line.startswith(("stop", "resume", "delete")) for line in lines)
     assert lines[-3].startswith("wrdata tank.txt")
+
+
+def test_detector_flops_are_the_kit_flops_inside_pfd():
+    cells = "\n".join([
+        ".subckt pfd vddd vss ref fb up upb dn dnb wide_pulse pd",
+        "xup ref vddd rstb vss vss vddd vddd qup sky130_fd_sc_hd__dfrtp_1",
+        "xdn fb vddd rstb vss vss vddd vddd qdn sky130_fd_sc_hd__dfrtp_1",
+        "xreset qup qdn pd vss vss vddd vddd rstb sky130_fd_sc_hd__a21oi_2",
+        ".ends",
+        ".subckt div16 vddd vss clk pd fb cnt",
+        "xq1 clk vddd rstb vss vss vddd vddd q1 sky130_fd_sc_hd__dfrtp_1",
+        ".ends",
+    ])
+    assert loop.detector_flops(cells) == ["xup", "xdn"]
+    assert loop.detector_flops(".subckt lpf vctrl vss\n.ends") == []

@@ -23,8 +23,13 @@ VMID_STOP = 5e-9
 VMID_DRIFT = 2e-3
 KVCO_STEP = 0.1
 DIVIDER_LATCH = "mp"
+# slave latch of the kit dfrtp: a_1283_21# drives Q through an inverter, a_1108_47# is its complement
+FLOP_CELL = "sky130_fd_sc_hd__dfrtp_1"
+FLOP_SLAVE = "a_1283_21#"
+FLOP_SLAVE_BAR = "a_1108_47#"
 BAND_BITS = 5
 BAND_TOP = (1 << BAND_BITS) - 1
+TONE_POINTS = 20000
 
 
 class Deck:
@@ -67,6 +72,16 @@ class Deck:
         self.includes = includes
         self.filter_node = integrating_node(cells)
         self.kick_divider = divider_has_latch(cells)
+        self.detector_flops = detector_flops(cells)
+
+    def detector_clear(self, prefix):
+        """Every flop of the detector starts with its slave latch reset, so neither up nor dn is set at the
+        operating point, which would otherwise pick either state from one netlist change to the next."""
+        if not self.detector_flops:
+            raise SimulationError(f"pfd has no {FLOP_CELL} to start cleared")
+        vdd = self.vdd
+        return [f".ic v({prefix}xpfd.{flop}.{FLOP_SLAVE})={vdd} v({prefix}xpfd.{flop}.{FLOP_SLAVE_BAR})=0"
+                for flop in self.detector_flops]
 
     def divider_kick(self, prefix):
         """A noiseless divider can sit balanced for ever, so its master latch starts unbalanced."""
@@ -98,7 +113,7 @@ class Deck:
         lines.append(".nodeset " + " ".join(f"v({net})={vdd * level}" for net, level in levels.items()))
         return lines
 
-    def control(self, name, tstop, saves, marks=()):
+    def control(self, name, tstop, saves, marks=(), max_step=TMAX):
         """The transient, paused at each mark to append the simulated time to NAME.progress.
 
         Batch ngspice shows no progress of its own, and its stdout is flushed only at the end.
@@ -114,7 +129,7 @@ class Deck:
         marks = [mark for mark in sorted(marks) if 0 < mark < tstop]
         if marks:
             lines.append(f"stop when time > {marks[0]:.6e}")
-        lines.append(f"tran {TMAX:.4e} {tstop:.6e} 0 {TMAX:.4e}")
+        lines.append(f"tran {max_step:.4e} {tstop:.6e} 0 {max_step:.4e}")
         for following in (marks[1:] + [None]) if marks else []:
             lines += [
                 "let now = time[length(time) - 1]",
@@ -158,8 +173,12 @@ class Deck:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def write(self, name, band, amp, tstop, ref_pwl, preset_release, saves, filter_start, marks=()):
+    def write(self, name, band, amp, tstop, ref_pwl, preset_release, saves, filter_start, marks=(),
+              vctrl_start=None, preset=True, clear_detector=False):
+        """The whole core; preset is held until preset_release (for ever when None), or never when preset is
+        False, in which case vctrl starts at vctrl_start."""
         vdd = self.vdd
+        held = vdd / 2 if vctrl_start is None else vctrl_start
         lines = self.preamble(name, band, amp)
         lines += [
             "",
@@ -167,14 +186,16 @@ class Deck:
             f"vref ref_source 0 pwl({ref_pwl})",
             "rref ref_source ref_in 50",
         ]
-        if preset_release is None:
+        if not preset:
+            lines.append("vpreset preset_level 0 0")
+        elif preset_release is None:
             lines.append(f"vpreset preset_level 0 {vdd}")
         else:
             lines.append(f"vpreset preset_level 0 pwl(0 {vdd} {preset_release:.6e} {vdd} "
                          f"{preset_release + EDGE:.6e} 0)")
         lines += [
             "xhold_preset preset_level 0 0 vlogic vlogic preset sky130_fd_sc_hd__buf_2",
-            f".nodeset v(preset)={vdd} v(xpll.vctrl)={vdd / 2} v(xpll.vmid)={vdd / 2}",
+            f".nodeset v(preset)={vdd if preset else 0} v(xpll.vctrl)={held} v(xpll.vmid)={vdd / 2}",
             "",
             "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",
             "+ amp3 amp2 amp1 amp0 preset bypass pd pll_core",
@@ -188,7 +209,8 @@ class Deck:
             "* tank and divider kicks, and the filter's integrating capacitor preset",
             ".ic v(xpll.tankp)=1.0 v(xpll.tankn)=0.8",
             *self.divider_kick("xpll."),
-            f".ic v(xpll.xlpf.{self.filter_node})={filter_start:.5f} v(xpll.vctrl)={vdd / 2}",
+            *(self.detector_clear("xpll.") if clear_detector else []),
+            f".ic v(xpll.xlpf.{self.filter_node})={filter_start:.5f} v(xpll.vctrl)={held:.5f}",
             "",
         ]
         lines += self.control(name, tstop, saves, marks)
@@ -196,9 +218,13 @@ class Deck:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, name, tank=False, watch=None, **settings):
-        """Runs one deck; watch, if given, is called with the simulated time as the run goes on."""
-        path = (self.write_tank if tank else self.write)(name, **settings)
+    def run(self, name, tank=False, watch=None, writer=None, **settings):
+        """Runs one deck, written by writer(deck, name, ...) when given; watch, if given, is called with the
+        simulated time as the run goes on."""
+        if writer is not None:
+            path = writer(self, name, **settings)
+        else:
+            path = (self.write_tank if tank else self.write)(name, **settings)
         log_path = self.run_dir / f"{name}.log"
         progress = self.run_dir / f"{name}.progress"
         progress.unlink(missing_ok=True)
@@ -236,6 +262,15 @@ def integrating_node(cells):
     if len(nodes) != 1:
         raise SimulationError(f"cannot tell the integrating node of lpf from {sorted(nodes)}")
     return nodes.pop()
+
+
+def detector_flops(cells):
+    """Instance names of the kit flip-flops inside pfd."""
+    match = re.search(r"^\.subckt\s+pfd\s.*?^\.ends", cells, re.M | re.S | re.I)
+    if not match:
+        return []
+    return [line.split()[0] for line in match.group(0).splitlines()
+            if line.split() and line.split()[0][0] in "xX" and line.split()[-1] == FLOP_CELL]
 
 
 def divider_has_latch(cells):
@@ -366,14 +401,16 @@ def tone_amplitude(t, v, frequency, start, stop):
     if frequency <= 0 or not start < stop or start < t[0] or stop > t[-1]:
         raise measure.MeasureError(f"window {start:.4e} to {stop:.4e} s lies outside the waveform")
     periods = (stop - start) * frequency
-    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-6:
         raise measure.MeasureError(f"the window holds {periods:.4f} periods, not a whole number")
 
-    # trapezoids on the simulator's own points, with the window's ends interpolated and the drift between them removed
-    inside = (t > start) & (t < stop)
-    time = np.concatenate([[start], t[inside], [stop]])
-    value = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    # the waveform is taken as linear between the simulator's points and resampled finely, because steps of
+    # hundreds of picoseconds on a constant level would otherwise leak into the tone through the trapezoids
+    count = int(np.ceil((stop - start) * frequency * TONE_POINTS)) + 1
+    time = np.linspace(start, stop, count)
+    value = np.interp(time, t, v)
     value = value - (value[-1] - value[0]) * (time - start) / (stop - start)
+    value = value - np.mean(value)
     phasor = np.trapezoid(value * np.exp(-2j * np.pi * frequency * time), time)
     return float(2 * abs(phasor) / (stop - start))
 

@@ -1,0 +1,188 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from ventankpll import measure, settle
+from ventankpll.spice import ROOT, SimulationError, run_ngspice
+
+CORE = (ROOT / "cells/pll_core.spice").read_text()
+
+
+def test_settling_core_keeps_the_loop_cells_and_their_loads():
+    text = settle.settling_core(CORE)
+    names = [line.split()[0].lower() for line in settle.subcircuit_lines(text, "pll_settle")]
+    for name in ("xbias", "xrefinv", "xpfd", "xcp", "xlpf", "xfbbuf", "xout", "xosc", "cw_fb", "cw_ref",
+                 "cw_vctrl", "cw_ib_vco", "cw_clk_out"):
+        assert name in names
+    for name in ("xvco", "xcoil", "xdiv2", "xdiv16", "xconv", "xcntbuf", "cw_tankp", "cw_d2p", "cw_cnt"):
+        assert name not in names
+
+
+def test_settling_core_needs_every_kept_cell():
+    without_pump = "\n".join(line for line in CORE.splitlines() if not line.startswith("xcp "))
+    with pytest.raises(SimulationError):
+        settle.settling_core(without_pump)
+    with pytest.raises(SimulationError):
+        settle.settling_core(".subckt other a b\n.ends\n")
+
+
+def quadratic(v):
+    return 3.2e9 + 80e6 * (v - 0.85) + 20e6 * (v - 0.85) ** 2
+
+
+def test_law_through_three_points():
+    law = settle.fit_law(20, [(v, quadratic(v)) for v in (0.95, 0.75, 0.87)])
+    assert law.v_lock == pytest.approx(0.85, abs=1e-9)
+    assert law.kvco == pytest.approx(80e6, rel=1e-6)
+    assert law.curvature == pytest.approx(20e6, rel=1e-6)
+    assert law.frequency(0.95) == pytest.approx(quadratic(0.95), rel=1e-12)
+
+
+def test_law_through_two_points_is_linear():
+    law = settle.fit_law(3, [(0.8, 3.196e9), (0.9, 3.204e9)])
+    assert law.v_lock == pytest.approx(0.85, abs=1e-9)
+    assert law.kvco == pytest.approx(80e6, rel=1e-9)
+    assert law.curvature == 0
+
+
+def test_law_rejects_bad_points():
+    with pytest.raises(measure.MeasureError):
+        settle.fit_law(1, [(0.8, 3.2e9)])
+    with pytest.raises(measure.MeasureError):
+        settle.fit_law(1, [(0.8, "fast"), (0.9, 3.2e9)])
+    with pytest.raises(measure.MeasureError):
+        settle.fit_law(1, [(0.8, 3.19e9), (0.8, 3.21e9)])
+    with pytest.raises(measure.MeasureError):
+        settle.fit_law(1, [(0.8, 3.21e9), (0.9, 3.19e9)])
+    with pytest.raises(measure.MeasureError):
+        settle.fit_law(1, [(0.8, 3.1e9), (0.9, 3.11e9), (1.0, 3.1e9)])
+
+
+def test_edge_sharpness_gives_the_requested_rise_time():
+    fields = dict(item.split("=") for item in settle.stand_in_parameters(
+        settle.Law(0, 0.9, 80e6, 0.0), 0.3e-9, 60e-12).split())
+    sharpness = float(fields["sharpness"])
+    t = np.linspace(-0.5e-9, 0.5e-9, 200001)
+    v = 0.5 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * 1e8 * t)))
+    rise = measure.crossings(t, v, 0.9, "rise")[0] - measure.crossings(t, v, 0.1, "rise")[0]
+    assert rise == pytest.approx(60e-12, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        settle.stand_in_parameters(settle.Law(0, 0.9, 80e6, 0.0), 0.3e-9, 0.0)
+
+
+def test_filter_charge_of_known_voltages():
+    t = np.linspace(0, 10e-9, 1001)
+    c1_node = np.where(t < 5e-9, 0.8, 0.9)
+    vctrl = np.full_like(t, 1.0)
+    charge = settle.filter_charge(t, c1_node, vctrl, 10e-12, 1e-12, [2e-9, 8e-9], 1e-9)
+    assert charge == pytest.approx([9e-12, 10e-12], rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        settle.filter_charge(t, c1_node, vctrl, 10e-12, 1e-12, [9.8e-9], 1e-9)
+    with pytest.raises(measure.MeasureError):
+        settle.filter_charge(t, c1_node[:-1], vctrl, 10e-12, 1e-12, [5e-9], 1e-9)
+
+
+def test_correction_slope_and_balance():
+    errors = np.array([13e-12, 27e-12, 32e-12, 35e-12, 48e-12])
+    charges = 100e-6 * (errors - 38e-12)
+    slope, balance = settle.correction_fit(errors, charges)
+    assert slope == pytest.approx(100e-6, rel=1e-9)
+    assert balance == pytest.approx(38e-12, rel=1e-9)
+    slope, balance = settle.correction_fit(errors[::-1], -charges[::-1])
+    assert slope == pytest.approx(-100e-6, rel=1e-9)
+    assert balance == pytest.approx(38e-12, rel=1e-9)
+
+
+def test_correction_needs_a_moving_error_and_matching_charges():
+    with pytest.raises(measure.MeasureError):
+        settle.correction_fit([50e-12, 50.1e-12, 50e-12], [1e-15, 2e-15, 1e-15])
+    with pytest.raises(measure.MeasureError):
+        settle.correction_fit([40e-12, 45e-12, 50e-12], [1e-15, 2e-15])
+    with pytest.raises(measure.MeasureError):
+        settle.correction_fit([40e-12, float("nan"), 50e-12], [1e-15, 1e-15, 1e-15])
+    with pytest.raises(measure.MeasureError):
+        settle.correction_fit([40e-12, 45e-12, 50e-12], [1e-15, 1e-15, 1e-15])
+
+
+def test_cycles_between_feedback_edges():
+    rises = np.arange(0, 200) / 3.2e9 + 1e-12
+    edges = np.array([1e-9, 11e-9, 21e-9, 31e-9]) + 0.1e-9
+    assert settle.cycles_between(edges, rises).tolist() == [32, 32, 32]
+    assert settle.cycles_between(edges[::2], rises).tolist() == [64]
+    with pytest.raises(measure.MeasureError):
+        settle.cycles_between(edges, rises[rises > 5e-9])
+    with pytest.raises(measure.MeasureError):
+        settle.cycles_between(edges[::-1], rises)
+
+
+def test_settling_figures():
+    errors = np.concatenate([np.linspace(-600e-12, 0, 20), np.linspace(40e-12, 31e-12, 10)])
+    largest, drift = settle.settling_figures(errors)
+    assert largest == pytest.approx(40e-12)
+    assert drift == pytest.approx(-9e-12)
+    largest, drift = settle.settling_figures(-errors)
+    assert largest == pytest.approx(40e-12)
+    assert drift == pytest.approx(9e-12)
+    with pytest.raises(measure.MeasureError):
+        settle.settling_figures(errors[:5])
+
+
+def test_stand_in_feedback_frequency_and_delay(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    law = settle.Law(0, 0.7, 60e6, 0.0)
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text("\n".join([
+        "stand-in feedback",
+        f".include {settle.STAND_IN_PATH}",
+        "vdd vdd 0 1.8",
+        "vctrl vctrl 0 1.0",
+        "vpd pd 0 0",
+        "xosc vdd vdd 0 vctrl ib1 ib2 ib3 pd fb clk osc_dividers "
+        + settle.stand_in_parameters(law, 0.45e-9, 60e-12),
+        "cfb fb 0 20f",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 5p 45n 0 5p",
+        "wrdata fb.txt v(fb)",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    run_ngspice(deck, tmp_path / "stand_in.log")
+    data = measure.read_wrdata(tmp_path / "fb.txt")
+    rises = measure.crossings(data["time"], data["v(fb)"], 0.9, "rise")
+
+    # 0.3 V above the lock voltage at 60 MHz/V is 18 MHz at the tank, 0.5625 MHz at the feedback
+    assert 1 / np.mean(np.diff(rises)) == pytest.approx(100.5625e6, rel=2e-4)
+    assert rises[0] == pytest.approx(0.45e-9, abs=3e-12)
+
+
+def test_rise_time_of_a_ramp_train():
+    t = np.linspace(0, 40e-9, 40001)
+    phase = (t % 10e-9) / 10e-9
+    v = np.clip((phase - 0.2) / 0.01, 0, 1) * (phase < 0.7) * 1.8
+    assert settle.rise_time(t, v, 0.18, 1.62) == pytest.approx(80e-12, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        settle.rise_time(t, v, 1.62, 0.18)
+    with pytest.raises(measure.MeasureError):
+        settle.rise_time(t, np.zeros_like(t), 0.18, 1.62)
+
+
+def test_start_offsets_reach_the_target_after_the_decay():
+    r, c1, c2, time = 32e3, 14.3e-12, 0.95e-12, 10e-9
+    start_c1, start_vctrl = settle.start_offsets(r, c1, c2, 2e-3, -5e-3, time)
+    tau = r * c1 * c2 / (c1 + c2)
+    charge = c1 * start_c1 + c2 * start_vctrl
+    difference = (start_vctrl - start_c1) * np.exp(-time / tau)
+    c1_later = (charge - c2 * difference) / (c1 + c2)
+    assert c1_later == pytest.approx(2e-3, rel=1e-9)
+    assert c1_later + difference == pytest.approx(-5e-3, rel=1e-9)
+    assert settle.start_offsets(r, c1, c2, 1e-3, 1e-3, time) == pytest.approx((1e-3, 1e-3), rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        settle.start_offsets(r, 0.0, c2, 1e-3, 1e-3, time)
+    with pytest.raises(measure.MeasureError):
+        settle.start_offsets(r, c1, c2, "one", 1e-3, time)
+    with pytest.raises(measure.MeasureError):
+        settle.start_offsets(r, c1, c2, 1e-3, 1e-3, -1e-9)
