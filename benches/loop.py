@@ -21,8 +21,10 @@ LAST = 10
 KICK_PS = 30.0
 FB_EDGE = 250e-12
 SETTLE_STEP = 500e-12
-FIRST_EDGE_STOP = 16e-9
 CHARGE_WINDOW = 2e-9
+# the charge of the cycle before the first counted edge is read from T_REF / 2 before it
+EARLIEST_EDGE = T_REF / 2 + CHARGE_WINDOW
+FIRST_EDGE_STOP = 20e-9
 LAW_SPAN = 0.05
 CLEAR_EDGE = 0.3e-9
 PRESET_RELEASE = 1e-9
@@ -217,7 +219,8 @@ def main():
                                       clear_detector=True)
         pre_t = first_run["time"]
         all_edges = measure.crossings(pre_t, first_run["v(xpll.fb)"], half, "rise")
-        first_edges = all_edges[all_edges > max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)]
+        first_edges = all_edges[all_edges > max(release_at, EARLIEST_EDGE,
+                                                   CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)]
         if first_edges.size == 0:
             raise SimulationError(f"no feedback edge within {FIRST_EDGE_STOP * 1e9:.0f} ns of the transistor start")
         first = float(first_edges[0])
