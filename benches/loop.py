@@ -21,10 +21,8 @@ LAST = 10
 KICK_PS = 30.0
 FB_EDGE = 250e-12
 SETTLE_STEP = 500e-12
+FIRST_EDGE_STOP = 16e-9
 CHARGE_WINDOW = 2e-9
-# the charge of the cycle before the first counted edge is read from T_REF / 2 before it
-EARLIEST_EDGE = T_REF / 2 + CHARGE_WINDOW
-FIRST_EDGE_STOP = 20e-9
 LAW_SPAN = 0.05
 CLEAR_EDGE = 0.3e-9
 PRESET_RELEASE = 1e-9
@@ -219,8 +217,7 @@ def main():
                                       clear_detector=True)
         pre_t = first_run["time"]
         all_edges = measure.crossings(pre_t, first_run["v(xpll.fb)"], half, "rise")
-        first_edges = all_edges[all_edges > max(release_at, EARLIEST_EDGE,
-                                                   CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)]
+        first_edges = all_edges[all_edges > max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)]
         if first_edges.size == 0:
             raise SimulationError(f"no feedback edge within {FIRST_EDGE_STOP * 1e9:.0f} ns of the transistor start")
         first = float(first_edges[0])
@@ -278,7 +275,11 @@ def main():
     lock_errors = measure.phase_errors(lock_ref, lock_fb)
     tank_rises = measure.crossings(t, lock["v(xpll.tankp)"] - lock["v(xpll.tankn)"], 0.0, "rise")
     counts = settle.cycles_between(counted_fb, tank_rises)
-    middles = np.concatenate([[lock_ref[0] - T_REF / 2], lock_ref + T_REF / 2])
+    # the first cycle's charge is read after preset lets go, which can be less than half a period before its edge
+    first_middle = max(lock_ref[0] - T_REF / 2, release_at + EDGE + CHARGE_WINDOW / 2)
+    if first_middle + CHARGE_WINDOW / 2 > lock_ref[0] - EDGE:
+        raise SimulationError("no quiet time between preset release and the first counted reference edge")
+    middles = np.concatenate([[first_middle], lock_ref + T_REF / 2])
     charge = settle.filter_charge(t, lock[c1_node], lock["v(xpll.vctrl)"], parameters.c1, parameters.c2,
                                   middles, CHARGE_WINDOW)
     gain, balance = settle.correction_fit(lock_errors, np.diff(charge))
