@@ -54,12 +54,12 @@ First review
      - moderate
      - From a 0.6 ns start the linear loop undershoots to -103 ps at cycle 37, so 40 cycles cannot show lock.
      - ``make loop`` starts from 0.3 ns over 40 cycles, and the sign-off loop bench keeps 0.6 ns and 150 cycles.
-     - ``loop`` bench rows lock_start, lock_typical and lock, and ``make loop`` in the README's results.
+     - ``loop`` bench row lock_start on its settling run, which runs 250 reference cycles from 0.6 ns and prints the largest error of its last ten cycles (``settle_error_ps``), and rows lock_typical and lock on the ten transistor cycles started from the settled state. ``make loop`` runs a 40-cycle settling run from 0.3 ns.
    * - DR9
      - moderate
      - The transistor loop takes about 240,000 steps a corner, so a whole CI run was estimated at 45 to 60 minutes on 8 cores.
      - Mismatch samples stay on short benches, the loop bench measures only what it needs, and each run's CPU time is recorded.
-     - ``loop.cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README. The CI run took 28.8, 27.2 and 31.1 CPU minutes at tt, ss_hot and ff_cold, so ff_cold is past the 30-minute mark and the two-run scheme is pending.
+     - ``loop.cpu_s``, ``loop.settle_cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README. One transistor run of 100 cycles took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b, so the loop bench now makes the two runs that the specification allows, which took 11.5 to 15.9 CPU minutes a corner in the CI run of commit 44e967c.
 
 Second review
 -------------
@@ -128,7 +128,7 @@ After the first loop was measured the plan moved to a 5-bit bank, a preset volta
      - moderate
      - Five corners bring CI to about 203 to 215 CPU minutes, past the 200-minute ceiling that a 2-core machine needs inside the 120-minute CI limit.
      - Benches run only where a row or the model needs them, and the loop bench stays under 30 CPU minutes a corner.
-     - ``cpu_s`` printed by every bench, summed in the README's results.
+     - ``cpu_s`` printed by every bench, and the whole CI run's CPU time in the README's results (189 CPU minutes for the CI run of commit 0f8cc15).
    * - DR14
      - moderate
      - A ``wide_pulse`` threshold of about 1 ns equalled the 1.0 ns overlap that the old budget allowed at ss_hot, so every locked cycle there would be flagged and ``lock`` would never set.

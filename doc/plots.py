@@ -17,6 +17,8 @@ from ventankpll import measure
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {"tt": "-", "ss_hot": "--", "ff_cold": ":", "ss_cold": "-.", "ff_hot": (0, (1, 3))}
 CODES = 32
+# the range ends fall at the crossings, so the tuning plot shows them beside tt
+TUNING_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def load_script(name):
@@ -29,12 +31,13 @@ def load_script(name):
 def tuning(run, out):
     post_bank = load_script("post_bank")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
-    for corner, style in CORNERS.items():
+    for corner in TUNING_CORNERS:
+        style = CORNERS[corner]
         folder = run / "spec/bank" / corner
         for code in range(CODES):
             low = post_bank.tank_frequency(folder / f"bank_c{code}_lo.txt")
             high = post_bank.tank_frequency(folder / f"bank_c{code}_hi.txt")
-            axes.plot([0.4, 1.4], [low / 1e9, high / 1e9], style, color=plt.cm.viridis(code / (CODES - 1)),
+            axes.plot([0.4, 1.4], [low / 1e9, high / 1e9], linestyle=style, linewidth=0.8, color=plt.cm.viridis(code / (CODES - 1)),
                       label=corner if code == 0 else None)
     axes.axhspan(3.12, 3.28, color="0.9", zorder=0, label="3.12 to 3.28 GHz")
     axes.set_xlabel("vctrl (V)")
