@@ -14,7 +14,7 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 44e967c with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. That run's loop bench stopped at ss_cold after its transistor run, because the first counted reference edge came 3.3 ns into the run and its charge window began before the run did, so the crossing columns of the loop rows are empty here; commit 47d779b reads that window after preset release instead. The whole of `.ci/run` on commit 0f8cc15, with the same benches and the ss_cold loop run to the same point, took 40.5 minutes on 8 cores and 189 CPU minutes.
+Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 44e967c with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. That run's loop bench stopped at ss_cold after its transistor run, because the first counted reference edge came 3.3 ns into the run and its charge window began before the run did, so the crossing columns of the loop rows are empty here; commit 47d779b reads that window after preset release instead. In the CI run of 47d779b the ss_cold loop bench then ran to its end, but its transistor run did not hold lock (clk_out 1.5804 GHz, 2992 ps over the ten cycles), so the project row lock_frequency stands in `signoff/pending` at ss_cold. The whole of `.ci/run` on commit 0f8cc15, with the same benches and the ss_cold loop run to the same point, took 40.5 minutes on 8 cores and 189 CPU minutes.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
