@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -164,8 +165,18 @@ def test_nominal_loop_crosses_unity_near_1_3_mhz():
 
 # ngspice noise files
 
-def test_device_noise_of_a_known_circuit():
-    plot, = noise.read_raw(CASES / "noise_devices.raw")
+@pytest.fixture(scope="module")
+def noise_raw(tmp_path_factory):
+    """The deck's .noise output, written by ngspice into a folder of the test's own."""
+    folder = tmp_path_factory.mktemp("noise_devices")
+    deck = folder / "noise_devices.sp"
+    deck.write_text((CASES / "noise_devices.sp").read_text())
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, check=True)
+    return folder / "noise_devices.raw"
+
+
+def test_device_noise_of_a_known_circuit(noise_raw):
+    plot, = noise.read_raw(noise_raw)
     devices = noise.device_noise(plot, 1e9)
     assert devices["r1"][0] == pytest.approx(FOUR_KT / 10e3, rel=1e-3, abs=0)
     assert devices["r1"][1] == 0
@@ -175,12 +186,14 @@ def test_device_noise_of_a_known_circuit():
     assert low["m1"][1] == pytest.approx(devices["m1"][1] * 1e5, rel=1e-3, abs=0)
 
 
-def test_device_noise_refuses_missing_and_garbled_input(tmp_path):
+def test_device_noise_refuses_missing_and_garbled_input(noise_raw, tmp_path):
+    truncated = tmp_path / "truncated.raw"
+    truncated.write_text(noise_raw.read_text()[:788])
     with pytest.raises(MeasureError):
-        noise.read_raw(CASES / "noise_devices_truncated.raw")
+        noise.read_raw(truncated)
     with pytest.raises(MeasureError):
         noise.read_raw(tmp_path / "absent.raw")
-    plot, = noise.read_raw(CASES / "noise_devices.raw")
+    plot, = noise.read_raw(noise_raw)
     with pytest.raises(MeasureError):
         noise.device_noise(plot, 1e6)
     partial = {name: value for name, value in plot.items() if not name.startswith("onoise_r1")}
