@@ -26,8 +26,12 @@ CHARGE_WINDOW = 2e-9
 LAW_SPAN = 0.05
 CLEAR_EDGE = 0.3e-9
 PRESET_RELEASE = 1e-9
-PRERUNS = 6
+PRERUNS = 8
 UP_CLEAR_TIME = 2e-9
+WHOLE_PHASE = T_REF / 4
+PRE_STOP_LIMIT = 3 * T_REF
+EARLY_TOLERANCE = 20e-12
+EARLY_QUIET = 1e-9
 START_TOLERANCE = 1e-3
 
 
@@ -202,32 +206,54 @@ def main():
     log(f"settled at {end * 1e9:.1f} ns: vctrl {end_vctrl:.4f} V, C1 {end_c1:.4f} V, error "
         f"{final_error * 1e12:.1f} ps; transistor run from {lock_start * 1e12:.1f} ps")
 
-    # transistor pre-runs up to the first feedback edge: preset is held through the operating point and the
-    # first ns, and the filter's start is moved until it holds the settled state at that edge
+    # transistor pre-runs up to the first counted feedback edge: preset is held through the operating point and
+    # the first ns, and the filter's start is moved until it holds the settled state at that edge. The counted
+    # edge opens the divider's first whole period; any shorter pulse before it is met by a reference edge of its
+    # own, so that the detector is idle when the counted cycle begins
     lock_before = child_cpu()
     clearing = []
+    early = []
     release_at = PRESET_RELEASE
+    pre_stop = max(FIRST_EDGE_STOP, release_at + T_REF + 2e-9)
     start_c1_ic, start_vctrl_ic = end_c1, end_vctrl
     prerun_saves = ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", c1_node]
     for _ in range(PRERUNS):
-        pre_stop = max(FIRST_EDGE_STOP, release_at + T_REF + 2e-9)
+        sources = clearing + [edge - inverter_delay for edge in early]
         first_run, seconds = deck.run("lock_prerun", band=band, amp=args.amp, tstop=pre_stop,
-                                      ref_pwl=reference_pwl(vdd, clearing, pre_stop), preset_release=release_at,
+                                      ref_pwl=reference_pwl(vdd, sources, pre_stop), preset_release=release_at,
                                       vctrl_start=start_vctrl_ic, filter_start=start_c1_ic, saves=prerun_saves,
                                       clear_detector=True)
         pre_t = first_run["time"]
         all_edges = measure.crossings(pre_t, first_run["v(xpll.fb)"], half, "rise")
-        first_edges = all_edges[all_edges > max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)]
-        if first_edges.size == 0:
-            raise SimulationError(f"no feedback edge within {FIRST_EDGE_STOP * 1e9:.0f} ns of the transistor start")
-        first = float(first_edges[0])
+        falls = measure.crossings(pre_t, first_run["v(xpll.fb)"], half, "fall")
+        cutoff = max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)
+        counted = settle.whole_period_edge(all_edges, falls, cutoff, float(pre_t[-1]), WHOLE_PHASE)
+        if counted is None:
+            # the last rise may open a whole period that the run is too short to show; the ones before it did not
+            later = all_edges[all_edges > cutoff]
+            if pre_stop >= PRE_STOP_LIMIT:
+                raise SimulationError(f"no whole feedback period begins within {PRE_STOP_LIMIT * 1e9:.0f} ns "
+                                      "of the transistor start")
+            pre_stop = min(max(float(later[-1]) + WHOLE_PHASE + 2e-9 if later.size else 0.0, pre_stop + 2e-9),
+                           PRE_STOP_LIMIT)
+            early = [float(edge) for edge in later[:-1]]
+            log(f"transistor pre-run {seconds:.0f} s: no whole feedback period yet, running to "
+                f"{pre_stop * 1e9:.1f} ns")
+            continue
+        first = counted
+        found = [float(edge) for edge in all_edges if cutoff < edge < first]
         before = first - EDGE
         idle = [float(np.interp(before, pre_t, first_run[f"v(xpll.{name})"])) < half for name in ("up", "dn")]
         c1_there = float(np.interp(before, pre_t, first_run[c1_node]))
         vctrl_there = float(np.interp(before, pre_t, first_run["v(xpll.vctrl)"]))
-        log(f"transistor pre-run {seconds:.0f} s: first feedback edge at {first * 1e9:.3f} ns, "
+        log(f"transistor pre-run {seconds:.0f} s: counted feedback edge at {first * 1e9:.3f} ns"
+            f"{', short pulses at ' + ', '.join(f'{edge * 1e9:.3f}' for edge in found) + ' ns' if found else ''}, "
             f"up {'low' if idle[0] else 'high'}, dn {'low' if idle[1] else 'high'}, "
             f"C1 {c1_there:.4f} V and vctrl {vctrl_there:.4f} V before it")
+        if len(found) != len(early) or any(abs(a - b) > EARLY_TOLERANCE for a, b in zip(found, early)):
+            # the short pulses move with the start; meet them where this run put them and run again
+            early = found
+            continue
         if not all(idle):
             # the detector can come out of the operating point with dn or up set; a reference edge under preset
             # clears dn, and preset held past the first feedback edge clears up
@@ -237,6 +263,7 @@ def main():
                 release_at = float(all_edges[all_edges > 0][0]) + UP_CLEAR_TIME
             else:
                 raise SimulationError("the detector is not idle before the first feedback edge of the transistor run")
+            early = []
             continue
         if release_at != PRESET_RELEASE and not np.any((all_edges > 0) & (all_edges < release_at - EDGE)):
             raise SimulationError("no feedback edge came under preset to clear up in the transistor run")
@@ -250,10 +277,10 @@ def main():
     else:
         raise SimulationError(f"the transistor run's filter did not reach the settled state in {PRERUNS} pre-runs")
 
-    # the runs are the same up to the first reference edge, which meets that feedback edge
+    # the runs are the same up to the first reference edge, which meets the counted feedback edge
     detector = [first - lock_start + k * T_REF for k in range(LOCK_CYCLES + 1)]
     lock_stop = detector[LOCK_CYCLES - 1] + T_REF / 2 + CHARGE_WINDOW
-    sources = clearing + [edge - inverter_delay for edge in detector]
+    sources = clearing + [edge - inverter_delay for edge in early] + [edge - inverter_delay for edge in detector]
     lock_saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", c1_node, "v(xpll.tankp)", "v(xpll.tankn)",
                   "i(vdda)", "i(vddd)", "v(clk_out)"]
     lock, seconds = deck.run("lock", band=band, amp=args.amp, tstop=lock_stop,
@@ -267,7 +294,9 @@ def main():
     t = lock["time"]
     lock_ref = measure.crossings(t, lock["v(xpll.ref)"], half, "rise")
     lock_fb = measure.crossings(t, lock["v(xpll.fb)"], half, "rise")
-    window = (detector[0] - T_REF / 2, detector[0] + (LOCK_CYCLES - 0.5) * T_REF)
+    # the counted cycles, after the short pulses met before them
+    opening = detector[0] - T_REF / 2 if not early else max(detector[0] - T_REF / 2, (early[-1] + detector[0]) / 2)
+    window = (opening, detector[0] + (LOCK_CYCLES - 0.5) * T_REF)
     lock_ref = lock_ref[(lock_ref > window[0]) & (lock_ref < window[1])]
     counted_fb = lock_fb[(lock_fb > window[0]) & (lock_fb < window[1])]
     if lock_ref.size != LOCK_CYCLES:
@@ -276,9 +305,10 @@ def main():
     tank_rises = measure.crossings(t, lock["v(xpll.tankp)"] - lock["v(xpll.tankn)"], 0.0, "rise")
     counts = settle.cycles_between(counted_fb, tank_rises)
     # the first cycle's charge is read after preset lets go, which can be less than half a period before its edge
-    first_middle = max(lock_ref[0] - T_REF / 2, release_at + EDGE + CHARGE_WINDOW / 2)
+    first_middle = max(lock_ref[0] - T_REF / 2, release_at + EDGE + CHARGE_WINDOW / 2,
+                       (early[-1] + EARLY_QUIET + CHARGE_WINDOW / 2) if early else 0.0)
     if first_middle + CHARGE_WINDOW / 2 > lock_ref[0] - EDGE:
-        raise SimulationError("no quiet time between preset release and the first counted reference edge")
+        raise SimulationError("no quiet time between preset release or a short pulse and the first counted reference edge")
     middles = np.concatenate([[first_middle], lock_ref + T_REF / 2])
     charge = settle.filter_charge(t, lock[c1_node], lock["v(xpll.vctrl)"], parameters.c1, parameters.c2,
                                   middles, CHARGE_WINDOW)

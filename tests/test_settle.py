@@ -186,3 +186,25 @@ def test_start_offsets_reach_the_target_after_the_decay():
         settle.start_offsets(r, c1, c2, "one", 1e-3, time)
     with pytest.raises(measure.MeasureError):
         settle.start_offsets(r, c1, c2, 1e-3, 1e-3, -1e-9)
+
+
+def test_whole_period_edge_takes_a_regular_first_rise():
+    assert settle.whole_period_edge([9.38e-9], [14.38e-9], 1e-9, 16e-9, 2.5e-9) == pytest.approx(9.38e-9)
+
+
+def test_whole_period_edge_skips_a_short_first_pulse():
+    # a divider waking from its operating point: high 0.6 ns, low 1.3 ns, then whole periods
+    rises = [3.3e-9, 5.2e-9, 15.2e-9]
+    falls = [3.9e-9, 10.2e-9]
+    assert settle.whole_period_edge(rises, falls, 1e-9, 16e-9, 2.5e-9) is None
+    assert settle.whole_period_edge(rises, falls, 1e-9, 18e-9, 2.5e-9) == pytest.approx(15.2e-9)
+    assert settle.whole_period_edge(rises, falls + [20.2e-9], 1e-9, 21e-9, 2.5e-9) == pytest.approx(15.2e-9)
+
+
+def test_whole_period_edge_counts_only_after_the_given_time():
+    rises = [4e-9, 14e-9]
+    falls = [9e-9, 19e-9]
+    assert settle.whole_period_edge(rises, falls, 5e-9, 20e-9, 2.5e-9) == pytest.approx(14e-9)
+    assert settle.whole_period_edge([], [], 5e-9, 20e-9, 2.5e-9) is None
+    with pytest.raises(measure.MeasureError):
+        settle.whole_period_edge(rises, falls, 5e-9, 20e-9, 0.0)

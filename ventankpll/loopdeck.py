@@ -338,11 +338,16 @@ def watched(job, progress_path, watch, poll=5.0):
 
 
 def reference_pwl(vdd, falling_midpoints, tstop):
-    """A 100 MHz reference whose falling edges (rising at the detector, after the kit inverter) sit at the given midpoints."""
+    """A 100 MHz reference whose falling edges (rising at the detector, after the kit inverter) sit at the given
+    midpoints. It stays low for half a period, or for half the time to the next fall when that comes sooner."""
     points = [(0.0, vdd)]
-    for mid in falling_midpoints:
+    following = list(falling_midpoints[1:]) + [None]
+    for mid, next_mid in zip(falling_midpoints, following):
+        low = T_REF / 2 if next_mid is None else min(T_REF / 2, (next_mid - mid) / 2)
+        if low < 2 * EDGE:
+            raise SimulationError(f"reference falls at {mid:.4e} and {next_mid:.4e} s are too close")
         fall = mid - EDGE / 2
-        rise = mid + T_REF / 2 - EDGE / 2
+        rise = mid + low - EDGE / 2
         points += [(fall, vdd), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
     points.append((tstop + 1e-9, vdd))
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)

@@ -231,6 +231,30 @@ def rise_time(t, v, low, high):
     return float(np.mean(times))
 
 
+def whole_period_edge(rises, falls, after, stop, least):
+    """The first feedback rise after `after` that opens a whole period of the divider: low for at least `least`
+    before it (since the record began when no fall came first) and high for at least `least` after it.
+
+    A divider started from its operating point can give a short pulse first. Returns the edge, or None when
+    the record, which ends at stop, is too short to show the high phase of the first rise that was low long
+    enough before it; the caller then runs longer."""
+    rises = measure._ascending(measure._vector(rises, "rises", minimum=0), "rises")
+    falls = measure._ascending(measure._vector(falls, "falls", minimum=0), "falls")
+    if not least > 0:
+        raise measure.MeasureError("least must be positive")
+    for rise in rises[rises > after]:
+        before = falls[falls < rise]
+        low = rise - (before[-1] if before.size else 0.0)
+        later = falls[falls > rise]
+        if low < least:
+            continue
+        if later.size == 0:
+            return None if stop - rise < least else float(rise)
+        if later[0] - rise >= least:
+            return float(rise)
+    return None
+
+
 def start_offsets(r, c1, c2, c1_offset, vctrl_offset, time):
     """Offsets of the C1 and vctrl start voltages that move the filter by c1_offset and vctrl_offset at time,
     with the pump idle: the charge is kept and the difference across R decays with R C1 C2 / (C1 + C2)."""
