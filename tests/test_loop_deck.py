@@ -12,22 +12,17 @@ def pwl_waveform(text):
     return values[0::2], values[1::2]
 
 
-def test_reference_falls_at_the_requested_midpoints():
-    midpoints = [20.3e-9, 30.3e-9, 40.3e-9]
+@pytest.mark.parametrize("midpoints, lows", [
+    ([20.3e-9, 30.3e-9, 40.3e-9], [5e-9, 5e-9, 5e-9]),
+    # a short pulse met before the whole periods
+    ([3.3e-9, 5.2e-9, 15.2e-9], [0.95e-9, 5e-9, 5e-9]),
+])
+def test_reference_falls_at_the_requested_midpoints(midpoints, lows):
     t, v = pwl_waveform(loop.reference_pwl(1.8, midpoints, 50e-9))
     falls = measure.crossings(t, v, 0.9, "fall")
     rises = measure.crossings(t, v, 0.9, "rise")
     assert falls == pytest.approx(midpoints, abs=1e-15)
-    assert rises - falls == pytest.approx([5e-9] * 3, abs=1e-15)
-
-
-def test_reference_pulse_shortens_before_a_close_fall():
-    midpoints = [3.3e-9, 5.2e-9, 15.2e-9]
-    t, v = pwl_waveform(loop.reference_pwl(1.8, midpoints, 30e-9))
-    falls = measure.crossings(t, v, 0.9, "fall")
-    rises = measure.crossings(t, v, 0.9, "rise")
-    assert falls == pytest.approx(midpoints, abs=1e-15)
-    assert rises - falls == pytest.approx([0.95e-9, 5e-9, 5e-9], abs=1e-15)
+    assert rises - falls == pytest.approx(lows, abs=1e-15)
 
 
 def test_reference_falls_closer_than_two_edges_are_refused():
