@@ -146,13 +146,20 @@ class Deck:
         ]
         return lines
 
-    def write_tank(self, name, band, amp, vctrl, tstop, saves=("v(tankp)", "v(tankn)")):
-        """The tank with its real bias and loads, tuned from a fixture source through 1 kOhm."""
+    def write_tank(self, name, band, amp, vctrl, tstop, saves=("v(tankp)", "v(tankn)"), loop_filter=False):
+        """The tank with its real bias and loads, tuned from a fixture source through 1 kOhm. With loop_filter,
+        vctrl also carries the lpf cell and its wire, as in pll_core."""
         lines = self.preamble(name, band, amp)
         lines += [
             "",
             f"vtune tune 0 {vctrl:.5f}",
             "rtune tune vctrl 1k",
+        ]
+        if loop_filter:
+            # without the filter's load on vctrl the tank ran 1.7 MHz above the whole core at ff_cold, which
+            # the transistor run showed as phase drift
+            lines += ["xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 15f"]
+        lines += [
             "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
             "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
             "xcoil tankp tankn 0 coil",
@@ -368,7 +375,8 @@ class Tank:
         key = (code, round(vctrl, 4))
         if key not in self.frequencies:
             name = f"tank_b{code}_v{int(round(vctrl * 1000))}"
-            data, seconds = self.deck.run(name, tank=True, band=code, amp=self.amp, vctrl=vctrl, tstop=TANK_STOP)
+            data, seconds = self.deck.run(name, tank=True, band=code, amp=self.amp, vctrl=vctrl, tstop=TANK_STOP,
+                                          loop_filter=True)
             self.frequencies[key] = tank_frequency(data, start=TANK_STOP - TANK_WINDOW)
             self.log(f"band {code} at {vctrl:.3f} V: {self.frequencies[key] / 1e9:.4f} GHz ({seconds:.0f} s)")
         return self.frequencies[key]
