@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from ventankpll import measure
-from ventankpll.blocks import (FREQUENCY_START, TANK_STOP, BlockError, amp_ok_code, detector_timing, divider_delay,
-                               fit_filter, fit_tuning, join_sweeps, pump_curves, search_band, sweep_segments,
-                               tank_figures)
+from ventankpll.blocks import (FREQUENCY_START, TANK_STOP, BlockError, amp_ok_code, cycle_charges, detector_timing,
+                               divider_delay, fit_filter, fit_tuning, join_sweeps, pump_balance, pump_curves,
+                               search_band, sweep_segments, switching_charges, tank_figures)
 from ventankpll.model import Parameters
 
 
@@ -188,6 +188,64 @@ def test_detector_timing_refuses_missing_pulses():
     ref = square(t, ref_rises, 5e-9)
     with pytest.raises((BlockError, measure.MeasureError)):
         detector_timing(t, ref, ref, np.zeros(t.size), np.zeros(t.size), 0.9, 7e-9)
+
+
+def pump_cycles(offsets, switching=-1.5e-15, leakage=-1e-9, current=100e-6, overlap=250e-12):
+    """Clocks and a pump current with up alone for the offset, both for the overlap, and a switching charge as
+    both open."""
+    t = np.arange(0, 72e-9, 1e-12)
+    ref_rises = 2e-9 + 10e-9 * np.arange(len(offsets))
+    fb_rises = ref_rises + np.asarray(offsets)
+    wave = np.full(t.size, leakage)
+    for rise, offset in zip(ref_rises, offsets):
+        wave += current / 1.8 * square(t, [rise + 0.3e-9], offset + overlap)
+        wave -= current / 1.8 * square(t, [rise + offset + 0.3e-9], overlap)
+        wave += switching / 20e-12 / 1.8 * square(t, [rise + offset + 0.3e-9], 20e-12, edge=10e-12)
+    return t, wave, square(t, ref_rises, 5e-9), square(t, fb_rises, 5e-9)
+
+
+def test_cycle_charges_split_offset_from_switching():
+    offsets = [0, 0, 0, 0, 0, 30e-12, 30e-12]
+    t, current, ref, fb = pump_cycles(offsets)
+    found, charges, moments = cycle_charges(t, current, ref, fb, 0.9, 7e-9)
+    assert found == pytest.approx(offsets[1:], abs=1e-15)
+    expected = 100e-6 * np.array(offsets[1:]) - 1.5e-15 - 1e-9 * 10e-9
+    assert charges == pytest.approx(expected, abs=1e-18)
+    # up alone from 0.3 ns for the offset, and the switching charge 10 ps after the later edge
+    expected = 100e-6 * np.array(offsets[1:]) * (0.3e-9 + np.array(offsets[1:]) / 2) \
+        - 1.5e-15 * (0.31e-9 + np.array(offsets[1:]))
+    assert moments == pytest.approx(expected, abs=1e-29)
+
+    zero, slope, balance, moment = pump_balance(found, charges, moments)
+    assert zero == pytest.approx(-1.51e-15, abs=1e-18)
+    assert slope == pytest.approx(100e-6, rel=1e-4, abs=0)
+    assert balance == pytest.approx(15.1e-12, abs=0.01e-12)
+    assert moment == pytest.approx(expected[0] + (expected[-1] - expected[0]) * balance / 30e-12, abs=1e-29)
+
+
+def test_cycle_charges_skip_periods_outside_the_run():
+    t, current, ref, fb = pump_cycles([0, 0, 0, 0, 0, 0, 20e-12])
+    keep = t < 55e-9
+    found, _, _ = cycle_charges(t[keep], current[keep], ref[keep], fb[keep], 0.9, 0.0)
+    assert found.size == 4
+
+
+def test_pump_balance_refuses_one_offset_or_a_falling_charge():
+    with pytest.raises(BlockError):
+        pump_balance([0.0, 0.0, 0.0], [-1e-15, -1e-15, -1e-15], [0.0, 0.0, 0.0])
+    with pytest.raises(BlockError):
+        pump_balance([0.0, 30e-12], [1e-15, -1e-15], [0.0, 0.0])
+    with pytest.raises((BlockError, measure.MeasureError)):
+        pump_balance([0.0, 30e-12], [1e-15], [0.0, 0.0])
+
+
+@pytest.mark.parametrize("balance, moment", [(15e-12, 0.4e-24), (12e-12, 1.36e-24), (-8e-12, -0.2e-24)])
+def test_switching_charges_match_balance_and_moment(balance, moment):
+    parameters = Parameters.nominal(reset_charge=5e-15, recovery_charge=-1e-15)
+    reset, recovery = switching_charges(parameters, 0.9, balance, moment)
+    fitted = Parameters.nominal(reset_charge=reset, recovery_charge=recovery)
+    assert fitted.cycle_charge(0.9, balance) == pytest.approx(0.0, abs=1e-21)
+    assert fitted.cycle_moment(0.9, balance) == pytest.approx(moment, rel=1e-6, abs=0)
 
 
 # divider

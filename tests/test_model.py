@@ -131,6 +131,35 @@ def test_overlap_with_mismatch_offsets_the_phase():
     assert errors[-1] == pytest.approx(-10e-6 * 0.5e-9 / 100e-6, rel=0.05)
 
 
+@pytest.mark.parametrize("charge", [-2e-15, 1.5e-15])
+def test_reset_charge_moves_the_balance(charge):
+    parameters = Parameters.nominal(**flat_pump(Parameters.nominal()), reset_charge=charge)
+    loop, errors = settle(parameters, 16)
+    # the pump's source alone for the offset returns the charge
+    assert errors[-1] == pytest.approx(-charge / 100e-6, rel=0.01, abs=0)
+    assert parameters.cycle_charge(loop.vctrl, errors[-1]) == pytest.approx(0.0, abs=1e-19)
+
+
+def test_reset_charge_adds_to_the_mismatch():
+    pump = flat_pump(Parameters.nominal(), 110e-6, 100e-6)
+    parameters = Parameters.nominal(**pump, reset_overlap=0.5e-9, reset_charge=-2e-15)
+    _, errors = settle(parameters, 16)
+    assert errors[-1] == pytest.approx(-(10e-6 * 0.5e-9 - 2e-15) / 100e-6, rel=0.02, abs=0)
+
+
+def test_recovery_charge_sets_the_spur_and_keeps_the_balance():
+    parameters = Parameters.nominal(**flat_pump(Parameters.nominal()), reset_charge=-5e-15, recovery_charge=3e-15)
+    loop, errors = settle(parameters, 16)
+    assert errors[-1] == pytest.approx(20e-12, rel=0.01, abs=0)
+
+    # a pulse short against the period gives 2 f_ref times omega times its first moment at f_ref
+    _, amplitude = spur_dbc(parameters, 16, loop)
+    moment = parameters.cycle_moment(loop.vctrl, errors[-1])
+    impedance = abs(LinearLoop.at(parameters, 16, loop.vctrl).impedance(100e6))
+    assert amplitude == pytest.approx(2 * 100e6 * 2 * math.pi * 100e6 * abs(moment) * impedance,
+                                       rel=0.03, abs=0)
+
+
 def test_wrong_band_rails():
     parameters = Parameters.nominal()
     loop = Loop(parameters, 4, parameters.vmid)
@@ -178,6 +207,14 @@ def test_json_round_trip(tmp_path):
     assert again.vmid == 0.95
     assert np.array_equal(again.up_current, parameters.up_current)
     assert again.band_frequency(9, 0.8) == parameters.band_frequency(9, 0.8)
+
+
+def test_switching_charges_default_to_zero():
+    values = Parameters.nominal().to_dict()
+    assert values["reset_charge"] == values["recovery_charge"] == 0.0
+    del values["reset_charge"], values["recovery_charge"], values["recovery_delay"]
+    assert Parameters.from_dict(values).reset_charge == Parameters.from_dict(values).recovery_charge == 0.0
+    assert Parameters.from_dict(Parameters.nominal(reset_charge=-1e-15).to_dict()).reset_charge == -1e-15
 
 
 def test_json_refuses_garbled(tmp_path):

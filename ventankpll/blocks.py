@@ -5,13 +5,14 @@ the corner's models, never each other's results.
 """
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from ventankpll import measure
-from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, child_cpu
+from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, T_REF, child_cpu, reference_pwl
 from ventankpll.model import Parameters
 from ventankpll.spice import SimulationError, run_ngspice
 
@@ -23,6 +24,9 @@ TRIP_AMPLITUDE = 1.0
 TAIL_UNITS = 15
 DETECTOR_CYCLES = 5
 DETECTOR_FIRST_EDGE = 2e-9
+OFFSET_CYCLES = 2
+FEEDBACK_OFFSET = 30e-12
+CHARGE_START = DETECTOR_FIRST_EDGE + 15e-9
 PUMP_COPIES = {"up": (1, 0), "down": (0, 1), "both": (1, 1), "idle": (0, 0)}
 FIT_LIMIT_MHZ = 5.0
 DIVIDER_NODES = ("v(d2p)", "v(d2n)", "v(clk1g6)", "v(fb)")
@@ -117,8 +121,9 @@ def write_pump_deck(deck, directory):
     return path
 
 
-def write_detector_deck(deck, directory):
-    """The lpf cell driven for AC, and the detector driving a pump on aligned 100 MHz edges."""
+def write_detector_deck(deck, directory, vctrl):
+    """The lpf cell driven for AC, and the detector driving a pump held at vctrl, on aligned 100 MHz edges and
+    then with the feedback FEEDBACK_OFFSET late."""
     vdd = deck.vdd
     lines = bench_lines(deck, "filter and detector")
     lines += [
@@ -126,23 +131,29 @@ def write_detector_deck(deck, directory):
         f"vlpf lpfin 0 dc {vdd / 2:.4f} ac 1",
         "xlpf_ac lpfin 0 lpf",
         "",
-        "* detector with a pump held at mid-supply, clocks from 50 ohm through kit inverters",
+        "* detector with its pump held, clocks from 50 ohm through kit inverters",
         "xbias_det vdda 0 0 ibv_det ibd_det ibc_det iba_det icp_det vmid_det bias",
         "rload_v_det ibv_det 0 4k",
         "rload_d_det ibd_det 0 4k",
         "rload_c_det ibc_det 0 8k",
     ]
     first = DETECTOR_FIRST_EDGE
+    stop = first + (DETECTOR_CYCLES + OFFSET_CYCLES - 0.5) * T_REF + 1e-9
+    feedback = [first + k * T_REF + (FEEDBACK_OFFSET if k >= DETECTOR_CYCLES else 0.0)
+                for k in range(DETECTOR_CYCLES + OFFSET_CYCLES)]
+    lines += [
+        f"vrefsrc refsrc 0 pulse({vdd} 0 {first - 50e-12:.4e} 100p 100p 4.9n 10n)",
+        f"vfbsrc fbsrc 0 pwl({reference_pwl(vdd, feedback, stop)})",
+    ]
     for source in ("ref", "fb"):
         lines += [
-            f"v{source}src {source}src 0 pulse({vdd} 0 {first - 50e-12:.4e} 100p 100p 4.9n 10n)",
             f"r{source}src {source}src {source}in 50",
             f"x{source}inv {source}in 0 0 vddd vddd {source} sky130_fd_sc_hd__inv_2",
         ]
     lines += [
         "xpfd vddd 0 ref fb up upb dn dnb wide_pulse 0 pfd",
         "xcp_det vdda 0 up upb dn dnb icp_det iba_det vmid_det 0 0 vctrl_det cp",
-        f"vctrl_det vctrl_det 0 {vdd / 2:.4f}",
+        f"vctrl_det vctrl_det 0 {vctrl:.4f}",
         "xwide_load wide_pulse 0 0 vddd vddd wide_sink sky130_fd_sc_hd__inv_1",
         "cw_ref ref 0 20f",
         "cw_fb fb 0 20f",
@@ -159,8 +170,8 @@ def write_detector_deck(deck, directory):
         "let yr = real(-i(vlpf))",
         "let yi = imag(-i(vlpf))",
         "wrdata detector_ac.txt yr yi",
-        f"tran 5p {first + DETECTOR_CYCLES * 10e-9:.4e} 0 20p",
-        "wrdata detector_tran.txt v(ref) v(fb) v(up) v(dn)",
+        f"tran 5p {stop:.4e} 0 20p",
+        "wrdata detector_tran.txt v(ref) v(fb) v(up) v(dn) i(vctrl_det)",
         ".endc",
         ".end",
     ]
@@ -277,35 +288,99 @@ def _nearest(edges, time):
     return float(edges[np.argmin(np.abs(edges - time))])
 
 
-def measure_pump_filter_detector(deck, directory):
+def cycle_charges(t, current, ref, fb, level, start, period=T_REF):
+    """Charge into the filter over the period centred on each reference edge after start, its first moment about
+    that edge, and the feedback's offset (fb minus ref) there, for every period that the run covers."""
+    t, current = measure._waveform(t, current, "time", "current")
+    ref_edges = measure.crossings(t, ref, level, "rise")
+    fb_edges = measure.crossings(t, fb, level, "rise")
+    offsets, charges, moments = [], [], []
+    for edge in ref_edges[ref_edges > start]:
+        begin, end = edge - period / 2, edge + period / 2
+        if begin < t[0] or end > t[-1]:
+            continue
+        inside = (t > begin) & (t < end)
+        times = np.concatenate([[begin], t[inside], [end]])
+        values = np.interp(times, t, current)
+        charges.append(np.trapezoid(values, times))
+        moments.append(np.trapezoid(values * (times - edge), times))
+        offsets.append(_nearest(fb_edges, edge) - edge)
+    return np.array(offsets), np.array(charges), np.array(moments)
+
+
+def pump_balance(offsets, charges, moments, spread=1e-12):
+    """Charge a cycle at zero offset, its slope against offset, the offset where it is zero, and its first moment
+    there, from straight lines through the cycles."""
+    offsets = measure._vector(offsets, "offsets", minimum=2)
+    charges = measure._vector(charges, "charges", minimum=2)
+    moments = measure._vector(moments, "moments", minimum=2)
+    if not offsets.size == charges.size == moments.size:
+        raise BlockError("the offsets, charges and moments differ in length")
+    if np.ptp(offsets) < spread:
+        raise BlockError("the detector run holds a single feedback offset, so the charge has no slope")
+    slope, zero = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise BlockError(f"the pump's charge falls as the feedback comes later ({slope * 1e6:.1f} uA)")
+    balance = -zero / slope
+    moment = np.polyval(np.polyfit(offsets, moments, 1), balance)
+    return float(zero), float(slope), float(balance), float(moment)
+
+
+def switching_charges(parameters, vctrl, balance, moment):
+    """Charges at reset and after the recovery delay that give the model's pump the measured balance and the
+    charge's first moment there."""
+    bare = replace(parameters, reset_charge=0.0, recovery_charge=0.0)
+    missing = -bare.cycle_charge(vctrl, balance)
+    reset = bare.reset_time(balance)
+    recovery = (moment - bare.cycle_moment(vctrl, balance) - missing * reset) / bare.recovery_delay
+    return missing - recovery, recovery
+
+
+def measure_pump(deck, directory):
     pump = write_pump_deck(deck, directory)
     run_ngspice(pump, directory / "pump.log")
-    detector = write_detector_deck(deck, directory)
-    run_ngspice(detector, directory / "detector.log")
     op = measure.read_wrdata(directory / "pump_op.txt")
     segments = len(sweep_segments(deck.vdd))
     dc = join_sweeps([measure.read_wrdata(directory / f"pump_dc{number}.txt") for number in range(segments)],
                      deck.vdd)
-    ac = measure.read_wrdata(directory / "detector_ac.txt")
-    tran = measure.read_wrdata(directory / "detector_tran.txt")
-
     vmid = float(op["v(vmid_idle)"][-1])
     if not 0 < vmid < deck.vdd:
         raise BlockError(f"vmid is {vmid:.4f} V, outside the supply")
     sweep = dc[next(iter(dc))]
     points, up, down, both, idle = pump_curves(sweep, *(dc[f"i(vm_{name})"] for name in PUMP_COPIES))
-    r, c1, c2, filter_error = fit_filter(ac["frequency"], ac["yr"] + 1j * ac["yi"])
-    delay, overlap = detector_timing(tran["time"], tran["v(ref)"], tran["v(fb)"], tran["v(up)"], tran["v(dn)"],
-                                     deck.vdd / 2, DETECTOR_FIRST_EDGE + 5e-9)
     return dict(vmid=vmid, vctrl_points=points, up_current=up, down_current=down, both_current=both,
-                idle_current=idle, r=r, c1=c1, c2=c2, filter_error=filter_error, detector_delay=delay,
-                reset_overlap=overlap)
+                idle_current=idle)
+
+
+def measure_filter_detector(deck, directory, vctrl):
+    detector = write_detector_deck(deck, directory, vctrl)
+    run_ngspice(detector, directory / "detector.log")
+    ac = measure.read_wrdata(directory / "detector_ac.txt")
+    tran = measure.read_wrdata(directory / "detector_tran.txt")
+    r, c1, c2, filter_error = fit_filter(ac["frequency"], ac["yr"] + 1j * ac["yi"])
+
+    # timing from the aligned cycles alone
+    t = tran["time"]
+    aligned = t <= DETECTOR_FIRST_EDGE + DETECTOR_CYCLES * T_REF
+    delay, overlap = detector_timing(t[aligned], *(tran[f"v({name})"][aligned] for name in ("ref", "fb", "up", "dn")),
+                                     deck.vdd / 2, DETECTOR_FIRST_EDGE + 5e-9)
+
+    # charge a cycle against offset; the first cycle after the step is left out, because the pump's charge takes
+    # a cycle to settle to the new offset
+    waves = [tran[name] for name in ("i(vctrl_det)", "v(ref)", "v(fb)")]
+    aligned_cycles = cycle_charges(t[aligned], *(wave[aligned] for wave in waves), deck.vdd / 2, CHARGE_START)
+    late_cycles = cycle_charges(t, *waves, deck.vdd / 2, DETECTOR_FIRST_EDGE + (DETECTOR_CYCLES + 0.5) * T_REF)
+    zero_charge, slope, balance, moment = pump_balance(*(np.concatenate(pair)
+                                                         for pair in zip(aligned_cycles, late_cycles)))
+    return dict(r=r, c1=c1, c2=c2, filter_error=filter_error, detector_delay=delay, reset_overlap=overlap,
+                zero_charge=zero_charge, charge_slope=slope, balance=balance, moment=moment)
 
 
 # oscillator
 
 def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_STOP, dividers=False):
-    """The tank with its real bias, peak detector and div2, tuned from a fixture source through 1 kOhm.
+    """The tank with its real bias, peak detector and div2, tuned from a fixture source through 1 kOhm into
+    the lpf cell, so that vctrl is loaded as in the core.
 
     With dividers, cml2cmos drives outbuf and div16 with their loads as in the core. Without, a kit
     inverter stands in for them, which moved the tank's frequency by 3 kHz at tt.
@@ -315,6 +390,8 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
         "",
         f"vtune tune 0 {vctrl:.5f}",
         "rtune tune vctrl 1k",
+        "xlpf vctrl 0 lpf",
+        "cw_vctrl vctrl 0 15f",
         "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
         "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
         "xcoil tankp tankn 0 coil",
@@ -498,13 +575,11 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
     directory.mkdir(parents=True, exist_ok=True)
     vdd = deck.vdd
 
-    log("pump, filter and detector")
+    log("pump")
     before = child_cpu()
-    blocks = measure_pump_filter_detector(deck, directory)
-    vmid = blocks["vmid"]
-    log(f"vmid {vmid:.4f} V, R {blocks['r'] / 1e3:.2f} kOhm, C1 {blocks['c1'] * 1e12:.3f} pF, "
-        f"C2 {blocks['c2'] * 1e12:.3f} pF, detector delay {blocks['detector_delay'] * 1e12:.0f} ps, "
-        f"overlap {blocks['reset_overlap'] * 1e12:.0f} ps ({child_cpu() - before:.0f} s)")
+    pump = measure_pump(deck, directory)
+    vmid = pump["vmid"]
+    log(f"vmid {vmid:.4f} V ({child_cpu() - before:.0f} s)")
 
     # bank at vmid, then the band the search would land in across the window
     tuning = Tuning(deck, directory, amp, log)
@@ -522,6 +597,21 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
     if error > FIT_LIMIT_MHZ * 1e6:
         raise BlockError(f"the tuning law misses a measured point by {error / 1e6:.2f} MHz")
 
+    # filter and detector, with the detector's pump held at the lock voltage of the band that the search picks on
+    # the fitted law. The landing above, from the bank's sum of single bits, is one band below the logic's at
+    # ss_hot and ff_hot, where the pump's charge is far from that at the logic's lock voltage.
+    fitted = Parameters.nominal(vdd=vdd, **law)
+    lock = fitted.lock_voltage(search_band(lambda code: fitted.band_frequency(code, vmid)))
+    at = vmid if lock is None else lock
+    before = child_cpu()
+    blocks = measure_filter_detector(deck, directory, at)
+    balance = blocks["balance"]
+    log(f"filter and detector at {at:.4f} V: R {blocks['r'] / 1e3:.2f} kOhm, C1 {blocks['c1'] * 1e12:.3f} pF, "
+        f"C2 {blocks['c2'] * 1e12:.3f} pF, detector delay {blocks['detector_delay'] * 1e12:.0f} ps, "
+        f"overlap {blocks['reset_overlap'] * 1e12:.0f} ps, {blocks['zero_charge'] * 1e15:.3f} fC a cycle at zero "
+        f"offset, {blocks['charge_slope'] * 1e6:.1f} fC/ns, balance at {balance * 1e12:.1f} ps with a first moment "
+        f"of {blocks['moment'] * 1e24:.3f} fC ns ({child_cpu() - before:.0f} s)")
+
     data = landed["data"]
     delay = divider_delay(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(d2p)"] - data["v(d2n)"],
                           data["v(clk1g6)"], data["v(fb)"], vdd / 2)
@@ -532,20 +622,25 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
         code = amp + 1
 
     parameters = Parameters(
-        vdd=vdd, vctrl_points=blocks["vctrl_points"], up_current=blocks["up_current"],
-        down_current=blocks["down_current"], both_current=blocks["both_current"], leakage=0.0,
+        vdd=vdd, vctrl_points=pump["vctrl_points"], up_current=pump["up_current"],
+        down_current=pump["down_current"], both_current=pump["both_current"],
+        leakage=float(np.interp(at, pump["vctrl_points"], pump["idle_current"])),
         r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], vmid=vmid, **law,
         reset_overlap=blocks["reset_overlap"], detector_delay=blocks["detector_delay"], divider_delay=delay,
         amp_ok_code=code)
 
-    # idle current at the landed lock voltage
-    lock = parameters.lock_voltage(landing)
-    at = vmid if lock is None else lock
-    parameters.leakage = float(np.interp(at, blocks["vctrl_points"], blocks["idle_current"]))
+    # charges that move the model's balance to the transistors' and give its pulse their first moment
+    parameters.reset_charge, parameters.recovery_charge = switching_charges(parameters, at, balance,
+                                                                            blocks["moment"])
+    log(f"reset charge {parameters.reset_charge * 1e15:.3f} fC, recovery charge "
+        f"{parameters.recovery_charge * 1e15:.3f} fC")
 
     table = dict(corner=deck.corner, vmid_v=vmid, r_ohm=blocks["r"], c1_f=blocks["c1"], c2_f=blocks["c2"],
                  filter_fit_error=blocks["filter_error"], detector_delay_s=blocks["detector_delay"],
                  reset_overlap_s=blocks["reset_overlap"], divider_delay_s=delay, leakage_a=parameters.leakage,
+                 detector_vctrl_v=at, zero_charge_c=blocks["zero_charge"], charge_slope_a=blocks["charge_slope"],
+                 balance_s=balance, moment_cs=blocks["moment"], reset_charge_c=parameters.reset_charge,
+                 recovery_charge_c=parameters.recovery_charge,
                  landing_band=landing, tuning_fit_error_hz=error, amplitude_v=landed["amplitude"],
                  amp_ok_at_amp=landed["amp_ok"], amp=amp, amp_ok_code=code,
                  tank_points=[dict(band=band, vctrl=v, frequency=f) for band, v, f in tuning.points()])

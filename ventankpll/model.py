@@ -3,7 +3,8 @@
 Between edges the pump current is held for a sub-step (at most PULSE_STEP while up or dn is high, IDLE_STEP
 otherwise) and the R-C1-C2 network is advanced by the exact solution for a constant current.  The
 oscillator's phase over a sub-step is the integral of the tuning law along that exact vctrl(t), taken by
-three-point Gauss-Legendre quadrature, and divider edges are placed by Newton iteration on it.
+three-point Gauss-Legendre quadrature, and divider edges are placed by Newton iteration on it.  The pump's
+switching charges beyond its DC curves enter vctrl at once, at each reset and one recovery delay later.
 """
 
 import bisect
@@ -65,6 +66,12 @@ class Parameters:
     divider_delay: float
     wide_threshold: float = 1e-9
 
+    # charge into the filter beyond the pulse that the pump curves give (switching and path skew): at each reset,
+    # and as the pump's inner nodes recover after it
+    reset_charge: float = 0.0
+    recovery_charge: float = 0.0
+    recovery_delay: float = 1e-9
+
     # amplitude
     amp_ok_code: int = 6
     amp_settle: float = 200e-9
@@ -86,7 +93,7 @@ class Parameters:
             raise ModelError("up_current and down_current are magnitudes and must not be negative")
         if self.bit_capacitance.shape != (BAND_BITS,):
             raise ModelError(f"bit_capacitance needs {BAND_BITS} values")
-        for name in ("r", "c1", "c2", "inductance", "varactor_width", "f_ref", "frequency_scale"):
+        for name in ("r", "c1", "c2", "inductance", "varactor_width", "f_ref", "frequency_scale", "recovery_delay"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive")
 
@@ -138,6 +145,30 @@ class Parameters:
         else:
             return self.leakage
         return float(np.interp(vctrl, self.vctrl_points, curve))
+
+    def reset_time(self, phase_error):
+        """Reset after the reference edge in a cycle held at phase_error (feedback minus reference)."""
+        return self.detector_delay + max(phase_error, 0.0) + self.reset_overlap
+
+    def cycle_charge(self, vctrl, phase_error):
+        """Charge into the filter over one reference period held at vctrl and phase_error: one source alone for
+        the offset, both for the reset overlap, then idle."""
+        alone = abs(phase_error)
+        single = self.pump_current(vctrl, phase_error > 0, phase_error < 0)
+        idle = 1 / self.f_ref - alone - self.reset_overlap
+        return (single * alone + self.pump_current(vctrl, True, True) * self.reset_overlap + self.leakage * idle
+                + self.reset_charge + self.recovery_charge)
+
+    def cycle_moment(self, vctrl, phase_error):
+        """First moment of that charge about the reference edge, over the period centred on it."""
+        start = self.detector_delay + min(phase_error, 0.0)
+        reset = self.reset_time(phase_error)
+        alone = abs(phase_error)
+        single = self.pump_current(vctrl, phase_error > 0, phase_error < 0)
+        both = self.pump_current(vctrl, True, True)
+        return (single * alone * (start + alone / 2) + both * self.reset_overlap * (reset - self.reset_overlap / 2)
+                - self.leakage * (reset - start) * (start + reset) / 2
+                + self.reset_charge * reset + self.recovery_charge * (reset + self.recovery_delay))
 
     # storage
 
@@ -333,6 +364,11 @@ class _Core:
         if self.trace is not None:
             self.trace.append((self.time, self.vctrl))
 
+    def inject(self, charge):
+        """A charge into vctrl at once: C2 takes it all and C1 is left as it was."""
+        self.charge += charge
+        self.difference += charge / self.p.c2
+
     # events
 
     def schedule(self, time, kind, value=None):
@@ -417,6 +453,13 @@ class _Core:
         elif kind == "reset":
             self.widest = max(self.widest, self.time - self.up_since, self.time - self.dn_since)
             self.up = self.dn = self.resetting = False
+            if not self.preset:
+                self.inject(p.reset_charge)
+                if p.recovery_charge:
+                    self.schedule(self.time + p.recovery_delay, "recovery")
+        elif kind == "recovery":
+            if not self.preset:
+                self.inject(p.recovery_charge)
         elif kind == "amp_ok":
             generation, level = value
             if generation == self.amp_generation:
@@ -435,7 +478,7 @@ class _Core:
         self.running = False
         self.generation += 1
         self.up = self.dn = self.resetting = False
-        self.events = [event for event in self.events if event[2] not in ("reset", "up", "dn")]
+        self.events = [event for event in self.events if event[2] not in ("reset", "recovery", "up", "dn")]
         heapq.heapify(self.events)
 
     def start_oscillator(self, phase):
