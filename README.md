@@ -14,61 +14,61 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 44e967c with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. That run's loop bench stopped at ss_cold after its transistor run, because the first counted reference edge came 3.3 ns into the run and its charge window began before the run did, so the crossing columns of the loop rows are empty here; commit 47d779b reads that window after preset release instead. In the CI run of 47d779b the ss_cold loop bench then ran to its end, but its transistor run did not hold lock (clk_out 1.5804 GHz, 2992 ps over the ten cycles), so the project row lock_frequency stands in `signoff/pending` at ss_cold. The whole of `.ci/run` on commit 0f8cc15, with the same benches and the ss_cold loop run to the same point, took 40.5 minutes on 8 cores and 189 CPU minutes.
+Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 10f49c6 with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 41.8 minutes on 8 cores and 200 CPU minutes, which is the whole of the budget of about 200. The loop bench took 71 of them at its five corners and the pump bench 46 with its mismatch samples.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency reached (range_low) | at most 3.12 GHz | 2.895 | 2.770 | 3.018 | 3.079 | 2.728 | bank |
 | Highest frequency reached (range_high) | at least 3.28 GHz | 3.463 | 3.358 | 3.561 | 3.635 | 3.319 | bank |
-| Margin at the low and high ends | | 225, 183 MHz | 350, 78 MHz | 102, 281 MHz | 42, 355 MHz | 392, 39 MHz | bank |
+| Margin at the low and high ends |  | 225, 183 MHz | 350, 78 MHz | 102, 281 MHz | 42, 355 MHz | 392, 39 MHz | bank |
 | Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 50.3 | 40.4 | 56.6 | 52.2 | 51.5 | bank |
 | Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 78.0 to 83.2 | 73.1 to 76.4 | 68.1 to 86.2 | 69.6 to 73.8 | 87.0 to 97.1 | bank |
 | Static phase error, 10 samples (static_phase_error) | at most 40 ps | 9.76 to 21.47 | 10.48 to 32.35 | 9.25 to 22.92 | 8.22 to 29.63 | 12.14 to 23.03 | pfd_cp |
 | Duty cycle at 1.6 GHz, 10 samples (duty_cycle) | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.90 to 50.65 | buf |
 | Duty cycle, stretch (duty_cycle_tight) | 49 to 51 % | met | met | met | met | met | buf, stretch |
-| Closed-loop bandwidth at the landed lock voltage (bandwidth) | 1.2 to 2.8 MHz | 1.878 | 1.765 | 2.018 | 1.609 | 2.172 | model |
-| Phase margin (phase_margin) | at least 50° | 59.2 | 59.4 | 57.7 | 55.3 | 58.3 | model |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (jitter) | at most 1.5 ps rms | 1.159 | 1.045 | 1.218 | 0.388 | 1.232 | model |
-| Reference spur (ref_spur) | at most −45 dBc | −150.6 | −148.0 | −148.9 | −138.6 | −149.1 | model |
-| Lock time from reset release, RTL against the model (lock_time) | at most 25 µs | 21.58 | 22.25 | 22.11 | 22.63 | 21.61 | model |
-| Band, amp code and lock voltage landed by the logic | | 20, 4, 0.854 V | 25, 7, 0.917 V | 14, 3, 0.864 V | 9, 4, 0.689 V | 27, 8, 1.004 V | model |
-| CPU time of the model bench | | 3.0 min | 2.9 min | 3.2 min | 4.0 min | 3.0 min | model |
-| Phase error at the start of the settling run (lock_start) | at least 500 ps | 600.2 | 594.0 | 601.1 |  | 600.2 | loop, settling run |
-| Largest phase error over the last ten settling cycles | | 22.4 ps | 42.5 ps | 14.3 ps |  | 19.4 ps | loop, settling run |
-| Model against the settling run on the start step (model_agreement) | at most 20 % | 3.91 | 17.12 | 3.48 |  | 18.36 | loop, settling run |
-| Reference spur from the last ten settling cycles, beside the model's | | -88.5, -118.4 dBc | -87.1, -93.6 dBc | -78.2, -136.4 dBc |  | -96.5, -89.7 dBc | loop, settling run |
-| Largest phase error over the ten transistor cycles (lock_typical, lock) | at most 100 ps | 34.9 | 49.4 | 53.6 |  | 21.8 | loop, transistor run |
-| Oscillator cycles in every feedback cycle, feedback cycles in ten reference cycles | 32, 10 | 32, 10 | 32, 10 | 32, 10 |  | 32, 10 | loop, transistor run |
-| Pump charge against phase error (positive corrects) | | 0.130 fC/ps | 0.079 fC/ps | 0.210 fC/ps |  | 0.405 fC/ps | loop, transistor run |
-| Power from both supplies (power) | at most 36 mW | 16.2 mW | 13.4 mW | 19.5 mW |  | 14.2 mW | loop, transistor run, judged at tt |
-| CPU time of the loop bench (settling run, transistor run) | | 14.1 min (5.2, 6.2) | 15.5 min (4.9, 8.2) | 15.9 min (5.6, 7.5) |  | 11.5 min (5.1, 3.8) | loop |
-| cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 16, 0 | | | | | logic |
-| Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 | | | | | logic |
+| Closed-loop bandwidth at the landed lock voltage (bandwidth) | 1.2 to 2.8 MHz | 1.858 | 1.714 | 2.006 | 1.583 | 2.149 | model |
+| Phase margin (phase_margin) | at least 50° | 59.1 | 59.5 | 57.6 | 55.1 | 58.4 | model |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (jitter) | at most 1.5 ps rms | 1.165 | 1.061 | 1.207 | 0.387 | 1.231 | model |
+| Reference spur (ref_spur) | at most −45 dBc | −91.3 | −85.9 | −80.0 | −74.8 | −102.1 | model |
+| Lock time from reset release, RTL against the model (lock_time) | at most 25 µs | 22.38 | 21.64 | 21.63 | 21.41 | 21.41 | model |
+| Band, amp code and lock voltage landed by the logic |  | 20, 4, 0.874 V | 25, 7, 0.934 V | 14, 3, 0.884 V | 9, 4, 0.705 V | 27, 7, 0.997 V | model |
+| CPU time of the model bench |  | 3.3 min | 3.3 min | 3.7 min | 4.0 min | 3.1 min | model |
+| Phase error at the start of the settling run (lock_start) | at least 500 ps | 599.8 | 595.1 | 601.7 | 598.1 | 600.5 | loop, settling run |
+| Largest phase error over the last ten settling cycles |  | 22.3 ps | 42.5 ps | 15.2 ps | 42.5 ps | 19.3 ps | loop, settling run |
+| Model against the settling run on the start step (model_agreement) | at most 20 % | 3.09 | 19.11 | 1.90 | 6.39 | 9.20 | loop, settling run |
+| Reference spur from the last ten settling cycles, beside the model's |  | −91.8, −91.6 dBc | −86.6, −84.7 dBc | −80.5, −80.0 dBc | −70.8, −74.9 dBc | −96.9, −93.1 dBc | loop, settling run |
+| Largest phase error over the ten transistor cycles (lock_typical, lock) | at most 100 ps | 8.0 | 25.1 | 16.8 | 19.9 | 11.0 | loop, transistor run |
+| Oscillator cycles in every feedback cycle, feedback cycles in ten reference cycles | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | loop, transistor run |
+| Pump charge against phase error (positive corrects) |  | 0.562 fC/ps | 0.079 fC/ps | 0.358 fC/ps | −0.035 fC/ps | 0.514 fC/ps | loop, transistor run |
+| Power from both supplies (power) | at most 36 mW | 16.2 mW | 13.4 mW | 19.5 mW | 14.2 mW | 14.2 mW | loop, transistor run, judged at tt |
+| CPU time of the loop bench (settling run, transistor run) |  | 12.9 min (5.3, 4.6) | 13.6 min (4.8, 6.1) | 16.4 min (6.1, 6.8) | 15.9 min (5.5, 6.7) | 12.4 min (4.5, 5.1) | loop |
+| cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 16, 0 | | | |  | logic |
+| Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 | | | |  | logic |
 
-The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The jitter breakdown at tt is 1.083 ps from the tail's flicker noise through the oscillator's ISF, 0.373 ps from the pump, 0.116 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.105 ps from the filter resistor and less than 0.06 ps from each other source.
+The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The jitter breakdown at tt is 1.090 ps from the tail's flicker noise through the oscillator's ISF, 0.372 ps from the pump, 0.116 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.105 ps from the filter resistor and less than 0.06 ps from each other source. The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
-The loop bench makes two runs at each corner, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It runs ten reference cycles and gives the lock, count, power and output-frequency figures. In that run the phase error drifts by 20 to 70 ps over the ten cycles, because the whole core's oscillator runs 1 to 2 MHz below the tank deck that the stand-in was fitted to (inferred from the drift, not tested), so clk_out reads 1.5990 GHz at ff_cold against the project row's 1.599 to 1.601 GHz. The settling run's spur differs from the model's by more than 6 dB (see `doc/failures/model-spur-gap.md`), which stands in `signoff/pending`.
+The loop bench makes two runs at each corner, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage, with the loop filter on vctrl as in the core, and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It counts ten reference cycles from the divider's first whole period, and any shorter pulse that the divider gives first is met by a reference edge of its own (`doc/failures/loop-ss-cold-start.md`). It gives the lock, count, power and output-frequency figures. The pump's charge against phase error is a straight line fitted over the ten cycles. At ss_cold the phase error moved by only 9 ps over them, too little for the fit, so the negative figure there does not give the pump's gain. The model's agreement has its least margin at ss_hot, where the pump delivers less charge in its first cycles after preset release than its DC currents give (`doc/failures/model-start-after-preset.md`).
 
 The project's own rows sit beside the specification's in `signoff/ventankpll.toml`. In the same run:
 
 | Project row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| clk_out over the ten transistor cycles (lock_frequency) | 1.599 to 1.601 GHz | 1.5994 | 1.5994 | 1.5990 |  | 1.5995 | loop, transistor run |
+| clk_out over the ten transistor cycles (lock_frequency) | 1.599 to 1.601 GHz | 1.6001 | 1.5999 | 1.5997 | 1.6004 | 1.6000 | loop, transistor run |
 | Overlap over half a step plus 18 MHz (overlap_target, DR1) | at least 0 MHz | 22.5 | 12.0 | 29.6 | 24.8 | 23.2 | bank |
 | Window margin after warming with the band held (drift_warm) | at least 0 V | 0.197 | 0.270 | 0.188 | 0.139 | 0.283 | drift |
-| Window margin after cooling with the band held (drift_cool) | at least 0 V | 0.221 | 0.116 | 0.107 | 0.270 | 0.128 | drift |
+| Window margin after cooling with the band held (drift_cool) | at least 0 V | 0.221 | 0.116 | 0.106 | 0.270 | 0.128 | drift |
 | clk_out with pd and bypass asserted (bypass_clock, bypass_swing) | 100 MHz, at least 1.5 V | 100.0, 1.85 V | 100.0, 1.74 V | 100.0, 1.93 V | 100.0, 1.75 V | 100.0, 1.74 V | buf |
 | clk_out with pd alone (power_down_low) | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
 | Recovery from the top and bottom rails (rail_recovery_top, rail_recovery_bottom) | at most 1000 ns | 40.1, 43.9 | 31.6, 44.1 | 48.5, 43.9 | 39.4, 53.1 | 31.5, 43.6 | cp_rail |
 | Up and dn pulse at every offset (detector_pulses, DR6) | 1 | 1 | 1 | 1 | 1 | 1 | pfd_cp |
-| wide_pulse threshold and its margin over twice the reset overlap (DR14), nominal sample | | 1.19, 0.68 ns | 0.98, 0.26 ns | 0.87, 0.49 ns | 0.82, 0.20 ns | 1.13, 0.64 ns | pfd_cp |
+| wide_pulse threshold and its margin over twice the reset overlap (DR14), nominal sample |  | 1.19, 0.68 ns | 0.98, 0.26 ns | 0.87, 0.49 ns | 0.82, 0.20 ns | 1.13, 0.64 ns | pfd_cp |
 | wide_pulse low at lock, high at 2 ns early and late | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | pfd_cp |
 | div16 ratios and 2 GHz margin, div2 at 2.8 and 3.6 GHz | 16, 8, 1, 1 | met | met | met | met | met | div, buf |
 | Least amp code reaching 1.0 V (amplitude_reach) | at most 15 | 5 | 8 | 3 | 5 | 9 | vco |
 | amp_ok trip amplitude (amplitude_trip) | 0.9 to 1.1 V | 1.004 | 0.983 | 1.034 | 0.951 | 0.971 | peak |
 | Bias settling after the supply ramp (bias_settling) | at most 1 µs | 0.33 | 0.39 | 0.31 | 0.30 | 0.42 | bias |
 
-The three planted faults (`tests/faults/`) were each caught in the CI run of commit 0f8cc15 (that of 44e967c was stopped during its fault runs): the reference watchdog clocked from `ref_clk` fails logic_failures, a non-inverting reset gate in the detector fails detector_pulses, and the loop filter's zero resistor drawn at half its length fails phase_margin (43.2° at tt in a run of the model bench on a patched copy). The block benches were also run once at the crossings outside CI (`make crossings`, `doc/crossings.md`), and every row held there.
+The three planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures (2 failed cases), a non-inverting reset gate in the detector fails detector_pulses at every corner, and the loop filter's zero resistor drawn at half its length fails phase_margin at four corners (43.0° at tt and 34.3° at ss_cold). The block benches were also run once at the crossings outside CI (`make crossings`, `doc/crossings.md`), and every row held there.
 
 `signoff run signoff/vco_core.toml` holds the oscillator core alone to row core_top. On the schematic its top band reaches 3.463, 3.358, 3.561, 3.635 and 3.319 GHz at tt, ss_hot, ff_cold, ss_cold and ff_hot. The row stays pending until the core is drawn and extracted.
 
