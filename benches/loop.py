@@ -246,8 +246,8 @@ def main():
         idle = [float(np.interp(before, pre_t, first_run[f"v(xpll.{name})"])) < half for name in ("up", "dn")]
         c1_there = float(np.interp(before, pre_t, first_run[c1_node]))
         vctrl_there = float(np.interp(before, pre_t, first_run["v(xpll.vctrl)"]))
-        log(f"transistor pre-run {seconds:.0f} s: counted feedback edge at {first * 1e9:.3f} ns"
-            f"{', short pulses at ' + ', '.join(f'{edge * 1e9:.3f}' for edge in found) + ' ns' if found else ''}, "
+        pulses = "".join(f", short pulse at {edge * 1e9:.3f} ns" for edge in found)
+        log(f"transistor pre-run {seconds:.0f} s: counted feedback edge at {first * 1e9:.3f} ns{pulses}, "
             f"up {'low' if idle[0] else 'high'}, dn {'low' if idle[1] else 'high'}, "
             f"C1 {c1_there:.4f} V and vctrl {vctrl_there:.4f} V before it")
         if len(found) != len(early) or any(abs(a - b) > EARLY_TOLERANCE for a, b in zip(found, early)):
@@ -295,7 +295,9 @@ def main():
     lock_ref = measure.crossings(t, lock["v(xpll.ref)"], half, "rise")
     lock_fb = measure.crossings(t, lock["v(xpll.fb)"], half, "rise")
     # the counted cycles, after the short pulses met before them
-    opening = detector[0] - T_REF / 2 if not early else max(detector[0] - T_REF / 2, (early[-1] + detector[0]) / 2)
+    opening = detector[0] - T_REF / 2
+    if early:
+        opening = max(opening, (early[-1] + detector[0]) / 2)
     window = (opening, detector[0] + (LOCK_CYCLES - 0.5) * T_REF)
     lock_ref = lock_ref[(lock_ref > window[0]) & (lock_ref < window[1])]
     counted_fb = lock_fb[(lock_fb > window[0]) & (lock_fb < window[1])]
@@ -308,7 +310,8 @@ def main():
     first_middle = max(lock_ref[0] - T_REF / 2, release_at + EDGE + CHARGE_WINDOW / 2,
                        (early[-1] + EARLY_QUIET + CHARGE_WINDOW / 2) if early else 0.0)
     if first_middle + CHARGE_WINDOW / 2 > lock_ref[0] - EDGE:
-        raise SimulationError("no quiet time between preset release or a short pulse and the first counted reference edge")
+        raise SimulationError("no quiet time between preset release or a short pulse and the first counted "
+                              "reference edge")
     middles = np.concatenate([[first_middle], lock_ref + T_REF / 2])
     charge = settle.filter_charge(t, lock[c1_node], lock["v(xpll.vctrl)"], parameters.c1, parameters.c2,
                                   middles, CHARGE_WINDOW)

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ventankpll import measure
-from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, T_REF, child_cpu, reference_pwl
+from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, T_REF, VCTRL_LOAD, child_cpu, reference_pwl
 from ventankpll.model import Parameters
 from ventankpll.spice import SimulationError, run_ngspice
 
@@ -390,8 +390,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
         "",
         f"vtune tune 0 {vctrl:.5f}",
         "rtune tune vctrl 1k",
-        "xlpf vctrl 0 lpf",
-        "cw_vctrl vctrl 0 15f",
+        *VCTRL_LOAD,
         "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
         "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
         "xcoil tankp tankn 0 coil",

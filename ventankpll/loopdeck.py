@@ -30,6 +30,8 @@ FLOP_SLAVE_BAR = "a_1108_47#"
 BAND_BITS = 5
 BAND_TOP = (1 << BAND_BITS) - 1
 TONE_POINTS = 20000
+# vctrl's load in pll_core beyond the varactors, for tank decks that must tune as the core does
+VCTRL_LOAD = ("xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 15f")
 
 
 class Deck:
@@ -158,7 +160,7 @@ class Deck:
         if loop_filter:
             # without the filter's load on vctrl the tank ran 1.7 MHz above the whole core at ff_cold, which
             # the transistor run showed as phase drift
-            lines += ["xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 15f"]
+            lines += list(VCTRL_LOAD)
         lines += [
             "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
             "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
