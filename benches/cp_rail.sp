@@ -46,14 +46,6 @@ cw_wide_b wide_b vss 10f
 cw_vctrl_t vctrl_t vss 15f
 cw_vctrl_b vctrl_b vss 15f
 
-* static copy with down steered to vctrl held at the top rail
-.param static_off=0
-vstatic pdstatic 0 {vdd*static_off}
-vtop vtop 0 {vdd}
-iicp_s vdd icp_s 100u
-iamp_s vdd iba_s 20u
-xcp_s vdd vss vss vdd vdd vss icp_s iba_s vmid preset pdstatic vtop cp
-
 .ic v(vctrl_t)={vdd} v(xlpf_t.vzero)={vdd} v(vctrl_b)=0 v(xlpf_b.vzero)=0
 
 .control
@@ -62,17 +54,9 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-op
-rusage time > cp_rail_cpu.txt
-let idn_top = -1e6 * i(vtop)
-echo "idn_top_ua = $&idn_top"
-
-* the static copy is powered down for the transient
 * 20 reference cycles, and the post script fails the run unless vctrl spent the last five back inside the window
-alterparam static_off = 1
-reset
 tran 50p 200n 0 50p
-rusage time >> cp_rail_cpu.txt
 wrdata cp_rail.txt v(vctrl_t) v(vctrl_b)
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Loop bench: a settling run with the oscillator and dividers behavioural, ten cycles of the whole pll_core on
-transistors started in lock from its end, and the loop model over the settling run's cycles."""
+transistors started in lock from its end, and the loop model over the settling run's cycles. With --start lock the
+settling run is left out and the transistor run starts at the lock voltage of the band's tuning law, with the
+model's settled phase error."""
 
 import argparse
 import os
@@ -46,6 +48,8 @@ def arguments():
                         help="phase moved from the settled error, towards zero, at the start of the transistor run")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated leaves of the transistor run replaced by their stand-ins")
+    parser.add_argument("--start", choices=("settle", "lock"), default="settle",
+                        help="start the transistor run from the settling run's end, or from the lock voltage")
     parser.add_argument("--band", type=int, default=None, help="skip the band search and use this code")
     parser.add_argument("--amp", type=int, default=8, help="amplitude trim code")
     parser.add_argument("--preroll-ns", type=float, default=80.0, help="preset time before the settling run starts")
@@ -143,68 +147,77 @@ def main():
     if len(fb_edges) < 3:
         raise SimulationError("the stand-in gave fewer than three feedback edges under preset")
 
-    # preset holds vctrl, so C1 relaxes towards it through R; start C1 so that it reaches the lock voltage at release
-    release = float(fb_edges[-2] + T_REF / 2)
-    held = float(np.interp(release, pre["time"], pre["v(xpll.vctrl)"]))
-    drifted = float(np.interp(release, pre["time"], pre[c1_node]))
-    if abs(law.v_lock - held) > 1e-3 and abs(drifted - held) > 1e-4:
-        filter_start = held + (law.v_lock - held) ** 2 / (drifted - held)
-    else:
-        filter_start = law.v_lock
-    log(f"held {held:.4f} V, C1 {drifted:.4f} V at release, C1 start {filter_start:.4f} V")
+    if args.start == "settle":
+        # preset holds vctrl, so C1 relaxes towards it through R; start C1 so that it reaches the lock voltage at
+        # release
+        release = float(fb_edges[-2] + T_REF / 2)
+        held = float(np.interp(release, pre["time"], pre["v(xpll.vctrl)"]))
+        drifted = float(np.interp(release, pre["time"], pre[c1_node]))
+        if abs(law.v_lock - held) > 1e-3 and abs(drifted - held) > 1e-4:
+            filter_start = held + (law.v_lock - held) ** 2 / (drifted - held)
+        else:
+            filter_start = law.v_lock
+        log(f"held {held:.4f} V, C1 {drifted:.4f} V at release, C1 start {filter_start:.4f} V")
 
-    # reference placed behind the feedback by the start error, then free at 100 MHz
-    error = args.error_ps * 1e-12
-    aligned = [edge + error - inverter_delay for edge in fb_edges]
-    last = aligned[-1]
-    tstop = fb_edges[-1] + args.cycles * T_REF + T_REF / 2
-    free = [last + k * T_REF for k in range(1, args.cycles + 2) if last + k * T_REF < tstop]
-    log(f"settling run: {args.cycles} cycles from {args.error_ps:.0f} ps")
-    data, seconds = deck.run("settle", tstop=tstop, ref_pwl=reference_pwl(vdd, aligned + free, tstop),
-                             preset_release=release, filter_start=filter_start, saves=saves,
-                             marks=[edge - EDGE / 2 for edge in free[24::25]],
-                             watch=log.cycles("settling run", release, args.cycles, 25), **stand_in)
-    settle_seconds = child_cpu() - settle_before
-    log(f"settling run {seconds:.0f} s")
+        # reference placed behind the feedback by the start error, then free at 100 MHz
+        error = args.error_ps * 1e-12
+        aligned = [edge + error - inverter_delay for edge in fb_edges]
+        last = aligned[-1]
+        tstop = fb_edges[-1] + args.cycles * T_REF + T_REF / 2
+        free = [last + k * T_REF for k in range(1, args.cycles + 2) if last + k * T_REF < tstop]
+        log(f"settling run: {args.cycles} cycles from {args.error_ps:.0f} ps")
+        data, seconds = deck.run("settle", tstop=tstop, ref_pwl=reference_pwl(vdd, aligned + free, tstop),
+                                 preset_release=release, filter_start=filter_start, saves=saves,
+                                 marks=[edge - EDGE / 2 for edge in free[24::25]],
+                                 watch=log.cycles("settling run", release, args.cycles, 25), **stand_in)
+        settle_seconds = child_cpu() - settle_before
+        log(f"settling run {seconds:.0f} s")
 
-    t = data["time"]
-    ref_edges = measure.crossings(t, data["v(xpll.ref)"], half, "rise")
-    fb_settle = measure.crossings(t, data["v(xpll.fb)"], half, "rise")
-    ref_edges = ref_edges[ref_edges > release]
-    errors = measure.phase_errors(ref_edges, fb_settle)
-    if len(errors) < LAST:
-        raise SimulationError(f"fewer than {LAST} reference cycles after preset release")
-    np.savetxt(run_dir / "phase_error.txt", np.column_stack([ref_edges, errors]),
-               header="ref_edge_s phase_error_s (feedback minus reference), settling run")
-    settled_error, drift = settle.settling_figures(errors, LAST)
+        t = data["time"]
+        ref_edges = measure.crossings(t, data["v(xpll.ref)"], half, "rise")
+        fb_settle = measure.crossings(t, data["v(xpll.fb)"], half, "rise")
+        ref_edges = ref_edges[ref_edges > release]
+        errors = measure.phase_errors(ref_edges, fb_settle)
+        if len(errors) < LAST:
+            raise SimulationError(f"fewer than {LAST} reference cycles after preset release")
+        np.savetxt(run_dir / "phase_error.txt", np.column_stack([ref_edges, errors]),
+                   header="ref_edge_s phase_error_s (feedback minus reference), settling run")
+        settled_error, drift = settle.settling_figures(errors, LAST)
 
-    # the model starts half a period before the first feedback edge after release, from the state there
-    start = float(fb_settle[fb_settle > release][0] - T_REF / 2)
-    start_vctrl = float(np.interp(start, t, data["v(xpll.vctrl)"]))
-    start_c1 = float(np.interp(start, t, data[c1_node]))
-    log(f"start at {start * 1e9:.2f} ns: vctrl {start_vctrl:.4f} V, C1 {start_c1:.4f} V, "
-        f"error {errors[0] * 1e12:.1f} ps")
-    loop = model.Loop(parameters, band, start_vctrl, c1_voltage=start_c1, phase_error=float(errors[0]))
-    response = np.asarray(loop.run(len(errors)), dtype=float)
-    np.savetxt(run_dir / "model_phase_error.txt", np.column_stack([ref_edges, errors, response]),
-               header="ref_edge_s transistor_s model_s (feedback minus reference), settling run and model")
-    model_times, model_vctrl = loop.ripple()
-    model_ripple = model.ripple_amplitude(model_times, model_vctrl, F_REF)
-    model_kvco = parameters.kvco(band, loop.vctrl)
+        # the model starts half a period before the first feedback edge after release, from the state there
+        start = float(fb_settle[fb_settle > release][0] - T_REF / 2)
+        start_vctrl = float(np.interp(start, t, data["v(xpll.vctrl)"]))
+        start_c1 = float(np.interp(start, t, data[c1_node]))
+        log(f"start at {start * 1e9:.2f} ns: vctrl {start_vctrl:.4f} V, C1 {start_c1:.4f} V, "
+            f"error {errors[0] * 1e12:.1f} ps")
+        loop = model.Loop(parameters, band, start_vctrl, c1_voltage=start_c1, phase_error=float(errors[0]))
+        response = np.asarray(loop.run(len(errors)), dtype=float)
+        np.savetxt(run_dir / "model_phase_error.txt", np.column_stack([ref_edges, errors, response]),
+                   header="ref_edge_s transistor_s model_s (feedback minus reference), settling run and model")
+        model_times, model_vctrl = loop.ripple()
+        model_ripple = model.ripple_amplitude(model_times, model_vctrl, F_REF)
+        model_kvco = parameters.kvco(band, loop.vctrl)
 
-    # ripple of the settling run's last ten cycles, where the pump and filter are the corner's transistors
-    window_start = ref_edges[-LAST] - T_REF
-    ripple = tone_amplitude(t, data["v(xpll.vctrl)"], F_REF, window_start, window_start + LAST * T_REF)
+        # ripple of the settling run's last ten cycles, where the pump and filter are the corner's transistors
+        window_start = ref_edges[-LAST] - T_REF
+        ripple = tone_amplitude(t, data["v(xpll.vctrl)"], F_REF, window_start, window_start + LAST * T_REF)
 
     # transistor run: the whole core from the settled state, phase moved towards zero by the kick
-    end = float(t[-1])
-    end_vctrl = float(data["v(xpll.vctrl)"][-1])
-    end_c1 = float(data[c1_node][-1])
-    final_error = float(errors[-1])
+    if args.start == "settle":
+        end_vctrl = float(data["v(xpll.vctrl)"][-1])
+        end_c1 = float(data[c1_node][-1])
+        final_error = float(errors[-1])
+        state = f"settled at {float(t[-1]) * 1e9:.1f} ns"
+    else:
+        # the law's lock voltage on both capacitors, and the static phase error of the model's settled loop
+        _, model_errors = model.settle(parameters, band)
+        end_vctrl = end_c1 = law.v_lock
+        final_error = float(model_errors[-1])
+        state = "lock state of the law and the model"
     kick = -np.copysign(args.kick_ps * 1e-12, final_error)
     lock_start = final_error + kick
-    log(f"settled at {end * 1e9:.1f} ns: vctrl {end_vctrl:.4f} V, C1 {end_c1:.4f} V, error "
-        f"{final_error * 1e12:.1f} ps; transistor run from {lock_start * 1e12:.1f} ps")
+    log(f"{state}: vctrl {end_vctrl:.4f} V, C1 {end_c1:.4f} V, error {final_error * 1e12:.1f} ps; "
+        f"transistor run from {lock_start * 1e12:.1f} ps")
 
     # transistor pre-runs up to the first counted feedback edge: preset is held through the operating point and
     # the first ns, and the filter's start is moved until it holds the settled state at that edge. The counted
@@ -330,19 +343,20 @@ def main():
     print(f"lock_voltage_v = {law.v_lock:.4f}")
 
     # settling run (stand-in oscillator and dividers, the corner's detector, pump, filter and bias)
-    print(f"settle_cycles = {len(errors)}")
-    print(f"start_vctrl_v = {start_vctrl:.4f}")
-    print(f"start_c1_v = {start_c1:.4f}")
-    print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
-    print(f"settle_error_ps = {settled_error * 1e12:.2f}")
-    print(f"settle_drift_ps = {drift * 1e12:.2f}")
-    print(f"settle_final_error_ps = {final_error * 1e12:.2f}")
-    print(f"settle_vctrl_v = {end_vctrl:.4f}")
-    print(f"ripple_100mhz_mv = {ripple * 1e3:.4f}")
-    print(f"spur_dbc_transistor = {spur_dbc(law.kvco, ripple):.2f}")
-    print(f"spur_dbc_model = {spur_dbc(model_kvco, model_ripple):.2f}")
-    print(f"model_error_pct = {model_error_pct(errors, response, errors[0]):.2f}")
-    print(f"settle_cpu_s = {settle_seconds:.0f}")
+    if args.start == "settle":
+        print(f"settle_cycles = {len(errors)}")
+        print(f"start_vctrl_v = {start_vctrl:.4f}")
+        print(f"start_c1_v = {start_c1:.4f}")
+        print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
+        print(f"settle_error_ps = {settled_error * 1e12:.2f}")
+        print(f"settle_drift_ps = {drift * 1e12:.2f}")
+        print(f"settle_final_error_ps = {final_error * 1e12:.2f}")
+        print(f"settle_vctrl_v = {end_vctrl:.4f}")
+        print(f"ripple_100mhz_mv = {ripple * 1e3:.4f}")
+        print(f"spur_dbc_transistor = {spur_dbc(law.kvco, ripple):.2f}")
+        print(f"spur_dbc_model = {spur_dbc(model_kvco, model_ripple):.2f}")
+        print(f"model_error_pct = {model_error_pct(errors, response, errors[0]):.2f}")
+        print(f"settle_cpu_s = {settle_seconds:.0f}")
 
     # transistor run (the whole pll_core, ten cycles from the settled state)
     print(f"lock_start_error_ps = {lock_start * 1e12:.2f}")

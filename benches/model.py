@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ventankpll import blocks, measure, model, noise  # noqa: E402
@@ -50,6 +52,11 @@ def main():
     linear = model.LinearLoop.at(parameters, band, landed)
     kvco = parameters.kvco(band, landed)
 
+    # up and down match over the control window, from the pump sweep
+    window = np.linspace(0.4, 1.4, 21)
+    mismatch = np.abs(np.interp(window, parameters.vctrl_points, parameters.both_current)) \
+        / np.interp(window, parameters.vctrl_points, parameters.up_current)
+
     # reference spur of the settled lock cycle
     spur, ripple = model.spur_dbc(parameters, band)
 
@@ -67,6 +74,7 @@ def main():
     print(f"lock_voltage_v = {landed:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {linear.icp * 1e6:.2f}")
+    print(f"pump_mismatch_pct = {mismatch.max() * 100:.3f}")
     print(f"r_kohm = {parameters.r / 1e3:.3f}")
     print(f"c1_pf = {parameters.c1 * 1e12:.3f}")
     print(f"c2_pf = {parameters.c2 * 1e12:.4f}")

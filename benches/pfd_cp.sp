@@ -2,8 +2,9 @@ pfd_cp: charge per reference cycle against phase offset
 
 * cycles 0 to 3 put fb 50 ps early, late, early and late, and cycle 0 only settles the pump
 * cycles 4 to 6 of the 0.9 V run put fb 2 ns late, on time and 2 ns early for wide_pulse
-.param vc=0.9 static_off=0
+* a mismatch sample stops after cycle 3, because the wide-pulse cycles run on the nominal circuit alone
 .param o0=-50p o1=50p o2=-50p o3=50p o4=2n o5=0 o6=-2n
+vsampled sampled 0 {MC_MM_SWITCH}
 
 * supplies and fixture
 vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ vpd pd 0 0
 vpreset preset 0 0
 iicp vdd icp_ref 100u
 iamp vdd ib_cpamp 20u
-vfix vctrl 0 {vc}
+vfix vctrl 0 0.9
 
 * the detector is held clear for the first nanosecond, so that no start-up pulse upsets the pump
 vpdpfd pdpfd 0 pwl(0 {vdd} 0.9n {vdd} 1n 0)
@@ -61,34 +62,11 @@ cw_wide_pulse wide_pulse vss 10f
 cw_ib_cpamp ib_cpamp vss 20f
 cw_icp_ref icp_ref vss 20f
 
-* static copies for the current match: up alone, and up with down
-vstatic pdstatic 0 {vdd*static_off}
-vhold hold 0 {vc}
-vupalone vup hold 0
-vupdown vupdn hold 0
-iicp_a vdd icp_a 100u
-iamp_a vdd iba_a 20u
-iicp_b vdd icp_b 100u
-iamp_b vdd iba_b 20u
-xcpa vdd vss vdd vss vss vdd icp_a iba_a vmid preset pdstatic vup cp
-xcpb vdd vss vdd vss vdd vss icp_b iba_b vmid preset pdstatic vupdn cp
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-
-* current match over the control window
-dc vhold 0.4 1.4 0.2
-rusage time > pfd_cp_cpu.txt
-let iup = i(vupalone)
-let inet = i(vupdown)
-wrdata pfd_cp_match.txt iup inet
-setplot const
-
-* the static copies are powered down for the transient runs
-alterparam static_off = 1
 
 * no filter, because an ideal source holds vctrl
 let volts = vector(3)
@@ -96,20 +74,26 @@ let volts[0] = 0.4
 let volts[1] = 0.9
 let volts[2] = 1.4
 
+let sampled = @vsampled[dc]
+if sampled = 0
+  echo "wide" > pfd_cp_kind.txt
+else
+  echo "plain" > pfd_cp_kind.txt
+end
+
 let iv = 0
 while iv < 3
   let vnow = volts[iv]
-  alterparam vc = $&vnow
+  alter vfix dc = $&vnow
   let stop = 39n
-  if iv = 1
+  if iv = 1 & sampled = 0
     let stop = 68.5n
   end
-  reset
   tran 10p $&stop 0 200p
-  rusage time >> pfd_cp_cpu.txt
   let ifix = i(vfix)
   wrdata pfd_cp_{$&iv}.txt ifix v(up) v(dn) v(ref) v(fb) v(wide_pulse) v(xpfd.any_b) v(xpfd.wide_d)
   let iv = iv + 1
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

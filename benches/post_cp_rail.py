@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ from ventankpll import measure  # noqa: E402
 TOP, BOTTOM = 1.4, 0.4
 # five reference cycles back inside the window before the run ends
 HOLD = 50e-9
-ANALYSES = 2
 
 
 class NotRecovered(measure.MeasureError):
@@ -29,25 +27,13 @@ def recovery(t, v, level, edge, inside):
     return edges[-1] * 1e9
 
 
-def cpu_seconds(folder):
-    path = Path(folder) / "cp_rail_cpu.txt"
-    if not path.exists():
-        raise measure.MeasureError(f"{path} is missing")
-    times = re.findall(r"Total analysis time \(seconds\) = (\S+)", path.read_text())
-    if len(times) != ANALYSES:
-        raise measure.MeasureError(f"{path} holds {len(times)} analysis times, not {ANALYSES}")
-    return sum(float(value) for value in times)
-
-
 def main(folder):
     data = measure.read_wrdata(Path(folder) / "cp_rail.txt")
     t = data["time"]
     top = recovery(t, data["v(vctrl_t)"], TOP, "fall", lambda v: v < TOP)
     bottom = recovery(t, data["v(vctrl_b)"], BOTTOM, "rise", lambda v: v > BOTTOM)
-    cpu = cpu_seconds(folder)
     print(f"recover_from_top_ns = {top:.1f}")
     print(f"recover_from_bottom_ns = {bottom:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

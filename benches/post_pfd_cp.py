@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -82,23 +81,25 @@ def threshold(data):
     return rises[0] - falls[0]
 
 
-def cpu_seconds():
-    path = folder / "pfd_cp_cpu.txt"
+def read_kind():
+    # "wide" when the 0.9 V run carries the wide-pulse cycles, "plain" for a mismatch sample
+    path = folder / "pfd_cp_kind.txt"
     if not path.exists():
         raise measure.MeasureError(f"{path} is missing")
-    times = re.findall(r"Total analysis time \(seconds\) = (\S+)", path.read_text())
-    if len(times) != 1 + len(VOLTS):
-        raise measure.MeasureError(f"{path} holds {len(times)} analysis times, not {1 + len(VOLTS)}")
-    return sum(float(value) for value in times)
+    kind = path.read_text().strip()
+    if kind not in ("wide", "plain"):
+        raise measure.MeasureError(f"{path} says {kind!r}, not wide or plain")
+    return kind == "wide"
 
 
+wide = read_kind()
 spe = {}
 pulses = True
 overlap = 0.0
 wide_at_lock = 0
 for index_volt, volt in enumerate(VOLTS):
     data = read_run(index_volt)
-    count = WIDE_CYCLES if index_volt == WIDE_RUN else CYCLES
+    count = WIDE_CYCLES if wide and index_volt == WIDE_RUN else CYCLES
     points = [cycle(data, index_cycle) for index_cycle in range(count)]
     pulses = pulses and all(point[2] for point in points)
     if pulses:
@@ -108,7 +109,7 @@ for index_volt, volt in enumerate(VOLTS):
     lock = np.concatenate([window(data, index_cycle)[1]["v(wide_pulse)"] for index_cycle in range(1, CYCLES)])
     wide_at_lock = max(wide_at_lock, int(lock.max() > half))
 
-    if index_volt == WIDE_RUN:
+    if wide and index_volt == WIDE_RUN:
         # sampled 6 ns after each reference edge, between one pulse's end and the next
         late, settled, early = (level(data, "v(wide_pulse)", index_cycle * PERIOD + EDGE + 6e-9) > half
                                 for index_cycle in range(CYCLES, WIDE_CYCLES))
@@ -116,29 +117,21 @@ for index_volt, volt in enumerate(VOLTS):
         wide_at_lock = max(wide_at_lock, int(settled))
         wide_run = data
 
-match = measure.read_wrdata(folder / "pfd_cp_match.txt")
-scale = next(iter(match))
-inside = (match[scale] > 0.4 - 1e-6) & (match[scale] < 1.4 + 1e-6)
-mismatch = np.abs(match["inet"][inside]) / match["iup"][inside] * 100
-icp = np.interp(0.9, match[scale], match["iup"])
-cpu = cpu_seconds()
 
 # without every pulse the charge and the delay line say nothing, so their rows go unmeasured
 if pulses:
-    wide_threshold = threshold(wide_run)
     print(f"spe_ps = {max(abs(value) for value in spe.values()) * 1e12:.2f}")
     for volt in VOLTS:
         print(f"spe_{str(volt).replace('.', 'p')}_ps = {spe[volt] * 1e12:.2f}")
 else:
     print("up or dn missed a pulse, so neither the phase error nor the threshold is printed", file=sys.stderr)
-print(f"mismatch_pct = {mismatch.max():.3f}")
-print(f"icp_ua = {icp * 1e6:.2f}")
 print(f"overlap_ns = {overlap * 1e9:.3f}")
 print(f"pulses_ok = {int(pulses)}")
-if pulses:
+if pulses and wide:
+    wide_threshold = threshold(wide_run)
     print(f"wide_threshold_ns = {wide_threshold * 1e9:.3f}")
     print(f"wide_margin_ns = {(wide_threshold - 2 * overlap) * 1e9:.3f}")
 print(f"wide_at_lock = {wide_at_lock}")
-print(f"wide_late = {wide_late}")
-print(f"wide_early = {wide_early}")
-print(f"cpu_s = {cpu:.1f}")
+if wide:
+    print(f"wide_late = {wide_late}")
+    print(f"wide_early = {wide_early}")

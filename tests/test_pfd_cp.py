@@ -82,19 +82,11 @@ def write_run(path, errors_s, cycles, overlap=0.3e-9, settle=0.0, missing_dn=Fal
         np.savetxt(handle, table, fmt=" %.15e")
 
 
-def write_folder(folder, errors, **options):
+def write_folder(folder, errors, kind="wide", **options):
     for index, error in enumerate(errors):
-        cycles = 7 if index == 1 else 4
+        cycles = 7 if index == 1 and kind == "wide" else 4
         write_run(folder / f"pfd_cp_{index}.txt", [error] * cycles, cycles, **options)
-
-    volts = np.round(np.arange(0.4, 1.4001, 0.1), 6)
-    iup = 100e-6 + 10e-6 * (volts - 0.9)
-    inet = 2e-6 * (volts - 0.9) / 0.5
-    with open(folder / "pfd_cp_match.txt", "w") as handle:
-        handle.write("v-sweep iup inet\n")
-        np.savetxt(handle, np.column_stack([volts, iup, inet]), fmt=" %.15e")
-    (folder / "pfd_cp_cpu.txt").write_text("".join(f"Total analysis time (seconds) = {value}\n"
-                                                  for value in (4.5, 6.0, 11.25, 6.25)))
+    (folder / "pfd_cp_kind.txt").write_text(kind + "\n")
 
 
 def run(folder):
@@ -128,9 +120,8 @@ def test_known_errors(tmp_path, errors, worst):
     result = figures(done.stdout)
     expected = {"spe_ps": worst}
     expected |= {f"spe_{str(volt).replace('.', 'p')}_ps": error * 1e12 for volt, error in zip(VOLTS, errors)}
-    expected |= {"mismatch_pct": 2.105, "icp_ua": 100.0, "overlap_ns": 0.3, "pulses_ok": 1,
-                 "wide_threshold_ns": 0.9, "wide_margin_ns": 0.3, "wide_at_lock": 0, "wide_late": 1,
-                 "wide_early": 1, "cpu_s": 28.0}
+    expected |= {"overlap_ns": 0.3, "pulses_ok": 1, "wide_threshold_ns": 0.9, "wide_margin_ns": 0.3,
+                 "wide_at_lock": 0, "wide_late": 1, "wide_early": 1}
     assert list(result) == list(expected)
     assert result == pytest.approx(expected, abs=0.011)
 
@@ -167,20 +158,39 @@ def test_wide_at_lock(tmp_path):
     assert figures(done.stdout)["wide_at_lock"] == 1
 
 
-@pytest.mark.parametrize("name", ["pfd_cp_2.txt", "pfd_cp_match.txt", "pfd_cp_cpu.txt"])
+def test_mismatch_sample(tmp_path):
+    write_folder(tmp_path, [-21e-12, 6e-12, 4e-12], kind="plain")
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["spe_ps"] == pytest.approx(21.0, abs=0.011)
+    assert list(result) == ["spe_ps", "spe_0p4_ps", "spe_0p9_ps", "spe_1p4_ps", "overlap_ns", "pulses_ok",
+                            "wide_at_lock"]
+
+
+def test_sample_marked_wide(tmp_path):
+    # a run marked wide whose 0.9 V run stops after cycle 3 has lost its wide-pulse cycles
+    write_folder(tmp_path, [0.0] * 3, kind="plain")
+    (tmp_path / "pfd_cp_kind.txt").write_text("wide\n")
+    done = run(tmp_path)
+    assert done.returncode != 0
+
+
+def test_unknown_kind(tmp_path):
+    write_folder(tmp_path, [0.0] * 3)
+    (tmp_path / "pfd_cp_kind.txt").write_text("\n")
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("name", ["pfd_cp_0.txt", "pfd_cp_1.txt", "pfd_cp_2.txt", "pfd_cp_kind.txt"])
 def test_missing_file(tmp_path, name):
     write_folder(tmp_path, [0.0] * 3)
     (tmp_path / name).unlink()
     done = run(tmp_path)
     assert done.returncode != 0
-    assert "cpu_s" not in done.stdout
-
-
-def test_cpu_count(tmp_path):
-    write_folder(tmp_path, [0.0] * 3)
-    (tmp_path / "pfd_cp_cpu.txt").write_text("Total analysis time (seconds) = 4.5\n")
-    done = run(tmp_path)
-    assert done.returncode != 0
+    assert done.stdout == ""
 
 
 def test_garbled_run(tmp_path):

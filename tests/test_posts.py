@@ -290,14 +290,13 @@ def test_buf_main_missing_file(buf, tmp_path):
 
 # cp_rail: recovery from the rails
 
-def cp_rail_folder(folder, top_end=120e-9, times=(0.5, 40.25)):
+def cp_rail_folder(folder, top_end=120e-9):
     t = np.arange(0.0, 200e-9 + 1e-12, 0.5e-9)
     write_wrdata(folder / "cp_rail.txt", {
         "time": t,
         "v(vctrl_t)": np.interp(t, [0, 20e-9, top_end], [1.8, 1.8, 1.0]),
         "v(vctrl_b)": np.interp(t, [0, 30e-9, 130e-9], [0.0, 0.0, 0.8]),
     })
-    (folder / "cp_rail_cpu.txt").write_text("".join(f"Total analysis time (seconds) = {value}\n" for value in times))
 
 
 @pytest.fixture
@@ -311,7 +310,6 @@ def test_cp_rail_script(cp_rail, tmp_path, capsys):
     assert figures(capsys.readouterr().out) == {
         "recover_from_top_ns": 70.0,
         "recover_from_bottom_ns": 80.0,
-        "cpu_s": 40.8,
     }
 
 
@@ -323,16 +321,9 @@ def test_cp_rail_ends_too_soon(cp_rail, tmp_path, capsys):
     assert "recover_from" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", ["cp_rail.txt", "cp_rail_cpu.txt"])
-def test_cp_rail_missing_file(cp_rail, tmp_path, name):
+def test_cp_rail_missing_file(cp_rail, tmp_path):
     cp_rail_folder(tmp_path)
-    (tmp_path / name).unlink()
-    with pytest.raises(MeasureError):
-        cp_rail.main(tmp_path)
-
-
-def test_cp_rail_cpu_count(cp_rail, tmp_path):
-    cp_rail_folder(tmp_path, times=(40.25,))
+    (tmp_path / "cp_rail.txt").unlink()
     with pytest.raises(MeasureError):
         cp_rail.main(tmp_path)
 
