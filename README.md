@@ -14,7 +14,7 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 10f49c6 with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 41.8 minutes on 8 cores and 200 CPU minutes, which is the whole of the budget of about 200. The loop bench took 71 of them at its five corners and the pump bench 46 with its mismatch samples.
+Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 8c0ed79 with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 29.0 minutes on 8 cores and 143 CPU minutes, against the budget of about 200. The loop bench took 36.5 of them at its three corners, the hold bench 15.4 at the two crossings, the model bench 14.8 (and 15.2 more under the planted filter fault) and the pump bench 23.1 with its mismatch samples. Before the changes of `doc/failures/ci-cpu-budget.md` CI took 200 to 230 CPU minutes, the spread coming from the host's speed on the day.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -23,6 +23,7 @@ Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/r
 | Margin at the low and high ends |  | 225, 183 MHz | 350, 78 MHz | 102, 281 MHz | 42, 355 MHz | 392, 39 MHz | bank |
 | Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 50.3 | 40.4 | 56.6 | 52.2 | 51.5 | bank |
 | Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 78.0 to 83.2 | 73.1 to 76.4 | 68.1 to 86.2 | 69.6 to 73.8 | 87.0 to 97.1 | bank |
+| Up and down current mismatch over 0.4 to 1.4 V | 2.5 % (plan) | 0.16 % | 0.87 % | 0.17 % | 0.51 % | 0.70 % | model |
 | Static phase error, 10 samples (static_phase_error) | at most 40 ps | 9.76 to 21.47 | 10.48 to 32.35 | 9.25 to 22.92 | 8.22 to 29.63 | 12.14 to 23.03 | pfd_cp |
 | Duty cycle at 1.6 GHz, 10 samples (duty_cycle) | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.90 to 50.65 | buf |
 | Duty cycle, stretch (duty_cycle_tight) | 49 to 51 % | met | met | met | met | met | buf, stretch |
@@ -32,28 +33,30 @@ Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/r
 | Reference spur (ref_spur) | at most −45 dBc | −91.3 | −85.9 | −80.0 | −74.8 | −102.1 | model |
 | Lock time from reset release, RTL against the model (lock_time) | at most 25 µs | 22.38 | 21.64 | 21.63 | 21.41 | 21.41 | model |
 | Band, amp code and lock voltage landed by the logic |  | 20, 4, 0.874 V | 25, 7, 0.934 V | 14, 3, 0.884 V | 9, 4, 0.705 V | 27, 7, 0.997 V | model |
-| CPU time of the model bench |  | 3.3 min | 3.3 min | 3.7 min | 4.0 min | 3.1 min | model |
-| Phase error at the start of the settling run (lock_start) | at least 500 ps | 599.8 | 595.1 | 601.7 | 598.1 | 600.5 | loop, settling run |
-| Largest phase error over the last ten settling cycles |  | 22.3 ps | 42.5 ps | 15.2 ps | 42.5 ps | 19.3 ps | loop, settling run |
-| Model against the settling run on the start step (model_agreement) | at most 20 % | 3.09 | 19.11 | 1.90 | 6.39 | 9.20 | loop, settling run |
-| Reference spur from the last ten settling cycles, beside the model's |  | −91.8, −91.6 dBc | −86.6, −84.7 dBc | −80.5, −80.0 dBc | −70.8, −74.9 dBc | −96.9, −93.1 dBc | loop, settling run |
-| Largest phase error over the ten transistor cycles (lock_typical, lock) | at most 100 ps | 8.0 | 25.1 | 16.8 | 19.9 | 11.0 | loop, transistor run |
-| Oscillator cycles in every feedback cycle, feedback cycles in ten reference cycles | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | loop, transistor run |
-| Pump charge against phase error (positive corrects) |  | 0.562 fC/ps | 0.079 fC/ps | 0.358 fC/ps | −0.035 fC/ps | 0.514 fC/ps | loop, transistor run |
-| Power from both supplies (power) | at most 36 mW | 16.2 mW | 13.4 mW | 19.5 mW | 14.2 mW | 14.2 mW | loop, transistor run, judged at tt |
-| CPU time of the loop bench (settling run, transistor run) |  | 12.9 min (5.3, 4.6) | 13.6 min (4.8, 6.1) | 16.4 min (6.1, 6.8) | 15.9 min (5.5, 6.7) | 12.4 min (4.5, 5.1) | loop |
+| CPU time of the model bench |  | 2.8 min | 2.6 min | 3.0 min | 3.5 min | 2.8 min | model |
+| Phase error at the start of the settling run (lock_start) | at least 500 ps | 599.8 | 595.1 | 601.7 |  |  | loop, settling run |
+| Largest phase error over the last ten settling cycles |  | 22.3 ps | 42.5 ps | 15.2 ps |  |  | loop, settling run |
+| Model against the settling run on the start step (model_agreement) | at most 20 % | 3.09 | 19.11 | 1.90 |  |  | loop, settling run |
+| Reference spur from the last ten settling cycles, beside the model's |  | −91.8, −91.6 dBc | −86.6, −84.7 dBc | −80.5, −80.0 dBc |  |  | loop, settling run |
+| Largest phase error over the ten transistor cycles (lock_typical, lock) | at most 100 ps | 8.0 | 25.1 | 16.8 | 13.3 | 19.1 | loop and hold, transistor run |
+| Oscillator cycles in every feedback cycle, feedback cycles in ten reference cycles | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | loop and hold, transistor run |
+| Pump charge against phase error (positive corrects) |  | 0.562 fC/ps | 0.079 fC/ps | 0.358 fC/ps | −0.039 fC/ps | 0.607 fC/ps | loop and hold, transistor run |
+| Power from both supplies (power) | at most 36 mW | 16.2 mW | 13.4 mW | 19.5 mW | 14.2 mW | 14.2 mW | loop and hold, transistor run, judged at tt |
+| CPU time of the loop bench (settling run, transistor run), of the hold bench (transistor run) |  | 11.4 min (4.8, 4.0) | 11.9 min (4.1, 5.3) | 13.3 min (5.1, 5.4) | 8.9 min (5.4) | 6.6 min (3.9) | loop and hold |
 | cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 16, 0 | | | |  | logic |
 | Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 | | | |  | logic |
 
 The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The jitter breakdown at tt is 1.090 ps from the tail's flicker noise through the oscillator's ISF, 0.372 ps from the pump, 0.116 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.105 ps from the filter resistor and less than 0.06 ps from each other source. The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
-The loop bench makes two runs at each corner, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage, with the loop filter on vctrl as in the core, and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It counts ten reference cycles from the divider's first whole period, and any shorter pulse that the divider gives first is met by a reference edge of its own (`doc/failures/loop-ss-cold-start.md`). It gives the lock, count, power and output-frequency figures. The pump's charge against phase error is a straight line fitted over the ten cycles. At ss_cold the phase error moved by only 9 ps over them, too little for the fit, so the negative figure there does not give the pump's gain. The model's agreement has its least margin at ss_hot, where the pump delivers less charge in its first cycles after preset release than its DC currents give (`doc/failures/model-start-after-preset.md`).
+The loop bench makes two runs at tt, ss_hot and ff_cold, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage, with the loop filter on vctrl as in the core, and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It counts ten reference cycles from the divider's first whole period, and any shorter pulse that the divider gives first is met by a reference edge of its own (`doc/failures/loop-ss-cold-start.md`). It gives the lock, count, power and output-frequency figures. The pump's charge against phase error is a straight line fitted over the ten cycles. The model's agreement has its least margin at ss_hot, where the pump delivers less charge in its first cycles after preset release than its DC currents give (`doc/failures/model-start-after-preset.md`).
+
+At the crossings the specification holds no row of the transistor loop, so the hold bench (`benches/loop.py --start lock`) makes the transistor run alone. It starts with C1 and vctrl at the lock voltage of the band's tuning law and with the static phase error of the model's settled loop, moved 30 ps towards zero, and row lock_frequency_crossings holds its output frequency to the limits of lock_frequency. The settling run was left out there to bring CI inside its CPU budget (`doc/failures/ci-cpu-budget.md`). At ss_cold the phase error moved from −13.3 ps to zero and back to −2.4 ps over the ten cycles, and the straight line fitted to the charge against it has a small negative slope, as it had when the run started from the settling run's end, so that figure does not give the pump's gain there.
 
 The project's own rows sit beside the specification's in `signoff/ventankpll.toml`. In the same run:
 
 | Project row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| clk_out over the ten transistor cycles (lock_frequency) | 1.599 to 1.601 GHz | 1.6001 | 1.5999 | 1.5997 | 1.6004 | 1.6000 | loop, transistor run |
+| clk_out over the ten transistor cycles (lock_frequency, lock_frequency_crossings) | 1.599 to 1.601 GHz | 1.6001 | 1.5999 | 1.5997 | 1.6003 | 1.6000 | loop and hold, transistor run |
 | Overlap over half a step plus 18 MHz (overlap_target, DR1) | at least 0 MHz | 22.5 | 12.0 | 29.6 | 24.8 | 23.2 | bank |
 | Window margin after warming with the band held (drift_warm) | at least 0 V | 0.197 | 0.270 | 0.188 | 0.139 | 0.283 | drift |
 | Window margin after cooling with the band held (drift_cool) | at least 0 V | 0.221 | 0.116 | 0.106 | 0.270 | 0.128 | drift |
@@ -93,7 +96,7 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 | `make plots` | after a sign-off run, installs matplotlib and remakes the plots in `doc/img/` |
 | `make test` | installs the Python package and runs the project's tests (pytest) |
 
-`make bench BLOCK=vco|bank|pfd_cp|div|buf|bias CORNER=ss_hot` runs one block bench at one corner. `make netlist` writes the cells' netlists to `build/netlist/`. `python3 benches/loop.py --behavioural div2,cml2cmos` runs the loop outside sign-off with the named leaves replaced by the stand-ins in `behavioural/`, which is how each block was swapped in.
+`make bench BLOCK=vco|bank|pfd_cp|div|buf|bias CORNER=ss_hot` runs one block bench at one corner. `make netlist` writes the cells' netlists to `build/netlist/`. `python3 benches/loop.py --behavioural div2,cml2cmos` runs the loop outside sign-off with the named leaves replaced by the stand-ins in `behavioural/`, which is how each block was swapped in. `python3 benches/loop.py --start lock` makes the transistor run alone, started at the lock state, as the hold bench does at the crossings.
 
 ## Sign-off
 
