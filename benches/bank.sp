@@ -1,16 +1,18 @@
 bank: band codes at the ends of the control window
 .include ../cells/coil.spice
 
+.param code=0 vc=0.4
+
 * supplies and fixture
 vdda vdda 0 {vdd}
 iib vdda ib 100u
 vpd pd 0 0
-vctrl vctrl 0 0.4
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vband3 band3 0 0
-vband4 band4 0 0
+vctrl vctrl 0 {vc}
+vband0 band0 0 {vdd*(code - 2*floor(code/2))}
+vband1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vband2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vband3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vband4 band4 0 {vdd*floor(code/16)}
 vamp0 amp0 0 0
 vamp1 amp1 0 0
 vamp2 amp2 0 0
@@ -41,19 +43,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-let high = @vdda[dc]
 
 * window ends for every code, and the band whose centre is nearest 3.2 GHz
-* sources are set with alter, because a reset would parse the models again for every run
 set near = 0
 set distance = 1e12
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let rest = $code
-  foreach bit 0 1 2 3 4
-    alter vband{$bit} dc = high*(rest - 2*floor(rest/2))
-    let rest = floor(rest/2)
-  end
-  alter vctrl dc = 0.4
+  alterparam code = $code
+  alterparam vc = 0.4
+  reset
   tran 1p 10n 6n 6.25p
   let vd = v(tankp) - v(tankn)
   wrdata bank_c{$code}_lo.txt vd
@@ -61,7 +58,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   meas tran tb when vd=0 rise=10
   let fcode = 8/(tb - ta)
   set flow = $&fcode
-  alter vctrl dc = 1.4
+  alterparam vc = 1.4
+  reset
   tran 1p 10n 6n 6.25p
   let vd = v(tankp) - v(tankn)
   wrdata bank_c{$code}_hi.txt vd
@@ -76,13 +74,10 @@ end
 
 * gain points in that band
 echo "kvco_band = $near"
-let rest = $near
-foreach bit 0 1 2 3 4
-  alter vband{$bit} dc = high*(rest - 2*floor(rest/2))
-  let rest = floor(rest/2)
-end
+alterparam code = $near
 foreach vv 0.55 0.725 0.9 1.075 1.25
-  alter vctrl dc = $vv
+  alterparam vc = $vv
+  reset
   tran 1p 10n 6n 6.25p
   let vd = v(tankp) - v(tankn)
   wrdata kvco_{$vv}.txt vd

@@ -1,5 +1,6 @@
 buf testbench: div2, cml2cmos and outbuf at the clock load
 
+.param fclk=3.2g aclk=0.5 vcm=0.9 pdon=0 byon=0 refon=1 ibon=1
 .option method=trap
 
 * supplies, one a block for current
@@ -9,20 +10,20 @@ vbuf vddd_buf 0 {vdd}
 vaux vaux 0 {vdd}
 
 * tank through its own impedance
-vckp tankp 0 sin(0.9 0.5 3.2g)
-vckn tankn 0 sin(0.9 -0.5 3.2g)
+vckp tankp 0 sin({vcm} {aclk} {fclk})
+vckn tankn 0 sin({vcm} {-aclk} {fclk})
 rckp tankp ckp 200
 rckn tankn ckn 200
 
 * bias current and control levels
-iib vaux ib_div 100u
-vpdin pd_in 0 0
-vbyin bypass_in 0 0
+iib vaux ib_div {100u*ibon}
+vpdin pd_in 0 {pdon*vdd}
+vbyin bypass_in 0 {byon*vdd}
 xpdbuf pd_in 0 0 vaux vaux pd sky130_fd_sc_hd__buf_2
 xbybuf bypass_in 0 0 vaux vaux bypass sky130_fd_sc_hd__buf_2
 
 * 100 MHz reference through 50 ohm and a kit inverter
-vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+vref ref_src 0 pulse(0 {vdd*refon} 2n 100p 100p 4.9n 10n)
 rref ref_src ref_drv 50
 xrefinv ref_drv 0 0 vaux vaux ref sky130_fd_sc_hd__inv_2
 
@@ -54,39 +55,38 @@ ckickn 0 d2n 1f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let high = @vaux[dc]
 
 * running clock
 tran 2p 30n 0 6.25p
 wrdata run.txt v(clk_out) i(vdiv) i(vconv) i(vbuf)
 
 * divider at the ends of the tank range
-* sources are set with alter, because a reset would parse the models again for every run
-alter @vckp[sin] = [ 0.9 0.5 2.8g ]
-alter @vckn[sin] = [ 0.9 -0.5 2.8g ]
+alterparam fclk=2.8g
+reset
 tran 2p 4n 0 6.25p
 wrdata div_low.txt v(d2p) v(d2n)
-alter @vckp[sin] = [ 0.9 0.5 3.6g ]
-alter @vckn[sin] = [ 0.9 -0.5 3.6g ]
+alterparam fclk=3.6g
+reset
 tran 2p 4n 0 5p
 wrdata div_high.txt v(d2p) v(d2n)
 
 * reference bypass with pd asserted, then power-down alone
-alter @vckp[sin] = [ 0.9 0.5 3.2g ]
-alter @vckn[sin] = [ 0.9 -0.5 3.2g ]
-alter vpdin dc = high
-alter vbyin dc = high
+alterparam fclk=3.2g
+alterparam pdon=1
+alterparam byon=1
+reset
 tran 20p 34n 0 50p
 wrdata bypass.txt v(clk_out)
-alter vbyin dc = 0
+alterparam byon=0
+reset
 tran 20p 24n 0 50p
 wrdata powerdown.txt v(clk_out)
 
 * static current with the clock, reference and bias current stopped
-alter @vckp[sin] = [ 0.9 0 3.2g ]
-alter @vckn[sin] = [ 0.9 0 3.2g ]
-alter @vref[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
-alter iib dc = 0
+alterparam aclk=0
+alterparam refon=0
+alterparam ibon=0
+reset
 tran 20p 2n 0 50p
 wrdata static.txt i(vdiv) i(vconv) i(vbuf)
 shell sh $ROOT/benches/cpu_time.sh

@@ -1,15 +1,17 @@
 drift: band found at one end of the temperature range at vmid, held across it
 .include ../cells/coil.spice
 
+.param code=16 vc=0.9
+
 * supplies; the bias cell gives the oscillator its current and the preset voltage vmid
 vdda vdda 0 {vdd}
 vpd pd 0 0
-vctrl vctrl 0 0.9
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vband3 band3 0 0
-vband4 band4 0 {vdd}
+vctrl vctrl 0 {vc}
+vband0 band0 0 {vdd*(code - 2*floor(code/2))}
+vband1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vband2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vband3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vband4 band4 0 {vdd*floor(code/16)}
 vamp0 amp0 0 0
 vamp1 amp1 0 0
 vamp2 amp2 0 0
@@ -46,11 +48,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-let high = @vdda[dc]
 
-* the deck overrides the corner's temperature on purpose, to find the band at one end of the
-* range and hold it at the other (process and supply stay the corner's)
-* option temp and alter take effect at the next analysis, and a reset would only parse the models again
+* the deck overrides the corner's temperature on purpose, after every reset, to find
+* the band at one end of the range and hold it at the other (process and supply stay the corner's)
 foreach cal -40 125
   if $cal < 0
     set other = 125
@@ -62,27 +62,27 @@ foreach cal -40 125
 
   * preset voltage at both ends
   foreach held $cal $other
+    reset
     option temp=$held
     op
     let vm = v(vmid)
     echo "$&vm" > vmid_t{$held}.txt
   end
+  reset
   option temp=$cal
   op
   let vm = v(vmid)
   set preset = $&vm
-  alter vctrl dc = $preset
+  alterparam vc = $preset
 
   * binary search at vmid for the highest code below 3.2 GHz, then the nearer of it and the next code up
   set found = 0
   foreach weight 16 8 4 2 1
     let trialv = $found + $weight
     set trial = $&trialv
-    let rest = $trial
-    foreach bit 0 1 2 3 4
-      alter vband{$bit} dc = high*(rest - 2*floor(rest/2))
-      let rest = floor(rest/2)
-    end
+    alterparam code = $trial
+    reset
+    option temp=$cal
     tran 1p 10n 6n 6.25p
     let vd = v(tankp) - v(tankn)
     meas tran ta when vd=0 rise=2
@@ -100,11 +100,9 @@ foreach cal -40 125
     set above = 31
   end
   foreach trial $found $above
-    let rest = $trial
-    foreach bit 0 1 2 3 4
-      alter vband{$bit} dc = high*(rest - 2*floor(rest/2))
-      let rest = floor(rest/2)
-    end
+    alterparam code = $trial
+    reset
+    option temp=$cal
     tran 1p 10n 6n 6.25p
     let vd = v(tankp) - v(tankn)
     meas tran ta when vd=0 rise=2
@@ -116,17 +114,14 @@ foreach cal -40 125
     end
   end
   echo "cal_band_$tag = $near"
-  let rest = $near
-  foreach bit 0 1 2 3 4
-    alter vband{$bit} dc = high*(rest - 2*floor(rest/2))
-    let rest = floor(rest/2)
-  end
+  alterparam code = $near
 
   * control voltage sweep in that band at both temperatures
   foreach held $cal $other
-    option temp=$held
     foreach vv 0.2 0.45 0.7 0.95 1.2 1.45 1.7
-      alter vctrl dc = $vv
+      alterparam vc = $vv
+      reset
+      option temp=$held
       tran 1p 10n 6n 6.25p
       let vd = v(tankp) - v(tankn)
       wrdata drift_cal{$cal}_t{$held}_v{$vv}.txt vd

@@ -202,8 +202,6 @@ def main():
         window_start = ref_edges[-LAST] - T_REF
         ripple = tone_amplitude(t, data["v(xpll.vctrl)"], F_REF, window_start, window_start + LAST * T_REF)
 
-    # transistor run: the whole core from the settled state, phase moved towards zero by the kick
-    if args.start == "settle":
         end_vctrl = float(data["v(xpll.vctrl)"][-1])
         end_c1 = float(data[c1_node][-1])
         final_error = float(errors[-1])
@@ -214,6 +212,8 @@ def main():
         end_vctrl = end_c1 = law.v_lock
         final_error = float(model_errors[-1])
         state = "lock state of the law and the model"
+
+    # transistor run: the whole core from the settled state, phase moved towards zero by the kick
     kick = -np.copysign(args.kick_ps * 1e-12, final_error)
     lock_start = final_error + kick
     log(f"{state}: vctrl {end_vctrl:.4f} V, C1 {end_c1:.4f} V, error {final_error * 1e12:.1f} ps; "

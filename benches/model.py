@@ -53,9 +53,8 @@ def main():
     kvco = parameters.kvco(band, landed)
 
     # up and down match over the control window, from the pump sweep
-    window = np.linspace(0.4, 1.4, 21)
-    mismatch = np.abs(np.interp(window, parameters.vctrl_points, parameters.both_current)) \
-        / np.interp(window, parameters.vctrl_points, parameters.up_current)
+    mismatch = max(abs(parameters.pump_current(v, True, True)) / parameters.pump_current(v, True, False)
+                   for v in np.linspace(0.4, 1.4, 21))
 
     # reference spur of the settled lock cycle
     spur, ripple = model.spur_dbc(parameters, band)
@@ -74,7 +73,7 @@ def main():
     print(f"lock_voltage_v = {landed:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {linear.icp * 1e6:.2f}")
-    print(f"pump_mismatch_pct = {mismatch.max() * 100:.3f}")
+    print(f"pump_mismatch_pct = {mismatch * 100:.3f}")
     print(f"r_kohm = {parameters.r / 1e3:.3f}")
     print(f"c1_pf = {parameters.c1 * 1e12:.3f}")
     print(f"c2_pf = {parameters.c2 * 1e12:.4f}")

@@ -1,10 +1,12 @@
 vco: start-up, amplitude and tail current by trim code
 .include ../cells/coil.spice
 
+.param acode=8 kick=0 ibstart=0
+
 * supplies and fixture; ib comes from its own rail so that vdda carries the core alone
 vdda vdda 0 {vdd}
 vfix vfix 0 {vdd}
-iib vfix ib pwl(0 0 1n 100u)
+iib vfix ib pwl(0 {ibstart} 1n 100u)
 vpd pd 0 0
 vctrl vctrl 0 0.9
 vband0 band0 0 0
@@ -12,10 +14,10 @@ vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
 vband4 band4 0 {vdd}
-vamp0 amp0 0 0
-vamp1 amp1 0 0
-vamp2 amp2 0 0
-vamp3 amp3 0 {vdd}
+vamp0 amp0 0 {vdd*(acode - 2*floor(acode/2))}
+vamp1 amp1 0 {vdd*(floor(acode/2) - 2*floor(acode/4))}
+vamp2 amp2 0 {vdd*(floor(acode/4) - 2*floor(acode/8))}
+vamp3 amp3 0 {vdd*floor(acode/8)}
 
 xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd vco_core
 xcoil tankp tankn 0 coil
@@ -25,7 +27,7 @@ cw_tankp tankp 0 8f
 cw_tankn tankn 0 6f
 
 * differential kick for the trim runs, off for the start-up run
-ikick tankp tankn pulse(0 0 0.2n 20p 20p 200p 1)
+ikick tankp tankn pulse(0 {kick} 0.2n 20p 20p 200p 1)
 
 * div2 clock pair stand-in
 vdivs divs 0 0.35
@@ -46,18 +48,18 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 save v(tankp) v(tankn) v(vdda) i(vdda)
-let high = @vdda[dc]
 
 * static current of the bias branches, the supply current less that of the tail devices
-* sources are set with alter, because a reset would parse the models again for every run
-alter @iib[pwl] = [ 0 100u 1n 100u ]
+alterparam ibstart = 100u
+reset
 op
 let tail = @m.xvco.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xvco.xmt3.msky130_fd_pr__nfet_01v8[id]
 let overhead = -i(vdda) - tail
 wrdata overhead.txt overhead
+alterparam ibstart = 0
+reset
 
 * start-up from a zero bias current at the reset code
-alter @iib[pwl] = [ 0 0 1n 100u ]
 tran 1p 30n 0 6.25p
 let vd = v(tankp) - v(tankn)
 let cm = (v(tankp) + v(tankn))/2
@@ -65,14 +67,11 @@ let power = -v(vdda)*i(vdda)
 wrdata startup.txt vd cm power
 
 * amplitude, tail current and power for every trim code, biased from the start and kicked
-alter @iib[pwl] = [ 0 100u 1n 100u ]
-alter @ikick[pulse] = [ 0 2m 0.2n 20p 20p 200p 1 ]
+alterparam kick = 2m
+alterparam ibstart = 100u
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let rest = $code
-  foreach bit 0 1 2 3
-    alter vamp{$bit} dc = high*(rest - 2*floor(rest/2))
-    let rest = floor(rest/2)
-  end
+  alterparam acode = $code
+  reset
   tran 1p 16n 12n 6.25p
   let vd = v(tankp) - v(tankn)
   let cm = (v(tankp) + v(tankn))/2

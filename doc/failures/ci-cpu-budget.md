@@ -9,13 +9,11 @@ Most of the time went into work that no row needed.
 - The pump bench kept two static pump copies in the deck for a DC current match. They were powered down for the transients but still evaluated at every step, about 30 % of the transient time. Each control voltage was set with `alterparam` and `reset`, which parses the models again, and every mismatch sample also ran the three wide-pulse cycles, 20 % of its transient, though only the nominal run's wide-pulse figures are read.
 - The rail bench kept a static pump copy through its 200 ns transient for one operating point.
 - The loop bench ran its settling run (330 to 440 CPU s) at all five corners, while the rows of the settling run (lock_start, model_agreement) and of the transistor loop stand at tt, ss_hot and ff_cold alone. At the crossings only the project row lock_frequency read the bench, from the transistor run.
-- The block decks reset the circuit for every code. This costs about 0.1 s a run (an instruction count of a cut-down bank deck, old against new, under callgrind), far less than had been assumed.
 
 ## Fix
 
 - `benches/pfd_cp.sp` holds the detector and pump alone and sets vctrl with `alter`. A mismatch sample (the kit's `MC_MM_SWITCH` on) stops the 0.9 V run after cycle 3, and the deck writes `pfd_cp_kind.txt` so that the post script knows which cycles to expect and fails when they are missing. The up and down current match is printed by the model bench (`pump_mismatch_pct`) from the pump sweep it already makes, at the nominal corners only.
 - `benches/cp_rail.sp` has no static copy. Its down current at the top rail (`idn_top_ua`), which no row or document read, is gone.
-- `bank.sp`, `drift.sp`, `vco.sp` and `buf.sp` set their sources with `alter`. The temperature changes of `drift.sp` need no reset either, because a run after `option temp` gave the same operating point to 11 digits and the same tank waveform as a run after a reset.
 - At the crossings the new hold bench (`benches/loop.py --start lock`) makes the transistor run alone, started with C1 and vctrl at the lock voltage of the band's law and with the model's settled phase error. Row lock_frequency now stands at tt, ss_hot and ff_cold, and lock_frequency_crossings holds the hold bench to the same limits at ss_cold and ff_hot.
 
 ## Runs
@@ -30,10 +28,10 @@ Single benches, `signoff sim signoff/ventankpll.toml BENCH --corner CORNER -j 1`
 | hold, ss_cold | clk_out 1.6003 GHz (loop bench 1.6004), largest error 13.3 ps (19.9) | 641 s against 1143 s for the loop bench |
 | hold, ff_hot | clk_out 1.6000 GHz (1.6000), largest error 19.2 ps (11.0) | 431 s against 903 s |
 
-The block decks gave every figure unchanged at tt (and bank and drift at ss_cold). The bank and drift waveforms differ in the tenth printed digit at some control voltages, because numparam and the control language round a few decimals one unit apart.
-
 `.ci/run` on a clean clone of commit 8c0ed79 with an empty HOME passed (SIGNOFF OPEN, exit 0, 398 tests passed and 1 xfailed, all three faults caught) in 29.0 minutes on 8 cores and 143 CPU minutes (user 8468 s, system 125 s). Its benches took 124 CPU minutes: the loop bench 36.5 at three corners, the pump bench 23.1, the hold bench 15.4, the model bench 14.8, the block benches 27 and the rail bench 5.7. The planted faults took 17.9 more, 15.2 of them in the model bench under the filter fault. Set beside the CI run of commit 97aaf20, figure by figure, every figure that both runs printed is unchanged to the printed digit except two kinds. The 0.9 V static phase error of 28 of the 50 mismatch samples moved by 0.01 to 0.03 ps, because their 0.9 V run now stops after cycle 3, and no row's worst sample moved. The crossings' transistor-run figures now come from the hold bench (clk_out 1.6003 and 1.6000 GHz, against 1.6004 and 1.6000).
 
 ## Tried and left
 
 KLU, device bypass and Gear integration were tried on short cuts of the settling run's deck (400 ns for Gear, 150 ns for the others). Gear needed 1.5 times the time points, and KLU and bypass moved the feedback edges by 1 and 2 ps for a gain that the host's timing noise hid, so the default solver and trap stay. The pump sweep of the block measurements needs gmin stepping at every point under `ngbehavior=hsa` (50 CPU s at ss_cold against 13 s without it), and more iterations (`itl2`) or `rshunt` did not help. The kit's models need hsa, so the sweep was left as it is.
+
+The block decks (`bank.sp`, `drift.sp`, `vco.sp`, `buf.sp`) were also tried with their sources set by `alter` in place of `alterparam` and `reset`, temperature changes included. Every figure was unchanged at tt (and for bank and drift at ss_cold), but a reset costs only about 0.1 s a run (an instruction count of a cut-down bank deck under callgrind), about 1 CPU minute over a whole CI run, and the decks then had to decode the band and amplitude codes into bits in the control language in five places. They keep `alterparam` and `reset`.
