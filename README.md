@@ -14,7 +14,7 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 8c0ed79 with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 29.0 minutes on 8 cores and 143 CPU minutes, against the budget of about 200. The loop bench took 36.5 of them at its three corners, the hold bench 15.4 at the two crossings, the model bench 14.8 (and 15.2 more under the planted filter fault) and the pump bench 23.1 with its mismatch samples. Before the changes of `doc/failures/ci-cpu-budget.md` CI took 200 to 230 CPU minutes, the spread coming from the host's speed on the day.
+Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 68699bc with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 29.5 minutes on 8 cores and 146 CPU minutes, against the budget of about 200. The loop bench took 38.9 of them at its three corners, the hold bench 17.2 at the two crossings, the model bench 14.9 (and 14.7 more under the planted filter fault) and the pump bench 22.0 with its mismatch samples. Before the changes of `doc/failures/ci-cpu-budget.md` CI took 200 to 230 CPU minutes, the spread coming from the host's speed on the day.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/r
 | Reference spur (ref_spur) | at most −45 dBc | −91.3 | −85.9 | −80.0 | −74.8 | −102.1 | model |
 | Lock time from reset release, RTL against the model (lock_time) | at most 25 µs | 22.38 | 21.64 | 21.63 | 21.41 | 21.41 | model |
 | Band, amp code and lock voltage landed by the logic |  | 20, 4, 0.874 V | 25, 7, 0.934 V | 14, 3, 0.884 V | 9, 4, 0.705 V | 27, 7, 0.997 V | model |
-| CPU time of the model bench |  | 2.8 min | 2.6 min | 3.0 min | 3.5 min | 2.8 min | model |
+| CPU time of the model bench |  | 2.8 min | 2.7 min | 3.1 min | 3.5 min | 2.7 min | model |
 | Phase error at the start of the settling run (lock_start) | at least 500 ps | 599.8 | 595.1 | 601.7 |  |  | loop, settling run |
 | Largest phase error over the last ten settling cycles |  | 22.3 ps | 42.5 ps | 15.2 ps |  |  | loop, settling run |
 | Model against the settling run on the start step (model_agreement) | at most 20 % | 3.09 | 19.11 | 1.90 |  |  | loop, settling run |
@@ -42,7 +42,7 @@ Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/r
 | Oscillator cycles in every feedback cycle, feedback cycles in ten reference cycles | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | loop and hold, transistor run |
 | Pump charge against phase error (positive corrects) |  | 0.562 fC/ps | 0.079 fC/ps | 0.358 fC/ps | −0.039 fC/ps | 0.607 fC/ps | loop and hold, transistor run |
 | Power from both supplies (power) | at most 36 mW | 16.2 mW | 13.4 mW | 19.5 mW | 14.2 mW | 14.2 mW | loop and hold, transistor run, judged at tt |
-| CPU time of the loop bench (settling run, transistor run), of the hold bench (transistor run) |  | 11.4 min (4.8, 4.0) | 11.9 min (4.1, 5.3) | 13.3 min (5.1, 5.4) | 8.9 min (5.4) | 6.6 min (3.9) | loop and hold |
+| CPU time of the loop bench (settling run, transistor run), of the hold bench (transistor run) |  | 12.4 min (4.9, 4.9) | 12.5 min (4.5, 5.7) | 14.0 min (5.4, 5.8) | 9.8 min (6.0) | 7.5 min (4.6) | loop and hold |
 | cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 16, 0 | | | |  | logic |
 | Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 | | | |  | logic |
 

@@ -28,7 +28,7 @@ Single benches, `signoff sim signoff/ventankpll.toml BENCH --corner CORNER -j 1`
 | hold, ss_cold | clk_out 1.6003 GHz (loop bench 1.6004), largest error 13.3 ps (19.9) | 641 s against 1143 s for the loop bench |
 | hold, ff_hot | clk_out 1.6000 GHz (1.6000), largest error 19.2 ps (11.0) | 431 s against 903 s |
 
-`.ci/run` on a clean clone of commit 8c0ed79 with an empty HOME passed (SIGNOFF OPEN, exit 0, 398 tests passed and 1 xfailed, all three faults caught) in 29.0 minutes on 8 cores and 143 CPU minutes (user 8468 s, system 125 s). Its benches took 124 CPU minutes: the loop bench 36.5 at three corners, the pump bench 23.1, the hold bench 15.4, the model bench 14.8, the block benches 27 and the rail bench 5.7. The planted faults took 17.9 more, 15.2 of them in the model bench under the filter fault. Set beside the CI run of commit 97aaf20, figure by figure, every figure that both runs printed is unchanged to the printed digit except two kinds. The 0.9 V static phase error of 28 of the 50 mismatch samples moved by 0.01 to 0.03 ps, because their 0.9 V run now stops after cycle 3, and no row's worst sample moved. The crossings' transistor-run figures now come from the hold bench (clk_out 1.6003 and 1.6000 GHz, against 1.6004 and 1.6000).
+`.ci/run` on a clean clone of commit 68699bc with an empty HOME passed (SIGNOFF OPEN, exit 0, 398 tests passed and 1 xfailed, all three faults caught) in 29.5 minutes on 8 cores and 146 CPU minutes (user 8658 s, system 120 s). Its benches took 128 CPU minutes: the loop bench 38.9 at three corners, the pump bench 22.0, the hold bench 17.2, the model bench 14.9, the block benches 28.9 and the rail bench 5.1. The planted faults took 17.1 more, 14.7 of them in the model bench under the filter fault. Set beside the CI run of commit 97aaf20, figure by figure, every figure that both runs printed is unchanged to the printed digit except the 0.9 V static phase error of 28 of the 50 mismatch samples, which moved by 0.01 to 0.03 ps because their 0.9 V run now stops after cycle 3. No row's worst sample moved. The crossings' transistor-run figures now come from the hold bench (clk_out 1.6003 and 1.6000 GHz, against 1.6004 and 1.6000 from the loop bench before).
 
 ## Tried and left
 
