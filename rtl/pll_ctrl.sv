@@ -198,6 +198,7 @@ module pll_ctrl (
         .search_fail (search_fail),
         .qualified   (qualified),
         .slip        (slip),
+        .wide        (wide_sync),
         .state       (state),
         .trim_start  (trim_start),
         .search_start(search_start),

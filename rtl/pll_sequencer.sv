@@ -3,7 +3,8 @@
 module pll_sequencer #(
     parameter int OFF_CYCLES    = 8,
     parameter int BIAS_CYCLES   = 100,
-    parameter int PRESET_CYCLES = 300
+    parameter int PRESET_CYCLES = 300,
+    parameter int TRACK_CYCLES  = 1000
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,6 +21,7 @@ module pll_sequencer #(
     input  logic       search_fail,
     input  logic       qualified,
     input  logic       slip,
+    input  logic       wide,
     output logic [2:0] state,
     output logic       trim_start,
     output logic       search_start,
@@ -45,12 +47,14 @@ module pll_sequencer #(
     localparam logic [1:0] MODE_HOLD = 2'd1;
 
     logic [8:0] timer;
+    logic [9:0] track_timer;
     logic       presetting;
+    logic       locked_since_search;
     logic [4:0] band_code;
     logic [3:0] amp_code;
-    logic       loss;
+    logic       drop;
 
-    assign loss = (state == TRACK && !presetting && slip) || (state == LOCKED && (slip || stall));
+    assign drop = state == LOCKED && (wide || slip || stall);
 
     // a search loads its first code on the edge after its start pulse
     assign band        = state == BAND && !search_start ? search_band : band_code;
@@ -58,44 +62,39 @@ module pll_sequencer #(
     assign preset      = state == BIAS || state == AMP || state == BAND || (state == TRACK && presetting);
     assign pd          = state == OFF || state == FAIL || mode[1];
     assign lock        = state == LOCKED;
-    assign lock_enable = (state == TRACK && !presetting) || state == LOCKED;
+    // a drop holds the detector off for one cycle, so TRACK qualifies from scratch
+    assign lock_enable = (state == TRACK && !presetting) || (state == LOCKED && !drop);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= OFF;
-            timer        <= 9'(OFF_CYCLES - 1);
-            presetting   <= 1'b0;
-            band_code    <= 5'd16;
-            amp_code     <= 4'd8;
-            band_result  <= '0;
-            amp_result   <= '0;
-            cal_fail     <= 1'b0;
-            trim_start   <= 1'b0;
-            search_start <= 1'b0;
-            lost_set     <= 1'b0;
+            state               <= OFF;
+            timer               <= 9'(OFF_CYCLES - 1);
+            track_timer         <= '0;
+            presetting          <= 1'b0;
+            locked_since_search <= 1'b0;
+            band_code           <= 5'd16;
+            amp_code            <= 4'd8;
+            band_result         <= '0;
+            amp_result          <= '0;
+            cal_fail            <= 1'b0;
+            trim_start          <= 1'b0;
+            search_start        <= 1'b0;
+            lost_set            <= 1'b0;
         end else begin
             trim_start   <= 1'b0;
             search_start <= 1'b0;
-            lost_set     <= loss;
+            lost_set     <= 1'b0;
 
             if (timer != 0)
                 timer <= timer - 1'b1;
 
             if (restart) begin
-                state      <= OFF;
-                timer      <= 9'(OFF_CYCLES - 1);
-                presetting <= 1'b0;
-                cal_fail   <= 1'b0;
-            end else if (loss) begin
-                // run mode searches again, band hold presets before closing the loop
-                if (mode == MODE_HOLD) begin
-                    state      <= TRACK;
-                    presetting <= 1'b1;
-                    timer      <= 9'(PRESET_CYCLES - 1);
-                end else begin
-                    state        <= BAND;
-                    search_start <= 1'b1;
-                end
+                state               <= OFF;
+                timer               <= 9'(OFF_CYCLES - 1);
+                track_timer         <= '0;
+                presetting          <= 1'b0;
+                locked_since_search <= 1'b0;
+                cal_fail            <= 1'b0;
             end else begin
                 case (state)
                     OFF:
@@ -141,18 +140,47 @@ module pll_sequencer #(
                                 state    <= FAIL;
                                 cal_fail <= 1'b1;
                             end else begin
-                                state      <= TRACK;
-                                presetting <= 1'b0;
+                                state       <= TRACK;
+                                presetting  <= 1'b0;
+                                track_timer <= 10'(TRACK_CYCLES - 1);
                             end
                         end
 
+                    // wide pulses and slips in TRACK only hold off qualification, and never
+                    // restart the timer, so a dead divider cannot keep the loop in TRACK
                     TRACK:
-                        if (presetting && timer == 0)
-                            presetting <= 1'b0;
-                        else if (!presetting && qualified)
-                            state <= LOCKED;
+                        if (presetting) begin
+                            if (timer == 0) begin
+                                presetting  <= 1'b0;
+                                track_timer <= 10'(TRACK_CYCLES - 1);
+                            end
+                        end else if (qualified) begin
+                            state               <= LOCKED;
+                            locked_since_search <= 1'b1;
+                        end else if (track_timer != 0) begin
+                            track_timer <= track_timer - 1'b1;
+                        end else begin
+                            // band hold presets its own code again and never searches
+                            lost_set <= 1'b1;
+                            if (mode == MODE_HOLD) begin
+                                presetting <= 1'b1;
+                                timer      <= 9'(PRESET_CYCLES - 1);
+                            end else if (locked_since_search) begin
+                                state               <= BAND;
+                                search_start        <= 1'b1;
+                                locked_since_search <= 1'b0;
+                            end else begin
+                                state    <= FAIL;
+                                cal_fail <= 1'b1;
+                            end
+                        end
 
-                    LOCKED: ;
+                    LOCKED:
+                        if (drop) begin
+                            state       <= TRACK;
+                            lost_set    <= 1'b1;
+                            track_timer <= 10'(TRACK_CYCLES - 1);
+                        end
 
                     default: ;
                 endcase

@@ -578,6 +578,9 @@ class Plant:
         self.wide = 0
         self.levels = {"fb_clk": 0, "cnt_clk": 0, "amp_ok": 0, "wide_pulse": 0}
         self.amp_target = 0
+        # tank drift as a factor on the oscillator's frequency, for the logic's loss-of-lock cases
+        self.frequency_shift = 1.0
+        self.unshifted_factor = self.core.frequency_factor
 
     @property
     def phase_error(self):
@@ -595,6 +598,13 @@ class Plant:
     def time(self):
         return self.core.time
 
+    def stop_dividers(self):
+        """div16 stops where it stands: no feedback edge reaches the detector from here on, and fb_clk and
+        cnt_clk keep their levels."""
+        core = self.core
+        core.divider_edge = lambda count: None
+        core.generation += 1
+
     def cycle(self, band, amp, preset, pd):
         """advances one reference period (10 ns) with the logic's outputs held as given, and returns the
         events of that period as (seconds from the period's start, signal, level), time-sorted, for the
@@ -608,6 +618,7 @@ class Plant:
         # controls
         if band != core.band:
             core.set_band(band)
+        core.frequency_factor = self.unshifted_factor * self.frequency_shift
         if pd and core.running:
             core.stop_oscillator()
             for name in ("fb_clk", "cnt_clk"):

@@ -13,6 +13,10 @@ LOCK_LIMIT_S = 25e-6
 PRESET_PERIODS = 300
 KVCO_LAW = 60e6
 LANDING_LIMIT_V = 0.21
+TRACK_PERIODS = 1000
+DROP_CYCLES = 5
+MISSING_EDGE_SEEDS = (31, 32, 33, 34, 35, 36)
+RELOCK_LIMIT_S = 5e-6
 
 
 def nominal(**changes):
@@ -53,6 +57,44 @@ def search_finished():
 
 def frequency_off(frequency):
     return abs(frequency / 32 - 100e6) > 0.5e6
+
+
+def lock_off_frequency(row, start=0):
+    """Rows with lock high although the feedback was off frequency five periods before."""
+    return [index for index in range(max(start, DROP_CYCLES), len(row.lock))
+            if row.lock[index] and frequency_off(row.frequency[index - DROP_CYCLES])]
+
+
+def late_drops(row, start=0):
+    """Rows with lock still high five ref_clk edges after wide_pulse rose at the logic."""
+    # wide_pulse[index] reaches the pin at the start of period index + 1
+    return [index for index in range(start, len(row.lock) - DROP_CYCLES - 1)
+            if row.wide_pulse[index] and row.lock[index + DROP_CYCLES + 1]]
+
+
+def runs(levels, start=0):
+    """(first, end) index pairs of the runs of 1 in levels from start on."""
+    found = []
+    first = None
+    for index in range(start, len(levels)):
+        if levels[index] and first is None:
+            first = index
+        elif not levels[index] and first is not None:
+            found.append((first, index))
+            first = None
+    if first is not None:
+        found.append((first, len(levels)))
+    return found
+
+
+def last_rise(levels):
+    """Index where the final run of 1 starts, or None if levels ends at 0."""
+    if not levels or not levels[-1]:
+        return None
+    rise = len(levels) - 1
+    while rise > 0 and levels[rise - 1]:
+        rise -= 1
+    return rise
 
 
 @cocotb.test()
@@ -225,11 +267,13 @@ async def cal_fail_above_code_31(dut):
 
 @cocotb.test()
 async def reference_stops(dut):
-    """The reference stopping in lock clears lock and sets lost from fb_clk (DR5)."""
+    """The reference stopping in lock clears lock and sets lost from fb_clk, and once it is back run mode
+    tracks in the same band with no search (DR5)."""
     harness = await start(dut, seed=19)
     await harness.run(START_PERIODS, until=lambda now: now["lock"])
     assert harness.record.lock[-1] == 1, "no lock before the reference stopped"
     await harness.run(50)
+    band = harness.record.band[-1]
 
     harness.plant.reference_on = False
     await harness.run(15)
@@ -238,14 +282,16 @@ async def reference_stops(dut):
     await harness.run(100)
     assert not any(row.lock[-100:]) and all(row.lost[-100:])
 
-    # run mode searches again once the reference is back, and lost stays in STATUS
+    # the watchdog's loss returns to TRACK in the same band, and lost stays in STATUS
+    mark = len(row.lock)
     harness.plant.reference_on = True
     await harness.run(20)
     status = await harness.read(STATUS)
     assert status & 0x03 == 0x02, "lost not kept in STATUS"
-    assert status >> 4 & 7 == 3, "run mode did not return to BAND"
-    await harness.run(START_PERIODS, until=lambda now: now["lock"])
-    assert harness.record.lock[-1] == 1, "no lock after the reference came back"
+    assert status >> 4 & 7 == 4, f"state {status >> 4 & 7} after the reference came back, not TRACK"
+    await harness.run(TRACK_PERIODS, until=lambda now: now["lock"])
+    assert row.lock[-1] == 1, "no lock within 10 us of the reference coming back"
+    assert set(row.band[mark:]) == {band} and not any(row.preset[mark:]), "the band was searched again"
 
 
 @cocotb.test()
@@ -391,3 +437,175 @@ async def band_boundary_sweep(dut):
                   worst[3], worst[0], worst[1] / 1e6, worst[2])
     dut._log.info("results above the lower code: %d of %d", sum(o[2] == o[0] + 1 for o in outcomes), len(outcomes))
     assert not misses, f"boundary misses (lower code, offset, result, landing V): {misses}"
+
+
+@cocotb.test()
+async def missing_reference_edge(dut):
+    """One reference edge missing in lock, over six seeded start phases and window positions: lock is back
+    within 5 us of the missing edge in the same band, with no search and no cal_fail (DR15, DR20)."""
+    generator = np.random.default_rng(SEED + 1)
+    harness = None
+    misses = []
+    for seed in MISSING_EDGE_SEEDS:
+        plant = start_plant(nominal(), seed)
+        if harness is None:
+            harness = Harness(dut, plant)
+        else:
+            harness.use(plant)
+        await harness.reset()
+        await harness.run(START_PERIODS, until=lambda now: now["lock"])
+        row = harness.record
+        if not row.lock[-1]:
+            misses.append((seed, "no lock before the missing edge"))
+            continue
+        # a seeded wait moves the missing edge across the detector's windows
+        await harness.run(100 + int(generator.integers(64)))
+        band = row.band[-1]
+        mark = len(row.lock)
+        harness.plant.reference_on = False
+        await harness.run(1)
+        harness.plant.reference_on = True
+        await harness.run(700)
+
+        edge = row.time[mark]
+        rise = last_rise(row.lock[mark:])
+        fall = row.lock[mark:].index(0) if 0 in row.lock[mark:] else None
+        relock = None if rise is None else row.time[mark + rise] - edge
+        errors = np.abs(row.phase_error[mark:])
+        outside = np.flatnonzero(errors > 100e-12)
+        settled = 0 if outside.size == 0 else outside[-1] + 1
+        dut._log.info("seed %d: lock fell %s periods after the missing edge, back after %s us, worst phase "
+                      "error %.0f ps, inside 100 ps from %s us, band %d", seed, fall,
+                      "-" if relock is None else f"{relock * 1e6:.2f}", errors.max() * 1e12,
+                      f"{settled * 1e-2:.2f}" if settled < len(errors) else "-", row.band[-1])
+        if relock is None or relock > RELOCK_LIMIT_S:
+            misses.append((seed, f"lock back after {relock} s"))
+        if set(row.band[mark:]) != {band} or any(row.preset[mark:]):
+            misses.append((seed, f"band search, bands {sorted(set(row.band[mark:]))}"))
+        if any(row.cal_fail[mark:]):
+            misses.append((seed, "cal_fail"))
+        if late_drops(row, mark):
+            misses.append((seed, "lock held after a wide pulse"))
+    assert not misses, f"missing-edge misses (seed, what): {misses}"
+
+
+@cocotb.test()
+async def dividers_stop_in_lock(dut):
+    """fb_clk and cnt_clk stop in lock: lock falls, TRACK times out once after 10 us, the search with a dead
+    counter ends at code 31 and cal_fail sets (DR17)."""
+    harness = await start(dut, seed=25)
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    row = harness.record
+    assert row.lock[-1] == 1, "no lock before the dividers stopped"
+    await harness.run(50)
+    mark = len(row.lock)
+
+    harness.plant.stop_dividers()
+    finished = await harness.run(TRACK_PERIODS + 1600, until=lambda now: now["cal_fail"])
+    assert finished is not None, f"no cal_fail {len(row.lock) - mark} periods after the dividers stopped"
+
+    fall = row.lock[mark:].index(0)
+    searches = runs(row.preset, mark)
+    assert not any(row.lock[mark + fall:]), "lock asserted again with the dividers stopped"
+    assert not late_drops(row, mark), "lock held after a wide pulse"
+    assert len(searches) == 1, f"{len(searches)} preset runs after the stop"
+    track = searches[0][0] - (mark + fall)
+    assert abs(track - TRACK_PERIODS) <= 3, f"{track} periods in TRACK before the search"
+    dut._log.info("lock fell %d periods after the stop, %d periods in TRACK, cal_fail %d periods after "
+                  "the stop", fall, track, finished)
+    assert await harness.read(BAND_RESULT) == 31
+    assert (await harness.read(STATUS)) == 0x66
+
+
+@cocotb.test()
+async def held_band_timeout(dut):
+    """Band hold with the nearest code below the target that cannot reach it: every 10 us in TRACK ends in
+    lost and a new preset of the same code, the band never moves and lock never asserts (DR16, DR18)."""
+    parameters = nominal()
+    code = unreachable_band(parameters, -1)
+    harness = await start(dut, parameters, seed=26, band=code, mode=HOLD)
+    await harness.run(1600, until=lambda now: now["lost"])
+    row = harness.record
+    assert row.lost[-1] == 1, "lost never set"
+    await harness.write(STATUS, 0x02)
+    await harness.run(1600)
+
+    assert not any(row.lock), "lock asserted with the wrong band held"
+    assert {band for band, pd in zip(row.band, row.pd) if not pd} == {code}, "the band moved"
+    presets = runs(row.preset)
+    assert len(presets) >= 3, f"preset runs {presets}"
+    for (_, end), (first, _) in zip(presets, presets[1:]):
+        assert abs(first - end - TRACK_PERIODS) <= 3, f"{first - end} periods in TRACK between presets"
+    for first, end in presets[1:3]:
+        assert end - first >= PRESET_PERIODS - 5, f"a preset of {end - first} periods"
+    # lost, cleared after the first timeout, sets again at the second
+    cleared = runs(row.lost)
+    assert len(cleared) == 2 and abs(cleared[1][0] - presets[2][0]) <= 2, f"lost runs {cleared}"
+    status = await harness.read(STATUS)
+    assert status & 0x07 == 0x02 and status >> 4 & 7 == 4, f"STATUS {status:#x}"
+
+
+@cocotb.test()
+async def band_counts_but_cannot_hold(dut):
+    """A bank of wide steps and a narrow varactor puts the target midway between codes 15 and 16, 14 MHz
+    (4.6 counts) from each: the search accepts one, the loop cannot reach the target, and 10 us of TRACK
+    end in cal_fail with no second search (DR19)."""
+    base = nominal()
+    stretch = 1.6
+    unit = base.bit_capacitance[0]
+    wide_steps = dict(bit_capacitance=base.bit_capacitance * stretch,
+                      fixed_capacitance=base.fixed_capacitance - 15 * (stretch - 1) * unit,
+                      varactor_span=base.varactor_span / 20)
+    unscaled = nominal(**wide_steps)
+    middle = 0.5 * (unscaled.band_frequency(15, unscaled.vmid) + unscaled.band_frequency(16, unscaled.vmid))
+    parameters = nominal(**wide_steps, frequency_scale=TARGET_HZ / middle)
+    assert parameters.lock_voltage(15) is None and parameters.lock_voltage(16) is None
+
+    harness = await start(dut, parameters, seed=27)
+    finished = await harness.run(START_PERIODS + TRACK_PERIODS, until=lambda now: now["cal_fail"])
+    row = harness.record
+    assert finished is not None, "no cal_fail"
+    code = await harness.read(BAND_RESULT)
+    assert code in (15, 16), f"search result {code}"
+    assert not any(row.lock), "lock asserted in a band that cannot reach the target"
+    presets = runs(row.preset)
+    assert len(presets) == 1, f"preset runs {presets}"
+    track = len(row.lock) - 1 - presets[0][1]
+    assert abs(track - TRACK_PERIODS) <= 3, f"{track} periods in TRACK"
+    assert (await harness.read(STATUS)) == 0x66
+
+
+@cocotb.test()
+async def lock_drops_off_frequency(dut):
+    """The tank drifts up by 3 % in 10 us after lock, past the band's reach: lock falls before the feedback
+    leaves 0.5 MHz of its target (five periods allowed), TRACK holds the band for 10 us, and run mode
+    then searches again and locks in a new band (DR16)."""
+    parameters = nominal()
+    harness = await start(dut, parameters, seed=28)
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    row = harness.record
+    assert row.lock[-1] == 1, "no lock before the drift"
+    band = row.band[-1]
+    mark = len(row.lock)
+
+    for step in range(TRACK_PERIODS):
+        harness.plant.frequency_shift = 1 + 0.03 * (step + 1) / TRACK_PERIODS
+        await harness.period()
+    await harness.run(3000, until=lambda now: now["lock"])
+
+    assert not lock_off_frequency(row), "lock while the feedback is off frequency"
+    assert not late_drops(row), "lock held after a wide pulse"
+    fall = mark + row.lock[mark:].index(0)
+    left = next(index for index in range(mark, len(row.lock)) if frequency_off(row.frequency[index]))
+    searches = runs(row.preset, mark)
+    assert len(searches) == 1, f"preset runs {searches}"
+    assert set(row.band[mark:searches[0][0]]) == {band}, "the band moved before the search"
+    track = searches[0][0] - fall
+    assert abs(track - TRACK_PERIODS) <= 3, f"{track} periods in TRACK before the search"
+    assert row.lost[searches[0][0]] == 1
+    dut._log.info("lock fell %d periods into the drift, %d periods before the feedback left 0.5 MHz; "
+                  "band %d, then %d", fall - mark, left - fall, band, row.band[-1])
+
+    shifted = nominal(frequency_scale=1.03)
+    assert row.lock[-1] == 1 and row.band[-1] == nearest_band(shifted), f"band {row.band[-1]} after the drift"
+    assert not frequency_off(row.frequency[-1])

@@ -40,6 +40,8 @@ class Record:
     vctrl: list = field(default_factory=list)
     phase_error: list = field(default_factory=list)
     frequency: list = field(default_factory=list)
+    # the level that wide_pulse takes at the start of the next period
+    wide_pulse: list = field(default_factory=list)
 
 
 class Harness:
@@ -76,6 +78,7 @@ class Harness:
         row.vctrl.append(plant.vctrl)
         row.phase_error.append(plant.phase_error)
         row.frequency.append(plant.frequency)
+        row.wide_pulse.append(plant.wide)
 
         # register port inputs change at mid-period, away from the rising edge
         timeline = [(PERIOD_PS // 2, handle, value) for handle, value in self.pending]

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-// counts the output bits that are ever x or z over 400 reference cycles after reset
+// counts the output bits that are ever x or z after reset. fb_clk runs at the reference
+// and cnt_clk at twice it, so the search ends at code 0 in range and the run goes on
+// through TRACK, LOCKED and one wide pulse back to TRACK.
 module reset_tb;
     logic       ref_clk = 1'b0;
     logic       fb_clk = 1'b0;
@@ -41,7 +43,7 @@ module reset_tb;
         repeat (20) @(posedge ref_clk);
         #1 rst_n = 1'b1;
 
-        repeat (400) begin
+        for (int cycle = 0; cycle < 2800; cycle++) begin
             @(posedge ref_clk);
             #1;
             for (int i = 0; i < $bits(outputs); i++)
@@ -49,6 +51,7 @@ module reset_tb;
                     unknown[i] = 1'b1;
             reg_addr = reg_addr == 4'd7 ? 4'd0 : reg_addr + 1'b1;
             amp_ok = amp >= 4'd6;
+            wide_pulse = cycle == 2500;
         end
 
         unknown_bits = 0;
