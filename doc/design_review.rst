@@ -34,12 +34,12 @@ First review
      - serious
      - A 32-cycle count accepts 3 to 6 % of frequency error, so in band hold with a code two bands off the loop slips a cycle each microsecond while ``lock`` sets and ``lost`` never does.
      - Lock and loss of lock read cycle slips from the running difference of counted feedback and reference cycles.
-     - ``logic`` bench cases ``band_hold_wrong`` (code 20 held with the feedback near 100.46 MHz: ``lost`` sets, ``lock`` never asserts, and preset runs again before TRACK), ``no_lock_off_frequency`` and ``startup_lock``, rows logic_failures and logic_cases.
+     - ``logic`` bench cases ``band_hold_wrong`` (code 20 held with the feedback near 100.46 MHz: ``lost`` sets at the end of the 10 µs TRACK timer, ``lock`` never asserts, and preset runs again before TRACK), ``no_lock_off_frequency`` and ``startup_lock``, rows logic_failures and logic_cases. The running difference has since given way to the window test of DR15, and the timer of DR16 now catches the wrong held band.
    * - DR5
      - serious
      - When the reference stops in lock the logic's clock stops too, so ``lock`` stays set while the output runs off frequency.
      - A watchdog on ``fb_clk`` clears ``lock`` and sets ``lost`` after eight feedback cycles with no reference edge.
-     - ``logic`` bench cases ``reference_stops`` (``lock`` falls and ``lost`` rises within 150 ns, ``lost`` stays in STATUS, and run mode searches again) and ``reset_without_reference`` (reset clears both with no ``ref_clk`` edge). The logic fault ``tests/faults/logic_watchdog_clock.patch`` clocks the watchdog from ``ref_clk``, and both cases catch it.
+     - ``logic`` bench cases ``reference_stops`` (``lock`` falls and ``lost`` rises within 150 ns, ``lost`` stays in STATUS, and once the reference is back run mode returns to TRACK and locks again in the same band with no search) and ``reset_without_reference`` (reset clears both with no ``ref_clk`` edge). The logic fault ``tests/faults/logic_watchdog_clock.patch`` clocks the watchdog from ``ref_clk``, and both cases catch it.
    * - DR6
      - moderate
      - The kit's ``dfrtp`` has an active-low RESET_B, so an AND of up and dn into it holds both flops clear and the pump never acts.
@@ -134,3 +134,48 @@ After the first loop was measured the plan moved to a 5-bit bank, a preset volta
      - A ``wide_pulse`` threshold of about 1 ns equalled the 1.0 ns overlap that the old budget allowed at ss_hot, so every locked cycle there would be flagged and ``lock`` would never set.
      - The threshold comes from a replica of the reset path plus margin and stays above twice the slowest measured overlap.
      - ``pfd_cp`` bench figures of the threshold, of ``wide_pulse`` at lock and at a 2 ns offset each way, at every corner. With five flip-flops a side the least margin of the threshold over twice the overlap is 0.14 ns, at ss_cold (``doc/failures/pfd-five-flops.md``).
+
+Review of the lock-detection change
+-----------------------------------
+
+A case closed around the project's own model showed that one missing reference edge in lock cost a whole band search (DR15). The plan moved to a window-by-window slip test with ``wide_pulse`` dropping ``lock``, and the change was read again for faults at limits, errors and mode changes. Each finding was fixed in the plan and in ``pll_ctrl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR15
+     - serious
+     - The logic runs from ``ref_clk``, so it misses a missing reference edge too, and the running difference of feedback and reference counts keeps the one-count shift for good. The loop's phase recovers quickly, but the next read that comes one count late shows a slip and run mode repeats the band search.
+     - Each 32-cycle window is compared on its own, starting from the read that ended the window before. In LOCKED a ``wide_pulse``, a slip or the watchdog clears ``lock`` within five reference cycles, sets ``lost`` and returns to TRACK in the same band with no preset and no search.
+     - ``logic`` bench case ``missing_reference_edge``: at six fixed seeds ``lock`` is back within 5 µs of the missing edge in the same band, with no preset, no ``cal_fail``, and ``lock`` low five ``ref_clk`` edges after any ``wide_pulse``. ``doc/failures/logic-running-slip-difference.md`` gives the case's figures before and after the change.
+   * - DR16
+     - serious
+     - A window test cannot see an offset below about 50 MHz at the oscillator. A held band that cannot reach the target rails vctrl and gives a feedback near 101 MHz whose window differences are mostly zero, so ``lost`` never sets.
+     - A TRACK that does not qualify within 10 µs sets ``lost``. The window test is kept for gross offsets, because a smaller offset builds a phase error above the ``wide_pulse`` threshold long before it slips.
+     - ``logic`` bench cases ``held_band_timeout`` (``lost`` sets after every 10 µs of TRACK), ``lock_drops_off_frequency`` (the tank drifts up by 3 % after lock, ``lock`` must be low five periods after the feedback leaves 100 MHz by more than 0.5 MHz, and run mode searches again after 10 µs of TRACK and locks in a new band), ``band_hold_wrong`` and ``no_lock_off_frequency``.
+   * - DR17
+     - serious
+     - If a slip on re-entry to TRACK restarted the timer, a divider that stops in LOCKED, with a difference of −32 in every window, would keep the loop in TRACK for ever with no search and no ``cal_fail``.
+     - One timer, started on entry to TRACK from BAND or LOCKED and at the end of a preset. Wide pulses and slips in TRACK hold off qualification and never restart it.
+     - ``logic`` bench case ``dividers_stop_in_lock`` (``Plant.stop_dividers``): ``lock`` falls, TRACK lasts 1000 periods, the one search with a dead counter ends at code 31, and STATUS reads ``cal_fail``, ``lost`` and FAIL.
+   * - DR18
+     - serious
+     - In band hold with a code that cannot reach the target, a timeout that searched would land on another code and set ``lock`` against the held BAND register.
+     - In band hold a timeout sets ``lost`` and presets the held code again. Only run mode searches.
+     - ``logic`` bench case ``held_band_timeout``: the band output keeps the held code, preset runs again after every 1000 periods of TRACK, ``lost`` sets again after it is cleared, and ``lock`` never asserts.
+   * - DR19
+     - serious
+     - A band that the search accepts with its count inside the tolerance, but that the loop cannot hold (at 125 °C, for example), would make run mode repeat TRACK and BAND for ever with no flag.
+     - A timeout in a TRACK entered straight from BAND, with no LOCKED since that search, goes to FAIL with ``cal_fail``. Mode writes, power-down, restart and reset clear the timer and the record of a LOCKED since the search.
+     - ``logic`` bench case ``band_counts_but_cannot_hold``: bank steps 1.6 times the nominal and a varactor of a twentieth of the nominal span put the target midway between codes 15 and 16, about 14 MHz (4.6 counts) from each. One search, 1000 periods of TRACK and FAIL with ``cal_fail`` follow, and ``lock`` never asserts.
+   * - DR20
+     - moderate
+     - With a slip at a difference of two, a missing edge in the same window as a late read gives two, so the outcome of a missing edge depended on the start phase.
+     - A slip is a difference of three or more, or the same non-zero sign in three windows running.
+     - ``logic`` bench case ``missing_reference_edge``, whose six seeds also wait a seeded 100 to 163 periods in lock, so the missing edge falls at different places in the 32-cycle windows.

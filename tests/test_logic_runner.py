@@ -61,6 +61,9 @@ def test_case_names():
     names = bench.case_names("cases")
     assert len(names) >= 8 and len(set(names)) == len(names)
     assert {"startup_lock", "band_hold_wrong", "reference_stops", "band_boundary_sweep"} <= set(names)
+    # the lock-detection findings DR15 to DR20
+    assert {"missing_reference_edge", "dividers_stop_in_lock", "held_band_timeout", "band_counts_but_cannot_hold",
+            "lock_drops_off_frequency"} <= set(names)
 
 
 def record(locks, errors):

@@ -473,11 +473,12 @@ async def missing_reference_edge(dut):
         relock = None if rise is None else row.time[mark + rise] - edge
         errors = np.abs(row.phase_error[mark:])
         outside = np.flatnonzero(errors > 100e-12)
-        settled = 0 if outside.size == 0 else outside[-1] + 1
+        settled = mark if outside.size == 0 else mark + outside[-1] + 1
+        settled = None if settled == len(row.time) else row.time[settled] - edge
         dut._log.info("seed %d: lock fell %s periods after the missing edge, back after %s us, worst phase "
                       "error %.0f ps, inside 100 ps from %s us, band %d", seed, fall,
                       "-" if relock is None else f"{relock * 1e6:.2f}", errors.max() * 1e12,
-                      f"{settled * 1e-2:.2f}" if settled < len(errors) else "-", row.band[-1])
+                      "-" if settled is None else f"{settled * 1e6:.2f}", row.band[-1])
         if relock is None or relock > RELOCK_LIMIT_S:
             misses.append((seed, f"lock back after {relock} s"))
         if set(row.band[mark:]) != {band} or any(row.preset[mark:]):
@@ -577,9 +578,9 @@ async def band_counts_but_cannot_hold(dut):
 
 @cocotb.test()
 async def lock_drops_off_frequency(dut):
-    """The tank drifts up by 3 % in 10 us after lock, past the band's reach: lock falls before the feedback
-    leaves 0.5 MHz of its target (five periods allowed), TRACK holds the band for 10 us, and run mode
-    then searches again and locks in a new band (DR16)."""
+    """The tank drifts up by 3 % in 10 us after lock, past the band's reach: lock falls no later than five
+    periods after the feedback moves more than 0.5 MHz from 100 MHz, TRACK holds the band for 10 us, and
+    run mode then searches again and locks in a new band (DR16)."""
     parameters = nominal()
     harness = await start(dut, parameters, seed=28)
     await harness.run(START_PERIODS, until=lambda now: now["lock"])
