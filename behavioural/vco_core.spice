@@ -1,6 +1,6 @@
 * behavioural oscillator: sine tank voltages whose excess phase integrates the tuning law
 
-.subckt vco_core vdda vss outp outn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd
+.subckt vco_core vdda vss outp outn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd settle
 .param f_code0=2.893e9 f_step=16.3e6 kvco=80e6 v_mid=0.9 swing=0.5 common=0.9
 
 * excess frequency over 3.2 GHz in MHz, then phase in cycles

@@ -18,7 +18,7 @@ vamp2 amp2 0 0
 vamp3 amp3 0 {vdd}
 
 xbias vdda 0 pd ib 0 0 0 0 vmid bias
-xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd vco_core
+xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd 0 vco_core
 xcoil tankp tankn 0 coil
 cw_tankp tankp 0 6f
 cw_tankn tankn 0 6f

@@ -85,6 +85,9 @@ def main():
     print(f"ripple_100mhz_uv = {ripple * 1e6:.4f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"lock_time_us = {outcome['lock_time_us']:.3f}")
+    print(f"tail_pushing_mhz_per_ma = {sources.notes['tail_pushing'] / 1e9:.3f}")
+    print(f"tail_noise_10khz_pa_rthz = {sources.notes['tail_noise_10khz'] * 1e12:.1f}")
+    print(f"tail_noise_1mhz_pa_rthz = {sources.notes['tail_noise_1mhz'] * 1e12:.1f}")
     for name, value in result.by_source.items():
         print(f"jitter_{name}_ps_estimate = {value:.4f}")
     print(f"jitter_ps = {result.total_ps:.4f}")

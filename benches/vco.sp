@@ -8,6 +8,8 @@ vdda vdda 0 {vdd}
 vfix vfix 0 {vdd}
 iib vfix ib pwl(0 {ibstart} 1n 100u)
 vpd pd 0 0
+* gate filter bypassed, as under preset while the logic starts the core and trims its amplitude
+vsettle settle 0 {vdd}
 vctrl vctrl 0 0.9
 vband0 band0 0 0
 vband1 band1 0 0
@@ -19,7 +21,7 @@ vamp1 amp1 0 {vdd*(floor(acode/2) - 2*floor(acode/4))}
 vamp2 amp2 0 {vdd*(floor(acode/4) - 2*floor(acode/8))}
 vamp3 amp3 0 {vdd*floor(acode/8)}
 
-xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd vco_core
+xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd settle vco_core
 xcoil tankp tankn 0 coil
 
 * the 2 fF route imbalance is what starts the oscillator from the ib ramp
@@ -59,8 +61,9 @@ wrdata overhead.txt overhead
 alterparam ibstart = 0
 reset
 
-* start-up from a zero bias current at the reset code
-tran 1p 30n 0 6.25p
+* start-up from a zero bias current at the reset code; the 100 uA diode current charges the
+* tail gate line's 9 pF for about 60 ns before the core starts
+tran 1p 150n 0 6.25p
 let vd = v(tankp) - v(tankn)
 let cm = (v(tankp) + v(tankn))/2
 let power = -v(vdda)*i(vdda)

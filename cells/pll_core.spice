@@ -8,7 +8,7 @@
 xbias vdda vss pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias
 
 * tank
-xvco vdda vss tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core
+xvco vdda vss tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd preset vco_core
 xcoil tankp tankn vss coil
 xpeak vdda vss tankp tankn ib_cmp pd amp_ok peakdet
 

@@ -208,6 +208,8 @@ def test_groups_of_the_tank_devices():
     assert noise.group_of("m.xvco.xmp2.msky130_fd_pr__pfet_01v8") == "pairs"
     assert noise.group_of("m.xvco.xmt.msky130_fd_pr__nfet_01v8") == "tail"
     assert noise.group_of("m.xbias.xm3.msky130_fd_pr__nfet_01v8") == "tail"
+    assert noise.group_of("r.xvco.xrt.x0.rbody") == "tail"
+    assert noise.group_of("m.xvco.xmtb.msky130_fd_pr__nfet_01v8") == "tail"
     assert noise.group_of("r.xvco.xrg0p.r0") == "varactor_bias"
     assert noise.group_of("m.xvco.xms3.msky130_fd_pr__nfet_01v8") == "bank"
     assert noise.group_of("xcoil.rs") == "coil"

@@ -163,7 +163,7 @@ class Deck:
             lines += list(VCTRL_LOAD)
         lines += [
             "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
-            "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vco_core",
+            "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd 0 vco_core",
             "xcoil tankp tankn 0 coil",
             "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
             "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",

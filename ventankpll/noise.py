@@ -890,8 +890,10 @@ def sources_from_runs(run_dir, kicks, charge, kvco, vdd, f_ref=F_REF, pulse_widt
                  "detector": timing_noise(sigma * np.sqrt(DETECTOR_STAGES), f_ref),
                  "dividers": timing_noise(sigma * np.sqrt(DIVIDER_STAGES), f_ref)}
 
+    tail_spectrum = Spectrum(F_GRID, tail_current, "tail")
     notes = {"isf_rms": isf.rms, "isf_dc": isf.dc, "f_osc": 1 / isf.period, "stage_jitter_s": sigma,
-             "tail_pushing": tail_pushing}
+             "tail_pushing": tail_pushing, "tail_noise_10khz": float(np.sqrt(tail_spectrum(1e4))),
+             "tail_noise_1mhz": float(np.sqrt(tail_spectrum(1e6)))}
     return Sources(kvco=kvco, oscillator=oscillator, control=control, reference=reference, isf=isf, notes=notes)
 
 
@@ -948,6 +950,8 @@ def main(argv=None):
             print(line, file=sys.stderr)
         print(f"oscillator_1mhz_dbc_estimate = {dbc(sources.free_running(1e6)):.2f}")
         print(f"tail_pushing_mhz_per_ma = {sources.notes['tail_pushing'] / 1e9:.3f}")
+        print(f"tail_noise_10khz_pa_rthz = {sources.notes['tail_noise_10khz'] * 1e12:.1f}")
+        print(f"tail_noise_1mhz_pa_rthz = {sources.notes['tail_noise_1mhz'] * 1e12:.1f}")
         for name, value in result.by_source.items():
             print(f"jitter_{name}_ps_estimate = {value:.4f}")
         print(f"jitter_ps_estimate = {result.total_ps:.4f}")
