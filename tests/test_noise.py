@@ -375,3 +375,34 @@ def test_pump_noise_refuses_mismatched_or_empty_runs():
     silent = pump_plot(1e-18, 0.0, 0.0)
     with pytest.raises(MeasureError):
         noise.pump_noise(silent, silent, 0.03)
+
+
+def cycle_plot(densities):
+    """A noise plot at 1 and 10 kHz with the given device densities (V^2/Hz), one list per device."""
+    plot = {"frequency": np.array([1e3, 1e4])}
+    for device, values in densities.items():
+        plot[f"onoise_{device}"] = np.sqrt(np.asarray(values, dtype=float))
+    plot["onoise_spectrum"] = np.sqrt(sum(np.asarray(values, dtype=float) for values in densities.values()))
+    return plot
+
+
+def test_cycle_density_averages_each_device_in_amplitude():
+    grid = np.array([1e3, 1e4])
+    plots = [cycle_plot({"m.xvco.xmdt.m": [4.0, 1.0], "m.xvco.xmt.m": [1.0, 1.0], "m.xvco.xmn1.m": [9.0, 9.0]}),
+             cycle_plot({"m.xvco.xmdt.m": [0.0, 1.0], "m.xvco.xmt.m": [9.0, 1.0], "m.xvco.xmn1.m": [9.0, 9.0]})]
+    density = noise.cycle_group_density(plots, grid, "tail")
+    # (2 + 0)/2 and (1 + 3)/2 in amplitude at 1 kHz, then in power; the pairs stay out
+    assert density == pytest.approx([1.0 + 4.0, 1.0 + 1.0])
+    assert noise.cycle_group_density(plots[::-1], grid, "tail") == pytest.approx(density)
+
+
+def test_cycle_density_refuses_missing_or_mismatched_plots():
+    grid = np.array([1e3, 1e4])
+    with pytest.raises(MeasureError):
+        noise.cycle_group_density([], grid, "tail")
+    other = cycle_plot({"m.xvco.xmt.m": [1.0, 1.0]})
+    other["frequency"] = np.array([1e3, 2e4])
+    with pytest.raises(MeasureError):
+        noise.cycle_group_density([cycle_plot({"m.xvco.xmt.m": [1.0, 1.0]}), other], grid, "tail")
+    with pytest.raises(MeasureError):
+        noise.cycle_group_density([cycle_plot({"m.xvco.xmn1.m": [1.0, 1.0]})], grid, "tail")

@@ -442,7 +442,7 @@ def write_tank_noise_deck(deck, run_dir, name, band, amp, vctrl, bias_points, f_
 
     The tank nodes are held by sources, so the outputs are the short-circuit currents into
     them: sp - sn is i(tankp) - i(tankn) and sp - scm their sum, through noiseless CCVSs.
-    At the balanced mid point the sum is the whole tail current, so its noise is the tail's.
+    The sum is the whole tail current, so its noise at each point gives the tail's.
     """
     check_noise_cells(deck)
     lines = tank_fixture(deck, name, band, amp, vctrl)
@@ -464,11 +464,11 @@ def write_tank_noise_deck(deck, run_dir, name, band, amp, vctrl, bias_points, f_
     for index, (positive, negative) in enumerate(bias_points):
         lines += [f"alter vhp dc={positive:.5f}", f"alter vhn dc={negative:.5f}",
                   f"noise v(sp,sn) vnin lin 2 {FLICKER_AT:.4e} {f_vco:.6e} 1", "setplot noise1",
-                  f"write {name}_{index:02d}.raw", "destroy all"]
+                  f"write {name}_{index:02d}.raw", "destroy all",
+                  f"noise v(sp,scm) vnin dec 4 {FLICKER_AT:.4e} 1e8 1", "setplot noise1",
+                  f"write {name}_cm_{index:02d}.raw", "destroy all"]
     middle = np.mean(bias_points, axis=0).mean()
-    lines += [f"alter vhp dc={middle:.5f}", f"alter vhn dc={middle:.5f}",
-              f"noise v(sp,scm) vnin dec 4 {FLICKER_AT:.4e} 1e8 1", "setplot noise1",
-              f"write {name}_cm.raw", "destroy all"]
+    lines += [f"alter vhp dc={middle:.5f}", f"alter vhn dc={middle:.5f}"]
     for node in VARACTOR_GATES:
         file = f"{name}_{node}.raw"
         lines += [f"noise v(xvco.{node}) vnin dec 4 {FLICKER_AT:.4e} 1e8 1", "setplot noise1",
@@ -577,6 +577,35 @@ def group_density(plot, f_grid, group):
                 density[point] += white + flicker
     if not np.any(density > 0):
         raise MeasureError(f"the noise plot shows nothing from the {group} devices")
+    return Spectrum(frequencies, density, group)(f_grid)
+
+
+def cycle_group_density(plots, f_grid, group):
+    """Slow noise of one group of devices across the cycle, from a noise plot at each bias point, on f_grid.
+
+    A device's slow noise is one source at every point of the cycle, so its amplitude at the output
+    is averaged over the points before the devices are added in power. The held mid point alone
+    left the tail in triode at ss_cold, with a third of its current and a quarter of its gm.
+    """
+    if not plots:
+        raise MeasureError(f"no noise plots for the {group} devices")
+    frequencies = plots[0].get("frequency")
+    if frequencies is None:
+        raise MeasureError("a noise plot has no frequency")
+    for plot in plots[1:]:
+        if plot.get("frequency") is None or plot["frequency"].shape != frequencies.shape \
+                or not np.allclose(plot["frequency"], frequencies):
+            raise MeasureError("the noise plots of the cycle have different frequencies")
+    density = np.zeros(frequencies.size)
+    for point, frequency in enumerate(frequencies):
+        amplitude = {}
+        for plot in plots:
+            for device, (white, flicker) in device_noise(plot, frequency).items():
+                if group_of(device) == group:
+                    amplitude[device] = amplitude.get(device, 0.0) + np.sqrt(white + flicker) / len(plots)
+        density[point] = sum(value ** 2 for value in amplitude.values())
+    if not np.any(density > 0):
+        raise MeasureError(f"the noise plots show nothing from the {group} devices")
     return Spectrum(frequencies, density, group)(f_grid)
 
 
@@ -877,7 +906,8 @@ def sources_from_runs(run_dir, kicks, charge, kvco, vdd, f_ref=F_REF, pulse_widt
         held.append({device: (density, flicker.get(device, (0.0, 0.0))[1]) for device, (density, _) in white.items()})
     gates = [group_density(_only_plot(run_dir / f"tank_noise_{node}.raw"), F_GRID, "varactor_bias")
              for node in VARACTOR_GATES]
-    tail_current = group_density(_only_plot(run_dir / "tank_noise_cm.raw"), F_GRID, "tail")
+    tail_current = cycle_group_density([_only_plot(run_dir / f"tank_noise_cm_{index:02d}.raw")
+                                        for index in range(len(points))], F_GRID, "tail")
     tail_pushing = pushing(data["time"], data["v(tankp)"] - data["v(tankn)"], push_time(kicks),
                            PUSH_CURRENT)
     oscillator = oscillator_noise(isf, theta, points, held, gates, kvco, F_GRID, tail_pushing, tail_current)
