@@ -2,7 +2,8 @@
 """cocotb cases of pll_ctrl around the model, and the Icarus reset test.
 
 Run by signoff in $SIGNOFF_DIR, or by hand in build/logic. `startup` runs the RTL's
-start-up against a Plant built from a Parameters JSON file, for the model bench.
+start-up against a Plant built from a Parameters JSON file, for the model bench, and
+`search` runs it only until the band search ends, for the block measurements.
 """
 
 import argparse
@@ -145,10 +146,30 @@ def startup(parameters, work):
     return json.loads(result.read_text())
 
 
+def search(parameters, work):
+    """The RTL in run mode against the Plant of the parameters file, from reset until preset falls after the
+    band search or cal_fail rises. Returns a dict with band_code, cal_fail and end_us (from reset release)."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    result = work / "search.json"
+    result.unlink(missing_ok=True)
+    results_xml = run_cocotb(work, "search_case", {"SEARCH_PARAMETERS": str(Path(parameters).resolve()),
+                                                   "SEARCH_RESULT": str(result.resolve())})
+    results, _ = case_results(results_xml, ["search"])
+    if not results["search"] or not result.exists():
+        raise BenchError(f"the band search run failed, see {work / 'search_case.log'}")
+    outcome = json.loads(result.read_text())
+    if not outcome["ended"]:
+        raise BenchError(f"the band search had not ended after {outcome['periods']} reference periods")
+    if not outcome["preset_seen"] and not outcome["cal_fail"]:
+        raise BenchError("preset never rose, so no band search ran")
+    return outcome
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("action", nargs="?", default="bench", choices=("bench", "startup"))
-    parser.add_argument("--parameters", help="Parameters JSON file (startup)")
+    parser.add_argument("action", nargs="?", default="bench", choices=("bench", "startup", "search"))
+    parser.add_argument("--parameters", help="Parameters JSON file (startup, search)")
     parser.add_argument("--dir", help="work folder")
     parser.add_argument("--case", action="append", help="run only this case (by hand, repeatable)")
     args = parser.parse_args()
@@ -165,6 +186,13 @@ def main():
         print(f"band_code = {outcome['band_code']}")
         print(f"amp_code = {outcome['amp_code']}")
         print(f"landed_vctrl_v = {outcome['landed_vctrl_v']:.4f}")
+    elif args.action == "search":
+        if not args.parameters or not args.dir:
+            parser.error("search needs --parameters and --dir")
+        outcome = search(args.parameters, args.dir)
+        print(f"band_code = {outcome['band_code']}")
+        print(f"cal_fail = {int(outcome['cal_fail'])}")
+        print(f"search_end_us = {outcome['end_us']:.3f}")
     else:
         work = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
         bench(work, args.case)

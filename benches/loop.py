@@ -50,7 +50,8 @@ def arguments():
                         help="comma-separated leaves of the transistor run replaced by their stand-ins")
     parser.add_argument("--start", choices=("settle", "lock"), default="settle",
                         help="start the transistor run from the settling run's end, or from the lock voltage")
-    parser.add_argument("--band", type=int, default=None, help="skip the band search and use this code")
+    parser.add_argument("--band", type=int, default=None,
+                        help="use this code in place of the band search's landing in the block measurements")
     parser.add_argument("--amp", type=int, default=8, help="amplitude trim code")
     parser.add_argument("--preroll-ns", type=float, default=80.0, help="preset time before the settling run starts")
     parser.add_argument("--run-dir", default=None)
@@ -82,16 +83,6 @@ class Progress:
         return watch
 
 
-class FittedBank(Tank):
-    """The bank as the block measurements fitted it, for the search rule of the control logic."""
-
-    def __init__(self, parameters):
-        self.parameters = parameters
-
-    def frequency(self, code, vctrl):
-        return self.parameters.band_frequency(code, vctrl)
-
-
 def main():
     behavioural = [name for name in args.behavioural.split(",") if name]
     corner = corner_from_environment()
@@ -108,13 +99,13 @@ def main():
     vmid = deck.vmid(args.amp)
     log(f"vmid {vmid:.4f} V")
 
-    # block measurements for the model and the stand-in's divider delay
+    # block measurements for the model and the stand-in's divider delay, and the band of the RTL's search
     log("block measurements")
-    parameters = blocks.measure_corner(deck, run_dir / "blocks", log)
+    parameters, table = blocks.measure_blocks(deck, run_dir / "blocks", log)
     log(f"divider delay {parameters.divider_delay * 1e12:.0f} ps")
 
-    # band search on the fitted bank at vmid, then short tank runs of that band around its lock voltage
-    band = FittedBank(parameters).search(vmid) if args.band is None else args.band
+    # short tank runs of the band around its lock voltage
+    band = table["search_band"] if args.band is None else args.band
     centre = parameters.lock_voltage(band)
     centre = vmid if centre is None else min(max(centre, LAW_SPAN), vdd - LAW_SPAN)
     tank = Tank(deck, args.amp, log)
@@ -328,7 +319,14 @@ def main():
     middles = np.concatenate([[first_middle], lock_ref + T_REF / 2])
     charge = settle.filter_charge(t, lock[c1_node], lock["v(xpll.vctrl)"], parameters.c1, parameters.c2,
                                   middles, CHARGE_WINDOW)
-    gain, balance = settle.correction_fit(lock_errors, np.diff(charge))
+    # a line through ten cycles near lock says little of the pump's gain (the pump bench measures that), so its
+    # slope and zero go to the log alone
+    try:
+        gain, balance = settle.correction_fit(lock_errors, np.diff(charge))
+        log(f"charge against phase error over the transistor run: {gain * 1e15 * 1e-12:.4f} fC/ps, zero at "
+            f"{balance * 1e12:.2f} ps")
+    except measure.MeasureError as failure:
+        log(f"no line through the charge against phase error: {failure}")
     np.savetxt(run_dir / "lock_phase_error.txt", np.column_stack([lock_ref, lock_errors, np.diff(charge)]),
                header="ref_edge_s phase_error_s charge_c (feedback minus reference, charge into the filter), "
                       "transistor run")
@@ -367,8 +365,6 @@ def main():
     print(f"osc_cycles_min = {counts.min()}")
     print(f"osc_cycles_max = {counts.max()}")
     print(f"fb_edge_ps = {fb_edge * 1e12:.1f}")
-    print(f"correction_fc_per_ps = {gain * 1e15 * 1e-12:.4f}")
-    print(f"balance_error_ps = {balance * 1e12:.2f}")
     print(f"power_mw = {measure.mean_power(t[inside], power[inside]) * 1e3:.3f}")
     print(f"clk_out_ghz = {measure.frequency(t[inside], lock['v(clk_out)'][inside], half) / 1e9:.4f}")
     print(f"lock_run_cpu_s = {lock_seconds:.0f}")

@@ -48,6 +48,12 @@ def main():
     landed = float(outcome["landed_vctrl_v"])
     log(f"start-up locked in band {band} at {landed:.4f} V after {outcome['lock_time_us']:.2f} us")
 
+    # the blocks were measured on the search's band, so a start-up in another band makes every figure unsound
+    searched = int(table["search_band"])
+    if band != searched:
+        raise model.ModelError(f"the start-up locked in band {band}, but the band search before the block "
+                               f"measurements landed in band {searched}")
+
     # linear loop at the landed lock voltage
     linear = model.LinearLoop.at(parameters, band, landed)
     kvco = parameters.kvco(band, landed)
@@ -69,6 +75,8 @@ def main():
 
     print(f"vmid_v = {parameters.vmid:.4f}")
     print(f"band_code = {band}")
+    print(f"search_band_code = {searched}")
+    print(f"detector_vctrl_v = {table['detector_vctrl_v']:.4f}")
     print(f"amp_code = {outcome['amp_code']}")
     print(f"lock_voltage_v = {landed:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")

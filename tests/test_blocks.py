@@ -1,11 +1,14 @@
+import importlib.util
+
 import numpy as np
 import pytest
 
 from ventankpll import measure
 from ventankpll.blocks import (FREQUENCY_START, TANK_STOP, BlockError, amp_ok_code, cycle_charges, detector_timing,
-                               divider_delay, fit_filter, fit_tuning, join_sweeps, pump_balance, pump_curves,
-                               search_band, sweep_segments, switching_charges, tank_figures)
+                               divider_delay, fit_filter, fit_tuning, join_sweeps, nearest_at_vmid, pump_balance,
+                               pump_curves, rtl_search, sweep_segments, switching_charges, tank_figures)
 from ventankpll.model import Parameters
+from ventankpll.spice import ROOT
 
 
 # filter
@@ -79,13 +82,69 @@ def test_tuning_fit_refuses_too_few_points():
         fit_tuning(law_points(truth, offsets=(0.2,)), truth.vdd)
 
 
-def test_search_brackets_the_target():
+# band search: the varactor band from the vmid points, the landing from the RTL
+
+def bank_points(parameters, codes=(0, 1, 2, 4, 8, 16, 31)):
+    return [(code, parameters.vmid, parameters.band_frequency(code, parameters.vmid)) for code in codes]
+
+
+def nearest(parameters):
+    errors = {code: abs(parameters.band_frequency(code, parameters.vmid) - 3.2e9) for code in range(32)}
+    return min(errors, key=errors.get)
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.012, 0.985])
+def test_varactor_band_is_the_nearest_code(scale):
+    truth = Parameters.nominal(frequency_scale=scale)
+    assert nearest_at_vmid(bank_points(truth)) == nearest(truth)
+
+
+def test_varactor_band_needs_every_bit():
     truth = Parameters.nominal()
-    assert search_band(lambda band: truth.band_frequency(band, truth.vmid)) == 16
+    with pytest.raises(BlockError):
+        nearest_at_vmid(bank_points(truth, codes=(0, 1, 2, 4, 8)))
+    with pytest.raises(BlockError):
+        nearest_at_vmid(bank_points(truth, codes=(0, 3, 4, 7, 8, 16, 31)))
+
+
+@pytest.mark.parametrize("code16, landing", [
+    # code 16 is 3 MHz high and code 15 about 16 MHz low, so code 16 is nearer; then 15 MHz high against 4 MHz low
+    (3.2e9, 16), (3.203e9, 16), (3.215e9, 15),
+])
+def test_rtl_search_lands_on_the_nearer_code(tmp_path, code16, landing):
+    outcome = rtl_search(Parameters.nominal(frequency_scale=code16 / 3.2e9), tmp_path)
+    assert (outcome["band_code"], outcome["cal_fail"]) == (landing, False)
+
+
+def test_rtl_search_on_a_shifted_bank(tmp_path):
     shifted = Parameters.nominal(frequency_scale=1.012)
-    code = search_band(lambda band: shifted.band_frequency(band, shifted.vmid))
-    errors = {c: abs(shifted.band_frequency(c, shifted.vmid) - 3.2e9) for c in range(32)}
-    assert code == min(errors, key=errors.get)
+    outcome = rtl_search(shifted, tmp_path)
+    assert (outcome["band_code"], outcome["cal_fail"]) == (nearest(shifted), False)
+    assert outcome["band_code"] != 16
+
+
+@pytest.mark.parametrize("scale, code", [
+    # code 31 below the target, then code 0 above it
+    (0.855, 31), (1.12, 0),
+])
+def test_rtl_search_out_of_range_fails(tmp_path, scale, code):
+    parameters = Parameters.nominal(frequency_scale=scale)
+    assert (parameters.band_frequency(31, parameters.vmid) < 3.2e9) == (code == 31)
+    assert (parameters.band_frequency(0, parameters.vmid) > 3.2e9) == (code == 0)
+    outcome = rtl_search(parameters, tmp_path)
+    assert (outcome["band_code"], outcome["cal_fail"]) == (code, True)
+
+
+def test_rtl_search_and_start_up_land_together(tmp_path):
+    # the same seed gives the search and the model bench's start-up the same start phase
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    logic = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(logic)
+    parameters = Parameters.nominal(frequency_scale=3.21e9 / 3.2e9, divider_delay=0.43e-9)
+    search = rtl_search(parameters, tmp_path / "search")
+    startup = logic.startup(tmp_path / "search" / "search_parameters.json", tmp_path / "startup")
+    assert startup["locked"]
+    assert startup["band_code"] == search["band_code"]
 
 
 # pump

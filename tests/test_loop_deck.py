@@ -81,20 +81,6 @@ def bands(step=19e6, code16=3.203e9):
     return [code16 + (code - 16) * step for code in range(32)]
 
 
-def test_search_keeps_the_code_just_above_target():
-    # code 16 is 3 MHz high and code 15 is 16 MHz low: the nearer code 16 must win
-    assert TableTank(bands()).search(0.9) == 16
-
-
-def test_search_keeps_the_code_just_below_target():
-    assert TableTank(bands(code16=3.215e9)).search(0.9) == 15
-
-
-def test_search_at_the_ends():
-    assert TableTank(bands(code16=3.6e9)).search(0.9) == 0
-    assert TableTank(bands(code16=2.8e9)).search(0.9) == 31
-
-
 def test_lock_voltage_both_sides():
     tank = TableTank(bands(code16=3.216e9))
     voltage, slope = tank.lock_voltage(16, 0.9)

@@ -4,7 +4,7 @@ Every deck is written from an existing loopdeck.Deck, so the model and loop benc
 the corner's models, never each other's results.
 """
 
-import math
+import importlib.util
 from dataclasses import replace
 from pathlib import Path
 
@@ -14,7 +14,7 @@ from scipy.optimize import least_squares
 from ventankpll import measure
 from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, T_REF, VCTRL_LOAD, child_cpu, reference_pwl
 from ventankpll.model import Parameters
-from ventankpll.spice import SimulationError, run_ngspice
+from ventankpll.spice import ROOT, SimulationError, run_ngspice
 
 INDUCTANCE = 2e-9
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
@@ -511,15 +511,38 @@ def fit_tuning(points, vdd, inductance=INDUCTANCE):
     return fields, error
 
 
-def search_band(frequency_at_vmid):
-    """The band search's bracketing rule: highest code at or below the target, then the nearer of it and the
-    next code up."""
-    code = 0
-    for bit in reversed(range(BAND_BITS)):
-        if frequency_at_vmid(code | (1 << bit)) <= F_TARGET:
-            code |= 1 << bit
-    candidates = [code, min(code + 1, BAND_TOP)]
-    return min(candidates, key=lambda c: abs(frequency_at_vmid(c) - F_TARGET))
+def nearest_at_vmid(points):
+    """Code nearest the target at vmid on the bank fitted to the vmid points alone, with the bits adding in
+    capacitance. It only places the varactor points of the tuning fit; the band search is the RTL's."""
+    measured = {int(band): float(f) for band, _, f in points}
+    if len(measured) < BAND_BITS + 1:
+        raise BlockError(f"the bank needs at least {BAND_BITS + 1} codes at vmid, got {len(measured)}")
+    codes = np.array(sorted(measured))
+    off = np.array([[0.0 if (code >> bit) & 1 else 1.0 for bit in range(BAND_BITS)] for code in codes])
+    matrix = np.column_stack([np.ones(codes.size), off])
+    if np.linalg.matrix_rank(matrix) < BAND_BITS + 1:
+        raise BlockError("the codes at vmid do not tell every bit of the bank apart")
+    inverse = np.array([1 / measured[code] ** 2 for code in codes])
+    solution, *_ = np.linalg.lstsq(matrix, inverse, rcond=None)
+    every = np.array([[1.0] + [0.0 if (code >> bit) & 1 else 1.0 for bit in range(BAND_BITS)]
+                      for code in range(BAND_TOP + 1)]) @ solution
+    if np.any(every <= 0):
+        raise BlockError("the bank's steps add up to more than its capacitance")
+    return int(np.argmin(np.abs(1 / np.sqrt(every) - F_TARGET)))
+
+
+def rtl_search(parameters, directory):
+    """Band code where pll_ctrl's search lands against the model of the parameters, from the logic bench's
+    search action. Under preset only the bands at vmid move the count, so the law, vmid and the divider delay
+    are the parameters that matter."""
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    logic = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(logic)
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    path = directory / "search_parameters.json"
+    parameters.to_json(path)
+    return logic.search(path, directory)
 
 
 def amp_ok_code(amplitude, amp, trip=TRIP_AMPLITUDE):
@@ -580,27 +603,38 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
     vmid = pump["vmid"]
     log(f"vmid {vmid:.4f} V ({child_cpu() - before:.0f} s)")
 
-    # bank at vmid, then the band the search would land in across the window
+    # bank at vmid, and the varactor on the code nearest the target there
     tuning = Tuning(deck, directory, amp, log)
     for code in BANK_CODES:
         tuning.run(code, vmid)
-    bank_points = [(band, vctrl, f) for band, vctrl, f in tuning.points()]
-    bank = _bank_at_vmid(bank_points)
-    landing = search_band(bank)
-    log(f"search lands in band {landing}")
-    landed = tuning.run(landing, vmid, dividers=True)
+    near = nearest_at_vmid(tuning.points())
+    log(f"varactor points on band {near}")
+    nearby = tuning.run(near, vmid, dividers=True)
     for offset in VARACTOR_OFFSETS:
-        tuning.run(landing, vmid + offset)
+        tuning.run(near, vmid + offset)
     law, error = fit_tuning(tuning.points(), vdd)
     log(f"tuning law fits {len(tuning.points())} points within {error / 1e6:.2f} MHz")
     if error > FIT_LIMIT_MHZ * 1e6:
         raise BlockError(f"the tuning law misses a measured point by {error / 1e6:.2f} MHz")
 
-    # filter and detector, with the detector's pump held at the lock voltage of the band that the search picks on
-    # the fitted law. The landing above, from the bank's sum of single bits, is one band below the logic's at
-    # ss_hot and ff_hot, where the pump's charge is far from that at the logic's lock voltage.
-    fitted = Parameters.nominal(vdd=vdd, **law)
-    lock = fitted.lock_voltage(search_band(lambda code: fitted.band_frequency(code, vmid)))
+    # the RTL's search on the law, with the divider delay and amp code of the varactor band. The law is not
+    # refitted after the landing, so the model bench's start-up sees the same bands at vmid as this search.
+    before = child_cpu()
+    preliminary = Parameters.nominal(vdd=vdd, vmid=vmid, **law, divider_delay=tank_divider_delay(nearby, vdd),
+                                     amp_ok_code=landed_amp_code(nearby, amp))
+    search = rtl_search(preliminary, directory / "search")
+    band = int(search["band_code"])
+    if search["cal_fail"]:
+        raise BlockError(f"the band search ends in cal_fail at band {band}")
+    log(f"search lands in band {band} after {search['end_us']:.2f} us ({child_cpu() - before:.0f} s)")
+    landed = tuning.run(band, vmid, dividers=True)
+    miss = abs(preliminary.band_frequency(band, vmid) - landed["frequency"])
+    log(f"tuning law misses band {band} at vmid by {miss / 1e6:.2f} MHz")
+    if miss > FIT_LIMIT_MHZ * 1e6:
+        raise BlockError(f"the tuning law misses the landed band {band} at vmid by {miss / 1e6:.2f} MHz")
+
+    # filter and detector, with the detector's pump held at the landed band's lock voltage
+    lock = preliminary.lock_voltage(band)
     at = vmid if lock is None else lock
     before = child_cpu()
     blocks = measure_filter_detector(deck, directory, at)
@@ -611,14 +645,8 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
         f"offset, {blocks['charge_slope'] * 1e6:.1f} fC/ns, balance at {balance * 1e12:.1f} ps with a first moment "
         f"of {blocks['moment'] * 1e24:.3f} fC ns ({child_cpu() - before:.0f} s)")
 
-    data = landed["data"]
-    delay = divider_delay(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(d2p)"] - data["v(d2n)"],
-                          data["v(clk1g6)"], data["v(fb)"], vdd / 2)
-    code = amp_ok_code(landed["amplitude"], amp)
-    if landed["amp_ok"] and code > amp:
-        code = amp
-    if not landed["amp_ok"] and code <= amp:
-        code = amp + 1
+    delay = tank_divider_delay(landed, vdd)
+    code = landed_amp_code(landed, amp)
 
     parameters = Parameters(
         vdd=vdd, vctrl_points=pump["vctrl_points"], up_current=pump["up_current"],
@@ -640,29 +668,25 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
                  detector_vctrl_v=at, zero_charge_c=blocks["zero_charge"], charge_slope_a=blocks["charge_slope"],
                  balance_s=balance, moment_cs=blocks["moment"], reset_charge_c=parameters.reset_charge,
                  recovery_charge_c=parameters.recovery_charge,
-                 landing_band=landing, tuning_fit_error_hz=error, amplitude_v=landed["amplitude"],
+                 varactor_band=near, search_band=band, search_end_us=search["end_us"],
+                 search_divider_delay_s=preliminary.divider_delay, search_amp_ok_code=preliminary.amp_ok_code,
+                 tuning_fit_error_hz=error, landed_law_error_hz=miss, amplitude_v=landed["amplitude"],
                  amp_ok_at_amp=landed["amp_ok"], amp=amp, amp_ok_code=code,
-                 tank_points=[dict(band=band, vctrl=v, frequency=f) for band, v, f in tuning.points()])
+                 tank_points=[dict(band=code, vctrl=v, frequency=f) for code, v, f in tuning.points()])
     return parameters, table
 
 
-def measure_corner(deck, directory, log=None):
-    """The model's parameters at the deck's corner."""
-    return measure_blocks(deck, directory, log)[0]
+def tank_divider_delay(run, vdd):
+    data = run["data"]
+    return divider_delay(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(d2p)"] - data["v(d2n)"],
+                         data["v(clk1g6)"], data["v(fb)"], vdd / 2)
 
 
-def _bank_at_vmid(points):
-    """Frequency of any band at vmid from codes 0 and single bits, bits adding in capacitance."""
-    measured = {band: f for band, _, f in points}
-    for code in [0] + [1 << bit for bit in range(BAND_BITS)]:
-        if code not in measured:
-            raise BlockError(f"band {code} was not measured at vmid")
-    base = 1 / measured[0] ** 2
-    steps = [base - 1 / measured[1 << bit] ** 2 for bit in range(BAND_BITS)]
-
-    def frequency(band):
-        inverse = base - sum(step for bit, step in enumerate(steps) if (band >> bit) & 1)
-        if inverse <= 0:
-            raise BlockError("the bank's steps add up to more than its capacitance")
-        return 1 / math.sqrt(inverse)
-    return frequency
+def landed_amp_code(run, amp):
+    """amp_ok_code from a tank run at amp, held to what amp_ok itself said at that code."""
+    code = amp_ok_code(run["amplitude"], amp)
+    if run["amp_ok"] and code > amp:
+        code = amp
+    if not run["amp_ok"] and code <= amp:
+        code = amp + 1
+    return code
