@@ -3,6 +3,7 @@ pfd_cp: charge per reference cycle against phase offset
 * cycles 0 to 3 put fb 50 ps early, late, early and late, and cycle 0 only settles the pump
 * cycles 4 to 6 of the 0.9 V run put fb 2 ns late, on time and 2 ns early for wide_pulse
 * a mismatch sample stops after cycle 3, because the wide-pulse cycles run on the nominal circuit alone
+* the nominal circuit then runs four more cycles at 0.9 V, 20 ps either side of the balance of cycles 2 and 3
 .param o0=-50p o1=50p o2=-50p o3=50p o4=2n o5=0 o6=-2n
 vsampled sampled 0 {MC_MM_SWITCH}
 
@@ -92,7 +93,47 @@ while iv < 3
   tran 10p $&stop 0 200p
   let ifix = i(vfix)
   wrdata pfd_cp_{$&iv}.txt ifix v(up) v(dn) v(ref) v(fb) v(wide_pulse) v(xpfd.any_b) v(xpfd.wide_d)
+
+  * balance as a source offset, from the charges of cycles 2 and 3; meas prints them among the figures
+  if iv = 1 & sampled = 0
+    meas tran balance_q_early integ i(vfix) from=19n to=29n
+    meas tran balance_q_late integ i(vfix) from=29n to=39n
+    let centre = -50p - balance_q_early * 100p / (balance_q_late - balance_q_early)
+    set gain_centre = $&centre
+  end
   let iv = iv + 1
+end
+
+* gain cycles: balance, then 20 ps late, early and late
+if sampled = 0
+  alter vfix dc = 0.9
+  let vsup = @vdd[dc]
+  let centre = $gain_centre
+  let shift = vector(4)
+  let shift[0] = centre
+  let shift[1] = centre + 20p
+  let shift[2] = centre - 20p
+  let shift[3] = centre + 20p
+  let wave = vector(34)
+  let wave[1] = vsup
+  let k = 0
+  while k < 4
+    let j = 2 + 8 * k
+    let at = 2n + 10n * k + shift[k]
+    let wave[j] = at
+    let wave[j + 1] = vsup
+    let wave[j + 2] = at + 0.1n
+    let wave[j + 3] = 0
+    let wave[j + 4] = at + 5n
+    let wave[j + 5] = 0
+    let wave[j + 6] = at + 5.1n
+    let wave[j + 7] = vsup
+    let k = k + 1
+  end
+  alter @vfbin[pwl] = wave
+  tran 10p 39n 0 200p
+  let ifix = i(vfix)
+  wrdata pfd_cp_gain.txt ifix v(up) v(dn) v(ref) v(fb)
 end
 shell sh $ROOT/benches/cpu_time.sh
 .endc

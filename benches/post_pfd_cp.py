@@ -70,6 +70,22 @@ def static_error(points):
     return x_early - early * (x_late - x_early) / step
 
 
+def gain(points):
+    """Charge per cycle against offset between the early and late gain cycles, once cycles 1 and 3 at one
+    offset agree, and the offset where that line crosses zero."""
+    (_, late_first), (x_early, early), (x_late, late) = [(point[0], point[1]) for point in points[1:4]]
+    if not x_late > x_early:
+        raise measure.MeasureError(f"the gain cycles are not late then early ({x_late:.3e} s, {x_early:.3e} s)")
+    step = late - early
+    if not step > 0:
+        raise measure.MeasureError(f"charge does not rise with fb lag in the gain cycles ({early:.3e} C, "
+                                   f"then {late:.3e} C)")
+    if abs(late - late_first) > SETTLE * step:
+        raise Unsettled(f"charge per cycle moved from {late_first:.4e} C to {late:.4e} C at one gain offset")
+    slope = step / (x_late - x_early)
+    return slope, x_early - early / slope
+
+
 def threshold(data):
     # delay line from the start of a 2 ns pulse at the nor to the flop's data input
     start = 4 * PERIOD
@@ -117,6 +133,10 @@ for index_volt, volt in enumerate(VOLTS):
         wide_at_lock = max(wide_at_lock, int(settled))
         wide_run = data
 
+if wide:
+    gain_run = measure.read_wrdata(folder / "pfd_cp_gain.txt")
+    gain_points = [cycle(gain_run, index_cycle) for index_cycle in range(CYCLES)]
+    pulses = pulses and all(point[2] for point in gain_points)
 
 # without every pulse the charge and the delay line say nothing, so their rows go unmeasured
 if pulses:
@@ -128,6 +148,9 @@ else:
 print(f"overlap_ns = {overlap * 1e9:.3f}")
 print(f"pulses_ok = {int(pulses)}")
 if pulses and wide:
+    slope, centre = gain(gain_points)
+    print(f"gain_fc_per_ps = {slope * 1e15 * 1e-12:.4f}")
+    print(f"gain_balance_ps = {centre * 1e12:.2f}")
     wide_threshold = threshold(wide_run)
     print(f"wide_threshold_ns = {wide_threshold * 1e9:.3f}")
     print(f"wide_margin_ns = {(wide_threshold - 2 * overlap) * 1e9:.3f}")

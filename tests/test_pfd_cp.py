@@ -12,6 +12,7 @@ POST = Path(__file__).resolve().parents[1] / "benches" / "post_pfd_cp.py"
 
 VOLTS = [0.4, 0.9, 1.4]
 OFFSETS = [-50e-12, 50e-12, -50e-12, 50e-12, 2e-9, 0.0, -2e-9]
+GAIN_SHIFTS = [0.0, 20e-12, -20e-12, 20e-12]
 PERIOD = 10e-9
 EDGE = 20e-12
 SLOPE = 0.1e-15 / 1e-12
@@ -32,15 +33,16 @@ def inverted(spans):
     return [(time, HIGH - value) for time, value in trapezoids(spans)]
 
 
-def write_run(path, errors_s, cycles, overlap=0.3e-9, settle=0.0, missing_dn=False, wide_glitch=None):
-    """One transient of the bench: clocks, pulses and pump current whose charge is SLOPE * (offset - error).
+def write_run(path, errors_s, cycles, overlap=0.3e-9, settle=0.0, missing_dn=False, wide_glitch=None,
+              offsets=OFFSETS, slope=SLOPE):
+    """One transient of the bench: clocks, pulses and pump current whose charge is slope * (offset - error).
 
     errors_s gives the static phase error of each cycle, so that a drift between cycles can be set.
     """
     ref_spans, fb_spans, up_spans, dn_spans, any_spans, current, wide_spans = [], [], [], [], [], [], []
     for index in range(cycles):
         ref = index * PERIOD + 2.15e-9
-        fb = ref + OFFSETS[index]
+        fb = ref + offsets[index]
         ref_spans.append((ref, ref + 5e-9))
         fb_spans.append((fb, fb + 5e-9))
         end = max(ref, fb) + DELAY + overlap
@@ -53,7 +55,7 @@ def write_run(path, errors_s, cycles, overlap=0.3e-9, settle=0.0, missing_dn=Fal
             wide_spans.append((end + 0.1e-9, (index + 1) * PERIOD + 2.15e-9 + DELAY + overlap + 0.1e-9))
 
         # a 2 ns block of current well inside the cycle's window
-        charge = SLOPE * (OFFSETS[index] - errors_s[index]) + (settle if index == 1 else 0.0)
+        charge = slope * (offsets[index] - errors_s[index]) + (settle if index == 1 else 0.0)
         current.append((index * PERIOD + 4e-9, index * PERIOD + 6e-9, charge / 2e-9))
     if wide_glitch is not None:
         wide_spans.append(wide_glitch)
@@ -82,10 +84,15 @@ def write_run(path, errors_s, cycles, overlap=0.3e-9, settle=0.0, missing_dn=Fal
         np.savetxt(handle, table, fmt=" %.15e")
 
 
-def write_folder(folder, errors, kind="wide", **options):
+def write_folder(folder, errors, kind="wide", gain=SLOPE, gain_settle=0.0, **options):
     for index, error in enumerate(errors):
         cycles = 7 if index == 1 and kind == "wide" else 4
         write_run(folder / f"pfd_cp_{index}.txt", [error] * cycles, cycles, **options)
+    if kind == "wide":
+        # the gain cycles sit 20 ps either side of the 0.9 V balance
+        centre = errors[1]
+        write_run(folder / "pfd_cp_gain.txt", [centre] * 4, 4, offsets=[centre + shift for shift in GAIN_SHIFTS],
+                  slope=gain, **(options | {"settle": gain_settle}))
     (folder / "pfd_cp_kind.txt").write_text(kind + "\n")
 
 
@@ -120,8 +127,8 @@ def test_known_errors(tmp_path, errors, worst):
     result = figures(done.stdout)
     expected = {"spe_ps": worst}
     expected |= {f"spe_{str(volt).replace('.', 'p')}_ps": error * 1e12 for volt, error in zip(VOLTS, errors)}
-    expected |= {"overlap_ns": 0.3, "pulses_ok": 1, "wide_threshold_ns": 0.9, "wide_margin_ns": 0.3,
-                 "wide_at_lock": 0, "wide_late": 1, "wide_early": 1}
+    expected |= {"overlap_ns": 0.3, "pulses_ok": 1, "gain_fc_per_ps": 0.1, "gain_balance_ps": errors[1] * 1e12,
+                 "wide_threshold_ns": 0.9, "wide_margin_ns": 0.3, "wide_at_lock": 0, "wide_late": 1, "wide_early": 1}
     assert list(result) == list(expected)
     assert result == pytest.approx(expected, abs=0.011)
 
@@ -133,6 +140,34 @@ def test_unsettled_fails(tmp_path):
     assert done.returncode != 0
     assert "spe_ps" not in done.stdout
     assert "Unsettled" in done.stderr
+
+
+def test_gain_of_a_weak_pump(tmp_path):
+    write_folder(tmp_path, [0.0, 14e-12, 0.0], gain=0.06e-15 / 1e-12)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["gain_fc_per_ps"] == pytest.approx(0.06, abs=1e-4)
+    assert result["gain_balance_ps"] == pytest.approx(14.0, abs=0.01)
+
+
+def test_gain_unsettled_fails(tmp_path):
+    # 0.2 fC between cycles 1 and 3 of the gain run is 5 % of its 4 fC step
+    write_folder(tmp_path, [0.0] * 3, gain_settle=0.2e-15)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "gain_fc_per_ps" not in done.stdout
+    assert "Unsettled" in done.stderr
+
+
+def test_gain_cycle_without_pulse(tmp_path):
+    write_folder(tmp_path, [0.0] * 3)
+    write_run(tmp_path / "pfd_cp_gain.txt", [0.0] * 4, 4, offsets=GAIN_SHIFTS, missing_dn=True)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["pulses_ok"] == 0
+    assert "gain_fc_per_ps" not in result and "spe_ps" not in result
 
 
 def test_settled_within_tolerance(tmp_path):
@@ -184,7 +219,8 @@ def test_unknown_kind(tmp_path):
     assert done.stdout == ""
 
 
-@pytest.mark.parametrize("name", ["pfd_cp_0.txt", "pfd_cp_1.txt", "pfd_cp_2.txt", "pfd_cp_kind.txt"])
+@pytest.mark.parametrize("name", ["pfd_cp_0.txt", "pfd_cp_1.txt", "pfd_cp_2.txt", "pfd_cp_gain.txt",
+                                  "pfd_cp_kind.txt"])
 def test_missing_file(tmp_path, name):
     write_folder(tmp_path, [0.0] * 3)
     (tmp_path / name).unlink()
