@@ -383,16 +383,6 @@ class Tank:
             self.log(f"band {code} at {vctrl:.3f} V: {self.frequencies[key] / 1e9:.4f} GHz ({seconds:.0f} s)")
         return self.frequencies[key]
 
-    def search(self, vmid):
-        """Binary search at vmid, then the nearer of the highest code below target and the next code up."""
-        code = 0
-        for bit in reversed(range(BAND_BITS)):
-            trial = code | (1 << bit)
-            if self.frequency(trial, vmid) <= F_TARGET:
-                code = trial
-        candidates = [code, min(code + 1, BAND_TOP)]
-        return min(candidates, key=lambda c: abs(self.frequency(c, vmid) - F_TARGET))
-
     def lock_voltage(self, code, vmid):
         """Control voltage for 3.2 GHz in the band, from the slope on the side where it lies."""
         at_mid = self.frequency(code, vmid)
