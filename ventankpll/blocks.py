@@ -672,7 +672,7 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
                  search_divider_delay_s=preliminary.divider_delay, search_amp_ok_code=preliminary.amp_ok_code,
                  tuning_fit_error_hz=error, landed_law_error_hz=miss, amplitude_v=landed["amplitude"],
                  amp_ok_at_amp=landed["amp_ok"], amp=amp, amp_ok_code=code,
-                 tank_points=[dict(band=code, vctrl=v, frequency=f) for code, v, f in tuning.points()])
+                 tank_points=[dict(band=number, vctrl=v, frequency=f) for number, v, f in tuning.points()])
     return parameters, table
 
 
