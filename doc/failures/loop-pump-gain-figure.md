@@ -12,7 +12,7 @@ The pump bench measures the gain of the detector and pump directly. On the nomin
 
 ## Runs
 
-`signoff sim signoff/ventankpll.toml pfd_cp --corner CORNER -j 1`, tt and ss_cold at once, on the deck of commit cddda86 (before) and on the working tree of 2026-12-23 with this change (after).
+`signoff sim signoff/ventankpll.toml pfd_cp --corner CORNER -j 1`, tt and ss_cold at once, on the deck of commit cddda86 (before) and on the working tree of 2026-12-23 that became commit cc12b52 (after).
 
 | Figure, nominal run | tt | ss_cold |
 |---|---|---|
