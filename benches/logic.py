@@ -131,34 +131,32 @@ def bench(work, only=None):
         raise BenchError(f"the simulator gave no result for {', '.join(missing)}; see {work / 'cases.log'}")
 
 
+def run_case(module, prefix, parameters, work):
+    """Runs the one case of a case module against the Plant of a parameters file, and returns the JSON
+    result that it writes. The module reads PREFIX_PARAMETERS and PREFIX_RESULT from its environment."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    name = module.removesuffix("_case")
+    result = work / f"{name}.json"
+    result.unlink(missing_ok=True)
+    results_xml = run_cocotb(work, module, {f"{prefix}_PARAMETERS": str(Path(parameters).resolve()),
+                                            f"{prefix}_RESULT": str(result.resolve())})
+    results, _ = case_results(results_xml, [name])
+    if not results[name] or not result.exists():
+        raise BenchError(f"the {name} run failed, see {work / (module + '.log')}")
+    return json.loads(result.read_text())
+
+
 def startup(parameters, work):
     """Start-up of the RTL in run mode against the Plant of the parameters file. Returns a dict with
     lock_time_us (None without lock), band_code, amp_code, landed_vctrl_v and locked."""
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    result = work / "startup.json"
-    result.unlink(missing_ok=True)
-    results_xml = run_cocotb(work, "startup_case", {"STARTUP_PARAMETERS": str(Path(parameters).resolve()),
-                                                    "STARTUP_RESULT": str(result.resolve())})
-    results, _ = case_results(results_xml, ["startup"])
-    if not results["startup"] or not result.exists():
-        raise BenchError(f"the start-up run failed, see {work / 'startup_case.log'}")
-    return json.loads(result.read_text())
+    return run_case("startup_case", "STARTUP", parameters, work)
 
 
 def search(parameters, work):
     """The RTL in run mode against the Plant of the parameters file, from reset until preset falls after the
     band search or cal_fail rises. Returns a dict with band_code, cal_fail and end_us (from reset release)."""
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    result = work / "search.json"
-    result.unlink(missing_ok=True)
-    results_xml = run_cocotb(work, "search_case", {"SEARCH_PARAMETERS": str(Path(parameters).resolve()),
-                                                   "SEARCH_RESULT": str(result.resolve())})
-    results, _ = case_results(results_xml, ["search"])
-    if not results["search"] or not result.exists():
-        raise BenchError(f"the band search run failed, see {work / 'search_case.log'}")
-    outcome = json.loads(result.read_text())
+    outcome = run_case("search_case", "SEARCH", parameters, work)
     if not outcome["ended"]:
         raise BenchError(f"the band search had not ended after {outcome['periods']} reference periods")
     if not outcome["preset_seen"] and not outcome["cal_fail"]:
