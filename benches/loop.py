@@ -5,6 +5,7 @@ settling run is left out and the transistor run starts at the lock voltage of th
 model's settled phase error."""
 
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ventankpll import blocks, measure, model, settle  # noqa: E402
-from ventankpll.loopdeck import (EDGE, F_REF, T_REF, Deck, Tank, child_cpu, model_error_pct, own_cpu,  # noqa: E402
+from ventankpll.loopdeck import (EDGE, F_REF, F_TARGET, T_REF, Deck, Tank, child_cpu, model_error_pct, own_cpu,  # noqa: E402
                                  reference_pwl, spur_dbc, tone_amplitude)
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment  # noqa: E402
 
@@ -181,13 +182,19 @@ def main():
         start_c1 = float(np.interp(start, t, data[c1_node]))
         log(f"start at {start * 1e9:.2f} ns: vctrl {start_vctrl:.4f} V, C1 {start_c1:.4f} V, "
             f"error {errors[0] * 1e12:.1f} ps")
-        loop = model.Loop(parameters, band, start_vctrl, c1_voltage=start_c1, phase_error=float(errors[0]))
+        # the bank's fit can miss the landed band by a few MHz at vmid, which the tank runs of that band do not, so
+        # the model's band is moved to the same lock voltage as the stand-in before the two responses are compared
+        compared = dataclasses.replace(parameters, frequency_scale=parameters.frequency_scale * F_TARGET
+                                       / parameters.band_frequency(band, law.v_lock))
+        log(f"model's band {band} moved by {(compared.frequency_scale / parameters.frequency_scale - 1) * 1e6:.0f} ppm "
+            f"to the tank runs' lock voltage")
+        loop = model.Loop(compared, band, start_vctrl, c1_voltage=start_c1, phase_error=float(errors[0]))
         response = np.asarray(loop.run(len(errors)), dtype=float)
         np.savetxt(run_dir / "model_phase_error.txt", np.column_stack([ref_edges, errors, response]),
                    header="ref_edge_s transistor_s model_s (feedback minus reference), settling run and model")
         model_times, model_vctrl = loop.ripple()
         model_ripple = model.ripple_amplitude(model_times, model_vctrl, F_REF)
-        model_kvco = parameters.kvco(band, loop.vctrl)
+        model_kvco = compared.kvco(band, loop.vctrl)
 
         # ripple of the settling run's last ten cycles, where the pump and filter are the corner's transistors
         window_start = ref_edges[-LAST] - T_REF
