@@ -133,7 +133,9 @@ for index_volt, volt in enumerate(VOLTS):
         wide_at_lock = max(wide_at_lock, int(settled))
         wide_run = data
 
-if wide:
+# the gain cycles sit either side of a balance read from the 0.9 V run, which a missed pulse leaves meaningless,
+# so their feedback edge can fall outside the cycle
+if wide and pulses:
     gain_run = measure.read_wrdata(folder / "pfd_cp_gain.txt")
     gain_points = [cycle(gain_run, index_cycle) for index_cycle in range(CYCLES)]
     pulses = pulses and all(point[2] for point in gain_points)

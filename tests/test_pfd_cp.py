@@ -186,6 +186,16 @@ def test_missing_pulse(tmp_path):
     assert "spe_ps" not in result and "wide_threshold_ns" not in result
 
 
+def test_missing_pulse_with_gain_run_out_of_its_cycle(tmp_path):
+    write_folder(tmp_path, [0.0] * 3, missing_dn=True)
+    (tmp_path / "pfd_cp_gain.txt").write_text("time v(ref)\n0 0\n1e-7 0\n")
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["pulses_ok"] == 0
+    assert "gain_fc_per_ps" not in result
+
+
 def test_wide_at_lock(tmp_path):
     write_folder(tmp_path, [0.0] * 3, wide_glitch=(25e-9, 25.5e-9))
     done = run(tmp_path)
