@@ -59,7 +59,7 @@ First review
      - moderate
      - The transistor loop takes about 240,000 steps a corner, so a whole CI run was estimated at 45 to 60 minutes on 8 cores.
      - Mismatch samples stay on short benches, the loop bench measures only what it needs, and each run's CPU time is recorded.
-     - ``loop.cpu_s``, ``loop.settle_cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README. One transistor run of 100 cycles took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b, so the loop bench now makes the two runs that the specification allows, which took 12.4 to 14.0 CPU minutes a corner at tt, ss_hot and ff_cold in the CI run of commit 68699bc. At the crossings the hold bench makes the transistor run alone (9.8 and 7.5 CPU minutes).
+     - ``loop.cpu_s``, ``loop.settle_cpu_s`` and ``loop.lock_run_cpu_s`` of every corner, recorded in the README. One transistor run of 100 cycles took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b, so the loop bench now makes the two runs that the specification allows, which took 12.4 to 14.9 CPU minutes a corner at tt, ss_hot and ff_cold in the CI run of commit f23e52b. At the crossings the hold bench makes the transistor run alone (11.1 and 8.0 CPU minutes).
 
 Second review
 -------------
@@ -128,7 +128,7 @@ After the first loop was measured the plan moved to a 5-bit bank, a preset volta
      - moderate
      - Five corners bring CI to about 203 to 215 CPU minutes, past the 200-minute ceiling that a 2-core machine needs inside the 120-minute CI limit.
      - Benches run only where a row or the model needs them, and the loop bench stays under 30 CPU minutes a corner. The settling run stands only at the corners of its rows, and the crossings' transistor run starts at the lock state (``doc/failures/ci-cpu-budget.md``).
-     - ``cpu_s`` printed by every bench, and the whole CI run's CPU time in the README's results (146 CPU minutes for the CI run of commit 68699bc, against 200 to 230 before).
+     - ``cpu_s`` printed by every bench, and the whole CI run's CPU time in the README's results (180.5 CPU minutes for the CI run of commit f23e52b, 146 for that of commit 68699bc, against 200 to 230 before the changes of that note).
    * - DR14
      - moderate
      - A ``wide_pulse`` threshold of about 1 ns equalled the 1.0 ns overlap that the old budget allowed at ss_hot, so every locked cycle there would be flagged and ``lock`` would never set.

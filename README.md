@@ -10,56 +10,60 @@ ref_in ─► inv ─┬─► pfd ─► cp ─► lpf ──vctrl──► vco
                └────────────────────────────────────────────────────────────────────────────────┘
 ```
 
-Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The control logic is SystemVerilog in `rtl/`, and `ventankpll/` holds the edge-by-edge loop model, the block measurements it is fitted to and the phase-noise estimate. The layout of the oscillator core is not drawn yet (see `signoff/pending`).
+Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The tail mirror of the oscillator drives its units through a 16 kHz RC on the gate line, which keeps the mirror's flicker noise out of the tail, and a switch on port `settle` (the logic's `preset`) bypasses the resistor while the amplitude trim steps. The control logic is SystemVerilog in `rtl/`. After its amplitude and band calibration it reads cycle slips window by window, each 32-cycle window on its own, and a `wide_pulse`, a slip or a stopped reference drops `lock` and returns the loop to tracking in the same band with no search. A 10 µs timer in tracking then searches again, presets the held band again, or flags `cal_fail` when the band that a search found never locked. `ventankpll/` holds the edge-by-edge loop model, the block measurements it is fitted to and the phase-noise estimate. The layout of the oscillator core is not drawn yet (see `signoff/pending`).
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit 68699bc with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 29.5 minutes on 8 cores and 146 CPU minutes, against the budget of about 200. The loop bench took 38.9 of them at its three corners, the hold bench 17.2 at the two crossings, the model bench 14.9 (and 14.7 more under the planted filter fault) and the pump bench 22.0 with its mismatch samples. Before the changes of `doc/failures/ci-cpu-budget.md` CI took 200 to 230 CPU minutes, the spread coming from the host's speed on the day.
+Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit f23e52b with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 38.1 minutes on 8 cores and 180.5 CPU minutes, against the budget of about 200. The loop bench took 40.6 of them at its three corners, the hold bench 19.1 at the two crossings and the model bench 20.8 (and 19.9 more under the planted filter fault). The model bench grew from 14.9 CPU minutes in the CI run of commit 68699bc, because the tail's noise is now read at sixteen bias points of the cycle and the band comes from a run of the logic's search. That run ended in SIGNOFF FAIL for one item, the planted detector fault, whose pump-bench post script stopped at ss_hot on the new gain cycles instead of reporting the missing pulses. Commit 59ed55c reads the gain cycles only when the 0.9 V run pulsed, and the fault check alone was run again on it (below). Every other figure of the README comes from the run of f23e52b, which 59ed55c does not change.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached (range_low) | at most 3.12 GHz | 2.895 | 2.770 | 3.018 | 3.079 | 2.728 | bank |
-| Highest frequency reached (range_high) | at least 3.28 GHz | 3.463 | 3.358 | 3.561 | 3.635 | 3.319 | bank |
-| Margin at the low and high ends |  | 225, 183 MHz | 350, 78 MHz | 102, 281 MHz | 42, 355 MHz | 392, 39 MHz | bank |
-| Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 50.3 | 40.4 | 56.6 | 52.2 | 51.5 | bank |
-| Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 78.0 to 83.2 | 73.1 to 76.4 | 68.1 to 86.2 | 69.6 to 73.8 | 87.0 to 97.1 | bank |
+| Lowest frequency reached (range_low) | at most 3.12 GHz | 2.896 | 2.771 | 3.017 | 3.086 | 2.730 | bank |
+| Highest frequency reached (range_high) | at least 3.28 GHz | 3.462 | 3.359 | 3.556 | 3.642 | 3.320 | bank |
+| Margin at the low and high ends |  | 224, 182 MHz | 349, 79 MHz | 103, 276 MHz | 34, 362 MHz | 390, 40 MHz | bank |
+| Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 50.1 | 40.5 | 56.1 | 53.3 | 51.5 | bank |
+| Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 78.1 to 82.7 | 73.3 to 76.7 | 68.5 to 86.2 | 68.2 to 73.8 | 87.1 to 96.8 | bank |
 | Up and down current mismatch over 0.4 to 1.4 V | 2.5 % (plan) | 0.16 % | 0.87 % | 0.17 % | 0.51 % | 0.70 % | model |
 | Static phase error, 10 samples (static_phase_error) | at most 40 ps | 9.76 to 21.47 | 10.48 to 32.35 | 9.25 to 22.92 | 8.22 to 29.63 | 12.14 to 23.03 | pfd_cp |
+| Detector and pump gain at 0.9 V, 20 ps either side of the balance, nominal sample |  | 0.102 fC/ps | 0.102 fC/ps | 0.106 fC/ps | 0.103 fC/ps | 0.102 fC/ps | pfd_cp |
 | Duty cycle at 1.6 GHz, 10 samples (duty_cycle) | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.90 to 50.65 | buf |
 | Duty cycle, stretch (duty_cycle_tight) | 49 to 51 % | met | met | met | met | met | buf, stretch |
-| Closed-loop bandwidth at the landed lock voltage (bandwidth) | 1.2 to 2.8 MHz | 1.858 | 1.714 | 2.006 | 1.583 | 2.149 | model |
-| Phase margin (phase_margin) | at least 50° | 59.1 | 59.5 | 57.6 | 55.1 | 58.4 | model |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (jitter) | at most 1.5 ps rms | 1.165 | 1.061 | 1.207 | 0.387 | 1.231 | model |
-| Reference spur (ref_spur) | at most −45 dBc | −91.3 | −85.9 | −80.0 | −74.8 | −102.1 | model |
-| Lock time from reset release, RTL against the model (lock_time) | at most 25 µs | 22.38 | 21.64 | 21.63 | 21.41 | 21.41 | model |
-| Band, amp code and lock voltage landed by the logic |  | 20, 4, 0.874 V | 25, 7, 0.934 V | 14, 3, 0.884 V | 9, 4, 0.705 V | 27, 7, 0.997 V | model |
-| CPU time of the model bench |  | 2.8 min | 2.7 min | 3.1 min | 3.5 min | 2.7 min | model |
-| Phase error at the start of the settling run (lock_start) | at least 500 ps | 599.8 | 595.1 | 601.7 |  |  | loop, settling run |
-| Largest phase error over the last ten settling cycles |  | 22.3 ps | 42.5 ps | 15.2 ps |  |  | loop, settling run |
-| Model against the settling run on the start step (model_agreement) | at most 20 % | 3.09 | 19.11 | 1.90 |  |  | loop, settling run |
-| Reference spur from the last ten settling cycles, beside the model's |  | −91.8, −91.6 dBc | −86.6, −84.7 dBc | −80.5, −80.0 dBc |  |  | loop, settling run |
-| Largest phase error over the ten transistor cycles (lock_typical, lock) | at most 100 ps | 8.0 | 25.1 | 16.8 | 13.3 | 19.1 | loop and hold, transistor run |
+| Closed-loop bandwidth at the landed lock voltage (bandwidth) | 1.2 to 2.8 MHz | 1.861 | 1.670 | 1.847 | 1.534 | 2.147 | model |
+| Phase margin (phase_margin) | at least 50° | 59.1 | 59.6 | 57.1 | 54.8 | 58.4 | model |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (jitter) | at most 1.5 ps rms | 0.504 | 0.634 | 0.402 | 0.440 | 0.599 | model |
+| Jitter from the tail, estimate |  | 0.290 | 0.270 | 0.278 | 0.237 | 0.245 | model |
+| Tail pushing, tail current noise at 10 kHz and 1 MHz |  | −22.4 MHz/mA, 6628 and 171 pA/√Hz | −22.8 MHz/mA, 4900 and 137 pA/√Hz | −18.0 MHz/mA, 8441 and 212 pA/√Hz | −15.5 MHz/mA, 5006 and 191 pA/√Hz | −22.1 MHz/mA, 5525 and 149 pA/√Hz | model |
+| Reference spur (ref_spur) | at most −45 dBc | −93.2 | −77.5 | −74.5 | −76.4 | −102.3 | model |
+| Lock time from reset release, RTL against the model (lock_time) | at most 25 µs | 22.34 | 22.59 | 21.41 | 22.64 | 21.62 | model |
+| Band, amp code and lock voltage landed by the logic |  | 20, 4, 0.885 V | 24, 7, 1.104 V | 15, 3, 0.737 V | 8, 4, 0.840 V | 27, 7, 0.988 V | model |
+| CPU time of the model bench |  | 3.9 min | 3.9 min | 4.1 min | 5.1 min | 3.9 min | model |
+| Phase error at the start of the settling run (lock_start) | at least 500 ps | 601.1 | 601.0 | 596.4 |  |  | loop, settling run |
+| Largest phase error over the last ten settling cycles |  | 22.4 ps | 34.7 ps | 8.8 ps |  |  | loop, settling run |
+| Model against the settling run on the start step (model_agreement) | at most 20 % | 3.29 | 7.16 | 5.49 |  |  | loop, settling run |
+| Reference spur from the last ten settling cycles, beside the model's |  | −95.6, −93.6 dBc | −76.8, −77.5 dBc | −73.0, −74.6 dBc |  |  | loop, settling run |
+| Largest phase error over the ten transistor cycles (lock_typical, lock) | at most 100 ps | 18.8 | 15.7 | 22.2 | 12.8 | 18.9 | loop and hold, transistor run |
 | Oscillator cycles in every feedback cycle, feedback cycles in ten reference cycles | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | loop and hold, transistor run |
-| Pump charge against phase error (positive corrects) |  | 0.562 fC/ps | 0.079 fC/ps | 0.358 fC/ps | −0.039 fC/ps | 0.607 fC/ps | loop and hold, transistor run |
-| Power from both supplies (power) | at most 36 mW | 16.2 mW | 13.4 mW | 19.5 mW | 14.2 mW | 14.2 mW | loop and hold, transistor run, judged at tt |
-| CPU time of the loop bench (settling run, transistor run), of the hold bench (transistor run) |  | 12.4 min (4.9, 4.9) | 12.5 min (4.5, 5.7) | 14.0 min (5.4, 5.8) | 9.8 min (6.0) | 7.5 min (4.6) | loop and hold |
-| cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 16, 0 | | | |  | logic |
-| Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 | | | |  | logic |
+| Power from both supplies (power) | at most 36 mW | 16.3 mW | 13.5 mW | 19.6 mW | 14.1 mW | 14.2 mW | loop and hold, transistor run, judged at tt |
+| CPU time of the loop bench (settling run, transistor run), of the hold bench (transistor run) |  | 12.4 min (5.5, 3.9) | 13.2 min (4.9, 5.1) | 14.9 min (6.2, 5.3) | 11.1 min (6.8) | 8.0 min (4.8) | loop and hold |
+| cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 21, 0 |  |  |  |  | logic |
+| Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 |  |  |  |  | logic |
 
-The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The jitter breakdown at tt is 1.090 ps from the tail's flicker noise through the oscillator's ISF, 0.372 ps from the pump, 0.116 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.105 ps from the filter resistor and less than 0.06 ps from each other source. The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
+The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). At ss_hot band 24 counts within one count of the target on its bit step and the search keeps it, 10 MHz below the target at vmid, which is the one-code landing that the search allows. The jitter breakdown at tt is 0.373 ps from the pump, 0.290 ps from the tail's flicker noise through the oscillator's ISF, 0.116 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.105 ps from the filter resistor and less than 0.06 ps from each other source. Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
-The loop bench makes two runs at tt, ss_hot and ff_cold, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage, with the loop filter on vctrl as in the core, and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It counts ten reference cycles from the divider's first whole period, and any shorter pulse that the divider gives first is met by a reference edge of its own (`doc/failures/loop-ss-cold-start.md`). It gives the lock, count, power and output-frequency figures. The pump's charge against phase error is a straight line fitted over the ten cycles. The model's agreement has its least margin at ss_hot, where the pump delivers less charge in its first cycles after preset release than its DC currents give (`doc/failures/model-start-after-preset.md`).
+The loop bench makes two runs at tt, ss_hot and ff_cold, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage, with the loop filter on vctrl as in the core, and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It counts ten reference cycles from the divider's first whole period, and any shorter pulse that the divider gives first is met by a reference edge of its own (`doc/failures/loop-ss-cold-start.md`). It gives the lock, count, power and output-frequency figures. Before the comparison the model's band is moved to the lock voltage of the tank runs that the stand-in is fitted to, because the bank's fit can miss the landed band by a few MHz at vmid (3.36 MHz at ss_hot, `doc/failures/loop-model-agreement-landed-band.md`).
 
-At the crossings the specification holds no row of the transistor loop, so the hold bench (`benches/loop.py --start lock`) makes the transistor run alone. It starts with C1 and vctrl at the lock voltage of the band's tuning law and with the static phase error of the model's settled loop, moved 30 ps towards zero, and row lock_frequency_crossings holds its output frequency to the limits of lock_frequency. The settling run was left out there to bring CI inside its CPU budget (`doc/failures/ci-cpu-budget.md`). At ss_cold the phase error moved from −13.3 ps to zero and back to −2.4 ps over the ten cycles, and the straight line fitted to the charge against it has a small negative slope, as it had when the run started from the settling run's end, so that figure does not give the pump's gain there.
+At the crossings the specification holds no row of the transistor loop, so the hold bench (`benches/loop.py --start lock`) makes the transistor run alone. It starts with C1 and vctrl at the lock voltage of the band's tuning law and with the static phase error of the model's settled loop, moved 30 ps towards zero, and row lock_frequency_crossings holds its output frequency to the limits of lock_frequency. The settling run was left out there to bring CI inside its CPU budget (`doc/failures/ci-cpu-budget.md`).
+
+The detector and pump gain is measured in the pump bench's nominal run, with its 100 µA reference, at 0.9 V and 20 ps either side of the balance. A straight line fitted to the filter's charge against phase error over the ten transistor cycles had stood in this table before, and it was not the pump's gain (`doc/failures/loop-pump-gain-figure.md`).
 
 The project's own rows sit beside the specification's in `signoff/ventankpll.toml`. In the same run:
 
 | Project row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| clk_out over the ten transistor cycles (lock_frequency, lock_frequency_crossings) | 1.599 to 1.601 GHz | 1.6001 | 1.5999 | 1.5997 | 1.6003 | 1.6000 | loop and hold, transistor run |
-| Overlap over half a step plus 18 MHz (overlap_target, DR1) | at least 0 MHz | 22.5 | 12.0 | 29.6 | 24.8 | 23.2 | bank |
-| Window margin after warming with the band held (drift_warm) | at least 0 V | 0.197 | 0.270 | 0.188 | 0.139 | 0.283 | drift |
-| Window margin after cooling with the band held (drift_cool) | at least 0 V | 0.221 | 0.116 | 0.106 | 0.270 | 0.128 | drift |
+| clk_out over the ten transistor cycles (lock_frequency, lock_frequency_crossings) | 1.599 to 1.601 GHz | 1.6004 | 1.6000 | 1.6000 | 1.5994 | 1.6000 | loop and hold, transistor run |
+| Overlap over half a step plus 18 MHz (overlap_target, DR1) | at least 0 MHz | 22.4 | 12.2 | 29.1 | 26.0 | 23.3 | bank |
+| Window margin after warming with the band held (drift_warm) | at least 0 V | 0.185 | 0.192 | 0.187 | 0.108 | 0.274 | drift |
+| Window margin after cooling with the band held (drift_cool) | at least 0 V | 0.208 | 0.033 | 0.093 | 0.239 | 0.119 | drift |
 | clk_out with pd and bypass asserted (bypass_clock, bypass_swing) | 100 MHz, at least 1.5 V | 100.0, 1.85 V | 100.0, 1.74 V | 100.0, 1.93 V | 100.0, 1.75 V | 100.0, 1.74 V | buf |
 | clk_out with pd alone (power_down_low) | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
 | Recovery from the top and bottom rails (rail_recovery_top, rail_recovery_bottom) | at most 1000 ns | 40.1, 43.9 | 31.6, 44.1 | 48.5, 43.9 | 39.4, 53.1 | 31.5, 43.6 | cp_rail |
@@ -71,9 +75,9 @@ The project's own rows sit beside the specification's in `signoff/ventankpll.tom
 | amp_ok trip amplitude (amplitude_trip) | 0.9 to 1.1 V | 1.004 | 0.983 | 1.034 | 0.951 | 0.971 | peak |
 | Bias settling after the supply ramp (bias_settling) | at most 1 µs | 0.33 | 0.39 | 0.31 | 0.30 | 0.42 | bias |
 
-The three planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures (2 failed cases), a non-inverting reset gate in the detector fails detector_pulses at every corner, and the loop filter's zero resistor drawn at half its length fails phase_margin at four corners (43.0° at tt and 34.3° at ss_cold). The block benches were also run once at the crossings outside CI (`make crossings`, `doc/crossings.md`), and every row held there.
+The three planted faults (`tests/faults/`) are each caught: in the run of f23e52b the reference watchdog clocked from `ref_clk` failed logic_failures (2 failed cases), and the loop filter's zero resistor drawn at half its length failed phase_margin at four corners (43.0° at tt and 33.8° at ss_cold). The non-inverting reset gate in the detector was missed in that run at ss_hot, where the pump-bench post script stopped on the gain cycles. With commit 59ed55c, `signoff run signoff/ventankpll.toml --only faults` reran it, and the pump bench printed pulses_ok = 0 at all five corners. That check's verdict had not been reached when this README was written. The block benches were also run once at the crossings outside CI (`make crossings`, `doc/crossings.md`), and every row held there. That run was made on the oscillator before its tail gate filter and has not been made again.
 
-`signoff run signoff/vco_core.toml` holds the oscillator core alone to row core_top. On the schematic its top band reaches 3.463, 3.358, 3.561, 3.635 and 3.319 GHz at tt, ss_hot, ff_cold, ss_cold and ff_hot. The row stays pending until the core is drawn and extracted.
+`signoff run signoff/vco_core.toml` holds the oscillator core alone to row core_top. On the schematic its top band reaches 3.462, 3.359, 3.556, 3.642 and 3.320 GHz at tt, ss_hot, ff_cold, ss_cold and ff_hot. The row stays pending until the core is drawn and extracted.
 
 The plots below were made by `make plots` (`doc/plots.py`) from the same run: the bands at the window ends at tt and at the two crossings, where the range ends fall, the settling run at tt with the model beside it, and the phase noise by source at tt (an estimate from the ISF and `.noise`).
 

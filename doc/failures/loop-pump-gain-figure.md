@@ -23,3 +23,7 @@ The pump bench measures the gain of the detector and pump directly. On the nomin
 | cpu_s of the ten samples, before and after | 22.6 to 27.5, 24.3 to 35.1 s | 23.3 to 26.8, 24.2 to 32.3 s |
 
 The static phase errors, the overlap and the wide-pulse figures are unchanged to the last digit at both corners. The host carried a load of about four other processes during the runs after the change, which also slowed the samples, whose deck is unchanged. The tt nominal decks of both runs were therefore also run side by side in plain ngspice: 27.0 s before, and 32.5 s after, of which the gain cycles took 6.2 s. That is about 2 % of the bench's eleven runs at a corner.
+
+## The planted detector fault
+
+In the `.ci/run` of commit f23e52b the planted non-inverting reset gate of the detector was not caught at ss_hot. Without pulses the balance that the deck reads from the 0.9 V run means nothing, the gain cycles put the feedback edge outside their window, and the post script stopped on the missing edge instead of printing `pulses_ok = 0`, so the row detector_pulses had no value there. The post script now reads the gain cycles only when every cycle of the voltage runs pulsed. Run on a copy of that fault run's ss_hot folder it printed `pulses_ok = 0`, and a test holds a missed pulse with a gain run that has no feedback edge.
