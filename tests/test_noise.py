@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 
 from ventankpll import noise
 from ventankpll.measure import MeasureError
+from ventankpll.spice import ROOT
 
 CASES = Path(__file__).parent / "cases"
 FOUR_KT = 4 * 1.380649e-23 * 300.15
@@ -203,22 +205,80 @@ def test_device_noise_refuses_missing_and_garbled_input(noise_raw, tmp_path):
         noise.device_noise({"frequency": plot["frequency"]}, 1e9)
 
 
-def test_groups_of_the_tank_devices():
-    assert noise.group_of("m.xvco.xmn1.msky130_fd_pr__nfet_01v8") == "pairs"
-    assert noise.group_of("m.xvco.xmp2.msky130_fd_pr__pfet_01v8") == "pairs"
-    assert noise.group_of("m.xvco.xmt.msky130_fd_pr__nfet_01v8") == "tail"
-    assert noise.group_of("m.xbias.xm3.msky130_fd_pr__nfet_01v8") == "tail"
-    assert noise.group_of("r.xvco.xrt.x0.rbody") == "tail"
-    assert noise.group_of("m.xvco.xmtb.msky130_fd_pr__nfet_01v8") == "tail"
-    assert noise.group_of("r.xvco.xrg0p.r0") == "varactor_bias"
-    assert noise.group_of("m.xvco.xms3.msky130_fd_pr__nfet_01v8") == "bank"
-    assert noise.group_of("xcoil.rs") == "coil"
-    assert noise.group_of("r.xlpf.xr1.r0") == "filter_resistor"
-    assert noise.group_of("rtune") == "fixture"
-    assert noise.group_of("m.xdiv2.xm1.msky130_fd_pr__nfet_01v8") == "loads"
+def test_groups_outside_the_core():
+    assert noise.group_of("m.xbias.xm3.msky130_fd_pr__nfet_01v8", {}) == "tail"
+    assert noise.group_of("xcoil.rs", {}) == "coil"
+    assert noise.group_of("r.xlpf.xr1.x0.rbody", {}) == "filter_resistor"
+    assert noise.group_of("m.xcp.xmup.msky130_fd_pr__pfet_01v8", {}) == "pump"
+    assert noise.group_of("rtune", {}) == "fixture"
+    assert noise.group_of("m.xdiv2.xm1.msky130_fd_pr__nfet_01v8", {}) == "loads"
+    with pytest.raises(MeasureError):
+        noise.group_of("m.xvco.xmn1.msky130_fd_pr__nfet_01v8", {})
+
+
+# the schematic's groups by instance name, before the core was grouped by its nets
+SCHEMATIC_GROUPS = [("pairs", r"^xm[np][12]$"), ("varactor_bias", r"^xr[gd]"), ("bank", r"^xm(s|l|h|pib|nib)\d")]
+
+
+def schematic_core():
+    path = ROOT / "build/netlist/vco_core.spice"
+    assert path.exists(), f"{path} is missing; run make netlist"
+    return path.read_text()
+
+
+def schematic_group(name):
+    return next((group for group, pattern in SCHEMATIC_GROUPS if re.search(pattern, name)), "tail")
+
+
+def extracted_copy(text):
+    """The schematic as a flat extraction: devices renumbered and doubled, wire loads dropped, parasitics added."""
+    lines, renamed = ["* vco_core, extracted by Magic"], {}
+    for line in text.replace("\n+", " ").splitlines():
+        if line.lower().startswith("cw_"):
+            continue
+        if line.startswith("X"):
+            name, *terminals = line.split("=")[0].split()[:-1]
+            for _ in range(2):
+                renamed[f"x{len(renamed)}"] = name.lower()
+                lines.append(f"X{len(renamed) - 1} {' '.join(terminals)} w=1 l=0.15")
+        else:
+            lines.append(line)
+    lines.insert(-1, "Cw0 outp vss 9.1e-14\nCw1 sb2p tail 2.2e-16\nCw2 vg0n vbl 1.4e-16")
+    return "\n".join(lines) + "\n", renamed
+
+
+def test_schematic_core_keeps_its_groups():
+    groups = noise.core_groups(schematic_core())
+    assert len(groups) > 100
+    for name, group in groups.items():
+        assert group == schematic_group(name), name
+        assert noise.group_of(f"m.xvco.{name}.msky130_fd_pr__nfet_01v8", groups) == group
+        assert noise.group_of(f"r.xvco.{name}.x0.rbody", groups) == group
+    assert groups["xmn1"] == "pairs" and groups["xms3"] == "bank" and groups["xrg0p"] == "varactor_bias"
+    assert groups["xmt"] == groups["xrt"] == groups["xmtb"] == "tail"
+
+
+def test_extracted_core_keeps_the_schematic_groups():
+    schematic = noise.core_groups(schematic_core())
+    text, renamed = extracted_copy(schematic_core())
+    groups = noise.core_groups(text)
+    assert set(groups) == set(renamed)
+    for name, group in groups.items():
+        assert group == schematic[renamed[name]], (name, renamed[name])
+        assert noise.group_of(f"m.xvco.{name}.msky130_fd_pr__nfet_01v8", groups) == group
+
+
+def test_core_groups_need_the_core_and_its_labels():
+    with pytest.raises(noise.SimulationError):
+        noise.core_groups(schematic_core().replace("vco_core", "other"))
+    with pytest.raises(noise.SimulationError):
+        noise.core_groups(re.sub(r"\b(vg\d[pn]|vb[lms])\b", r"a_\1#", schematic_core()))
 
 
 # oscillator combination
+
+CORE_MAP = {"xmn1": "pairs", "xmt": "tail", "xmdt": "tail"}
+
 
 def held_points(white, flicker, count=16):
     return [{"m.xvco.xmn1.m": (white, flicker), "m.xvco.xmt.m": (white, flicker)} for _ in range(count)]
@@ -230,7 +290,7 @@ def test_white_noise_through_a_constant_isf():
     theta = 2 * np.pi * np.arange(16) / 16
     points = np.stack([0.9 + 0.5 * np.cos(theta), 0.9 - 0.5 * np.cos(theta)], axis=1)
     f = np.array([1e6])
-    spectra = noise.oscillator_noise(isf, theta, points, held_points(4e-22, 0.0), [], 80e6, f, 0.0, 0.0)
+    spectra = noise.oscillator_noise(isf, theta, points, held_points(4e-22, 0.0), [], 80e6, f, 0.0, 0.0, CORE_MAP)
     assert spectra["oscillator_pairs"](f)[0] == pytest.approx(1e22 * 1e-22 / (2 * np.pi * 1e6) ** 2, rel=1e-9, abs=0)
 
 
@@ -240,7 +300,7 @@ def test_pair_flicker_through_the_isf_and_tail_flicker_through_pushing():
     theta = 2 * np.pi * (np.arange(16) + 0.5) / 16
     points = np.stack([0.9 + 0.5 * np.cos(theta), 0.9 - 0.5 * np.cos(theta)], axis=1)
     f = np.array([1e4, 1e5])
-    spectra = noise.oscillator_noise(isf, theta, points, held_points(0.0, 4e-22), [], 80e6, f, 2e10, 1e-18)
+    spectra = noise.oscillator_noise(isf, theta, points, held_points(0.0, 4e-22), [], 80e6, f, 2e10, 1e-18, CORE_MAP)
     pairs = 1e22 * 1e-22 * (1e4 / f) / (2 * np.pi * f) ** 2
     assert spectra["oscillator_pairs"](f) == pytest.approx(pairs, rel=1e-9, abs=0)
     assert spectra["oscillator_tail"](f) == pytest.approx(4e20 * 1e-18 / f ** 2, rel=1e-9, abs=0)
@@ -253,7 +313,7 @@ def test_varactor_gates_share_the_control_gain():
     points = np.full((16, 2), 0.9)
     f = np.array([1e6])
     gates = [np.array([1e-16])] * 6
-    spectra = noise.oscillator_noise(isf, theta, points, held_points(0.0, 0.0), gates, 60e6, f, 0.0, 0.0)
+    spectra = noise.oscillator_noise(isf, theta, points, held_points(0.0, 0.0), gates, 60e6, f, 0.0, 0.0, CORE_MAP)
     assert spectra["oscillator_varactor_bias"](f)[0] == pytest.approx(6 * 1e14 * 1e-16 / 1e12, rel=1e-9, abs=0)
 
 
@@ -390,19 +450,19 @@ def test_cycle_density_averages_each_device_in_amplitude():
     grid = np.array([1e3, 1e4])
     plots = [cycle_plot({"m.xvco.xmdt.m": [4.0, 1.0], "m.xvco.xmt.m": [1.0, 1.0], "m.xvco.xmn1.m": [9.0, 9.0]}),
              cycle_plot({"m.xvco.xmdt.m": [0.0, 1.0], "m.xvco.xmt.m": [9.0, 1.0], "m.xvco.xmn1.m": [9.0, 9.0]})]
-    density = noise.cycle_group_density(plots, grid, "tail")
+    density = noise.cycle_group_density(plots, grid, "tail", CORE_MAP)
     # (2 + 0)/2 and (1 + 3)/2 in amplitude at 1 kHz, then in power; the pairs stay out
     assert density == pytest.approx([1.0 + 4.0, 1.0 + 1.0])
-    assert noise.cycle_group_density(plots[::-1], grid, "tail") == pytest.approx(density)
+    assert noise.cycle_group_density(plots[::-1], grid, "tail", CORE_MAP) == pytest.approx(density)
 
 
 def test_cycle_density_refuses_missing_or_mismatched_plots():
     grid = np.array([1e3, 1e4])
     with pytest.raises(MeasureError):
-        noise.cycle_group_density([], grid, "tail")
+        noise.cycle_group_density([], grid, "tail", CORE_MAP)
     other = cycle_plot({"m.xvco.xmt.m": [1.0, 1.0]})
     other["frequency"] = np.array([1e3, 2e4])
     with pytest.raises(MeasureError):
-        noise.cycle_group_density([cycle_plot({"m.xvco.xmt.m": [1.0, 1.0]}), other], grid, "tail")
+        noise.cycle_group_density([cycle_plot({"m.xvco.xmt.m": [1.0, 1.0]}), other], grid, "tail", CORE_MAP)
     with pytest.raises(MeasureError):
-        noise.cycle_group_density([cycle_plot({"m.xvco.xmn1.m": [1.0, 1.0]})], grid, "tail")
+        noise.cycle_group_density([cycle_plot({"m.xvco.xmn1.m": [1.0, 1.0]})], grid, "tail", CORE_MAP)

@@ -351,23 +351,81 @@ def device_noise(plot, frequency):
 
 GROUPS = [
     ("fixture", r"^(r|v|h|l)?\.?(" + "|".join(FIXTURE) + r")\b"),
-    ("pairs", r"xvco\.xm[np][12]\b"),
-    ("varactor_bias", r"xvco\.xr[gd]"),
-    ("bank", r"xvco\.xm(s|l|h|pib|nib)\d"),
-    ("tail", r"xvco\.|xbias\."),
+    ("tail", r"xbias\."),
     ("coil", r"xcoil\."),
     ("filter_resistor", r"xlpf\."),
     ("pump", r"xcp\.|xhold_(up|upb|dn|dnb|preset)"),
 ]
 
+# vco_core's devices are grouped by their nets, which keep their labels through extraction
+PAIR_NETS = {"outp", "outn"}
+BANK_NET = re.compile(r"(sb\d+[pn]|bandb\d+)$")
+BAND_GATE = re.compile(r"bandb?\d+$")
+LADDER_NET = re.compile(r"(vg\d+[pn]|vbl|vbm|vbs|vdda)$")
 
-def group_of(device):
-    """The source group of an instance path from a noise vector's name."""
+
+def group_of(device, core):
+    """The source group of an instance path from a noise vector's name.
+
+    core maps every device of vco_core to its group (core_groups). ngspice names a device inside
+    the instance xvco after the path through it, m.xvco.xmn1.msky130_fd_pr__nfet_01v8 or
+    r.xvco.xrt.x0.rbody, so the name after xvco is the instance of vco_core's own netlist.
+    """
     path = re.sub(r"^[a-z]\.", "", device.lower())
+    inside = re.search(r"(?:^|\.)xvco\.([^.]+)", path)
+    if inside:
+        if inside.group(1) not in core:
+            raise MeasureError(f"{device} is no device of the vco_core netlist")
+        return core[inside.group(1)]
     for name, pattern in GROUPS:
         if re.search(pattern, path):
             return name
     return "loads"
+
+
+def core_devices(cells):
+    """Name, nets and model of every device of vco_core in a cell netlist, continuation lines joined."""
+    match = re.search(r"^\.subckt\s+vco_core\s.*?^\.ends", cells, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("the cell netlist has no vco_core")
+    lines = []
+    for line in match.group(0).splitlines()[1:-1]:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    devices = []
+    for line in lines:
+        words = re.sub(r"'[^']*'|\{[^}]*\}", "''", line.lower()).split()
+        positional = [word for word in words if "=" not in word]
+        if words[0][0] in "xm" and len(positional) >= 3:
+            devices.append((words[0], positional[1:-1], positional[-1]))
+    return devices
+
+
+def core_groups(cells):
+    """Noise group of every device of vco_core, by instance name, from the nets it connects.
+
+    pairs: a transistor with its gate and its drain or source on the tank. bank: a transistor on
+    a switched-capacitor net or band line. varactor_bias: a resistor of the varactor gate ladder.
+    Everything else, the tail and its bias, is tail.
+    """
+    groups = {}
+    for name, nets, model in core_devices(cells):
+        group = "tail"
+        if re.search(r"[np]fet", model) and len(nets) == 4:
+            drain, gate, source, _ = nets
+            if gate in PAIR_NETS and (drain in PAIR_NETS or source in PAIR_NETS):
+                group = "pairs"
+            elif any(BANK_NET.match(net) for net in nets) or BAND_GATE.match(gate):
+                group = "bank"
+        elif "res_" in model and all(LADDER_NET.match(net) for net in nets[:2]):
+            group = "varactor_bias"
+        groups[name] = group
+    missing = {"pairs", "bank", "varactor_bias"} - set(groups.values())
+    if missing:
+        raise SimulationError(f"vco_core has no {', '.join(sorted(missing))} devices; are its nets labelled?")
+    return groups
 
 
 # decks
@@ -386,12 +444,8 @@ def push_time(kicks):
 
 
 def has_tail_node(cells):
-    """True when an element of vco_core connects to a node named tail."""
-    match = re.search(r"^\.subckt\s+vco_core\s.*?^\.ends", cells, re.M | re.S | re.I)
-    if not match:
-        raise SimulationError("the cell netlist has no vco_core")
-    return any(line.split()[0][0] in "xXmM" and "tail" in line.lower().split()[1:5]
-               for line in match.group(0).splitlines()[1:] if line.strip() and not line.startswith(("*", "+")))
+    """True when a device of vco_core connects to a node named tail."""
+    return any("tail" in nets for _, nets, _ in core_devices(cells))
 
 
 def write_isf_deck(deck, run_dir, name, band, amp, vctrl, kicks, charge, f_guess):
@@ -529,7 +583,7 @@ def bias_points(data, isf, before):
     return theta, points
 
 
-def oscillator_noise(isf, theta, points, held, gates, kvco, f_grid, tail_pushing, tail_current):
+def oscillator_noise(isf, theta, points, held, gates, kvco, f_grid, tail_pushing, tail_current, core):
     """Free-running phase density of the oscillator by group, rad^2/Hz.
 
     Hajimiri and Lee's LTV form with h = Gamma / q_max in rad/C, for a device current i(t) = a(t) n(t):
@@ -546,7 +600,7 @@ def oscillator_noise(isf, theta, points, held, gates, kvco, f_grid, tail_pushing
     white, flicker = {}, {}
     for index, devices in enumerate(held):
         for device, (white_density, flicker_density) in devices.items():
-            group = group_of(device)
+            group = group_of(device, core)
             if group == "fixture":
                 continue
             white.setdefault(group, np.zeros(len(held)))[index] += white_density / 4
@@ -565,7 +619,7 @@ def oscillator_noise(isf, theta, points, held, gates, kvco, f_grid, tail_pushing
     return {f"oscillator_{group}": Spectrum(f_grid, density, group) for group, density in spectra.items()}
 
 
-def group_density(plot, f_grid, group):
+def group_density(plot, f_grid, group, core):
     """Output noise density of one group of devices across a noise plot, on f_grid."""
     frequencies = plot.get("frequency")
     if frequencies is None:
@@ -573,14 +627,14 @@ def group_density(plot, f_grid, group):
     density = np.zeros(frequencies.size)
     for point, frequency in enumerate(frequencies):
         for device, (white, flicker) in device_noise(plot, frequency).items():
-            if group_of(device) == group:
+            if group_of(device, core) == group:
                 density[point] += white + flicker
     if not np.any(density > 0):
         raise MeasureError(f"the noise plot shows nothing from the {group} devices")
     return Spectrum(frequencies, density, group)(f_grid)
 
 
-def cycle_group_density(plots, f_grid, group):
+def cycle_group_density(plots, f_grid, group, core):
     """Slow noise of one group of devices across the cycle, from a noise plot at each bias point, on f_grid.
 
     A device's slow noise is one source at every point of the cycle, so its amplitude at the output
@@ -601,7 +655,7 @@ def cycle_group_density(plots, f_grid, group):
         amplitude = {}
         for plot in plots:
             for device, (white, flicker) in device_noise(plot, frequency).items():
-                if group_of(device) == group:
+                if group_of(device, core) == group:
                     amplitude[device] = amplitude.get(device, 0.0) + np.sqrt(white + flicker) / len(plots)
         density[point] = sum(value ** 2 for value in amplitude.values())
     if not np.any(density > 0):
@@ -679,7 +733,8 @@ def pump_noise(idle, on, duty):
         for device in quiet.keys() | active.keys():
             white_idle, flicker_idle = quiet.get(device, (0.0, 0.0))
             white_on, flicker_on = active.get(device, (0.0, 0.0))
-            group = group_of(device)
+            # the pump deck holds no vco_core
+            group = group_of(device, {})
             if group == "filter_resistor":
                 resistor[point] += white_idle + flicker_idle
             elif group in ("pump", "tail"):
@@ -873,6 +928,7 @@ def measure_sources(deck, run_dir, log=None, *, band, vctrl, kvco, amp=8, f_ref=
     log = log or (lambda message: print(message, file=sys.stderr, flush=True))
     if kvco <= 0 or not 0 < pulse_width * f_ref < 1:
         raise MeasureError("kvco must be positive and the reset pulse shorter than a reference cycle")
+    core = core_groups(Path(deck.includes[1]).read_text())
     start = child_cpu()
 
     log(f"noise: ISF transient, {KICKS} kicks of {charge * 1e15:g} fC")
@@ -883,14 +939,14 @@ def measure_sources(deck, run_dir, log=None, *, band, vctrl, kvco, amp=8, f_ref=
     run_deck(write_pump_noise_deck(deck, run_dir, "pump_noise", vctrl), log)
     run_deck(write_edge_deck(deck, run_dir, "edge_noise"), log)
 
-    sources = sources_from_runs(run_dir, kicks, charge, kvco, deck.vdd, f_ref, pulse_width)
+    sources = sources_from_runs(run_dir, kicks, charge, kvco, deck.vdd, core, f_ref, pulse_width)
     sources.notes["cpu_s"] = child_cpu() - start
     log(f"noise: sources measured in {sources.notes['cpu_s']:.0f} s of ngspice")
     return sources
 
 
-def sources_from_runs(run_dir, kicks, charge, kvco, vdd, f_ref=F_REF, pulse_width=0.3e-9):
-    """Sources from the files that measure_sources' runs left in run_dir."""
+def sources_from_runs(run_dir, kicks, charge, kvco, vdd, core, f_ref=F_REF, pulse_width=0.3e-9):
+    """Sources from the files that measure_sources' runs left in run_dir; core is core_groups' map."""
     run_dir = Path(run_dir)
     data = read_wrdata(run_dir / "isf.txt")
     if "v(tankp)" not in data or "v(tankn)" not in data:
@@ -904,13 +960,14 @@ def sources_from_runs(run_dir, kicks, charge, kvco, vdd, f_ref=F_REF, pulse_widt
         white = device_noise(plot, plot["frequency"].max())
         flicker = device_noise(plot, FLICKER_AT)
         held.append({device: (density, flicker.get(device, (0.0, 0.0))[1]) for device, (density, _) in white.items()})
-    gates = [group_density(_only_plot(run_dir / f"tank_noise_{node}.raw"), F_GRID, "varactor_bias")
+    gates = [group_density(_only_plot(run_dir / f"tank_noise_{node}.raw"), F_GRID, "varactor_bias", core)
              for node in VARACTOR_GATES]
     tail_current = cycle_group_density([_only_plot(run_dir / f"tank_noise_cm_{index:02d}.raw")
-                                        for index in range(len(points))], F_GRID, "tail")
+                                        for index in range(len(points))], F_GRID, "tail", core)
     tail_pushing = pushing(data["time"], data["v(tankp)"] - data["v(tankn)"], push_time(kicks),
                            PUSH_CURRENT)
-    oscillator = oscillator_noise(isf, theta, points, held, gates, kvco, F_GRID, tail_pushing, tail_current)
+    oscillator = oscillator_noise(isf, theta, points, held, gates, kvco, F_GRID, tail_pushing, tail_current,
+                                  core)
 
     control = pump_noise(_only_plot(run_dir / "pump_noise_idle.raw"), _only_plot(run_dir / "pump_noise_on.raw"),
                          pulse_width * f_ref)
