@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ventankpll import measure
+from ventankpll import measure, spice
 from ventankpll.spice import SimulationError, defined_subcircuits, stdcell_library, used_stdcells
 
 from ventankpll import loopdeck as loop
@@ -67,6 +67,45 @@ def test_stdcells_found_and_missing():
     assert used_stdcells("x1 a b sky130_fd_sc_hd__buf_2\n") == {"sky130_fd_sc_hd__buf_2"}
     with pytest.raises(SimulationError):
         stdcell_library({"nokit_fd_sc_hd__inv_2"})
+
+
+@pytest.fixture
+def cell_root(tmp_path, monkeypatch):
+    """A project root with a netlist of every leaf and the sign-off configuration's cell list."""
+    for leaf in spice.LEAVES:
+        (tmp_path / "build/netlist").mkdir(parents=True, exist_ok=True)
+        (tmp_path / "build/netlist" / f"{leaf}.spice").write_text(f".subckt {leaf} a\n.ends\n")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/coil.spice").write_text(".subckt coil a b c\n.ends\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/ventankpll.toml").write_text(
+        '[library]\ncells = ["vco_core"]\nschematic = "build/netlist/{cell}.spice"\n')
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    return tmp_path
+
+
+def draw_core(root):
+    with open(root / "signoff/ventankpll.toml", "a") as file:
+        file.write('\n[[cell]]\nname = "vco_core"\nlayout = "build/layout/vco_core.gds"\n')
+
+
+def test_schematic_core_until_it_is_drawn(cell_root):
+    (cell_root / "build/extracted").mkdir(parents=True)
+    (cell_root / "build/extracted/vco_core.spice").write_text("* vco_core, extracted by Magic\n")
+    assert not spice.drawn("vco_core")
+    cells = spice.cell_sources()
+    assert ".subckt vco_core a" in cells and "extracted" not in cells
+
+
+def test_drawn_core_comes_from_its_extraction(cell_root):
+    draw_core(cell_root)
+    assert spice.drawn("vco_core") and not spice.drawn("bias")
+    with pytest.raises(SimulationError, match="make layout"):
+        spice.cell_sources()
+    (cell_root / "build/extracted").mkdir(parents=True)
+    (cell_root / "build/extracted/vco_core.spice").write_text("* vco_core, extracted by Magic\n")
+    cells = spice.cell_sources()
+    assert "extracted by Magic" in cells and ".subckt vco_core a" not in cells and ".subckt bias a" in cells
 
 
 class TableTank(loop.Tank):

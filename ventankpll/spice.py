@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,16 +86,33 @@ def stdcell_library(needed):
     return "\n".join(blocks[name] for name in sorted(needed)) + "\n"
 
 
+def drawn(cell):
+    """True when the sign-off configuration gives the cell a layout, which signoff then simulates."""
+    with open(ROOT / "signoff/ventankpll.toml", "rb") as file:
+        config = tomllib.load(file)
+    layout = config.get("library", {}).get("layout", "")
+    for entry in config.get("cell", []):
+        if entry.get("name") == cell:
+            layout = entry.get("layout", layout)
+    return bool(layout)
+
+
 def cell_sources(behavioural=()):
-    """Netlist text of every leaf: the transistor netlist, or the behavioural stand-in where named."""
+    """Netlist text of every leaf: the extraction of a drawn leaf, the schematic's netlist of the others,
+    or the behavioural stand-in where named."""
     unknown = set(behavioural) - set(LEAVES) - {"coil"}
     if unknown:
         raise SimulationError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
     parts = []
     for leaf in LEAVES:
-        path = ROOT / ("behavioural" if leaf in behavioural else "build/netlist") / f"{leaf}.spice"
+        folder, make = "build/netlist", "make netlist"
+        if leaf in behavioural:
+            folder = "behavioural"
+        elif drawn(leaf):
+            folder, make = "build/extracted", "make layout"
+        path = ROOT / folder / f"{leaf}.spice"
         if not path.exists():
-            raise SimulationError(f"{path.relative_to(ROOT)} is missing; run make netlist")
+            raise SimulationError(f"{path.relative_to(ROOT)} is missing; run {make}")
         parts.append(path.read_text())
     coil = ROOT / ("behavioural" if "coil" in behavioural or "vco_core" in behavioural else "cells") / "coil.spice"
     parts.append(coil.read_text())
