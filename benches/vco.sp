@@ -1,7 +1,7 @@
 vco: start-up, amplitude and tail current by trim code
 .include ../cells/coil.spice
 
-.param acode=8 kick=0 ibstart=0
+.param acode=8 kick=0 ibstart=0 rhold=1e15
 
 * supplies and fixture; ib comes from its own rail so that vdda carries the core alone
 vdda vdda 0 {vdd}
@@ -28,6 +28,10 @@ xcoil tankp tankn 0 coil
 cw_tankp tankp 0 8f
 cw_tankn tankn 0 6f
 
+* tank holders, open except in the bias run
+rholdp tankp vfix {rhold}
+rholdn tankn vfix {rhold}
+
 * differential kick for the trim runs, off for the start-up run
 ikick tankp tankn pulse(0 {kick} 0.2n 20p 20p 200p 1)
 
@@ -51,14 +55,17 @@ set wr_vecnames
 option method=trap
 save v(tankp) v(tankn) v(vdda) i(vdda)
 
-* static current of the bias branches, the supply current less that of the tail devices
+* static current of the bias branches. The tank is held at vdd from the fixture rail, so the p pair
+* has no drain voltage, the tail draws from the holders and vdda carries the bias alone. No device
+* is probed, because an extracted core renumbers its devices.
 alterparam ibstart = 100u
+alterparam rhold = 1e-3
 reset
 op
-let tail = @m.xvco.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xvco.xmt3.msky130_fd_pr__nfet_01v8[id]
-let overhead = -i(vdda) - tail
+let overhead = -i(vdda)
 wrdata overhead.txt overhead
 alterparam ibstart = 0
+alterparam rhold = 1e15
 reset
 
 * start-up from a zero bias current at the reset code; the 100 uA diode current charges the
