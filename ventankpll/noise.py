@@ -24,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from ventankpll.measure import MeasureError, crossings, read_wrdata
+from ventankpll.settle import subcircuit_lines
 from ventankpll.spice import SimulationError, run_ngspice
 
 F_REF = 100e6
@@ -384,18 +385,9 @@ def group_of(device, core):
 
 
 def core_devices(cells):
-    """Name, nets and model of every device of vco_core in a cell netlist, continuation lines joined."""
-    match = re.search(r"^\.subckt\s+vco_core\s.*?^\.ends", cells, re.M | re.S | re.I)
-    if not match:
-        raise SimulationError("the cell netlist has no vco_core")
-    lines = []
-    for line in match.group(0).splitlines()[1:-1]:
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
+    """Name, nets and model of every device of vco_core in a cell netlist."""
     devices = []
-    for line in lines:
+    for line in subcircuit_lines(cells, "vco_core"):
         words = re.sub(r"'[^']*'|\{[^}]*\}", "''", line.lower()).split()
         positional = [word for word in words if "=" not in word]
         if words[0][0] in "xm" and len(positional) >= 3:
