@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CORNER ?= tt
 # the specification's commands name the slow and fast corners ss and ff
 corner_name = $(or $(if $(filter ss,$(1)),ss_hot),$(if $(filter ff,$(1)),ff_cold),$(1))
@@ -11,7 +13,7 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist bench loop model logic crossings test plots clean
+.PHONY: all setup netlist layout layout_image bench loop model logic crossings test plots clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -25,6 +27,22 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
 
+# the oscillator core drawn, checked against its schematic and extracted (capacitance only)
+layout: build/extracted/vco_core.spice
+	signoff run signoff/vco_core.toml --only drc,lvs
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -40 build/layout/magic.log; rm -f $@; exit 1; }
+
+build/extracted/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.spice
+	signoff extract signoff/vco_core.toml vco_core
+
+# the committed picture of the drawn core
+layout_image: build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/vco_core.gds doc/img/vco_core_layout.png
+
 setup: build/setup.done
 
 build/setup.done: pyproject.toml
@@ -32,14 +50,14 @@ build/setup.done: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	@touch $@
 
-bench: setup netlist
+bench: setup netlist build/layout/vco_core.gds
 	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(SIGNOFF_CORNER_NAME)
 
 # plain run, because signoff sim would hold this 0.3 ns start to the 500 ps start row of the sign-off run
-loop: setup netlist
+loop: setup netlist layout
 	$(PYTHON) benches/loop.py --corner $(SIGNOFF_CORNER_NAME) --cycles 40 --error-ps 300
 
-model: setup netlist
+model: setup netlist layout
 	$(PYTHON) benches/model.py --corner $(SIGNOFF_CORNER_NAME)
 
 logic: setup

@@ -22,7 +22,7 @@ C {ipin.sym} -600 -340 0 0 {name=p14 lab=ib}
 C {ipin.sym} -600 -320 0 0 {name=p15 lab=pd}
 C {ipin.sym} -600 -300 0 0 {name=p17 lab=settle}
 T {pmos 2x nmos for a symmetric swing, gm for start-up at 1.5 mA} -60 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=120 nf=60 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 L=0.15 W=120 nf=60 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 220 -130 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=60 nf=30 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=60 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=60 nf=30 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=60 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -119,7 +119,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1100 0 0 {name=RT L=1000 model=res_hig
 C {lab_pin.sym} 400 1070 0 0 {name=l412 lab=nbias}
 C {lab_pin.sym} 400 1130 0 0 {name=l413 lab=ngate}
 C {lab_pin.sym} 380 1100 0 0 {name=l414 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=CT model=cap_mim_m3_1 W=30 L=25 MF=6 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l415 lab=ngate}
 C {lab_pin.sym} 600 1130 0 0 {name=l416 lab=vss}
 T {settle shorts rt while the amp trim steps; w = 8 for 0.4 % left 200 ns after a step at ss_cold, where body effect leaves it little overdrive} 740 900 0 0 0.2 0.2 {}
@@ -306,7 +306,7 @@ T {three varactor groups biased 0.6 V apart flatten kvco over the window, w = 2.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -100 0 0 {name=CC0P model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -130 0 0 {name=l129 lab=outp}
 C {lab_pin.sym} 2400 -70 0 0 {name=l130 lab=vg0p}
-C {sky130_fd_pr/cap_var_lvt.sym} 2400 100 0 0 {name=CV0P model=cap_var_lvt W=2.28 L=0.25 VM=5 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 2400 100 0 0 {name=CV0P[24:0] model=cap_var_lvt W=2.28 L=0.25 VM=1 spiceprefix=X}
 C {lab_pin.sym} 2400 70 0 0 {name=l131 lab=vg0p}
 C {lab_pin.sym} 2400 130 0 0 {name=l132 lab=vctrl}
 C {lab_pin.sym} 2360 120 0 0 {name=l133 lab=vss}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 2480 300 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -100 0 0 {name=CC0N model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -130 0 0 {name=l137 lab=outn}
 C {lab_pin.sym} 2700 -70 0 0 {name=l138 lab=vg0n}
-C {sky130_fd_pr/cap_var_lvt.sym} 2700 100 0 0 {name=CV0N model=cap_var_lvt W=2.28 L=0.25 VM=5 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 2700 100 0 0 {name=CV0N[24:0] model=cap_var_lvt W=2.28 L=0.25 VM=1 spiceprefix=X}
 C {lab_pin.sym} 2700 70 0 0 {name=l139 lab=vg0n}
 C {lab_pin.sym} 2700 130 0 0 {name=l140 lab=vctrl}
 C {lab_pin.sym} 2660 120 0 0 {name=l141 lab=vss}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 2780 300 0 0 {name=l144 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -100 0 0 {name=CC1P model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -130 0 0 {name=l145 lab=outp}
 C {lab_pin.sym} 3000 -70 0 0 {name=l146 lab=vg1p}
-C {sky130_fd_pr/cap_var_lvt.sym} 3000 100 0 0 {name=CV1P model=cap_var_lvt W=2.28 L=0.25 VM=5 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 3000 100 0 0 {name=CV1P[24:0] model=cap_var_lvt W=2.28 L=0.25 VM=1 spiceprefix=X}
 C {lab_pin.sym} 3000 70 0 0 {name=l147 lab=vg1p}
 C {lab_pin.sym} 3000 130 0 0 {name=l148 lab=vctrl}
 C {lab_pin.sym} 2960 120 0 0 {name=l149 lab=vss}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 3080 300 0 0 {name=l152 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -100 0 0 {name=CC1N model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -130 0 0 {name=l153 lab=outn}
 C {lab_pin.sym} 3300 -70 0 0 {name=l154 lab=vg1n}
-C {sky130_fd_pr/cap_var_lvt.sym} 3300 100 0 0 {name=CV1N model=cap_var_lvt W=2.28 L=0.25 VM=5 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 3300 100 0 0 {name=CV1N[24:0] model=cap_var_lvt W=2.28 L=0.25 VM=1 spiceprefix=X}
 C {lab_pin.sym} 3300 70 0 0 {name=l155 lab=vg1n}
 C {lab_pin.sym} 3300 130 0 0 {name=l156 lab=vctrl}
 C {lab_pin.sym} 3260 120 0 0 {name=l157 lab=vss}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 3380 300 0 0 {name=l160 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -100 0 0 {name=CC2P model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -130 0 0 {name=l161 lab=outp}
 C {lab_pin.sym} 3600 -70 0 0 {name=l162 lab=vg2p}
-C {sky130_fd_pr/cap_var_lvt.sym} 3600 100 0 0 {name=CV2P model=cap_var_lvt W=2.28 L=0.25 VM=5 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 3600 100 0 0 {name=CV2P[24:0] model=cap_var_lvt W=2.28 L=0.25 VM=1 spiceprefix=X}
 C {lab_pin.sym} 3600 70 0 0 {name=l163 lab=vg2p}
 C {lab_pin.sym} 3600 130 0 0 {name=l164 lab=vctrl}
 C {lab_pin.sym} 3560 120 0 0 {name=l165 lab=vss}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 3680 300 0 0 {name=l168 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -100 0 0 {name=CC2N model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -130 0 0 {name=l169 lab=outn}
 C {lab_pin.sym} 3900 -70 0 0 {name=l170 lab=vg2n}
-C {sky130_fd_pr/cap_var_lvt.sym} 3900 100 0 0 {name=CV2N model=cap_var_lvt W=2.28 L=0.25 VM=5 spiceprefix=X}
+C {sky130_fd_pr/cap_var_lvt.sym} 3900 100 0 0 {name=CV2N[24:0] model=cap_var_lvt W=2.28 L=0.25 VM=1 spiceprefix=X}
 C {lab_pin.sym} 3900 70 0 0 {name=l171 lab=vg2n}
 C {lab_pin.sym} 3900 130 0 0 {name=l172 lab=vctrl}
 C {lab_pin.sym} 3860 120 0 0 {name=l173 lab=vss}
@@ -479,12 +479,6 @@ C {lab_pin.sym} 380 1760 0 0 {name=l231 lab=band0}
 C {lab_pin.sym} 420 1790 0 0 {name=l232 lab=vss}
 C {lab_pin.sym} 420 1760 0 0 {name=l233 lab=vss}
 T {weak long pulls park each off switch at vdda} -60 2000 0 0 0.2 0.2 {}
-C {capa.sym} 800 1700 0 0 {name=cw_sb0p m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1670 0 0 {name=l234 lab=sb0p}
-C {lab_pin.sym} 800 1730 0 0 {name=l235 lab=vss}
-C {capa.sym} 800 1900 0 0 {name=cw_sb0n m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1870 0 0 {name=l236 lab=sb0n}
-C {lab_pin.sym} 800 1930 0 0 {name=l237 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=CB1P model=cap_mim_m3_1 W=3.78 L=3.78 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 0 {name=l238 lab=outp}
 C {lab_pin.sym} 1000 1530 0 0 {name=l239 lab=sb1p}
@@ -547,12 +541,6 @@ C {lab_pin.sym} 1420 1730 0 0 {name=l266 lab=bandb1}
 C {lab_pin.sym} 1380 1760 0 0 {name=l267 lab=band1}
 C {lab_pin.sym} 1420 1790 0 0 {name=l268 lab=vss}
 C {lab_pin.sym} 1420 1760 0 0 {name=l269 lab=vss}
-C {capa.sym} 1800 1700 0 0 {name=cw_sb1p m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1670 0 0 {name=l270 lab=sb1p}
-C {lab_pin.sym} 1800 1730 0 0 {name=l271 lab=vss}
-C {capa.sym} 1800 1900 0 0 {name=cw_sb1n m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1870 0 0 {name=l272 lab=sb1n}
-C {lab_pin.sym} 1800 1930 0 0 {name=l273 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=CB2P model=cap_mim_m3_1 W=3.75 L=3.75 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l274 lab=outp}
 C {lab_pin.sym} 2000 1530 0 0 {name=l275 lab=sb2p}
@@ -615,12 +603,6 @@ C {lab_pin.sym} 2420 1730 0 0 {name=l302 lab=bandb2}
 C {lab_pin.sym} 2380 1760 0 0 {name=l303 lab=band2}
 C {lab_pin.sym} 2420 1790 0 0 {name=l304 lab=vss}
 C {lab_pin.sym} 2420 1760 0 0 {name=l305 lab=vss}
-C {capa.sym} 2800 1700 0 0 {name=cw_sb2p m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 1670 0 0 {name=l306 lab=sb2p}
-C {lab_pin.sym} 2800 1730 0 0 {name=l307 lab=vss}
-C {capa.sym} 2800 1900 0 0 {name=cw_sb2n m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 1870 0 0 {name=l308 lab=sb2n}
-C {lab_pin.sym} 2800 1930 0 0 {name=l309 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1500 0 0 {name=CB3P model=cap_mim_m3_1 W=3.72 L=3.72 MF=8 spiceprefix=X}
 C {lab_pin.sym} 3000 1470 0 0 {name=l310 lab=outp}
 C {lab_pin.sym} 3000 1530 0 0 {name=l311 lab=sb3p}
@@ -683,12 +665,6 @@ C {lab_pin.sym} 3420 1730 0 0 {name=l338 lab=bandb3}
 C {lab_pin.sym} 3380 1760 0 0 {name=l339 lab=band3}
 C {lab_pin.sym} 3420 1790 0 0 {name=l340 lab=vss}
 C {lab_pin.sym} 3420 1760 0 0 {name=l341 lab=vss}
-C {capa.sym} 3800 1700 0 0 {name=cw_sb3p m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3800 1670 0 0 {name=l342 lab=sb3p}
-C {lab_pin.sym} 3800 1730 0 0 {name=l343 lab=vss}
-C {capa.sym} 3800 1900 0 0 {name=cw_sb3n m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3800 1870 0 0 {name=l344 lab=sb3n}
-C {lab_pin.sym} 3800 1930 0 0 {name=l345 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1500 0 0 {name=CB4P model=cap_mim_m3_1 W=3.71 L=3.71 MF=16 spiceprefix=X}
 C {lab_pin.sym} 5000 1470 0 0 {name=l376 lab=outp}
 C {lab_pin.sym} 5000 1530 0 0 {name=l377 lab=sb4p}
@@ -751,12 +727,6 @@ C {lab_pin.sym} 5420 1730 0 0 {name=l404 lab=bandb4}
 C {lab_pin.sym} 5380 1760 0 0 {name=l405 lab=band4}
 C {lab_pin.sym} 5420 1790 0 0 {name=l406 lab=vss}
 C {lab_pin.sym} 5420 1760 0 0 {name=l407 lab=vss}
-C {capa.sym} 5800 1700 0 0 {name=cw_sb4p m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5800 1670 0 0 {name=l408 lab=sb4p}
-C {lab_pin.sym} 5800 1730 0 0 {name=l409 lab=vss}
-C {capa.sym} 5800 1900 0 0 {name=cw_sb4n m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5800 1870 0 0 {name=l410 lab=sb4n}
-C {lab_pin.sym} 5800 1930 0 0 {name=l411 lab=vss}
 T {fixed tank trim} -60 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CFP model=cap_mim_m3_1 W=20 L=30.08 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l346 lab=outp}
@@ -764,42 +734,3 @@ C {lab_pin.sym} 0 2230 0 0 {name=l347 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2200 0 0 {name=CFN model=cap_mim_m3_1 W=20 L=30.08 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 0 {name=l348 lab=outn}
 C {lab_pin.sym} 200 2230 0 0 {name=l349 lab=vss}
-C {capa.sym} 2400 1400 0 0 {name=cw_outp m=1 value=90f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1370 0 0 {name=l350 lab=outp}
-C {lab_pin.sym} 2400 1430 0 0 {name=l351 lab=vss}
-C {capa.sym} 2600 1400 0 0 {name=cw_outn m=1 value=90f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 1370 0 0 {name=l352 lab=outn}
-C {lab_pin.sym} 2600 1430 0 0 {name=l353 lab=vss}
-C {capa.sym} 2800 1400 0 0 {name=cw_tail m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 1370 0 0 {name=l354 lab=tail}
-C {lab_pin.sym} 2800 1430 0 0 {name=l355 lab=vss}
-C {capa.sym} 3000 1400 0 0 {name=cw_ib m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 1370 0 0 {name=l356 lab=ib}
-C {lab_pin.sym} 3000 1430 0 0 {name=l357 lab=vss}
-C {capa.sym} 3000 1600 0 0 {name=cw_nbias m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 1570 0 0 {name=l358 lab=nbias}
-C {lab_pin.sym} 3000 1630 0 0 {name=l359 lab=vss}
-C {capa.sym} 3200 1600 0 0 {name=cw_pbias m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 1570 0 0 {name=l360 lab=pbias}
-C {lab_pin.sym} 3200 1630 0 0 {name=l361 lab=vss}
-C {capa.sym} 3200 1400 0 0 {name=cw_vctrl m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 1370 0 0 {name=l362 lab=vctrl}
-C {lab_pin.sym} 3200 1430 0 0 {name=l363 lab=vss}
-C {capa.sym} 3400 1400 0 0 {name=cw_vg0p m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3400 1370 0 0 {name=l364 lab=vg0p}
-C {lab_pin.sym} 3400 1430 0 0 {name=l365 lab=vss}
-C {capa.sym} 3600 1400 0 0 {name=cw_vg0n m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3600 1370 0 0 {name=l366 lab=vg0n}
-C {lab_pin.sym} 3600 1430 0 0 {name=l367 lab=vss}
-C {capa.sym} 3800 1400 0 0 {name=cw_vg1p m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3800 1370 0 0 {name=l368 lab=vg1p}
-C {lab_pin.sym} 3800 1430 0 0 {name=l369 lab=vss}
-C {capa.sym} 4000 1400 0 0 {name=cw_vg1n m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 1370 0 0 {name=l370 lab=vg1n}
-C {lab_pin.sym} 4000 1430 0 0 {name=l371 lab=vss}
-C {capa.sym} 4200 1400 0 0 {name=cw_vg2p m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4200 1370 0 0 {name=l372 lab=vg2p}
-C {lab_pin.sym} 4200 1430 0 0 {name=l373 lab=vss}
-C {capa.sym} 4400 1400 0 0 {name=cw_vg2n m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4400 1370 0 0 {name=l374 lab=vg2n}
-C {lab_pin.sym} 4400 1430 0 0 {name=l375 lab=vss}
