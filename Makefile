@@ -28,7 +28,7 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
 
 # the oscillator core drawn, checked against its schematic and extracted (capacitance only)
-layout: build/extracted/vco_core.spice
+layout: build/layout/vco_core_merged.spice
 	signoff run signoff/vco_core.toml --only drc,lvs
 
 build/layout/vco_core.gds: layout/vco_core.tcl
@@ -36,8 +36,15 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -40 build/layout/magic.log; rm -f $@; exit 1; }
 
-build/extracted/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.spice
-	signoff extract signoff/vco_core.toml vco_core
+# Magic's own extraction, from a copy of the configuration without the merged netlist that it
+# would otherwise check
+build/extracted/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.spice signoff/vco_core.toml
+	sed '/^extracted = /d; /^\[\[fault\]\]/,$$d' signoff/vco_core.toml > build/layout/extract.toml
+	signoff extract build/layout/extract.toml vco_core
+
+# the netlist that the benches simulate: the extraction with its parallel fingers merged
+build/layout/vco_core_merged.spice: build/extracted/vco_core.spice layout/merge_parallel.py
+	$(PYTHON) layout/merge_parallel.py $< $@
 
 # the committed picture of the drawn core
 layout_image: build/layout/vco_core.gds
@@ -50,7 +57,7 @@ build/setup.done: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	@touch $@
 
-bench: setup netlist build/layout/vco_core.gds
+bench: setup netlist layout
 	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(SIGNOFF_CORNER_NAME)
 
 # plain run, because signoff sim would hold this 0.3 ns start to the 500 ps start row of the sign-off run

@@ -728,9 +728,9 @@ C {lab_pin.sym} 5380 1760 0 0 {name=l405 lab=band4}
 C {lab_pin.sym} 5420 1790 0 0 {name=l406 lab=vss}
 C {lab_pin.sym} 5420 1760 0 0 {name=l407 lab=vss}
 T {fixed tank trim} -60 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CFP model=cap_mim_m3_1 W=20 L=30.08 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CFP model=cap_mim_m3_1 W=20 L=23.46 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l346 lab=outp}
 C {lab_pin.sym} 0 2230 0 0 {name=l347 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2200 0 0 {name=CFN model=cap_mim_m3_1 W=20 L=30.08 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2200 0 0 {name=CFN model=cap_mim_m3_1 W=20 L=23.46 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 0 {name=l348 lab=outn}
 C {lab_pin.sym} 200 2230 0 0 {name=l349 lab=vss}

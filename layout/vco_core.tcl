@@ -158,7 +158,7 @@ proc draw_side {ys0} {
     foreach side {-1 1} suffix {P N} {
         set tail_filter XCT$suffix
         place $tail_filter sky130_fd_pr__cap_mim_m3_1 [expr {$side*32.53}] [expr {$ys0 + 39.9}] w 30 l 25 ny 3
-        place XCF$suffix sky130_fd_pr__cap_mim_m3_1 0 0 w 20 l 30.08
+        place XCF$suffix sky130_fd_pr__cap_mim_m3_1 0 0 w 20 l 23.46
         set b [inst_box XCF$suffix]
         set half [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
         set height [expr {[lindex $b 3] - [lindex $b 1]}]

@@ -108,6 +108,20 @@ def test_drawn_core_comes_from_its_extraction(cell_root):
     assert "extracted by Magic" in cells and ".subckt vco_core a" not in cells and ".subckt bias a" in cells
 
 
+def test_drawn_core_takes_the_named_extraction(cell_root):
+    draw_core(cell_root)
+    with open(cell_root / "signoff/ventankpll.toml", "a") as file:
+        file.write('extracted = "build/layout/{cell}_merged.spice"\n')
+    assert spice.drawn("vco_core") == cell_root / "build/layout/vco_core_merged.spice"
+    (cell_root / "build/extracted").mkdir(parents=True)
+    (cell_root / "build/extracted/vco_core.spice").write_text("* vco_core, extracted by Magic\n")
+    with pytest.raises(SimulationError, match="make layout"):
+        spice.cell_sources()
+    (cell_root / "build/layout").mkdir(parents=True)
+    (cell_root / "build/layout/vco_core_merged.spice").write_text("* vco_core, merged\n")
+    assert "merged" in spice.cell_sources()
+
+
 class TableTank(loop.Tank):
     def __init__(self, table):
         self.table = table

@@ -87,14 +87,22 @@ def stdcell_library(needed):
 
 
 def drawn(cell):
-    """True when the sign-off configuration gives the cell a layout, which signoff then simulates."""
+    """The extracted netlist that signoff simulates for a drawn cell, or None for a schematic one.
+
+    A cell with a layout key is drawn; its netlist is the one named by an extracted key, else
+    the one that `signoff extract` writes.
+    """
     with open(ROOT / "signoff/ventankpll.toml", "rb") as file:
         config = tomllib.load(file)
-    layout = config.get("library", {}).get("layout", "")
+    library = config.get("library", {})
+    layout, extracted = library.get("layout", ""), library.get("extracted", "")
     for entry in config.get("cell", []):
         if entry.get("name") == cell:
             layout = entry.get("layout", layout)
-    return bool(layout)
+            extracted = entry.get("extracted", extracted)
+    if not layout:
+        return None
+    return ROOT / (extracted or "build/extracted/{cell}.spice").format(cell=cell)
 
 
 def cell_sources(behavioural=()):
@@ -105,12 +113,11 @@ def cell_sources(behavioural=()):
         raise SimulationError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
     parts = []
     for leaf in LEAVES:
-        folder, make = "build/netlist", "make netlist"
+        path, make = ROOT / "build/netlist" / f"{leaf}.spice", "make netlist"
         if leaf in behavioural:
-            folder = "behavioural"
+            path = ROOT / "behavioural" / f"{leaf}.spice"
         elif drawn(leaf):
-            folder, make = "build/extracted", "make layout"
-        path = ROOT / folder / f"{leaf}.spice"
+            path, make = drawn(leaf), "make layout"
         if not path.exists():
             raise SimulationError(f"{path.relative_to(ROOT)} is missing; run {make}")
         parts.append(path.read_text())
