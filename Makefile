@@ -43,8 +43,8 @@ build/extracted/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core
 	signoff extract build/layout/extract.toml vco_core
 
 # the netlist that the benches simulate: the extraction with its parallel fingers merged
-build/layout/vco_core_merged.spice: build/extracted/vco_core.spice layout/merge_parallel.py
-	$(PYTHON) layout/merge_parallel.py $< $@
+build/layout/vco_core_merged.spice: build/extracted/vco_core.spice ventankpll/merge.py
+	$(PYTHON) -m ventankpll.merge $< $@
 
 # the committed picture of the drawn core
 layout_image: build/layout/vco_core.gds

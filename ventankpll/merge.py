@@ -107,7 +107,7 @@ def merge(text):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: merge_parallel.py EXTRACTED.spice MERGED.spice")
+        sys.exit("usage: python3 -m ventankpll.merge EXTRACTED.spice MERGED.spice")
     source = Path(sys.argv[1])
     if not source.exists():
         sys.exit(f"{source} is missing; run make layout")
