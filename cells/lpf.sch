@@ -6,8 +6,8 @@ S {}
 E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
-T {zero resistor, 32 kohm} 340 -110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R1 W=1 L=99.6 model=res_high_po spiceprefix=X mult=1}
+T {zero resistor, 38 kohm, set for the drawn core's 63 to 88 MHz/V} 340 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R1 W=1 L=119.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 400 30 0 0 {name=l2 lab=vzero}
 C {lab_pin.sym} 380 0 0 0 {name=l3 lab=vss}

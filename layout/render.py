@@ -5,13 +5,15 @@ import sys
 import klayout.lay as lay
 
 
-def render(gds, png, width=1200, height=1200):
+def render(gds, png, height=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
     view.max_hier()
     view.zoom_fit()
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width = max(200, int(height * box.width() / box.height()) + 40)
     view.save_image(png, width, height)
 
 
