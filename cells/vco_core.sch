@@ -21,7 +21,7 @@ C {ipin.sym} -600 -360 0 0 {name=p13 lab=amp3}
 C {ipin.sym} -600 -340 0 0 {name=p14 lab=ib}
 C {ipin.sym} -600 -320 0 0 {name=p15 lab=pd}
 C {ipin.sym} -600 -300 0 0 {name=p17 lab=settle}
-T {pmos 2x nmos for a symmetric swing, gm for start-up at 1.5 mA} -60 -240 0 0 0.2 0.2 {}
+T {pmos 2x nmos for a symmetric swing, gm for start-up at 1.5 mA; lvt nmos, because at ss_cold two standard thresholds leave the 1.71 V stack no headroom to start} -60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,18 +38,18 @@ C {lab_pin.sym} 220 -130 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=60 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1 L=0.15 W=60 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=60 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MN2 L=0.15 W=60 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 180 100 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 220 130 0 0 {name=l15 lab=tail}
@@ -369,7 +369,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 4000 300 0 0 {name=RG2N L=4.5 model=res_hi
 C {lab_pin.sym} 4000 270 0 0 {name=l174 lab=vg2n}
 C {lab_pin.sym} 4000 330 0 0 {name=l175 lab=vdda}
 C {lab_pin.sym} 3980 300 0 0 {name=l176 lab=vss}
-T {kit symbol also emits m = VM, so VM = 5 gives 25 fingers} 2340 -200 0 0 0.2 0.2 {}
+T {25 single units as an instance array, as drawn; the kit symbol writes VM as m too, which the lvs reads differently} 2340 -200 0 0 0.2 0.2 {}
 T {ac coupling 5x the varactor, rg for 3 ns bias settling} 2440 380 0 0 0.2 0.2 {}
 T {gate bias taps at 2/3 and 1/3 of vdda, pd opens the string} 2340 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 800 0 0 {name=RD2 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}

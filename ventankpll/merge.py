@@ -12,7 +12,7 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 UNITS = ("sky130_fd_pr__cap_var_lvt", "sky130_fd_pr__cap_mim_m3_1")
 
 

@@ -95,22 +95,25 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 |---|---|
 | `make loop CORNER=tt` | installs the Python package, netlists every cell, and runs the loop bench outside sign-off with a 40-cycle settling run from a 0.3 ns phase error, then ten transistor cycles from its end state |
 | `make model CORNER=ff` | measures the blocks at the corner, fits the model, runs the control logic's start-up against it in Icarus and prints bandwidth, phase margin, the jitter estimate by source, spur and lock time |
+| `make layout` | draws the oscillator core in Magic (`layout/vco_core.tcl`), extracts it, checks it against its schematic with `signoff run signoff/vco_core.toml --only drc,lvs`, and writes the netlist that every bench simulates |
 | `make logic` | runs the cocotb cases of `pll_ctrl` around the model and the Icarus reset test |
 | `make crossings` | runs every block bench once at ss_cold and ff_hot with the rows' mismatch samples and writes `doc/crossings.md` |
 | `make plots` | after a sign-off run, installs matplotlib and remakes the plots in `doc/img/` |
+| `make layout_image` | remakes `doc/img/vco_core_layout.png` from the drawn core's GDS with KLayout |
 | `make test` | installs the Python package and runs the project's tests (pytest) |
 
 `make bench BLOCK=vco|bank|pfd_cp|div|buf|bias CORNER=ss_hot` runs one block bench at one corner. `make netlist` writes the cells' netlists to `build/netlist/`. `python3 benches/loop.py --behavioural div2,cml2cmos` runs the loop outside sign-off with the named leaves replaced by the stand-ins in `behavioural/`, which is how each block was swapped in. `python3 benches/loop.py --start lock` makes the transistor run alone, started at the lock state, as the hold bench does at the crossings.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits. `signoff run signoff/ventankpll.toml` runs every bench at the corners where its rows stand: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C), ff_cold (1.89 V, −40 °C, low R and C) and the crossings ss_cold (1.71 V, −40 °C, low R and C) and ff_hot (1.71 V, 125 °C, high R and C), with ten fixed-seed mismatch samples on the pump and buffer benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row that is not built or not met yet stands in `signoff/pending` with its reason, which makes the verdict SIGNOFF OPEN. `.ci/run` installs what it uses, builds every netlist, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `signoff run signoff/vco_core.toml` holds the oscillator core alone. `CORNER=ss` and `CORNER=ff` in the make targets name ss_hot and ff_cold.
+The project needs the `signoff` command, which judges every figure against the specification's locked limits. `signoff run signoff/ventankpll.toml` runs every bench at the corners where its rows stand: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C), ff_cold (1.89 V, −40 °C, low R and C) and the crossings ss_cold (1.71 V, −40 °C, low R and C) and ff_hot (1.71 V, 125 °C, high R and C), with ten fixed-seed mismatch samples on the pump and buffer benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row that is not built or not met yet stands in `signoff/pending` with its reason, which makes the verdict SIGNOFF OPEN. `.ci/run` installs what it uses, builds every netlist, runs `make layout` and `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `signoff run signoff/vco_core.toml` holds the oscillator core alone. `CORNER=ss` and `CORNER=ff` in the make targets name ss_hot and ff_cold.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `cells/` | leaf schematics, `pll_core.spice`, the coil model |
+| `layout/` | the Magic script that draws `vco_core`, and the script that pictures its GDS |
 | `benches/` | block benches (ngspice decks with their post scripts) and the loop bench `loop.py` |
 | `behavioural/` | behavioural stand-ins of every leaf, with the same ports |
 | `ventankpll/` | measurement code and deck assembly |
