@@ -4,9 +4,9 @@ The first extraction of the drawn `vco_core` matched its schematic, but the bank
 
 ## Cause
 
-Magic writes every gate finger, varactor unit and MIM unit as an instance of its own. The extraction held 546 kit instances against 108 in the schematic netlist: the pairs' 96 fingers, the tail's 90, the bank switches' fingers and the 150 varactor units. The varactor model evaluates a charge expression for each instance, so the units cost most. The 371 parasitic capacitors add no node, because the extraction has the schematic's 54 nets.
+Magic writes every gate finger, varactor unit and MIM unit as an instance of its own. The extraction held 546 kit instances against 108 in the schematic netlist: the pairs' 96 fingers, the tail's 90, the bank switches' fingers and the 150 varactor units. The 371 parasitic capacitors add no node, because the extraction has the schematic's 54 nets.
 
-The same slowdown appears on the schematic once its varactors are written as 25 units each (below), which confirmed the cause.
+The schematic alone, once its varactors were written as 25 units each (below), ran the bank bench at about the same slow pace, so the varactor units account for much of the cost.
 
 ## Fix
 

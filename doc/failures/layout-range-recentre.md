@@ -18,4 +18,4 @@ The fixed MIM `XCFP`/`XCFN` was shortened from 30.08 to 23.46 um, which takes 26
 | ss_cold | 3.084 | 3.622 | 36, 342 | 47.2 | 63.7 to 66.5 |
 | ff_hot | 2.759 | 3.336 | 361, 56 | 46.9 | 81.5 to 88.2 |
 
-(`signoff sim signoff/ventankpll.toml bank --corner C` for each corner, working tree of 2026-12-23.) The least margins moved from 34 MHz (ss_cold, low end) and 40 MHz (ff_hot, high end) on the schematic to 36 and 56 MHz.
+(`signoff sim signoff/ventankpll.toml bank --corner C` for each corner, working tree of 2026-12-23, before the NMOS pair became low-threshold in `doc/failures/vco-start-ss-cold-extracted.md`; the README gives the figures of the CI run.) The least margins moved from 34 MHz (ss_cold, low end) and 40 MHz (ff_hot, high end) on the schematic to 36 and 56 MHz.
