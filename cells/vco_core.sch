@@ -21,7 +21,7 @@ C {ipin.sym} -600 -360 0 0 {name=p13 lab=amp3}
 C {ipin.sym} -600 -340 0 0 {name=p14 lab=ib}
 C {ipin.sym} -600 -320 0 0 {name=p15 lab=pd}
 C {ipin.sym} -600 -300 0 0 {name=p17 lab=settle}
-T {pmos 2x nmos for a symmetric swing, gm for start-up at 1.5 mA; lvt nmos, because at ss_cold two standard thresholds leave the 1.71 V stack no headroom to start} -60 -240 0 0 0.2 0.2 {}
+T {pmos 2x nmos for a symmetric swing, gm for start-up at 1.5 mA} -60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,18 +38,18 @@ C {lab_pin.sym} 220 -130 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1 L=0.15 W=60 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=60 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MN2 L=0.15 W=60 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=60 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 180 100 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 220 130 0 0 {name=l15 lab=tail}

@@ -40,13 +40,10 @@ proc ring_contacts {y} { both mcon 0.7 [expr {$y - 0.085}] 10.7 [expr {$y + 0.08
 
 proc pad_offset {kind} { expr {$kind eq "nfet" ? 0.275 : 0.32} }
 
-# the NMOS pair is low-threshold, so that the stack starts at ss_cold
-proc pair_device {kind} { expr {$kind eq "nfet" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__pfet_01v8"} }
-
 # one segment of six fingers: drains on stripes 1 3 5, sources on 0 2 4 6;
 # side -1 joins the gate bars on its left edge, +1 on its right edge
 proc pair_segment {name kind w cx cy side drain_to gate_to} {
-    place $name [pair_device $kind] $cx $cy w $w l 0.15 nf 6
+    place $name sky130_fd_pr__${kind}_01v8 $cx $cy w $w l 0.15 nf 6
     set ytop [expr {$cy + $w/2.0 + [pad_offset $kind]}]
     set ybot [expr {$cy - $w/2.0 - [pad_offset $kind]}]
     set dmid [expr {$cy + $w/4.0 + 0.025}]
@@ -73,7 +70,7 @@ proc pair_segment {name kind w cx cy side drain_to gate_to} {
 
 # shorted dummy at a row end, every terminal on the source bar
 proc pair_dummy {name kind w cx cy} {
-    place $name [pair_device $kind] $cx $cy w $w l 0.15 nf 2
+    place $name sky130_fd_pr__${kind}_01v8 $cx $cy w $w l 0.15 nf 2
     set e [expr {$w/2.0 + [pad_offset $kind] + 0.115}]
     rect metal1 [expr {$cx - 0.595}] [expr {$cy - $e}] [expr {$cx + 0.595}] [expr {$cy + $e}]
     v1 $cx [expr {$cy - $w/4.0 - 0.025}]

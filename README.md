@@ -14,7 +14,7 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit f23e52b with an empty HOME, on the schematic netlists (no layout is drawn yet), with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of `.ci/run` took 38.1 minutes on 8 cores and 180.5 CPU minutes, against the budget of about 200. The loop bench took 40.6 of them at its three corners, the hold bench 19.1 at the two crossings and the model bench 20.8 (and 19.9 more under the planted filter fault). The model bench grew from 14.9 CPU minutes in the CI run of commit 68699bc, because the tail's noise is now read at sixteen bias points of the cycle and the band comes from a run of the logic's search. That run ended in SIGNOFF FAIL for one item, the planted detector fault, whose pump-bench post script stopped at ss_hot on the new gain cycles instead of reporting the missing pulses. Commit 59ed55c reads the gain cycles only when the 0.9 V run pulsed, and the fault check alone was run again on it (below). Every other figure of the README comes from the run of f23e52b, which 59ed55c does not change.
+The first table is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit f23e52b with an empty HOME, before the oscillator core was drawn, so every figure in it comes from the schematic netlists, with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of that `.ci/run` took 38.1 minutes on 8 cores and 180.5 CPU minutes. The figures of the drawn core follow the table, and the section on the drawn core gives its own.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -48,6 +48,26 @@ Every figure below is from the `signoff run signoff/ventankpll.toml` that `.ci/r
 | cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 21, 0 |  |  |  |  | logic |
 | Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 |  |  |  |  | logic |
 
+On the extracted core (`vco_core` drawn, every other leaf on its schematic) the `.ci/run` of commit 7f5e72b on a clean clone with an empty HOME ran in 40.4 minutes and 205 CPU minutes (user and system), with other simulations sharing the machine for part of the run. It passed every row and caught every planted fault (three in `signoff/ventankpll.toml`, one in `signoff/vco_core.toml`), except project row amplitude_reach at ss_cold, which stands in `signoff/pending` (`doc/failures/vco-start-ss-cold-extracted.md`). That run's output was not kept, so the figures below come from `signoff sim signoff/ventankpll.toml BENCH --corner C` on the same netlists in the working tree of 2026-12-23:
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency reached (range_low) | at most 3.12 GHz | 2.909 | 2.798 | 3.021 | 3.084 | 2.759 | bank |
+| Highest frequency reached (range_high) | at least 3.28 GHz | 3.461 | 3.380 | 3.540 | 3.622 | 3.336 | bank |
+| Margin at the low and high ends |  | 211, 180 MHz | 322, 100 MHz | 99, 260 MHz | 36, 342 MHz | 361, 56 MHz | bank |
+| Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 45.5 | 36.3 | 51.3 | 47.2 | 46.9 | bank |
+| Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 73.0 to 75.4 | 65.8 to 70.6 | 63.1 to 78.5 | 63.7 to 66.5 | 81.5 to 88.2 | bank |
+| Closed-loop bandwidth (bandwidth) | 1.2 to 2.8 MHz | 2.039 |  |  | 1.606 | 2.297 | model |
+| Phase margin (phase_margin) | at least 50° | 59.2 |  |  | 57.4 | 56.2 | model |
+| Integrated jitter, estimate (jitter) | at most 1.5 ps rms | 0.498 |  |  | 0.414 | 0.635 | model |
+| Reference spur (ref_spur) | at most −45 dBc | −82.1 |  |  | −78.5 | −103.2 | model |
+| Lock time (lock_time) | at most 25 µs | 21.41 |  |  | 21.45 | 21.52 | model |
+| Band, amp code and lock voltage landed by the logic |  | 20, 3, 0.797 V |  |  | 8, 4, 0.918 V | 26, 6, 0.974 V | model |
+| Least amp code reaching 1.0 V (amplitude_reach) | at most 15 | 3 |  |  | 16, not met (CI run) |  | vco |
+| CPU time of the loop bench (settling run, transistor run), of the hold bench, in the CI run of 7f5e72b |  | 17.3 min (7.0, 6.9) | 17.2 min (6.0, 7.9) | 18.6 min (7.3, 7.4) | 10.8 min (5.9) | 8.8 min (5.1) | loop and hold |
+
+The loop bench's transistor run on the extracted core took 6.9 to 7.9 CPU minutes a corner against 3.9 to 5.3 on the schematic, and the whole run came to about 205 CPU minutes, at the budget of about 200. No CI run has been made without other load on the machine since, so the figure may be high.
+
 The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). At ss_hot band 24 counts within one count of the target on its bit step and the search keeps it, 10 MHz below the target at vmid, which is the one-code landing that the search allows. The jitter breakdown at tt is 0.373 ps from the pump, 0.290 ps from the tail's flicker noise through the oscillator's ISF, 0.116 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.105 ps from the filter resistor and less than 0.06 ps from each other source. Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
 The loop bench makes two runs at tt, ss_hot and ff_cold, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage, with the loop filter on vctrl as in the core, and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It counts ten reference cycles from the divider's first whole period, and any shorter pulse that the divider gives first is met by a reference edge of its own (`doc/failures/loop-ss-cold-start.md`). It gives the lock, count, power and output-frequency figures. Before the comparison the model's band is moved to the lock voltage of the tank runs that the stand-in is fitted to, because the bank's fit can miss the landed band by a few MHz at vmid (3.36 MHz at ss_hot, `doc/failures/loop-model-agreement-landed-band.md`).
@@ -75,9 +95,9 @@ The project's own rows sit beside the specification's in `signoff/ventankpll.tom
 | amp_ok trip amplitude (amplitude_trip) | 0.9 to 1.1 V | 1.004 | 0.983 | 1.034 | 0.951 | 0.971 | peak |
 | Bias settling after the supply ramp (bias_settling) | at most 1 µs | 0.33 | 0.39 | 0.31 | 0.30 | 0.42 | bias |
 
-The three planted faults (`tests/faults/`) are each caught: in the run of f23e52b the reference watchdog clocked from `ref_clk` failed logic_failures (2 failed cases), and the loop filter's zero resistor drawn at half its length failed phase_margin at four corners (43.0° at tt and 33.8° at ss_cold). The non-inverting reset gate in the detector was missed in that run at ss_hot, where the pump-bench post script stopped on the gain cycles. With commit 59ed55c, `signoff run signoff/ventankpll.toml --only faults` reran it, and the pump bench printed pulses_ok = 0 at all five corners. That check's verdict had not been reached when this README was written. The block benches were also run once at the crossings outside CI (`make crossings`, `doc/crossings.md`), and every row held there. That run was made on the oscillator before its tail gate filter and has not been made again.
+The three planted faults (`tests/faults/`) are each caught: in the run of f23e52b the reference watchdog clocked from `ref_clk` failed logic_failures (2 failed cases), and the loop filter's zero resistor drawn at half its length failed phase_margin at four corners (43.0° at tt and 33.8° at ss_cold). The non-inverting reset gate in the detector was missed in that run at ss_hot, where the pump-bench post script stopped on the gain cycles, which commit 59ed55c mended. In the CI run of commit 7f5e72b all four planted faults were caught: the three above (faults, 3 of 3) and the layout fault of `signoff/vco_core.toml`, a gate bar of every pair segment left without its via (`tests/faults/layout_pair_gate_via.patch`), which failed lvs. The block benches were also run once at the crossings outside CI (`make crossings`, `doc/crossings.md`), and every row held there. That run was made on the oscillator before its tail gate filter and has not been made again.
 
-`signoff run signoff/vco_core.toml` holds the oscillator core alone to row core_top. On the schematic its top band reaches 3.462, 3.359, 3.556, 3.642 and 3.320 GHz at tt, ss_hot, ff_cold, ss_cold and ff_hot. The row stays pending until the core is drawn and extracted.
+`signoff run signoff/vco_core.toml` holds the drawn core alone to row core_top, which it met at all five corners in the CI run of commit 7f5e72b (least 3.336 GHz, at ff_hot, on the merged extraction).
 
 The plots below were made by `make plots` (`doc/plots.py`) from the same run: the bands at the window ends at tt and at the two crossings, where the range ends fall, the settling run at tt with the model beside it, and the phase noise by source at tt (an estimate from the ISF and `.noise`).
 
@@ -86,6 +106,36 @@ The plots below were made by `make plots` (`doc/plots.py`) from the same run: th
 ![Lock transient](doc/img/lock.png)
 
 ![Phase noise by source](doc/img/phase_noise.png)
+
+## The drawn core
+
+`vco_core` is drawn by one Magic script, `layout/vco_core.tcl`, on the kit's own device generators. `make layout` builds its GDS in `build/layout/` (never committed), extracts it (capacitance only), checks it against its schematic and writes the netlist that every bench simulates. The cell is symmetric about the tank's axis, with outp on the left and outn on the right, and measures 38168 µm² (about 118 by 327 µm).
+
+![Layout of vco_core](doc/img/vco_core_layout.png)
+
+| Part | Placement |
+|---|---|
+| Cross-coupled pairs | each device in four segments of six fingers, rows alternating A B A B and B A B A so that both devices' centroids sit on the axis, with a shorted dummy at each row end |
+| Tank wiring | two metal4 tracks over each row's gate bars, one a node, joined to metal4 buses either side of the axis; the coil lands on metal5 ports over the buses |
+| Bank | bottom of the cell, unit MIMs in columns beside the buses, each bit's switch on the axis between its two groups |
+| Tail, trim and bias | middle column under the pairs, the tail units in mirrored halves at the top, the 1000 µm gate filter resistor at the bottom |
+| Fixed and filter MIMs | beside the pairs and tail, outside the buses, with their bottom plates forming the vss return |
+| Varactors | top of the cell, coupling MIMs under the buses, the 25-unit varactors outside them, the bias ladder on the axis |
+
+`signoff run signoff/vco_core.toml` in the CI run of commit 7f5e72b found the layout equal to its schematic, zero errors in the kit's KLayout deck, and one rule in Magic's: licon.16 on each of the 150 varactor units, which a bare varactor from the kit's generator also gives, so the item stands in `signoff/pending` as a tool row. Row core_top holds on the extracted core at all five corners (least 3.336 GHz, at ff_hot). The extraction holds 2409 fF of wiring in all. The tank nodes carry 311 and 313 fF of it: 73 fF to vss, 36 fF to vdda and 22 fF to the other node, and the rest from the MIMs' edges to the varactor gates and the bank's switch nodes. Magic writes every finger and unit as an instance of its own, which made the benches about ten times slower, so `ventankpll/merge.py` merges parallel fingers into one instance with `m` set to their count before simulation (`doc/failures/layout-extracted-device-count.md`).
+
+Two changes followed from the extraction. The fixed tank MIM was shortened from 30.08 to 23.46 µm, because the wiring put about 267 fF more on each node than the schematic's estimate and row range_high missed by 18 MHz at tt (`doc/failures/layout-range-recentre.md`).The loop filter's zero resistor went from 32 to 38 kΩ, so that the loop is centred on the oscillator gain measured on the extracted core (63 to 90 MHz/V against the plan's 80): with the old resistor the model gave 1.40 to 1.94 MHz of bandwidth and 53.6° of phase margin at ss_cold, and with the new one the figures of the extracted-core table above. The extracted core does not start at ss_cold in the vco bench from the starved operating point of its ideal 100 µA bias. A low-threshold NMOS pair mended that but broke drift_cool and the model's noise run at ff_cold, so it was taken back, and amplitude_reach stands pending (`doc/failures/vco-start-ss-cold-extracted.md`).
+
+The extraction moves every band end down. The table compares the bank bench on the schematic as it now stands (no wire loads, the shortened fixed MIM) with the same bench on the merged extraction, both by `signoff sim` in the working tree of 2026-12-23 (the schematic through a copy of the configuration without the layout key, with each 25-unit varactor array written as one instance of `m` = 25 to keep the run short). It gives the wiring's whole effect on the range. Band 0 is the lowest frequency.
+
+| Corner | Schematic range, GHz | Extracted range, GHz | Shift of band 0's and band 31's low end, MHz | Shift of band 0's and band 31's high end, MHz |
+|---|---|---|---|---|
+| tt | 3.083 to 3.796 | 2.909 to 3.461 | −174, −302 | −191, −335 |
+| ss_hot | 2.955 to 3.695 | 2.798 to 3.380 | −157, −289 | −172, −315 |
+| ff_cold | 3.207 to 3.886 | 3.021 to 3.539 | −186, −310 | −205, −346 |
+| ff_hot | 2.905 to 3.643 | 2.759 to 3.336 | −146, −274 | −163, −307 |
+
+The shift of every one of the 64 band ends lies between those of band 0 and band 31 at each of these corners. The comparison at ss_cold had not finished when this was written. Before the fixed MIM was shortened, the extraction had put the tt range at 2.785 to 3.262 GHz.
 
 ## Use
 

@@ -15,6 +15,8 @@ At ss_cold (1.71 V, −40 °C) the complementary stack has about 60 mV more supp
 
 So the devices were drawn right, and it is the sum of the wiring, not one net, that tips the starved start-up below unity gain.
 
-## Fix
+## Attempts
 
-The NMOS pair is now `nfet_01v8_lvt`, which leaves the tail in saturation before start-up. The same start-up run with the pair swapped in the extraction gave 1.35 V at 300 ns and a tail node at 0.20 V. With the drawn low-threshold pair, `signoff sim signoff/ventankpll.toml vco` gave the least amp code reaching 1.0 V as 2 at ss_cold, 3 at tt and 6 at ff_hot, and the bank kept the range at the two crossings (ss_cold 3.081 GHz low end, 39 MHz margin; ff_hot 3.318 GHz high end, 38 MHz margin).
+1. Low-threshold NMOS pair (`nfet_01v8_lvt`, commit 02af58c). The start-up run above with the pair swapped in the extraction gave 1.35 V at 300 ns and a tail node at 0.20 V, and with the drawn low-threshold pair `signoff sim signoff/ventankpll.toml vco` gave the least amp code reaching 1.0 V as 2 at ss_cold, 3 at tt and 6 at ff_hot, while the bank kept the range at both crossings. The CI run of that commit then failed two other things. Project row drift_cool gave −0.028 V at ss_hot and −0.072 V at ff_hot (the control voltage after cooling with the band held left the window; it had held at every corner with the standard pair on the same core). The model bench stopped at ff_cold, because the tank's `.noise` at the first bias point gave non-finite values with the low-threshold devices. The pair went back to `nfet_01v8`.
+
+The row stands in `signoff/pending` with this attempt. The model and hold benches, which bias the core from the bias cell rather than the vco bench's ideal 100 µA, start and lock at ss_cold on the extracted core (amp code 4 and band 8 in the CI run of commit 7f5e72b), so the shortfall is the start-up margin from the starved operating point, which the next attempts must raise without moving the threshold (for example a larger start current or a wider NMOS pair).
