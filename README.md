@@ -135,7 +135,7 @@ The extraction moves every band end down. The table compares the bank bench on t
 | ff_cold | 3.207 to 3.886 | 3.021 to 3.539 | −186, −310 | −205, −346 |
 | ff_hot | 2.905 to 3.643 | 2.759 to 3.336 | −146, −274 | −163, −307 |
 
-The shift of every one of the 64 band ends lies between those of band 0 and band 31 at each of these corners. The comparison at ss_cold had not finished when this was written. Before the fixed MIM was shortened, the extraction had put the tt range at 2.785 to 3.262 GHz.
+The shift of every one of the 64 band ends lies between those of band 0 and band 31 at each of these corners. At ss_cold the schematic without wiring puts every band centre above the output range, so the bank bench's post script stops there and gives no band ends to compare. Before the fixed MIM was shortened, the extraction had put the tt range at 2.785 to 3.262 GHz.
 
 ## Use
 
