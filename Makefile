@@ -57,14 +57,14 @@ build/setup.done: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	@touch $@
 
-bench: setup netlist layout
+bench: setup netlist build/layout/vco_core_merged.spice
 	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(SIGNOFF_CORNER_NAME)
 
 # plain run, because signoff sim would hold this 0.3 ns start to the 500 ps start row of the sign-off run
-loop: setup netlist layout
+loop: setup netlist build/layout/vco_core_merged.spice
 	$(PYTHON) benches/loop.py --corner $(SIGNOFF_CORNER_NAME) --cycles 40 --error-ps 300
 
-model: setup netlist layout
+model: setup netlist build/layout/vco_core_merged.spice
 	$(PYTHON) benches/model.py --corner $(SIGNOFF_CORNER_NAME)
 
 logic: setup

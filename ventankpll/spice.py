@@ -114,10 +114,11 @@ def cell_sources(behavioural=()):
     parts = []
     for leaf in LEAVES:
         path, make = ROOT / "build/netlist" / f"{leaf}.spice", "make netlist"
+        extraction = None if leaf in behavioural else drawn(leaf)
         if leaf in behavioural:
             path = ROOT / "behavioural" / f"{leaf}.spice"
-        elif drawn(leaf):
-            path, make = drawn(leaf), "make layout"
+        elif extraction:
+            path, make = extraction, "make layout"
         if not path.exists():
             raise SimulationError(f"{path.relative_to(ROOT)} is missing; run {make}")
         parts.append(path.read_text())
