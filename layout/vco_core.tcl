@@ -117,39 +117,45 @@ proc cell_box {cell} {
     return [lmap v $b {expr {$v / 200.0}}]
 }
 
-# pairs and their rails; yp1 is the centre of the upper PMOS row
-proc draw_pairs {yp1} {
-    set yp2 [expr {$yp1 - 7.26}]
-    set yn1 [expr {$yp2 - 6.565}]
-    set yn2 [expr {$yn1 - 4.67}]
-    pair_row MP1_ pfet 5 $yp1 {A B A B}
-    pair_row MP2_ pfet 5 $yp2 {B A B A}
-    pair_row MN1_ nfet 2.5 $yn1 {A B A B}
-    pair_row MN2_ nfet 2.5 $yn2 {B A B A}
+# pairs and their rails, built upward from ybase, the lower NMOS row's ring edge; finger
+# widths wn and wp, with each row's ring hn or hp from its centre and 0.3 more at a shared rail
+set pair_wn 2.5
+set pair_wp 5
+proc draw_pairs {ybase} {
+    set hn [expr {$::pair_wn/2.0 + 0.785}]
+    set hp [expr {$::pair_wp/2.0 + 0.83}]
+    set yn2 [expr {$ybase + $hn}]
+    set yn1 [expr {$yn2 + 2*($hn + 0.3)}]
+    set yp2 [expr {$yn1 + $hn + $hp + 1.2}]
+    set yp1 [expr {$yp2 + 2*($hp + 0.3)}]
+    pair_row MP1_ pfet $::pair_wp $yp1 {A B A B}
+    pair_row MP2_ pfet $::pair_wp $yp2 {B A B A}
+    pair_row MN1_ nfet $::pair_wn $yn1 {A B A B}
+    pair_row MN2_ nfet $::pair_wn $yn2 {B A B A}
 
     # n-well rings to vdda, substrate rings to vss; between rows one rail serves both rings
-    set vdda_rails [list [expr {$yp1 + 3.33}] [expr {$yp1 - 3.63}] [expr {$yp2 - 3.33}]]
-    set vss_rails [list [expr {$yn1 + 2.035}] [expr {$yn1 - 2.335}] [expr {$yn2 - 2.035}]]
+    set vdda_rails [list [expr {$yp1 + $hp}] [expr {$yp1 - $hp - 0.3}] [expr {$yp2 - $hp}]]
+    set vss_rails [list [expr {$yn1 + $hn}] [expr {$yn1 - $hn - 0.3}] [expr {$yn2 - $hn}]]
     foreach y [concat $vdda_rails $vss_rails] width {0.17 0.47 0.17 0.17 0.47 0.17} {
         rect metal1 -10.9 [expr {$y - $width}] 10.9 [expr {$y + $width}]
     }
-    foreach y [list [expr {$yp1 + 3.33}] [expr {$yp1 - 3.33}] [expr {$yp2 + 3.33}] [expr {$yp2 - 3.33}] \
-                   [expr {$yn1 + 2.035}] [expr {$yn1 - 2.035}] [expr {$yn2 + 2.035}] [expr {$yn2 - 2.035}]] {
+    foreach y [list [expr {$yp1 + $hp}] [expr {$yp1 - $hp}] [expr {$yp2 + $hp}] [expr {$yp2 - $hp}] \
+                   [expr {$yn1 + $hn}] [expr {$yn1 - $hn}] [expr {$yn2 + $hn}] [expr {$yn2 - $hn}]] {
         ring_contacts $y
     }
 
     # one n-well under both PMOS rows, so the gaps meet the well spacing rule
-    rect nwell -11.005 [expr {$yp2 - 3.595}] 11.005 [expr {$yp1 + 3.595}]
+    rect nwell -11.005 [expr {$yp2 - $hp - 0.265}] 11.005 [expr {$yp1 + $hp + 0.265}]
 
     # vdda spine from the PMOS source bars to the rails
-    rect metal2 -0.3 [expr {$yp2 - 3.5}] 0.3 [expr {$yp1 + 3.5}]
+    rect metal2 -0.3 [expr {$yp2 - $hp - 0.17}] 0.3 [expr {$yp1 + $hp + 0.17}]
     foreach y $vdda_rails { v1 0 $y }
 
     # tail spine down from the NMOS source bars
-    rect metal2 -0.3 [expr {$yn2 - 3.0}] 0.3 [expr {$yn1 + 0.0}]
+    rect metal2 -0.3 [expr {$yn2 - $hn - 0.965}] 0.3 $yn1
     label tail FreeSans 0.2 0 0 0 c metal2
 
-    return [list $vdda_rails $vss_rails $yn2]
+    return [list $vdda_rails $vss_rails $yn1 $yp1]
 }
 
 # fixed tank MIMs and the tail filter MIMs beside the buses; the left ones are mirrored
@@ -198,13 +204,13 @@ proc draw_core {} {
     cellname create vco_core
     load vco_core
     set ys0 [expr {$hb + 1.0}]
-    set yp1 [expr {$ys0 + 106.505}]
     box 0 0 0 0
     getcell vco_core_bank child 0 0 parent 0 0
     getcell vco_core_tail child 0 0 parent 0 [um $ys0]
-    set rails [draw_pairs $yp1]
+    set rails [draw_pairs [expr {$ys0 + 85.975}]]
+    lassign $rails vdda_rails vss_rails yn1 yp1
     set filter [draw_side $ys0]
-    set yv0 [expr {max($yp1 + 3.6, [lindex $filter 1]) + 1.0}]
+    set yv0 [expr {max($yp1 + $::pair_wp/2.0 + 1.1, [lindex $filter 1]) + 1.0}]
     getcell vco_core_var child 0 0 parent 0 [um $yv0]
     set ytop [expr {$yv0 + $hv}]
     set ::ytop_core $ytop
@@ -235,7 +241,6 @@ proc draw_core {} {
     }
 
     # tail cell and pair rails out to the straps; via2 may not sit under the MIMs
-    lassign $rails vdda_rails vss_rails
     foreach y [list [expr {$ys0 + 0.9}] [expr {$ys0 + 51.19}]] {
         both metal2 12.7 [expr {$y - 0.4}] [expr {$vss_x + 0.2}] [expr {$y + 0.4}]
         foreach side {-1 1} { v2 [expr {$side*$vss_x}] $y }
@@ -280,7 +285,7 @@ proc draw_core {} {
     var_pd_route $xpd $ypd $yv0
 
     # tank ports on top metal, where the coil's leads land
-    set yport [expr {$yp1 - 7.26 - 6.565}]
+    set yport $yn1
     v4 -14.5 $yport; v4 14.5 $yport
     both metal5 13.4 [expr {$yport - 1.1}] 15.6 [expr {$yport + 1.1}]
     pin outp metal5 -15.6 [expr {$yport - 1.1}] -13.4 [expr {$yport + 1.1}]

@@ -19,4 +19,20 @@ So the devices were drawn right, and it is the sum of the wiring, not one net, t
 
 1. Low-threshold NMOS pair (`nfet_01v8_lvt`, commit 02af58c). The start-up run above with the pair swapped in the extraction gave 1.35 V at 300 ns and a tail node at 0.20 V, and with the drawn low-threshold pair `signoff sim signoff/ventankpll.toml vco` gave the least amp code reaching 1.0 V as 2 at ss_cold, 3 at tt and 6 at ff_hot, while the bank kept the range at both crossings. The CI run of that commit then failed two other things. Project row drift_cool gave −0.028 V at ss_hot and −0.072 V at ff_hot (the control voltage after cooling with the band held left the window; it had held at every corner with the standard pair on the same core). The model bench stopped at ff_cold, because the tank's `.noise` at the first bias point gave non-finite values with the low-threshold devices. The pair went back to `nfet_01v8`.
 
-The row stands in `signoff/pending` with this attempt. The model and hold benches, which bias the core from the bias cell rather than the vco bench's ideal 100 µA, start and lock at ss_cold on the extracted core (amp code 4 and band 8 in the CI run of commit 7f5e72b), so the shortfall is the start-up margin from the starved operating point, which the next attempts must raise without moving the threshold (for example a larger start current or a wider NMOS pair).
+2. Wider pairs (working tree of 2026-12-24, runs by `signoff sim signoff/ventankpll.toml BENCH --corner C --out build/sim_BENCH_C` on the extraction of each layout). Both pairs' fingers 12 % wider, NMOS 2.5 to 2.8 µm (W 60 to 67.2) and PMOS 5 to 5.6 µm (W 120 to 134.4), so the PMOS stays twice the NMOS, with the fixed MIM shortened from 23.46 to 22.2 µm to hold the range. It was drawn (the pair rows of `layout/vco_core.tcl` take their finger widths from `pair_wn` and `pair_wp`), with an LVS match and no DRC error but the licon.16 tool row, in 38379 µm². Start-up runs on copies of the extraction had shown first that 10 % more width on the NMOS or on both pairs starts the core at ss_cold at amp code 8 and 15, and 25 % more on the NMOS alone at code 4.
+
+| Figure | standard pair | wider pairs |
+|---|---|---|
+| amplitude_reach at ss_cold (least amp code reaching 1.0 V) | 16 (none) | 3 |
+| amp code 8 amplitude at ss_cold | 0.041 V | 1.454 V |
+| range_low at ss_cold, range_high at ff_hot | 3.084, 3.336 GHz | 3.0845, 3.3389 GHz |
+| range at tt | 2.909 to 3.461 GHz | 2.912 to 3.460 GHz |
+| drift_cool at ss_hot, ff_hot | 0.0032, 0.0102 V | −0.0184, −0.0329 V |
+| lock-voltage shift on cooling at ss_hot, ff_hot | −0.361, −0.349 V | −0.383, −0.392 V |
+| drift_warm at ss_cold | 0.0586 V | 0.025 V |
+
+The wider pairs start the core, keep the range and row core_top, and leave duty_cycle at tt inside its limits, but the tank's frequency moves more with temperature, so drift_cool fails at ss_hot and ff_hot. The drift budget was already nearly spent with the standard pair: vmid differs by 0.09 V between the two resistor corners of ss (0.762 V at −40 °C for ss_cold, 0.672 V for ss_hot), the warm swing binds at ss_cold on the high side and the cool swing at ss_hot and ff_hot on the low side. Moving vmid by a fixed offset or scaling its temperature slope, computed from the same runs, does not make both positive with the wider pairs: the sum of the two binding margins is −0.008 V. The pairs went back to their standard widths and the fixed MIM to 23.46 µm (the drawn core's extraction is then line for line the one before).
+
+The next attempt is in the bias cell: vmid's rising part is the beta multiplier's unit current through the divider, whose product with a resistor of the same kind follows the resistor corner; a vmid that does not follow it would return about 0.09 V of drift budget at ss, which the wider pairs need.
+
+The row stands in `signoff/pending` with these two attempts. The model and hold benches, which bias the core from the bias cell rather than the vco bench's ideal 100 µA, start and lock at ss_cold on the extracted core (amp code 4 and band 8 in the CI run of commit 7f5e72b), so the shortfall is the start-up margin from the starved operating point, which the next attempts must raise without moving the threshold (for example a larger start current or a wider NMOS pair).
