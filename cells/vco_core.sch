@@ -21,7 +21,7 @@ C {ipin.sym} -600 -360 0 0 {name=p13 lab=amp3}
 C {ipin.sym} -600 -340 0 0 {name=p14 lab=ib}
 C {ipin.sym} -600 -320 0 0 {name=p15 lab=pd}
 C {ipin.sym} -600 -300 0 0 {name=p17 lab=settle}
-T {pmos 2x nmos for a symmetric swing, gm for start-up at 1.5 mA} -60 -240 0 0 0.2 0.2 {}
+T {pmos about 1.8x nmos for a symmetric swing; nmos fingers 2.8 um, because the drawn core starts at ss_cold from its starved operating point only with that gm} -60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +38,7 @@ C {lab_pin.sym} 220 -130 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=60 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=67.2 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=60 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=67.2 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -728,9 +728,9 @@ C {lab_pin.sym} 5380 1760 0 0 {name=l405 lab=band4}
 C {lab_pin.sym} 5420 1790 0 0 {name=l406 lab=vss}
 C {lab_pin.sym} 5420 1760 0 0 {name=l407 lab=vss}
 T {fixed tank trim} -60 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CFP model=cap_mim_m3_1 W=20 L=23.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CFP model=cap_mim_m3_1 W=20 L=23.04 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l346 lab=outp}
 C {lab_pin.sym} 0 2230 0 0 {name=l347 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2200 0 0 {name=CFN model=cap_mim_m3_1 W=20 L=23.46 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2200 0 0 {name=CFN model=cap_mim_m3_1 W=20 L=23.04 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 0 {name=l348 lab=outn}
 C {lab_pin.sym} 200 2230 0 0 {name=l349 lab=vss}

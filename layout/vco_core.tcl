@@ -119,7 +119,7 @@ proc cell_box {cell} {
 
 # pairs and their rails, built upward from ybase, the lower NMOS row's ring edge; finger
 # widths wn and wp, with each row's ring hn or hp from its centre and 0.3 more at a shared rail
-set pair_wn 2.5
+set pair_wn 2.8
 set pair_wp 5
 proc draw_pairs {ybase} {
     set hn [expr {$::pair_wn/2.0 + 0.785}]
@@ -164,7 +164,7 @@ proc draw_side {ys0} {
     foreach side {-1 1} suffix {P N} {
         set tail_filter XCT$suffix
         place $tail_filter sky130_fd_pr__cap_mim_m3_1 [expr {$side*32.53}] [expr {$ys0 + 39.9}] w 30 l 25 ny 3
-        place XCF$suffix sky130_fd_pr__cap_mim_m3_1 0 0 w 20 l 23.46
+        place XCF$suffix sky130_fd_pr__cap_mim_m3_1 0 0 w 20 l 23.04
         set b [inst_box XCF$suffix]
         set half [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
         set height [expr {[lindex $b 3] - [lindex $b 1]}]

@@ -109,7 +109,7 @@ The plots below were made by `make plots` (`doc/plots.py`) from the same run: th
 
 ## The drawn core
 
-`vco_core` is drawn by one Magic script, `layout/vco_core.tcl`, on the kit's own device generators. `make layout` builds its GDS in `build/layout/` (never committed), extracts it (capacitance only), checks it against its schematic and writes the netlist that every bench simulates. The cell is symmetric about the tank's axis, with outp on the left and outn on the right, and measures 38168 µm² (about 118 by 327 µm).
+`vco_core` is drawn by one Magic script, `layout/vco_core.tcl`, on the kit's own device generators. `make layout` builds its GDS in `build/layout/` (never committed), extracts it (capacitance only), checks it against its schematic and writes the netlist that every bench simulates. The cell is symmetric about the tank's axis, with outp on the left and outn on the right, and measures 38238 µm² (117.4 by 325.7 µm, layout of 2026-12-24).
 
 ![Layout of vco_core](doc/img/vco_core_layout.png)
 
@@ -124,7 +124,7 @@ The plots below were made by `make plots` (`doc/plots.py`) from the same run: th
 
 `signoff run signoff/vco_core.toml` in the CI run of commit 7f5e72b found the layout equal to its schematic, zero errors in the kit's KLayout deck, and one rule in Magic's: licon.16 on each of the 150 varactor units, which a bare varactor from the kit's generator also gives, so the item stands in `signoff/pending` as a tool row. Row core_top holds on the extracted core at all five corners (least 3.336 GHz, at ff_hot). The extraction holds 2409 fF of wiring in all. The tank nodes carry 311 and 313 fF of it: 73 fF to vss, 36 fF to vdda and 22 fF to the other node, and the rest from the MIMs' edges to the varactor gates and the bank's switch nodes. Magic writes every finger and unit as an instance of its own, which made the benches about ten times slower, so `ventankpll/merge.py` merges parallel fingers into one instance with `m` set to their count before simulation (`doc/failures/layout-extracted-device-count.md`).
 
-Two changes followed from the extraction. The fixed tank MIM was shortened from 30.08 to 23.46 µm, because the wiring put about 267 fF more on each node than the schematic's estimate and row range_high missed by 18 MHz at tt (`doc/failures/layout-range-recentre.md`).The loop filter's zero resistor went from 32 to 38 kΩ, so that the loop is centred on the oscillator gain measured on the extracted core (63 to 90 MHz/V against the plan's 80): with the old resistor the model gave 1.40 to 1.94 MHz of bandwidth and 53.6° of phase margin at ss_cold, and with the new one the figures of the extracted-core table above. The extracted core does not start at ss_cold in the vco bench from the starved operating point of its ideal 100 µA bias. A low-threshold NMOS pair mended that but broke drift_cool and the model's noise run at ff_cold, so it was taken back. Pairs 12 % wider started it at amp code 3 and kept the range, but moved the tank's frequency more with temperature, so drift_cool failed at ss_hot and ff_hot (−0.018 and −0.033 V, where the standard pair gives 0.003 and 0.010 V); they were taken back too, and amplitude_reach stands pending with both attempts (`doc/failures/vco-start-ss-cold-extracted.md`).
+Two changes followed from the extraction. The fixed tank MIM was shortened from 30.08 to 23.46 µm, because the wiring put about 267 fF more on each node than the schematic's estimate and row range_high missed by 18 MHz at tt (`doc/failures/layout-range-recentre.md`).The loop filter's zero resistor went from 32 to 38 kΩ, so that the loop is centred on the oscillator gain measured on the extracted core (63 to 90 MHz/V against the plan's 80): with the old resistor the model gave 1.40 to 1.94 MHz of bandwidth and 53.6° of phase margin at ss_cold, and with the new one the figures of the extracted-core table above. The extracted core did not start at ss_cold in the vco bench from the starved operating point of its ideal 100 µA bias. A low-threshold NMOS pair mended that but broke drift_cool and the model's noise run at ff_cold, and pairs 12 % wider mended it but moved the tank's frequency more with temperature, so drift_cool failed at ss_hot and ff_hot. The NMOS pair alone 12 % wider (fingers of 2.8 µm, the fixed MIM 23.04 µm) starts it at amp code 10, and vmid 25 mV higher centres the drift margins, whose least is now 0.032 V against 0.003 V before (`doc/failures/vco-start-ss-cold-extracted.md`).
 
 The extraction moves every band end down. The table compares the bank bench on the schematic as it now stands (no wire loads, the shortened fixed MIM) with the same bench on the merged extraction, both by `signoff sim` in the working tree of 2026-12-23 (the schematic through a copy of the configuration without the layout key, with each 25-unit varactor array written as one instance of `m` = 25 to keep the run short). It gives the wiring's whole effect on the range. Band 0 is the lowest frequency.
 

@@ -33,6 +33,13 @@ So the devices were drawn right, and it is the sum of the wiring, not one net, t
 
 The wider pairs start the core, keep the range and row core_top, and leave duty_cycle at tt inside its limits, but the tank's frequency moves more with temperature, so drift_cool fails at ss_hot and ff_hot. The drift budget was already nearly spent with the standard pair: vmid differs by 0.09 V between the two resistor corners of ss (0.762 V at −40 °C for ss_cold, 0.672 V for ss_hot), the warm swing binds at ss_cold on the high side and the cool swing at ss_hot and ff_hot on the low side. Moving vmid by a fixed offset or scaling its temperature slope, computed from the same runs, does not make both positive with the wider pairs: the sum of the two binding margins is −0.008 V. The pairs went back to their standard widths and the fixed MIM to 23.46 µm (the drawn core's extraction is then line for line the one before).
 
-The next attempt is in the bias cell: vmid's rising part is the beta multiplier's unit current through the divider, whose product with a resistor of the same kind follows the resistor corner; a vmid that does not follow it would return about 0.09 V of drift budget at ss, which the wider pairs need.
+3. Wider NMOS pair alone, with vmid raised (working tree of 2026-12-24, the same `signoff sim` runs). The NMOS fingers went from 2.5 to 2.8 µm (W 60 to 67.2, the PMOS staying at 120, about 1.8 times), and the fixed MIM from 23.46 to 23.04 µm. On its own this gave amplitude_reach 10 at ss_cold and drift_cool 0.0083 V at ss_hot and 0.0111 V at ff_hot, slightly better than the standard pair, so it was the PMOS pair's extra width that moved the tank with temperature in attempt 2. The drift margins had been lopsided at every corner (drift_warm 0.058 V at ss_cold against drift_cool 0.003 V at ss_hot), so the vmid divider was moved 25 mV up (R5 302 to 280.5 µm, R6 66 to 67.2 µm, the same 54 kΩ Thevenin resistance and so the same temperature slope).
 
-The row stands in `signoff/pending` with these two attempts. The model and hold benches, which bias the core from the bias cell rather than the vco bench's ideal 100 µA, start and lock at ss_cold on the extracted core (amp code 4 and band 8 in the CI run of commit 7f5e72b), so the shortfall is the start-up margin from the starved operating point, which the next attempts must raise without moving the threshold (for example a larger start current or a wider NMOS pair).
+| Row | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| amplitude_reach (least amp code reaching 1.0 V) | 3 | 4 | 2 | 10 | 6 |
+| drift_warm (V) | 0.093 | 0.139 | 0.103 | 0.035 | 0.142 |
+| drift_cool (V) | 0.166 | 0.032 | 0.141 | 0.213 | 0.035 |
+| range_low, range_high (GHz) | 2.909, 3.456 | 2.800, 3.378 | 3.019, 3.534 | 3.082, 3.616 | 2.760, 3.334 |
+
+Row core_top gave 3.334 GHz at ff_hot, bias_settling 0.327 µs at tt, and duty_cycle at tt stayed inside its limits. The layout has an LVS match and no DRC error but the licon.16 tool row. This attempt holds, and amplitude_reach left `signoff/pending`.
