@@ -42,7 +42,6 @@ module pll_band_search #(
         return value > target ? value - target : target - value;
     endfunction
 
-    assign window_count     = count - window_start;
     assign upper_error      = distance(window_count, 12'(LONG_TARGET));
     assign out_of_tolerance = upper_error > 12'(TOLERANCE);
 
@@ -55,13 +54,15 @@ module pll_band_search #(
             settling     <= 1'b0;
             timer        <= '0;
             window_start <= '0;
+            window_count <= '0;
             last_count   <= '0;
             lower_error  <= '0;
             busy         <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
         end else begin
-            done <= 1'b0;
+            done         <= 1'b0;
+            window_count <= count - window_start;
 
             if (start) begin
                 step      <= STEP_BITS;
@@ -77,7 +78,8 @@ module pll_band_search #(
             end else if (busy && settling) begin
                 settling     <= 1'b0;
                 window_start <= count;
-                timer        <= step == STEP_BITS ? 10'(SHORT_CYCLES - 1) : 10'(LONG_CYCLES - 1);
+                // one cycle more than the window, because window_count is registered
+                timer        <= step == STEP_BITS ? 10'(SHORT_CYCLES) : 10'(LONG_CYCLES);
             end else if (busy) begin
                 last_count <= window_count;
                 settling   <= 1'b1;

@@ -23,9 +23,11 @@ module pll_ctrl (
     logic        rst_ref_n;
     logic [11:0] cnt_gray;
     logic [11:0] cnt_gray_sync;
+    logic [11:0] cnt_binary;
     logic [11:0] cnt_count;
     logic [7:0]  fb_gray;
     logic [7:0]  fb_gray_sync;
+    logic [7:0]  fb_binary;
     logic [7:0]  fb_count;
     logic        amp_ok_sync;
     logic        wide_sync;
@@ -100,13 +102,25 @@ module pll_ctrl (
 
     pll_gray_decode #(.WIDTH(12)) cnt_decode (
         .gray  (cnt_gray_sync),
-        .binary(cnt_count)
+        .binary(cnt_binary)
     );
 
     pll_gray_decode #(.WIDTH(8)) fb_decode (
         .gray  (fb_gray_sync),
-        .binary(fb_count)
+        .binary(fb_binary)
     );
+
+    // the decoded counts are registered, because the decoders' XOR chains and the
+    // window arithmetic behind them do not fit one ref_clk cycle at the slow corner
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            cnt_count <= '0;
+            fb_count  <= '0;
+        end else begin
+            cnt_count <= cnt_binary;
+            fb_count  <= fb_binary;
+        end
+    end
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n)
