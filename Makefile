@@ -13,7 +13,7 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout layout_image bench loop model logic crossings test plots clean
+.PHONY: all setup netlist layout layout_image bench loop model logic flow crossings test plots clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -69,6 +69,11 @@ model: setup netlist build/layout/vco_core_merged.spice
 
 logic: setup
 	$(PYTHON) benches/logic.py
+	$(PYTHON) flow/run.py
+
+# the stock OpenROAD flow of pll_ctrl alone, routed in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # every block bench once at the specification's crossings, recorded in doc/crossings.md
 CROSSING_BENCHES := bias peak div buf pfd_cp cp_rail vco bank drift

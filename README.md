@@ -137,6 +137,36 @@ The extraction moves every band end down. The table compares the bank bench on t
 
 The shift of every one of the 64 band ends lies between those of band 0 and band 31 at each of these corners. At ss_cold the schematic without wiring puts every band centre above the output range, so the bank bench's post script stops there and gives no band ends to compare. Before the fixed MIM was shortened, the extraction had put the tt range at 2.785 to 3.262 GHz.
 
+## The logic's flow
+
+`pll_ctrl` is placed and routed by the kit's stock OpenROAD flow (ORFS, platform sky130hd), which `flow/run.py` runs from the RTL to a finished block with the settings in `flow/pll_ctrl/config.mk` and the constraints in `flow/pll_ctrl/constraint.sdc`. Yosys reads the SystemVerilog through its built-in slang front end. The flow repairs timing at the slow and fast corners of the HD cells together (ss_100C_1v60 and ff_n40C_1v95) with 0.1 ns of setup and hold margin, at 40 % core utilisation. After routing the script runs the flow's KLayout DRC on the GDS, then times the routed block in OpenROAD with one corner loaded at a time, on the flow's OpenRCX extraction. The run folder is build/flow, or the bench's own folder under signoff, and the database and GDS are never committed. `make logic` runs the flow after the cocotb bench, and `make flow` runs it alone.
+
+| Constraint | Value |
+|---|---|
+| `ref_clk`, `cnt_clk`, `fb_clk` | 10, 5 and 10 ns, 0.2 ns setup and 0.05 ns hold uncertainty |
+| Derate | 0.95 early and 1.05 late, on cell and net delays |
+| `reg_addr`, `reg_wdata`, `reg_we` | input delay 0.5 to 4.0 ns from `ref_clk` |
+| Every output | output delay 0 to 4.0 ns to `ref_clk`, 10 fF load |
+| Crossings between the three clocks | 5 ns maximum delay without clock latency, hold not checked |
+| `amp_ok`, `wide_pulse`, `rst_n` | false paths into their two-flop synchronisers |
+| `fb_clk` to `lock` and `lost` | false path, because the watchdog clears `lock` while `ref_clk` is stopped |
+
+The derate is read back from the constraints as the timer wrote them (`write_sdc`), not taken from the file. The violation count adds the detailed router's last DRC count, the antenna check's violating pins after routing and the markers of the KLayout DRC, and a missing or unreadable report stops the script. The first run missed setup at the slow corner by 5.02 ns in the count arithmetic of the band search, so the decoded counts and the band search's window count are now registered (`doc/failures/logic-count-path-timing.md`).
+
+The figures below are from `signoff sim signoff/ventankpll.toml flow --out build/sim_flow`, working tree of 2026-12-24. The run took 459 CPU seconds (about 5 minutes with the flow on 2 cores).
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| Worst setup slack | 0.216 ns | 3.220 ns |
+| Worst hold slack | 0.268 ns | 0.107 ns |
+| Max slew and capacitance violations | 0, 0 | 0, 0 |
+
+| Figure | Value |
+|---|---|
+| Routing DRC, antenna pins, KLayout DRC markers | 0, 0, 0 |
+| Standard cells (without fill and tap cells) | 1584 |
+| Block area | 40877 µm² (202 by 202 µm) |
+
 ## Use
 
 On a fresh machine with the tools of this repository's CI image, two commands do all the set-up:
@@ -146,7 +176,7 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 | `make loop CORNER=tt` | installs the Python package, netlists every cell, and runs the loop bench outside sign-off with a 40-cycle settling run from a 0.3 ns phase error, then ten transistor cycles from its end state |
 | `make model CORNER=ff` | measures the blocks at the corner, fits the model, runs the control logic's start-up against it in Icarus and prints bandwidth, phase margin, the jitter estimate by source, spur and lock time |
 | `make layout` | draws the oscillator core in Magic (`layout/vco_core.tcl`), extracts it, checks it against its schematic with `signoff run signoff/vco_core.toml --only drc,lvs`, and writes the netlist that every bench simulates |
-| `make logic` | runs the cocotb cases of `pll_ctrl` around the model and the Icarus reset test |
+| `make logic` | runs the cocotb cases of `pll_ctrl` around the model and the Icarus reset test, then the OpenROAD flow of `pll_ctrl` (`make flow` runs the flow alone) |
 | `make crossings` | runs every block bench once at ss_cold and ff_hot with the rows' mismatch samples and writes `doc/crossings.md` |
 | `make plots` | after a sign-off run, installs matplotlib and remakes the plots in `doc/img/` |
 | `make layout_image` | remakes `doc/img/vco_core_layout.png` from the drawn core's GDS with KLayout |
@@ -165,6 +195,7 @@ The project needs the `signoff` command, which judges every figure against the s
 | `cells/` | leaf schematics, `pll_core.spice`, the coil model |
 | `layout/` | the Magic script that draws `vco_core`, and the script that pictures its GDS |
 | `benches/` | block benches (ngspice decks with their post scripts) and the loop bench `loop.py` |
+| `flow/` | the OpenROAD flow of `pll_ctrl`: its script, configuration, constraints and post-route timing |
 | `behavioural/` | behavioural stand-ins of every leaf, with the same ports |
 | `ventankpll/` | measurement code and deck assembly |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
