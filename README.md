@@ -139,7 +139,7 @@ The shift of every one of the 64 band ends lies between those of band 0 and band
 
 ## The logic's flow
 
-`pll_ctrl` is placed and routed by the kit's stock OpenROAD flow (ORFS, platform sky130hd), which `flow/run.py` runs from the RTL to a finished block with the settings in `flow/pll_ctrl/config.mk` and the constraints in `flow/pll_ctrl/constraint.sdc`. Yosys reads the SystemVerilog through its built-in slang front end. The flow repairs timing at the slow and fast corners of the HD cells together (ss_100C_1v60 and ff_n40C_1v95) with 0.1 ns of setup and hold margin, at 40 % core utilisation. After routing the script runs the flow's KLayout DRC on the GDS, then times the routed block in OpenROAD with one corner loaded at a time, on the flow's OpenRCX extraction. The run folder is build/flow, or the bench's own folder under signoff, and the database and GDS are never committed. `make logic` runs the flow after the cocotb bench, and `make flow` runs it alone.
+`pll_ctrl` is placed and routed by the kit's stock OpenROAD flow (ORFS, platform sky130hd), which `flow/run.py` runs from the RTL to a finished block with the settings in `flow/pll_ctrl/config.mk` and the constraints in `flow/pll_ctrl/constraint.sdc`. Yosys reads the SystemVerilog through its built-in slang front end. The flow repairs timing at the slow and fast corners of the HD cells together (ss_100C_1v60 and ff_n40C_1v95) with 0.1 ns of setup and hold margin, at 40 % core utilisation. After routing the script runs the flow's KLayout DRC on the GDS, then times the routed block in OpenROAD with one corner loaded at a time, on the flow's OpenRCX extraction (the platform's nominal rules at both corners). The run folder is build/flow, or the bench's own folder under signoff, and the database and GDS are never committed. `make logic` runs the flow after the cocotb bench, and `make flow` runs it alone.
 
 | Constraint | Value |
 |---|---|
