@@ -7,4 +7,4 @@ The first run of the stock OpenROAD flow on `pll_ctrl` left the routed block 5.0
 - The decoded counts of `cnt_clk` and `fb_clk` are registered on `ref_clk` in `pll_ctrl`. Every read of a count is one cycle later, so each window's difference is unchanged.
 - `pll_band_search` registers `window_count` every cycle and loads its counting timer with one more cycle, so the decision uses the same count as before, one cycle later. A band search takes about nine reference cycles longer.
 
-The cocotb bench passed all 21 cases and the reset test after the change (`python3 benches/logic.py --dir build/logic_check`). The routed block then met setup at the slow corner with 0.216 ns to spare. Seen with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/pll_ctrl/config.mk finish` and the timing of `flow/timing.tcl`, working tree of 2026-12-24.
+The cocotb bench passed all 21 cases and the reset test after the change (`python3 benches/logic.py --dir build/logic_check`). The model bench at tt (`signoff sim signoff/ventankpll.toml model --corner tt --out build/sim_model`, on the extracted core) landed on band 20, amp code 3 and 0.797 V as before, with a lock time of 21.48 µs where the README's extracted-core table gives 21.41 µs. The other corners were not run again. The routed block then met setup at the slow corner with 0.216 ns to spare. Seen with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/pll_ctrl/config.mk finish` and the timing of `flow/timing.tcl`, working tree of 2026-12-24.
