@@ -36,6 +36,7 @@ PRE_STOP_LIMIT = 3 * T_REF
 EARLY_TOLERANCE = 20e-12
 EARLY_QUIET = 1e-9
 START_TOLERANCE = 1e-3
+REPEAT_STEP = 0.25e-3
 
 
 def arguments():
@@ -228,6 +229,7 @@ def main():
     pre_stop = max(FIRST_EDGE_STOP, release_at + T_REF + 2e-9)
     start_c1_ic, start_vctrl_ic = end_c1, end_vctrl
     prerun_saves = ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", c1_node]
+    tried = []
     for _ in range(PRERUNS):
         sources = clearing + [edge - inverter_delay for edge in early]
         first_run, seconds = deck.run("lock_prerun", band=band, amp=args.amp, tstop=pre_stop,
@@ -283,8 +285,19 @@ def main():
         moved_c1, moved_vctrl = settle.start_offsets(parameters.r, parameters.c1, parameters.c2,
                                                      end_c1 - c1_there, end_vctrl - vctrl_there,
                                                      first - release_at + PRESET_RELEASE)
+        tried.append((start_c1_ic, start_vctrl_ic))
         start_c1_ic += moved_c1
         start_vctrl_ic += moved_vctrl
+
+        # the dividers' first edges can land a few clock cycles apart for starts a fraction of a mV apart, and
+        # two such starts can send the correction back and forth between them for ever; a start already tried
+        # moves by a small step instead, well inside the tolerance
+        repeats = sum(abs(start_c1_ic - c1) < REPEAT_STEP and abs(start_vctrl_ic - vctrl) < REPEAT_STEP
+                      for c1, vctrl in tried)
+        if repeats:
+            start_c1_ic += repeats * REPEAT_STEP
+            start_vctrl_ic += repeats * REPEAT_STEP
+            log(f"start tried before; moved by {repeats * REPEAT_STEP * 1e3:.2f} mV")
     else:
         raise SimulationError(f"the transistor run's filter did not reach the settled state in {PRERUNS} pre-runs")
 

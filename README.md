@@ -10,7 +10,7 @@ ref_in ─► inv ─┬─► pfd ─► cp ─► lpf ──vctrl──► vco
                └────────────────────────────────────────────────────────────────────────────────┘
 ```
 
-Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The tail mirror of the oscillator drives its units through a 16 kHz RC on the gate line, which keeps the mirror's flicker noise out of the tail, and a switch on port `settle` (the logic's `preset`) bypasses the resistor while the amplitude trim steps. The control logic is SystemVerilog in `rtl/`. After its amplitude and band calibration it reads cycle slips window by window, each 32-cycle window on its own, and a `wide_pulse`, a slip or a stopped reference drops `lock` and returns the loop to tracking in the same band with no search. A 10 µs timer in tracking then searches again, presets the held band again, or flags `cal_fail` when the band that a search found never locked. `ventankpll/` holds the edge-by-edge loop model, the block measurements it is fitted to and the phase-noise estimate. The layout of the oscillator core is not drawn yet (see `signoff/pending`).
+Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The tail mirror of the oscillator drives its units through a 16 kHz RC on the gate line, which keeps the mirror's flicker noise out of the tail, and a switch on port `settle` (the logic's `preset`) bypasses the resistor while the amplitude trim steps. The control logic is SystemVerilog in `rtl/`. After its amplitude and band calibration it reads cycle slips window by window, each 32-cycle window on its own, and a `wide_pulse`, a slip or a stopped reference drops `lock` and returns the loop to tracking in the same band with no search. A 10 µs timer in tracking then searches again, presets the held band again, or flags `cal_fail` when the band that a search found never locked. `ventankpll/` holds the edge-by-edge loop model, the block measurements it is fitted to and the phase-noise estimate. The oscillator core is drawn in Magic (`layout/vco_core.tcl`), and every bench simulates its extracted netlist; the other leaves are simulated from their schematics.
 
 ## Results
 
