@@ -13,7 +13,7 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout layout_image bench loop model logic crossings test plots clean
+.PHONY: all setup netlist layout layout_image bench loop model logic cosim_startup cosim_lock crossings test plots clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -69,6 +69,23 @@ model: setup netlist build/layout/vco_core_merged.spice
 
 logic: setup
 	$(PYTHON) benches/logic.py
+
+# the start-up on transistors with pll_ctrl through d_cosim, as two runs side by side: reset to the band
+# search, and the search's first two steps from the start of BAND at amp code COSIM_AMP (the block
+# measurements' code when empty)
+COSIM_AMP ?=
+MODES_OUT := build/modes
+cosim_startup: setup netlist build/layout/vco_core_merged.spice
+	@mkdir -p $(MODES_OUT)
+	$(PYTHON) benches/modes.py search --corner $(SIGNOFF_CORNER_NAME) $(if $(COSIM_AMP),--amp $(COSIM_AMP)) \
+	  > $(MODES_OUT)/search_$(SIGNOFF_CORNER_NAME).out & search=$$!; \
+	$(PYTHON) benches/modes.py startup --corner $(SIGNOFF_CORNER_NAME) > $(MODES_OUT)/startup_$(SIGNOFF_CORNER_NAME).out; \
+	status=$$?; wait $$search || status=1; \
+	cat $(MODES_OUT)/startup_$(SIGNOFF_CORNER_NAME).out $(MODES_OUT)/search_$(SIGNOFF_CORNER_NAME).out; exit $$status
+
+# the loop on transistors started in lock, with pll_ctrl in TRACK until it raises lock
+cosim_lock: setup netlist build/layout/vco_core_merged.spice
+	$(PYTHON) benches/modes.py lock --corner $(SIGNOFF_CORNER_NAME)
 
 # every block bench once at the specification's crossings, recorded in doc/crossings.md
 CROSSING_BENCHES := bias peak div buf pfd_cp cp_rail vco bank drift
