@@ -109,8 +109,16 @@ module pll_ctrl_cosim (
             rst_n = 1'b1;
             // a bench-side deposit of the state that the logic would be in, so that the
             // transistor run can start from the core's operating point there
+            // every reset synchroniser released too, or the fb counter would miss its first edges and the
+            // lock detector's first window would read a slip
             dut.ref_reset.meta = 1'b1;
             dut.ref_reset.rst_sync_n = 1'b1;
+            dut.fb_counter.reset_sync.meta = 1'b1;
+            dut.fb_counter.reset_sync.rst_sync_n = 1'b1;
+            dut.cnt_counter.reset_sync.meta = 1'b1;
+            dut.cnt_counter.reset_sync.rst_sync_n = 1'b1;
+            dut.watchdog.reset_sync.meta = 1'b1;
+            dut.watchdog.reset_sync.rst_sync_n = 1'b1;
             dut.pd = 1'b0;
             dut.band = 5'(start_band);
             dut.amp = 4'(start_amp);
