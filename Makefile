@@ -13,7 +13,7 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout layout_image bench loop model logic flow crossings test plots clean
+.PHONY: all setup netlist layout layout_image bench loop model delivered logic flow crossings test plots clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -66,6 +66,13 @@ loop: setup netlist build/layout/vco_core_merged.spice
 
 model: setup netlist build/layout/vco_core_merged.spice
 	$(PYTHON) benches/model.py --corner $(SIGNOFF_CORNER_NAME)
+
+# the delivered model: the model bench at every corner, its tables copied into the package and
+# behavioural/pll_core_corners.svh written from them
+DELIVERED_JOBS ?= 3
+delivered: setup netlist build/layout/vco_core_merged.spice
+	signoff sim signoff/ventankpll.toml model --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --out build/sim_model -j $(DELIVERED_JOBS)
+	$(PYTHON) -m ventankpll.corners collect build/sim_model/spec/model
 
 logic: setup
 	$(PYTHON) benches/logic.py

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ventankpll import blocks, measure, model, noise  # noqa: E402
+from ventankpll import blocks, corners, measure, model, noise  # noqa: E402
 from ventankpll.loopdeck import Deck, child_cpu, own_cpu  # noqa: E402
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment  # noqa: E402
 
@@ -54,6 +54,12 @@ def main():
         raise model.ModelError(f"the start-up locked in band {band}, but the band search before the block "
                                f"measurements landed in band {searched}")
 
+    # delivered table of the corner
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    delivered = corners.delivered_table(parameters, band, corner)
+    corners.write_table(run_dir / f"parameters_{corner}.json", delivered)
+    settling = delivered["behavioural"]
+
     # linear loop at the landed lock voltage
     linear = model.LinearLoop.at(parameters, band, landed)
     kvco = parameters.kvco(band, landed)
@@ -93,6 +99,9 @@ def main():
     print(f"ripple_100mhz_uv = {ripple * 1e6:.4f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"lock_time_us = {outcome['lock_time_us']:.3f}")
+    print(f"wide_cycles = {settling['wide_cycles']}")
+    print(f"settle_cycles = {settling['settle_cycles']}")
+    print(f"lock_phase_error_ps = {settling['lock_phase_error'] * 1e12:.2f}")
     print(f"tail_pushing_mhz_per_ma = {sources.notes['tail_pushing'] / 1e9:.3f}")
     print(f"tail_noise_10khz_pa_rthz = {sources.notes['tail_noise_10khz'] * 1e12:.1f}")
     print(f"tail_noise_1mhz_pa_rthz = {sources.notes['tail_noise_1mhz'] * 1e12:.1f}")

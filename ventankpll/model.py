@@ -760,6 +760,33 @@ def settle(parameters, band, cycles=4000, block=200, tolerance=0.01e-12):
                      f"(last phase errors span {np.ptp(errors[-50:]) * 1e12:.3f} ps)")
 
 
+def acquisition(parameters, band, starts=16, preset_cycles=50, cycles=500, limit=100e-12):
+    """Reference cycles from preset release in band to the last wide pulse, and to the phase error staying
+    inside limit, for the Plant started from each of starts seeded phases. Returns two sorted lists."""
+    if parameters.lock_voltage(band) is None:
+        raise ModelError(f"band {band} cannot reach {parameters.n * parameters.f_ref / 1e9:.3f} GHz")
+    wide_cycles = []
+    settle_cycles = []
+    for seed in range(starts):
+        plant = Plant(parameters, seed=seed)
+        for _ in range(preset_cycles):
+            plant.cycle(band, parameters.amp_ok_code, True, False)
+        wide = []
+        errors = []
+        for _ in range(cycles):
+            plant.cycle(band, parameters.amp_ok_code, False, False)
+            wide.append(plant.wide)
+            errors.append(abs(plant.phase_error))
+        outside = [index for index, error in enumerate(errors) if error > limit]
+        if outside and outside[-1] >= cycles - 100:
+            raise ModelError(f"start {seed} in band {band} was not inside {limit * 1e12:.0f} ps for the last 100 "
+                             f"of {cycles} cycles")
+        widened = [index for index, level in enumerate(wide) if level]
+        wide_cycles.append(widened[-1] + 1 if widened else 0)
+        settle_cycles.append(outside[-1] + 1 if outside else 0)
+    return sorted(wide_cycles), sorted(settle_cycles)
+
+
 def ripple_amplitude(times, vctrl, f_ref):
     """Amplitude of the f_ref component of vctrl over one period, with the end-to-end drift removed."""
     times = np.asarray(times, dtype=float)

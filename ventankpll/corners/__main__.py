@@ -1,0 +1,43 @@
+"""Copies the corner tables of a model run into the package, or writes pll_core_corners.svh."""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from ventankpll import corners
+from ventankpll.model import ModelError
+
+
+def collect(run_folder):
+    for corner in corners.CORNERS:
+        source = Path(run_folder) / corner / f"parameters_{corner}.json"
+        found = corners.read_table(source)
+        if found["corner"] != corner:
+            raise ModelError(f"{source} holds corner {found['corner']}")
+    package = Path(corners.__file__).parent
+    for corner in corners.CORNERS:
+        shutil.copyfile(Path(run_folder) / corner / f"parameters_{corner}.json", package / f"parameters_{corner}.json")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("action", choices=("collect", "svh"))
+    parser.add_argument("run_folder", nargs="?", help="the model bench's folder of a run, holding one folder a corner")
+    args = parser.parse_args()
+
+    if args.action == "collect":
+        if not args.run_folder:
+            parser.error("collect needs the run's model folder")
+        collect(args.run_folder)
+    text = corners.svh_text({corner: corners.table(corner) for corner in corners.CORNERS})
+    corners.SVH.write_text(text)
+    print(f"wrote {corners.SVH}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        sys.exit(1)
