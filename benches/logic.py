@@ -17,9 +17,14 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from ventankpll.corners import CORNERS as CORE_CORNERS  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "pll_ctrl"
+CORE_TOP = "core_tb"
+CORE_SOURCES = [ROOT / "behavioural" / "pll_core.sv", BENCH / "core_tb.sv"]
 
 
 class BenchError(RuntimeError):
@@ -58,24 +63,37 @@ def case_results(results_xml, names):
     return results, [name for name in names if name not in seen]
 
 
-def run_cocotb(work, module, extra_env=None, build=True, cases=None):
+def case_corner(name):
+    """Corner whose build runs a case of core_cases: the one its name ends in, else tt."""
+    return next((corner for corner in CORE_CORNERS if name.endswith(f"_{corner}")), "tt")
+
+
+def run_cocotb(work, module, extra_env=None, build=True, cases=None, top=TOP, corner=None):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    build_dir = work / "sim_build"
+    build_dir = work / ("sim_build" if corner is None else f"sim_build_{corner}")
     if build:
-        runner.build(sources=RTL, hdl_toplevel=TOP, build_args=["-g2012"], build_dir=build_dir,
-                     timescale=("1ns", "1ps"), always=True)
+        sources, includes, defines = RTL, [], {}
+        if corner is not None:
+            sources = RTL + CORE_SOURCES
+            includes = [ROOT / "behavioural"]
+            defines = {"CORE_CORNER": f"`PLL_CORE_{corner.upper()}"}
+        runner.build(sources=sources, includes=includes, defines=defines, hdl_toplevel=top,
+                     build_args=["-g2012"], build_dir=build_dir, timescale=("1ns", "1ps"), always=True)
     # the runner sets the simulator's PYTHONPATH from sys.path
     for folder in (str(ROOT), str(BENCH)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     environment = {"PYTHONDONTWRITEBYTECODE": "1"}
+    if corner is not None:
+        environment["CORE_CORNER"] = corner
     environment.update(extra_env or {})
-    results = work / f"{module}.xml"
+    stem = module if corner is None else f"{module}_{corner}"
+    results = work / f"{stem}.xml"
     results.unlink(missing_ok=True)
-    runner.test(hdl_toplevel=TOP, test_module=module, test_dir=work, build_dir=build_dir, seed=1,
-                results_xml=str(results), extra_env=environment, log_file=work / f"{module}.log",
+    runner.test(hdl_toplevel=top, test_module=module, test_dir=work, build_dir=build_dir, seed=1,
+                results_xml=str(results), extra_env=environment, log_file=work / f"{stem}.log",
                 timescale=("1ns", "1ps"), testcase=cases)
     return results
 
@@ -112,23 +130,40 @@ def bench(work, only=None):
         raise BenchError("no SystemVerilog found in rtl/")
     work.mkdir(parents=True, exist_ok=True)
     names = case_names("cases")
+    core_names = case_names("core_cases")
     if only:
         names = [name for name in names if name in only]
-    if not names:
+        core_names = [name for name in core_names if name in only]
+    if not names and not core_names:
         raise BenchError("no cocotb cases found")
     checked, unknown = reset_test(work)
 
-    results_xml = run_cocotb(work, "cases", cases=names if only else None)
-    results, missing = case_results(results_xml, names)
+    results, missing = {}, []
+    if names:
+        results_xml = run_cocotb(work, "cases", cases=names if only else None)
+        found, lost = case_results(results_xml, names)
+        results.update(found)
+        missing += [f"{name} (cases.log)" for name in lost]
+
+    # the behavioural core is built once for each corner, with that corner's parameters
+    for corner in CORE_CORNERS:
+        chosen = [name for name in core_names if case_corner(name) == corner]
+        if not chosen:
+            continue
+        results_xml = run_cocotb(work, "core_cases", cases=chosen, top=CORE_TOP, corner=corner)
+        found, lost = case_results(results_xml, chosen)
+        results.update(found)
+        missing += [f"{name} (core_cases_{corner}.log)" for name in lost]
+
     for name, passed in results.items():
         print(f"case_{name} = {passed}")
     passed = sum(results.values())
     print(f"passed = {passed}")
-    print(f"failed = {len(names) - passed}")
+    print(f"failed = {len(results) - passed}")
     print(f"reset_checked_bits = {checked}")
     print(f"reset_unknown_bits = {unknown}")
     if missing:
-        raise BenchError(f"the simulator gave no result for {', '.join(missing)}; see {work / 'cases.log'}")
+        raise BenchError(f"the simulator gave no result for {', '.join(missing)}, in {work}")
 
 
 def run_case(module, prefix, parameters, work):

@@ -101,3 +101,18 @@ def test_lock_time_rejects_ragged_record():
     row = record([0, 1, 1], [0.0, 0.0])
     with pytest.raises(ValueError):
         harness.lock_time(row, 0.0)
+
+
+def test_core_cases_listed_with_their_corners():
+    names = bench.case_names("core_cases")
+    startups = [name for name in names if name.startswith("core_startup_")]
+    assert sorted(bench.case_corner(name) for name in startups) == sorted(bench.CORE_CORNERS)
+    assert {bench.case_corner(name) for name in names if name not in startups} == {"tt"}
+    assert len(names) == len(set(names)) and not set(names) & set(bench.case_names("cases"))
+
+
+def test_case_corner_takes_the_suffix_only():
+    assert bench.case_corner("core_startup_ss_cold") == "ss_cold"
+    assert bench.case_corner("core_startup_ff_hot") == "ff_hot"
+    assert bench.case_corner("core_tt_band_hold") == "tt"
+    assert bench.case_corner("core_power_down") == "tt"
