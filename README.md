@@ -167,6 +167,82 @@ The figures below are from `signoff sim signoff/ventankpll.toml flow --out build
 | Standard cells (without fill and tap cells) | 1584 |
 | Block area | 40877 µm² (202 by 202 µm) |
 
+## The delivered model
+
+An SoC team gets `pll_core` in two forms: the edge-by-edge Python model with its fitted parameters at each sign-off corner, and a SystemVerilog behavioural model for digital simulation. Both take their figures from the model bench, which fits the model to block simulations at the corner and writes the table `parameters_CORNER.json` into its run folder. `make delivered` runs that bench at all five corners (`signoff sim signoff/ventankpll.toml model --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --out build/sim_model -j 3`), copies the tables into `ventankpll/corners/` and writes `behavioural/pll_core_corners.svh` from them. The `[[rebuilt]]` entry of `signoff/ventankpll.toml` fails the sign-off run when a committed table differs from the one that the run's model bench writes. Every float in a table is rounded to five significant digits, the keys are sorted, and the settling figures are fitted on the rounded parameters, so a rerun writes the same file. Two runs of the command above on the working tree of 2026-12-24 gave byte-identical tables.
+
+In Python a corner is loaded by name:
+
+```python
+from ventankpll import corners
+from ventankpll.model import Plant
+
+parameters = corners.load("ss_hot")     # ventankpll.model.Parameters
+table = corners.table("ss_hot")         # the whole table, with the behavioural model's figures
+plant = Plant(parameters, seed=1)
+```
+
+The corners are `tt`, `ss_hot`, `ff_cold`, `ss_cold` and `ff_hot`, as in the sign-off section below.
+
+### SystemVerilog model
+
+`behavioural/pll_core.sv` (timescale 1ns/1ps) has the digital ports of `cells/pll_core.spice` and runs in Icarus with `-g2012`. A corner's parameters are given by the macro of that corner in `behavioural/pll_core_corners.svh`, as in `pll_core #(`PLL_CORE_SS_HOT) core (...)`, with `behavioural/` on the include path.
+
+| Port | Direction | Behaviour |
+|---|---|---|
+| `ref_in` | in | 100 MHz reference; the detector acts on its falling edge, because the core inverts the reference ahead of it |
+| `band[4:0]` | in | bank code, 0 is the lowest frequency |
+| `amp[3:0]` | in | tail code, compared with the fitted trip code for `amp_ok` |
+| `preset` | in | holds vctrl at vmid, so the oscillator runs at the band's vmid frequency |
+| `bypass` | in | `clk_out` becomes the inverse of `ref_in`, whatever `pd` is |
+| `pd` | in | stops the oscillator and the dividers, and holds `clk_out`, `fb_clk`, `cnt_clk`, `amp_ok` and `wide_pulse` low |
+| `clk_out` | out | oscillator divided by 2 (1.6 GHz in lock) |
+| `cnt_clk` | out | oscillator divided by 16 |
+| `fb_clk` | out | oscillator divided by 32, in lock rising LOCK_PHASE_ERROR after the falling edge of `ref_in` |
+| `amp_ok` | out | high AMP_SETTLE after `amp` reaches AMP_OK_CODE with `pd` low |
+| `wide_pulse` | out | high during preset and acquisition, and while the band cannot reach 32 reference periods |
+
+| Parameter | Meaning |
+|---|---|
+| F_REF | reference frequency taken until the period of `ref_in` has been measured |
+| VDD, VMID | supply and preset voltage, V |
+| INDUCTANCE, FIXED_CAPACITANCE, BIT_CAPACITANCE_0 to 4 | tank: f = FREQUENCY_SCALE / (2π √(L C)), with a bank bit's capacitance added while its code bit is 0 |
+| VARACTOR_SPAN, VARACTOR_CENTER, VARACTOR_WIDTH | varactor, −SPAN · tanh((vctrl − CENTER) / WIDTH) |
+| FREQUENCY_SCALE | factor on the tuning law |
+| AMP_OK_CODE, AMP_SETTLE | least `amp` code that trips the peak detector, and its settling time in s |
+| WIDE_CYCLES | reference cycles after preset release with `wide_pulse` high |
+| SETTLE_CYCLES | reference cycles after preset release until the feedback lies on its lock phase |
+| LOCK_PHASE_ERROR | feedback minus reference in lock, s |
+| SLEW_RATE | rate at which vctrl runs to a rail when the band cannot lock, V/s |
+
+After preset release a band that reaches 32 reference periods acquires: the feedback edge that was due next is paired with the nearest detector edge, and its offset from that edge is taken linearly to LOCK_PHASE_ERROR over SETTLE_CYCLES, so no clock edge jumps. After that the oscillator runs at exactly 32 measured reference periods. A band that cannot reach the target slews vctrl to the rail nearest the target and runs at that end of its tuning law, and so does a loop whose reference stops, toward the low rail. The acquisition is a fit, not a simulation of the loop. The model gives the median settling, where the Python model's acquisition depends on the phase at release.
+
+WIDE_CYCLES and SETTLE_CYCLES are the medians over 16 seeded start phases of the Python model, released in the band that the start-up landed on. The tables give their ranges beside them:
+
+| Corner | Band | WIDE_CYCLES (range) | SETTLE_CYCLES (range) | LOCK_PHASE_ERROR | SLEW_RATE |
+|---|---|---|---|---|---|
+| tt | 20 | 18 (0 to 104) | 128 (61 to 177) | 15.6 ps | 6.38 V/µs |
+| ss_hot | 23 | 51 (0 to 188) | 177 (43 to 290) | 15.2 ps | 4.53 V/µs |
+| ff_cold | 15 | 20 (0 to 88) | 106 (28 to 137) | 13.3 ps | 9.05 V/µs |
+| ss_cold | 9 | 83 (0 to 128) | 125 (0 to 161) | 20.7 ps | 7.94 V/µs |
+| ff_hot | 26 | 22 (0 to 94) | 146 (53 to 215) | 11.4 ps | 4.48 V/µs |
+
+### Check against the Python model
+
+The logic bench runs two copies of `pll_ctrl` on one reference, reset and register port (`benches/logic/core_tb.sv`). One closes its loops around the Python model through the cocotb harness, and the other around the SystemVerilog model with that corner's macro. In run mode from reset both must land on the same band and amp codes, release preset in the same reference cycle, and lock within a window. Lock follows the last wide pulse by the lock detector's 128 quiet cycles, and the Python model's last wide pulse depends on its seeded start phase, so the window is the span of the corner's WIDE_CYCLES range plus one 32-cycle detector window. In lock the SystemVerilog model must give exactly 320 `clk_out`, 40 `cnt_clk` and 20 `fb_clk` cycles in 20 reference cycles, with `amp_ok` high and `wide_pulse` low. At tt the bench also checks band hold (lock in the landed code, and in a code that cannot reach the target no lock, `lost` on both and feedback counts within 2 cycles of the Python model's over 500 reference cycles), reference bypass and power-down.
+
+The figures below are from `signoff sim signoff/ventankpll.toml logic --corner tt --out build/sim_logic`, working tree of 2026-12-24, on the committed tables. Cycles count from reset release.
+
+| Corner | Band, amp | Preset released | Lock, Python model | Lock, SystemVerilog model | Window |
+|---|---|---|---|---|---|
+| tt | 20, 3 | 2018 | 2168 | 2167 | 136 |
+| ss_hot | 23, 5 | 2018 | 2245 | 2200 | 220 |
+| ff_cold | 15, 2 | 2018 | 2237 | 2169 | 120 |
+| ss_cold | 9, 4 | 2018 | 2251 | 2232 | 160 |
+| ff_hot | 26, 6 | 2018 | 2148 | 2171 | 126 |
+
+In band hold at tt both released preset at cycle 539 and locked at cycles 753 (Python) and 688. In code 24, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 501.5. The whole logic bench passed its 29 cases and took 80.7 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
+
 ## Use
 
 On a fresh machine with the tools of this repository's CI image, two commands do all the set-up:
@@ -177,6 +253,7 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 | `make model CORNER=ff` | measures the blocks at the corner, fits the model, runs the control logic's start-up against it in Icarus and prints bandwidth, phase margin, the jitter estimate by source, spur and lock time |
 | `make layout` | draws the oscillator core in Magic (`layout/vco_core.tcl`), extracts it, checks it against its schematic with `signoff run signoff/vco_core.toml --only drc,lvs`, and writes the netlist that every bench simulates |
 | `make logic` | runs the cocotb cases of `pll_ctrl` around the model and the Icarus reset test, then the OpenROAD flow of `pll_ctrl` (`make flow` runs the flow alone) |
+| `make delivered` | runs the model bench at every corner, copies its tables into `ventankpll/corners/` and writes `behavioural/pll_core_corners.svh` |
 | `make crossings` | runs every block bench once at ss_cold and ff_hot with the rows' mismatch samples and writes `doc/crossings.md` |
 | `make plots` | after a sign-off run, installs matplotlib and remakes the plots in `doc/img/` |
 | `make layout_image` | remakes `doc/img/vco_core_layout.png` from the drawn core's GDS with KLayout |
@@ -196,8 +273,8 @@ The project needs the `signoff` command, which judges every figure against the s
 | `layout/` | the Magic script that draws `vco_core`, and the script that pictures its GDS |
 | `benches/` | block benches (ngspice decks with their post scripts) and the loop bench `loop.py` |
 | `flow/` | the OpenROAD flow of `pll_ctrl`: its script, configuration, constraints and post-route timing |
-| `behavioural/` | behavioural stand-ins of every leaf, with the same ports |
-| `ventankpll/` | measurement code and deck assembly |
+| `behavioural/` | behavioural stand-ins of every leaf, with the same ports, and the SystemVerilog model of `pll_core` with its corner macros |
+| `ventankpll/` | measurement code, deck assembly, the loop model and its delivered corner tables (`ventankpll/corners/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and notes of design failures |
 | `tests/` | pytest tests and their input cases |
