@@ -186,7 +186,7 @@ The corners are `tt`, `ss_hot`, `ff_cold`, `ss_cold` and `ff_hot`, as in the sig
 
 ### SystemVerilog model
 
-`behavioural/pll_core.sv` (timescale 1ns/1ps) has the digital ports of `cells/pll_core.spice` and runs in Icarus with `-g2012`. A corner's parameters are given by the macro of that corner in `behavioural/pll_core_corners.svh`, as in `pll_core #(`PLL_CORE_SS_HOT) core (...)`, with `behavioural/` on the include path.
+`behavioural/pll_core.sv` (timescale 1ns/1ps) has the digital ports of `cells/pll_core.spice` and runs in Icarus with `-g2012`. A corner's parameters are given by the macro of that corner in `behavioural/pll_core_corners.svh`, as in ``pll_core #(`PLL_CORE_SS_HOT) core (...)``, with `behavioural/` on the include path.
 
 | Port | Direction | Behaviour |
 |---|---|---|
