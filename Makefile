@@ -13,7 +13,7 @@ LEAVES := bias vco_core div2 cml2cmos outbuf div16 pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 
-.PHONY: all setup netlist layout layout_image bench loop model logic flow crossings test plots clean
+.PHONY: all setup netlist layout layout_image bench loop model logic flow crossings test plots datasheet clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -52,9 +52,9 @@ layout_image: build/layout/vco_core.gds
 
 setup: build/setup.done
 
-build/setup.done: pyproject.toml
+build/setup.done: pyproject.toml Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install -q -e '.[test]'
+	$(PYTHON) -m pip install -q -e '.[test,plots]'
 	@touch $@
 
 bench: setup netlist build/layout/vco_core_merged.spice
@@ -90,7 +90,19 @@ test: setup
 clean:
 	rm -rf build
 
-# after a signoff run
+# the last sign-off runs, or others named by RUN and CORE_RUN
+RUN ?= build/signoff/ventankpll
+CORE_RUN ?= build/signoff/vco_core
+
 plots: setup
-	$(PYTHON) -m pip install -q -e '.[plots]'
-	$(PYTHON) doc/plots.py build/signoff/ventankpll
+	$(PYTHON) doc/plots.py $(RUN)
+
+doc/img/block_diagram.png: doc/diagram.py | setup
+	$(PYTHON) doc/diagram.py $@
+
+# a run without its own provenance.txt needs its commit and command given, for example
+# RUN_COMMIT=HASH RUN_COMMAND='signoff run signoff/ventankpll.toml', and the same for the core as CORE_COMMIT, CORE_COMMAND
+datasheet: plots doc/img/block_diagram.png
+	$(PYTHON) doc/datasheet.py --run $(RUN) --core-run $(CORE_RUN) \
+	  --commit '$(RUN_COMMIT)' --command '$(RUN_COMMAND)' \
+	  --core-commit '$(CORE_COMMIT)' --core-command '$(CORE_COMMAND)'

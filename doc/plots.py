@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the README from a signoff run's folders; writes doc/img/*.png."""
+"""Plots for the README and the datasheet from a signoff run's folders; writes doc/img/*.png."""
 
 import argparse
 import importlib.util
@@ -42,7 +42,7 @@ def tuning(run, out):
     axes.axhspan(3.12, 3.28, color="0.9", zorder=0, label="3.12 to 3.28 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"bands 0 to {CODES - 1} at the window ends (bank bench, schematic)", fontsize=9)
+    axes.set_title(f"bands 0 to {CODES - 1} at the window ends (bank bench, extracted core)", fontsize=9)
     axes.legend(fontsize=8)
     figure.text(0.01, 0.01, f"doc/plots.py from spec/bank of a signoff run", fontsize=6, color="0.5")
     figure.tight_layout()
@@ -59,7 +59,7 @@ def lock(run, out, corner="tt"):
     top.plot((edges - release) * 1e6, model_errors * 1e12, "-", linewidth=1, label="model")
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"settling run at {corner} after preset release (loop bench, schematic pump and filter)",
+    top.set_title(f"settling run at {corner} after preset release (schematic pump, oscillator stand-in)",
                   fontsize=9)
     top.legend(fontsize=8)
     keep = data["time"] >= release
@@ -106,7 +106,7 @@ def phase_noise(table_path, out, label):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="README plots from a signoff run's folders")
+    parser = argparse.ArgumentParser(description="README and datasheet plots from a signoff run's folders")
     parser.add_argument("run", nargs="?", default=ROOT / "build/signoff/ventankpll", type=Path)
     parser.add_argument("--phase-noise", type=Path, help="phase_noise.txt to plot instead of the model bench's tt run")
     parser.add_argument("--only", choices=["tuning", "lock", "phase_noise"], help="make this plot alone")
