@@ -14,6 +14,8 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, gives the pins, registers, modes and start-up sequence, and every row of one sign-off run over the five corners with the source of each figure. `make datasheet` builds it, and its first lines name the run.
+
 The first table is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit f23e52b with an empty HOME, before the oscillator core was drawn, so every figure in it comes from the schematic netlists, with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of that `.ci/run` took 38.1 minutes on 8 cores and 180.5 CPU minutes. The figures of the drawn core follow the table, and the section on the drawn core gives its own.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
@@ -99,7 +101,7 @@ The three planted faults (`tests/faults/`) are each caught: in the run of f23e52
 
 `signoff run signoff/vco_core.toml` holds the drawn core alone to row core_top, which it met at all five corners in the CI run of commit 7f5e72b (least 3.336 GHz, at ff_hot, on the merged extraction).
 
-The plots below were made by `make plots` (`doc/plots.py`) from the same run: the bands at the window ends at tt and at the two crossings, where the range ends fall, the settling run at tt with the model beside it, and the phase noise by source at tt (an estimate from the ISF and `.noise`).
+The plots below are not from that run. `make datasheet` remade them with `make plots` (`doc/plots.py`) from the `signoff run signoff/ventankpll.toml` of commit 3d3bf4b, on the extracted core, which is also the run that `doc/datasheet.md` is built from: the bands at the window ends at tt and at the two crossings, where the range ends fall, the settling run at tt with the model beside it, and the phase noise by source at tt (an estimate from the ISF and `.noise`).
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -178,7 +180,8 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 | `make layout` | draws the oscillator core in Magic (`layout/vco_core.tcl`), extracts it, checks it against its schematic with `signoff run signoff/vco_core.toml --only drc,lvs`, and writes the netlist that every bench simulates |
 | `make logic` | runs the cocotb cases of `pll_ctrl` around the model and the Icarus reset test, then the OpenROAD flow of `pll_ctrl` (`make flow` runs the flow alone) |
 | `make crossings` | runs every block bench once at ss_cold and ff_hot with the rows' mismatch samples and writes `doc/crossings.md` |
-| `make plots` | after a sign-off run, installs matplotlib and remakes the plots in `doc/img/` |
+| `make plots` | after a sign-off run, remakes the plots in `doc/img/` |
+| `make datasheet` | after a sign-off run, remakes the plots and the block diagram and writes `doc/datasheet.md` from the runs in `build/signoff/` (`RUN=` and `CORE_RUN=` name others) |
 | `make layout_image` | remakes `doc/img/vco_core_layout.png` from the drawn core's GDS with KLayout |
 | `make test` | installs the Python package and runs the project's tests (pytest) |
 
@@ -186,7 +189,7 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every figure against the specification's locked limits. `signoff run signoff/ventankpll.toml` runs every bench at the corners where its rows stand: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C), ff_cold (1.89 V, −40 °C, low R and C) and the crossings ss_cold (1.71 V, −40 °C, low R and C) and ff_hot (1.71 V, 125 °C, high R and C), with ten fixed-seed mismatch samples on the pump and buffer benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row that is not built or not met yet stands in `signoff/pending` with its reason, which makes the verdict SIGNOFF OPEN. `.ci/run` installs what it uses, builds every netlist, runs `make layout` and `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `signoff run signoff/vco_core.toml` holds the oscillator core alone. `CORNER=ss` and `CORNER=ff` in the make targets name ss_hot and ff_cold.
+The project needs the `signoff` command, which judges every figure against the specification's locked limits. `signoff run signoff/ventankpll.toml` runs every bench at the corners where its rows stand: tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C), ff_cold (1.89 V, −40 °C, low R and C) and the crossings ss_cold (1.71 V, −40 °C, low R and C) and ff_hot (1.71 V, 125 °C, high R and C), with ten fixed-seed mismatch samples on the pump and buffer benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row that is not built or not met yet stands in `signoff/pending` with its reason, which makes the verdict SIGNOFF OPEN. `.ci/run` installs what it uses, builds every netlist, runs `make layout` and `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. After each run it writes the run's command, commit and state of the working tree to `provenance.txt` in the run's folder, and when the main run has left its table it ends with `make datasheet`, whose failure fails CI. A run made by hand has no such record, so `make datasheet` then needs `RUN_COMMIT` and `RUN_COMMAND` (and `CORE_COMMIT`, `CORE_COMMAND` for `signoff/vco_core.toml`). `signoff run signoff/vco_core.toml` holds the oscillator core alone. `CORNER=ss` and `CORNER=ff` in the make targets name ss_hot and ff_cold.
 
 ## Contents
 
@@ -199,7 +202,7 @@ The project needs the `signoff` command, which judges every figure against the s
 | `behavioural/` | behavioural stand-ins of every leaf, with the same ports |
 | `ventankpll/` | measurement code and deck assembly |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and notes of design failures |
+| `doc/` | the datasheet with its template and generator, the plots, the design review table and notes of design failures |
 | `tests/` | pytest tests and their input cases |
 
-Python 3.11 with numpy, scipy, pytest and cocotb is used, all served by PyPI.
+Python 3.11 with numpy, scipy, pytest and cocotb is used, and matplotlib for the plots and the datasheet, all served by PyPI.

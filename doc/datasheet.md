@@ -1,0 +1,324 @@
+# ventankpll datasheet
+
+This file is made by `make datasheet` (`doc/datasheet.py` on `doc/datasheet.in.md`), which remakes the plots with `make plots` and reads every figure from the sign-off runs below. Edit the template or the generator, never this file.
+
+| Run | Command | Commit | Verdict |
+|---|---|---|---|
+| ventankpll | `signoff run signoff/ventankpll.toml` | 3d3bf4bc33109866b248c7bfc7ee30672c1dac0a | OPEN |
+| vco_core | `signoff run signoff/vco_core.toml` | 3d3bf4bc33109866b248c7bfc7ee30672c1dac0a | OPEN |
+
+## Description
+
+ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that provides the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in a complementary cross-coupled LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC divide-by-16 returns 100 MHz to a tri-state phase-frequency detector.
+
+Reference spur and deterministic jitter come first. The charge pump steers its up and down currents between the loop filter and a dummy node that an amplifier holds at the control voltage, so its current sources never switch off and the spur is set by the residual up/down mismatch alone. A replica branch sets the down current equal to the up current. The pump current is a fixed share of vdda across a resistor of the loop filter's own type, which keeps the product of pump current and filter resistance, and with it the bandwidth, nearly independent of process and temperature.
+
+The oscillator's band is chosen at start-up by a binary search over a 5-bit switched MIM bank, and its amplitude by a 4-bit trim of the tail current. The band search counts the oscillator against the reference, with the loop filter held at a preset voltage (vmid) that rises with temperature at the slope of the tank's own drift. A band found at one end of the temperature range therefore stays inside the control-voltage window at the other.
+
+![Block diagram](img/block_diagram.png)
+
+The IP is made of two parts, placed side by side: `pll_core`, the analog blocks joined in hand-written SPICE, and `pll_ctrl`, the control logic in SystemVerilog, synthesised and routed with the kit's HD cells. The nine signals between them appear in the pin tables below. `ref_clk` of the logic takes the same 100 MHz reference as `ref_in`.
+
+| Block | Contents |
+|---|---|
+| `bias` | beta multiplier with start-up, mirrors to every block, the pump's V/R reference on rhigh, and vmid |
+| `vco_core` | NMOS and PMOS cross-coupled pairs, tail current mirror with 4-bit trim and a gate filter, accumulation-mode varactor pair, 5-bit binary MIM bank, drawn in Magic |
+| `coil` | 2.0 nH differential pi model with Q = 10 at 3.2 GHz, outside the drawn core |
+| `peakdet` | peak detector on the tank and comparator, which gives `amp_ok` |
+| `div2` | CML master-slave divide-by-2, clocked directly by the tank |
+| `cml2cmos` | differential amplifier and self-biased inverters to rail-to-rail CMOS |
+| `outbuf` | bypass multiplexer, clock driver for the ADC's 250 fF input, and a duty-cycle correction loop |
+| `div16` | four TSPC divide-by-2 stages with a retimed output, and the 200 MHz stage brought out for the band search |
+| `pfd` | tri-state detector of two kit flip-flops with a reset delay, and the `wide_pulse` flag |
+| `cp` | current-steering pump with the dummy-node amplifier, replica branch and preset path to vmid |
+| `lpf` | second-order passive filter (R in series with C1, C2 across) of rhigh resistors and MIM capacitors |
+| `pll_ctrl` | start-up sequencer, amplitude trim, band search, lock and loss-of-lock detection, registers |
+
+## Pins
+
+The pins of `pll_core` are listed below.
+
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdda` | supply | 1.8 V analog supply of the bias, oscillator, peak detector, div2, cml2cmos and pump |
+| `vddd` | supply | 1.8 V supply of the reference inverter, detector, div16 and output buffer |
+| `vss` | ground | common ground |
+| `ref_in` | input | 100 MHz reference at CMOS levels, into a kit inverter |
+| `clk_out` | output | 1.6 GHz clock into a 250 fF load, `ref_in` in reference bypass, low in power-down |
+| `fb_clk` | output | 100 MHz feedback clock to `pll_ctrl` |
+| `cnt_clk` | output | 200 MHz stage of div16, counted by the band search |
+| `amp_ok` | output | high while the tank's differential peak is above the comparator's trip level |
+| `wide_pulse` | output | high for a reference cycle in which up or down stayed on for more than about 1 ns |
+| `band[4:0]` | input | bank code, most significant bit first, code 0 the lowest frequency |
+| `amp[3:0]` | input | tail current trim code, most significant bit first |
+| `preset` | input | drives vctrl to vmid and bypasses the tail's gate filter |
+| `bypass` | input | sends the reference to `clk_out` |
+| `pd` | input | turns every analog block off |
+
+The pins of `pll_ctrl` are listed below. Its inputs from `pll_core` pass through two-flop synchronisers, and every output to `pll_core` comes straight from a flop.
+
+
+| Pin | Direction | Description |
+|---|---|---|
+| `ref_clk` | input | 100 MHz reference, the clock of the logic |
+| `rst_n` | input | asynchronous reset, active low, released on the second `ref_clk` edge |
+| `fb_clk` | input | feedback clock from `pll_core`, counted for cycle slips and by the reference watchdog |
+| `cnt_clk` | input | 200 MHz counter clock from `pll_core`, counted in Gray code |
+| `amp_ok`, `wide_pulse` | input | flags from `pll_core` |
+| `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_we` | input | register port, synchronous to `ref_clk` |
+| `reg_rdata[7:0]` | output | read data, registered, valid the cycle after `reg_addr` |
+| `band[4:0]`, `amp[3:0]`, `preset`, `bypass`, `pd` | output | controls of `pll_core` |
+| `lock` | output | loop locked |
+| `lost` | output | lock lost since the last clear, or the reference stopped |
+| `cal_fail` | output | amplitude trim or band search failed, or the band found never locked |
+
+## Registers
+
+The registers are written and read through the register port. Addresses 7 to 15 read as zero.
+
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | `CTRL` | read and write | mode[1:0] (0 run, 1 band hold, 2 reference bypass, 3 power-down), restart[2] (write only, reads 0) | 0 |
+| 1 | `BAND` | read and write | band code used in band hold [4:0] | 16 |
+| 2 | `AMP` | read and write | start code of the trim [3:0], hold[4] | 8 |
+| 3 | `STATUS` | read, bit 1 cleared by writing 1 | lock[0], lost[1], cal_fail[2], state[6:4] | 0 |
+| 4 | `BAND_RESULT` | read | band code found by the search, or held [4:0] | 0 |
+| 5 | `AMP_RESULT` | read | amplitude code found by the trim [3:0] | 0 |
+| 6 | `COUNT` | read | low byte of the band search's last count | 0 |
+
+A write to `CTRL` that changes the mode, or that sets restart, starts the sequence again from OFF. With hold set in `AMP`, the trim applies the start code as it is and flags `cal_fail` if `amp_ok` stays low. The `lost` bit is sticky, and a loss in the same cycle as its clear wins. The `state` field reads 0 to 6 for OFF, BIAS, AMP, BAND, TRACK, LOCKED and FAIL.
+
+## Operating modes
+
+| mode | Name | Sequence | `clk_out` |
+|---|---|---|---|
+| 0 | run | bias, amplitude trim, band search, then tracking and lock | 1.6 GHz |
+| 1 | band hold | bias and amplitude trim, then the `BAND` register's code with preset before tracking, and never a search | 1.6 GHz |
+| 2 | reference bypass | `pd` and `bypass` asserted, every analog block off, the sequencer held in OFF | `ref_in` |
+| 3 | power-down | `pd` asserted, the sequencer held in OFF | low |
+
+## Start-up sequence
+
+After `rst_n` is released in run mode, the sequencer steps through the states below. Times are at the 100 MHz reference and follow from the RTL's parameters. The amplitude trim takes a fifth step only when it has to try code 15.
+
+| State | Asserted | Action | Cycles | Time (µs) | From release (µs) |
+|---|---|---|---|---|---|
+| reset release | pd | reset synchroniser | 2 | 0.02 | 0.02 |
+| OFF (0) | pd | registers kept, analog blocks off | 8 | 0.08 | 0.10 |
+| BIAS (1) | preset | bias and oscillator start at the AMP register's start code | 100 | 1.00 | 1.10 |
+| AMP (2) | preset | binary search of amp[3:0] on amp_ok, 30 cycles a step | 120 | 1.20 | 2.30 |
+| BAND (3) | preset | binary search of band[4:0], 16 cycles to settle and 128 to count each bit on cnt_clk, then the two codes that bracket the target counted over 512 cycles | 1783 | 17.83 | 20.13 |
+| TRACK (4) |  | loop closed, lock after 4 windows of 32 cycles with no slip and 128 cycles with wide_pulse low | 128 | 1.28 | 21.41 |
+| LOCKED (5) |  | lock asserted |  |  |  |
+
+The steps add up to 21.41 µs when the loop settles within the qualification time of TRACK. With the RTL driving the model from reset release, the model bench locks in 21.41 to 21.52 µs over the five corners (row lock_time).
+
+In TRACK the loop is closed with the band held. LOCKED is left within a few cycles when `wide_pulse`, a cycle slip or the reference watchdog is seen, which clears `lock`, sets `lost` and returns to TRACK in the same band with no preset and no search. A cycle slip is a difference of three or more between the feedback and reference counts of a 32-cycle window, or the same non-zero sign in three windows running. A TRACK that does not qualify before its timeout sets `lost`. Run mode then searches again if the loop has locked since the last search and goes to FAIL if it has not, while band hold presets its band again and never searches. FAIL asserts `pd` and `cal_fail` and is also reached when amplitude is not reached at code 15, or when the search ends at band 0 or 31 with its count out of tolerance.
+
+| Timer | Cycles | Time (µs) |
+|---|---|---|
+| Preset before TRACK in band hold, and after a timeout in band hold | 300 | 3.00 |
+| TRACK timeout, from its entry or from the end of its preset | 1000 | 10.00 |
+| Reference watchdog, in feedback cycles with no reference edge | 8 | 0.08 |
+
+## Operating conditions
+
+Figures are given over the five corners below, except where a table names fewer. The supply is 1.8 V ±5 % on both rails and the junction temperature range is −40 to 125 °C. ss_cold and ff_hot are the crossings of process and passives, where the tank's frequency extremes fall.
+
+| Corner | Transistors | Supply (V) | Temperature (°C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | nominal |
+| ss_hot | ss | 1.71 | 125 | high |
+| ff_cold | ff | 1.89 | -40 | low |
+| ss_cold | ss | 1.71 | -40 | low |
+| ff_hot | ff | 1.71 | 125 | high |
+
+## Electrical characteristics
+
+Min and Max span every corner and every mismatch sample of the row. Typ is the tt figure, or the mean of the tt samples for a row with mismatch. The source of each figure is the extracted layout (the oscillator core `vco_core`, drawn and extracted with capacitance only), the schematic (every other block, with junction areas and estimated wire loads), or the model (the edge-by-edge loop model, fitted at each corner to block simulations of those same netlists). The transistor loop runs at tt, ss_hot and ff_cold, where a settling run with a stand-in oscillator is followed by ten reference cycles of the whole `pll_core` on transistors. At ss_cold and ff_hot the ten transistor cycles are started at the lock state. Limits are the specification's, except those marked (project), which are the design targets of the project's own rows. The status is the run's.
+
+### Frequency synthesis
+
+| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Tuning range, low end | range_low | 2.7586 | 2.9089 | 3.0836 | GHz | at most 3.12 | all five | extracted layout | met |
+| Tuning range, high end | range_high | 3.336 | 3.4605 | 3.6223 | GHz | at least 3.28 | all five | extracted layout | met |
+| Overlap of adjacent bands | band_overlap | 36.2731 | 45.5372 | 51.2596 | MHz | at least 1 | all five | extracted layout | met |
+| Band overlap less half a step and 18 MHz | overlap_target | 7.2708 | 17.5687 | 24.1726 | MHz | at least 0 (project) | all five | extracted layout | met |
+| clk_out frequency in lock | lock_frequency | 1.6 | 1.6003 | 1.6003 | GHz | at least 1.599, at most 1.601 (project) | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| clk_out frequency in lock, run started in lock | lock_frequency_crossings | 1.5994 |  | 1.6 | GHz | at least 1.599, at most 1.601 (project) | ss_cold, ff_hot | schematic, extracted vco_core | met |
+| div16 ratio to fb | feedback_ratio | 16 | 16 | 16 |  | at least 16, at most 16 (project) | all five | schematic | met |
+| div16 ratio to cnt | counter_ratio | 8 | 8 | 8 |  | at least 8, at most 8 (project) | all five | schematic | met |
+| div16 at 2.0 GHz | feedback_margin | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
+| div2 at 2.8 and 3.6 GHz | divider_margin | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
+
+### Loop dynamics
+
+| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Closed-loop bandwidth | bandwidth | 1.6058 | 2.039 | 2.2971 | MHz | at least 1.2, at most 2.8 | all five | model | met |
+| Phase margin | phase_margin | 56.2 | 59.15 | 59.15 | ° | at least 50 | all five | model | met |
+| Lock time from reset release | lock_time | 21.41 | 21.41 | 21.52 | µs | at most 25 | all five | model | met |
+| Phase error at the start of the settling run | lock_start | 594.38 | 599.04 | 599.95 | ps | at least 500 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Phase error in lock at tt, last ten transistor cycles | lock_typical | 19.81 | 19.81 | 19.81 | ps | at most 100 | tt | schematic, extracted vco_core | met |
+| Phase error in lock, last ten transistor cycles | lock | 16.35 | 19.81 | 23.82 | ps | at most 100 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Model against transistors on the start step | model_agreement | 3.8 | 3.8 | 5.95 | % | at most 20 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Window margin after warming with the band held | drift_warm | 0.0586 | 0.1153 | 0.165 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| Window margin after cooling with the band held | drift_cool | 0.0032 | 0.1385 | 0.1846 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| vctrl recovery from vdda | rail_recovery_top | 31.4 | 39.9 | 48 | ns | at most 1000 (project) | all five | schematic | met |
+| vctrl recovery from 0 V | rail_recovery_bottom | 43.4 | 43.7 | 44.4 | ns | at most 1000 (project) | all five | schematic | met |
+
+### Noise, spur and phase error
+
+| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Integrated jitter, 10 kHz to 50 MHz (estimate) | jitter | 0.4129 | 0.4982 | 0.6661 | ps rms | at most 1.5 | all five | model | met |
+| Reference spur | ref_spur | -103.23 | -82.08 | -75.78 | dBc | at most -45 | all five | model | met |
+| Static phase error before trim | static_phase_error | 8.22 | 16.33 | 32.35 | ps | at most 40 | all five, 10 samples each | schematic | met |
+| Up and down pulses at every phase offset | detector_pulses | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
+
+### Output clock
+
+| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Output duty cycle at 1.6 GHz | duty_cycle | 49.761 | 50.257 | 50.756 | % | at least 48, at most 52 | all five, 10 samples each | schematic | met |
+| Output duty cycle, stretch limit | duty_cycle_tight | 49.761 | 50.257 | 50.756 | % | at least 49, at most 51 | all five, 10 samples each | schematic | met (stretch) |
+| clk_out frequency in reference bypass | bypass_clock | 100 | 100 | 100.01 | MHz | at least 99.9, at most 100.1 (project) | all five | schematic | met |
+| clk_out swing in reference bypass | bypass_swing | 1.735 | 1.849 | 1.928 | V | at least 1.5 (project) | all five | schematic | met |
+| clk_out level in power-down | power_down_low | 0 | 0 | 0.0003 | V | at most 0.1 (project) | all five | schematic | met |
+
+### Supply, bias and amplitude
+
+| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Power from both supplies in lock | power | 16.806 | 16.806 | 16.806 | mW | at most 36 | tt | schematic, extracted vco_core | met |
+| Bias settling after the supply ramp | bias_settling | 0.3029 | 0.327 | 0.417 | µs | at most 1 (project) | all five | schematic | met |
+| Least amp code reaching 1.0 V differential peak | amplitude_reach | 2 | 3 | 16 |  | at most 15 (project) | all five | extracted layout | **not met** |
+| amp_ok trip amplitude, differential peak | amplitude_trip | 0.9509 | 1.0036 | 1.0335 | V | at least 0.9, at most 1.1 (project) | all five | schematic | met |
+
+### Loop parameters
+
+The model bench measures the pump, filter, detector, dividers and tank at each corner, runs `pll_ctrl` against the model from reset release to lock, and computes the loop's figures at the band and lock voltage where the logic landed. Every figure below is the model's.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Band landed by the logic | 20 | 24 | 15 | 8 | 26 |  |
+| Amp code landed by the logic | 3 | 5 | 2 | 4 | 6 |  |
+| Lock voltage | 0.7966 | 0.8167 | 0.8377 | 0.9175 | 0.9738 | V |
+| Oscillator gain at lock | 73.32 | 72.33 | 72.83 | 65.38 | 86.05 | MHz/V |
+| Pump current | 94.00 | 76.49 | 115.25 | 99.30 | 75.25 | µA |
+| Up and down current mismatch | 0.156 | 0.871 | 0.170 | 0.505 | 0.703 | % |
+| Filter R | 39.197 | 46.827 | 32.830 | 32.116 | 47.868 | kΩ |
+| Filter C1 | 14.253 | 16.036 | 12.571 | 12.571 | 16.036 | pF |
+| Filter C2 | 0.9526 | 1.0719 | 0.8399 | 0.8400 | 1.0717 | pF |
+| Open-loop crossover | 1.2460 | 1.1612 | 1.3100 | 1.0275 | 1.3531 | MHz |
+| Closed-loop bandwidth (−3 dB) | 2.0390 | 1.9390 | 2.0961 | 1.6058 | 2.2971 | MHz |
+| Closed-loop peaking | 1.553 | 1.341 | 1.857 | 2.241 | 1.240 | dB |
+| Phase margin | 59.15 | 58.12 | 58.89 | 57.42 | 56.20 | ° |
+| Lock time from reset release | 21.410 | 21.410 | 21.480 | 21.450 | 21.520 | µs |
+
+### Power and lock on transistors
+
+The transistor runs of the whole `pll_core` (every block on its schematic, `vco_core` extracted) give the power from both supplies and the output frequency in lock at every corner. The specification's power row is judged at tt.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Power from both supplies (mW) | 16.806 | 14.128 | 19.858 | 14.562 | 14.833 |
+| clk_out frequency (GHz) | 1.6003 | 1.6001 | 1.6000 | 1.5994 | 1.6000 |
+| Largest phase error, last ten cycles (ps) | 19.81 | 23.82 | 16.35 | 12.14 | 18.63 |
+
+## Phase noise and jitter
+
+Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The oscillator's impulse sensitivity function comes from small charge kicks in one transient, and `.noise` at the bias points of the cycle gives the device sources. The pump, filter resistor, detector, dividers and reference are shaped by the closed loop of the model at each corner, and the sources add in power. The integration runs from 10 kHz to 50 MHz.
+
+The reference is taken as a typical crystal oscillator, with −125 dBc/Hz at 1 kHz falling as 1/f² onto a floor of −150 dBc/Hz.
+
+| Source (ps rms) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pump | 0.3881 | 0.5966 | 0.2593 | 0.3419 | 0.5399 |
+| oscillator tail | 0.2593 | 0.2189 | 0.2779 | 0.1753 | 0.2564 |
+| reference | 0.1181 | 0.1132 | 0.1228 | 0.1108 | 0.1225 |
+| filter resistor | 0.0999 | 0.1260 | 0.0796 | 0.0812 | 0.1386 |
+| oscillator pairs | 0.0500 | 0.0650 | 0.0439 | 0.0402 | 0.0698 |
+| detector | 0.0375 | 0.0501 | 0.0323 | 0.0352 | 0.0471 |
+| dividers | 0.0294 | 0.0393 | 0.0253 | 0.0276 | 0.0370 |
+| oscillator coil | 0.0281 | 0.0381 | 0.0220 | 0.0266 | 0.0382 |
+| oscillator varactor bias | 0.0275 | 0.0348 | 0.0221 | 0.0228 | 0.0386 |
+| oscillator bank | 0.0072 | 0.0112 | 0.0046 | 0.0076 | 0.0091 |
+| oscillator loads | 0.0029 | 0.0029 | 0.0027 | 0.0023 | 0.0034 |
+| **total** | **0.4982** | **0.6661** | **0.4129** | **0.4140** | **0.6348** |
+
+![Phase noise by source at tt](img/phase_noise.png)
+
+## Reference spur
+
+The spur is computed by the model from the control-voltage ripple of its settled lock cycle, whose pump carries the switching charges that the detector and pump bench measures, and the oscillator gain at the lock voltage. The settling runs on transistors give a second figure at the corners where they run.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Spur at 100 MHz offset, model (dBc) | -82.08 | -94.27 | -75.78 | -78.51 | -103.23 |
+| Control-voltage ripple at 100 MHz, model (µV) | 214.5834 | 53.5142 | 446.3524 | 363.3452 | 16.0173 |
+| Up and down current mismatch, model bench (%) | 0.156 | 0.871 | 0.170 | 0.505 | 0.703 |
+| Spur over the last ten settling cycles, schematic pump and detector with a fitted oscillator stand-in (dBc) | -83.15 | -89.79 | -77.01 | not run | not run |
+
+## Tuning and lock
+
+The tuning curves are the bank bench's 32 bands at the ends of the control-voltage window (0.4 and 1.4 V), at tt and at the two crossings, on the extracted core. The lock transient is the settling run at tt after the preset is released, with the model beside it.
+
+![Tuning curves](img/tuning.png)
+
+![Lock transient](img/lock.png)
+
+Both plots and the phase-noise plot are made by `make plots` from the sign-off run named at the top.
+
+## Layout
+
+The oscillator core `vco_core` is drawn by one Magic script on the kit's device generators, symmetric about the tank's axis, and is extracted with capacitance only. The coil is a pi model outside the cell, joined at two ports. Every other block is simulated from its schematic. The figures below are from the core's own sign-off run.
+
+| Figure | Value |
+|---|---|
+| Area of vco_core | 38168 µm² |
+| Wiring capacitance extracted | 2409 fF |
+| Layout against schematic (lvs) | pass |
+| Design rules (drc) | open, see the open items |
+| Top band at vctrl = 1.4 V (core_top), min, typ, max | 3.33603, 3.46048, 3.62234 GHz (extracted layout, met) |
+
+![Layout of vco_core](img/vco_core_layout.png)
+
+The picture is made by `make layout_image` (KLayout, from the GDS that `make layout` draws), as committed in 7ae31a4 of 2026-12-24, not by the runs above.
+
+## Control logic
+
+The logic's rows come from the self-checking cocotb bench that closes its loops around the model, the Icarus reset test, and the kit's OpenROAD flow of `pll_ctrl` timed at the slow and fast HD corners with a 5 % derate.
+
+| Description | Row | Figure | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|
+| failed cases of the self-checking cocotb bench around the model | logic_failures | 0 |  | at most 0 | RTL | met |
+| passed cases of the cocotb bench: start-up and lock, band hold, reference bypass, power-down, failed calibration, loss of lock, registers, reset in lock | logic_cases | 21 |  | at least 8 | RTL | met |
+| output bits that are x or z after reset in Icarus | reset_unknown | 0 |  | at most 0 | RTL | met |
+| output bits that the Icarus reset test examines | reset_checked | 23 |  | at least 16 | RTL | met |
+| worst setup slack at the slow standard-cell corner with a 5 % derate, after routing | setup_slow |  | ns | at least 0 | routed netlist | not measured |
+| worst hold slack at the slow standard-cell corner with a 5 % derate, after routing | hold_slow |  | ns | at least 0 | routed netlist | not measured |
+| worst setup slack at the fast standard-cell corner with a 5 % derate, after routing | setup_fast |  | ns | at least 0 | routed netlist | not measured |
+| worst hold slack at the fast standard-cell corner with a 5 % derate, after routing | hold_fast |  | ns | at least 0 | routed netlist | not measured |
+| early and late derate that the flow's timing applied | derate |  | % | at least 5 | routed netlist | not measured |
+| routing, antenna and DRC violations left in the routed logic | route_violations |  |  | at most 0 | routed netlist | not measured |
+
+## Open items
+
+Rows that the sign-off runs did not meet or did not measure are listed with their figure and reason, and after them the parts of the IP that `signoff/pending` lists as not built.
+
+| Row or part | Limit | Figure in the run | Reason |
+|---|---|---|---|
+| worst setup slack at the slow standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:setup_slow`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
+| worst hold slack at the slow standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:hold_slow`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
+| worst setup slack at the fast standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:setup_fast`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
+| worst hold slack at the fast standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:hold_fast`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
+| early and late derate that the flow's timing applied (`ventankpll:spec:derate`) | at least 5 | not measured | the OpenROAD flow of the control logic is not built yet |
+| routing, antenna and DRC violations left in the routed logic (`ventankpll:spec:route_violations`) | at most 0 | not measured | the OpenROAD flow of the control logic is not built yet |
+| Least amp code reaching 1.0 V differential peak (`ventankpll:spec:amplitude_reach`) | at most 15 (project) | 16 at ss_cold, 2 to 16 over the run | the drawn core does not start at ss_cold in the vco bench (no amp code reaches 1.0 V, amp_code8_v 0.041 V) from the starved operating point that its 100 uA ideal bias gives, while the model and hold benches, biased by the bias cell, start and lock there (CI run of commit 7f5e72b); one attempt, a low-threshold NMOS pair, recorded in doc/failures/vco-start-ss-cold-extracted.md |
+| `vco_core:drc:vco_core/licon.16` |  | Magic: 150 of 'All taps must be contacted (licon.16)' at (-36.925, 286.405), (-34.075, 286.405), (-31.225, 286.405) and 147 more | tool: Magic's full rules report licon.16 (every tap contacted) on each cap_var_lvt unit that the kit's own generator draws, and a bare generated varactor gives the same error; the kit's KLayout deck finds no error in the drawn core (signoff run signoff/vco_core.toml --only drc) |
+| `modes_on_transistors` |  | not built | the modes and the start-up with the real logic in ngspice through d_cosim are not built yet |
+| `delivered_model` |  | not built | the per-corner parameter table, its [[rebuilt]] entry and the SystemVerilog behavioural model of pll_core are not built yet |
