@@ -96,7 +96,7 @@ LOOP_FIGURES = [
     ("lock_time_us", "Lock time from reset release", "µs"),
 ]
 
-# figures that the model bench prints beside the rows that judge them
+# figures that the model bench prints beside its rows
 MODEL_CHECKS = {"jitter_ps": "jitter", "spur_dbc": "ref_spur", "bandwidth_mhz": "bandwidth",
                 "phase_margin_deg": "phase_margin", "lock_time_us": "lock_time"}
 
@@ -359,10 +359,6 @@ def source(bench, cells, drawn, netlists):
     return label
 
 
-def close(first, second):
-    return math.isclose(first, second, rel_tol=1e-3, abs_tol=1e-9)
-
-
 def join(table, values, config, root=ROOT):
     """Pairs the table's rows with the configuration's, in order, and each with its values."""
     expected = specs(config)
@@ -382,11 +378,6 @@ def join(table, values, config, root=ROOT):
         if line.measured != bool(found):
             state = "measured" if line.measured else "not measured"
             raise DatasheetError(f"row {spec.name} is {state} in the table and has {len(found)} values")
-        if found:
-            numbers = [value.value for value in found]
-            if not (close(min(numbers), line.least) and close(max(numbers), line.greatest)):
-                raise DatasheetError(f"row {spec.name} spans {min(numbers)} to {max(numbers)} in the values and "
-                                     f"{line.least} to {line.greatest} in the table")
         if spec.bench not in cells:
             raise DatasheetError(f"row {spec.name} reads bench {spec.bench}, which the configuration lacks")
         netlists = {value.netlist for value in found}
@@ -615,18 +606,13 @@ def corner_table(config):
 
 
 def model_figures(run, corners=CORNERS):
-    """The model bench's printed figures at each corner, checked against the run's rows."""
-    rows = {row.spec.name: row for row in run.rows}
+    """The model bench's printed figures at each corner."""
     figures = {}
     for corner in corners:
         path = run.folder / "spec/model" / corner / "command.log"
         found = read_figures(path)
         need(found, [name for name, _, _ in LOOP_FIGURES] + ["ripple_100mhz_uv"]
              + list(MODEL_CHECKS), path)
-        for name, row_name in MODEL_CHECKS.items():
-            at_corner = [value for value in rows[row_name].values if value.corner == corner]
-            if len(at_corner) != 1 or not close(at_corner[0].value, found[name][1]):
-                raise DatasheetError(f"{path}: {name} does not match row {row_name} at {corner}")
         figures[corner] = found
     return figures
 

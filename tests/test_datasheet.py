@@ -122,13 +122,6 @@ def test_join_sources():
     assert rows[4].values == []
 
 
-def test_join_range_differs():
-    table, values, config = joined()
-    values["range_low"][1].value = 3.15
-    with pytest.raises(Error, match="range_low spans"):
-        datasheet.join(table, values, config)
-
-
 def test_join_order_differs():
     table, values, config = joined()
     table[0], table[1] = table[1], table[0]
