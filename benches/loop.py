@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ventankpll import blocks, measure, model, settle  # noqa: E402
+from ventankpll import blocks, loopdeck, measure, model, settle  # noqa: E402
 from ventankpll.loopdeck import (EDGE, F_REF, F_TARGET, T_REF, Deck, Tank, child_cpu, model_error_pct, own_cpu,  # noqa: E402
                                  reference_pwl, spur_dbc, tone_amplitude)
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment  # noqa: E402
@@ -60,17 +60,7 @@ def arguments():
     return parser.parse_args()
 
 
-class Progress:
-    """Progress lines to the run folder's file and to stderr; stdout carries the figures alone."""
-
-    def __init__(self, path):
-        self.file = open(path, "w")
-
-    def __call__(self, text):
-        for stream in (self.file, sys.stderr):
-            stream.write(text + "\n")
-            stream.flush()
-
+class Progress(loopdeck.Progress):
     def cycles(self, name, first, total, every):
         """A watch that reports every few reference cycles after first."""
         reported = [-1]

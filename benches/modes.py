@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ventankpll import blocks, cosim, measure, model, settle  # noqa: E402
+from ventankpll import blocks, cosim, loopdeck, measure, model, settle  # noqa: E402
 from ventankpll.loopdeck import EDGE, T_REF, TMAX, Deck, Tank, child_cpu, own_cpu, reference_pwl  # noqa: E402
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment, run_ngspice  # noqa: E402
 
@@ -49,16 +49,9 @@ def arguments():
     return parser.parse_args()
 
 
-class Progress:
-    """Progress lines to the run folder's file and to stderr; stdout carries the figures alone."""
-
+class Progress(loopdeck.Progress):
     def __init__(self, path):
-        self.file = open(path, "a")
-
-    def __call__(self, text):
-        for stream in (self.file, sys.stderr):
-            stream.write(text + "\n")
-            stream.flush()
+        super().__init__(path, "a")
 
     def cycles(self, name, total, every):
         reported = [-1]

@@ -4,7 +4,7 @@ import re
 import subprocess
 from dataclasses import dataclass, field
 
-from ventankpll.loopdeck import TMAX
+from ventankpll.loopdeck import TMAX, reference_lines, supply_lines
 from ventankpll.spice import ROOT, SimulationError
 
 WRAPPER = ROOT / "benches/modes/pll_ctrl_cosim.sv"
@@ -127,17 +127,8 @@ def write_deck(deck, name, compiled, start_levels, arguments, ref_pwl, tstop, sa
     vdd = deck.vdd
     lines = [f"ventankpll modes {name} at {deck.corner}"]
     lines += [f".include {path}" for path in deck.includes]
+    lines += supply_lines(vdd) + [""] + reference_lines(ref_pwl) + [""]
     lines += [
-        f".param vdd={vdd}",
-        ".options method=trap",
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vdd}",
-        "vlogic vlogic 0 {vdd}",
-        "",
-        "* reference from 50 ohm with 100 ps edges",
-        f"vref ref_source 0 pwl({ref_pwl})",
-        "rref ref_source ref_in 50",
-        "",
         *logic_lines(vdd, compiled, start_levels, arguments),
         "",
         "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",

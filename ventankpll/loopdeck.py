@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import sys
 import threading
 from pathlib import Path
 
@@ -32,6 +33,28 @@ BAND_TOP = (1 << BAND_BITS) - 1
 TONE_POINTS = 20000
 # vctrl's load in pll_core beyond the varactors, for tank decks that must tune as the core does
 VCTRL_LOAD = ("xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 15f")
+
+
+def supply_lines(vdd):
+    return [f".param vdd={vdd}", ".options method=trap", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
+            "vlogic vlogic 0 {vdd}"]
+
+
+def reference_lines(ref_pwl):
+    return ["* reference from 50 ohm with 100 ps edges", f"vref ref_source 0 pwl({ref_pwl})",
+            "rref ref_source ref_in 50"]
+
+
+class Progress:
+    """Progress lines to the run folder's file and to stderr; stdout carries the figures alone."""
+
+    def __init__(self, path, mode="w"):
+        self.file = open(path, mode)
+
+    def __call__(self, text):
+        for stream in (self.file, sys.stderr):
+            stream.write(text + "\n")
+            stream.flush()
 
 
 class Deck:
@@ -98,15 +121,7 @@ class Deck:
         levels.update({"bypass": 0, "pd": 0})
         lines = [f"ventankpll loop {name} at {self.corner}"]
         lines += [f".include {path}" for path in self.includes]
-        lines += [
-            f".param vdd={vdd}",
-            ".options method=trap",
-            "vdda vdda 0 {vdd}",
-            "vddd vddd 0 {vdd}",
-            "vlogic vlogic 0 {vdd}",
-            "",
-            "* logic outputs held by kit buffers",
-        ]
+        lines += supply_lines(vdd) + ["", "* logic outputs held by kit buffers"]
         for net, level in levels.items():
             lines.append(f"v{net} {net}_level 0 {vdd * level}")
             lines.append(f"xhold_{net} {net}_level 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
@@ -189,12 +204,7 @@ class Deck:
         vdd = self.vdd
         held = vdd / 2 if vctrl_start is None else vctrl_start
         lines = self.preamble(name, band, amp)
-        lines += [
-            "",
-            "* reference from 50 ohm with 100 ps edges",
-            f"vref ref_source 0 pwl({ref_pwl})",
-            "rref ref_source ref_in 50",
-        ]
+        lines += [""] + reference_lines(ref_pwl)
         if not preset:
             lines.append("vpreset preset_level 0 0")
         elif preset_release is None:

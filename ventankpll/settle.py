@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ventankpll import measure
-from ventankpll.loopdeck import F_REF, F_TARGET, T_REF
+from ventankpll.loopdeck import F_REF, F_TARGET, T_REF, reference_lines, supply_lines
 from ventankpll.spice import ROOT, SimulationError
 
 KEEP = ("xbias", "xrefinv", "xpfd", "xcp", "xlpf", "xfbbuf", "xout")
@@ -124,17 +124,8 @@ def write_settling_deck(deck, name, law, divider_delay, edge, tstop, ref_pwl, pr
     includes = [path for path in deck.includes if Path(path).name != "pll_core.spice"]
     lines = [f"ventankpll settling run {name} at {deck.corner}"]
     lines += [f".include {path}" for path in includes + [STAND_IN_PATH, core]]
+    lines += supply_lines(vdd) + [""] + reference_lines(ref_pwl) + [""]
     lines += [
-        f".param vdd={vdd}",
-        ".options method=trap",
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vdd}",
-        "vlogic vlogic 0 {vdd}",
-        "",
-        "* reference from 50 ohm with 100 ps edges",
-        f"vref ref_source 0 pwl({ref_pwl})",
-        "rref ref_source ref_in 50",
-        "",
         "* logic outputs held by kit buffers",
         "vpd pd_level 0 0",
         "xhold_pd pd_level 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_2",
