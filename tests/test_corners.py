@@ -199,3 +199,30 @@ def test_sv_tuning_law_matches_the_model(tmp_path):
         # clk_out rises over 1 us, at half the oscillator's frequency
         expected = parameters.band_frequency(band, parameters.vmid) / 2 * 1e-6
         assert abs(rises - expected) <= 1.5, f"band {band}: {rises} clk_out cycles, the model {expected:.1f}"
+
+
+def committed_run(folder):
+    package = corners.SVH.parent.parent / "ventankpll" / "corners"
+    for corner in corners.CORNERS:
+        (folder / corner).mkdir()
+        name = f"parameters_{corner}.json"
+        (folder / corner / name).write_bytes((package / name).read_bytes())
+
+
+def test_check_passes_on_equal_tables(tmp_path, capsys):
+    from ventankpll.corners.__main__ import check
+    committed_run(tmp_path)
+    check(tmp_path)
+    assert "equal the run's" in capsys.readouterr().out
+
+
+def test_check_refuses_a_changed_or_missing_table(tmp_path):
+    from ventankpll.corners.__main__ import check
+    committed_run(tmp_path)
+    with (tmp_path / "tt" / "parameters_tt.json").open("a") as handle:
+        handle.write(" ")
+    with pytest.raises(ModelError, match="parameters_tt.json"):
+        check(tmp_path)
+    (tmp_path / "ff_hot" / "parameters_ff_hot.json").unlink()
+    with pytest.raises(ModelError, match="missing"):
+        check(tmp_path)
