@@ -16,61 +16,67 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 The datasheet, `doc/datasheet.md`, gives the pins, registers, modes and start-up sequence, and every row of one sign-off run over the five corners with the source of each figure. `make datasheet` builds it, and its first lines name the run.
 
-The first table is from the `signoff run signoff/ventankpll.toml` that `.ci/run` made on a clean clone of commit f23e52b with an empty HOME, before the oscillator core was drawn, so every figure in it comes from the schematic netlists, with ten fixed-seed mismatch samples where the row asks for them. A range is the spread over those samples. Figures of the `model` bench come from the edge-by-edge model fitted to block simulations at each corner, and jitter is an estimate. The whole of that `.ci/run` took 38.1 minutes on 8 cores and 180.5 CPU minutes. The figures of the drawn core follow the table, and the section on the drawn core gives its own.
+The table is from the `.ci/run` of commit 3c33e32 on a clean clone with an empty HOME (both `signoff run` configurations, then `python3 -m ventankpll.corners check` and `make datasheet`). It exited 0 with SIGNOFF OPEN on both configurations: every row was met, the four planted faults were caught, and the open items were the two tool rows and `modes_on_transistors` of `signoff/pending`. `vco_core` is simulated from its extracted layout and every other leaf from its schematic; the `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached (range_low) | at most 3.12 GHz | 2.896 | 2.771 | 3.017 | 3.086 | 2.730 | bank |
-| Highest frequency reached (range_high) | at least 3.28 GHz | 3.462 | 3.359 | 3.556 | 3.642 | 3.320 | bank |
-| Margin at the low and high ends |  | 224, 182 MHz | 349, 79 MHz | 103, 276 MHz | 34, 362 MHz | 390, 40 MHz | bank |
-| Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 50.1 | 40.5 | 56.1 | 53.3 | 51.5 | bank |
-| Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 78.1 to 82.7 | 73.3 to 76.7 | 68.5 to 86.2 | 68.2 to 73.8 | 87.1 to 96.8 | bank |
-| Up and down current mismatch over 0.4 to 1.4 V | 2.5 % (plan) | 0.16 % | 0.87 % | 0.17 % | 0.51 % | 0.70 % | model |
-| Static phase error, 10 samples (static_phase_error) | at most 40 ps | 9.76 to 21.47 | 10.48 to 32.35 | 9.25 to 22.92 | 8.22 to 29.63 | 12.14 to 23.03 | pfd_cp |
-| Detector and pump gain at 0.9 V, 20 ps either side of the balance, nominal sample |  | 0.102 fC/ps | 0.102 fC/ps | 0.106 fC/ps | 0.103 fC/ps | 0.102 fC/ps | pfd_cp |
-| Duty cycle at 1.6 GHz, 10 samples (duty_cycle) | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.90 to 50.65 | buf |
-| Duty cycle, stretch (duty_cycle_tight) | 49 to 51 % | met | met | met | met | met | buf, stretch |
-| Closed-loop bandwidth at the landed lock voltage (bandwidth) | 1.2 to 2.8 MHz | 1.861 | 1.670 | 1.847 | 1.534 | 2.147 | model |
-| Phase margin (phase_margin) | at least 50° | 59.1 | 59.6 | 57.1 | 54.8 | 58.4 | model |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (jitter) | at most 1.5 ps rms | 0.504 | 0.634 | 0.402 | 0.440 | 0.599 | model |
-| Jitter from the tail, estimate |  | 0.290 | 0.270 | 0.278 | 0.237 | 0.245 | model |
-| Tail pushing, tail current noise at 10 kHz and 1 MHz |  | −22.4 MHz/mA, 6628 and 171 pA/√Hz | −22.8 MHz/mA, 4900 and 137 pA/√Hz | −18.0 MHz/mA, 8441 and 212 pA/√Hz | −15.5 MHz/mA, 5006 and 191 pA/√Hz | −22.1 MHz/mA, 5525 and 149 pA/√Hz | model |
-| Reference spur (ref_spur) | at most −45 dBc | −93.2 | −77.5 | −74.5 | −76.4 | −102.3 | model |
-| Lock time from reset release, RTL against the model (lock_time) | at most 25 µs | 22.34 | 22.59 | 21.41 | 22.64 | 21.62 | model |
-| Band, amp code and lock voltage landed by the logic |  | 20, 4, 0.885 V | 24, 7, 1.104 V | 15, 3, 0.737 V | 8, 4, 0.840 V | 27, 7, 0.988 V | model |
-| CPU time of the model bench |  | 3.9 min | 3.9 min | 4.1 min | 5.1 min | 3.9 min | model |
-| Phase error at the start of the settling run (lock_start) | at least 500 ps | 601.1 | 601.0 | 596.4 |  |  | loop, settling run |
-| Largest phase error over the last ten settling cycles |  | 22.4 ps | 34.7 ps | 8.8 ps |  |  | loop, settling run |
-| Model against the settling run on the start step (model_agreement) | at most 20 % | 3.29 | 7.16 | 5.49 |  |  | loop, settling run |
-| Reference spur from the last ten settling cycles, beside the model's |  | −95.6, −93.6 dBc | −76.8, −77.5 dBc | −73.0, −74.6 dBc |  |  | loop, settling run |
-| Largest phase error over the ten transistor cycles (lock_typical, lock) | at most 100 ps | 18.8 | 15.7 | 22.2 | 12.8 | 18.9 | loop and hold, transistor run |
-| Oscillator cycles in every feedback cycle, feedback cycles in ten reference cycles | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | 32, 10 | loop and hold, transistor run |
-| Power from both supplies (power) | at most 36 mW | 16.3 mW | 13.5 mW | 19.6 mW | 14.1 mW | 14.2 mW | loop and hold, transistor run, judged at tt |
-| CPU time of the loop bench (settling run, transistor run), of the hold bench (transistor run) |  | 12.4 min (5.5, 3.9) | 13.2 min (4.9, 5.1) | 14.9 min (6.2, 5.3) | 11.1 min (6.8) | 8.0 min (4.8) | loop and hold |
-| cocotb cases passed and failed (logic_cases, logic_failures) | at least 8, none failed | 21, 0 |  |  |  |  | logic |
-| Output bits checked after reset, unknown among them (reset_checked, reset_unknown) | at least 16, none unknown | 23, 0 |  |  |  |  | logic |
+| range_low | at most 3.12 GHz | 2.909 | 2.8 | 3.019 | 3.082 | 2.76 | bank |
+| range_high | at least 3.28 GHz | 3.456 | 3.378 | 3.534 | 3.615 | 3.334 | bank |
+| band_overlap | at least 1 MHz | 45.3 | 36.01 | 51 | 46.85 | 46.71 | bank |
+| ref_spur | at most -45 dBc | -87.21 | -77.39 | -83.83 | -76.53 | -103.3 | model |
+| static_phase_error | at most 40 ps | 9.76 to 21.47 | 10.48 to 32.35 | 9.25 to 22.92 | 8.22 to 29.63 | 12.14 to 23.03 | pfd_cp |
+| jitter | at most 1.5 ps rms | 0.5133 | 0.6706 | 0.4274 | 0.4302 | 0.6437 | model |
+| bandwidth | 1.2 to 2.8 MHz | 2.048 | 1.899 | 2.138 | 1.646 | 2.287 | model |
+| phase_margin | at least 50 deg | 59.13 | 58.29 | 58.91 | 57.59 | 56.26 | model |
+| lock_time | at most 25 us | 21.67 | 22.4 | 22.38 | 22.54 | 21.48 | model |
+| duty_cycle | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
+| duty_cycle_tight | 49 to 51 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
+| power | at most 36 mW | 16.85 |  |  |  |  | loop |
+| lock_start | at least 500 ps | 599.4 | 598.4 | 600.9 |  |  | loop |
+| lock_typical | at most 100 ps | 18.31 |  |  |  |  | loop |
+| lock | at most 100 ps | 18.31 | 16.74 | 13.99 |  |  | loop |
+| model_agreement | at most 20 % | 3.33 | 7.19 | 4.61 |  |  | loop |
+| logic_failures | at most 0 | 0 |  |  |  |  | logic |
+| logic_cases | at least 8 | 29 |  |  |  |  | logic |
+| reset_unknown | at most 0 | 0 |  |  |  |  | logic |
+| reset_checked | at least 16 | 23 |  |  |  |  | logic |
+| setup_slow | at least 0 ns | 0.2164 |  |  |  |  | flow |
+| hold_slow | at least 0 ns | 0.2683 |  |  |  |  | flow |
+| setup_fast | at least 0 ns | 3.22 |  |  |  |  | flow |
+| hold_fast | at least 0 ns | 0.1068 |  |  |  |  | flow |
+| derate | at least 5 % | 5 |  |  |  |  | flow |
+| route_violations | at most 0 | 0 |  |  |  |  | flow |
+| overlap_target | at least 0 MHz | 17.42 | 7.105 | 23.99 | 19.19 | 18.26 | bank |
+| drift_warm | at least 0 V | 0.0932 | 0.1387 | 0.1029 | 0.0351 | 0.1421 | drift |
+| drift_cool | at least 0 V | 0.1662 | 0.032 | 0.1406 | 0.2127 | 0.0347 | drift |
+| bypass_clock | 99.9 to 100.1 MHz | 100 | 100 | 100 | 100 | 100 | buf |
+| bypass_swing | at least 1.5 V | 1.849 | 1.741 | 1.928 | 1.754 | 1.735 | buf |
+| power_down_low | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
+| rail_recovery_top | at most 1000 ns | 39.9 | 31.5 | 48 | 39.1 | 31.4 | cp_rail |
+| rail_recovery_bottom | at most 1000 ns | 43.7 | 43.8 | 43.6 | 44.4 | 43.4 | cp_rail |
+| detector_pulses | at least 1 | 1 | 1 | 1 | 1 | 1 | pfd_cp |
+| feedback_ratio | 16 to 16 | 16 | 16 | 16 | 16 | 16 | div |
+| counter_ratio | 8 to 8 | 8 | 8 | 8 | 8 | 8 | div |
+| feedback_margin | at least 1 | 1 | 1 | 1 | 1 | 1 | div |
+| divider_margin | at least 1 | 1 | 1 | 1 | 1 | 1 | buf |
+| amplitude_reach | at most 15 | 3 | 4 | 2 | 10 | 6 | vco |
+| amplitude_trip | 0.9 to 1.1 V | 1.004 | 0.9829 | 1.034 | 0.9509 | 0.9712 | peak |
+| bias_settling | at most 1.0 us | 0.327 | 0.3908 | 0.3099 | 0.3029 | 0.417 | bias |
+| lock_frequency | 1.599 to 1.601 GHz | 1.6 | 1.6 | 1.6 |  |  | loop |
+| lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.6 | 1.6 | hold |
+| pd_write_clk_out | at most 0.1 V | 0 |  |  |  | 0.0003 | modes |
+| pd_write_leakage | at most 30 uA | 0.0175 |  |  |  | 9.953 | modes |
+| bypass_write_clock | 99.9 to 100.1 MHz | 100 |  |  |  | 100 | modes |
+| bypass_write_swing | at least 1.5 V | 1.854 |  |  |  | 1.746 | modes |
+| core_top | at least 3.28 GHz | 3.456 | 3.378 | 3.534 | 3.615 | 3.334 | core |
 
-On the extracted core (`vco_core` drawn, every other leaf on its schematic) the `.ci/run` of commit 7f5e72b on a clean clone with an empty HOME ran in 40.4 minutes and 205 CPU minutes (user and system), with other simulations sharing the machine for part of the run. It passed every row and caught every planted fault (three in `signoff/ventankpll.toml`, one in `signoff/vco_core.toml`), except project row amplitude_reach at ss_cold, which stands in `signoff/pending` (`doc/failures/vco-start-ss-cold-extracted.md`). That run's output was not kept, so the figures below come from `signoff sim signoff/ventankpll.toml BENCH --corner C` on the same netlists in the working tree of 2026-12-23:
+The run took 47.6 minutes and 211.7 CPU minutes (user 208.8, system 2.9), on a host where two or three other ngspice runs shared the 8 cores for all of it, which raises each run's CPU time; the unloaded run of commit 3d3bf4b, before the flow and the modes bench, took 171.6. The benches took 183.1 CPU minutes and the three planted faults of `signoff/ventankpll.toml` 24.4:
 
-| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| Lowest frequency reached (range_low) | at most 3.12 GHz | 2.909 | 2.798 | 3.021 | 3.084 | 2.759 | bank |
-| Highest frequency reached (range_high) | at least 3.28 GHz | 3.461 | 3.380 | 3.540 | 3.622 | 3.336 | bank |
-| Margin at the low and high ends |  | 211, 180 MHz | 322, 100 MHz | 99, 260 MHz | 36, 342 MHz | 361, 56 MHz | bank |
-| Least overlap of adjacent bands (band_overlap) | at least 1 MHz | 45.5 | 36.3 | 51.3 | 47.2 | 46.9 | bank |
-| Kvco over 0.55 to 1.25 V, band nearest 3.2 GHz | 60 to 100 MHz/V (plan) | 73.0 to 75.4 | 65.8 to 70.6 | 63.1 to 78.5 | 63.7 to 66.5 | 81.5 to 88.2 | bank |
-| Closed-loop bandwidth (bandwidth) | 1.2 to 2.8 MHz | 2.039 |  |  | 1.606 | 2.297 | model |
-| Phase margin (phase_margin) | at least 50° | 59.2 |  |  | 57.4 | 56.2 | model |
-| Integrated jitter, estimate (jitter) | at most 1.5 ps rms | 0.498 |  |  | 0.414 | 0.635 | model |
-| Reference spur (ref_spur) | at most −45 dBc | −82.1 |  |  | −78.5 | −103.2 | model |
-| Lock time (lock_time) | at most 25 µs | 21.41 |  |  | 21.45 | 21.52 | model |
-| Band, amp code and lock voltage landed by the logic |  | 20, 3, 0.797 V |  |  | 8, 4, 0.918 V | 26, 6, 0.974 V | model |
-| Least amp code reaching 1.0 V (amplitude_reach) | at most 15 | 3 |  |  | 16, not met (CI run) |  | vco |
-| CPU time of the loop bench (settling run, transistor run), of the hold bench, in the CI run of 7f5e72b |  | 17.3 min (7.0, 6.9) | 17.2 min (6.0, 7.9) | 18.6 min (7.3, 7.4) | 10.8 min (5.9) | 8.8 min (5.1) | loop and hold |
+| Bench | loop | pfd_cp | model | hold | bank | flow | buf | drift | cp_rail | modes | peak | vco | div | logic | bias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CPU minutes | 49.1 | 31.3 | 21.7 | 20.5 | 9.6 | 8.1 | 7.6 | 7.5 | 7.0 | 6.3 | 6.3 | 4.8 | 1.6 | 1.5 | 0.2 |
 
-The loop bench's transistor run on the extracted core took 6.9 to 7.9 CPU minutes a corner against 3.9 to 5.3 on the schematic, and the whole run came to about 205 CPU minutes, at the budget of about 200. No CI run has been made without other load on the machine since, so the figure may be high.
-
-The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). At ss_hot band 24 counts within one count of the target on its bit step and the search keeps it, 10 MHz below the target at vmid, which is the one-code landing that the search allows. The jitter breakdown at tt is 0.373 ps from the pump, 0.290 ps from the tail's flicker noise through the oscillator's ISF, 0.116 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.105 ps from the filter resistor and less than 0.06 ps from each other source. Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
+The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). In the run of the table the jitter breakdown at tt is 0.393 ps from the pump, 0.280 ps from the tail's flicker noise through the oscillator's ISF, 0.118 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.100 ps from the filter resistor and less than 0.06 ps from each other source. Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
 The loop bench makes two runs at tt, ss_hot and ff_cold, because one transistor run long enough to settle took 36 to 45 CPU minutes a corner in the CI run of commit aa2559b. The settling run keeps the corner's bias, reference inverter, detector, pump and filter as transistors, and replaces the oscillator and dividers by the stand-in `behavioural/osc_dividers.spice`, fitted to the band's tuning law from three tank runs around its lock voltage, with the loop filter on vctrl as in the core, and to the measured divider delay. It starts under preset with C1 preset to the lock voltage and the reference 0.6 ns behind the feedback, and runs 250 reference cycles. The model starts from the same C1, vctrl and phase error and is compared over the same cycles. The transistor run is the whole `pll_core` on transistors, started from the settling run's end state with the phase moved 30 ps towards zero so that a correction shows, and with every detector flip-flop started clear. It counts ten reference cycles from the divider's first whole period, and any shorter pulse that the divider gives first is met by a reference edge of its own (`doc/failures/loop-ss-cold-start.md`). It gives the lock, count, power and output-frequency figures. Before the comparison the model's band is moved to the lock voltage of the tank runs that the stand-in is fitted to, because the bank's fit can miss the landed band by a few MHz at vmid (3.36 MHz at ss_hot, `doc/failures/loop-model-agreement-landed-band.md`).
 
@@ -78,30 +84,9 @@ At the crossings the specification holds no row of the transistor loop, so the h
 
 The detector and pump gain is measured in the pump bench's nominal run, with its 100 µA reference, at 0.9 V and 20 ps either side of the balance. A straight line fitted to the filter's charge against phase error over the ten transistor cycles had stood in this table before, and it was not the pump's gain (`doc/failures/loop-pump-gain-figure.md`).
 
-The project's own rows sit beside the specification's in `signoff/ventankpll.toml`. In the same run:
+The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
 
-| Project row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| clk_out over the ten transistor cycles (lock_frequency, lock_frequency_crossings) | 1.599 to 1.601 GHz | 1.6004 | 1.6000 | 1.6000 | 1.5994 | 1.6000 | loop and hold, transistor run |
-| Overlap over half a step plus 18 MHz (overlap_target, DR1) | at least 0 MHz | 22.4 | 12.2 | 29.1 | 26.0 | 23.3 | bank |
-| Window margin after warming with the band held (drift_warm) | at least 0 V | 0.185 | 0.192 | 0.187 | 0.108 | 0.274 | drift |
-| Window margin after cooling with the band held (drift_cool) | at least 0 V | 0.208 | 0.033 | 0.093 | 0.239 | 0.119 | drift |
-| clk_out with pd and bypass asserted (bypass_clock, bypass_swing) | 100 MHz, at least 1.5 V | 100.0, 1.85 V | 100.0, 1.74 V | 100.0, 1.93 V | 100.0, 1.75 V | 100.0, 1.74 V | buf |
-| clk_out with pd alone (power_down_low) | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
-| Recovery from the top and bottom rails (rail_recovery_top, rail_recovery_bottom) | at most 1000 ns | 40.1, 43.9 | 31.6, 44.1 | 48.5, 43.9 | 39.4, 53.1 | 31.5, 43.6 | cp_rail |
-| Up and dn pulse at every offset (detector_pulses, DR6) | 1 | 1 | 1 | 1 | 1 | 1 | pfd_cp |
-| wide_pulse threshold and its margin over twice the reset overlap (DR14), nominal sample |  | 1.19, 0.68 ns | 0.98, 0.26 ns | 0.87, 0.49 ns | 0.82, 0.20 ns | 1.13, 0.64 ns | pfd_cp |
-| wide_pulse low at lock, high at 2 ns early and late | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | pfd_cp |
-| div16 ratios and 2 GHz margin, div2 at 2.8 and 3.6 GHz | 16, 8, 1, 1 | met | met | met | met | met | div, buf |
-| Least amp code reaching 1.0 V (amplitude_reach) | at most 15 | 5 | 8 | 3 | 5 | 9 | vco |
-| amp_ok trip amplitude (amplitude_trip) | 0.9 to 1.1 V | 1.004 | 0.983 | 1.034 | 0.951 | 0.971 | peak |
-| Bias settling after the supply ramp (bias_settling) | at most 1 µs | 0.33 | 0.39 | 0.31 | 0.30 | 0.42 | bias |
-
-The three planted faults (`tests/faults/`) are each caught: in the run of f23e52b the reference watchdog clocked from `ref_clk` failed logic_failures (2 failed cases), and the loop filter's zero resistor drawn at half its length failed phase_margin at four corners (43.0° at tt and 33.8° at ss_cold). The non-inverting reset gate in the detector was missed in that run at ss_hot, where the pump-bench post script stopped on the gain cycles, which commit 59ed55c mended. In the CI run of commit 7f5e72b all four planted faults were caught: the three above (faults, 3 of 3) and the layout fault of `signoff/vco_core.toml`, a gate bar of every pair segment left without its via (`tests/faults/layout_pair_gate_via.patch`), which failed lvs. The block benches were also run once at the crossings outside CI (`make crossings`, `doc/crossings.md`), and every row held there. That run was made on the oscillator before its tail gate filter and has not been made again.
-
-`signoff run signoff/vco_core.toml` holds the drawn core alone to row core_top, which it met at all five corners in the CI run of commit 7f5e72b (least 3.336 GHz, at ff_hot, on the merged extraction).
-
-The plots below are not from that run. `make datasheet` remade them with `make plots` (`doc/plots.py`) from the `signoff run signoff/ventankpll.toml` of commit 3d3bf4b, on the extracted core, which is also the run that `doc/datasheet.md` is built from: the bands at the window ends at tt and at the two crossings, where the range ends fall, the settling run at tt with the model beside it, and the phase noise by source at tt (an estimate from the ISF and `.noise`).
+`make datasheet` in that run remade the plots below (`doc/plots.py`) from the same sign-off run.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -137,7 +122,7 @@ The extraction moves every band end down. The table compares the bank bench on t
 | ff_cold | 3.207 to 3.886 | 3.021 to 3.539 | −186, −310 | −205, −346 |
 | ff_hot | 2.905 to 3.643 | 2.759 to 3.336 | −146, −274 | −163, −307 |
 
-The shift of every one of the 64 band ends lies between those of band 0 and band 31 at each of these corners. At ss_cold the schematic without wiring puts every band centre above the output range, so the bank bench's post script stops there and gives no band ends to compare. Before the fixed MIM was shortened, the extraction had put the tt range at 2.785 to 3.262 GHz.
+These runs predate the wider NMOS fingers and the 23.04 µm fixed MIM of `doc/failures/vco-start-ss-cold-extracted.md`, which moved the range ends by 5 MHz at most (the table of the results above has them). The shift of every one of the 64 band ends lies between those of band 0 and band 31 at each of these corners. At ss_cold the schematic without wiring puts every band centre above the output range, so the bank bench's post script stops there and gives no band ends to compare. Before the fixed MIM was shortened, the extraction had put the tt range at 2.785 to 3.262 GHz.
 
 ## The logic's flow
 

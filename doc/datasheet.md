@@ -4,8 +4,8 @@ This file is made by `make datasheet` (`doc/datasheet.py` on `doc/datasheet.in.m
 
 | Run | Command | Commit | Verdict |
 |---|---|---|---|
-| ventankpll | `signoff run signoff/ventankpll.toml` | 3d3bf4bc33109866b248c7bfc7ee30672c1dac0a | OPEN |
-| vco_core | `signoff run signoff/vco_core.toml` | 3d3bf4bc33109866b248c7bfc7ee30672c1dac0a | OPEN |
+| ventankpll | `signoff run signoff/ventankpll.toml` | 3c33e32f66cc2019f98049395806fc3302971863, finished 2026-12-24T05:44Z | OPEN |
+| vco_core | `signoff run signoff/vco_core.toml` | 3c33e32f66cc2019f98049395806fc3302971863, finished 2026-12-24T04:58Z | OPEN |
 
 ## Description
 
@@ -113,7 +113,7 @@ After `rst_n` is released in run mode, the sequencer steps through the states be
 | TRACK (4) |  | loop closed, lock after 4 windows of 32 cycles with no slip and 128 cycles with wide_pulse low | 128 | 1.28 | 21.41 |
 | LOCKED (5) |  | lock asserted |  |  |  |
 
-The steps add up to 21.41 µs when the loop settles within the qualification time of TRACK. With the RTL driving the model from reset release, the model bench locks in 21.41 to 21.52 µs over the five corners (row lock_time).
+The steps add up to 21.41 µs when the loop settles within the qualification time of TRACK. With the RTL driving the model from reset release, the model bench locks in 21.48 to 22.54 µs over the five corners (row lock_time).
 
 In TRACK the loop is closed with the band held. LOCKED is left within a few cycles when `wide_pulse`, a cycle slip or the reference watchdog is seen, which clears `lock`, sets `lost` and returns to TRACK in the same band with no preset and no search. A cycle slip is a difference of three or more between the feedback and reference counts of a 32-cycle window, or the same non-zero sign in three windows running. A TRACK that does not qualify before its timeout sets `lost`. Run mode then searches again if the loop has locked since the last search and goes to FAIL if it has not, while band hold presets its band again and never searches. FAIL asserts `pd` and `cal_fail` and is also reached when amplitude is not reached at code 15, or when the search ends at band 0 or 31 with its count out of tolerance.
 
@@ -143,12 +143,12 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Tuning range, low end | range_low | 2.7586 | 2.9089 | 3.0836 | GHz | at most 3.12 | all five | extracted layout | met |
-| Tuning range, high end | range_high | 3.336 | 3.4605 | 3.6223 | GHz | at least 3.28 | all five | extracted layout | met |
-| Overlap of adjacent bands | band_overlap | 36.2731 | 45.5372 | 51.2596 | MHz | at least 1 | all five | extracted layout | met |
-| Band overlap less half a step and 18 MHz | overlap_target | 7.2708 | 17.5687 | 24.1726 | MHz | at least 0 (project) | all five | extracted layout | met |
-| clk_out frequency in lock | lock_frequency | 1.6 | 1.6003 | 1.6003 | GHz | at least 1.599, at most 1.601 (project) | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| clk_out frequency in lock, run started in lock | lock_frequency_crossings | 1.5994 |  | 1.6 | GHz | at least 1.599, at most 1.601 (project) | ss_cold, ff_hot | schematic, extracted vco_core | met |
+| Tuning range, low end | range_low | 2.7603 | 2.9086 | 3.0817 | GHz | at most 3.12 | all five | extracted layout | met |
+| Tuning range, high end | range_high | 3.3344 | 3.4563 | 3.6155 | GHz | at least 3.28 | all five | extracted layout | met |
+| Overlap of adjacent bands | band_overlap | 36.0146 | 45.2991 | 50.9982 | MHz | at least 1 | all five | extracted layout | met |
+| Band overlap less half a step and 18 MHz | overlap_target | 7.1051 | 17.4173 | 23.9896 | MHz | at least 0 (project) | all five | extracted layout | met |
+| clk_out frequency in lock | lock_frequency | 1.6 | 1.6004 | 1.6004 | GHz | at least 1.599, at most 1.601 (project) | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| clk_out frequency in lock, run started in lock | lock_frequency_crossings | 1.6 |  | 1.6001 | GHz | at least 1.599, at most 1.601 (project) | ss_cold, ff_hot | schematic, extracted vco_core | met |
 | div16 ratio to fb | feedback_ratio | 16 | 16 | 16 |  | at least 16, at most 16 (project) | all five | schematic | met |
 | div16 ratio to cnt | counter_ratio | 8 | 8 | 8 |  | at least 8, at most 8 (project) | all five | schematic | met |
 | div16 at 2.0 GHz | feedback_margin | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
@@ -158,15 +158,15 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Closed-loop bandwidth | bandwidth | 1.6058 | 2.039 | 2.2971 | MHz | at least 1.2, at most 2.8 | all five | model | met |
-| Phase margin | phase_margin | 56.2 | 59.15 | 59.15 | ° | at least 50 | all five | model | met |
-| Lock time from reset release | lock_time | 21.41 | 21.41 | 21.52 | µs | at most 25 | all five | model | met |
-| Phase error at the start of the settling run | lock_start | 594.38 | 599.04 | 599.95 | ps | at least 500 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Phase error in lock at tt, last ten transistor cycles | lock_typical | 19.81 | 19.81 | 19.81 | ps | at most 100 | tt | schematic, extracted vco_core | met |
-| Phase error in lock, last ten transistor cycles | lock | 16.35 | 19.81 | 23.82 | ps | at most 100 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Model against transistors on the start step | model_agreement | 3.8 | 3.8 | 5.95 | % | at most 20 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Window margin after warming with the band held | drift_warm | 0.0586 | 0.1153 | 0.165 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
-| Window margin after cooling with the band held | drift_cool | 0.0032 | 0.1385 | 0.1846 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| Closed-loop bandwidth | bandwidth | 1.6461 | 2.0479 | 2.2873 | MHz | at least 1.2, at most 2.8 | all five | model | met |
+| Phase margin | phase_margin | 56.26 | 59.13 | 59.13 | ° | at least 50 | all five | model | met |
+| Lock time from reset release | lock_time | 21.48 | 21.67 | 22.54 | µs | at most 25 | all five | model | met |
+| Phase error at the start of the settling run | lock_start | 598.43 | 599.42 | 600.87 | ps | at least 500 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Phase error in lock at tt, last ten transistor cycles | lock_typical | 18.31 | 18.31 | 18.31 | ps | at most 100 | tt | schematic, extracted vco_core | met |
+| Phase error in lock, last ten transistor cycles | lock | 13.99 | 18.31 | 18.31 | ps | at most 100 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Model against transistors on the start step | model_agreement | 3.33 | 3.33 | 7.19 | % | at most 20 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Window margin after warming with the band held | drift_warm | 0.0351 | 0.0932 | 0.1421 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| Window margin after cooling with the band held | drift_cool | 0.032 | 0.1662 | 0.2127 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
 | vctrl recovery from vdda | rail_recovery_top | 31.4 | 39.9 | 48 | ns | at most 1000 (project) | all five | schematic | met |
 | vctrl recovery from 0 V | rail_recovery_bottom | 43.4 | 43.7 | 44.4 | ns | at most 1000 (project) | all five | schematic | met |
 
@@ -174,8 +174,8 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 50 MHz (estimate) | jitter | 0.4129 | 0.4982 | 0.6661 | ps rms | at most 1.5 | all five | model | met |
-| Reference spur | ref_spur | -103.23 | -82.08 | -75.78 | dBc | at most -45 | all five | model | met |
+| Integrated jitter, 10 kHz to 50 MHz (estimate) | jitter | 0.4274 | 0.5133 | 0.6706 | ps rms | at most 1.5 | all five | model | met |
+| Reference spur | ref_spur | -103.27 | -87.21 | -76.53 | dBc | at most -45 | all five | model | met |
 | Static phase error before trim | static_phase_error | 8.22 | 16.33 | 32.35 | ps | at most 40 | all five, 10 samples each | schematic | met |
 | Up and down pulses at every phase offset | detector_pulses | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
 
@@ -193,10 +193,19 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Power from both supplies in lock | power | 16.806 | 16.806 | 16.806 | mW | at most 36 | tt | schematic, extracted vco_core | met |
+| Power from both supplies in lock | power | 16.85 | 16.85 | 16.85 | mW | at most 36 | tt | schematic, extracted vco_core | met |
 | Bias settling after the supply ramp | bias_settling | 0.3029 | 0.327 | 0.417 | µs | at most 1 (project) | all five | schematic | met |
-| Least amp code reaching 1.0 V differential peak | amplitude_reach | 2 | 3 | 16 |  | at most 15 (project) | all five | extracted layout | **not met** |
+| Least amp code reaching 1.0 V differential peak | amplitude_reach | 2 | 3 | 10 |  | at most 15 (project) | all five | extracted layout | met |
 | amp_ok trip amplitude, differential peak | amplitude_trip | 0.9509 | 1.0036 | 1.0335 | V | at least 0.9, at most 1.1 (project) | all five | schematic | met |
+
+### Other rows
+
+| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| highest clk_out level from one reference cycle after pd rises, after a CTRL write of mode 3 (transistors, logic through d_cosim) | pd_write_clk_out | 0 | 0 | 0.0003 | V | at most 0.1 (project) | tt, ff_hot | schematic, extracted vco_core | met |
+| static current into vdda and vddd of the core held at the levels that the logic drove after a CTRL write of mode 3 (operating point) | pd_write_leakage | 0.0175 | 0.0175 | 9.9529 | uA | at most 30 (project) | tt, ff_hot | schematic, extracted vco_core | met |
+| clk_out frequency after a CTRL write of mode 2 from reset, with a 100 MHz reference (transistors, logic through d_cosim) | bypass_write_clock | 100 | 100 | 100 | MHz | at least 99.9, at most 100.1 (project) | tt, ff_hot | schematic, extracted vco_core | met |
+| clk_out swing after a CTRL write of mode 2 from reset (transistors, logic through d_cosim) | bypass_write_swing | 1.7461 | 1.8539 | 1.8539 | V | at least 1.5 (project) | tt, ff_hot | schematic, extracted vco_core | met |
 
 ### Loop parameters
 
@@ -204,20 +213,20 @@ The model bench measures the pump, filter, detector, dividers and tank at each c
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Band landed by the logic | 20 | 24 | 15 | 8 | 26 |  |
+| Band landed by the logic | 20 | 23 | 15 | 9 | 26 |  |
 | Amp code landed by the logic | 3 | 5 | 2 | 4 | 6 |  |
-| Lock voltage | 0.7966 | 0.8167 | 0.8377 | 0.9175 | 0.9738 | V |
-| Oscillator gain at lock | 73.32 | 72.33 | 72.83 | 65.38 | 86.05 | MHz/V |
-| Pump current | 94.00 | 76.49 | 115.25 | 99.30 | 75.25 | µA |
-| Up and down current mismatch | 0.156 | 0.871 | 0.170 | 0.505 | 0.703 | % |
+| Lock voltage | 0.8402 | 1.1368 | 0.9076 | 0.7898 | 0.9768 | V |
+| Oscillator gain at lock | 73.63 | 71.81 | 74.19 | 66.58 | 85.67 | MHz/V |
+| Pump current | 94.01 | 75.47 | 115.38 | 100.10 | 75.24 | µA |
+| Up and down current mismatch | 0.156 | 0.870 | 0.170 | 0.505 | 0.703 | % |
 | Filter R | 39.197 | 46.827 | 32.830 | 32.116 | 47.868 | kΩ |
 | Filter C1 | 14.253 | 16.036 | 12.571 | 12.571 | 16.036 | pF |
 | Filter C2 | 0.9526 | 1.0719 | 0.8399 | 0.8400 | 1.0717 | pF |
-| Open-loop crossover | 1.2460 | 1.1612 | 1.3100 | 1.0275 | 1.3531 | MHz |
-| Closed-loop bandwidth (−3 dB) | 2.0390 | 1.9390 | 2.0961 | 1.6058 | 2.2971 | MHz |
-| Closed-loop peaking | 1.553 | 1.341 | 1.857 | 2.241 | 1.240 | dB |
-| Phase margin | 59.15 | 58.12 | 58.89 | 57.42 | 56.20 | ° |
-| Lock time from reset release | 21.410 | 21.410 | 21.480 | 21.450 | 21.520 | µs |
+| Open-loop crossover | 1.2508 | 1.1403 | 1.3331 | 1.0512 | 1.3479 | MHz |
+| Closed-loop bandwidth (−3 dB) | 2.0479 | 1.8995 | 2.1381 | 1.6461 | 2.2873 | MHz |
+| Closed-loop peaking | 1.549 | 1.355 | 1.836 | 2.206 | 1.241 | dB |
+| Phase margin | 59.13 | 58.29 | 58.91 | 57.59 | 56.26 | ° |
+| Lock time from reset release | 21.670 | 22.400 | 22.380 | 22.540 | 21.480 | µs |
 
 ### Power and lock on transistors
 
@@ -225,9 +234,9 @@ The transistor runs of the whole `pll_core` (every block on its schematic, `vco_
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Power from both supplies (mW) | 16.806 | 14.128 | 19.858 | 14.562 | 14.833 |
-| clk_out frequency (GHz) | 1.6003 | 1.6001 | 1.6000 | 1.5994 | 1.6000 |
-| Largest phase error, last ten cycles (ps) | 19.81 | 23.82 | 16.35 | 12.14 | 18.63 |
+| Power from both supplies (mW) | 16.850 | 14.170 | 19.899 | 14.638 | 14.855 |
+| clk_out frequency (GHz) | 1.6004 | 1.6001 | 1.6000 | 1.6001 | 1.6000 |
+| Largest phase error, last ten cycles (ps) | 18.31 | 16.74 | 13.99 | 12.09 | 18.76 |
 
 ## Phase noise and jitter
 
@@ -237,18 +246,18 @@ The reference is taken as a typical crystal oscillator, with −125 dBc/Hz at 1 
 
 | Source (ps rms) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump | 0.3881 | 0.5966 | 0.2593 | 0.3419 | 0.5399 |
-| oscillator tail | 0.2593 | 0.2189 | 0.2779 | 0.1753 | 0.2564 |
-| reference | 0.1181 | 0.1132 | 0.1228 | 0.1108 | 0.1225 |
-| filter resistor | 0.0999 | 0.1260 | 0.0796 | 0.0812 | 0.1386 |
-| oscillator pairs | 0.0500 | 0.0650 | 0.0439 | 0.0402 | 0.0698 |
-| detector | 0.0375 | 0.0501 | 0.0323 | 0.0352 | 0.0471 |
-| dividers | 0.0294 | 0.0393 | 0.0253 | 0.0276 | 0.0370 |
-| oscillator coil | 0.0281 | 0.0381 | 0.0220 | 0.0266 | 0.0382 |
-| oscillator varactor bias | 0.0275 | 0.0348 | 0.0221 | 0.0228 | 0.0386 |
-| oscillator bank | 0.0072 | 0.0112 | 0.0046 | 0.0076 | 0.0091 |
-| oscillator loads | 0.0029 | 0.0029 | 0.0027 | 0.0023 | 0.0034 |
-| **total** | **0.4982** | **0.6661** | **0.4129** | **0.4140** | **0.6348** |
+| pump | 0.3928 | 0.5833 | 0.2647 | 0.3504 | 0.5383 |
+| oscillator tail | 0.2804 | 0.2639 | 0.2936 | 0.1956 | 0.2805 |
+| reference | 0.1183 | 0.1122 | 0.1238 | 0.1119 | 0.1222 |
+| filter resistor | 0.1001 | 0.1262 | 0.0803 | 0.0813 | 0.1383 |
+| oscillator pairs | 0.0510 | 0.0672 | 0.0438 | 0.0399 | 0.0720 |
+| detector | 0.0375 | 0.0497 | 0.0326 | 0.0356 | 0.0470 |
+| dividers | 0.0294 | 0.0390 | 0.0255 | 0.0279 | 0.0369 |
+| oscillator coil | 0.0284 | 0.0390 | 0.0217 | 0.0261 | 0.0392 |
+| oscillator varactor bias | 0.0276 | 0.0351 | 0.0222 | 0.0228 | 0.0386 |
+| oscillator bank | 0.0073 | 0.0121 | 0.0045 | 0.0074 | 0.0093 |
+| oscillator loads | 0.0029 | 0.0030 | 0.0027 | 0.0023 | 0.0035 |
+| **total** | **0.5133** | **0.6706** | **0.4274** | **0.4302** | **0.6437** |
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
@@ -258,10 +267,10 @@ The spur is computed by the model from the control-voltage ripple of its settled
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Spur at 100 MHz offset, model (dBc) | -82.08 | -94.27 | -75.78 | -78.51 | -103.23 |
-| Control-voltage ripple at 100 MHz, model (µV) | 214.5834 | 53.5142 | 446.3524 | 363.3452 | 16.0173 |
-| Up and down current mismatch, model bench (%) | 0.156 | 0.871 | 0.170 | 0.505 | 0.703 |
-| Spur over the last ten settling cycles, schematic pump and detector with a fitted oscillator stand-in (dBc) | -83.15 | -89.79 | -77.01 | not run | not run |
+| Spur at 100 MHz offset, model (dBc) | -87.21 | -77.39 | -83.83 | -76.53 | -103.27 |
+| Control-voltage ripple at 100 MHz, model (µV) | 118.4875 | 376.0841 | 173.4270 | 447.9486 | 16.0223 |
+| Up and down current mismatch, model bench (%) | 0.156 | 0.870 | 0.170 | 0.505 | 0.703 |
+| Spur over the last ten settling cycles, schematic pump and detector with a fitted oscillator stand-in (dBc) | -88.42 | -77.54 | -84.27 | not run | not run |
 
 ## Tuning and lock
 
@@ -279,11 +288,11 @@ The oscillator core `vco_core` is drawn by one Magic script on the kit's device 
 
 | Figure | Value |
 |---|---|
-| Area of vco_core | 38168 µm² |
-| Wiring capacitance extracted | 2409 fF |
+| Area of vco_core | 38238 µm² |
+| Wiring capacitance extracted | 2411 fF |
 | Layout against schematic (lvs) | pass |
 | Design rules (drc) | open, see the open items |
-| Top band at vctrl = 1.4 V (core_top), min, typ, max | 3.33603, 3.46048, 3.62234 GHz (extracted layout, met) |
+| Top band at vctrl = 1.4 V (core_top), min, typ, max | 3.33437, 3.45626, 3.61545 GHz (extracted layout, met) |
 
 ![Layout of vco_core](img/vco_core_layout.png)
 
@@ -296,15 +305,15 @@ The logic's rows come from the self-checking cocotb bench that closes its loops 
 | Description | Row | Figure | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|
 | failed cases of the self-checking cocotb bench around the model | logic_failures | 0 |  | at most 0 | RTL | met |
-| passed cases of the cocotb bench: start-up and lock, band hold, reference bypass, power-down, failed calibration, loss of lock, registers, reset in lock | logic_cases | 21 |  | at least 8 | RTL | met |
+| passed cases of the cocotb bench: start-up and lock, band hold, reference bypass, power-down, failed calibration, loss of lock, registers, reset in lock | logic_cases | 29 |  | at least 8 | RTL | met |
 | output bits that are x or z after reset in Icarus | reset_unknown | 0 |  | at most 0 | RTL | met |
 | output bits that the Icarus reset test examines | reset_checked | 23 |  | at least 16 | RTL | met |
-| worst setup slack at the slow standard-cell corner with a 5 % derate, after routing | setup_slow |  | ns | at least 0 | routed netlist | not measured |
-| worst hold slack at the slow standard-cell corner with a 5 % derate, after routing | hold_slow |  | ns | at least 0 | routed netlist | not measured |
-| worst setup slack at the fast standard-cell corner with a 5 % derate, after routing | setup_fast |  | ns | at least 0 | routed netlist | not measured |
-| worst hold slack at the fast standard-cell corner with a 5 % derate, after routing | hold_fast |  | ns | at least 0 | routed netlist | not measured |
-| early and late derate that the flow's timing applied | derate |  | % | at least 5 | routed netlist | not measured |
-| routing, antenna and DRC violations left in the routed logic | route_violations |  |  | at most 0 | routed netlist | not measured |
+| worst setup slack at the slow standard-cell corner with a 5 % derate, after routing | setup_slow | 0.2164 | ns | at least 0 | routed netlist | met |
+| worst hold slack at the slow standard-cell corner with a 5 % derate, after routing | hold_slow | 0.2683 | ns | at least 0 | routed netlist | met |
+| worst setup slack at the fast standard-cell corner with a 5 % derate, after routing | setup_fast | 3.2197 | ns | at least 0 | routed netlist | met |
+| worst hold slack at the fast standard-cell corner with a 5 % derate, after routing | hold_fast | 0.1068 | ns | at least 0 | routed netlist | met |
+| early and late derate that the flow's timing applied | derate | 5 | % | at least 5 | routed netlist | met |
+| routing, antenna and DRC violations left in the routed logic | route_violations | 0 |  | at most 0 | routed netlist | met |
 
 ## Open items
 
@@ -312,13 +321,6 @@ Rows that the sign-off runs did not meet or did not measure are listed with thei
 
 | Row or part | Limit | Figure in the run | Reason |
 |---|---|---|---|
-| worst setup slack at the slow standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:setup_slow`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
-| worst hold slack at the slow standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:hold_slow`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
-| worst setup slack at the fast standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:setup_fast`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
-| worst hold slack at the fast standard-cell corner with a 5 % derate, after routing (`ventankpll:spec:hold_fast`) | at least 0 | not measured | the OpenROAD flow of the control logic is not built yet |
-| early and late derate that the flow's timing applied (`ventankpll:spec:derate`) | at least 5 | not measured | the OpenROAD flow of the control logic is not built yet |
-| routing, antenna and DRC violations left in the routed logic (`ventankpll:spec:route_violations`) | at most 0 | not measured | the OpenROAD flow of the control logic is not built yet |
-| Least amp code reaching 1.0 V differential peak (`ventankpll:spec:amplitude_reach`) | at most 15 (project) | 16 at ss_cold, 2 to 16 over the run | the drawn core does not start at ss_cold in the vco bench (no amp code reaches 1.0 V, amp_code8_v 0.041 V) from the starved operating point that its 100 uA ideal bias gives, while the model and hold benches, biased by the bias cell, start and lock there (CI run of commit 7f5e72b); one attempt, a low-threshold NMOS pair, recorded in doc/failures/vco-start-ss-cold-extracted.md |
-| `vco_core:drc:vco_core/licon.16` |  | Magic: 150 of 'All taps must be contacted (licon.16)' at (-36.925, 286.405), (-34.075, 286.405), (-31.225, 286.405) and 147 more | tool: Magic's full rules report licon.16 (every tap contacted) on each cap_var_lvt unit that the kit's own generator draws, and a bare generated varactor gives the same error; the kit's KLayout deck finds no error in the drawn core (signoff run signoff/vco_core.toml --only drc) |
+| `ventankpll:rebuilt:run` |  | rebuilt.built: there is no file build/signoff/ventankpll/spec/model/*/parameters_*.json | tool: signoff judges [[rebuilt]] before the benches run, in a folder it has just emptied, so the tables that this run's model bench writes are never there when it looks; .ci/run holds them to the committed ones after the run (python3 -m ventankpll.corners check) |
+| `vco_core:drc:vco_core/licon.16` |  | Magic: 150 of 'All taps must be contacted (licon.16)' at (-36.925, 287.005), (-34.075, 287.005), (-31.225, 287.005) and 147 more | tool: Magic's full rules report licon.16 (every tap contacted) on each cap_var_lvt unit that the kit's own generator draws, and a bare generated varactor gives the same error; the kit's KLayout deck finds no error in the drawn core (signoff run signoff/vco_core.toml --only drc) |
 | `modes_on_transistors` |  | not built | the modes and the start-up with the real logic in ngspice through d_cosim are not built yet |
-| `delivered_model` |  | not built | the per-corner parameter table, its [[rebuilt]] entry and the SystemVerilog behavioural model of pll_core are not built yet |
