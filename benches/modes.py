@@ -23,6 +23,8 @@ RESET_CYCLES = 2
 STARTUP_CYCLES = 290
 SEARCH_CYCLES = 300
 LOCK_CYCLES = 160
+# the hold bench's amp code, at which the block measurements fit the bank that the search ran on
+LOCK_AMP = 8
 LAW_SPAN = 0.05
 ALIGN_RUNS = 8
 ALIGN_TOLERANCE = 20e-12
@@ -42,7 +44,8 @@ def arguments():
                              "until lock")
     parser.add_argument("--corner", default="tt", help="corner of a plain run (ignored under signoff)")
     parser.add_argument("--amp", type=int, default=None,
-                        help="amp code of the search or lock run, in place of the block measurements' landed code")
+                        help="amp code of the search run (default: the block measurements' landed code) or of "
+                             "the lock run (default: 8, as in the hold bench)")
     parser.add_argument("--cycles", type=int, default=None,
                         help="reference cycles of the startup, search or lock run in place of the bench's own")
     parser.add_argument("--run-dir", default=None)
@@ -287,7 +290,6 @@ def lock_state(deck, amp, log):
     """Band, amp code, lock voltage and static phase error as the hold bench finds them."""
     parameters, table = blocks.measure_blocks(deck, deck.run_dir / "blocks", log)
     band = table["search_band"]
-    amp = table["amp_ok_code"] if amp is None else amp
     centre = parameters.lock_voltage(band)
     centre = parameters.vmid if centre is None else min(max(centre, LAW_SPAN), deck.vdd - LAW_SPAN)
     tank = Tank(deck, amp, log)
@@ -325,16 +327,16 @@ def align(deck, compiled, arguments, start_levels, initial, error, log):
     stop = 14e-9
     for attempt in range(ALIGN_RUNS):
         falls = meeting_falls(met, error, inverter_delay)
-        data, _, seconds = run_logic_deck(deck, "align", compiled, start_levels, arguments,
-                                          reference_pwl(vdd, falls, stop) if falls else f"0 {vdd} {stop + 1e-9:.6e} {vdd}",
-                                          stop, initial, saves=["v(ref_in)", "v(xpll.ref)", "v(xpll.fb)"])
+        source = reference_pwl(vdd, falls, stop) if falls else f"0 {vdd} {stop + 1e-9:.6e} {vdd}"
+        data, _, seconds = run_logic_deck(deck, "align", compiled, start_levels, arguments, source, stop, initial,
+                                          saves=["v(ref_in)", "v(xpll.ref)", "v(xpll.fb)"])
         t = data["time"]
         rises = measure.crossings(t, data["v(xpll.fb)"], half, "rise")
         falls_fb = measure.crossings(t, data["v(xpll.fb)"], half, "fall")
         if falls:
-            source = measure.crossings(t, data["v(ref_in)"], half, "fall")
+            source_falls = measure.crossings(t, data["v(ref_in)"], half, "fall")
             detector = measure.crossings(t, data["v(xpll.ref)"], half, "rise")
-            inverter_delay = float(np.median(measure.phase_errors(source, detector)))
+            inverter_delay = float(np.median(measure.phase_errors(source_falls, detector)))
         counted = settle.whole_period_edge(rises, falls_fb, 0.0, float(t[-1]), WHOLE_PHASE)
         found = [float(edge) for edge in rises if counted is None or edge <= counted]
         log(f"alignment run {attempt + 1} ({seconds:.0f} s): feedback rises at "
@@ -382,6 +384,7 @@ def lock_figures(data, events, vdd, counted):
     lock_rise = measure.crossings(t, data["v(lock_level)"], half, "rise")
     wide = measure.crossings(t, data["v(wide_pulse)"], half, "rise")
     names = [name for _, name in cosim.states(events)]
+    last = t >= t[-1] - 10 * T_REF
     if not lock_rise.size:
         raise SimulationError(f"lock did not rise; states read {names}, {wide.size} wide pulses")
     figures = {
@@ -391,9 +394,11 @@ def lock_figures(data, events, vdd, counted):
         "lock_us": float(lock_rise[0]) * 1e6,
         "phase_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
         "phase_error_last10_ps": float(np.max(np.abs(errors[-10:]))) * 1e12,
+        "final_phase_error_ps": float(errors[-1]) * 1e12,
         "states": names,
-        "clk_out_ghz": measure.frequency(t[t > t[-1] - 10 * T_REF], data["v(clk_out)"][t > t[-1] - 10 * T_REF],
-                                         half) / 1e9,
+        "clk_out_ghz": measure.frequency(t[last], data["v(clk_out)"][last], half) / 1e9,
+        "vctrl_end_v": float(data["v(xpll.vctrl)"][-1]),
+        "power_mw": measure.mean_power(t[last], vdd * supply_current(data)[last]) * 1e3,
     }
     return figures
 
@@ -420,7 +425,7 @@ def main():
             amp = table["amp_ok_code"]
         figures = search_run(deck, compiled, amp, log, args.cycles or SEARCH_CYCLES)
     else:
-        figures = lock_run(deck, compiled, args.amp, log, args.cycles or LOCK_CYCLES)
+        figures = lock_run(deck, compiled, LOCK_AMP if args.amp is None else args.amp, log, args.cycles or LOCK_CYCLES)
 
     for name, value in figures.items():
         if isinstance(value, float):

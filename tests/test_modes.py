@@ -261,8 +261,8 @@ def test_leakage_deck_holds_the_driven_levels(tmp_path):
 
 
 def test_supply_current_read_once():
-    assert cosim.read_supply_current("x\n-i(vdda) -i(vddd) = 9.9518261614e-06\nNote: done\n") == pytest.approx(9.9518e-6,
-                                                                                                              rel=1e-4)
+    text = "x\n-i(vdda) -i(vddd) = 9.9518261614e-06\nNote: done\n"
+    assert cosim.read_supply_current(text) == pytest.approx(9.9518e-6, rel=1e-4)
     for text in ("no print here\n", "-i(vdda) -i(vddd) = 1e-6\n-i(vdda) -i(vddd) = 2e-6\n",
                  "-i(vdda) -i(vddd) = nope\n"):
         with pytest.raises(SimulationError):
@@ -327,7 +327,8 @@ def lock_data(error=15e-12, lock_at=1.32e-6, wide_at=(), cycles=150):
     clock = np.where(np.mod(t, 625e-12) < 312.5e-12, 1.8, 0.0)
     return {"time": t, "v(xpll.ref)": pulses(t, fb_edges - error, 5e-9), "v(xpll.fb)": pulses(t, fb_edges, 5e-9),
             "v(ref_in)": logic, "v(lock_level)": ramp(t, lock_at), "v(wide_pulse)": pulses(t, wide_at, 10e-9),
-            "v(clk_out)": clock}
+            "v(clk_out)": clock, "v(xpll.vctrl)": np.linspace(0.80, 0.78, t.size),
+            "i(vdda)": np.where(t > 1e-6, -7e-3, -9e-3), "i(vddd)": np.full_like(t, -2e-3)}
 
 
 LOCK_EVENTS = ("cosim t=30.033 ns cycle=2 read addr=3 data=64", "cosim t=1350.033 ns cycle=134 read addr=3 data=81")
@@ -343,9 +344,19 @@ def test_lock_figures(error):
     assert figures["last_wide_pulse_cycle"] == 12
     assert figures["phase_error_max_ps"] == pytest.approx(abs(error) * 1e12, abs=0.01)
     assert figures["clk_out_ghz"] == pytest.approx(1.6, rel=1e-4)
+    assert figures["final_phase_error_ps"] == pytest.approx(error * 1e12, abs=0.01)
+    assert figures["vctrl_end_v"] == pytest.approx(0.78)
+    assert figures["power_mw"] == pytest.approx(1.8 * 9e-3 * 1e3, rel=1e-6)
     assert figures["states"] == ["TRACK", "LOCKED"]
 
 
 def test_lock_figures_refuse_a_run_without_lock():
     with pytest.raises(SimulationError):
         modes.lock_figures(lock_data(lock_at=2e-6), events_with(*LOCK_EVENTS), 1.8, 9.4e-9)
+
+
+@pytest.mark.parametrize("error", [15e-12, -30e-12])
+def test_meeting_falls_put_the_detector_edge_error_before_feedback(error):
+    falls = modes.meeting_falls([9.363e-9, 19.363e-9], error, 163e-12)
+    # the detector's reference edge comes one inverter delay after the source's fall
+    assert [fall + 163e-12 for fall in falls] == pytest.approx([9.363e-9 - error, 19.363e-9 - error], abs=1e-16)
