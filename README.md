@@ -230,6 +230,12 @@ The figures below are from `signoff sim signoff/ventankpll.toml logic --corner t
 
 In band hold at tt both released preset at cycle 539 and locked at cycles 753 (Python) and 688. In code 24, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 501.5. The whole logic bench passed its 29 cases and took 80.7 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
 
+## Modes on transistors
+
+`pll_ctrl` also runs in Icarus inside ngspice through the XSPICE `d_cosim` model and drives the whole `pll_core` on transistors (the extracted `vco_core` and the schematics of the other leaves) through kit buffers, while it reads ref_in, fb_clk, cnt_clk, amp_ok and wide_pulse from the core. `doc/modes.md` describes the connection, the start states and the runs. Bench `modes` writes CTRL with mode 3 (power-down) on a running core and with mode 2 (reference bypass) after reset, at tt and ff_hot, in three to four CPU minutes a corner. Its rows (pd_write_clk_out, pd_write_leakage, bypass_write_clock, bypass_write_swing) are in the results table above.
+
+The start-up and the lock are too long for CI and were run once each at tt. In `make cosim_startup` the logic came out of reset, lowered pd at 130.7 ns, and amp_ok rose 329 ns later. The amplitude trim on the real amp_ok tried codes 7, 3, 1 and 0 and chose code 1, where the model bench lands on 3. From the start of BAND at amp code 3 the search counted 254 in band 16 and 265 in band 24 on the real cnt_clk and went on to band 20 (6088 CPU seconds for the start-up run, 6576 for the search run). In `make cosim_lock` the loop started in lock in band 20 at amp code 8 with the logic in TRACK, and the logic raised lock at reference cycle 131 (1.315 µs), the earliest that its rules allow, with no wide pulse, 22.9 ps of largest phase error and clk_out at 1.6000 GHz, in 4164 CPU seconds. The runs were made on a tree branched from commit 0ce42a9, so they simulate the standard NMOS pair and the earlier vmid divider (before `doc/failures/vco-start-ss-cold-extracted.md`, attempt 3) and the logic before its count registers (`doc/failures/logic-count-path-timing.md`); they were not repeated on the present tree.
+
 ## Use
 
 On a fresh machine with the tools of this repository's CI image, two commands do all the set-up:
@@ -240,6 +246,8 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 | `make model CORNER=ff` | measures the blocks at the corner, fits the model, runs the control logic's start-up against it in Icarus and prints bandwidth, phase margin, the jitter estimate by source, spur and lock time |
 | `make layout` | draws the oscillator core in Magic (`layout/vco_core.tcl`), extracts it, checks it against its schematic with `signoff run signoff/vco_core.toml --only drc,lvs`, and writes the netlist that every bench simulates |
 | `make logic` | runs the cocotb cases of `pll_ctrl` around the model and the Icarus reset test, then the OpenROAD flow of `pll_ctrl` (`make flow` runs the flow alone) |
+| `make cosim_startup CORNER=tt` | runs the start-up on transistors with `pll_ctrl` through `d_cosim`, as two runs side by side (reset through the amplitude trim, and the band search's first two steps at amp code `COSIM_AMP`), and prints the amp code, the rise of amp_ok and the counts of each band step; about two hours |
+| `make cosim_lock CORNER=tt` | starts the loop in lock on transistors with `pll_ctrl` in TRACK and runs 160 reference cycles, until the logic raises lock; about 75 minutes |
 | `make delivered` | runs the model bench at every corner, copies its tables into `ventankpll/corners/` and writes `behavioural/pll_core_corners.svh` |
 | `make crossings` | runs every block bench once at ss_cold and ff_hot with the rows' mismatch samples and writes `doc/crossings.md` |
 | `make plots` | after a sign-off run, remakes the plots in `doc/img/` |
@@ -259,7 +267,7 @@ The project needs the `signoff` command, which judges every figure against the s
 |---|---|
 | `cells/` | leaf schematics, `pll_core.spice`, the coil model |
 | `layout/` | the Magic script that draws `vco_core`, and the script that pictures its GDS |
-| `benches/` | block benches (ngspice decks with their post scripts) and the loop bench `loop.py` |
+| `benches/` | block benches (ngspice decks with their post scripts), the loop bench `loop.py`, and the modes bench `modes.py` with its `d_cosim` wrapper of `pll_ctrl` in `benches/modes/` |
 | `flow/` | the OpenROAD flow of `pll_ctrl`: its script, configuration, constraints and post-route timing |
 | `behavioural/` | behavioural stand-ins of every leaf, with the same ports, and the SystemVerilog model of `pll_core` with its corner macros |
 | `ventankpll/` | measurement code, deck assembly, the loop model and its delivered corner tables (`ventankpll/corners/`) |

@@ -323,4 +323,3 @@ Rows that the sign-off runs did not meet or did not measure are listed with thei
 |---|---|---|---|
 | `ventankpll:rebuilt:run` |  | rebuilt.built: there is no file build/signoff/ventankpll/spec/model/*/parameters_*.json | tool: signoff judges [[rebuilt]] before the benches run, in a folder it has just emptied, so the tables that this run's model bench writes are never there when it looks; .ci/run holds them to the committed ones after the run (python3 -m ventankpll.corners check) |
 | `vco_core:drc:vco_core/licon.16` |  | Magic: 150 of 'All taps must be contacted (licon.16)' at (-36.925, 287.005), (-34.075, 287.005), (-31.225, 287.005) and 147 more | tool: Magic's full rules report licon.16 (every tap contacted) on each cap_var_lvt unit that the kit's own generator draws, and a bare generated varactor gives the same error; the kit's KLayout deck finds no error in the drawn core (signoff run signoff/vco_core.toml --only drc) |
-| `modes_on_transistors` |  | not built | the modes and the start-up with the real logic in ngspice through d_cosim are not built yet |

@@ -1,0 +1,110 @@
+# Modes and start-up on transistors
+
+In these runs `pll_ctrl` runs in Icarus inside ngspice through the XSPICE `d_cosim` model, and closes its loops around the whole `pll_core` on transistors. The product RTL in `rtl/` is compiled unchanged with `benches/modes/pll_ctrl_cosim.sv`, a bench wrapper that packs the logic's ports into one input and one output vector, makes the register writes and reads, and logs what the logic does. `benches/modes.py` writes the decks with `ventankpll/cosim.py` and measures them.
+
+## Connection
+
+The wrapper's vectors are listed most significant bit first, as the Icarus shim maps them.
+
+| Vector | Bits | Nets of `pll_core` |
+|---|---|---|
+| input, 5 bits | ref_clk, fb_clk, cnt_clk, amp_ok, wide_pulse | ref_in, fb_clk, cnt_clk, amp_ok, wide_pulse |
+| output, 13 bits | band[4:0], amp[3:0], preset, bypass, pd, lock | the same names, with lock to the bench only |
+
+Each input is sensed by an `adc_bridge` with both thresholds at half the supply, and each of fb_clk, cnt_clk, amp_ok and wide_pulse also drives a kit inverter as the logic's input pin. Each output leaves through a `dac_bridge` into a kit `buf_2`, which drives the core as the synthesised logic would.
+
+| Model | Setting | Reason |
+|---|---|---|
+| `adc_bridge` | 30 ps rise and fall delay | about a kit inverter at the logic's input |
+| `d_cosim` | 350 ps output delay | the kit flip-flop's clock to Q, since every output of `pll_ctrl` comes from a flop |
+| `dac_bridge` | 50 ps rise and fall time, 0 to vdd | an edge as fast as a kit flop's output, reshaped by the kit buffer |
+
+XSPICE gives 1 ns to all three by default, which is a tenth of a reference period and would shift every logic edge against the reference by far more than the gates do.
+
+`d_cosim` starts every output at zero and changes nothing at the operating point. The deck therefore inverts (`~`) the output bits whose start level is one, and the wrapper inverts the same bits back (`+start_levels`), so the core's operating point sees the levels that the logic holds at the start of the run.
+
+## Start states
+
+| Start | Logic | Core at the operating point | Runs |
+|---|---|---|---|
+| reset | rst_n low until the falling reference edge after `+reset_cycles` rising ones | pd high, band 16, amp 8, preset low | bypass, start-up |
+| bias | BIAS with its 100-cycle timer full, band 16, amp 8 | pd low, preset high, tank and divider kicked | power-down |
+| band | BAND with the search's start pulse, band 16, amp code given | pd low, preset high, tank and divider kicked | band search |
+| track | TRACK entered from BAND (no preset, 10 µs timer full), band and amp given | pd and preset low, filter at the lock voltage, detector flops clear | lock |
+
+The start-up run adds a 2 fF route imbalance on tankp, as the vco bench does. The bias, band and track starts are bench-side deposits into the sequencer and its output flops, made one picosecond after a reset pulse. Every reset synchroniser of `pll_ctrl` is released with them, as it would be long after reset (`doc/failures/modes-lock-first-window.md`). A cold start of the core from power-down takes about 330 ns to amp_ok at tt, or 33 reference cycles at about 20 CPU seconds each, which is more than the whole budget of a CI bench, so only the start-up run makes it.
+
+## Power-down and bypass
+
+Bench `modes` of `signoff/ventankpll.toml` makes two short runs at each corner where its rows stand.
+
+- Power-down: the logic starts in BIAS with the core at its operating point. CTRL is written with mode 3 at the first reference cycle, so the logic restarts from OFF and asserts pd about 21 ns after the write, when clk_out has toggled over 40 times. The run ends two reference cycles later. The core's tail gate line and filters keep drawing tens of microamperes for tens of microseconds after pd, so the leakage is taken from the operating point of the core held by kit buffers at the levels that the logic drove at the end of the run.
+- Bypass: the logic comes out of reset with the core powered down, and CTRL is written with mode 2 at the second reference cycle. Bypass and pd reach the core about 20 ns after the write, and clk_out is measured over the whole reference cycles that follow. Nothing in this run is faster than the reference, so its step limit is 20 ps.
+
+| Figure | Row | tt | ff_hot |
+|---|---|---|---|
+| Highest clk_out level from a cycle after pd | pd_write_clk_out, at most 0.1 V | 0.0000 V | 0.0003 V |
+| Static supply current of the core left in power-down | pd_write_leakage, at most 30 µA | 0.0175 µA | 9.95 µA |
+| clk_out frequency in bypass | bypass_write_clock, 99.9 to 100.1 MHz | 100.0000 MHz | 100.0000 MHz |
+| clk_out swing in bypass | bypass_write_swing, at least 1.5 V | 1.854 V | 1.746 V |
+| Supply current before the write |  | 9.26 mA | 8.54 mA |
+| Supply current over the run's last half cycle, 19 to 24 ns after pd |  | 73 µA | 138 µA |
+| pd at the core after the mode 3 write, bypass after the mode 2 write |  | 20.9, 20.5 ns | 20.9, 20.5 ns |
+| CPU time of the bench (both runs and the operating point) |  | 172 to 214 s | 151 to 209 s |
+
+The figures come from `signoff sim signoff/ventankpll.toml modes --corner tt --out build/sim_modes` and `--corner ff_hot`, working tree of 2026-12-24 (branched from commit 0ce42a9, like the runs below), on the extracted `vco_core` and the schematics of the other leaves. The CI run of commit 3c33e32 holds the same rows on the present tree (README, results). The CPU times span three runs at tt and two at ff_hot, made while the long runs below and other simulations shared the machine. The leakage row is held to 30 µA, three times the ff_hot figure, to leave room for the kit's leakage spread beyond its corner while standby stays near 50 µW. The rows stand at tt and at ff_hot, where the core leaks most, because the bench costs three to four CPU minutes a corner and the buffer bench already holds bypass and power-down at every corner.
+
+## Start-up
+
+The start-up and lock runs below were made on a tree branched from commit 0ce42a9: they simulate the standard NMOS pair and the earlier vmid divider (before attempt 3 of `doc/failures/vco-start-ss-cold-extracted.md`) and the logic before its count registers (`doc/failures/logic-count-path-timing.md`), and were not repeated on the present tree.
+
+`make cosim_startup CORNER=tt` makes two runs side by side, because the whole start-up from reset through the first two band steps would take over 500 reference cycles at about 20 CPU seconds each.
+
+- `startup`: from reset with the core off, through OFF, BIAS and the amplitude trim on the real amp_ok, until the logic has entered BAND.
+- `search`: the band search's first two steps from the start of BAND, counting the real cnt_clk, with the logic deposited there at the amp code given (`COSIM_AMP`, or the block measurements' landed code) and the core at the operating point of that state.
+
+The figures below come from `python3 benches/modes.py startup --corner tt` and `python3 benches/modes.py search --corner tt --amp 3`, started side by side on the working tree of 2026-12-24 (commit f81d64a has the same decks and wrapper). Every run simulates the extracted `vco_core` with a 6.25 ps step limit.
+
+| Start-up run, from reset | tt |
+|---|---|
+| rst_n released, pd falls at the core (BIAS) | 25.0 ns, 130.7 ns |
+| amp_ok rises after pd falls | 329 ns |
+| Amp codes driven in AMP, 30 cycles each, and amp_ok at each step's end | 7 high, 3 high, 1 high, 0 low (fell 21 ns after the code), 1 high (rose 40 ns after the code) |
+| Amp code chosen (AMP_RESULT) | 1 |
+| BAND entered, first band code | 2.34 µs, 16 |
+| States read from STATUS | OFF, BIAS, AMP, BAND |
+| CPU time, 290 reference cycles | 6088 s |
+
+The model bench lands on amp code 3 at tt, where the vco bench's core is biased by an ideal 100 µA. Here the core is biased by its own bias cell and amp_ok already holds at code 1.
+
+| Band search run, from the start of BAND | amp code 3 |
+|---|---|
+| Band 16: count in 128 cycles (COUNT read), frequency at 12.5 MHz a count | 254 (254), 3.175 GHz |
+| Band 24: count, frequency | 265 (not read before the run's end), 3.3125 GHz |
+| Bands driven | 16, 24, 20 |
+| CPU time, 300 reference cycles | 6576 s |
+
+The count is the low byte of the search's 12-bit window count in COUNT, and the wrapper also logs the whole count when each window closes. Band 16 counts below the target of 256, so the search keeps bit 4 and tries band 24, which counts above it, so the next code is 20. Both start-up runs took 1 h 46 min and 1 h 56 min of wall time side by side with the lock runs. A second search run at amp code 1, the code that the start-up run chose, was started on the same tree and had not finished when this was written, so its counts are not given.
+
+## Lock
+
+`make cosim_lock CORNER=tt` starts the loop in lock as the hold bench starts its transistor run. The block measurements give the band of the RTL's search, three tank runs at amp code 8 give the band's lock voltage, and the model gives the static phase error. The logic is deposited in TRACK as if entered from BAND, which is the state in which it qualifies lock after a search. Band hold (mode 1) would reach TRACK by a register write, but only after BIAS, a held amplitude step and 3 µs of preset, about 430 reference cycles before the first window. Short runs of the same deck first find the feedback edges up to the divider's first whole period and place a reference edge at each, so that the detector starts idle and wide_pulse stays low. The run then counts 160 reference cycles.
+
+The figures below come from `python3 benches/modes.py lock --corner tt --amp 8` on the working tree of 2026-12-24 (commit 4b9faad), with the extracted `vco_core` and a 6.25 ps step limit, which is what `make cosim_lock CORNER=tt` now runs. The amp code is the hold bench's, because the block measurements fit the bank at that code. At amp code 3, the model bench's landed code, the tank runs of band 20 gave 3.2321 GHz at 0.797 V against 3.2003 GHz at code 8, so the lock voltage fell to 0.362 V, under the 0.4 V end of the control window. The first lock run was made there, and it held the loop in lock without raising `lock` because of a fault in the bench's start (`doc/failures/modes-lock-first-window.md`).
+
+| Lock run | tt |
+|---|---|
+| Band, amp code, lock voltage of the law, start error (model) | 20, 8, 0.7926 V, 13.4 ps |
+| Alignment runs, first whole feedback period at | 2, 9.363 ns |
+| lock rises (STATUS reads LOCKED) | 1.3146 µs, reference cycle 131 |
+| Wide pulses over the run | 0 |
+| Phase error (feedback less reference), largest and over the last ten cycles | 22.9 ps, 22.6 to 22.9 ps |
+| vctrl at the start and the end | 0.7926 V, 0.7825 V |
+| clk_out and supply power over the last ten cycles | 1.6000 GHz, 16.85 mW |
+| CPU time, lock run and whole bench | 3865 s, 4164 s |
+
+The run printed every figure of the table except vctrl and the supply power, which `lock_figures` of commit df11451 read afterwards from the run's saved waveforms. The logic needs four 32-cycle windows with no slip and 128 cycles with wide_pulse low after its first enabled reference edge, so cycle 131 is the earliest that a loop in lock allows. The run took 1 h 19 min of wall time, started after the first lock run had shown the fault in the bench's start.
+
+## Tools
+
+`d_cosim` loads `ivlng.so` and `ivlng.vpi` from ngspice's library folder and Icarus's `libvvp.so`, all in `/usr/local/lib/ngspice/` on this machine, and the wrapper is compiled by `iverilog -g2012` into each run's folder. An Icarus built without `libvvp.so` leaves the logic silent, and the bench then stops because the log holds no line from the wrapper. Each ngspice process runs one analysis, because `d_cosim` cannot start the Verilog simulation a second time, so the leakage operating point is a deck of its own. ngspice reads a word after `=` in `sim_args` as a parameter, so every argument of the wrapper is a number.
