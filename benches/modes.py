@@ -53,7 +53,7 @@ def arguments():
 
 
 class Progress:
-    """Progress lines to the run folder's file and to stderr; stdout carries the figures alone."""
+    """Progress lines to the run folder's file and to stderr, leaving stdout to the figures."""
 
     def __init__(self, path):
         self.file = open(path, "a")
@@ -75,7 +75,7 @@ class Progress:
 
 
 def free_reference(vdd, cycles, tstop):
-    """Falls of a free 100 MHz reference; the logic's ref_clk rises half a period after each."""
+    """Falls of a free 100 MHz reference. The logic's ref_clk rises half a period after each."""
     return reference_pwl(vdd, [FIRST_FALL + k * T_REF for k in range(cycles) if FIRST_FALL + k * T_REF < tstop],
                          tstop)
 

@@ -17,14 +17,14 @@ DRIVEN = ("band4", "band3", "band2", "band1", "band0", "amp3", "amp2", "amp1", "
 CORE_INPUTS = DRIVEN[:-1]
 
 # a kit inverter's delay at the logic's inputs, and edges as fast as a kit flop's output, so that the
-# bridges add no more than the gates that they stand for; the shim's delay is the kit flop's clock to Q
+# bridges add no more than the gates that they stand for. The shim's delay is the kit flop's clock to Q.
 SENSE_DELAY = 30e-12
 DRIVE_EDGE = 50e-12
 LOGIC_DELAY = 350e-12
 
 CTRL, BAND, AMP, STATUS, BAND_RESULT, AMP_RESULT, COUNT = range(7)
 RUN, HOLD, BYPASS, POWER_DOWN = range(4)
-# the wrapper's start codes; ngspice takes a word after = in sim_args for a parameter, so they are numbers
+# the wrapper's start codes are numbers, because ngspice takes a word after = in sim_args for a parameter
 STARTS = ("reset", "bias", "track", "band")
 STATES = ("OFF", "BIAS", "AMP", "BAND", "TRACK", "LOCKED", "FAIL")
 
@@ -67,7 +67,7 @@ def start_mask(start_levels):
 
 
 def compile_logic(run_dir):
-    """The wrapper and the RTL compiled for vvp in run_dir; returns the compiled file."""
+    """The wrapper and the RTL compiled for vvp in run_dir, and the compiled file's path."""
     target = run_dir / LOGIC_NAME
     sources = [WRAPPER, *sorted((ROOT / "rtl").glob("*.sv"))]
     result = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
@@ -79,7 +79,7 @@ def compile_logic(run_dir):
 
 
 def plusargs(start="reset", band=None, amp=None, reset_cycles=None, write=None):
-    """Arguments of the wrapper; write is (cycle, address, data)."""
+    """Arguments of the wrapper, with write given as (cycle, address, data)."""
     if start not in STARTS:
         raise SimulationError(f"unknown start {start!r}")
     words = [f"+start={STARTS.index(start)}"]
@@ -102,7 +102,7 @@ def logic_lines(vdd, compiled, start_levels, arguments):
     sim_args = " ".join(f'"{word}"' for word in [str(compiled), f"+start_levels={start_mask(start_levels)}",
                                                   *arguments])
     lines = [
-        "* pll_ctrl in Icarus; d_cosim starts every output at zero, so the bits that start high are inverted",
+        "* pll_ctrl in Icarus. d_cosim starts every output at zero, so the bits that start high are inverted",
         "* here and inverted back in the wrapper",
         f"asense [{' '.join(SENSED)}] [{' '.join(f'{name}_d' for name in SENSED)}] sense",
         f".model sense adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay={SENSE_DELAY:.3e} "
@@ -123,7 +123,7 @@ def logic_lines(vdd, compiled, start_levels, arguments):
 
 def write_deck(deck, name, compiled, start_levels, arguments, ref_pwl, tstop, saves, initial=(), marks=(),
                max_step=TMAX):
-    """The whole core with the logic closing its loops; initial holds .ic lines of the bench."""
+    """The whole core with the logic closing its loops, and the bench's .ic lines in initial."""
     vdd = deck.vdd
     lines = [f"ventankpll modes {name} at {deck.corner}"]
     lines += [f".include {path}" for path in deck.includes]
@@ -259,7 +259,7 @@ def read_events(text):
         events.append(Event(float(match.group("time")) * 1e-9, int(match.group("cycle")), match.group("kind"),
                             values))
     if not started:
-        raise SimulationError("the log has no line from the logic; d_cosim did not start it")
+        raise SimulationError("the log has no line from the logic, so d_cosim did not start it")
     return events
 
 

@@ -1,9 +1,7 @@
 `timescale 1ns / 1ps
 
-// pll_ctrl for d_cosim in ngspice: one input and one output vector, the bench's
-// register traffic, and a log of what the logic does. d_cosim starts every output
-// at zero, so the deck inverts the bits whose start level is one and this wrapper
-// inverts them back (+start_levels).
+// d_cosim starts every output at zero, so the deck inverts the bits whose start level
+// is one and this wrapper inverts them back (+start_levels)
 module pll_ctrl_cosim (
     input  logic [4:0]  sensed,
     output logic [12:0] driven
