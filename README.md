@@ -156,7 +156,7 @@ The figures below are from `signoff sim signoff/ventankpll.toml flow --out build
 
 ## The delivered model
 
-An SoC team gets `pll_core` in two forms: the edge-by-edge Python model with its fitted parameters at each sign-off corner, and a SystemVerilog behavioural model for digital simulation. Both take their figures from the model bench, which fits the model to block simulations at the corner and writes the table `parameters_CORNER.json` into its run folder. `make delivered` runs that bench at all five corners (`signoff sim signoff/ventankpll.toml model --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --out build/sim_model -j 3`), copies the tables into `ventankpll/corners/` and writes `behavioural/pll_core_corners.svh` from them. `signoff/ventankpll.toml` names the tables in a `[[rebuilt]]` entry, but signoff judges that entry before its benches run, in a folder it has just emptied, so it never finds the tables that the same run's model bench writes; the item stands in `signoff/pending` as a tool row, and `.ci/run` holds every committed table byte for byte to the run's after the run (`python3 -m ventankpll.corners check build/signoff/ventankpll/spec/model`), failing CI on any difference. Every float in a table is rounded to five significant digits, the keys are sorted, and the settling figures are fitted on the rounded parameters, so a rerun writes the same file. Two runs of the command above on the working tree of 2026-12-24 gave byte-identical tables.
+An SoC team gets `pll_core` in two forms: the edge-by-edge Python model with its fitted parameters at each sign-off corner, and a SystemVerilog behavioural model for digital simulation. Both take their figures from the model bench, which fits the model to block simulations at the corner and writes the table `parameters_CORNER.json` into its run folder. `make delivered` runs that bench at all five corners (`signoff sim signoff/ventankpll.toml model --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --out build/sim_model -j 3`), copies the tables into `ventankpll/corners/` and writes `behavioural/pll_core_corners.svh` from them. `signoff/ventankpll.toml` names the tables in a `[[rebuilt]]` entry, but signoff judges that entry before its benches run, in a folder it has just emptied, so it never finds the tables that the same run's model bench writes. The item stands in `signoff/pending` as a tool row, and `.ci/run` holds every committed table byte for byte to the run's after the run (`python3 -m ventankpll.corners check build/signoff/ventankpll/spec/model`), failing CI on any difference. Every float in a table is rounded to five significant digits, the keys are sorted, and the settling figures are fitted on the rounded parameters, so a rerun writes the same file. Two runs of the command above on the working tree of 2026-12-24 gave byte-identical tables.
 
 In Python a corner is loaded by name:
 
