@@ -84,7 +84,7 @@ The model bench lands on amp code 3 at tt, where the vco bench's core is biased 
 | Bands driven | 16, 24, 20 |
 | CPU time, 300 reference cycles | 6576 s |
 
-The count is the low byte of the search's 12-bit window count in COUNT, and the wrapper also logs the whole count when each window closes. Band 16 counts below the target of 256, so the search keeps bit 4 and tries band 24, which counts above it, so the next code is 20. Both start-up runs took 1 h 46 min and 1 h 56 min of wall time side by side with the lock runs. A second search run at amp code 1, the code that the start-up run chose, was started on the same tree and had not finished when this was written, so its counts are not given.
+The count is the low byte of the search's 12-bit window count in COUNT, and the wrapper also logs the whole count when each window closes. Band 16 counts below the target of 256, so the search keeps bit 4 and tries band 24, which counts above it, so the next code is 20. Both start-up runs took 1 h 46 min and 1 h 56 min of wall time side by side with the lock runs. A second search run at amp code 1, the code that the start-up run chose (`python3 benches/modes.py search --corner tt --amp 1`, same tree), counted 255 in band 16 and 266 in band 24 and went on to band 20, in 6668 CPU seconds. At the logic's amp code band 20 runs about 32 MHz faster than at code 8, where the model bench fits the bank (3.2321 GHz at 0.797 V at code 3 against 3.2003 GHz), so its lock voltage would fall to about 0.36 V, under the 0.4 V end of the control window; this stands in `signoff/pending` as band_law_amp_code.
 
 ## Lock
 
