@@ -11,17 +11,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from ventankpll import measure
-from ventankpll.loopdeck import BAND_BITS, BAND_TOP, F_TARGET, T_REF, VCTRL_LOAD, child_cpu, reference_pwl
+from ventankpll import measure, trim
+from ventankpll.loopdeck import (BAND_BITS, BAND_TOP, F_TARGET, T_REF, VCTRL_LOAD, absolute_preamble, child_cpu,
+                                 reference_pwl)
 from ventankpll.model import Parameters
 from ventankpll.spice import ROOT, SimulationError, run_ngspice
 
 INDUCTANCE = 2e-9
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
 VARACTOR_OFFSETS = (-0.45, 0.2, 0.45)
-DEFAULT_AMP = 8
-TRIP_AMPLITUDE = 1.0
-TAIL_UNITS = 15
 DETECTOR_CYCLES = 5
 DETECTOR_FIRST_EDGE = 2e-9
 OFFSET_CYCLES = 2
@@ -45,12 +43,6 @@ DIVIDER_STOP = 22e-9
 
 class BlockError(RuntimeError):
     pass
-
-
-def absolute_preamble(deck, name, band, amp):
-    lines = deck.preamble(name, band, amp)
-    return [f".include {Path(line.split(None, 1)[1]).resolve()}" if line.startswith(".include ") else line
-            for line in lines]
 
 
 def bench_lines(deck, title):
@@ -545,18 +537,6 @@ def rtl_search(parameters, directory):
     return logic.search(path, directory)
 
 
-def amp_ok_code(amplitude, amp, trip=TRIP_AMPLITUDE):
-    """Least amp code whose amplitude reaches the trip, with the amplitude proportional to the tail
-    (15 units plus 2 a code step); 16 when no code reaches it."""
-    if amplitude <= 0:
-        raise BlockError("the tank has no amplitude")
-    per_unit = amplitude / (TAIL_UNITS + 2 * amp)
-    for code in range(16):
-        if per_unit * (TAIL_UNITS + 2 * code) >= trip:
-            return code
-    return 16
-
-
 class Tuning:
     """Tank runs at held control voltages."""
 
@@ -590,8 +570,9 @@ class Tuning:
         return list(self.measured.values())
 
 
-def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
-    """Parameters of the model at the deck's corner, and a table of what was measured."""
+def measure_blocks(deck, directory, log=None):
+    """Parameters of the model at the deck's corner, and a table of what was measured, all at the amp code on
+    which the trim lands there."""
     log = log or (lambda text: None)
     directory = Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
@@ -602,6 +583,10 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
     pump = measure_pump(deck, directory)
     vmid = pump["vmid"]
     log(f"vmid {vmid:.4f} V ({child_cpu() - before:.0f} s)")
+
+    # every tank run below is at the code of the logic's own trim
+    trimmed = trim.landed_code(deck, directory / "trim", log)
+    amp = trimmed.code
 
     # bank at vmid, and the varactor on the code nearest the target there
     tuning = Tuning(deck, directory, amp, log)
@@ -621,7 +606,7 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
     # refitted after the landing, so the model bench's start-up sees the same bands at vmid as this search.
     before = child_cpu()
     preliminary = Parameters.nominal(vdd=vdd, vmid=vmid, **law, divider_delay=tank_divider_delay(nearby, vdd),
-                                     amp_ok_code=landed_amp_code(nearby, amp))
+                                     amp_ok_code=amp)
     search = rtl_search(preliminary, directory / "search")
     band = int(search["band_code"])
     if search["cal_fail"]:
@@ -646,7 +631,6 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
         f"of {blocks['moment'] * 1e24:.3f} fC ns ({child_cpu() - before:.0f} s)")
 
     delay = tank_divider_delay(landed, vdd)
-    code = landed_amp_code(landed, amp)
 
     parameters = Parameters(
         vdd=vdd, vctrl_points=pump["vctrl_points"], up_current=pump["up_current"],
@@ -654,7 +638,7 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
         leakage=float(np.interp(at, pump["vctrl_points"], pump["idle_current"])),
         r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], vmid=vmid, **law,
         reset_overlap=blocks["reset_overlap"], detector_delay=blocks["detector_delay"], divider_delay=delay,
-        amp_ok_code=code)
+        amp_ok_code=amp)
 
     # charges that move the model's balance to the transistors' and give its pulse their first moment
     parameters.reset_charge, parameters.recovery_charge = switching_charges(parameters, at, balance,
@@ -671,7 +655,7 @@ def measure_blocks(deck, directory, log=None, amp=DEFAULT_AMP):
                  varactor_band=near, search_band=band, search_end_us=search["end_us"],
                  search_divider_delay_s=preliminary.divider_delay, search_amp_ok_code=preliminary.amp_ok_code,
                  tuning_fit_error_hz=error, landed_law_error_hz=miss, amplitude_v=landed["amplitude"],
-                 amp_ok_at_amp=landed["amp_ok"], amp=amp, amp_ok_code=code,
+                 amp_ok_at_amp=landed["amp_ok"], amp=amp, amp_ok_code=amp, trim_steps=trimmed.steps,
                  tank_points=[dict(band=number, vctrl=v, frequency=f) for number, v, f in tuning.points()])
     return parameters, table
 
@@ -680,13 +664,3 @@ def tank_divider_delay(run, vdd):
     data = run["data"]
     return divider_delay(data["time"], data["v(tankp)"] - data["v(tankn)"], data["v(d2p)"] - data["v(d2n)"],
                          data["v(clk1g6)"], data["v(fb)"], vdd / 2)
-
-
-def landed_amp_code(run, amp):
-    """amp_ok_code from a tank run at amp, held to what amp_ok itself said at that code."""
-    code = amp_ok_code(run["amplitude"], amp)
-    if run["amp_ok"] and code > amp:
-        code = amp
-    if not run["amp_ok"] and code <= amp:
-        code = amp + 1
-    return code

@@ -45,6 +45,13 @@ def reference_lines(ref_pwl):
             "rref ref_source ref_in 50"]
 
 
+def absolute_preamble(deck, name, band, amp):
+    """The deck's preamble with every include as an absolute path, for decks written in other folders."""
+    lines = deck.preamble(name, band, amp)
+    return [f".include {Path(line.split(None, 1)[1]).resolve()}" if line.startswith(".include ") else line
+            for line in lines]
+
+
 class Progress:
     """Progress lines to the run folder's file and to stderr; stdout carries the figures alone."""
 

@@ -1,0 +1,203 @@
+"""The amplitude code that pll_amp_trim lands on at a corner, found on the transistor tank and peak detector.
+
+The trim runs under preset at the sequencer's reset band, with vctrl held at vmid and the tail's gate filter
+bypassed. Each step of the binary search takes the settled amplitude of the whole tank at the trial code, and
+the peak detector's verdict on a tone of that amplitude, frequency and common mode. The detector answers a step
+in 25 to 40 ns, so judging it on the oscillating tank itself would make every step a run of about 50 ns of the
+whole tank.
+"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ventankpll import measure
+from ventankpll.loopdeck import VCTRL_LOAD, absolute_preamble, child_cpu
+from ventankpll.spice import SimulationError, run_ngspice
+
+TRIM_BAND = 16
+START_CODE = 7
+TOP_CODE = 15
+TANK_STOP = 12e-9
+AMPLITUDE_WINDOW = 2e-9
+DETECTOR_STOP = 60e-9
+# a tone close to the trip can take longer, so an undecided run is made again over the logic's whole step
+STEP_STOP = 300e-9
+DETECTOR_QUIET = 10e-9
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def binary_search(trips, start=START_CODE, top=TOP_CODE):
+    """Codes that pll_amp_trim tries for a verdict trips(code), and the code it lands on (None on a fail).
+
+    Code 15 is tried only after every lower code has failed, and a miss there fails the trim."""
+    low, high, high_tried, last_step = 0, top, False, False
+    code = start
+    tried = []
+    while True:
+        ok = bool(trips(code))
+        tried.append((code, ok))
+        if last_step:
+            return (code if ok else None), tried
+        next_low = low if ok else code + 1
+        next_high = code if ok else high
+        if next_low == next_high and (ok or high_tried):
+            return next_high, tried
+        if next_low == next_high:
+            code, last_step = next_high, True
+            continue
+        low, high, high_tried = next_low, next_high, high_tried or ok
+        code = (next_low + next_high) >> 1
+
+
+@dataclass
+class Trim:
+    """Where the trim landed, with the amplitude and verdict of every code it tried."""
+    code: int
+    corner: str
+    temperature: float = None
+    steps: list = field(default_factory=list)
+
+    def lines(self):
+        at = "" if self.temperature is None else f" at {self.temperature:g} C"
+        tried = ", ".join(f"{step['code']} ({step['amplitude']:.3f} V, {'trips' if step['trips'] else 'low'})"
+                          for step in self.steps)
+        return [f"amp trim{at}: lands on code {self.code} after {tried}"]
+
+
+def control(name, stop, saves, temperature, max_step=6.25e-12):
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+    ]
+    if temperature is not None:
+        lines.append(f"option temp={temperature:g}")
+    lines += [
+        f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
+        f"wrdata {name}.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def write_tank(deck, directory, name, code, temperature):
+    """The tank with its bias, peak detector and div2 as in the core, under preset at the trim band."""
+    lines = absolute_preamble(deck, name, TRIM_BAND, code)
+    lines += [
+        "",
+        "* preset holds vctrl at vmid through the pump's switch",
+        "evmid preset_drive 0 vmid 0 1",
+        "rpreset preset_drive vctrl 1k",
+        *VCTRL_LOAD,
+        "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
+        "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vdda vco_core",
+        "xcoil tankp tankn 0 coil",
+        "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
+        "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",
+        "xconv vdda 0 d2p d2n clk1g6 pd cml2cmos",
+        "xclk_load clk1g6 0 0 vddd vddd clk_sink sky130_fd_sc_hd__inv_2",
+        "xamp_load amp_ok 0 0 vddd vddd amp_sink sky130_fd_sc_hd__inv_1",
+        "ricp icp_ref 0 8k",
+        "ramp ib_cpamp 0 40k",
+        "cw_tankp tankp 0 6f",
+        "cw_tankn tankn 0 6f",
+        "cw_d2p d2p 0 3f",
+        "cw_d2n d2n 0 3f",
+        "cw_clk1g6 clk1g6 0 15f",
+        ".ic v(tankp)=1.0 v(tankn)=0.8",
+        *deck.divider_kick(""),
+        "",
+    ]
+    lines += control(name, TANK_STOP, ["v(tankp)", "v(tankn)", "v(vctrl)"], temperature)
+    path = Path(directory) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_detector(deck, directory, name, amplitude, frequency, common, temperature, stop):
+    """The peak detector alone, biased by the bias cell, on a tone with the tank's amplitude and common mode."""
+    lines = absolute_preamble(deck, name, TRIM_BAND, 0)
+    omega = 2 * np.pi * frequency
+    lines += [
+        "",
+        "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
+        f"btone_p tankp 0 v = {common:.5f} + {amplitude / 2:.5f} * sin({omega:.6e} * time)",
+        f"btone_n tankn 0 v = {common:.5f} - {amplitude / 2:.5f} * sin({omega:.6e} * time)",
+        "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
+        "xamp_load amp_ok 0 0 vddd vddd amp_sink sky130_fd_sc_hd__inv_1",
+        "rvco_load ib_vco 0 9k",
+        "rdiv_load ib_div 0 9k",
+        "ricp icp_ref 0 8k",
+        "ramp ib_cpamp 0 40k",
+        "",
+    ]
+    lines += control(name, stop, ["v(amp_ok)"], temperature)
+    path = Path(directory) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def tank_step(deck, directory, code, temperature, tag):
+    name = f"trim{tag}_tank_a{code}"
+    run_ngspice(write_tank(deck, directory, name, code, temperature), directory / f"{name}.log")
+    data = measure.read_wrdata(directory / f"{name}.txt")
+    t = data["time"]
+    if t[-1] < TANK_STOP * (1 - 1e-6):
+        raise TrimError(f"the trim's tank run at code {code} ends at {t[-1] * 1e9:.2f} ns")
+    window = t >= t[-1] - AMPLITUDE_WINDOW
+    difference = (data["v(tankp)"] - data["v(tankn)"])[window]
+    amplitude = float(0.5 * (difference.max() - difference.min()))
+    common = float(np.mean((data["v(tankp)"] + data["v(tankn)"])[window]) / 2)
+    frequency = measure.frequency(t[window], (data["v(tankp)"] - data["v(tankn)"])[window], 0.0)
+    return amplitude, frequency, common
+
+
+def detector_step(deck, directory, code, amplitude, frequency, common, temperature, tag):
+    for stop in (DETECTOR_STOP, STEP_STOP):
+        name = f"trim{tag}_detector_a{code}_{stop * 1e9:.0f}ns"
+        run_ngspice(write_detector(deck, directory, name, amplitude, frequency, common, temperature, stop),
+                    directory / f"{name}.log")
+        data = measure.read_wrdata(directory / f"{name}.txt")
+        t, ok = data["time"], data["v(amp_ok)"]
+        if t[-1] < stop * (1 - 1e-6):
+            raise TrimError(f"the trim's detector run at code {code} ends at {t[-1] * 1e9:.2f} ns")
+        level = deck.vdd / 2
+        quiet = ok[t >= t[-1] - DETECTOR_QUIET]
+        if not quiet.min() < level < quiet.max():
+            return bool(quiet[-1] > level)
+    raise TrimError(f"amp_ok is still moving at the end of a whole trim step at code {code}")
+
+
+def landed_code(deck, directory, log=None, temperature=None):
+    """The code on which pll_amp_trim lands at the deck's corner (or at temperature, in C)."""
+    log = log or (lambda text: None)
+    directory = Path(directory).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    tag = "" if temperature is None else f"_t{temperature:g}"
+    steps = []
+    before = child_cpu()
+
+    def trips(code):
+        amplitude, frequency, common = tank_step(deck, directory, code, temperature, tag)
+        verdict = detector_step(deck, directory, code, amplitude, frequency, common, temperature, tag)
+        steps.append(dict(code=code, amplitude=amplitude, frequency=frequency, common=common, trips=verdict))
+        return verdict
+
+    try:
+        code, _ = binary_search(trips)
+    except (measure.MeasureError, SimulationError) as failure:
+        raise TrimError(f"the amplitude trim could not run: {failure}") from failure
+    if code is None:
+        raise TrimError("no amp code trips the peak detector, so the trim ends in cal_fail")
+    trim = Trim(code=code, corner=deck.corner, temperature=temperature, steps=steps)
+    for line in trim.lines():
+        log(f"{line} ({child_cpu() - before:.0f} s)")
+    return trim
