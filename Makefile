@@ -60,9 +60,10 @@ build/setup.done: pyproject.toml Makefile
 bench: setup netlist build/layout/vco_core_merged.spice
 	signoff sim signoff/ventankpll.toml $(BLOCK) --corner $(SIGNOFF_CORNER_NAME)
 
-# plain run, because signoff sim would hold this 0.3 ns start to the 500 ps start row of the sign-off run
+# the whole loop on transistors for 40 reference cycles from a 0.3 ns phase error, in the band and at the amp
+# code where the logic lands; a plain run, because signoff sim would hold this start to the 500 ps start row
 loop: setup netlist build/layout/vco_core_merged.spice
-	$(PYTHON) benches/loop.py --corner $(SIGNOFF_CORNER_NAME) --cycles 40 --error-ps 300
+	$(PYTHON) benches/loop.py --corner $(SIGNOFF_CORNER_NAME) --start lock --transistor-cycles 40 --lock-error-ps 300
 
 model: setup netlist build/layout/vco_core_merged.spice
 	$(PYTHON) benches/model.py --corner $(SIGNOFF_CORNER_NAME)

@@ -54,7 +54,10 @@ def arguments():
                         help="start the transistor run from the settling run's end, or from the lock voltage")
     parser.add_argument("--band", type=int, default=None,
                         help="use this code in place of the band search's landing in the block measurements")
-    parser.add_argument("--amp", type=int, default=8, help="amplitude trim code")
+    parser.add_argument("--transistor-cycles", type=int, default=LOCK_CYCLES,
+                        help="reference cycles of the transistor run")
+    parser.add_argument("--lock-error-ps", type=float, default=None,
+                        help="start phase error of the transistor run in place of the settled error moved by the kick")
     parser.add_argument("--preroll-ns", type=float, default=80.0, help="preset time before the settling run starts")
     parser.add_argument("--run-dir", default=None)
     return parser.parse_args()
@@ -88,19 +91,21 @@ def main():
     deck = Deck(run_dir, behavioural, args.corner)
     vdd = deck.vdd
     half = vdd / 2
-    vmid = deck.vmid(args.amp)
-    log(f"vmid {vmid:.4f} V")
 
-    # block measurements for the model and the stand-in's divider delay, and the band of the RTL's search
+    # block measurements for the model and the stand-in's divider delay, with the amp code of the trim and the
+    # band of the RTL's search
     log("block measurements")
     parameters, table = blocks.measure_blocks(deck, run_dir / "blocks", log)
-    log(f"divider delay {parameters.divider_delay * 1e12:.0f} ps")
+    amp = int(table["amp"])
+    log(f"divider delay {parameters.divider_delay * 1e12:.0f} ps, amp code {amp}")
+    vmid = deck.vmid(amp)
+    log(f"vmid {vmid:.4f} V")
 
     # short tank runs of the band around its lock voltage
     band = table["search_band"] if args.band is None else args.band
     centre = parameters.lock_voltage(band)
     centre = vmid if centre is None else min(max(centre, LAW_SPAN), vdd - LAW_SPAN)
-    tank = Tank(deck, args.amp, log)
+    tank = Tank(deck, amp, log)
     for offset in (-LAW_SPAN, 0.0, LAW_SPAN):
         tank.frequency(band, centre + offset)
     law = settle.fit_law(band, [(v, f) for (code, v), f in tank.frequencies.items() if code == band])
@@ -203,8 +208,11 @@ def main():
         state = "lock state of the law and the model"
 
     # transistor run: the whole core from the settled state, phase moved towards zero by the kick
-    kick = -np.copysign(args.kick_ps * 1e-12, final_error)
-    lock_start = final_error + kick
+    if args.lock_error_ps is None:
+        lock_start = final_error - np.copysign(args.kick_ps * 1e-12, final_error)
+    else:
+        lock_start = args.lock_error_ps * 1e-12
+    cycles = args.transistor_cycles
     log(f"{state}: vctrl {end_vctrl:.4f} V, C1 {end_c1:.4f} V, error {final_error * 1e12:.1f} ps; "
         f"transistor run from {lock_start * 1e12:.1f} ps")
 
@@ -222,7 +230,7 @@ def main():
     tried = []
     for _ in range(PRERUNS):
         sources = clearing + [edge - inverter_delay for edge in early]
-        first_run, seconds = deck.run("lock_prerun", band=band, amp=args.amp, tstop=pre_stop,
+        first_run, seconds = deck.run("lock_prerun", band=band, amp=amp, tstop=pre_stop,
                                       ref_pwl=reference_pwl(vdd, sources, pre_stop), preset_release=release_at,
                                       vctrl_start=start_vctrl_ic, filter_start=start_c1_ic, saves=prerun_saves,
                                       clear_detector=True)
@@ -292,16 +300,16 @@ def main():
         raise SimulationError(f"the transistor run's filter did not reach the settled state in {PRERUNS} pre-runs")
 
     # the runs are the same up to the first reference edge, which meets the counted feedback edge
-    detector = [first - lock_start + k * T_REF for k in range(LOCK_CYCLES + 1)]
-    lock_stop = detector[LOCK_CYCLES - 1] + T_REF / 2 + CHARGE_WINDOW
+    detector = [first - lock_start + k * T_REF for k in range(cycles + 1)]
+    lock_stop = detector[cycles - 1] + T_REF / 2 + CHARGE_WINDOW
     sources = clearing + [edge - inverter_delay for edge in early] + [edge - inverter_delay for edge in detector]
     lock_saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", c1_node, "v(xpll.tankp)", "v(xpll.tankn)",
                   "i(vdda)", "i(vddd)", "v(clk_out)"]
-    lock, seconds = deck.run("lock", band=band, amp=args.amp, tstop=lock_stop,
+    lock, seconds = deck.run("lock", band=band, amp=amp, tstop=lock_stop,
                              ref_pwl=reference_pwl(vdd, sources, lock_stop), preset_release=release_at,
                              vctrl_start=start_vctrl_ic, filter_start=start_c1_ic, saves=lock_saves, clear_detector=True,
-                             marks=[edge - inverter_delay - EDGE / 2 for edge in detector[1:LOCK_CYCLES:2]],
-                             watch=log.cycles("transistor run", detector[0], LOCK_CYCLES, 2))
+                             marks=[edge - inverter_delay - EDGE / 2 for edge in detector[1:cycles:2]],
+                             watch=log.cycles("transistor run", detector[0], cycles, 2))
     lock_seconds = child_cpu() - lock_before
     log(f"transistor run {seconds:.0f} s")
 
@@ -312,11 +320,11 @@ def main():
     opening = detector[0] - T_REF / 2
     if early:
         opening = max(opening, (early[-1] + detector[0]) / 2)
-    window = (opening, detector[0] + (LOCK_CYCLES - 0.5) * T_REF)
+    window = (opening, detector[0] + (cycles - 0.5) * T_REF)
     lock_ref = lock_ref[(lock_ref > window[0]) & (lock_ref < window[1])]
     counted_fb = lock_fb[(lock_fb > window[0]) & (lock_fb < window[1])]
-    if lock_ref.size != LOCK_CYCLES:
-        raise SimulationError(f"the transistor run has {lock_ref.size} reference edges, not {LOCK_CYCLES}")
+    if lock_ref.size != cycles:
+        raise SimulationError(f"the transistor run has {lock_ref.size} reference edges, not {cycles}")
     lock_errors = measure.phase_errors(lock_ref, lock_fb)
     tank_rises = measure.crossings(t, lock["v(xpll.tankp)"] - lock["v(xpll.tankn)"], 0.0, "rise")
     counts = settle.cycles_between(counted_fb, tank_rises)
@@ -347,6 +355,7 @@ def main():
     # band and law, both runs
     print(f"vmid_v = {vmid:.4f}")
     print(f"band_code = {band}")
+    print(f"amp_code = {amp}")
     print(f"kvco_mhz_v = {law.kvco / 1e6:.2f}")
     print(f"lock_voltage_v = {law.v_lock:.4f}")
 
@@ -370,6 +379,8 @@ def main():
     print(f"lock_start_error_ps = {lock_start * 1e12:.2f}")
     print(f"lock_error_ps = {np.max(np.abs(lock_errors)) * 1e12:.2f}")
     print(f"lock_final_error_ps = {lock_errors[-1] * 1e12:.2f}")
+    if cycles > LAST:
+        print(f"lock_last_error_ps = {np.max(np.abs(lock_errors[-LAST:])) * 1e12:.2f}")
     print(f"ref_cycles = {lock_ref.size}")
     print(f"fb_cycles = {counted_fb.size}")
     print(f"osc_cycles_min = {counts.min()}")

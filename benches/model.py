@@ -48,8 +48,11 @@ def main():
     landed = float(outcome["landed_vctrl_v"])
     log(f"start-up locked in band {band} at {landed:.4f} V after {outcome['lock_time_us']:.2f} us")
 
-    # the blocks were measured on the search's band, so a start-up in another band makes every figure unsound
+    # the blocks were measured at the trim's code and on the search's band, so a start-up in another band makes every figure unsound
     searched = int(table["search_band"])
+    if int(outcome["amp_code"]) != int(table["amp"]):
+        raise model.ModelError(f"the start-up trimmed to amp code {outcome['amp_code']}, but the blocks were "
+                               f"measured at the trim's code {table['amp']}")
     if band != searched:
         raise model.ModelError(f"the start-up locked in band {band}, but the band search before the block "
                                f"measurements landed in band {searched}")

@@ -23,8 +23,8 @@ RESET_CYCLES = 2
 STARTUP_CYCLES = 290
 SEARCH_CYCLES = 300
 LOCK_CYCLES = 160
-# the hold bench's amp code, at which the block measurements fit the bank that the search ran on
-LOCK_AMP = 8
+# the sequencer's amp code from reset until the trim
+RESET_AMP = 8
 LAW_SPAN = 0.05
 ALIGN_RUNS = 8
 ALIGN_TOLERANCE = 20e-12
@@ -44,8 +44,7 @@ def arguments():
                              "until lock")
     parser.add_argument("--corner", default="tt", help="corner of a plain run (ignored under signoff)")
     parser.add_argument("--amp", type=int, default=None,
-                        help="amp code of the search run (default: the block measurements' landed code) or of "
-                             "the lock run (default: 8, as in the hold bench)")
+                        help="amp code of the search or lock run in place of the trim's landed code")
     parser.add_argument("--cycles", type=int, default=None,
                         help="reference cycles of the startup, search or lock run in place of the bench's own")
     parser.add_argument("--run-dir", default=None)
@@ -116,7 +115,7 @@ def power_down_run(deck, compiled, log):
     tstop = (POWER_DOWN_CYCLES + 0.5) * T_REF
     start = cosim.levels(16, 8, preset=1)
     initial = [".ic v(xpll.tankp)=1.0 v(xpll.tankn)=0.8", *deck.divider_kick("xpll."), *filter_start(deck, vdd / 2)]
-    arguments = cosim.plusargs("bias", band=16, amp=8, write=(POWER_DOWN_WRITE, cosim.CTRL, cosim.POWER_DOWN))
+    arguments = cosim.plusargs("bias", band=16, amp=RESET_AMP, write=(POWER_DOWN_WRITE, cosim.CTRL, cosim.POWER_DOWN))
     data, events, seconds = run_logic_deck(deck, "power_down", compiled, start, arguments,
                                            free_reference(vdd, POWER_DOWN_CYCLES + 1, tstop), tstop, initial)
     log(f"power-down run {seconds:.0f} s")
@@ -280,9 +279,11 @@ def search_run(deck, compiled, amp, log, cycles=SEARCH_CYCLES):
 
 
 def lock_state(deck, amp, log):
-    """Band, amp code, lock voltage and static phase error as the hold bench finds them."""
+    """Band, amp code, lock voltage and static phase error as the hold bench finds them, at the trim's own code
+    unless amp is given."""
     parameters, table = blocks.measure_blocks(deck, deck.run_dir / "blocks", log)
     band = table["search_band"]
+    amp = int(table["amp"]) if amp is None else amp
     centre = parameters.lock_voltage(band)
     centre = parameters.vmid if centre is None else min(max(centre, LAW_SPAN), deck.vdd - LAW_SPAN)
     tank = Tank(deck, amp, log)
@@ -415,10 +416,10 @@ def main():
         amp = args.amp
         if amp is None:
             _, table = blocks.measure_blocks(deck, run_dir / "blocks", log)
-            amp = table["amp_ok_code"]
+            amp = int(table["amp"])
         figures = search_run(deck, compiled, amp, log, args.cycles or SEARCH_CYCLES)
     else:
-        figures = lock_run(deck, compiled, LOCK_AMP if args.amp is None else args.amp, log, args.cycles or LOCK_CYCLES)
+        figures = lock_run(deck, compiled, args.amp, log, args.cycles or LOCK_CYCLES)
 
     for name, value in figures.items():
         if isinstance(value, float):

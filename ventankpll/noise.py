@@ -908,7 +908,7 @@ def _density(spectrum, f, name):
 F_GRID = np.geomspace(1e3, 1e9, 241)
 
 
-def measure_sources(deck, run_dir, log=None, *, band, vctrl, kvco, amp=8, f_ref=F_REF, n=DIVIDE,
+def measure_sources(deck, run_dir, log=None, *, band, vctrl, kvco, amp, f_ref=F_REF, n=DIVIDE,
                     pulse_width=0.3e-9, charge=KICK_CHARGE):
     """Runs the ISF transient and the .noise runs at the deck's corner; returns Sources.
 
@@ -983,7 +983,7 @@ def _only_plot(path):
     return plots[0]
 
 
-def linearity(deck, run_dir, band, vctrl, amp=8, f_guess=STEP_MARGIN * F_REF * DIVIDE, log=None,
+def linearity(deck, run_dir, band, vctrl, amp, f_guess=STEP_MARGIN * F_REF * DIVIDE, log=None,
               charges=(KICK_CHARGE, KICK_CHARGE / 2)):
     """Largest difference of the ISF fits at two kick sizes, as a fraction of the ISF's rms."""
     log = log or (lambda message: print(message, file=sys.stderr, flush=True))
@@ -1004,7 +1004,7 @@ def main(argv=None):
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V at the lock voltage")
-    parser.add_argument("--amp", type=int, default=8)
+    parser.add_argument("--amp", type=int, required=True, help="amp code, as the trim lands at the corner")
     parser.add_argument("--out", required=True)
     parser.add_argument("--linearity", action="store_true", help="only compare the ISF at two kick sizes")
     arguments = parser.parse_args(argv)
