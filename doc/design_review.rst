@@ -179,3 +179,48 @@ A case closed around the project's own model showed that one missing reference e
      - With a slip at a difference of two, a missing edge in the same window as a late read gives two, so the outcome of a missing edge depended on the start phase.
      - A slip is a difference of three or more, or the same non-zero sign in three windows running.
      - ``logic`` bench case ``missing_reference_edge``, whose six seeds also wait a seeded 100 to 163 periods in lock, so the missing edge falls at different places in the 32-cycle windows.
+
+Review of the operating point and the fractional mode
+-----------------------------------------------------
+
+The band search on transistors with ``pll_ctrl`` through d_cosim showed that the benches fitted the oscillator at amp code 8 while the trim lands elsewhere. The plan then gained a fractional-N mode for the ADC's second rate. Both were reviewed by reading, arithmetic and a bit-exact MASH 1-1-1 through the plan's linear loop, and each finding was fixed in the plan. DR22 to DR26 belong to the fractional mode, which is not built yet, so their tests stand on ``signoff/pending`` as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR21
+     - serious
+     - The bank, drift, core, noise, model and loop benches ran the oscillator at amp code 8, but the trim lands on the lowest code that trips the peak detector. At code 3 band 20 runs at 3.2321 GHz at 0.797 V against 3.2003 GHz at code 8, so every signed-off figure described a band and amplitude where the chip never sits.
+     - Every figure that depends on the oscillator's operating point is taken at the code on which the trim lands at that corner, and each bench finds that code itself and prints it.
+     - ``ventankpll/trim.py`` makes ``pll_amp_trim``'s binary search on transistor runs of the tank and peak detector (``tests/test_trim.py`` holds the search to the RTL's order of trials). The ``model``, ``loop`` and ``hold`` benches (through the block measurements) and the ``bank``, ``drift`` and ``core`` benches each run it and print ``amp_code``, and the model bench fails if the logic's start-up trims to another code. ``make cosim_startup CORNER=tt`` records the real logic's trim and search on transistors in ``doc/modes.md``.
+   * - DR22
+     - serious
+     - A third pole at five to six times the crossover costs 9.5 to 11.3°, and Kvco/N spreads 1.58 to 1 over the ratio range, so with the integer loop's shape the margin at the highest crossover falls to about 45 to 47° at ff_hot.
+     - The fractional filter has C1/C2 about 30 and its third pole near 4.8 MHz, and frac_phase_margin is taken at R = 15.6 and 16.4.
+     - Not built yet: model row frac_phase_margin at both ends of R at every corner (``signoff/pending``).
+   * - DR23
+     - serious
+     - At 2.5 % up/down mismatch the pump folds the modulator's ±1.97 quanta into 0.72 to 0.99 ps of noise and a tone near −46 dBc, and an offset current that cures it makes the longest up pulse about 3.0 ns, which a 3 ns ``wide_pulse`` threshold trips about once in 200 cycles.
+     - An offset current of about 15 % of the up current in fractional mode, a fractional ``wide_pulse`` threshold of about 4 ns, and the fractional rows computed on the pump bench's worst mismatch sample as well as its nominal run.
+     - Not built yet: model rows frac_jitter and frac_spur on both charge curves, and logic and model cases that hold lock over 10 000 fractional cycles (``signoff/pending``).
+   * - DR24
+     - serious
+     - CI stood near 186 CPU minutes before the fractional benches, and separate fractional runs would add 60 and more, past the 120-minute limit on a 2-core machine.
+     - Fractional figures come from runs that already exist, and the whole CI is brought under 160 CPU minutes first.
+     - CPU by bench in the README from the CI run that its results table names.
+   * - DR25
+     - moderate
+     - At R just under 16 the modulator asks for ratio 12, so ``fb_clk`` runs at 7.2 to 7.5 ns while the flow times it at 10 ns, and ``cnt_clk`` runs at 4.4 ns in the top bands against its 5 ns constraint.
+     - ``fb_clk`` constrained at 6.6 ns and ``cnt_clk`` at 4.4 ns, ``ratio`` timed against the divider's reload point, a modulator pipelined with one 16-bit addition a cycle, and a divider that counts every ratio at 2.0 GHz.
+     - Not built yet: flow slack rows with the new constraints and divider row mmd_ratios (``signoff/pending``).
+   * - DR26
+     - moderate
+     - R = 16.4 and R = 15.6 differ in all three bytes, so every byte order of a retune passes through a ratio outside the range and raises ``cal_fail`` three times over, and in integer mode a ratio write would restart a locked loop for nothing.
+     - The ratio registers and dither are staged and loaded only at a restart, and only that load is range-checked.
+     - Not built yet: a cocotb case that writes a retune byte by byte in every order, with one restart and no ``cal_fail`` (``signoff/pending``).
