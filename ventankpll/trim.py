@@ -3,8 +3,10 @@
 The trim runs under preset at the sequencer's reset band, with vctrl held at vmid and the tail's gate filter
 bypassed. Each step of the binary search takes the settled amplitude of the whole tank at the trial code, and
 the peak detector's verdict on a tone of that amplitude, frequency and common mode. The detector answers a step
-in 25 to 40 ns, so judging it on the oscillating tank itself would make every step a run of about 50 ns of the
-whole tank.
+in 6 to 50 ns and can take the logic's whole step close to the trip, so judging it on the oscillating tank itself
+would make every step a run of up to 300 ns of the whole tank. A detector run ends once amp_ok has risen and
+held. A code whose held peak has settled clearly below the detector's replica after 60 ns is judged low there,
+and any other code is run over the logic's whole step.
 """
 
 from dataclasses import dataclass, field
@@ -21,10 +23,15 @@ START_CODE = 7
 TOP_CODE = 15
 TANK_STOP = 12e-9
 AMPLITUDE_WINDOW = 2e-9
-DETECTOR_STOP = 60e-9
-# a tone close to the trip can take longer, so an undecided run is made again over the logic's whole step
+# the logic reads amp_ok after 30 reference cycles, and close to the trip the comparator takes most of them
 STEP_STOP = 300e-9
 DETECTOR_QUIET = 10e-9
+# the held peak settles against the replica within about 20 ns; a clear, settled deficit there is a low verdict
+SETTLE_STOP = 60e-9
+SETTLE_WINDOW = 20e-9
+LOW_MARGIN = 5e-3
+SETTLED_DRIFT = 0.5e-3
+DETECTOR_NODES = ("v(amp_ok)", "v(xpeak.hold)", "v(xpeak.rep)")
 
 
 class TrimError(RuntimeError):
@@ -69,7 +76,9 @@ class Trim:
         return [f"amp trim{at}: lands on code {self.code} after {tried}"]
 
 
-def control(name, stop, saves, temperature, max_step=6.25e-12):
+def control(name, stop, saves, temperature, rise=None, max_step=6.25e-12):
+    """The transient with its outputs written; with rise, the run ends DETECTOR_QUIET after amp_ok first passes
+    that level."""
     lines = [
         ".control",
         "set num_threads=1",
@@ -79,8 +88,20 @@ def control(name, stop, saves, temperature, max_step=6.25e-12):
     ]
     if temperature is not None:
         lines.append(f"option temp={temperature:g}")
+    if rise is not None:
+        lines.append(f"stop when v(amp_ok) > {rise:.4f}")
+    lines.append(f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}")
+    if rise is not None:
+        lines += [
+            "let now = time[length(time) - 1]",
+            f"if now < {stop * (1 - 1e-6):.6e}",
+            "  delete all",
+            f"  let quiet = now + {DETECTOR_QUIET:.4e}",
+            "  stop when time > $&quiet",
+            "  resume",
+            "end",
+        ]
     lines += [
-        f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
         f"wrdata {name}.txt " + " ".join(saves),
         ".endc",
         ".end",
@@ -139,7 +160,7 @@ def write_detector(deck, directory, name, amplitude, frequency, common, temperat
         "ramp ib_cpamp 0 40k",
         "",
     ]
-    lines += control(name, stop, ["v(amp_ok)"], temperature)
+    lines += control(name, stop, list(DETECTOR_NODES), temperature, rise=deck.vdd / 2)
     path = Path(directory) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -160,20 +181,36 @@ def tank_step(deck, directory, code, temperature, tag):
     return amplitude, frequency, common
 
 
+def detector_verdict(data, level, stop, code):
+    """True or False once decided, None when the run leaves it open."""
+    t, ok = data["time"], data["v(amp_ok)"]
+    rises = measure.crossings(t, ok, level, "rise")
+    if rises.size:
+        if t[-1] < rises[0] + DETECTOR_QUIET * (1 - 1e-3) and stop < STEP_STOP * (1 - 1e-6):
+            return None
+        if t[-1] < rises[0] + DETECTOR_QUIET * (1 - 1e-3) or ok[t >= rises[0] + DETECTOR_QUIET / 2].min() < level:
+            raise TrimError(f"amp_ok at code {code} does not hold after it rises at {rises[0] * 1e9:.1f} ns")
+        return True
+    if t[-1] < stop * (1 - 1e-6):
+        raise TrimError(f"the trim's detector run at code {code} ends at {t[-1] * 1e9:.2f} ns with amp_ok low")
+    if stop >= STEP_STOP * (1 - 1e-6):
+        return False
+    margin = data["v(xpeak.hold)"] - data["v(xpeak.rep)"]
+    window = margin[t >= t[-1] - SETTLE_WINDOW]
+    if window.max() < -LOW_MARGIN and np.ptp(window) < SETTLED_DRIFT:
+        return False
+    return None
+
+
 def detector_step(deck, directory, code, amplitude, frequency, common, temperature, tag):
-    for stop in (DETECTOR_STOP, STEP_STOP):
+    for stop in (SETTLE_STOP, STEP_STOP):
         name = f"trim{tag}_detector_a{code}_{stop * 1e9:.0f}ns"
         run_ngspice(write_detector(deck, directory, name, amplitude, frequency, common, temperature, stop),
                     directory / f"{name}.log")
-        data = measure.read_wrdata(directory / f"{name}.txt")
-        t, ok = data["time"], data["v(amp_ok)"]
-        if t[-1] < stop * (1 - 1e-6):
-            raise TrimError(f"the trim's detector run at code {code} ends at {t[-1] * 1e9:.2f} ns")
-        level = deck.vdd / 2
-        quiet = ok[t >= t[-1] - DETECTOR_QUIET]
-        if not quiet.min() < level < quiet.max():
-            return bool(quiet[-1] > level)
-    raise TrimError(f"amp_ok is still moving at the end of a whole trim step at code {code}")
+        verdict = detector_verdict(measure.read_wrdata(directory / f"{name}.txt"), deck.vdd / 2, stop, code)
+        if verdict is not None:
+            return verdict
+    raise TrimError(f"the detector run at code {code} left amp_ok undecided")
 
 
 def landed_code(deck, directory, log=None, temperature=None):
