@@ -39,7 +39,7 @@ First review
      - serious
      - When the reference stops in lock the logic's clock stops too, so ``lock`` stays set while the output runs off frequency.
      - A watchdog on ``fb_clk`` clears ``lock`` and sets ``lost`` after eight feedback cycles with no reference edge.
-     - ``logic`` bench cases ``reference_stops`` (``lock`` falls and ``lost`` rises within 150 ns, ``lost`` stays in STATUS, and once the reference is back run mode returns to TRACK and locks again in the same band with no search) and ``reset_without_reference`` (reset clears both with no ``ref_clk`` edge). The logic fault ``tests/faults/logic_watchdog_clock.patch`` clocks the watchdog from ``ref_clk``, and both cases catch it.
+     - ``logic`` bench cases ``reference_stops`` (``lock`` falls and ``lost`` rises within 150 ns, ``lost`` stays in STATUS, and once the reference is back run mode returns to TRACK and locks again in the same band with no search), ``reset_without_reference`` (reset clears both with no ``ref_clk`` edge) and ``stall_reaches_status_synchronised`` (STATUS takes the watchdog's ``stall`` only through its two-flop synchroniser into ``ref_clk``, ``doc/failures/logic-status-lock-unsynchronised.md``). The logic fault ``tests/faults/logic_watchdog_clock.patch`` clocks the watchdog from ``ref_clk``, and all three cases catch it.
    * - DR6
      - moderate
      - The kit's ``dfrtp`` has an active-low RESET_B, so an AND of up and dn into it holds both flops clear and the pump never acts.

@@ -33,6 +33,7 @@ module pll_ctrl (
     logic        wide_sync;
     logic        stall;
     logic        stall_sync;
+    logic        lock_status;
     logic        ref_toggle;
 
     logic [1:0]  mode;
@@ -147,7 +148,7 @@ module pll_ctrl (
         .reg_wdata  (reg_wdata),
         .reg_we     (reg_we),
         .reg_rdata  (reg_rdata),
-        .lock       (lock),
+        .lock       (lock_status),
         .lost_set   (lost_set),
         .cal_fail   (cal_fail),
         .state      (state),
@@ -252,4 +253,7 @@ module pll_ctrl (
     // the watchdog clears lock and raises lost while ref_clk is stopped
     assign lock = lock_held && !stall;
     assign lost = lost_sticky || stall;
+
+    // STATUS reads lock through stall's synchroniser, so reg_rdata takes no fb_clk bit
+    assign lock_status = lock_held && !stall_sync;
 endmodule

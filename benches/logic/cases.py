@@ -5,7 +5,7 @@ import dataclasses
 import cocotb
 import numpy as np
 from harness import (AMP, AMP_RESULT, BAND, BAND_RESULT, BYPASS, COUNT, CTRL, HOLD, POWER_DOWN, RUN, STATUS,
-                     TARGET_HZ, Harness, Parameters, band_frequencies, nearest_band, start_plant)
+                     TARGET_HZ, Harness, Parameters, band_frequencies, level, nearest_band, start_plant)
 
 SEED = 20261222
 START_PERIODS = 3000
@@ -292,6 +292,41 @@ async def reference_stops(dut):
     await harness.run(TRACK_PERIODS, until=lambda now: now["lock"])
     assert row.lock[-1] == 1, "no lock within 10 us of the reference coming back"
     assert set(row.band[mark:]) == {band} and not any(row.preset[mark:]), "the band was searched again"
+
+
+@cocotb.test()
+async def stall_reaches_status_synchronised(dut):
+    """The watchdog's stall, from fb_clk, reaches STATUS's lock bit only through its two-flop synchroniser
+    into ref_clk: with STATUS addressed, the lock pin falls while the reference is stopped, the register
+    keeps 0x51 for the first two ref_clk edges after the reference is back, and reads lock 0 from the third
+    on, with lost set by the fifth."""
+    harness = await start(dut, seed=19)
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    assert harness.record.lock[-1] == 1, "no lock before the reference stopped"
+    await harness.run(50)
+    assert (await harness.read(STATUS)) == 0x51, "STATUS before the stop"
+
+    # reg_addr stays on STATUS, and reg_rdata is taken before each period's ref_clk edge
+    harness.plant.reference_on = False
+    stopped = []
+    for _ in range(20):
+        await harness.period()
+        stopped.append(level(dut.reg_rdata))
+    row = harness.record
+    assert row.lock[-1] == 0 and row.lost[-1] == 1, "the watchdog did not fire with the reference stopped"
+    assert set(stopped) == {0x51}, f"reg_rdata moved with ref_clk stopped: {[hex(value) for value in stopped]}"
+
+    harness.plant.reference_on = True
+    reads = []
+    for _ in range(6):
+        await harness.period()
+        reads.append(level(dut.reg_rdata))
+    edges = [hex(value) for value in reads]
+    dut._log.info("STATUS on the ref_clk edges after the reference came back: %s", " ".join(edges))
+    # reads[k] holds what reg_rdata took on the (k + 1)-th ref_clk edge after the reference came back
+    assert reads[0] & 0x01 and reads[1] & 0x01, f"STATUS lock fell before the synchroniser's two flops: {edges}"
+    assert not any(value & 0x01 for value in reads[2:]), f"STATUS lock did not fall on the third edge: {edges}"
+    assert reads[4] & 0x03 == 0x02 and reads[5] & 0x03 == 0x02, f"lost not set in STATUS: {edges}"
 
 
 @cocotb.test()

@@ -27,8 +27,9 @@ set core_outputs [get_ports {band[*] amp[*] preset bypass pd lock lost cal_fail}
 set_output_delay -clock ref_clk -max 4.0 $core_outputs
 set_output_delay -clock ref_clk -min 0.0 $core_outputs
 
-# crossings: Gray counts and single bits into two-flop synchronisers. The bound keeps a
-# Gray word's bit skew under one period of the faster clock, and hold is not checked.
+# crossings: Gray counts and single bits into two-flop synchronisers (the watchdog's stall
+# into ref_clk, and ref_toggle, armed and ack into fb_clk). The bound keeps a Gray word's bit
+# skew under one period of the faster clock, and hold is not checked.
 set_max_delay -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks ref_clk] 5.0
 set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk] 5.0
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk] 5.0

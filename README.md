@@ -140,19 +140,19 @@ These runs predate the wider NMOS fingers and the 23.04 µm fixed MIM of `doc/fa
 
 The derate is read back from the constraints as the timer wrote them (`write_sdc`), not taken from the file. The violation count adds the detailed router's last DRC count, the antenna check's violating pins after routing and the markers of the KLayout DRC, and a missing or unreadable report stops the script. The first run missed setup at the slow corner by 5.02 ns in the count arithmetic of the band search, so the decoded counts and the band search's window count are now registered (`doc/failures/logic-count-path-timing.md`).
 
-The figures below are from `signoff sim signoff/ventankpll.toml flow --out build/sim_flow`, working tree of 2026-12-24. The run took 459 CPU seconds (about 5 minutes with the flow on 2 cores).
+The figures below are from `python3 flow/run.py` in the working tree of 2026-12-24, after STATUS's lock bit was taken through the watchdog's synchroniser (`doc/failures/logic-status-lock-unsynchronised.md`). The run took 459 CPU seconds (about 5 minutes with the flow on 2 cores).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Worst setup slack | 0.216 ns | 3.220 ns |
-| Worst hold slack | 0.268 ns | 0.107 ns |
+| Worst setup slack | 0.226 ns | 3.223 ns |
+| Worst hold slack | 0.270 ns | 0.099 ns |
 | Max slew and capacitance violations | 0, 0 | 0, 0 |
 
 | Figure | Value |
 |---|---|
 | Routing DRC, antenna pins, KLayout DRC markers | 0, 0, 0 |
-| Standard cells (without fill and tap cells) | 1584 |
-| Block area | 40877 µm² (202 by 202 µm) |
+| Standard cells (without fill and tap cells) | 1515 |
+| Block area | 40118 µm² (200.3 by 200.3 µm) |
 
 ## The delivered model
 
@@ -228,7 +228,7 @@ The figures below are from `signoff sim signoff/ventankpll.toml logic --corner t
 | ss_cold | 9, 4 | 2018 | 2251 | 2232 | 160 |
 | ff_hot | 26, 6 | 2018 | 2148 | 2171 | 126 |
 
-In band hold at tt both released preset at cycle 539 and locked at cycles 753 (Python) and 688. In code 24, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 501.5. The whole logic bench passed its 29 cases and took 80.7 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
+In band hold at tt both released preset at cycle 539 and locked at cycles 753 (Python) and 688. In code 24, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 501.5. The whole logic bench passed its 29 cases and took 80.7 CPU seconds. With the case `stall_reaches_status_synchronised` added, `python3 benches/logic.py` in the working tree of 2026-12-24 passed all 30 cases in 97.6 CPU seconds on a shared host, with 23 reset bits checked and none unknown. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
 
 ## Modes on transistors
 
