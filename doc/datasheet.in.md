@@ -41,7 +41,7 @@ The pins of `pll_core` are listed below.
 | `vddd` | supply | 1.8 V supply of the reference inverter, detector, div16 and output buffer |
 | `vss` | ground | common ground |
 | `ref_in` | input | 100 MHz reference at CMOS levels, into a kit inverter |
-| `clk_out` | output | 1.6 GHz clock into a 250 fF load, `ref_in` in reference bypass, low in power-down |
+| `clk_out` | output | 1.6 GHz clock into a 250 fF load, `ref_in` inverted in reference bypass, low in power-down |
 | `fb_clk` | output | 100 MHz feedback clock to `pll_ctrl` |
 | `cnt_clk` | output | 200 MHz stage of div16, counted by the band search |
 | `amp_ok` | output | high while the tank's differential peak is above the comparator's trip level |
@@ -49,7 +49,7 @@ The pins of `pll_core` are listed below.
 | `band[4:0]` | input | bank code, most significant bit first, code 0 the lowest frequency |
 | `amp[3:0]` | input | tail current trim code, most significant bit first |
 | `preset` | input | drives vctrl to vmid and bypasses the tail's gate filter |
-| `bypass` | input | sends the reference to `clk_out` |
+| `bypass` | input | sends the inverted reference to `clk_out`: the kit inverter on `ref_in` feeds both the detector and the bypass path |
 | `pd` | input | turns every analog block off |
 
 The pins of `pll_ctrl` are listed below. Its inputs from `pll_core` pass through two-flop synchronisers, and every output to `pll_core` comes straight from a flop.
@@ -94,7 +94,7 @@ A write to `CTRL` that changes the mode, or that sets restart, starts the sequen
 |---|---|---|---|
 | 0 | run | bias, amplitude trim, band search, then tracking and lock | 1.6 GHz |
 | 1 | band hold | bias and amplitude trim, then the `BAND` register's code with preset before tracking, and never a search | 1.6 GHz |
-| 2 | reference bypass | `pd` and `bypass` asserted, every analog block off, the sequencer held in OFF | `ref_in` |
+| 2 | reference bypass | `pd` and `bypass` asserted, every analog block off, the sequencer held in OFF | `ref_in` inverted |
 | 3 | power-down | `pd` asserted, the sequencer held in OFF | low |
 
 ## Start-up sequence
