@@ -109,20 +109,7 @@ The planted faults (`tests/faults/`) were each caught in that run: the reference
 | Fixed and filter MIMs | beside the pairs and tail, outside the buses, with their bottom plates forming the vss return |
 | Varactors | top of the cell, coupling MIMs under the buses, the 25-unit varactors outside them, the bias ladder on the axis |
 
-`signoff run signoff/vco_core.toml` in the CI run of commit 7f5e72b found the layout equal to its schematic, zero errors in the kit's KLayout deck, and one rule in Magic's: licon.16 on each of the 150 varactor units, which a bare varactor from the kit's generator also gives, so the item stands in `signoff/pending` as a tool row. Row core_top holds on the extracted core at all five corners (least 3.336 GHz, at ff_hot). The extraction holds 2409 fF of wiring in all. The tank nodes carry 311 and 313 fF of it: 73 fF to vss, 36 fF to vdda and 22 fF to the other node, and the rest from the MIMs' edges to the varactor gates and the bank's switch nodes. Magic writes every finger and unit as an instance of its own, which made the benches about ten times slower, so `ventankpll/merge.py` merges parallel fingers into one instance with `m` set to their count before simulation (`doc/failures/layout-extracted-device-count.md`).
-
-Two changes followed from the extraction. The fixed tank MIM was shortened from 30.08 to 23.46 µm, because the wiring put about 267 fF more on each node than the schematic's estimate and row range_high missed by 18 MHz at tt (`doc/failures/layout-range-recentre.md`).The loop filter's zero resistor went from 32 to 38 kΩ, so that the loop is centred on the oscillator gain measured on the extracted core (63 to 90 MHz/V against the plan's 80): with the old resistor the model gave 1.40 to 1.94 MHz of bandwidth and 53.6° of phase margin at ss_cold, and with the new one the figures of the extracted-core table above. The extracted core did not start at ss_cold in the vco bench from the starved operating point of its ideal 100 µA bias. A low-threshold NMOS pair mended that but broke drift_cool and the model's noise run at ff_cold, and pairs 12 % wider mended it but moved the tank's frequency more with temperature, so drift_cool failed at ss_hot and ff_hot. The NMOS pair alone 12 % wider (fingers of 2.8 µm, the fixed MIM 23.04 µm) starts it at amp code 10, and vmid 25 mV higher centres the drift margins, whose least is now 0.032 V against 0.003 V before (`doc/failures/vco-start-ss-cold-extracted.md`).
-
-The extraction moves every band end down. The table compares the bank bench on the schematic as it now stands (no wire loads, the shortened fixed MIM) with the same bench on the merged extraction, both by `signoff sim` in the working tree of 2026-12-23 (the schematic through a copy of the configuration without the layout key, with each 25-unit varactor array written as one instance of `m` = 25 to keep the run short). It gives the wiring's whole effect on the range. Band 0 is the lowest frequency.
-
-| Corner | Schematic range, GHz | Extracted range, GHz | Shift of band 0's and band 31's low end, MHz | Shift of band 0's and band 31's high end, MHz |
-|---|---|---|---|---|
-| tt | 3.083 to 3.796 | 2.909 to 3.461 | −174, −302 | −191, −335 |
-| ss_hot | 2.955 to 3.695 | 2.798 to 3.380 | −157, −289 | −172, −315 |
-| ff_cold | 3.207 to 3.886 | 3.021 to 3.539 | −186, −310 | −205, −346 |
-| ff_hot | 2.905 to 3.643 | 2.759 to 3.336 | −146, −274 | −163, −307 |
-
-These runs predate the wider NMOS fingers and the 23.04 µm fixed MIM of `doc/failures/vco-start-ss-cold-extracted.md`, which moved the range ends by 5 MHz at most (the table of the results above has them). The shift of every one of the 64 band ends lies between those of band 0 and band 31 at each of these corners. At ss_cold the schematic without wiring puts every band centre above the output range, so the bank bench's post script stops there and gives no band ends to compare. Before the fixed MIM was shortened, the extraction had put the tt range at 2.785 to 3.262 GHz.
+`signoff run signoff/vco_core.toml` finds the layout equal to its schematic and no error in the kit's KLayout deck. Magic's rules report licon.16 on each of the 150 varactor units, which a bare varactor from the kit's generator also gives, so the item stands in `signoff/pending` as a tool row. Row core_top holds on the extracted core at every corner, in the results above. Magic writes every finger and unit as an instance of its own, which made the benches about ten times slower, so `ventankpll/merge.py` merges parallel fingers into one instance with `m` set to their count before simulation (`doc/failures/layout-extracted-device-count.md`). The extraction moved every band end down and made two changes to the schematic: a shorter fixed tank MIM and a larger zero resistor in the loop filter. The figures of that step, taken on the core as it was then, are in `doc/failures/layout-range-recentre.md`.
 
 ## The logic's flow
 
@@ -242,7 +229,7 @@ On a fresh machine with the tools of this repository's CI image, two commands do
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | installs the Python package, netlists every cell, and runs the loop bench outside sign-off with a 40-cycle settling run from a 0.3 ns phase error, then ten transistor cycles from its end state |
+| `make loop CORNER=tt` | installs the Python package, netlists every cell, measures the blocks at the corner, and runs the whole `pll_core` on transistors for 40 reference cycles in the band and at the amp code where the logic lands, started at the lock voltage with a 0.3 ns phase error; it prints its progress every two cycles and reports the largest phase error over the last ten |
 | `make model CORNER=ff` | measures the blocks at the corner, fits the model, runs the control logic's start-up against it in Icarus and prints bandwidth, phase margin, the jitter estimate by source, spur and lock time |
 | `make layout` | draws the oscillator core in Magic (`layout/vco_core.tcl`), extracts it, checks it against its schematic with `signoff run signoff/vco_core.toml --only drc,lvs`, and writes the netlist that every bench simulates |
 | `make logic` | runs the cocotb cases of `pll_ctrl` around the model and the Icarus reset test, then the OpenROAD flow of `pll_ctrl` (`make flow` runs the flow alone) |
