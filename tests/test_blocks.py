@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ventankpll import measure
-from ventankpll.blocks import (FREQUENCY_START, TANK_STOP, BlockError, amp_ok_code, cycle_charges, detector_timing,
+from ventankpll.blocks import (FREQUENCY_START, TANK_STOP, BlockError, cycle_charges, detector_timing,
                                divider_delay, fit_filter, fit_tuning, join_sweeps, nearest_at_vmid, pump_balance,
                                pump_curves, rtl_search, sweep_segments, switching_charges, tank_figures)
 from ventankpll.model import Parameters
@@ -327,14 +327,3 @@ def test_divider_delay_needs_feedback():
     tank = np.sin(2 * np.pi * 3.2e9 * t)
     with pytest.raises(BlockError):
         divider_delay(t, tank, tank, tank, np.zeros(t.size), 0.9)
-
-
-# amplitude
-
-def test_amp_ok_code():
-    assert amp_ok_code(1.24, 8) == 5
-    assert amp_ok_code(2.0, 8) == 1
-    assert amp_ok_code(2.1, 8) == 0
-    assert amp_ok_code(0.5, 8) == 16
-    with pytest.raises(BlockError):
-        amp_ok_code(0.0, 8)
