@@ -1,7 +1,8 @@
 bank: band codes at the ends of the control window
 .include ../cells/coil.spice
 
-.param code=0 vc=0.4
+* acode is the amp code on which the trim lands, written in by benches/trimmed.py
+.param code=0 vc=0.4 acode=8
 
 * supplies and fixture
 vdda vdda 0 {vdd}
@@ -13,10 +14,10 @@ vband1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vband2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vband3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vband4 band4 0 {vdd*floor(code/16)}
-vamp0 amp0 0 0
-vamp1 amp1 0 0
-vamp2 amp2 0 0
-vamp3 amp3 0 {vdd}
+vamp0 amp0 0 {vdd*(acode - 2*floor(acode/2))}
+vamp1 amp1 0 {vdd*(floor(acode/2) - 2*floor(acode/4))}
+vamp2 amp2 0 {vdd*(floor(acode/4) - 2*floor(acode/8))}
+vamp3 amp3 0 {vdd*floor(acode/8)}
 
 xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd 0 vco_core
 xcoil tankp tankn 0 coil
@@ -82,6 +83,5 @@ foreach vv 0.55 0.725 0.9 1.075 1.25
   let vd = v(tankp) - v(tankn)
   wrdata kvco_{$vv}.txt vd
 end
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

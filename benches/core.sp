@@ -1,6 +1,9 @@
 core: oscillator core on its coil and loads, top band at the top of the window
 .include ../cells/coil.spice
 
+* acode is the amp code on which the trim lands, written in by benches/trimmed.py
+.param acode=8
+
 * supplies and fixture
 vdda vdda 0 {vdd}
 iib vdda ib 100u
@@ -11,10 +14,10 @@ vband1 band1 0 {vdd}
 vband2 band2 0 {vdd}
 vband3 band3 0 {vdd}
 vband4 band4 0 {vdd}
-vamp0 amp0 0 0
-vamp1 amp1 0 0
-vamp2 amp2 0 0
-vamp3 amp3 0 {vdd}
+vamp0 amp0 0 {vdd*(acode - 2*floor(acode/2))}
+vamp1 amp1 0 {vdd*(floor(acode/2) - 2*floor(acode/4))}
+vamp2 amp2 0 {vdd*(floor(acode/4) - 2*floor(acode/8))}
+vamp3 amp3 0 {vdd*floor(acode/8)}
 
 xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd 0 vco_core
 xcoil tankp tankn 0 coil
@@ -45,6 +48,5 @@ option method=trap
 tran 1p 10n 6n 6.25p
 let vd = v(tankp) - v(tankn)
 wrdata core_top.txt vd
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,7 +1,10 @@
 drift: band found at one end of the temperature range at vmid, held across it
 .include ../cells/coil.spice
 
-.param code=16 vc=0.9
+* the amp codes on which the trim lands at -40 C and at 125 C, written in by benches/trimmed.py;
+* calhot picks the one of the calibration being run
+.param code=16 vc=0.9 acode_cold=8 acode_hot=8 calhot=0
+.param acode={calhot*acode_hot + (1-calhot)*acode_cold}
 
 * supplies; the bias cell gives the oscillator its current and the preset voltage vmid
 vdda vdda 0 {vdd}
@@ -12,10 +15,10 @@ vband1 band1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vband2 band2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vband3 band3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vband4 band4 0 {vdd*floor(code/16)}
-vamp0 amp0 0 0
-vamp1 amp1 0 0
-vamp2 amp2 0 0
-vamp3 amp3 0 {vdd}
+vamp0 amp0 0 {vdd*(acode - 2*floor(acode/2))}
+vamp1 amp1 0 {vdd*(floor(acode/2) - 2*floor(acode/4))}
+vamp2 amp2 0 {vdd*(floor(acode/4) - 2*floor(acode/8))}
+vamp3 amp3 0 {vdd*floor(acode/8)}
 
 xbias vdda 0 pd ib 0 0 0 0 vmid bias
 xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib pd 0 vco_core
@@ -55,9 +58,11 @@ foreach cal -40 125
   if $cal < 0
     set other = 125
     set tag = cold
+    alterparam calhot = 0
   else
     set other = -40
     set tag = hot
+    alterparam calhot = 1
   end
 
   * preset voltage at both ends
@@ -128,6 +133,5 @@ foreach cal -40 125
     end
   end
 end
-shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -11,7 +11,8 @@ import numpy as np
 
 from ventankpll import measure
 from ventankpll.spice import (ROOT, SimulationError, cell_sources, corner_from_environment,
-                              defined_subcircuits, plain_header, run_ngspice, stdcell_library, used_stdcells)
+                              defined_subcircuits, plain_header, run_ngspice, schematic_cells, stdcell_library,
+                              used_stdcells)
 
 F_REF = 100e6
 F_TARGET = 3.2e9
@@ -67,7 +68,7 @@ class Progress:
 class Deck:
     """Writes decks of the whole core around one set of model and cell files."""
 
-    def __init__(self, run_dir, behavioural, corner_name):
+    def __init__(self, run_dir, behavioural, corner_name, schematic_fallback=(), log=None):
         self.run_dir = run_dir
         corner = corner_from_environment()
         if corner is not None:
@@ -79,6 +80,16 @@ class Deck:
             includes = [header, netlist, ROOT / "cells/coil.spice"]
             if behavioural:
                 raise SimulationError("behavioural stand-ins are for plain runs only")
+
+            # a configuration that lists fewer leaves gets the others from their schematics, where asked
+            missing = [cell for cell in schematic_fallback if cell.lower() not in defined_subcircuits(cells)]
+            if missing:
+                fallback = run_dir / "fallback_cells.spice"
+                fallback.write_text(schematic_cells(missing))
+                includes.append(fallback)
+                cells += "\n" + fallback.read_text()
+                if log:
+                    log(f"{', '.join(missing)} not in {netlist}; taken from their schematics in build/netlist/")
         else:
             text, corner = plain_header(corner_name)
             header = run_dir / "header.spice"

@@ -127,11 +127,34 @@ def cell_sources(behavioural=()):
     return "\n".join(parts)
 
 
+def schematic_cells(cells):
+    """Netlist text of the named leaves from their schematics, for runs whose own netlist lacks them."""
+    parts = []
+    for cell in cells:
+        path = ROOT / "build/netlist" / f"{cell}.spice"
+        if not path.exists():
+            raise SimulationError(f"{path.relative_to(ROOT)} is missing; run make netlist")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
-def run_ngspice(deck_path, log_path):
-    """Runs one batch ngspice job and fails on any error that ngspice reports."""
+def failed_measures(text, names):
+    """The log with the failure reports of the named measures taken out, for searches that expect them."""
+    if not names:
+        return text
+    pattern = "|".join(re.escape(name) for name in names)
+    kept = [line for line in text.splitlines()
+            if not re.match(rf"\s*Error: measure\s+({pattern})\s", line, re.I)
+            and not re.match(rf"\s*meas\s+\w+\s+({pattern})\s.*\bfailed!\s*$", line, re.I)]
+    return "\n".join(kept)
+
+
+def run_ngspice(deck_path, log_path, may_fail=()):
+    """Runs one batch ngspice job and fails on any error that ngspice reports, except the failures of the
+    measures named in may_fail."""
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         # the kit's models need hsa behaviour; signoff sets the same for its own runs
@@ -143,9 +166,10 @@ def run_ngspice(deck_path, log_path):
     text = Path(log_path).read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
+    checked = failed_measures(text, may_fail)
     for pattern in FATAL:
-        hit = re.search(pattern, text, re.M | re.I)
+        hit = re.search(pattern, checked, re.M | re.I)
         if hit:
-            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.end())]
+            line = checked[checked.rfind("\n", 0, hit.start()) + 1:checked.find("\n", hit.end())]
             raise SimulationError(f"ngspice reported '{line.strip()}'; see {log_path}")
     return text
