@@ -287,12 +287,12 @@ C {lab_pin.sym} 1460 1230 0 0 {name=l131 lab=vmid}
 C {lab_pin.sym} 1420 1200 0 0 {name=l132 lab=bp}
 C {lab_pin.sym} 1460 1170 0 0 {name=l133 lab=vdda}
 C {lab_pin.sym} 1460 1200 0 0 {name=l134 lab=vdda}
-T {vmid divider sets 0.35 V, 54 k thevenin; 25 mV over the first sizing to centre the drift margins of the warm and cool swings} 1620 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1200 0 0 {name=R5 W=0.35 L=280.5 model=res_high_po spiceprefix=X mult=1}
+T {vmid divider, 68 k thevenin: the larger share of the temperature-rising current steepens vmid to 2.7 mV/C, which the tank needs at its landed amp codes} 1620 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1200 0 0 {name=R5 W=0.35 L=598 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1170 0 0 {name=l135 lab=dtop}
 C {lab_pin.sym} 1680 1230 0 0 {name=l136 lab=vmid}
 C {lab_pin.sym} 1660 1200 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1920 1200 0 0 {name=R6 W=0.35 L=67.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 1200 0 0 {name=R6 W=0.35 L=76.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1920 1170 0 0 {name=l138 lab=vmid}
 C {lab_pin.sym} 1920 1230 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1900 1200 0 0 {name=l140 lab=vss}
