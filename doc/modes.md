@@ -84,7 +84,24 @@ The model bench lands on amp code 3 at tt, where the vco bench's core is biased 
 | Bands driven | 16, 24, 20 |
 | CPU time, 300 reference cycles | 6576 s |
 
-The count is the low byte of the search's 12-bit window count in COUNT, and the wrapper also logs the whole count when each window closes. Band 16 counts below the target of 256, so the search keeps bit 4 and tries band 24, which counts above it, so the next code is 20. Both start-up runs took 1 h 46 min and 1 h 56 min of wall time side by side with the lock runs. A second search run at amp code 1, the code that the start-up run chose (`python3 benches/modes.py search --corner tt --amp 1`, same tree), counted 255 in band 16 and 266 in band 24 and went on to band 20, in 6668 CPU seconds. At the logic's amp code band 20 runs about 32 MHz faster than at code 8, where the model bench fits the bank (3.2321 GHz at 0.797 V at code 3 against 3.2003 GHz), so its lock voltage would fall to about 0.36 V, under the 0.4 V end of the control window; this stands in `signoff/pending` as band_law_amp_code.
+The count is the low byte of the search's 12-bit window count in COUNT, and the wrapper also logs the whole count when each window closes. Band 16 counts below the target of 256, so the search keeps bit 4 and tries band 24, which counts above it, so the next code is 20. Both start-up runs took 1 h 46 min and 1 h 56 min of wall time side by side with the lock runs. A second search run at amp code 1, the code that the start-up run chose (`python3 benches/modes.py search --corner tt --amp 1`, same tree), counted 255 in band 16 and 266 in band 24 and went on to band 20, in 6668 CPU seconds. At the logic's amp code band 20 runs about 32 MHz faster than at code 8, where the model bench fits the bank (3.2321 GHz at 0.797 V at code 3 against 3.2003 GHz), so its lock voltage would have fallen to about 0.36 V, under the 0.4 V end of the control window, had the search kept band 20. It does not, because it counts the real frequency, and the runs of the next section land the model bench's own search in band 17 at 0.882 V.
+
+## Start-up at the landed code
+
+After the benches moved to the amp code that the trim lands on (`doc/failures/vco-trim-operating-point.md`), both halves of `make cosim_startup CORNER=tt` were made again, side by side, on the present core (wider NMOS fingers, the later vmid divider) and the logic with its count registers: `python3 benches/modes.py startup --corner tt` and `python3 benches/modes.py search --corner tt`, the second at the code of its own block measurements, working tree of commit 3053381 of 2026-12-24. The bias cell's vmid divider was changed after these runs, and they were not repeated on it.
+
+| Figure | Real logic on transistors | Model bench at tt |
+|---|---|---|
+| Amp codes driven in AMP | 7, 3, 1, 0, then 1 | trim trials 7, 3, 1, 0 |
+| Amp code chosen (AMP_RESULT) | 1 | 1 |
+| rst_n released, pd falls, amp_ok rises after pd | 25.0 ns, 130.7 ns, 329 ns | |
+| Band 16, count in 128 cycles | 255 | 255.0 on the fitted law at vmid |
+| Band 24, count in 128 cycles | 266 | 266.0 |
+| Bands driven | 16, 24, 20 by the run's end | 16, 24, 20, 18, 17, then the pair 16 and 17 |
+| Band landed | not reached in the run | 17 |
+| CPU time | 6466 s (290 cycles), 6762 s (300 cycles) | |
+
+The real logic chose the same amp code as the model bench's trim, in the same order of trials, and its first two band steps took the same decisions as the RTL's search against the model's tuning law. The search run stops after those two steps, because the remaining three short windows and the two 512-cycle windows would take about 1500 more reference cycles at about 22 CPU seconds each. The landing in band 17 is therefore the model bench's, on the law whose counts in bands 16 and 24 equal the transistors' to the count.
 
 ## Lock
 
