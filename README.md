@@ -221,7 +221,7 @@ In band hold at tt both released preset at cycle 539 and locked at cycles 753 (P
 
 `pll_ctrl` also runs in Icarus inside ngspice through the XSPICE `d_cosim` model and drives the whole `pll_core` on transistors (the extracted `vco_core` and the schematics of the other leaves) through kit buffers, while it reads ref_in, fb_clk, cnt_clk, amp_ok and wide_pulse from the core. `doc/modes.md` describes the connection, the start states and the runs. Bench `modes` writes CTRL with mode 3 (power-down) on a running core and with mode 2 (reference bypass) after reset, at tt and ff_hot, in three to four CPU minutes a corner. Its rows (pd_write_clk_out, pd_write_leakage, bypass_write_clock, bypass_write_swing) are in the results table above.
 
-The start-up and the lock are too long for CI and were run once each at tt. In `make cosim_startup` the logic came out of reset, lowered pd at 130.7 ns, and amp_ok rose 329 ns later. The amplitude trim on the real amp_ok tried codes 7, 3, 1 and 0 and chose code 1, where the model bench lands on 3. From the start of BAND at amp code 3 the search counted 254 in band 16 and 265 in band 24 on the real cnt_clk and went on to band 20 (6088 CPU seconds for the start-up run, 6576 for the search run). In `make cosim_lock` the loop started in lock in band 20 at amp code 8 with the logic in TRACK, and the logic raised lock at reference cycle 131 (1.315 µs), the earliest that its rules allow, with no wide pulse, 22.9 ps of largest phase error and clk_out at 1.6000 GHz, in 4164 CPU seconds. The runs were made on a tree branched from commit 0ce42a9, so they simulate the standard NMOS pair and the earlier vmid divider (before `doc/failures/vco-start-ss-cold-extracted.md`, attempt 3) and the logic before its count registers (`doc/failures/logic-count-path-timing.md`); they were not repeated on the present tree.
+The start-up and the lock are too long for CI and are recorded in `doc/modes.md`. In `make cosim_startup CORNER=tt` on the present core the logic came out of reset, lowered pd at 130.7 ns, and amp_ok rose 329 ns later. The amplitude trim on the real amp_ok tried codes 7, 3, 1 and 0 and chose code 1, as the model bench's own trim does at tt, and the band search's first two steps counted 255 in band 16 and 266 in band 24, the counts of the model's tuning law, on whose search the model bench lands in band 17 (6466 and 6762 CPU seconds). The lock run of `make cosim_lock` was made on an earlier core at amp code 8 and is kept there with that caveat.
 
 ## Use
 
