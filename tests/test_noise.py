@@ -333,12 +333,23 @@ def test_pushing_of_a_known_frequency_step():
         noise.pushing(t[t < 25e-9], v[t < 25e-9], 20e-9, 200e-6)
 
 
-def test_pushing_refuses_a_frequency_still_moving():
+def settling_step(size, tau):
     t = np.arange(0, 35e-9, 1 / (3.2e9 * 200))
-    frequency = 3.2e9 - np.where(t > 20e-9, 5e6 * (1 - np.exp(-(t - 20e-9) / 8e-9)), 0.0)
+    frequency = 3.2e9 - np.where(t > 20e-9, size * (1 - np.exp(-(t - 20e-9) / tau)), 0.0)
     phase = 2 * np.pi * np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    return t, np.sin(phase)
+
+
+def test_pushing_refuses_a_frequency_still_moving():
+    t, v = settling_step(5e6, 8e-9)
     with pytest.raises(MeasureError):
-        noise.pushing(t, np.sin(phase), 20e-9, 200e-6)
+        noise.pushing(t, v, 20e-9, 200e-6)
+
+
+def test_pushing_takes_a_small_step_still_settling_within_the_floor():
+    # 20 kHz still moving at 10 ns is 0.1 MHz/mA of pushing, under the floor of a tail in triode
+    t, v = settling_step(50e3, 8e-9)
+    assert noise.pushing(t, v, 20e-9, 200e-6) == pytest.approx(-50e3 / 200e-6, rel=0.5, abs=0)
 
 
 def test_pushing_removes_a_steady_drift():

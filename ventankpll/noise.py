@@ -51,6 +51,9 @@ PUSH_DELAY = 6e-9
 PUSH_SETTLE = 10e-9
 PUSH_WINDOW = 2.5e-9
 SETTLED_PERIOD = 2e-15
+# a tail in triode (ss_cold at amp code 0) pushes under 1 MHz/mA and settles slowly; an unsettled part
+# worth less than this much pushing moves the tail's jitter by well under 0.1 ps
+PUSH_FLOOR = 0.5e9
 
 # noise runs
 BIAS_POINTS = 16
@@ -250,7 +253,8 @@ def pushing(t, v, step_time, current, settle=PUSH_SETTLE, window=PUSH_WINDOW):
 
     # the period must have stopped moving, beyond the drift, within the window
     span = np.ptp(cycles[after])
-    if abs(2 * (curve_after - curve) * span) > 0.05 * abs(measured - expected) + SETTLED_PERIOD:
+    floor = max(SETTLED_PERIOD, PUSH_FLOOR * abs(current) * expected ** 2)
+    if abs(2 * (curve_after - curve) * span) > 0.05 * abs(measured - expected) + floor:
         raise MeasureError("the frequency has not settled after the tail-current step")
     return float((1 / measured - 1 / expected) / current)
 

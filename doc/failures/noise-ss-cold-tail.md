@@ -23,3 +23,7 @@ The balanced point is not the oscillator's state. In the vco bench at ss_cold th
 `write_tank_noise_deck` now runs the tail's `.noise` at each of the 16 held bias points of the cycle, and `cycle_group_density` averages every tail device's noise amplitude over the points before the devices are added in power, because a device's slow noise is one source throughout the cycle. The varactor gate runs stay at the mean point. The tank noise deck took 10.6 s at tt against 7.1 s before.
 
 With the cell of commit cddda86 (no gate filter) and the averaged measurement, the tail gives 0.667 ps at ss_cold, with 4599 and 804 pA/√Hz at 10 kHz and 1 MHz and a pushing of −11.96 MHz/mA (`signoff sim signoff/ventankpll.toml model --corner ss_cold -j 1`, working tree of 23 December 2026 with that cell's netlist and an unused settle port). The remaining gap to the other corners is the weaker pushing, because the tail at ss_cold still works near triode for part of the cycle.
+
+## The tail in triode at amp code 0
+
+With the benches at the trim's own code, ss_cold lands on amp code 0 and the tail sits in triode, so a 200 µA step of tail current moves the period by only about 6 fs. After the bias cell's vmid divider was steepened, the model bench at ss_cold (`make delivered`, working tree of 2026-12-24) stopped with "the frequency has not settled after the tail-current step": the period was still creeping by 4.6 fs over the window, against a limit of 2.3 fs (5 % of the step plus 2 fs). A rerun of the same deck 25 ns longer gave pushing between 2.4 and 3.6 MHz/mA for settling times of 10 to 30 ns, so the figure is small but poorly settled at this corner. The settling limit now has a floor worth 0.5 MHz/mA of pushing (9 fs at 3.2 GHz and 200 µA), because an error that small moves the tail's jitter by well under 0.1 ps at any corner, while the tail's pushing elsewhere is 22 to 31 MHz/mA.
