@@ -4,8 +4,8 @@ This file is made by `make datasheet` (`doc/datasheet.py` on `doc/datasheet.in.m
 
 | Run | Command | Commit | Verdict |
 |---|---|---|---|
-| ventankpll | `signoff run signoff/ventankpll.toml` | 3c33e32f66cc2019f98049395806fc3302971863, finished 2026-12-24T05:44Z | OPEN |
-| vco_core | `signoff run signoff/vco_core.toml` | 3c33e32f66cc2019f98049395806fc3302971863, finished 2026-12-24T04:58Z | OPEN |
+| ventankpll | `signoff run signoff/ventankpll.toml` | 35e5af727595803a46c5911b73bd8a917a0537bd, finished 2026-12-24T16:09Z | OPEN |
+| vco_core | `signoff run signoff/vco_core.toml` | 35e5af727595803a46c5911b73bd8a917a0537bd, finished 2026-12-24T15:10Z | OPEN |
 
 ## Description
 
@@ -113,7 +113,7 @@ After `rst_n` is released in run mode, the sequencer steps through the states be
 | TRACK (4) |  | loop closed, lock after 4 windows of 32 cycles with no slip and 128 cycles with wide_pulse low | 128 | 1.28 | 21.41 |
 | LOCKED (5) |  | lock asserted |  |  |  |
 
-The steps add up to 21.41 µs when the loop settles within the qualification time of TRACK. With the RTL driving the model from reset release, the model bench locks in 21.48 to 22.54 µs over the five corners (row lock_time).
+The steps add up to 21.41 µs when the loop settles within the qualification time of TRACK. With the RTL driving the model from reset release, the model bench locks in 21.48 to 23.05 µs over the five corners (row lock_time).
 
 In TRACK the loop is closed with the band held. LOCKED is left within a few cycles when `wide_pulse`, a cycle slip or the reference watchdog is seen, which clears `lock`, sets `lost` and returns to TRACK in the same band with no preset and no search. A cycle slip is a difference of three or more between the feedback and reference counts of a 32-cycle window, or the same non-zero sign in three windows running. A TRACK that does not qualify before its timeout sets `lost`. Run mode then searches again if the loop has locked since the last search and goes to FAIL if it has not, while band hold presets its band again and never searches. FAIL asserts `pd` and `cal_fail` and is also reached when amplitude is not reached at code 15, or when the search ends at band 0 or 31 with its count out of tolerance.
 
@@ -143,12 +143,12 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Tuning range, low end | range_low | 2.7603 | 2.9086 | 3.0817 | GHz | at most 3.12 | all five | extracted layout | met |
-| Tuning range, high end | range_high | 3.3344 | 3.4563 | 3.6155 | GHz | at least 3.28 | all five | extracted layout | met |
-| Overlap of adjacent bands | band_overlap | 36.0146 | 45.2991 | 50.9982 | MHz | at least 1 | all five | extracted layout | met |
-| Band overlap less half a step and 18 MHz | overlap_target | 7.1051 | 17.4173 | 23.9896 | MHz | at least 0 (project) | all five | extracted layout | met |
-| clk_out frequency in lock | lock_frequency | 1.6 | 1.6004 | 1.6004 | GHz | at least 1.599, at most 1.601 (project) | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| clk_out frequency in lock, run started in lock | lock_frequency_crossings | 1.6 |  | 1.6001 | GHz | at least 1.599, at most 1.601 (project) | ss_cold, ff_hot | schematic, extracted vco_core | met |
+| Tuning range, low end | range_low | 2.7664 | 2.9212 | 3.07 | GHz | at most 3.12 | all five | schematic, extracted vco_core | met |
+| Tuning range, high end | range_high | 3.3543 | 3.5177 | 3.687 | GHz | at least 3.28 | all five | schematic, extracted vco_core | met |
+| Overlap of adjacent bands | band_overlap | 38.5473 | 49.575 | 60.1447 | MHz | at least 1 | all five | schematic, extracted vco_core | met |
+| Band overlap less half a step and 18 MHz | overlap_target | 9.4594 | 20.8692 | 32.0195 | MHz | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| clk_out frequency in lock | lock_frequency | 1.6 | 1.6003 | 1.6003 | GHz | at least 1.599, at most 1.601 (project) | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| clk_out frequency in lock, run started in lock | lock_frequency_crossings | 1.5998 |  | 1.6 | GHz | at least 1.599, at most 1.601 (project) | ss_cold, ff_hot | schematic, extracted vco_core | met |
 | div16 ratio to fb | feedback_ratio | 16 | 16 | 16 |  | at least 16, at most 16 (project) | all five | schematic | met |
 | div16 ratio to cnt | counter_ratio | 8 | 8 | 8 |  | at least 8, at most 8 (project) | all five | schematic | met |
 | div16 at 2.0 GHz | feedback_margin | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
@@ -158,15 +158,15 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Closed-loop bandwidth | bandwidth | 1.6461 | 2.0479 | 2.2873 | MHz | at least 1.2, at most 2.8 | all five | model | met |
-| Phase margin | phase_margin | 56.26 | 59.13 | 59.13 | ° | at least 50 | all five | model | met |
-| Lock time from reset release | lock_time | 21.48 | 21.67 | 22.54 | µs | at most 25 | all five | model | met |
-| Phase error at the start of the settling run | lock_start | 598.43 | 599.42 | 600.87 | ps | at least 500 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Phase error in lock at tt, last ten transistor cycles | lock_typical | 18.31 | 18.31 | 18.31 | ps | at most 100 | tt | schematic, extracted vco_core | met |
-| Phase error in lock, last ten transistor cycles | lock | 13.99 | 18.31 | 18.31 | ps | at most 100 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Model against transistors on the start step | model_agreement | 3.33 | 3.33 | 7.19 | % | at most 20 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Window margin after warming with the band held | drift_warm | 0.0351 | 0.0932 | 0.1421 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
-| Window margin after cooling with the band held | drift_cool | 0.032 | 0.1662 | 0.2127 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| Closed-loop bandwidth | bandwidth | 2.0497 | 2.153 | 2.3398 | MHz | at least 1.2, at most 2.8 | all five | model | met |
+| Phase margin | phase_margin | 55.95 | 58.89 | 58.89 | ° | at least 50 | all five | model | met |
+| Lock time from reset release | lock_time | 21.48 | 21.48 | 23.05 | µs | at most 25 | all five | model | met |
+| Phase error at the start of the settling run | lock_start | 597.82 | 600.06 | 600.06 | ps | at least 500 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Phase error in lock at tt, last ten transistor cycles | lock_typical | 14.21 | 14.21 | 14.21 | ps | at most 100 | tt | schematic, extracted vco_core | met |
+| Phase error in lock, last ten transistor cycles | lock | 14.21 | 14.21 | 26.86 | ps | at most 100 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Model against transistors on the start step | model_agreement | 3.95 | 4.25 | 8.16 | % | at most 20 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Window margin after warming with the band held | drift_warm | 0.0566 | 0.0966 | 0.1799 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| Window margin after cooling with the band held | drift_cool | 0.055 | 0.1712 | 0.2526 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
 | vctrl recovery from vdda | rail_recovery_top | 31.4 | 39.9 | 48 | ns | at most 1000 (project) | all five | schematic | met |
 | vctrl recovery from 0 V | rail_recovery_bottom | 43.4 | 43.7 | 44.4 | ns | at most 1000 (project) | all five | schematic | met |
 
@@ -174,8 +174,8 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 50 MHz (estimate) | jitter | 0.4274 | 0.5133 | 0.6706 | ps rms | at most 1.5 | all five | model | met |
-| Reference spur | ref_spur | -103.27 | -87.21 | -76.53 | dBc | at most -45 | all five | model | met |
+| Integrated jitter, 10 kHz to 50 MHz (estimate) | jitter | 0.4114 | 0.5005 | 0.7427 | ps rms | at most 1.5 | all five | model | met |
+| Reference spur | ref_spur | -102.3 | -93.13 | -73.34 | dBc | at most -45 | all five | model | met |
 | Static phase error before trim | static_phase_error | 8.22 | 16.33 | 32.35 | ps | at most 40 | all five, 10 samples each | schematic | met |
 | Up and down pulses at every phase offset | detector_pulses | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
 
@@ -193,8 +193,8 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Power from both supplies in lock | power | 16.85 | 16.85 | 16.85 | mW | at most 36 | tt | schematic, extracted vco_core | met |
-| Bias settling after the supply ramp | bias_settling | 0.3029 | 0.327 | 0.417 | µs | at most 1 (project) | all five | schematic | met |
+| Power from both supplies in lock | power | 14.401 | 14.401 | 14.401 | mW | at most 36 | tt | schematic, extracted vco_core | met |
+| Bias settling after the supply ramp | bias_settling | 0.3029 | 0.327 | 0.4169 | µs | at most 1 (project) | all five | schematic | met |
 | Least amp code reaching 1.0 V differential peak | amplitude_reach | 2 | 3 | 10 |  | at most 15 (project) | all five | extracted layout | met |
 | amp_ok trip amplitude, differential peak | amplitude_trip | 0.9509 | 1.0036 | 1.0335 | V | at least 0.9, at most 1.1 (project) | all five | schematic | met |
 
@@ -202,8 +202,14 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
+| ratios from 12 to 20 that the multi-modulus divider divides by exactly from the 1.6 GHz clock, each counted while the ratio steps through the modulator's range (divider bench, transistors) | mmd_ratios |  |  |  |  | at least 9 |  | schematic | not measured |
+| integrated jitter 10 kHz to 50 MHz in fractional mode at R = 15.625, the modulator's noise taken through the pump's measured charge against phase offset; an estimate from the impulse sensitivity function, .noise and the modulator's sequence (model) | frac_jitter |  |  |  | ps rms | at most 1.5 |  | model | not measured |
+| largest spur, fractional or reference, in fractional mode at R = 15.625 and at R = 16 + 1/128, with the pump's measured charge against phase offset (model) | frac_spur |  |  |  | dBc | at most -45 |  | model | not measured |
+| open-loop phase margin in fractional mode in the calibrated band (model) | frac_phase_margin |  |  |  | ° | at least 50 |  | model | not measured |
+| reset release to lock in fractional mode at R = 15.625, band search included, with the logic's RTL and its modulator driving the model | frac_lock_time |  |  |  | µs | at most 25 |  | model | not measured |
+| largest detector phase error over the last twenty reference cycles of the fractional settling run at R = 15.625, less the modulator's own accumulated phase at each feedback edge (transistor detector, pump and filter) | frac_lock |  |  |  | ps | at most 100 |  | schematic, extracted vco_core | not measured |
 | highest clk_out level from one reference cycle after pd rises, after a CTRL write of mode 3 (transistors, logic through d_cosim) | pd_write_clk_out | 0 | 0 | 0.0003 | V | at most 0.1 (project) | tt, ff_hot | schematic, extracted vco_core | met |
-| static current into vdda and vddd of the core held at the levels that the logic drove after a CTRL write of mode 3 (operating point) | pd_write_leakage | 0.0175 | 0.0175 | 9.9529 | uA | at most 30 (project) | tt, ff_hot | schematic, extracted vco_core | met |
+| static current into vdda and vddd of the core held at the levels that the logic drove after a CTRL write of mode 3 (operating point) | pd_write_leakage | 0.0175 | 0.0175 | 9.9449 | uA | at most 30 (project) | tt, ff_hot | schematic, extracted vco_core | met |
 | clk_out frequency after a CTRL write of mode 2 from reset, with a 100 MHz reference (transistors, logic through d_cosim) | bypass_write_clock | 100 | 100 | 100 | MHz | at least 99.9, at most 100.1 (project) | tt, ff_hot | schematic, extracted vco_core | met |
 | clk_out swing after a CTRL write of mode 2 from reset (transistors, logic through d_cosim) | bypass_write_swing | 1.7461 | 1.8539 | 1.8539 | V | at least 1.5 (project) | tt, ff_hot | schematic, extracted vco_core | met |
 
@@ -213,20 +219,20 @@ The model bench measures the pump, filter, detector, dividers and tank at each c
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Band landed by the logic | 20 | 23 | 15 | 9 | 26 |  |
-| Amp code landed by the logic | 3 | 5 | 2 | 4 | 6 |  |
-| Lock voltage | 0.8402 | 1.1368 | 0.9076 | 0.7898 | 0.9768 | V |
-| Oscillator gain at lock | 73.63 | 71.81 | 74.19 | 66.58 | 85.67 | MHz/V |
-| Pump current | 94.01 | 75.47 | 115.38 | 100.10 | 75.24 | µA |
-| Up and down current mismatch | 0.156 | 0.870 | 0.170 | 0.505 | 0.703 | % |
+| Band landed by the logic | 17 | 22 | 11 | 6 | 25 |  |
+| Amp code landed by the logic | 1 | 4 | 0 | 0 | 5 |  |
+| Lock voltage | 0.8830 | 1.0900 | 0.7747 | 0.8359 | 1.0121 | V |
+| Oscillator gain at lock | 77.15 | 88.01 | 80.51 | 83.34 | 87.75 | MHz/V |
+| Pump current | 94.19 | 75.75 | 115.27 | 100.06 | 75.26 | µA |
+| Up and down current mismatch | 0.156 | 0.874 | 0.170 | 0.510 | 0.705 | % |
 | Filter R | 39.197 | 46.827 | 32.830 | 32.116 | 47.868 | kΩ |
 | Filter C1 | 14.253 | 16.036 | 12.571 | 12.571 | 16.036 | pF |
 | Filter C2 | 0.9526 | 1.0719 | 0.8399 | 0.8400 | 1.0717 | pF |
-| Open-loop crossover | 1.2508 | 1.1403 | 1.3331 | 1.0512 | 1.3479 | MHz |
-| Closed-loop bandwidth (−3 dB) | 2.0479 | 1.8995 | 2.1381 | 1.6461 | 2.2873 | MHz |
-| Closed-loop peaking | 1.549 | 1.355 | 1.836 | 2.206 | 1.241 | dB |
-| Phase margin | 59.13 | 58.29 | 58.91 | 57.59 | 56.26 | ° |
-| Lock time from reset release | 21.670 | 22.400 | 22.380 | 22.540 | 21.480 | µs |
+| Open-loop crossover | 1.3062 | 1.3657 | 1.4328 | 1.2802 | 1.3762 | MHz |
+| Closed-loop bandwidth (−3 dB) | 2.1530 | 2.3245 | 2.3223 | 2.0497 | 2.3398 | MHz |
+| Closed-loop peaking | 1.508 | 1.253 | 1.751 | 1.927 | 1.236 | dB |
+| Phase margin | 58.89 | 56.14 | 58.89 | 58.49 | 55.95 | ° |
+| Lock time from reset release | 21.480 | 23.050 | 21.480 | 21.480 | 21.650 | µs |
 
 ### Power and lock on transistors
 
@@ -234,9 +240,9 @@ The transistor runs of the whole `pll_core` (every block on its schematic, `vco_
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Power from both supplies (mW) | 16.850 | 14.170 | 19.899 | 14.638 | 14.855 |
-| clk_out frequency (GHz) | 1.6004 | 1.6001 | 1.6000 | 1.6001 | 1.6000 |
-| Largest phase error, last ten cycles (ps) | 18.31 | 16.74 | 13.99 | 12.09 | 18.76 |
+| Power from both supplies (mW) | 14.401 | 13.115 | 16.500 | 11.729 | 14.000 |
+| clk_out frequency (GHz) | 1.6003 | 1.6000 | 1.6003 | 1.6000 | 1.5998 |
+| Largest phase error, last ten cycles (ps) | 14.21 | 20.47 | 26.86 | 17.97 | 19.51 |
 
 ## Phase noise and jitter
 
@@ -246,18 +252,18 @@ The reference is taken as a typical crystal oscillator, with −125 dBc/Hz at 1 
 
 | Source (ps rms) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump | 0.3928 | 0.5833 | 0.2647 | 0.3504 | 0.5383 |
-| oscillator tail | 0.2804 | 0.2639 | 0.2936 | 0.1956 | 0.2805 |
-| reference | 0.1183 | 0.1122 | 0.1238 | 0.1119 | 0.1222 |
-| filter resistor | 0.1001 | 0.1262 | 0.0803 | 0.0813 | 0.1383 |
-| oscillator pairs | 0.0510 | 0.0672 | 0.0438 | 0.0399 | 0.0720 |
-| detector | 0.0375 | 0.0497 | 0.0326 | 0.0356 | 0.0470 |
-| dividers | 0.0294 | 0.0390 | 0.0255 | 0.0279 | 0.0369 |
-| oscillator coil | 0.0284 | 0.0390 | 0.0217 | 0.0261 | 0.0392 |
-| oscillator varactor bias | 0.0276 | 0.0351 | 0.0222 | 0.0228 | 0.0386 |
-| oscillator bank | 0.0073 | 0.0121 | 0.0045 | 0.0074 | 0.0093 |
-| oscillator loads | 0.0029 | 0.0030 | 0.0027 | 0.0023 | 0.0035 |
-| **total** | **0.5133** | **0.6706** | **0.4274** | **0.4302** | **0.6437** |
+| pump | 0.4074 | 0.6743 | 0.2699 | 0.3705 | 0.5462 |
+| oscillator tail | 0.2266 | 0.2219 | 0.3082 | 0.0421 | 0.2611 |
+| reference | 0.1208 | 0.1233 | 0.1280 | 0.1221 | 0.1236 |
+| filter resistor | 0.1023 | 0.1395 | 0.0838 | 0.0915 | 0.1400 |
+| oscillator pairs | 0.0574 | 0.0688 | 0.0467 | 0.0485 | 0.0753 |
+| detector | 0.0383 | 0.0547 | 0.0337 | 0.0389 | 0.0476 |
+| oscillator coil | 0.0378 | 0.0424 | 0.0305 | 0.0365 | 0.0437 |
+| dividers | 0.0301 | 0.0429 | 0.0264 | 0.0305 | 0.0373 |
+| oscillator varactor bias | 0.0291 | 0.0391 | 0.0239 | 0.0266 | 0.0394 |
+| oscillator bank | 0.0107 | 0.0139 | 0.0067 | 0.0109 | 0.0111 |
+| oscillator loads | 0.0034 | 0.0032 | 0.0032 | 0.0026 | 0.0037 |
+| **total** | **0.5005** | **0.7427** | **0.4437** | **0.4114** | **0.6437** |
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
@@ -267,10 +273,10 @@ The spur is computed by the model from the control-voltage ripple of its settled
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Spur at 100 MHz offset, model (dBc) | -87.21 | -77.39 | -83.83 | -76.53 | -103.27 |
-| Control-voltage ripple at 100 MHz, model (µV) | 118.4875 | 376.0841 | 173.4270 | 447.9486 | 16.0223 |
-| Up and down current mismatch, model bench (%) | 0.156 | 0.870 | 0.170 | 0.505 | 0.703 |
-| Spur over the last ten settling cycles, schematic pump and detector with a fitted oscillator stand-in (dBc) | -88.42 | -77.54 | -84.27 | not run | not run |
+| Spur at 100 MHz offset, model (dBc) | -93.13 | -76.74 | -73.34 | -75.09 | -102.3 |
+| Control-voltage ripple at 100 MHz, model (µV) | 57.1599 | 330.7547 | 534.7662 | 422.5702 | 17.4958 |
+| Up and down current mismatch, model bench (%) | 0.156 | 0.874 | 0.170 | 0.510 | 0.705 |
+| Spur over the last ten settling cycles, schematic pump and detector with a fitted oscillator stand-in (dBc) | -90.82 | -78.33 | -73.58 | not run | not run |
 
 ## Tuning and lock
 
@@ -292,7 +298,7 @@ The oscillator core `vco_core` is drawn by one Magic script on the kit's device 
 | Wiring capacitance extracted | 2411 fF |
 | Layout against schematic (lvs) | pass |
 | Design rules (drc) | open, see the open items |
-| Top band at vctrl = 1.4 V (core_top), min, typ, max | 3.33437, 3.45626, 3.61545 GHz (extracted layout, met) |
+| Top band at vctrl = 1.4 V (core_top), min, typ, max | 3.35425, 3.51774, 3.68704 GHz (extracted layout, met) |
 
 ![Layout of vco_core](img/vco_core_layout.png)
 
@@ -308,10 +314,10 @@ The logic's rows come from the self-checking cocotb bench that closes its loops 
 | passed cases of the cocotb bench: start-up and lock, band hold, reference bypass, power-down, failed calibration, loss of lock, registers, reset in lock | logic_cases | 29 |  | at least 8 | RTL | met |
 | output bits that are x or z after reset in Icarus | reset_unknown | 0 |  | at most 0 | RTL | met |
 | output bits that the Icarus reset test examines | reset_checked | 23 |  | at least 16 | RTL | met |
-| worst setup slack at the slow standard-cell corner with a 5 % derate, after routing | setup_slow | 0.2164 | ns | at least 0 | routed netlist | met |
-| worst hold slack at the slow standard-cell corner with a 5 % derate, after routing | hold_slow | 0.2683 | ns | at least 0 | routed netlist | met |
-| worst setup slack at the fast standard-cell corner with a 5 % derate, after routing | setup_fast | 3.2197 | ns | at least 0 | routed netlist | met |
-| worst hold slack at the fast standard-cell corner with a 5 % derate, after routing | hold_fast | 0.1068 | ns | at least 0 | routed netlist | met |
+| worst setup slack at the slow standard-cell corner with a 5 % derate, after routing | setup_slow | 0.2261 | ns | at least 0 | routed netlist | met |
+| worst hold slack at the slow standard-cell corner with a 5 % derate, after routing | hold_slow | 0.2698 | ns | at least 0 | routed netlist | met |
+| worst setup slack at the fast standard-cell corner with a 5 % derate, after routing | setup_fast | 3.2233 | ns | at least 0 | routed netlist | met |
+| worst hold slack at the fast standard-cell corner with a 5 % derate, after routing | hold_fast | 0.0993 | ns | at least 0 | routed netlist | met |
 | early and late derate that the flow's timing applied | derate | 5 | % | at least 5 | routed netlist | met |
 | routing, antenna and DRC violations left in the routed logic | route_violations | 0 |  | at most 0 | routed netlist | met |
 
@@ -321,5 +327,15 @@ Rows that the sign-off runs did not meet or did not measure are listed with thei
 
 | Row or part | Limit | Figure in the run | Reason |
 |---|---|---|---|
+| ratios from 12 to 20 that the multi-modulus divider divides by exactly from the 1.6 GHz clock, each counted while the ratio steps through the modulator's range (divider bench, transistors) (`ventankpll:spec:mmd_ratios`) | at least 9 | not measured | not built: the multi-modulus divider of the fractional mode does not exist yet, so the divider bench has no ratio sweep |
+| integrated jitter 10 kHz to 50 MHz in fractional mode at R = 15.625, the modulator's noise taken through the pump's measured charge against phase offset; an estimate from the impulse sensitivity function, .noise and the modulator's sequence (model) (`ventankpll:spec:frac_jitter`) | at most 1.5 | not measured | not built: the fractional mode (modulator, divider, pump and filter settings) does not exist yet |
+| largest spur, fractional or reference, in fractional mode at R = 15.625 and at R = 16 + 1/128, with the pump's measured charge against phase offset (model) (`ventankpll:spec:frac_spur`) | at most -45 | not measured | not built: the fractional mode does not exist yet |
+| open-loop phase margin in fractional mode in the calibrated band (model) (`ventankpll:spec:frac_phase_margin`) | at least 50 | not measured | not built: the fractional mode does not exist yet |
+| reset release to lock in fractional mode at R = 15.625, band search included, with the logic's RTL and its modulator driving the model (`ventankpll:spec:frac_lock_time`) | at most 25 | not measured | not built: the fractional mode and its modulator in the logic do not exist yet |
+| largest detector phase error over the last twenty reference cycles of the fractional settling run at R = 15.625, less the modulator's own accumulated phase at each feedback edge (transistor detector, pump and filter) (`ventankpll:spec:frac_lock`) | at most 100 | not measured | not built: the fractional mode does not exist yet, so the loop bench has no fractional settling run |
 | `ventankpll:rebuilt:run` |  | rebuilt.built: there is no file build/signoff/ventankpll/spec/model/*/parameters_*.json | tool: signoff judges [[rebuilt]] before the benches run, in a folder it has just emptied, so the tables that this run's model bench writes are never there when it looks; .ci/run holds them to the committed ones after the run (python3 -m ventankpll.corners check) |
 | `vco_core:drc:vco_core/licon.16` |  | Magic: 150 of 'All taps must be contacted (licon.16)' at (-36.925, 287.005), (-34.075, 287.005), (-31.225, 287.005) and 147 more | tool: Magic's full rules report licon.16 (every tap contacted) on each cap_var_lvt unit that the kit's own generator draws, and a bare generated varactor gives the same error; the kit's KLayout deck finds no error in the drawn core (signoff run signoff/vco_core.toml --only drc) |
+| `mmd` |  | not built | not built: the multi-modulus divider cell of the fractional mode, which replaces div16 |
+| `pll_sdm` |  | not built | not built: the MASH 1-1-1 modulator and the ratio registers of the fractional mode in the logic |
+| `sdm_differentiator_fault` |  | not built | not built: the planted modulator fault (third-stage differentiator without its delay) comes with pll_sdm |
+| `vctrl_varactor_load` |  | not built | the model and the loop bench's stand-in take C2 from the lpf cell alone (0.95 pF at tt), but the core's varactors put about 0.9 pF more on vctrl (ac admittance of the tank deck at band 17, amp code 1 and 0.882 V, 1 to 10 MHz, against the same deck without vco_core); with C2 at 1.87 pF the model's phase margin at tt falls from 58.9 to 50.0 deg, and make loop CORNER=tt, the whole core on transistors for 40 cycles from 300 ps, crossed zero at cycle 19 and reached -180 ps at cycle 40 where the model gives -30 ps (-52 ps with the larger C2); not yet repaired |
