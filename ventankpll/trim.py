@@ -6,7 +6,9 @@ the peak detector's verdict on a tone of that amplitude, frequency and common mo
 in 6 to 50 ns and can take the logic's whole step close to the trip, so judging it on the oscillating tank itself
 would make every step a run of up to 300 ns of the whole tank. A detector run ends once amp_ok has risen and
 held. A code whose held peak has settled clearly below the detector's replica after 60 ns is judged low there,
-and any other code is run over the logic's whole step.
+and any other code is run over the logic's whole step. The held peak ripples by about 1 mV at the tone, so
+settling is judged on its mean over successive windows, and a remaining drift is carried on to the end of
+the step before the deficit is read.
 """
 
 from dataclasses import dataclass, field
@@ -26,11 +28,14 @@ AMPLITUDE_WINDOW = 2e-9
 # the logic reads amp_ok after 30 reference cycles, and close to the trip the comparator takes most of them
 STEP_STOP = 300e-9
 DETECTOR_QUIET = 10e-9
-# the held peak settles against the replica within about 20 ns; a clear, settled deficit there is a low verdict
+# the held peak settles against the replica within about 50 ns; a clear, settled deficit there is a low verdict.
+# Every code that tripped in the runs of 35e5af7 led the replica by 2 mV or more as amp_ok rose, and every low
+# code stayed 7 mV or more behind it over the whole step
 SETTLE_STOP = 60e-9
-SETTLE_WINDOW = 20e-9
+SETTLE_WINDOW = 10e-9
 LOW_MARGIN = 5e-3
-SETTLED_DRIFT = 0.5e-3
+SETTLED_DRIFT = 0.2e-3
+QUIET_OUTPUT = 0.05
 DETECTOR_NODES = ("v(amp_ok)", "v(xpeak.hold)", "v(xpeak.rep)")
 
 
@@ -196,8 +201,15 @@ def detector_verdict(data, level, stop, code):
     if stop >= STEP_STOP * (1 - 1e-6):
         return False
     margin = data["v(xpeak.hold)"] - data["v(xpeak.rep)"]
-    window = margin[t >= t[-1] - SETTLE_WINDOW]
-    if window.max() < -LOW_MARGIN and np.ptp(window) < SETTLED_DRIFT:
+    last = t > t[-1] - SETTLE_WINDOW
+    before = (t > t[-1] - 2 * SETTLE_WINDOW) & ~last
+    if not before.any() or not last.any():
+        return None
+    mean = float(np.mean(margin[last]))
+    drift = mean - float(np.mean(margin[before]))
+    reached = mean + max(drift, 0.0) * (STEP_STOP - t[-1]) / SETTLE_WINDOW
+    supply = 2 * level
+    if abs(drift) < SETTLED_DRIFT and reached < -LOW_MARGIN and ok[last].max() < QUIET_OUTPUT * supply:
         return False
     return None
 
