@@ -11,7 +11,8 @@ rpd pd_source pd 50
 * tank drive through 200 ohm a side at a 0.9 V common mode
 bsource_p source_p 0 v = 0.9 + 0.5 * v(amp) * sin(2 * 3.14159265 * 3.2e9 * time)
 bsource_n source_n 0 v = 0.9 - 0.5 * v(amp) * sin(2 * 3.14159265 * 3.2e9 * time)
-rsource_p source_p inp 200
+vprobe probe_p source_p dc 0 ac 1
+rsource_p probe_p inp 200
 rsource_n source_n inn 200
 
 xpeak vdda 0 inp inn ib pd amp_ok peakdet
@@ -19,19 +20,12 @@ xpeak vdda 0 inp inn ib pd amp_ok peakdet
 * synchroniser input and route
 cload amp_ok 0 5f
 
-* quiet copy for the small-signal input capacitance
-vsmall_p small_p 0 dc 0.9 ac 1
-vsmall_n small_n 0 dc 0.9
-vsmall_supply small_vdda 0 {vdd}
-ismall small_vdda small_ib 10u
-xsmall small_vdda 0 small_p small_n small_ib 0 small_ok peakdet
-csmall small_ok 0 5f
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+save v(amp) v(amp_ok) v(xpeak.hold) v(xpeak.rep) i(vsup) i(vprobe)
 
 tran 1p 1.5u 0 6.25p
 meas tran supply avg i(vsup) from=800n to=850n
@@ -49,8 +43,11 @@ let hold = v(xpeak.hold)
 let rep = v(xpeak.rep)
 wrdata peak_wave.txt amplitude ok hold rep
 
+* input capacitance at the ramp's starting bias, with both inputs driven straight from their sources
+alter rsource_p = 1m
+alter rsource_n = 1m
 ac lin 1 3.2e9 3.2e9
-let input_ff = -imag(i(vsmall_p)) / (2 * 3.14159265 * 3.2e9) * 1e15
+let input_ff = -imag(i(vprobe)) / (2 * 3.14159265 * 3.2e9) * 1e15
 echo "input_ff = $&input_ff"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
