@@ -53,9 +53,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+save v(vctrl_t) v(vctrl_b)
 
-* 20 reference cycles, and the post script fails the run unless vctrl spent the last five back inside the window
-tran 50p 200n 0 50p
+* 15 reference cycles, and the post script fails the run unless vctrl spent the last five back inside the window
+tran 50p 150n 0 100p
 wrdata cp_rail.txt v(vctrl_t) v(vctrl_b)
 shell sh $ROOT/benches/cpu_time.sh
 .endc

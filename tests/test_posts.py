@@ -290,8 +290,8 @@ def test_buf_main_missing_file(buf, tmp_path):
 
 # cp_rail: recovery from the rails
 
-def cp_rail_folder(folder, top_end=120e-9):
-    t = np.arange(0.0, 200e-9 + 1e-12, 0.5e-9)
+def cp_rail_folder(folder, top_end=120e-9, stop=150e-9):
+    t = np.arange(0.0, stop + 1e-12, 0.5e-9)
     write_wrdata(folder / "cp_rail.txt", {
         "time": t,
         "v(vctrl_t)": np.interp(t, [0, 20e-9, top_end], [1.8, 1.8, 1.0]),
@@ -314,8 +314,8 @@ def test_cp_rail_script(cp_rail, tmp_path, capsys):
 
 
 def test_cp_rail_ends_too_soon(cp_rail, tmp_path, capsys):
-    # vctrl_t crosses 1.4 V at 170 ns, 30 ns before the run ends
-    cp_rail_folder(tmp_path, top_end=320e-9)
+    # vctrl_t crosses 1.4 V at 120 ns, 30 ns before the run ends
+    cp_rail_folder(tmp_path, top_end=220e-9)
     with pytest.raises(cp_rail.NotRecovered):
         cp_rail.main(tmp_path)
     assert "recover_from" not in capsys.readouterr().out
@@ -352,9 +352,11 @@ def test_recovery_back_on_the_rail_fails(cp_rail):
         cp_rail.recovery(t, np.full(t.size, 1.8), 1.4, "fall", lambda v: v < 1.4)
 
 
-def test_recovery_hold(cp_rail):
-    t = np.arange(0.0, 200e-9 + 1e-12, 1e-9)
-    for crossing, recovered in [(149e-9, True), (151e-9, False)]:
+@pytest.mark.parametrize("stop", [150e-9, 200e-9])
+def test_recovery_hold(cp_rail, stop):
+    # the deck runs 150 ns, so a crossing more than 100 ns in fails
+    t = np.arange(0.0, stop + 1e-12, 1e-9)
+    for crossing, recovered in [(stop - 51e-9, True), (stop - 49e-9, False)]:
         top = np.interp(t, [0, crossing - 10e-9, crossing + 10e-9], [1.8, 1.8, 1.0])
         if recovered:
             assert cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4) == pytest.approx(crossing * 1e9)
