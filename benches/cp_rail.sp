@@ -52,7 +52,7 @@ cw_vctrl_b vctrl_b vss 15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
+option method=trap klu
 save v(vctrl_t) v(vctrl_b)
 
 * 15 reference cycles, and the post script fails the run unless vctrl spent the last five back inside the window
