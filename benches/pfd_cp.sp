@@ -68,6 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+save i(vfix) up dn ref fb wide_pulse xpfd.any_b xpfd.wide_d
 
 * no filter, because an ideal source holds vctrl
 let volts = vector(3)
@@ -80,6 +81,10 @@ if sampled = 0
   echo "wide" > pfd_cp_kind.txt
 else
   echo "plain" > pfd_cp_kind.txt
+
+  * KLU for the samples alone, because in the nominal gain cycles at ss_cold it shifted one time step
+  * and moved the gain by 0.9 %
+  option klu
 end
 
 let iv = 0
