@@ -76,7 +76,8 @@ def main():
 
     # jitter estimate from the oscillator's ISF and the in-band sources
     sources = noise.measure_sources(deck, run_dir / "noise", log, band=band, vctrl=landed, kvco=kvco,
-                                    amp=table["amp"], pulse_width=parameters.reset_overlap)
+                                    amp=table["amp"], vctrl_load=table["vctrl_load_f"],
+                                    pulse_width=parameters.reset_overlap)
     result = noise.jitter(sources, linear.open_loop)
     result.save(run_dir / "phase_noise.txt")
     for line in result.lines():
@@ -94,6 +95,8 @@ def main():
     print(f"r_kohm = {parameters.r / 1e3:.3f}")
     print(f"c1_pf = {parameters.c1 * 1e12:.3f}")
     print(f"c2_pf = {parameters.c2 * 1e12:.4f}")
+    print(f"lpf_c2_pf = {table['c2_f'] * 1e12:.4f}")
+    print(f"vctrl_load_pf = {table['vctrl_load_f'] * 1e12:.4f}")
     print(f"tuning_fit_error_mhz = {table['tuning_fit_error_hz'] / 1e6:.3f}")
     print(f"crossover_mhz = {linear.crossover / 1e6:.4f}")
     print(f"bandwidth_mhz = {linear.bandwidth / 1e6:.4f}")

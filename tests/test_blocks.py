@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from ventankpll import measure
+from ventankpll import blocks, measure
 from ventankpll.blocks import (FREQUENCY_START, TANK_STOP, BlockError, cycle_charges, detector_timing,
                                divider_delay, fit_filter, fit_tuning, join_sweeps, nearest_at_vmid, pump_balance,
                                pump_curves, rtl_search, sweep_segments, switching_charges, tank_figures)
@@ -327,3 +327,16 @@ def test_divider_delay_needs_feedback():
     tank = np.sin(2 * np.pi * 3.2e9 * t)
     with pytest.raises(BlockError):
         divider_delay(t, tank, tank, tank, np.zeros(t.size), 0.9)
+
+
+def test_load_capacitance_behind_the_fixture_resistor():
+    frequency = np.logspace(6, 7, 6)
+    node = 1 / (1 + 2j * np.pi * frequency * blocks.TUNE_RESISTANCE * 0.8e-12)
+    assert blocks.load_capacitance(frequency, node) == pytest.approx(0.8e-12, rel=1e-9)
+
+
+def test_inductive_load_on_vctrl_is_refused():
+    frequency = np.logspace(6, 7, 6)
+    node = 1 / (1 + 1 / (2j * np.pi * frequency * 1e-3) * blocks.TUNE_RESISTANCE)
+    with pytest.raises(blocks.BlockError):
+        blocks.load_capacitance(frequency, node)

@@ -418,9 +418,9 @@ def test_kicks_step_evenly_through_the_cycle():
 
 def test_measure_sources_refuses_a_bad_gain_or_pulse(tmp_path):
     with pytest.raises(MeasureError):
-        noise.measure_sources(None, tmp_path, band=19, vctrl=0.9, kvco=0.0, amp=1)
+        noise.measure_sources(None, tmp_path, band=19, vctrl=0.9, kvco=0.0, amp=1, vctrl_load=0.9e-12)
     with pytest.raises(MeasureError):
-        noise.measure_sources(None, tmp_path, band=19, vctrl=0.9, kvco=80e6, amp=1, pulse_width=20e-9)
+        noise.measure_sources(None, tmp_path, band=19, vctrl=0.9, kvco=80e6, amp=1, vctrl_load=0.9e-12, pulse_width=20e-9)
 
 
 CORE = """.subckt vco_core vdda vss outp outn

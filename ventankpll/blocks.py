@@ -39,6 +39,9 @@ TANK_STOP = 16e-9
 FREQUENCY_START = 10e-9
 AMPLITUDE_WINDOW = 6e-9
 DIVIDER_STOP = 22e-9
+# the loop's crossover lies near 2 MHz and its third pole near 10 MHz
+LOAD_BAND = (1e6, 10e6)
+TUNE_RESISTANCE = 1e3
 
 
 class BlockError(RuntimeError):
@@ -381,7 +384,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
     lines += [
         "",
         f"vtune tune 0 {vctrl:.5f}",
-        "rtune tune vctrl 1k",
+        f"rtune tune vctrl {TUNE_RESISTANCE:g}",
         *VCTRL_LOAD,
         "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
         "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd 0 vco_core",
@@ -423,6 +426,54 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
     path = directory / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_load_deck(deck, directory, band, amp, vctrl):
+    """The tank deck at its operating point with the lpf cell taken off vctrl, driven for AC through the fixture's
+    1 kOhm, so that the admittance at vctrl is the core's own."""
+    path = write_tank_deck(deck, directory, "vctrl_load", band, amp, vctrl, ["v(vctrl)"])
+    body = path.read_text().split(".control")[0].splitlines()
+    source = f"vtune tune 0 {vctrl:.5f}"
+    if source not in body:
+        raise BlockError("the tank deck has no tuning source to drive for AC")
+    body = [f"vtune tune 0 dc {vctrl:.5f} ac 1" if line == source else line for line in body
+            if line not in VCTRL_LOAD and not line.startswith(".ic")]
+    body += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac dec 5 {LOAD_BAND[0]:.3e} {LOAD_BAND[1]:.3e}",
+        "let vr = real(v(vctrl))",
+        "let vi = imag(v(vctrl))",
+        "wrdata vctrl_load.txt vr vi",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(body) + "\n")
+    return path
+
+
+def load_capacitance(frequency, vctrl):
+    """Mean capacitance of the node behind the 1 kOhm fixture resistor, from its complex voltage."""
+    frequency = measure._vector(frequency, "frequency", minimum=2)
+    vctrl = np.asarray(vctrl, dtype=complex)
+    admittance = (1 - vctrl) / (TUNE_RESISTANCE * vctrl)
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if not np.all(capacitance > 0):
+        raise BlockError("the core's load on vctrl is not capacitive over the loop's band")
+    return float(np.mean(capacitance))
+
+
+def measure_vctrl_load(deck, directory, band, amp, vctrl):
+    """The varactors' capacitance on vctrl at the operating point of the landed band, which adds to the lpf
+    cell's C2."""
+    path = write_load_deck(deck, directory, band, amp, vctrl)
+    run_ngspice(path, directory / "vctrl_load.log")
+    data = np.loadtxt(directory / "vctrl_load.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 2:
+        raise BlockError("the vctrl load run wrote no usable table")
+    return load_capacitance(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
 def tank_figures(data, vdd):
@@ -632,11 +683,17 @@ def measure_blocks(deck, directory, log=None):
 
     delay = tank_divider_delay(landed, vdd)
 
+    # the varactors sit on vctrl beside the lpf cell's C2
+    before = child_cpu()
+    vctrl_load = measure_vctrl_load(deck, directory, band, amp, at)
+    log(f"vctrl load of the core in band {band} at {at:.4f} V: {vctrl_load * 1e12:.3f} pF, C2 with it "
+        f"{(blocks['c2'] + vctrl_load) * 1e12:.3f} pF ({child_cpu() - before:.0f} s)")
+
     parameters = Parameters(
         vdd=vdd, vctrl_points=pump["vctrl_points"], up_current=pump["up_current"],
         down_current=pump["down_current"], both_current=pump["both_current"],
         leakage=float(np.interp(at, pump["vctrl_points"], pump["idle_current"])),
-        r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], vmid=vmid, **law,
+        r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"] + vctrl_load, vmid=vmid, **law,
         reset_overlap=blocks["reset_overlap"], detector_delay=blocks["detector_delay"], divider_delay=delay,
         amp_ok_code=amp)
 
@@ -647,6 +704,7 @@ def measure_blocks(deck, directory, log=None):
         f"{parameters.recovery_charge * 1e15:.3f} fC")
 
     table = dict(corner=deck.corner, vmid_v=vmid, r_ohm=blocks["r"], c1_f=blocks["c1"], c2_f=blocks["c2"],
+                 vctrl_load_f=vctrl_load,
                  filter_fit_error=blocks["filter_error"], detector_delay_s=blocks["detector_delay"],
                  reset_overlap_s=blocks["reset_overlap"], divider_delay_s=delay, leakage_a=parameters.leakage,
                  detector_vctrl_v=at, zero_charge_c=blocks["zero_charge"], charge_slope_a=blocks["charge_slope"],

@@ -3,7 +3,7 @@
 ngspice has no periodic noise analysis and its devices are silent in transient, so every
 figure here is an estimate from simulated sensitivities and device noise:
 
-    sources = measure_sources(deck, run_dir, log, band=19, vctrl=0.89, kvco=83e6)
+    sources = measure_sources(deck, run_dir, log, band=17, vctrl=0.88, kvco=75e6, amp=1, vctrl_load=0.9e-12)
     result = jitter(sources, open_loop)          # open_loop(f) gives G(j 2 pi f), vectorised
     result.total_ps, result.by_source            # rms jitter from 10 kHz to 50 MHz
     result.save(run_dir / "phase_noise.txt")     # f_hz, total, then L(f) by source in dBc/Hz
@@ -665,8 +665,9 @@ PUMP_LEVELS = {"idle": {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0},
                "on": {"up": 1, "upb": 0, "dn": 1, "dnb": 0, "preset": 0}}
 
 
-def write_pump_noise_deck(deck, run_dir, name, vlock):
-    """Output noise of the pump and filter at the lock voltage, idle and with both currents on.
+def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
+    """Output noise of the pump and filter at the lock voltage, idle and with both currents on, with the core's
+    varactors on vctrl as the capacitance vctrl_load.
 
     The lock voltage is held at dc through 10 kH, which is open from the lowest offset up
     (0.2 % of C1's impedance at 10 kHz), so the noise sees the pump and filter alone.
@@ -688,6 +689,7 @@ def write_pump_noise_deck(deck, run_dir, name, vlock):
         "rib_div ib_div 0 8k",
         "rib_cmp ib_cmp 0 8k",
         "cw_vctrl vctrl 0 15f",
+        f"cvaractors vctrl 0 {vctrl_load:.4e}",
         "cw_vmid vmid 0 20f",
         "cw_icp_ref icp_ref 0 20f",
         "cw_ib_cpamp ib_cpamp 0 20f",
@@ -912,12 +914,12 @@ def _density(spectrum, f, name):
 F_GRID = np.geomspace(1e3, 1e9, 241)
 
 
-def measure_sources(deck, run_dir, log=None, *, band, vctrl, kvco, amp, f_ref=F_REF, n=DIVIDE,
+def measure_sources(deck, run_dir, log=None, *, band, vctrl, kvco, amp, vctrl_load, f_ref=F_REF, n=DIVIDE,
                     pulse_width=0.3e-9, charge=KICK_CHARGE):
     """Runs the ISF transient and the .noise runs at the deck's corner; returns Sources.
 
-    band, amp and vctrl set the tank at lock, kvco (Hz/V) is the measured gain there, and
-    pulse_width is the pump's reset pulse in lock.
+    band, amp and vctrl set the tank at lock, kvco (Hz/V) is the measured gain there, vctrl_load (F) is the
+    core's capacitance on vctrl there, and pulse_width is the pump's reset pulse in lock.
     """
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -932,7 +934,7 @@ def measure_sources(deck, run_dir, log=None, *, band, vctrl, kvco, amp, f_ref=F_
     log(f"noise: ISF rms {isf.rms:.4g} rad/C, dc {isf.dc:.4g} rad/C, fit residual {isf.residual_ps:.2g} ps")
     _, points = bias_points(data, isf, kicks[0])
     run_deck(write_tank_noise_deck(deck, run_dir, "tank_noise", band, amp, vctrl, points, 1 / isf.period), log)
-    run_deck(write_pump_noise_deck(deck, run_dir, "pump_noise", vctrl), log)
+    run_deck(write_pump_noise_deck(deck, run_dir, "pump_noise", vctrl, vctrl_load), log)
     run_deck(write_edge_deck(deck, run_dir, "edge_noise"), log)
 
     sources = sources_from_runs(run_dir, kicks, charge, kvco, deck.vdd, core, f_ref, pulse_width)
@@ -1009,9 +1011,13 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V at the lock voltage")
     parser.add_argument("--amp", type=int, required=True, help="amp code, as the trim lands at the corner")
+    parser.add_argument("--vctrl-load-pf", type=float, default=None,
+                        help="the core's capacitance on vctrl at lock, as the model bench measures it")
     parser.add_argument("--out", required=True)
     parser.add_argument("--linearity", action="store_true", help="only compare the ISF at two kick sizes")
     arguments = parser.parse_args(argv)
+    if not arguments.linearity and arguments.vctrl_load_pf is None:
+        parser.error("--vctrl-load-pf is needed for the noise sources")
 
     run_dir = Path(arguments.out).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -1025,7 +1031,7 @@ def main(argv=None):
         print(f"isf_difference_fraction = {spread:.5f}")
     else:
         sources = measure_sources(deck, run_dir, band=arguments.band, vctrl=arguments.vctrl, kvco=arguments.kvco,
-                                  amp=arguments.amp)
+                                  amp=arguments.amp, vctrl_load=arguments.vctrl_load_pf * 1e-12)
         # the plan's loop with the measured gain, until the model's own loop is used
         result = jitter(sources, nominal_open_loop(kvco=arguments.kvco))
         result.save(run_dir / "phase_noise.txt")
