@@ -19,3 +19,7 @@ At the other three corners the new bench gave 31.6 and 44.1 ns at ss_hot, 48.5 a
 Cutting the last run's tt waveforms at 30 ns and at 80 ns made the post script fail with no figure (vctrl still at 1.61 V, and a crossing only 40 ns before the end), while cuts at 95 and 150 ns gave the same 40.1 and 43.9 ns.
 
 The runs were `signoff sim signoff/ventankpll.toml cp_rail --corner tt --out build/work/pump/rail_final_tt -j 1` and the same at the other four corners (`rail_final_CORNER`), on the working tree of 22 December 2026 with the five-flop detector. The first line came from the same command on a copy of that tree with the deck and post script of commit e0ecd97 (`rail_before_tt`, `rail_before_ss_cold`), and the second from the new deck with 20 ps steps (`rail_after_tt`, `rail_after_ss_cold`). The step checks were plain ngspice runs of the decks of `rail_final_tt`, `rail_final_ss_hot` and `rail_final_ff_hot` with the sign-off's .spiceinit and the step changed, under build/work/pump/rail_try_100 and rail_check20_CORNER.
+
+## Later cut
+
+The deck now runs 15 reference cycles (150 ns) with 100 ps steps on the KLU solver and saves the two vctrl nodes alone. A recovery later than 100 ns therefore fails the row. At tt it gave 39.9 and 43.7 ns, the same as the old deck on the same tree, and at ss_cold 39.1 and 44.5 ns against 39.1 and 44.4 ns, for 26 and 33 CPU seconds against 94 to 123 s (`signoff sim signoff/ventankpll.toml cp_rail` at the two corners on the working tree of 24 December 2026, against the CI run of 35e5af7). The pump bench's mismatch samples also run on KLU, on the same time points and with every printed figure unchanged at tt, ss_cold and ff_hot. Its nominal runs keep the default solver, because KLU moved the ss_cold gain cycle's figure by 0.9 %.
