@@ -407,6 +407,22 @@ def test_a_device_named_like_a_part_stays_a_device():
     assert set(devices) == {"r.xcoil.rs", "m.x1.m"}
 
 
+def test_device_noise_reads_each_plot_with_the_same_names():
+    # the name split is shared by plots with the same vectors, the values never are
+    names = ("onoise_r.x1.r1", "onoise_r.x1.r1_thermal", "onoise.m.x2.m", "onoise.m.x2.m.1overf")
+    plots = []
+    for scale in (1.0, 3.0):
+        plot = {"frequency": np.array([1e4, 1e9])}
+        plot.update({name: scale * np.array([1e-12, 2e-12]) for name in names})
+        plot["onoise_spectrum"] = np.sqrt(2.0) * scale * np.array([1e-12, 2e-12])
+        plots.append(plot)
+    first, second = (noise.device_noise(plot, 1e9) for plot in plots)
+    assert first["m.x2.m"] == pytest.approx((0.0, 4e-24), rel=1e-9, abs=0)
+    assert second["m.x2.m"] == pytest.approx((0.0, 36e-24), rel=1e-9, abs=0)
+    assert second["r.x1.r1"] == pytest.approx((36e-24, 0.0), rel=1e-9, abs=0)
+    assert noise.device_noise(plots[0], 1e4)["r.x1.r1"][0] == pytest.approx(1e-24, rel=1e-9, abs=0)
+
+
 def test_kicks_step_evenly_through_the_cycle():
     period = 1 / 3.2e9
     kicks = noise.kick_schedule(period)

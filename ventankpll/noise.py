@@ -11,10 +11,11 @@ figure here is an estimate from simulated sensitivities and device noise:
 deck is a loopdeck.Deck at the corner. measure_sources runs one kicked transient of the tank
 with its real bias and loads (ISF and tail pushing) and three short noise decks (the tank held
 at 16 points of its cycle, the pump with its filter, a kit inverter at its switching point),
-about 65 s of ngspice at tt, and leaves its decks and results in run_dir. L(f) is quoted at
+about 63 s of ngspice at tt, and leaves its decks and results in run_dir. L(f) is quoted at
 the 3.2 GHz oscillator; the time jitter is the same at clk_out.
 """
 
+import functools
 import re
 import resource
 import sys
@@ -320,6 +321,30 @@ NOISE_PARTS = ("1overf", "id", "igs", "igd", "igb", "rd", "rs", "rg", "rbps", "r
                "rbdb", "thermal", "flicker")
 
 
+@functools.lru_cache(maxsize=64)
+def noise_vectors(names):
+    """(vector, device, part) of every device contribution among a noise plot's vector names.
+
+    A part is named after its device's total, so a device called rs or id stays a device. The
+    split depends on the names alone, so it is made once for every plot with the same devices.
+    """
+    short = {}
+    for name in names:
+        match = re.match(r"onoise[._](.+)$", name)
+        if match and name != "onoise_spectrum":
+            short[match.group(1)] = name
+    split = []
+    for name, vector in short.items():
+        device, part = name, None
+        for candidate in NOISE_PARTS:
+            for separator in (".", "_"):
+                suffix = separator + candidate
+                if name.endswith(suffix) and name[:-len(suffix)] in short:
+                    device, part = name[:-len(suffix)], candidate
+        split.append((vector, device, part))
+    return tuple(split)
+
+
 def device_noise(plot, frequency):
     """Per device, the (white, flicker) output densities squared at one frequency of a noise plot."""
     if "frequency" not in plot or "onoise_spectrum" not in plot:
@@ -328,18 +353,10 @@ def device_noise(plot, frequency):
     if where.size != 1:
         raise MeasureError(f"the noise plot has no point at {frequency:g} Hz")
     point = where[0]
-    names = {match.group(1): float(values[point]) ** 2 for name, values in plot.items()
-             if (match := re.match(r"onoise[._](.+)$", name)) and name != "onoise_spectrum"}
 
-    # a part is named after its device's total, so a device called rs or id stays a device
     totals, flicker = {}, {}
-    for name, density in names.items():
-        device, part = name, None
-        for candidate in NOISE_PARTS:
-            for separator in (".", "_"):
-                suffix = separator + candidate
-                if name.endswith(suffix) and name[:-len(suffix)] in names:
-                    device, part = name[:-len(suffix)], candidate
+    for vector, device, part in noise_vectors(tuple(plot)):
+        density = float(plot[vector][point]) ** 2
         if part is None:
             totals[device] = density
         elif part in ("1overf", "flicker"):
@@ -510,6 +527,8 @@ def write_tank_noise_deck(deck, run_dir, name, band, amp, vctrl, bias_points, f_
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
+        "* plain Newton never finds the held tank's operating point, so each one goes to gmin stepping at once",
+        "option noopiter",
     ]
     for index, (positive, negative) in enumerate(bias_points):
         lines += [f"alter vhp dc={positive:.5f}", f"alter vhn dc={negative:.5f}",
@@ -621,9 +640,12 @@ def group_density(plot, f_grid, group, core):
     if frequencies is None:
         raise MeasureError("a noise plot has no frequency")
     density = np.zeros(frequencies.size)
+    groups = {}
     for point, frequency in enumerate(frequencies):
         for device, (white, flicker) in device_noise(plot, frequency).items():
-            if group_of(device, core) == group:
+            if device not in groups:
+                groups[device] = group_of(device, core)
+            if groups[device] == group:
                 density[point] += white + flicker
     if not np.any(density > 0):
         raise MeasureError(f"the noise plot shows nothing from the {group} devices")
@@ -647,11 +669,14 @@ def cycle_group_density(plots, f_grid, group, core):
                 or not np.allclose(plot["frequency"], frequencies):
             raise MeasureError("the noise plots of the cycle have different frequencies")
     density = np.zeros(frequencies.size)
+    groups = {}
     for point, frequency in enumerate(frequencies):
         amplitude = {}
         for plot in plots:
             for device, (white, flicker) in device_noise(plot, frequency).items():
-                if group_of(device, core) == group:
+                if device not in groups:
+                    groups[device] = group_of(device, core)
+                if groups[device] == group:
                     amplitude[device] = amplitude.get(device, 0.0) + np.sqrt(white + flicker) / len(plots)
         density[point] = sum(value ** 2 for value in amplitude.values())
     if not np.any(density > 0):
@@ -763,7 +788,7 @@ def write_edge_deck(deck, run_dir, name):
         "cw_held held 0 2f",
         "",
         "* the same stage switching, driven by a kit inverter from a 100 ps ramp",
-        f"vramp ramp 0 pwl(0 0 1n 0 1.1n {vdd})",
+        f"vramp ramp 0 pwl(0 0 0.2n 0 0.3n {vdd})",
         "xdrive ramp 0 0 vddd vddd driven sky130_fd_sc_hd__inv_1",
         "xstage driven 0 0 vddd vddd edge sky130_fd_sc_hd__inv_1",
         "xstage_load edge 0 0 vddd vddd edge_next sky130_fd_sc_hd__inv_1",
@@ -780,7 +805,7 @@ def write_edge_deck(deck, run_dir, name):
         "setplot noise1",
         f"write {name}.raw",
         "destroy all",
-        "tran 0.2p 3n 0 0.2p",
+        "tran 0.2p 0.7n 0 0.2p",
         f"wrdata {name}.txt v(edge)",
         ".endc",
         ".end",
