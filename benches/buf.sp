@@ -2,6 +2,7 @@ buf testbench: div2, cml2cmos and outbuf at the clock load
 
 .param fclk=3.2g aclk=0.5 vcm=0.9 pdon=0 byon=0 refon=1 ibon=1
 .option method=trap
+vsampled sampled 0 {MC_MM_SWITCH}
 
 * supplies, one a block for current
 vdiv vdda_div 0 {vdd}
@@ -60,35 +61,45 @@ set wr_vecnames
 tran 2p 30n 0 6.25p
 wrdata run.txt v(clk_out) i(vdiv) i(vconv) i(vbuf)
 
-* divider at the ends of the tank range
-alterparam fclk=2.8g
-reset
-tran 2p 4n 0 6.25p
-wrdata div_low.txt v(d2p) v(d2n)
-alterparam fclk=3.6g
-reset
-tran 2p 4n 0 5p
-wrdata div_high.txt v(d2p) v(d2n)
+* a mismatch sample stops here, because only the duty rows read the samples
+let sampled = @vsampled[dc]
+if sampled = 0
+  echo "full" > buf_kind.txt
+else
+  echo "running" > buf_kind.txt
+end
+if sampled = 0
 
-* reference bypass with pd asserted, then power-down alone
-alterparam fclk=3.2g
-alterparam pdon=1
-alterparam byon=1
-reset
-tran 20p 34n 0 50p
-wrdata bypass.txt v(clk_out)
-alterparam byon=0
-reset
-tran 20p 24n 0 50p
-wrdata powerdown.txt v(clk_out)
+  * divider at the ends of the tank range
+  alterparam fclk=2.8g
+  reset
+  tran 2p 4n 0 6.25p
+  wrdata div_low.txt v(d2p) v(d2n)
+  alterparam fclk=3.6g
+  reset
+  tran 2p 4n 0 5p
+  wrdata div_high.txt v(d2p) v(d2n)
 
-* static current with the clock, reference and bias current stopped
-alterparam aclk=0
-alterparam refon=0
-alterparam ibon=0
-reset
-tran 20p 2n 0 50p
-wrdata static.txt i(vdiv) i(vconv) i(vbuf)
+  * reference bypass with pd asserted, then power-down alone
+  alterparam fclk=3.2g
+  alterparam pdon=1
+  alterparam byon=1
+  reset
+  tran 20p 34n 0 50p
+  wrdata bypass.txt v(clk_out)
+  alterparam byon=0
+  reset
+  tran 20p 24n 0 50p
+  wrdata powerdown.txt v(clk_out)
+
+  * static current with the clock, reference and bias current stopped
+  alterparam aclk=0
+  alterparam refon=0
+  alterparam ibon=0
+  reset
+  tran 20p 2n 0 50p
+  wrdata static.txt i(vdiv) i(vconv) i(vbuf)
+end
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

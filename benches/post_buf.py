@@ -33,10 +33,22 @@ def divides(path, clock_hz):
     return abs(f / (clock_hz / 2) - 1) < 0.01
 
 
+def read_kind(folder):
+    # "full" for the nominal circuit, "running" for a mismatch sample, which stops after the running clock
+    path = folder / "buf_kind.txt"
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing")
+    kind = path.read_text().strip()
+    if kind not in ("full", "running"):
+        raise measure.MeasureError(f"{path} says {kind!r}, not full or running")
+    return kind == "full"
+
+
 def main(folder):
     folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     half = vdd / 2
+    full = read_kind(folder)
 
     # running clock
     run = measure.read_wrdata(folder / "run.txt")
@@ -53,6 +65,8 @@ def main(folder):
         print(f"{block}_ma = {current:.3f}")
         total += current
     print(f"current_ma = {total:.3f}")
+    if not full:
+        return
 
     # divider at the ends of the tank range
     ok = all(divides(folder / name, clock) for name, clock in CLOCK_HZ.items())

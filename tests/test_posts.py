@@ -249,12 +249,15 @@ def test_divides_missing_file(buf, tmp_path):
         buf.divides(tmp_path / "div.txt", 3.2e9)
 
 
-def buf_folder(folder, duty=0.48):
+def buf_folder(folder, duty=0.48, kind="full"):
+    (folder / "buf_kind.txt").write_text(kind + "\n")
     # a start-up surge before SETTLE must stay out of the supply currents
     t, wave = sample((0, 25e-9), 5e-12, out=clock(0.3e-9, 625e-12, 25e-9, duty=duty))
     surge = np.where(t < 10e-9, 50e-3, 0.0)
     write_wrdata(folder / "run.txt", {"time": t, "v(clk_out)": wave["out"], "i(vdiv)": -2.0e-3 - surge,
                                       "i(vconv)": -1.5e-3 - surge, "i(vbuf)": -3.0e-3 - surge})
+    if kind == "running":
+        return
     write_halves(folder / "div_low.txt", 1.4e9)
     write_halves(folder / "div_high.txt", 1.8e9)
 
@@ -284,6 +287,34 @@ def test_buf_main(buf, tmp_path, monkeypatch, capsys):
 def test_buf_main_missing_file(buf, tmp_path):
     buf_folder(tmp_path)
     (tmp_path / "div_high.txt").unlink()
+    with pytest.raises(MeasureError):
+        buf.main(tmp_path)
+
+
+def test_buf_main_sample(buf, tmp_path, monkeypatch, capsys):
+    buf_folder(tmp_path, kind="running")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    buf.main(tmp_path)
+    result = figures(capsys.readouterr().out)
+    assert result == {"duty_pct": 48.0, "freq_ghz": 1.6, "div2_ma": 2.0, "cml2cmos_ma": 1.5, "outbuf_ma": 3.0,
+                      "current_ma": 6.5}
+
+
+@pytest.mark.parametrize("kind", [None, "wide", ""])
+def test_buf_main_bad_kind(buf, tmp_path, kind):
+    buf_folder(tmp_path)
+    if kind is None:
+        (tmp_path / "buf_kind.txt").unlink()
+    else:
+        (tmp_path / "buf_kind.txt").write_text(kind)
+    with pytest.raises(MeasureError):
+        buf.main(tmp_path)
+
+
+def test_buf_main_nominal_needs_every_file(buf, tmp_path):
+    # a nominal run that stopped after the running clock must fail, not print the sample's figures
+    buf_folder(tmp_path, kind="running")
+    (tmp_path / "buf_kind.txt").write_text("full\n")
     with pytest.raises(MeasureError):
         buf.main(tmp_path)
 
