@@ -18,7 +18,8 @@ POWER_DOWN_WRITE = 0
 POWER_DOWN_CYCLES = 5
 BYPASS_WRITE = 1
 BYPASS_CYCLES = 10
-BYPASS_STEP = 20e-12
+# half of the reference's 100 ps edge, the fastest in the bypass run
+BYPASS_STEP = 50e-12
 RESET_CYCLES = 2
 STARTUP_CYCLES = 290
 SEARCH_CYCLES = 300
