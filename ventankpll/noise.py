@@ -527,7 +527,7 @@ def write_tank_noise_deck(deck, run_dir, name, band, amp, vctrl, bias_points, f_
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
-        "* plain Newton never finds the held tank's operating point, so each one goes to gmin stepping at once",
+        "* plain Newton failed at every held point at tt, so each operating point goes straight to gmin stepping",
         "option noopiter",
     ]
     for index, (positive, negative) in enumerate(bias_points):
