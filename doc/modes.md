@@ -39,7 +39,7 @@ The start-up run adds a 2 fF route imbalance on tankp, as the vco bench does. Th
 Bench `modes` of `signoff/ventankpll.toml` makes two short runs at each corner where its rows stand.
 
 - Power-down: the logic starts in BIAS with the core at its operating point. CTRL is written with mode 3 at the first reference cycle, so the logic restarts from OFF and asserts pd about 21 ns after the write, when clk_out has toggled over 40 times. The run ends two reference cycles later. The core's tail gate line and filters keep drawing tens of microamperes for tens of microseconds after pd, so the leakage is taken from the operating point of the core held by kit buffers at the levels that the logic drove at the end of the run.
-- Bypass: the logic comes out of reset with the core powered down, and CTRL is written with mode 2 at the second reference cycle. Bypass and pd reach the core about 20 ns after the write, and clk_out is measured over the whole reference cycles that follow. Nothing in this run is faster than the reference, so its step limit is 20 ps.
+- Bypass: the logic comes out of reset with the core powered down, and CTRL is written with mode 2 at the second reference cycle. Bypass and pd reach the core about 20 ns after the write, and clk_out is measured over the whole reference cycles that follow. Nothing in this run is faster than the reference, so its step limit is 50 ps, half the reference's 100 ps edge.
 
 | Figure | Row | tt | ff_hot |
 |---|---|---|---|
