@@ -37,6 +37,9 @@ EARLY_TOLERANCE = 20e-12
 EARLY_QUIET = 1e-9
 START_TOLERANCE = 1e-3
 REPEAT_STEP = 0.25e-3
+KNOWN_TAIL = 0.5e-9
+KNOWN_TOLERANCE = 50e-12
+CHECK_POINTS = 100
 
 
 def arguments():
@@ -228,17 +231,34 @@ def main():
     start_c1_ic, start_vctrl_ic = end_c1, end_vctrl
     prerun_saves = ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", c1_node]
     tried = []
+    known = None
     for _ in range(PRERUNS):
+        # a run stops once the feedback has shown a whole high phase, or just after the counted edge of the run
+        # before it
+        cutoff = max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)
+        stop = pre_stop if known is None else min(pre_stop, known + KNOWN_TAIL)
+        stopping = {} if known is not None else dict(writer=settle.write_until_whole_phase, node="v(xpll.fb)",
+                                                      level=half, after=cutoff, least=WHOLE_PHASE,
+                                                      points=CHECK_POINTS)
         sources = clearing + [edge - inverter_delay for edge in early]
-        first_run, seconds = deck.run("lock_prerun", band=band, amp=amp, tstop=pre_stop,
+        first_run, seconds = deck.run("lock_prerun", band=band, amp=amp, tstop=stop,
                                       ref_pwl=reference_pwl(vdd, sources, pre_stop), preset_release=release_at,
                                       vctrl_start=start_vctrl_ic, filter_start=start_c1_ic, saves=prerun_saves,
-                                      clear_detector=True)
+                                      clear_detector=True, **stopping)
         pre_t = first_run["time"]
         all_edges = measure.crossings(pre_t, first_run["v(xpll.fb)"], half, "rise")
         falls = measure.crossings(pre_t, first_run["v(xpll.fb)"], half, "fall")
-        cutoff = max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)
-        counted = settle.whole_period_edge(all_edges, falls, cutoff, float(pre_t[-1]), WHOLE_PHASE)
+        if known is not None:
+            counted = settle.known_edge(all_edges, falls, cutoff, known, KNOWN_TOLERANCE, WHOLE_PHASE)
+            found = [float(edge) for edge in all_edges if cutoff < edge < (counted or stop)]
+            if counted is None or len(found) != len(early) or any(abs(a - b) > EARLY_TOLERANCE
+                                                                  for a, b in zip(found, early)):
+                known = None
+                log(f"transistor pre-run {seconds:.0f} s: the feedback edges moved from those of the run before; "
+                    f"running to {pre_stop * 1e9:.1f} ns")
+                continue
+        else:
+            counted = settle.whole_period_edge(all_edges, falls, cutoff, float(pre_t[-1]), WHOLE_PHASE)
         if counted is None:
             # the last rise may open a whole period that the run is too short to show; the ones before it did not
             later = all_edges[all_edges > cutoff]
@@ -251,7 +271,7 @@ def main():
             log(f"transistor pre-run {seconds:.0f} s: no whole feedback period yet, running to "
                 f"{pre_stop * 1e9:.1f} ns")
             continue
-        first = counted
+        first = known = counted
         found = [float(edge) for edge in all_edges if cutoff < edge < first]
         before = first - EDGE
         idle = [float(np.interp(before, pre_t, first_run[f"v(xpll.{name})"])) < half for name in ("up", "dn")]
@@ -275,6 +295,7 @@ def main():
             else:
                 raise SimulationError("the detector is not idle before the first feedback edge of the transistor run")
             early = []
+            known = None
             continue
         if release_at != PRESET_RELEASE and not np.any((all_edges > 0) & (all_edges < release_at - EDGE)):
             raise SimulationError("no feedback edge came under preset to clear up in the transistor run")

@@ -208,3 +208,69 @@ def test_whole_period_edge_counts_only_after_the_given_time():
     assert settle.whole_period_edge([], [], 5e-9, 20e-9, 2.5e-9) is None
     with pytest.raises(measure.MeasureError):
         settle.whole_period_edge(rises, falls, 5e-9, 20e-9, 0.0)
+
+
+def test_known_edge_in_a_run_stopped_after_it():
+    assert settle.known_edge([9.383e-9], [], 1e-9, 9.381e-9, 50e-12, 2.5e-9) == pytest.approx(9.383e-9)
+    assert settle.known_edge([3.5e-9, 15.22e-9], [4.1e-9], 1e-9, 15.221e-9, 50e-12, 2.5e-9) == pytest.approx(15.22e-9)
+
+
+def test_known_edge_refuses_a_moved_or_short_edge():
+    assert settle.known_edge([9.7e-9], [], 1e-9, 9.38e-9, 50e-12, 2.5e-9) is None
+    assert settle.known_edge([9.38e-9], [8e-9], 1e-9, 9.38e-9, 50e-12, 2.5e-9) is None
+    assert settle.known_edge([9.38e-9], [9.6e-9], 1e-9, 9.38e-9, 50e-12, 2.5e-9) is None
+    assert settle.known_edge([9.38e-9], [], 10e-9, 9.38e-9, 50e-12, 2.5e-9) is None
+    with pytest.raises(measure.MeasureError):
+        settle.known_edge([9.38e-9], [], 1e-9, 9.38e-9, 0.0, 2.5e-9)
+
+
+class PulseDeck:
+    """Stands in for the core deck: a short pulse, then a whole period of the feedback from 7 ns."""
+
+    def __init__(self, run_dir):
+        self.run_dir = run_dir
+
+    def write(self, name, tstop):
+        path = self.run_dir / f"{name}.sp"
+        path.write_text("\n".join([
+            "early stop",
+            "vshort a 0 pulse(0 1.8 3n 100p 100p 0.6n 1000n)",
+            "vwhole b 0 pulse(0 1.8 7n 100p 100p 5n 10n)",
+            "bfb fb 0 v = v(a) + v(b)",
+            "rfb fb 0 1k",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save v(fb)",
+            f"tran 10p {tstop:.6e} 0 10p",
+            f"wrdata {name}.txt v(fb)",
+            ".endc",
+            ".end",
+        ]) + "\n")
+        return path
+
+
+def test_run_stops_after_a_whole_high_phase(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = PulseDeck(tmp_path)
+    path = settle.write_until_whole_phase(deck, "early", "v(fb)", 0.9, 1e-9, 2.5e-9, 20, tstop=16e-9)
+    run_ngspice(path, tmp_path / "early.log")
+    data = measure.read_wrdata(tmp_path / "early.txt")
+    rises = measure.crossings(data["time"], data["v(fb)"], 0.9, "rise")
+    falls = measure.crossings(data["time"], data["v(fb)"], 0.9, "fall")
+
+    # the short pulse at 3 ns is passed over; the run ends within a check of 7 ns plus 2.75 ns
+    assert 9.8e-9 < data["time"][-1] < 10.2e-9
+    assert settle.whole_period_edge(rises, falls, 1e-9, data["time"][-1], 2.5e-9) == pytest.approx(7.05e-9, abs=5e-12)
+
+
+def test_run_without_a_whole_phase_goes_to_its_stop(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = PulseDeck(tmp_path)
+    path = settle.write_until_whole_phase(deck, "late", "v(fb)", 0.9, 8e-9, 2.5e-9, 20, tstop=12e-9)
+    run_ngspice(path, tmp_path / "late.log")
+    data = measure.read_wrdata(tmp_path / "late.txt")
+    assert data["time"][-1] == pytest.approx(12e-9)

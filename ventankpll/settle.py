@@ -153,6 +153,43 @@ def write_settling_deck(deck, name, law, divider_delay, edge, tstop, ref_pwl, pr
     return path
 
 
+def write_until_whole_phase(deck, name, node, level, after, least, points, **settings):
+    """A deck of the whole core that stops once node has stayed above level for least and a tenth more, after
+    a rise later than `after` that it had stayed below level for least before, or at tstop otherwise.
+
+    The check is made every few hundred time points. A pause counted in points adds no break point, so the
+    run keeps the time points of an uninterrupted one.
+    """
+    path = deck.write(name, **settings)
+    lines = path.read_text().splitlines()
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if len(runs) != 1 or any(line.startswith("stop ") for line in lines):
+        raise SimulationError(f"{path.name} has no single plain transient to stop early")
+    tstop = float(lines[runs[0]].split()[2])
+    script = [
+        f"stop after {points}",
+        lines[runs[0]],
+        "repeat 10000",
+        "  let now = time[length(time) - 1]",
+        f"  let low_end = vecmax(time * ({node} lt {level:.4f}))",
+        f"  let high_end = vecmax(time * ({node} ge {level:.4f}) * (time lt low_end))",
+        f"  if now - low_end ge {1.1 * least:.6e} and low_end - high_end ge {least:.6e} and low_end gt {after:.6e}",
+        "    break",
+        "  end",
+        f"  if now ge {tstop * (1 - 1e-9):.6e}",
+        "    break",
+        "  end",
+        f"  let count = length(time) + {points}",
+        "  delete all",
+        "  stop after $&count",
+        "  resume",
+        "end",
+    ]
+    lines[runs[0]:runs[0] + 1] = script
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # measurements of the two runs
 
 def filter_charge(t, c1_node, vctrl, c1, c2, times, width):
@@ -244,6 +281,23 @@ def whole_period_edge(rises, falls, after, stop, least):
         if later[0] - rise >= least:
             return float(rise)
     return None
+
+
+def known_edge(rises, falls, after, expected, tolerance, least):
+    """The feedback rise within tolerance of an edge that an earlier run showed to open a whole period, for a run
+    stopped shortly after it: low for at least `least` before it, and no fall after it. Returns None otherwise."""
+    rises = measure._ascending(measure._vector(rises, "rises", minimum=0), "rises")
+    falls = measure._ascending(measure._vector(falls, "falls", minimum=0), "falls")
+    if not (least > 0 and tolerance > 0):
+        raise measure.MeasureError("least and tolerance must be positive")
+    near = rises[(rises > after) & (np.abs(rises - expected) <= tolerance)]
+    if near.size != 1:
+        return None
+    rise = float(near[0])
+    before = falls[falls < rise]
+    if rise - (before[-1] if before.size else 0.0) < least or np.any(falls > rise):
+        return None
+    return rise
 
 
 def start_offsets(r, c1, c2, c1_offset, vctrl_offset, time):
