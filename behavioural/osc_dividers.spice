@@ -1,7 +1,10 @@
 * behavioural oscillator with both dividers, for the settling run: the feedback edge from the tuning law
 
 .subckt osc_dividers vdda vddd vss vctrl ib_vco ib_div ib_cmp pd fb clk
-+ params: f_lock=3.2e9 v_lock=0.9 kvco=80e6 curvature=0 delay=0.3e-9 sharpness=58 phase0=0
++ params: f_lock=3.2e9 v_lock=0.9 kvco=80e6 curvature=0 delay=0.3e-9 sharpness=58 phase0=0 load=0.9e-12
+
+* the varactors' capacitance on vctrl, as the tank deck measures it at lock
+cvaractors vctrl vss {load}
 
 * excess tank frequency over 3.2 GHz in MHz, and its integral in tank cycles
 bexcess excess vss v = ({f_lock} - 3.2e9 + {kvco}*(v(vctrl) - {v_lock})

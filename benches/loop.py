@@ -123,6 +123,7 @@ def main():
     c1_node = f"v(xpll.xlpf.{deck.filter_node})"
     saves = ["v(ref_in)", "v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", c1_node]
     stand_in = dict(writer=settle.write_settling_deck, law=law, divider_delay=parameters.divider_delay,
+                    vctrl_load=table["vctrl_load_f"],
                     edge=FB_EDGE, max_step=SETTLE_STEP)
     release = args.preroll_ns * 1e-9
     pre_stop = release + 2 * T_REF

@@ -61,14 +61,17 @@ def test_law_rejects_bad_points():
 
 def test_edge_sharpness_gives_the_requested_rise_time():
     fields = dict(item.split("=") for item in settle.stand_in_parameters(
-        settle.Law(0, 0.9, 80e6, 0.0), 0.3e-9, 60e-12).split())
+        settle.Law(0, 0.9, 80e6, 0.0), 0.3e-9, 60e-12, 0.9e-12).split())
     sharpness = float(fields["sharpness"])
     t = np.linspace(-0.5e-9, 0.5e-9, 200001)
     v = 0.5 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * 1e8 * t)))
     rise = measure.crossings(t, v, 0.9, "rise")[0] - measure.crossings(t, v, 0.1, "rise")[0]
     assert rise == pytest.approx(60e-12, rel=1e-3)
+    assert float(fields["load"]) == pytest.approx(0.9e-12)
     with pytest.raises(measure.MeasureError):
-        settle.stand_in_parameters(settle.Law(0, 0.9, 80e6, 0.0), 0.3e-9, 0.0)
+        settle.stand_in_parameters(settle.Law(0, 0.9, 80e6, 0.0), 0.3e-9, 0.0, 0.9e-12)
+    with pytest.raises(measure.MeasureError):
+        settle.stand_in_parameters(settle.Law(0, 0.9, 80e6, 0.0), 0.3e-9, 60e-12, 0.0)
 
 
 def test_filter_charge_of_known_voltages():
@@ -140,7 +143,7 @@ def test_stand_in_feedback_frequency_and_delay(tmp_path):
         "vctrl vctrl 0 1.0",
         "vpd pd 0 0",
         "xosc vdd vdd 0 vctrl ib1 ib2 ib3 pd fb clk osc_dividers "
-        + settle.stand_in_parameters(law, 0.45e-9, 60e-12),
+        + settle.stand_in_parameters(law, 0.45e-9, 60e-12, 0.9e-12),
         "cfb fb 0 20f",
         ".control",
         "set wr_singlescale",

@@ -105,22 +105,25 @@ def fit_law(band, points):
     return Law(band=band, v_lock=centre + float(offset), kvco=float(b + 2 * c * offset), curvature=float(c))
 
 
-def stand_in_parameters(law, divider_delay, edge):
-    """Parameters of the stand-in instance: the law, the divider delay and the 10-90 % time of the edge."""
+def stand_in_parameters(law, divider_delay, edge, vctrl_load):
+    """Parameters of the stand-in instance: the law, the divider delay, the 10-90 % time of the edge and the
+    varactors' capacitance on vctrl."""
     if not 0 <= divider_delay < T_REF or not 0 < edge < T_REF / 4:
         raise measure.MeasureError(f"divider delay {divider_delay} s or edge {edge} s is out of range")
+    if not 0 < vctrl_load < 10e-12:
+        raise measure.MeasureError(f"vctrl load {vctrl_load} F is out of range")
     sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * F_REF * edge)
     return (f"f_lock={F_TARGET:.6e} v_lock={law.v_lock:.6f} kvco={law.kvco:.6e} curvature={law.curvature:.6e} "
-            f"delay={divider_delay:.4e} sharpness={sharpness:.4f}")
+            f"delay={divider_delay:.4e} sharpness={sharpness:.4f} load={vctrl_load:.4e}")
 
 
-def write_settling_deck(deck, name, law, divider_delay, edge, tstop, ref_pwl, preset_release, filter_start,
-                        saves, marks, max_step):
+def write_settling_deck(deck, name, law, divider_delay, edge, vctrl_load, tstop, ref_pwl, preset_release,
+                        filter_start, saves, marks, max_step):
     """The settling run: the pll_settle cells with the stand-in fitted to the tank, started as the lock run is."""
     vdd = deck.vdd
     core = deck.run_dir / "pll_settle.spice"
     core.write_text(settling_core((ROOT / "cells/pll_core.spice").read_text(),
-                                  stand_in_parameters(law, divider_delay, edge)))
+                                  stand_in_parameters(law, divider_delay, edge, vctrl_load)))
     includes = [path for path in deck.includes if Path(path).name != "pll_core.spice"]
     lines = [f"ventankpll settling run {name} at {deck.corner}"]
     lines += [f".include {path}" for path in includes + [STAND_IN_PATH, core]]
