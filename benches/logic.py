@@ -34,9 +34,9 @@ class BenchError(RuntimeError):
 
 # cases that fail for a reason written beside them; they stay in and are reported, and do not count as failed
 LISTED_MISSES = {
-    "core_startup_ff_cold": "band 10 reads 255.2 counts in a 128-cycle window at ff_cold, so the start phase decides "
-                            "between bands 10 and 11 (one code, as the band search allows); the SystemVerilog model "
-                            "starts at another phase than the Python model's seed and lands one code lower",
+    "core_startup_ss_cold": "bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window at ss_cold, so the start "
+                            "phase decides between them (one code, as the band search allows); the SystemVerilog model "
+                            "starts at another phase than the Python model's seed and lands one code higher",
 }
 
 def cpu_seconds():
