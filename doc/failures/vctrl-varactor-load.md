@@ -1,0 +1,21 @@
+# Varactor load on vctrl
+
+The varactors of `vco_core` have their well terminal on vctrl, and their gates reach the tank through the coupling MIMs, so at the loop's frequencies they hang about 0.9 pF on vctrl beside the filter's C2. The model took C2 from the lpf cell alone (0.95 pF at tt) and the settling run's stand-in had no load on vctrl. With the load added the loop's real C2 was near 1.9 pF, and the model's phase margin fell from 58.9° to 51.0° at tt and to 48.0° and 47.7° at ss_hot and ff_hot with a 0.65 pF load, below the 50° row (the model parameters of the CI run of 35e5af7, with C2 raised by hand). `make loop CORNER=tt` had shown the symptom: the whole core on transistors overshot to −180 ps where the model turned at −30 ps (README, run on the tree of 1288949).
+
+## Load
+
+The load was measured on the tank deck at each corner's landed band, amp code and lock voltage, driven for AC through the fixture's 1 kΩ with the lpf cell taken off vctrl, from 1 to 10 MHz:
+
+| Corner | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Band, amp code | 17, 1 | 22, 4 | 11, 0 | 6, 0 | 25, 5 |
+| Load at the operating point, pF | 0.89 | 0.71 | 1.04 | 0.77 | 0.91 |
+
+A 20 mV step of the tuning source on the oscillating tank at tt, against the same step without the core, moved 0.65 pF of charge within 30 ns, and a slower part followed over tens of ns. The small-signal figure at the operating point is the larger one, so the model takes it, which errs towards less phase margin.
+
+## Fix
+
+- The lpf cell's C2 went from a 21.6 µm square MIM (0.95 pF) to a 9 µm one (0.17 pF at tt), so that C2 and the load together come back near the planned 0.95 pF.
+- The model bench measures the load at its landed band and lock voltage (`blocks.measure_vctrl_load`) and adds it to C2. It prints `lpf_c2_pf`, `vctrl_load_pf` and their sum `c2_pf`.
+- The pump-noise deck carries the load as a capacitor on vctrl. Without it the first model runs with the small C2 read 0.94 ps of pump jitter at tt against 0.41 ps, because the pump's noise then saw 0.17 pF at vctrl in place of 1.07 pF.
+- The settling run's stand-in carries the load as well, so that the loop bench compares the model with a settling run that has the same C2.
