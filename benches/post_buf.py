@@ -35,13 +35,7 @@ def divides(path, clock_hz):
 
 def read_kind(folder):
     # "full" for the nominal circuit, "running" for a mismatch sample, which stops after the running clock
-    path = folder / "buf_kind.txt"
-    if not path.exists():
-        raise measure.MeasureError(f"{path} is missing")
-    kind = path.read_text().strip()
-    if kind not in ("full", "running"):
-        raise measure.MeasureError(f"{path} says {kind!r}, not full or running")
-    return kind == "full"
+    return measure.read_kind(folder / "buf_kind.txt", "full", "running")
 
 
 def main(folder):

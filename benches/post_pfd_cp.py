@@ -99,13 +99,7 @@ def threshold(data):
 
 def read_kind():
     # "wide" when the 0.9 V run carries the wide-pulse cycles, "plain" for a mismatch sample
-    path = folder / "pfd_cp_kind.txt"
-    if not path.exists():
-        raise measure.MeasureError(f"{path} is missing")
-    kind = path.read_text().strip()
-    if kind not in ("wide", "plain"):
-        raise measure.MeasureError(f"{path} says {kind!r}, not wide or plain")
-    return kind == "wide"
+    return measure.read_kind(folder / "pfd_cp_kind.txt", "wide", "plain")
 
 
 wide = read_kind()

@@ -249,3 +249,14 @@ def worst(values):
     """The value of largest magnitude, sign kept (the first one on a tie)."""
     values = _vector(values, "values")
     return float(values[np.argmax(np.abs(values))])
+
+
+def read_kind(path, full, short):
+    """True when the file at path names the full run, False for the short one; anything else is an error."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    kind = path.read_text().strip()
+    if kind not in (full, short):
+        raise MeasureError(f"{path} says {kind!r}, not {full} or {short}")
+    return kind == full
