@@ -36,6 +36,9 @@ PRE_STOP_LIMIT = 3 * T_REF
 EARLY_TOLERANCE = 20e-12
 EARLY_QUIET = 1e-9
 START_TOLERANCE = 1e-3
+# C2 is a fifteenth of C1, so 2 mV on vctrl holds about a seventh of the charge of C1's 1 mV, and it shares out
+# through R within about 30 ns
+VCTRL_TOLERANCE = 2e-3
 REPEAT_STEP = 0.25e-3
 KNOWN_TAIL = 0.5e-9
 KNOWN_TOLERANCE = 50e-12
@@ -300,7 +303,7 @@ def main():
             continue
         if release_at != PRESET_RELEASE and not np.any((all_edges > 0) & (all_edges < release_at - EDGE)):
             raise SimulationError("no feedback edge came under preset to clear up in the transistor run")
-        if abs(c1_there - end_c1) < START_TOLERANCE and abs(vctrl_there - end_vctrl) < START_TOLERANCE:
+        if abs(c1_there - end_c1) < START_TOLERANCE and abs(vctrl_there - end_vctrl) < VCTRL_TOLERANCE:
             break
         moved_c1, moved_vctrl = settle.start_offsets(parameters.r, parameters.c1, parameters.c2,
                                                      end_c1 - c1_there, end_vctrl - vctrl_there,

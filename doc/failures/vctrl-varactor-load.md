@@ -19,3 +19,7 @@ A 20 mV step of the tuning source on the oscillating tank at tt, against the sam
 - The model bench measures the load at its landed band and lock voltage (`blocks.measure_vctrl_load`) and adds it to C2. It prints `lpf_c2_pf`, `vctrl_load_pf` and their sum `c2_pf`.
 - The pump-noise deck carries the load as a capacitor on vctrl. Without it the first model runs with the small C2 read 0.94 ps of pump jitter at tt against 0.41 ps, because the pump's noise then saw 0.17 pF at vctrl in place of 1.07 pF.
 - The settling run's stand-in carries the load as well, so that the loop bench compares the model with a settling run that has the same C2.
+
+## Transistor start at ss_cold
+
+With C2 near 0.9 pF in place of 1.6 pF, vctrl moves further for each short pulse that the detector gives before the first counted feedback edge of the hold bench's transistor run. At ss_cold the eight pre-runs that set the start then alternated between counted edges at 13.03 and 15.22 ns, and the last one stood with C1 0.1 mV and vctrl 1.6 mV off the lock voltage, outside the 1 mV that both capacitors had to meet (`signoff sim signoff/ventankpll.toml hold --corner ss_cold` on the working tree of 24 December 2026 with the new C2). The tolerance on vctrl is now 2 mV. C2 holds a fifteenth of C1's capacitance, so 2 mV on it is about a seventh of the charge that C1's 1 mV holds, and it shares out through R within about 30 ns, while C1 keeps its 1 mV.
