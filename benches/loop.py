@@ -29,7 +29,9 @@ CHARGE_WINDOW = 2e-9
 LAW_SPAN = 0.05
 CLEAR_EDGE = 0.3e-9
 PRESET_RELEASE = 1e-9
-PRERUNS = 8
+# the varactors on vctrl answer a step partly over tens of ns, so the linear start correction, which takes
+# them as a plain capacitance, can need a dozen pre-runs when the divider's first edges also jump
+PRERUNS = 16
 UP_CLEAR_TIME = 2e-9
 WHOLE_PHASE = T_REF / 4
 PRE_STOP_LIMIT = 3 * T_REF

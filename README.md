@@ -102,7 +102,7 @@ The loop bench makes two runs at tt, ss_hot and ff_cold, because one transistor 
 
 At the crossings the specification holds no row of the transistor loop, so the hold bench (`benches/loop.py --start lock`) makes the transistor run alone. It starts with C1 and vctrl at the lock voltage of the band's tuning law and with the static phase error of the model's settled loop, moved 30 ps towards zero, and row lock_frequency_crossings holds its output frequency to the limits of lock_frequency. The settling run was left out there to bring CI inside its CPU budget (`doc/failures/ci-cpu-budget.md`).
 
-`make loop CORNER=tt` runs the whole `pll_core` on transistors for 40 reference cycles, in the band and at the amp code where the logic lands, with C1 and vctrl at the lock voltage of the band's law and the reference 0.3 ns behind the feedback. On the working tree of commit 1288949 (before the vmid divider of `doc/failures/drift-margins-landed-code.md`) it measured the blocks, trimmed to amp code 1, searched band 17, and started at 0.8532 V. The phase error crossed zero at cycle 19 and reached −180 ps at cycle 40, with clk_out at 1.6019 GHz over the last ten cycles and 14.39 mW. It took 22 minutes of wall time and 1317 CPU seconds, of which the 40 cycles took 885. The model from the same start crosses zero at cycle 23 and turns at −30 ps. Most of that difference comes from the varactors' capacitance on vctrl, about 0.9 pF, which the model and the settling run's stand-in leave out of C2. With it the model gives 50.0° of phase margin at tt against 58.9°, and its overshoot grows to −52 ps. The fault stands in `signoff/pending` as vctrl_varactor_load and is not yet repaired.
+`make loop CORNER=tt` runs the whole `pll_core` on transistors for 40 reference cycles, in the band and at the amp code where the logic lands, with C1 and vctrl at the lock voltage of the band's law and the reference 0.3 ns behind the feedback. On commit 8e9c724 it measured the blocks, trimmed to amp code 1, searched band 17, and started at 0.8515 V. The phase error crossed zero at cycle 19 and then stayed near −143 ps over the last six cycles (−142.5 ps at cycle 40), with clk_out at 1.6018 GHz over the last ten cycles and 14.40 mW. It took 1178 CPU seconds, of which the 40 cycles with their pre-runs took 918. The model from the same start crosses zero at cycle 24 and turns at −33 ps. The flat error is not an overshoot but the loop tracking an oscillator whose frequency still rises by about 7 kHz/ns, because the transistor runs start from the operating point of a still tank and let preset, which bypasses the tail's gate filter, go after 1 ns (`doc/failures/loop-tail-filter-start.md`). An earlier run, before the lpf cell's C2 counted the varactors on vctrl, reached −180 ps (`doc/failures/vctrl-varactor-load.md`).
 
 The detector and pump gain is measured in the pump bench's nominal run, with its 100 µA reference, at 0.9 V and 20 ps either side of the balance. A straight line fitted to the filter's charge against phase error over the ten transistor cycles had stood in this table before, and it was not the pump's gain (`doc/failures/loop-pump-gain-figure.md`).
 
