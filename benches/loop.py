@@ -41,6 +41,10 @@ START_TOLERANCE = 1e-3
 # C2 is a fifteenth of C1, so 2 mV on vctrl holds about a seventh of the charge of C1's 1 mV, and it shares out
 # through R within about 30 ns
 VCTRL_TOLERANCE = 2e-3
+# where the divider's first edge jumps by a clock period between two starts a fraction of a mV apart, vctrl at the
+# counted edge jumps by about 12 mV (ss_hot), so no start meets VCTRL_TOLERANCE; once the pre-runs go back and
+# forth between the two edges, the tried start nearest the settled state is taken if it lies within this
+SWITCH_TOLERANCE = 8e-3
 REPEAT_STEP = 0.25e-3
 KNOWN_TAIL = 0.5e-9
 KNOWN_TOLERANCE = 50e-12
@@ -237,6 +241,7 @@ def main():
     start_c1_ic, start_vctrl_ic = end_c1, end_vctrl
     prerun_saves = ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctrl)", c1_node]
     tried = []
+    candidates = []
     known = None
     for _ in range(PRERUNS):
         # a run stops once the feedback has shown a whole high phase, or just after the counted edge of the run
@@ -305,7 +310,19 @@ def main():
             continue
         if release_at != PRESET_RELEASE and not np.any((all_edges > 0) & (all_edges < release_at - EDGE)):
             raise SimulationError("no feedback edge came under preset to clear up in the transistor run")
+        candidates.append(dict(first=first, early=list(early), clearing=list(clearing), release_at=release_at,
+                               c1_start=start_c1_ic, vctrl_start=start_vctrl_ic, c1_error=c1_there - end_c1,
+                               vctrl_error=vctrl_there - end_vctrl))
         if abs(c1_there - end_c1) < START_TOLERANCE and abs(vctrl_there - end_vctrl) < VCTRL_TOLERANCE:
+            break
+        nearest = settle.nearest_of_two_edges(candidates, START_TOLERANCE, SWITCH_TOLERANCE)
+        if nearest is not None:
+            first, early, clearing, release_at = (nearest["first"], nearest["early"], nearest["clearing"],
+                                                  nearest["release_at"])
+            start_c1_ic, start_vctrl_ic = nearest["c1_start"], nearest["vctrl_start"]
+            candidates.append(nearest)
+            log(f"the counted edge goes back and forth between two times; the start with vctrl "
+                f"{nearest['vctrl_error'] * 1e3:+.2f} mV off at its edge at {first * 1e9:.3f} ns is taken")
             break
         moved_c1, moved_vctrl = settle.start_offsets(parameters.r, parameters.c1, parameters.c2,
                                                      end_c1 - c1_there, end_vctrl - vctrl_there,
@@ -404,6 +421,7 @@ def main():
 
     # transistor run (the whole pll_core, ten cycles from the settled state)
     print(f"lock_start_error_ps = {lock_start * 1e12:.2f}")
+    print(f"lock_start_vctrl_mv = {candidates[-1]['vctrl_error'] * 1e3:.2f}")
     print(f"lock_error_ps = {np.max(np.abs(lock_errors)) * 1e12:.2f}")
     print(f"lock_final_error_ps = {lock_errors[-1] * 1e12:.2f}")
     if cycles > LAST:

@@ -277,3 +277,13 @@ def test_run_without_a_whole_phase_goes_to_its_stop(tmp_path):
     run_ngspice(path, tmp_path / "late.log")
     data = measure.read_wrdata(tmp_path / "late.txt")
     assert data["time"][-1] == pytest.approx(12e-9)
+
+
+def test_nearest_start_once_the_edges_alternate():
+    def tried(first, vctrl_error):
+        return dict(first=first, c1_error=0.2e-3, vctrl_error=vctrl_error)
+    runs = [tried(8.60e-9, 6.2e-3), tried(10.15e-9, -5.9e-3), tried(8.60e-9, 2.3e-3)]
+    assert settle.nearest_of_two_edges(runs, 1e-3, 8e-3) is None
+    runs.append(tried(10.15e-9, -7.2e-3))
+    assert settle.nearest_of_two_edges(runs, 1e-3, 8e-3) is runs[2]
+    assert settle.nearest_of_two_edges(runs, 1e-3, 2e-3) is None

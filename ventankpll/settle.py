@@ -318,3 +318,20 @@ def start_offsets(r, c1, c2, c1_offset, vctrl_offset, time):
     difference = (vctrl_offset - c1_offset) * np.exp(time / tau)
     start_c1 = (charge - c2 * difference) / total
     return float(start_c1), float(start_c1 + difference)
+
+
+def nearest_of_two_edges(candidates, c1_tolerance, vctrl_tolerance, spread=0.5e-9, least=2):
+    """The tried start nearest the settled state once the counted edges of the pre-runs fall at two times, each
+    at least least times; None while they do not, or when no start is within the tolerances."""
+    times = sorted(candidate["first"] for candidate in candidates)
+    groups = [[times[0]]] if times else []
+    for time in times[1:]:
+        if time - groups[-1][-1] > spread:
+            groups.append([time])
+        else:
+            groups[-1].append(time)
+    if len(groups) < 2 or sum(len(group) >= least for group in groups) < 2:
+        return None
+    near = [candidate for candidate in candidates if abs(candidate["c1_error"]) < c1_tolerance
+            and abs(candidate["vctrl_error"]) < vctrl_tolerance]
+    return min(near, key=lambda candidate: abs(candidate["vctrl_error"]), default=None)

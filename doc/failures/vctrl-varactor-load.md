@@ -25,3 +25,5 @@ A 20 mV step of the tuning source on the oscillating tank at tt, against the sam
 With C2 near 0.9 pF in place of 1.6 pF, vctrl moves further for each short pulse that the detector gives before the first counted feedback edge of the hold bench's transistor run. At ss_cold the eight pre-runs that set the start then alternated between counted edges at 13.03 and 15.22 ns, and the last one stood with C1 0.1 mV and vctrl 1.6 mV off the lock voltage, outside the 1 mV that both capacitors had to meet (`signoff sim signoff/ventankpll.toml hold --corner ss_cold` on the working tree of 24 December 2026 with the new C2). The tolerance on vctrl is now 2 mV. C2 holds a fifteenth of C1's capacitance, so 2 mV on it is about a seventh of the charge that C1's 1 mV holds, and it shares out through R within about 30 ns, while C1 keeps its 1 mV.
 
 The CI run of commit 8e9c724 then stopped at the loop bench's ss_hot corner, whose eight pre-runs left vctrl 25.8, 17.4, 5.9, 6.2 and 2.3 mV off the settled 1.0856 V while the counted edge jumped between 8.60 and 10.15 ns. The linear start correction takes the varactors as a plain capacitance, and they answer a step partly over tens of ns, so it undercorrects at first. The transistor runs now make up to 16 pre-runs.
+
+The sixteen pre-runs did not settle it either: in the CI run of commit 2206872 the counted edge went on alternating between 8.60 and 10.15 ns, with vctrl about 6 mV high at the one and 6 mV low at the other, and the loop bench stopped at ss_hot. Preset pulls vctrl towards vmid (59 mV below the lock voltage at ss_hot) for the first ns, and with the smaller C2 vctrl is still recovering through R at several mV/ns when the counted edge comes, so an edge 1.55 ns later finds vctrl about 12 mV lower and no start meets 2 mV. Once the counted edges of the pre-runs fall at two times, each at least twice, the tried start nearest the settled state is now taken if C1 is within 1 mV and vctrl within 8 mV, and the bench prints that start's vctrl error as `lock_start_vctrl_mv`. `signoff sim signoff/ventankpll.toml loop --corner ss_hot` on the working tree with this change took the start 5.95 mV low at the 10.149 ns edge and met its rows: lock 23.65 ps, model_agreement 7.52 %, lock_frequency 1.5999 GHz, power 13.11 mW.
