@@ -16,26 +16,26 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 The datasheet, `doc/datasheet.md`, gives the pins, registers, modes and start-up sequence, and every row of one sign-off run over the five corners with the source of each figure. `make datasheet` builds it, and its first lines name the run.
 
-The table is from the `.ci/run` of commit 35e5af7 on a clean clone with an empty HOME (both `signoff run` configurations, then `python3 -m ventankpll.corners check` and `make datasheet`). It exited 0 with SIGNOFF OPEN on both configurations: every built row was met, the four planted faults were caught, the delivered tables equalled the run's, and the open items were those of `signoff/pending` (the two tool rows, the six fractional rows, which are not built yet, and the design fault vctrl_varactor_load). `vco_core` is simulated from its extracted layout and every other leaf from its schematic; the `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
+The table is from the `.ci/run` of commit 2206872 on a clean clone with an empty HOME (both `signoff run` configurations, then `python3 -m ventankpll.corners check` and `make datasheet`). It exited 1 on one bench: the loop bench stopped at ss_hot, because its transistor pre-runs went back and forth between two first feedback edges (`doc/failures/vctrl-varactor-load.md`). Commit 06ac9ef mends the start, and the loop rows at ss_hot (marked *) are from `signoff sim signoff/ventankpll.toml loop --corner ss_hot` on that commit's tree; no whole `.ci/run` was made on it. Apart from those rows every built row was met, the four planted faults were caught, the delivered tables equalled the run's, and the open items were those of `signoff/pending` (the two tool rows, the six fractional rows, which are not built yet, and the CI budget). `make datasheet` stopped on the missing loop rows, so `doc/datasheet.md` is still the one built from the run of commit 35e5af7, before the lpf cell's C2 counted the varactors. `vco_core` is simulated from its extracted layout and every other leaf from its schematic; the `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run, with the loop rows filled in from the bench logs.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 3.12 GHz | 2.921 | 2.806 | 3.037 | 3.07 | 2.766 | bank |
 | range_high | at least 3.28 GHz | 3.518 | 3.402 | 3.611 | 3.687 | 3.354 | bank |
 | band_overlap | at least 1 MHz | 49.58 | 38.55 | 60.14 | 53.49 | 48.96 | bank |
-| ref_spur | at most -45 dBc | -93.13 | -76.74 | -73.34 | -75.09 | -102.3 | model |
+| ref_spur | at most -45 dBc | -93.61 | -75.47 | -76.38 | -75.88 | -102.8 | model |
 | static_phase_error | at most 40 ps | 9.76 to 21.47 | 10.48 to 32.35 | 9.25 to 22.92 | 8.22 to 29.63 | 12.14 to 23.03 | pfd_cp |
-| jitter | at most 1.5 ps rms | 0.5005 | 0.7427 | 0.4437 | 0.4114 | 0.6437 | model |
-| bandwidth | 1.2 to 2.8 MHz | 2.153 | 2.325 | 2.322 | 2.05 | 2.34 | model |
-| phase_margin | at least 50 deg | 58.89 | 56.14 | 58.89 | 58.49 | 55.95 | model |
-| lock_time | at most 25 us | 21.48 | 23.05 | 21.48 | 21.48 | 21.65 | model |
+| jitter | at most 1.5 ps rms | 0.4965 | 0.7682 | 0.4541 | 0.4119 | 0.6414 | model |
+| bandwidth | 1.2 to 2.8 MHz | 2.151 | 2.353 | 2.325 | 2.058 | 2.335 | model |
+| phase_margin | at least 50 deg | 57.34 | 58.76 | 54.44 | 57.48 | 55.3 | model |
+| lock_time | at most 25 us | 21.6 | 22.76 | 21.6 | 21.61 | 21.48 | model |
 | duty_cycle | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
 | duty_cycle_tight | 49 to 51 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
 | power | at most 36 mW | 14.4 |  |  |  |  | loop |
-| lock_start | at least 500 ps | 600.1 | 597.8 | 598 |  |  | loop |
-| lock_typical | at most 100 ps | 14.21 |  |  |  |  | loop |
-| lock | at most 100 ps | 14.21 | 20.47 | 26.86 |  |  | loop |
-| model_agreement | at most 20 % | 4.25 | 8.16 | 3.95 |  |  | loop |
+| lock_start | at least 500 ps | 599.6 | 597.8* | 597.4 |  |  | loop |
+| lock_typical | at most 100 ps | 10.98 |  |  |  |  | loop |
+| lock | at most 100 ps | 10.98 | 23.65* | 20.23 |  |  | loop |
+| model_agreement | at most 20 % | 4.34 | 7.52* | 4.48 |  |  | loop |
 | logic_failures | at most 0 | 0 |  |  |  |  | logic |
 | logic_cases | at least 8 | 29 |  |  |  |  | logic |
 | reset_unknown | at most 0 | 0 |  |  |  |  | logic |
@@ -58,8 +58,8 @@ The table is from the `.ci/run` of commit 35e5af7 on a clean clone with an empty
 | bypass_clock | 99.9 to 100.1 MHz | 100 | 100 | 100 | 100 | 100 | buf |
 | bypass_swing | at least 1.5 V | 1.849 | 1.741 | 1.928 | 1.754 | 1.735 | buf |
 | power_down_low | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
-| rail_recovery_top | at most 1000 ns | 39.9 | 31.5 | 48 | 39.1 | 31.4 | cp_rail |
-| rail_recovery_bottom | at most 1000 ns | 43.7 | 43.8 | 43.6 | 44.4 | 43.4 | cp_rail |
+| rail_recovery_top | at most 1000 ns | 30.2 | 30 | 39 | 30.2 | 29.8 | cp_rail |
+| rail_recovery_bottom | at most 1000 ns | 33.1 | 33.2 | 42.6 | 43.1 | 32.9 | cp_rail |
 | detector_pulses | at least 1 | 1 | 1 | 1 | 1 | 1 | pfd_cp |
 | feedback_ratio | 16 to 16 | 16 | 16 | 16 | 16 | 16 | div |
 | counter_ratio | 8 to 8 | 8 | 8 | 8 | 8 | 8 | div |
@@ -68,12 +68,12 @@ The table is from the `.ci/run` of commit 35e5af7 on a clean clone with an empty
 | amplitude_reach | at most 15 | 3 | 4 | 2 | 10 | 6 | vco |
 | amplitude_trip | 0.9 to 1.1 V | 1.004 | 0.9829 | 1.034 | 0.9509 | 0.9712 | peak |
 | bias_settling | at most 1.0 us | 0.327 | 0.3905 | 0.3099 | 0.3029 | 0.4169 | bias |
-| lock_frequency | 1.599 to 1.601 GHz | 1.6 | 1.6 | 1.6 |  |  | loop |
-| lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.6 | 1.6 | hold |
+| lock_frequency | 1.599 to 1.601 GHz | 1.6 | 1.6* | 1.6 |  |  | loop |
+| lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.599 | 1.6 | hold |
 | pd_write_clk_out | at most 0.1 V | 0 |  |  |  | 0.0003 | modes |
 | pd_write_leakage | at most 30 uA | 0.0175 |  |  |  | 9.945 | modes |
 | bypass_write_clock | 99.9 to 100.1 MHz | 100 |  |  |  | 100 | modes |
-| bypass_write_swing | at least 1.5 V | 1.854 |  |  |  | 1.746 | modes |
+| bypass_write_swing | at least 1.5 V | 1.851 |  |  |  | 1.749 | modes |
 | core_top | at least 3.28 GHz | 3.518 | 3.402 | 3.61 | 3.687 | 3.354 | core |
 
 Every figure that depends on the oscillator is taken at the amp code on which the logic's trim lands at that corner. Each such bench finds the code itself with `ventankpll/trim.py`, the binary search of `pll_amp_trim` on transistor runs of the tank and the peak detector under preset at band 16, and prints it (`doc/failures/vco-trim-operating-point.md`). The band is where the RTL's own search lands on the model's tuning law at that code. In the same run:
@@ -83,18 +83,19 @@ Every figure that depends on the oscillator is taken at the amp code on which th
 | Amp code of the model, loop, hold, bank and core benches | 1 | 4 | 0 | 0 | 5 |
 | Amp code of a calibration at −40 °C and at 125 °C (drift) | 1, 2 | 3, 4 | 0, 1 | 0, 0 | 4, 5 |
 | Band of the model's start-up (and the loop or hold bench) | 17 | 22 | 11 | 6 | 25 |
-| Lock voltage of the model, V | 0.883 | 1.090 | 0.775 | 0.836 | 1.012 |
-| Tail pushing, MHz/mA | −23.29 | −23.05 | −31.08 | −0.30 | −25.13 |
+| Lock voltage of the model, V | 0.880 | 1.087 | 0.771 | 0.835 | 1.007 |
+| C2 of the lpf cell and the varactors' load on vctrl, pF | 0.174, 0.891 | 0.198, 0.710 | 0.151, 1.033 | 0.151, 0.770 | 0.198, 0.914 |
+| Tail pushing, MHz/mA | −23.08 | −23.09 | −31.07 | −1.05 | −25.11 |
 | Tail current noise at 10 kHz and 1 MHz, pA/√Hz | 4503, 142 | 4370, 137 | 5052, 168 | 3326, 105 | 5055, 148 |
-| Tail's share of the jitter, ps | 0.227 | 0.222 | 0.308 | 0.042 | 0.261 |
+| Tail's share of the jitter, ps | 0.229 | 0.216 | 0.326 | 0.043 | 0.262 |
 
-At ss_cold the trim lands on code 0 with the tail in triode, so its pushing and its share of the jitter are small there (`doc/failures/noise-ss-cold-tail.md`). The jitter breakdown at tt is 0.407 ps from the pump, 0.227 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.102 ps from the filter resistor and less than 0.06 ps from each other source.
+At ss_cold the trim lands on code 0 with the tail in triode, so its pushing and its share of the jitter are small there (`doc/failures/noise-ss-cold-tail.md`). The jitter breakdown at tt is 0.401 ps from the pump, 0.229 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.102 ps from the filter resistor and less than 0.06 ps from each other source. The model's C2 is the lpf cell's C2 with the varactors' capacitance on vctrl, which the model bench measures at its landed band and lock voltage (`doc/failures/vctrl-varactor-load.md`).
 
-The run took 63.5 minutes on 8 cores with nothing else running, and 306.5 CPU minutes (user 302.2, system 4.3). That is far over the CI budget of about 200 CPU minutes, and a 2-core machine would not finish it inside CI's 120 minutes. The amplitude trim that each oscillator bench now runs at its own corner costs 50 to 130 CPU seconds a trim, 35 trims in all with the planted filter fault, and the same benches read 20 to 40 % higher than in the CI run of commit 3c33e32 on this host (cp_rail 10.0 against 7.0 with an unchanged deck). The benches took 266.1 CPU minutes and the three planted faults of `signoff/ventankpll.toml` 35.5:
+The run took 51.1 minutes on 8 cores, with one loop bench run of 06ac9ef sharing the machine over its last 15 minutes, and 243.5 CPU minutes (user 239.7, system 3.8), against 306.5 for commit 35e5af7. That is still over the CI budget of about 200 CPU minutes and over the 160 that the fractional mode needs before its runs are added, so it stands in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). The benches took 186.2 CPU minutes and the three planted faults of `signoff/ventankpll.toml` 30.2. The loop bench's figure leaves out its ss_hot corner, which stopped after 16 pre-runs without printing its CPU; the run of that corner on commit 06ac9ef took 18.7 CPU minutes.
 
-| Bench | loop | pfd_cp | model | hold | drift | bank | flow | cp_rail | modes | buf | core | peak | vco | div | logic | bias |
+| Bench | loop | hold | pfd_cp | model | drift | bank | flow | modes | core | buf | vco | cp_rail | peak | div | logic | bias |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CPU minutes | 68.3 | 34.5 | 31.0 | 29.8 | 23.3 | 19.3 | 10.0 | 10.0 | 8.7 | 8.1 | 7.2 | 6.7 | 5.4 | 1.8 | 1.7 | 0.3 |
+| CPU minutes | 38.2 | 27.2 | 25.3 | 24.4 | 15.9 | 14.3 | 9.4 | 5.9 | 5.0 | 5.0 | 4.8 | 3.7 | 3.5 | 1.7 | 1.5 | 0.2 |
 
 The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
@@ -108,7 +109,7 @@ The detector and pump gain is measured in the pump bench's nominal run, with its
 
 The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
 
-`make datasheet` in that run remade the plots below (`doc/plots.py`) from the same sign-off run.
+The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 2206872 before it stopped; the tuning curves are unchanged from the run of 35e5af7.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -227,19 +228,19 @@ WIDE_CYCLES and SETTLE_CYCLES are the medians over 16 seeded start phases of the
 
 The logic bench runs two copies of `pll_ctrl` on one reference, reset and register port (`benches/logic/core_tb.sv`). One closes its loops around the Python model through the cocotb harness, and the other around the SystemVerilog model with that corner's macro. In run mode from reset both must land on the same band and amp codes, release preset in the same reference cycle, and lock within a window. Lock follows the last wide pulse by the lock detector's 128 quiet cycles, and the Python model's last wide pulse depends on its seeded start phase, so the window is the span of the corner's WIDE_CYCLES range plus one 32-cycle detector window. In lock the SystemVerilog model must give exactly 320 `clk_out`, 40 `cnt_clk` and 20 `fb_clk` cycles in 20 reference cycles, with `amp_ok` high and `wide_pulse` low. At tt the bench also checks band hold (lock in the landed code, and in a code that cannot reach the target no lock, `lost` on both and feedback counts within 2 cycles of the Python model's over 500 reference cycles), reference bypass and power-down.
 
-The figures below are from the logic bench of the CI run of commit 35e5af7, on the committed tables. Cycles count from reset release.
+The figures below are from the logic bench of the CI run of commit 2206872, on the committed tables. Cycles count from reset release.
 
 | Corner | Band, amp | Lock, Python model | Lock, SystemVerilog model |
 |---|---|---|---|
 | tt | 17, 1 | 2148 | 2169 |
-| ss_hot | 22, 4 | 2270 | 2196 |
-| ff_cold | 11, 0 (Python), 10, 0 (SystemVerilog) | | |
-| ss_cold | 6, 0 | 2148 | 2232 |
-| ff_hot | 25, 5 | 2167 | 2172 |
+| ss_hot | 22, 4 | 2274 | 2195 |
+| ff_cold | 11, 0 | 2160 | 2202 |
+| ss_cold | 6, 0 (Python), 7, 0 (SystemVerilog) | | |
+| ff_hot | 25, 5 | 2148 | 2171 |
 
-At ff_cold band 10 reads 255.2 counts in a 128-cycle window of the band search, so the start phase decides between bands 10 and 11, the one-code landing that the search allows. The SystemVerilog model starts at another phase than the Python model's seed and lands on band 10, so its case `core_startup_ff_cold` fails. It stays in the bench as a listed miss (`LISTED_MISSES` in `benches/logic.py`), which the bench prints as `missed` and not as failed, and the other cases of the corner still run.
+At ss_cold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search, so the start phase decides between them, the one-code landing that the search allows. The SystemVerilog model starts at another phase than the Python model's seed and lands on band 7, so its case `core_startup_ss_cold` fails. It stays in the bench as a listed miss (`LISTED_MISSES` in `benches/logic.py`), which the bench prints as `missed` and not as failed, and the other cases of the corner still run. Before the lpf cell's C2 changed, the same happened at ff_cold, whose case now passes.
 
-The band hold, bypass and power-down cases at tt were last recorded on the tables of commit 3c33e32: both models released preset at cycle 539 and locked at cycles 753 (Python) and 688, and in code 24, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 501.5. In the CI run of commit 35e5af7 the logic bench passed 29 of its 30 cases with one listed miss, 23 reset bits checked and none unknown. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
+In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 690, and in code 21, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 500.7. In the CI run of commit 2206872 the logic bench passed 29 of its 30 cases with one listed miss, 23 reset bits checked and none unknown. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
 
 ## Modes on transistors
 

@@ -35,3 +35,34 @@ Single benches, `signoff sim signoff/ventankpll.toml BENCH --corner CORNER -j 1`
 KLU, device bypass and Gear integration were tried on short cuts of the settling run's deck (400 ns for Gear, 150 ns for the others). Gear needed 1.5 times the time points, and KLU and bypass moved the feedback edges by 1 and 2 ps for a gain that the host's timing noise hid, so the default solver and trap stay. The pump sweep of the block measurements needs gmin stepping at every point under `ngbehavior=hsa` (50 CPU s at ss_cold against 13 s without it), and more iterations (`itl2`) or `rshunt` did not help. The kit's models need hsa, so the sweep was left as it is.
 
 The block decks (`bank.sp`, `drift.sp`, `vco.sp`, `buf.sp`) were also tried with their sources set by `alter` in place of `alterparam` and `reset`, temperature changes included. Every figure was unchanged at tt (and for bank and drift at ss_cold), but a reset costs only about 0.1 s a run (an instruction count of a cut-down bank deck under callgrind), about 1 CPU minute over a whole CI run, and the decks then had to decode the band and amplitude codes into bits in the control language in five places. They keep `alterparam` and `reset`.
+
+## The operating-point benches
+
+With every oscillator bench finding its own amp code, the clean-clone `.ci/run` of commit 35e5af7 (empty HOME, 8 cores, nothing else running) took 306.5 CPU minutes. Its 35 amplitude trims cost 50 to 170 CPU seconds each. Most of that was the detector's run over the logic's whole 300 ns step for every low code, because the held peak ripples by about 1 mV at the tone and the settling test read its peak-to-peak.
+
+### Cuts
+
+| Change | Effect in its own runs |
+|---|---|
+| Trim: a low code is read after 60 ns from the held peak's mean over two 10 ns windows, with any drift carried to the end of the step | 120 of the 132 detector runs of the 35e5af7 run decide at 60 ns exactly as their 300 ns runs did; a trim takes 46 to 54 CPU s |
+| Pump bench: mismatch samples on KLU | same time points and figures at tt, ss_cold and ff_hot; samples at about 60 % of their CPU |
+| Rail bench: 150 ns with 100 ps steps on KLU | 26 to 33 CPU s against 94 to 123 s |
+| Peak bench: the quiet copy gone, input capacitance from the driven copy | every figure equal, 35 to 42 CPU s against 80 s |
+| Buffer bench: a mismatch sample stops after the running clock, the only figures that samples are judged on | sample runs at about half their CPU |
+| Modes bench: the bypass run's step limit 50 ps (half the reference's edge) | 133 against 178 CPU s at tt, bypass figures within 0.2 % |
+| noise.py: vector names parsed once, `noopiter` on the tank `.noise`, a shorter edge ramp | figures equal, about 30 CPU s less a corner |
+| Transistor pre-runs stop once the counted edge has shown itself | 13 to 33 % less simulated time in the pre-runs |
+
+The clean-clone `.ci/run` of commit 2206872 took 243.5 CPU minutes (user 239.7, system 3.8) and 51.1 minutes on 8 cores. Its loop bench stopped at ss_hot after 16 pre-runs (mended in 06ac9ef), and one loop bench run shared the machine over its last 15 minutes.
+
+### Tried and left
+
+- The ISF run at 50 steps a cycle (61 to 38 s) moved the tail pushing by 1.8 %, and a later first kick by 1.9 %.
+- The settling run's XSPICE phase integrator makes ngspice cut trtol to 1. A capacitor integrator at trtol 7 ran 2.2 times faster but stepped over the stand-in's feedback edge, and the phase error over 30 cycles moved by up to 200 ps; trtol 2 moved it by 5 ps.
+- Wider marks in the pump bench's pulses moved spe by 0.1 to 1 ps, and a shorter mark window turned ss_cold's nominal run to no pulses.
+- Shorter amplitude runs in the vco bench moved the tail figures by 0.6 to 1.1 %.
+- The tank runs step at 6.25 ps, about 50 points a cycle, and the trapezoidal rule's frequency error grows with the square of the step, so a longer step would shift every band.
+
+### What is left
+
+Of the 243.5 CPU minutes, the block measurements that the model, loop and hold benches and the planted filter fault each make at their corners (about 4 CPU minutes each, 15 of them) take about a quarter, the loop and hold benches' settling and transistor runs about a quarter, the pump bench's 50 mismatch samples 20 minutes, and the drift and bank benches with their trims 30. None of these can be dropped without dropping a row, a corner or a sample. The budget stands in `signoff/pending` as ci_cpu_minutes.
