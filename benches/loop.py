@@ -313,6 +313,7 @@ def main():
         candidates.append(dict(first=first, early=list(early), clearing=list(clearing), release_at=release_at,
                                c1_start=start_c1_ic, vctrl_start=start_vctrl_ic, c1_error=c1_there - end_c1,
                                vctrl_error=vctrl_there - end_vctrl))
+        accepted = candidates[-1]
         if abs(c1_there - end_c1) < START_TOLERANCE and abs(vctrl_there - end_vctrl) < VCTRL_TOLERANCE:
             break
         nearest = settle.nearest_of_two_edges(candidates, START_TOLERANCE, SWITCH_TOLERANCE)
@@ -320,7 +321,7 @@ def main():
             first, early, clearing, release_at = (nearest["first"], nearest["early"], nearest["clearing"],
                                                   nearest["release_at"])
             start_c1_ic, start_vctrl_ic = nearest["c1_start"], nearest["vctrl_start"]
-            candidates.append(nearest)
+            accepted = nearest
             log(f"the counted edge goes back and forth between two times; the start with vctrl "
                 f"{nearest['vctrl_error'] * 1e3:+.2f} mV off at its edge at {first * 1e9:.3f} ns is taken")
             break
@@ -421,7 +422,7 @@ def main():
 
     # transistor run (the whole pll_core, ten cycles from the settled state)
     print(f"lock_start_error_ps = {lock_start * 1e12:.2f}")
-    print(f"lock_start_vctrl_mv = {candidates[-1]['vctrl_error'] * 1e3:.2f}")
+    print(f"lock_start_vctrl_mv = {accepted['vctrl_error'] * 1e3:.2f}")
     print(f"lock_error_ps = {np.max(np.abs(lock_errors)) * 1e12:.2f}")
     print(f"lock_final_error_ps = {lock_errors[-1] * 1e12:.2f}")
     if cycles > LAST:

@@ -254,13 +254,16 @@ class PulseDeck:
         return path
 
 
-def test_run_stops_after_a_whole_high_phase(tmp_path):
+def paused_run(tmp_path, name, after, tstop):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    deck = PulseDeck(tmp_path)
-    path = settle.write_until_whole_phase(deck, "early", "v(fb)", 0.9, 1e-9, 2.5e-9, 20, tstop=16e-9)
-    run_ngspice(path, tmp_path / "early.log")
-    data = measure.read_wrdata(tmp_path / "early.txt")
+    path = settle.write_until_whole_phase(PulseDeck(tmp_path), name, "v(fb)", 0.9, after, 2.5e-9, 20, tstop=tstop)
+    run_ngspice(path, tmp_path / f"{name}.log")
+    return measure.read_wrdata(tmp_path / f"{name}.txt")
+
+
+def test_run_stops_after_a_whole_high_phase(tmp_path):
+    data = paused_run(tmp_path, "early", 1e-9, 16e-9)
     rises = measure.crossings(data["time"], data["v(fb)"], 0.9, "rise")
     falls = measure.crossings(data["time"], data["v(fb)"], 0.9, "fall")
 
@@ -270,12 +273,7 @@ def test_run_stops_after_a_whole_high_phase(tmp_path):
 
 
 def test_run_without_a_whole_phase_goes_to_its_stop(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = PulseDeck(tmp_path)
-    path = settle.write_until_whole_phase(deck, "late", "v(fb)", 0.9, 8e-9, 2.5e-9, 20, tstop=12e-9)
-    run_ngspice(path, tmp_path / "late.log")
-    data = measure.read_wrdata(tmp_path / "late.txt")
+    data = paused_run(tmp_path, "late", 8e-9, 12e-9)
     assert data["time"][-1] == pytest.approx(12e-9)
 
 
