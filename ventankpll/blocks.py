@@ -33,6 +33,8 @@ DIVIDER_NODES = ("v(d2p)", "v(d2n)", "v(clk1g6)", "v(fb)")
 KNEE = 0.3
 FINE_STEP = 0.025
 COARSE_STEP = 0.1
+# seconds for each ramp and each hold of the swept source, long enough that charge currents are below a fA
+SWEEP_DWELL = 1.0
 
 # tank runs: every frequency over the same window, so the slow drift after start-up is common to all points
 TANK_STOP = 16e-9
@@ -76,10 +78,30 @@ def sweep_segments(vdd, knee=KNEE, fine=FINE_STEP, coarse=COARSE_STEP):
     return segments
 
 
+def sweep_points(vdd):
+    """Every vctrl of the pump sweep in order, from 0 to vdd, each segment stepped from its start as written
+    to six decimals."""
+    tables = []
+    for start, stop, step in sweep_segments(vdd):
+        count = round((stop - start) / step) + 1
+        tables.append({"v-sweep": round(start, 6) + round(step, 6) * np.arange(count)})
+    return join_sweeps(tables, vdd)["v-sweep"]
+
+
+def sweep_source(vdd, points, dwell=SWEEP_DWELL):
+    """PWL of the swept source from vdd/2 at zero: a ramp to each point, then a hold there of the same length.
+    The end of each hold is at 2 (k + 1) dwell."""
+    corners = [(0.0, vdd / 2)]
+    for number, value in enumerate(points):
+        corners += [((2 * number + 1) * dwell, value), ((2 * number + 2) * dwell, value)]
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in corners)
+
+
 def write_pump_deck(deck, directory):
     """Four pumps on their own bias cells with the detector's outputs held (up alone, down alone, both,
     idle), swept against vctrl."""
     vdd = deck.vdd
+    points = sweep_points(vdd)
     lines = bench_lines(deck, "pump")
     high = {0: "0", 1: "vdda"}
     low = {0: "vdda", 1: "0"}
@@ -97,20 +119,24 @@ def write_pump_deck(deck, directory):
             f"cw_iba_{name} iba_{name} 0 20f",
             "",
         ]
+
+    # under ngbehavior=hsa a dc sweep solves every point from a cold start, which this deck only reaches by
+    # gmin stepping. A transient of ramps and holds seconds long solves each point from the one before, and
+    # the end of each hold is the operating point at that vctrl.
+    stop = 2 * len(points) * SWEEP_DWELL
     lines += [
-        f"vhold hold 0 {vdd / 2:.4f}",
+        f"vhold hold 0 pwl({sweep_source(vdd, points)})",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
-        "wrdata pump_op.txt " + " ".join(f"v(vmid_{name})" for name in PUMP_COPIES),
+        f"tran {SWEEP_DWELL:.4e} {stop:.6e} 0 {SWEEP_DWELL:.4e}",
+        "wrdata pump_sweep.txt v(hold) " + " ".join(f"v(vmid_{name})" for name in PUMP_COPIES) + " "
+        + " ".join(f"i(vm_{name})" for name in PUMP_COPIES),
+        ".endc",
+        ".end",
     ]
-    for number, (start, stop, step) in enumerate(sweep_segments(vdd)):
-        lines += [f"dc vhold {start:.6f} {stop + step / 100:.6f} {step:.6f}",
-                  f"wrdata pump_dc{number}.txt " + " ".join(f"i(vm_{name})" for name in PUMP_COPIES)]
-    lines += [".endc", ".end"]
     path = directory / "pump.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -331,18 +357,34 @@ def switching_charges(parameters, vctrl, balance, moment):
     return missing - recovery, recovery
 
 
+def hold_ends(table, points, dwell=SWEEP_DWELL):
+    """The rows of the sweep transient at the end of every hold, checked against the points."""
+    time = measure._vector(table["time"], "time", minimum=2)
+    rows = []
+    for number in range(len(points)):
+        end = 2 * (number + 1) * dwell
+        found = np.flatnonzero(np.abs(time - end) < 1e-6 * dwell)
+        if found.size == 0:
+            raise BlockError(f"the pump sweep has no time point at the end of its hold at {points[number]:.4f} V")
+        rows.append(found[-1])
+    picked = {name: np.asarray(values)[rows] for name, values in table.items()}
+    if np.max(np.abs(picked["v(hold)"] - points)) > 1e-6:
+        raise BlockError("the pump sweep's held vctrl differs from the planned points")
+    return picked
+
+
 def measure_pump(deck, directory):
     pump = write_pump_deck(deck, directory)
     run_ngspice(pump, directory / "pump.log")
-    op = measure.read_wrdata(directory / "pump_op.txt")
-    segments = len(sweep_segments(deck.vdd))
-    dc = join_sweeps([measure.read_wrdata(directory / f"pump_dc{number}.txt") for number in range(segments)],
-                     deck.vdd)
-    vmid = float(op["v(vmid_idle)"][-1])
+    table = measure.read_wrdata(directory / "pump_sweep.txt")
+
+    # the transient's operating point is at vdd/2, as vmid has always been read
+    vmid = float(table["v(vmid_idle)"][0])
     if not 0 < vmid < deck.vdd:
         raise BlockError(f"vmid is {vmid:.4f} V, outside the supply")
-    sweep = dc[next(iter(dc))]
-    points, up, down, both, idle = pump_curves(sweep, *(dc[f"i(vm_{name})"] for name in PUMP_COPIES))
+    points = sweep_points(deck.vdd)
+    held = hold_ends(table, points)
+    points, up, down, both, idle = pump_curves(points, *(held[f"i(vm_{name})"] for name in PUMP_COPIES))
     return dict(vmid=vmid, vctrl_points=points, up_current=up, down_current=down, both_current=both,
                 idle_current=idle)
 
