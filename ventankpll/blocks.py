@@ -33,7 +33,7 @@ DIVIDER_NODES = ("v(d2p)", "v(d2n)", "v(clk1g6)", "v(fb)")
 KNEE = 0.3
 FINE_STEP = 0.025
 COARSE_STEP = 0.1
-# seconds for each ramp and each hold of the swept source, long enough that charge currents are below a fA
+# seconds for each ramp and each hold of the swept source; with 1 ms a hold still ends on 2 pA of charge current
 SWEEP_DWELL = 1.0
 
 # tank runs: every frequency over the same window, so the slow drift after start-up is common to all points
@@ -120,9 +120,8 @@ def write_pump_deck(deck, directory):
             "",
         ]
 
-    # under ngbehavior=hsa a dc sweep solves every point from a cold start, which this deck only reaches by
-    # gmin stepping. A transient of ramps and holds seconds long solves each point from the one before, and
-    # the end of each hold is the operating point at that vctrl.
+    # under ngbehavior=hsa a dc sweep solves every point from a cold start, and this deck reaches one only by
+    # gmin stepping. The slow transient solves each point from the one before instead.
     stop = 2 * len(points) * SWEEP_DWELL
     lines += [
         f"vhold hold 0 pwl({sweep_source(vdd, points)})",
@@ -378,7 +377,7 @@ def measure_pump(deck, directory):
     run_ngspice(pump, directory / "pump.log")
     table = measure.read_wrdata(directory / "pump_sweep.txt")
 
-    # the transient's operating point is at vdd/2, as vmid has always been read
+    # vmid from the transient's operating point, with vctrl at vdd/2
     vmid = float(table["v(vmid_idle)"][0])
     if not 0 < vmid < deck.vdd:
         raise BlockError(f"vmid is {vmid:.4f} V, outside the supply")
