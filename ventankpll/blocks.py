@@ -15,7 +15,7 @@ from ventankpll import measure, trim
 from ventankpll.loopdeck import (BAND_BITS, BAND_TOP, F_TARGET, T_REF, VCTRL_LOAD, absolute_preamble, child_cpu,
                                  reference_pwl)
 from ventankpll.model import Parameters
-from ventankpll.spice import ROOT, SimulationError, run_ngspice
+from ventankpll.spice import ROOT, Session, SimulationError, run_ngspice, session_commands
 
 INDUCTANCE = 2e-9
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
@@ -373,9 +373,11 @@ def measure_filter_detector(deck, directory, vctrl):
 
 # oscillator
 
-def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_STOP, dividers=False):
+def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_STOP, dividers=False,
+                    control_block=True):
     """The tank with its real bias, peak detector and div2, tuned from a fixture source through 1 kOhm into
-    the lpf cell, so that vctrl is loaded as in the core.
+    the lpf cell, so that vctrl is loaded as in the core. Without control_block, the deck ends before its control
+    block, for a session.
 
     With dividers, cml2cmos drives outbuf and div16 with their loads as in the core. Without, a kit
     inverter stands in for them, which moved the tank's frequency by 3 kHz at tt.
@@ -422,7 +424,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
         *deck.divider_kick(""),
         "",
     ]
-    lines += deck.control(name, stop, list(saves))
+    lines += deck.control(name, stop, list(saves)) if control_block else [".end"]
     path = directory / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -588,13 +590,29 @@ def rtl_search(parameters, directory):
     return logic.search(path, directory)
 
 
+def tank_alters(deck, band, vctrl):
+    """Commands that set the band and tuning sources of a tank deck to the values that write_tank_deck writes."""
+    lines = [f"alter vband{bit} = {deck.vdd * ((band >> bit) & 1)}" for bit in range(BAND_BITS)]
+    return lines + [f"alter vtune = {vctrl:.5f}"]
+
+
 class Tuning:
-    """Tank runs at held control voltages."""
+    """Tank runs at held control voltages, in one ngspice session with the dividers and one without."""
 
     def __init__(self, deck, directory, amp, log):
         self.deck, self.directory, self.amp, self.log = deck, directory, amp, log
         self.runs = {}
         self.measured = {}
+        self.sessions = {}
+
+    def session(self, band, vctrl, saves, stop, dividers):
+        if dividers not in self.sessions:
+            name = "tank_div_session" if dividers else "tank_session"
+            path = write_tank_deck(self.deck, self.directory, name, band, self.amp, vctrl, saves, stop, dividers,
+                                   control_block=False)
+            settings, _ = session_commands(self.deck.control(name, stop, list(saves)))
+            self.sessions[dividers] = Session(path, self.directory / f"{name}.log", settings)
+        return self.sessions[dividers]
 
     def run(self, band, vctrl, dividers=False):
         key = (band, round(vctrl, 4), dividers)
@@ -604,21 +622,26 @@ class Tuning:
             if dividers:
                 saves += DIVIDER_NODES
             stop = DIVIDER_STOP if dividers else TANK_STOP
-            path = write_tank_deck(self.deck, self.directory, name, band, self.amp, vctrl, saves, stop, dividers)
-            before = child_cpu()
-            run_ngspice(path, self.directory / f"{name}.log")
+            session = self.session(band, vctrl, saves, stop, dividers)
+            _, commands = session_commands(self.deck.control(name, stop, saves))
+            session.run(name, tank_alters(self.deck, band, vctrl) + commands, self.directory / f"{name}.log")
             data = measure.read_wrdata(self.directory / f"{name}.txt")
             frequency, amplitude, amp_ok = tank_figures(data, self.deck.vdd)
             self.runs[key] = dict(band=band, vctrl=vctrl, frequency=frequency, amplitude=amplitude, amp_ok=amp_ok,
                                   data=data)
             self.measured.setdefault(key[:2], (band, vctrl, frequency))
             self.log(f"band {band} at {vctrl:.3f} V{' with dividers' if dividers else ''}: "
-                     f"{frequency / 1e9:.4f} GHz, {amplitude:.3f} V ({child_cpu() - before:.0f} s)")
+                     f"{frequency / 1e9:.4f} GHz, {amplitude:.3f} V ({session.seconds():.0f} s)")
         return self.runs[key]
 
     def points(self):
         """(band, vctrl, frequency) once for every band and voltage measured."""
         return list(self.measured.values())
+
+    def close(self, dividers=None):
+        """Ends the session with or without the dividers, or both."""
+        for key in [key for key in self.sessions if dividers is None or key == dividers]:
+            self.sessions.pop(key).close()
 
 
 def measure_blocks(deck, directory, log=None):
@@ -641,33 +664,37 @@ def measure_blocks(deck, directory, log=None):
 
     # bank at vmid, and the varactor on the code nearest the target there
     tuning = Tuning(deck, directory, amp, log)
-    for code in BANK_CODES:
-        tuning.run(code, vmid)
-    near = nearest_at_vmid(tuning.points())
-    log(f"varactor points on band {near}")
-    nearby = tuning.run(near, vmid, dividers=True)
-    for offset in VARACTOR_OFFSETS:
-        tuning.run(near, vmid + offset)
-    law, error = fit_tuning(tuning.points(), vdd)
-    log(f"tuning law fits {len(tuning.points())} points within {error / 1e6:.2f} MHz")
-    if error > FIT_LIMIT_MHZ * 1e6:
-        raise BlockError(f"the tuning law misses a measured point by {error / 1e6:.2f} MHz")
+    try:
+        for code in BANK_CODES:
+            tuning.run(code, vmid)
+        near = nearest_at_vmid(tuning.points())
+        log(f"varactor points on band {near}")
+        nearby = tuning.run(near, vmid, dividers=True)
+        for offset in VARACTOR_OFFSETS:
+            tuning.run(near, vmid + offset)
+        law, error = fit_tuning(tuning.points(), vdd)
+        log(f"tuning law fits {len(tuning.points())} points within {error / 1e6:.2f} MHz")
+        if error > FIT_LIMIT_MHZ * 1e6:
+            raise BlockError(f"the tuning law misses a measured point by {error / 1e6:.2f} MHz")
+        tuning.close(dividers=False)
 
-    # the RTL's search on the law, with the divider delay and amp code of the varactor band. The law is not
-    # refitted after the landing, so the model bench's start-up sees the same bands at vmid as this search.
-    before = child_cpu()
-    preliminary = Parameters.nominal(vdd=vdd, vmid=vmid, **law, divider_delay=tank_divider_delay(nearby, vdd),
-                                     amp_ok_code=amp)
-    search = rtl_search(preliminary, directory / "search")
-    band = int(search["band_code"])
-    if search["cal_fail"]:
-        raise BlockError(f"the band search ends in cal_fail at band {band}")
-    log(f"search lands in band {band} after {search['end_us']:.2f} us ({child_cpu() - before:.0f} s)")
-    landed = tuning.run(band, vmid, dividers=True)
-    miss = abs(preliminary.band_frequency(band, vmid) - landed["frequency"])
-    log(f"tuning law misses band {band} at vmid by {miss / 1e6:.2f} MHz")
-    if miss > FIT_LIMIT_MHZ * 1e6:
-        raise BlockError(f"the tuning law misses the landed band {band} at vmid by {miss / 1e6:.2f} MHz")
+        # the RTL's search on the law, with the divider delay and amp code of the varactor band. The law is not
+        # refitted after the landing, so the model bench's start-up sees the same bands at vmid as this search.
+        before = child_cpu()
+        preliminary = Parameters.nominal(vdd=vdd, vmid=vmid, **law, divider_delay=tank_divider_delay(nearby, vdd),
+                                         amp_ok_code=amp)
+        search = rtl_search(preliminary, directory / "search")
+        band = int(search["band_code"])
+        if search["cal_fail"]:
+            raise BlockError(f"the band search ends in cal_fail at band {band}")
+        log(f"search lands in band {band} after {search['end_us']:.2f} us ({child_cpu() - before:.0f} s)")
+        landed = tuning.run(band, vmid, dividers=True)
+        miss = abs(preliminary.band_frequency(band, vmid) - landed["frequency"])
+        log(f"tuning law misses band {band} at vmid by {miss / 1e6:.2f} MHz")
+        if miss > FIT_LIMIT_MHZ * 1e6:
+            raise BlockError(f"the tuning law misses the landed band {band} at vmid by {miss / 1e6:.2f} MHz")
+    finally:
+        tuning.close()
 
     # filter and detector, with the detector's pump held at the landed band's lock voltage
     lock = preliminary.lock_voltage(band)

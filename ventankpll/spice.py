@@ -152,24 +152,129 @@ def failed_measures(text, names):
     return "\n".join(kept)
 
 
-def run_ngspice(deck_path, log_path, may_fail=()):
-    """Runs one batch ngspice job and fails on any error that ngspice reports, except the failures of the
-    measures named in may_fail."""
+def ngspice_environment(deck_path):
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         # the kit's models need hsa behaviour; signoff sets the same for its own runs
         (deck_path.parent / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(deck_path.parent)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
+    return environment
+
+
+def check_log(text, log_path, may_fail=()):
+    """Raises on the first fatal message in an ngspice log, except the failures of the measures named."""
     checked = failed_measures(text, may_fail)
     for pattern in FATAL:
         hit = re.search(pattern, checked, re.M | re.I)
         if hit:
             line = checked[checked.rfind("\n", 0, hit.start()) + 1:checked.find("\n", hit.end())]
             raise SimulationError(f"ngspice reported '{line.strip()}'; see {log_path}")
+
+
+def run_ngspice(deck_path, log_path, may_fail=()):
+    """Runs one batch ngspice job and fails on any error that ngspice reports, except the failures of the
+    measures named in may_fail."""
+    environment = ngspice_environment(deck_path)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
+    check_log(text, log_path, may_fail)
     return text
+
+
+SESSION_MARK = "ventankpll session mark"
+
+
+def session_commands(lines):
+    """A control block's commands split into the settings, sent once to a session, and the run, which starts
+    at its save line and clears the saves and stops of the run before."""
+    body = [line for line in lines if line not in (".control", ".endc", ".end")]
+    first = next((index for index, line in enumerate(body) if line.startswith("save ")), None)
+    if first is None:
+        raise SimulationError("a session's control block needs a save line")
+    return body[:first], ["delete all", *body[first:], "destroy all"]
+
+
+class Session:
+    """One ngspice process in pipe mode on a deck without a control block, for runs of the same circuit that
+    differ in altered sources.
+
+    Each run gets its own log, which holds the commands as ngspice echoes them. The deck's .nodeset lines keep
+    the values it was written with, so a run at other logic levels starts its operating point from a stale
+    guess. At tt a transient after altering the band and tuning sources wrote the same waveforms, bit for
+    bit, as a fresh process on the altered deck, and one after altering the amp sources differed by 1e-10 V.
+    """
+
+    def __init__(self, deck_path, log_path, commands=()):
+        self.deck_path = Path(deck_path)
+        self.marks = 0
+        self.charged = self.total = 0.0
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck_path)], cwd=self.deck_path.parent,
+                                        env=ngspice_environment(self.deck_path), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        errors="replace", bufsize=1)
+        self.run(f"loading {self.deck_path.name}", ["set noaskquit", *commands], log_path)
+
+    def run(self, name, commands, log_path, may_fail=()):
+        """Sends the commands, waits for ngspice to finish them and checks the run's own log."""
+        self.marks += 1
+        mark = f"{SESSION_MARK} {self.marks}"
+        lines = [f"* {name}, in the ngspice session on {self.deck_path.name}\n"]
+        finished = False
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                if line.strip() == mark:
+                    finished = True
+                    break
+                lines.append(line)
+        text = "".join(lines)
+        Path(log_path).write_text(text)
+        if not finished:
+            self.close()
+            raise SimulationError(f"ngspice ended during {name} with status {self.process.returncode}; "
+                                  f"see {log_path}")
+        try:
+            check_log(text, log_path, may_fail)
+        except SimulationError as failure:
+            self.close()
+            raise SimulationError(f"{name}: {failure}") from failure
+        return text
+
+    def seconds(self):
+        """CPU seconds of the process since the last call. A running child is missing from RUSAGE_CHILDREN until
+        it is reaped, so this reads its own counters while it runs."""
+        if self.process.poll() is None:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            self.total = (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        spent, self.charged = self.total - self.charged, self.total
+        return spent
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        if not self.process.stdin.closed:
+            self.process.stdin.close()
+        self.process.stdout.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.close()

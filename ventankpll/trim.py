@@ -18,7 +18,7 @@ import numpy as np
 
 from ventankpll import measure
 from ventankpll.loopdeck import VCTRL_LOAD, absolute_preamble, child_cpu
-from ventankpll.spice import SimulationError, run_ngspice
+from ventankpll.spice import Session, SimulationError, session_commands
 
 TRIM_BAND = 16
 START_CODE = 7
@@ -37,6 +37,7 @@ LOW_MARGIN = 5e-3
 SETTLED_DRIFT = 0.2e-3
 QUIET_OUTPUT = 0.05
 DETECTOR_NODES = ("v(amp_ok)", "v(xpeak.hold)", "v(xpeak.rep)")
+TANK_NODES = ("v(tankp)", "v(tankn)", "v(vctrl)")
 
 
 class TrimError(RuntimeError):
@@ -114,8 +115,9 @@ def control(name, stop, saves, temperature, rise=None, max_step=6.25e-12):
     return lines
 
 
-def write_tank(deck, directory, name, code, temperature):
-    """The tank with its bias, peak detector and div2 as in the core, under preset at the trim band."""
+def write_tank(deck, directory, name, code, temperature, control_block=True):
+    """The tank with its bias, peak detector and div2 as in the core, under preset at the trim band. Without
+    control_block, the deck ends before its control block, for a session."""
     lines = absolute_preamble(deck, name, TRIM_BAND, code)
     lines += [
         "",
@@ -142,21 +144,34 @@ def write_tank(deck, directory, name, code, temperature):
         *deck.divider_kick(""),
         "",
     ]
-    lines += control(name, TANK_STOP, ["v(tankp)", "v(tankn)", "v(vctrl)"], temperature)
+    lines += control(name, TANK_STOP, list(TANK_NODES), temperature) if control_block else [".end"]
     path = Path(directory) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def write_detector(deck, directory, name, amplitude, frequency, common, temperature, stop):
-    """The peak detector alone, biased by the bias cell, on a tone with the tank's amplitude and common mode."""
+def tone_values(amplitude, frequency, common):
+    """Values of the tone's sources, as written in the detector deck and altered between its runs."""
+    return {"vtone_common": f"{common:.5f}", "vtone_half": f"{amplitude / 2:.5f}",
+            "vtone_omega": f"{2 * np.pi * frequency:.6e}"}
+
+
+def amp_alters(deck, code):
+    return [f"alter vamp{bit} = {deck.vdd * ((code >> bit) & 1)}" for bit in range(4)]
+
+
+def write_detector(deck, directory, name, amplitude, frequency, common, temperature, stop, control_block=True):
+    """The peak detector alone, biased by the bias cell, on a tone with the tank's amplitude and common mode.
+
+    The tone takes its common mode, half amplitude and angular frequency from sources, so that a session can
+    alter them. Against the tone written out as numbers, this moved the detector's waveforms by 2e-10 V."""
     lines = absolute_preamble(deck, name, TRIM_BAND, 0)
-    omega = 2 * np.pi * frequency
+    lines += [""]
+    lines += [f"{source} {source[1:]} 0 {value}" for source, value in tone_values(amplitude, frequency, common).items()]
     lines += [
-        "",
         "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
-        f"btone_p tankp 0 v = {common:.5f} + {amplitude / 2:.5f} * sin({omega:.6e} * time)",
-        f"btone_n tankn 0 v = {common:.5f} - {amplitude / 2:.5f} * sin({omega:.6e} * time)",
+        "btone_p tankp 0 v = v(tone_common) + v(tone_half) * sin(v(tone_omega) * time)",
+        "btone_n tankn 0 v = v(tone_common) - v(tone_half) * sin(v(tone_omega) * time)",
         "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
         "xamp_load amp_ok 0 0 vddd vddd amp_sink sky130_fd_sc_hd__inv_1",
         "rvco_load ib_vco 0 9k",
@@ -165,15 +180,21 @@ def write_detector(deck, directory, name, amplitude, frequency, common, temperat
         "ramp ib_cpamp 0 40k",
         "",
     ]
-    lines += control(name, stop, list(DETECTOR_NODES), temperature, rise=deck.vdd / 2)
+    lines += control(name, stop, list(DETECTOR_NODES), temperature, rise=deck.vdd / 2) if control_block else [".end"]
     path = Path(directory) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def tank_step(deck, directory, code, temperature, tag):
+def tank_step(deck, directory, code, temperature, tag, sessions):
     name = f"trim{tag}_tank_a{code}"
-    run_ngspice(write_tank(deck, directory, name, code, temperature), directory / f"{name}.log")
+    lines = control(name, TANK_STOP, list(TANK_NODES), temperature)
+    settings, commands = session_commands(lines)
+    if "tank" not in sessions:
+        circuit = f"trim{tag}_tank_session"
+        path = write_tank(deck, directory, circuit, code, temperature, control_block=False)
+        sessions["tank"] = Session(path, directory / f"{circuit}.log", settings)
+    sessions["tank"].run(name, amp_alters(deck, code) + commands, directory / f"{name}.log")
     data = measure.read_wrdata(directory / f"{name}.txt")
     t = data["time"]
     if t[-1] < TANK_STOP * (1 - 1e-6):
@@ -214,11 +235,19 @@ def detector_verdict(data, level, stop, code):
     return None
 
 
-def detector_step(deck, directory, code, amplitude, frequency, common, temperature, tag):
+def detector_step(deck, directory, code, amplitude, frequency, common, temperature, tag, sessions):
+    tone = tone_values(amplitude, frequency, common)
     for stop in (SETTLE_STOP, STEP_STOP):
         name = f"trim{tag}_detector_a{code}_{stop * 1e9:.0f}ns"
-        run_ngspice(write_detector(deck, directory, name, amplitude, frequency, common, temperature, stop),
-                    directory / f"{name}.log")
+        lines = control(name, stop, list(DETECTOR_NODES), temperature, rise=deck.vdd / 2)
+        settings, commands = session_commands(lines)
+        if "detector" not in sessions:
+            circuit = f"trim{tag}_detector_session"
+            path = write_detector(deck, directory, circuit, amplitude, frequency, common, temperature, stop,
+                                  control_block=False)
+            sessions["detector"] = Session(path, directory / f"{circuit}.log", settings)
+        alters = [f"alter {source} = {value}" for source, value in tone.items()]
+        sessions["detector"].run(name, alters + commands, directory / f"{name}.log")
         verdict = detector_verdict(measure.read_wrdata(directory / f"{name}.txt"), deck.vdd / 2, stop, code)
         if verdict is not None:
             return verdict
@@ -232,11 +261,12 @@ def landed_code(deck, directory, log=None, temperature=None):
     directory.mkdir(parents=True, exist_ok=True)
     tag = "" if temperature is None else f"_t{temperature:g}"
     steps = []
+    sessions = {}
     before = child_cpu()
 
     def trips(code):
-        amplitude, frequency, common = tank_step(deck, directory, code, temperature, tag)
-        verdict = detector_step(deck, directory, code, amplitude, frequency, common, temperature, tag)
+        amplitude, frequency, common = tank_step(deck, directory, code, temperature, tag, sessions)
+        verdict = detector_step(deck, directory, code, amplitude, frequency, common, temperature, tag, sessions)
         steps.append(dict(code=code, amplitude=amplitude, frequency=frequency, common=common, trips=verdict))
         return verdict
 
@@ -244,6 +274,9 @@ def landed_code(deck, directory, log=None, temperature=None):
         code, _ = binary_search(trips)
     except (measure.MeasureError, SimulationError) as failure:
         raise TrimError(f"the amplitude trim could not run: {failure}") from failure
+    finally:
+        for session in sessions.values():
+            session.close()
     if code is None:
         raise TrimError("no amp code trips the peak detector, so the trim ends in cal_fail")
     trim = Trim(code=code, corner=deck.corner, temperature=temperature, steps=steps)
