@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ventankpll import blocks, loopdeck, measure, model, settle  # noqa: E402
-from ventankpll.loopdeck import (EDGE, F_REF, F_TARGET, T_REF, Deck, Tank, child_cpu, model_error_pct, own_cpu,  # noqa: E402
+from ventankpll.loopdeck import (EDGE, F_REF, F_TARGET, T_REF, Deck, child_cpu, model_error_pct, own_cpu,  # noqa: E402
                                  reference_pwl, spur_dbc, tone_amplitude)
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment  # noqa: E402
 
@@ -117,13 +117,16 @@ def main():
     band = table["search_band"] if args.band is None else args.band
     centre = parameters.lock_voltage(band)
     centre = vmid if centre is None else min(max(centre, LAW_SPAN), vdd - LAW_SPAN)
-    tank = Tank(deck, amp, log)
-    for offset in (-LAW_SPAN, 0.0, LAW_SPAN):
-        tank.frequency(band, centre + offset)
-    law = settle.fit_law(band, [(v, f) for (code, v), f in tank.frequencies.items() if code == band])
-    if abs(law.v_lock - centre) > LAW_SPAN:
-        tank.frequency(band, law.v_lock)
+    tank = blocks.SessionTank(deck, amp, log)
+    try:
+        for offset in (-LAW_SPAN, 0.0, LAW_SPAN):
+            tank.frequency(band, centre + offset)
         law = settle.fit_law(band, [(v, f) for (code, v), f in tank.frequencies.items() if code == band])
+        if abs(law.v_lock - centre) > LAW_SPAN:
+            tank.frequency(band, law.v_lock)
+            law = settle.fit_law(band, [(v, f) for (code, v), f in tank.frequencies.items() if code == band])
+    finally:
+        tank.close()
     log(f"band code {band}, lock voltage {law.v_lock:.4f} V, kvco {law.kvco / 1e6:.1f} MHz/V "
         f"from {len(tank.frequencies)} tank runs")
 

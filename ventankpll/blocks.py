@@ -12,8 +12,9 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ventankpll import measure, trim
-from ventankpll.loopdeck import (BAND_BITS, BAND_TOP, F_TARGET, T_REF, VCTRL_LOAD, absolute_preamble, child_cpu,
-                                 reference_pwl)
+from ventankpll.loopdeck import (BAND_BITS, BAND_TOP, F_TARGET, T_REF, VCTRL_LOAD, Tank, absolute_preamble, child_cpu,
+                                 reference_pwl, tank_frequency)
+from ventankpll.loopdeck import TANK_STOP as LOOP_TANK_STOP, TANK_WINDOW as LOOP_TANK_WINDOW
 from ventankpll.model import Parameters
 from ventankpll.spice import ROOT, Session, SimulationError, run_ngspice, session_commands
 
@@ -642,6 +643,39 @@ class Tuning:
         """Ends the session with or without the dividers, or both."""
         for key in [key for key in self.sessions if dividers is None or key == dividers]:
             self.sessions.pop(key).close()
+
+
+class SessionTank(Tank):
+    """The loop bench's tank runs at held control voltages, with every band in one ngspice session."""
+
+    def __init__(self, deck, amp, log):
+        super().__init__(deck, amp, log)
+        self.sessions = {}
+
+    def frequency(self, code, vctrl):
+        key = (code, round(vctrl, 4))
+        if key not in self.frequencies:
+            name = f"tank_b{code}_v{int(round(vctrl * 1000))}"
+            saves = ["v(tankp)", "v(tankn)"]
+            if code not in self.sessions:
+                circuit = f"tank_b{code}_session"
+                path = self.deck.write_tank(circuit, code, self.amp, vctrl, LOOP_TANK_STOP, saves, loop_filter=True)
+                path.write_text(path.read_text().split("\n.control\n")[0] + "\n.end\n")
+                settings, _ = session_commands(self.deck.control(circuit, LOOP_TANK_STOP, saves))
+                self.sessions[code] = Session(path, path.with_suffix(".log"), settings)
+            session = self.sessions[code]
+            _, commands = session_commands(self.deck.control(name, LOOP_TANK_STOP, saves))
+            session.run(name, [f"alter vtune = {vctrl:.5f}"] + commands, self.deck.run_dir / f"{name}.log")
+            data = measure.read_wrdata(self.deck.run_dir / f"{name}.txt")
+            self.frequencies[key] = tank_frequency(data, start=LOOP_TANK_STOP - LOOP_TANK_WINDOW)
+            self.log(f"band {code} at {vctrl:.3f} V: {self.frequencies[key] / 1e9:.4f} GHz "
+                     f"({session.seconds():.0f} s)")
+        return self.frequencies[key]
+
+    def close(self):
+        for session in self.sessions.values():
+            session.close()
+        self.sessions.clear()
 
 
 def measure_blocks(deck, directory, log=None):
