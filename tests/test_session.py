@@ -136,3 +136,31 @@ def test_session_cpu_is_charged_once(tmp_path):
         spent = session.seconds()
         assert spent >= 0
         assert session.seconds() < spent + 0.05
+
+
+class ToneDeck(loop.Deck):
+    """A tank stand-in whose frequency follows vtune, 1 GHz and 10 % a volt."""
+
+    def __init__(self, run_dir):
+        self.run_dir, self.vdd = run_dir, 1.8
+
+    def write_tank(self, name, band, amp, vctrl, tstop, saves=("v(tankp)", "v(tankn)"), loop_filter=False):
+        lines = [f"tone {name}", f"vtune tune 0 {vctrl:.5f}", "rtune tune 0 1k",
+                 "btankp tankp 0 v = 0.5 * sin(6.283185307e9 * (1 + 0.1 * v(tune)) * time)", "rtankn tankn 0 1k"]
+        lines += self.control(name, tstop, list(saves), max_step=10e-12)
+        return write(self.run_dir / f"{name}.sp", lines)
+
+
+@needs_ngspice
+def test_loop_tank_runs_share_a_session_per_band(tmp_path):
+    tank = blocks.SessionTank(ToneDeck(tmp_path), 3, lambda text: None)
+    try:
+        for vctrl in (0.5, 1.0, 0.5):
+            assert tank.frequency(4, vctrl) == pytest.approx(1e9 * (1 + 0.1 * vctrl), rel=1e-4)
+    finally:
+        tank.close()
+    assert len(tank.frequencies) == 2
+    assert ".control" not in (tmp_path / "tank_b4_session.sp").read_text()
+    for name in ("tank_b4_v500", "tank_b4_v1000"):
+        assert (tmp_path / f"{name}.txt").exists()
+        assert "alter vtune" in (tmp_path / f"{name}.log").read_text()

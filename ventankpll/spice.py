@@ -204,8 +204,8 @@ class Session:
 
     Each run gets its own log, which holds the commands as ngspice echoes them. The deck's .nodeset lines keep
     the values it was written with, so a run at other logic levels starts its operating point from a stale
-    guess. At tt a transient after altering the band and tuning sources wrote the same waveforms, bit for
-    bit, as a fresh process on the altered deck, and one after altering the amp sources differed by 1e-10 V.
+    guess. Against fresh processes on the altered decks, the model bench's tank and trim runs at tt and ss_cold
+    moved by 1e-10 V at most, the last of the ten digits that wrdata writes.
     """
 
     def __init__(self, deck_path, log_path, commands=()):
