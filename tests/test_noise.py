@@ -432,6 +432,23 @@ def test_kicks_step_evenly_through_the_cycle():
     assert np.min(np.diff(kicks)) > 5 * period
 
 
+def test_isf_fixture_drives_the_logic_lines_from_ideal_sources():
+    from types import SimpleNamespace
+
+    from ventankpll.loopdeck import Deck
+
+    lines = Deck.preamble(SimpleNamespace(vdd=1.8, corner="tt", includes=[]), "isf", 17, 1)
+    lines += ["xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd 0 vco_core"]
+    ideal = noise.ideal_levels(lines)
+    assert not any("sky130_fd_sc_hd__buf_2" in line or "_level" in line for line in ideal)
+    assert "vband0 band0 0 1.8" in ideal and "vband1 band1 0 0.0" in ideal and "vpd pd 0 0.0" in ideal
+    assert [line for line in ideal if line.startswith((".nodeset", "xvco"))] == \
+        [line for line in lines if line.startswith((".nodeset", "xvco"))]
+    assert len(ideal) == len(lines) - 11
+    with pytest.raises(noise.SimulationError):
+        noise.ideal_levels(ideal)
+
+
 def test_measure_sources_refuses_a_bad_gain_or_pulse(tmp_path):
     with pytest.raises(MeasureError):
         noise.measure_sources(None, tmp_path, band=19, vctrl=0.9, kvco=0.0, amp=1, vctrl_load=0.9e-12)

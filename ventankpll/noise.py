@@ -452,6 +452,28 @@ def tank_fixture(deck, name, band, amp, vctrl):
     return text[:text.index(".control")].rstrip().splitlines()
 
 
+def ideal_levels(lines):
+    """The fixture with each held logic line driven by its level source straight, without its kit buffer."""
+    held = {}
+    for line in lines:
+        match = re.match(r"xhold_(\w+) (\w+)_level 0 0 vlogic vlogic (\w+) sky130_fd_sc_hd__buf_2$", line)
+        if match and match.group(1) == match.group(2) == match.group(3):
+            held[match.group(1)] = line
+    if not held:
+        raise SimulationError("the tank fixture holds no logic line through a kit buffer")
+    result = []
+    for line in lines:
+        words = line.split()
+        if line in held.values():
+            continue
+        if line == "* logic outputs held by kit buffers":
+            line = "* logic outputs held by ideal sources"
+        if len(words) == 4 and words[0][1:] in held and words[1] == f"{words[0][1:]}_level" and words[2] == "0":
+            line = f"{words[0]} {words[0][1:]} 0 {words[3]}"
+        result.append(line)
+    return result
+
+
 def push_time(kicks):
     return kicks[-1] + PUSH_DELAY
 
@@ -474,7 +496,9 @@ def write_isf_deck(deck, run_dir, name, band, amp, vctrl, kicks, charge, f_guess
         for time, level in ((-KICK_WIDTH / 2 - KICK_EDGE / 2, 0), (-KICK_WIDTH / 2 + KICK_EDGE / 2, current),
                             (KICK_WIDTH / 2 - KICK_EDGE / 2, current), (KICK_WIDTH / 2 + KICK_EDGE / 2, 0)):
             points.append(f"{kick + time:.6e} {level:.6e}")
-    lines = tank_fixture(deck, name, band, amp, vctrl)
+    # the kit buffers that hold the band and amp lines are static here but took about 15 % of the run's time,
+    # so ideal sources drive the lines; the tank noise deck keeps the buffers, whose noise is among the loads
+    lines = ideal_levels(tank_fixture(deck, name, band, amp, vctrl))
     lines += [
         "",
         "* differential charge kicks, 5 ps wide",
