@@ -11,7 +11,7 @@ figure here is an estimate from simulated sensitivities and device noise:
 deck is a loopdeck.Deck at the corner. measure_sources runs one kicked transient of the tank
 with its real bias and loads (ISF and tail pushing) and three short noise decks (the tank held
 at 16 points of its cycle, the pump with its filter, a kit inverter at its switching point),
-about 63 s of ngspice at tt, and leaves its decks and results in run_dir. L(f) is quoted at
+about 50 s of ngspice at tt, and leaves its decks and results in run_dir. L(f) is quoted at
 the 3.2 GHz oscillator; the time jitter is the same at clk_out.
 """
 
