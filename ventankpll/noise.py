@@ -496,8 +496,8 @@ def write_isf_deck(deck, run_dir, name, band, amp, vctrl, kicks, charge, f_guess
         for time, level in ((-KICK_WIDTH / 2 - KICK_EDGE / 2, 0), (-KICK_WIDTH / 2 + KICK_EDGE / 2, current),
                             (KICK_WIDTH / 2 - KICK_EDGE / 2, current), (KICK_WIDTH / 2 + KICK_EDGE / 2, 0)):
             points.append(f"{kick + time:.6e} {level:.6e}")
-    # the kit buffers that hold the band and amp lines are static here but took about 15 % of the run's time,
-    # so ideal sources drive the lines; the tank noise deck keeps the buffers, whose noise is among the loads
+    # the kit buffers that hold the band and amp lines are static in this run but cost a fifth of its time, so
+    # ideal sources drive the lines. The tank noise deck keeps the buffers, because their noise counts among the loads.
     lines = ideal_levels(tank_fixture(deck, name, band, amp, vctrl))
     lines += [
         "",
