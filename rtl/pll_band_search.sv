@@ -4,16 +4,18 @@
 // up, never the last two codes tried (a misread bit must cost at most one code)
 module pll_band_search #(
     parameter int SETTLE_CYCLES = 16,
-    parameter int SHORT_CYCLES  = 128,
-    parameter int LONG_CYCLES   = 512,
-    parameter int SHORT_TARGET  = 256,
-    parameter int LONG_TARGET   = 1024,
+    parameter int SHORT_CYCLES     = 128,
+    parameter int LONG_CYCLES      = 512,
     // the 12.5 MHz bracketing bound plus one long count of 3.125 MHz
-    parameter int TOLERANCE     = 5
+    parameter int TOLERANCE        = 5,
+    parameter int FRAC_LONG_CYCLES = 512,
+    parameter int FRAC_TOLERANCE   = 5
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        frac,
+    input  logic [20:0] ratio,
     input  logic [11:0] count,
     output logic [4:0]  band,
     output logic [11:0] last_count,
@@ -37,13 +39,24 @@ module pll_band_search #(
     logic [11:0] lower_error;
     logic [11:0] upper_error;
     logic        out_of_tolerance;
+    logic [11:0] short_target;
+    logic [11:0] long_target;
+    logic [9:0]  long_cycles;
+    logic [11:0] tolerance;
 
     function automatic logic [11:0] distance(input logic [11:0] value, input logic [11:0] target);
         return value > target ? value - target : target - value;
     endfunction
 
-    assign upper_error      = distance(window_count, 12'(LONG_TARGET));
-    assign out_of_tolerance = upper_error > 12'(TOLERANCE);
+    // cnt_clk gives 2 R / 16 counts a reference cycle, with R in units of 2^-16
+    function automatic logic [11:0] target(input logic [20:0] ratio_code, input int cycles);
+        logic [31:0] scaled;
+        scaled = 32'(ratio_code) * 32'(cycles) + 32'd262144;
+        return 12'(scaled >> 19);
+    endfunction
+
+    assign upper_error      = distance(window_count, long_target);
+    assign out_of_tolerance = upper_error > tolerance;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,6 +69,10 @@ module pll_band_search #(
             window_start <= '0;
             window_count <= '0;
             last_count   <= '0;
+            short_target <= 12'(SHORT_CYCLES * 2);
+            long_target  <= 12'(LONG_CYCLES * 2);
+            long_cycles  <= 10'(LONG_CYCLES);
+            tolerance    <= 12'(TOLERANCE);
             lower_error  <= '0;
             busy         <= 1'b0;
             done         <= 1'b0;
@@ -65,21 +82,25 @@ module pll_band_search #(
             window_count <= count - window_start;
 
             if (start) begin
-                step      <= STEP_BITS;
-                bit_index <= 3'd4;
-                below     <= '0;
-                band      <= 5'd16;
-                settling  <= 1'b1;
-                timer     <= 10'(SETTLE_CYCLES - 1);
-                busy      <= 1'b1;
-                fail      <= 1'b0;
+                step         <= STEP_BITS;
+                bit_index    <= 3'd4;
+                below        <= '0;
+                band         <= 5'd16;
+                settling     <= 1'b1;
+                timer        <= 10'(SETTLE_CYCLES - 1);
+                busy         <= 1'b1;
+                fail         <= 1'b0;
+                short_target <= target(ratio, SHORT_CYCLES);
+                long_target  <= target(ratio, frac ? FRAC_LONG_CYCLES : LONG_CYCLES);
+                long_cycles  <= frac ? 10'(FRAC_LONG_CYCLES) : 10'(LONG_CYCLES);
+                tolerance    <= frac ? 12'(FRAC_TOLERANCE) : 12'(TOLERANCE);
             end else if (busy && timer != 0) begin
                 timer <= timer - 1'b1;
             end else if (busy && settling) begin
                 settling     <= 1'b0;
                 window_start <= count;
                 // one cycle more than the window, because window_count is registered
-                timer        <= step == STEP_BITS ? 10'(SHORT_CYCLES) : 10'(LONG_CYCLES);
+                timer        <= step == STEP_BITS ? 10'(SHORT_CYCLES) : long_cycles;
             end else if (busy) begin
                 last_count <= window_count;
                 settling   <= 1'b1;
@@ -87,16 +108,16 @@ module pll_band_search #(
 
                 case (step)
                     STEP_BITS: begin
-                        if (window_count < 12'(SHORT_TARGET)) begin
+                        if (window_count < short_target) begin
                             below <= band;
                         end
                         if (bit_index != 0) begin
                             bit_index <= bit_index - 1'b1;
-                            band      <= (window_count < 12'(SHORT_TARGET) ? band : below)
+                            band      <= (window_count < short_target ? band : below)
                                          | (5'd1 << (bit_index - 1'b1));
                         end else begin
                             step <= STEP_LOWER;
-                            band <= window_count < 12'(SHORT_TARGET) ? band : below;
+                            band <= window_count < short_target ? band : below;
                         end
                     end
 
@@ -118,7 +139,7 @@ module pll_band_search #(
                         // ties go to the lower code
                         if (lower_error <= upper_error) begin
                             band <= band - 1'b1;
-                            fail <= band == 5'd1 && lower_error > 12'(TOLERANCE);
+                            fail <= band == 5'd1 && lower_error > tolerance;
                         end else begin
                             fail <= band == 5'd31 && out_of_tolerance;
                         end

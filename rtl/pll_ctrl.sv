@@ -18,7 +18,9 @@ module pll_ctrl (
     output logic       lock,
     output logic       lost,
     output logic       cal_fail,
-    output logic [7:0] reg_rdata
+    output logic [7:0] reg_rdata,
+    output logic       frac,
+    output logic [4:0] ratio
 );
     logic        rst_ref_n;
     logic [11:0] cnt_gray;
@@ -42,6 +44,14 @@ module pll_ctrl (
     logic [3:0]  amp_start;
     logic        amp_hold;
     logic        lost_sticky;
+    logic        frac_mode;
+    logic [4:0]  ratio_int;
+    logic [15:0] ratio_frac;
+    logic        dither;
+    logic        ratio_valid;
+    logic [20:0] search_ratio;
+    logic        modulate;
+    logic        sdm_run;
 
     logic [2:0]  state;
     logic        trim_start;
@@ -157,10 +167,15 @@ module pll_ctrl (
         .count_low  (search_count[7:0]),
         .mode       (mode),
         .restart    (restart),
+        .frac       (frac_mode),
         .band_hold  (band_hold),
         .amp_start  (amp_start),
         .amp_hold   (amp_hold),
-        .lost       (lost_sticky)
+        .lost       (lost_sticky),
+        .ratio_int  (ratio_int),
+        .ratio_frac (ratio_frac),
+        .dither     (dither),
+        .ratio_valid(ratio_valid)
     );
 
     // calibration and lock
@@ -176,10 +191,15 @@ module pll_ctrl (
         .fail      (trim_fail)
     );
 
+    // integer mode searches for R = 16 whatever the ratio registers hold
+    assign search_ratio = frac_mode ? {ratio_int, ratio_frac} : 21'h100000;
+
     pll_band_search band_search (
         .clk       (ref_clk),
         .rst_n     (rst_ref_n),
         .start     (search_start),
+        .frac      (frac_mode),
+        .ratio     (search_ratio),
         .count     (cnt_count),
         .band      (search_band),
         .last_count(search_count),
@@ -202,6 +222,8 @@ module pll_ctrl (
         .rst_n       (rst_ref_n),
         .mode        (mode),
         .restart     (restart),
+        .frac        (frac_mode),
+        .ratio_valid (ratio_valid),
         .band_hold   (band_hold),
         .amp_start   (amp_start),
         .stall       (stall_sync),
@@ -218,6 +240,7 @@ module pll_ctrl (
         .trim_start  (trim_start),
         .search_start(search_start),
         .lock_enable (lock_enable),
+        .modulate    (modulate),
         .band        (band_next),
         .amp         (amp_next),
         .preset      (preset_next),
@@ -239,6 +262,8 @@ module pll_ctrl (
             bypass    <= 1'b0;
             lock_held <= 1'b0;
             cal_fail  <= 1'b0;
+            frac      <= 1'b0;
+            sdm_run   <= 1'b0;
         end else begin
             band      <= band_next;
             amp       <= amp_next;
@@ -247,8 +272,22 @@ module pll_ctrl (
             bypass    <= mode == 2'd2;
             lock_held <= lock_next;
             cal_fail  <= cal_fail_next;
+            frac      <= frac_mode;
+            sdm_run   <= modulate;
         end
     end
+
+    // the modulator holds ratio 16 and copies its settings while sdm_run is low, so the
+    // working ratio registers never change under it while it runs
+    pll_sdm sdm (
+        .fb_clk    (fb_clk),
+        .rst_n     (rst_n),
+        .run       (sdm_run),
+        .ratio_int (ratio_int),
+        .ratio_frac(ratio_frac),
+        .dither    (dither),
+        .ratio     (ratio)
+    );
 
     // the watchdog clears lock and raises lost while ref_clk is stopped
     assign lock = lock_held && !stall;

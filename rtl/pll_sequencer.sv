@@ -10,6 +10,8 @@ module pll_sequencer #(
     input  logic       rst_n,
     input  logic [1:0] mode,
     input  logic       restart,
+    input  logic       frac,
+    input  logic       ratio_valid,
     input  logic [4:0] band_hold,
     input  logic [3:0] amp_start,
     input  logic       stall,
@@ -26,6 +28,7 @@ module pll_sequencer #(
     output logic       trim_start,
     output logic       search_start,
     output logic       lock_enable,
+    output logic       modulate,
     output logic [4:0] band,
     output logic [3:0] amp,
     output logic       preset,
@@ -62,6 +65,7 @@ module pll_sequencer #(
     assign preset      = state == BIAS || state == AMP || state == BAND || (state == TRACK && presetting);
     assign pd          = state == OFF || state == FAIL || mode[1];
     assign lock        = state == LOCKED;
+    assign modulate    = frac && (state == TRACK || state == LOCKED);
     // a drop holds the detector off for one cycle, so TRACK qualifies from scratch
     assign lock_enable = (state == TRACK && !presetting) || (state == LOCKED && !drop);
 
@@ -89,12 +93,18 @@ module pll_sequencer #(
                 timer <= timer - 1'b1;
 
             if (restart) begin
-                state               <= OFF;
                 timer               <= 9'(OFF_CYCLES - 1);
                 track_timer         <= '0;
                 presetting          <= 1'b0;
                 locked_since_search <= 1'b0;
-                cal_fail            <= 1'b0;
+                // a fractional ratio outside the oscillator's guaranteed range fails with no search
+                if (frac && !mode[1] && !ratio_valid) begin
+                    state    <= FAIL;
+                    cal_fail <= 1'b1;
+                end else begin
+                    state    <= OFF;
+                    cal_fail <= 1'b0;
+                end
             end else begin
                 case (state)
                     OFF:
