@@ -76,6 +76,18 @@ class Parameters:
     amp_ok_code: int = 6
     amp_settle: float = 200e-9
 
+    # fractional mode: pump at vmid, offset sink as a share of the up current, filter with its third pole
+    # (R3 from vctrl into C3 at the oscillator) and the detector's threshold. Provisional values until the
+    # pump and filter are measured in fractional mode.
+    frac_pump_current: float = 62.5e-6
+    frac_offset: float = 0.15
+    frac_r: float = 32e3
+    frac_c1: float = 36.1e-12
+    frac_c2: float = 1.24e-12
+    frac_r3: float = 10e3
+    frac_c3: float = 3.32e-12
+    frac_wide_threshold: float = 4e-9
+
     def __post_init__(self):
         for name in ARRAYS:
             value = getattr(self, name)
@@ -93,9 +105,12 @@ class Parameters:
             raise ModelError("up_current and down_current are magnitudes and must not be negative")
         if self.bit_capacitance.shape != (BAND_BITS,):
             raise ModelError(f"bit_capacitance needs {BAND_BITS} values")
-        for name in ("r", "c1", "c2", "inductance", "varactor_width", "f_ref", "frequency_scale", "recovery_delay"):
+        for name in ("r", "c1", "c2", "inductance", "varactor_width", "f_ref", "frequency_scale", "recovery_delay",
+                     "frac_pump_current", "frac_r", "frac_c1", "frac_c2", "frac_r3", "frac_c3", "frac_wide_threshold"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive")
+        if not 0 <= self.frac_offset < 1:
+            raise ModelError("frac_offset is a share of the up current, from 0 to below 1")
 
     # oscillator
 
@@ -133,6 +148,12 @@ class Parameters:
         return brentq(error, 0.0, self.vdd, xtol=1e-9)
 
     # pump
+
+    @property
+    def frac_scale(self):
+        """Fractional pump current over the measured up current at vmid; the fractional curves are the measured
+        ones scaled by it."""
+        return self.frac_pump_current / float(np.interp(self.vmid, self.vctrl_points, self.up_current))
 
     def pump_current(self, vctrl, up, dn):
         """Current into the filter at vctrl with the detector's outputs as given (leakage when idle)."""
@@ -248,6 +269,58 @@ def filter_step(r, c1, c2, c1_voltage, vctrl, current, seconds):
     return (charge - c2 * difference) / total, (charge + c1 * difference) / total
 
 
+class ThirdOrderFilter:
+    """The fractional filter, R in series with C1 and C2 at vctrl, then R3 into C3 at the oscillator's input,
+    kept in its modes: one mode holds the total charge and ramps with the current, and the other two relax
+    with their own rates, so a constant current has an exact solution. Node order: C1, vctrl, oscillator."""
+
+    def __init__(self, r, c1, c2, r3, c3):
+        matrix = np.array([
+            [-1 / (r * c1), 1 / (r * c1), 0.0],
+            [1 / (r * c2), -(1 / r + 1 / r3) / c2, 1 / (r3 * c2)],
+            [0.0, 1 / (r3 * c3), -1 / (r3 * c3)],
+        ])
+        rates, vectors = np.linalg.eig(matrix)
+        if np.max(np.abs(rates.imag)) > 0 or np.max(np.abs(vectors.imag)) > 0:
+            raise ModelError("the fractional filter has complex modes")
+        rates, vectors = rates.real.copy(), vectors.real.copy()
+        # the charge mode is exactly zero with every node at one voltage
+        held = int(np.argmin(np.abs(rates)))
+        rates[held] = 0.0
+        vectors[:, held] = 1.0
+        inverse = np.linalg.inv(vectors)
+        self.held = held
+        self.rates = rates.tolist()
+        self.vectors = vectors.tolist()
+        self.inverse = inverse.tolist()
+        self.drive = (inverse[:, 1] / c2).tolist()
+        self.c1, self.c2, self.c3 = c1, c2, c3
+        self.c1_tau = r * c1
+        self.c3_tau = r3 * c3
+
+    def modes(self, nodes):
+        return [sum(row[k] * nodes[k] for k in range(3)) for row in self.inverse]
+
+    def node(self, modes, index):
+        row = self.vectors[index]
+        return row[0] * modes[0] + row[1] * modes[1] + row[2] * modes[2]
+
+    def nodes(self, modes):
+        return [self.node(modes, index) for index in range(3)]
+
+    def after(self, modes, current, s):
+        """Modes s seconds on with current held into vctrl."""
+        result = []
+        for k in range(3):
+            rate, gain = self.rates[k], self.drive[k] * current
+            if k == self.held:
+                result.append(modes[k] + gain * s)
+            else:
+                settled = -gain / rate
+                result.append(settled + (modes[k] - settled) * math.exp(rate * s))
+        return result
+
+
 class _Core:
     """Detector, pump, filter, oscillator and dividers, advanced event by event."""
 
@@ -286,17 +359,71 @@ class _Core:
         self.max_step = None
         self.trace = None
         self.amp_generation = 0
+        # fractional mode: third-order filter, offset pump and a divider that follows ratio
+        self.fractional = False
+        self.frac_filter = None
+        self.frac_curves = None
+        self.frac_modes = None
+        self.follow_ratio = False
+        self.ratio = self.ratio_next = 16
+        self.quarter = 0
+        self.pause_on_feedback = False
+        self.paused = False
         self.set_band(band)
 
     # state
 
     @property
     def vctrl(self):
+        if self.fractional:
+            return self.frac_filter.node(self.frac_modes, 1)
         return (self.charge + self.p.c1 * self.difference) / self.total
 
     @property
     def c1_voltage(self):
+        if self.fractional:
+            return self.frac_filter.node(self.frac_modes, 0)
         return (self.charge - self.p.c2 * self.difference) / self.total
+
+    @property
+    def tuning(self):
+        """Voltage at the oscillator's input: vctrl, or C3 behind the third pole in fractional mode."""
+        if self.fractional:
+            return self.frac_filter.node(self.frac_modes, 2)
+        return self.vctrl
+
+    def set_fractional(self, on):
+        """Switches the pump and filter between the modes, keeping C1 and vctrl; C3 starts at vctrl."""
+        if on == self.fractional:
+            return
+        p = self.p
+        c1_voltage, vctrl = self.c1_voltage, self.vctrl
+        if on:
+            if self.frac_filter is None:
+                self.frac_filter = ThirdOrderFilter(p.frac_r, p.frac_c1, p.frac_c2, p.frac_r3, p.frac_c3)
+                scale = p.frac_scale
+                offset = p.frac_offset * scale * p.up_current
+                self.frac_curves = {
+                    (False, False): (p.leakage - offset).tolist(),
+                    (True, False): (scale * p.up_current - offset).tolist(),
+                    (False, True): (-scale * p.down_current - offset).tolist(),
+                    (True, True): (scale * p.both_current - offset).tolist(),
+                }
+            self.frac_modes = self.frac_filter.modes([c1_voltage, vctrl, vctrl])
+        else:
+            self.charge = p.c1 * c1_voltage + p.c2 * vctrl
+            self.difference = vctrl - c1_voltage
+        self.fractional = on
+
+    def hold_at_vmid(self):
+        """Preset: the pump's amplifier takes vctrl to vmid at once."""
+        p = self.p
+        if self.fractional:
+            nodes = self.frac_filter.nodes(self.frac_modes)
+            self.frac_modes = self.frac_filter.modes([nodes[0], p.vmid, nodes[2]])
+        else:
+            self.charge = p.c1 * self.c1_voltage + p.c2 * p.vmid
+            self.difference = p.vmid - self.c1_voltage
 
     def set_band(self, band):
         p = self.p
@@ -312,14 +439,17 @@ class _Core:
 
     @property
     def frequency(self):
-        return self.frequency_at(self.vctrl) if self.running else 0.0
+        return self.frequency_at(self.tuning) if self.running else 0.0
 
     def current(self):
         if self.preset:
             return 0.0
-        if not (self.up or self.dn):
+        if self.fractional:
+            curve = self.frac_curves[(self.up, self.dn)]
+        elif not (self.up or self.dn):
             return self.p.leakage
-        curve = self.curves[(self.up, self.dn)]
+        else:
+            curve = self.curves[(self.up, self.dn)]
         points = self.points
         v = self.vctrl
         if v <= points[0]:
@@ -331,12 +461,22 @@ class _Core:
         return curve[k] + share * (curve[k + 1] - curve[k])
 
     def vctrl_after(self, current, s):
-        """vctrl s seconds on with the current held (exact for the two-capacitor network)."""
+        """Oscillator input s seconds on with the current held (exact for either filter): vctrl in integer mode,
+        C3 in fractional mode."""
+        if self.fractional:
+            return self.fractional_tuning_after(current, s)
         if self.preset:
             return self.p.vmid
         settled = current * self.gain
         difference = settled + (self.difference - settled) * math.exp(-s / self.tau)
         return (self.charge + current * s + self.p.c1 * difference) / self.total
+
+    def fractional_tuning_after(self, current, s):
+        f = self.frac_filter
+        if self.preset:
+            vmid = self.p.vmid
+            return vmid + (f.node(self.frac_modes, 2) - vmid) * math.exp(-s / f.c3_tau)
+        return f.node(f.after(self.frac_modes, current, s), 2)
 
     def phase_gain(self, current, s):
         total = 0.0
@@ -346,7 +486,9 @@ class _Core:
 
     def move(self, current, s):
         p = self.p
-        if self.preset:
+        if self.fractional:
+            self.fractional_move(current, s)
+        elif self.preset:
             c1_voltage = p.vmid + (self.c1_voltage - p.vmid) * math.exp(-s / self.preset_tau)
             self.difference = p.vmid - c1_voltage
             self.charge = p.c1 * c1_voltage + p.c2 * p.vmid
@@ -364,8 +506,26 @@ class _Core:
         if self.trace is not None:
             self.trace.append((self.time, self.vctrl))
 
+    def fractional_move(self, current, s):
+        p = self.p
+        f = self.frac_filter
+        if self.preset:
+            c1_voltage, _, tuning = f.nodes(self.frac_modes)
+            c1_voltage = p.vmid + (c1_voltage - p.vmid) * math.exp(-s / f.c1_tau)
+            tuning = p.vmid + (tuning - p.vmid) * math.exp(-s / f.c3_tau)
+            self.frac_modes = f.modes([c1_voltage, p.vmid, tuning])
+            return
+        self.frac_modes = f.after(self.frac_modes, current, s)
+        v = self.vctrl
+        if v > p.vdd or v < 0.0:
+            c1_voltage, _, tuning = f.nodes(self.frac_modes)
+            self.frac_modes = f.modes([c1_voltage, p.vdd if v > p.vdd else 0.0, tuning])
+
     def inject(self, charge):
         """A charge into vctrl at once: C2 takes it all and C1 is left as it was."""
+        if self.fractional:
+            self.frac_modes = [mode + gain * charge for mode, gain in zip(self.frac_modes, self.frac_filter.drive)]
+            return
         self.charge += charge
         self.difference += charge / self.p.c2
 
@@ -380,6 +540,8 @@ class _Core:
             if self.events and self.events[0][0] <= self.time:
                 _, _, kind, value = heapq.heappop(self.events)
                 self.handle(kind, value)
+                if self.paused:
+                    return
                 continue
             target = min(stop, self.events[0][0]) if self.events else stop
             if target <= self.time:
@@ -404,7 +566,7 @@ class _Core:
 
         # divider edge inside the sub-step: Newton on the phase integral
         need = self.threshold - self.phase
-        guess = min(s, need / self.frequency_at(self.vctrl))
+        guess = min(s, need / self.frequency_at(self.tuning))
         for _ in range(8):
             miss = self.phase_gain(current, guess) - need
             if abs(miss) < PHASE_TOLERANCE:
@@ -412,8 +574,29 @@ class _Core:
             guess = min(s, max(0.0, guess - miss / self.frequency_at(self.vctrl_after(current, guess))))
         self.move(current, guess)
         self.phase = self.threshold
-        self.divider_edge(self.threshold // DIVIDER_STEP)
-        self.threshold += DIVIDER_STEP
+        if self.follow_ratio:
+            self.ratio_edge()
+        else:
+            self.divider_edge(self.threshold // DIVIDER_STEP)
+            self.threshold += DIVIDER_STEP
+
+    def ratio_edge(self):
+        """Divider edge of a feedback period of 2 ratio oscillator cycles, in quarters at ratio // 2 and the
+        rest. The ratio is loaded at the feedback's rising edge for the whole period, which makes it the value
+        that the logic gave on the rising edge before."""
+        quarter = self.quarter
+        if quarter == 0:
+            self.ratio = self.ratio_next
+        half = self.ratio // 2
+        self.divider_edge(quarter)
+        self.threshold += half if quarter % 2 == 0 else self.ratio - half
+        self.quarter = (quarter + 1) % 4
+
+    def follow(self):
+        """Lets the divider follow ratio from the next edge on, in step with the fixed division."""
+        if not self.follow_ratio:
+            self.quarter = int(self.threshold // DIVIDER_STEP) % 4
+            self.follow_ratio = True
 
     def divider_edge(self, count):
         edge = self.time + self.p.divider_delay
@@ -430,6 +613,7 @@ class _Core:
                 return
             self.outputs.append((self.time, kind, level))
             if kind == "fb_clk" and level:
+                self.paused = self.pause_on_feedback
                 self.fb_edges.append(self.time)
                 self.schedule(self.time + p.detector_delay, "dn")
                 if self.last_ref is not None:
@@ -485,6 +669,8 @@ class _Core:
         self.running = True
         self.phase = phase
         self.threshold = DIVIDER_STEP
+        self.quarter = 1
+        self.ratio = 16
 
 
 class Loop:
@@ -605,20 +791,31 @@ class Plant:
         core.divider_edge = lambda count: None
         core.generation += 1
 
-    def cycle(self, band, amp, preset, pd):
+    def cycle(self, band, amp, preset, pd, frac=0, ratio=16):
         """advances one reference period (10 ns) with the logic's outputs held as given, and returns the
         events of that period as (seconds from the period's start, signal, level), time-sorted, for the
         signals ref_clk, fb_clk, cnt_clk, amp_ok and wide_pulse.  ref_clk rises at 0 and falls at 5 ns."""
+        self.begin(band, amp, preset, pd, frac, ratio)
+        events, _ = self.advance()
+        return events
+
+    def begin(self, band, amp, preset, pd, frac=0, ratio=16):
+        """Sets the logic's outputs for the period that starts now; advance() then runs it."""
         p = self.parameters
         core = self.core
-        start = core.time
+        start = self.period_start = core.time
         period = 1 / p.f_ref
-        events = []
+        self.period_end = start + period
+        events = self.period_events = []
 
         # controls
         if band != core.band:
             core.set_band(band)
         core.frequency_factor = self.unshifted_factor * self.frequency_shift
+        if frac:
+            core.follow()
+        core.set_fractional(bool(frac))
+        core.ratio_next = ratio
         if pd and core.running:
             core.stop_oscillator()
             for name in ("fb_clk", "cnt_clk"):
@@ -628,8 +825,7 @@ class Plant:
             core.start_oscillator(float(self.random.uniform(0, 1)))
         if bool(preset) != core.preset:
             if preset:
-                core.charge = p.c1 * core.c1_voltage + p.c2 * p.vmid
-                core.difference = p.vmid - core.c1_voltage
+                core.hold_at_vmid()
             core.preset = bool(preset)
         target = 0 if pd else int(amp >= p.amp_ok_code)
         if (amp, pd) != self.state:
@@ -647,16 +843,37 @@ class Plant:
             core.schedule(start, "ref")
 
         core.widest = 0.0
-        core.advance(start + period)
-        self.wide = int(core.open_pulse() > p.wide_threshold)
 
+    def advance(self, pause=False):
+        """Runs the period begun by begin() to its end, or with pause only until the next rising fb_clk. Returns
+        the events since the last call, time-sorted as cycle() gives them, and whether the period has ended.
+        The logic's next ratio can be set in core.ratio_next at a pause."""
+        p = self.parameters
+        core = self.core
+        start = self.period_start
+        core.pause_on_feedback = pause
+        core.paused = False
+        core.advance(self.period_end)
+        ended = not core.paused
+        core.pause_on_feedback = core.paused = False
+        if ended:
+            threshold = p.frac_wide_threshold if core.fractional else p.wide_threshold
+            self.wide = int(core.open_pulse() > threshold)
+
+        events = self.period_events
         for time, name, level in core.outputs:
             if level != self.levels[name] or name in ("fb_clk", "cnt_clk"):
                 self.levels[name] = level
                 events.append((max(0.0, time - start), name, level))
         core.outputs = []
         events.sort(key=lambda event: event[0])
-        return events
+        if ended:
+            self.period_events = []
+            return events, True
+        # reference edges after the pause belong to the next call
+        now = core.time - start
+        self.period_events = [event for event in events if event[1] == "ref_clk" and event[0] > now]
+        return [event for event in events if not (event[1] == "ref_clk" and event[0] > now)], False
 
 
 @dataclass
