@@ -33,11 +33,13 @@ module pll_core #(
     input  logic [3:0] amp,
     input  logic       preset,
     input  logic       bypass,
-    input  logic       pd
+    input  logic       pd,
+    // frac does not change the model, whose steering is the integer loop's
+    input  logic       frac,
+    input  logic [4:0] ratio
 );
     localparam real PI        = 3.14159265358979;
     localparam int  DIVISION  = 32;
-    localparam int  FB_RISE   = 16;
 
     typedef enum int {OFF, PRESET, SLEW, ACQUIRE, LOCKED} core_state;
 
@@ -56,13 +58,15 @@ module pll_core #(
     int         acquire_cycles = 0;
     real        next_edge = 0.0;
     logic [4:0] position = 5'd1;
+    int         divide = 16;
+    int         count = 17;
     int         amp_generation = 0;
     bit         started = 1'b0;
 
     // outputs
     assign clk_out = bypass ? !ref_in : !pd && !position[0];
-    assign cnt_clk = !pd && position[3];
-    assign fb_clk  = !pd && position[4];
+    assign cnt_clk = !pd && (count < divide ? count : count - divide) >= divide / 2;
+    assign fb_clk  = !pd && count < divide;
 
     initial begin
         amp_ok     = 1'b0;
@@ -126,12 +130,9 @@ module pll_core #(
         return vctrl - step < rail ? rail : vctrl - step;
     endfunction
 
-    // oscillator edges left from after next_edge to the feedback's rising edge
-    function automatic int edges_to_feedback(input logic [4:0] from);
-        int left;
-        left = (FB_RISE - int'(from)) % DIVISION;
-        if (left < 0) left += DIVISION;
-        return left;
+    // oscillator edges from the edge at divider count from to the feedback's rising edge
+    function automatic int edges_to_feedback(input int from);
+        return from == 0 ? 0 : 2 * divide - from;
     endfunction
 
     function automatic real phase_error_at(input real time_ns);
@@ -150,8 +151,8 @@ module pll_core #(
         int  left;
         case (state)
             ACQUIRE, LOCKED: begin
-                left = edges_to_feedback(position);
-                if (left == 0) left = DIVISION;
+                left = edges_to_feedback(count);
+                if (left == 0) left = 2 * divide;
                 step = (fb_reference + phase_error_at(fb_reference) - next_edge) / left;
                 // a reference edge far off its time can put the target behind the last edge, which
                 // would stall time, so the edge rate is held within a factor of two of the target
@@ -183,7 +184,7 @@ module pll_core #(
         real free_edge;
         int  cycles;
         rate = state == SLEW ? frequency_at(band, slewed_vctrl()) : frequency_at(band, vctrl);
-        free_edge = next_edge + edges_to_feedback(position + 5'd1) / rate;
+        free_edge = next_edge + edges_to_feedback(count + 1 == 2 * divide ? 0 : count + 1) / rate;
         cycles = $rtoi((free_edge - reference_edge) / period + 0.5 + DIVISION) - DIVISION;
         fb_reference = reference_edge + cycles * period;
         acquire_error = free_edge - fb_reference;
@@ -209,6 +210,8 @@ module pll_core #(
             vctrl = VMID;
             vctrl_time = $realtime;
             position = 5'd1;
+            divide = 16;
+            count = 17;
             next_edge = $realtime + 1.0 / frequency_at(band, VMID);
             state = PRESET;
             wide_pulse = 1'b1;
@@ -277,7 +280,11 @@ module pll_core #(
             #(next_edge - $realtime);
             if (!pd) begin
                 position = position + 5'd1;
-                if (position == FB_RISE && (state == ACQUIRE || state == LOCKED))
+                // the divider takes ratio once a period, at the feedback's rising edge
+                count = count + 1 == 2 * divide ? 0 : count + 1;
+                if (count == 0)
+                    divide = ratio;
+                if (count == 0 && (state == ACQUIRE || state == LOCKED))
                     fb_reference += period;
                 if ((state == ACQUIRE || state == LOCKED) && !reference_present())
                     start_slew();

@@ -27,6 +27,8 @@ module core_tb;
     wire        lost;
     wire        cal_fail;
     wire  [7:0] reg_rdata;
+    wire        frac;
+    wire  [4:0] ratio;
 
     wire  [4:0] core_band;
     wire  [3:0] core_amp;
@@ -37,6 +39,8 @@ module core_tb;
     wire        core_lost;
     wire        core_cal_fail;
     wire  [7:0] core_rdata;
+    wire        core_frac;
+    wire  [4:0] core_ratio;
     wire        clk_out;
     wire        core_fb_clk;
     wire        core_cnt_clk;
@@ -63,7 +67,9 @@ module core_tb;
         .lock      (core_lock),
         .lost      (core_lost),
         .cal_fail  (core_cal_fail),
-        .reg_rdata (core_rdata)
+        .reg_rdata (core_rdata),
+        .frac      (core_frac),
+        .ratio     (core_ratio)
     );
 
     pll_core #(`CORE_CORNER) core (
@@ -77,7 +83,9 @@ module core_tb;
         .amp       (core_amp),
         .preset    (core_preset),
         .bypass    (core_bypass),
-        .pd        (core_pd)
+        .pd        (core_pd),
+        .frac      (core_frac),
+        .ratio     (core_ratio)
     );
 
     // edge counts, read by the cases
