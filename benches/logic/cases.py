@@ -1,11 +1,13 @@
 """Self-checking cases of pll_ctrl, each closing its loops around the Plant."""
 
 import dataclasses
+import itertools
 
 import cocotb
 import numpy as np
-from harness import (AMP, AMP_RESULT, BAND, BAND_RESULT, BYPASS, COUNT, CTRL, HOLD, POWER_DOWN, RUN, STATUS,
-                     TARGET_HZ, Harness, Parameters, band_frequencies, level, nearest_band, start_plant)
+from harness import (AMP, AMP_RESULT, BAND, BAND_RESULT, BYPASS, COUNT, CTRL, DITHER, FRAC, HOLD, POWER_DOWN,
+                     RATIO_FRAC_HI, RATIO_FRAC_LO, RATIO_INT, RESTART, RUN, STATUS, TARGET_HZ, Harness,
+                     Parameters, band_frequencies, level, nearest_band, start_plant)
 
 SEED = 20261222
 START_PERIODS = 3000
@@ -381,7 +383,8 @@ async def reset_in_lock(dut):
     dut.rst_n.value = 0
     await harness.run(5)
     now = harness.outputs()
-    assert now == {"band": 16, "amp": 8, "preset": 0, "pd": 1, "bypass": 0, "lock": 0, "lost": 0, "cal_fail": 0}
+    assert now == {"band": 16, "amp": 8, "preset": 0, "pd": 1, "bypass": 0, "lock": 0, "lost": 0, "cal_fail": 0,
+                   "frac": 0, "ratio": 16}
     dut.rst_n.value = 1
     harness.release_time = harness.plant.time
     mark = len(harness.record.lock)
@@ -397,14 +400,15 @@ async def register_map(dut):
     harness = await start(dut, seed=22)
 
     # STATUS first, while the sequencer is still in OFF
-    resets = {STATUS: 0, CTRL: RUN, BAND: 16, AMP: 8, BAND_RESULT: 0, AMP_RESULT: 0, COUNT: 0}
+    resets = {STATUS: 0, CTRL: RUN | DITHER, BAND: 16, AMP: 8, BAND_RESULT: 0, AMP_RESULT: 0, COUNT: 0,
+              RATIO_INT: 16, RATIO_FRAC_LO: 0, RATIO_FRAC_HI: 0}
     for address, value in resets.items():
         got = await harness.read(address)
         assert got == value, f"address {address} reads {got:#x}, reset {value:#x}"
     await harness.write(CTRL, POWER_DOWN)
     await harness.run(10)
     resets[CTRL] = POWER_DOWN
-    for address in range(7, 16):
+    for address in range(10, 16):
         assert await harness.read(address) == 0
 
     await harness.write(BAND, 0xFF)
@@ -645,3 +649,253 @@ async def lock_drops_off_frequency(dut):
     shifted = nominal(frequency_scale=1.03)
     assert row.lock[-1] == 1 and row.band[-1] == nearest_band(shifted), f"band {row.band[-1]} after the drift"
     assert not frequency_off(row.frequency[-1])
+
+
+# fractional mode
+
+FRAC_HOLD_PERIODS = 10_000
+RATIO_BYTES = (RATIO_INT, RATIO_FRAC_LO, RATIO_FRAC_HI)
+STATE_LOCKED = 5
+# the periods that a CTRL write takes to restart the sequencer and lower lock
+RESTART_PERIODS = 5
+
+
+def ratio_code(ratio):
+    """Register value of R, the nearest multiple of 2^-16."""
+    return round(ratio * 65536)
+
+
+def ratio_bytes(ratio):
+    code = ratio_code(ratio)
+    return {RATIO_INT: code >> 16, RATIO_FRAC_LO: code & 0xFF, RATIO_FRAC_HI: code >> 8 & 0xFF}
+
+
+def frac_target(ratio):
+    return 2 * ratio * 100e6
+
+
+def nearest_frac_band(parameters, ratio):
+    frequencies = band_frequencies(parameters, parameters.vmid)
+    return min(range(32), key=lambda band: abs(frequencies[band] - frac_target(ratio)))
+
+
+async def write_ratio(harness, ratio, order=RATIO_BYTES):
+    values = ratio_bytes(ratio)
+    for address in order:
+        await harness.write(address, values[address])
+
+
+async def start_fractional(dut, ratio, parameters=None, seed=1, mode=RUN, band=None):
+    """Resets the DUT, writes R and then CTRL with frac and dither, which restarts it."""
+    harness = Harness(dut, start_plant(parameters or nominal(), seed))
+    await harness.reset()
+    await write_ratio(harness, ratio)
+    if band is not None:
+        await harness.write(BAND, band)
+    await harness.write(CTRL, mode | FRAC | DITHER)
+    return harness
+
+
+async def relock(harness, mode=RUN | FRAC | DITHER | RESTART):
+    """Writes CTRL, waits for lock to fall and then to rise again; returns the periods that it took from the
+    write, or None."""
+    await harness.write(CTRL, mode)
+    await harness.run(RESTART_PERIODS)
+    locked = await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    return None if locked is None else locked + RESTART_PERIODS + 2
+
+
+def count_rises(levels, start=0):
+    return sum(1 for index in range(max(start, 1), len(levels)) if levels[index] and not levels[index - 1])
+
+
+async def fractional_hold(dut, ratio, seed):
+    parameters = nominal()
+    harness = await start_fractional(dut, ratio, parameters, seed=seed)
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    row = harness.record
+    assert row.lock[-1] == 1, f"no lock at R = {ratio}"
+    lock_time = row.time[-1] - harness.release_time
+    mark = len(row.lock)
+    await harness.run(FRAC_HOLD_PERIODS)
+
+    held = slice(mark, len(row.lock))
+    assert all(row.lock[held]), f"lock fell {row.lock[held].count(0)} times over {FRAC_HOLD_PERIODS} periods"
+    assert not any(row.lost[held]) and not any(row.cal_fail[held])
+    assert row.band[-1] == nearest_frac_band(parameters, ratio), f"band {row.band[-1]}"
+    assert set(row.frac[held]) == {1} and len(set(row.ratio[held])) > 1, "the modulator is not running"
+    mean = float(np.mean(row.frequency[held]))
+    assert abs(mean / frac_target(ratio) - 1) < 1e-4, f"mean frequency {mean / 1e9:.6f} GHz"
+    errors = np.array(row.phase_error[held])
+    dut._log.info("R = %.6f: lock %.2f us after reset release (band search and the write included), band %d, "
+                  "mean oscillator %.6f GHz, phase error %.3f to %.3f ns, ratios %s", ratio, lock_time * 1e6,
+                  row.band[-1], mean / 1e9, errors.min() * 1e9, errors.max() * 1e9, sorted(set(row.ratio[held])))
+
+
+@cocotb.test()
+async def frac_lock_15_625(dut):
+    """Fractional start-up at R = 15.625: lock held and lost clear over 10 000 reference cycles."""
+    await fractional_hold(dut, 15.625, seed=41)
+
+
+@cocotb.test()
+async def frac_lock_fine_step(dut):
+    """Fractional start-up at R = 16 + 1/128: lock held and lost clear over 10 000 reference cycles."""
+    await fractional_hold(dut, 16 + 1 / 128, seed=42)
+
+
+@cocotb.test()
+async def frac_retune_byte_orders(dut):
+    """A retune between R = 16.4 and 15.6, which differ in all three bytes, written a byte at a time in each
+    of the six orders while locked: the loop stays in LOCKED through the writes, and the restart that loads
+    the new R restarts it once, with no cal_fail, and it locks at the new R (DR26)."""
+    parameters = nominal()
+    harness = await start_fractional(dut, 16.4, parameters, seed=43)
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    row = harness.record
+    assert row.lock[-1] == 1, "no lock at R = 16.4"
+
+    ratio = 16.4
+    orders = list(itertools.permutations(RATIO_BYTES))
+    for order in orders:
+        ratio = 15.6 if ratio == 16.4 else 16.4
+        mark = len(row.lock)
+        await write_ratio(harness, ratio, order)
+        status = await harness.read(STATUS)
+        assert all(row.lock[mark:]) and not any(row.pd[mark:]), f"the writes in order {order} restarted the loop"
+        assert status >> 4 & 7 == STATE_LOCKED and not status & 0x04, f"STATUS {status:#x} after order {order}"
+        assert await harness.read(RATIO_INT) == ratio_bytes(ratio)[RATIO_INT]
+
+        mark = len(row.lock)
+        locked = await relock(harness)
+        assert locked is not None, f"no lock at R = {ratio} after order {order}"
+        assert count_rises(row.pd, mark) == 1, f"{count_rises(row.pd, mark)} restarts after order {order}"
+        assert not any(row.cal_fail[mark:]), f"cal_fail after order {order}"
+        assert row.band[-1] == nearest_frac_band(parameters, ratio), f"band {row.band[-1]} at R = {ratio}"
+        dut._log.info("order %s: lock at R = %.4f %d periods after the restart", order, ratio, locked)
+
+
+@cocotb.test()
+async def frac_ratio_limits(dut):
+    """R = 15.59 and 16.41 set cal_fail at the restart with no search, and R = 15.6 and 16.4 lock."""
+    parameters = nominal()
+    harness = Harness(dut, start_plant(parameters, 44))
+    await harness.reset()
+    row = harness.record
+    for ratio in (15.59, 16.41, 15.6, 16.4):
+        await write_ratio(harness, ratio)
+        mark = len(row.lock)
+        if 15.6 <= ratio <= 16.4:
+            locked = await relock(harness)
+            assert locked is not None and not any(row.cal_fail[mark + RESTART_PERIODS:]), f"no lock at R = {ratio}"
+            assert row.band[-1] == nearest_frac_band(parameters, ratio), f"band {row.band[-1]} at R = {ratio}"
+            dut._log.info("R = %.4f: lock %d periods after the restart, band %d", ratio, locked, row.band[-1])
+        else:
+            await harness.write(CTRL, RUN | FRAC | DITHER | RESTART)
+            await harness.run(20)
+            settled = mark + RESTART_PERIODS
+            assert row.cal_fail[-1] == 1, f"no cal_fail at R = {ratio}"
+            assert not any(row.preset[settled:]) and all(row.pd[settled:]), f"a search ran at R = {ratio}"
+            assert (await harness.read(STATUS)) == 0x64
+
+
+@cocotb.test()
+async def frac_to_integer_in_lock(dut):
+    """A CTRL write of integer run mode in a fractional lock restarts the loop, which locks at 3.2 GHz with the
+    modulator held at 16."""
+    parameters = nominal()
+    harness = await start_fractional(dut, 15.625, parameters, seed=45)
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    row = harness.record
+    assert row.lock[-1] == 1, "no fractional lock"
+
+    mark = len(row.lock)
+    locked = await relock(harness, RUN | DITHER)
+    await harness.run(200)
+    assert locked is not None and row.lock[-1] == 1 and not any(row.cal_fail[mark:]), "no integer lock"
+    assert count_rises(row.pd, mark) == 1
+    settled = mark + 2 + RESTART_PERIODS
+    assert set(row.ratio[settled:]) == {16} and set(row.frac[settled:]) == {0}
+    assert row.band[-1] == nearest_band(parameters)
+    assert not frequency_off(row.frequency[-1])
+
+
+@cocotb.test()
+async def frac_band_hold(dut):
+    """Band hold in fractional mode: preset for 3 us in the held code, then the modulator runs and the loop
+    locks at R = 15.625 in that code."""
+    parameters = nominal()
+    code = nearest_frac_band(parameters, 15.625)
+    harness = await start_fractional(dut, 15.625, parameters, seed=46, mode=HOLD, band=code)
+    # the integer start-up after reset runs until the CTRL write has restarted the sequencer
+    mark = len(harness.record.lock) + RESTART_PERIODS
+    await harness.run(1500)
+    row = harness.record
+
+    assert all(band == code for band, pd in zip(row.band[mark:], row.pd[mark:]) if not pd)
+    release = last_rise(row.lock)
+    assert release is not None and row.lock[-1] == 1 and row.lost[-1] == 0 and not any(row.cal_fail)
+    presets = runs(row.preset)
+    assert presets[-1][1] - presets[-1][0] >= PRESET_PERIODS
+    assert set(row.ratio[presets[-1][1] + 5:]) != {16}, "the modulator did not run after the preset"
+    assert set(row.ratio[:presets[-1][0]]) == {16}
+    assert await harness.read(BAND_RESULT) == code
+
+
+@cocotb.test()
+async def frac_missing_reference_edge(dut):
+    """One reference edge missing in a fractional lock: lock is back within 5 us in the same band, with no
+    search and no cal_fail."""
+    harness = await start_fractional(dut, 15.625, nominal(), seed=47)
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    row = harness.record
+    assert row.lock[-1] == 1, "no lock before the missing edge"
+    await harness.run(117)
+    band = row.band[-1]
+    mark = len(row.lock)
+    harness.plant.reference_on = False
+    await harness.run(1)
+    harness.plant.reference_on = True
+    await harness.run(700)
+
+    rise = last_rise(row.lock[mark:])
+    assert rise is not None and row.time[mark + rise] - row.time[mark] < RELOCK_LIMIT_S, "lock not back in 5 us"
+    assert set(row.band[mark:]) == {band} and not any(row.preset[mark:]), "band search after the missing edge"
+    assert not any(row.cal_fail[mark:])
+    assert not late_drops(row, mark), "lock held after a wide pulse"
+    fall = row.lock[mark:].index(0) if 0 in row.lock[mark:] else None
+    dut._log.info("lock fell %s periods after the missing edge and was back after %.2f us", fall,
+                  (row.time[mark + rise] - row.time[mark]) * 1e6)
+
+
+@cocotb.test()
+async def ratio_registers(dut):
+    """The ratio registers and dither read back as written, and in integer lock their writes restart nothing;
+    an integer restart ignores a ratio out of range."""
+    harness = await start(dut, seed=48)
+    for address, value in ((RATIO_INT, 16), (RATIO_FRAC_LO, 0), (RATIO_FRAC_HI, 0), (CTRL, RUN | DITHER)):
+        got = await harness.read(address)
+        assert got == value, f"address {address} reads {got:#x} after reset, not {value:#x}"
+    await harness.run(START_PERIODS, until=lambda now: now["lock"])
+    row = harness.record
+    assert row.lock[-1] == 1, "no integer lock"
+
+    mark = len(row.lock)
+    for address, value in ((RATIO_INT, 0xFF), (RATIO_FRAC_LO, 0xA5), (RATIO_FRAC_HI, 0x5A), (CTRL, RUN)):
+        await harness.write(address, value)
+    status = await harness.read(STATUS)
+    assert all(row.lock[mark:]) and not any(row.pd[mark:]), "a ratio or dither write restarted the loop"
+    assert status == 0x51, f"STATUS {status:#x}"
+    for address, value in ((RATIO_INT, 0x1F), (RATIO_FRAC_LO, 0xA5), (RATIO_FRAC_HI, 0x5A), (CTRL, RUN)):
+        got = await harness.read(address)
+        assert got == value, f"address {address} reads {got:#x}, written {value:#x}"
+    await harness.write(CTRL, RUN | DITHER)
+    assert await harness.read(CTRL) == RUN | DITHER
+    assert all(row.lock[mark:]), "the dither write restarted the loop"
+
+    # R = 31.97 is out of range, and integer mode ignores it
+    mark = len(row.lock)
+    await harness.write(CTRL, RUN | RESTART)
+    await harness.run(600)
+    assert count_rises(row.pd, mark) == 1 and any(row.preset[mark:]), "no restart and search"
+    assert not any(row.cal_fail[mark:]) and set(row.ratio) == {16} and set(row.frac) == {0}

@@ -13,8 +13,10 @@ PERIOD_PS = 10_000
 TARGET_HZ = 3.2e9
 DRIVEN = ("ref_clk", "fb_clk", "cnt_clk", "amp_ok", "wide_pulse")
 
-CTRL, BAND, AMP, STATUS, BAND_RESULT, AMP_RESULT, COUNT = range(7)
+CTRL, BAND, AMP, STATUS, BAND_RESULT, AMP_RESULT, COUNT, RATIO_INT, RATIO_FRAC_LO, RATIO_FRAC_HI = range(10)
 RUN, HOLD, BYPASS, POWER_DOWN = range(4)
+RESTART, FRAC, DITHER = 0x04, 0x08, 0x10
+OUTPUTS = ("band", "amp", "preset", "pd", "bypass", "lock", "lost", "cal_fail", "frac", "ratio")
 
 
 def level(handle):
@@ -37,6 +39,8 @@ class Record:
     lock: list = field(default_factory=list)
     lost: list = field(default_factory=list)
     cal_fail: list = field(default_factory=list)
+    frac: list = field(default_factory=list)
+    ratio: list = field(default_factory=list)
     vctrl: list = field(default_factory=list)
     phase_error: list = field(default_factory=list)
     frequency: list = field(default_factory=list)
@@ -60,45 +64,73 @@ class Harness:
 
     def outputs(self):
         dut = self.dut
-        return {
-            "band": level(dut.band), "amp": level(dut.amp), "preset": level(dut.preset),
-            "pd": level(dut.pd), "bypass": level(dut.bypass), "lock": level(dut.lock),
-            "lost": level(dut.lost), "cal_fail": level(dut.cal_fail),
-        }
+        return {name: level(getattr(dut, name)) for name in OUTPUTS}
 
-    async def period(self):
-        now = self.outputs()
-        plant = self.plant
-        row = self.record
-        row.time.append(plant.time)
-        for name in ("band", "amp", "preset", "pd", "bypass", "lock", "lost", "cal_fail"):
-            getattr(row, name).append(now[name])
-
-        events = plant.cycle(now["band"], now["amp"], now["preset"], now["pd"])
-        row.vctrl.append(plant.vctrl)
-        row.phase_error.append(plant.phase_error)
-        row.frequency.append(plant.frequency)
-        row.wide_pulse.append(plant.wide)
-
-        # register port inputs change at mid-period, away from the rising edge
-        timeline = [(PERIOD_PS // 2, handle, value) for handle, value in self.pending]
-        self.pending = []
+    def timeline(self, events):
+        timeline = []
         for seconds, name, value in events:
             at = round(seconds * 1e12)
             if not 0 <= at <= PERIOD_PS:
                 raise AssertionError(f"plant event {name} at {seconds} s lies outside the period")
             # an event rounded onto the next period's start is put 1 ps ahead of it
             timeline.append((min(at, PERIOD_PS - 1), self.inputs[name], int(value)))
-        timeline.sort(key=lambda item: item[0])
+        return timeline
 
-        elapsed = 0
-        for at, handle, value in timeline:
-            if at > elapsed:
-                await Timer(at - elapsed, unit="ps")
-                elapsed = at
-            handle.value = value
-        await Timer(PERIOD_PS - elapsed, unit="ps")
+    async def period(self):
+        now = self.outputs()
+        plant = self.plant
+        row = self.record
+        row.time.append(plant.time)
+        for name in OUTPUTS:
+            getattr(row, name).append(now[name])
+
+        # register port inputs change at mid-period, away from the rising edge
+        writes = [(PERIOD_PS // 2, handle, value) for handle, value in self.pending]
+        self.pending = []
+        if now["frac"]:
+            await self.fractional_period(now, writes)
+        else:
+            events = plant.cycle(now["band"], now["amp"], now["preset"], now["pd"], now["frac"], now["ratio"])
+            timeline = sorted(writes + self.timeline(events), key=lambda item: item[0])
+            elapsed = 0
+            for at, handle, value in timeline:
+                if at > elapsed:
+                    await Timer(at - elapsed, unit="ps")
+                    elapsed = at
+                handle.value = value
+            await Timer(PERIOD_PS - elapsed, unit="ps")
+        row.vctrl.append(plant.vctrl)
+        row.phase_error.append(plant.phase_error)
+        row.frequency.append(plant.frequency)
+        row.wide_pulse.append(plant.wide)
         return now
+
+    async def fractional_period(self, now, writes):
+        """The plant stops at each rising fb_clk, so that the divider takes the ratio that the modulator
+        registers on that edge, as the real divider does at its reload point."""
+        plant = self.plant
+        plant.begin(now["band"], now["amp"], now["preset"], now["pd"], now["frac"], now["ratio"])
+        waiting = list(writes)
+        elapsed = 0
+        while True:
+            events, ended = plant.advance(pause=True)
+            timeline = self.timeline(events)
+            stop = timeline[-1][0] if timeline and not ended else PERIOD_PS
+            due = [item for item in waiting if item[0] <= stop]
+            waiting = [item for item in waiting if item[0] > stop]
+            for at, handle, value in sorted(timeline + due, key=lambda item: item[0]):
+                if at > elapsed:
+                    await Timer(at - elapsed, unit="ps")
+                    elapsed = at
+                handle.value = value
+            if ended:
+                break
+            # the modulator's flop takes the edge in this time step; its output is read 1 ps later
+            await Timer(1, unit="ps")
+            elapsed += 1
+            plant.core.ratio_next = level(self.dut.ratio)
+        if elapsed < PERIOD_PS:
+            await Timer(PERIOD_PS - elapsed, unit="ps")
 
     async def run(self, periods, until=None):
         """Runs up to periods reference periods, stopping early once until(outputs) is true."""
