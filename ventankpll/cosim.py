@@ -15,6 +15,8 @@ SENSED = ("ref_in", "fb_clk", "cnt_clk", "amp_ok", "wide_pulse")
 DRIVEN = ("band4", "band3", "band2", "band1", "band0", "amp3", "amp2", "amp1", "amp0",
           "preset", "bypass", "pd", "lock")
 CORE_INPUTS = DRIVEN[:-1]
+# outputs that the transistor pll_core has no port for yet, left on digital nodes of these names
+UNCONNECTED = ("frac_d", "ratio4_d", "ratio3_d", "ratio2_d", "ratio1_d", "ratio0_d")
 
 # a kit inverter's delay at the logic's inputs, and edges as fast as a kit flop's output, so that the
 # bridges add no more than the gates that they stand for. The shim's delay is the kit flop's clock to Q.
@@ -107,7 +109,7 @@ def logic_lines(vdd, compiled, start_levels, arguments):
         f"asense [{' '.join(SENSED)}] [{' '.join(f'{name}_d' for name in SENSED)}] sense",
         f".model sense adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay={SENSE_DELAY:.3e} "
         f"fall_delay={SENSE_DELAY:.3e}",
-        f"alogic [{' '.join(f'{name}_d' for name in SENSED)}] [{' '.join(inverted)}] logic",
+        f"alogic [{' '.join(f'{name}_d' for name in SENSED)}] [{' '.join(inverted + list(UNCONNECTED))}] logic",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] delay={LOGIC_DELAY:.3e}",
         f"adrive [{' '.join(f'{name}_d' for name in DRIVEN)}] [{' '.join(f'{name}_level' for name in DRIVEN)}] drive",
         f".model drive dac_bridge out_low=0 out_high={vdd:.4f} out_undef={half:.4f} t_rise={DRIVE_EDGE:.3e} "

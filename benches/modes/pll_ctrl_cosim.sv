@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
 // d_cosim starts every output at zero, so the deck inverts the bits whose start level
-// is one and this wrapper inverts them back (+start_levels)
+// is one and this wrapper inverts them back (+start_levels). frac and ratio, the six
+// lowest bits, are not inverted, because the deck leaves them on digital nodes that no
+// block of the core reads yet.
 module pll_ctrl_cosim (
     input  logic [4:0]  sensed,
-    output logic [12:0] driven
+    output logic [18:0] driven
 );
     localparam logic [2:0] BIAS  = 3'd1;
     localparam logic [2:0] BAND  = 3'd3;
@@ -33,6 +35,8 @@ module pll_ctrl_cosim (
     logic       lock;
     logic       lost;
     logic       cal_fail;
+    logic       frac;
+    logic [4:0] ratio;
 
     logic [12:0] start_levels;
     logic        started;
@@ -47,12 +51,12 @@ module pll_ctrl_cosim (
     int          poll;
     logic        written;
     int          last_read [0:15];
-    logic [12:0] last_driven;
+    logic [18:0] last_driven;
     logic        logging;
     realtime     changed_at;
 
     assign {ref_clk, fb_clk, cnt_clk, amp_ok, wide_pulse} = sensed;
-    assign driven = started ? {band, amp, preset, bypass, pd, lock} ^ start_levels : '0;
+    assign driven = started ? {{band, amp, preset, bypass, pd, lock} ^ start_levels, frac, ratio} : '0;
 
     pll_ctrl dut (
         .ref_clk   (ref_clk),
@@ -72,7 +76,9 @@ module pll_ctrl_cosim (
         .lock      (lock),
         .lost      (lost),
         .cal_fail  (cal_fail),
-        .reg_rdata (reg_rdata)
+        .reg_rdata (reg_rdata),
+        .frac      (frac),
+        .ratio     (ratio)
     );
 
     // settings
@@ -195,8 +201,8 @@ module pll_ctrl_cosim (
             logging = 1'b0;
             if (driven !== last_driven) begin
                 last_driven = driven;
-                $display("cosim t=%0.3f ns cycle=%0d outputs band=%0d amp=%0d preset=%b bypass=%b pd=%b lock=%b",
-                         changed_at, cycle, band, amp, preset, bypass, pd, lock);
+                $display({"cosim t=%0.3f ns cycle=%0d outputs band=%0d amp=%0d preset=%b bypass=%b pd=%b lock=%b",
+                          " frac=%b ratio=%0d"}, changed_at, cycle, band, amp, preset, bypass, pd, lock, frac, ratio);
                 $fflush;
             end
         end
