@@ -1,6 +1,10 @@
 `timescale 1ns / 1ps
 
-module pll_ctrl (
+module pll_ctrl #(
+    // final comparison of the band search in fractional mode, in reference cycles, shortened
+    // because the fractional loop settles more slowly
+    parameter int FRAC_LONG_CYCLES = 384
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       fb_clk,
@@ -194,7 +198,10 @@ module pll_ctrl (
     // integer mode searches for R = 16 whatever the ratio registers hold
     assign search_ratio = frac_mode ? {ratio_int, ratio_frac} : 21'h100000;
 
-    pll_band_search band_search (
+    pll_band_search #(
+        .FRAC_LONG_CYCLES(FRAC_LONG_CYCLES),
+        .FRAC_TOLERANCE  (FRAC_LONG_CYCLES / 128 + 1)
+    ) band_search (
         .clk       (ref_clk),
         .rst_n     (rst_ref_n),
         .start     (search_start),

@@ -2,6 +2,7 @@
 
 import dataclasses
 import itertools
+import os
 
 import cocotb
 import numpy as np
@@ -742,6 +743,51 @@ async def frac_lock_15_625(dut):
 async def frac_lock_fine_step(dut):
     """Fractional start-up at R = 16 + 1/128: lock held and lost clear over 10 000 reference cycles."""
     await fractional_hold(dut, 16 + 1 / 128, seed=42)
+
+
+@cocotb.test()
+async def frac_band_boundary_sweep(dut):
+    """The fractional search, whose final comparison is shorter, at R = 15.625 with the target 2 MHz above and
+    below every third boundary between adjacent codes at vmid: the result must be one of the two codes and land
+    within 0.21 V of vmid for a 60 MHz/V law. FRAC_SWEEP_OFFSETS_MHZ (a list) and FRAC_SWEEP_STRIDE widen
+    the sweep for a run by hand."""
+    base = nominal()
+    ratio = 15.625
+    frequencies = band_frequencies(base, base.vmid)
+    offsets = [float(word) * 1e6 for word in os.environ.get("FRAC_SWEEP_OFFSETS_MHZ", "2").split(",")]
+    stride = int(os.environ.get("FRAC_SWEEP_STRIDE", "3"))
+    generator = np.random.default_rng(SEED + 2)
+    misses = []
+    outcomes = []
+    ends = []
+    harness = None
+    for lower in range(0, 31, stride):
+        boundary = 0.5 * (frequencies[lower] + frequencies[lower + 1])
+        for offset in [sign * size for size in offsets for sign in (1, -1)]:
+            parameters = dataclasses.replace(base, frequency_scale=(frac_target(ratio) - offset) / boundary)
+            plant = start_plant(parameters, int(generator.integers(1 << 31)))
+            if harness is None:
+                harness = Harness(dut, plant)
+            else:
+                harness.use(plant)
+            await harness.reset(3)
+            await write_ratio(harness, ratio)
+            await harness.write(CTRL, RUN | FRAC | DITHER)
+            await harness.run(RESTART_PERIODS)
+            mark = len(harness.record.time)
+            finished = await harness.run(2400, until=search_finished())
+            code = harness.record.band[-1]
+            landing = (frac_target(ratio) - parameters.band_frequency(code, parameters.vmid)) / KVCO_LAW
+            outcomes.append((lower, offset, code, round(landing, 3)))
+            ends.append(harness.record.time[-1] - harness.record.time[mark])
+            if (finished is None or code not in (lower, lower + 1) or abs(landing) > LANDING_LIMIT_V
+                    or harness.record.cal_fail[-1]):
+                misses.append(outcomes[-1])
+    worst = max(outcomes, key=lambda outcome: abs(outcome[3]))
+    dut._log.info("worst landing %.3f V at the boundary above code %d (offset %+.0f MHz, result %d); the search "
+                  "ended %.2f to %.2f us after the restart", worst[3], worst[0], worst[1] / 1e6, worst[2],
+                  min(ends) * 1e6, max(ends) * 1e6)
+    assert not misses, f"boundary misses (lower code, offset, result, landing V): {misses}"
 
 
 @cocotb.test()

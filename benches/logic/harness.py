@@ -87,7 +87,8 @@ class Harness:
         # register port inputs change at mid-period, away from the rising edge
         writes = [(PERIOD_PS // 2, handle, value) for handle, value in self.pending]
         self.pending = []
-        if now["frac"]:
+        # the modulator is held at 16 through the search, so the plant need not stop at its edges there
+        if now["frac"] and (not now["preset"] or now["ratio"] != 16):
             await self.fractional_period(now, writes)
         else:
             events = plant.cycle(now["band"], now["amp"], now["preset"], now["pd"], now["frac"], now["ratio"])
