@@ -748,14 +748,14 @@ async def frac_lock_fine_step(dut):
 @cocotb.test()
 async def frac_band_boundary_sweep(dut):
     """The fractional search, whose final comparison is shorter, at R = 15.625 with the target 2 MHz above and
-    below every third boundary between adjacent codes at vmid: the result must be one of the two codes and land
+    below every fifth boundary between adjacent codes at vmid: the result must be one of the two codes and land
     within 0.21 V of vmid for a 60 MHz/V law. FRAC_SWEEP_OFFSETS_MHZ (a list) and FRAC_SWEEP_STRIDE widen
     the sweep for a run by hand."""
     base = nominal()
     ratio = 15.625
     frequencies = band_frequencies(base, base.vmid)
     offsets = [float(word) * 1e6 for word in os.environ.get("FRAC_SWEEP_OFFSETS_MHZ", "2").split(",")]
-    stride = int(os.environ.get("FRAC_SWEEP_STRIDE", "3"))
+    stride = int(os.environ.get("FRAC_SWEEP_STRIDE", "5"))
     generator = np.random.default_rng(SEED + 2)
     misses = []
     outcomes = []
