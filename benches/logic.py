@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""cocotb cases of pll_ctrl around the model, and the Icarus reset test.
+"""cocotb cases of pll_ctrl around the model and of pll_sdm against its Python twin, and the Icarus reset test.
 
 Run by signoff in $SIGNOFF_DIR, or by hand in build/logic. `startup` runs the RTL's
 start-up against a Plant built from a Parameters JSON file, for the model bench, and
@@ -24,6 +24,7 @@ BENCH = ROOT / "benches" / "logic"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "pll_ctrl"
 CORE_TOP = "core_tb"
+SDM_TOP = "pll_sdm"
 CORE_SOURCES = [ROOT / "behavioural" / "pll_core.sv", BENCH / "core_tb.sv"]
 
 
@@ -81,6 +82,8 @@ def run_cocotb(work, module, extra_env=None, build=True, cases=None, top=TOP, co
 
     runner = get_runner("icarus")
     build_dir = work / ("sim_build" if corner is None else f"sim_build_{corner}")
+    if top == SDM_TOP:
+        build_dir = work / "sim_build_sdm"
     if build:
         sources, includes, defines = RTL, [], {}
         if corner is not None:
@@ -139,10 +142,12 @@ def bench(work, only=None):
     work.mkdir(parents=True, exist_ok=True)
     names = case_names("cases")
     core_names = case_names("core_cases")
+    sdm_names = case_names("sdm_cases")
     if only:
         names = [name for name in names if name in only]
         core_names = [name for name in core_names if name in only]
-    if not names and not core_names:
+        sdm_names = [name for name in sdm_names if name in only]
+    if not names and not core_names and not sdm_names:
         raise BenchError("no cocotb cases found")
     checked, unknown = reset_test(work)
 
@@ -162,6 +167,13 @@ def bench(work, only=None):
         found, lost = case_results(results_xml, chosen)
         results.update(found)
         missing += [f"{name} (core_cases_{corner}.log)" for name in lost]
+
+    # the modulator alone, against its Python twin
+    if sdm_names:
+        results_xml = run_cocotb(work, "sdm_cases", cases=sdm_names if only else None, top=SDM_TOP)
+        found, lost = case_results(results_xml, sdm_names)
+        results.update(found)
+        missing += [f"{name} (sdm_cases.log)" for name in lost]
 
     for name, passed in results.items():
         print(f"case_{name} = {passed}")
