@@ -1,7 +1,12 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ventankpll import sdm
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LONG = 1 << 16
 M = sdm.MODULUS
@@ -139,3 +144,16 @@ def test_settings_out_of_their_fields(ratio_int, ratio_frac):
 def test_mean_of_nothing():
     with pytest.raises(ValueError):
         sdm.mean_ratio([])
+
+
+def test_bench_cases_have_names_of_their_own():
+    spec = importlib.util.spec_from_file_location("logic_bench_sdm", ROOT / "benches" / "logic.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    names = bench.case_names("sdm_cases")
+
+    # the bench merges every module's results by case name
+    others = set(bench.case_names("cases")) | set(bench.case_names("core_cases"))
+    assert len(names) >= 7 and len(set(names)) == len(names)
+    assert not set(names) & others
+    assert "sdm_run_drop" in names
