@@ -1,11 +1,8 @@
 `timescale 1ns / 1ps
 
-// MASH 1-1-1 on fb_clk. each accumulator adds the registered sum of the one before, so
-// a cycle holds one 16-bit addition, and the carries are registered before they are
-// combined. y = c1[n-2] + c2[n-1] - c2[n-2] + c3[n] - 2 c3[n-1] + c3[n-2] lies in -3 to +4.
-module pll_sdm #(
-    parameter logic [22:0] LFSR_SEED = 23'h5a3c96
-) (
+// each accumulator adds the registered sum of the stage before, so a cycle holds one
+// 16-bit addition. y = c1[n-2] + c2[n-1] - c2[n-2] + c3[n] - 2 c3[n-1] + c3[n-2], in -3 to +4.
+module pll_sdm (
     input  logic        fb_clk,
     input  logic        rst_n,
     input  logic        run,
@@ -14,6 +11,8 @@ module pll_sdm #(
     input  logic        dither,
     output logic [4:0]  ratio
 );
+    localparam logic [22:0] LFSR_SEED = 23'h5a3c96;
+
     logic              rst_fb_n;
     logic              running;
 
@@ -49,7 +48,6 @@ module pll_sdm #(
         .q    (running)
     );
 
-    // x^23 + x^18 + 1, maximal length
     assign dither_bit = held_dither & lfsr[22];
 
     // third- and second-stage differentiators
@@ -91,6 +89,7 @@ module pll_sdm #(
             inner_last   <= '0;
             ratio        <= 5'd16;
         end else begin
+            // x^23 + x^18 + 1, maximal length
             lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
 
             // accumulators
