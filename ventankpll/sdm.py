@@ -2,10 +2,10 @@
 
 State n is the modulator's registers after n steps from the start state, and step 1 is
 the first fb_clk edge at which the synchronised run is already high. Element k of
-`ratio_sequence` is `ratio` after step k + 1, so it is the register that the divider
-reads in the (k + 1)-th divider cycle. When run rises with setup to spare before an
-fb_clk edge, that edge is the first flop's, the next one raises the synchronised run,
-and element 0 is `ratio` after the third edge. Before element 0 `ratio` is 16.
+`ratio_sequence` is `ratio` after step k + 1. When run rises with setup to spare before
+an fb_clk edge, that edge loads the first synchroniser flop, the next one raises the
+synchronised run, and element 0 is `ratio` after the third edge. Before element 0
+`ratio` is 16.
 
 Each accumulator adds the registered sum of the stage before:
 
