@@ -860,8 +860,12 @@ async def frac_to_integer_in_lock(dut):
     await harness.run(200)
     assert locked is not None and row.lock[-1] == 1 and not any(row.cal_fail[mark:]), "no integer lock"
     assert count_rises(row.pd, mark) == 1
-    settled = mark + 2 + RESTART_PERIODS
-    assert set(row.ratio[settled:]) == {16} and set(row.frac[settled:]) == {0}
+    assert set(row.frac[mark + RESTART_PERIODS:]) == {0}
+    # ratio keeps its last value while fb_clk is stopped in OFF, and the modulator, held since the
+    # restart, returns it to 16 within three fb_clk edges of the oscillator's start
+    start = row.pd.index(0, row.pd.index(1, mark))
+    assert set(row.ratio[start + RESTART_PERIODS:]) == {16}, f"ratios {sorted(set(row.ratio[start:]))}"
+
     assert row.band[-1] == nearest_band(parameters)
     assert not frequency_off(row.frequency[-1])
 
