@@ -10,7 +10,7 @@ ref_in ─► inv ─┬─► pfd ─► cp ─► lpf ──vctrl──► vco
                └────────────────────────────────────────────────────────────────────────────────┘
 ```
 
-Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The tail mirror of the oscillator drives its units through a 16 kHz RC on the gate line, which keeps the mirror's flicker noise out of the tail, and a switch on port `settle` (the logic's `preset`) bypasses the resistor while the amplitude trim steps. The control logic is SystemVerilog in `rtl/`. After its amplitude and band calibration it reads cycle slips window by window, each 32-cycle window on its own, and a `wide_pulse`, a slip or a stopped reference drops `lock` and returns the loop to tracking in the same band with no search. A 10 µs timer in tracking then searches again, presets the held band again, or flags `cal_fail` when the band that a search found never locked. `ventankpll/` holds the edge-by-edge loop model, the block measurements it is fitted to and the phase-noise estimate. The oscillator core is drawn in Magic (`layout/vco_core.tcl`), and every bench simulates its extracted netlist; the other leaves are simulated from their schematics.
+Every analog block is an xschem leaf cell in `cells/`, with the reasons for its sizes beside the devices. `cells/pll_core.spice` joins the leaves, the coil model and the wire loads between blocks. The tail mirror of the oscillator drives its units through a 16 kHz RC on the gate line, which keeps the mirror's flicker noise out of the tail, and a switch on port `settle` (the logic's `preset`) bypasses the resistor while the amplitude trim steps. The control logic is SystemVerilog in `rtl/`. After its amplitude and band calibration it reads cycle slips window by window, each 32-cycle window on its own, and a `wide_pulse`, a slip or a stopped reference drops `lock` and returns the loop to tracking in the same band with no search. A 10 µs timer in tracking then searches again, presets the held band again, or flags `cal_fail` when the band that a search found never locked. In fractional mode the logic holds its modulator `pll_sdm` at ratio 16 through the band search, which compares its counts with 16·R, and runs it from the entry into tracking. The ratio registers and dither are staged and loaded only at a restart, which checks R against 15.6 to 16.4, so a retune can be written a byte at a time (`doc/modes.md`). `ventankpll/` holds the edge-by-edge loop model, the block measurements it is fitted to and the phase-noise estimate. The oscillator core is drawn in Magic (`layout/vco_core.tcl`), and every bench simulates its extracted netlist; the other leaves are simulated from their schematics.
 
 ## Results
 
@@ -240,7 +240,7 @@ The figures below are from the logic bench of the CI run of commit 2206872, on t
 
 At ss_cold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search, so the start phase decides between them, the one-code landing that the search allows. The SystemVerilog model starts at another phase than the Python model's seed and lands on band 7, so its case `core_startup_ss_cold` fails. It stays in the bench as a listed miss (`LISTED_MISSES` in `benches/logic.py`), which the bench prints as `missed` and not as failed, and the other cases of the corner still run. Before the lpf cell's C2 changed, the same happened at ff_cold, whose case now passes.
 
-In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 690, and in code 21, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 500.7. In the CI run of commit 2206872 the logic bench passed 29 of its 30 cases with one listed miss, 23 reset bits checked and none unknown. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
+In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 690, and in code 21, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 500.7. In the CI run of commit 2206872 the logic bench passed 29 of its 30 cases with one listed miss, 23 reset bits checked and none unknown. The fractional cases, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model only, because the SystemVerilog model steers every feedback edge onto the reference. On commit 3cc8dc3 the bench (`python3 benches/logic.py`) passed 47 cases with the one listed miss, checked 29 reset bits with none unknown, and took 149.7 CPU seconds on a loaded machine, against 80.7 for commit 31e8601 before the fractional mode. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
 
 ## Modes on transistors
 

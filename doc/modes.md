@@ -9,9 +9,9 @@ The wrapper's vectors are listed most significant bit first, as the Icarus shim 
 | Vector | Bits | Nets of `pll_core` |
 |---|---|---|
 | input, 5 bits | ref_clk, fb_clk, cnt_clk, amp_ok, wide_pulse | ref_in, fb_clk, cnt_clk, amp_ok, wide_pulse |
-| output, 13 bits | band[4:0], amp[3:0], preset, bypass, pd, lock | the same names, with lock to the bench only |
+| output, 19 bits | band[4:0], amp[3:0], preset, bypass, pd, lock, frac, ratio[4:0] | the same names, with lock to the bench only, and frac and ratio to no net |
 
-Each input is sensed by an `adc_bridge` with both thresholds at half the supply, and each of fb_clk, cnt_clk, amp_ok and wide_pulse also drives a kit inverter as the logic's input pin. Each output leaves through a `dac_bridge` into a kit `buf_2`, which drives the core as the synthesised logic would.
+Each input is sensed by an `adc_bridge` with both thresholds at half the supply, and each of fb_clk, cnt_clk, amp_ok and wide_pulse also drives a kit inverter as the logic's input pin. Each output leaves through a `dac_bridge` into a kit `buf_2`, which drives the core as the synthesised logic would. The transistor `pll_core` has no `frac` or `ratio` port yet, so those six bits stay on the digital nodes `frac_d` and `ratio4_d` to `ratio0_d` of the `d_cosim` instance, with no bridge and no load, and the wrapper logs them with the other outputs. They start at zero and are not inverted, because no block reads them.
 
 | Model | Setting | Reason |
 |---|---|---|
@@ -121,6 +121,58 @@ The figures below come from `python3 benches/modes.py lock --corner tt --amp 8` 
 | CPU time, lock run and whole bench | 3865 s, 4164 s |
 
 The run printed every figure of the table except vctrl and the supply power, which `lock_figures` of commit df11451 read afterwards from the run's saved waveforms. The logic needs four 32-cycle windows with no slip and 128 cycles with wide_pulse low after its first enabled reference edge, so cycle 131 is the earliest that a loop in lock allows. The run took 1 h 19 min of wall time, started after the first lock run had shown the fault in the bench's start.
+
+## Fractional mode in the logic
+
+In fractional mode `pll_ctrl` raises `frac`, which sets the pump, filter and detector to their fractional values, and drives the multi-modulus divider with `ratio[4:0]` from its MASH modulator `pll_sdm`. The modulator is clocked by fb_clk. It is held at ratio 16 from OFF through BAND, so the band search counts a fixed division, and it runs from the entry into TRACK, through LOCKED and any drop back to TRACK. A search after a timeout in TRACK holds it again, and it restarts from its start state at the next entry into TRACK. In integer mode it is always held and R is 16, whatever the ratio registers hold.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | frac[3] (0 integer, 1 fractional), dither[4], beside mode[1:0] and restart[2] | integer, dither on (reads 0x10) |
+| 7 | RATIO_INT | integer part of R [4:0] | 16 |
+| 8 | RATIO_FRAC_LO | fraction of R in units of 2^-16, bits [7:0] | 0 |
+| 9 | RATIO_FRAC_HI | fraction of R, bits [15:8] | 0 |
+
+The ratio registers and dither are staged. A read returns the value written, and the working copies that the modulator and the band search use are loaded only by a restart, which is a CTRL write with the restart bit set or one that changes frac or the mode. A write of a ratio byte or of dither alone restarts nothing, so a retune is written in any byte order and loaded by one restart. Only the load is range-checked. In fractional run or band hold mode an R outside 15.6 to 16.4 (register codes 1022362 to 1074790, the codes nearest the limits inside the range) sends the sequencer straight to FAIL, with `cal_fail` set, pd high and no search. The modulator copies its settings only while it is held, so the working copies never change under it while it runs.
+
+The search compares the 200 MHz count with 16·R over 128 cycles and, for the final pair of codes, with R·W/8 over W cycles, each rounded to the nearest count. In integer mode W is 512 and the targets are 256 and 1024 as before. In fractional mode W is the parameter `FRAC_LONG_CYCLES` of `pll_ctrl`, 384, and the tolerance at the bank's ends is W/128 + 1 counts (the 12.5 MHz bracketing bound plus one count). The shorter comparison takes back 2.56 µs of the search, because the fractional loop settles about 2 µs more slowly. The length was chosen on the worst landing of the fractional search, with the target 2 and 5 MHz above and below each of the 31 boundaries between adjacent codes at vmid (124 searches at R = 15.625, landing in volts at 60 MHz/V).
+
+| Final comparison, cycles | 512 | 384 | 256 |
+|---|---|---|---|
+| Worst landing from vmid | 0.179 V (above code 15) | 0.187 V (above code 20) | 0.206 V (above code 29) |
+| Search's end after the restart, OFF to BAND | 20.12 µs | 17.56 µs | 15.00 µs |
+| Result outside the boundary's two codes | none | none | none |
+
+These figures come from the case `frac_band_boundary_sweep` with FRAC_SWEEP_OFFSETS_MHZ=2,5 and FRAC_SWEEP_STRIDE=1, run by hand through the cocotb runner on builds of `pll_ctrl` with `FRAC_LONG_CYCLES` overridden to each length, on the working tree that became commit bc38ea3. That tree ran a first-order stand-in for the modulator, which the search holds at 16 in any case. Note that the plan's bound for a misread near the target (half a 19 MHz step plus one final count) is 0.21 V at 512 cycles and 0.23 V at 384. The sweep's worst landing at 384 cycles stays within 0.21 V, and 256 cycles came within 4 mV of it, so the length stops at 384.
+
+### Model
+
+The Plant of `ventankpll/model.py` switches to the fractional loop while `frac` is high. The values below are provisional, until the pump and filter are measured in fractional mode, and each is a field of `Parameters`. The pump's fractional curves are its measured up, down and overlap curves scaled by `frac_pump_current` over the measured up current at vmid, less the offset, which sinks its share of the scaled up current at all times.
+
+| Field | Value | Meaning |
+|---|---|---|
+| frac_pump_current | 62.5 µA | pump current at vmid |
+| frac_offset | 0.15 | offset sink, as a share of the up current |
+| frac_r, frac_c1, frac_c2 | 32 kΩ, 36.1 pF, 1.24 pF | R in series with C1, and C2, at vctrl |
+| frac_r3, frac_c3 | 10 kΩ, 3.32 pF | third pole from vctrl to the oscillator's input |
+| frac_wide_threshold | 4 ns | `wide_pulse` threshold |
+
+The third-order filter is solved exactly for a constant current in its three modes, one of which holds the total charge. In either mode the divider gives one fb_clk period of 2·ratio oscillator cycles and takes `ratio` at the feedback's rising edge for the whole period, so a value that the modulator registers on one edge sets the length of the period that starts at the next edge. In fractional mode the harness stops the plant at each rising fb_clk outside the search and passes the modulator's new value to the divider before its next reload. The integer plant is unchanged and gives the same events, bit for bit, as before. The SystemVerilog model's divider follows `ratio` in the same way, but that model steers every feedback edge onto the reference, which is the integer loop, so the fractional cases close their loops around the Python model only.
+
+### Cases
+
+| Case | Checks |
+|---|---|
+| frac_lock_15_625, frac_lock_fine_step | start-up and lock at R = 15.625 and 16 + 1/128, then `lock` held, `lost` and `cal_fail` clear over 10 000 reference cycles, the band nearest the target, the mean oscillator frequency within 10^-4 of 2·R·100 MHz |
+| frac_band_boundary_sweep | the fractional search at every fifth boundary, 2 MHz either side, lands on one of the two codes within 0.21 V |
+| frac_retune_byte_orders | a retune between 16.4 and 15.6 in each of the six byte orders, written in lock: LOCKED and no `cal_fail` through the writes, then one restart and lock at the new R |
+| frac_ratio_limits | 15.59 and 16.41 give `cal_fail` with no search, 15.6 and 16.4 lock |
+| frac_to_integer_in_lock | a CTRL write of integer run mode in a fractional lock restarts once and locks at 3.2 GHz with `ratio` at 16 |
+| frac_band_hold | band hold in fractional mode: the held code throughout, 3 µs of preset, the modulator running, lock |
+| frac_missing_reference_edge | one reference edge missing in a fractional lock: lock back within 5 µs in the same band, no search, no `cal_fail` |
+| ratio_registers | reset values and reads of the new registers, no restart from ratio or dither writes in an integer lock, a ratio out of range ignored at an integer restart |
+
+The Icarus reset test reads every register but STATUS after reset and stops with an error on a wrong value, and counts `frac` and `ratio` among its checked bits. In `python3 benches/logic.py --dir build/logic_full3` on commit 3cc8dc3 (with `pll_sdm` merged) every fractional case passed. The loop locked 19.18 µs after reset release at R = 15.625 and 19.49 µs at 16 + 1/128, counting the register writes and the search, with the detector's phase error between 0.25 and 2.74 ns over the 10 000 cycles (the offset's 1.5 ns and the modulator's ratios 12 to 19). A missing reference edge dropped `lock` after 6 periods, and it was back 2.85 µs after the edge. After a restart from a fractional lock, `ratio` keeps its last value while fb_clk is stopped in OFF, and the held modulator returns it to 16 within three fb_clk edges of the oscillator's start, more than 2 µs before the search counts.
 
 ## Tools
 
