@@ -36,6 +36,12 @@ module pll_band_search #(
     logic [9:0]  timer;
     logic [11:0] window_start;
     logic [11:0] window_count;
+    logic        window_below;
+    logic [11:0] short_mark;
+    logic [11:0] long_mark;
+    logic [11:0] short_left;
+    logic [11:0] long_over;
+    logic [11:0] long_under;
     logic [11:0] lower_error;
     logic [11:0] upper_error;
     logic        out_of_tolerance;
@@ -44,10 +50,6 @@ module pll_band_search #(
     logic [9:0]  long_cycles;
     logic [11:0] tolerance;
 
-    function automatic logic [11:0] distance(input logic [11:0] value, input logic [11:0] target);
-        return value > target ? value - target : target - value;
-    endfunction
-
     // cnt_clk gives 2 R / 16 counts a reference cycle, with R in units of 2^-16
     function automatic logic [11:0] target(input logic [20:0] ratio_code, input int cycles);
         logic [31:0] scaled;
@@ -55,7 +57,12 @@ module pll_band_search #(
         return 12'(scaled >> 19);
     endfunction
 
-    assign upper_error      = distance(window_count, long_target);
+    // the targets depend on R, so the window is compared by its end count against marks set at
+    // its start, one subtraction deep and registered beside window_count. A window's count
+    // stays far inside 2048 of its targets, so the sign bit tells the side.
+    assign short_left       = count - short_mark;
+    assign long_over        = count - long_mark;
+    assign long_under       = long_mark - count;
     assign out_of_tolerance = upper_error > tolerance;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -67,7 +74,11 @@ module pll_band_search #(
             settling     <= 1'b0;
             timer        <= '0;
             window_start <= '0;
+            short_mark   <= '0;
+            long_mark    <= '0;
             window_count <= '0;
+            window_below <= 1'b0;
+            upper_error  <= '0;
             last_count   <= '0;
             short_target <= 12'(SHORT_CYCLES * 2);
             long_target  <= 12'(LONG_CYCLES * 2);
@@ -80,6 +91,8 @@ module pll_band_search #(
         end else begin
             done         <= 1'b0;
             window_count <= count - window_start;
+            window_below <= short_left[11];
+            upper_error  <= long_over[11] ? long_under : long_over;
 
             if (start) begin
                 step         <= STEP_BITS;
@@ -99,6 +112,8 @@ module pll_band_search #(
             end else if (busy && settling) begin
                 settling     <= 1'b0;
                 window_start <= count;
+                short_mark   <= count + short_target;
+                long_mark    <= count + long_target;
                 // one cycle more than the window, because window_count is registered
                 timer        <= step == STEP_BITS ? 10'(SHORT_CYCLES) : long_cycles;
             end else if (busy) begin
@@ -108,16 +123,16 @@ module pll_band_search #(
 
                 case (step)
                     STEP_BITS: begin
-                        if (window_count < short_target) begin
+                        if (window_below) begin
                             below <= band;
                         end
                         if (bit_index != 0) begin
                             bit_index <= bit_index - 1'b1;
-                            band      <= (window_count < short_target ? band : below)
+                            band      <= (window_below ? band : below)
                                          | (5'd1 << (bit_index - 1'b1));
                         end else begin
                             step <= STEP_LOWER;
-                            band <= window_count < short_target ? band : below;
+                            band <= window_below ? band : below;
                         end
                     end
 
