@@ -3,7 +3,7 @@
 // the final pair is the highest code counted below the target and the next one
 // up, never the last two codes tried (a misread bit must cost at most one code)
 module pll_band_search #(
-    parameter int SETTLE_CYCLES = 16,
+    parameter int SETTLE_CYCLES    = 16,
     parameter int SHORT_CYCLES     = 128,
     parameter int LONG_CYCLES      = 512,
     // the 12.5 MHz bracketing bound plus one long count of 3.125 MHz
