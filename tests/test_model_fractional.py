@@ -4,7 +4,7 @@ from scipy.linalg import expm
 
 from ventankpll.model import ModelError, Parameters, Plant, ThirdOrderFilter
 
-R, C1, C2, R3, C3 = 32e3, 36.1e-12, 1.24e-12, 10e3, 3.32e-12
+R, C1, C2, R3, C3 = 37.1e3, 40.1e-12, 0.744e-12, 24.4e3, 1.19e-12
 
 
 def matrix():
@@ -107,9 +107,7 @@ def test_offset_sinks_when_idle():
     core = plant.core
     core.preset = False
     up = np.interp(core.vctrl, parameters.vctrl_points, parameters.up_current)
-    assert core.current() == pytest.approx(-0.15 * parameters.frac_scale * up, rel=1e-6)
-    assert parameters.frac_scale * np.interp(parameters.vmid, parameters.vctrl_points, parameters.up_current) \
-        == pytest.approx(62.5e-6)
+    assert core.current() == pytest.approx(-0.15 * 0.6 * up, rel=1e-6)
 
 
 def test_switching_modes_keeps_the_filter_voltages():
@@ -123,7 +121,7 @@ def test_switching_modes_keeps_the_filter_voltages():
     assert (core.c1_voltage, core.vctrl) == pytest.approx(before, abs=1e-12)
 
 
-@pytest.mark.parametrize("name", ["frac_c1", "frac_r3", "frac_pump_current"])
+@pytest.mark.parametrize("name", ["frac_c1", "frac_r3", "frac_pump_share"])
 def test_fractional_values_must_be_positive(name):
     with pytest.raises(ModelError):
         Parameters.nominal(**{name: 0.0})

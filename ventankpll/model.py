@@ -76,16 +76,17 @@ class Parameters:
     amp_ok_code: int = 6
     amp_settle: float = 200e-9
 
-    # fractional mode: pump at vmid, offset sink as a share of the up current, filter with its third pole
-    # (R3 from vctrl into C3 at the oscillator) and the detector's threshold. Provisional values until the
-    # pump and filter are measured in fractional mode.
-    frac_pump_current: float = 62.5e-6
+    # fractional mode: pump as a share of the integer current, offset sink as a share of the up current,
+    # filter with its third pole (R3 from vctrl into C3 at the oscillator) and the detector's threshold.
+    # Filter values are the lpf cell's AC fit at tt with 0.9 pF of varactors on vco_in, C2 with 0.07 pF of
+    # pump drains, and the pump shares its integer V/R reference (doc/failures/frac-third-pole-loading.md).
+    frac_pump_share: float = 0.6
     frac_offset: float = 0.15
-    frac_r: float = 32e3
-    frac_c1: float = 36.1e-12
-    frac_c2: float = 1.24e-12
-    frac_r3: float = 10e3
-    frac_c3: float = 3.32e-12
+    frac_r: float = 37.1e3
+    frac_c1: float = 40.1e-12
+    frac_c2: float = 0.744e-12
+    frac_r3: float = 24.4e3
+    frac_c3: float = 1.19e-12
     frac_wide_threshold: float = 4e-9
 
     def __post_init__(self):
@@ -106,7 +107,7 @@ class Parameters:
         if self.bit_capacitance.shape != (BAND_BITS,):
             raise ModelError(f"bit_capacitance needs {BAND_BITS} values")
         for name in ("r", "c1", "c2", "inductance", "varactor_width", "f_ref", "frequency_scale", "recovery_delay",
-                     "frac_pump_current", "frac_r", "frac_c1", "frac_c2", "frac_r3", "frac_c3", "frac_wide_threshold"):
+                     "frac_pump_share", "frac_r", "frac_c1", "frac_c2", "frac_r3", "frac_c3", "frac_wide_threshold"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive")
         if not 0 <= self.frac_offset < 1:
@@ -148,12 +149,6 @@ class Parameters:
         return brentq(error, 0.0, self.vdd, xtol=1e-9)
 
     # pump
-
-    @property
-    def frac_scale(self):
-        """Fractional pump current over the measured up current at vmid; the fractional curves are the measured
-        ones scaled by it."""
-        return self.frac_pump_current / float(np.interp(self.vmid, self.vctrl_points, self.up_current))
 
     def pump_current(self, vctrl, up, dn):
         """Current into the filter at vctrl with the detector's outputs as given (leakage when idle)."""
@@ -401,7 +396,7 @@ class _Core:
         if on:
             if self.frac_filter is None:
                 self.frac_filter = ThirdOrderFilter(p.frac_r, p.frac_c1, p.frac_c2, p.frac_r3, p.frac_c3)
-                scale = p.frac_scale
+                scale = p.frac_pump_share
                 offset = p.frac_offset * scale * p.up_current
                 self.frac_curves = {
                     (False, False): (p.leakage - offset).tolist(),
