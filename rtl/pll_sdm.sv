@@ -21,7 +21,7 @@ module pll_sdm (
     logic              held_dither;
 
     logic [22:0]       lfsr;
-    logic              dither_bit;
+    logic [16:0]       addend;
     logic [15:0]       sum1;
     logic [15:0]       sum2;
     logic [15:0]       sum3;
@@ -48,8 +48,6 @@ module pll_sdm (
         .q    (running)
     );
 
-    assign dither_bit = held_dither & lfsr[22];
-
     // third- and second-stage differentiators
     assign inner = $signed({2'b0, carry2_last}) + $signed({2'b0, carry3}) - $signed({2'b0, carry3_last});
     assign y     = $signed({3'b0, carry1_delay[1]}) + inner - inner_last;
@@ -60,6 +58,7 @@ module pll_sdm (
             held_frac    <= '0;
             held_dither  <= 1'b0;
             lfsr         <= LFSR_SEED;
+            addend       <= '0;
             sum1         <= '0;
             sum2         <= '0;
             sum3         <= '0;
@@ -72,11 +71,13 @@ module pll_sdm (
             inner_last   <= '0;
             ratio        <= 5'd16;
         end else if (!running) begin
-            // the settings are stable while run is low, so no word crosses in motion
+            // the settings are stable while run is low, so no word crosses in motion, and
+            // addend follows the copies an edge later, long before run rises
             held_int     <= ratio_int;
             held_frac    <= ratio_frac;
             held_dither  <= dither;
             lfsr         <= LFSR_SEED;
+            addend       <= 17'(held_frac) + 17'(held_dither & LFSR_SEED[22]);
             sum1         <= '0;
             sum2         <= '0;
             sum3         <= '0;
@@ -92,8 +93,12 @@ module pll_sdm (
             // x^23 + x^18 + 1, maximal length
             lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
 
+            // the fraction and the dither bit reach the first accumulator as one word, made a
+            // step ahead from the LFSR bit that shifts into place, so no sum has three inputs
+            addend <= 17'(held_frac) + 17'(held_dither & lfsr[21]);
+
             // accumulators
-            {carry1, sum1} <= 17'(sum1) + 17'(held_frac) + 17'(dither_bit);
+            {carry1, sum1} <= 17'(sum1) + addend;
             {carry2, sum2} <= 17'(sum2) + 17'(sum1);
             {carry3, sum3} <= 17'(sum3) + 17'(sum2);
 
