@@ -49,12 +49,18 @@ module pll_band_search #(
     logic [11:0] long_target;
     logic [9:0]  long_cycles;
     logic [11:0] tolerance;
+    logic [31:0] short_scaled;
+    logic [31:0] long_scaled;
+    logic [11:0] short_goal;
+    logic [11:0] long_goal;
 
     // cnt_clk gives 2 R / 16 counts a reference cycle, with R in units of 2^-16
-    function automatic logic [11:0] target(input logic [20:0] ratio_code, input int cycles);
-        logic [31:0] scaled;
-        scaled = 32'(ratio_code) * 32'(cycles) + 32'd262144;
-        return 12'(scaled >> 19);
+    function automatic logic [31:0] scale(input logic [20:0] ratio_code, input int cycles);
+        return 32'(ratio_code) * 32'(cycles);
+    endfunction
+
+    function automatic logic [11:0] rounded(input logic [31:0] scaled);
+        return 12'((scaled + 32'd262144) >> 19);
     endfunction
 
     // the targets depend on R, so the window is compared by its end count against marks set at
@@ -64,6 +70,23 @@ module pll_band_search #(
     assign long_over        = count - long_mark;
     assign long_under       = long_mark - count;
     assign out_of_tolerance = upper_error > tolerance;
+
+    // the targets are made from R in two registered steps, because the product and its rounding
+    // do not fit one ref_clk cycle at the slow corner. R and frac change only at a restart, which
+    // comes more than a hundred cycles ahead of any start.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            short_scaled <= scale(21'h100000, SHORT_CYCLES);
+            long_scaled  <= scale(21'h100000, LONG_CYCLES);
+            short_goal   <= 12'(SHORT_CYCLES * 2);
+            long_goal    <= 12'(LONG_CYCLES * 2);
+        end else begin
+            short_scaled <= scale(ratio, SHORT_CYCLES);
+            long_scaled  <= frac ? scale(ratio, FRAC_LONG_CYCLES) : scale(ratio, LONG_CYCLES);
+            short_goal   <= rounded(short_scaled);
+            long_goal    <= rounded(long_scaled);
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -103,8 +126,8 @@ module pll_band_search #(
                 timer        <= 10'(SETTLE_CYCLES - 1);
                 busy         <= 1'b1;
                 fail         <= 1'b0;
-                short_target <= target(ratio, SHORT_CYCLES);
-                long_target  <= target(ratio, frac ? FRAC_LONG_CYCLES : LONG_CYCLES);
+                short_target <= short_goal;
+                long_target  <= long_goal;
                 long_cycles  <= frac ? 10'(FRAC_LONG_CYCLES) : 10'(LONG_CYCLES);
                 tolerance    <= frac ? 12'(FRAC_TOLERANCE) : 12'(TOLERANCE);
             end else if (busy && timer != 0) begin

@@ -48,6 +48,18 @@ module pll_sdm (
         .q    (running)
     );
 
+    // carry-select sum: the upper byte is added for both carries while the lower byte's carry
+    // settles, because one 16-bit chain does not fit fb_clk at the slow corner
+    function automatic logic [16:0] add(input logic [15:0] a, input logic [15:0] b);
+        logic [8:0] low;
+        logic [8:0] high;
+        logic [9:0] high_carry;
+        low        = 9'(a[7:0]) + 9'(b[7:0]);
+        high       = 9'(a[15:8]) + 9'(b[15:8]);
+        high_carry = 10'({a[15:8], 1'b1}) + 10'({b[15:8], 1'b1});
+        return {low[8] ? high_carry[9:1] : high, low[7:0]};
+    endfunction
+
     // third- and second-stage differentiators
     assign inner = $signed({2'b0, carry2_last}) + $signed({2'b0, carry3}) - $signed({2'b0, carry3_last});
     assign y     = $signed({3'b0, carry1_delay[1]}) + inner - inner_last;
@@ -97,10 +109,11 @@ module pll_sdm (
             // step ahead from the LFSR bit that shifts into place, so no sum has three inputs
             addend <= 17'(held_frac) + 17'(held_dither & lfsr[21]);
 
-            // accumulators
-            {carry1, sum1} <= 17'(sum1) + addend;
-            {carry2, sum2} <= 17'(sum2) + 17'(sum1);
-            {carry3, sum3} <= 17'(sum3) + 17'(sum2);
+            // accumulators; addend reaches 2^16 only with a fraction of all ones and the
+            // dither bit, and its low bits are zero then
+            {carry1, sum1} <= add(sum1, addend[15:0]) | {addend[16], 16'd0};
+            {carry2, sum2} <= add(sum2, sum1);
+            {carry3, sum3} <= add(sum3, sum2);
 
             // carry alignment
             carry1_delay <= {carry1_delay[0], carry1};
