@@ -1,9 +1,10 @@
 current_design pll_ctrl
 
-# clocks
+# clocks: fb_clk at ratio 12 near the top of the bank (1.81 GHz / 12), and cnt_clk at
+# 3.615 GHz / 16 in the top bands during the search
 create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
-create_clock -name cnt_clk -period 5.0 [get_ports cnt_clk]
-create_clock -name fb_clk -period 10.0 [get_ports fb_clk]
+create_clock -name cnt_clk -period 4.4 [get_ports cnt_clk]
+create_clock -name fb_clk -period 6.6 [get_ports fb_clk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -23,14 +24,22 @@ set_output_delay -clock ref_clk -max 4.0 [get_ports {reg_rdata[*]}]
 set_output_delay -clock ref_clk -min 0.0 [get_ports {reg_rdata[*]}]
 
 # controls and status, held by flops on ref_clk for the analog core and the host
-set core_outputs [get_ports {band[*] amp[*] preset bypass pd lock lost cal_fail}]
+set core_outputs [get_ports {band[*] amp[*] preset bypass pd lock lost cal_fail frac}]
 set_output_delay -clock ref_clk -max 4.0 $core_outputs
 set_output_delay -clock ref_clk -min 0.0 $core_outputs
 
+# the divider's ratio latch opens as early as 9 clk periods (4.97 ns at 1.81 GHz) into a
+# ratio-12 cycle, 4.67 ns after the fb_clk pin's edge behind its buf_8 (0.30 ns at ss), so
+# ratio must settle by then, and it closes on the next fb edge, before ratio can change
+set_output_delay -clock fb_clk -max 1.95 [get_ports {ratio[*]}]
+set_output_delay -clock fb_clk -min 0.0 [get_ports {ratio[*]}]
+
 # crossings: Gray counts and single bits into two-flop synchronisers (the watchdog's stall
-# into ref_clk, and ref_toggle, armed and ack into fb_clk). The bound keeps a Gray word's bit
-# skew under one period of the faster clock, and hold is not checked.
-set_max_delay -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks ref_clk] 5.0
+# into ref_clk, and ref_toggle, armed, ack and the modulator's run into fb_clk). The bound
+# keeps a Gray word's bit skew under one period of its own clock, and hold is not checked.
+# The working ratio settings also cross into fb_clk, as words that the modulator copies only
+# while it is held, long after they last changed.
+set_max_delay -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks ref_clk] 4.4
 set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk] 5.0
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk] 5.0
 set_false_path -hold -from [get_clocks cnt_clk] -to [get_clocks ref_clk]

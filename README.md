@@ -140,11 +140,12 @@ The plots below are those that `make datasheet` remade (`doc/plots.py`) from the
 
 | Constraint | Value |
 |---|---|
-| `ref_clk`, `cnt_clk`, `fb_clk` | 10, 5 and 10 ns, 0.2 ns setup and 0.05 ns hold uncertainty |
+| `ref_clk`, `cnt_clk`, `fb_clk` | 10, 4.4 and 6.6 ns, 0.2 ns setup and 0.05 ns hold uncertainty |
 | Derate | 0.95 early and 1.05 late, on cell and net delays |
 | `reg_addr`, `reg_wdata`, `reg_we` | input delay 0.5 to 4.0 ns from `ref_clk` |
-| Every output | output delay 0 to 4.0 ns to `ref_clk`, 10 fF load |
-| Crossings between the three clocks | 5 ns maximum delay without clock latency, hold not checked |
+| Every output but `ratio` | output delay 0 to 4.0 ns to `ref_clk`, 10 fF load |
+| `ratio` | output delay 0 to 1.95 ns to `fb_clk`, 10 fF load |
+| Crossings between the three clocks | 4.4 ns from `cnt_clk` and 5 ns otherwise, maximum delay without clock latency, hold not checked |
 | `amp_ok`, `wide_pulse`, `rst_n` | false paths into their two-flop synchronisers |
 | `fb_clk` to `lock` and `lost` | false path, because the watchdog clears `lock` while `ref_clk` is stopped |
 
