@@ -77,7 +77,7 @@ def case_corner(name):
     return next((corner for corner in CORE_CORNERS if name.endswith(f"_{corner}")), "tt")
 
 
-def run_cocotb(work, module, extra_env=None, build=True, cases=None, top=TOP, corner=None):
+def run_cocotb(work, module, extra_env=None, build=True, cases=None, top=TOP, corner=None, parameters=None):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
@@ -90,8 +90,9 @@ def run_cocotb(work, module, extra_env=None, build=True, cases=None, top=TOP, co
             sources = RTL + CORE_SOURCES
             includes = [ROOT / "behavioural"]
             defines = {"CORE_CORNER": f"`PLL_CORE_{corner.upper()}"}
-        runner.build(sources=sources, includes=includes, defines=defines, hdl_toplevel=top,
-                     build_args=["-g2012"], build_dir=build_dir, timescale=("1ns", "1ps"), always=True)
+        runner.build(sources=sources, includes=includes, defines=defines, parameters=parameters or {},
+                     hdl_toplevel=top, build_args=["-g2012"], build_dir=build_dir, timescale=("1ns", "1ps"),
+                     always=True)
     # the runner sets the simulator's PYTHONPATH from sys.path
     for folder in (str(ROOT), str(BENCH)):
         if folder not in sys.path:
@@ -136,7 +137,7 @@ def parse_reset(text):
     return figures["reset_checked_bits"], figures["reset_unknown_bits"]
 
 
-def bench(work, only=None):
+def bench(work, only=None, frac_long_cycles=None):
     if not RTL:
         raise BenchError("no SystemVerilog found in rtl/")
     work.mkdir(parents=True, exist_ok=True)
@@ -153,7 +154,9 @@ def bench(work, only=None):
 
     results, missing = {}, []
     if names:
-        results_xml = run_cocotb(work, "cases", cases=names if only else None)
+        # a by-hand run may build pll_ctrl with another final comparison in fractional mode
+        parameters = None if frac_long_cycles is None else {"FRAC_LONG_CYCLES": frac_long_cycles}
+        results_xml = run_cocotb(work, "cases", cases=names if only else None, parameters=parameters)
         found, lost = case_results(results_xml, names)
         results.update(found)
         missing += [f"{name} (cases.log)" for name in lost]
@@ -231,6 +234,8 @@ def main():
     parser.add_argument("--parameters", help="Parameters JSON file (startup, search)")
     parser.add_argument("--dir", help="work folder")
     parser.add_argument("--case", action="append", help="run only this case (by hand, repeatable)")
+    parser.add_argument("--frac-long-cycles", type=int,
+                        help="build pll_ctrl with this final comparison in fractional mode (by hand)")
     args = parser.parse_args()
 
     if args.action == "startup":
@@ -254,7 +259,7 @@ def main():
         print(f"search_end_us = {outcome['end_us']:.3f}")
     else:
         work = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
-        bench(work, args.case)
+        bench(work, args.case, args.frac_long_cycles)
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -6,6 +6,7 @@ import os
 
 import cocotb
 import numpy as np
+from ventankpll import sdm
 from harness import (AMP, AMP_RESULT, BAND, BAND_RESULT, BYPASS, COUNT, CTRL, DITHER, FRAC, HOLD, POWER_DOWN,
                      RATIO_FRAC_HI, RATIO_FRAC_LO, RATIO_INT, RESTART, RUN, STATUS, TARGET_HZ, Harness,
                      Parameters, band_frequencies, level, nearest_band, start_plant)
@@ -655,6 +656,9 @@ async def lock_drops_off_frequency(dut):
 # fractional mode
 
 FRAC_HOLD_PERIODS = 10_000
+SDM_CYCLES = 4096
+SETTLED_LIMIT_S = 100e-12
+SETTLED_EDGES = 1000
 RATIO_BYTES = (RATIO_INT, RATIO_FRAC_LO, RATIO_FRAC_HI)
 STATE_LOCKED = 5
 # the periods that a CTRL write takes to restart the sequencer and lower lock
@@ -706,6 +710,44 @@ async def relock(harness, mode=RUN | FRAC | DITHER | RESTART):
     return None if locked is None else locked + RESTART_PERIODS + 2
 
 
+def unheld(values):
+    """values from the first one that is not the held ratio 16."""
+    start = next((index for index, value in enumerate(values) if value != sdm.HELD_RATIO), len(values))
+    return list(values[start:])
+
+
+def check_modulator(harness, ratio, dither):
+    """The ratios that the divider took after the held 16s equal the Python modulator's from its start."""
+    code = ratio_code(ratio)
+    taken = unheld([value for _, value in harness.feedback])
+    expected = unheld(sdm.ratio_sequence(code >> 16, code & 0xFFFF, dither, len(taken) + 16).tolist())
+    assert len(taken) >= SDM_CYCLES, f"only {len(taken)} modulator steps"
+    mismatch = next((index for index, (got, want) in enumerate(zip(taken, expected)) if got != want), None)
+    assert mismatch is None, \
+        f"ratio {taken[mismatch]} at step {mismatch}, the Python modulator gives {expected[mismatch]}"
+    return len(taken)
+
+
+def settling_time(harness, ratio):
+    """Time of the last feedback edge whose phase error, less the modulator's accumulated phase, lies more than
+    100 ps from its mean over the last 1000 edges, and the spread of that residue over those edges."""
+    times = np.array([time for time, _ in harness.feedback])
+    taken = np.array([value for _, value in harness.feedback], dtype=float)
+    references = np.array(harness.plant.core.ref_edges)
+    after = np.clip(np.searchsorted(references, times), 1, len(references) - 1)
+    errors = np.where(times - references[after - 1] <= references[after] - times,
+                      times - references[after - 1], times - references[after])
+    # the ratio taken at edge k sets the period from edge k + 1 to k + 2
+    period = 1 / harness.plant.parameters.f_ref
+    steps = (taken - ratio) * period / ratio
+    accumulated = np.concatenate(([0.0, 0.0], np.cumsum(steps[:-2])))
+    residue = errors - accumulated
+    residue -= residue[-SETTLED_EDGES:].mean()
+    outside = np.flatnonzero(np.abs(residue) > SETTLED_LIMIT_S)
+    settled = times[outside[-1] + 1] if outside.size else times[0]
+    return settled, float(np.ptp(residue[-SETTLED_EDGES:]))
+
+
 def count_rises(levels, start=0):
     return sum(1 for index in range(max(start, 1), len(levels)) if levels[index] and not levels[index - 1])
 
@@ -727,10 +769,18 @@ async def fractional_hold(dut, ratio, seed):
     assert set(row.frac[held]) == {1} and len(set(row.ratio[held])) > 1, "the modulator is not running"
     mean = float(np.mean(row.frequency[held]))
     assert abs(mean / frac_target(ratio) - 1) < 1e-4, f"mean frequency {mean / 1e9:.6f} GHz"
+    steps = check_modulator(harness, ratio, dither=True)
+
+    # lock time to the later of lock and the phase error, less the modulator's phase, settling within 100 ps
+    settled, spread = settling_time(harness, ratio)
+    settled_time = max(lock_time, settled - harness.release_time)
+    assert settled_time < LOCK_LIMIT_S, f"lock time {settled_time * 1e6:.2f} us"
     errors = np.array(row.phase_error[held])
-    dut._log.info("R = %.6f: lock %.2f us after reset release (band search and the write included), band %d, "
-                  "mean oscillator %.6f GHz, phase error %.3f to %.3f ns, ratios %s", ratio, lock_time * 1e6,
-                  row.band[-1], mean / 1e9, errors.min() * 1e9, errors.max() * 1e9, sorted(set(row.ratio[held])))
+    dut._log.info("R = %.6f: lock rose %.2f us after reset release (band search and the write included), lock "
+                  "time %.2f us with the phase settled, residue spread %.1f ps, band %d, mean oscillator "
+                  "%.6f GHz, phase error %.3f to %.3f ns, ratios %s, %d modulator steps as the Python model",
+                  ratio, lock_time * 1e6, settled_time * 1e6, spread * 1e12, row.band[-1], mean / 1e9,
+                  errors.min() * 1e9, errors.max() * 1e9, sorted(set(row.ratio[held])), steps)
 
 
 @cocotb.test()

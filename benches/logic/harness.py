@@ -56,11 +56,14 @@ class Harness:
         self.record = Record()
         self.release_time = None
         self.pending = []
+        # (time, ratio taken) at each rising fb_clk that the plant stops at
+        self.feedback = []
 
     def use(self, plant):
         self.plant = plant
         self.record = Record()
         self.release_time = None
+        self.feedback = []
 
     def outputs(self):
         dut = self.dut
@@ -130,6 +133,7 @@ class Harness:
             await Timer(1, unit="ps")
             elapsed += 1
             plant.core.ratio_next = level(self.dut.ratio)
+            self.feedback.append((plant.core.time, plant.core.ratio_next))
         if elapsed < PERIOD_PS:
             await Timer(PERIOD_PS - elapsed, unit="ps")
 
