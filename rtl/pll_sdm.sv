@@ -89,7 +89,7 @@ module pll_sdm (
             held_frac    <= ratio_frac;
             held_dither  <= dither;
             lfsr         <= LFSR_SEED;
-            addend       <= 17'(held_frac) + 17'(held_dither & LFSR_SEED[22]);
+            addend       <= add(held_frac, 16'(held_dither & LFSR_SEED[22]));
             sum1         <= '0;
             sum2         <= '0;
             sum3         <= '0;
@@ -107,7 +107,7 @@ module pll_sdm (
 
             // the fraction and the dither bit reach the first accumulator as one word, made a
             // step ahead from the LFSR bit that shifts into place, so no sum has three inputs
-            addend <= 17'(held_frac) + 17'(held_dither & lfsr[21]);
+            addend <= add(held_frac, 16'(held_dither & lfsr[21]));
 
             // accumulators; addend reaches 2^16 only with a fraction of all ones and the
             // dither bit, and its low bits are zero then
