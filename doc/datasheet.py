@@ -486,7 +486,7 @@ def spice_ports(path, subckt):
 
 def verilog_ports(path, module):
     text = read_text(path)
-    match = re.search(rf"\bmodule\s+{module}\s*\((.*?)\);", text, re.DOTALL)
+    match = re.search(rf"\bmodule\s+{module}\s*(?:#\s*\([^()]*\)\s*)?\((.*?)\);", text, re.DOTALL)
     if match is None:
         raise DatasheetError(f"{path} has no module {module}")
     ports = re.findall(r"\b(?:input|output|inout)\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", match.group(1))
