@@ -28,9 +28,12 @@ set core_outputs [get_ports {band[*] amp[*] preset bypass pd lock lost cal_fail 
 set_output_delay -clock ref_clk -max 4.0 $core_outputs
 set_output_delay -clock ref_clk -min 0.0 $core_outputs
 
-# the divider's ratio latch opens as early as 9 clk periods (4.97 ns at 1.81 GHz) into a
-# ratio-12 cycle, 4.67 ns after the fb_clk pin's edge behind its buf_8 (0.30 ns at ss), so
-# ratio must settle by then, and it closes on the next fb edge, before ratio can change
+# ratio goes to the divider's ratio latch, which opens one to three clk periods before the end of
+# a cycle and closes on the clk edge that launches the next fb edge. The latch passes the bits to
+# the cells while it is open, so ratio must settle before it opens. In a ratio-12 cycle at the top
+# of the bank (1.81 GHz) it opens 9 clk periods (4.97 ns) after the fb edge, 4.67 ns after the
+# fb_clk pin's edge behind the buf_8 (0.30 ns at ss), which leaves 6.6 - 4.67 = 1.93 ns, taken as
+# 1.95 ns. It closes before the pin's edge, which launches the next ratio, so the minimum is 0.
 set_output_delay -clock fb_clk -max 1.95 [get_ports {ratio[*]}]
 set_output_delay -clock fb_clk -min 0.0 [get_ports {ratio[*]}]
 
