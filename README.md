@@ -151,19 +151,19 @@ The plots below are those that `make datasheet` remade (`doc/plots.py`) from the
 
 The derate is read back from the constraints as the timer wrote them (`write_sdc`), not taken from the file. The violation count adds the detailed router's last DRC count, the antenna check's violating pins after routing and the markers of the KLayout DRC, and a missing or unreadable report stops the script. The first run missed setup at the slow corner by 5.02 ns in the count arithmetic of the band search, so the decoded counts and the band search's window count are now registered (`doc/failures/logic-count-path-timing.md`).
 
-The figures below are from `python3 flow/run.py` in the working tree of 2026-12-24, after STATUS's lock bit was taken through the watchdog's synchroniser (`doc/failures/logic-status-lock-unsynchronised.md`). The run took 459 CPU seconds (about 5 minutes with the flow on 2 cores).
+The figures below are from `signoff sim signoff/ventankpll.toml flow -j 1 --out build/sim_flow` on commit 36c9a09, at the fractional mode's clock periods. At those periods the Gray counter, the modulator's sums and the search's targets were restructured to meet setup at the slow corner (`doc/failures/logic-fractional-clock-timing.md`). The run took 1797 CPU seconds while two cocotb runs shared the machine, against 459 for the integer logic alone on 2026-12-24.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Worst setup slack | 0.226 ns | 3.223 ns |
-| Worst hold slack | 0.270 ns | 0.099 ns |
+| Worst setup slack | 0.357 ns | 3.097 ns |
+| Worst hold slack | 0.304 ns | 0.127 ns |
 | Max slew and capacitance violations | 0, 0 | 0, 0 |
 
 | Figure | Value |
 |---|---|
 | Routing DRC, antenna pins, KLayout DRC markers | 0, 0, 0 |
-| Standard cells (without fill and tap cells) | 1515 |
-| Block area | 40118 µm² (200.3 by 200.3 µm) |
+| Standard cells (without fill and tap cells) | 2741 |
+| Block area | 74115 µm² (272.2 by 272.2 µm) |
 
 ## The delivered model
 
@@ -241,7 +241,7 @@ The figures below are from the logic bench of the CI run of commit 2206872, on t
 
 At ss_cold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search, so the start phase decides between them, the one-code landing that the search allows. The SystemVerilog model starts at another phase than the Python model's seed and lands on band 7, so its case `core_startup_ss_cold` fails. It stays in the bench as a listed miss (`LISTED_MISSES` in `benches/logic.py`), which the bench prints as `missed` and not as failed, and the other cases of the corner still run. Before the lpf cell's C2 changed, the same happened at ff_cold, whose case now passes.
 
-In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 690, and in code 21, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 500.7. In the CI run of commit 2206872 the logic bench passed 29 of its 30 cases with one listed miss, 23 reset bits checked and none unknown. The fractional cases, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model only, because the SystemVerilog model steers every feedback edge onto the reference. On commit 3cc8dc3 the bench (`python3 benches/logic.py`) passed 47 cases with the one listed miss, checked 29 reset bits with none unknown, and took 149.7 CPU seconds on a loaded machine, against 80.7 for commit 31e8601 before the fractional mode. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
+In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 690, and in code 21, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 500.7. In the CI run of commit 2206872 the logic bench passed 29 of its 30 cases with one listed miss, 23 reset bits checked and none unknown. The fractional cases, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model only, because the SystemVerilog model steers every feedback edge onto the reference. On commit 36c9a09 the bench (`signoff sim signoff/ventankpll.toml logic -j 1 --out build/sim_logic`) passed 47 of its 48 cases with the one listed miss, checked 29 reset bits with none unknown, and took 152.3 CPU seconds, against 80.7 for commit 31e8601 before the fractional mode. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
 
 ## Modes on transistors
 

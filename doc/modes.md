@@ -135,26 +135,41 @@ In fractional mode `pll_ctrl` raises `frac`, which sets the pump, filter and det
 
 The ratio registers and dither are staged. A read returns the value written, and the working copies that the modulator and the band search use are loaded only by a restart, which is a CTRL write with the restart bit set or one that changes frac or the mode. A write of a ratio byte or of dither alone restarts nothing, so a retune is written in any byte order and loaded by one restart. Only the load is range-checked. In fractional run or band hold mode an R outside 15.6 to 16.4 (register codes 1022362 to 1074790, the codes nearest the limits inside the range) sends the sequencer straight to FAIL, with `cal_fail` set, pd high and no search. The modulator copies its settings only while it is held, so the working copies never change under it while it runs.
 
-The search compares the 200 MHz count with 16·R over 128 cycles and, for the final pair of codes, with R·W/8 over W cycles, each rounded to the nearest count. In integer mode W is 512 and the targets are 256 and 1024 as before. In fractional mode W is the parameter `FRAC_LONG_CYCLES` of `pll_ctrl`, 384, and the tolerance at the bank's ends is W/128 + 1 counts (the 12.5 MHz bracketing bound plus one count). The shorter comparison takes back 2.56 µs of the search, because the fractional loop settles about 2 µs more slowly. The length was chosen on the worst landing of the fractional search, with the target 2 and 5 MHz above and below each of the 31 boundaries between adjacent codes at vmid (124 searches at R = 15.625, landing in volts at 60 MHz/V).
+The search compares the 200 MHz count with 16·R over 128 cycles and, for the final pair of codes, with R·W/8 over W cycles, each rounded to the nearest count. In integer mode W is 512 and the targets are 256 and 1024 as before. In fractional mode W is the parameter `FRAC_LONG_CYCLES` of `pll_ctrl`, 384, and the tolerance at the bank's ends is W/128 + 1 counts (the 12.5 MHz bracketing bound plus one count). The targets are made from the working R in two registered steps, the product and its rounding, and are the same as a product taken at the search's start, because R changes only at a restart.
+
+The fractional loop settles more slowly than the integer one, so the final comparison is shortened as far as the landing keeps the margins of rows drift_warm and drift_cool. Those rows hold the lock voltage inside the 0.4 to 1.4 V window after a temperature swing for any landing within 0.21 V of vmid, and their least margin was 0.055 V (drift_cool at ff_hot in the `.ci/run` of commit 2206872). A landing L instead of 0.21 V moves that margin by 0.21 V − L. The landing is taken two ways: the worst of 124 fractional searches at R = 15.625 with the target 2 and 5 MHz above and below each of the 31 boundaries between adjacent codes at vmid, and the bound for a misread near the target, half a 19 MHz step plus one count of the final comparison (1.6 GHz/W), both in volts at 60 MHz/V. The lock time is counted from reset release, with the ratio writes and the search included, to the later of `lock` and the phase error settling (as in the case table below).
 
 | Final comparison, cycles | 512 | 384 | 256 |
 |---|---|---|---|
-| Worst landing from vmid | 0.179 V (above code 15) | 0.187 V (above code 20) | 0.206 V (above code 29) |
 | Search's end after the restart, OFF to BAND | 20.12 µs | 17.56 µs | 15.00 µs |
+| Lock time at R = 15.625 | 23.13 µs | 19.93 µs | 16.46 µs |
+| Lock time at R = 16 + 1/128 | 22.57 µs | 20.83 µs | 16.46 µs |
+| Worst landing of the sweep | 0.179 V (above code 15) | 0.187 V (above code 20) | 0.195 V (above code 24) |
+| Least drift margin at that landing | 0.086 V | 0.078 V | 0.070 V |
+| Bound on the landing | 0.210 V | 0.228 V | 0.263 V |
+| Least drift margin at the bound | 0.055 V | 0.037 V | 0.002 V |
 | Result outside the boundary's two codes | none | none | none |
 
-These figures come from the case `frac_band_boundary_sweep` with FRAC_SWEEP_OFFSETS_MHZ=2,5 and FRAC_SWEEP_STRIDE=1, run by hand through the cocotb runner on builds of `pll_ctrl` with `FRAC_LONG_CYCLES` overridden to each length, on the working tree that became commit bc38ea3. That tree ran a first-order stand-in for the modulator, which the search holds at 16 in any case. Note that the plan's bound for a misread near the target (half a 19 MHz step plus one final count) is 0.21 V at 512 cycles and 0.23 V at 384. The sweep's worst landing at 384 cycles stays within 0.21 V, and 256 cycles came within 4 mV of it, so the length stops at 384.
+The length stops at 384 cycles. It brings the lock time under 21 µs, and the drift rows keep 37 mV at the bound, where 256 cycles would leave 2 mV.
+
+The figures come from the cases `frac_band_boundary_sweep`, `frac_lock_15_625` and `frac_lock_fine_step` around the Python model, on commit 36c9a09, run as `FRAC_SWEEP_OFFSETS_MHZ=2,5 FRAC_SWEEP_STRIDE=1 python3 benches/logic.py --case frac_band_boundary_sweep --case frac_lock_15_625 --case frac_lock_fine_step --frac-long-cycles W --dir build/logic_wW` with W = 512, 384 and 256. The option builds `pll_ctrl` with `FRAC_LONG_CYCLES` set to W. The three runs took 101.2 to 131.4 CPU seconds each.
+
+### Modulator and ratio timing
+
+`pll_sdm` is a MASH 1-1-1 with 16-bit accumulators on fb_clk. Each accumulator adds the registered sum of the stage before, so a cycle holds one 16-bit addition, and the carries are registered and aligned before the differentiators, which give y in −3 to +4. `ratio` is RATIO_INT + y, registered on fb_clk. With dither on, the top bit of a 23-bit LFSR (x^23 + x^18 + 1, seed 0x5A3C96) is added to the fraction as one more LSB. The fraction and that bit are summed into a registered word a step ahead, so the first accumulator has two inputs. Every sum is carry-select, with the upper byte added for both carries while the lower byte's carry settles (`doc/failures/logic-fractional-clock-timing.md`). `ventankpll/sdm.py` is its twin, bit for bit and cycle for cycle from the step at which the synchronised run first reads high.
+
+The divider takes `ratio` through a latch that opens one to three clk periods before the end of a cycle and closes on the clk edge that launches the next fb edge. The latch passes the bits to its cells while it is open, so `ratio` must settle before the latch opens. In a ratio-12 cycle at the top of the bank (1.81 GHz at the divider's clock) it opens 9 clk periods, 4.97 ns, after the fb edge, and 4.67 ns after the edge reaches the fb_clk pin of `pll_ctrl` through the buf_8 (0.30 ns at ss). Against the 6.6 ns fb_clk constraint this gives an output delay of 1.93 ns, and 1.95 ns is used. The latch closes before the pin's edge, which launches the next ratio, so the minimum output delay is 0. Each figure of the latch is read from the divider cell's schematic (`cells/mmd.sch` of the divider's branch), whose own bench reports the window.
 
 ### Model
 
-The Plant of `ventankpll/model.py` switches to the fractional loop while `frac` is high. The values below are provisional, until the pump and filter are measured in fractional mode, and each is a field of `Parameters`. The pump's fractional curves are its measured up, down and overlap curves scaled by `frac_pump_current` over the measured up current at vmid, less the offset, which sinks its share of the scaled up current at all times.
+The Plant of `ventankpll/model.py` switches to the fractional loop while `frac` is high. Each value below is a field of `Parameters`. The filter values are the lpf cell's fit to an AC run at tt with 0.9 pF of varactors on vco_in, so C3 includes the varactors, and C2 includes 0.07 pF of the pump's drains (`doc/failures/frac-third-pole-loading.md`). The zero resistor is the integer one. The pump's fractional curves are its measured up, down and overlap curves scaled by `frac_pump_share`, because the cell takes its fractional current from the same V/R reference, less the offset, which sinks its share of the scaled up current at all times.
 
 | Field | Value | Meaning |
 |---|---|---|
-| frac_pump_current | 62.5 µA | pump current at vmid |
+| frac_pump_share | 0.6 | pump current as a share of the integer current |
 | frac_offset | 0.15 | offset sink, as a share of the up current |
-| frac_r, frac_c1, frac_c2 | 32 kΩ, 36.1 pF, 1.24 pF | R in series with C1, and C2, at vctrl |
-| frac_r3, frac_c3 | 10 kΩ, 3.32 pF | third pole from vctrl to the oscillator's input |
+| frac_r, frac_c1, frac_c2 | 37.1 kΩ, 40.1 pF, 0.744 pF | R in series with C1, and C2, at vctrl |
+| frac_r3, frac_c3 | 24.4 kΩ, 1.19 pF | third pole from vctrl to the oscillator's input |
 | frac_wide_threshold | 4 ns | `wide_pulse` threshold |
 
 The third-order filter is solved exactly for a constant current in its three modes, one of which holds the total charge. In either mode the divider gives one fb_clk period of 2·ratio oscillator cycles and takes `ratio` at the feedback's rising edge for the whole period, so a value that the modulator registers on one edge sets the length of the period that starts at the next edge. In fractional mode the harness stops the plant at each rising fb_clk outside the search and passes the modulator's new value to the divider before its next reload. The integer plant is unchanged and gives the same events, bit for bit, as before. The SystemVerilog model's divider follows `ratio` in the same way, but that model steers every feedback edge onto the reference, which is the integer loop, so the fractional cases close their loops around the Python model only.
@@ -163,7 +178,9 @@ The third-order filter is solved exactly for a constant current in its three mod
 
 | Case | Checks |
 |---|---|
-| frac_lock_15_625, frac_lock_fine_step | start-up and lock at R = 15.625 and 16 + 1/128, then `lock` held, `lost` and `cal_fail` clear over 10 000 reference cycles, the band nearest the target, the mean oscillator frequency within 10^-4 of 2·R·100 MHz |
+| frac_lock_15_625, frac_lock_fine_step | start-up and lock at R = 15.625 and 16 + 1/128, then `lock` held, `lost` and `cal_fail` clear over 10 000 reference cycles, the band nearest the target, the mean oscillator frequency within 10^-4 of 2·R·100 MHz, every ratio that the divider took since the modulator started equal to `ventankpll/sdm.py` (over 10 000 steps), and a lock time under 25 µs, taken to the later of `lock` and the last feedback edge whose phase error, less the modulator's accumulated phase, lies more than 100 ps from its mean over the last 1000 edges |
+| sdm_15_625, sdm_16_and_1_128, sdm_15_6, sdm_16_4, each also with `_dither` | `pll_sdm` alone at 6.6 ns: 16 in reset and while held, then 4096 cycles of `ratio` equal to `ventankpll/sdm.py`, with dither off and on |
+| sdm_run_drop | run falls after 1024 cycles: two more steps, 16 while the settings change, and a fresh start with the new settings |
 | frac_band_boundary_sweep | the fractional search at every fifth boundary, 2 MHz either side, lands on one of the two codes within 0.21 V |
 | frac_retune_byte_orders | a retune between 16.4 and 15.6 in each of the six byte orders, written in lock: LOCKED and no `cal_fail` through the writes, then one restart and lock at the new R |
 | frac_ratio_limits | 15.59 and 16.41 give `cal_fail` with no search, 15.6 and 16.4 lock |
@@ -172,7 +189,7 @@ The third-order filter is solved exactly for a constant current in its three mod
 | frac_missing_reference_edge | one reference edge missing in a fractional lock: lock back within 5 µs in the same band, no search, no `cal_fail` |
 | ratio_registers | reset values and reads of the new registers, no restart from ratio or dither writes in an integer lock, a ratio out of range ignored at an integer restart |
 
-The Icarus reset test reads every register but STATUS after reset and stops with an error on a wrong value, and counts `frac` and `ratio` among its checked bits. In `python3 benches/logic.py --dir build/logic_full3` on commit 3cc8dc3 (with `pll_sdm` merged) every fractional case passed. The loop locked 19.18 µs after reset release at R = 15.625 and 19.49 µs at 16 + 1/128, counting the register writes and the search, with the detector's phase error between 0.25 and 2.74 ns over the 10 000 cycles (the offset's 1.5 ns and the modulator's ratios 12 to 19). A missing reference edge dropped `lock` after 6 periods, and it was back 2.85 µs after the edge. After a restart from a fractional lock, `ratio` keeps its last value while fb_clk is stopped in OFF, and the held modulator returns it to 16 within three fb_clk edges of the oscillator's start, more than 2 µs before the search counts.
+The Icarus reset test reads every register but STATUS after reset and stops with an error on a wrong value, and counts `frac` and `ratio` among its checked bits. In `signoff sim signoff/ventankpll.toml logic -j 1 --out build/sim_logic` on commit 36c9a09 the bench passed 47 of its 48 cases with the one listed miss (core_startup_ss_cold), checked 29 reset bits with none unknown, and took 152.3 CPU seconds. Every fractional case passed. `lock` rose 19.10 µs after reset release at R = 15.625 and 19.47 µs at 16 + 1/128, counting the register writes and the search, and the lock times with the phase settled were 19.93 and 20.83 µs. The divider took 10 138 and 10 164 ratios from the modulator's start, each equal to the Python modulator's, and the detector's phase error lay between 0.20 and 2.74 ns over the 10 000 cycles (the offset's 1.5 ns and the modulator's ratios 12 to 19). A missing reference edge dropped `lock` after 6 periods, and it was back 1.74 µs after the edge. After a restart from a fractional lock, `ratio` keeps its last value while fb_clk is stopped in OFF, and the held modulator returns it to 16 within three fb_clk edges of the oscillator's start, more than 2 µs before the search counts.
 
 ## Tools
 
