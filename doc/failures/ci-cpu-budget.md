@@ -63,6 +63,28 @@ The clean-clone `.ci/run` of commit 2206872 took 243.5 CPU minutes (user 239.7, 
 - Shorter amplitude runs in the vco bench moved the tail figures by 0.6 to 1.1 %.
 - The tank runs step at 6.25 ps, about 50 points a cycle, and the trapezoidal rule's frequency error grows with the square of the step, so a longer step would shift every band.
 
+## One process a circuit and a pump sweep as one transient
+
+The third round of cuts left every row, corner and sample in place and went after the cost of starting and solving runs rather than the runs themselves.
+
+### Cuts
+
+| Change | Effect in its own runs |
+|---|---|
+| Pump sweep of the block measurements: one slow transient of ramps and holds (36 points, 1 s a hold) in place of an operating point and three DC sweeps, each point solved from the one before | currents equal to 3e-15 A, every model-bench figure unchanged at all five corners; 2 to 4 CPU s against 13 to 74 s (ngspice's DC sweep under `ngbehavior=hsa` solves every point from cold with gmin stepping, 72407 iterations at ss_cold against 3093) |
+| Tank, trim and Kvco runs of one circuit share one ngspice process in pipe mode (`ventankpll.spice.Session`), altering sources between transients | waveforms within 1e-10 V of fresh processes, figures unchanged; 95 ngspice processes a CI run against 426, about 0.9 s of model loading saved on each tank run |
+| ISF run: the band and amp lines driven by ideal sources in place of the static kit buffers | 21 % fewer instructions; figures move by at most 0.42 % (pushing at tt −23.079 to −23.052 MHz/mA, jitter 0.4965 to 0.4964 ps) |
+
+### Tried and left
+
+- The settling run with wider truncation-error windows (trtol, xtrtol) moved the phase error by 1.3 to 2 ps for 7 to 20 % less time, and xtrtol 7 stepped over the stand-in's feedback edge (155 ps).
+- The ISF run with its first kick earlier moved the ISF's rms by 0.6 to 3.6 %. Kicks every 5 cycles, device bypass, KLU and dropping the converter from the deck were tried too and left for the same kind of shift.
+- A start correction for the transistor pre-runs that learns the filter's gain from the runs already made (Broyden's rule) was written but not run on the benches, so it was not taken.
+
+### CI run
+
+CI_RUN_PLACEHOLDER
+
 ### What is left
 
 Of the 243.5 CPU minutes, the block measurements that the model, loop and hold benches and the planted filter fault each make at their corners (about 4 CPU minutes each, 15 of them) take about a quarter, the loop and hold benches' settling and transistor runs about a quarter, the pump bench's 50 mismatch samples 20 minutes, and the drift and bank benches with their trims 30. None of these can be dropped without dropping a row, a corner or a sample. The budget stands in `signoff/pending` as ci_cpu_minutes.
