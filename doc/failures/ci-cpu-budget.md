@@ -83,7 +83,7 @@ The third round of cuts left every row, corner and sample in place and went afte
 
 ### CI run
 
-CI_RUN_PLACEHOLDER
+The clean-clone run of 31e8601 was lost when its machine was shut down before it ended, so the third round has no whole-run figure of its own. The next whole run, which also carries the fractional mode's blocks, gives it.
 
 ### What is left
 
