@@ -158,7 +158,7 @@ The figures come from the cases `frac_band_boundary_sweep`, `frac_lock_15_625` a
 
 `pll_sdm` is a MASH 1-1-1 with 16-bit accumulators on fb_clk. Each accumulator adds the registered sum of the stage before, so a cycle holds one 16-bit addition, and the carries are registered and aligned before the differentiators, which give y in −3 to +4. `ratio` is RATIO_INT + y, registered on fb_clk. With dither on, the top bit of a 23-bit LFSR (x^23 + x^18 + 1, seed 0x5A3C96) is added to the fraction as one more LSB. The fraction and that bit are summed into a registered word a step ahead, so the first accumulator has two inputs. Every sum is carry-select, with the upper byte added for both carries while the lower byte's carry settles (`doc/failures/logic-fractional-clock-timing.md`). `ventankpll/sdm.py` is its twin, bit for bit and cycle for cycle from the step at which the synchronised run first reads high.
 
-The divider takes `ratio` through a latch that opens one to three clk periods before the end of a cycle and closes on the clk edge that launches the next fb edge. The latch passes the bits to its cells while it is open, so `ratio` must settle before the latch opens. In a ratio-12 cycle at the top of the bank (1.81 GHz at the divider's clock) it opens 9 clk periods, 4.97 ns, after the fb edge, and 4.67 ns after the edge reaches the fb_clk pin of `pll_ctrl` through the buf_8 (0.30 ns at ss). Against the 6.6 ns fb_clk constraint this gives an output delay of 1.93 ns, and 1.95 ns is used. The latch closes before the pin's edge, which launches the next ratio, so the minimum output delay is 0. Each figure of the latch is read from the divider cell's schematic (`cells/mmd.sch` of the divider's branch), whose own bench reports the window.
+The divider takes `ratio` through a latch that opens one to three clk periods before the end of a cycle and closes on the clk edge that launches the next fb edge. The latch passes the bits to its cells while it is open, so `ratio` must settle before the latch opens. In a ratio-12 cycle at the top of the bank (1.81 GHz at the divider's clock) it opens 9 clk periods, 4.97 ns, after the fb edge, and 4.67 ns after the edge reaches the fb_clk pin of `pll_ctrl` through the buf_8 (0.30 ns at ss). Against the 6.6 ns fb_clk constraint this gives an output delay of 1.93 ns, and 1.95 ns is used. The latch closes before the pin's edge, which launches the next ratio, so the minimum output delay is 0. The latch's opening and closing are read from the divider cell's schematic (`cells/mmd.sch` of the divider's branch), whose own bench reports the window, and the buf_8's delay from the ss_100C_1v60 Liberty table at 0.22 ns input slew and 50 fF.
 
 ### Model
 
