@@ -21,7 +21,7 @@ module pll_sdm (
     logic              held_dither;
 
     logic [22:0]       lfsr;
-    logic              dither_bit;
+    logic [16:0]       addend;
     logic [15:0]       sum1;
     logic [15:0]       sum2;
     logic [15:0]       sum3;
@@ -48,7 +48,17 @@ module pll_sdm (
         .q    (running)
     );
 
-    assign dither_bit = held_dither & lfsr[22];
+    // carry-select sum: the upper byte is added for both carries while the lower byte's carry
+    // settles, because one 16-bit chain does not fit fb_clk at the slow corner
+    function automatic logic [16:0] add(input logic [15:0] a, input logic [15:0] b);
+        logic [8:0] low;
+        logic [8:0] high;
+        logic [9:0] high_carry;
+        low        = 9'(a[7:0]) + 9'(b[7:0]);
+        high       = 9'(a[15:8]) + 9'(b[15:8]);
+        high_carry = 10'({a[15:8], 1'b1}) + 10'({b[15:8], 1'b1});
+        return {low[8] ? high_carry[9:1] : high, low[7:0]};
+    endfunction
 
     // third- and second-stage differentiators
     assign inner = $signed({2'b0, carry2_last}) + $signed({2'b0, carry3}) - $signed({2'b0, carry3_last});
@@ -60,6 +70,7 @@ module pll_sdm (
             held_frac    <= '0;
             held_dither  <= 1'b0;
             lfsr         <= LFSR_SEED;
+            addend       <= '0;
             sum1         <= '0;
             sum2         <= '0;
             sum3         <= '0;
@@ -72,11 +83,13 @@ module pll_sdm (
             inner_last   <= '0;
             ratio        <= 5'd16;
         end else if (!running) begin
-            // the settings are stable while run is low, so no word crosses in motion
+            // the settings are stable while run is low, so no word crosses in motion, and
+            // addend follows the copies an edge later, long before run rises
             held_int     <= ratio_int;
             held_frac    <= ratio_frac;
             held_dither  <= dither;
             lfsr         <= LFSR_SEED;
+            addend       <= add(held_frac, 16'(held_dither & LFSR_SEED[22]));
             sum1         <= '0;
             sum2         <= '0;
             sum3         <= '0;
@@ -92,10 +105,15 @@ module pll_sdm (
             // x^23 + x^18 + 1, maximal length
             lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
 
-            // accumulators
-            {carry1, sum1} <= 17'(sum1) + 17'(held_frac) + 17'(dither_bit);
-            {carry2, sum2} <= 17'(sum2) + 17'(sum1);
-            {carry3, sum3} <= 17'(sum3) + 17'(sum2);
+            // the fraction and the dither bit reach the first accumulator as one word, made a
+            // step ahead from the LFSR bit that shifts into place, so no sum has three inputs
+            addend <= add(held_frac, 16'(held_dither & lfsr[21]));
+
+            // accumulators; addend reaches 2^16 only with a fraction of all ones and the
+            // dither bit, and its low bits are zero then
+            {carry1, sum1} <= add(sum1, addend[15:0]) | {addend[16], 16'd0};
+            {carry2, sum2} <= add(sum2, sum1);
+            {carry3, sum3} <= add(sum3, sum2);
 
             // carry alignment
             carry1_delay <= {carry1_delay[0], carry1};
