@@ -1,5 +1,6 @@
 * behavioural filter: ideal r and c of the plan's values
-.subckt lpf vctrl vss
+.subckt lpf vctrl vco_in frac vdda vss
+rvco vctrl vco_in 1
 r1 vctrl mid 32k
 c1 mid vss 14.3p
 c2 vctrl vss 0.95p

@@ -4,6 +4,8 @@ pfd_cp: charge per reference cycle against phase offset
 * cycles 4 to 6 of the 0.9 V run put fb 2 ns late, on time and 2 ns early for wide_pulse
 * a mismatch sample stops after cycle 3, because the wide-pulse cycles run on the nominal circuit alone
 * the nominal circuit then runs four more cycles at 0.9 V, 20 ps either side of the balance of cycles 2 and 3
+* last comes the fractional mode at 0.9 V: fb on time, 2.5 ns early and 2.5 ns late, and on the nominal circuit
+* alone the rest of -2.5 to +2.5 ns, on time again, and 6 ns late for wide_pulse
 .param o0=-50p o1=50p o2=-50p o3=50p o4=2n o5=0 o6=-2n
 vsampled sampled 0 {MC_MM_SWITCH}
 
@@ -13,6 +15,7 @@ vss vss 0 0
 vmid vmid 0 {vdd/2}
 vpd pd 0 0
 vpreset preset 0 0
+vfrac frac 0 0
 iicp vdd icp_ref 100u
 iamp vdd ib_cpamp 20u
 vfix vctrl 0 0.9
@@ -45,8 +48,8 @@ vmarks marks 0 pwl(0n 0 1.9n 0 1.92n 0 1.94n 0 1.96n 0 1.98n 0 2n 0 2.02n 0 2.04
 + 3.95n 0 4n 0 4.05n 0 4.1n 0 10n 0) r=0
 rmarks marks 0 1k
 
-xpfd vdd vss ref fb up upb dn dnb wide_pulse pdpfd pfd
-xcp vdd vss up upb dn dnb icp_ref ib_cpamp vmid preset pd vctrl cp
+xpfd vdd vss ref fb up upb dn dnb wide_pulse frac pdpfd pfd
+xcp vdd vss up upb dn dnb icp_ref ib_cpamp vmid preset frac pd vctrl cp
 
 * the logic's synchroniser flop takes wide_pulse
 vpdb pdb 0 {vdd}
@@ -68,7 +71,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-save i(vfix) up dn ref fb wide_pulse xpfd.any_b xpfd.wide_d
+save i(vfix) up dn ref fb wide_pulse xpfd.any_b xpfd.wide_d xpfd.wide_long
 
 * no filter, because an ideal source holds vctrl
 let volts = vector(3)
@@ -140,6 +143,53 @@ if sampled = 0
   let ifix = i(vfix)
   wrdata pfd_cp_gain.txt ifix v(up) v(dn) v(ref) v(fb)
 end
+
+* fractional mode
+let vsup = @vdd[dc]
+alter vfix dc = 0.9
+alter vfrac dc = $&vsup
+let lags = vector(11) * 0
+let lags[1] = -2.5n
+let lags[2] = 2.5n
+let lags[3] = -1.5n
+let lags[4] = -0.5n
+let lags[5] = 0.5n
+let lags[6] = 1n
+let lags[7] = 1.5n
+let lags[8] = 2n
+let lags[10] = 6n
+let cycles = 3
+let stop = 29n
+if sampled = 0
+  let cycles = 11
+  let stop = 111n
+end
+let wave = vector(2 + 8 * cycles)
+let wave[1] = vsup
+let k = 0
+while k < cycles
+  let j = 2 + 8 * k
+  let at = 2n + 10n * k + lags[k]
+  let wave[j] = at
+  let wave[j + 1] = vsup
+  let wave[j + 2] = at + 0.1n
+  let wave[j + 3] = 0
+  let wave[j + 4] = at + 5n
+  let wave[j + 5] = 0
+  let wave[j + 6] = at + 5.1n
+  let wave[j + 7] = vsup
+  let k = k + 1
+end
+alter @vfbin[pwl] = wave
+
+* the marks and 200 ps steps put the charges up to 5 fC and the threshold 0.4 ns off here, so this run has
+* no marks and 50 ps steps at most (doc/failures/pfd-cp-frac-time-step.md)
+let flat = vector(4) * 0
+let flat[2] = 10n
+alter @vmarks[pwl] = flat
+tran 10p $&stop 0 50p
+let ifix = i(vfix)
+wrdata pfd_cp_frac.txt ifix v(up) v(dn) v(ref) v(fb) v(wide_pulse) v(xpfd.any_b) v(xpfd.wide_long)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -16,6 +16,18 @@ WIDE_CYCLES = 7
 # a charge change of more than this share of the step between offsets (2 ps of phase) is not settled
 SETTLE = 0.02
 
+# fractional run at 0.9 V: fb lag of each cycle, a mismatch sample stopping after cycle 2
+FRAC_LAGS = [0.0, -2.5e-9, 2.5e-9, -1.5e-9, -0.5e-9, 0.5e-9, 1e-9, 1.5e-9, 2e-9, 0.0, 6e-9]
+FRAC_SAMPLE_CYCLES = 3
+FRAC_SWEEP = range(0, 9)
+FRAC_REPEAT = (0, 9)
+FRAC_WIDE = 10
+# the detector is held clear until 1 ns and the first reference edge comes at 2 ns, so the pump's current here
+# is the offset current alone
+FRAC_STATIC_TIME = 1.5e-9
+# two quanta of the modulator at 1.6 GHz, the most that the lock pulse moves
+QUANTA = 2 * 0.625e-9
+
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 half = vdd / 2
@@ -86,15 +98,44 @@ def gain(points):
     return slope, x_early - early / slope
 
 
-def threshold(data):
-    # delay line from the start of a 2 ns pulse at the nor to the flop's data input
-    start = 4 * PERIOD
+def threshold(data, line="v(xpfd.wide_d)", start=4 * PERIOD):
+    # delay line from the start of a long pulse at the nor to the flop's data input
     falls = measure.crossings(data["time"], data["v(xpfd.any_b)"], half, "fall")
-    rises = measure.crossings(data["time"], data["v(xpfd.wide_d)"], half, "rise")
+    rises = measure.crossings(data["time"], data[line], half, "rise")
     falls, rises = falls[falls > start], rises[rises > start]
     if not len(falls) or not len(rises):
         raise measure.MeasureError("no wide pulse reached the delay line's end")
     return rises[0] - falls[0]
+
+
+def figure_name(lag):
+    sign = "m" if lag < 0 else "p"
+    return f"frac_q_{sign}{abs(lag) * 1e9:.1f}".replace(".", "p") + "_fc"
+
+
+def fractional(data, cycles):
+    """Charge per cycle against the measured offset, the pump currents either side of zero, the offset
+    current, and the widest up/dn overlap, from the fractional run."""
+    points = [cycle(data, index_cycle) for index_cycle in range(cycles)]
+    offset_current = -level(data, "ifix", FRAC_STATIC_TIME)
+
+    # the run starts 1 ns into cycle 0's window, where only the offset current flows
+    missing = data["time"][0] - (EDGE - 3e-9)
+    points[0] = (points[0][0], points[0][1] - offset_current * missing, *points[0][2:])
+
+    pulsed = all(point[2] for point in points)
+    middle, early, late = (points[index] for index in (0, 1, 2))
+    up = (late[1] - middle[1]) / (late[0] - middle[0])
+    down = (middle[1] - early[1]) / (middle[0] - early[0])
+    overlap = max(point[3] for point in points)
+    return points, pulsed, offset_current, up, down, overlap
+
+
+def balance(points):
+    """Offset at which the charge per cycle crosses zero, over the sweep in order of offset."""
+    ordered = sorted(points[index][:2] for index in FRAC_SWEEP)
+    offsets, charges = (np.array(values) for values in zip(*ordered))
+    return measure.zero_crossing(offsets, charges)
 
 
 def read_kind():
@@ -103,6 +144,7 @@ def read_kind():
 
 
 wide = read_kind()
+frac_run = measure.read_wrdata(folder / "pfd_cp_frac.txt")
 spe = {}
 pulses = True
 overlap = 0.0
@@ -154,3 +196,40 @@ print(f"wide_at_lock = {wide_at_lock}")
 if wide:
     print(f"wide_late = {wide_late}")
     print(f"wide_early = {wide_early}")
+
+frac_cycles = len(FRAC_LAGS) if wide else FRAC_SAMPLE_CYCLES
+frac_points, frac_pulsed, offset_current, up, down, frac_overlap = fractional(frac_run, frac_cycles)
+print(f"frac_pulses_ok = {int(frac_pulsed)}")
+if frac_pulsed:
+    sweep = sorted(FRAC_SWEEP) if wide else list(range(FRAC_SAMPLE_CYCLES))
+    table = np.array(sorted((frac_points[index][0], frac_points[index][1], FRAC_LAGS[index]) for index in sweep))
+    np.savetxt(folder / "pfd_cp_frac_charge.txt", table,
+               header=f"offset_s charge_c set_lag_s (fb lag at the detector's inputs, charge into vctrl at 0.9 V "
+                      f"over one cycle), fractional mode, {'nominal circuit' if wide else 'mismatch sample'}")
+    for index in sorted(sweep, key=lambda index: FRAC_LAGS[index]):
+        print(f"{figure_name(FRAC_LAGS[index])} = {frac_points[index][1] * 1e15:.3f}")
+    skew = max(abs(frac_points[index][0] - FRAC_LAGS[index]) for index in sweep)
+    print(f"frac_skew_ps = {skew * 1e12:.2f}")
+    print(f"frac_up_ua = {up * 1e6:.3f}")
+    print(f"frac_down_ua = {down * 1e6:.3f}")
+    print(f"frac_offset_ua = {offset_current * 1e6:.3f}")
+    print(f"frac_offset_share = {offset_current / up:.4f}")
+    print(f"frac_overlap_ns = {frac_overlap * 1e9:.3f}")
+    if wide:
+        lock_pulse = balance(frac_points)
+        frac_threshold = threshold(frac_run, "v(xpfd.wide_long)", FRAC_WIDE * PERIOD)
+        # the pump's memory of earlier pulses, as phase at the up current: the same offset nine cycles apart
+        first, again = (frac_points[index][1] for index in FRAC_REPEAT)
+        print(f"frac_repeat_ps = {(again - first) / up * 1e12:.1f}")
+        print(f"frac_balance_ns = {lock_pulse * 1e9:.3f}")
+        print(f"frac_wide_threshold_ns = {frac_threshold * 1e9:.3f}")
+        print(f"frac_wide_margin_ns = {(frac_threshold - lock_pulse - QUANTA - frac_overlap) * 1e9:.3f}")
+else:
+    print("up or dn missed a pulse in the fractional run, so its charges are not printed", file=sys.stderr)
+frac_lock = np.concatenate([window(frac_run, index_cycle)[1]["v(wide_pulse)"]
+                            for index_cycle in range(min(frac_cycles, FRAC_WIDE))])
+print(f"frac_wide_at_lock = {int(frac_lock.max() > half)}")
+if wide:
+    # sampled 8.5 ns after the reference edge, once the 6 ns pulse has ended
+    late_time = FRAC_WIDE * PERIOD + EDGE + 8.5e-9
+    print(f"frac_wide_late = {int(level(frac_run, 'v(wide_pulse)', late_time) > half)}")

@@ -14,6 +14,7 @@ C {iopin.sym} -200 -280 0 0 {name=p7 lab=icp_ref}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=ib_cpamp}
 C {ipin.sym} -200 -240 0 0 {name=p9 lab=vmid}
 C {ipin.sym} -200 -220 0 0 {name=p10 lab=preset}
+C {ipin.sym} -200 -210 0 0 {name=p13 lab=frac}
 C {ipin.sym} -200 -200 0 0 {name=p11 lab=pd}
 C {iopin.sym} -200 -180 0 0 {name=p12 lab=vctrl}
 T {pd and preset inverters} 340 -110 0 0 0.25 0.25 {}
@@ -587,3 +588,45 @@ C {lab_pin.sym} 1840 3870 0 0 {name=l281 lab=vss}
 C {capa.sym} 2080 3840 0 0 {name=cw_a1p value=1f}
 C {lab_pin.sym} 2080 3810 0 0 {name=l282 lab=a1p}
 C {lab_pin.sym} 2080 3870 0 0 {name=l283 lab=vss}
+T {fractional current, 2.7/1 beside the icp_ref diode for 0.6 of the integer pump} 340 3970 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4080 0 0 {name=MREFF L=1 W=2.7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4050 0 0 {name=lMREFFt lab=reff}
+C {lab_pin.sym} 420 4110 0 0 {name=lMREFFu lab=vss}
+C {lab_pin.sym} 380 4080 0 0 {name=lMREFFg lab=icp_ref}
+C {lab_pin.sym} 420 4080 0 0 {name=lMREFFb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 4080 0 0 {name=MSWR L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 4050 0 0 {name=lMSWRt lab=icp_ref}
+C {lab_pin.sym} 660 4110 0 0 {name=lMSWRu lab=reff}
+C {lab_pin.sym} 620 4080 0 0 {name=lMSWRg lab=frac}
+C {lab_pin.sym} 660 4080 0 0 {name=lMSWRb lab=vss}
+T {offset current, 6/1 on vbn for 0.15 of the down sources' 40/1, off under preset} 340 4210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4320 0 0 {name=MOFF L=1 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4290 0 0 {name=lMOFFt lab=offd}
+C {lab_pin.sym} 420 4350 0 0 {name=lMOFFu lab=vss}
+C {lab_pin.sym} 380 4320 0 0 {name=lMOFFg lab=vbn}
+C {lab_pin.sym} 420 4320 0 0 {name=lMOFFb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 4320 0 0 {name=MSWO L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 4290 0 0 {name=lMSWOt lab=offs}
+C {lab_pin.sym} 660 4350 0 0 {name=lMSWOu lab=offd}
+C {lab_pin.sym} 620 4320 0 0 {name=lMSWOg lab=frac}
+C {lab_pin.sym} 660 4320 0 0 {name=lMSWOb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 4320 0 0 {name=MSWP L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 4290 0 0 {name=lMSWPt lab=vctrl}
+C {lab_pin.sym} 900 4350 0 0 {name=lMSWPu lab=offs}
+C {lab_pin.sym} 860 4320 0 0 {name=lMSWPg lab=presetb}
+C {lab_pin.sym} 900 4320 0 0 {name=lMSWPb lab=vss}

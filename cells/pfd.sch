@@ -13,6 +13,7 @@ C {opin.sym} -200 -300 0 0 {name=p6 lab=upb}
 C {opin.sym} -200 -280 0 0 {name=p7 lab=dn}
 C {opin.sym} -200 -260 0 0 {name=p8 lab=dnb}
 C {opin.sym} -200 -240 0 0 {name=p10 lab=wide_pulse}
+C {ipin.sym} -200 -230 0 0 {name=p11 lab=frac}
 C {ipin.sym} -200 -220 0 0 {name=p9 lab=pd}
 T {state flops, five in parallel on each side to average their clock-to-q mismatch} 340 -110 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfrtp_1.sym} 400 0 0 0 {name=xup VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
@@ -241,7 +242,46 @@ C {sky130_stdcells/dfrtp_1.sym} 880 2160 0 0 {name=xwide VGND=vss VNB=vss VPB=vd
 C {lab_pin.sym} 790 2140 0 0 {name=l218 lab=any_b}
 C {lab_pin.sym} 790 2160 0 0 {name=l219 lab=wide_d}
 C {lab_pin.sym} 790 2180 0 0 {name=l220 lab=pdb}
-C {lab_pin.sym} 970 2140 0 0 {name=l221 lab=wide_pulse}
+C {lab_pin.sym} 970 2140 0 0 {name=l221 lab=wide_int}
 C {capa.sym} 1360 2040 0 0 {name=cw_any_b value=1f}
 C {lab_pin.sym} 1360 2010 0 0 {name=l222 lab=any_b}
 C {lab_pin.sym} 1360 2070 0 0 {name=l223 lab=vss}
+T {fractional threshold, a gated replica of the reset gate into an rc line reset between pulses} 340 2300 0 0 0.25 0.25 {}
+C {sky130_stdcells/a21oi_2.sym} 660 2390 0 0 {name=xrepf VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 580 2350 0 0 {name=lf1 lab=any_b}
+C {lab_pin.sym} 580 2390 0 0 {name=lf2 lab=frac}
+C {lab_pin.sym} 580 2430 0 0 {name=lf3 lab=vss}
+C {lab_pin.sym} 740 2390 0 0 {name=lf4 lab=repf}
+C {sky130_stdcells/inv_1.sym} 1000 2390 0 0 {name=xrepfb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 960 2390 0 0 {name=lf13 lab=repf}
+C {lab_pin.sym} 1040 2390 0 0 {name=lf14 lab=repfb}
+T {rc of about 6 ns, so the buffer trips near 4 ns, rhigh and mim to keep the spread below that of a gate chain} 340 2470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2580 0 0 {name=RF W=1 L=170 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2550 0 0 {name=lf15 lab=repf}
+C {lab_pin.sym} 400 2610 0 0 {name=lf16 lab=rcline}
+C {lab_pin.sym} 380 2580 0 0 {name=lf17 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2580 0 0 {name=CF model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 2550 0 0 {name=lf18 lab=rcline}
+C {lab_pin.sym} 640 2610 0 0 {name=lf19 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2580 0 0 {name=MRST L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2550 0 0 {name=lf20 lab=rcline}
+C {lab_pin.sym} 900 2610 0 0 {name=lf21 lab=vss}
+C {lab_pin.sym} 860 2580 0 0 {name=lf22 lab=repfb}
+C {lab_pin.sym} 900 2580 0 0 {name=lf23 lab=vss}
+C {sky130_stdcells/buf_1.sym} 1200 2580 0 0 {name=xbuff VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 2580 0 0 {name=lf24 lab=rcline}
+C {lab_pin.sym} 1240 2580 0 0 {name=lf25 lab=wide_long}
+C {sky130_stdcells/dfrtp_1.sym} 880 2760 0 0 {name=xwidef VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 790 2740 0 0 {name=lf5 lab=any_b}
+C {lab_pin.sym} 790 2760 0 0 {name=lf6 lab=wide_long}
+C {lab_pin.sym} 790 2780 0 0 {name=lf7 lab=pdb}
+C {lab_pin.sym} 970 2740 0 0 {name=lf8 lab=wide_frac}
+T {threshold select} 340 2860 0 0 0.25 0.25 {}
+C {sky130_stdcells/mux2_1.sym} 400 2960 0 0 {name=xwidesel VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 2940 0 0 {name=lf9 lab=wide_int}
+C {lab_pin.sym} 360 2980 0 0 {name=lf10 lab=wide_frac}
+C {lab_pin.sym} 360 3020 0 0 {name=lf11 lab=frac}
+C {lab_pin.sym} 440 2960 0 0 {name=lf12 lab=wide_pulse}

@@ -8,7 +8,7 @@
 xbias vdda vss pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias
 
 * tank
-xvco vdda vss tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd preset vco_core
+xvco vdda vss tankp tankn vco_in band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd preset vco_core
 xcoil tankp tankn vss coil
 xpeak vdda vss tankp tankn ib_cmp pd amp_ok peakdet
 
@@ -24,9 +24,9 @@ xcntbuf cnt vss vss vddd vddd cnt_clk sky130_fd_sc_hd__buf_2
 
 * detector, pump and filter
 xrefinv ref_in vss vss vddd vddd ref sky130_fd_sc_hd__inv_2
-xpfd vddd vss ref fb up upb dn dnb wide_pulse pd pfd
-xcp vdda vss up upb dn dnb icp_ref ib_cpamp vmid preset pd vctrl cp
-xlpf vctrl vss lpf
+xpfd vddd vss ref fb up upb dn dnb wide_pulse vss pd pfd
+xcp vdda vss up upb dn dnb icp_ref ib_cpamp vmid preset vss pd vctrl cp
+xlpf vctrl vco_in vss vdda vss lpf
 
 * wire loads at 0.1 fF/um of planned route
 cw_tankp tankp vss 6f

@@ -296,3 +296,10 @@ def test_detector_flops_are_the_kit_flops_inside_pfd():
     ])
     assert loop.detector_flops(cells) == ["xup", "xdn"]
     assert loop.detector_flops(".subckt lpf vctrl vss\n.ends") == []
+
+
+def test_integrating_node_passes_over_switched_capacitors():
+    text = (".subckt lpf vctrl vco_in frac vdda vss\n" + LPF.splitlines()[1] + "\n" + LPF.splitlines()[2] + "\n"
+            + "XC1F vzero c1f sky130_fd_pr__cap_mim_m3_1 W=20.95 L=20.95 MF=29 m=29\n"
+            + "XC3 vco_in c3b sky130_fd_pr__cap_mim_m3_1 W=11.5 L=11.5 MF=1 m=1\n.ends\n")
+    assert loop.integrating_node(text) == "vzero"

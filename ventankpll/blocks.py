@@ -113,7 +113,7 @@ def write_pump_deck(deck, directory):
             f"rload_v_{name} ibv_{name} 0 4k",
             f"rload_d_{name} ibd_{name} 0 4k",
             f"rload_c_{name} ibc_{name} 0 8k",
-            f"xcp_{name} vdda 0 {high[up]} {low[up]} {high[dn]} {low[dn]} icp_{name} iba_{name} vmid_{name} 0 0 "
+            f"xcp_{name} vdda 0 {high[up]} {low[up]} {high[dn]} {low[dn]} icp_{name} iba_{name} vmid_{name} 0 0 0 "
             f"out_{name} cp",
             f"vm_{name} out_{name} hold 0",
             f"cw_icp_{name} icp_{name} 0 20f",
@@ -150,7 +150,7 @@ def write_detector_deck(deck, directory, vctrl):
     lines += [
         "* filter for AC",
         f"vlpf lpfin 0 dc {vdd / 2:.4f} ac 1",
-        "xlpf_ac lpfin 0 lpf",
+        "xlpf_ac lpfin lpfin_vco 0 vdda 0 lpf",
         "",
         "* detector with its pump held, clocks from 50 ohm through kit inverters",
         "xbias_det vdda 0 0 ibv_det ibd_det ibc_det iba_det icp_det vmid_det bias",
@@ -172,8 +172,8 @@ def write_detector_deck(deck, directory, vctrl):
             f"x{source}inv {source}in 0 0 vddd vddd {source} sky130_fd_sc_hd__inv_2",
         ]
     lines += [
-        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse 0 pfd",
-        "xcp_det vdda 0 up upb dn dnb icp_det iba_det vmid_det 0 0 vctrl_det cp",
+        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse 0 0 pfd",
+        "xcp_det vdda 0 up upb dn dnb icp_det iba_det vmid_det 0 0 0 vctrl_det cp",
         f"vctrl_det vctrl_det 0 {vctrl:.4f}",
         "xwide_load wide_pulse 0 0 vddd vddd wide_sink sky130_fd_sc_hd__inv_1",
         "cw_ref ref 0 20f",

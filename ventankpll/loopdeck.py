@@ -33,7 +33,7 @@ BAND_BITS = 5
 BAND_TOP = (1 << BAND_BITS) - 1
 TONE_POINTS = 20000
 # vctrl's load in pll_core beyond the varactors, for tank decks that must tune as the core does
-VCTRL_LOAD = ("xlpf vctrl 0 lpf", "cw_vctrl vctrl 0 15f")
+VCTRL_LOAD = ("xlpf vctrl vco_in 0 vdda 0 lpf", "cw_vctrl vctrl 0 15f")
 
 
 def supply_lines(vdd):
@@ -286,7 +286,9 @@ class Deck:
 
 
 def integrating_node(cells):
-    """The lpf node between R and C1: the MIM terminal that is neither vctrl nor vss."""
+    """The lpf node between R and C1: the terminal, other than vctrl, of a capacitor whose other end is vss.
+    The capacitors that the fractional mode switches in have a switch between them and vss, so they are passed
+    over."""
     match = re.search(r"^\.subckt\s+lpf\s.*?^\.ends", cells, re.M | re.S | re.I)
     if not match:
         raise SimulationError("the cell netlist has no lpf")
@@ -294,7 +296,7 @@ def integrating_node(cells):
     for line in match.group(0).splitlines():
         words = line.split()
         capacitor = words and (words[0][0] in "cC" or (words[0][0] in "xX" and any("cap_mim" in w for w in words)))
-        if capacitor:
+        if capacitor and "vss" in (word.lower() for word in words[1:3]):
             nodes.update(word for word in words[1:3] if word.lower() not in ("vctrl", "vss"))
     if len(nodes) != 1:
         raise SimulationError(f"cannot tell the integrating node of lpf from {sorted(nodes)}")

@@ -13,7 +13,7 @@ from ventankpll.spice import ROOT, SimulationError
 KEEP = ("xbias", "xrefinv", "xpfd", "xcp", "xlpf", "xfbbuf", "xout")
 SUPPLIES = ("vdda", "vddd", "vss")
 PORTS = ("vdda", "vddd", "vss", "ref_in", "clk_out", "fb_clk", "wide_pulse", "preset", "bypass", "pd")
-STAND_IN = "xosc vdda vddd vss vctrl ib_vco ib_div ib_cmp pd fb clk1g6 osc_dividers"
+STAND_IN = "xosc vdda vddd vss vco_in ib_vco ib_div ib_cmp pd fb clk1g6 osc_dividers"
 STAND_IN_PATH = ROOT / "behavioural/osc_dividers.spice"
 DIVISION = 32
 
