@@ -182,8 +182,8 @@ while k < cycles
 end
 alter @vfbin[pwl] = wave
 
-* the marks and 200 ps steps put the charges up to 5 fC and the threshold 0.4 ns off here, so this run has
-* no marks and 50 ps steps at most (doc/failures/pfd-cp-frac-time-step.md)
+* the marks cover the integer cycles only, so they are flattened here and the steps held to 50 ps over the
+* long fractional pulses
 let flat = vector(4) * 0
 let flat[2] = 10n
 alter @vmarks[pwl] = flat

@@ -431,7 +431,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
         f"rtune tune vctrl {TUNE_RESISTANCE:g}",
         *VCTRL_LOAD,
         "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
-        "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd 0 vco_core",
+        "xvco vdda 0 tankp tankn vco_in band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd 0 vco_core",
         "xcoil tankp tankn 0 coil",
         "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
         "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",
@@ -482,6 +482,9 @@ def write_load_deck(deck, directory, band, amp, vctrl):
         raise BlockError("the tank deck has no tuning source to drive for AC")
     body = [f"vtune tune 0 dc {vctrl:.5f} ac 1" if line == source else line for line in body
             if line not in VCTRL_LOAD and not line.startswith(".ic")]
+
+    # with the filter gone the varactors go straight onto vctrl
+    body = [line.replace(" vco_in ", " vctrl ") if line.startswith("xvco ") else line for line in body]
     body += [
         ".control",
         "set num_threads=1",

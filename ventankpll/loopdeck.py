@@ -185,6 +185,7 @@ class Deck:
         """The tank with its real bias and loads, tuned from a fixture source through 1 kOhm. With loop_filter,
         vctrl also carries the lpf cell and its wire, as in pll_core."""
         lines = self.preamble(name, band, amp)
+        control = "vco_in" if loop_filter else "vctrl"
         lines += [
             "",
             f"vtune tune 0 {vctrl:.5f}",
@@ -196,7 +197,7 @@ class Deck:
             lines += list(VCTRL_LOAD)
         lines += [
             "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
-            "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd 0 vco_core",
+            f"xvco vdda 0 tankp tankn {control} band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd 0 vco_core",
             "xcoil tankp tankn 0 coil",
             "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
             "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",

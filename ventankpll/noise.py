@@ -715,8 +715,8 @@ PUMP_LEVELS = {"idle": {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0},
 
 
 def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
-    """Output noise of the pump and filter at the lock voltage, idle and with both currents on, with the core's
-    varactors on vctrl as the capacitance vctrl_load.
+    """Output noise of the pump and filter at the oscillator's control (vco_in) at the lock voltage, idle and with
+    both currents on, with the core's varactors on vco_in as the capacitance vctrl_load.
 
     The lock voltage is held at dc through 10 kH, which is open from the lowest offset up
     (0.2 % of C1's impedance at 10 kHz), so the noise sees the pump and filter alone.
@@ -738,7 +738,7 @@ def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
         "rib_div ib_div 0 8k",
         "rib_cmp ib_cmp 0 8k",
         "cw_vctrl vctrl 0 15f",
-        f"cvaractors vctrl 0 {vctrl_load:.4e}",
+        f"cvaractors vco_in 0 {vctrl_load:.4e}",
         "cw_vmid vmid 0 20f",
         "cw_icp_ref icp_ref 0 20f",
         "cw_ib_cpamp ib_cpamp 0 20f",
@@ -754,7 +754,7 @@ def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
     ]
     for state, levels in PUMP_LEVELS.items():
         lines += [f"alter v{net} dc={vdd * level}" for net, level in levels.items()]
-        lines += ["noise v(vctrl) vnin dec 5 1e3 1e9 1", "setplot noise1", f"write {name}_{state}.raw",
+        lines += ["noise v(vco_in) vnin dec 5 1e3 1e9 1", "setplot noise1", f"write {name}_{state}.raw",
                   "destroy all"]
     lines += [".endc", ".end"]
     path = Path(run_dir) / f"{name}.sp"
@@ -763,7 +763,7 @@ def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
 
 
 def pump_noise(idle, on, duty):
-    """Open-loop noise voltage at vctrl of the pump and of the filter resistor, V^2/Hz.
+    """Open-loop noise voltage at vco_in of the pump and of the filter resistor, V^2/Hz.
 
     In lock both currents reach the filter only for the reset pulse, a fraction duty of the
     reference cycle, and are steered to the dummy node for the rest. White noise is weighted by
@@ -873,7 +873,7 @@ class Sources:
     """Noise sources at one corner, each a density against offset frequency.
 
     oscillator: free-running phase density at the oscillator, rad^2/Hz
-    control:    open-loop noise voltage at vctrl, V^2/Hz, turned into phase by kvco
+    control:    open-loop noise voltage at vco_in, V^2/Hz, turned into phase by kvco
     reference:  phase density at the detector input, rad^2/Hz
     """
     kvco: float

@@ -126,7 +126,7 @@ def write_tank(deck, directory, name, code, temperature, control_block=True):
         "rpreset preset_drive vctrl 1k",
         *VCTRL_LOAD,
         "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
-        "xvco vdda 0 tankp tankn vctrl band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vdda vco_core",
+        "xvco vdda 0 tankp tankn vco_in band0 band1 band2 band3 band4 amp0 amp1 amp2 amp3 ib_vco pd vdda vco_core",
         "xcoil tankp tankn 0 coil",
         "xpeak vdda 0 tankp tankn ib_cmp pd amp_ok peakdet",
         "xdiv2 vdda 0 tankp tankn d2p d2n ib_div pd div2",
