@@ -303,3 +303,23 @@ def test_integrating_node_passes_over_switched_capacitors():
             + "XC1F vzero c1f sky130_fd_pr__cap_mim_m3_1 W=20.95 L=20.95 MF=29 m=29\n"
             + "XC3 vco_in c3b sky130_fd_pr__cap_mim_m3_1 W=11.5 L=11.5 MF=1 m=1\n.ends\n")
     assert loop.integrating_node(text) == "vzero"
+
+
+def oscillator_control(path):
+    return next(line.split()[5] for line in path.read_text().splitlines() if line.startswith("xvco "))
+
+
+def test_oscillator_is_fed_from_vco_in_behind_the_filter(tmp_path):
+    from ventankpll import blocks, trim
+
+    deck = BareDeck()
+    deck.vdd, deck.corner, deck.includes, deck.kick_divider, deck.run_dir = 1.8, "tt", [], False, tmp_path
+    assert oscillator_control(deck.write_tank("bare", 17, 1, 0.9, 1e-9)) == "vctrl"
+    assert oscillator_control(deck.write_tank("loaded", 17, 1, 0.9, 1e-9, loop_filter=True)) == "vco_in"
+    assert oscillator_control(blocks.write_tank_deck(deck, tmp_path, "tank", 17, 1, 0.9, ["v(vctrl)"])) == "vco_in"
+    assert oscillator_control(trim.write_tank(deck, tmp_path, "trim", 1, 27)) == "vco_in"
+
+    # the load deck drops the filter, so the varactors sit on vctrl
+    load = blocks.write_load_deck(deck, tmp_path, 17, 1, 0.9)
+    assert oscillator_control(load) == "vctrl"
+    assert "vco_in" not in load.read_text()
