@@ -18,8 +18,8 @@ T {c1 14.3 pf, sixteen units} 340 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 240 0 0 {name=C1 model=cap_mim_m3_1 W=20.95 L=20.95 MF=16 spiceprefix=X}
 C {lab_pin.sym} 400 210 0 0 {name=l4 lab=vzero}
 C {lab_pin.sym} 400 270 0 0 {name=l5 lab=vss}
-T {c2 0.17 pf, the core's varactors add 0.7 to 1.05 pf on vctrl} 340 370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+T {c2 0.17 pf with the switches' own capacitance, the core's varactors add 0.7 to 1.05 pf} 340 370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=C2 model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 450 0 0 {name=l6 lab=vctrl}
 C {lab_pin.sym} 400 510 0 0 {name=l7 lab=vss}
 T {fractional c1, 25.9 pf more, switched at its bottom plate} 340 610 0 0 0.25 0.25 {}
@@ -34,8 +34,8 @@ C {lab_pin.sym} 660 690 0 0 {name=lMS1d lab=c1f}
 C {lab_pin.sym} 660 750 0 0 {name=lMS1s lab=vss}
 C {lab_pin.sym} 620 720 0 0 {name=lMS1g lab=frac}
 C {lab_pin.sym} 660 720 0 0 {name=lMS1b lab=vss}
-T {fractional c2, 0.53 pf more, for 0.75 pf on vctrl with the pump's drains} 340 850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 960 0 0 {name=C2F model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+T {fractional c2, 0.58 pf more, 0.67 pf on vctrl in all} 340 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 960 0 0 {name=C2F model=cap_mim_m3_1 W=16.35 L=16.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 930 0 0 {name=lC2Ft lab=vctrl}
 C {lab_pin.sym} 400 990 0 0 {name=lC2Fb lab=c2f}
 C {sky130_fd_pr/nfet_01v8.sym} 640 960 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1
