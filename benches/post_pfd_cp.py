@@ -123,11 +123,13 @@ def fractional(data, cycles):
     missing = data["time"][0] - (EDGE - 3e-9)
     points[0] = (points[0][0], points[0][1] - offset_current * missing, *points[0][2:])
 
-    pulsed = all(point[2] for point in points)
+    # the wide-pulse cycle's pulses end after its window, so only the sweep's cycles are judged
+    swept = points[:FRAC_WIDE]
+    pulsed = all(point[2] for point in swept)
     middle, early, late = (points[index] for index in (0, 1, 2))
     up = (late[1] - middle[1]) / (late[0] - middle[0])
     down = (middle[1] - early[1]) / (middle[0] - early[0])
-    overlap = max(point[3] for point in points)
+    overlap = max(point[3] for point in swept)
     return points, pulsed, offset_current, up, down, overlap
 
 

@@ -268,6 +268,17 @@ def test_fractional_missing_pulse(tmp_path):
     assert "frac_wide_threshold_ns" not in result
 
 
+def test_fractional_wide_cycle_may_end_after_its_window(tmp_path):
+    # with a 0.7 ns overlap the 6 ns cycle's pulses end 0.15 ns after its window
+    write_folder(tmp_path, [0.0] * 3, frac={"overlap": 0.7e-9})
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["frac_pulses_ok"] == 1
+    assert result["frac_overlap_ns"] == pytest.approx(0.7, abs=0.02)
+    assert "frac_wide_threshold_ns" in result
+
+
 def test_fractional_wide_at_lock(tmp_path):
     write_folder(tmp_path, [0.0] * 3, frac={"wide_glitch": (55e-9, 55.5e-9)})
     done = run(tmp_path)
