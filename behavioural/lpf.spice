@@ -1,4 +1,4 @@
-* behavioural filter: ideal r and c of the plan's values
+* behavioural filter: ideal r and c of the plan's integer values, frac ignored
 .subckt lpf vctrl vco_in frac vdda vss
 rvco vctrl vco_in 1
 r1 vctrl mid 32k

@@ -1,4 +1,4 @@
-* behavioural tri-state detector with a 150 ps reset path and a 0.9 ns wide-pulse threshold
+* behavioural tri-state detector with a 150 ps reset path and a 0.9 ns wide-pulse threshold, frac ignored
 
 .subckt pfd vddd vss ref fb up upb dn dnb wide_pulse frac pd
 bref refc vss v = v(ref) - 0.5*v(vddd)

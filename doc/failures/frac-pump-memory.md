@@ -1,20 +1,19 @@
 # Fractional pump charge depends on the pulses before it
 
-In the pump bench's fractional sweep at tt, the charge of a cycle with the feedback on time changed by 2.8 fC between cycle 2 and cycle 12, which is about 49 ps of phase at the fractional up current. The integer pump shows no such change, because its pulses are a few hundred picoseconds long.
+In the pump bench's fractional sweep the charge of a cycle depends on the cycles before it. Cycles 0 and 9 both have the feedback on time, but cycle 9 comes after eight cycles of offsets between −2.5 and +2.5 ns, and its charge differs from that of cycle 0 by the figure that the bench prints as `frac_repeat_ps` (the difference taken as phase at the fractional up current).
+
+| Corner | Cycle 0 | Cycle 9 | frac_repeat_ps |
+|---|---|---|---|
+| tt | −89.39 fC | −87.27 fC | 36.7 |
+| ss_hot | −91.67 fC | −90.70 fC | 16.0 |
+| ff_cold | −87.53 fC | −85.32 fC | 38.9 |
+
+The figures are from `signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out build/sim_pfd_cp_C` (nominal circuit) on the trees of commits 9e9ce25 (tt) and 3875fcf (ss_hot, ff_cold), read again by `benches/post_pfd_cp.py` of commit 8848488. The detector, pump and deck are the same in all three commits. The integer cycles show no such change: cycles 1 and 3 at the same offset agree within the bench's settling check (2 % of the charge step between ±50 ps), because their pulses are a few hundred picoseconds long.
 
 ## Cause
 
-The fractional pulses are 1.5 ns long in lock and up to 6 ns in the sweep. While the up current flows into the filter, the dummy node loses it, and its follower, whose output resistance is about 1.5 kΩ, lets the node move by up to 100 mV in a cycle and by 10 to 20 mV on average over several cycles. Each switching edge then moves the source nodes behind the switches by the difference between the dummy node and vctrl, and their charge goes into the filter. The replica's clamp follows the dummy node too, and moves the down bias by a few millivolts.
+The dummy node is left far from vctrl (0.9 V) by the long pulses. This was seen in a probe run of the tt deck that signoff wrote for the run above, cut to its fractional transient and with the pump's internal nodes saved (`ngspice -b run.sp`, 25 CPU seconds). The dummy node fell to 0.794 V during cycle 2's up pulse of about 2.8 ns and was still 34 mV low at the end of that cycle's window, and it rose to 0.995 V during cycle 1's down pulse. Before the first edge of the cycle it stood at 0.8988 V in cycle 0 and 0.9029 V in cycle 9, and the replica's vbn at 0.6778 V and 0.6784 V. Either offset moves charge through the switches and the offset current's source, but the share of each in the 2.1 fC at tt has not been isolated.
 
-## Attempts
+## Status
 
-Run on the fractional cycles alone at tt, 0.9 V, from the same cell netlist:
-
-| Change | Charge at zero offset, cycle 12 less cycle 2 |
-|---|---|
-| none | 2.8 fC |
-| 4 pF more on the dummy node in fractional mode | −2.7 fC |
-| offset current from a PMOS copy of the up sources in place of the down bias | 2.9 fC |
-| a source of the offset current into the dummy node, which balances its mean current in lock | 3.5 fC |
-
-None was kept. The effect belongs to the follower, which the integer figures hold as it is, so it stays open. The bench prints it as `frac_repeat_ps`, and the model's fractional rows must carry it.
+Open. The model takes the pump bench's charge table, which carries this error, and it stands in `signoff/pending` as `frac_pump_memory`.
