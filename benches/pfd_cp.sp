@@ -182,8 +182,8 @@ while k < cycles
 end
 alter @vfbin[pwl] = wave
 
-* the marks cover the integer cycles only, so they are flattened here and the steps held to 50 ps over the
-* long fractional pulses
+* the marks cover the integer cycles only, so they are flattened here and the steps held to 50 ps; at tt 200 ps
+* moved the charges by up to 4.8 fC, and 100 ps took as long as 50 ps
 let flat = vector(4) * 0
 let flat[2] = 10n
 alter @vmarks[pwl] = flat
