@@ -255,7 +255,7 @@ C {lab_pin.sym} 740 2390 0 0 {name=lf4 lab=repf}
 C {sky130_stdcells/inv_1.sym} 1000 2390 0 0 {name=xrepfb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 960 2390 0 0 {name=lf13 lab=repf}
 C {lab_pin.sym} 1040 2390 0 0 {name=lf14 lab=repfb}
-T {rc of about 6 ns, so the buffer trips near 4 ns, rhigh and mim to keep the spread below that of a gate chain} 340 2470 0 0 0.25 0.25 {}
+T {rhigh into mim, the buffer trips 4.6 ns into a pulse at tt, 3.2 ns at ff_cold and 6.6 ns at ss_hot} 340 2470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 2580 0 0 {name=RF W=1 L=170 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2550 0 0 {name=lf15 lab=repf}
 C {lab_pin.sym} 400 2610 0 0 {name=lf16 lab=rcline}
