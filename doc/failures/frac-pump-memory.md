@@ -7,8 +7,9 @@ In the pump bench's fractional sweep the charge of a cycle depends on the cycles
 | tt | −89.39 fC | −87.27 fC | 36.7 |
 | ss_hot | −91.67 fC | −90.70 fC | 16.0 |
 | ff_cold | −87.53 fC | −85.32 fC | 38.9 |
+| ss_cold | −84.20 fC | −84.04 fC | 2.8 |
 
-The figures are from `signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out build/sim_pfd_cp_C` (nominal circuit) on the trees of commits 9e9ce25 (tt) and 3875fcf (ss_hot, ff_cold), read again by `benches/post_pfd_cp.py` of commit 8848488. The detector, pump and deck are the same in all three commits. The integer cycles show no such change: cycles 1 and 3 at the same offset agree within the bench's settling check (2 % of the charge step between ±50 ps), because their pulses are a few hundred picoseconds long.
+The figures are from `signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out build/sim_pfd_cp_C` (nominal circuit) on the trees of commits 9e9ce25 (tt), 3875fcf (ss_hot, ff_cold) and a1e5018 (ss_cold), read by `benches/post_pfd_cp.py` of commit 8848488. The detector, pump and deck are the same in all four commits. The integer cycles show no such change: cycles 1 and 3 at the same offset agree within the bench's settling check (2 % of the charge step between ±50 ps), because their pulses are a few hundred picoseconds long.
 
 ## Cause
 

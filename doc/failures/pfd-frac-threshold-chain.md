@@ -9,12 +9,13 @@ The threshold must lie above the lock pulse, two quanta (1.25 ns) and the up/dn 
 | tt | 1.202 ns | 4.571 ns | 1.510 ns | 0.268 ns | 1.544 ns | yes |
 | ss_hot | 0.991 ns | 6.632 ns | 1.509 ns | 0.383 ns | 3.490 ns | no |
 | ff_cold | 0.871 ns | 3.193 ns | 1.513 ns | 0.207 ns | 0.222 ns | yes |
+| ss_cold | 0.836 ns | 4.065 ns | 1.452 ns | 0.340 ns | 1.023 ns | yes |
 
-The runs are `signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out build/sim_pfd_cp_C` on the trees of commits 9e9ce25 (tt) and 3875fcf (ss_hot, ff_cold), read by `benches/post_pfd_cp.py` of commit 8848488 (`frac_wide_threshold_ns`, `frac_balance_ns`, `frac_overlap_ns`, `frac_wide_margin_ns`, `frac_wide_late`).
+The runs are `signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out build/sim_pfd_cp_C` on the trees of commits 9e9ce25 (tt), 3875fcf (ss_hot, ff_cold) and a1e5018 (ss_cold), read by `benches/post_pfd_cp.py` of commit 8848488 (`frac_wide_threshold_ns`, `frac_balance_ns`, `frac_overlap_ns`, `frac_wide_margin_ns`, `frac_wide_late`).
 
 ## Cause
 
-At ss_hot both the resistor and the MIM are at their high corner and at ff_cold both at their low corner (`CORNERS` in `ventankpll/spice.py`), so the line's time constant spreads with their product. The threshold spreads from 0.70 to 1.45 times its tt value, where the integer chain of three delay cells spreads from 0.72 to 0.82. At ss_hot the 6 ns pulse ends before the line reaches the buffer's threshold, so the bench's long cycle is not flagged (`frac_wide_late` = 0).
+At ss_hot both the resistor and the MIM are at their high corner and at ff_cold both at their low corner (`CORNERS` in `ventankpll/spice.py`), so the line's time constant spreads with their product. Over tt, ss_hot and ff_cold the threshold spreads from 0.70 to 1.45 times its tt value, where the integer chain of three delay cells spreads from 0.72 to 0.82. At ss_hot the 6 ns pulse ends before the line reaches the buffer's threshold, so the bench's long cycle is not flagged (`frac_wide_late` = 0).
 
 ## Status
 
