@@ -15,6 +15,7 @@ C {opin.sym} -200 -260 0 0 {name=p8 lab=dnb}
 C {opin.sym} -200 -240 0 0 {name=p10 lab=wide_pulse}
 C {ipin.sym} -200 -230 0 0 {name=p11 lab=frac}
 C {ipin.sym} -200 -220 0 0 {name=p9 lab=pd}
+C {ipin.sym} -200 -210 0 0 {name=p12 lab=clk}
 T {state flops, five in parallel on each side to average their clock-to-q mismatch} 340 -110 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfrtp_1.sym} 400 0 0 0 {name=xup VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 310 -20 0 0 {name=l1 lab=ref}
@@ -246,42 +247,106 @@ C {lab_pin.sym} 970 2140 0 0 {name=l221 lab=wide_int}
 C {capa.sym} 1360 2040 0 0 {name=cw_any_b value=1f}
 C {lab_pin.sym} 1360 2010 0 0 {name=l222 lab=any_b}
 C {lab_pin.sym} 1360 2070 0 0 {name=l223 lab=vss}
-T {fractional threshold, a gated replica of the reset gate into an rc line reset between pulses} 340 2300 0 0 0.25 0.25 {}
-C {sky130_stdcells/a21oi_2.sym} 660 2390 0 0 {name=xrepf VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 580 2350 0 0 {name=lf1 lab=any_b}
-C {lab_pin.sym} 580 2390 0 0 {name=lf2 lab=frac}
-C {lab_pin.sym} 580 2430 0 0 {name=lf3 lab=vss}
-C {lab_pin.sym} 740 2390 0 0 {name=lf4 lab=repf}
-C {sky130_stdcells/inv_1.sym} 1000 2390 0 0 {name=xrepfb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 960 2390 0 0 {name=lf13 lab=repf}
-C {lab_pin.sym} 1040 2390 0 0 {name=lf14 lab=repfb}
-T {rhigh into mim, the buffer trips 4.6 ns into a pulse at tt, 3.2 ns at ff_cold and 6.6 ns at ss_hot} 340 2470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2580 0 0 {name=RF W=1 L=170 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 2550 0 0 {name=lf15 lab=repf}
-C {lab_pin.sym} 400 2610 0 0 {name=lf16 lab=rcline}
-C {lab_pin.sym} 380 2580 0 0 {name=lf17 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2580 0 0 {name=CF model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 640 2550 0 0 {name=lf18 lab=rcline}
-C {lab_pin.sym} 640 2610 0 0 {name=lf19 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 2580 0 0 {name=MRST L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 900 2550 0 0 {name=lf20 lab=rcline}
-C {lab_pin.sym} 900 2610 0 0 {name=lf21 lab=vss}
-C {lab_pin.sym} 860 2580 0 0 {name=lf22 lab=repfb}
-C {lab_pin.sym} 900 2580 0 0 {name=lf23 lab=vss}
-C {sky130_stdcells/buf_1.sym} 1200 2580 0 0 {name=xbuff VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 2580 0 0 {name=lf24 lab=rcline}
-C {lab_pin.sym} 1240 2580 0 0 {name=lf25 lab=wide_long}
-C {sky130_stdcells/dfrtp_1.sym} 880 2760 0 0 {name=xwidef VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 790 2740 0 0 {name=lf5 lab=any_b}
-C {lab_pin.sym} 790 2760 0 0 {name=lf6 lab=wide_long}
-C {lab_pin.sym} 790 2780 0 0 {name=lf7 lab=pdb}
-C {lab_pin.sym} 970 2740 0 0 {name=lf8 lab=wide_frac}
-T {threshold select} 340 2860 0 0 0.25 0.25 {}
-C {sky130_stdcells/mux2_1.sym} 400 2960 0 0 {name=xwidesel VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 2940 0 0 {name=lf9 lab=wide_int}
-C {lab_pin.sym} 360 2980 0 0 {name=lf10 lab=wide_frac}
-C {lab_pin.sym} 360 3020 0 0 {name=lf11 lab=frac}
-C {lab_pin.sym} 440 2960 0 0 {name=lf12 lab=wide_pulse}
+T {fractional threshold, seven periods of clk counted on each of its edges, the first chain to fill sets the flag} 340 2300 0 0 0.25 0.25 {}
+T {one small gate on clk, held high and quiet in integer mode} 340 2340 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2_1.sym} 400 2420 0 0 {name=xclkgate VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 340 2400 0 0 {name=lf1 lab=clk}
+C {lab_pin.sym} 340 2440 0 0 {name=lf2 lab=frac}
+C {lab_pin.sym} 460 2420 0 0 {name=lf3 lab=gclk_n}
+C {sky130_stdcells/inv_2.sym} 640 2420 0 0 {name=xgclk VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 600 2420 0 0 {name=lf4 lab=gclk_n}
+C {lab_pin.sym} 680 2420 0 0 {name=lf13 lab=gclk_r}
+C {sky130_stdcells/inv_2.sym} 880 2420 0 0 {name=xgclkb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 840 2420 0 0 {name=lf14 lab=gclk_r}
+C {lab_pin.sym} 920 2420 0 0 {name=lf15 lab=gclk_f}
+T {chains held clear between pulses, inv_2 for the fourteen resets} 340 2500 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_2.sym} 400 2560 0 0 {name=xanyinv VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 2560 0 0 {name=lf16 lab=any_b}
+C {lab_pin.sym} 440 2560 0 0 {name=lf17 lab=any}
+T {chain on the rising edges of clk} 340 2640 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfrtp_1.sym} 400 2740 0 0 {name=xcr1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 310 2720 0 0 {name=lc100 lab=gclk_r}
+C {lab_pin.sym} 310 2740 0 0 {name=lc101 lab=vddd}
+C {lab_pin.sym} 310 2760 0 0 {name=lc102 lab=any}
+C {lab_pin.sym} 490 2720 0 0 {name=lc103 lab=cr1}
+C {sky130_stdcells/dfrtp_1.sym} 880 2740 0 0 {name=xcr2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 790 2720 0 0 {name=lc104 lab=gclk_r}
+C {lab_pin.sym} 790 2740 0 0 {name=lc105 lab=cr1}
+C {lab_pin.sym} 790 2760 0 0 {name=lc106 lab=any}
+C {lab_pin.sym} 970 2720 0 0 {name=lc107 lab=cr2}
+C {sky130_stdcells/dfrtp_1.sym} 1360 2740 0 0 {name=xcr3 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1270 2720 0 0 {name=lc108 lab=gclk_r}
+C {lab_pin.sym} 1270 2740 0 0 {name=lc109 lab=cr2}
+C {lab_pin.sym} 1270 2760 0 0 {name=lc110 lab=any}
+C {lab_pin.sym} 1450 2720 0 0 {name=lc111 lab=cr3}
+C {sky130_stdcells/dfrtp_1.sym} 1840 2740 0 0 {name=xcr4 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1750 2720 0 0 {name=lc112 lab=gclk_r}
+C {lab_pin.sym} 1750 2740 0 0 {name=lc113 lab=cr3}
+C {lab_pin.sym} 1750 2760 0 0 {name=lc114 lab=any}
+C {lab_pin.sym} 1930 2720 0 0 {name=lc115 lab=cr4}
+C {sky130_stdcells/dfrtp_1.sym} 2320 2740 0 0 {name=xcr5 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2230 2720 0 0 {name=lc116 lab=gclk_r}
+C {lab_pin.sym} 2230 2740 0 0 {name=lc117 lab=cr4}
+C {lab_pin.sym} 2230 2760 0 0 {name=lc118 lab=any}
+C {lab_pin.sym} 2410 2720 0 0 {name=lc119 lab=cr5}
+C {sky130_stdcells/dfrtp_1.sym} 2800 2740 0 0 {name=xcr6 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2710 2720 0 0 {name=lc120 lab=gclk_r}
+C {lab_pin.sym} 2710 2740 0 0 {name=lc121 lab=cr5}
+C {lab_pin.sym} 2710 2760 0 0 {name=lc122 lab=any}
+C {lab_pin.sym} 2890 2720 0 0 {name=lc123 lab=cr6}
+C {sky130_stdcells/dfrtp_1.sym} 3280 2740 0 0 {name=xcr7 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3190 2720 0 0 {name=lc124 lab=gclk_r}
+C {lab_pin.sym} 3190 2740 0 0 {name=lc125 lab=cr6}
+C {lab_pin.sym} 3190 2760 0 0 {name=lc126 lab=any}
+C {lab_pin.sym} 3370 2720 0 0 {name=lc127 lab=cr7}
+T {chain on the falling edges of clk} 340 2840 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfrtp_1.sym} 400 2940 0 0 {name=xcf1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 310 2920 0 0 {name=lc128 lab=gclk_f}
+C {lab_pin.sym} 310 2940 0 0 {name=lc129 lab=vddd}
+C {lab_pin.sym} 310 2960 0 0 {name=lc130 lab=any}
+C {lab_pin.sym} 490 2920 0 0 {name=lc131 lab=cf1}
+C {sky130_stdcells/dfrtp_1.sym} 880 2940 0 0 {name=xcf2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 790 2920 0 0 {name=lc132 lab=gclk_f}
+C {lab_pin.sym} 790 2940 0 0 {name=lc133 lab=cf1}
+C {lab_pin.sym} 790 2960 0 0 {name=lc134 lab=any}
+C {lab_pin.sym} 970 2920 0 0 {name=lc135 lab=cf2}
+C {sky130_stdcells/dfrtp_1.sym} 1360 2940 0 0 {name=xcf3 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1270 2920 0 0 {name=lc136 lab=gclk_f}
+C {lab_pin.sym} 1270 2940 0 0 {name=lc137 lab=cf2}
+C {lab_pin.sym} 1270 2960 0 0 {name=lc138 lab=any}
+C {lab_pin.sym} 1450 2920 0 0 {name=lc139 lab=cf3}
+C {sky130_stdcells/dfrtp_1.sym} 1840 2940 0 0 {name=xcf4 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1750 2920 0 0 {name=lc140 lab=gclk_f}
+C {lab_pin.sym} 1750 2940 0 0 {name=lc141 lab=cf3}
+C {lab_pin.sym} 1750 2960 0 0 {name=lc142 lab=any}
+C {lab_pin.sym} 1930 2920 0 0 {name=lc143 lab=cf4}
+C {sky130_stdcells/dfrtp_1.sym} 2320 2940 0 0 {name=xcf5 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2230 2920 0 0 {name=lc144 lab=gclk_f}
+C {lab_pin.sym} 2230 2940 0 0 {name=lc145 lab=cf4}
+C {lab_pin.sym} 2230 2960 0 0 {name=lc146 lab=any}
+C {lab_pin.sym} 2410 2920 0 0 {name=lc147 lab=cf5}
+C {sky130_stdcells/dfrtp_1.sym} 2800 2940 0 0 {name=xcf6 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2710 2920 0 0 {name=lc148 lab=gclk_f}
+C {lab_pin.sym} 2710 2940 0 0 {name=lc149 lab=cf5}
+C {lab_pin.sym} 2710 2960 0 0 {name=lc150 lab=any}
+C {lab_pin.sym} 2890 2920 0 0 {name=lc151 lab=cf6}
+C {sky130_stdcells/dfrtp_1.sym} 3280 2940 0 0 {name=xcf7 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3190 2920 0 0 {name=lc152 lab=gclk_f}
+C {lab_pin.sym} 3190 2940 0 0 {name=lc153 lab=cf6}
+C {lab_pin.sym} 3190 2960 0 0 {name=lc154 lab=any}
+C {lab_pin.sym} 3370 2920 0 0 {name=lc155 lab=cf7}
+C {sky130_stdcells/or2_1.sym} 400 3160 0 0 {name=xfull VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 340 3140 0 0 {name=lf18 lab=cr7}
+C {lab_pin.sym} 340 3180 0 0 {name=lf19 lab=cf7}
+C {lab_pin.sym} 460 3160 0 0 {name=lf20 lab=wide_long}
+C {sky130_stdcells/dfrtp_1.sym} 880 3260 0 0 {name=xwidef VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 790 3240 0 0 {name=lf5 lab=any_b}
+C {lab_pin.sym} 790 3260 0 0 {name=lf6 lab=wide_long}
+C {lab_pin.sym} 790 3280 0 0 {name=lf7 lab=pdb}
+C {lab_pin.sym} 970 3240 0 0 {name=lf8 lab=wide_frac}
+T {threshold select} 340 3360 0 0 0.25 0.25 {}
+C {sky130_stdcells/mux2_1.sym} 400 3460 0 0 {name=xwidesel VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 3440 0 0 {name=lf9 lab=wide_int}
+C {lab_pin.sym} 360 3480 0 0 {name=lf10 lab=wide_frac}
+C {lab_pin.sym} 360 3520 0 0 {name=lf11 lab=frac}
+C {lab_pin.sym} 440 3460 0 0 {name=lf12 lab=wide_pulse}
