@@ -1,6 +1,6 @@
-* behavioural tri-state detector with a 150 ps reset path and a 0.9 ns wide-pulse threshold, frac ignored
+* behavioural tri-state detector with a 150 ps reset path and a 0.9 ns wide-pulse threshold, frac and clk ignored
 
-.subckt pfd vddd vss ref fb up upb dn dnb wide_pulse frac pd
+.subckt pfd vddd vss ref fb up upb dn dnb wide_pulse frac pd clk
 bref refc vss v = v(ref) - 0.5*v(vddd)
 bfb fbc vss v = v(fb) - 0.5*v(vddd)
 ain [refc fbc] [ref_d fb_d] to_digital

@@ -20,12 +20,12 @@ xfastinv fastin vss vss vdd vdd fast sky130_fd_sc_hd__inv_2
 xslowinv slowin vss vss vdd vdd slow sky130_fd_sc_hd__inv_2
 
 * from the top rail, asking down
-xpfd_t vdd vss ref fast up_t upb_t dn_t dnb_t wide_t vss pd pfd
+xpfd_t vdd vss ref fast up_t upb_t dn_t dnb_t wide_t vss pd vss pfd
 xcp_t vdd vss up_t upb_t dn_t dnb_t icp_t iba_t vmid preset vss pd vctrl_t cp
 xlpf_t vctrl_t vco_t vss vdd vss lpf
 
 * from the bottom rail, asking up
-xpfd_b vdd vss ref slow up_b upb_b dn_b dnb_b wide_b vss pd pfd
+xpfd_b vdd vss ref slow up_b upb_b dn_b dnb_b wide_b vss pd vss pfd
 xcp_b vdd vss up_b upb_b dn_b dnb_b icp_b iba_b vmid preset vss pd vctrl_b cp
 xlpf_b vctrl_b vco_b vss vdd vss lpf
 

@@ -36,6 +36,11 @@ vfbin fbin 0 pwl(0 {vdd}
 xrefinv refin vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
 xfbinv fbin vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 
+* the 1.6 GHz clock rests through the integer runs and starts for the fractional one, because its edges would
+* only add time steps where frac gates it off
+vclkin clkin 0 pwl(0 0 1n 0)
+xclkinv clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
+
 * time-step marks every 20 ps over the pulses and every 50 ps over the wide-pulse delay line
 * with 50 ps steps and no marks the flops' edges land several ps off, and 10 ps steps throughout cost twice the time
 vmarks marks 0 pwl(0n 0 1.9n 0 1.92n 0 1.94n 0 1.96n 0 1.98n 0 2n 0 2.02n 0 2.04n 0 2.06n 0 2.08n 0
@@ -48,7 +53,7 @@ vmarks marks 0 pwl(0n 0 1.9n 0 1.92n 0 1.94n 0 1.96n 0 1.98n 0 2n 0 2.02n 0 2.04
 + 3.95n 0 4n 0 4.05n 0 4.1n 0 10n 0) r=0
 rmarks marks 0 1k
 
-xpfd vdd vss ref fb up upb dn dnb wide_pulse frac pdpfd pfd
+xpfd vdd vss ref fb up upb dn dnb wide_pulse frac pdpfd clk pfd
 xcp vdd vss up upb dn dnb icp_ref ib_cpamp vmid preset frac pd vctrl cp
 
 * the logic's synchroniser flop takes wide_pulse
@@ -63,6 +68,7 @@ cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 cw_wide_pulse wide_pulse vss 10f
+cw_clk clk vss 15f
 cw_ib_cpamp ib_cpamp vss 20f
 cw_icp_ref icp_ref vss 20f
 
@@ -181,6 +187,23 @@ while k < cycles
   let k = k + 1
 end
 alter @vfbin[pwl] = wave
+
+* clock at 0.64 ns, 60 ps edges into the inverter
+let periods = floor(stop / 0.64n) + 2
+let ticks = vector(8 * periods) * 0
+let k = 0
+while k < periods
+  let j = 8 * k
+  let at = 0.2n + 0.64n * k
+  let ticks[j] = at
+  let ticks[j + 2] = at + 60p
+  let ticks[j + 3] = vsup
+  let ticks[j + 4] = at + 320p
+  let ticks[j + 5] = vsup
+  let ticks[j + 6] = at + 380p
+  let k = k + 1
+end
+alter @vclkin[pwl] = ticks
 
 * the marks cover the integer cycles only, so they are flattened here and the steps held to 50 ps; at tt 200 ps
 * moved the charges by up to 4.8 fC, and 100 ps took as long as 50 ps

@@ -24,7 +24,7 @@ xcntbuf cnt vss vss vddd vddd cnt_clk sky130_fd_sc_hd__buf_2
 
 * detector, pump and filter
 xrefinv ref_in vss vss vddd vddd ref sky130_fd_sc_hd__inv_2
-xpfd vddd vss ref fb up upb dn dnb wide_pulse vss pd pfd
+xpfd vddd vss ref fb up upb dn dnb wide_pulse vss pd clk1g6 pfd
 xcp vdda vss up upb dn dnb icp_ref ib_cpamp vmid preset vss pd vctrl cp
 xlpf vctrl vco_in vss vdda vss lpf
 

@@ -172,7 +172,7 @@ def write_detector_deck(deck, directory, vctrl):
             f"x{source}inv {source}in 0 0 vddd vddd {source} sky130_fd_sc_hd__inv_2",
         ]
     lines += [
-        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse 0 0 pfd",
+        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse 0 0 0 pfd",
         "xcp_det vdda 0 up upb dn dnb icp_det iba_det vmid_det 0 0 0 vctrl_det cp",
         f"vctrl_det vctrl_det 0 {vctrl:.4f}",
         "xwide_load wide_pulse 0 0 vddd vddd wide_sink sky130_fd_sc_hd__inv_1",
