@@ -183,7 +183,7 @@ A case closed around the project's own model showed that one missing reference e
 Review of the operating point and the fractional mode
 -----------------------------------------------------
 
-The band search on transistors with ``pll_ctrl`` through d_cosim showed that the benches fitted the oscillator at amp code 8 while the trim lands elsewhere. The plan then gained a fractional-N mode for the ADC's second rate. Both were reviewed by reading, arithmetic and a bit-exact MASH 1-1-1 through the plan's linear loop, and each finding was fixed in the plan. DR22 to DR26 belong to the fractional mode, which is not built yet, so their tests stand on ``signoff/pending`` as not built.
+The band search on transistors with ``pll_ctrl`` through d_cosim showed that the benches fitted the oscillator at amp code 8 while the trim lands elsewhere. The plan then gained a fractional-N mode for the ADC's second rate. Both were reviewed by reading, arithmetic and a bit-exact MASH 1-1-1 through the plan's linear loop, and each finding was fixed in the plan. DR22 to DR26 belong to the fractional mode. Its modulator, registers, divider, pump and filter are built, and the model's and the transistor loop's fractional figures are not yet, so the rows that need them stand on ``signoff/pending`` as not built.
 
 .. list-table::
    :header-rows: 1
@@ -203,12 +203,12 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - serious
      - A third pole at five to six times the crossover costs 9.5 to 11.3°, and Kvco/N spreads 1.58 to 1 over the ratio range, so with the integer loop's shape the margin at the highest crossover falls to about 45 to 47° at ff_hot.
      - The fractional filter has C1/C2 about 30 and its third pole near 4.8 MHz, and frac_phase_margin is taken at R = 15.6 and 16.4.
-     - Not built yet: model row frac_phase_margin at both ends of R at every corner (``signoff/pending``).
+     - The ``lpf`` cell switches in the fractional C1, C2 and third pole with ``frac``, and ``benches/lpf_modes.py`` fits the filter's values from an AC run in both modes and gives the fractional crossover and margin at both ends of R (``doc/failures/frac-third-pole-loading.md``). Not built yet: model row frac_phase_margin at both ends of R at every corner (``signoff/pending``).
    * - DR23
      - serious
      - At 2.5 % up/down mismatch the pump folds the modulator's ±1.97 quanta into 0.72 to 0.99 ps of noise and a tone near −46 dBc, and an offset current that cures it makes the longest up pulse about 3.0 ns, which a 3 ns ``wide_pulse`` threshold trips about once in 200 cycles.
      - An offset current of about 15 % of the up current in fractional mode, a fractional ``wide_pulse`` threshold of about 4 ns, and the fractional rows computed on the pump bench's worst mismatch sample as well as its nominal run.
-     - Not built yet: model rows frac_jitter and frac_spur on both charge curves, and logic and model cases that hold lock over 10 000 fractional cycles (``signoff/pending``).
+     - The ``pfd_cp`` bench sweeps charge against phase offset over ±2.5 ns at the fractional current with the offset current, on the nominal run and every mismatch sample, and prints the fractional ``wide_pulse`` threshold and its margin over the lock pulse. The ``logic`` bench cases ``frac_lock_15_625`` and ``frac_lock_fine_step`` hold ``lock`` high and ``lost`` clear over 10 000 fractional reference cycles around the model. Not built yet: model rows frac_jitter and frac_spur on both charge curves (``signoff/pending``). The threshold's spread over the corners and the pump's memory of earlier pulses stand in ``signoff/pending`` as frac_wide_threshold and frac_pump_memory.
    * - DR24
      - serious
      - CI stood near 186 CPU minutes before the fractional benches, and separate fractional runs would add 60 and more, past the 120-minute limit on a 2-core machine.
@@ -223,4 +223,4 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - moderate
      - R = 16.4 and R = 15.6 differ in all three bytes, so every byte order of a retune passes through a ratio outside the range and raises ``cal_fail`` three times over, and in integer mode a ratio write would restart a locked loop for nothing.
      - The ratio registers and dither are staged and loaded only at a restart, and only that load is range-checked.
-     - Not built yet: a cocotb case that writes a retune byte by byte in every order, with one restart and no ``cal_fail`` (``signoff/pending``).
+     - ``logic`` bench case ``frac_retune_byte_orders`` writes a retune between 16.4 and 15.6 byte by byte in each of the six orders while locked, and expects the loop to stay locked through the writes, then one restart with no ``cal_fail`` and lock at the new R, ``frac_ratio_limits`` takes 15.59 and 16.41 (``cal_fail`` with no search) and 15.6 and 16.4 (lock), and ``ratio_registers`` checks that in integer lock a ratio or dither write restarts nothing.
