@@ -415,13 +415,16 @@ def test_recovery_garbled(cp_rail, fault):
         cp_rail.recovery(t, top, 1.4, "fall", lambda v: v < 1.4)
 
 
-# div: division ratio
+# div: division ratio and the stepped ratios
 
-CLK_PERIOD = 312.5e-12
+CLK_PERIOD = 625e-12
 FAST_PERIOD = 500e-12
-CLK_FIRST = 0.11e-9
+RELEASE = 2.01e-9
 FB_DELAY = 60e-12
-CLK_CHARGE = 5e-15 * 1.8
+CLK_CHARGE = 8e-15 * 1.8
+LATCH_LEAD = 125e-12
+# the bench's sequence, cycle by cycle from the release: 16 from reset, then the lines' values
+SET = [16, 16, 12, 20, 12, 19, 13, 14, 15, 16, 17, 18]
 
 
 def divided(first_edge, period, ratio, stop, wobble=0.0):
@@ -430,35 +433,68 @@ def divided(first_edge, period, ratio, stop, wobble=0.0):
     return pulses([(rise, rise + ratio * period / 2) for rise in rises])
 
 
-def div_folder(folder, fast_ratio=16):
-    stop = 24e-9
-    clk_rises = np.arange(CLK_FIRST, stop, CLK_PERIOD)
-    fast_rises = np.arange(CLK_FIRST, stop, FAST_PERIOD)
+def stepped(period, lengths, first_edge):
+    """fb rises for cycles of the given lengths, and the ratio lines as pll_sdm drives them.
 
-    # fb starts 60 ps after clock edge 10, the fourth edge after pd falls at 2.01 ns
-    fb_first = clk_rises[10] + FB_DELAY
+    The value for cycle k + 1 goes onto the lines 300 ps after rise k, and cycle 0 takes the value
+    held at the release.
+    """
+    rises = first_edge + period * np.concatenate([[0], np.cumsum(lengths)])
+    lines = [(-1.0, SET[0])]
+    for rise, value in zip(rises, SET[1:] + [SET[-1]]):
+        lines += [(rise + 250e-12, lines[-1][1]), (rise + 350e-12, value)]
+    fb = pulses([(rise, rise + 2 * period) for rise in rises])
+    gate = [(-1.0, 1.8), (first_edge - 20e-12, 1.8), (first_edge - 10e-12, 0.0)]
+    for rise, length in zip(rises[1:], lengths):
+        gate += [(rise - 1.5 * period, 0.0), (rise - 1.5 * period + 10e-12, 1.8),
+                 (rise - LATCH_LEAD - 5e-12, 1.8), (rise - LATCH_LEAD + 5e-12, 0.0)]
+    return rises, fb, lines + [(1.0, SET[-1])], gate + [(1.0, 0.0)]
+
+
+def div_folder(folder, fast_lengths=None, kick=0.5e-12):
+    stop = 4e-9 + CLK_PERIOD * (sum(SET) + 8)
+    clk_rises = np.arange(0.11e-9, stop, CLK_PERIOD)
+    fast_rises = np.arange(0.11e-9, stop, FAST_PERIOD)
+    first = clk_rises[np.searchsorted(clk_rises, RELEASE)] + FB_DELAY
+    fast_first = fast_rises[np.searchsorted(fast_rises, RELEASE)] + FB_DELAY
+    rises, fb, lines, gate = stepped(CLK_PERIOD, SET, first)
+    _, fbf, linesf, gatef = stepped(FAST_PERIOD, SET if fast_lengths is None else fast_lengths, fast_first)
+
     charge = []
     for rise in clk_rises:
         charge += [(rise - 10e-12, 0.0), (rise, CLK_CHARGE / 10e-12), (rise + 10e-12, 0.0)]
         fall = rise + CLK_PERIOD / 2
         charge += [(fall - 10e-12, 0.0), (fall, -CLK_CHARGE / 10e-12), (fall + 10e-12, 0.0)]
 
+    # the nand behind the divider falls 50 ps after each clk rise, the other 3 ps later, with one
+    # edge in the middle of the steps moved by the kick
+    nand = [(rise + 50e-12, rise + CLK_PERIOD / 2 + 50e-12) for rise in clk_rises]
+    moved = [(fall + 3e-12 + (kick if index == 100 else 0.0), rise + 3e-12)
+             for index, (fall, rise) in enumerate(nand)]
     t, wave = sample(
         (0, stop), 20e-12,
         clk=pulses([(rise, rise + CLK_PERIOD / 2) for rise in clk_rises]),
-        pd=[(0, 1.8), (2.0e-9, 1.8), (2.02e-9, 0.0), (1.0, 0.0)],
-        fb=divided(fb_first, CLK_PERIOD, 16, stop),
-        cnt=divided(fb_first, CLK_PERIOD, 8, stop, wobble=12e-12),
+        pd=[(0, 1.8), (RELEASE - 10e-12, 1.8), (RELEASE + 10e-12, 0.0), (1.0, 0.0)],
+        fb=fb,
+        cnt=divided(first, CLK_PERIOD, 8, stop, wobble=12e-12),
         clkf=pulses([(rise, rise + FAST_PERIOD / 2) for rise in fast_rises]),
-        fbf=divided(fast_rises[8] + FB_DELAY, FAST_PERIOD, fast_ratio, stop),
-        cntf=divided(fast_rises[8] + FB_DELAY, FAST_PERIOD, 8, stop),
+        fbf=fbf,
+        cntf=divided(fast_first, FAST_PERIOD, 8, stop),
+        nin=pulses(nand),
+        ninr=pulses(moved),
+        gate=gate, gatef=gatef, ratio=lines, ratiof=linesf,
         vclkin=[(-1.0, 0.0)] + charge + [(1.0, 0.0)],
     )
+    # nin and ninr are low while clk is high
+    for name in ("nin", "ninr"):
+        wave[name] = 1.8 - wave[name]
     surge = np.where((t > 0.5e-9) & (t < 1e-9), 20e-3, 0.0)
     write_wrdata(folder / "div.txt", {
-        "time": t, **{name: wave[name] for name in ["clk", "pd", "fb", "cnt", "clkf", "fbf", "cntf"]},
-        "i(vdut)": -1.2e-3 - surge, "i(vclkin)": wave["vclkin"],
+        "time": t, **{name: wave[name] for name in
+                      ["clk", "pd", "fb", "cnt", "clkf", "fbf", "cntf", "nin", "ninr", "gate", "gatef"]},
+        "i(vdut)": -0.3e-3 - surge, "i(vclkin)": wave["vclkin"], "ratio": wave["ratio"], "ratiof": wave["ratiof"],
     })
+    return rises
 
 
 @pytest.fixture(scope="module")
@@ -472,16 +508,31 @@ def div(tmp_path_factory):
 def test_div_script(tmp_path, monkeypatch, capsys):
     div_folder(tmp_path)
     run_post("div", monkeypatch, tmp_path)
-    assert figures(capsys.readouterr().out) == {
-        "ratio_fb": 16, "ratio_cnt": 8, "fb_duty_pct": 50, "start_cycles": 4, "current_ma": 1.2,
-        "clk_cap_ff": 5, "clk_rise_ps": 16, "ok_2ghz": 1,
-    }
+    result = figures(capsys.readouterr().out)
+    assert result == pytest.approx({
+        "ratio_fb": 16, "ratio_cnt": 8, "fb_duty_pct": 12.5, "start_cycles": 1, "current_ma": 0.3,
+        "clk_cap_ff": 8, "clk_rise_ps": 16, "ok_2ghz": 1, "mmd_ratios_1g6": 9, "mmd_ratios_2g0": 9,
+        "mmd_ratios_exact": 9, "clk_kick_ps": 0.5, "fb_edge_spread_ps": 0, "reload_lead_ps": 125,
+        "reload_after_fb_ns": 12 * 0.5 - 0.125,
+    }, abs=2e-3)
 
 
-def test_div_script_fast_divider_wrong(tmp_path, monkeypatch, capsys):
-    div_folder(tmp_path, fast_ratio=15)
+def test_div_script_ratio_missed_at_2ghz(tmp_path, monkeypatch, capsys):
+    # the cycle set to 19 at 2.0 GHz lasts 20 clock periods, so 19 counts at 1.6 GHz only
+    div_folder(tmp_path, fast_lengths=[20 if value == 19 else value for value in SET])
     run_post("div", monkeypatch, tmp_path)
-    assert figures(capsys.readouterr().out)["ok_2ghz"] == 0
+    out = capsys.readouterr().out
+    result = figures(out)
+    assert (result["mmd_ratios_1g6"], result["mmd_ratios_2g0"], result["mmd_ratios_exact"]) == (9, 8, 8)
+    assert "ratio 19 missed" in out
+
+
+def test_div_script_divider_stuck_at_16(tmp_path, monkeypatch, capsys):
+    # every cycle lasts 16: only 16 divides as set, at both rates
+    div_folder(tmp_path, fast_lengths=[16] * len(SET))
+    run_post("div", monkeypatch, tmp_path)
+    result = figures(capsys.readouterr().out)
+    assert (result["mmd_ratios_2g0"], result["mmd_ratios_exact"]) == (1, 1)
 
 
 def test_div_script_missing_file(tmp_path, monkeypatch):
@@ -494,11 +545,39 @@ def use_waves(module, monkeypatch, t, **waves):
     monkeypatch.setattr(module, "data", waves)
 
 
+def test_cycles_take_the_value_from_the_cycle_before(div, monkeypatch):
+    rises = CLK_PERIOD * np.array([10, 26, 42, 54, 74])
+    lines = [(-1.0, 16), (rises[1] + 0.3e-9, 16), (rises[1] + 0.4e-9, 12), (rises[2] + 0.3e-9, 12),
+             (rises[2] + 0.4e-9, 20), (rises[3] + 0.3e-9, 20), (rises[3] + 0.4e-9, 13), (1.0, 13)]
+    stop = 60e-9
+    t, wave = sample((0, stop), 20e-12, clk=clock(0.0, CLK_PERIOD, stop), fb=pulses([(r, r + 1e-9) for r in rises]),
+                     lines=lines)
+    use_waves(div, monkeypatch, t, **wave)
+    lengths, wanted = div.cycles("clk", "fb", "lines", 1e-9)
+    assert lengths == pytest.approx([16, 16, 12, 20], abs=1e-6)
+    assert list(wanted) == [16, 16, 12, 20]
+
+
+def test_exact_ratios(div):
+    lengths = np.array([16, 12, 20, 12.0, 19.5, 13, 14])
+    wanted = np.array([16, 12, 20, 13, 19, 13, 14])
+    # 12 once right, 13 once wrong, 19 wrong: 12, 14, 16 and 20 hold
+    assert div.exact_ratios(lengths, wanted) == {12, 14, 16, 20}
+
+
+def test_edge_spread_unpaired(div, monkeypatch):
+    t, wave = sample((0, 20e-9), 20e-12, one=clock(0.2e-9, CLK_PERIOD, 20e-9),
+                     two=clock(0.2e-9 + CLK_PERIOD / 2, CLK_PERIOD, 20e-9))
+    use_waves(div, monkeypatch, t, **wave)
+    with pytest.raises(MeasureError):
+        div.edge_spread("one", "two", 1e-9)
+
+
 def test_period_even_count_of_periods(div, monkeypatch):
     # periods alternate 2.506 and 2.494 ns, and only an even count of them averages to 2.5 ns
     for count in (4, 5):
         stop = 0.5e-9 + count * 2.5e-9 - 0.1e-9
-        t, wave = sample((0, stop + 1e-9), 20e-12, out=divided(0.5e-9, CLK_PERIOD, 8, stop, wobble=6e-12))
+        t, wave = sample((0, stop + 1e-9), 20e-12, out=divided(0.5e-9, 312.5e-12, 8, stop, wobble=6e-12))
         use_waves(div, monkeypatch, t, cnt=wave["out"])
         assert div.period("cnt", 0.0) == pytest.approx(2.5e-9, abs=1e-18)
 
@@ -512,8 +591,8 @@ def test_period_after_start(div, monkeypatch):
 
 
 def test_ratio_and_its_inverse(div, monkeypatch):
-    t, wave = sample((0, 20e-9), 20e-12, clk=clock(0.11e-9, CLK_PERIOD, 20e-9),
-                     fb=divided(0.2e-9, CLK_PERIOD, 16, 20e-9))
+    t, wave = sample((0, 40e-9), 20e-12, clk=clock(0.11e-9, CLK_PERIOD, 40e-9),
+                     fb=divided(0.2e-9, CLK_PERIOD, 16, 40e-9))
     use_waves(div, monkeypatch, t, **wave)
     assert div.ratio("clk", "fb", 0.0) == pytest.approx(16, abs=1e-9)
     assert div.ratio("fb", "clk", 0.0) == pytest.approx(1 / 16, abs=1e-9)
@@ -524,7 +603,7 @@ def test_period_garbled(div, monkeypatch, fault):
     t, wave = sample((0, 20e-9), 20e-12, out=divided(0.2e-9, CLK_PERIOD, 16, 20e-9))
     out = wave["out"]
     if fault == "two_edges":
-        out = np.where(t < 6e-9, out, 0.0)
+        out = np.where(t < 12e-9, out, 0.0)
     elif fault == "flat":
         out = np.zeros(t.size)
     elif fault == "nan":
