@@ -33,9 +33,10 @@ xdiv2 vdda_div 0 ckp ckn d2p d2n ib_div pd div2
 xconv vdda_conv 0 d2p d2n clk1g6 pd cml2cmos
 xout vddd_buf 0 clk1g6 ref bypass pd clk_out outbuf
 
-* div16 clock input stand-in and the ADC clock load
-xdiv16 clk1g6 0 0 vaux vaux div16_in sky130_fd_sc_hd__inv_2
-cdiv16 clk1g6 0 5f
+* mmd clock input stand-in, a kit inverter and 2.3 fF for the 8.1 fF that the div bench measures
+* at tt, and the ADC clock load
+xmmd clk1g6 0 0 vaux vaux mmd_in sky130_fd_sc_hd__inv_2
+cmmd clk1g6 0 2.3f
 cadc clk_out 0 250f
 
 * wire loads between blocks
