@@ -21,7 +21,7 @@ def period(name, start, stop=None):
     rises = rises[rises >= start]
     if stop is not None:
         rises = rises[rises <= stop]
-    # cnt is not retimed and its period alternates by about 12 ps, so average over an even count
+    # cnt is not retimed and its period alternates by a few ps, so average over an even count
     whole = (rises.size - 1) // 2 * 2
     if whole < 2:
         raise measure.MeasureError(f"{name} has fewer than two whole periods")
@@ -72,8 +72,8 @@ def steady_cycle(clock, output, counter, lines, release):
     """The second cycle after the release, set to 16 like the first, whose first edge is a few ps late.
 
     Returns its first and last output rise, its length and the counter's ratio. The counter is taken
-    from the middle of the first cycle to the middle of the second, which holds two of its periods
-    and neither the late first edge nor the edge into the cycle that the next ratio sets.
+    from a quarter into the first cycle to three quarters into the second, which holds two of its
+    periods and neither the late first edge nor the edge into the cycle that the next ratio sets.
     """
     lengths, wanted = cycles(clock, output, lines, release)
     if wanted.size < 2 or np.any(wanted[:2] != 16):
