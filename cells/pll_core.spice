@@ -1,8 +1,8 @@
 * ventankpll core: the leaf cells, the coil and the wire loads between them
-* band and amp buses are msb first, as on the logic's ports
+* band, amp and ratio buses are msb first, as on the logic's ports
 
 .subckt pll_core vdda vddd vss ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse
-+ band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 preset bypass pd
++ band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 preset bypass pd ratio4 ratio3 ratio2 ratio1 ratio0
 
 * bias
 xbias vdda vss pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias
@@ -18,7 +18,7 @@ xconv vdda vss d2p d2n clk1g6 pd cml2cmos
 xout vddd vss clk1g6 ref bypass pd clk_out outbuf
 
 * feedback path
-xdiv16 vddd vss clk1g6 pd fb cnt div16
+xmmd vddd vss clk1g6 ratio0 ratio1 ratio2 ratio3 ratio4 pd fb cnt mmd
 xfbbuf fb vss vss vddd vddd fb_clk sky130_fd_sc_hd__buf_8
 xcntbuf cnt vss vss vddd vddd cnt_clk sky130_fd_sc_hd__buf_2
 

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,8 @@ import pytest
 from ventankpll import cosim
 from ventankpll.loopdeck import Deck
 from ventankpll.measure import MeasureError
-from ventankpll.spice import SimulationError
+from ventankpll.settle import subcircuit_lines
+from ventankpll.spice import ROOT, SimulationError
 
 BENCH = Path(__file__).resolve().parents[1] / "benches/modes.py"
 
@@ -106,7 +108,7 @@ def test_write_deck(tmp_path):
     text = path.read_text()
     assert text.splitlines()[0] == "ventankpll modes modes_test at tt"
     assert ".include " + str(tmp_path / "header.spice") in text
-    assert "+ amp3 amp2 amp1 amp0 preset bypass pd pll_core" in text
+    assert "+ amp3 amp2 amp1 amp0 preset bypass pd vddd 0 0 0 0 pll_core" in text
     assert ".ic v(xpll.vctrl)=0.9" in text
     assert "set num_threads=1" in text
     assert "tran 6.2500e-12 2.000000e-08 0 6.2500e-12" in text
@@ -258,6 +260,27 @@ def test_leakage_deck_holds_the_driven_levels(tmp_path):
     assert "vref ref_in 0 1.8000" in text
     assert "\nop\n" in text and "print -i(vdda) -i(vddd)" in text
     assert "d_cosim" not in text
+
+
+def core_pins(text):
+    """pll_core's ports against the nodes of the deck's xpll line."""
+    header = re.search(r"^\.subckt pll_core (.*(?:\n\+.*)*)", (ROOT / "cells/pll_core.spice").read_text(), re.M)
+    ports = header.group(1).replace("\n+", " ").split()
+    line = subcircuit_lines(f".subckt deck\n{text}\n.ends", "deck")
+    nodes = next(entry for entry in line if entry.startswith("xpll ")).split()[1:-1]
+    assert len(nodes) == len(ports)
+    return dict(zip(ports, nodes))
+
+
+def test_every_core_deck_sets_ratio_16(tmp_path):
+    held = cosim.levels(16, 8, preset=1, pd=1)
+    leakage = cosim.write_leakage_deck(FakeDeck(tmp_path), "leakage", held, reference_level=1).read_text()
+    transient = cosim.write_deck(FakeDeck(tmp_path), "modes_test", tmp_path / "pll_ctrl_cosim", cosim.RESET_LEVELS,
+                                 ["+start=0"], "0 1.8 1e-8 1.8", 20e-9, ["v(clk_out)"]).read_text()
+    for text in (leakage, transient):
+        pins = core_pins(text)
+        assert [pins[f"ratio{bit}"] for bit in range(5)] == ["0", "0", "0", "0", "vddd"]
+        assert pins["pd"] == "pd" and pins["band0"] == "band0"
 
 
 def test_supply_current_read_once():

@@ -15,7 +15,7 @@ def test_settling_core_keeps_the_loop_cells_and_their_loads():
     for name in ("xbias", "xrefinv", "xpfd", "xcp", "xlpf", "xfbbuf", "xout", "xosc", "cw_fb", "cw_ref",
                  "cw_vctrl", "cw_ib_vco", "cw_clk_out"):
         assert name in names
-    for name in ("xvco", "xcoil", "xdiv2", "xdiv16", "xconv", "xcntbuf", "cw_tankp", "cw_d2p", "cw_cnt"):
+    for name in ("xvco", "xcoil", "xdiv2", "xmmd", "xconv", "xcntbuf", "cw_tankp", "cw_d2p", "cw_cnt"):
         assert name not in names
 
 

@@ -421,7 +421,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
     the lpf cell, so that vctrl is loaded as in the core. Without control_block, the deck ends before its control
     block, for a session.
 
-    With dividers, cml2cmos drives outbuf and div16 with their loads as in the core. Without, a kit
+    With dividers, cml2cmos drives outbuf and mmd at ratio 16 with their loads as in the core. Without, a kit
     inverter stands in for them, which moved the tank's frequency by 3 kHz at tt.
     """
     lines = absolute_preamble(deck, name, band, amp)
@@ -440,7 +440,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
     if dividers:
         lines += [
             "xout vddd 0 clk1g6 0 bypass pd clk_out outbuf",
-            "xdiv16 vddd 0 clk1g6 pd fb cnt div16",
+            "xmmd vddd 0 clk1g6 0 0 0 0 vddd pd fb cnt mmd",
             "xfbbuf fb 0 0 vddd vddd fb_clk sky130_fd_sc_hd__buf_2",
             "xcntbuf cnt 0 0 vddd vddd cnt_clk sky130_fd_sc_hd__buf_2",
             "xfb_detector fb 0 0 vddd vddd fb_sink sky130_fd_sc_hd__inv_2",

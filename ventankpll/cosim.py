@@ -4,7 +4,7 @@ import re
 import subprocess
 from dataclasses import dataclass, field
 
-from ventankpll.loopdeck import TMAX, reference_lines, supply_lines
+from ventankpll.loopdeck import RATIO_16, TMAX, reference_lines, supply_lines
 from ventankpll.spice import ROOT, SimulationError
 
 WRAPPER = ROOT / "benches/modes/pll_ctrl_cosim.sv"
@@ -132,7 +132,7 @@ def write_deck(deck, name, compiled, start_levels, arguments, ref_pwl, tstop, sa
         *logic_lines(vdd, compiled, start_levels, arguments),
         "",
         "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",
-        "+ amp3 amp2 amp1 amp0 preset bypass pd pll_core",
+        f"+ amp3 amp2 amp1 amp0 preset bypass pd {RATIO_16} pll_core",
         "",
         *LOADS,
         "",
@@ -166,7 +166,7 @@ def write_leakage_deck(deck, name, held_levels, reference_level):
     lines += [
         "",
         "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",
-        "+ amp3 amp2 amp1 amp0 preset bypass pd pll_core",
+        f"+ amp3 amp2 amp1 amp0 preset bypass pd {RATIO_16} pll_core",
         *LOADS,
         ".nodeset " + " ".join(f"v({net})={vdd * held_levels[net]:.4f}" for net in CORE_INPUTS)
         + f" v(xpll.vctrl)={vdd / 2:.4f} v(xpll.vmid)={vdd / 2:.4f}",

@@ -11,7 +11,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
 STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-LEAVES = ["bias", "vco_core", "div2", "cml2cmos", "outbuf", "div16", "pfd", "cp", "lpf", "peakdet"]
+LEAVES = ["bias", "vco_core", "div2", "cml2cmos", "outbuf", "mmd", "pfd", "cp", "lpf", "peakdet"]
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"},
