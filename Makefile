@@ -9,7 +9,7 @@ SIGNOFF_CORNER_NAME := $(call corner_name,$(CORNER))
 BLOCK ?= vco
 PYTHON ?= python3
 
-LEAVES := bias vco_core div2 cml2cmos outbuf div16 mmd pfd cp lpf peakdet
+LEAVES := bias vco_core div2 cml2cmos outbuf mmd pfd cp lpf peakdet
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/netlist/%.spice)
 

@@ -290,7 +290,7 @@ def test_detector_flops_are_the_kit_flops_inside_pfd():
         "xdn fb vddd rstb vss vss vddd vddd qdn sky130_fd_sc_hd__dfrtp_1",
         "xreset qup qdn pd vss vss vddd vddd rstb sky130_fd_sc_hd__a21oi_2",
         ".ends",
-        ".subckt div16 vddd vss clk pd fb cnt",
+        ".subckt mmd vddd vss clk ratio0 ratio1 ratio2 ratio3 ratio4 pd fb cnt",
         "xq1 clk vddd rstb vss vss vddd vddd q1 sky130_fd_sc_hd__dfrtp_1",
         ".ends",
     ])
