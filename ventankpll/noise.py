@@ -796,10 +796,11 @@ def pump_noise(idle, on, duty):
 # detector and dividers
 
 # kit-inverter stages that an edge crosses: detector, the ref inverter and both flip-flop
-# paths (clock to q, about four, and two drivers each); dividers, cml2cmos (3), the div16
-# output stage (3) and the fb buffer (2)
+# paths (clock to q, about four, and two drivers each); dividers, cml2cmos (3), mmd from
+# clk to fb (6: input inverter, clock gate, f1's two stages, the fb gate and its driver)
+# and the fb buffer (2)
 DETECTOR_STAGES = 13
-DIVIDER_STAGES = 8
+DIVIDER_STAGES = 11
 
 
 def write_edge_deck(deck, run_dir, name):
