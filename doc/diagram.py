@@ -25,7 +25,7 @@ BLOCKS = {
     "div2": (9.3, 4.0),
     "cml2cmos": (10.9, 4.0),
     "outbuf": (12.5, 4.0),
-    "div16": (10.9, 2.8),
+    "mmd": (10.9, 2.8),
     "peakdet": (9.3, 2.8),
     "bias": (4.1, 2.8),
 }
@@ -88,15 +88,15 @@ def draw(out):
 
     # bypass path, feedback, amplitude and bias
     arrow(axes, [(1.3, 4.25), (1.3, 4.55), (12.5, 4.55), edge("outbuf", "top")], "ref (bypass)", (11.0, 4.68))
-    arrow(axes, [edge("cml2cmos", "bottom"), edge("div16", "top")])
-    arrow(axes, [edge("div16", "left"), (10.1, 2.8), (10.1, 3.3), (3.1, 3.3), (3.1, 3.75)], "fb 100 MHz",
+    arrow(axes, [edge("cml2cmos", "bottom"), edge("mmd", "top")])
+    arrow(axes, [edge("mmd", "left"), (10.1, 2.8), (10.1, 3.3), (3.1, 3.3), (3.1, 3.75)], "fb 100 MHz",
           (6.9, 3.42))
     arrow(axes, [(7.95, 3.75), (7.95, 2.8), edge("peakdet", "left")])
     arrow(axes, [(4.2, 3.05), (4.2, 3.75)], "icp_ref, vmid", (4.1, 3.17), "right")
 
     # links to the logic
     arrow(axes, [(2.7, 3.75), (2.7, TOP)], "wide_pulse", (2.6, 2.0), "right")
-    arrow(axes, [edge("div16", "bottom"), (10.9, TOP)], "fb_clk, cnt_clk", (11.0, 2.0), "left")
+    arrow(axes, [edge("mmd", "bottom"), (10.9, TOP)], "fb_clk, cnt_clk", (11.0, 2.0), "left")
     arrow(axes, [edge("peakdet", "bottom"), (9.3, TOP)], "amp_ok", (9.4, 2.0), "left")
     arrow(axes, [(7.5, TOP), (7.5, 3.75)], "band, amp", (7.4, 2.0), "right")
     arrow(axes, [(4.75, TOP), (4.75, 3.75)], "preset", (4.85, 2.0), "left")

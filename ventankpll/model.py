@@ -599,7 +599,7 @@ class Plant:
         return self.core.time
 
     def stop_dividers(self):
-        """div16 stops where it stands: no feedback edge reaches the detector from here on, and fb_clk and
+        """mmd stops where it stands: no feedback edge reaches the detector from here on, and fb_clk and
         cnt_clk keep their levels."""
         core = self.core
         core.divider_edge = lambda count: None

@@ -1,12 +1,12 @@
 # ventankpll
 
-ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that gives the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in an LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC divide-by-16 returns 100 MHz to the detector. Reference spur and deterministic jitter come first, so the pump never switches its current sources off: its up and down currents are steered between the loop filter and a dummy node that an amplifier holds at the control voltage, and a replica branch sets the down current equal to the up current.
+ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that gives the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in an LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC multi-modulus divider (`mmd`), at ratio 16 in the integer mode, returns 100 MHz to the detector. Reference spur and deterministic jitter come first, so the pump never switches its current sources off: its up and down currents are steered between the loop filter and a dummy node that an amplifier holds at the control voltage, and a replica branch sets the down current equal to the up current.
 
 ```
 ref_in ─► inv ─┬─► pfd ─► cp ─► lpf ──vctrl──► vco_core ══ coil ─► div2 ─► cml2cmos ─┬─► outbuf ─► clk_out 1.6 GHz
                │    ▲     ▲                     ▲    ▲    │                            │     ▲
                │    │   preset, vmid          band  amp   └─► peakdet ─► amp_ok         │   bypass
-               │    └──── fb 100 MHz ◄── div16 (TSPC) ◄──────────────────────────────────┘     │
+               │    └──── fb 100 MHz ◄── mmd (TSPC) ◄────────────────────────────────────┘     │
                └────────────────────────────────────────────────────────────────────────────────┘
 ```
 

@@ -23,7 +23,7 @@ The IP is made of two parts, placed side by side: `pll_core`, the analog blocks 
 | `div2` | CML master-slave divide-by-2, clocked directly by the tank |
 | `cml2cmos` | differential amplifier and self-biased inverters to rail-to-rail CMOS |
 | `outbuf` | bypass multiplexer, clock driver for the ADC's 250 fF input, and a duty-cycle correction loop |
-| `div16` | four TSPC divide-by-2 stages with a retimed output, and the 200 MHz stage brought out for the band search |
+| `mmd` | TSPC multi-modulus divider of ratios 8 to 31 behind its own clock buffer, the ratio latched once a cycle, and the 200 MHz stage at ratio 16 brought out for the band search |
 | `pfd` | tri-state detector of two kit flip-flops with a reset delay, and the `wide_pulse` flag |
 | `cp` | current-steering pump with the dummy-node amplifier, replica branch and preset path to vmid |
 | `lpf` | second-order passive filter (R in series with C1, C2 across) of rhigh resistors and MIM capacitors |
@@ -38,12 +38,12 @@ The pins of `pll_core` are listed below.
 | Pin | Direction | Description |
 |---|---|---|
 | `vdda` | supply | 1.8 V analog supply of the bias, oscillator, peak detector, div2, cml2cmos and pump |
-| `vddd` | supply | 1.8 V supply of the reference inverter, detector, div16 and output buffer |
+| `vddd` | supply | 1.8 V supply of the reference inverter, detector, mmd and output buffer |
 | `vss` | ground | common ground |
 | `ref_in` | input | 100 MHz reference at CMOS levels, into a kit inverter |
 | `clk_out` | output | 1.6 GHz clock into a 250 fF load, `ref_in` inverted in reference bypass, low in power-down |
 | `fb_clk` | output | 100 MHz feedback clock to `pll_ctrl` |
-| `cnt_clk` | output | 200 MHz stage of div16, counted by the band search |
+| `cnt_clk` | output | 200 MHz stage of mmd at ratio 16, counted by the band search |
 | `amp_ok` | output | high while the tank's differential peak is above the comparator's trip level |
 | `wide_pulse` | output | high for a reference cycle in which up or down stayed on for more than about 1 ns |
 | `band[4:0]` | input | bank code, most significant bit first, code 0 the lowest frequency |
@@ -51,6 +51,7 @@ The pins of `pll_core` are listed below.
 | `preset` | input | drives vctrl to vmid and bypasses the tail's gate filter |
 | `bypass` | input | sends the inverted reference to `clk_out`: the kit inverter on `ref_in` feeds both the detector and the bypass path |
 | `pd` | input | turns every analog block off |
+| `ratio[4:0]` | input | division ratio of mmd, most significant bit first, 16 in the integer mode |
 
 The pins of `pll_ctrl` are listed below. Its inputs from `pll_core` pass through two-flop synchronisers, and every output to `pll_core` comes straight from a flop.
 
