@@ -4,7 +4,7 @@
 
 ## Description
 
-ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that provides the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in a complementary cross-coupled LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC divide-by-16 returns 100 MHz to a tri-state phase-frequency detector.
+ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that provides the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in a complementary cross-coupled LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC multi-modulus divider at ratio 16 returns 100 MHz to a tri-state phase-frequency detector.
 
 Reference spur and deterministic jitter come first. The charge pump steers its up and down currents between the loop filter and a dummy node that an amplifier holds at the control voltage, so its current sources never switch off and the spur is set by the residual up/down mismatch alone. A replica branch sets the down current equal to the up current. The pump current is a fixed share of vdda across a resistor of the loop filter's own type, which keeps the product of pump current and filter resistance, and with it the bandwidth, nearly independent of process and temperature.
 
