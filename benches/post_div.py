@@ -138,11 +138,11 @@ for value in RATIOS:
 # from the first fb rise to the end, so every ratio step is inside
 figures["clk_kick_ps"] = 1e12 * edge_spread("nin", "ninr", fb_rises[0])
 
-# fb's delay from its clk edge in every cycle after the first, which the detector sees as phase
-clock_period = np.median(np.diff(clk_rises))
-delays = (fb_rises[1:] - clk_rises[0]) % clock_period
-delays = (delays - np.median(delays) + clock_period / 2) % clock_period
-figures["fb_edge_spread_ps"] = 1e12 * np.ptp(delays)
+# fb's delay from the clk rise before it in every cycle after the first, which the detector sees as phase.
+# Each edge is taken from its own clk rise, because a period taken once and carried over 170 cycles
+# drifts by its interpolation error (15 ps at ff_cold).
+launches = clk_rises[np.searchsorted(clk_rises, fb_rises[1:]) - 1]
+figures["fb_edge_spread_ps"] = 1e12 * np.ptp(fb_rises[1:] - launches)
 
 # the latch that takes ratio closes on the clk edge that launches fb: how long before fb rises at
 # the pin, and how long after the previous fb rise

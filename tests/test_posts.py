@@ -433,7 +433,7 @@ def divided(first_edge, period, ratio, stop, wobble=0.0):
     return pulses([(rise, rise + ratio * period / 2) for rise in rises])
 
 
-def stepped(period, lengths, first_edge):
+def stepped(period, lengths, first_edge, late=None):
     """fb rises for cycles of the given lengths, and the ratio lines as pll_sdm drives them.
 
     The value for cycle k + 1 goes onto the lines 300 ps after rise k, and cycle 0 takes the value
@@ -443,7 +443,10 @@ def stepped(period, lengths, first_edge):
     lines = [(-1.0, SET[0])]
     for rise, value in zip(rises, SET[1:] + [SET[-1]]):
         lines += [(rise + 250e-12, lines[-1][1]), (rise + 350e-12, value)]
-    fb = pulses([(rise, rise + 2 * period) for rise in rises])
+    moved = rises.copy()
+    if late is not None:
+        moved[late[0]] += late[1]
+    fb = pulses([(rise, rise + 2 * period) for rise in moved])
     gate = [(-1.0, 1.8), (first_edge - 20e-12, 1.8), (first_edge - 10e-12, 0.0)]
     for rise, length in zip(rises[1:], lengths):
         gate += [(rise - 1.5 * period, 0.0), (rise - 1.5 * period + 10e-12, 1.8),
@@ -451,13 +454,13 @@ def stepped(period, lengths, first_edge):
     return rises, fb, lines + [(1.0, SET[-1])], gate + [(1.0, 0.0)]
 
 
-def div_folder(folder, fast_lengths=None, kick=0.5e-12):
+def div_folder(folder, fast_lengths=None, kick=0.5e-12, late=None):
     stop = 4e-9 + CLK_PERIOD * (sum(SET) + 8)
     clk_rises = np.arange(0.11e-9, stop, CLK_PERIOD)
     fast_rises = np.arange(0.11e-9, stop, FAST_PERIOD)
     first = clk_rises[np.searchsorted(clk_rises, RELEASE)] + FB_DELAY
     fast_first = fast_rises[np.searchsorted(fast_rises, RELEASE)] + FB_DELAY
-    rises, fb, lines, gate = stepped(CLK_PERIOD, SET, first)
+    rises, fb, lines, gate = stepped(CLK_PERIOD, SET, first, late)
     _, fbf, linesf, gatef = stepped(FAST_PERIOD, SET if fast_lengths is None else fast_lengths, fast_first)
 
     charge = []
@@ -515,6 +518,13 @@ def test_div_script(tmp_path, monkeypatch, capsys):
         "mmd_ratios_exact": 9, "clk_kick_ps": 0.5, "fb_edge_spread_ps": 0, "reload_lead_ps": 125,
         "reload_after_fb_ns": 12 * 0.5 - 0.125,
     }, abs=2e-3)
+
+
+def test_div_script_fb_edge_from_its_own_clock_edge(tmp_path, monkeypatch, capsys):
+    # one fb edge in the ratio steps leaves 3 ps late
+    div_folder(tmp_path, late=(6, 3e-12))
+    run_post("div", monkeypatch, tmp_path)
+    assert figures(capsys.readouterr().out)["fb_edge_spread_ps"] == pytest.approx(3, abs=0.01)
 
 
 def test_div_script_ratio_missed_at_2ghz(tmp_path, monkeypatch, capsys):
