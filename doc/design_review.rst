@@ -18,7 +18,7 @@ First review
    * - DR1
      - serious
      - A 256-cycle count of the 100 MHz feedback resolves 12.5 MHz, so the binary search can end a whole band low and the loop then needs 1.49 V (1.71 V after one misread count), outside the 0.4 to 1.4 V window. A band of about 60 MHz at 60 MHz/V also breaks the claim that two bands reach every frequency, while the 1 MHz overlap row still passes.
-     - Bank span of about 6.5 % with steps of at most 28 MHz, counting on the 200 MHz stage of div16, a last 512-cycle count that keeps the nearer of the last two codes, Kvco of 60 to 100 MHz/V over 0.55 to 1.25 V, and an overlap design target of half a step plus 18 MHz.
+     - Bank span of about 6.5 % with steps of at most 28 MHz, counting on the 200 MHz stage of the feedback divider, a last 512-cycle count that keeps the nearer of the last two codes, Kvco of 60 to 100 MHz/V over 0.55 to 1.25 V, and an overlap design target of half a step plus 18 MHz.
      - ``bank`` bench rows range_low, range_high and band_overlap at every corner, and the project row overlap_target on ``bank.overlap_margin_mhz``. The ``logic`` bench case ``band_boundary_sweep`` covers the band edge, and the ``model`` bench prints the landed lock voltage ``lock_voltage_v`` at every corner.
    * - DR2
      - serious
