@@ -107,6 +107,23 @@ At the crossings the specification holds no row of the transistor loop, so the h
 
 The detector and pump gain is measured in the pump bench's nominal run, with its 100 µA reference, at 0.9 V and 20 ps either side of the balance. A straight line fitted to the filter's charge against phase error over the ten transistor cycles had stood in this table before, and it was not the pump's gain (`doc/failures/loop-pump-gain-figure.md`).
 
+The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The ratio is held at 16 for the first two cycles and then stepped on every fb rise through 12, 20, 12, 19, 13, 14, 15, 16, 17 and 18, as `pll_sdm` would drive it through kit buffers, and every cycle is counted against the ratio set for it. A second clock driver carries a fixed copy of the divider's clock input, so the spread of the time between the falling edges of the two outbuf input gates shows how far the divider's changing state moves the edges that reach clk_out. The figures below are from `signoff sim signoff/ventankpll.toml div --corner CORNER -j 1` on commit 90b8aa9, one corner at a time.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Ratios of 12 to 20 divided exactly at both clocks (mmd_ratios) | 9 | 9 | 9 | 9 | 9 |
+| Clock cycles per fb cycle at ratio 16 | 16 | 16 | 16 | 16 | 16 |
+| Clock cycles per cnt cycle at ratio 16 | 8 | 8 | 8 | 8 | 8 |
+| clk_out edge movement while the ratio steps, ps | 0.020 | 0.076 | 0.189 | 0.052 | 0.061 |
+| Spread of fb's delay from its clock edge, ps | 0.43 | 0.39 | 0.08 | 0.69 | 0.39 |
+| Ratio latch closing before fb rises, ps (at least) | 119.8 | 147.1 | 105.5 | 182.1 | 100.3 |
+| fb rise to latch closing at ratio 12 and 2.0 GHz, ns | 5.874 | 5.841 | 5.890 | 5.802 | 5.895 |
+| Supply current at ratio 16, mA | 0.332 | 0.325 | 0.341 | 0.300 | 0.334 |
+| Clock input load, fF | 8.12 | 8.18 | 8.12 | 7.81 | 8.40 |
+| CPU seconds | 288 | 288 | 322 | 274 | 278 |
+
+The bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
+
 The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
 
 The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 2206872 before it stopped; the tuning curves are unchanged from the run of 35e5af7.
