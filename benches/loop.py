@@ -34,6 +34,9 @@ PRESET_RELEASE = 1e-9
 PRERUNS = 16
 UP_CLEAR_TIME = 2e-9
 WHOLE_PHASE = T_REF / 4
+# mmd holds fb high for two clk periods (1.25 ns at 1.6 GHz), and a pulse that it gives from its operating
+# point can be one period long
+FB_HIGH = 1e-9
 PRE_STOP_LIMIT = 3 * T_REF
 EARLY_TOLERANCE = 20e-12
 EARLY_QUIET = 1e-9
@@ -252,7 +255,7 @@ def main():
         cutoff = max(release_at, CLEAR_EDGE + T_REF / 2 + 1e-9 if clearing else 0.0)
         stop = pre_stop if known is None else min(pre_stop, known + KNOWN_TAIL)
         stopping = {} if known is not None else dict(writer=settle.write_until_whole_phase, node="v(xpll.fb)",
-                                                      level=half, after=cutoff, least=WHOLE_PHASE,
+                                                      level=half, after=cutoff, least=WHOLE_PHASE, high=FB_HIGH,
                                                       points=CHECK_POINTS)
         sources = clearing + [edge - inverter_delay for edge in early]
         first_run, seconds = deck.run("lock_prerun", band=band, amp=amp, tstop=stop,
@@ -272,7 +275,8 @@ def main():
                     f"running to {pre_stop * 1e9:.1f} ns")
                 continue
         else:
-            counted = settle.whole_period_edge(all_edges, falls, cutoff, float(pre_t[-1]), WHOLE_PHASE)
+            counted = settle.whole_period_edge(all_edges, falls, cutoff, float(pre_t[-1]), WHOLE_PHASE,
+                                                 FB_HIGH)
         if counted is None:
             # the last rise may open a whole period that the run is too short to show; the ones before it did not
             later = all_edges[all_edges > cutoff]

@@ -30,6 +30,9 @@ LAW_SPAN = 0.05
 ALIGN_RUNS = 8
 ALIGN_TOLERANCE = 20e-12
 WHOLE_PHASE = T_REF / 4
+# mmd holds fb high for two clk periods (1.25 ns at 1.6 GHz), and a pulse that it gives from its operating
+# point can be one period long
+FB_HIGH = 1e-9
 INVERTER_GUESS = 40e-12
 # the vco bench starts its core from the same route imbalance
 IMBALANCE = "cimbalance xpll.tankp 0 2f"
@@ -332,7 +335,7 @@ def align(deck, compiled, arguments, start_levels, initial, error, log):
             source_falls = measure.crossings(t, data["v(ref_in)"], half, "fall")
             detector = measure.crossings(t, data["v(xpll.ref)"], half, "rise")
             inverter_delay = float(np.median(measure.phase_errors(source_falls, detector)))
-        counted = settle.whole_period_edge(rises, falls_fb, 0.0, float(t[-1]), WHOLE_PHASE)
+        counted = settle.whole_period_edge(rises, falls_fb, 0.0, float(t[-1]), WHOLE_PHASE, FB_HIGH)
         found = [float(edge) for edge in rises if counted is None or edge <= counted]
         log(f"alignment run {attempt + 1} ({seconds:.0f} s): feedback rises at "
             f"{', '.join(f'{edge * 1e9:.3f}' for edge in found)} ns, inverter {inverter_delay * 1e12:.0f} ps")

@@ -204,6 +204,19 @@ def test_whole_period_edge_skips_a_short_first_pulse():
     assert settle.whole_period_edge(rises, falls + [20.2e-9], 1e-9, 21e-9, 2.5e-9) == pytest.approx(15.2e-9)
 
 
+def test_whole_period_edge_takes_the_short_high_phase_of_mmd():
+    # the first edges of mmd in the loop bench at tt: a 1.45 ns pulse 1.08 ns after the last fall, then
+    # pulses of 1.44 ns every 10 ns
+    rises = [3.129e-9, 8.157e-9, 18.166e-9]
+    falls = [2.050e-9, 4.577e-9, 9.593e-9, 19.599e-9]
+    assert settle.whole_period_edge(rises, falls, 1e-9, 24.7e-9, 2.5e-9) is None
+    assert settle.whole_period_edge(rises, falls, 1e-9, 24.7e-9, 2.5e-9, 1e-9) == pytest.approx(8.157e-9)
+    assert settle.whole_period_edge(rises[:2], falls[:2], 1e-9, 8.9e-9, 2.5e-9, 1e-9) is None
+    assert settle.whole_period_edge(rises[:2], falls[:2], 1e-9, 9.2e-9, 2.5e-9, 1e-9) == pytest.approx(8.157e-9)
+    with pytest.raises(measure.MeasureError):
+        settle.whole_period_edge(rises, falls, 1e-9, 24.7e-9, 2.5e-9, 0.0)
+
+
 def test_whole_period_edge_counts_only_after_the_given_time():
     rises = [4e-9, 14e-9]
     falls = [9e-9, 19e-9]

@@ -156,13 +156,15 @@ def write_settling_deck(deck, name, law, divider_delay, edge, vctrl_load, tstop,
     return path
 
 
-def write_until_whole_phase(deck, name, node, level, after, least, points, **settings):
-    """A deck of the whole core that stops once node has stayed above level for least and a tenth more, after
-    a rise later than `after` that it had stayed below level for least before, or at tstop otherwise.
+def write_until_whole_phase(deck, name, node, level, after, least, points, high=None, **settings):
+    """A deck of the whole core that stops once node has stayed above level for high (least unless given) and a
+    tenth more, after a rise later than `after` that it had stayed below level for least before, or at tstop
+    otherwise.
 
     The check is made every few hundred time points. A pause counted in points adds no break point, so the
     run keeps the time points of an uninterrupted one.
     """
+    high = least if high is None else high
     path = deck.write(name, **settings)
     lines = path.read_text().splitlines()
     runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
@@ -176,7 +178,7 @@ def write_until_whole_phase(deck, name, node, level, after, least, points, **set
         "  let now = time[length(time) - 1]",
         f"  let low_end = vecmax(time * ({node} lt {level:.4f}))",
         f"  let high_end = vecmax(time * ({node} ge {level:.4f}) * (time lt low_end))",
-        f"  if now - low_end ge {1.1 * least:.6e} and low_end - high_end ge {least:.6e} and low_end gt {after:.6e}",
+        f"  if now - low_end ge {1.1 * high:.6e} and low_end - high_end ge {least:.6e} and low_end gt {after:.6e}",
         "    break",
         "  end",
         f"  if now ge {tstop * (1 - 1e-9):.6e}",
@@ -262,17 +264,19 @@ def rise_time(t, v, low, high):
     return float(np.mean(times))
 
 
-def whole_period_edge(rises, falls, after, stop, least):
+def whole_period_edge(rises, falls, after, stop, least, high=None):
     """The first feedback rise after `after` that opens a whole period of the divider: low for at least `least`
-    before it (since the record began when no fall came first) and high for at least `least` after it.
+    before it (since the record began when no fall came first) and high for at least `high` after it (`least`
+    unless given).
 
     A divider started from its operating point can give a short pulse first. Returns the edge, or None when
     the record, which ends at stop, is too short to show the high phase of the first rise that was low long
     enough before it; the caller then runs longer."""
     rises = measure._ascending(measure._vector(rises, "rises", minimum=0), "rises")
     falls = measure._ascending(measure._vector(falls, "falls", minimum=0), "falls")
-    if not least > 0:
-        raise measure.MeasureError("least must be positive")
+    high = least if high is None else high
+    if not (least > 0 and high > 0):
+        raise measure.MeasureError("least and high must be positive")
     for rise in rises[rises > after]:
         before = falls[falls < rise]
         low = rise - (before[-1] if before.size else 0.0)
@@ -280,8 +284,8 @@ def whole_period_edge(rises, falls, after, stop, least):
         if low < least:
             continue
         if later.size == 0:
-            return None if stop - rise < least else float(rise)
-        if later[0] - rise >= least:
+            return None if stop - rise < high else float(rise)
+        if later[0] - rise >= high:
             return float(rise)
     return None
 
