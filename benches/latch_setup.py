@@ -94,8 +94,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=ROOT / "build/latch_setup")
+    parser.add_argument("--offsets-ps", type=float, nargs="+", default=OFFSETS_PS)
     args = parser.parse_args()
-    out = args.out / args.corner
+    out = (args.out / args.corner).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header, corner = plain_header(args.corner)
     vdd = corner["vdd"]
@@ -114,7 +115,7 @@ def main():
 
     # second run: the same cycles, each change nearer the close that ends it
     late = [(0.5 * (rises[1] + rises[2]), LENGTHS[2])]
-    for k, offset in zip(range(2, len(LENGTHS) - 1), OFFSETS_PS):
+    for k, offset in zip(range(2, len(LENGTHS) - 1), args.offsets_ps):
         close = closes[(closes > rises[k]) & (closes < rises[k + 1])][-1]
         late.append((close - offset * 1e-12, LENGTHS[k + 1]))
     write_deck(out / "late.sp", header, cells, late, vdd)
