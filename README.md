@@ -122,6 +122,16 @@ The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The 
 | Clock input load, fF | 8.12 | 8.18 | 8.12 | 7.81 | 8.40 |
 | CPU seconds | 288 | 288 | 322 | 274 | 278 |
 
+The ratio latch closes on the clock edge that launches fb, so a new ratio registered on one fb rise must be at the pins some time before the next. `python3 benches/latch_setup.py --corner CORNER` steps the ratio between 12 and 19, which differ in every bit, and places each change nearer the latch's closing edge than the one before (every corner on commit 012755f, and at ss_cold a second run with the script of commit c942bf2 and `--offsets-ps 800 500 300 290 280 270 260 250 240 230 220 210`). Each run takes about 3.5 CPU minutes.
+
+| Corner | Taken, ps before the latch closes | Missed | Latch closing before fb rises, ps | New ratio needed at the pins, ns after fb (ratio 12, 1.6 GHz) |
+|---|---|---|---|---|
+| ss_hot | 117 | 100 | 147 to 158 | 7.22 |
+| ff_cold | 107, 75 | 62 | 106 to 112 | 7.28 |
+| ss_cold | 146, 135, 111 | 112, 89 | 182 to 194 | 7.17 |
+
+At each corner the miss nearest the latch's edge was a change from 19 to 12, and every miss gave a ratio that mixes bits of the two values. A new ratio must therefore reach the pins about 0.33 ns before the fb rise that ends the cycle at ss_cold, and 0.28 ns at ss_hot.
+
 The bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
 
 The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
