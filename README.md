@@ -130,7 +130,7 @@ The ratio latch closes on the clock edge that launches fb, so a new ratio regist
 | ff_cold | 107, 75 | 62 | 106 to 112 | 7.28 |
 | ss_cold | 146, 135, 111 | 112, 89 | 182 to 194 | 7.17 |
 
-At each corner the miss nearest the latch's edge was a change from 19 to 12, and every miss gave a ratio that mixes bits of the two values. A new ratio must therefore reach the pins about 0.33 ns before the fb rise that ends the cycle at ss_cold, and 0.28 ns at ss_hot.
+At each corner the miss that left the most time before the latch's edge was a change from 19 to 12, and every miss gave a ratio that mixes bits of the two values. A new ratio must therefore reach the pins about 0.33 ns before the fb rise that ends the cycle at ss_cold, and 0.28 ns at ss_hot.
 
 The bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
 
