@@ -132,6 +132,8 @@ The ratio latch closes on the clock edge that launches fb, so a new ratio regist
 
 At each corner the miss that left the most time before the latch's edge was a change from 19 to 12, and every miss gave a ratio that mixes bits of the two values. A new ratio must therefore reach the pins about 0.33 ns before the fb rise that ends the cycle at ss_cold, and 0.28 ns at ss_hot.
 
+With mmd in the core at ratio 16, the integer rows of the model and loop benches were met at tt. The model bench (`signoff sim signoff/ventankpll.toml model --corner tt -j 1` on commit 0a51884, 326 CPU seconds) trimmed to amp code 1 and landed in band 17, as before, with 0.497 ps of jitter, 57.3° of phase margin, 2.15 MHz of bandwidth and a lock time of 21.6 µs. The loop bench (`signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit 53a7c5d, 1515 CPU seconds) gave a lock error of 9.8 ps, clk_out at 1.6002 GHz, 14.69 mW and a model agreement of 4.24 %.
+
 The bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
 
 The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
