@@ -107,6 +107,18 @@ At the crossings the specification holds no row of the transistor loop, so the h
 
 The detector and pump gain is measured in the pump bench's nominal run, with its 100 µA reference, at 0.9 V and 20 ps either side of the balance. A straight line fitted to the filter's charge against phase error over the ten transistor cycles had stood in this table before, and it was not the pump's gain (`doc/failures/loop-pump-gain-figure.md`).
 
+The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
+
+The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 2206872 before it stopped; the tuning curves are unchanged from the run of 35e5af7.
+
+![Tuning curves](doc/img/tuning.png)
+
+![Lock transient](doc/img/lock.png)
+
+![Phase noise by source](doc/img/phase_noise.png)
+
+### The multi-modulus divider
+
 The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The ratio is held at 16 for the first two cycles and then stepped on every fb rise through 12, 20, 12, 19, 13, 14, 15, 16, 17 and 18, as `pll_sdm` would drive it through kit buffers, and every cycle is counted against the ratio set for it. A second clock driver carries a fixed copy of the divider's clock input, so the spread of the time between the falling edges of the two outbuf input gates shows how far the divider's changing state moves the edges that reach clk_out. The figures below are from `signoff sim signoff/ventankpll.toml div --corner CORNER -j 1` on commit 90b8aa9, one corner at a time.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
@@ -122,6 +134,8 @@ The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The 
 | Clock input load, fF | 8.12 | 8.18 | 8.12 | 7.81 | 8.40 |
 | CPU seconds | 288 | 288 | 322 | 274 | 278 |
 
+The divider bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
+
 The ratio latch closes on the clock edge that launches fb, so a new ratio registered on one fb rise must be at the pins some time before the next. `python3 benches/latch_setup.py --corner CORNER` steps the ratio between 12 and 19, which differ in every bit, and places each change nearer the latch's closing edge than the one before (every corner on commit 012755f, and at ss_cold a second run with the script of commit c942bf2 and `--offsets-ps 800 500 300 290 280 270 260 250 240 230 220 210`). Each run takes about 3.5 CPU minutes.
 
 | Corner | Taken, ps before the latch closes | Missed | Latch closing before fb rises, ps | New ratio needed at the pins, ns after fb (ratio 12, 1.6 GHz) |
@@ -133,18 +147,6 @@ The ratio latch closes on the clock edge that launches fb, so a new ratio regist
 At each corner the miss that left the most time before the latch's edge was a change from 19 to 12, and every miss gave a ratio that mixes bits of the two values. A new ratio must therefore reach the pins about 0.33 ns before the fb rise that ends the cycle at ss_cold, and 0.28 ns at ss_hot.
 
 With mmd in the core at ratio 16, the integer rows of the model and loop benches were met at tt. The model bench (`signoff sim signoff/ventankpll.toml model --corner tt -j 1` on commit 0a51884, 326 CPU seconds) trimmed to amp code 1 and landed in band 17, as before, with 0.497 ps of jitter, 57.3° of phase margin, 2.15 MHz of bandwidth and a lock time of 21.6 µs. The loop bench (`signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit 53a7c5d, 1515 CPU seconds) gave a lock error of 9.8 ps, clk_out at 1.6002 GHz, 14.69 mW and a model agreement of 4.24 %.
-
-The bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
-
-The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
-
-The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 2206872 before it stopped; the tuning curves are unchanged from the run of 35e5af7.
-
-![Tuning curves](doc/img/tuning.png)
-
-![Lock transient](doc/img/lock.png)
-
-![Phase noise by source](doc/img/phase_noise.png)
 
 ## The drawn core
 
