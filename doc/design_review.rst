@@ -18,7 +18,7 @@ First review
    * - DR1
      - serious
      - A 256-cycle count of the 100 MHz feedback resolves 12.5 MHz, so the binary search can end a whole band low and the loop then needs 1.49 V (1.71 V after one misread count), outside the 0.4 to 1.4 V window. A band of about 60 MHz at 60 MHz/V also breaks the claim that two bands reach every frequency, while the 1 MHz overlap row still passes.
-     - Bank span of about 6.5 % with steps of at most 28 MHz, counting on the 200 MHz stage of div16, a last 512-cycle count that keeps the nearer of the last two codes, Kvco of 60 to 100 MHz/V over 0.55 to 1.25 V, and an overlap design target of half a step plus 18 MHz.
+     - Bank span of about 6.5 % with steps of at most 28 MHz, counting on the 200 MHz stage of the feedback divider, a last 512-cycle count that keeps the nearer of the last two codes, Kvco of 60 to 100 MHz/V over 0.55 to 1.25 V, and an overlap design target of half a step plus 18 MHz.
      - ``bank`` bench rows range_low, range_high and band_overlap at every corner, and the project row overlap_target on ``bank.overlap_margin_mhz``. The ``logic`` bench case ``band_boundary_sweep`` covers the band edge, and the ``model`` bench prints the landed lock voltage ``lock_voltage_v`` at every corner.
    * - DR2
      - serious
@@ -218,7 +218,7 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - moderate
      - At R just under 16 the modulator asks for ratio 12, so ``fb_clk`` runs at 7.2 to 7.5 ns while the flow times it at 10 ns, and ``cnt_clk`` runs at 4.4 ns in the top bands against its 5 ns constraint.
      - ``fb_clk`` constrained at 6.6 ns and ``cnt_clk`` at 4.4 ns, ``ratio`` timed against the divider's reload point, a modulator pipelined with one 16-bit addition a cycle, and a divider that counts every ratio at 2.0 GHz.
-     - Not built yet: flow slack rows with the new constraints and divider row mmd_ratios (``signoff/pending``).
+     - ``div`` bench row mmd_ratios at every corner, which counts every ratio from 12 to 20 at 1.6 and 2.0 GHz. Not built yet: flow slack rows with the new constraints, which wait for the modulator's place in ``pll_ctrl`` (``signoff/pending``, row pll_sdm).
    * - DR26
      - moderate
      - R = 16.4 and R = 15.6 differ in all three bytes, so every byte order of a retune passes through a ratio outside the range and raises ``cal_fail`` three times over, and in integer mode a ratio write would restart a locked loop for nothing.

@@ -1,12 +1,12 @@
 # ventankpll
 
-ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that gives the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in an LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC divide-by-16 returns 100 MHz to the detector. Reference spur and deterministic jitter come first, so the pump never switches its current sources off: its up and down currents are steered between the loop filter and a dummy node that an amplifier holds at the control voltage, and a replica branch sets the down current equal to the up current.
+ventankpll is a 3.2 GHz integer-N charge-pump PLL, delivered as hard IP on SKY130 (sky130A), that gives the 1.6 GHz sampling clock of a pipelined ADC. A 100 MHz reference is multiplied by 32 in an LC oscillator. A CML divide-by-2 gives the output clock, and a TSPC multi-modulus divider (`mmd`), at ratio 16 in the integer mode, returns 100 MHz to the detector. Reference spur and deterministic jitter come first, so the pump never switches its current sources off: its up and down currents are steered between the loop filter and a dummy node that an amplifier holds at the control voltage, and a replica branch sets the down current equal to the up current.
 
 ```
 ref_in ─► inv ─┬─► pfd ─► cp ─► lpf ──vctrl──► vco_core ══ coil ─► div2 ─► cml2cmos ─┬─► outbuf ─► clk_out 1.6 GHz
                │    ▲     ▲                     ▲    ▲    │                            │     ▲
                │    │   preset, vmid          band  amp   └─► peakdet ─► amp_ok         │   bypass
-               │    └──── fb 100 MHz ◄── div16 (TSPC) ◄──────────────────────────────────┘     │
+               │    └──── fb 100 MHz ◄── mmd (TSPC) ◄────────────────────────────────────┘     │
                └────────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -116,6 +116,37 @@ The plots below are those that `make datasheet` remade (`doc/plots.py`) from the
 ![Lock transient](doc/img/lock.png)
 
 ![Phase noise by source](doc/img/phase_noise.png)
+
+### The multi-modulus divider
+
+The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The ratio is held at 16 for the first two cycles and then stepped on every fb rise through 12, 20, 12, 19, 13, 14, 15, 16, 17 and 18, as `pll_sdm` would drive it through kit buffers, and every cycle is counted against the ratio set for it. A second clock driver carries a fixed copy of the divider's clock input, so the spread of the time between the falling edges of the two outbuf input gates shows how far the divider's changing state moves the edges that reach clk_out. The figures below are from `signoff sim signoff/ventankpll.toml div --corner CORNER -j 1` on commit 90b8aa9, one corner at a time.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Ratios of 12 to 20 divided exactly at both clocks (mmd_ratios) | 9 | 9 | 9 | 9 | 9 |
+| Clock cycles per fb cycle at ratio 16 | 16 | 16 | 16 | 16 | 16 |
+| Clock cycles per cnt cycle at ratio 16 | 8 | 8 | 8 | 8 | 8 |
+| clk_out edge movement while the ratio steps, ps | 0.020 | 0.076 | 0.189 | 0.052 | 0.061 |
+| Spread of fb's delay from its clock edge, ps | 0.43 | 0.39 | 0.08 | 0.69 | 0.39 |
+| Ratio latch closing before fb rises, ps (at least) | 119.8 | 147.1 | 105.5 | 182.1 | 100.3 |
+| fb rise to latch closing at ratio 12 and 2.0 GHz, ns | 5.874 | 5.841 | 5.890 | 5.802 | 5.895 |
+| Supply current at ratio 16, mA | 0.332 | 0.325 | 0.341 | 0.300 | 0.334 |
+| Clock input load, fF | 8.12 | 8.18 | 8.12 | 7.81 | 8.40 |
+| CPU seconds | 288 | 288 | 322 | 274 | 278 |
+
+The divider bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
+
+The ratio latch closes on the clock edge that launches fb, so a new ratio registered on one fb rise must be at the pins some time before the next. `python3 benches/latch_setup.py --corner CORNER` steps the ratio between 12 and 19, which differ in every bit, and places each change nearer the latch's closing edge than the one before (every corner on commit 012755f, and at ss_cold a second run with the script of commit c942bf2 and `--offsets-ps 800 500 300 290 280 270 260 250 240 230 220 210`). Each run takes about 3.5 CPU minutes.
+
+| Corner | Taken, ps before the latch closes | Missed | Latch closing before fb rises, ps | New ratio needed at the pins, ns after fb (ratio 12, 1.6 GHz) |
+|---|---|---|---|---|
+| ss_hot | 117 | 100 | 147 to 158 | 7.22 |
+| ff_cold | 107, 75 | 62 | 106 to 112 | 7.28 |
+| ss_cold | 146, 135, 111 | 112, 89 | 182 to 194 | 7.17 |
+
+At each corner the miss that left the most time before the latch's edge was a change from 19 to 12, and every miss gave a ratio that mixes bits of the two values. A new ratio must therefore reach the pins about 0.33 ns before the fb rise that ends the cycle at ss_cold, and 0.28 ns at ss_hot.
+
+With mmd in the core at ratio 16, the integer rows of the model and loop benches were met at tt. The model bench (`signoff sim signoff/ventankpll.toml model --corner tt -j 1` on commit 0a51884, 326 CPU seconds) trimmed to amp code 1 and landed in band 17, as before, with 0.497 ps of jitter, 57.3° of phase margin, 2.15 MHz of bandwidth and a lock time of 21.6 µs. The loop bench (`signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit 53a7c5d, 1515 CPU seconds) gave a lock error of 9.8 ps, clk_out at 1.6002 GHz, 14.69 mW and a model agreement of 4.24 %.
 
 ## The drawn core
 
