@@ -2,7 +2,7 @@
 * band, amp and ratio buses are msb first, as on the logic's ports
 
 .subckt pll_core vdda vddd vss ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse
-+ band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 preset bypass pd ratio4 ratio3 ratio2 ratio1 ratio0
++ band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 preset bypass pd ratio4 ratio3 ratio2 ratio1 ratio0 frac
 
 * bias
 xbias vdda vss pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias
@@ -24,9 +24,9 @@ xcntbuf cnt vss vss vddd vddd cnt_clk sky130_fd_sc_hd__buf_2
 
 * detector, pump and filter
 xrefinv ref_in vss vss vddd vddd ref sky130_fd_sc_hd__inv_2
-xpfd vddd vss ref fb up upb dn dnb wide_pulse vss pd pfd
-xcp vdda vss up upb dn dnb icp_ref ib_cpamp vmid preset vss pd vctrl cp
-xlpf vctrl vco_in vss vdda vss lpf
+xpfd vddd vss ref fb up upb dn dnb wide_pulse frac pd pfd
+xcp vdda vss up upb dn dnb icp_ref ib_cpamp vmid preset frac pd vctrl cp
+xlpf vctrl vco_in frac vdda vss lpf
 
 * wire loads at 0.1 fF/um of planned route
 cw_tankp tankp vss 6f

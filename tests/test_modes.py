@@ -27,12 +27,13 @@ modes = load_bench()
 # driven bits and start levels
 
 def test_reset_levels_mask():
-    # band 16, amp 8 and pd
-    assert cosim.start_mask(cosim.RESET_LEVELS) == str((1 << 12) | (1 << 7) | (1 << 1))
+    # band 16, amp 8, pd and ratio 16
+    assert cosim.start_mask(cosim.RESET_LEVELS) == str((1 << 18) | (1 << 13) | (1 << 7) | (1 << 4))
 
 
-@pytest.mark.parametrize("name, bit", [("band4", 12), ("band0", 8), ("amp3", 7), ("amp0", 4), ("preset", 3),
-                                       ("bypass", 2), ("pd", 1), ("lock", 0)])
+@pytest.mark.parametrize("name, bit", [("band4", 18), ("band0", 14), ("amp3", 13), ("amp0", 10), ("preset", 9),
+                                       ("bypass", 8), ("pd", 7), ("lock", 6), ("frac", 5), ("ratio4", 4),
+                                       ("ratio0", 0)])
 def test_mask_is_most_significant_first(name, bit):
     start = {key: 0 for key in cosim.DRIVEN}
     start[name] = 1
@@ -47,7 +48,7 @@ def test_levels_of_codes():
 
 
 @pytest.mark.parametrize("settings", [dict(band=32, amp=0), dict(band=0, amp=16), dict(band=-1, amp=0),
-                                      dict(band=0, amp=0, pd=2)])
+                                      dict(band=0, amp=0, pd=2), dict(band=0, amp=0, ratio=32)])
 def test_levels_out_of_range_refused(settings):
     with pytest.raises(SimulationError):
         cosim.levels(**settings)
@@ -84,7 +85,8 @@ def test_logic_lines_invert_the_bits_that_start_high():
     instance = next(line for line in lines if line.startswith("alogic"))
     outputs = instance.split("] [")[1].split("]")[0].split()
     assert outputs[0] == "~band4_d" and outputs[5] == "~amp3_d" and outputs[11] == "~pd_d"
-    assert [word for word in outputs if word.startswith("~")] == ["~band4_d", "~amp3_d", "~pd_d"]
+    assert [word for word in outputs if word.startswith("~")] == ["~band4_d", "~amp3_d", "~pd_d", "~ratio4_d"]
+    assert len(outputs) == 19 and outputs[13] == "frac_d" and outputs[18] == "ratio0_d"
     inputs = instance.split("[")[1].split("]")[0].split()
     assert inputs == ["ref_in_d", "fb_clk_d", "cnt_clk_d", "amp_ok_d", "wide_pulse_d"]
 
@@ -108,7 +110,7 @@ def test_write_deck(tmp_path):
     text = path.read_text()
     assert text.splitlines()[0] == "ventankpll modes modes_test at tt"
     assert ".include " + str(tmp_path / "header.spice") in text
-    assert "+ amp3 amp2 amp1 amp0 preset bypass pd vddd 0 0 0 0 pll_core" in text
+    assert "+ amp3 amp2 amp1 amp0 preset bypass pd ratio4 ratio3 ratio2 ratio1 ratio0 frac pll_core" in text
     assert ".ic v(xpll.vctrl)=0.9" in text
     assert "set num_threads=1" in text
     assert "tran 6.2500e-12 2.000000e-08 0 6.2500e-12" in text
@@ -120,7 +122,7 @@ def test_write_deck(tmp_path):
 LOG = """ngspice noise
 cosim start 2 levels 1038
 cosim t=0.001 ns cycle=0 deposit start=2 band=20 amp=3
-cosim t=0.001 ns cycle=0 outputs band=20 amp=3 preset=0 bypass=0 pd=0 lock=0
+cosim t=0.001 ns cycle=0 outputs band=20 amp=3 preset=0 bypass=0 pd=0 lock=0 frac=0 ratio=16
 cosim t=30.033 ns cycle=2 read addr=3 data=64
 cosim t=1330.033 ns cycle=132 read addr=3 data=81
 cosim t=1350.033 ns cycle=134 read addr=6 data=2
@@ -185,7 +187,7 @@ def events_with(*lines):
 
 
 PD_EVENTS = ("cosim t=10.033 ns cycle=0 write addr=0 data=3",
-             "cosim t=30.033 ns cycle=2 outputs band=16 amp=8 preset=1 bypass=0 pd=1 lock=0")
+             "cosim t=30.033 ns cycle=2 outputs band=16 amp=8 preset=1 bypass=0 pd=1 lock=0 frac=0 ratio=16")
 
 
 def test_power_down_figures():
@@ -272,15 +274,17 @@ def core_pins(text):
     return dict(zip(ports, nodes))
 
 
-def test_every_core_deck_sets_ratio_16(tmp_path):
+def test_every_core_deck_drives_ratio_and_frac(tmp_path):
     held = cosim.levels(16, 8, preset=1, pd=1)
     leakage = cosim.write_leakage_deck(FakeDeck(tmp_path), "leakage", held, reference_level=1).read_text()
     transient = cosim.write_deck(FakeDeck(tmp_path), "modes_test", tmp_path / "pll_ctrl_cosim", cosim.RESET_LEVELS,
                                  ["+start=0"], "0 1.8 1e-8 1.8", 20e-9, ["v(clk_out)"]).read_text()
     for text in (leakage, transient):
         pins = core_pins(text)
-        assert [pins[f"ratio{bit}"] for bit in range(5)] == ["0", "0", "0", "0", "vddd"]
-        assert pins["pd"] == "pd" and pins["band0"] == "band0"
+        assert all(pins[name] == name for name in ("ratio4", "ratio0", "frac", "pd", "band0"))
+        for name in ("ratio4", "ratio0", "frac"):
+            assert f"{name}_level 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_2" in text
+    assert (held["ratio4"], held["ratio3"], held["ratio0"], held["frac"]) == (1, 0, 0, 0)
 
 
 def test_supply_current_read_once():
@@ -293,8 +297,8 @@ def test_supply_current_read_once():
 
 
 def test_driven_levels_are_the_last_outputs():
-    events = events_with("cosim t=0.001 ns cycle=0 outputs band=16 amp=8 preset=1 bypass=0 pd=0 lock=0",
-                         "cosim t=30.033 ns cycle=2 outputs band=16 amp=8 preset=0 bypass=0 pd=1 lock=0")
+    events = events_with("cosim t=0.001 ns cycle=0 outputs band=16 amp=8 preset=1 bypass=0 pd=0 lock=0 frac=0 ratio=16",
+                         "cosim t=30.033 ns cycle=2 outputs band=16 amp=8 preset=0 bypass=0 pd=1 lock=0 frac=0 ratio=16")
     assert cosim.driven_levels(events) == cosim.levels(16, 8, pd=1)
     with pytest.raises(SimulationError):
         cosim.driven_levels(events_with("cosim t=30.033 ns cycle=2 write addr=0 data=3"))

@@ -4,7 +4,7 @@ import re
 import subprocess
 from dataclasses import dataclass, field
 
-from ventankpll.loopdeck import RATIO_16, TMAX, reference_lines, supply_lines
+from ventankpll.loopdeck import TMAX, reference_lines, supply_lines
 from ventankpll.spice import ROOT, SimulationError
 
 WRAPPER = ROOT / "benches/modes/pll_ctrl_cosim.sv"
@@ -13,10 +13,8 @@ LOGIC_NAME = "pll_ctrl_cosim"
 # vector bits, most significant first, as the shim maps them
 SENSED = ("ref_in", "fb_clk", "cnt_clk", "amp_ok", "wide_pulse")
 DRIVEN = ("band4", "band3", "band2", "band1", "band0", "amp3", "amp2", "amp1", "amp0",
-          "preset", "bypass", "pd", "lock")
-CORE_INPUTS = DRIVEN[:-1]
-# outputs that the transistor pll_core has no port for yet, left on digital nodes of these names
-UNCONNECTED = ("frac_d", "ratio4_d", "ratio3_d", "ratio2_d", "ratio1_d", "ratio0_d")
+          "preset", "bypass", "pd", "lock", "frac", "ratio4", "ratio3", "ratio2", "ratio1", "ratio0")
+CORE_INPUTS = tuple(name for name in DRIVEN if name != "lock")
 
 # a kit inverter's delay at the logic's inputs, and edges as fast as a kit flop's output, so that the
 # bridges add no more than the gates that they stand for. The shim's delay is the kit flop's clock to Q.
@@ -41,13 +39,14 @@ LOADS = (
 )
 
 
-def levels(band, amp, preset=0, bypass=0, pd=0, lock=0):
+def levels(band, amp, preset=0, bypass=0, pd=0, lock=0, frac=0, ratio=16):
     """Level of every driven bit, by name."""
-    if not 0 <= band < 32 or not 0 <= amp < 16:
-        raise SimulationError(f"band {band} or amp {amp} out of range")
+    if not 0 <= band < 32 or not 0 <= amp < 16 or not 0 <= ratio < 32:
+        raise SimulationError(f"band {band}, amp {amp} or ratio {ratio} out of range")
     values = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     values.update({f"amp{bit}": (amp >> bit) & 1 for bit in range(4)})
-    values.update({"preset": preset, "bypass": bypass, "pd": pd, "lock": lock})
+    values.update({f"ratio{bit}": (ratio >> bit) & 1 for bit in range(5)})
+    values.update({"preset": preset, "bypass": bypass, "pd": pd, "lock": lock, "frac": frac})
     for name, value in values.items():
         if value not in (0, 1):
             raise SimulationError(f"{name} level {value!r} is not 0 or 1")
@@ -109,7 +108,7 @@ def logic_lines(vdd, compiled, start_levels, arguments):
         f"asense [{' '.join(SENSED)}] [{' '.join(f'{name}_d' for name in SENSED)}] sense",
         f".model sense adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay={SENSE_DELAY:.3e} "
         f"fall_delay={SENSE_DELAY:.3e}",
-        f"alogic [{' '.join(f'{name}_d' for name in SENSED)}] [{' '.join(inverted + list(UNCONNECTED))}] logic",
+        f"alogic [{' '.join(f'{name}_d' for name in SENSED)}] [{' '.join(inverted)}] logic",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] delay={LOGIC_DELAY:.3e}",
         f"adrive [{' '.join(f'{name}_d' for name in DRIVEN)}] [{' '.join(f'{name}_level' for name in DRIVEN)}] drive",
         f".model drive dac_bridge out_low=0 out_high={vdd:.4f} out_undef={half:.4f} t_rise={DRIVE_EDGE:.3e} "
@@ -134,7 +133,7 @@ def write_deck(deck, name, compiled, start_levels, arguments, ref_pwl, tstop, sa
         *logic_lines(vdd, compiled, start_levels, arguments),
         "",
         "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",
-        f"+ amp3 amp2 amp1 amp0 preset bypass pd {RATIO_16} pll_core",
+        "+ amp3 amp2 amp1 amp0 preset bypass pd ratio4 ratio3 ratio2 ratio1 ratio0 frac pll_core",
         "",
         *LOADS,
         "",
@@ -168,7 +167,7 @@ def write_leakage_deck(deck, name, held_levels, reference_level):
     lines += [
         "",
         "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",
-        f"+ amp3 amp2 amp1 amp0 preset bypass pd {RATIO_16} pll_core",
+        "+ amp3 amp2 amp1 amp0 preset bypass pd ratio4 ratio3 ratio2 ratio1 ratio0 frac pll_core",
         *LOADS,
         ".nodeset " + " ".join(f"v({net})={vdd * held_levels[net]:.4f}" for net in CORE_INPUTS)
         + f" v(xpll.vctrl)={vdd / 2:.4f} v(xpll.vmid)={vdd / 2:.4f}",
@@ -202,13 +201,14 @@ def driven_levels(events):
     if not outputs:
         raise SimulationError("the logic drove no outputs")
     last = outputs[-1].values
-    return levels(last["band"], last["amp"], last["preset"], last["bypass"], last["pd"], last["lock"])
+    return levels(last["band"], last["amp"], last["preset"], last["bypass"], last["pd"], last["lock"], last["frac"],
+                  last["ratio"])
 
 
 LINE = re.compile(r"^cosim t=(?P<time>[-0-9.]+) ns cycle=(?P<cycle>-?\d+) (?P<kind>\w+)(?P<rest>.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
 KINDS = {
-    "outputs": ("band", "amp", "preset", "bypass", "pd", "lock"),
+    "outputs": ("band", "amp", "preset", "bypass", "pd", "lock", "frac", "ratio"),
     "read": ("addr", "data"),
     "write": ("addr", "data"),
     "window": ("band", "count"),

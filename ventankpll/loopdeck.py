@@ -25,8 +25,8 @@ VMID_STOP = 5e-9
 VMID_DRIFT = 2e-3
 KVCO_STEP = 0.1
 DIVIDER_LATCH = "mp"
-# mmd's ratio pins of pll_core, msb first, held at 16 for the integer mode
-RATIO_16 = "vddd 0 0 0 0"
+# pll_core's ratio pins, msb first, and frac, held at ratio 16 and low for the integer mode
+INTEGER_MODE = "vddd 0 0 0 0 0"
 # slave latch of the kit dfrtp: a_1283_21# drives Q through an inverter, a_1108_47# is its complement
 FLOP_CELL = "sky130_fd_sc_hd__dfrtp_1"
 FLOP_SLAVE = "a_1283_21#"
@@ -238,7 +238,7 @@ class Deck:
             f".nodeset v(preset)={vdd if preset else 0} v(xpll.vctrl)={held} v(xpll.vmid)={vdd / 2}",
             "",
             "xpll vdda vddd 0 ref_in clk_out fb_clk cnt_clk amp_ok wide_pulse band4 band3 band2 band1 band0",
-            f"+ amp3 amp2 amp1 amp0 preset bypass pd {RATIO_16} pll_core",
+            f"+ amp3 amp2 amp1 amp0 preset bypass pd {INTEGER_MODE} pll_core",
             "",
             "* adc clock load and logic inputs",
             "cload clk_out 0 250f",

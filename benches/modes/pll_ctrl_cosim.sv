@@ -1,9 +1,7 @@
 `timescale 1ns / 1ps
 
 // d_cosim starts every output at zero, so the deck inverts the bits whose start level
-// is one and this wrapper inverts them back (+start_levels). frac and ratio, the six
-// lowest bits, are not inverted, because the deck leaves them on digital nodes that no
-// block of the core reads yet.
+// is one and this wrapper inverts them back (+start_levels).
 module pll_ctrl_cosim (
     input  logic [4:0]  sensed,
     output logic [18:0] driven
@@ -38,7 +36,7 @@ module pll_ctrl_cosim (
     logic       frac;
     logic [4:0] ratio;
 
-    logic [12:0] start_levels;
+    logic [18:0] start_levels;
     logic        started;
     int          start;
     int          reset_cycles;
@@ -56,7 +54,7 @@ module pll_ctrl_cosim (
     realtime     changed_at;
 
     assign {ref_clk, fb_clk, cnt_clk, amp_ok, wide_pulse} = sensed;
-    assign driven = started ? {{band, amp, preset, bypass, pd, lock} ^ start_levels, frac, ratio} : '0;
+    assign driven = started ? {band, amp, preset, bypass, pd, lock, frac, ratio} ^ start_levels : '0;
 
     pll_ctrl dut (
         .ref_clk   (ref_clk),

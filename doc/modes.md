@@ -11,7 +11,7 @@ The wrapper's vectors are listed most significant bit first, as the Icarus shim 
 | input, 5 bits | ref_clk, fb_clk, cnt_clk, amp_ok, wide_pulse | ref_in, fb_clk, cnt_clk, amp_ok, wide_pulse |
 | output, 19 bits | band[4:0], amp[3:0], preset, bypass, pd, lock, frac, ratio[4:0] | the same names, with lock to the bench only, and frac and ratio to no net |
 
-Each input is sensed by an `adc_bridge` with both thresholds at half the supply, and each of fb_clk, cnt_clk, amp_ok and wide_pulse also drives a kit inverter as the logic's input pin. Each output leaves through a `dac_bridge` into a kit `buf_2`, which drives the core as the synthesised logic would. The transistor `pll_core` has no `frac` or `ratio` port yet, so those six bits stay on the digital nodes `frac_d` and `ratio4_d` to `ratio0_d` of the `d_cosim` instance, with no bridge and no load, and the wrapper logs them with the other outputs. They start at zero and are not inverted, because no block reads them.
+Each input is sensed by an `adc_bridge` with both thresholds at half the supply, and each of fb_clk, cnt_clk, amp_ok and wide_pulse also drives a kit inverter as the logic's input pin. Each output leaves through a `dac_bridge` into a kit `buf_2`, which drives the core as the synthesised logic would. `frac` and `ratio` reach the core's `frac` and `ratio4` to `ratio0` pins in the same way, and start at integer mode and ratio 16 (ratio4 is one of the inverted bits).
 
 | Model | Setting | Reason |
 |---|---|---|
