@@ -77,7 +77,10 @@ def free_reference(vdd, cycles, tstop):
 
 
 def filter_start(deck, voltage):
-    return [f".ic v(xpll.xlpf.{deck.filter_node})={voltage:.5f} v(xpll.vctrl)={voltage:.5f}",
+    # vco_in starts with vctrl, because the operating point with the logic's buffers on frac and ratio
+    # otherwise fails gmin stepping at the varactors behind the filter's third pole
+    return [f".ic v(xpll.xlpf.{deck.filter_node})={voltage:.5f} v(xpll.vctrl)={voltage:.5f} "
+            f"v(xpll.vco_in)={voltage:.5f}",
             f".nodeset v(xpll.vmid)={deck.vdd / 2:.4f}"]
 
 
@@ -305,7 +308,7 @@ def lock_state(deck, amp, log):
 
 def lock_initial(deck, v_lock):
     return [".ic v(xpll.tankp)=1.0 v(xpll.tankn)=0.8", *deck.divider_kick("xpll."), *deck.detector_clear("xpll."),
-            f".ic v(xpll.xlpf.{deck.filter_node})={v_lock:.5f} v(xpll.vctrl)={v_lock:.5f}",
+            f".ic v(xpll.xlpf.{deck.filter_node})={v_lock:.5f} v(xpll.vctrl)={v_lock:.5f} v(xpll.vco_in)={v_lock:.5f}",
             f".nodeset v(xpll.vmid)={deck.vdd / 2:.4f}"]
 
 
