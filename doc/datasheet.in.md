@@ -12,7 +12,7 @@ The oscillator's band is chosen at start-up by a binary search over a 5-bit swit
 
 ![Block diagram](img/block_diagram.png)
 
-The IP is made of two parts, placed side by side: `pll_core`, the analog blocks joined in hand-written SPICE, and `pll_ctrl`, the control logic in SystemVerilog, synthesised and routed with the kit's HD cells. The nine signals between them appear in the pin tables below. `ref_clk` of the logic takes the same 100 MHz reference as `ref_in`.
+The IP is made of two parts, placed side by side: `pll_core`, the analog blocks joined in hand-written SPICE, and `pll_ctrl`, the control logic in SystemVerilog, synthesised and routed with the kit's HD cells. The eleven signals between them appear in the pin tables below. `ref_clk` of the logic takes the same 100 MHz reference as `ref_in`.
 
 | Block | Contents |
 |---|---|
@@ -52,6 +52,7 @@ The pins of `pll_core` are listed below.
 | `bypass` | input | sends the inverted reference to `clk_out`: the kit inverter on `ref_in` feeds both the detector and the bypass path |
 | `pd` | input | turns every analog block off |
 | `ratio[4:0]` | input | division ratio of mmd, most significant bit first, 16 in the integer mode |
+| `frac` | input | fractional mode: selects the detector's fractional `wide_pulse` threshold, the pump's fractional and offset currents, and the filter's fractional values with its third pole; low in the integer mode |
 
 The pins of `pll_ctrl` are listed below. Its inputs from `pll_core` pass through two-flop synchronisers, and every output to `pll_core` comes straight from a flop.
 
@@ -70,24 +71,29 @@ The pins of `pll_ctrl` are listed below. Its inputs from `pll_core` pass through
 | `lock` | output | loop locked |
 | `lost` | output | lock lost since the last clear, or the reference stopped |
 | `cal_fail` | output | amplitude trim or band search failed, or the band found never locked |
+| `frac` | output | fractional mode to `pll_core`, from CTRL bit 3 |
+| `ratio[4:0]` | output | division ratio to mmd, RATIO_INT plus the modulator's output on `fb_clk` in the fractional mode, 16 in the integer mode and from OFF to BAND |
 
 ## Registers
 
-The registers are written and read through the register port. Addresses 7 to 15 read as zero.
+The registers are written and read through the register port. Addresses 10 to 15 read as zero.
 
 {{registers}}
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | `CTRL` | read and write | mode[1:0] (0 run, 1 band hold, 2 reference bypass, 3 power-down), restart[2] (write only, reads 0) | 0 |
+| 0 | `CTRL` | read and write | mode[1:0] (0 run, 1 band hold, 2 reference bypass, 3 power-down), restart[2] (write only, reads 0), frac[3], dither[4] | 0x10 |
 | 1 | `BAND` | read and write | band code used in band hold [4:0] | 16 |
 | 2 | `AMP` | read and write | start code of the trim [3:0], hold[4] | 8 |
 | 3 | `STATUS` | read, bit 1 cleared by writing 1 | lock[0], lost[1], cal_fail[2], state[6:4] | 0 |
 | 4 | `BAND_RESULT` | read | band code found by the search, or held [4:0] | 0 |
 | 5 | `AMP_RESULT` | read | amplitude code found by the trim [3:0] | 0 |
 | 6 | `COUNT` | read | low byte of the band search's last count | 0 |
+| 7 | `RATIO_INT` | read and write | integer part of R [4:0] | 16 |
+| 8 | `RATIO_FRAC_LO` | read and write | fractional part of R, bits 7 to 0 of 16 [7:0] | 0 |
+| 9 | `RATIO_FRAC_HI` | read and write | fractional part of R, bits 15 to 8 of 16 [7:0] | 0 |
 
-A write to `CTRL` that changes the mode, or that sets restart, starts the sequence again from OFF. With hold set in `AMP`, the trim applies the start code as it is and flags `cal_fail` if `amp_ok` stays low. The `lost` bit is sticky, and a loss in the same cycle as its clear wins. The `state` field reads 0 to 6 for OFF, BIAS, AMP, BAND, TRACK, LOCKED and FAIL.
+A write to `CTRL` that changes the mode or frac, or that sets restart, starts the sequence again from OFF. Addresses 7 to 9 and dither are staged: they read back as written, and the sequencer loads them only at such a restart, when R is checked against 15.6 to 16.4 in the fractional mode and `cal_fail` is set without a search if it lies outside. With hold set in `AMP`, the trim applies the start code as it is and flags `cal_fail` if `amp_ok` stays low. The `lost` bit is sticky, and a loss in the same cycle as its clear wins. The `state` field reads 0 to 6 for OFF, BIAS, AMP, BAND, TRACK, LOCKED and FAIL.
 
 ## Operating modes
 
