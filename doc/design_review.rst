@@ -218,7 +218,7 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - moderate
      - At R just under 16 the modulator asks for ratio 12, so ``fb_clk`` runs at 7.2 to 7.5 ns while the flow times it at 10 ns, and ``cnt_clk`` runs at 4.4 ns in the top bands against its 5 ns constraint.
      - ``fb_clk`` constrained at 6.6 ns and ``cnt_clk`` at 4.4 ns, ``ratio`` timed against the divider's reload point, a modulator pipelined with one 16-bit addition a cycle, and a divider that counts every ratio at 2.0 GHz.
-     - ``div`` bench row mmd_ratios at every corner, which counts every ratio from 12 to 20 at 1.6 and 2.0 GHz. Not built yet: flow slack rows with the new constraints, which wait for the modulator's place in ``pll_ctrl`` (``signoff/pending``, row pll_sdm).
+     - ``div`` bench row mmd_ratios at every corner, which counts every ratio from 12 to 20 at 1.6 and 2.0 GHz. The ``flow`` bench's setup, hold and violation rows with ``fb_clk`` at 6.6 ns, ``cnt_clk`` at 4.4 ns and ``ratio`` required 1.95 ns before the next ``fb_clk`` edge (``flow/pll_ctrl/constraint.sdc``). ``benches/latch_setup.py`` steps the ratio ever nearer the divider's latch edge at each corner and gives how long before the next ``fb`` rise the ratio must be stable. The ``logic`` bench's bit-exact case holds the pipelined modulator to the Python one.
    * - DR26
      - moderate
      - R = 16.4 and R = 15.6 differ in all three bytes, so every byte order of a retune passes through a ratio outside the range and raises ``cal_fail`` three times over, and in integer mode a ratio write would restart a locked loop for nothing.
