@@ -285,7 +285,7 @@ def test_control_without_marks_runs_straight_through():
 
 def test_detector_flops_are_the_kit_flops_inside_pfd():
     cells = "\n".join([
-        ".subckt pfd vddd vss ref fb up upb dn dnb wide_pulse pd",
+        ".subckt pfd vddd vss ref fb up upb dn dnb wide_pulse frac pd clk",
         "xup ref vddd rstb vss vss vddd vddd qup sky130_fd_sc_hd__dfrtp_1",
         "xdn fb vddd rstb vss vss vddd vddd qdn sky130_fd_sc_hd__dfrtp_1",
         "xreset qup qdn pd vss vss vddd vddd rstb sky130_fd_sc_hd__a21oi_2",
