@@ -298,3 +298,9 @@ def test_nearest_start_once_the_edges_alternate():
     runs.append(tried(10.15e-9, -7.2e-3))
     assert settle.nearest_of_two_edges(runs, 1e-3, 8e-3) is runs[2]
     assert settle.nearest_of_two_edges(runs, 1e-3, 2e-3) is None
+
+
+def test_settling_core_brings_out_frac():
+    header = settle.settling_core(CORE).splitlines()[0].split()
+    assert header[-1] == "frac"
+    assert "frac" in settle.PORTS

@@ -12,7 +12,7 @@ from ventankpll.spice import ROOT, SimulationError
 
 KEEP = ("xbias", "xrefinv", "xpfd", "xcp", "xlpf", "xfbbuf", "xout")
 SUPPLIES = ("vdda", "vddd", "vss")
-PORTS = ("vdda", "vddd", "vss", "ref_in", "clk_out", "fb_clk", "wide_pulse", "preset", "bypass", "pd")
+PORTS = ("vdda", "vddd", "vss", "ref_in", "clk_out", "fb_clk", "wide_pulse", "preset", "bypass", "pd", "frac")
 STAND_IN = "xosc vdda vddd vss vco_in ib_vco ib_div ib_cmp pd fb clk1g6 osc_dividers"
 STAND_IN_PATH = ROOT / "behavioural/osc_dividers.spice"
 DIVISION = 32
@@ -143,7 +143,8 @@ def write_settling_deck(deck, name, law, divider_delay, edge, vctrl_load, tstop,
         "xhold_preset preset_level 0 0 vlogic vlogic preset sky130_fd_sc_hd__buf_2",
         f".nodeset v(preset)={vdd} v(pd)=0 v(bypass)=0 v(xpll.vctrl)={vdd / 2} v(xpll.vmid)={vdd / 2}",
         "",
-        "xpll vdda vddd 0 ref_in clk_out fb_clk wide_pulse preset bypass pd pll_settle",
+        "* integer mode",
+        "xpll vdda vddd 0 ref_in clk_out fb_clk wide_pulse preset bypass pd 0 pll_settle",
         "cload clk_out 0 250f",
         "xfb_load fb_clk 0 0 vlogic vlogic fb_sink sky130_fd_sc_hd__inv_1",
         "",

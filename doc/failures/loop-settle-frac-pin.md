@@ -1,0 +1,11 @@
+# Loop bench: settling deck with frac left open
+
+Once `pll_core` gained its `frac` pin, the loop bench at tt (`signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit 32e13fa) stopped in its settling pre-run with a singular matrix at `xpll.frac`.
+
+## Cause
+
+The settling deck is cut from `pll_core` by `ventankpll/settle.py`, which keeps the detector, pump, filter, bias and buffers and gives the cut subcircuit (`pll_settle`) its own pin list. The kept cells take `frac` from the core's pin, which was not on that list, so the net was internal to `pll_settle` and driven by nothing but the gates of the detector, pump and filter.
+
+## Fix
+
+`frac` is the last pin of `pll_settle`, and the integer settling run ties it to ground at the instance. A test holds the pin on the list.
