@@ -9,3 +9,5 @@ The settling deck is cut from `pll_core` by `ventankpll/settle.py`, which keeps 
 ## Fix
 
 `frac` is the last pin of `pll_settle`, and the integer settling run ties it to ground at the instance. A test holds the pin on the list.
+
+After the fix the same bench at tt (`signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on the tree of this fix) met its rows: lock 7.46 ps, model_agreement 4.96 %, power 14.696 mW, clk_out 1.6003 GHz, in 1237 CPU s for the transistor run.
