@@ -51,6 +51,8 @@ The runs are `python3 benches/pfd_phase.py C --out /work/runs/wide/pfd_phase_C` 
 
 The buffer and divider benches (`benches/buf.sp`, `benches/div.sp`) model each load on clk1g6, so both now carry a kit nand2_1 for the detector's clock gate (frac low in the buffer bench, high on both drivers of the divider bench), and neither has been run again with it.
 
+The clock makes the pump bench about 3.6 times as long. At ss_cold the nominal run took 416.8 CPU s against 98.6 s on main's tree, and the nominal run with its ten samples 1717 s against 478 s (`cpu_s` of each run, with five runs sharing the machine in both cases). Over the five corners the branch's runs took 8889 CPU s, which bears on `ci_cpu_minutes`.
+
 ## Status
 
 Closed. The counted threshold lies between 4.02 and 4.52 ns at every corner and clock phase, a 6 ns pulse is flagged and the lock pulse is not, and the least margin over the lock pulse, two quanta and the overlap is 1.029 ns (ss_hot). The `frac_wide_threshold` row is removed from `signoff/pending`.
