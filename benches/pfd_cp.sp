@@ -36,8 +36,8 @@ vfbin fbin 0 pwl(0 {vdd}
 xrefinv refin vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
 xfbinv fbin vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
 
-* the 1.6 GHz clock rests through the integer runs and starts for the fractional one, because its edges would
-* only add time steps where frac gates it off
+* the 1.6 GHz clock rests through the integer runs, because its edges would only add time steps where frac gates
+* it off
 vclkin clkin 0 pwl(0 0 1n 0)
 xclkinv clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
@@ -189,21 +189,39 @@ end
 alter @vfbin[pwl] = wave
 
 * clock at 0.64 ns, 60 ps edges into the inverter
-let periods = floor(stop / 0.64n) + 2
-let ticks = vector(8 * periods) * 0
-let k = 0
-while k < periods
-  let j = 8 * k
-  let at = 0.2n + 0.64n * k
-  let ticks[j] = at
-  let ticks[j + 2] = at + 60p
-  let ticks[j + 3] = vsup
-  let ticks[j + 4] = at + 320p
-  let ticks[j + 5] = vsup
-  let ticks[j + 6] = at + 380p
-  let k = k + 1
+* it runs only over the cycles whose wide_pulse is read (0 to 2 and, from 98 ns, the 6 ns cycle 10) and rests in
+* the samples, because its edges tripled the run's time and the pulses and charges do not depend on it
+if sampled = 0
+  let pause = 31n
+  let resume = 98n
+  let periods = floor(stop / 0.64n) + 2
+  let kept = 0
+  let k = 0
+  while k < periods
+    let at = 0.2n + 0.64n * k
+    if at + 380p <= pause | at >= resume
+      let kept = kept + 1
+    end
+    let k = k + 1
+  end
+  let ticks = vector(8 * kept) * 0
+  let j = 0
+  let k = 0
+  while k < periods
+    let at = 0.2n + 0.64n * k
+    if at + 380p <= pause | at >= resume
+      let ticks[j] = at
+      let ticks[j + 2] = at + 60p
+      let ticks[j + 3] = vsup
+      let ticks[j + 4] = at + 320p
+      let ticks[j + 5] = vsup
+      let ticks[j + 6] = at + 380p
+      let j = j + 8
+    end
+    let k = k + 1
+  end
+  alter @vclkin[pwl] = ticks
 end
-alter @vclkin[pwl] = ticks
 
 * the marks cover the integer cycles only, so they are flattened here and the steps held to 50 ps; at tt 200 ps
 * moved the charges by up to 4.8 fC, and 100 ps took as long as 50 ps

@@ -22,6 +22,9 @@ FRAC_SAMPLE_CYCLES = 3
 FRAC_SWEEP = range(0, 9)
 FRAC_REPEAT = (0, 9)
 FRAC_WIDE = 10
+# the nominal run clocks the counted threshold over these lock-pulse cycles (on time, 2.5 ns early and late) and the
+# wide cycle alone
+FRAC_CLOCKED = range(0, 3)
 # the detector is held clear until 1 ns and the first reference edge comes at 2 ns, so the pump's current here
 # is the offset current alone
 FRAC_STATIC_TIME = 1.5e-9
@@ -228,10 +231,11 @@ if frac_pulsed:
         print(f"frac_wide_margin_ns = {(frac_threshold - lock_pulse - QUANTA - frac_overlap) * 1e9:.3f}")
 else:
     print("up or dn missed a pulse in the fractional run, so its charges are not printed", file=sys.stderr)
-frac_lock = np.concatenate([window(frac_run, index_cycle)[1]["v(wide_pulse)"]
-                            for index_cycle in range(min(frac_cycles, FRAC_WIDE))])
-print(f"frac_wide_at_lock = {int(frac_lock.max() > half)}")
 if wide:
+    # the samples' clock rests, so nothing is counted there and a 0 would say nothing
+    frac_lock = np.concatenate([window(frac_run, index_cycle)[1]["v(wide_pulse)"] for index_cycle in FRAC_CLOCKED])
+    print(f"frac_wide_at_lock = {int(frac_lock.max() > half)}")
+
     # sampled 8.5 ns after the reference edge, once the 6 ns pulse has ended
     late_time = FRAC_WIDE * PERIOD + EDGE + 8.5e-9
     print(f"frac_wide_late = {int(level(frac_run, 'v(wide_pulse)', late_time) > half)}")
