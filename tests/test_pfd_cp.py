@@ -242,7 +242,7 @@ def test_mismatch_sample(tmp_path):
     assert list(result) == ["spe_ps", "spe_0p4_ps", "spe_0p9_ps", "spe_1p4_ps", "overlap_ns", "pulses_ok",
                             "wide_at_lock", "frac_pulses_ok", "frac_q_m2p5_fc", "frac_q_p0p0_fc", "frac_q_p2p5_fc",
                             "frac_skew_ps", "frac_up_ua", "frac_down_ua", "frac_offset_ua", "frac_offset_share",
-                            "frac_overlap_ns", "frac_wide_at_lock"]
+                            "frac_overlap_ns"]
     assert result["frac_offset_share"] == pytest.approx(0.15, abs=1e-3)
 
 
@@ -280,7 +280,8 @@ def test_fractional_wide_cycle_may_end_after_its_window(tmp_path):
 
 
 def test_fractional_wide_at_lock(tmp_path):
-    write_folder(tmp_path, [0.0] * 3, frac={"wide_glitch": (55e-9, 55.5e-9)})
+    # cycle 2, the 2.5 ns late lock pulse, is one of the clocked cycles
+    write_folder(tmp_path, [0.0] * 3, frac={"wide_glitch": (25e-9, 25.5e-9)})
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
