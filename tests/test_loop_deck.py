@@ -319,6 +319,11 @@ def test_oscillator_is_fed_from_vco_in_behind_the_filter(tmp_path):
     assert oscillator_control(blocks.write_tank_deck(deck, tmp_path, "tank", 17, 1, 0.9, ["v(vctrl)"])) == "vco_in"
     assert oscillator_control(trim.write_tank(deck, tmp_path, "trim", 1, 27)) == "vco_in"
 
+    # with dividers, clk1g6 also drives the detector's clock gate, held off by frac low
+    loaded = blocks.write_tank_deck(deck, tmp_path, "dividers", 17, 1, 0.9, ["v(vctrl)"], dividers=True)
+    gates = [line.split() for line in loaded.read_text().splitlines() if line.endswith("sky130_fd_sc_hd__nand2_1")]
+    assert [gate[1:3] for gate in gates] == [["clk1g6", "0"]]
+
     # the load deck drops the filter, so the varactors sit on vctrl
     load = blocks.write_load_deck(deck, tmp_path, 17, 1, 0.9)
     assert oscillator_control(load) == "vctrl"

@@ -421,8 +421,8 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
     the lpf cell, so that vctrl is loaded as in the core. Without control_block, the deck ends before its control
     block, for a session.
 
-    With dividers, cml2cmos drives outbuf and mmd at ratio 16 with their loads as in the core. Without, a kit
-    inverter stands in for them, which moved the tank's frequency by 3 kHz at tt.
+    With dividers, cml2cmos drives outbuf, mmd at ratio 16 and the detector's clock gate (frac low) with their
+    loads as in the core. Without, a kit inverter stands in for them, which moved the tank's frequency by 3 kHz at tt.
     """
     lines = absolute_preamble(deck, name, band, amp)
     lines += [
@@ -446,6 +446,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
             "xfb_detector fb 0 0 vddd vddd fb_sink sky130_fd_sc_hd__inv_2",
             "xfb_load fb_clk 0 0 vddd vddd fb_clk_sink sky130_fd_sc_hd__inv_1",
             "xcnt_load cnt_clk 0 0 vddd vddd cnt_sink sky130_fd_sc_hd__inv_1",
+            "xpfd_clock clk1g6 0 0 0 vddd vddd pfd_clock sky130_fd_sc_hd__nand2_1",
             "cload clk_out 0 250f",
             "cw_fb fb 0 12f",
             "cw_cnt cnt 0 12f",
