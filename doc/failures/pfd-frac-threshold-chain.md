@@ -25,7 +25,7 @@ At ss_hot both the resistor and the MIM are at their high corner and at ff_cold 
 
 ## Attempt 2: counted clock periods
 
-The pump bench drives `clk` from a pulse source of 0.64 ns period and 60 ps edges through a kit inv_2 with 15 fF of wire. The clock rests through the integer runs and starts for the fractional run. On the nominal circuit:
+The pump bench drives `clk` from a pulse source of 0.64 ns period and 60 ps edges through a kit inv_2 with 15 fF of wire. The clock rests through the integer runs, and in these runs it ran over the whole fractional run. On the nominal circuit:
 
 | Corner | Integer threshold | Fractional threshold | Lock pulse | Overlap | Margin | 6 ns pulse flagged | Lock pulse flagged |
 |---|---|---|---|---|---|---|---|
@@ -51,8 +51,26 @@ The runs are `python3 benches/pfd_phase.py C --out /work/runs/wide/pfd_phase_C` 
 
 The buffer and divider benches (`benches/buf.sp`, `benches/div.sp`) model each load on clk1g6, so both now carry a kit nand2_1 for the detector's clock gate (frac low in the buffer bench, high on both drivers of the divider bench), and neither has been run again with it.
 
-The clock makes the pump bench about 3.6 times as long. At ss_cold the nominal run took 416.8 CPU s against 98.6 s on main's tree, and the nominal run with its ten samples 1717 s against 478 s (`cpu_s` of each run, with five runs sharing the machine in both cases). Over the five corners the branch's runs took 8889 CPU s, which bears on `ci_cpu_minutes`.
+## Pump bench CPU time
+
+With the clock running over the whole fractional run, the pump bench took about 3.6 times as long as on main's tree. At ss_cold the nominal run took 416.8 CPU s against 98.6 s on main's tree (commit 7c5d0d9, `/work/runs/wide/main_pfd_cp_ss_cold`), and the nominal run with its ten samples 1717 s against 478 s. Over the five corners the runs in `/work/runs/wide/` took 8889 CPU s, which bears on `ci_cpu_minutes`. Every figure here is the `cpu_s` of each run, with five runs sharing the machine.
+
+The clock now runs only where the counted threshold is read. In the nominal run it runs over cycles 0 to 2 (on time, 2.5 ns early and 2.5 ns late) and again from 98 ns, four periods before the window of the 6 ns cycle, and it rests from 31 ns to 98 ns. In the mismatch samples it rests throughout, because their charges do not depend on it. `frac_wide_at_lock` is read over cycles 0 to 2 of the nominal run alone and is no longer printed for a sample, where nothing is counted. The lock pulses of cycles 1 and 2 are the widest of the sweep, so they show that a lock pulse is not flagged.
+
+This did not bring the time back. Resting the clock halves the time points of a sample's fractional run (660 against 1329 at ss_cold sample 1, and 659 on main's tree), but that run is a small part of a sample, and the integer runs have the same time points as on main's tree. Each time point costs two to three times as much as on main's tree, whose detector held 14 flops where this one holds 28. The clock was therefore not the main cause, and what remains is in the cost of each time point.
+
+| Corner | Nominal, clock throughout | Nominal, now | Samples, clock throughout | Samples, now | Total, now |
+|---|---|---|---|---|---|
+| tt | 394.2 s | 387.2 s | 1362.3 s | 1193.3 s | 1580.5 s |
+| ss_hot | 430.3 s | 350.6 s | 1115.8 s | 1164.7 s | 1515.3 s |
+| ff_cold | 445.6 s | 437.6 s | 1690.1 s | 1447.5 s | 1885.1 s |
+| ss_cold | 416.8 s | 351.9 s | 1300.3 s | 1282.5 s | 1634.4 s |
+| ff_hot | 450.1 s | 411.8 s | 1284.0 s | 1079.2 s | 1491.0 s |
+
+The new runs are `signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out /work/runs/wide2/pfd_cp_C` on the tree of commit c0bb166, five at once. The samples at ss_hot took longer than before, so a change of a few per cent is within the spread that the machine's load gives. Over the five corners the new runs took 8106 s against 8889 s.
+
+Every integer figure, the threshold, `frac_wide_late`, `frac_wide_at_lock` and the static phase error of every sample are unchanged to the printed digit at every corner, and so are the charges of the clocked cycles 0 to 2. The charges of cycles 3 to 9, where the clock now rests, moved, by at most 1.15 fC at tt (`frac_q_m1p5_fc`, -181.699 fC against -182.846 fC) and at most 0.89 fC at the other corners. The nominal `frac_overlap_ns` moved by up to 11 ps (ff_cold, 0.196 against 0.207 ns), the sample charges by up to 1.50 fC and the samples' overlap by up to 14 ps. This is the placement of the time steps under the 50 ps limit, not the clock's coupling. Sample 1 at tt, run from its own deck with the integer runs left out (`/work/runs/wide2/probe_tt_sample_1`), gives the same charges with the clock running and resting to 0.006 fC with 10 ps steps. With 50 ps steps and the clock's breakpoints kept but its level held low, the charges moved by 0.6 fC from both runs. The figures that follow from the charges moved with them. At tt `frac_balance_ns` went from 1.501 to 1.510 ns, `frac_wide_margin_ns` from 1.149 to 1.137 ns and `frac_repeat_ps` from 42.1 to 38.2 ps. At ss_hot `frac_repeat_ps` went from 13.8 to 6.9 ps, so that figure is only good to a few ps at this step limit.
 
 ## Status
 
-Closed. The counted threshold lies between 4.02 and 4.52 ns at every corner and clock phase, a 6 ns pulse is flagged and the lock pulse is not, and the least margin over the lock pulse, two quanta and the overlap is 1.029 ns (ss_hot). The `frac_wide_threshold` row is removed from `signoff/pending`.
+Closed. The counted threshold lies between 4.02 and 4.52 ns at every corner and clock phase, a 6 ns pulse is flagged and the lock pulse is not, and the least margin over the lock pulse, two quanta and the overlap is 1.033 ns (ss_hot, 1.029 ns with the clock running throughout). The `frac_wide_threshold` row is removed from `signoff/pending`. Running the clock only over the cycles that are read took the pump bench's CPU time down by 2 to 14 % and no more. At ss_cold the bench still takes 3.4 times its time on main's tree, and the `ci_cpu_minutes` row stays on `signoff/pending`.
