@@ -217,6 +217,23 @@ def startup(parameters, work):
     return run_case("startup_case", "STARTUP", parameters, work)
 
 
+def frac_startup(parameters, ratio, work):
+    """Start-up of the RTL in run mode with frac and dither written at R = ratio, against the Plant of the
+    parameters file. Returns a dict with lock_time_us (None without lock or with a drop after it), band_code,
+    amp_code, landed_vctrl_v and locked."""
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    result = work / "frac_startup.json"
+    result.unlink(missing_ok=True)
+    results_xml = run_cocotb(work, "frac_startup_case", {"FRAC_STARTUP_PARAMETERS": str(Path(parameters).resolve()),
+                                                         "FRAC_STARTUP_RATIO": repr(float(ratio)),
+                                                         "FRAC_STARTUP_RESULT": str(result)})
+    results, _ = case_results(results_xml, ["frac_startup"])
+    if not results["frac_startup"] or not result.exists():
+        raise BenchError(f"the fractional start-up at R = {ratio} failed, see {work / 'frac_startup_case.log'}")
+    return json.loads(result.read_text())
+
+
 def search(parameters, work):
     """The RTL in run mode against the Plant of the parameters file, from reset until preset falls after the
     band search or cal_fail rises. Returns a dict with band_code, cal_fail and end_us (from reset release)."""

@@ -8,14 +8,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ventankpll import blocks  # noqa: E402
 from ventankpll.spice import ROOT, plain_header, run_ngspice  # noqa: E402
-
-# fit band of the fractional network, below the bypass gate's own pole
-FIT_BAND = (1e4, 1e8)
 
 
 def write_deck(folder, corner, name, frac, load, netlist):
@@ -56,24 +53,6 @@ def run(folder, corner, name, frac, load=0.0, netlist=ROOT / "build/netlist/lpf.
     run_ngspice(path, folder / f"{name}.log")
     data = np.loadtxt(folder / f"{name}.txt", skiprows=1, ndmin=2)
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
-
-
-def network(s, r, c1, c2, r3, c3):
-    third = 1 / (r3 + 1 / (s * c3))
-    return s * c2 + s * c1 / (1 + s * r * c1) + third, 1 / (1 + s * r3 * c3)
-
-
-def fit_network(frequency, admittance, transfer, start):
-    keep = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
-    s = 2j * np.pi * frequency[keep]
-
-    def residual(x):
-        model_y, model_h = network(s, *np.exp(x))
-        return np.concatenate([np.log(np.abs(model_y / admittance[keep])), np.angle(model_y / admittance[keep]),
-                               np.log(np.abs(model_h / transfer[keep])), np.angle(model_h / transfer[keep])])
-
-    result = least_squares(residual, np.log(start), xtol=1e-12, ftol=1e-12)
-    return np.exp(result.x), float(np.max(np.abs(result.fun)))
 
 
 def loop_figures(frequency, transimpedance, icp, kvco, n, lag):
@@ -134,7 +113,7 @@ def main():
         frequency, admittance, transfer = run(arguments.out, arguments.corner, name, frac=True, load=load,
                                               netlist=arguments.netlist)
         start = [r, 40e-12, 0.7e-12, 25e3, load + 0.3e-12]
-        (fr, fc1, fc2, fr3, fc3), error = fit_network(frequency, admittance, transfer, start)
+        (fr, fc1, fc2, fr3, fc3), error = blocks.fit_third_order(frequency, admittance, transfer, start)
         tag = f"frac_{load * 1e15:.0f}ff"
         print(f"{tag}_r_kohm = {fr / 1e3:.3f}")
         print(f"{tag}_c1_pf = {fc1 * 1e12:.3f}")

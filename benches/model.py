@@ -2,23 +2,185 @@
 """Loop figures of the edge-by-edge model fitted to the block benches at one corner."""
 
 import argparse
+import math
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ventankpll import blocks, corners, measure, model, noise  # noqa: E402
+from ventankpll import blocks, corners, measure, model, noise, sdm  # noqa: E402
 from ventankpll.loopdeck import Deck, child_cpu, own_cpu  # noqa: E402
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment  # noqa: E402
 
 import logic  # noqa: E402
 
+# fractional mode: the ratio of the jitter and lock time, the ends of the range, and the fine step whose
+# fractional tone falls inside the bandwidth
+FRAC_RATIO = 15.625
+FRAC_ENDS = (15.6, 16.4)
+FRAC_FINE = 16 + 1 / 128
+FRAC_CYCLES = 10_000
+FRAC_SETTLE_CYCLES = 2_000
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def ratio_label(ratio):
+    return f"r{ratio:g}".replace(".", "p")
+
+
+def fractional_parameters(parameters, frac, vctrl):
+    """The model's parameters with the fractional pump and filter measured by the block runs."""
+    up = frac["up_current"]
+    return replace(parameters, frac_r=frac["r"], frac_c1=frac["c1"], frac_c2=frac["c2"], frac_r3=frac["r3"],
+                   frac_c3=frac["c3"], frac_pump_share=up / parameters.pump_current(vctrl, True, False),
+                   frac_offset=frac["offset_current"] / up)
+
+
+def fractional_loop(parameters, frac, band, ratio):
+    """Linear fractional loop at the voltage where band gives 2 R f_ref, and that voltage."""
+    vctrl = parameters.lock_voltage(band, 2 * ratio * parameters.f_ref)
+    if vctrl is None:
+        raise model.ModelError(f"band {band} cannot reach R = {ratio:g}")
+    loop = model.FractionalLinearLoop(
+        icp=frac["up_current"], kvco=parameters.kvco(band, vctrl), r=frac["r"], c1=frac["c1"], c2=frac["c2"],
+        n=2 * ratio, f_ref=parameters.f_ref,
+        delay=parameters.divider_delay + parameters.detector_delay + frac["balance"], r3=frac["r3"], c3=frac["c3"])
+    return loop, vctrl
+
+
+def modulator_errors(parameters, ratio, loop, curve):
+    """Output time errors of the loop driven by pll_sdm's sequence with dither on, after its settling cycles."""
+    code = round(ratio * sdm.MODULUS)
+    ratios = sdm.ratio_sequence(code >> sdm.BITS, code % sdm.MODULUS, True, FRAC_SETTLE_CYCLES + FRAC_CYCLES)
+    network = model.ThirdOrderFilter(loop.r, loop.c1, loop.c2, loop.r3, loop.c3)
+    _, errors = model.fractional_run(network, loop.kvco, ratios, ratio, curve, parameters.f_ref,
+                                     delay=parameters.detector_delay + parameters.reset_overlap)
+    return errors[FRAC_SETTLE_CYCLES:]
+
+
+def fractional(deck, run_dir, parameters, table, sources):
+    """Fractional figures from the block runs, the RTL's start-ups with its modulator, the linear loop and
+    pll_sdm's sequence through the measured charge curve; printed in the order of the report."""
+    vctrl = table["detector_vctrl_v"]
+    frac = blocks.measure_fractional(deck, run_dir / "blocks", vctrl, table["vctrl_load_f"], parameters.r)
+    log(f"fractional filter: R {frac['r'] / 1e3:.2f} kOhm, C1 {frac['c1'] * 1e12:.2f} pF, C2 {frac['c2'] * 1e12:.3f} "
+        f"pF, R3 {frac['r3'] / 1e3:.2f} kOhm, C3 {frac['c3'] * 1e12:.3f} pF (fit within {frac['filter_error']:.3f}); "
+        f"pump at {vctrl:.4f} V: up {frac['up_current'] * 1e6:.2f} uA, down {frac['down_current'] * 1e6:.2f} uA, "
+        f"offset {frac['offset_current'] * 1e6:.2f} uA, balance {frac['balance'] * 1e9:.3f} ns")
+    fractional_table = fractional_parameters(parameters, frac, vctrl)
+    parameters_file = run_dir / "parameters_frac.json"
+    fractional_table.to_json(parameters_file)
+
+    # start-ups of the RTL with its modulator against the model, each landing where the logic's search lands
+    outcomes = {}
+    for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
+        outcome = logic.frac_startup(parameters_file, ratio, run_dir / f"frac_startup_{ratio_label(ratio)}")
+        if not outcome["locked"]:
+            raise model.ModelError(f"the fractional start-up at R = {ratio:g} did not hold lock: band "
+                                   f"{outcome['band_code']}, amp {outcome['amp_code']}")
+        if int(outcome["amp_code"]) != int(table["amp"]):
+            raise model.ModelError(f"the fractional start-up at R = {ratio:g} trimmed to amp code "
+                                   f"{outcome['amp_code']}, not the blocks' {table['amp']}")
+        outcomes[ratio] = outcome
+        log(f"fractional start-up at R = {ratio:g}: band {outcome['band_code']}, lock {outcome['lock_time_us']:.2f} us")
+
+    # linear loop at both ends of the range and at R = 15.625
+    loops = {}
+    for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
+        loops[ratio] = fractional_loop(fractional_table, frac, int(outcomes[ratio]["band_code"]), ratio)
+
+    # modulator through the measured charge curve, and through a straight one of the up current
+    curve = model.ChargeCurve(frac["offsets"], frac["charges"])
+    straight = curve.linear(frac["up_current"])
+    loop, landed = loops[FRAC_RATIO]
+    measured = modulator_errors(parameters, FRAC_RATIO, loop, curve)
+    linear = modulator_errors(parameters, FRAC_RATIO, loop, straight)
+    through_curve = model.band_jitter(measured, parameters.f_ref) * 1e12
+    modulator = model.band_jitter(linear, parameters.f_ref) * 1e12
+    folding = math.sqrt(max(through_curve ** 2 - modulator ** 2, 0.0))
+
+    # the other sources, with the pump and filter measured in fractional mode and the oscillator's own noise
+    # taken from the integer band
+    duty = (frac["balance"] + parameters.reset_overlap) * parameters.f_ref
+    frac_sources = noise.fractional_sources(sources, deck, run_dir / "noise", log, vctrl=landed, kvco=loop.kvco,
+                                            vctrl_load=table["vctrl_load_f"], duty=duty)
+    result = noise.jitter(frac_sources, loop.open_loop, n=loop.n)
+    result.save(run_dir / "frac_phase_noise.txt")
+    total = math.sqrt(result.total_ps ** 2 + through_curve ** 2)
+
+    # spurs: the largest line of each ratio's run, and the offset current's ripple at f_ref
+    lines = {}
+    for ratio in (FRAC_RATIO, FRAC_FINE):
+        ratio_loop = loops[ratio][0]
+        errors = modulator_errors(parameters, ratio, ratio_loop, curve)
+        lines[ratio] = model.largest_line(errors, 2 * ratio * parameters.f_ref, parameters.f_ref)
+        lines[ratio] = (*lines[ratio], ratio_loop)
+    ripple = {}
+    for ratio, (_, _, ratio_loop) in lines.items():
+        transimpedance = ratio_loop.impedance(parameters.f_ref)
+        ripple[ratio] = model.offset_spur_dbc(frac["offset_current"], frac["up_current"], transimpedance,
+                                              ratio_loop.kvco, parameters.f_ref)
+    candidates = [(level, offset, ratio) for ratio, (level, offset, _) in lines.items()]
+    candidates += [(level, parameters.f_ref, ratio) for ratio, level in ripple.items()]
+    spur, spur_offset, spur_ratio = max(candidates)
+
+    print(f"frac_r_kohm = {frac['r'] / 1e3:.3f}")
+    print(f"frac_c1_pf = {frac['c1'] * 1e12:.3f}")
+    print(f"frac_c2_pf = {frac['c2'] * 1e12:.4f}")
+    print(f"frac_r3_kohm = {frac['r3'] / 1e3:.3f}")
+    print(f"frac_c3_pf = {frac['c3'] * 1e12:.4f}")
+    print(f"frac_third_pole_mhz = {1 / (2 * np.pi * frac['r3'] * frac['c3']) / 1e6:.3f}")
+    print(f"frac_filter_fit_error = {frac['filter_error']:.4f}")
+    print(f"frac_up_ua = {frac['up_current'] * 1e6:.3f}")
+    print(f"frac_down_ua = {frac['down_current'] * 1e6:.3f}")
+    print(f"frac_offset_ua = {frac['offset_current'] * 1e6:.3f}")
+    print(f"frac_offset_share = {frac['offset_current'] / frac['up_current']:.4f}")
+    print(f"frac_balance_ns = {frac['balance'] * 1e9:.3f}")
+    print(f"frac_repeat_ps = {frac['repeat'] * 1e12:.1f}")
+    for lag, charge in zip(blocks.FRAC_LAGS[1:][blocks.FRAC_SWEEP], frac["charges"]):
+        name = f"{'m' if lag < 0 else 'p'}{abs(lag) * 1e9:.1f}".replace(".", "p")
+        print(f"frac_q_{name}_fc = {charge * 1e15:.3f}")
+    for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
+        ratio_loop, voltage = loops[ratio]
+        label = ratio_label(ratio)
+        print(f"frac_{label}_band_code = {outcomes[ratio]['band_code']}")
+        print(f"frac_{label}_lock_voltage_v = {voltage:.4f}")
+        print(f"frac_{label}_kvco_mhz_v = {ratio_loop.kvco / 1e6:.2f}")
+        print(f"frac_{label}_crossover_mhz = {ratio_loop.crossover / 1e6:.4f}")
+        print(f"frac_{label}_bandwidth_mhz = {ratio_loop.bandwidth / 1e6:.4f}")
+        print(f"frac_{label}_phase_margin_deg = {ratio_loop.phase_margin:.2f}")
+    print(f"frac_phase_margin_deg = {min(loops[ratio][0].phase_margin for ratio in FRAC_ENDS):.2f}")
+    print(f"frac_bandwidth_mhz = {loop.bandwidth / 1e6:.4f}")
+    print(f"frac_bandwidth_low_mhz = {min(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
+    print(f"frac_bandwidth_high_mhz = {max(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
+    print(f"frac_jitter_modulator_ps_estimate = {modulator:.4f}")
+    print(f"frac_jitter_folding_ps_estimate = {folding:.4f}")
+    print(f"frac_jitter_through_curve_ps_estimate = {through_curve:.4f}")
+    groups = {"pump": ["pump"], "filter": ["filter_resistor"], "oscillator": list(frac_sources.oscillator),
+              "reference": list(frac_sources.reference)}
+    for group, names in groups.items():
+        value = math.sqrt(sum(result.by_source[name] ** 2 for name in names))
+        print(f"frac_jitter_{group}_ps_estimate = {value:.4f}")
+    for name, value in result.by_source.items():
+        print(f"frac_jitter_source_{name}_ps_estimate = {value:.4f}")
+    print(f"frac_jitter_ps = {total:.4f}")
+    for ratio, (level, offset, _) in lines.items():
+        label = ratio_label(ratio)
+        print(f"frac_{label}_line_dbc = {level:.2f}")
+        print(f"frac_{label}_line_offset_mhz = {offset / 1e6:.4f}")
+        print(f"frac_{label}_ripple_spur_dbc = {ripple[ratio]:.2f}")
+    print(f"frac_spur_dbc = {spur:.2f}")
+    print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
+    print(f"frac_spur_ratio = {spur_ratio:.7f}")
+    print(f"frac_lock_time_us = {outcomes[FRAC_RATIO]['lock_time_us']:.3f}")
+    print(f"frac_lock_rise_us = {outcomes[FRAC_RATIO]['lock_rise_us']:.3f}")
 
 
 def main():
@@ -114,6 +276,9 @@ def main():
     for name, value in result.by_source.items():
         print(f"jitter_{name}_ps_estimate = {value:.4f}")
     print(f"jitter_ps = {result.total_ps:.4f}")
+
+    log("fractional mode from the same block measurements")
+    fractional(deck, run_dir, parameters, table, sources)
     print(f"cpu_s = {child_cpu() + own_cpu():.0f}")
 
 

@@ -413,6 +413,159 @@ def measure_filter_detector(deck, directory, vctrl):
                 zero_charge=zero_charge, charge_slope=slope, balance=balance, moment=moment)
 
 
+# fractional mode: the lpf cell with frac high and the core's load on vco_in, and the detector and pump with frac
+# high swept over +-2.5 ns of feedback offset at the detector's vctrl
+
+FRAC_LAGS = (0.0, 0.0, -2.5e-9, -2.0e-9, -1.5e-9, -1.0e-9, -0.5e-9, 0.0, 0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9,
+             0.0)
+# the first cycle's period starts before the run and only settles the pump; of the cycles measured, the last
+# repeats the first one's offset to show the pump's memory of the sweep
+FRAC_SWEEP = slice(1, -1)
+FRAC_CLEAR = 1e-9
+FRAC_STATIC_TIME = 1.5e-9
+# the up and down currents are fitted where a single source switches, clear of the overlap
+FRAC_SINGLE = 0.4e-9
+FRAC_FIT_BAND = (1e4, 1e8)
+
+
+def write_fractional_deck(deck, directory, vctrl, vco_load):
+    """The lpf cell in fractional mode driven for AC with vco_load on vco_in, and the detector and its pump in
+    fractional mode with the feedback FRAC_LAGS late, the detector held clear until FRAC_CLEAR."""
+    vdd = deck.vdd
+    lines = bench_lines(deck, "fractional filter and pump")
+    lines += [
+        "* filter for AC",
+        f"vlpf lpfin 0 dc {vdd / 2:.4f} ac 1",
+        "xlpf_ac lpfin lpfin_vco vdda vdda 0 lpf",
+        f"cvco lpfin_vco 0 {vco_load:.4e}",
+        "",
+        "* detector with its pump held",
+        "xbias_det vdda 0 0 ibv_det ibd_det ibc_det iba_det icp_det vmid_det bias",
+        "rload_v_det ibv_det 0 4k",
+        "rload_d_det ibd_det 0 4k",
+        "rload_c_det ibc_det 0 8k",
+    ]
+    first = DETECTOR_FIRST_EDGE
+    stop = first + (len(FRAC_LAGS) - 0.5) * T_REF + 0.5e-9
+    feedback = [first + k * T_REF + lag for k, lag in enumerate(FRAC_LAGS)]
+    lines += [
+        f"vrefsrc refsrc 0 pulse({vdd} 0 {first - 50e-12:.4e} 100p 100p 4.9n 10n)",
+        f"vfbsrc fbsrc 0 pwl({reference_pwl(vdd, feedback, stop)})",
+        f"vpdpfd pdpfd 0 pwl(0 {vdd} {FRAC_CLEAR - 0.1e-9:.4e} {vdd} {FRAC_CLEAR:.4e} 0)",
+    ]
+    for source in ("ref", "fb"):
+        lines += [
+            f"r{source}src {source}src {source}in 50",
+            f"x{source}inv {source}in 0 0 vddd vddd {source} sky130_fd_sc_hd__inv_2",
+        ]
+    lines += [
+        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse vddd pdpfd pfd",
+        "xcp_det vdda 0 up upb dn dnb icp_det iba_det vmid_det 0 vdda 0 vctrl_det cp",
+        f"vctrl_det vctrl_det 0 {vctrl:.4f}",
+        "xwide_load wide_pulse 0 0 vddd vddd wide_sink sky130_fd_sc_hd__inv_1",
+        "cw_ref ref 0 20f",
+        "cw_fb fb 0 20f",
+        "cw_up up 0 3f",
+        "cw_upb upb 0 3f",
+        "cw_dn dn 0 3f",
+        "cw_dnb dnb 0 3f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 20 1k 1g",
+        "let yr = real(-i(vlpf))",
+        "let yi = imag(-i(vlpf))",
+        "let hr = real(v(lpfin_vco))",
+        "let hi = imag(v(lpfin_vco))",
+        "wrdata fractional_ac.txt yr yi hr hi",
+        f"tran 5p {stop:.4e} 0 20p",
+        "wrdata fractional_tran.txt v(ref) v(fb) v(up) v(dn) i(vctrl_det)",
+        ".endc",
+        ".end",
+    ]
+    path = directory / "fractional.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def third_order_network(s, r, c1, c2, r3, c3):
+    """Admittance at vctrl and transfer from vctrl to vco_in of the fractional filter."""
+    third = 1 / (r3 + 1 / (s * c3))
+    return s * c2 + s * c1 / (1 + s * r * c1) + third, 1 / (1 + s * r3 * c3)
+
+
+def fit_third_order(frequency, admittance, transfer, start, band=FRAC_FIT_BAND):
+    """R, C1, C2, R3 and C3 of the fractional filter from its admittance at vctrl and its transfer to vco_in,
+    and the largest residual (log magnitude or radians) over band."""
+    frequency = measure._vector(frequency, "frequency", minimum=6)
+    admittance = np.asarray(admittance, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
+    if admittance.shape != frequency.shape or transfer.shape != frequency.shape:
+        raise BlockError("the admittance and transfer do not match the frequency sweep")
+    keep = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(keep) < 6:
+        raise BlockError("fewer than six frequencies in the fractional filter's fit band")
+    s = 2j * np.pi * frequency[keep]
+
+    def residual(x):
+        model_y, model_h = third_order_network(s, *np.exp(x))
+        return np.concatenate([np.log(np.abs(model_y / admittance[keep])), np.angle(model_y / admittance[keep]),
+                               np.log(np.abs(model_h / transfer[keep])), np.angle(model_h / transfer[keep])])
+
+    result = least_squares(residual, np.log(start), xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise BlockError(f"the fractional filter fit failed: {result.message}")
+    return [float(value) for value in np.exp(result.x)], float(np.max(np.abs(result.fun)))
+
+
+def fractional_pump(offsets, charges, single=FRAC_SINGLE):
+    """Balance (offset of zero charge), up and down currents (slopes where one source switches) and the charge
+    curve sorted by offset, from the sweep's cycles."""
+    offsets = measure._vector(offsets, "offsets", minimum=4)
+    charges = measure._vector(charges, "charges", minimum=4)
+    if offsets.size != charges.size:
+        raise BlockError("the offsets and charges differ in length")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise BlockError("two cycles of the fractional sweep share one offset")
+    if np.any(np.diff(charges) <= 0):
+        raise BlockError("the fractional charge does not rise with every later feedback")
+    late, early = offsets >= single, offsets <= -single
+    if np.count_nonzero(late) < 2 or np.count_nonzero(early) < 2:
+        raise BlockError("the fractional sweep needs two offsets on each side beyond the overlap")
+    up = np.polyfit(offsets[late], charges[late], 1)[0]
+    down = np.polyfit(offsets[early], charges[early], 1)[0]
+    if not charges[0] < 0 < charges[-1]:
+        raise BlockError("the fractional charge does not change sign over the sweep")
+    balance = float(measure.zero_crossing(offsets, charges))
+    return dict(balance=balance, up_current=float(up), down_current=float(down), offsets=offsets, charges=charges)
+
+
+def measure_fractional(deck, directory, vctrl, vco_load, integer_r):
+    """Fractional filter values and the pump's charge against feedback offset at vctrl."""
+    path = write_fractional_deck(deck, directory, vctrl, vco_load)
+    run_ngspice(path, directory / "fractional.log")
+    ac = measure.read_wrdata(directory / "fractional_ac.txt")
+    tran = measure.read_wrdata(directory / "fractional_tran.txt")
+    start = [integer_r, 40e-12, 0.7e-12, 25e3, vco_load + 0.3e-12]
+    (r, c1, c2, r3, c3), error = fit_third_order(ac["frequency"], ac["yr"] + 1j * ac["yi"],
+                                                   ac["hr"] + 1j * ac["hi"], start)
+
+    t = tran["time"]
+    offset_current = -float(np.interp(FRAC_STATIC_TIME, t, tran["i(vctrl_det)"]))
+    offsets, charges, _ = cycle_charges(t, tran["i(vctrl_det)"], tran["v(ref)"], tran["v(fb)"], deck.vdd / 2,
+                                        DETECTOR_FIRST_EDGE - 1e-9)
+    if offsets.size != len(FRAC_LAGS) - 1:
+        raise BlockError(f"the fractional run gave {offsets.size} whole cycles, not {len(FRAC_LAGS) - 1}")
+    pump = fractional_pump(offsets[FRAC_SWEEP], charges[FRAC_SWEEP])
+    repeat = (charges[-1] - charges[0]) / pump["up_current"]
+    return dict(r=r, c1=c1, c2=c2, r3=r3, c3=c3, filter_error=error, offset_current=offset_current,
+                repeat=float(repeat), **pump)
+
+
 # oscillator
 
 def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_STOP, dividers=False,

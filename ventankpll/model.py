@@ -137,9 +137,10 @@ class Parameters:
                                                                    / self.varactor_width) ** 2
         return float(self.band_frequency(band, vctrl) * slope / (2 * total))
 
-    def lock_voltage(self, band):
-        """vctrl at which the band gives n times f_ref, or None when the band cannot reach it."""
-        target = self.n * self.f_ref
+    def lock_voltage(self, band, target=None):
+        """vctrl at which the band gives target (n times f_ref unless given), or None when the band cannot reach
+        it."""
+        target = self.n * self.f_ref if target is None else target
 
         def error(v):
             return self.band_frequency(band, v) - target
@@ -1026,3 +1027,146 @@ def spur_dbc(parameters, band, loop=None):
     if amplitude == 0:
         raise ModelError("the settled lock cycle has no ripple at the reference frequency")
     return 20 * math.log10(kvco * amplitude / (2 * parameters.f_ref)), amplitude
+
+
+# fractional mode
+
+SPECTRUM_BAND = (10e3, 50e6)
+
+
+@dataclass
+class FractionalLinearLoop(LinearLoop):
+    """Linear loop in fractional mode: R3 from vctrl into C3 at the oscillator's input, and n = 2 R."""
+
+    r3: float = 0.0
+    c3: float = 0.0
+
+    def impedance(self, frequency):
+        """Transimpedance from the pump current to the oscillator's input."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        admittance = s * self.c2 + s * self.c1 / (1 + s * self.r * self.c1) + s * self.c3 / (1 + s * self.r3 * self.c3)
+        return 1 / (admittance * (1 + s * self.r3 * self.c3))
+
+
+class ChargeCurve:
+    """Charge a cycle against feedback offset, interpolated between the measured offsets and carried on by the
+    end slopes beyond them."""
+
+    def __init__(self, offsets, charges):
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.charges = np.asarray(charges, dtype=float)
+        if self.offsets.ndim != 1 or self.offsets.size < 2 or self.offsets.shape != self.charges.shape:
+            raise ModelError("the charge curve needs at least two offsets matched by charges")
+        if np.any(np.diff(self.offsets) <= 0):
+            raise ModelError("the charge curve's offsets must ascend")
+        self.low_slope = (self.charges[1] - self.charges[0]) / (self.offsets[1] - self.offsets[0])
+        self.high_slope = (self.charges[-1] - self.charges[-2]) / (self.offsets[-1] - self.offsets[-2])
+
+    def __call__(self, offset):
+        if offset < self.offsets[0]:
+            return float(self.charges[0] + self.low_slope * (offset - self.offsets[0]))
+        if offset > self.offsets[-1]:
+            return float(self.charges[-1] + self.high_slope * (offset - self.offsets[-1]))
+        return float(np.interp(offset, self.offsets, self.charges))
+
+    def balance(self):
+        """Offset at which the charge is zero."""
+        return float(brentq(self, self.offsets[0] - 10e-9, self.offsets[-1] + 10e-9, xtol=1e-15))
+
+    def linear(self, slope):
+        """A straight curve of the given slope through this curve's balance."""
+        balance = self.balance()
+        return ChargeCurve([balance - 1e-9, balance + 1e-9], [-slope * 1e-9, slope * 1e-9])
+
+
+def fractional_run(network, kvco, ratios, ratio, curve, f_ref=100e6, delay=0.0):
+    """Detector offsets and output time errors (s) of the fractional loop, one reference cycle at a time.
+
+    network is the ThirdOrderFilter, kvco the oscillator's gain at its lock voltage and ratios the divider's
+    ratio in each feedback cycle, R being the mean. Each cycle's charge, curve(offset), enters vctrl at once at
+    the pump pulse's end (delay after the later edge), so the loop is linear in the oscillator and the filter
+    and takes the pump's curve as measured. The loop starts settled at the curve's balance.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    period = 1 / f_ref
+    f_osc = 2 * ratio * f_ref
+    quantum = 1 / (ratio * f_ref)
+    rates = np.array(network.rates)
+    tuning_row = np.array(network.vectors[2])
+    drive = np.array(network.drive)
+    held = network.held
+
+    # decay over s and its integral, with the held mode ramping as the identity
+    def decay(s):
+        factor = np.exp(rates * s)
+        factor[held] = 1.0
+        return factor
+
+    def integral(s):
+        with np.errstate(divide="ignore", invalid="ignore"):
+            value = np.where(rates != 0, np.expm1(rates * s) / np.where(rates != 0, rates, 1.0), s)
+        value[held] = s
+        return value
+
+    start = curve.balance()
+    modes = np.zeros(3)
+    excess = 0.0
+    quantisation = 0.0
+    offsets = np.empty(ratios.size)
+    errors = np.empty(ratios.size)
+    for cycle, taken in enumerate(ratios):
+        error = -kvco * excess / f_osc
+        offset = start + quantisation + error
+        offsets[cycle], errors[cycle] = offset, error
+        first = min(max(offset, 0.0) + delay, period)
+        excess += tuning_row @ (modes * integral(first))
+        modes = modes * decay(first) + drive * curve(offset)
+        excess += tuning_row @ (modes * integral(period - first))
+        modes = modes * decay(period - first)
+        quantisation += (taken - ratio) * quantum
+    return offsets, errors
+
+
+def band_jitter(errors, f_ref=100e6, band=SPECTRUM_BAND):
+    """Rms of a time error sampled once a reference cycle, over band, from its Hann-windowed periodogram with
+    the mean and slope removed."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 64:
+        raise ModelError("the time error needs at least 64 cycles")
+    index = np.arange(errors.size)
+    errors = errors - np.polyval(np.polyfit(index, errors, 1), index)
+    window = np.hanning(errors.size)
+    spectrum = np.fft.rfft(errors * window)
+    frequency = np.fft.rfftfreq(errors.size, 1 / f_ref)
+    density = 2 * np.abs(spectrum) ** 2 / (f_ref * np.sum(window ** 2))
+    keep = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.sqrt(np.sum(density[keep]) * f_ref / errors.size))
+
+
+def largest_line(errors, f_osc, f_ref=100e6, band=SPECTRUM_BAND):
+    """Largest line of a time error sampled once a reference cycle as a sideband of the oscillator, dBc, and its
+    offset. The amplitude of each bin is read through a Blackman-Harris window, so a bin that holds only noise
+    counts as a line and the figure is an upper bound."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 64:
+        raise ModelError("the time error needs at least 64 cycles")
+    index = np.arange(errors.size)
+    errors = errors - np.polyval(np.polyfit(index, errors, 1), index)
+    phase = np.linspace(0, 2 * np.pi, errors.size, endpoint=False)
+    window = 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+    amplitude = 2 * np.abs(np.fft.rfft(errors * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(errors.size, 1 / f_ref)
+    keep = np.flatnonzero((frequency >= band[0]) & (frequency <= band[1]))
+    peak = keep[np.argmax(amplitude[keep])]
+    return 20 * math.log10(max(np.pi * f_osc * amplitude[peak], 1e-300)), float(frequency[peak])
+
+
+def offset_spur_dbc(offset_current, up_current, transimpedance, kvco, f_ref=100e6):
+    """Reference spur of the fractional pump in lock: the up pulse carries the charge that the offset current
+    takes over a cycle, and its component at f_ref reaches the oscillator through the filter's transimpedance
+    there (ohms, to the oscillator's input)."""
+    if not 0 < offset_current < up_current:
+        raise ModelError("the offset current must be positive and below the up current")
+    width = offset_current / (up_current * f_ref)
+    fundamental = 2 * offset_current * abs(np.sinc(f_ref * width))
+    return 20 * math.log10(kvco * abs(transimpedance) * fundamental / (2 * f_ref))

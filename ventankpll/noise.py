@@ -712,17 +712,24 @@ def cycle_group_density(plots, f_grid, group, core):
 
 PUMP_LEVELS = {"idle": {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0},
                "on": {"up": 1, "upb": 0, "dn": 1, "dnb": 0, "preset": 0}}
+# in fractional mode the offset current flows at all times and only the up current switches
+FRAC_PUMP_LEVELS = {"idle": PUMP_LEVELS["idle"],
+                    "on": {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "preset": 0}}
 
 
-def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
+def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load, frac=False):
     """Output noise of the pump and filter at the oscillator's control (vco_in) at the lock voltage, idle and with
-    both currents on, with the core's varactors on vco_in as the capacitance vctrl_load.
+    both currents on (the up current alone with frac), with the core's varactors on vco_in as the capacitance
+    vctrl_load.
 
     The lock voltage is held at dc through 10 kH, which is open from the lowest offset up
-    (0.2 % of C1's impedance at 10 kHz), so the noise sees the pump and filter alone.
+    (0.2 % of C1's impedance at 10 kHz), so the noise sees the pump and filter alone. The fractional
+    filter's C1 is three times larger, so it is held through 1 MH.
     """
     check_noise_cells(deck)
     vdd = deck.vdd
+    states = FRAC_PUMP_LEVELS if frac else PUMP_LEVELS
+    mode = "vdda" if frac else "0"
     lines = deck.preamble(name, 0, 0)
     lines += ["", "* pump state held by kit buffers"]
     for net, level in PUMP_LEVELS["idle"].items():
@@ -732,8 +739,8 @@ def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
         ".nodeset " + " ".join(f"v({net})={vdd * level}" for net, level in PUMP_LEVELS["idle"].items()),
         "",
         "xbias vdda 0 pd ib_vco ib_div ib_cmp ib_cpamp icp_ref vmid bias",
-        "xcp vdda 0 up upb dn dnb icp_ref ib_cpamp vmid preset 0 pd vctrl cp",
-        "xlpf vctrl vco_in 0 vdda 0 lpf",
+        f"xcp vdda 0 up upb dn dnb icp_ref ib_cpamp vmid preset {mode} pd vctrl cp",
+        f"xlpf vctrl vco_in {mode} vdda 0 lpf",
         "rib_vco ib_vco 0 8k",
         "rib_div ib_div 0 8k",
         "rib_cmp ib_cmp 0 8k",
@@ -744,7 +751,7 @@ def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
         "cw_ib_cpamp ib_cpamp 0 20f",
         "",
         f"vhold hold 0 dc {vlock:.5f}",
-        "lhold hold vctrl 1e4",
+        f"lhold hold vctrl {'1e6' if frac else '1e4'}",
         "vnin nin 0 dc 0 ac 1",
         "rnin nin 0 1k",
         "",
@@ -752,7 +759,7 @@ def write_pump_noise_deck(deck, run_dir, name, vlock, vctrl_load):
         "set num_threads=1",
         "set filetype=ascii",
     ]
-    for state, levels in PUMP_LEVELS.items():
+    for state, levels in states.items():
         lines += [f"alter v{net} dc={vdd * level}" for net, level in levels.items()]
         lines += ["noise v(vco_in) vnin dec 5 1e3 1e9 1", "setplot noise1", f"write {name}_{state}.raw",
                   "destroy all"]
@@ -1030,6 +1037,21 @@ def sources_from_runs(run_dir, kicks, charge, kvco, vdd, core, f_ref=F_REF, puls
              "tail_pushing": tail_pushing, "tail_noise_10khz": float(np.sqrt(tail_spectrum(1e4))),
              "tail_noise_1mhz": float(np.sqrt(tail_spectrum(1e6)))}
     return Sources(kvco=kvco, oscillator=oscillator, control=control, reference=reference, isf=isf, notes=notes)
+
+
+def fractional_sources(sources, deck, run_dir, log=None, *, vctrl, kvco, vctrl_load, duty):
+    """The integer mode's sources with the pump and filter measured in fractional mode at vctrl, where the up
+    current flows a fraction duty of the cycle, and the oscillator's gain kvco there."""
+    if not 0 < duty < 1:
+        raise MeasureError("the fractional pump's duty must lie between 0 and 1")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log = log or (lambda message: print(message, file=sys.stderr, flush=True))
+    run_deck(write_pump_noise_deck(deck, run_dir, "frac_pump_noise", vctrl, vctrl_load, frac=True), log)
+    control = pump_noise(_only_plot(run_dir / "frac_pump_noise_idle.raw"),
+                         _only_plot(run_dir / "frac_pump_noise_on.raw"), duty)
+    return Sources(kvco=kvco, oscillator=dict(sources.oscillator), control=control,
+                   reference=dict(sources.reference), isf=sources.isf, notes=dict(sources.notes))
 
 
 def _only_plot(path):
