@@ -25,6 +25,8 @@ FRAC_ENDS = (15.6, 16.4)
 FRAC_FINE = 16 + 1 / 128
 FRAC_CYCLES = 10_000
 FRAC_SETTLE_CYCLES = 2_000
+# the fractional pump's own mismatch samples, as many as the pump bench's rows take
+FRAC_SAMPLE_SEEDS = tuple(range(1, 11))
 
 
 def log(text):
@@ -65,6 +67,29 @@ def modulator_errors(parameters, ratio, loop, curve):
     return errors[FRAC_SETTLE_CYCLES:]
 
 
+def curve_figures(parameters, loops, pump):
+    """Modulator noise through one charge curve and through a straight one of its up current, their difference
+    as folding, and the largest line of each ratio's run and the offset current's ripple at f_ref."""
+    curve = model.ChargeCurve(pump["offsets"], pump["charges"])
+    loop = loops[FRAC_RATIO][0]
+    through_curve = model.band_jitter(modulator_errors(parameters, FRAC_RATIO, loop, curve), parameters.f_ref) * 1e12
+    straight = curve.linear(pump["up_current"])
+    modulator = model.band_jitter(modulator_errors(parameters, FRAC_RATIO, loop, straight), parameters.f_ref) * 1e12
+    lines, ripple = {}, {}
+    for ratio in (FRAC_RATIO, FRAC_FINE):
+        ratio_loop = loops[ratio][0]
+        errors = modulator_errors(parameters, ratio, ratio_loop, curve)
+        lines[ratio] = model.largest_line(errors, 2 * ratio * parameters.f_ref, parameters.f_ref)
+        ripple[ratio] = model.offset_spur_dbc(pump["offset_current"], pump["up_current"],
+                                              ratio_loop.impedance(parameters.f_ref), ratio_loop.kvco,
+                                              parameters.f_ref)
+    candidates = [(level, offset, ratio) for ratio, (level, offset) in lines.items()]
+    candidates += [(level, parameters.f_ref, ratio) for ratio, level in ripple.items()]
+    return dict(through_curve=through_curve, modulator=modulator,
+                folding=math.sqrt(max(through_curve ** 2 - modulator ** 2, 0.0)), lines=lines, ripple=ripple,
+                spur=max(candidates))
+
+
 def fractional(deck, run_dir, parameters, table, sources):
     """Fractional figures from the block runs, the RTL's start-ups with its modulator, the linear loop and
     pll_sdm's sequence through the measured charge curve; printed in the order of the report."""
@@ -96,15 +121,18 @@ def fractional(deck, run_dir, parameters, table, sources):
     for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
         loops[ratio] = fractional_loop(fractional_table, frac, int(outcomes[ratio]["band_code"]), ratio)
 
-    # modulator through the measured charge curve, and through a straight one of the up current
-    curve = model.ChargeCurve(frac["offsets"], frac["charges"])
-    straight = curve.linear(frac["up_current"])
+    # modulator through the nominal charge curve and through every mismatch sample's
     loop, landed = loops[FRAC_RATIO]
-    measured = modulator_errors(parameters, FRAC_RATIO, loop, curve)
-    linear = modulator_errors(parameters, FRAC_RATIO, loop, straight)
-    through_curve = model.band_jitter(measured, parameters.f_ref) * 1e12
-    modulator = model.band_jitter(linear, parameters.f_ref) * 1e12
-    folding = math.sqrt(max(through_curve ** 2 - modulator ** 2, 0.0))
+    nominal = curve_figures(parameters, loops, frac)
+    samples = blocks.measure_fractional_samples(deck, run_dir / "blocks", vctrl, FRAC_SAMPLE_SEEDS)
+    sampled = {seed: curve_figures(parameters, loops, pump) for seed, pump in samples.items()}
+    worst_jitter = max(sampled, key=lambda seed: sampled[seed]["through_curve"])
+    worst_spur = max(sampled, key=lambda seed: sampled[seed]["spur"][0])
+    for seed, figures in sampled.items():
+        log(f"fractional mismatch sample {seed}: up {samples[seed]['up_current'] * 1e6:.2f} uA, down "
+            f"{samples[seed]['down_current'] * 1e6:.2f} uA, offset {samples[seed]['offset_current'] * 1e6:.2f} uA, "
+            f"balance {samples[seed]['balance'] * 1e9:.3f} ns, through the curve {figures['through_curve']:.4f} ps, "
+            f"largest spur {figures['spur'][0]:.2f} dBc at {figures['spur'][1] / 1e6:.4f} MHz")
 
     # the other sources, with the pump and filter measured in fractional mode and the oscillator's own noise
     # taken from the integer band
@@ -113,23 +141,9 @@ def fractional(deck, run_dir, parameters, table, sources):
                                             vctrl_load=table["vctrl_load_f"], duty=duty)
     result = noise.jitter(frac_sources, loop.open_loop, n=loop.n)
     result.save(run_dir / "frac_phase_noise.txt")
+    through_curve = max(nominal["through_curve"], sampled[worst_jitter]["through_curve"])
     total = math.sqrt(result.total_ps ** 2 + through_curve ** 2)
-
-    # spurs: the largest line of each ratio's run, and the offset current's ripple at f_ref
-    lines = {}
-    for ratio in (FRAC_RATIO, FRAC_FINE):
-        ratio_loop = loops[ratio][0]
-        errors = modulator_errors(parameters, ratio, ratio_loop, curve)
-        lines[ratio] = model.largest_line(errors, 2 * ratio * parameters.f_ref, parameters.f_ref)
-        lines[ratio] = (*lines[ratio], ratio_loop)
-    ripple = {}
-    for ratio, (_, _, ratio_loop) in lines.items():
-        transimpedance = ratio_loop.impedance(parameters.f_ref)
-        ripple[ratio] = model.offset_spur_dbc(frac["offset_current"], frac["up_current"], transimpedance,
-                                              ratio_loop.kvco, parameters.f_ref)
-    candidates = [(level, offset, ratio) for ratio, (level, offset, _) in lines.items()]
-    candidates += [(level, parameters.f_ref, ratio) for ratio, level in ripple.items()]
-    spur, spur_offset, spur_ratio = max(candidates)
+    spur, spur_offset, spur_ratio = max(nominal["spur"], sampled[worst_spur]["spur"])
 
     print(f"frac_r_kohm = {frac['r'] / 1e3:.3f}")
     print(f"frac_c1_pf = {frac['c1'] * 1e12:.3f}")
@@ -160,9 +174,12 @@ def fractional(deck, run_dir, parameters, table, sources):
     print(f"frac_bandwidth_mhz = {loop.bandwidth / 1e6:.4f}")
     print(f"frac_bandwidth_low_mhz = {min(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
     print(f"frac_bandwidth_high_mhz = {max(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
-    print(f"frac_jitter_modulator_ps_estimate = {modulator:.4f}")
-    print(f"frac_jitter_folding_ps_estimate = {folding:.4f}")
-    print(f"frac_jitter_through_curve_ps_estimate = {through_curve:.4f}")
+    print(f"frac_jitter_modulator_ps_estimate = {nominal['modulator']:.4f}")
+    print(f"frac_jitter_folding_ps_estimate = {nominal['folding']:.4f}")
+    print(f"frac_jitter_through_curve_ps_estimate = {nominal['through_curve']:.4f}")
+    print(f"frac_worst_jitter_sample = {worst_jitter}")
+    print(f"frac_jitter_folding_worst_sample_ps_estimate = {sampled[worst_jitter]['folding']:.4f}")
+    print(f"frac_jitter_through_curve_worst_sample_ps_estimate = {sampled[worst_jitter]['through_curve']:.4f}")
     groups = {"pump": ["pump"], "filter": ["filter_resistor"], "oscillator": list(frac_sources.oscillator),
               "reference": list(frac_sources.reference)}
     for group, names in groups.items():
@@ -170,12 +187,20 @@ def fractional(deck, run_dir, parameters, table, sources):
         print(f"frac_jitter_{group}_ps_estimate = {value:.4f}")
     for name, value in result.by_source.items():
         print(f"frac_jitter_source_{name}_ps_estimate = {value:.4f}")
+    print(f"frac_jitter_nominal_ps_estimate = {math.hypot(result.total_ps, nominal['through_curve']):.4f}")
     print(f"frac_jitter_ps = {total:.4f}")
-    for ratio, (level, offset, _) in lines.items():
+    for ratio in (FRAC_RATIO, FRAC_FINE):
         label = ratio_label(ratio)
+        level, offset = nominal["lines"][ratio]
         print(f"frac_{label}_line_dbc = {level:.2f}")
         print(f"frac_{label}_line_offset_mhz = {offset / 1e6:.4f}")
-        print(f"frac_{label}_ripple_spur_dbc = {ripple[ratio]:.2f}")
+        print(f"frac_{label}_ripple_spur_dbc = {nominal['ripple'][ratio]:.2f}")
+        level, offset = sampled[worst_spur]["lines"][ratio]
+        print(f"frac_{label}_line_worst_sample_dbc = {level:.2f}")
+        print(f"frac_{label}_line_worst_sample_offset_mhz = {offset / 1e6:.4f}")
+        print(f"frac_{label}_ripple_worst_sample_spur_dbc = {sampled[worst_spur]['ripple'][ratio]:.2f}")
+    print(f"frac_worst_spur_sample = {worst_spur}")
+    print(f"frac_spur_nominal_dbc = {nominal['spur'][0]:.2f}")
     print(f"frac_spur_dbc = {spur:.2f}")
     print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
     print(f"frac_spur_ratio = {spur_ratio:.7f}")

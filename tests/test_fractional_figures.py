@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ventankpll import noise, sdm
-from ventankpll.blocks import BlockError, fit_third_order, fractional_pump, third_order_network
+from ventankpll.blocks import BlockError, fit_third_order, fractional_pump, sample_header, third_order_network
 from ventankpll.loopdeck import Deck
 from ventankpll.model import (ChargeCurve, Parameters, FractionalLinearLoop, LinearLoop, ModelError, ThirdOrderFilter,
                               band_jitter, fractional_run, largest_line, offset_spur_dbc)
@@ -64,6 +64,17 @@ def test_fractional_pump_refuses_a_bad_sweep():
         fractional_pump(offsets[offsets > 0], charges[offsets > 0])
     with pytest.raises(BlockError):
         fractional_pump(offsets, charges - 1e-12)
+
+
+def test_sample_header_switches_mismatch_on_with_its_seed():
+    signoff = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
+    text = sample_header(signoff, 7)
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_PR_SWITCH=0" in text
+    assert text.count("seed") == 1 and text.endswith(".option seed=7\n")
+    plain = sample_header(".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1\n.temp 27\n", 3)
+    assert plain.startswith(".param MC_MM_SWITCH=1 MC_PR_SWITCH=0") and plain.endswith(".option seed=3\n")
+    with pytest.raises(BlockError):
+        sample_header(".temp 27\n", 1)
 
 
 # linear loop in fractional mode

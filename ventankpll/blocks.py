@@ -5,6 +5,7 @@ the corner's models, never each other's results.
 """
 
 import importlib.util
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -428,17 +429,23 @@ FRAC_SINGLE = 0.4e-9
 FRAC_FIT_BAND = (1e4, 1e8)
 
 
-def write_fractional_deck(deck, directory, vctrl, vco_load):
+def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", header=None):
     """The lpf cell in fractional mode driven for AC with vco_load on vco_in, and the detector and its pump in
-    fractional mode with the feedback FRAC_LAGS late, the detector held clear until FRAC_CLEAR."""
+    fractional mode with the feedback FRAC_LAGS late, the detector held clear until FRAC_CLEAR. With header (a
+    mismatch sample's models in place of the deck's own) the deck holds the detector and pump alone."""
     vdd = deck.vdd
     lines = bench_lines(deck, "fractional filter and pump")
+    if header is not None:
+        lines[1] = f".include {Path(header).resolve()}"
+    else:
+        lines += [
+            "* filter for AC",
+            f"vlpf lpfin 0 dc {vdd / 2:.4f} ac 1",
+            "xlpf_ac lpfin lpfin_vco vdda vdda 0 lpf",
+            f"cvco lpfin_vco 0 {vco_load:.4e}",
+            "",
+        ]
     lines += [
-        "* filter for AC",
-        f"vlpf lpfin 0 dc {vdd / 2:.4f} ac 1",
-        "xlpf_ac lpfin lpfin_vco vdda vdda 0 lpf",
-        f"cvco lpfin_vco 0 {vco_load:.4e}",
-        "",
         "* detector with its pump held",
         "xbias_det vdda 0 0 ibv_det ibd_det ibc_det iba_det icp_det vmid_det bias",
         "rload_v_det ibv_det 0 4k",
@@ -474,18 +481,23 @@ def write_fractional_deck(deck, directory, vctrl, vco_load):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "ac dec 20 1k 1g",
-        "let yr = real(-i(vlpf))",
-        "let yi = imag(-i(vlpf))",
-        "let hr = real(v(lpfin_vco))",
-        "let hi = imag(v(lpfin_vco))",
-        "wrdata fractional_ac.txt yr yi hr hi",
+    ]
+    if header is None:
+        lines += [
+            "ac dec 20 1k 1g",
+            "let yr = real(-i(vlpf))",
+            "let yi = imag(-i(vlpf))",
+            "let hr = real(v(lpfin_vco))",
+            "let hi = imag(v(lpfin_vco))",
+            f"wrdata {name}_ac.txt yr yi hr hi",
+        ]
+    lines += [
         f"tran 5p {stop:.4e} 0 20p",
-        "wrdata fractional_tran.txt v(ref) v(fb) v(up) v(dn) i(vctrl_det)",
+        f"wrdata {name}_tran.txt v(ref) v(fb) v(up) v(dn) i(vctrl_det)",
         ".endc",
         ".end",
     ]
-    path = directory / "fractional.sp"
+    path = directory / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -544,6 +556,42 @@ def fractional_pump(offsets, charges, single=FRAC_SINGLE):
     return dict(balance=balance, up_current=float(up), down_current=float(down), offsets=offsets, charges=charges)
 
 
+def sample_header(text, seed):
+    """A model header with the kit's mismatch switched on and the given seed."""
+    text, count = re.subn(r"\bMC_MM_SWITCH\s*=\s*0\b", "MC_MM_SWITCH=1", text)
+    if count != 1:
+        raise BlockError("the model header does not set MC_MM_SWITCH=0 exactly once")
+    text = re.sub(r"^\s*\.option\s+seed\s*=.*$\n?", "", text, flags=re.M | re.I)
+    return text.rstrip("\n") + f"\n.option seed={seed}\n"
+
+
+def fractional_charges(tran, vdd):
+    """Offset current and the fractional pump's fit from the sweep's transient."""
+    t = tran["time"]
+    offset_current = -float(np.interp(FRAC_STATIC_TIME, t, tran["i(vctrl_det)"]))
+    offsets, charges, _ = cycle_charges(t, tran["i(vctrl_det)"], tran["v(ref)"], tran["v(fb)"], vdd / 2,
+                                        DETECTOR_FIRST_EDGE - 1e-9)
+    if offsets.size != len(FRAC_LAGS) - 1:
+        raise BlockError(f"the fractional run gave {offsets.size} whole cycles, not {len(FRAC_LAGS) - 1}")
+    pump = fractional_pump(offsets[FRAC_SWEEP], charges[FRAC_SWEEP])
+    repeat = (charges[-1] - charges[0]) / pump["up_current"]
+    return dict(offset_current=offset_current, repeat=float(repeat), **pump)
+
+
+def measure_fractional_samples(deck, directory, vctrl, seeds):
+    """The fractional pump's charge against feedback offset at vctrl for each mismatch seed."""
+    header = Path(deck.includes[0]).read_text()
+    samples = {}
+    for seed in seeds:
+        name = f"fractional_sample_{seed}"
+        sample = directory / f"{name}_header.spice"
+        sample.write_text(sample_header(header, seed))
+        path = write_fractional_deck(deck, directory, vctrl, 0.0, name=name, header=sample)
+        run_ngspice(path, directory / f"{name}.log")
+        samples[seed] = fractional_charges(measure.read_wrdata(directory / f"{name}_tran.txt"), deck.vdd)
+    return samples
+
+
 def measure_fractional(deck, directory, vctrl, vco_load, integer_r):
     """Fractional filter values and the pump's charge against feedback offset at vctrl."""
     path = write_fractional_deck(deck, directory, vctrl, vco_load)
@@ -553,17 +601,7 @@ def measure_fractional(deck, directory, vctrl, vco_load, integer_r):
     start = [integer_r, 40e-12, 0.7e-12, 25e3, vco_load + 0.3e-12]
     (r, c1, c2, r3, c3), error = fit_third_order(ac["frequency"], ac["yr"] + 1j * ac["yi"],
                                                    ac["hr"] + 1j * ac["hi"], start)
-
-    t = tran["time"]
-    offset_current = -float(np.interp(FRAC_STATIC_TIME, t, tran["i(vctrl_det)"]))
-    offsets, charges, _ = cycle_charges(t, tran["i(vctrl_det)"], tran["v(ref)"], tran["v(fb)"], deck.vdd / 2,
-                                        DETECTOR_FIRST_EDGE - 1e-9)
-    if offsets.size != len(FRAC_LAGS) - 1:
-        raise BlockError(f"the fractional run gave {offsets.size} whole cycles, not {len(FRAC_LAGS) - 1}")
-    pump = fractional_pump(offsets[FRAC_SWEEP], charges[FRAC_SWEEP])
-    repeat = (charges[-1] - charges[0]) / pump["up_current"]
-    return dict(r=r, c1=c1, c2=c2, r3=r3, c3=c3, filter_error=error, offset_current=offset_current,
-                repeat=float(repeat), **pump)
+    return dict(r=r, c1=c1, c2=c2, r3=r3, c3=c3, filter_error=error, **fractional_charges(tran, deck.vdd))
 
 
 # oscillator

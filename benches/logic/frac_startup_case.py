@@ -9,8 +9,9 @@ from cases import START_PERIODS, settling_time, start_fractional
 from harness import Parameters
 from startup_case import SEED
 
-# periods held after lock rises, over which the landed voltage is averaged and the phase's settling is judged
-HELD_PERIODS = 1500
+# periods held after lock rises, over which lock must stay up, the landed voltage is averaged and the phase's
+# settling is judged
+HELD_PERIODS = 10_000
 LANDED_PERIODS = 500
 
 
