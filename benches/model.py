@@ -100,7 +100,8 @@ def fractional(deck, run_dir, parameters, table, sources):
         f"pump at {vctrl:.4f} V: up {frac['up_current'] * 1e6:.2f} uA, down {frac['down_current'] * 1e6:.2f} uA, "
         f"offset {frac['offset_current'] * 1e6:.2f} uA, balance {frac['balance'] * 1e9:.3f} ns")
     fractional_table = fractional_parameters(parameters, frac, vctrl)
-    parameters_file = run_dir / "parameters_frac.json"
+    # kept out of the parameters_*.json names, which the delivered tables' comparison takes as one per corner
+    parameters_file = run_dir / "frac_parameters.json"
     fractional_table.to_json(parameters_file)
 
     # start-ups of the RTL with its modulator against the model, each landing where the logic's search lands
