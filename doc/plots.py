@@ -82,7 +82,7 @@ def read_phase_noise(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
-def phase_noise(table_path, out, label):
+def phase_noise(table_path, out, label, frac_path=None):
     columns = read_phase_noise(table_path)
     f = columns.pop("f_hz")
     total = columns.pop("total")
@@ -94,7 +94,16 @@ def phase_noise(table_path, out, label):
     for name, value in lines.items():
         if np.any(value > 0):
             axes.semilogx(f, 10 * np.log10(np.maximum(value, 1e-30)), label=name.replace("_", " "))
-    axes.set_ylim(max(total.min() - 40, -180), total.max() + 5)
+    top = total.max()
+
+    # the fractional total is at the oscillator's 3.125 GHz and leaves out the modulator's own noise, which the
+    # model bench integrates from its sequence and adds to the jitter alone
+    if frac_path is not None:
+        frac = read_phase_noise(frac_path)
+        axes.semilogx(frac["f_hz"], frac["total"], color="black", linewidth=1.5, linestyle="--",
+                      label="fractional R = 15.625, modulator apart")
+        top = max(top, frac["total"].max())
+    axes.set_ylim(max(total.min() - 40, -180), top + 5)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 3.2 GHz (dBc/Hz)")
     axes.set_title("closed-loop phase noise by source, estimate from ISF and .noise", fontsize=9)
@@ -122,7 +131,9 @@ def main():
         table = arguments.phase_noise or run / "spec/model/tt/phase_noise.txt"
         if not table.exists():
             sys.exit(f"no phase-noise table at {table}")
-        phase_noise(table, out, table.name if arguments.phase_noise else "spec/model/tt of a signoff run")
+        frac = table.with_name("frac_phase_noise.txt")
+        phase_noise(table, out, table.name if arguments.phase_noise else "spec/model/tt of a signoff run",
+                    frac if frac.exists() else None)
 
 
 if __name__ == "__main__":
