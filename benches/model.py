@@ -207,6 +207,7 @@ def fractional(deck, run_dir, parameters, table, sources):
     print(f"frac_spur_ratio = {spur_ratio:.7f}")
     print(f"frac_lock_time_us = {outcomes[FRAC_RATIO]['lock_time_us']:.3f}")
     print(f"frac_lock_rise_us = {outcomes[FRAC_RATIO]['lock_rise_us']:.3f}")
+    return fractional_table
 
 
 def main():
@@ -304,7 +305,13 @@ def main():
     print(f"jitter_ps = {result.total_ps:.4f}")
 
     log("fractional mode from the same block measurements")
-    fractional(deck, run_dir, parameters, table, sources)
+    fractional_table = fractional(deck, run_dir, parameters, table, sources)
+
+    # the delivered table gains the fractional pump and filter as measured; they leave its integer settling
+    # figures as they are
+    measured = {name: value for name, value in fractional_table.to_dict().items() if name.startswith("frac_")}
+    delivered["parameters"].update(corners.round_significant(measured))
+    corners.write_table(run_dir / f"parameters_{corner}.json", delivered)
     print(f"cpu_s = {child_cpu() + own_cpu():.0f}")
 
 
