@@ -115,7 +115,8 @@ def fractional(deck, run_dir, parameters, table, sources):
             raise model.ModelError(f"the fractional start-up at R = {ratio:g} trimmed to amp code "
                                    f"{outcome['amp_code']}, not the blocks' {table['amp']}")
         outcomes[ratio] = outcome
-        log(f"fractional start-up at R = {ratio:g}: band {outcome['band_code']}, lock {outcome['lock_time_us']:.2f} us")
+        log(f"fractional start-up at R = {ratio:g}: band {outcome['band_code']}, lock "
+            f"{outcome['lock_time_us']:.2f} us, held for {outcome['held_periods']} reference cycles")
 
     # linear loop at both ends of the range and at R = 15.625
     loops = {}
