@@ -203,12 +203,12 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - serious
      - A third pole at five to six times the crossover costs 9.5 to 11.3°, and Kvco/N spreads 1.58 to 1 over the ratio range, so with the integer loop's shape the margin at the highest crossover falls to about 45 to 47° at ff_hot.
      - The fractional filter has C1/C2 about 30 and its third pole near 4.8 MHz, and frac_phase_margin is taken at R = 15.6 and 16.4.
-     - The ``lpf`` cell switches in the fractional C1, C2 and third pole with ``frac``, and ``benches/lpf_modes.py`` fits the filter's values from an AC run in both modes and gives the fractional crossover and margin at both ends of R (``doc/failures/frac-third-pole-loading.md``). Not built yet: model row frac_phase_margin at both ends of R at every corner (``signoff/pending``).
+     - The ``lpf`` cell switches in the fractional C1, C2 and third pole with ``frac``, and ``benches/lpf_modes.py`` fits the filter's values from an AC run in both modes and gives the fractional crossover and margin at both ends of R (``doc/failures/frac-third-pole-loading.md``). The ``model`` bench gives frac_phase_margin as the lower of R = 15.6 and 16.4, each at the band and voltage where its own fractional start-up lands, at every corner. It is unmet at ss_hot and ff_hot at R = 16.4 (49.72 and 46.78°, model bench of commit 9110905) and stands in ``signoff/pending`` (``doc/failures/frac-phase-margin-high-passives.md``).
    * - DR23
      - serious
      - At 2.5 % up/down mismatch the pump folds the modulator's ±1.97 quanta into 0.72 to 0.99 ps of noise and a tone near −46 dBc, and an offset current that cures it makes the longest up pulse about 3.0 ns, which a 3 ns ``wide_pulse`` threshold trips about once in 200 cycles.
      - An offset current of about 15 % of the up current in fractional mode, a fractional ``wide_pulse`` threshold of about 4 ns, and the fractional rows computed on the pump bench's worst mismatch sample as well as its nominal run.
-     - The ``pfd_cp`` bench sweeps charge against phase offset over ±2.5 ns at the fractional current with the offset current, on the nominal run and every mismatch sample, and prints the fractional ``wide_pulse`` threshold and its margin over the lock pulse. The ``logic`` bench cases ``frac_lock_15_625`` and ``frac_lock_fine_step`` hold ``lock`` high and ``lost`` clear over 10 000 fractional reference cycles around the model. Not built yet: model rows frac_jitter and frac_spur on both charge curves (``signoff/pending``). The threshold's spread over the corners and the pump's memory of earlier pulses stand in ``signoff/pending`` as frac_wide_threshold and frac_pump_memory.
+     - The ``pfd_cp`` bench sweeps charge against phase offset over ±2.5 ns at the fractional current with the offset current, on the nominal run and every mismatch sample, and prints the fractional ``wide_pulse`` threshold and its margin over the lock pulse. The ``logic`` bench cases ``frac_lock_15_625`` and ``frac_lock_fine_step`` hold ``lock`` high and ``lost`` clear over 10 000 fractional reference cycles around the model. The ``model`` bench computes frac_jitter and frac_spur on the nominal charge curve and on the worst of ten mismatch samples of its own fractional pump run, and takes the worse. frac_spur is met at every corner, and frac_jitter is unmet at every corner (1.91 to 2.13 ps, model bench of commit 9110905) and stands in ``signoff/pending`` (``doc/failures/frac-pump-noise.md``). The threshold's spread over the corners and the pump's memory of earlier pulses stand in ``signoff/pending`` as frac_wide_threshold and frac_pump_memory.
    * - DR24
      - serious
      - CI stood near 186 CPU minutes before the fractional benches, and separate fractional runs would add 60 and more, past the 120-minute limit on a 2-core machine.
