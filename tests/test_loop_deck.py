@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -328,3 +331,14 @@ def test_oscillator_is_fed_from_vco_in_behind_the_filter(tmp_path):
     load = blocks.write_load_deck(deck, tmp_path, 17, 1, 0.9)
     assert oscillator_control(load) == "vctrl"
     assert "vco_in" not in load.read_text()
+
+
+def test_detector_lines_in_block_decks_have_the_cell_pins():
+    root = Path(__file__).resolve().parents[1]
+    core = next(line for line in (root / "cells/pll_core.spice").read_text().splitlines()
+                if line.split()[-1:] == ["pfd"])
+    pins = len(core.split()) - 2
+    source = (root / "ventankpll/blocks.py").read_text()
+    lines = re.findall(r'"(xpfd [^"]*pfd)"', source)
+    assert lines
+    assert all(len(line.split()) - 2 == pins for line in lines), lines

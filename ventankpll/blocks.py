@@ -465,8 +465,10 @@ def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", h
             f"r{source}src {source}src {source}in 50",
             f"x{source}inv {source}in 0 0 vddd vddd {source} sky130_fd_sc_hd__inv_2",
         ]
+
+    # clk rests low, because only the charges are read here and they do not depend on the counted threshold
     lines += [
-        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse vddd pdpfd pfd",
+        "xpfd vddd 0 ref fb up upb dn dnb wide_pulse vddd pdpfd 0 pfd",
         "xcp_det vdda 0 up upb dn dnb icp_det iba_det vmid_det 0 vdda 0 vctrl_det cp",
         f"vctrl_det vctrl_det 0 {vctrl:.4f}",
         "xwide_load wide_pulse 0 0 vddd vddd wide_sink sky130_fd_sc_hd__inv_1",
