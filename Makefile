@@ -71,7 +71,7 @@ model: setup netlist build/layout/vco_core_merged.spice
 # the delivered model: the model bench at every corner, its tables copied into the package and
 # behavioural/pll_core_corners.svh written from them
 DELIVERED_JOBS ?= 3
-# sim also judges the rows, and those of the fractional mode are not built yet, so its status is left to
+# sim also judges the rows, and some of the fractional mode's stand unmet on signoff/pending, so its status is left to
 # collect, which refuses a corner whose model bench wrote no table
 delivered: setup netlist build/layout/vco_core_merged.spice
 	-signoff sim signoff/ventankpll.toml model --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --out build/sim_model -j $(DELIVERED_JOBS)

@@ -17,4 +17,4 @@ The dummy node is left far from vctrl (0.9 V) by the long pulses. This was seen 
 
 ## Status
 
-Open. The model takes the pump bench's charge table, which carries this error, and it stands in `signoff/pending` as `frac_pump_memory`.
+Open. With the detector's counted threshold the figure reads 38.2 ps at tt (`signoff sim signoff/ventankpll.toml pfd_cp --corner tt -j 1` on the tree of commit c0bb166). Where the time steps fall under the 50 ps step limit moves it by a few picoseconds, because the same deck with 10 ps steps gives charges that agree to 0.006 fC whether the detector's clock runs or rests. The model bench runs its own fractional pump sweep, which shows the same memory (frac_repeat_ps 34.6 ps at tt, model bench of commit 9110905), and it stands in `signoff/pending` as `frac_pump_memory`.
