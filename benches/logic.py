@@ -37,7 +37,8 @@ class BenchError(RuntimeError):
 LISTED_MISSES = {
     "core_startup_ss_cold": "bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window at ss_cold, so the start "
                             "phase decides between them (one code, as the band search allows); the SystemVerilog model "
-                            "starts at another phase than the Python model's seed and lands one code higher",
+                            "starts at another phase than the Python model's seed and can land one code higher (it did on the "
+                            "tables of commit 2206872)",
 }
 
 def cpu_seconds():

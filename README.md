@@ -16,41 +16,41 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 The datasheet, `doc/datasheet.md`, gives the pins, registers, modes and start-up sequence, and every row of one sign-off run over the five corners with the source of each figure. `make datasheet` builds it, and its first lines name the run.
 
-The table is from the `.ci/run` of commit 2206872 on a clean clone with an empty HOME (both `signoff run` configurations, then `python3 -m ventankpll.corners check` and `make datasheet`). It exited 1 on one bench: the loop bench stopped at ss_hot, because its transistor pre-runs went back and forth between two first feedback edges (`doc/failures/vctrl-varactor-load.md`). Commit 06ac9ef mends the start, and the loop rows at ss_hot (marked *) are from `signoff sim signoff/ventankpll.toml loop --corner ss_hot` on that commit's tree; no whole `.ci/run` was made on it. Apart from those rows every built row was met, the four planted faults were caught, the delivered tables equalled the run's, and the open items were those of `signoff/pending` (the two tool rows, the six fractional rows, which are not built yet, and the CI budget). `make datasheet` stopped on the missing loop rows, so `doc/datasheet.md` is still the one built from the run of commit 35e5af7, before the lpf cell's C2 counted the varactors. `vco_core` is simulated from its extracted layout and every other leaf from its schematic; the `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run, with the loop rows filled in from the bench logs.
+The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty HOME (both `signoff run` configurations). Its sign-off of `signoff/ventankpll.toml` failed on one row that `signoff/pending` did not hold: lock_frequency_crossings at ss_cold, where the hold bench read clk_out at 1.5971 GHz against at least 1.599, because the first feedback period after its transistor pre-run jumps by 150 ps (`doc/failures/hold-ss-cold-first-cycle.md`). That row now stands in `signoff/pending`. Every other built row was met, and the open items were those of `signoff/pending` (the two tool rows, frac_jitter and frac_phase_margin, which are unmet, frac_lock, which is not built, the CI budget and the fractional pump's memory). `doc/datasheet.md` and the plots below were not remade from this run. `vco_core` is simulated from its extracted layout and every other leaf from its schematic. The `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 3.12 GHz | 2.921 | 2.806 | 3.037 | 3.07 | 2.766 | bank |
 | range_high | at least 3.28 GHz | 3.518 | 3.402 | 3.611 | 3.687 | 3.354 | bank |
 | band_overlap | at least 1 MHz | 49.58 | 38.55 | 60.14 | 53.49 | 48.96 | bank |
-| ref_spur | at most -45 dBc | -93.61 | -75.47 | -76.38 | -75.88 | -102.8 | model |
-| static_phase_error | at most 40 ps | 9.76 to 21.47 | 10.48 to 32.35 | 9.25 to 22.92 | 8.22 to 29.63 | 12.14 to 23.03 | pfd_cp |
-| jitter | at most 1.5 ps rms | 0.4965 | 0.7682 | 0.4541 | 0.4119 | 0.6414 | model |
-| bandwidth | 1.2 to 2.8 MHz | 2.151 | 2.353 | 2.325 | 2.058 | 2.335 | model |
-| phase_margin | at least 50 deg | 57.34 | 58.76 | 54.44 | 57.48 | 55.3 | model |
-| lock_time | at most 25 us | 21.6 | 22.76 | 21.6 | 21.61 | 21.48 | model |
-| duty_cycle | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
-| duty_cycle_tight | 49 to 51 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.36 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
-| power | at most 36 mW | 14.4 |  |  |  |  | loop |
-| lock_start | at least 500 ps | 599.6 | 597.8* | 597.4 |  |  | loop |
-| lock_typical | at most 100 ps | 10.98 |  |  |  |  | loop |
-| lock | at most 100 ps | 10.98 | 23.65* | 20.23 |  |  | loop |
-| model_agreement | at most 20 % | 4.34 | 7.52* | 4.48 |  |  | loop |
+| ref_spur | at most -45 dBc | -93.56 | -75.51 | -76.43 | -75.73 | -102.9 | model |
+| static_phase_error | at most 40 ps | 11.78 to 24.03 | 17.45 to 38.49 | 8.63 to 19.5 | 12.5 to 38.75 | 13.8 to 26.61 | pfd_cp |
+| jitter | at most 1.5 ps rms | 0.4942 | 0.7665 | 0.455 | 0.4132 | 0.6416 | model |
+| bandwidth | 1.2 to 2.8 MHz | 2.14 | 2.359 | 2.319 | 2.07 | 2.339 | model |
+| phase_margin | at least 50 deg | 57.36 | 58.74 | 54.42 | 57.52 | 55.29 | model |
+| lock_time | at most 25 us | 22.39 | 22.67 | 21.64 | 21.69 | 21.48 | model |
+| duty_cycle | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.35 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
+| duty_cycle_tight | 49 to 51 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.35 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
+| power | at most 36 mW | 14.71 |  |  |  |  | loop |
+| lock_start | at least 500 ps | 599.8 | 596.9 | 597.3 |  |  | loop |
+| lock_typical | at most 100 ps | 7.34 |  |  |  |  | loop |
+| lock | at most 100 ps | 7.34 | 27.11 | 45.64 |  |  | loop |
+| model_agreement | at most 20 % | 4.95 | 8 | 4.46 |  |  | loop |
 | logic_failures | at most 0 | 0 |  |  |  |  | logic |
-| logic_cases | at least 8 | 29 |  |  |  |  | logic |
+| logic_cases | at least 8 | 48 |  |  |  |  | logic |
 | reset_unknown | at most 0 | 0 |  |  |  |  | logic |
-| reset_checked | at least 16 | 23 |  |  |  |  | logic |
-| setup_slow | at least 0 ns | 0.2261 |  |  |  |  | flow |
-| hold_slow | at least 0 ns | 0.2698 |  |  |  |  | flow |
-| setup_fast | at least 0 ns | 3.223 |  |  |  |  | flow |
-| hold_fast | at least 0 ns | 0.0993 |  |  |  |  | flow |
+| reset_checked | at least 16 | 29 |  |  |  |  | logic |
+| setup_slow | at least 0 ns | 0.3573 |  |  |  |  | flow |
+| hold_slow | at least 0 ns | 0.3035 |  |  |  |  | flow |
+| setup_fast | at least 0 ns | 3.097 |  |  |  |  | flow |
+| hold_fast | at least 0 ns | 0.1266 |  |  |  |  | flow |
 | derate | at least 5 % | 5 |  |  |  |  | flow |
 | route_violations | at most 0 | 0 |  |  |  |  | flow |
-| mmd_ratios | at least 9 |  |  |  |  |  | div |
-| frac_jitter | at most 1.5 ps rms |  |  |  |  |  | model |
-| frac_spur | at most -45 dBc |  |  |  |  |  | model |
-| frac_phase_margin | at least 50 deg |  |  |  |  |  | model |
-| frac_lock_time | at most 25 us |  |  |  |  |  | model |
+| mmd_ratios | at least 9 | 9 | 9 | 9 | 9 | 9 | div |
+| frac_jitter | at most 1.5 ps rms | 1.916 | 1.978 | 2.132 | 1.97 | 2.026 | model |
+| frac_spur | at most -45 dBc | -57.1 | -56.14 | -55.58 | -56.38 | -56.76 | model |
+| frac_phase_margin | at least 50 deg | 52.66 | 49.72 | 52.63 | 57.26 | 46.78 | model |
+| frac_lock_time | at most 25 us | 20.87 | 21.32 | 19.71 | 19.94 | 20.06 | model |
 | frac_lock | at most 100 ps |  |  |  |  |  | loop |
 | overlap_target | at least 0 MHz | 20.87 | 9.459 | 32.02 | 24.54 | 20.34 | bank |
 | drift_warm | at least 0 V | 0.0966 | 0.1799 | 0.0566 | 0.086 | 0.1759 | drift |
@@ -58,8 +58,8 @@ The table is from the `.ci/run` of commit 2206872 on a clean clone with an empty
 | bypass_clock | 99.9 to 100.1 MHz | 100 | 100 | 100 | 100 | 100 | buf |
 | bypass_swing | at least 1.5 V | 1.849 | 1.741 | 1.928 | 1.754 | 1.735 | buf |
 | power_down_low | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
-| rail_recovery_top | at most 1000 ns | 30.2 | 30 | 39 | 30.2 | 29.8 | cp_rail |
-| rail_recovery_bottom | at most 1000 ns | 33.1 | 33.2 | 42.6 | 43.1 | 32.9 | cp_rail |
+| rail_recovery_top | at most 1000 ns | 38.9 | 30 | 47.9 | 30.2 | 29.8 | cp_rail |
+| rail_recovery_bottom | at most 1000 ns | 33.1 | 33.2 | 42.5 | 43.1 | 32.9 | cp_rail |
 | detector_pulses | at least 1 | 1 | 1 | 1 | 1 | 1 | pfd_cp |
 | feedback_ratio | 16 to 16 | 16 | 16 | 16 | 16 | 16 | div |
 | counter_ratio | 8 to 8 | 8 | 8 | 8 | 8 | 8 | div |
@@ -68,10 +68,10 @@ The table is from the `.ci/run` of commit 2206872 on a clean clone with an empty
 | amplitude_reach | at most 15 | 3 | 4 | 2 | 10 | 6 | vco |
 | amplitude_trip | 0.9 to 1.1 V | 1.004 | 0.9829 | 1.034 | 0.9509 | 0.9712 | peak |
 | bias_settling | at most 1.0 us | 0.327 | 0.3905 | 0.3099 | 0.3029 | 0.4169 | bias |
-| lock_frequency | 1.599 to 1.601 GHz | 1.6 | 1.6* | 1.6 |  |  | loop |
-| lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.599 | 1.6 | hold |
+| lock_frequency | 1.599 to 1.601 GHz | 1.6 | 1.6 | 1.6 |  |  | loop |
+| lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.597 | 1.6 | hold |
 | pd_write_clk_out | at most 0.1 V | 0 |  |  |  | 0.0003 | modes |
-| pd_write_leakage | at most 30 uA | 0.0175 |  |  |  | 9.945 | modes |
+| pd_write_leakage | at most 30 uA | 0.0216 |  |  |  | 11.42 | modes |
 | bypass_write_clock | 99.9 to 100.1 MHz | 100 |  |  |  | 100 | modes |
 | bypass_write_swing | at least 1.5 V | 1.851 |  |  |  | 1.749 | modes |
 | core_top | at least 3.28 GHz | 3.518 | 3.402 | 3.61 | 3.687 | 3.354 | core |
@@ -91,11 +91,11 @@ Every figure that depends on the oscillator is taken at the amp code on which th
 
 At ss_cold the trim lands on code 0 with the tail in triode, so its pushing and its share of the jitter are small there (`doc/failures/noise-ss-cold-tail.md`). The jitter breakdown at tt is 0.401 ps from the pump, 0.229 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.102 ps from the filter resistor and less than 0.06 ps from each other source. The model's C2 is the lpf cell's C2 with the varactors' capacitance on vctrl, which the model bench measures at its landed band and lock voltage (`doc/failures/vctrl-varactor-load.md`).
 
-The run took 51.1 minutes on 8 cores, with one loop bench run of 06ac9ef sharing the machine over its last 15 minutes, and 243.5 CPU minutes (user 239.7, system 3.8), against 306.5 for commit 35e5af7. That is still over the CI budget of about 200 CPU minutes and over the 160 that the fractional mode needs before its runs are added, so it stands in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). The benches took 186.2 CPU minutes and the three planted faults of `signoff/ventankpll.toml` 30.2. The loop bench's figure leaves out its ss_hot corner, which stopped after 16 pre-runs without printing its CPU; the run of that corner on commit 06ac9ef took 18.7 CPU minutes.
+The benches of that run took 477.6 CPU minutes, summed from the `cpu_s` that each prints, against 186.2 in the CI run of commit 2206872. They are far over the CI budget of about 200 CPU minutes and stand in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). Most of the rise is the fractional mode's. The model bench grew from 24.4 to 145.4 CPU minutes with its ten fractional pump samples and four fractional start-ups, the pump bench from 25.3 to 91.0 with the detector's 28 counting flip-flops, and the loop bench from 38.2 to 117.2, with eight benches sharing the machine. The planted filter fault reruns the model bench at every corner, so it costs about as much again. The figures below are from the same run.
 
-| Bench | loop | hold | pfd_cp | model | drift | bank | flow | modes | core | buf | vco | cp_rail | peak | div | logic | bias |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CPU minutes | 38.2 | 27.2 | 25.3 | 24.4 | 15.9 | 14.3 | 9.4 | 5.9 | 5.0 | 5.0 | 4.8 | 3.7 | 3.5 | 1.7 | 1.5 | 0.2 |
+| Bench | model | loop | pfd_cp | hold | div | modes | drift | bank | flow | cp_rail | vco | buf | peak | logic | bias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CPU minutes | 145.4 | 117.2 | 91.0 | 35.3 | 18.7 | 13.9 | 12.8 | 11.1 | 10.2 | 9.2 | 4.1 | 4.1 | 2.7 | 1.8 | 0.2 |
 
 The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
@@ -109,7 +109,7 @@ The detector and pump gain is measured in the pump bench's nominal run, with its
 
 The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
 
-The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 2206872 before it stopped; the tuning curves are unchanged from the run of 35e5af7.
+The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 2206872 before it stopped; the tuning curves are unchanged from the run of 35e5af7. They were not remade from the run of commit 94409b4.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -134,7 +134,7 @@ The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The 
 | Clock input load, fF | 8.12 | 8.18 | 8.12 | 7.81 | 8.40 |
 | CPU seconds | 288 | 288 | 322 | 274 | 278 |
 
-The divider bench takes about 4.8 CPU minutes a corner, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run above, so it adds about 22 CPU minutes to CI where the plan allowed one.
+The divider bench took 18.7 CPU minutes over its five corners in the CI run of commit 94409b4, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run of commit 2206872, so it adds about 17 CPU minutes to CI where the plan allowed one.
 
 The ratio latch closes on the clock edge that launches fb, so a new ratio registered on one fb rise must be at the pins some time before the next. `python3 benches/latch_setup.py --corner CORNER` steps the ratio between 12 and 19, which differ in every bit, and places each change nearer the latch's closing edge than the one before (every corner on commit 012755f, and at ss_cold a second run with the script of commit c942bf2 and `--offsets-ps 800 500 300 290 280 270 260 250 240 230 220 210`). Each run takes about 3.5 CPU minutes.
 
@@ -147,6 +147,28 @@ The ratio latch closes on the clock edge that launches fb, so a new ratio regist
 At each corner the miss that left the most time before the latch's edge was a change from 19 to 12, and every miss gave a ratio that mixes bits of the two values. A new ratio must therefore reach the pins about 0.33 ns before the fb rise that ends the cycle at ss_cold, and 0.28 ns at ss_hot.
 
 With mmd in the core at ratio 16, the integer rows of the model and loop benches were met at tt. The model bench (`signoff sim signoff/ventankpll.toml model --corner tt -j 1` on commit 0a51884, 326 CPU seconds) trimmed to amp code 1 and landed in band 17, as before, with 0.497 ps of jitter, 57.3° of phase margin, 2.15 MHz of bandwidth and a lock time of 21.6 µs. The loop bench (`signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit 53a7c5d, 1515 CPU seconds) gave a lock error of 9.8 ps, clk_out at 1.6002 GHz, 14.69 mW and a model agreement of 4.24 %.
+
+### The fractional mode
+
+With `frac` set, `pll_sdm` drives `mmd`'s ratio on every fb cycle, the pump runs at its fractional current with an offset current, the filter switches in its fractional values and third pole, and the detector's `wide_pulse` counts periods of the 1.6 GHz clock. The model bench computes the mode at each corner from its own block measurements: the fractional pump's charge against phase offset over ±2.5 ns (nominal and ten mismatch samples, the worse of the two taken), the fractional filter fitted from an AC run, the Python modulator (bit-exact with `pll_sdm`, as the logic bench's bit-exact case holds) over 10 000 reference cycles, and four start-ups of `pll_ctrl` in Icarus at R = 15.6, 15.625, 16 + 1/128 and 16.4, each held in lock for 10 000 reference cycles. The jitter is an estimate. The figures are from the model bench of the CI run named above.
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| frac_jitter, ps rms at R = 15.625 | at most 1.5 | 1.9158 | 1.9775 | 2.1325 | 1.9697 | 2.0265 |
+| from the pump, ps | | 1.684 | 1.757 | 1.781 | 1.675 | 1.815 |
+| from the modulator through the charge curve, ps | | 0.738 | 0.727 | 0.928 | 0.983 | 0.640 |
+| from the oscillator, ps | | 0.466 | 0.441 | 0.652 | 0.108 | 0.558 |
+| from the filter resistor, ps | | 0.177 | 0.245 | 0.145 | 0.149 | 0.248 |
+| from the reference, ps | | 0.101 | 0.113 | 0.104 | 0.101 | 0.109 |
+| frac_spur, dBc | at most −45 | −57.10 | −56.14 | −55.58 | −56.38 | −56.76 |
+| frac_phase_margin, deg (lower of R = 15.6 and 16.4) | at least 50 | 52.66 | 49.72 | 52.63 | 57.26 | 46.78 |
+| frac_bandwidth, MHz at R = 15.625 | | 1.310 | 1.412 | 1.418 | 1.287 | 1.353 |
+| frac_lock_time, µs | at most 25 | 20.87 | 21.32 | 19.71 | 19.94 | 20.06 |
+| Band at R = 15.625 | | 12 | 18 | 5 | 1 | 21 |
+
+The largest spur is at 1.41 MHz at R = 15.625 except at ss_cold, where it is the reference line at 100 MHz at R = 16 + 1/128. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_phase_margin misses at R = 16.4 at ss_hot and ff_hot, where the high passives put the third pole at 4.1 to 5.0 MHz beside the filter's second pole (`doc/failures/frac-phase-margin-high-passives.md`). Both stand in `signoff/pending`. frac_lock, the loop bench's fractional settling run on transistors, is not built yet.
+
+The detector's fractional threshold read 4.144 to 4.414 ns in the pump bench of the same run, at least 1.033 ns (ss_hot) above the lock pulse, two quanta and the overlap, with the 6 ns pulse flagged and the lock pulses not at every corner. Over 16 phases of the clock `benches/pfd_phase.py` gives 4.02 to 4.52 ns (runs in `doc/failures/pfd-frac-threshold-chain.md`).
 
 ## The drawn core
 
@@ -260,19 +282,19 @@ WIDE_CYCLES and SETTLE_CYCLES are the medians over 16 seeded start phases of the
 
 The logic bench runs two copies of `pll_ctrl` on one reference, reset and register port (`benches/logic/core_tb.sv`). One closes its loops around the Python model through the cocotb harness, and the other around the SystemVerilog model with that corner's macro. In run mode from reset both must land on the same band and amp codes, release preset in the same reference cycle, and lock within a window. Lock follows the last wide pulse by the lock detector's 128 quiet cycles, and the Python model's last wide pulse depends on its seeded start phase, so the window is the span of the corner's WIDE_CYCLES range plus one 32-cycle detector window. In lock the SystemVerilog model must give exactly 320 `clk_out`, 40 `cnt_clk` and 20 `fb_clk` cycles in 20 reference cycles, with `amp_ok` high and `wide_pulse` low. At tt the bench also checks band hold (lock in the landed code, and in a code that cannot reach the target no lock, `lost` on both and feedback counts within 2 cycles of the Python model's over 500 reference cycles), reference bypass and power-down.
 
-The figures below are from the logic bench of the CI run of commit 2206872, on the committed tables. Cycles count from reset release.
+The figures below are from the logic bench of the CI run of commit 94409b4, on the committed tables. Cycles count from reset release.
 
 | Corner | Band, amp | Lock, Python model | Lock, SystemVerilog model |
 |---|---|---|---|
-| tt | 17, 1 | 2148 | 2169 |
-| ss_hot | 22, 4 | 2274 | 2195 |
-| ff_cold | 11, 0 | 2160 | 2202 |
-| ss_cold | 6, 0 (Python), 7, 0 (SystemVerilog) | | |
+| tt | 17, 1 | 2161 | 2168 |
+| ss_hot | 22, 4 | 2262 | 2195 |
+| ff_cold | 11, 0 | 2163 | 2202 |
+| ss_cold | 6, 0 | 2169 | 2233 |
 | ff_hot | 25, 5 | 2148 | 2171 |
 
-At ss_cold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search, so the start phase decides between them, the one-code landing that the search allows. The SystemVerilog model starts at another phase than the Python model's seed and lands on band 7, so its case `core_startup_ss_cold` fails. It stays in the bench as a listed miss (`LISTED_MISSES` in `benches/logic.py`), which the bench prints as `missed` and not as failed, and the other cases of the corner still run. Before the lpf cell's C2 changed, the same happened at ff_cold, whose case now passes.
+At ss_cold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search, so the start phase decides between them, the one-code landing that the search allows. In the CI run of commit 2206872 the SystemVerilog model landed on band 7 there and its case `core_startup_ss_cold` stood as a listed miss. With the tables of the present tree both models landed on band 6 and the case passed in the CI run of commit 94409b4. It stays listed, because the start phase still decides between the two bands.
 
-In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 690, and in code 21, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 500.7. In the CI run of commit 2206872 the logic bench passed 29 of its 30 cases with one listed miss, 23 reset bits checked and none unknown. The fractional cases, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model only, because the SystemVerilog model steers every feedback edge onto the reference. On commit 36c9a09 the bench (`signoff sim signoff/ventankpll.toml logic -j 1 --out build/sim_logic`) passed 47 of its 48 cases with the one listed miss, checked 29 reset bits with none unknown, and took 152.3 CPU seconds, against 80.7 for commit 31e8601 before the fractional mode. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
+In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 689, and in code 21, which cannot reach the target, the SystemVerilog model gave 500 feedback cycles in 500 reference cycles and the Python model 500.6. The fractional cases, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model only, because the SystemVerilog model steers every feedback edge onto the reference. In the CI run of commit 94409b4 the logic bench passed all 48 of its cases, checked 29 reset bits with none unknown, and took 107.5 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
 
 ## Modes on transistors
 

@@ -88,3 +88,7 @@ The clean-clone run of 31e8601 was lost when its machine was shut down before it
 ### What is left
 
 Of the 243.5 CPU minutes, the block measurements that the model, loop and hold benches and the planted filter fault each make at their corners (about 4 CPU minutes each, 15 of them) take about a quarter, the loop and hold benches' settling and transistor runs about a quarter, the pump bench's 50 mismatch samples 20 minutes, and the drift and bank benches with their trims 30. None of these can be dropped without dropping a row, a corner or a sample. The budget stands in `signoff/pending` as ci_cpu_minutes.
+
+## The fractional mode's runs
+
+In the clean-clone `.ci/run` of commit 94409b4 (empty HOME, 8 cores, two hold bench runs sharing the machine over its last 25 minutes) the benches took 477.6 CPU minutes by their own `cpu_s`, before the planted faults. The model bench took 145.4 (24.4 before), because its fractional part runs the fractional pump nominal and with ten mismatch samples, and four start-ups of `pll_ctrl` held in lock for 10 000 reference cycles. The pump bench took 91.0 (25.3), because every time point of the detector with its 28 counting flip-flops costs two to three times as much, even where its clock rests. The loop bench took 117.2 (38.2), and the planted filter fault reruns the whole model bench at every corner. Candidates for the next round are a counter of three flip-flops in place of the two seven-stage chains, the fractional pump samples run in one ngspice session, and a shorter hold of the fractional start-ups, each to be held to its figures.
