@@ -91,4 +91,4 @@ Of the 243.5 CPU minutes, the block measurements that the model, loop and hold b
 
 ## The fractional mode's runs
 
-In the clean-clone `.ci/run` of commit 94409b4 (empty HOME, 8 cores, two hold bench runs sharing the machine while its planted faults ran) the benches took 477.6 CPU minutes by their own `cpu_s`, before the planted faults. The model bench took 145.4 (24.4 before), because its fractional part runs the fractional pump nominal and with ten mismatch samples, and four start-ups of `pll_ctrl` held in lock for 10 000 reference cycles. The pump bench took 91.0 (25.3), because every time point of the detector with its 28 counting flip-flops costs two to three times as much, even where its clock rests. The loop bench took 117.2 (38.2), and the planted filter fault reruns the whole model bench at every corner. Candidates for the next round are a counter of three flip-flops in place of the two seven-stage chains, the fractional pump samples run in one ngspice session, and a shorter hold of the fractional start-ups, each to be held to its figures.
+In the clean-clone `.ci/run` of commit 94409b4 (empty HOME, 8 cores, two hold bench runs sharing the machine while its planted faults ran) the whole run took 598.2 CPU minutes and 127.4 minutes, and the benches 477.6 CPU minutes by their own `cpu_s`. The model bench took 145.4 (24.4 before), because its fractional part runs the fractional pump nominal and with ten mismatch samples, and four start-ups of `pll_ctrl` held in lock for 10 000 reference cycles. The pump bench took 91.0 (25.3), because every time point of the detector with its 28 counting flip-flops costs two to three times as much, even where its clock rests. The loop bench took 117.2 (38.2), and the planted filter fault reruns the whole model bench at every corner. Candidates for the next round are a counter of three flip-flops in place of the two seven-stage chains, the fractional pump samples run in one ngspice session, and a shorter hold of the fractional start-ups, each to be held to its figures.
