@@ -190,7 +190,7 @@ alter @vfbin[pwl] = wave
 
 * clock at 0.64 ns, 60 ps edges into the inverter
 * it runs only over the cycles whose wide_pulse is read (0 to 2 and, from 98 ns, the 6 ns cycle 10) and rests in
-* the samples, because its edges tripled the run's time and the pulses and charges do not depend on it
+* the samples, because its edges double a sample's time points and the pulses and charges do not depend on it
 if sampled = 0
   let pause = 31n
   let resume = 98n
