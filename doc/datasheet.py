@@ -30,6 +30,9 @@ UNITS = {"us": "µs", "deg": "°", "ps rms": "ps rms"}
 # benches without cells, whose figures come from the logic
 LOGIC_SOURCES = {"logic": "RTL", "flow": "routed netlist"}
 
+# rows of the fractional mode besides the frac_ ones; a run may lack them all
+FRACTIONAL_ROWS = ("mmd_ratios",)
+
 LABELS = {
     "range_low": "Tuning range, low end",
     "range_high": "Tuning range, high end",
@@ -66,6 +69,12 @@ LABELS = {
     "bias_settling": "Bias settling after the supply ramp",
     "lock_frequency": "clk_out frequency in lock",
     "lock_frequency_crossings": "clk_out frequency in lock, run started in lock",
+    "mmd_ratios": "Ratios from 12 to 20 that mmd divides exactly",
+    "frac_jitter": "Integrated jitter at R = 15.625, 10 kHz to 50 MHz (estimate)",
+    "frac_spur": "Largest spur at R = 15.625 and at R = 16 + 1/128",
+    "frac_phase_margin": "Phase margin, lower of R = 15.6 and R = 16.4",
+    "frac_lock_time": "Lock time from reset release at R = 15.625",
+    "frac_lock": "Phase error in lock at R = 15.625, last twenty transistor cycles",
 }
 
 GROUPS = {
@@ -108,7 +117,48 @@ RTL_PARAMETERS = {
     "pll_band_search.sv": ["SETTLE_CYCLES", "SHORT_CYCLES", "LONG_CYCLES"],
     "pll_lock_detect.sv": ["WINDOW_CYCLES", "WINDOWS", "QUIET_CYCLES"],
     "pll_watchdog.sv": ["LIMIT"],
+    "pll_ctrl.sv": ["FRAC_LONG_CYCLES"],
 }
+# the model bench's fractional figures, printed after its integer ones
+FRAC_LOOP_FIGURES = [
+    ("frac_r15p625_band_code", "Band landed at R = 15.625", ""),
+    ("frac_r15p6_band_code", "Band landed at R = 15.6", ""),
+    ("frac_r16p4_band_code", "Band landed at R = 16.4", ""),
+    ("frac_r15p625_lock_voltage_v", "Lock voltage at R = 15.625", "V"),
+    ("frac_r15p625_kvco_mhz_v", "Oscillator gain at R = 15.625", "MHz/V"),
+    ("frac_up_ua", "Pump up current", "µA"),
+    ("frac_down_ua", "Pump down current", "µA"),
+    ("frac_offset_ua", "Offset current", "µA"),
+    ("frac_balance_ns", "Feedback offset of zero charge, the mean pulse in lock", "ns"),
+    ("frac_r_kohm", "Filter R", "kΩ"),
+    ("frac_c1_pf", "Filter C1", "pF"),
+    ("frac_c2_pf", "Filter C2", "pF"),
+    ("frac_r3_kohm", "Filter R3", "kΩ"),
+    ("frac_c3_pf", "Filter C3 with the varactor load", "pF"),
+    ("frac_third_pole_mhz", "Third pole", "MHz"),
+    ("frac_r15p625_crossover_mhz", "Open-loop crossover at R = 15.625", "MHz"),
+    ("frac_r15p6_bandwidth_mhz", "Closed-loop bandwidth at R = 15.6", "MHz"),
+    ("frac_r16p4_bandwidth_mhz", "Closed-loop bandwidth at R = 16.4", "MHz"),
+    ("frac_r15p6_phase_margin_deg", "Phase margin at R = 15.6", "°"),
+    ("frac_r15p625_phase_margin_deg", "Phase margin at R = 15.625", "°"),
+    ("frac_r16p0078_phase_margin_deg", "Phase margin at R = 16 + 1/128", "°"),
+    ("frac_r16p4_phase_margin_deg", "Phase margin at R = 16.4", "°"),
+]
+FRAC_BANDWIDTH = ("frac_bandwidth_mhz", "Closed-loop bandwidth at R = 15.625", "MHz")
+# groups of frac_jitter_ps, each the sum in power of the sources named
+FRAC_JITTER_PARTS = [
+    ("frac_jitter_modulator_ps_estimate", "Modulator through a straight charge curve, nominal pump"),
+    ("frac_jitter_folding_ps_estimate", "Mismatch folding by the nominal charge curve"),
+    ("frac_jitter_through_curve_ps_estimate", "Modulator through the nominal charge curve"),
+    ("frac_jitter_folding_worst_sample_ps_estimate", "Mismatch folding by the worst sample's curve"),
+    ("frac_jitter_through_curve_worst_sample_ps_estimate", "Modulator through the worst sample's curve"),
+]
+FRAC_JITTER_GROUPS = ("pump", "filter", "oscillator", "reference")
+FRAC_SPUR_RATIOS = [("r15p625", "R = 15.625"), ("r16p0078", "R = 16 + 1/128")]
+RATIO_ONE = 65536
+RATIO_RANGE = (15.6, 16.4)
+# the ratios that the model bench runs, with R = 15.625 the second ADC rate
+EXAMPLE_RATIOS = (15.625, 16 + 1 / 128)
 REFERENCE_HZ = 100e6
 RESET_SYNC_CYCLES = 2
 AMP_BITS = 4
@@ -150,6 +200,9 @@ class Spec:
     about: str
     stretch: bool
     own: bool
+    unit: str = ""
+    least: float | None = None
+    greatest: float | None = None
 
 
 @dataclass
@@ -158,6 +211,7 @@ class Row:
     table: TableRow
     values: list
     source: str
+    pending: str = ""
 
 
 @dataclass
@@ -308,8 +362,26 @@ def specs(config):
     for entry in config["spec"]:
         bench = entry["figure"].split(".")[0]
         rows.append(Spec(entry["name"], bench, entry.get("about", entry["name"]), bool(entry.get("stretch")),
-                         entry["name"] in config["own"]))
+                         entry["name"] in config["own"], entry.get("unit", ""), entry.get("min"), entry.get("max")))
     return rows
+
+
+def fractional(name):
+    return name.startswith("frac_") or name in FRACTIONAL_ROWS
+
+
+def config_limit(spec):
+    """The limit as the run's table words it."""
+    parts = []
+    if spec.least is not None:
+        parts.append(f"at least {spec.least:g}")
+    if spec.greatest is not None:
+        parts.append(f"at most {spec.greatest:g}")
+    return ", ".join(parts)
+
+
+def unmeasured(spec):
+    return TableRow(spec.about, config_limit(spec), "", spec.unit, "", None, None, "not measured", False, False)
 
 
 def deck_cells(deck, library):
@@ -362,10 +434,11 @@ def source(bench, cells, drawn, netlists):
 
 
 def join(table, values, config, root=ROOT):
-    """Pairs the table's rows with the configuration's, in order, and each with its values."""
+    """Pairs the table's rows with the configuration's, in order, and each with its values.
+
+    A fractional row that the table lacks, as in a run made before the fractional mode, is taken as not measured.
+    """
     expected = specs(config)
-    if len(expected) != len(table):
-        raise DatasheetError(f"the table has {len(table)} rows and the configuration {len(expected)}")
     unknown = set(values) - {spec.name for spec in expected}
     if unknown:
         raise DatasheetError(f"values of rows that the configuration does not hold: {', '.join(sorted(unknown))}")
@@ -373,8 +446,16 @@ def join(table, values, config, root=ROOT):
     drawn = drawn_cells(config)
 
     rows = []
-    for spec, line in zip(expected, table):
-        if spec.about != line.about:
+    index = 0
+    for spec in expected:
+        line = table[index] if index < len(table) else None
+        if line is not None and spec.about == line.about:
+            index += 1
+        elif fractional(spec.name):
+            line = unmeasured(spec)
+        elif line is None:
+            raise DatasheetError(f"the table has {len(table)} rows and lacks {spec.name} of the configuration")
+        else:
             raise DatasheetError(f"table row '{line.about}' stands where the configuration has {spec.name}")
         found = values.get(spec.name, [])
         if line.measured != bool(found):
@@ -384,6 +465,9 @@ def join(table, values, config, root=ROOT):
             raise DatasheetError(f"row {spec.name} reads bench {spec.bench}, which the configuration lacks")
         netlists = {value.netlist for value in found}
         rows.append(Row(spec, line, found, source(spec.bench, cells[spec.bench], drawn, netlists)))
+    if index < len(table):
+        raise DatasheetError(f"the table has {len(table) - index} rows beyond the configuration's, "
+                             f"from '{table[index].about}'")
     return rows
 
 
@@ -541,9 +625,13 @@ def corner_list(values):
 
 
 def status_text(row):
+    """The run's status, except that a row standing in signoff/pending is open even where the run met it."""
     if not row.table.measured:
-        return "not measured"
-    text = "met" if row.table.met else "**not met**"
+        text = "not measured"
+    elif row.pending:
+        text = "open" if row.table.met else "**not met**, open"
+    else:
+        text = "met" if row.table.met else "**not met**"
     return text + " (stretch)" if row.spec.stretch else text
 
 
@@ -562,7 +650,8 @@ def characteristic_line(row):
 
 
 def characteristics(run):
-    rows = {row.spec.name: row for row in run.rows if row.spec.bench not in LOGIC_SOURCES}
+    rows = {row.spec.name: row for row in run.rows
+            if row.spec.bench not in LOGIC_SOURCES and not fractional(row.spec.name)}
     parts = []
     header = ["Parameter", "Row", "Min", "Typ", "Max", "Unit", "Limit", "Corners", "Source", "Status"]
     groups = dict(GROUPS)
@@ -751,6 +840,202 @@ def reference_line():
             f"{noise.REFERENCE_FLOOR_DBC:.0f} dBc/Hz.").replace("-", "−")
 
 
+# the fractional mode
+
+def has_fractional(found):
+    return any(name.startswith("frac_") for name in found)
+
+
+def corner_cell(spec, values):
+    if not values:
+        return ""
+    least = min(values, key=lambda value: value.value)
+    greatest = max(values, key=lambda value: value.value)
+    text = shown(least.text) if least is greatest else f"{shown(least.text)} to {shown(greatest.text)}"
+    outside = ((spec.least is not None and least.value < spec.least)
+               or (spec.greatest is not None and greatest.value > spec.greatest))
+    return f"**{text}**" if outside else text
+
+
+def fractional_rows(run, figures):
+    rows = [row for row in run.rows if fractional(row.spec.name)]
+    if not rows:
+        raise DatasheetError(f"the configuration of {run.name} has no rows of the fractional mode")
+    lines = []
+    for row in rows:
+        cells = [corner_cell(row.spec, [value for value in row.values if value.corner == corner])
+                 for corner in CORNERS]
+        lines.append([label(row.spec), row.spec.name, *cells, unit_text(row.table.unit), limit_text(row),
+                      row.source, status_text(row)])
+    name, text, unit = FRAC_BANDWIDTH
+    cells = [figures[corner][name][0] if name in figures[corner] else "" for corner in CORNERS]
+    lines.append([text, "", *cells, unit, "none", "model", ""])
+    table = markdown_table(["Parameter", "Row", *CORNERS, "Unit", "Limit", "Source", "Status"], lines)
+
+    missing = [[f"{label(row.spec)} (`{row.spec.name}`)", row.pending or "not in signoff/pending"]
+               for row in rows if not row.values]
+    if missing:
+        table += "\n\nThe rows below have no figure in this run.\n\n" + markdown_table(["Row", "Reason"], missing)
+    return table
+
+
+def frac_corners(figures):
+    present = [corner for corner in CORNERS if has_fractional(figures[corner])]
+    return present, [corner for corner in CORNERS if corner not in present]
+
+
+def absent_line(absent):
+    if not absent:
+        return ""
+    return f"\n\nThe model bench printed no fractional figures at {', '.join(absent)}."
+
+
+def frac_loop_table(figures, path_of):
+    present, absent = frac_corners(figures)
+    if not present:
+        return "The model bench printed no fractional figures in this run."
+    for corner in present:
+        need(figures[corner], [name for name, _, _ in FRAC_LOOP_FIGURES], path_of(corner))
+    lines = [[text, *(figures[corner][name][0] if corner in present else "not measured" for corner in CORNERS),
+              unit] for name, text, unit in FRAC_LOOP_FIGURES]
+    return markdown_table(["Figure", *CORNERS, "Unit"], lines) + absent_line(absent)
+
+
+def frac_jitter_groups(found, corner):
+    """The pump, filter, oscillator and reference groups, each checked against the sources it holds."""
+    pattern = re.compile(r"frac_jitter_source_(\w+)_ps_estimate")
+    sources = {pattern.fullmatch(name).group(1): value[1] for name, value in found.items() if pattern.fullmatch(name)}
+    members = {"pump": ["pump"], "filter": ["filter_resistor"],
+               "oscillator": [name for name in sources if name.startswith("oscillator_")]}
+    members["reference"] = [name for name in sources if not any(name in names for names in members.values())]
+    for group, names in members.items():
+        if not names or not set(names) <= set(sources):
+            raise DatasheetError(f"the model bench printed no fractional {group} sources at {corner}")
+        total = math.sqrt(sum(sources[name] ** 2 for name in names))
+        if not math.isclose(total, found[f"frac_jitter_{group}_ps_estimate"][1], rel_tol=2e-3, abs_tol=2e-4):
+            raise DatasheetError(f"the fractional {group} sources at {corner} add to {total:.4f} ps, "
+                                 f"not to frac_jitter_{group}_ps_estimate")
+    return members
+
+
+def frac_jitter_table(figures, path_of):
+    present, absent = frac_corners(figures)
+    if not present:
+        return "The model bench printed no fractional figures in this run."
+    names = ([name for name, _ in FRAC_JITTER_PARTS] + [f"frac_jitter_{group}_ps_estimate" for group in
+                                                      FRAC_JITTER_GROUPS] + ["frac_worst_jitter_sample", "frac_jitter_ps"])
+    members = {}
+    for corner in present:
+        found = figures[corner]
+        need(found, names, path_of(corner))
+        members = frac_jitter_groups(found, corner)
+        through = max(found["frac_jitter_through_curve_ps_estimate"][1],
+                      found["frac_jitter_through_curve_worst_sample_ps_estimate"][1])
+        total = math.sqrt(through ** 2 + sum(found[f"frac_jitter_{group}_ps_estimate"][1] ** 2
+                                             for group in FRAC_JITTER_GROUPS))
+        if not math.isclose(total, found["frac_jitter_ps"][1], rel_tol=2e-3, abs_tol=2e-4):
+            raise DatasheetError(f"the fractional jitter parts at {corner} add to {total:.4f} ps, not to frac_jitter_ps")
+
+    def cells(name, strong=False):
+        return [(f"**{figures[corner][name][0]}**" if strong else figures[corner][name][0])
+                if corner in present else "not measured" for corner in CORNERS]
+
+    lines = [[text, *cells(name)] for name, text in FRAC_JITTER_PARTS]
+    lines.append(["Worst mismatch sample for the modulator, by its number", *cells("frac_worst_jitter_sample")])
+    reference = [name.replace("_", " ") for name in members["reference"]]
+    if len(reference) > 1:
+        reference = [", ".join(reference[:-1]) + " and " + reference[-1]]
+    labels = {"pump": "Pump", "filter": "Filter resistor", "oscillator": "Oscillator",
+              "reference": reference[0].capitalize()}
+    lines += [[labels[group], *cells(f"frac_jitter_{group}_ps_estimate")] for group in FRAC_JITTER_GROUPS]
+    lines.append(["**total**", *cells("frac_jitter_ps", strong=True)])
+    return markdown_table(["Part (ps rms)", *CORNERS], lines) + absent_line(absent)
+
+
+def spur_cells(found, ratio):
+    """Nominal and worst-sample lines of one ratio, and the offset current's ripple at 100 MHz."""
+    def line(kind):
+        return f"{found[f'frac_{ratio}_line{kind}_dbc'][0]} at {found[f'frac_{ratio}_line{kind}_offset_mhz'][0]} MHz"
+
+    return [line(""), line("_worst_sample"),
+            f"{found[f'frac_{ratio}_ripple_spur_dbc'][0]}, {found[f'frac_{ratio}_ripple_worst_sample_spur_dbc'][0]}"]
+
+
+def frac_spur_table(figures, path_of):
+    present, absent = frac_corners(figures)
+    if not present:
+        return "The model bench printed no fractional figures in this run."
+    names = ["frac_spur_dbc", "frac_spur_offset_mhz", "frac_spur_ratio", "frac_worst_spur_sample"]
+    for ratio, _ in FRAC_SPUR_RATIOS:
+        names += [f"frac_{ratio}_{name}" for name in ("line_dbc", "line_offset_mhz", "ripple_spur_dbc",
+                                                      "line_worst_sample_dbc", "line_worst_sample_offset_mhz",
+                                                      "ripple_worst_sample_spur_dbc")]
+    cells = {}
+    for corner in present:
+        found = figures[corner]
+        need(found, names, path_of(corner))
+        levels = [found[name][1] for name in names if name.endswith("_dbc") and name != "frac_spur_dbc"]
+        if not math.isclose(max(levels), found["frac_spur_dbc"][1], abs_tol=0.006):
+            raise DatasheetError(f"frac_spur_dbc at {corner} is not the largest of the lines and ripples")
+        column = [cell for ratio, _ in FRAC_SPUR_RATIOS for cell in spur_cells(found, ratio)]
+        column.append(found["frac_worst_spur_sample"][0])
+        column.append(f"**{found['frac_spur_dbc'][0]}** at {found['frac_spur_offset_mhz'][0]} MHz, "
+                      f"R = {ratio_name(found['frac_spur_ratio'][1])}")
+        cells[corner] = column
+
+    texts = []
+    for _, ratio in FRAC_SPUR_RATIOS:
+        texts += [f"Largest line at {ratio}, nominal pump (dBc)",
+                  f"Largest line at {ratio}, worst mismatch sample (dBc)",
+                  f"Offset current's ripple at 100 MHz at {ratio}, nominal and worst sample (dBc)"]
+    texts += ["Worst mismatch sample for the spur, by its number", "**Largest spur** (dBc)"]
+    lines = [[text, *(cells[corner][index] if corner in present else "not measured" for corner in CORNERS)]
+             for index, text in enumerate(texts)]
+    return markdown_table(["Figure", *CORNERS], lines) + absent_line(absent)
+
+
+def ratio_name(ratio):
+    return "16 + 1/128" if math.isclose(ratio, 16 + 1 / 128, abs_tol=1e-7) else f"{ratio:.7g}"
+
+
+def frac_search_line(parameters):
+    return (f"The band search compares its count over W cycles with R·W/8, with W = {parameters['SHORT_CYCLES']} "
+            f"for each bit and W = {parameters['FRAC_LONG_CYCLES']} for the final pair of codes "
+            f"({parameters['LONG_CYCLES']} in the integer mode, shortened because the fractional loop settles "
+            f"more slowly), so it lands in the band of the fractional target.")
+
+
+def ratio_limits(path):
+    found = dict(re.findall(r"RATIO_(LOWEST|HIGHEST)\s*=\s*21'd(\d+)", read_text(path)))
+    if set(found) != {"LOWEST", "HIGHEST"}:
+        raise DatasheetError(f"{path} has no RATIO_LOWEST and RATIO_HIGHEST")
+    lowest, highest = int(found["LOWEST"]), int(found["HIGHEST"])
+    if (lowest, highest) != (math.ceil(RATIO_RANGE[0] * RATIO_ONE), math.floor(RATIO_RANGE[1] * RATIO_ONE)):
+        raise DatasheetError(f"{path} checks R from {lowest / RATIO_ONE} to {highest / RATIO_ONE}, not "
+                             f"{RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+    return lowest, highest
+
+
+def ratio_table(path):
+    lowest, highest = ratio_limits(path)
+    codes = sorted({lowest, highest, *(round(ratio * RATIO_ONE) for ratio in EXAMPLE_RATIOS)})
+    lines = []
+    for code in codes:
+        note = {lowest: "lowest accepted", highest: "highest accepted"}.get(code, "")
+        lines.append([f"{code / RATIO_ONE:.7f}", str(code), f"0x{code >> 16:02X}", f"0x{code >> 8 & 0xFF:02X}",
+                      f"0x{code & 0xFF:02X}", f"{code / RATIO_ONE * REFERENCE_HZ / 1e6:.4f}", note])
+    return markdown_table(["R", "Code (R·65536)", "RATIO_INT", "RATIO_FRAC_HI", "RATIO_FRAC_LO", "clk_out (MHz)",
+                           "Note"], lines)
+
+
+def phase_noise_line(run):
+    if (run.folder / "spec/model/tt/frac_phase_noise.txt").exists():
+        return ("The dashed curve is the fractional mode's total at R = 15.625 and tt, with the oscillator at "
+                "3.125 GHz. It leaves out the modulator's own noise, which the model bench takes from the "
+                "modulator's sequence and adds to the jitter alone.")
+    return "The run has no fractional phase-noise table at tt, so the plot shows the integer mode alone."
+
+
 def item_reasons(report):
     reasons = {}
     for check, entry in report["checks"].items():
@@ -772,14 +1057,24 @@ def read_pending(path):
     return rows
 
 
+def pending_reason(run, check, item, pending):
+    """The reason that the run's report gives, or else the one of signoff/pending in the tree."""
+    _, reason = item_reasons(run.report).get((check, item), ("", ""))
+    return reason or dict(pending).get(f"{run.name}:{check}:{item}", "")
+
+
+def mark_pending(runs, pending):
+    for run in runs:
+        for row in run.rows:
+            row.pending = pending_reason(run, "spec", row.spec.name, pending)
+
+
 def open_items(runs, pending):
     lines = []
     for run in runs:
-        reasons = item_reasons(run.report)
         for row in run.rows:
-            if row.table.met or row.spec.stretch:
+            if (row.table.met and not row.pending) or row.spec.stretch:
                 continue
-            _, reason = reasons.get(("spec", row.spec.name), ("", ""))
             if row.values:
                 figure = " ".join(filter(None, [shown(row.table.worst), unit_text(row.table.unit)]))
                 figure += f" at {row.table.where}"
@@ -788,10 +1083,11 @@ def open_items(runs, pending):
             else:
                 figure = "not measured"
             lines.append([f"{label(row.spec)} (`{run.name}:spec:{row.spec.name}`)", limit_text(row), figure,
-                          reason or "not on the run's pending list"])
-        for (check, item), (text, reason) in reasons.items():
+                          row.pending or "not in signoff/pending"])
+        for (check, item), (text, _) in item_reasons(run.report).items():
             if check != "spec":
-                lines.append([f"`{run.name}:{check}:{item}`", "", text, reason or "not on the run's pending list"])
+                reason = pending_reason(run, check, item, pending)
+                lines.append([f"`{run.name}:{check}:{item}`", "", text, reason or "not in signoff/pending"])
     for key, reason in pending:
         if ":" not in key:
             lines.append([f"`{key}`", "", "not built", reason])
@@ -943,6 +1239,11 @@ def build(arguments):
     ports = {"pll_core": spice_ports(ROOT / "cells/pll_core.spice", "pll_core"),
              "pll_ctrl": verilog_ports(ROOT / "rtl/pll_ctrl.sv", "pll_ctrl")}
     registers = register_names(ROOT / "rtl/pll_regs.sv")
+    pending = read_pending(ROOT / "signoff/pending")
+    mark_pending([run, core], pending)
+
+    def model_log(corner):
+        return run.folder / "spec/model" / corner / "command.log"
 
     sections = {
         "provenance": provenance([run, core]),
@@ -956,10 +1257,17 @@ def build(arguments):
         "reference": reference_line(),
         "jitter": jitter_table(figures),
         "spur": spur_table(run, figures, settling, logs),
+        "phase_noise": phase_noise_line(run),
+        "frac_search": frac_search_line(parameters),
+        "frac_ratios": ratio_table(ROOT / "rtl/pll_regs.sv"),
+        "frac_rows": fractional_rows(run, figures),
+        "frac_loop": frac_loop_table(figures, model_log),
+        "frac_jitter": frac_jitter_table(figures, model_log),
+        "frac_spur": frac_spur_table(figures, model_log),
         "layout": layout_table(core),
         "layout_picture": layout_picture_line(arguments.out.parent / "img/vco_core_layout.png"),
         "logic": logic_table(run),
-        "open": open_items([run, core], read_pending(ROOT / "signoff/pending")),
+        "open": open_items([run, core], pending),
     }
 
     def check_ports(lines, number, part, where):

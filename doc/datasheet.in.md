@@ -10,6 +10,8 @@ Reference spur and deterministic jitter come first. The charge pump steers its u
 
 The oscillator's band is chosen at start-up by a binary search over a 5-bit switched MIM bank, and its amplitude by a 4-bit trim of the tail current. The band search counts the oscillator against the reference, with the loop filter held at a preset voltage (vmid) that rises with temperature at the slope of the tank's own drift. A band found at one end of the temperature range therefore stays inside the control-voltage window at the other.
 
+A fractional-N mode serves the ADC's second rate. With the `frac` bit of `CTRL` set, a MASH 1-1-1 modulator in the logic steps the divider's ratio every feedback cycle, so that `clk_out` is 100 MHz times R for R from 15.6 to 16.4 in steps of 1/65536, which gives 1.5625 GHz at R = 15.625. The pump, filter and detector then switch to their fractional settings. The integer mode is unchanged by it.
+
 ![Block diagram](img/block_diagram.png)
 
 The IP is made of two parts, placed side by side: `pll_core`, the analog blocks joined in hand-written SPICE, and `pll_ctrl`, the control logic in SystemVerilog, synthesised and routed with the kit's HD cells. The eleven signals between them appear in the pin tables below. `ref_clk` of the logic takes the same 100 MHz reference as `ref_in`.
@@ -97,12 +99,14 @@ A write to `CTRL` that changes the mode or frac, or that sets restart, starts th
 
 ## Operating modes
 
-| mode | Name | Sequence | `clk_out` |
-|---|---|---|---|
-| 0 | run | bias, amplitude trim, band search, then tracking and lock | 1.6 GHz |
-| 1 | band hold | bias and amplitude trim, then the `BAND` register's code with preset before tracking, and never a search | 1.6 GHz |
-| 2 | reference bypass | `pd` and `bypass` asserted, every analog block off, the sequencer held in OFF | `ref_in` inverted |
-| 3 | power-down | `pd` asserted, the sequencer held in OFF | low |
+| mode | Name | Sequence | `clk_out` | `frac`, `ratio[4:0]` |
+|---|---|---|---|---|
+| 0 | run | bias, amplitude trim, band search, then tracking and lock | 1.6 GHz, or R times 100 MHz with frac | `frac` from `CTRL`, `ratio` 16 until TRACK and then from the modulator with frac |
+| 1 | band hold | bias and amplitude trim, then the `BAND` register's code with preset before tracking, and never a search | 1.6 GHz, or R times 100 MHz with frac | as in run |
+| 2 | reference bypass | `pd` and `bypass` asserted, every analog block off, the sequencer held in OFF | `ref_in` inverted | `frac` from `CTRL`, `ratio` 16 |
+| 3 | power-down | `pd` asserted, the sequencer held in OFF | low | `frac` from `CTRL`, `ratio` 16 |
+
+The `frac` bit of `CTRL` selects the fractional mode in run and band hold. It is described under Fractional mode below.
 
 ## Start-up sequence
 
@@ -150,6 +154,8 @@ Random jitter and phase noise are estimates, because ngspice has no periodic noi
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
+{{phase_noise}}
+
 ## Reference spur
 
 The spur is computed by the model from the control-voltage ripple of its settled lock cycle, whose pump carries the switching charges that the detector and pump bench measures, and the oscillator gain at the lock voltage. The settling runs on transistors give a second figure at the corners where they run.
@@ -165,6 +171,46 @@ The tuning curves are the bank bench's 32 bands at the ends of the control-volta
 ![Lock transient](img/lock.png)
 
 Both plots and the phase-noise plot are made by `make plots` from the sign-off run named at the top.
+
+## Fractional mode
+
+In fractional mode `clk_out` is 100 MHz times R. `pll_ctrl` raises `frac`, which sets the pump to its fractional current with an offset current of about 15 % of the up current, the filter to its fractional values with a third pole, and the detector to its fractional `wide_pulse` threshold of about 4 ns. From the entry into TRACK the modulator `pll_sdm`, clocked by `fb_clk`, drives `ratio[4:0]` with `RATIO_INT` plus its output of −3 to +4, so `mmd` divides by 12 to 20. From OFF through BAND, and always in integer mode, `ratio` is 16. With dither set, the modulator adds one LSB at random to its first accumulator's input, which breaks up the idle tones of simple fractions at a mean offset of half an LSB.
+
+{{frac_search}}
+
+### Programming R
+
+R is `RATIO_INT` plus the 16-bit fraction in `RATIO_FRAC_HI` and `RATIO_FRAC_LO` over 65536, so the register code is R·65536 rounded to the nearest integer. The ratio bytes and dither are staged and take effect only at the next restart, which is a `CTRL` write that sets restart or changes frac or the mode. A write of a ratio byte alone restarts nothing.
+
+To enter fractional mode, the three ratio bytes are written in any order and then `CTRL` with frac set (0x18 in run mode with dither, 0x08 without). A retune in fractional mode writes the ratio bytes and then `CTRL` with restart also set (0x1C), and the sequence runs again from OFF with a new band search. Dither is taken from the `CTRL` write that restarts. At that restart R is checked against 15.6 to 16.4, and a code outside the range sends the sequencer to FAIL with `cal_fail` and `pd` asserted and no search. In integer mode the ratio registers are ignored.
+
+The codes below are made from the RTL's range check and the ratios at which the model bench runs.
+
+{{frac_ratios}}
+
+### Characteristics
+
+The model's figures come from the model bench's fractional part at each corner, on the same block measurements as the integer mode. It takes the fractional pump's charge against phase offset over ±2.5 ns from the nominal run and from ten mismatch samples, fits the fractional filter to an AC run, runs the modulator bit-exact with `pll_sdm` over 10 000 reference cycles, and starts `pll_ctrl` in Icarus against the model at R = 15.6, 15.625, 16 + 1/128 and 16.4, each held in lock for 10 000 reference cycles. Figures outside their limit are in bold. A row that stands in `signoff/pending` is marked open, and its reason is listed under Open items. The closed-loop bandwidth has no limit of its own.
+
+{{frac_rows}}
+
+### Loop parameters in fractional mode
+
+Every figure below is the model's, at the band and lock voltage where the logic landed at each ratio.
+
+{{frac_loop}}
+
+### Jitter in fractional mode
+
+The modulator's noise is taken through the pump's charge against phase offset, once through the nominal curve and once through the curve of the worst mismatch sample, and the larger of the two is added in power to the device sources of the closed fractional loop. Folding is the part that the curve's bend adds to the modulator through a straight curve of the up current. The device sources are grouped as in the integer mode, with the pump and filter at their fractional values and the oscillator's own noise taken from its band. Their total curve at tt is the dashed one of the phase-noise plot.
+
+{{frac_jitter}}
+
+### Spurs in fractional mode
+
+The largest spur is taken over the modulator's lines through the charge curve at R = 15.625 and R = 16 + 1/128, and the offset current's ripple at 100 MHz behind the third pole, for the nominal pump and for the worst mismatch sample.
+
+{{frac_spur}}
 
 ## Layout
 
