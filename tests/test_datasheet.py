@@ -279,3 +279,190 @@ def test_fill_placeholders(tmp_path):
         datasheet.fill("# Title\n", {"one": "text"}, {}, tmp_path)
     with pytest.raises(Error, match="missing"):
         datasheet.fill("![plot](img/lock.png)\n", {}, {}, tmp_path)
+
+
+# the fractional mode
+
+FRAC_SPUR = {"name": "frac_spur", "figure": "model.frac_spur_dbc", "max": -45, "unit": "dBc",
+             "about": "largest spur in fractional mode (model)"}
+
+
+def fractional_config():
+    table, values, config = joined()
+    config["bench"].append({"name": "model", "cell": ["vco_core", "pfd", "cp"]})
+    config["spec"].append(dict(FRAC_SPUR))
+    return table, values, config
+
+
+def frac_figures(absent=()):
+    integer = datasheet.read_figures(CASES / "datasheet_model.log")
+    both = {**integer, **datasheet.read_figures(CASES / "datasheet_frac_model.log")}
+    return {corner: dict(integer if corner in absent else both) for corner in datasheet.CORNERS}
+
+
+def log_path(corner):
+    return f"{corner}/command.log"
+
+
+def test_join_run_without_fractional_rows():
+    rows = datasheet.join(*fractional_config())
+    row = rows[-1]
+    assert row.spec.name == "frac_spur"
+    assert row.values == [] and not row.table.measured
+    assert (row.table.limit, row.table.unit, row.table.status) == ("at most -45", "dBc", "not measured")
+    assert row.source == "model"
+
+
+def test_join_fractional_row_in_the_table():
+    table, values, config = fractional_config()
+    table.append(datasheet.TableRow(FRAC_SPUR["about"], "at most -45", "-55.5", "dBc", "ff_cold", -57.0, -55.5,
+                                    "met", True, True))
+    values["frac_spur"] = [value("tt", -57.0), value("ff_cold", -55.5)]
+    rows = datasheet.join(table, values, config)
+    assert rows[-1].table.measured and len(rows[-1].values) == 2
+
+
+def test_join_run_without_an_integer_row():
+    table, values, config = joined()
+    with pytest.raises(Error, match="lacks setup_slow"):
+        datasheet.join(table[:-1], values, config)
+
+
+def test_join_table_row_beyond_the_configuration():
+    table, values, config = joined()
+    config["spec"] = [entry for entry in config["spec"] if entry["name"] != "setup_slow"]
+    with pytest.raises(Error, match="beyond"):
+        datasheet.join(table, values, config)
+
+
+def test_fractional_rows_by_name():
+    assert datasheet.fractional("frac_lock") and datasheet.fractional("mmd_ratios")
+    assert not datasheet.fractional("jitter") and not datasheet.fractional("lock")
+
+
+def row_of(status, met, measured=True, pending=""):
+    spec = datasheet.Spec("frac_phase_margin", "model", "phase margin in fractional mode", False, False, "deg", 50,
+                          None)
+    table = datasheet.TableRow(spec.about, "at least 50", "46.78" if measured else "", "deg",
+                               "ff_hot" if measured else "", 46.78 if measured else None,
+                               57.26 if measured else None, status, met, measured)
+    values = [value("tt", 52.66), value("ff_hot", 46.78)] if measured else []
+    return datasheet.Row(spec, table, values, "model", pending)
+
+
+def test_status_of_a_pending_row_is_open():
+    assert datasheet.status_text(row_of("missed", False)) == "**not met**"
+    assert datasheet.status_text(row_of("missed", False, pending="unmet at ff_hot")) == "**not met**, open"
+    assert datasheet.status_text(row_of("met", True, pending="not built")) == "open"
+    assert datasheet.status_text(row_of("not measured", False, False, "not built")) == "not measured"
+
+
+def fake_run(rows, items=()):
+    report = {"verdict": "FAIL", "figures": {}, "checks": {"spec": {"status": "fail", "items": list(items)}}}
+    return datasheet.Run("ventankpll", Path("run"), "signoff run", "3d3bf4b", "clean", "", "FAIL", rows, report)
+
+
+def test_pending_reason_from_the_report_first():
+    run = fake_run([row_of("missed", False)], [{"name": "frac_phase_margin", "status": "fail", "text": "",
+                                                "pending": "from the run"}])
+    pending = [("ventankpll:spec:frac_phase_margin", "from the tree"), ("ventankpll:spec:frac_lock", "not built")]
+    assert datasheet.pending_reason(run, "spec", "frac_phase_margin", pending) == "from the run"
+    assert datasheet.pending_reason(run, "spec", "frac_lock", pending) == "not built"
+    assert datasheet.pending_reason(run, "spec", "frac_spur", pending) == ""
+    datasheet.mark_pending([run], pending)
+    assert run.rows[0].pending == "from the run"
+
+
+def test_fractional_rows_at_every_corner():
+    run = fake_run([row_of("missed", False, pending="unmet at ff_hot"),
+                    row_of("not measured", False, False, "not built: no settling run")])
+    run.rows[1].spec = datasheet.Spec("frac_lock", "loop", "phase error in fractional lock", False, False, "ps",
+                                      None, 100)
+    text = datasheet.fractional_rows(run, frac_figures(absent=("ss_hot",)))
+    lines = text.splitlines()
+    assert lines[2].startswith("| Phase margin, lower of R = 15.6 and R = 16.4 | frac_phase_margin | 52.66 |  |")
+    assert "| **46.78** | ° | at least 50 | model | **not met**, open |" in lines[2]
+    assert lines[3].endswith("| not measured |")
+    assert lines[4].startswith("| Closed-loop bandwidth at R = 15.625 |  | 1.3095 |  | 1.3095 |")
+    assert "| Phase error in lock at R = 15.625, last twenty transistor cycles (`frac_lock`) | not built: no settling " \
+           "run |" in text
+
+
+def test_fractional_rows_need_the_configuration():
+    with pytest.raises(Error, match="no rows of the fractional mode"):
+        datasheet.fractional_rows(fake_run([]), frac_figures())
+
+
+def test_frac_jitter_parts_add_in_power():
+    table = datasheet.frac_jitter_table(frac_figures(), log_path)
+    lines = table.splitlines()
+    assert "| Reference and detector | 0.1000 |" in table
+    assert lines[-1] == "| **total** |" + " **1.3638** |" * 5
+
+
+def test_frac_jitter_parts_that_do_not_add_up():
+    figures = frac_figures()
+    figures["ff_cold"]["frac_jitter_ps"] = ("1.5000", 1.5)
+    with pytest.raises(Error, match="ff_cold add to 1.3638"):
+        datasheet.frac_jitter_table(figures, log_path)
+
+
+def test_frac_jitter_group_against_its_sources():
+    figures = frac_figures()
+    figures["tt"]["frac_jitter_source_oscillator_tail_ps_estimate"] = ("0.3000", 0.3)
+    with pytest.raises(Error, match="oscillator sources at tt"):
+        datasheet.frac_jitter_table(figures, log_path)
+
+
+def test_frac_figures_missing_one():
+    figures = frac_figures()
+    del figures["ss_cold"]["frac_jitter_pump_ps_estimate"]
+    with pytest.raises(Error, match="ss_cold/command.log lacks frac_jitter_pump_ps_estimate"):
+        datasheet.frac_jitter_table(figures, log_path)
+
+
+@pytest.mark.parametrize("make", [datasheet.frac_jitter_table, datasheet.frac_spur_table, datasheet.frac_loop_table])
+def test_frac_tables_at_a_corner_without_figures(make):
+    table = make(frac_figures(absent=("ss_hot",)), log_path)
+    assert all(line.split("|")[3].strip() == "not measured" for line in table.splitlines()[2:-2])
+    assert table.endswith("The model bench printed no fractional figures at ss_hot.")
+    assert make(frac_figures(absent=datasheet.CORNERS), log_path) == \
+        "The model bench printed no fractional figures in this run."
+
+
+def test_frac_spur_is_the_largest_line():
+    table = datasheet.frac_spur_table(frac_figures(), log_path)
+    assert table.splitlines()[-1].startswith("| **Largest spur** (dBc) | **-56.50** at 1.4100 MHz, R = 15.625 |")
+    figures = frac_figures()
+    figures["tt"]["frac_spur_dbc"] = ("-57.00", -57.0)
+    with pytest.raises(Error, match="frac_spur_dbc at tt"):
+        datasheet.frac_spur_table(figures, log_path)
+
+
+def test_ratio_codes_from_the_rtl():
+    table = datasheet.ratio_table(ROOT / "rtl/pll_regs.sv")
+    assert "| 15.6250000 | 1024000 | 0x0F | 0xA0 | 0x00 | 1562.5000 |  |" in table
+    assert "| 15.6000061 | 1022362 | 0x0F | 0x99 | 0x9A | 1560.0006 | lowest accepted |" in table
+    assert "| 16.3999939 | 1074790 | 0x10 | 0x66 | 0x66 | 1639.9994 | highest accepted |" in table
+
+
+def test_ratio_range_other_than_the_rows(tmp_path):
+    text = (ROOT / "rtl/pll_regs.sv").read_text()
+    assert "21'd1022362" in text
+    path = written(tmp_path, "pll_regs.sv", text.replace("21'd1022362", "21'd1022361"))
+    with pytest.raises(Error, match="not 15.6 to 16.4"):
+        datasheet.ratio_limits(path)
+
+
+def test_ports_of_the_fractional_mode():
+    assert {"ratio", "frac"} <= datasheet.spice_ports(ROOT / "cells/pll_core.spice", "pll_core")
+    assert {"ratio", "frac"} <= datasheet.verilog_ports(ROOT / "rtl/pll_ctrl.sv", "pll_ctrl")
+
+
+def test_phase_noise_line_names_the_fractional_curve(tmp_path):
+    run = fake_run([])
+    run.folder = tmp_path
+    assert "integer mode alone" in datasheet.phase_noise_line(run)
+    (tmp_path / "spec/model/tt").mkdir(parents=True)
+    (tmp_path / "spec/model/tt/frac_phase_noise.txt").write_text("")
+    assert datasheet.phase_noise_line(run).startswith("The dashed curve is the fractional mode's total")
