@@ -869,7 +869,7 @@ def fractional_rows(run, figures):
                       row.source, status_text(row)])
     name, text, unit = FRAC_BANDWIDTH
     cells = [figures[corner][name][0] if name in figures[corner] else "" for corner in CORNERS]
-    lines.append([text, "", *cells, unit, "none", "model", ""])
+    lines.append([text, "", *cells, unit, "none", "model", "" if any(cells) else "not measured"])
     table = markdown_table(["Parameter", "Row", *CORNERS, "Unit", "Limit", "Source", "Status"], lines)
 
     missing = [[f"{label(row.spec)} (`{row.spec.name}`)", row.pending or "not in signoff/pending"]
