@@ -119,6 +119,7 @@ RTL_PARAMETERS = {
     "pll_watchdog.sv": ["LIMIT"],
     "pll_ctrl.sv": ["FRAC_LONG_CYCLES"],
 }
+
 # the model bench's fractional figures, printed after its integer ones
 FRAC_LOOP_FIGURES = [
     ("frac_r15p625_band_code", "Band landed at R = 15.625", ""),
@@ -145,7 +146,6 @@ FRAC_LOOP_FIGURES = [
     ("frac_r16p4_phase_margin_deg", "Phase margin at R = 16.4", "°"),
 ]
 FRAC_BANDWIDTH = ("frac_bandwidth_mhz", "Closed-loop bandwidth at R = 15.625", "MHz")
-# groups of frac_jitter_ps, each the sum in power of the sources named
 FRAC_JITTER_PARTS = [
     ("frac_jitter_modulator_ps_estimate", "Modulator through a straight charge curve, nominal pump"),
     ("frac_jitter_folding_ps_estimate", "Mismatch folding by the nominal charge curve"),
@@ -155,10 +155,12 @@ FRAC_JITTER_PARTS = [
 ]
 FRAC_JITTER_GROUPS = ("pump", "filter", "oscillator", "reference")
 FRAC_SPUR_RATIOS = [("r15p625", "R = 15.625"), ("r16p0078", "R = 16 + 1/128")]
+
 RATIO_ONE = 65536
 RATIO_RANGE = (15.6, 16.4)
 # the ratios that the model bench runs, with R = 15.625 the second ADC rate
 EXAMPLE_RATIOS = (15.625, 16 + 1 / 128)
+
 REFERENCE_HZ = 100e6
 RESET_SYNC_CYCLES = 2
 AMP_BITS = 4
@@ -904,7 +906,8 @@ def frac_loop_table(figures, path_of):
 def frac_jitter_groups(found, corner):
     """The pump, filter, oscillator and reference groups, each checked against the sources it holds."""
     pattern = re.compile(r"frac_jitter_source_(\w+)_ps_estimate")
-    sources = {pattern.fullmatch(name).group(1): value[1] for name, value in found.items() if pattern.fullmatch(name)}
+    sources = {pattern.fullmatch(name).group(1): value[1] for name, value in found.items()
+               if pattern.fullmatch(name)}
     members = {"pump": ["pump"], "filter": ["filter_resistor"],
                "oscillator": [name for name in sources if name.startswith("oscillator_")]}
     members["reference"] = [name for name in sources if not any(name in names for names in members.values())]
@@ -922,8 +925,9 @@ def frac_jitter_table(figures, path_of):
     present, absent = frac_corners(figures)
     if not present:
         return "The model bench printed no fractional figures in this run."
-    names = ([name for name, _ in FRAC_JITTER_PARTS] + [f"frac_jitter_{group}_ps_estimate" for group in
-                                                      FRAC_JITTER_GROUPS] + ["frac_worst_jitter_sample", "frac_jitter_ps"])
+    names = [name for name, _ in FRAC_JITTER_PARTS]
+    names += [f"frac_jitter_{group}_ps_estimate" for group in FRAC_JITTER_GROUPS]
+    names += ["frac_worst_jitter_sample", "frac_jitter_ps"]
     members = {}
     for corner in present:
         found = figures[corner]
@@ -934,7 +938,8 @@ def frac_jitter_table(figures, path_of):
         total = math.sqrt(through ** 2 + sum(found[f"frac_jitter_{group}_ps_estimate"][1] ** 2
                                              for group in FRAC_JITTER_GROUPS))
         if not math.isclose(total, found["frac_jitter_ps"][1], rel_tol=2e-3, abs_tol=2e-4):
-            raise DatasheetError(f"the fractional jitter parts at {corner} add to {total:.4f} ps, not to frac_jitter_ps")
+            raise DatasheetError(f"the fractional jitter parts at {corner} add to {total:.4f} ps, "
+                                 f"not to frac_jitter_ps")
 
     def cells(name, strong=False):
         return [(f"**{figures[corner][name][0]}**" if strong else figures[corner][name][0])
@@ -955,7 +960,8 @@ def frac_jitter_table(figures, path_of):
 def spur_cells(found, ratio):
     """Nominal and worst-sample lines of one ratio, and the offset current's ripple at 100 MHz."""
     def line(kind):
-        return f"{found[f'frac_{ratio}_line{kind}_dbc'][0]} at {found[f'frac_{ratio}_line{kind}_offset_mhz'][0]} MHz"
+        level, offset = found[f"frac_{ratio}_line{kind}_dbc"][0], found[f"frac_{ratio}_line{kind}_offset_mhz"][0]
+        return f"{level} at {offset} MHz"
 
     return [line(""), line("_worst_sample"),
             f"{found[f'frac_{ratio}_ripple_spur_dbc'][0]}, {found[f'frac_{ratio}_ripple_worst_sample_spur_dbc'][0]}"]

@@ -384,8 +384,8 @@ def test_fractional_rows_at_every_corner():
     assert "| **46.78** | ° | at least 50 | model | **not met**, open |" in lines[2]
     assert lines[3].endswith("| not measured |")
     assert lines[4].startswith("| Closed-loop bandwidth at R = 15.625 |  | 1.3095 |  | 1.3095 |")
-    assert "| Phase error in lock at R = 15.625, last twenty transistor cycles (`frac_lock`) | not built: no settling " \
-           "run |" in text
+    reason = "| Phase error in lock at R = 15.625, last twenty transistor cycles (`frac_lock`) | not built: no settling run |"
+    assert reason in text
 
 
 def test_fractional_rows_need_the_configuration():
@@ -421,7 +421,8 @@ def test_frac_figures_missing_one():
         datasheet.frac_jitter_table(figures, log_path)
 
 
-@pytest.mark.parametrize("make", [datasheet.frac_jitter_table, datasheet.frac_spur_table, datasheet.frac_loop_table])
+@pytest.mark.parametrize("make", [datasheet.frac_jitter_table, datasheet.frac_spur_table,
+                                  datasheet.frac_loop_table])
 def test_frac_tables_at_a_corner_without_figures(make):
     table = make(frac_figures(absent=("ss_hot",)), log_path)
     assert all(line.split("|")[3].strip() == "not measured" for line in table.splitlines()[2:-2])

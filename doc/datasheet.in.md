@@ -95,7 +95,7 @@ The registers are written and read through the register port. Addresses 10 to 15
 | 8 | `RATIO_FRAC_LO` | read and write | fractional part of R, bits 7 to 0 of 16 [7:0] | 0 |
 | 9 | `RATIO_FRAC_HI` | read and write | fractional part of R, bits 15 to 8 of 16 [7:0] | 0 |
 
-A write to `CTRL` that changes the mode or frac, or that sets restart, starts the sequence again from OFF. Addresses 7 to 9 and dither are staged: they read back as written, and the sequencer loads them only at such a restart, when R is checked against 15.6 to 16.4 in the fractional mode and `cal_fail` is set without a search if it lies outside. With hold set in `AMP`, the trim applies the start code as it is and flags `cal_fail` if `amp_ok` stays low. The `lost` bit is sticky, and a loss in the same cycle as its clear wins. The `state` field reads 0 to 6 for OFF, BIAS, AMP, BAND, TRACK, LOCKED and FAIL.
+A write to `CTRL` that changes the mode or frac, or that sets restart, starts the sequence again from OFF. Addresses 7 to 9 and dither read back as written and are loaded only at such a restart, as described under Programming R. With hold set in `AMP`, the trim applies the start code as it is and flags `cal_fail` if `amp_ok` stays low. The `lost` bit is sticky, and a loss in the same cycle as its clear wins. The `state` field reads 0 to 6 for OFF, BIAS, AMP, BAND, TRACK, LOCKED and FAIL.
 
 ## Operating modes
 
@@ -128,7 +128,7 @@ Figures are given over the five corners below, except where a table names fewer.
 
 ## Electrical characteristics
 
-Min and Max span every corner and every mismatch sample of the row. Typ is the tt figure, or the mean of the tt samples for a row with mismatch. The source of each figure is the extracted layout (the oscillator core `vco_core`, drawn and extracted with capacitance only), the schematic (every other block, with junction areas and estimated wire loads), or the model (the edge-by-edge loop model, fitted at each corner to block simulations of those same netlists). The transistor loop runs at tt, ss_hot and ff_cold, where a settling run with a stand-in oscillator is followed by ten reference cycles of the whole `pll_core` on transistors. At ss_cold and ff_hot the ten transistor cycles are started at the lock state. Limits are the specification's, except those marked (project), which are the design targets of the project's own rows. The status is the run's.
+Min and Max span every corner and every mismatch sample of the row. Typ is the tt figure, or the mean of the tt samples for a row with mismatch. The source of each figure is the extracted layout (the oscillator core `vco_core`, drawn and extracted with capacitance only), the schematic (every other block, with junction areas and estimated wire loads), or the model (the edge-by-edge loop model, fitted at each corner to block simulations of those same netlists). The transistor loop runs at tt, ss_hot and ff_cold, where a settling run with a stand-in oscillator is followed by ten reference cycles of the whole `pll_core` on transistors. At ss_cold and ff_hot the ten transistor cycles are started at the lock state. Limits are the specification's, except those marked (project), which are the design targets of the project's own rows. The status is the run's, except that a row standing in `signoff/pending` is marked open, and its reason is listed under Open items.
 
 {{characteristics}}
 
@@ -190,7 +190,7 @@ The codes below are made from the RTL's range check and the ratios at which the 
 
 ### Characteristics
 
-The model's figures come from the model bench's fractional part at each corner, on the same block measurements as the integer mode. It takes the fractional pump's charge against phase offset over ±2.5 ns from the nominal run and from ten mismatch samples, fits the fractional filter to an AC run, runs the modulator bit-exact with `pll_sdm` over 10 000 reference cycles, and starts `pll_ctrl` in Icarus against the model at R = 15.6, 15.625, 16 + 1/128 and 16.4, each held in lock for 10 000 reference cycles. Figures outside their limit are in bold. A row that stands in `signoff/pending` is marked open, and its reason is listed under Open items. The closed-loop bandwidth has no limit of its own.
+The model's figures come from the model bench's fractional part at each corner, on the same block measurements as the integer mode. It takes the fractional pump's charge against phase offset over ±2.5 ns from the nominal run and from ten mismatch samples, fits the fractional filter to an AC run, runs the modulator bit-exact with `pll_sdm` over 10 000 reference cycles, and starts `pll_ctrl` in Icarus against the model at R = 15.6, 15.625, 16 + 1/128 and 16.4, each held in lock for 10 000 reference cycles. Figures outside their limit are in bold. The closed-loop bandwidth has no limit of its own.
 
 {{frac_rows}}
 
@@ -230,6 +230,6 @@ The logic's rows come from the self-checking cocotb bench that closes its loops 
 
 ## Open items
 
-Rows that the sign-off runs did not meet or did not measure are listed with their figure and reason, and after them the parts of the IP that `signoff/pending` lists as not built.
+Rows that the sign-off runs did not meet or did not measure, and rows that stand in `signoff/pending`, are listed with their figure and reason, and after them the parts of the IP that `signoff/pending` lists as not built.
 
 {{open}}
