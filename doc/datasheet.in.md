@@ -182,7 +182,7 @@ In fractional mode `clk_out` is 100 MHz times R. `pll_ctrl` raises `frac`, which
 
 R is `RATIO_INT` plus the 16-bit fraction in `RATIO_FRAC_HI` and `RATIO_FRAC_LO` over 65536, so the register code is R·65536 rounded to the nearest integer. The ratio bytes and dither are staged and take effect only at the next restart, which is a `CTRL` write that sets restart or changes frac or the mode. A write of a ratio byte alone restarts nothing.
 
-To enter fractional mode, the three ratio bytes are written in any order and then `CTRL` with frac set (0x18 in run mode with dither, 0x08 without). A retune in fractional mode writes the ratio bytes and then `CTRL` with restart also set (0x1C), and the sequence runs again from OFF with a new band search. Dither is taken from the `CTRL` write that restarts. At that restart R is checked against 15.6 to 16.4, and a code outside the range sends the sequencer to FAIL with `cal_fail` and `pd` asserted and no search. In integer mode the ratio registers are ignored.
+To enter fractional mode, the three ratio bytes are written in any order and then `CTRL` with frac set (0x18 in run mode with dither, 0x08 without). A retune in fractional mode writes the ratio bytes and then `CTRL` with restart also set (0x1C in run mode), which starts the sequence again from OFF, with a new band search in run mode. Dither is taken from the `CTRL` write that restarts. At that restart in run or band hold R is checked against 15.6 to 16.4, and a code outside the range sends the sequencer to FAIL with `cal_fail` and `pd` asserted and no search. In integer mode the ratio registers are ignored.
 
 The codes below are made from the RTL's range check and the ratios at which the model bench runs.
 
