@@ -202,7 +202,7 @@ Every figure below is the model's, at the band and lock voltage where the logic 
 
 ### Jitter in fractional mode
 
-The modulator's noise is taken through the pump's charge against phase offset, once through the nominal curve and once through the curve of the worst mismatch sample, and the larger of the two is added in power to the device sources of the closed fractional loop. Folding is the part that the curve's bend adds to the modulator through a straight curve of the up current. The device sources are grouped as in the integer mode, with the pump and filter at their fractional values and the oscillator's own noise taken from its band.
+The modulator's noise is taken through the pump's charge against phase offset, once through the nominal curve and once through the curve of the worst mismatch sample, and the larger of the two is added in power to the device sources of the closed fractional loop. Folding is the part that the curve's bend adds to the modulator through a straight curve of the up current. The device sources are given in four groups, with the pump and filter at their fractional values and the oscillator's own noise as measured in the integer mode's band.
 
 {{frac_jitter}}
 
