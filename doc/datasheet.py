@@ -1096,7 +1096,7 @@ def open_items(runs, pending):
                 lines.append([f"`{run.name}:{check}:{item}`", "", text, reason or "not in signoff/pending"])
     for key, reason in pending:
         if ":" not in key:
-            lines.append([f"`{key}`", "", "not built", reason])
+            lines.append([f"`{key}`", "", "not judged by the run", reason])
     if not lines:
         return "Every row was met, and nothing stands in signoff/pending."
     return markdown_table(["Row or part", "Limit", "Figure in the run", "Reason"], lines)
