@@ -18,7 +18,28 @@ SIGNIFICANT_DIGITS = 5
 GENERATOR = "benches/model.py"
 SVH = Path(__file__).resolve().parents[2] / "behavioural" / "pll_core_corners.svh"
 
-# pll_core.sv parameter, table section, table key
+
+
+def _pump_at_vmid(values, curve):
+    """A pump curve of the table at vmid, scaled to the fractional current, rounded as the table is."""
+    found = values["parameters"]
+    current = np.interp(found["vmid"], found["vctrl_points"], found[curve])
+    return round_significant(found["frac_pump_share"] * float(current))
+
+
+def frac_up_current(values):
+    return _pump_at_vmid(values, "up_current")
+
+
+def frac_down_current(values):
+    return _pump_at_vmid(values, "down_current")
+
+
+def frac_offset_current(values):
+    return round_significant(values["parameters"]["frac_offset"] * frac_up_current(values))
+
+
+# pll_core.sv parameter, and its table section and key, or the function that derives it from the table
 SV_PARAMETERS = (
     ("F_REF", "parameters", "f_ref"),
     ("VDD", "parameters", "vdd"),
@@ -36,6 +57,15 @@ SV_PARAMETERS = (
     ("SETTLE_CYCLES", "behavioural", "settle_cycles"),
     ("LOCK_PHASE_ERROR", "behavioural", "lock_phase_error"),
     ("SLEW_RATE", "behavioural", "slew_rate"),
+    ("FRAC_UP_CURRENT", frac_up_current),
+    ("FRAC_DOWN_CURRENT", frac_down_current),
+    ("FRAC_OFFSET_CURRENT", frac_offset_current),
+    ("FRAC_R", "parameters", "frac_r"),
+    ("FRAC_C1", "parameters", "frac_c1"),
+    ("FRAC_C2", "parameters", "frac_c2"),
+    ("FRAC_R3", "parameters", "frac_r3"),
+    ("FRAC_C3", "parameters", "frac_c3"),
+    ("FRAC_WIDE_THRESHOLD", "parameters", "frac_wide_threshold"),
 )
 
 
@@ -152,11 +182,13 @@ def svh_text(tables):
     for corner in CORNERS:
         values = tables[corner]
         entries = []
-        for name, section, key in SV_PARAMETERS:
-            if isinstance(key, tuple):
-                value = values[section][key[0]][key[1]]
+        for name, *source in SV_PARAMETERS:
+            if callable(source[0]):
+                value = source[0](values)
+            elif isinstance(source[1], tuple):
+                value = values[source[0]][source[1][0]][source[1][1]]
             else:
-                value = values[section][key]
+                value = values[source[0]][source[1]]
             entries.append(f"    .{name}({_sv_value(value)})")
         lines += ["", f"`define PLL_CORE_{corner.upper()} \\", ", \\\n".join(entries)]
     lines += ["", "`endif"]
