@@ -21,7 +21,16 @@ module pll_core #(
     parameter int  WIDE_CYCLES       = 10,
     parameter int  SETTLE_CYCLES     = 60,
     parameter real LOCK_PHASE_ERROR  = 0.0,
-    parameter real SLEW_RATE         = 6.5e6
+    parameter real SLEW_RATE         = 6.5e6,
+    parameter real FRAC_UP_CURRENT     = 58.8e-6,
+    parameter real FRAC_DOWN_CURRENT   = 55.3e-6,
+    parameter real FRAC_OFFSET_CURRENT = 8.68e-6,
+    parameter real FRAC_R              = 39.3e3,
+    parameter real FRAC_C1             = 40.1e-12,
+    parameter real FRAC_C2             = 0.671e-12,
+    parameter real FRAC_R3             = 24.8e3,
+    parameter real FRAC_C3             = 1.23e-12,
+    parameter real FRAC_WIDE_THRESHOLD = 4.0e-9
 ) (
     input  logic       ref_in,
     output logic       clk_out,
@@ -34,14 +43,15 @@ module pll_core #(
     input  logic       preset,
     input  logic       bypass,
     input  logic       pd,
-    // frac does not change the model, whose steering is the integer loop's
     input  logic       frac,
     input  logic [4:0] ratio
 );
     localparam real PI        = 3.14159265358979;
     localparam int  DIVISION  = 32;
+    // oscillator edges between filter updates in fractional mode, as well as at each detector edge
+    localparam int  FILTER_EDGES = 8;
 
-    typedef enum int {OFF, PRESET, SLEW, ACQUIRE, LOCKED} core_state;
+    typedef enum int {OFF, PRESET, SLEW, ACQUIRE, LOCKED, LOOP} core_state;
 
     core_state  state = OFF;
     real        vctrl = VMID;
@@ -62,6 +72,17 @@ module pll_core #(
     int         count = 17;
     int         amp_generation = 0;
     bit         started = 1'b0;
+
+    // fractional loop: C1 and C3 voltages, detector flops and the widest pulse of this cycle
+    real        c1_voltage = VMID;
+    real        tuning = VMID;
+    real        filter_time = 0.0;
+    real        loop_step = 0.3125;
+    bit         up = 1'b0;
+    bit         dn = 1'b0;
+    real        up_since = 0.0;
+    real        dn_since = 0.0;
+    real        widest = 0.0;
 
     // outputs
     assign clk_out = bypass ? !ref_in : !pd && !position[0];
@@ -160,6 +181,7 @@ module pll_core #(
                 return step < 0.5 * nominal ? 0.5 * nominal : step > 2.0 * nominal ? 2.0 * nominal : step;
             end
             SLEW: return 1.0 / frequency_at(band, slewed_vctrl());
+            LOOP: return loop_step;
             default: return 1.0 / frequency_at(band, vctrl);
         endcase
     endfunction
@@ -195,8 +217,117 @@ module pll_core #(
         wide_pulse = WIDE_CYCLES > 0;
     endtask
 
+    // fractional mode simulates its loop: detector, pump with its offset sink, and the third-order filter
+    task automatic start_loop();
+        if (state == SLEW)
+            vctrl = slewed_vctrl();
+        c1_voltage = vctrl;
+        tuning = vctrl;
+        filter_time = $realtime;
+        loop_step = 1.0 / frequency_at(band, tuning);
+        up = 1'b0;
+        dn = 1'b0;
+        widest = 0.0;
+        state = LOOP;
+    endtask
+
+    function automatic real pump_current();
+        return (up ? FRAC_UP_CURRENT : 0.0) - (dn ? FRAC_DOWN_CURRENT : 0.0) - FRAC_OFFSET_CURRENT;
+    endfunction
+
+    // filter modes, exact for a constant current: the charge mode at rate 0 and two decays. Mode k has the
+    // node vector (mode_c1, 1, mode_c3) over C1, vctrl and C3, and the left vector (weight_c1, 1, weight_c3).
+    real mode_rate [3];
+    real mode_c1 [3];
+    real mode_c3 [3];
+    real weight_c1 [3];
+    real weight_c3 [3];
+    real mode_norm [3];
+
+    initial begin
+        real a, b, c, d, sum, product, root;
+        a = 1.0 / (FRAC_R * FRAC_C1);
+        b = 1.0 / (FRAC_R * FRAC_C2);
+        c = 1.0 / (FRAC_R3 * FRAC_C2);
+        d = 1.0 / (FRAC_R3 * FRAC_C3);
+        sum = a + b + c + d;
+        product = a * c + a * d + b * d;
+        root = $sqrt(sum * sum - 4.0 * product);
+        mode_rate[0] = 0.0;
+        mode_rate[1] = -0.5 * (sum - root);
+        mode_rate[2] = -0.5 * (sum + root);
+        for (int k = 0; k < 3; k++) begin
+            mode_c1[k] = a / (a + mode_rate[k]);
+            mode_c3[k] = d / (d + mode_rate[k]);
+            weight_c1[k] = b / (a + mode_rate[k]);
+            weight_c3[k] = c / (d + mode_rate[k]);
+            mode_norm[k] = weight_c1[k] * mode_c1[k] + 1.0 + weight_c3[k] * mode_c3[k];
+        end
+    end
+
+    // the filter taken to now with the pump as it stood, vctrl clipped at the rails, and the edge step
+    // that follows from the oscillator's input
+    task automatic advance_filter();
+        real seconds;
+        real drive;
+        real mode;
+        real grown;
+        real v1, v2, v3;
+        seconds = ($realtime - filter_time) * 1.0e-9;
+        drive = pump_current() / FRAC_C2;
+        v1 = 0.0;
+        v2 = 0.0;
+        v3 = 0.0;
+        for (int k = 0; k < 3; k++) begin
+            mode = (weight_c1[k] * c1_voltage + vctrl + weight_c3[k] * tuning) / mode_norm[k];
+            if (k == 0) begin
+                mode += drive / mode_norm[k] * seconds;
+            end else begin
+                grown = $exp(mode_rate[k] * seconds);
+                mode = mode * grown + drive / mode_norm[k] * (grown - 1.0) / mode_rate[k];
+            end
+            v1 += mode * mode_c1[k];
+            v2 += mode;
+            v3 += mode * mode_c3[k];
+        end
+        c1_voltage = v1;
+        vctrl = v2 < 0.0 ? 0.0 : v2 > VDD ? VDD : v2;
+        tuning = v3;
+        filter_time = $realtime;
+        loop_step = 1.0 / frequency_at(band, tuning);
+    endtask
+
+    // tri-state detector: the second edge of a pair resets both flops
+    task automatic loop_reference();
+        real open;
+        advance_filter();
+        open = dn ? $realtime - dn_since : up ? $realtime - up_since : 0.0;
+        wide_pulse = (open > widest ? open : widest) > FRAC_WIDE_THRESHOLD * 1.0e9;
+        widest = 0.0;
+        if (dn) begin
+            widest = $realtime - dn_since;
+            dn = 1'b0;
+        end else if (!up) begin
+            up = 1'b1;
+            up_since = $realtime;
+        end
+    endtask
+
+    task automatic loop_feedback();
+        advance_filter();
+        if (up) begin
+            widest = $realtime - up_since > widest ? $realtime - up_since : widest;
+            up = 1'b0;
+        end else if (!dn) begin
+            dn = 1'b1;
+            dn_since = $realtime;
+        end
+    endtask
+
     task automatic start_tracking();
-        if (reference_present() && reachable(band))
+        if (frac === 1'b1)
+            start_loop();
+        else if (reference_present() && reachable(band))
             start_acquisition();
         else
             start_slew();
@@ -236,6 +367,13 @@ module pll_core #(
     always @(band) begin
         if (state == SLEW || state == ACQUIRE || state == LOCKED)
             start_tracking();
+        else if (state == LOOP)
+            advance_filter();
+    end
+
+    always @(frac) begin
+        if (state == SLEW || state == ACQUIRE || state == LOCKED || state == LOOP)
+            start_tracking();
     end
 
     // detector, on the fall of ref_in because the core inverts the reference ahead of it
@@ -268,6 +406,7 @@ module pll_core #(
                         state = LOCKED;
                 end
             end
+            LOOP: loop_reference();
             default: ;
         endcase
     end
@@ -280,10 +419,16 @@ module pll_core #(
             #(next_edge - $realtime);
             if (!pd) begin
                 position = position + 5'd1;
-                // the divider takes ratio once a period, at the feedback's rising edge
+
+                // the divider reloads ratio at the feedback's rising edge, ahead of the logic's update on
+                // that edge, so a value registered on one edge sets the period that starts at the next
                 count = count + 1 == 2 * divide ? 0 : count + 1;
-                if (count == 0)
+                if (count == 0 && !$isunknown(ratio))
                     divide = ratio;
+                if (state == LOOP && count == 0)
+                    loop_feedback();
+                else if (state == LOOP && count % FILTER_EDGES == 0)
+                    advance_filter();
                 if (count == 0 && (state == ACQUIRE || state == LOCKED))
                     fb_reference += period;
                 if ((state == ACQUIRE || state == LOCKED) && !reference_present())
