@@ -201,6 +201,69 @@ def test_sv_tuning_law_matches_the_model(tmp_path):
         assert abs(rises - expected) <= 1.5, f"band {band}: {rises} clk_out cycles, the model {expected:.1f}"
 
 
+# the SystemVerilog model's fractional loop with a fixed ratio, without the logic
+
+RATIO_BENCH = """`timescale 1ns / 1ps
+`include "pll_core_corners.svh"
+module ratio_tb;
+    logic ref_in = 1'b0;
+    logic preset = 1'b1;
+    logic pd = 1'b1;
+    wire  clk_out;
+    wire  fb_clk;
+    wire  cnt_clk;
+    wire  amp_ok;
+    wire  wide_pulse;
+    int   rises = 0;
+    int   wide_rises = 0;
+
+    pll_core #(`PLL_CORE_TT) core (.ref_in(ref_in), .clk_out(clk_out), .fb_clk(fb_clk), .cnt_clk(cnt_clk),
+        .amp_ok(amp_ok), .wide_pulse(wide_pulse), .band(5'd@BAND@), .amp(4'd15), .preset(preset), .bypass(1'b0),
+        .pd(pd), .frac(1'b1), .ratio(5'd@RATIO@));
+
+    always #5 ref_in = !ref_in;
+    always @(posedge clk_out) rises++;
+    always @(posedge wide_pulse) wide_rises++;
+
+    initial begin
+        #1 pd = 1'b0;
+        #2000 preset = 1'b0;
+        #30000;
+        rises = 0;
+        wide_rises = 0;
+        #10000;
+        $display("rises %0d wide %0d vctrl %f", rises, wide_rises, core.vctrl);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("ratio", [15, 17])
+def test_sv_fractional_loop_follows_ratio(tmp_path, ratio):
+    parameters = corners.load("tt")
+    band = min(range(32), key=lambda code: abs(parameters.band_frequency(code, parameters.vmid) - 2 * ratio * 100e6))
+    bench = RATIO_BENCH.replace("@BAND@", str(band)).replace("@RATIO@", str(ratio))
+    (tmp_path / "ratio_tb.sv").write_text(bench)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "behavioural"), "-o", "ratio.vvp", "ratio_tb.sv",
+                    str(ROOT / "behavioural" / "pll_core.sv")], cwd=tmp_path, check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", "ratio.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    rises, wide, vctrl = re.search(r"^rises (\d+) wide (\d+) vctrl (\S+)$", run.stdout, re.MULTILINE).groups()
+    # clk_out runs at ratio times the reference once the loop has settled, 1000 reference cycles here
+    assert abs(int(rises) - 1000 * ratio) <= 2, f"{rises} clk_out cycles at ratio {ratio}"
+    assert int(wide) == 0
+    assert 0.0 < float(vctrl) < parameters.vdd
+
+
+def test_svh_derives_the_fractional_pump():
+    values = corners.table("tt")
+    found = values["parameters"]
+    up = np.interp(found["vmid"], found["vctrl_points"], found["up_current"]) * found["frac_pump_share"]
+    assert corners.frac_up_current(values) == pytest.approx(up, rel=1e-4)
+    assert corners.frac_offset_current(values) == pytest.approx(found["frac_offset"] * up, rel=1e-4)
+    assert ".FRAC_OFFSET_CURRENT(" in corners.svh_text({corner: corners.table(corner) for corner in corners.CORNERS})
+
+
 def committed_run(folder):
     package = corners.SVH.parent.parent / "ventankpll" / "corners"
     for corner in corners.CORNERS:
