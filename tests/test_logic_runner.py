@@ -106,8 +106,12 @@ def test_lock_time_rejects_ragged_record():
 def test_core_cases_listed_with_their_corners():
     names = bench.case_names("core_cases")
     startups = [name for name in names if name.startswith("core_startup_")]
+    fractional = [name for name in names if name.startswith("core_frac_startup_")]
     assert sorted(bench.case_corner(name) for name in startups) == sorted(bench.CORE_CORNERS)
-    assert {bench.case_corner(name) for name in names if name not in startups} == {"tt"}
+    assert "tt" in {bench.case_corner(name) for name in fractional}
+    assert len({bench.case_corner(name) for name in fractional}) > 1
+    assert all(name.endswith(f"_{bench.case_corner(name)}") for name in fractional)
+    assert {bench.case_corner(name) for name in names if name not in startups + fractional} == {"tt"}
     assert len(names) == len(set(names)) and not set(names) & set(bench.case_names("cases"))
 
 

@@ -11,8 +11,11 @@ import os
 from dataclasses import dataclass, field
 
 import cocotb
-from cases import last_rise, unreachable_band
-from harness import BAND, BAND_RESULT, BYPASS, CTRL, HOLD, POWER_DOWN, Harness, level, start_plant
+from cases import last_rise, unreachable_band, write_ratio
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+from harness import (BAND, BAND_RESULT, BYPASS, CTRL, DITHER, FRAC, HOLD, PERIOD_PS, POWER_DOWN, RUN, Harness, level,
+                     start_plant)
 
 from ventankpll import corners
 
@@ -27,6 +30,10 @@ MODE_PERIODS = 40
 LOCK_MARGIN = 32
 PHASE_LIMIT_PS = 100
 RESTART = 0x04
+FRAC_HELD_PERIODS = 10_000
+FRAC_LOCK_WINDOW = 128
+FRAC_CLOCK_SLIP = 4
+FRAC_FEEDBACK_SLIP = 1
 
 
 @dataclass
@@ -59,7 +66,8 @@ class CoreHarness(Harness):
     def counts(self):
         dut = self.dut
         return {name: int(getattr(dut, name).value)
-                for name in ("clk_out_rises", "fb_rises", "cnt_rises", "ref_falls", "bypass_misses")}
+                for name in ("clk_out_rises", "fb_rises", "cnt_rises", "ref_falls", "bypass_misses", "lock_falls",
+                             "lost_rises", "cal_fail_rises", "wide_rises")}
 
     async def measure(self, periods):
         """Edges of the behavioural core over the next periods."""
@@ -237,3 +245,77 @@ async def core_power_down(dut):
     assert edges["fb_rises"] == 0 and edges["cnt_rises"] == 0, f"divider edges {edges}"
     assert level(dut.core_amp_ok) == 0 and level(dut.core_wide_pulse) == 0
     assert core.pd == harness.record.pd and core.bypass == harness.record.bypass
+
+
+async def frac_startup(dut, corner, ratio):
+    """Fractional start-up on both sides, as the model bench runs it on the Python model: the same band and amp
+    codes, preset released in the same cycle and lock within FRAC_LOCK_WINDOW, and then the behavioural side
+    alone for FRAC_HELD_PERIODS on a free reference, with lock held, lost, cal_fail and wide_pulse quiet, and
+    clk_out and fb_clk counts within FRAC_CLOCK_SLIP and FRAC_FEEDBACK_SLIP of R and 1 a reference cycle.
+
+    Both loops are simulated from their own start phases, so their last wide pulses, and lock 128 quiet cycles
+    after them, may differ by up to one lock detector count."""
+    harness = await start(dut, corner)
+    await write_ratio(harness, ratio)
+    await harness.write(CTRL, RUN | FRAC | DITHER)
+    await harness.run(START_PERIODS, until=both_locked(harness, 1))
+    model, core = harness.record, harness.core
+    release = model.time.index(harness.release_time)
+
+    assert model.lock[-1] and core.lock[-1], f"lock {model.lock[-1]} (model), {core.lock[-1]} (behavioural)"
+    assert (core.band[-1], core.amp[-1]) == (model.band[-1], model.amp[-1]), \
+        f"band and amp {core.band[-1]}, {core.amp[-1]} (behavioural), {model.band[-1]}, {model.amp[-1]} (model)"
+    assert not any(model.cal_fail) and not any(core.cal_fail)
+    model_release, core_release = last_fall(model.preset), last_fall(core.preset)
+    model_lock, core_lock = last_rise(model.lock), last_rise(core.lock)
+    dut._log.info("%s, R = %.7f: band %d, amp %d on both sides, preset released at cycle %d (model) and %d "
+                  "(behavioural), lock at cycle %d and %d", corner, ratio, core.band[-1], core.amp[-1],
+                  model_release - release, core_release - release, model_lock - release, core_lock - release)
+    assert model_release == core_release, f"preset released at {model_release} and {core_release}"
+    assert abs(model_lock - core_lock) <= FRAC_LOCK_WINDOW, f"lock at {model_lock} and {core_lock}"
+
+    # the Python side stops here, so a free clock takes over the reference from the next period on
+    dut.phase_low_ps.value = dut.phase_error_ps.value
+    dut.phase_high_ps.value = dut.phase_error_ps.value
+    before = harness.counts()
+    clock = Clock(dut.ref_clk, PERIOD_PS, unit="ps")
+    clock.start()
+    await Timer(FRAC_HELD_PERIODS * PERIOD_PS, unit="ps")
+    clock.stop()
+    after = harness.counts()
+    edges = {name: after[name] - before[name] for name in after}
+    dut._log.info("%s, R = %.7f: over %d reference cycles %d clk_out and %d fb_clk cycles, phase error %.0f to "
+                  "%.0f ps", corner, ratio, edges["ref_falls"], edges["clk_out_rises"], edges["fb_rises"],
+                  float(dut.phase_low_ps.value), float(dut.phase_high_ps.value))
+    assert edges["ref_falls"] == FRAC_HELD_PERIODS
+    assert level(dut.core_lock) == 1 and edges["lock_falls"] == 0, f"lock fell {edges['lock_falls']} times"
+    assert edges["lost_rises"] == 0 and level(dut.core_lost) == 0
+    assert edges["cal_fail_rises"] == 0 and edges["wide_rises"] == 0, f"cal_fail or wide_pulse rose {edges}"
+    assert abs(edges["clk_out_rises"] - ratio * FRAC_HELD_PERIODS) <= FRAC_CLOCK_SLIP, \
+        f"{edges['clk_out_rises']} clk_out cycles, {ratio * FRAC_HELD_PERIODS:.1f} expected"
+    assert abs(edges["fb_rises"] - FRAC_HELD_PERIODS) <= FRAC_FEEDBACK_SLIP, f"{edges['fb_rises']} fb_clk cycles"
+
+
+@cocotb.test()
+async def core_frac_startup_15_625_tt(dut):
+    await frac_startup(dut, "tt", 15.625)
+
+
+@cocotb.test()
+async def core_frac_startup_fine_step_tt(dut):
+    await frac_startup(dut, "tt", 16 + 1 / 128)
+
+
+@cocotb.test()
+async def core_frac_startup_15_625_ff_cold(dut):
+    await frac_startup(dut, "ff_cold", 15.625)
+
+
+@cocotb.test()
+async def core_frac_startup_fine_step_ff_cold(dut):
+    await frac_startup(dut, "ff_cold", 16 + 1 / 128)
+
+
+@cocotb.test()
+async def core_frac_startup_15_625_ss_hot(dut):
+    await frac_startup(dut, "ss_hot", 15.625)

@@ -97,9 +97,19 @@ module core_tb;
     real detector_edge = 0.0;
     real reference_period = 10.0;
     real phase_error_ps = 0.0;
+    real phase_low_ps = 0.0;
+    real phase_high_ps = 0.0;
+    int  lock_falls = 0;
+    int  lost_rises = 0;
+    int  cal_fail_rises = 0;
+    int  wide_rises = 0;
 
     always @(posedge clk_out) clk_out_rises++;
     always @(posedge core_cnt_clk) cnt_rises++;
+    always @(negedge core_lock) lock_falls++;
+    always @(posedge core_lost) lost_rises++;
+    always @(posedge core_cal_fail) cal_fail_rises++;
+    always @(posedge core_wide_pulse) wide_rises++;
 
     always @(negedge ref_clk) begin
         if (ref_falls > 0)
@@ -115,6 +125,8 @@ module core_tb;
         if (phase_error_ps > 0.5 * reference_period)
             phase_error_ps -= reference_period;
         phase_error_ps *= 1.0e3;
+        phase_low_ps = phase_error_ps < phase_low_ps ? phase_error_ps : phase_low_ps;
+        phase_high_ps = phase_error_ps > phase_high_ps ? phase_error_ps : phase_high_ps;
     end
 
     // in bypass clk_out is the inverse of the reference, checked 50 ps after each reference edge
