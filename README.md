@@ -247,11 +247,13 @@ The corners are `tt`, `ss_hot`, `ff_cold`, `ss_cold` and `ff_hot`, as in the sig
 | `preset` | in | holds vctrl at vmid, so the oscillator runs at the band's vmid frequency |
 | `bypass` | in | `clk_out` becomes the inverse of `ref_in`, whatever `pd` is |
 | `pd` | in | stops the oscillator and the dividers, and holds `clk_out`, `fb_clk`, `cnt_clk`, `amp_ok` and `wide_pulse` low |
-| `clk_out` | out | oscillator divided by 2 (1.6 GHz in lock) |
-| `cnt_clk` | out | oscillator divided by 16 |
-| `fb_clk` | out | oscillator divided by 32, in lock rising LOCK_PHASE_ERROR after the falling edge of `ref_in` |
+| `frac` | in | fractional mode: the loop is simulated with the fractional pump, offset and filter |
+| `ratio[4:0]` | in | divider ratio, taken at each rising edge of `fb_clk` for the period that starts at the next one (16 from the logic in integer mode) |
+| `clk_out` | out | oscillator divided by 2 (1.6 GHz in integer lock) |
+| `cnt_clk` | out | oscillator divided by `ratio` |
+| `fb_clk` | out | oscillator divided by 2·`ratio`, in integer lock rising LOCK_PHASE_ERROR after the falling edge of `ref_in` |
 | `amp_ok` | out | high AMP_SETTLE after `amp` reaches AMP_OK_CODE with `pd` low |
-| `wide_pulse` | out | high during preset and acquisition, and while the band cannot reach 32 reference periods |
+| `wide_pulse` | out | high during preset and acquisition, and while the band cannot reach 32 reference periods; in fractional mode high for a reference cycle in which a detector pulse passed FRAC_WIDE_THRESHOLD |
 
 | Parameter | Meaning |
 |---|---|
@@ -265,8 +267,25 @@ The corners are `tt`, `ss_hot`, `ff_cold`, `ss_cold` and `ff_hot`, as in the sig
 | SETTLE_CYCLES | reference cycles after preset release until the feedback lies on its lock phase |
 | LOCK_PHASE_ERROR | feedback minus reference in lock, s |
 | SLEW_RATE | rate at which vctrl runs to a rail when the band cannot lock, V/s |
+| FRAC_UP_CURRENT, FRAC_DOWN_CURRENT | fractional pump currents, A |
+| FRAC_OFFSET_CURRENT | offset current sunk by the fractional pump at all times, A |
+| FRAC_R, FRAC_C1, FRAC_C2 | fractional filter, R in series with C1, and C2, at vctrl |
+| FRAC_R3, FRAC_C3 | third pole from vctrl to the oscillator's input |
+| FRAC_WIDE_THRESHOLD | `wide_pulse` threshold in fractional mode, s |
 
 After preset release a band that reaches 32 reference periods acquires: the feedback edge that was due next is paired with the nearest detector edge, and its offset from that edge is taken linearly to LOCK_PHASE_ERROR over SETTLE_CYCLES, so no clock edge jumps. After that the oscillator runs at exactly 32 measured reference periods. A band that cannot reach the target slews vctrl to the rail nearest the target and runs at that end of its tuning law, and so does a loop whose reference stops, toward the low rail. The acquisition is a fit, not a simulation of the loop. The model gives the median settling, where the Python model's acquisition depends on the phase at release.
+
+In fractional mode the loop is simulated instead, so its bandwidth, lock time and phase offset follow from the fractional values. A tri-state detector compares the falling edge of `ref_in` with the rising edge of `fb_clk`. The pump drives FRAC_UP_CURRENT or FRAC_DOWN_CURRENT while up or dn is high and sinks FRAC_OFFSET_CURRENT at all times, so in lock the up pulse is about 15 % of a reference period (1.47 ns at tt). The third-order filter is solved exactly in its modes for each constant current, and the oscillator follows the tuning law at the C3 voltage, updated at every detector edge and every eighth oscillator cycle. The pump currents are taken at vmid. The detector and divider delays, the reset overlap, charge injection and leakage are left out, although the Python model keeps them. At preset release, and when `frac` rises while the integer model tracks, C1 and C3 start from vctrl. When `frac` falls, the integer acquisition starts as it does at preset release. The divider takes `ratio` at the rising edge of `fb_clk` ahead of the logic's update on that edge, as the `mmd` latch does at its reload point.
+
+The tables hold the fractional filter but no fractional pump currents, so `python3 -m ventankpll.corners svh` derives them. The up and down curves are interpolated at vmid and scaled by frac_pump_share, the offset is frac_offset times the up value, and each is rounded to five significant digits.
+
+| Corner | FRAC_UP_CURRENT, FRAC_DOWN_CURRENT | FRAC_OFFSET_CURRENT | FRAC_R, FRAC_C1, FRAC_C2 | FRAC_R3, FRAC_C3 |
+|---|---|---|---|---|
+| tt | 58.84, 55.27 µA | 8.68 µA | 39.3 kΩ, 40.1 pF, 0.671 pF | 24.8 kΩ, 1.23 pF |
+| ss_hot | 48.29, 46.30 µA | 7.02 µA | 47.0 kΩ, 45.1 pF, 0.751 pF | 28.7 kΩ, 1.11 pF |
+| ff_cold | 71.43, 64.02 µA | 10.76 µA | 32.9 kΩ, 35.3 pF, 0.591 pF | 21.1 kΩ, 1.32 pF |
+| ss_cold | 65.90, 58.04 µA | 9.40 µA | 32.2 kΩ, 35.3 pF, 0.589 pF | 20.3 kΩ, 1.07 pF |
+| ff_hot | 47.00, 45.26 µA | 7.05 µA | 48.0 kΩ, 45.1 pF, 0.755 pF | 30.0 kΩ, 1.30 pF |
 
 WIDE_CYCLES and SETTLE_CYCLES are the medians over 16 seeded start phases of the Python model, released in the band that the start-up landed on. The tables give their ranges beside them:
 
@@ -294,7 +313,21 @@ The figures below are from the logic bench of the CI run of commit 94409b4, on t
 
 At ss_cold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search, so the start phase decides between them, the one-code landing that the search allows. In the CI run of commit 2206872 the SystemVerilog model landed on band 7 there and its case `core_startup_ss_cold` stood as a listed miss. With the tables of the present tree both models landed on band 6 and the case passed in the CI run of commit 94409b4. It stays listed, because the start phase still decides between the two bands.
 
-In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 689, and in code 21, which cannot reach the target, the SystemVerilog model gave 500 feedback cycles in 500 reference cycles and the Python model 500.6. The fractional cases, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model only, because the SystemVerilog model steers every feedback edge onto the reference. In the CI run of commit 94409b4 the logic bench passed all 48 of its cases, checked 29 reset bits with none unknown, and took 107.5 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, and checks the rounding, the table's order and the loader.
+In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 689, and in code 21, which cannot reach the target, the SystemVerilog model gave 500 feedback cycles in 500 reference cycles and the Python model 500.6. The fractional cases of `pll_ctrl`, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model alone. In the CI run of commit 94409b4 the logic bench passed all 48 of its cases, checked 29 reset bits with none unknown, and took 107.5 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, holds the SystemVerilog fractional loop at tt with a fixed ratio of 15 and 17 to that ratio's `clk_out` count within 2 cycles in 1000 reference cycles, and checks the rounding, the table's order and the loader.
+
+In the fractional cases `core_frac_startup_` both copies get R and then CTRL with frac and dither, as in the model bench's fractional start-up, with the same plant seed. They run at R = 15.625 and R = 16 + 1/128 at tt and ff_cold, and at R = 15.625 at ss_hot. Both sides must land on the same band and amp codes and release preset in the same reference cycle. They must lock within 128 cycles of each other, one lock detector count, because each loop pulls in from its own start phase. The Python side then stops, and a free 100 MHz clock drives the reference for 10 000 cycles of the SystemVerilog model alone. Over those cycles `lock` must not fall, `lost`, `cal_fail` and `wide_pulse` must not rise, `clk_out` must give R·10 000 cycles within 4, and `fb_clk` 10 000 within 1. The Python model's own 10 000-cycle hold is the model bench's.
+
+The figures below are from `signoff sim signoff/ventankpll.toml logic -j 1 --out /work/runs/sv-frac/logic_32b9b73` on commit 32b9b73, on the committed tables. Cycles count from reset release, and the phase error is `fb_clk` minus the falling edge of `ref_in` over the 10 000 cycles.
+
+| Corner, R | Band, amp | Preset release | Lock, Python model | Lock, SystemVerilog model | `clk_out` cycles | Phase error |
+|---|---|---|---|---|---|---|
+| tt, 15.625 | 12, 1 | 1772 | 1908 | 1904 | 156 251 | 0.23 to 2.98 ns |
+| tt, 16 + 1/128 | 17, 1 | 1772 | 1912 | 1904 | 160 078 | 0.24 to 2.64 ns |
+| ff_cold, 15.625 | 5, 0 | 1772 | 1906 | 1904 | 156 251 | 0.26 to 2.83 ns |
+| ff_cold, 16 + 1/128 | 11, 0 | 1772 | 1925 | 1921 | 160 077 | 0.27 to 2.67 ns |
+| ss_hot, 15.625 | 18, 4 | 1772 | 1952 | 1910 | 156 250 | 0.21 to 2.69 ns |
+
+At tt and R = 15.625 bands 12 and 13 lie 6.3 MHz below and 6.6 MHz above the target of 3.125 GHz at vmid, so the start phase can decide between them, and both models landed on band 12 in this run. In the other four the nearest band is at least 6.1 MHz nearer the target than the next one. That run passed all 53 cases and took 173.9 CPU seconds. Bench `logic` of the tree at commit ef7f2c7, run at the same time on the same machine under a load of about 10 on 8 cores, took 144.5 CPU seconds, so the five fractional cases cost about 29 CPU seconds there, most of it the 10 000 cycles in Icarus.
 
 ## Modes on transistors
 

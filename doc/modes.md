@@ -172,7 +172,7 @@ The Plant of `ventankpll/model.py` switches to the fractional loop while `frac` 
 | frac_r3, frac_c3 | 24.4 kΩ, 1.19 pF | third pole from vctrl to the oscillator's input |
 | frac_wide_threshold | 4 ns | `wide_pulse` threshold |
 
-The third-order filter is solved exactly for a constant current in its three modes, one of which holds the total charge. In either mode the divider gives one fb_clk period of 2·ratio oscillator cycles and takes `ratio` at the feedback's rising edge for the whole period, so a value that the modulator registers on one edge sets the length of the period that starts at the next edge. In fractional mode the harness stops the plant at each rising fb_clk outside the search and passes the modulator's new value to the divider before its next reload. The integer plant is unchanged and gives the same events, bit for bit, as before. The SystemVerilog model's divider follows `ratio` in the same way, but that model steers every feedback edge onto the reference, which is the integer loop, so the fractional cases close their loops around the Python model only.
+The third-order filter is solved exactly for a constant current in its three modes, one of which holds the total charge. In either mode the divider gives one fb_clk period of 2·ratio oscillator cycles and takes `ratio` at the feedback's rising edge for the whole period, so a value that the modulator registers on one edge sets the length of the period that starts at the next edge. In fractional mode the harness stops the plant at each rising fb_clk outside the search and passes the modulator's new value to the divider before its next reload. The integer plant is unchanged and gives the same events, bit for bit, as before. The SystemVerilog model's divider follows `ratio` in the same way, and in fractional mode that model simulates its own loop (README, The delivered model). The cases below close their loops around the Python model, and the logic bench's `core_frac_startup_` cases run the SystemVerilog model beside it.
 
 ### Cases
 
