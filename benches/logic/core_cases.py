@@ -295,6 +295,12 @@ async def frac_startup(dut, corner, ratio):
         f"{edges['clk_out_rises']} clk_out cycles, {ratio * FRAC_HELD_PERIODS:.1f} expected"
     assert abs(edges["fb_rises"] - FRAC_HELD_PERIODS) <= FRAC_FEEDBACK_SLIP, f"{edges['fb_rises']} fb_clk cycles"
 
+    parameters = corners.load(corner)
+    law = parameters.lock_voltage(core.band[-1], 2 * ratio * parameters.f_ref)
+    tuning = float(dut.core.tuning.value)
+    dut._log.info("%s, R = %.7f: oscillator input %.4f V at the end, %.4f V in the Python model at its lock, %.4f V "
+                  "by the tuning law", corner, ratio, tuning, harness.plant.core.tuning, law)
+
 
 @cocotb.test()
 async def core_frac_startup_15_625_tt(dut):
