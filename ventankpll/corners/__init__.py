@@ -19,7 +19,6 @@ GENERATOR = "benches/model.py"
 SVH = Path(__file__).resolve().parents[2] / "behavioural" / "pll_core_corners.svh"
 
 
-
 def _pump_at_vmid(values, curve):
     """A pump curve of the table at vmid, scaled to the fractional current, rounded as the table is."""
     found = values["parameters"]
