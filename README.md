@@ -327,7 +327,7 @@ The figures below are from `signoff sim signoff/ventankpll.toml logic -j 1 --out
 | ff_cold, 16 + 1/128 | 11, 0 | 1772 | 1925 | 1921 | 160 077 | 0.27 to 2.67 ns |
 | ss_hot, 15.625 | 18, 4 | 1772 | 1952 | 1910 | 156 250 | 0.21 to 2.69 ns |
 
-At tt and R = 15.625 bands 12 and 13 lie 6.3 MHz below and 6.6 MHz above the target of 3.125 GHz at vmid, so the start phase can decide between them, and both models landed on band 12 in this run. In the other four the nearest band is at least 6.1 MHz nearer the target than the next one. That run passed all 53 cases and took 173.9 CPU seconds. Bench `logic` of the tree at commit ef7f2c7, run at the same time on the same machine under a load of about 10 on 8 cores, took 144.5 CPU seconds, so the five fractional cases cost about 29 CPU seconds there, most of it the 10 000 cycles in Icarus.
+At tt and R = 15.625 bands 12 and 13 lie 6.3 MHz below and 6.6 MHz above the target of 3.125 GHz at vmid, so the start phase can decide between them, and both models landed on band 12 in this run. In the other four the nearest band is at least 6.1 MHz nearer the target than the next one. That run passed all 53 cases and took 173.9 CPU seconds. A rerun on commit 313e60d (`--out /work/runs/sv-frac/logic_313e60d`) gave the same figures, and at the end of each hold the SystemVerilog model's oscillator input lay within 2.4 mV of the tuning law's voltage for 2·R·100 MHz in the landed band. Bench `logic` of the tree at commit ef7f2c7, run at the same time on the same machine under a load of about 10 on 8 cores, took 144.5 CPU seconds, so the five fractional cases cost about 29 CPU seconds there, most of it the 10 000 cycles in Icarus.
 
 ## Modes on transistors
 
