@@ -247,98 +247,49 @@ C {lab_pin.sym} 970 2140 0 0 {name=l221 lab=wide_int}
 C {capa.sym} 1360 2040 0 0 {name=cw_any_b value=1f}
 C {lab_pin.sym} 1360 2010 0 0 {name=l222 lab=any_b}
 C {lab_pin.sym} 1360 2070 0 0 {name=l223 lab=vss}
-T {fractional threshold, seven periods of clk counted on each of its edges, the first chain to fill sets the flag} 340 2300 0 0 0.25 0.25 {}
-T {one small gate on clk, held high and quiet in integer mode} 340 2340 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 400 2420 0 0 {name=xclkgate VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+T {fractional threshold, a three-bit ripple counter of clk's rising edges that flags at the seventh} 340 2300 0 0 0.25 0.25 {}
+T {one small gate on clk, held high and quiet in integer mode and once the count is full, clk on A next to the output} 340 2340 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand3_1.sym} 400 2440 0 0 {name=xclkgate VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 2400 0 0 {name=lf1 lab=clk}
 C {lab_pin.sym} 340 2440 0 0 {name=lf2 lab=frac}
-C {lab_pin.sym} 460 2420 0 0 {name=lf3 lab=gclk_n}
-C {sky130_stdcells/inv_2.sym} 640 2420 0 0 {name=xgclk VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 600 2420 0 0 {name=lf4 lab=gclk_n}
-C {lab_pin.sym} 680 2420 0 0 {name=lf13 lab=gclk_r}
-C {sky130_stdcells/inv_2.sym} 880 2420 0 0 {name=xgclkb VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 840 2420 0 0 {name=lf14 lab=gclk_r}
-C {lab_pin.sym} 920 2420 0 0 {name=lf15 lab=gclk_f}
-T {chains held clear between pulses, inv_2 for the fourteen resets} 340 2500 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_2.sym} 400 2560 0 0 {name=xanyinv VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 2560 0 0 {name=lf16 lab=any_b}
-C {lab_pin.sym} 440 2560 0 0 {name=lf17 lab=any}
-T {chain on the rising edges of clk} 340 2640 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfrtp_1.sym} 400 2740 0 0 {name=xcr1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 310 2720 0 0 {name=lc100 lab=gclk_r}
-C {lab_pin.sym} 310 2740 0 0 {name=lc101 lab=vddd}
-C {lab_pin.sym} 310 2760 0 0 {name=lc102 lab=any}
-C {lab_pin.sym} 490 2720 0 0 {name=lc103 lab=cr1}
-C {sky130_stdcells/dfrtp_1.sym} 880 2740 0 0 {name=xcr2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 790 2720 0 0 {name=lc104 lab=gclk_r}
-C {lab_pin.sym} 790 2740 0 0 {name=lc105 lab=cr1}
-C {lab_pin.sym} 790 2760 0 0 {name=lc106 lab=any}
-C {lab_pin.sym} 970 2720 0 0 {name=lc107 lab=cr2}
-C {sky130_stdcells/dfrtp_1.sym} 1360 2740 0 0 {name=xcr3 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1270 2720 0 0 {name=lc108 lab=gclk_r}
-C {lab_pin.sym} 1270 2740 0 0 {name=lc109 lab=cr2}
-C {lab_pin.sym} 1270 2760 0 0 {name=lc110 lab=any}
-C {lab_pin.sym} 1450 2720 0 0 {name=lc111 lab=cr3}
-C {sky130_stdcells/dfrtp_1.sym} 1840 2740 0 0 {name=xcr4 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1750 2720 0 0 {name=lc112 lab=gclk_r}
-C {lab_pin.sym} 1750 2740 0 0 {name=lc113 lab=cr3}
-C {lab_pin.sym} 1750 2760 0 0 {name=lc114 lab=any}
-C {lab_pin.sym} 1930 2720 0 0 {name=lc115 lab=cr4}
-C {sky130_stdcells/dfrtp_1.sym} 2320 2740 0 0 {name=xcr5 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2230 2720 0 0 {name=lc116 lab=gclk_r}
-C {lab_pin.sym} 2230 2740 0 0 {name=lc117 lab=cr4}
-C {lab_pin.sym} 2230 2760 0 0 {name=lc118 lab=any}
-C {lab_pin.sym} 2410 2720 0 0 {name=lc119 lab=cr5}
-C {sky130_stdcells/dfrtp_1.sym} 2800 2740 0 0 {name=xcr6 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2710 2720 0 0 {name=lc120 lab=gclk_r}
-C {lab_pin.sym} 2710 2740 0 0 {name=lc121 lab=cr5}
-C {lab_pin.sym} 2710 2760 0 0 {name=lc122 lab=any}
-C {lab_pin.sym} 2890 2720 0 0 {name=lc123 lab=cr6}
-C {sky130_stdcells/dfrtp_1.sym} 3280 2740 0 0 {name=xcr7 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3190 2720 0 0 {name=lc124 lab=gclk_r}
-C {lab_pin.sym} 3190 2740 0 0 {name=lc125 lab=cr6}
-C {lab_pin.sym} 3190 2760 0 0 {name=lc126 lab=any}
-C {lab_pin.sym} 3370 2720 0 0 {name=lc127 lab=cr7}
-T {chain on the falling edges of clk} 340 2840 0 0 0.25 0.25 {}
-C {sky130_stdcells/dfrtp_1.sym} 400 2940 0 0 {name=xcf1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 310 2920 0 0 {name=lc128 lab=gclk_f}
-C {lab_pin.sym} 310 2940 0 0 {name=lc129 lab=vddd}
-C {lab_pin.sym} 310 2960 0 0 {name=lc130 lab=any}
-C {lab_pin.sym} 490 2920 0 0 {name=lc131 lab=cf1}
-C {sky130_stdcells/dfrtp_1.sym} 880 2940 0 0 {name=xcf2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 790 2920 0 0 {name=lc132 lab=gclk_f}
-C {lab_pin.sym} 790 2940 0 0 {name=lc133 lab=cf1}
-C {lab_pin.sym} 790 2960 0 0 {name=lc134 lab=any}
-C {lab_pin.sym} 970 2920 0 0 {name=lc135 lab=cf2}
-C {sky130_stdcells/dfrtp_1.sym} 1360 2940 0 0 {name=xcf3 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1270 2920 0 0 {name=lc136 lab=gclk_f}
-C {lab_pin.sym} 1270 2940 0 0 {name=lc137 lab=cf2}
-C {lab_pin.sym} 1270 2960 0 0 {name=lc138 lab=any}
-C {lab_pin.sym} 1450 2920 0 0 {name=lc139 lab=cf3}
-C {sky130_stdcells/dfrtp_1.sym} 1840 2940 0 0 {name=xcf4 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1750 2920 0 0 {name=lc140 lab=gclk_f}
-C {lab_pin.sym} 1750 2940 0 0 {name=lc141 lab=cf3}
-C {lab_pin.sym} 1750 2960 0 0 {name=lc142 lab=any}
-C {lab_pin.sym} 1930 2920 0 0 {name=lc143 lab=cf4}
-C {sky130_stdcells/dfrtp_1.sym} 2320 2940 0 0 {name=xcf5 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2230 2920 0 0 {name=lc144 lab=gclk_f}
-C {lab_pin.sym} 2230 2940 0 0 {name=lc145 lab=cf4}
-C {lab_pin.sym} 2230 2960 0 0 {name=lc146 lab=any}
-C {lab_pin.sym} 2410 2920 0 0 {name=lc147 lab=cf5}
-C {sky130_stdcells/dfrtp_1.sym} 2800 2940 0 0 {name=xcf6 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2710 2920 0 0 {name=lc148 lab=gclk_f}
-C {lab_pin.sym} 2710 2940 0 0 {name=lc149 lab=cf5}
-C {lab_pin.sym} 2710 2960 0 0 {name=lc150 lab=any}
-C {lab_pin.sym} 2890 2920 0 0 {name=lc151 lab=cf6}
-C {sky130_stdcells/dfrtp_1.sym} 3280 2940 0 0 {name=xcf7 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3190 2920 0 0 {name=lc152 lab=gclk_f}
-C {lab_pin.sym} 3190 2940 0 0 {name=lc153 lab=cf6}
-C {lab_pin.sym} 3190 2960 0 0 {name=lc154 lab=any}
-C {lab_pin.sym} 3370 2920 0 0 {name=lc155 lab=cf7}
-C {sky130_stdcells/or2_1.sym} 400 3160 0 0 {name=xfull VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 340 3140 0 0 {name=lf18 lab=cr7}
-C {lab_pin.sym} 340 3180 0 0 {name=lf19 lab=cf7}
-C {lab_pin.sym} 460 3160 0 0 {name=lf20 lab=wide_long}
+C {lab_pin.sym} 340 2480 0 0 {name=lf3 lab=full_n}
+C {lab_pin.sym} 460 2440 0 0 {name=lf4 lab=gclk_n}
+T {inv_1, the gated clock drives one flop} 580 2340 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 640 2440 0 0 {name=xgclk VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 600 2440 0 0 {name=lf13 lab=gclk_n}
+C {lab_pin.sym} 680 2440 0 0 {name=lf14 lab=gclk}
+T {counter held clear between pulses, inv_1 for three resets} 340 2540 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 400 2600 0 0 {name=xanyinv VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 2600 0 0 {name=lf16 lab=any_b}
+C {lab_pin.sym} 440 2600 0 0 {name=lf17 lab=any}
+T {each stage toggles on its own q_n and clocks the next, so the seventh edge moves cnt0 alone and the flag sees no ripple} 340 2680 0 0 0.25 0.25 {}
+C {sky130_stdcells/dfrbp_1.sym} 400 2780 0 0 {name=xcnt0 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 310 2760 0 0 {name=lc100 lab=gclk}
+C {lab_pin.sym} 310 2780 0 0 {name=lc101 lab=cnt0_n}
+C {lab_pin.sym} 310 2800 0 0 {name=lc102 lab=any}
+C {lab_pin.sym} 490 2760 0 0 {name=lc103 lab=cnt0}
+C {lab_pin.sym} 490 2780 0 0 {name=lc104 lab=cnt0_n}
+C {sky130_stdcells/dfrbp_1.sym} 880 2780 0 0 {name=xcnt1 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 790 2760 0 0 {name=lc105 lab=cnt0_n}
+C {lab_pin.sym} 790 2780 0 0 {name=lc106 lab=cnt1_n}
+C {lab_pin.sym} 790 2800 0 0 {name=lc107 lab=any}
+C {lab_pin.sym} 970 2760 0 0 {name=lc108 lab=cnt1}
+C {lab_pin.sym} 970 2780 0 0 {name=lc109 lab=cnt1_n}
+C {sky130_stdcells/dfrbp_1.sym} 1360 2780 0 0 {name=xcnt2 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1270 2760 0 0 {name=lc110 lab=cnt1_n}
+C {lab_pin.sym} 1270 2780 0 0 {name=lc111 lab=cnt2_n}
+C {lab_pin.sym} 1270 2800 0 0 {name=lc112 lab=any}
+C {lab_pin.sym} 1450 2760 0 0 {name=lc113 lab=cnt2}
+C {lab_pin.sym} 1450 2780 0 0 {name=lc114 lab=cnt2_n}
+T {count of seven, cnt0 on A because it is the last to rise} 340 2900 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand3_1.sym} 400 3000 0 0 {name=xfull VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 340 2960 0 0 {name=lf18 lab=cnt0}
+C {lab_pin.sym} 340 3000 0 0 {name=lf19 lab=cnt1}
+C {lab_pin.sym} 340 3040 0 0 {name=lf21 lab=cnt2}
+C {lab_pin.sym} 460 3000 0 0 {name=lf22 lab=full_n}
+C {sky130_stdcells/inv_1.sym} 640 3000 0 0 {name=xflag VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 600 3000 0 0 {name=lf23 lab=full_n}
+C {lab_pin.sym} 680 3000 0 0 {name=lf20 lab=wide_long}
 C {sky130_stdcells/dfrtp_1.sym} 880 3260 0 0 {name=xwidef VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 790 3240 0 0 {name=lf5 lab=any_b}
 C {lab_pin.sym} 790 3260 0 0 {name=lf6 lab=wide_long}
