@@ -39,8 +39,8 @@ xmmd clk1g6 0 0 vaux vaux mmd_in sky130_fd_sc_hd__inv_2
 cmmd clk1g6 0 2.3f
 cadc clk_out 0 250f
 
-* the detector's clock gate, with frac low as in the integer mode
-xpfdclk clk1g6 0 0 0 vaux vaux pfd_clk sky130_fd_sc_hd__nand2_1
+* the detector's clock gate, with frac low as in the integer mode and its count input high
+xpfdclk clk1g6 0 vaux 0 0 vaux vaux pfd_clk sky130_fd_sc_hd__nand3_1
 
 * wire loads between blocks
 cw_ckp ckp 0 6f

@@ -35,9 +35,9 @@ xrnandn1 ninr clkr ninrs 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd
 xrnandn2 ninrs high 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cninr ninr 0 9f
 
-* the detector's clock gate on each driver, with frac high as when the ratio steps
-xpfdclk clk high 0 0 vfix vfix pfdclk sky130_fd_sc_hd__nand2_1
-xrpfdclk clkr high 0 0 vfix vfix pfdclkr sky130_fd_sc_hd__nand2_1
+* the detector's clock gate on each driver, with frac high as when the ratio steps and the count input high
+xpfdclk clk high high 0 0 vfix vfix pfdclk sky130_fd_sc_hd__nand3_1
+xrpfdclk clkr high high 0 0 vfix vfix pfdclkr sky130_fd_sc_hd__nand3_1
 
 * the divider, with an ammeter for its clk input capacitance
 vclkin clk clkin 0

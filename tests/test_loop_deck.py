@@ -324,7 +324,7 @@ def test_oscillator_is_fed_from_vco_in_behind_the_filter(tmp_path):
 
     # with dividers, clk1g6 also drives the detector's clock gate, held off by frac low
     loaded = blocks.write_tank_deck(deck, tmp_path, "dividers", 17, 1, 0.9, ["v(vctrl)"], dividers=True)
-    gates = [line.split() for line in loaded.read_text().splitlines() if line.endswith("sky130_fd_sc_hd__nand2_1")]
+    gates = [line.split() for line in loaded.read_text().splitlines() if line.endswith("sky130_fd_sc_hd__nand3_1")]
     assert [gate[1:3] for gate in gates] == [["clk1g6", "0"]]
 
     # the load deck drops the filter, so the varactors sit on vctrl

@@ -639,7 +639,7 @@ def write_tank_deck(deck, directory, name, band, amp, vctrl, saves, stop=TANK_ST
             "xfb_detector fb 0 0 vddd vddd fb_sink sky130_fd_sc_hd__inv_2",
             "xfb_load fb_clk 0 0 vddd vddd fb_clk_sink sky130_fd_sc_hd__inv_1",
             "xcnt_load cnt_clk 0 0 vddd vddd cnt_sink sky130_fd_sc_hd__inv_1",
-            "xpfd_clock clk1g6 0 0 0 vddd vddd pfd_clock sky130_fd_sc_hd__nand2_1",
+            "xpfd_clock clk1g6 0 vddd 0 0 vddd vddd pfd_clock sky130_fd_sc_hd__nand3_1",
             "cload clk_out 0 250f",
             "cw_fb fb 0 12f",
             "cw_cnt cnt 0 12f",
