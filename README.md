@@ -168,7 +168,7 @@ With `frac` set, `pll_sdm` drives `mmd`'s ratio on every fb cycle, the pump runs
 
 The largest spur is at 1.41 MHz at R = 15.625 except at ss_cold, where it is the reference line at 100 MHz at R = 16 + 1/128. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_phase_margin misses at R = 16.4 at ss_hot and ff_hot, where the high passives put the third pole at 4.1 to 5.0 MHz beside the filter's second pole (`doc/failures/frac-phase-margin-high-passives.md`). Both stand in `signoff/pending`. frac_lock, the loop bench's fractional settling run on transistors, is not built yet.
 
-The detector's fractional threshold read 4.144 to 4.414 ns in the pump bench of the same run, at least 1.033 ns (ss_hot) above the lock pulse, two quanta and the overlap, with the 6 ns pulse flagged and the lock pulses not at every corner. Over 16 phases of the clock `benches/pfd_phase.py` gives 4.02 to 4.52 ns (runs in `doc/failures/pfd-frac-threshold-chain.md`).
+The detector's fractional threshold read 4.144 to 4.414 ns in the pump bench of the same run, at least 1.033 ns (ss_hot) above the lock pulse, two quanta and the overlap, with the 6 ns pulse flagged and the lock pulses not at every corner. The threshold has since been counted by three flops in place of fourteen. With them the pump bench reads 4.143 to 4.810 ns, at least 1.068 ns (ss_hot) above the same sum, and over 16 phases of the clock `benches/pfd_phase.py` gives 4.05 to 4.81 ns (runs in `doc/failures/pfd-frac-threshold-chain.md`).
 
 ## The drawn core
 
