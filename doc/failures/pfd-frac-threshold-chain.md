@@ -89,7 +89,7 @@ On the nominal circuit:
 
 The runs are `signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out /work/runs/pfd-lean/pfd_cp_C` on the trees of commits 007cff5 (ss_hot) and 2296405 (the other corners), which hold the same detector and bench, three at a time. `detector_pulses` is 1 at every corner. The integer threshold is 2 to 11 ps below the chains' runs, because any_b now drives the smaller inverter, and its margin over twice the overlap is at least 0.207 ns (ss_cold, 0.213 ns before). The nominal static phase error moved by at most 0.03 ps. The worst mismatch sample exceeds 40 ps at ss_hot and ss_cold, because each sample's pump now draws other mismatch values (`doc/failures/pfd-cp-mismatch-draws.md`).
 
-The buffer and divider benches and the model bench's tank deck now carry a nand3_1 for the clock gate, with its count input high. At tt every row of the buffer and divider benches is met (`signoff sim signoff/ventankpll.toml buf --corner tt -j 1 --out /work/runs/pfd-lean/buf_tt` and the same for div, on the tree of commit d0b7cf8), the buffer's duty cycle reads 49.88 to 50.64 % as in the CI run of commit 94409b4, and the divider reads 8.109 fF on its clock input. The other corners of these benches were not run.
+The buffer and divider benches and the model bench's tank deck now carry a nand3_1 for the clock gate, with its count input high. At tt every row of the buffer and divider benches is met (`signoff sim signoff/ventankpll.toml buf --corner tt -j 1 --out /work/runs/pfd-lean/buf_tt` and the same for div, on the tree of commit dd2fa07), the buffer's duty cycle reads 49.88 to 50.64 % as in the CI run of commit 94409b4, and the divider reads 8.109 fF on its clock input. The other corners of these benches were not run.
 
 The planted fault `tests/faults/pfd_reset_noninverting.patch` still applies. On a patched copy of the tree, `signoff sim signoff/ventankpll.toml pfd_cp --corner tt --samples 0 -j 1 --out /work/runs/pfd-lean/fault_pfd_cp_tt` gives pulses_ok = 0, so row detector_pulses fails as it should.
 
