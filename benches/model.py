@@ -90,38 +90,99 @@ def curve_figures(parameters, loops, pump):
                 spur=max(candidates))
 
 
-def fractional(deck, run_dir, parameters, table, sources):
+def print_pump_rows(frac):
+    print(f"frac_r_kohm = {frac['r'] / 1e3:.3f}")
+    print(f"frac_c1_pf = {frac['c1'] * 1e12:.3f}")
+    print(f"frac_c2_pf = {frac['c2'] * 1e12:.4f}")
+    print(f"frac_r3_kohm = {frac['r3'] / 1e3:.3f}")
+    print(f"frac_c3_pf = {frac['c3'] * 1e12:.4f}")
+    print(f"frac_third_pole_mhz = {1 / (2 * np.pi * frac['r3'] * frac['c3']) / 1e6:.3f}")
+    print(f"frac_filter_fit_error = {frac['filter_error']:.4f}")
+    print(f"frac_up_ua = {frac['up_current'] * 1e6:.3f}")
+    print(f"frac_down_ua = {frac['down_current'] * 1e6:.3f}")
+    print(f"frac_offset_ua = {frac['offset_current'] * 1e6:.3f}")
+    print(f"frac_offset_share = {frac['offset_current'] / frac['up_current']:.4f}")
+    print(f"frac_balance_ns = {frac['balance'] * 1e9:.3f}")
+    print(f"frac_repeat_ps = {frac['repeat'] * 1e12:.1f}")
+    for lag, charge in zip(blocks.FRAC_LAGS[1:][blocks.FRAC_SWEEP], frac["charges"]):
+        name = f"{'m' if lag < 0 else 'p'}{abs(lag) * 1e9:.1f}".replace(".", "p")
+        print(f"frac_q_{name}_fc = {charge * 1e15:.3f}")
+
+
+def fractional_startups(run_dir, parameters_file, table):
+    """Outcomes of the start-ups that held lock at the blocks' amp code, each ratio's flag printed."""
+    outcomes = {}
+    for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
+        outcome = logic.frac_startup(parameters_file, ratio, run_dir / f"frac_startup_{ratio_label(ratio)}")
+        print(f"frac_{ratio_label(ratio)}_locked = {int(bool(outcome['locked']))}")
+        if not outcome["locked"]:
+            log(f"the fractional start-up at R = {ratio:g} did not hold lock (band {outcome['band_code']}, amp "
+                f"{outcome['amp_code']}), so the rows at that ratio are left out")
+        elif int(outcome["amp_code"]) != int(table["amp"]):
+            log(f"the fractional start-up at R = {ratio:g} trimmed to amp code {outcome['amp_code']}, not the "
+                f"blocks' {table['amp']}, so the rows at that ratio are left out")
+        else:
+            outcomes[ratio] = outcome
+            log(f"fractional start-up at R = {ratio:g}: band {outcome['band_code']}, lock "
+                f"{outcome['lock_time_us']:.2f} us, held for {outcome['held_periods']} reference cycles")
+    return outcomes
+
+
+def fractional(deck, run_dir, parameters, table, sources, delivered):
     """Fractional figures from the block runs, the RTL's start-ups with its modulator, the linear loop and
-    pll_sdm's sequence through the measured charge curve; printed in the order of the report."""
+    pll_sdm's sequence through the measured charge curve. Rows that a lost lock leaves without a loop are not
+    printed."""
     vctrl = table["detector_vctrl_v"]
     frac = blocks.measure_fractional(deck, run_dir / "blocks", vctrl, table["vctrl_load_f"], parameters.r)
     log(f"fractional filter: R {frac['r'] / 1e3:.2f} kOhm, C1 {frac['c1'] * 1e12:.2f} pF, C2 {frac['c2'] * 1e12:.3f} "
         f"pF, R3 {frac['r3'] / 1e3:.2f} kOhm, C3 {frac['c3'] * 1e12:.3f} pF (fit within {frac['filter_error']:.3f}); "
         f"pump at {vctrl:.4f} V: up {frac['up_current'] * 1e6:.2f} uA, down {frac['down_current'] * 1e6:.2f} uA, "
         f"offset {frac['offset_current'] * 1e6:.2f} uA, balance {frac['balance'] * 1e9:.3f} ns")
+    print_pump_rows(frac)
     fractional_table = fractional_parameters(parameters, frac, vctrl)
     # kept out of the parameters_*.json names, which the delivered tables' comparison takes as one per corner
     parameters_file = run_dir / "frac_parameters.json"
     fractional_table.to_json(parameters_file)
 
+    # the delivered table gains the fractional pump and filter as measured; they leave its integer settling
+    # figures as they are
+    measured = {name: value for name, value in fractional_table.to_dict().items() if name.startswith("frac_")}
+    delivered["parameters"].update(corners.round_significant(measured))
+
     # start-ups of the RTL with its modulator against the model, each landing where the logic's search lands
-    outcomes = {}
-    for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
-        outcome = logic.frac_startup(parameters_file, ratio, run_dir / f"frac_startup_{ratio_label(ratio)}")
-        if not outcome["locked"]:
-            raise model.ModelError(f"the fractional start-up at R = {ratio:g} did not hold lock: band "
-                                   f"{outcome['band_code']}, amp {outcome['amp_code']}")
-        if int(outcome["amp_code"]) != int(table["amp"]):
-            raise model.ModelError(f"the fractional start-up at R = {ratio:g} trimmed to amp code "
-                                   f"{outcome['amp_code']}, not the blocks' {table['amp']}")
-        outcomes[ratio] = outcome
-        log(f"fractional start-up at R = {ratio:g}: band {outcome['band_code']}, lock "
-            f"{outcome['lock_time_us']:.2f} us, held for {outcome['held_periods']} reference cycles")
+    outcomes = fractional_startups(run_dir, parameters_file, table)
 
     # linear loop at both ends of the range and at R = 15.625
     loops = {}
+    for ratio, outcome in outcomes.items():
+        try:
+            loops[ratio] = fractional_loop(fractional_table, frac, int(outcome["band_code"]), ratio)
+        except model.ModelError as failure:
+            log(f"{failure}, so the rows at R = {ratio:g} are left out")
     for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
-        loops[ratio] = fractional_loop(fractional_table, frac, int(outcomes[ratio]["band_code"]), ratio)
+        if ratio not in loops:
+            continue
+        ratio_loop, voltage = loops[ratio]
+        label = ratio_label(ratio)
+        print(f"frac_{label}_band_code = {outcomes[ratio]['band_code']}")
+        print(f"frac_{label}_lock_voltage_v = {voltage:.4f}")
+        print(f"frac_{label}_kvco_mhz_v = {ratio_loop.kvco / 1e6:.2f}")
+        print(f"frac_{label}_crossover_mhz = {ratio_loop.crossover / 1e6:.4f}")
+        print(f"frac_{label}_bandwidth_mhz = {ratio_loop.bandwidth / 1e6:.4f}")
+        print(f"frac_{label}_phase_margin_deg = {ratio_loop.phase_margin:.2f}")
+    if all(ratio in loops for ratio in FRAC_ENDS):
+        print(f"frac_phase_margin_deg = {min(loops[ratio][0].phase_margin for ratio in FRAC_ENDS):.2f}")
+        print(f"frac_bandwidth_low_mhz = {min(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
+        print(f"frac_bandwidth_high_mhz = {max(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
+    if FRAC_RATIO in loops:
+        print(f"frac_bandwidth_mhz = {loops[FRAC_RATIO][0].bandwidth / 1e6:.4f}")
+        print(f"frac_lock_time_us = {outcomes[FRAC_RATIO]['lock_time_us']:.3f}")
+        print(f"frac_lock_rise_us = {outcomes[FRAC_RATIO]['lock_rise_us']:.3f}")
+    missing = [f"{ratio:g}" for ratio in (FRAC_RATIO, FRAC_FINE) if ratio not in loops]
+    if missing:
+        log(f"no loop at R = {' and '.join(missing)}, so the mismatch samples are not run and the fractional "
+            f"jitter and spur rows are left out")
+        return
 
     # modulator through the nominal charge curve and through every mismatch sample's
     loop, landed = loops[FRAC_RATIO]
@@ -147,35 +208,6 @@ def fractional(deck, run_dir, parameters, table, sources):
     total = math.sqrt(result.total_ps ** 2 + through_curve ** 2)
     spur, spur_offset, spur_ratio = max(nominal["spur"], sampled[worst_spur]["spur"])
 
-    print(f"frac_r_kohm = {frac['r'] / 1e3:.3f}")
-    print(f"frac_c1_pf = {frac['c1'] * 1e12:.3f}")
-    print(f"frac_c2_pf = {frac['c2'] * 1e12:.4f}")
-    print(f"frac_r3_kohm = {frac['r3'] / 1e3:.3f}")
-    print(f"frac_c3_pf = {frac['c3'] * 1e12:.4f}")
-    print(f"frac_third_pole_mhz = {1 / (2 * np.pi * frac['r3'] * frac['c3']) / 1e6:.3f}")
-    print(f"frac_filter_fit_error = {frac['filter_error']:.4f}")
-    print(f"frac_up_ua = {frac['up_current'] * 1e6:.3f}")
-    print(f"frac_down_ua = {frac['down_current'] * 1e6:.3f}")
-    print(f"frac_offset_ua = {frac['offset_current'] * 1e6:.3f}")
-    print(f"frac_offset_share = {frac['offset_current'] / frac['up_current']:.4f}")
-    print(f"frac_balance_ns = {frac['balance'] * 1e9:.3f}")
-    print(f"frac_repeat_ps = {frac['repeat'] * 1e12:.1f}")
-    for lag, charge in zip(blocks.FRAC_LAGS[1:][blocks.FRAC_SWEEP], frac["charges"]):
-        name = f"{'m' if lag < 0 else 'p'}{abs(lag) * 1e9:.1f}".replace(".", "p")
-        print(f"frac_q_{name}_fc = {charge * 1e15:.3f}")
-    for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
-        ratio_loop, voltage = loops[ratio]
-        label = ratio_label(ratio)
-        print(f"frac_{label}_band_code = {outcomes[ratio]['band_code']}")
-        print(f"frac_{label}_lock_voltage_v = {voltage:.4f}")
-        print(f"frac_{label}_kvco_mhz_v = {ratio_loop.kvco / 1e6:.2f}")
-        print(f"frac_{label}_crossover_mhz = {ratio_loop.crossover / 1e6:.4f}")
-        print(f"frac_{label}_bandwidth_mhz = {ratio_loop.bandwidth / 1e6:.4f}")
-        print(f"frac_{label}_phase_margin_deg = {ratio_loop.phase_margin:.2f}")
-    print(f"frac_phase_margin_deg = {min(loops[ratio][0].phase_margin for ratio in FRAC_ENDS):.2f}")
-    print(f"frac_bandwidth_mhz = {loop.bandwidth / 1e6:.4f}")
-    print(f"frac_bandwidth_low_mhz = {min(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
-    print(f"frac_bandwidth_high_mhz = {max(loops[ratio][0].bandwidth for ratio in FRAC_ENDS) / 1e6:.4f}")
     print(f"frac_jitter_modulator_ps_estimate = {nominal['modulator']:.4f}")
     print(f"frac_jitter_folding_ps_estimate = {nominal['folding']:.4f}")
     print(f"frac_jitter_through_curve_ps_estimate = {nominal['through_curve']:.4f}")
@@ -206,9 +238,6 @@ def fractional(deck, run_dir, parameters, table, sources):
     print(f"frac_spur_dbc = {spur:.2f}")
     print(f"frac_spur_offset_mhz = {spur_offset / 1e6:.4f}")
     print(f"frac_spur_ratio = {spur_ratio:.7f}")
-    print(f"frac_lock_time_us = {outcomes[FRAC_RATIO]['lock_time_us']:.3f}")
-    print(f"frac_lock_rise_us = {outcomes[FRAC_RATIO]['lock_rise_us']:.3f}")
-    return fractional_table
 
 
 def main():
@@ -305,16 +334,17 @@ def main():
         print(f"jitter_{name}_ps_estimate = {value:.4f}")
     print(f"jitter_ps = {result.total_ps:.4f}")
 
-    log("fractional mode from the same block measurements")
-    fractional_table = fractional(deck, run_dir, parameters, table, sources)
+    sys.stdout.flush()
 
-    # the delivered table gains the fractional pump and filter as measured; they leave its integer settling
-    # figures as they are
-    measured = {name: value for name, value in fractional_table.to_dict().items() if name.startswith("frac_")}
-    delivered["parameters"].update(corners.round_significant(measured))
+    # a fractional figure that cannot be computed must never hide the integer rows above, so a measurement or
+    # model failure here only leaves out the rows that follow; a failed simulation still stops the bench
+    log("fractional mode from the same block measurements")
+    try:
+        fractional(deck, run_dir, parameters, table, sources, delivered)
+    except (model.ModelError, blocks.BlockError, ValueError) as failure:
+        log(f"the fractional mode stopped ({failure}), so its remaining rows are left out")
     corners.write_table(run_dir / f"parameters_{corner}.json", delivered)
     print(f"cpu_s = {child_cpu() + own_cpu():.0f}")
-
 
 if __name__ == "__main__":
     try:
