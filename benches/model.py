@@ -113,6 +113,7 @@ def fractional_startups(run_dir, parameters_file, table):
     """Outcomes of the start-ups that held lock at the blocks' amp code, each ratio's flag printed."""
     outcomes = {}
     for ratio in (FRAC_RATIO, *FRAC_ENDS, FRAC_FINE):
+        before = child_cpu()
         outcome = logic.frac_startup(parameters_file, ratio, run_dir / f"frac_startup_{ratio_label(ratio)}")
         print(f"frac_{ratio_label(ratio)}_locked = {int(bool(outcome['locked']))}")
         if not outcome["locked"]:
@@ -124,7 +125,8 @@ def fractional_startups(run_dir, parameters_file, table):
         else:
             outcomes[ratio] = outcome
             log(f"fractional start-up at R = {ratio:g}: band {outcome['band_code']}, lock "
-                f"{outcome['lock_time_us']:.2f} us, held for {outcome['held_periods']} reference cycles")
+                f"{outcome['lock_time_us']:.2f} us, held for {outcome['held_periods']} reference cycles "
+                f"({child_cpu() - before:.0f} s)")
     return outcomes
 
 
@@ -133,11 +135,13 @@ def fractional(deck, run_dir, parameters, table, sources, delivered):
     pll_sdm's sequence through the measured charge curve. Rows that a lost lock leaves without a loop are not
     printed."""
     vctrl = table["detector_vctrl_v"]
+    before = child_cpu()
     frac = blocks.measure_fractional(deck, run_dir / "blocks", vctrl, table["vctrl_load_f"], parameters.r)
     log(f"fractional filter: R {frac['r'] / 1e3:.2f} kOhm, C1 {frac['c1'] * 1e12:.2f} pF, C2 {frac['c2'] * 1e12:.3f} "
         f"pF, R3 {frac['r3'] / 1e3:.2f} kOhm, C3 {frac['c3'] * 1e12:.3f} pF (fit within {frac['filter_error']:.3f}); "
         f"pump at {vctrl:.4f} V: up {frac['up_current'] * 1e6:.2f} uA, down {frac['down_current'] * 1e6:.2f} uA, "
-        f"offset {frac['offset_current'] * 1e6:.2f} uA, balance {frac['balance'] * 1e9:.3f} ns")
+        f"offset {frac['offset_current'] * 1e6:.2f} uA, balance {frac['balance'] * 1e9:.3f} ns "
+        f"({child_cpu() - before:.0f} s)")
     print_pump_rows(frac)
     fractional_table = fractional_parameters(parameters, frac, vctrl)
     # kept out of the parameters_*.json names, which the delivered tables' comparison takes as one per corner
@@ -187,7 +191,9 @@ def fractional(deck, run_dir, parameters, table, sources, delivered):
     # modulator through the nominal charge curve and through every mismatch sample's
     loop, landed = loops[FRAC_RATIO]
     nominal = curve_figures(parameters, loops, frac)
+    before = child_cpu()
     samples = blocks.measure_fractional_samples(deck, run_dir / "blocks", vctrl, FRAC_SAMPLE_SEEDS)
+    log(f"{len(samples)} fractional mismatch samples ({child_cpu() - before:.0f} s)")
     sampled = {seed: curve_figures(parameters, loops, pump) for seed, pump in samples.items()}
     worst_jitter = max(sampled, key=lambda seed: sampled[seed]["through_curve"])
     worst_spur = max(sampled, key=lambda seed: sampled[seed]["spur"][0])
@@ -200,8 +206,10 @@ def fractional(deck, run_dir, parameters, table, sources, delivered):
     # the other sources, with the pump and filter measured in fractional mode and the oscillator's own noise
     # taken from the integer band
     duty = (frac["balance"] + parameters.reset_overlap) * parameters.f_ref
+    before = child_cpu()
     frac_sources = noise.fractional_sources(sources, deck, run_dir / "noise", log, vctrl=landed, kvco=loop.kvco,
                                             vctrl_load=table["vctrl_load_f"], duty=duty)
+    log(f"fractional noise sources ({child_cpu() - before:.0f} s)")
     result = noise.jitter(frac_sources, loop.open_loop, n=loop.n)
     result.save(run_dir / "frac_phase_noise.txt")
     through_curve = max(nominal["through_curve"], sampled[worst_jitter]["through_curve"])
