@@ -4,8 +4,23 @@ In the clean-clone `.ci/run` of commit 94409b4 the planted fault `tests/faults/l
 
 ## Cause
 
-The model bench computes the integer figures and then the fractional mode, and it exits on a fractional start-up that loses lock before it prints the integer rows. Under the fault the integer margin should fail, but the bench never reports it.
+The model bench printed the integer rows before its fractional part, but it then raised an error on the fractional start-up that lost lock and exited with status 1. signoff takes a command bench that exits non-zero as a failed run and reads none of its figures, so the integer rows were lost with it.
+
+## Fix
+
+A fractional start-up is now a figure, `frac_<ratio>_locked` (1 or 0), and never stops the bench (commit 22eeafd). A ratio whose start-up loses lock, or trims to another amp code than the blocks, has no linear loop, so its own rows are not printed and a line on stderr says why. Without a loop at R = 15.625 or at R = 16 + 1/128, the mismatch samples are not run and the jitter, spur and lock time rows are left out. Those rows then fail as not measured, which is the right outcome for a loop that does not hold lock. A fit or model failure anywhere in the fractional part leaves out the rows that follow in the same way. A failed simulation still makes the bench exit non-zero, as signoff requires. `tests/test_model_bench.py` drives the fractional part with a start-up that loses lock at R = 15.625.
+
+## Runs
+
+Both runs are `signoff sim signoff/ventankpll.toml model --corner ss_hot -j 1 --out DIR` with PYTHONPATH set to the tree.
+
+| Tree | r_kohm | crossover_mhz | bandwidth_mhz | phase_margin_deg | frac_r15p625_locked | cpu_s |
+|---|---|---|---|---|---|---|
+| 22eeafd with the fault patch applied | 23.594 | 0.8286 | 1.2580 | 55.23 | 0 | 812 |
+| ef7f2c7, unpatched | 46.789 | 1.4041 | 2.3588 | 58.74 | 1 | |
+
+Under the fault the bench printed every integer row and the fractional filter and pump rows, and signoff reported frac_jitter, frac_spur and frac_lock_time as not measured at ss_hot.
 
 ## Status
 
-Open, not yet mended. The bench must print the integer rows whatever its fractional part finds, and report a fractional start-up that loses lock as a fractional figure, never as a crash that hides the integer rows.
+The bench no longer hides the integer rows. The fault is still not caught at ss_hot, because phase_margin stays met there (55.23 deg against at least 50). Halving the resistor moves the zero and the filter's second pole up by two together, while the crossover falls from 1.40 to 0.83 MHz, so the crossover nears the zero but moves away from the pole, and the margin falls by 3.5 deg only. The fault check passes only if phase_margin fails at some corner.
