@@ -427,10 +427,6 @@ FRAC_STATIC_TIME = 1.5e-9
 # the up and down currents are fitted where a single source switches, clear of the overlap
 FRAC_SINGLE = 0.4e-9
 FRAC_FIT_BAND = (1e4, 1e8)
-# the sweep's transient is held by its truncation error, not by a short step limit: the tighter trtol keeps the
-# steps short over the edges and pulses, and the longer limit lets them grow between the pulses
-FRAC_TRTOL = 1
-FRAC_MAX_STEP = 100e-12
 
 
 def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", header=None):
@@ -439,7 +435,8 @@ def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", h
     mismatch sample's models in place of the deck's own) the deck holds the detector and pump alone."""
     vdd = deck.vdd
     lines = bench_lines(deck, "fractional filter and pump")
-    lines.insert(-1, f".options trtol={FRAC_TRTOL}")
+    # KLU takes the same time points as the default solver here at well under half its CPU
+    lines.insert(-1, ".options klu")
     if header is not None:
         lines[1] = f".include {Path(header).resolve()}"
     else:
@@ -499,7 +496,7 @@ def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", h
             f"wrdata {name}_ac.txt yr yi hr hi",
         ]
     lines += [
-        f"tran 5p {stop:.4e} 0 {FRAC_MAX_STEP:.4e}",
+        f"tran 5p {stop:.4e} 0 20p",
         f"wrdata {name}_tran.txt v(ref) v(fb) v(up) v(dn) i(vctrl_det)",
         ".endc",
         ".end",
