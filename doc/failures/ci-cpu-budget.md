@@ -92,3 +92,42 @@ Of the 243.5 CPU minutes, the block measurements that the model, loop and hold b
 ## The fractional mode's runs
 
 In the clean-clone `.ci/run` of commit 94409b4 (empty HOME, 8 cores, two hold bench runs sharing the machine while its planted faults ran) the whole run took 598.2 CPU minutes and 127.4 minutes, and the benches 477.6 CPU minutes by their own `cpu_s`. The model bench took 145.4 (24.4 before), because its fractional part runs the fractional pump nominal and with ten mismatch samples, and four start-ups of `pll_ctrl` held in lock for 10 000 reference cycles. The pump bench took 91.0 (25.3), because every time point of the detector with its 28 counting flip-flops costs two to three times as much, even where its clock rests. The loop bench took 117.2 (38.2), and the planted filter fault reruns the whole model bench at every corner. Candidates for the next round are a counter of three flip-flops in place of the two seven-stage chains, the fractional pump samples run in one ngspice session, and a shorter hold of the fractional start-ups, each to be held to its figures.
+
+## The fractional pump sweep on KLU
+
+In the clean-clone run of commit 94409b4 the model bench took 1724 to 1787 CPU s a corner, and the planted filter fault runs it again at every corner. About 1100 s of a corner went to the ten mismatch samples of the fractional pump sweep (`blocks.measure_fractional_samples`) and about 150 s to its nominal run, each a transient of 14 reference cycles at a 20 ps step limit. The decks of the sweep (`blocks.write_fractional_deck`) now set `.options klu`, and nothing else in them changed.
+
+### Trials on one sample
+
+Each trial is the deck of mismatch sample 1 at tt (sample 2 at ss_hot where named), run alone in plain ngspice with signoff's `.spiceinit` while the machine was shared, against the same deck at the 20 ps step on the default solver. The charge is the largest change of the eleven cycle charges of the sweep.
+
+| Deck | CPU s | Time points | Charge, fC | Balance, ps | frac_repeat, ps |
+|---|---|---|---|---|---|
+| 20 ps step (as before) | 207.3 | 7182 | | | 40.6 |
+| 20 ps step, KLU | 79.6 | 7182 | 0.000 | 0.00 | 40.6 |
+| 100 ps step | 71.0 | 1820 | 2.57 | +13.96 | 48.4 |
+| 50 ps step | 109.0 | 3110 | 0.49 | +8.37 | 41.3 |
+| 100 ps step, trtol 2 | 114.7 | 2433 | 0.69 | −6.20 | 40.4 |
+| 100 ps step, trtol 1 | 137.7 | 3123 | 0.32 | −1.60 | 40.4 |
+| 100 ps step, trtol 1, sample 2 at ss_hot | 132.8 | 2898 | 0.48 | +2.77 | 21.5 (16.4 before) |
+| 70 ps step, trtol 1, sample 2 at ss_hot | 135.8 | 3180 | 0.39 | +4.39 | 17.2 (16.4 before) |
+| 100 ps step, trtol 1, KLU | 65.6 | 3119 | 0.38 | −1.05 | 40.5 |
+
+On KLU the run takes exactly the same time points, and the current into vctrl differs by at most 1e-15 A. A longer step limit moves the charges because the pump's own solution changes over the edges and pulses, where the truncation error then allows steps of 30 to 100 ps. The feedback and reference edges alone move by up to 2 ps. The charge was also integrated inside ngspice, with a current-controlled source from vctrl's source into 1 pF read at each cycle's bounds. At 50 and 100 ps it gave the charges of the trapezoidal sum of the printed points to within 0.02 and 0.08 fC and left the time points as they were, because the integrator's truncation error is judged against its own accumulated charge (1.23 pC after 14 cycles), so it never limits the step. A leaky integrator of 10 ns did the same. With trtol 1 the balance moved by 1 to 4 ps, and on KLU that cut would save 14 s more a sample, so the 20 ps step stays.
+
+Running the ten samples in one ngspice process (`ventankpll.spice.Session`) was not tried.
+
+### Model bench runs
+
+The model bench was run at tt and ss_hot on the tree of ef7f2c7 (before) and of c4b0305 (after), each with `signoff sim signoff/ventankpll.toml model --corner CORNER -j 1 --out DIR`, the two runs of a commit side by side on a shared machine. Every figure the bench printed before is printed unchanged after, at both corners, except frac_r16p0078_ripple_worst_sample_spur_dbc at ss_hot (−63.95 to −63.96 dBc). Over the nominal run and the ten samples at each corner the cycle charges, balance, up, down and offset currents agree to the printed digit, and the largest change is 0.016 ps of repeat in sample 5 at ss_hot, whose current differs in the last digits while its time points are the same. The new rows frac_<ratio>_locked read 1 at every ratio.
+
+| Part | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| integer filter and detector deck, CPU s | 120 | 57 | 109 | 55 |
+| nominal fractional run, CPU s | | 85 | | 94 |
+| ten fractional mismatch samples, CPU s | | 835 | | 778 |
+| whole bench (cpu_s) | 2611 | 1271 | 2636 | 1252 |
+
+The before runs do not log their fractional parts. The load of the machine shows in the integer deck, which did not change but took about half the CPU in the later runs, so the saving is best read from the single-sample trials above (207.3 against 79.6 CPU s). In the clean-clone run of 94409b4 the ten samples took about 1100 s a corner, so about 420 s are expected there, and about 60 s for the nominal run. The fault run reruns the same bench at every corner.
+
+The integer filter and detector deck (`blocks.write_detector_deck`, 73 s a corner in the clean-clone run) was left on the default solver. KLU was not tried there, because its charges also set the switching charges of the integer model.

@@ -12,15 +12,16 @@ A fractional start-up is now a figure, `frac_<ratio>_locked` (1 or 0), and never
 
 ## Runs
 
-Both runs are `signoff sim signoff/ventankpll.toml model --corner ss_hot -j 1 --out DIR` with PYTHONPATH set to the tree.
+Every run is `signoff sim signoff/ventankpll.toml model --corner CORNER -j 1 --out DIR` with PYTHONPATH set to the tree, the faulted tree being a scratch worktree of commit 22eeafd with the patch applied by `git apply` and `make netlist` run after it. The ff_cold run under the fault was stopped by hand once its fractional start-ups had ended, before its mismatch samples, so it has no cpu_s. The unpatched ss_hot figures are those of commit ef7f2c7 and of commit c4b0305, which both gave the same integer rows.
 
-| Tree | r_kohm | crossover_mhz | bandwidth_mhz | phase_margin_deg | frac_r15p625_locked | cpu_s |
+| Tree, corner | r_kohm | crossover_mhz | bandwidth_mhz | phase_margin_deg | frac_r15p625_locked | cpu_s |
 |---|---|---|---|---|---|---|
-| 22eeafd with the fault patch applied | 23.594 | 0.8286 | 1.2580 | 55.23 | 0 | 812 |
-| ef7f2c7, unpatched | 46.789 | 1.4041 | 2.3588 | 58.74 | 1 | |
+| fault, ss_hot | 23.594 | 0.8286 | 1.2580 | 55.23 | 0 | 812 |
+| unpatched, ss_hot | 46.789 | 1.4041 | 2.3588 | 58.74 | 1 | 2636 (ef7f2c7), 1252 (c4b0305) |
+| fault, ff_cold | 16.560 | 0.9073 | 1.4327 | 42.18 | 1 | |
 
-Under the fault the bench printed every integer row and the fractional filter and pump rows, and signoff reported frac_jitter, frac_spur and frac_lock_time as not measured at ss_hot.
+Under the fault at ss_hot the bench printed every integer row and the fractional filter and pump rows, exited with status 0, and signoff reported frac_jitter, frac_spur and frac_lock_time as not measured there. The model bench on the unpatched tree gives phase_margin 54.42 deg at ff_cold (README results table, clean-clone run of 94409b4).
 
 ## Status
 
-The bench no longer hides the integer rows. The fault is still not caught at ss_hot, because phase_margin stays met there (55.23 deg against at least 50). Halving the resistor moves the zero and the filter's second pole up by two together, while the crossover falls from 1.40 to 0.83 MHz, so the crossover nears the zero but moves away from the pole, and the margin falls by 3.5 deg only. The fault check passes only if phase_margin fails at some corner.
+The bench no longer hides the integer rows. At ss_hot the fault leaves phase_margin met (55.23 deg against at least 50). Halving the resistor moves the zero and the filter's second pole up by two together, while the crossover falls from 1.40 to 0.83 MHz, so the crossover nears the zero but moves away from the pole, and the margin falls by 3.5 deg only. At ff_cold the fault takes phase_margin to 42.18 deg, which fails, so the fault can be caught there. signoff's fault check over all five corners has not been run since the fix.
