@@ -435,6 +435,8 @@ def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", h
     mismatch sample's models in place of the deck's own) the deck holds the detector and pump alone."""
     vdd = deck.vdd
     lines = bench_lines(deck, "fractional filter and pump")
+    # KLU takes the same time points as the default solver here at well under half its CPU
+    lines.insert(-1, ".options klu")
     if header is not None:
         lines[1] = f".include {Path(header).resolve()}"
     else:
