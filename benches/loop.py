@@ -238,7 +238,9 @@ def main():
     # transistor pre-runs up to the first counted feedback edge: preset is held through the operating point and
     # the first ns, and the filter's start is moved until it holds the settled state at that edge. The counted
     # edge opens the divider's first whole period; any shorter pulse before it is met by a reference edge of its
-    # own, so that the detector is idle when the counted cycle begins
+    # own, so that the detector is idle when the counted cycle begins. The counted edge must also follow a fall
+    # of fb, because where fb starts low (ss_cold) its first rise is launched by mmd's release latch as it wakes
+    # from the operating point, about 150 ps later than a clocked edge
     lock_before = child_cpu()
     clearing = []
     early = []
@@ -256,7 +258,7 @@ def main():
         stop = pre_stop if known is None else min(pre_stop, known + KNOWN_TAIL)
         stopping = {} if known is not None else dict(writer=settle.write_until_whole_phase, node="v(xpll.fb)",
                                                       level=half, after=cutoff, least=WHOLE_PHASE, high=FB_HIGH,
-                                                      points=CHECK_POINTS)
+                                                      points=CHECK_POINTS, fall_first=True)
         sources = clearing + [edge - inverter_delay for edge in early]
         first_run, seconds = deck.run("lock_prerun", band=band, amp=amp, tstop=stop,
                                       ref_pwl=reference_pwl(vdd, sources, pre_stop), preset_release=release_at,
@@ -276,7 +278,7 @@ def main():
                 continue
         else:
             counted = settle.whole_period_edge(all_edges, falls, cutoff, float(pre_t[-1]), WHOLE_PHASE,
-                                                 FB_HIGH)
+                                                 FB_HIGH, fall_first=True)
         if counted is None:
             # the last rise may open a whole period that the run is too short to show; the ones before it did not
             later = all_edges[all_edges > cutoff]

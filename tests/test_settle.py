@@ -217,6 +217,24 @@ def test_whole_period_edge_takes_the_short_high_phase_of_mmd():
         settle.whole_period_edge(rises, falls, 1e-9, 24.7e-9, 2.5e-9, 0.0)
 
 
+def test_whole_period_edge_after_a_fall_passes_over_the_first_rise():
+    # mmd at ss_cold: fb low at the operating point, its first rise launched by the release latch
+    rises = [3.538e-9, 13.385e-9]
+    falls = [4.811e-9, 14.863e-9]
+    assert settle.whole_period_edge(rises, falls, 1e-9, 16e-9, 2.5e-9, 1e-9) == pytest.approx(3.538e-9)
+    assert settle.whole_period_edge(rises, falls, 1e-9, 16e-9, 2.5e-9, 1e-9, fall_first=True) == \
+        pytest.approx(13.385e-9)
+    assert settle.whole_period_edge(rises[:1], falls[:1], 1e-9, 8e-9, 2.5e-9, 1e-9, fall_first=True) is None
+
+
+def test_whole_period_edge_after_a_fall_keeps_a_start_from_high():
+    # fb high at the operating point, as at tt, with a short pulse before the counted edge
+    rises = [3.129e-9, 8.157e-9, 18.166e-9]
+    falls = [2.050e-9, 4.577e-9, 9.593e-9, 19.599e-9]
+    assert settle.whole_period_edge(rises, falls, 1e-9, 24.7e-9, 2.5e-9, 1e-9, fall_first=True) == \
+        pytest.approx(8.157e-9)
+
+
 def test_whole_period_edge_counts_only_after_the_given_time():
     rises = [4e-9, 14e-9]
     falls = [9e-9, 19e-9]
@@ -243,14 +261,15 @@ def test_known_edge_refuses_a_moved_or_short_edge():
 class PulseDeck:
     """Stands in for the core deck: a short pulse, then a whole period of the feedback from 7 ns."""
 
-    def __init__(self, run_dir):
+    def __init__(self, run_dir, short=True):
         self.run_dir = run_dir
+        self.short = short
 
     def write(self, name, tstop):
         path = self.run_dir / f"{name}.sp"
         path.write_text("\n".join([
             "early stop",
-            "vshort a 0 pulse(0 1.8 3n 100p 100p 0.6n 1000n)",
+            "vshort a 0 pulse(0 1.8 3n 100p 100p 0.6n 1000n)" if self.short else "vshort a 0 0",
             "vwhole b 0 pulse(0 1.8 7n 100p 100p 5n 10n)",
             "bfb fb 0 v = v(a) + v(b)",
             "rfb fb 0 1k",
@@ -267,10 +286,11 @@ class PulseDeck:
         return path
 
 
-def paused_run(tmp_path, name, after, tstop):
+def paused_run(tmp_path, name, after, tstop, short=True, fall_first=False):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    path = settle.write_until_whole_phase(PulseDeck(tmp_path), name, "v(fb)", 0.9, after, 2.5e-9, 20, tstop=tstop)
+    path = settle.write_until_whole_phase(PulseDeck(tmp_path, short), name, "v(fb)", 0.9, after, 2.5e-9, 20,
+                                          tstop=tstop, fall_first=fall_first)
     run_ngspice(path, tmp_path / f"{name}.log")
     return measure.read_wrdata(tmp_path / f"{name}.txt")
 
@@ -283,6 +303,18 @@ def test_run_stops_after_a_whole_high_phase(tmp_path):
     # the short pulse at 3 ns is passed over; the run ends within a check of 7 ns plus 2.75 ns
     assert 9.8e-9 < data["time"][-1] < 10.2e-9
     assert settle.whole_period_edge(rises, falls, 1e-9, data["time"][-1], 2.5e-9) == pytest.approx(7.05e-9, abs=5e-12)
+
+
+def test_run_after_a_fall_passes_over_the_first_rise(tmp_path):
+    # with no short pulse the feedback starts low, so its first rise at 7 ns has no fall before it
+    data = paused_run(tmp_path, "risen", 1e-9, 24e-9, short=False)
+    assert 9.8e-9 < data["time"][-1] < 10.2e-9
+    data = paused_run(tmp_path, "fallen", 1e-9, 24e-9, short=False, fall_first=True)
+    rises = measure.crossings(data["time"], data["v(fb)"], 0.9, "rise")
+    falls = measure.crossings(data["time"], data["v(fb)"], 0.9, "fall")
+    assert 19.8e-9 < data["time"][-1] < 20.2e-9
+    assert settle.whole_period_edge(rises, falls, 1e-9, data["time"][-1], 2.5e-9, fall_first=True) == \
+        pytest.approx(17.05e-9, abs=5e-12)
 
 
 def test_run_without_a_whole_phase_goes_to_its_stop(tmp_path):

@@ -157,10 +157,11 @@ def write_settling_deck(deck, name, law, divider_delay, edge, vctrl_load, tstop,
     return path
 
 
-def write_until_whole_phase(deck, name, node, level, after, least, points, high=None, **settings):
+def write_until_whole_phase(deck, name, node, level, after, least, points, high=None, fall_first=False,
+                            **settings):
     """A deck of the whole core that stops once node has stayed above level for high (least unless given) and a
     tenth more, after a rise later than `after` that it had stayed below level for least before, or at tstop
-    otherwise.
+    otherwise. With fall_first, a rise counts only once node has fallen since the start.
 
     The check is made every few hundred time points. A pause counted in points adds no break point, so the
     run keeps the time points of an uninterrupted one.
@@ -179,7 +180,8 @@ def write_until_whole_phase(deck, name, node, level, after, least, points, high=
         "  let now = time[length(time) - 1]",
         f"  let low_end = vecmax(time * ({node} lt {level:.4f}))",
         f"  let high_end = vecmax(time * ({node} ge {level:.4f}) * (time lt low_end))",
-        f"  if now - low_end ge {1.1 * high:.6e} and low_end - high_end ge {least:.6e} and low_end gt {after:.6e}",
+        f"  if now - low_end ge {1.1 * high:.6e} and low_end - high_end ge {least:.6e} and low_end gt {after:.6e}"
+        + (" and high_end gt 0" if fall_first else ""),
         "    break",
         "  end",
         f"  if now ge {tstop * (1 - 1e-9):.6e}",
@@ -265,10 +267,10 @@ def rise_time(t, v, low, high):
     return float(np.mean(times))
 
 
-def whole_period_edge(rises, falls, after, stop, least, high=None):
+def whole_period_edge(rises, falls, after, stop, least, high=None, fall_first=False):
     """The first feedback rise after `after` that opens a whole period of the divider: low for at least `least`
     before it (since the record began when no fall came first) and high for at least `high` after it (`least`
-    unless given).
+    unless given). With fall_first, a rise with no fall before it in the record is passed over.
 
     A divider started from its operating point can give a short pulse first. Returns the edge, or None when
     the record, which ends at stop, is too short to show the high phase of the first rise that was low long
@@ -280,6 +282,8 @@ def whole_period_edge(rises, falls, after, stop, least, high=None):
         raise measure.MeasureError("least and high must be positive")
     for rise in rises[rises > after]:
         before = falls[falls < rise]
+        if fall_first and before.size == 0:
+            continue
         low = rise - (before[-1] if before.size else 0.0)
         later = falls[falls > rise]
         if low < least:
