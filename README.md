@@ -16,7 +16,7 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 The datasheet, `doc/datasheet.md`, gives the pins, registers, modes and start-up sequence, and every row of one sign-off run over the five corners with the source of each figure. `make datasheet` builds it, and its first lines name the run.
 
-The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty HOME (both `signoff run` configurations). Its sign-off of `signoff/ventankpll.toml` failed on one row that `signoff/pending` did not hold: lock_frequency_crossings at ss_cold, where the hold bench read clk_out at 1.5971 GHz against at least 1.599, because the first feedback period after its transistor pre-run jumps by 150 ps (`doc/failures/hold-ss-cold-first-cycle.md`). That row now stands in `signoff/pending`. The planted filter fault was not caught in that run, because under it the model bench at ss_hot stopped in its fractional start-up at R = 15.625 before it printed phase_margin (`doc/failures/filter-fault-frac-startup.md`). The other three planted faults of `signoff/ventankpll.toml` and the layout fault were caught, and the committed delivered tables equalled the run's. The run took 127.4 minutes on 8 cores and 598.2 CPU minutes (user 593.3, system 4.9). Every other built row was met, and the open items were those of `signoff/pending` (the two tool rows, frac_jitter and frac_phase_margin, which are unmet, frac_lock, which is not built, the CI budget and the fractional pump's memory). `doc/datasheet.md` and the plots below were not remade from this run. `vco_core` is simulated from its extracted layout and every other leaf from its schematic. The `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
+The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty HOME (both `signoff run` configurations). Its sign-off of `signoff/ventankpll.toml` failed on one row that `signoff/pending` did not hold: lock_frequency_crossings at ss_cold, where the hold bench read clk_out at 1.5971 GHz against at least 1.599, because the first feedback period after its transistor pre-run jumps by 150 ps (`doc/failures/hold-ss-cold-first-cycle.md`). That first period began at mmd's first rise out of the operating point, which its release latch launches late. The bench now counts only a rise that follows a fall of fb, and `signoff sim signoff/ventankpll.toml hold -j 1` on commit c197f1b, outside CI, met the row at ss_cold (1.6001 GHz) and ff_hot (1.5997 GHz). The planted filter fault was not caught in that run, because under it the model bench at ss_hot stopped in its fractional start-up at R = 15.625 before it printed phase_margin (`doc/failures/filter-fault-frac-startup.md`). The other three planted faults of `signoff/ventankpll.toml` and the layout fault were caught, and the committed delivered tables equalled the run's. The run took 127.4 minutes on 8 cores and 598.2 CPU minutes (user 593.3, system 4.9). Every other built row was met, and the open items were those of `signoff/pending` (the two tool rows, frac_jitter and frac_phase_margin, which are unmet, frac_lock, which is not built, the CI budget and the fractional pump's memory). `doc/datasheet.md` and the plots below were not remade from this run. `vco_core` is simulated from its extracted layout and every other leaf from its schematic. The `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
