@@ -30,6 +30,8 @@ The trace of the clock path was made once for this note by rerunning the CI's de
 
 At ss_cold the fixed run took four pre-runs, one of which found the first rise moved and ran again to 16 ns. The phase error went from −11.0 ps to +17.8 ps over the ten cycles, towards the detector's balance, and every feedback period held 32 oscillator cycles. At ff_hot the counted edge and every figure equal those of the CI run. The ff_hot run took 2055 CPU seconds here against 1109 in CI for the same decks, so this machine runs them about 1.85 times slower. The ss_cold run took 2285 CPU seconds, about 1235 at the speed of CI against 1008 there before the fix, because its pre-runs now reach 13.4 ns and four were needed in place of two.
 
+The loop bench shares the pre-runs. `signoff sim signoff/ventankpll.toml loop --corner tt -j 1 --out /work/runs/hold-cold/loop_tt_c197f1b` counted the same edge at 8.161 ns after the same four pre-runs and gave the CI run's figures: lock 7.34 ps, model_agreement 4.95 %, lock_frequency 1.6003 GHz and power 14.713 mW, all met. The loop bench was not run at ss_hot or ff_cold, where fb also starts high.
+
 ## Status
 
 Met. Row lock_frequency_crossings holds at ss_cold and ff_hot with the fix.
