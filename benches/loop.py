@@ -6,6 +6,7 @@ model's settled phase error."""
 
 import argparse
 import dataclasses
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ventankpll import blocks, loopdeck, measure, model, settle  # noqa: E402
+from ventankpll import blocks, fracsettle, loopdeck, measure, model, settle  # noqa: E402
 from ventankpll.loopdeck import (EDGE, F_REF, F_TARGET, T_REF, Deck, child_cpu, model_error_pct, own_cpu,  # noqa: E402
                                  reference_pwl, spur_dbc, tone_amplitude)
 from ventankpll.spice import ROOT, SimulationError, corner_from_environment  # noqa: E402
@@ -52,6 +53,16 @@ REPEAT_STEP = 0.25e-3
 KNOWN_TAIL = 0.5e-9
 KNOWN_TOLERANCE = 50e-12
 CHECK_POINTS = 100
+# fractional settling run: started from the model's lock at R = 15.625 after FRAC_MODEL_CYCLES of the
+# modulator, its phase moved by the kick, with the first reference edge at the detector FRAC_FIRST_REFERENCE
+# after the start
+FRAC_CYCLES = 40
+FRAC_KICK_PS = 0.0
+FRAC_FIRST_REFERENCE = 4e-9
+FRAC_CLOCK_EDGE = 80e-12
+FRAC_STEP = 100e-12
+FRAC_MODEL_CYCLES = 400
+FRAC_MODEL_TAIL = 100
 
 
 def arguments():
@@ -74,6 +85,10 @@ def arguments():
     parser.add_argument("--lock-error-ps", type=float, default=None,
                         help="start phase error of the transistor run in place of the settled error moved by the kick")
     parser.add_argument("--preroll-ns", type=float, default=80.0, help="preset time before the settling run starts")
+    parser.add_argument("--frac-cycles", type=int, default=FRAC_CYCLES,
+                        help="reference cycles of the fractional settling run (0 leaves it out)")
+    parser.add_argument("--frac-kick-ps", type=float, default=FRAC_KICK_PS,
+                        help="phase added to the model's settled fractional phase at the fractional run's start")
     parser.add_argument("--run-dir", default=None)
     return parser.parse_args()
 
@@ -442,7 +457,153 @@ def main():
     print(f"power_mw = {measure.mean_power(t[inside], power[inside]) * 1e3:.3f}")
     print(f"clk_out_ghz = {measure.frequency(t[inside], lock['v(clk_out)'][inside], half) / 1e9:.4f}")
     print(f"lock_run_cpu_s = {lock_seconds:.0f}")
+
+    if args.frac_cycles and args.start == "settle":
+        print_fractional(fractional_settling(deck, log, parameters, amp, table["vctrl_load_f"], inverter_delay,
+                                             run_dir, args.frac_cycles, args.frac_kick_ps * 1e-12))
     print(f"cpu_s = {child_cpu() + own_cpu():.0f}")
+
+
+def fractional_band(parameters, run_dir):
+    """Band and landed vctrl of the RTL's fractional start-up at R = 15.625 against the model of the block
+    measurements, whose fractional pump and filter are the model's own."""
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    logic = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(logic)
+    work = run_dir / "frac_startup"
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / "frac_parameters.json"
+    parameters.to_json(path)
+    outcome = logic.frac_startup(path, fracsettle.RATIO, work)
+    if not outcome["locked"]:
+        raise SimulationError(f"the model's fractional start-up did not hold lock in band {outcome['band_code']}")
+    return int(outcome["band_code"]), float(outcome["landed_vctrl_v"])
+
+
+def fractional_law(deck, amp, band, centre, kvco, log):
+    """Tuning law of the band around the voltage of F_LOCK, from three tank runs: one at centre, and two either
+    side of the voltage that it and kvco point to."""
+    vdd = deck.vdd
+    tank = blocks.SessionTank(deck, amp, log)
+    try:
+        centre = min(max(centre, LAW_SPAN), vdd - LAW_SPAN)
+        aim = centre + (fracsettle.F_LOCK - tank.frequency(band, centre)) / kvco
+        if abs(aim - centre) < LAW_SPAN / 2:
+            aim = centre
+        aim = min(max(aim, LAW_SPAN), vdd - LAW_SPAN)
+        for voltage in (aim - LAW_SPAN, aim + LAW_SPAN) if aim == centre else (aim, 2 * aim - centre):
+            tank.frequency(band, voltage)
+        points = [(v, f) for (code, v), f in tank.frequencies.items() if code == band]
+        law = settle.fit_law(band, points, target=fracsettle.F_LOCK)
+    finally:
+        tank.close()
+    return law
+
+
+def fractional_settling(deck, log, parameters, amp, vctrl_load, inverter_delay, run_dir, cycles, kick):
+    """The fractional settling run at R = 15.625 and the model's response over its cycles."""
+    before = child_cpu()
+    vdd = deck.vdd
+    half = vdd / 2
+    if cycles < 2 * fracsettle.LAST:
+        raise SimulationError(f"the fractional run needs at least {2 * fracsettle.LAST} cycles")
+
+    log("fractional settling run at R = 15.625")
+    band, landed = fractional_band(parameters, run_dir)
+    log(f"fractional start-up lands in band {band} at {landed:.4f} V")
+    centre = parameters.lock_voltage(band, fracsettle.F_LOCK)
+    centre = landed if centre is None else centre
+    law = fractional_law(deck, amp, band, centre, parameters.kvco(band, centre), log)
+    log(f"band {band}: lock voltage {law.v_lock:.4f} V, kvco {law.kvco / 1e6:.1f} MHz/V at "
+        f"{fracsettle.F_LOCK / 1e9:.4f} GHz")
+
+    # the model's band moved to the law's lock voltage, as for the integer run, and its lock after the
+    # modulator's first FRAC_MODEL_CYCLES
+    compared = dataclasses.replace(parameters, frequency_scale=parameters.frequency_scale * fracsettle.F_LOCK
+                                   / parameters.band_frequency(band, law.v_lock))
+    ratios = fracsettle.modulator_ratios(FRAC_MODEL_CYCLES + cycles + 8)
+    accumulated = fracsettle.accumulated_phase(ratios)
+    settling = fracsettle.FractionalLoop(compared, band, law.v_lock, law.v_lock, law.v_lock,
+                                         compared.frac_offset * T_REF, ratios)
+    model_errors = settling.run(FRAC_MODEL_CYCLES)
+    tail = slice(FRAC_MODEL_CYCLES - FRAC_MODEL_TAIL, FRAC_MODEL_CYCLES)
+    settled = float(np.mean(model_errors[tail] - accumulated[tail]))
+    start_error = settled + accumulated[FRAC_MODEL_CYCLES] + kick
+
+    # the run goes on from there: the first counted feedback edge start_error after the first reference edge,
+    # and the filter as the model holds it FRAC_FIRST_REFERENCE before a reference edge
+    run_ratios = ratios[FRAC_MODEL_CYCLES:]
+    run_accumulated = accumulated[FRAC_MODEL_CYCLES:FRAC_MODEL_CYCLES + cycles]
+    detector = [FRAC_FIRST_REFERENCE + k * T_REF for k in range(cycles)]
+    first_edge = FRAC_FIRST_REFERENCE + start_error
+    if not 0 < first_edge < T_REF:
+        raise SimulationError(f"the fractional run's first feedback edge falls at {first_edge * 1e9:.2f} ns")
+    c1_start, vctrl_start, tuning_start = settling.state(FRAC_FIRST_REFERENCE)
+    log(f"model's lock less the accumulated phase {settled * 1e12:.1f} ps; run from {start_error * 1e12:.1f} ps "
+        f"with C1 {c1_start:.4f} V, vctrl {vctrl_start:.4f} V and vco_in {tuning_start:.4f} V")
+
+    c1_node = f"v(xpll.xlpf.{deck.filter_node})"
+    saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_in)", c1_node, "v(wide_pulse)"]
+    tstop = first_edge + (cycles - 0.5) * T_REF
+    data, seconds = deck.run("frac_settle", writer=fracsettle.write_fractional_deck, law=law,
+                             divider_delay=parameters.divider_delay, edge=FB_EDGE, clock_edge=FRAC_CLOCK_EDGE,
+                             vctrl_load=vctrl_load, tstop=tstop,
+                             ref_pwl=reference_pwl(vdd, [edge - inverter_delay for edge in detector], tstop),
+                             ratios=run_ratios, first_edge=first_edge, filter_start=c1_start,
+                             vctrl_start=vctrl_start, tuning_start=tuning_start, saves=saves,
+                             marks=detector[4::5], max_step=FRAC_STEP,
+                             watch=log.cycles("fractional run", detector[0], cycles, 5))
+    log(f"fractional settling run {seconds:.0f} s")
+
+    # edges paired in order from the first counted ones
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(xpll.ref)"], half, "rise")
+    fb_edges = measure.crossings(t, data["v(xpll.fb)"], half, "rise")
+    ref_edges = ref_edges[ref_edges > detector[0] - T_REF / 4][:cycles]
+    fb_edges = fb_edges[fb_edges > first_edge - T_REF / 4][:cycles]
+    if ref_edges.size != cycles or fb_edges.size != cycles:
+        raise SimulationError(f"the fractional run has {ref_edges.size} reference and {fb_edges.size} feedback "
+                              f"edges, not {cycles}")
+    errors = fb_edges - ref_edges
+    residual, largest, mean, spread = fracsettle.lock_figures(errors, run_accumulated)
+    np.savetxt(run_dir / "frac_phase_error.txt",
+               np.column_stack([ref_edges, errors, run_accumulated, run_ratios[:cycles]]),
+               header="ref_edge_s phase_error_s accumulated_s ratio (feedback minus reference, the accumulated "
+                      f"phase from the modulator's start {FRAC_MODEL_CYCLES} cycles before), fractional run")
+
+    # the model from the run's state half a period before its first feedback edge
+    start = float(fb_edges[0] - T_REF / 2)
+    state = [float(np.interp(start, t, data[node])) for node in (c1_node, "v(xpll.vctrl)", "v(xpll.vco_in)")]
+    loop = fracsettle.FractionalLoop(compared, band, *state, float(errors[0]), run_ratios)
+    response = loop.run(cycles)
+    np.savetxt(run_dir / "frac_model_phase_error.txt", np.column_stack([ref_edges, errors, response]),
+               header="ref_edge_s transistor_s model_s (feedback minus reference), fractional run and model")
+    model_mean = float(np.mean(response[-fracsettle.LAST:] - run_accumulated[-fracsettle.LAST:]))
+
+    window = t >= ref_edges[-fracsettle.LAST] - T_REF / 2
+    wide = int(np.max(data["v(wide_pulse)"][window]) > half)
+    seconds = child_cpu() - before
+    log(f"fractional run: C1 {state[0]:.4f} V, vctrl {state[1]:.4f} V, vco_in {state[2]:.4f} V at the model's "
+        f"start; last {fracsettle.LAST} cycles less the accumulated phase {mean * 1e12:.1f} ps on the transistors "
+        f"and {model_mean * 1e12:.1f} ps in the model")
+    return dict(band=band, law=law, cycles=cycles, start_error=float(errors[0]), largest=largest, mean=mean,
+                spread=spread, model_mean=model_mean,
+                model_error=float(np.max(np.abs(response - errors))), wide=wide, seconds=seconds)
+
+
+def print_fractional(result):
+    print(f"frac_band_code = {result['band']}")
+    print(f"frac_lock_voltage_v = {result['law'].v_lock:.4f}")
+    print(f"frac_kvco_mhz_v = {result['law'].kvco / 1e6:.2f}")
+    print(f"frac_settle_cycles = {result['cycles']}")
+    print(f"frac_start_error_ps = {result['start_error'] * 1e12:.2f}")
+    print(f"frac_lock_error_ps = {result['largest'] * 1e12:.2f}")
+    print(f"frac_lock_mean_ps = {result['mean'] * 1e12:.2f}")
+    print(f"frac_lock_spread_ps = {result['spread'] * 1e12:.2f}")
+    print(f"frac_model_mean_ps = {result['model_mean'] * 1e12:.2f}")
+    print(f"frac_model_error_ps = {result['model_error'] * 1e12:.2f}")
+    print(f"frac_wide_at_lock = {result['wide']}")
+    print(f"frac_settle_cpu_s = {result['seconds']:.0f}")
 
 
 if __name__ == "__main__":

@@ -32,12 +32,13 @@ def subcircuit_lines(text, name):
     return lines
 
 
-def settling_core(core_text, instance_parameters=""):
+def settling_core(core_text, instance_parameters="", stand_in=STAND_IN, ports=PORTS):
     """pll_core with the oscillator, coil, peak detector and dividers replaced by the behavioural stand-in.
 
     The detector, pump, filter, bias, reference inverter, feedback buffer and output buffer keep their
     instance lines, and every wire load on a net that they touch is kept. The output buffer stays because its
-    bypass input loads the reference; the stand-in holds its clock input low.
+    bypass input loads the reference; the integer stand-in holds its clock input low. A stand-in net that no
+    kept cell reaches must be one of ports.
     """
     lines = subcircuit_lines(core_text, "pll_core")
     kept, nets = [], set()
@@ -47,13 +48,13 @@ def settling_core(core_text, instance_parameters=""):
             raise SimulationError(f"pll_core has {len(found)} instances named {name}")
         kept.append(found[0])
         nets.update(word.lower() for word in found[0].split()[1:-1] if "=" not in word)
-    stand_in = STAND_IN.split()[1:-1]
-    missing = sorted(set(stand_in) - nets - set(SUPPLIES))
+    stand_in_nets = stand_in.split()[1:-1]
+    missing = sorted(set(stand_in_nets) - nets - set(SUPPLIES) - set(ports))
     if missing:
         raise SimulationError(f"the kept cells of pll_core do not reach {', '.join(missing)}")
     loads = [line for line in lines if line.split()[0].lower().startswith("cw_") and line.split()[1].lower() in nets]
-    body = kept + [f"{STAND_IN} {instance_parameters}".rstrip()] + loads
-    return "\n".join([f".subckt pll_settle {' '.join(PORTS)}", *body, ".ends pll_settle"]) + "\n"
+    body = kept + [f"{stand_in} {instance_parameters}".rstrip()] + loads
+    return "\n".join([f".subckt pll_settle {' '.join(ports)}", *body, ".ends pll_settle"]) + "\n"
 
 
 @dataclass
@@ -63,13 +64,14 @@ class Law:
     v_lock: float
     kvco: float
     curvature: float
+    target: float = F_TARGET
 
     def frequency(self, vctrl):
         offset = np.asarray(vctrl, dtype=float) - self.v_lock
-        return F_TARGET + self.kvco * offset + self.curvature * offset ** 2
+        return self.target + self.kvco * offset + self.curvature * offset ** 2
 
 
-def fit_law(band, points):
+def fit_law(band, points, target=F_TARGET):
     """Quadratic (linear from two points) through (vctrl, frequency) points of one band, and the voltage
     where it gives the target frequency."""
     try:
@@ -85,7 +87,7 @@ def fit_law(band, points):
         raise measure.MeasureError("tuning frequencies must be positive")
     centre = float(np.mean(volts))
     order = min(2, volts.size - 1)
-    coefficients = np.polyfit(volts - centre, freqs - F_TARGET, order)
+    coefficients = np.polyfit(volts - centre, freqs - target, order)
     if order == 1:
         coefficients = np.concatenate([[0.0], coefficients])
     c, b, a = coefficients
@@ -102,7 +104,8 @@ def fit_law(band, points):
     if not roots:
         raise measure.MeasureError("the tuning law falls with vctrl")
     offset = min(roots, key=abs)
-    return Law(band=band, v_lock=centre + float(offset), kvco=float(b + 2 * c * offset), curvature=float(c))
+    return Law(band=band, v_lock=centre + float(offset), kvco=float(b + 2 * c * offset), curvature=float(c),
+               target=target)
 
 
 def stand_in_parameters(law, divider_delay, edge, vctrl_load):
