@@ -2,7 +2,8 @@
 """Loop bench: a settling run with the oscillator and dividers behavioural, ten cycles of the whole pll_core on
 transistors started in lock from its end, and the loop model over the settling run's cycles. With --start lock the
 settling run is left out and the transistor run starts at the lock voltage of the band's tuning law, with the
-model's settled phase error."""
+model's settled phase error. A fractional settling run at R = 15.625 follows the settling run, with the divider
+taking the modulator's ratios."""
 
 import argparse
 import dataclasses
