@@ -1,0 +1,30 @@
+# Fractional lock figure and the pump's offset
+
+Row frac_lock (at most 100 ps) is the largest detector phase error over the last twenty reference cycles of the loop bench's fractional settling run at R = 15.625, less the modulator's accumulated phase at each feedback edge. The run gives 2.74 to 2.75 ns at tt, ss_hot and ff_cold, although the loop is in lock: over those cycles the error less the accumulated phase lies within 9.2 ps of its mean, and it follows the model within 14 ps at tt and ss_hot and 35 ps at ff_cold, where the model keeps its own tt values of the fractional pump and filter.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| frac_band_code | 12 | 18 | 5 |
+| frac_lock_error_ps | 2738.14 | 2745.99 | 2754.37 |
+| frac_lock_mean_ps | 2728.95 | 2738.35 | 2751.33 |
+| frac_lock_spread_ps | 9.18 | 7.65 | 3.45 |
+| frac_model_mean_ps | 2739.14 | 2739.71 | 2722.88 |
+| frac_model_error_ps | 13.89 | 4.01 | 34.54 |
+| frac_wide_at_lock | 0 | 0 | 0 |
+| frac_settle_cpu_s | 1154 | 1008 | 1396 |
+
+The error less the accumulated phase still moves by about 0.5 ps a cycle at the end of the run (down at tt and ss_hot, up at ff_cold), the slow tail of the start through C1 (R·C1 about 1.5 µs), and that drift is what the spread holds.
+
+The figures are from the fractional settling run alone, `fractional_settling` of `benches/loop.py` on commit e62e107, called as `python3 benches/loop_frac.py M/C/parameters_C.json --corner C --vctrl-load-pf L --inverter-delay-ps D --run-dir DIR` calls it, where M is `build/signoff/ventankpll/spec/model` of the clean-clone CI run of commit 94409b4, L is that run's loop bench vctrl load (0.892, 0.710 and 1.033 pF at tt, ss_hot and ff_cold) and D its reference inverter delay from the settling pre-run (163.3, 187.0 and 152.9 ps). The file's fractional fields are dropped, so the model keeps its own, as in the loop bench. One run a corner. The whole loop bench was not run to its end at ss_hot and ff_cold.
+
+## Cause
+
+The fractional pump sinks an offset current of about 15 % of its up current at all times, so the loop settles where the up pulse returns that charge, with the feedback on average about 1.5 ns behind the reference (frac_balance_ns, 1.512 ns at tt in the model bench). The modulator's accumulated phase, counted from its start, averages −1.15 ns (−1.8 periods of the 1.5625 GHz clock) over a long run, because it is the running sum of the shaped quantisation error of three accumulators that start at zero. The row subtracts the accumulated phase but neither of these constants, so the figure is their difference, about 2.7 ns, at every corner, and the bound cannot be met by a loop that uses the offset current.
+
+## Fix
+
+No design change was made. The offset current is what keeps the detector on one side for frac_jitter and frac_spur (DR23), and the run shows that the loop holds a steady fractional lock on the transistor detector, pump and filter: over the last twenty cycles the error less the accumulated phase moves by at most 9.2 ps about its mean, and `wide_pulse` stays low. The bench prints that spread as frac_lock_spread_ps beside the row's figure. The row stands in `signoff/pending`.
+
+## Cost
+
+The run took 1008 to 1396 CPU seconds a corner, against an aim of 600, of which the ngspice run of 40 cycles took 931 to 1315. The 1.5625 GHz clock on the detector's `clk` pin toggles its counting flip-flops, which triples the time points: the first 30 ns of the tt deck took 135 s with the clock and 42 s with it held at half the supply (ngspice alone on copies of a development deck). Forty cycles is the least that gives twenty cycles of settling from the model's lock before the twenty that the row reads.
