@@ -208,7 +208,7 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - serious
      - At 2.5 % up/down mismatch the pump folds the modulator's ±1.97 quanta into 0.72 to 0.99 ps of noise and a tone near −46 dBc, and an offset current that cures it makes the longest up pulse about 3.0 ns, which a 3 ns ``wide_pulse`` threshold trips about once in 200 cycles.
      - An offset current of about 15 % of the up current in fractional mode, a fractional ``wide_pulse`` threshold of about 4 ns, and the fractional rows computed on the pump bench's worst mismatch sample as well as its nominal run.
-     - The ``pfd_cp`` bench sweeps charge against phase offset over ±2.5 ns at the fractional current with the offset current, on the nominal run and every mismatch sample, and prints the fractional ``wide_pulse`` threshold and its margin over the lock pulse. The ``logic`` bench cases ``frac_lock_15_625`` and ``frac_lock_fine_step`` hold ``lock`` high and ``lost`` clear over 10 000 fractional reference cycles around the model. The ``model`` bench computes frac_jitter and frac_spur on the nominal charge curve and on the worst of ten mismatch samples of its own fractional pump run, and takes the worse. frac_spur is met at every corner, and frac_jitter is unmet at every corner (1.91 to 2.13 ps, model bench of commit 9110905) and stands in ``signoff/pending`` (``doc/failures/frac-pump-noise.md``). The fractional threshold counts periods of ``clk1g6`` and reads 4.144 to 4.414 ns on the ``pfd_cp`` bench's nominal runs at the five corners (``frac_wide_threshold_ns``), with a least ``frac_wide_margin_ns`` of 1.033 ns, ``frac_wide_late`` = 1 and ``frac_wide_at_lock`` = 0 at every corner (``signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1`` on commit c0bb166). ``python3 benches/pfd_phase.py C`` gives 4.016 to 4.521 ns over 16 phases of the clock at the five corners (commits 0536c75 and 0cf600d), as set out in ``doc/failures/pfd-frac-threshold-chain.md``. The pump's memory of earlier pulses stands in ``signoff/pending`` as frac_pump_memory. The ``loop`` bench's fractional settling run at R = 15.625 (transistor detector, pump and filter with ``frac`` high and the detector's clock running, the oscillator and divider behavioural and fed the modulator's ratios, 40 cycles from the model's lock) keeps ``wide_pulse`` low over its last twenty cycles at tt, ss_hot and ff_cold, and there the detector error less the modulator's accumulated phase lies at 2.73 to 2.75 ns and within 9.2 ps of its mean. frac_lock, whose figure keeps the offset's 1.5 ns, is unmet and stands in ``signoff/pending`` (``doc/failures/frac-lock-offset.md``, the fractional run alone on commit e62e107).
+     - The ``pfd_cp`` bench sweeps charge against phase offset over ±2.5 ns at the fractional current with the offset current, on the nominal run and every mismatch sample, and prints the fractional ``wide_pulse`` threshold and its margin over the lock pulse. The ``logic`` bench cases ``frac_lock_15_625`` and ``frac_lock_fine_step`` hold ``lock`` high and ``lost`` clear over 10 000 fractional reference cycles around the model. The ``model`` bench computes frac_jitter and frac_spur on the nominal charge curve and on the worst of ten mismatch samples of its own fractional pump run, and takes the worse. frac_spur is met at every corner, and frac_jitter is unmet at every corner (1.91 to 2.13 ps, model bench of commit 9110905) and stands in ``signoff/pending`` (``doc/failures/frac-pump-noise.md``). The fractional threshold counts periods of ``clk1g6`` and reads 4.144 to 4.414 ns on the ``pfd_cp`` bench's nominal runs at the five corners (``frac_wide_threshold_ns``), with a least ``frac_wide_margin_ns`` of 1.033 ns, ``frac_wide_late`` = 1 and ``frac_wide_at_lock`` = 0 at every corner (``signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1`` on commit c0bb166). ``python3 benches/pfd_phase.py C`` gives 4.016 to 4.521 ns over 16 phases of the clock at the five corners (commits 0536c75 and 0cf600d), as set out in ``doc/failures/pfd-frac-threshold-chain.md``. The pump's memory of earlier pulses stands in ``signoff/pending`` as frac_pump_memory. The ``loop`` bench's fractional settling run at R = 15.625 (transistor detector, pump and filter with ``frac`` high and the detector's clock running, the oscillator and divider behavioural and fed the modulator's ratios, 40 cycles from the model's lock) keeps ``wide_pulse`` low over its last twenty cycles at tt, ss_hot and ff_cold, and there the detector error less the modulator's accumulated phase lies at 2.73 to 2.75 ns and within 9.2 ps of its mean. frac_lock, whose figure keeps the offset's 1.5 ns, is unmet and stands in ``signoff/pending`` (``doc/failures/frac-lock-offset.md``; ``signoff sim signoff/ventankpll.toml loop --corner tt -j 1`` on commit e62e107, and the fractional run alone at ss_hot and ff_cold on the same commit).
    * - DR24
      - serious
      - CI stood near 186 CPU minutes before the fractional benches, and separate fractional runs would add 60 and more, past the 120-minute limit on a 2-core machine.

@@ -168,7 +168,7 @@ With `frac` set, `pll_sdm` drives `mmd`'s ratio on every fb cycle, the pump runs
 
 The largest spur is at 1.41 MHz at R = 15.625 except at ss_cold, where it is the reference line at 100 MHz at R = 16 + 1/128. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_phase_margin misses at R = 16.4 at ss_hot and ff_hot, where the high passives put the third pole at 4.1 to 5.0 MHz beside the filter's second pole (`doc/failures/frac-phase-margin-high-passives.md`). Both stand in `signoff/pending`.
 
-The loop bench's fractional settling run holds the detector, pump and filter on transistors with `frac` high and the detector's 1.5625 GHz clock running, and a behavioural oscillator and divider, the divider taking `ventankpll/sdm.py`'s ratios at R = 15.625. It starts from the model's lock after 400 cycles of the modulator and runs 40 reference cycles. Over the last twenty, the detector's phase error less the modulator's accumulated phase lies within 9.2 ps of its mean at tt, ss_hot and ff_cold, `wide_pulse` stays low, and the model follows the run within 14 ps at tt and ss_hot and 35 ps at ff_cold. That mean is 2.73 to 2.75 ns, the pump offset's 1.5 ns less the accumulated phase's own mean of −1.15 ns, so frac_lock (2738 to 2754 ps against at most 100) misses and stands in `signoff/pending` (`doc/failures/frac-lock-offset.md`). The run costs 1008 to 1396 CPU seconds a corner, most of it the clock through the detector's counting flip-flops. These figures are from the fractional run alone on commit e62e107, driven with the block measurements of the CI run named above, not from a whole loop bench.
+The loop bench's fractional settling run holds the detector, pump and filter on transistors with `frac` high and the detector's 1.5625 GHz clock running, and a behavioural oscillator and divider, the divider taking `ventankpll/sdm.py`'s ratios at R = 15.625. It starts from the model's lock after 400 cycles of the modulator and runs 40 reference cycles. Over the last twenty, the detector's phase error less the modulator's accumulated phase lies within 9.2 ps of its mean at tt, ss_hot and ff_cold, `wide_pulse` stays low, and the model follows the run within 14 ps at tt and ss_hot and 35 ps at ff_cold. That mean is 2.73 to 2.75 ns, the pump offset's 1.5 ns less the accumulated phase's own mean of −1.15 ns, so frac_lock (2738 to 2754 ps against at most 100) misses and stands in `signoff/pending` (`doc/failures/frac-lock-offset.md`). The run costs 681 to 1396 CPU seconds a corner, most of it the clock through the detector's counting flip-flops. The tt figures are from `signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit e62e107, which also met every integer loop row, and those at ss_hot and ff_cold from the fractional run alone (`benches/loop_frac.py`) on the same commit with the block measurements of the CI run named above.
 
 The detector's fractional threshold read 4.144 to 4.414 ns in the pump bench of the same run, at least 1.033 ns (ss_hot) above the lock pulse, two quanta and the overlap, with the 6 ns pulse flagged and the lock pulses not at every corner. Over 16 phases of the clock `benches/pfd_phase.py` gives 4.02 to 4.52 ns (runs in `doc/failures/pfd-frac-threshold-chain.md`).
 

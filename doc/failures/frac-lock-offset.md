@@ -15,7 +15,7 @@ Row frac_lock (at most 100 ps) is the largest detector phase error over the last
 
 The error less the accumulated phase still moves by about 0.5 ps a cycle at the end of the run (down at tt and ss_hot, up at ff_cold), the slow tail of the start through C1 (R·C1 about 1.5 µs), and that drift is what the spread holds.
 
-The figures are from the fractional settling run alone, `fractional_settling` of `benches/loop.py` on commit e62e107, called as `python3 benches/loop_frac.py M/C/parameters_C.json --corner C --vctrl-load-pf L --inverter-delay-ps D --run-dir DIR` calls it, where M is `build/signoff/ventankpll/spec/model` of the clean-clone CI run of commit 94409b4, L is that run's loop bench vctrl load (0.892, 0.710 and 1.033 pF at tt, ss_hot and ff_cold) and D its reference inverter delay from the settling pre-run (163.3, 187.0 and 152.9 ps). The file's fractional fields are dropped, so the model keeps its own, as in the loop bench. One run a corner. The whole loop bench was not run to its end at ss_hot and ff_cold.
+The figures are from the fractional settling run alone, `fractional_settling` of `benches/loop.py` on commit e62e107, called as `python3 benches/loop_frac.py M/C/parameters_C.json --corner C --vctrl-load-pf L --inverter-delay-ps D --run-dir DIR` calls it, where M is `build/signoff/ventankpll/spec/model` of the clean-clone CI run of commit 94409b4, L is that run's loop bench vctrl load (0.892, 0.710 and 1.033 pF at tt, ss_hot and ff_cold) and D its reference inverter delay from the settling pre-run (163.3, 187.0 and 152.9 ps). The file's fractional fields are dropped, so the model keeps its own, as in the loop bench. One run a corner. The whole loop bench at tt (`signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit e62e107) gave the same fractional figures within 0.01 ps (frac_lock_error_ps 2738.13, frac_lock_spread_ps 9.19, frac_model_error_ps 13.91) in 681 CPU seconds for the fractional part on a less loaded machine, and met every integer loop row. The whole bench was not run at ss_hot and ff_cold.
 
 ## Cause
 
