@@ -1,7 +1,7 @@
 * behavioural oscillator with the output divider and a multi-modulus feedback divider, for the fractional settling run
 
 .subckt osc_mmd vdda vddd vss vctrl ib_vco ib_div ib_cmp pd fb clk count cycle
-+ params: f_lock=3.125e9 v_lock=0.9 kvco=80e6 curvature=0 delay=0.3e-9 sharpness=58 clock_sharpness=3 load=0.9e-12
++ params: f_lock=3.125e9 v_lock=0.9 kvco=80e6 curvature=0 delay=0.3e-9 sharpness=58 clock_sharpness=3 clock=1 load=0.9e-12
 
 * the varactors' capacitance on vctrl, as the tank deck measures it at lock
 cvaractors vctrl vss {load}
@@ -17,8 +17,8 @@ bcount count vss v = {f_lock}/2*(time - {delay}) + (v(phase) - {delay}*1e6*v(exc
 bfb fb_i vss v = v(vddd) * 0.5 * (v(pd) < 0.5*v(vddd)) * (1 + tanh({sharpness} * sin(2*pi*v(cycle))))
 rfb fb_i fb 100
 
-* the divided clock, as cml2cmos gives it to the detector and the output buffer
-bclk clk_i vss v = v(vddd) * 0.5 * (v(pd) < 0.5*v(vddd))
+* the divided clock, as cml2cmos gives it to the detector and the output buffer, or held low with clock=0
+bclk clk_i vss v = {clock} * v(vddd) * 0.5 * (v(pd) < 0.5*v(vddd))
 + * (1 + tanh({clock_sharpness} * sin(2*pi*({f_lock}/2*time + v(phase)/2))))
 rclk clk_i clk 100
 

@@ -546,7 +546,7 @@ def fractional_settling(deck, log, parameters, amp, vctrl_load, inverter_delay, 
         f"with C1 {c1_start:.4f} V, vctrl {vctrl_start:.4f} V and vco_in {tuning_start:.4f} V")
 
     c1_node = f"v(xpll.xlpf.{deck.filter_node})"
-    saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_in)", c1_node, "v(wide_pulse)"]
+    saves = ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_in)", c1_node]
     tstop = first_edge + (cycles - 0.5) * T_REF
     data, seconds = deck.run("frac_settle", writer=fracsettle.write_fractional_deck, law=law,
                              divider_delay=parameters.divider_delay, edge=FB_EDGE, clock_edge=FRAC_CLOCK_EDGE,
@@ -583,15 +583,13 @@ def fractional_settling(deck, log, parameters, amp, vctrl_load, inverter_delay, 
                header="ref_edge_s transistor_s model_s (feedback minus reference), fractional run and model")
     model_mean = float(np.mean(response[-fracsettle.LAST:] - run_accumulated[-fracsettle.LAST:]))
 
-    window = t >= ref_edges[-fracsettle.LAST] - T_REF / 2
-    wide = int(np.max(data["v(wide_pulse)"][window]) > half)
     seconds = child_cpu() - before
     log(f"fractional run: C1 {state[0]:.4f} V, vctrl {state[1]:.4f} V, vco_in {state[2]:.4f} V at the model's "
         f"start; last {fracsettle.LAST} cycles less the accumulated phase {mean * 1e12:.1f} ps on the transistors "
         f"and {model_mean * 1e12:.1f} ps in the model")
     return dict(band=band, law=law, cycles=cycles, start_error=float(errors[0]), largest=largest, mean=mean,
                 spread=spread, model_mean=model_mean,
-                model_error=float(np.max(np.abs(response - errors))), wide=wide, seconds=seconds)
+                model_error=float(np.max(np.abs(response - errors))), seconds=seconds)
 
 
 def print_fractional(result):
@@ -605,7 +603,6 @@ def print_fractional(result):
     print(f"frac_lock_spread_ps = {result['spread'] * 1e12:.2f}")
     print(f"frac_model_mean_ps = {result['model_mean'] * 1e12:.2f}")
     print(f"frac_model_error_ps = {result['model_error'] * 1e12:.2f}")
-    print(f"frac_wide_at_lock = {result['wide']}")
     print(f"frac_settle_cpu_s = {result['seconds']:.0f}")
 
 

@@ -67,6 +67,7 @@ def test_stand_in_parameters_need_the_fractional_law():
     text = fracsettle.stand_in_parameters(law_at_lock(), 0.5e-9, 250e-12, 80e-12, 0.9e-12)
     assert "f_lock=3.125000e+09" in text
     assert "clock_sharpness=" in text
+    assert " clock=0 " in text
     with pytest.raises(measure.MeasureError):
         fracsettle.stand_in_parameters(settle.Law(12, 0.9, 70e6, 0.0), 0.5e-9, 250e-12, 80e-12, 0.9e-12)
     with pytest.raises(measure.MeasureError):
@@ -128,7 +129,7 @@ def test_stand_in_divides_by_the_ratio_sequence(tmp_path):
         "vpd pd 0 0",
         f"bcycle cycle 0 v = pwl(v(count), {fracsettle.cycle_table(ratios, first_count, start_count)})",
         "xosc vdd vdd 0 vctrl ib1 ib2 ib3 pd fb clk count cycle osc_mmd "
-        + fracsettle.stand_in_parameters(law_at_lock(), delay, 250e-12, 80e-12, 0.9e-12),
+        + fracsettle.stand_in_parameters(law_at_lock(), delay, 250e-12, 80e-12, 0.9e-12, clock=True),
         "cfb fb 0 20f",
         "cclk clk 0 15f",
         ".control",

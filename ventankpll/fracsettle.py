@@ -48,9 +48,9 @@ def cycle_table(ratios, first_count, start_count):
     return ", ".join(f"{count:.6f}, {phase:g}" for count, phase in zip(counts, phases))
 
 
-def stand_in_parameters(law, divider_delay, edge, clock_edge, vctrl_load):
+def stand_in_parameters(law, divider_delay, edge, clock_edge, vctrl_load, clock=False):
     """Parameters of the fractional stand-in: the law at F_LOCK, the divider delay, the 10-90 % times of the
-    feedback and clock edges and the varactors' capacitance on vctrl."""
+    feedback and clock edges and the varactors' capacitance on vctrl. The clock runs only with clock."""
     settle.stand_in_parameters(law, divider_delay, edge, vctrl_load)
     if not 0 < clock_edge < CLOCK_PERIOD / 4:
         raise measure.MeasureError(f"clock edge {clock_edge} s is out of range")
@@ -60,7 +60,7 @@ def stand_in_parameters(law, divider_delay, edge, clock_edge, vctrl_load):
     clock_sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * F_LOCK / 2 * clock_edge)
     return (f"f_lock={F_LOCK:.6e} v_lock={law.v_lock:.6f} kvco={law.kvco:.6e} curvature={law.curvature:.6e} "
             f"delay={divider_delay:.4e} sharpness={sharpness:.4f} clock_sharpness={clock_sharpness:.4f} "
-            f"load={vctrl_load:.4e}")
+            f"clock={int(clock)} load={vctrl_load:.4e}")
 
 
 def write_fractional_deck(deck, name, law, divider_delay, edge, clock_edge, vctrl_load, tstop, ref_pwl, ratios,
@@ -72,6 +72,8 @@ def write_fractional_deck(deck, name, law, divider_delay, edge, clock_edge, vctr
     start_count = -F_LOCK / 2 * divider_delay
     first_count = F_LOCK / 2 * (first_edge - divider_delay)
     core = deck.run_dir / "pll_settle_frac.spice"
+    # the 1.6 GHz clock rests low: the run reads no wide_pulse, and the clock through the detector's counter and
+    # the output buffer tripled the time points
     core.write_text(settle.settling_core((ROOT / "cells/pll_core.spice").read_text(),
                                          stand_in_parameters(law, divider_delay, edge, clock_edge, vctrl_load),
                                          stand_in=STAND_IN, ports=PORTS))
