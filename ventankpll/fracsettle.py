@@ -1,7 +1,6 @@
 """Fractional settling run of the loop bench at R = 15.625: the pll_settle cells with frac high, the oscillator
 and both dividers behavioural, and the feedback divider taking pll_sdm's ratio sequence."""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -135,16 +134,7 @@ class FractionalLoop:
         self.edges = 0
 
         # phase that brings the first divider edge to half a period, along the idle filter's path
-        window = period / 2 - p.divider_delay
-        steps = max(1, math.ceil(window / model.IDLE_STEP))
-        current = core.current()
-        travelled = 0.0
-        for k in range(steps):
-            start, stop = window * k / steps, window * (k + 1) / steps
-            for node, weight in model.GAUSS:
-                travelled += weight * core.frequency_at(core.vctrl_after(current, start + node * (stop - start))) \
-                    * (stop - start)
-        core.phase = -travelled
+        core.phase = -model.idle_phase(core, period / 2 - p.divider_delay)
         core.threshold = 0.0
         core.follow_ratio = True
         core.quarter = 0
@@ -180,11 +170,4 @@ class FractionalLoop:
             core.schedule(self.next_ref, "ref")
             self.next_ref += period
             self.advance(self.next_ref - period / 2)
-        ref = np.array(core.ref_edges[start:start + cycles])
-        fb = np.array(core.fb_edges)
-        if fb.size == 0:
-            raise model.ModelError("the model gave no feedback edge")
-        after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
-        before = np.clip(after - 1, 0, fb.size - 1)
-        late, early = fb[after] - ref, fb[before] - ref
-        return np.where(np.abs(early) <= np.abs(late), early, late)
+        return model.nearest_errors(core, start, cycles)

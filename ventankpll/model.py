@@ -669,6 +669,32 @@ class _Core:
         self.ratio = 16
 
 
+def idle_phase(core, window):
+    """Oscillator phase travelled over window from now with the pump idle, along the filter's own path."""
+    steps = max(1, math.ceil(window / IDLE_STEP))
+    current = core.current()
+    travelled = 0.0
+    for k in range(steps):
+        start, stop = window * k / steps, window * (k + 1) / steps
+        for node, weight in GAUSS:
+            travelled += weight * core.frequency_at(core.vctrl_after(current, start + node * (stop - start))) \
+                * (stop - start)
+    return travelled
+
+
+def nearest_errors(core, start, cycles):
+    """Feedback minus reference for the reference edges from index start on, each against its nearest feedback
+    edge."""
+    ref = np.array(core.ref_edges[start:start + cycles])
+    fb = np.array(core.fb_edges)
+    if fb.size == 0:
+        raise ModelError("the model gave no feedback edge")
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    late, early = fb[after] - ref, fb[before] - ref
+    return np.where(np.abs(early) <= np.abs(late), early, late)
+
+
 class Loop:
     """edge-by-edge closed loop: detector pulse, pump charge, exact R-C1-C2 update between edges, oscillator phase
 
@@ -685,16 +711,8 @@ class Loop:
         if first_ref < 0:
             first_ref += period
         # phase that brings the first feedback edge to first_fb, integrated along the idle filter's path
-        window = first_fb - p.divider_delay
-        steps = max(1, math.ceil(window / IDLE_STEP))
         core = self.core
-        current = core.current()
-        travelled = 0.0
-        for k in range(steps):
-            start, stop = window * k / steps, window * (k + 1) / steps
-            for node, weight in GAUSS:
-                travelled += weight * core.frequency_at(core.vctrl_after(current, start + node * (stop - start))) \
-                    * (stop - start)
+        travelled = idle_phase(core, first_fb - p.divider_delay)
         if travelled >= p.n:
             raise ModelError("the start phase would need more than one feedback cycle")
         core.phase = -travelled
@@ -712,15 +730,8 @@ class Loop:
             self.next_ref += period
             core.advance(self.next_ref - period / 2)
         core.advance(self.next_ref)
-        ref = np.array(core.ref_edges[start:start + cycles])
-        fb = np.array(core.fb_edges)
-        if fb.size == 0:
-            raise ModelError("the model gave no feedback edge")
-        after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
-        before = np.clip(after - 1, 0, fb.size - 1)
-        late, early = fb[after] - ref, fb[before] - ref
         self.cycles += cycles
-        return np.where(np.abs(early) <= np.abs(late), early, late)
+        return nearest_errors(core, start, cycles)
 
     @property
     def vctrl(self):
