@@ -16,7 +16,7 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 The datasheet, `doc/datasheet.md`, gives the pins, registers, modes and start-up sequence, and every row of one sign-off run over the five corners with the source of each figure. `make datasheet` builds it, and its first lines name the run.
 
-The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty HOME (both `signoff run` configurations). Its sign-off of `signoff/ventankpll.toml` failed on one row that `signoff/pending` did not hold: lock_frequency_crossings at ss_cold, where the hold bench read clk_out at 1.5971 GHz against at least 1.599, because the first feedback period after its transistor pre-run jumps by 150 ps (`doc/failures/hold-ss-cold-first-cycle.md`). That first period began at mmd's first rise out of the operating point, which its release latch launches late. The bench now counts only a rise that follows a fall of fb, and `signoff sim signoff/ventankpll.toml hold -j 1` on commit c197f1b, outside CI, met the row at ss_cold (1.6001 GHz) and ff_hot (1.5997 GHz). The planted filter fault was not caught in that run, because under it the model bench at ss_hot stopped in its fractional start-up at R = 15.625 before it printed phase_margin (`doc/failures/filter-fault-frac-startup.md`). The other three planted faults of `signoff/ventankpll.toml` and the layout fault were caught, and the committed delivered tables equalled the run's. The run took 127.4 minutes on 8 cores and 598.2 CPU minutes (user 593.3, system 4.9). Every other built row was met, and the open items were those of `signoff/pending` (the two tool rows, frac_jitter and frac_phase_margin, which are unmet, frac_lock, which is not built, the CI budget and the fractional pump's memory). `doc/datasheet.md` and the plots below were not remade from this run. `vco_core` is simulated from its extracted layout and every other leaf from its schematic. The `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
+The table is from the `.ci/run` of commit dfe59c9 on a clean clone with an empty HOME (both `signoff run` configurations), which exited 0 after 69.4 minutes on 8 cores and 327.6 CPU minutes (user 324.1, system 3.5), with nothing else running. Its sign-off of `signoff/ventankpll.toml` was OPEN: every row that failed stands in `signoff/pending`, namely static_phase_error at ss_hot and ss_cold, frac_jitter, frac_phase_margin and frac_lock, beside the tool row of `[[rebuilt]]`. All four planted faults of `signoff/ventankpll.toml` were caught (the filter fault by phase_margin at tt, ff_cold and ss_cold) and the layout fault too, and the committed delivered tables equalled the run's. `doc/datasheet.md` and the plots below were made by `make datasheet` from this run. `vco_core` is simulated from its extracted layout and every other leaf from its schematic. The `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty
 | range_high | at least 3.28 GHz | 3.518 | 3.402 | 3.611 | 3.687 | 3.354 | bank |
 | band_overlap | at least 1 MHz | 49.58 | 38.55 | 60.14 | 53.49 | 48.96 | bank |
 | ref_spur | at most -45 dBc | -93.56 | -75.51 | -76.43 | -75.73 | -102.9 | model |
-| static_phase_error | at most 40 ps | 11.78 to 24.03 | 17.45 to 38.49 | 8.63 to 19.5 | 12.5 to 38.75 | 13.8 to 26.61 | pfd_cp |
+| static_phase_error | at most 40 ps | 7.07 to 31.53 | 12.64 to 41.22 | 6.08 to 33.16 | 7.26 to 40.27 | 9.16 to 30.35 | pfd_cp |
 | jitter | at most 1.5 ps rms | 0.4942 | 0.7665 | 0.455 | 0.4132 | 0.6416 | model |
 | bandwidth | 1.2 to 2.8 MHz | 2.14 | 2.359 | 2.319 | 2.07 | 2.339 | model |
 | phase_margin | at least 50 deg | 57.36 | 58.74 | 54.42 | 57.52 | 55.29 | model |
@@ -32,12 +32,12 @@ The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty
 | duty_cycle | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.35 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
 | duty_cycle_tight | 49 to 51 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.35 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
 | power | at most 36 mW | 14.71 |  |  |  |  | loop |
-| lock_start | at least 500 ps | 599.8 | 596.9 | 597.3 |  |  | loop |
-| lock_typical | at most 100 ps | 7.34 |  |  |  |  | loop |
-| lock | at most 100 ps | 7.34 | 27.11 | 45.64 |  |  | loop |
-| model_agreement | at most 20 % | 4.95 | 8 | 4.46 |  |  | loop |
+| lock_start | at least 500 ps | 599.5 | 597 | 597.6 |  |  | loop |
+| lock_typical | at most 100 ps | 7.36 |  |  |  |  | loop |
+| lock | at most 100 ps | 7.36 | 26.63 | 45.06 |  |  | loop |
+| model_agreement | at most 20 % | 4.99 | 8.04 | 4.44 |  |  | loop |
 | logic_failures | at most 0 | 0 |  |  |  |  | logic |
-| logic_cases | at least 8 | 48 |  |  |  |  | logic |
+| logic_cases | at least 8 | 53 |  |  |  |  | logic |
 | reset_unknown | at most 0 | 0 |  |  |  |  | logic |
 | reset_checked | at least 16 | 29 |  |  |  |  | logic |
 | setup_slow | at least 0 ns | 0.3573 |  |  |  |  | flow |
@@ -47,11 +47,11 @@ The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty
 | derate | at least 5 % | 5 |  |  |  |  | flow |
 | route_violations | at most 0 | 0 |  |  |  |  | flow |
 | mmd_ratios | at least 9 | 9 | 9 | 9 | 9 | 9 | div |
-| frac_jitter | at most 1.5 ps rms | 1.916 | 1.978 | 2.132 | 1.97 | 2.026 | model |
-| frac_spur | at most -45 dBc | -57.1 | -56.14 | -55.58 | -56.38 | -56.76 | model |
+| frac_jitter | at most 1.5 ps rms | 1.915 | 1.977 | 2.132 | 1.967 | 2.026 | model |
+| frac_spur | at most -45 dBc | -57.11 | -56.16 | -55.56 | -56.19 | -56.78 | model |
 | frac_phase_margin | at least 50 deg | 52.66 | 49.72 | 52.63 | 57.26 | 46.78 | model |
 | frac_lock_time | at most 25 us | 20.87 | 21.32 | 19.71 | 19.94 | 20.06 | model |
-| frac_lock | at most 100 ps |  |  |  |  |  | loop |
+| frac_lock | at most 100 ps | 2737 | 2750 | 2758 |  |  | loop |
 | overlap_target | at least 0 MHz | 20.87 | 9.459 | 32.02 | 24.54 | 20.34 | bank |
 | drift_warm | at least 0 V | 0.0966 | 0.1799 | 0.0566 | 0.086 | 0.1759 | drift |
 | drift_cool | at least 0 V | 0.1712 | 0.0559 | 0.1198 | 0.2526 | 0.055 | drift |
@@ -59,7 +59,7 @@ The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty
 | bypass_swing | at least 1.5 V | 1.849 | 1.741 | 1.928 | 1.754 | 1.735 | buf |
 | power_down_low | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
 | rail_recovery_top | at most 1000 ns | 38.9 | 30 | 47.9 | 30.2 | 29.8 | cp_rail |
-| rail_recovery_bottom | at most 1000 ns | 33.1 | 33.2 | 42.5 | 43.1 | 32.9 | cp_rail |
+| rail_recovery_bottom | at most 1000 ns | 33.1 | 33.2 | 42.6 | 43.1 | 32.9 | cp_rail |
 | detector_pulses | at least 1 | 1 | 1 | 1 | 1 | 1 | pfd_cp |
 | feedback_ratio | 16 to 16 | 16 | 16 | 16 | 16 | 16 | div |
 | counter_ratio | 8 to 8 | 8 | 8 | 8 | 8 | 8 | div |
@@ -69,9 +69,9 @@ The table is from the `.ci/run` of commit 94409b4 on a clean clone with an empty
 | amplitude_trip | 0.9 to 1.1 V | 1.004 | 0.9829 | 1.034 | 0.9509 | 0.9712 | peak |
 | bias_settling | at most 1.0 us | 0.327 | 0.3905 | 0.3099 | 0.3029 | 0.4169 | bias |
 | lock_frequency | 1.599 to 1.601 GHz | 1.6 | 1.6 | 1.6 |  |  | loop |
-| lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.597 | 1.6 | hold |
+| lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.6 | 1.6 | hold |
 | pd_write_clk_out | at most 0.1 V | 0 |  |  |  | 0.0003 | modes |
-| pd_write_leakage | at most 30 uA | 0.0216 |  |  |  | 11.42 | modes |
+| pd_write_leakage | at most 30 uA | 0.0212 |  |  |  | 11.39 | modes |
 | bypass_write_clock | 99.9 to 100.1 MHz | 100 |  |  |  | 100 | modes |
 | bypass_write_swing | at least 1.5 V | 1.851 |  |  |  | 1.749 | modes |
 | core_top | at least 3.28 GHz | 3.518 | 3.402 | 3.61 | 3.687 | 3.354 | core |
@@ -83,19 +83,19 @@ Every figure that depends on the oscillator is taken at the amp code on which th
 | Amp code of the model, loop, hold, bank and core benches | 1 | 4 | 0 | 0 | 5 |
 | Amp code of a calibration at −40 °C and at 125 °C (drift) | 1, 2 | 3, 4 | 0, 1 | 0, 0 | 4, 5 |
 | Band of the model's start-up (and the loop or hold bench) | 17 | 22 | 11 | 6 | 25 |
-| Lock voltage of the model, V | 0.880 | 1.087 | 0.771 | 0.835 | 1.007 |
-| C2 of the lpf cell and the varactors' load on vctrl, pF | 0.174, 0.891 | 0.198, 0.710 | 0.151, 1.033 | 0.151, 0.770 | 0.198, 0.914 |
-| Tail pushing, MHz/mA | −23.08 | −23.09 | −31.07 | −1.05 | −25.11 |
+| Lock voltage of the model, V | 0.880 | 1.085 | 0.771 | 0.833 | 1.007 |
+| C2 of the lpf cell and the varactors' load on vctrl, pF | 0.174, 0.892 | 0.198, 0.710 | 0.153, 1.033 | 0.146, 0.771 | 0.197, 0.915 |
+| Tail pushing, MHz/mA | −22.76 | −22.90 | −31.05 | 0.02 | −25.38 |
 | Tail current noise at 10 kHz and 1 MHz, pA/√Hz | 4503, 142 | 4370, 137 | 5052, 168 | 3326, 105 | 5055, 148 |
-| Tail's share of the jitter, ps | 0.229 | 0.216 | 0.326 | 0.043 | 0.262 |
+| Tail's share of the jitter, ps | 0.227 | 0.214 | 0.327 | 0.042 | 0.265 |
 
-At ss_cold the trim lands on code 0 with the tail in triode, so its pushing and its share of the jitter are small there (`doc/failures/noise-ss-cold-tail.md`). The jitter breakdown at tt is 0.401 ps from the pump, 0.229 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.102 ps from the filter resistor and less than 0.06 ps from each other source. The model's C2 is the lpf cell's C2 with the varactors' capacitance on vctrl, which the model bench measures at its landed band and lock voltage (`doc/failures/vctrl-varactor-load.md`).
+At ss_cold the trim lands on code 0 with the tail in triode, so its pushing and its share of the jitter are small there (`doc/failures/noise-ss-cold-tail.md`). The jitter breakdown at tt is 0.399 ps from the pump, 0.227 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.103 ps from the filter resistor and less than 0.06 ps from each other source. The model's C2 is the lpf cell's C2 with the varactors' capacitance on vctrl, which the model bench measures at its landed band and lock voltage (`doc/failures/vctrl-varactor-load.md`).
 
-The benches of that run took 477.6 CPU minutes, summed from the `cpu_s` that each prints, against 186.2 in the CI run of commit 2206872. They are far over the CI budget of about 200 CPU minutes and stand in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). Most of the rise is the fractional mode's. The model bench grew from 24.4 to 145.4 CPU minutes with its ten fractional pump samples and four fractional start-ups, the pump bench from 25.3 to 91.0 with the detector's 28 counting flip-flops, and the loop bench from 38.2 to 117.2, with eight benches sharing the machine. The planted filter fault reruns the model bench at every corner, so it costs about as much again. The figures below are from the same run.
+The benches of that run took 260.6 CPU minutes, summed from the `cpu_s` that each prints, and the planted faults about 60 more, against 477.6 for the benches in the CI run of commit 94409b4. The detector's fractional threshold is now counted by three flip-flops in place of fourteen, which made every deck that holds the detector cheaper (the pump bench from 91.0 to 34.5 CPU minutes), the model bench runs its fractional pump decks on KLU at the same time points (145.4 to 55.1), and the loop bench's fractional settling run holds the 1.6 GHz clock low. The whole run is still over the CI budget of about 200 CPU minutes and stands in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). The figures below are from the same run.
 
-| Bench | model | loop | pfd_cp | hold | div | modes | drift | bank | flow | cp_rail | vco | buf | peak | logic | bias |
+| Bench | loop | model | pfd_cp | hold | div | drift | bank | flow | modes | buf | vco | cp_rail | peak | logic | bias |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CPU minutes | 145.4 | 117.2 | 91.0 | 35.3 | 18.7 | 13.9 | 12.8 | 11.1 | 10.2 | 9.2 | 4.1 | 4.1 | 2.7 | 1.8 | 0.2 |
+| CPU minutes | 72.1 | 55.1 | 34.5 | 27.9 | 13.1 | 12.2 | 11.5 | 9.9 | 7.5 | 4.1 | 4.0 | 3.6 | 2.7 | 2.2 | 0.2 |
 
 The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
@@ -109,7 +109,7 @@ The detector and pump gain is measured in the pump bench's nominal run, with its
 
 The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
 
-The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 2206872 before it stopped; the tuning curves are unchanged from the run of 35e5af7. They were not remade from the run of commit 94409b4.
+The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit dfe59c9; the tuning curves are unchanged from the run of 35e5af7.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -134,7 +134,7 @@ The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The 
 | Clock input load, fF | 8.12 | 8.18 | 8.12 | 7.81 | 8.40 |
 | CPU seconds | 288 | 288 | 322 | 274 | 278 |
 
-The divider bench took 18.7 CPU minutes over its five corners in the CI run of commit 94409b4, against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run of commit 2206872, so it adds about 17 CPU minutes to CI where the plan allowed one.
+The divider bench took 13.1 CPU minutes over its five corners in the CI run of commit dfe59c9 (18.7 in that of 94409b4), against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run of commit 2206872, so it adds about 11 CPU minutes to CI where the plan allowed one.
 
 The ratio latch closes on the clock edge that launches fb, so a new ratio registered on one fb rise must be at the pins some time before the next. `python3 benches/latch_setup.py --corner CORNER` steps the ratio between 12 and 19, which differ in every bit, and places each change nearer the latch's closing edge than the one before (every corner on commit 012755f, and at ss_cold a second run with the script of commit c942bf2 and `--offsets-ps 800 500 300 290 280 270 260 250 240 230 220 210`). Each run takes about 3.5 CPU minutes.
 
@@ -154,13 +154,13 @@ With `frac` set, `pll_sdm` drives `mmd`'s ratio on every fb cycle, the pump runs
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| frac_jitter, ps rms at R = 15.625 | at most 1.5 | 1.9158 | 1.9775 | 2.1325 | 1.9697 | 2.0265 |
+| frac_jitter, ps rms at R = 15.625 | at most 1.5 | 1.9151 | 1.9772 | 2.1324 | 1.9672 | 2.0263 |
 | from the pump, ps | | 1.684 | 1.757 | 1.781 | 1.675 | 1.815 |
-| from the modulator through the charge curve, ps | | 0.738 | 0.727 | 0.928 | 0.983 | 0.640 |
+| from the modulator through the worse charge curve, ps | | 0.756 | 0.746 | 0.959 | 1.011 | 0.655 |
 | from the oscillator, ps | | 0.466 | 0.441 | 0.652 | 0.108 | 0.558 |
 | from the filter resistor, ps | | 0.177 | 0.245 | 0.145 | 0.149 | 0.248 |
 | from the reference, ps | | 0.101 | 0.113 | 0.104 | 0.101 | 0.109 |
-| frac_spur, dBc | at most −45 | −57.10 | −56.14 | −55.58 | −56.38 | −56.76 |
+| frac_spur, dBc | at most −45 | −57.11 | −56.16 | −55.56 | −56.19 | −56.78 |
 | frac_phase_margin, deg (lower of R = 15.6 and 16.4) | at least 50 | 52.66 | 49.72 | 52.63 | 57.26 | 46.78 |
 | frac_bandwidth, MHz at R = 15.625 | | 1.310 | 1.412 | 1.418 | 1.287 | 1.353 |
 | frac_lock_time, µs | at most 25 | 20.87 | 21.32 | 19.71 | 19.94 | 20.06 |
@@ -168,9 +168,20 @@ With `frac` set, `pll_sdm` drives `mmd`'s ratio on every fb cycle, the pump runs
 
 The largest spur is at 1.41 MHz at R = 15.625 except at ss_cold, where it is the reference line at 100 MHz at R = 16 + 1/128. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_phase_margin misses at R = 16.4 at ss_hot and ff_hot, where the high passives put the third pole at 4.1 to 5.0 MHz beside the filter's second pole (`doc/failures/frac-phase-margin-high-passives.md`). Both stand in `signoff/pending`.
 
-The loop bench's fractional settling run holds the detector, pump and filter on transistors with `frac` high and the detector's 1.5625 GHz clock running, and a behavioural oscillator and divider, the divider taking `ventankpll/sdm.py`'s ratios at R = 15.625. It starts from the model's lock after 400 cycles of the modulator and runs 40 reference cycles. Over the last twenty, the detector's phase error less the modulator's accumulated phase lies within 9.2 ps of its mean at tt, ss_hot and ff_cold, `wide_pulse` stays low, and the model follows the run within 14 ps at tt and ss_hot and 35 ps at ff_cold. That mean is 2.73 to 2.75 ns, the pump offset's 1.5 ns less the accumulated phase's own mean of −1.15 ns, so frac_lock (2738 to 2754 ps against at most 100) misses and stands in `signoff/pending` (`doc/failures/frac-lock-offset.md`). The run costs 681 to 1396 CPU seconds a corner, most of it the clock through the detector's counting flip-flops. The tt figures are from `signoff sim signoff/ventankpll.toml loop --corner tt -j 1` on commit e62e107, which also met every integer loop row, and those at ss_hot and ff_cold from the fractional run alone (`benches/loop_frac.py`) on the same commit with the block measurements of the CI run named above.
+The loop bench's fractional settling run holds the detector, pump and filter on transistors with `frac` high, and a behavioural oscillator and divider, the divider taking `ventankpll/sdm.py`'s ratios at R = 15.625. The detector's 1.6 GHz clock rests low there, because the run reads no `wide_pulse` and the clock tripled its time points. It starts from the model's lock after 400 cycles of the modulator and runs 40 reference cycles. In the CI run named above:
 
-The detector's fractional threshold read 4.144 to 4.414 ns in the pump bench of the same run, at least 1.033 ns (ss_hot) above the lock pulse, two quanta and the overlap, with the 6 ns pulse flagged and the lock pulses not at every corner. The threshold has since been counted by three flops in place of fourteen. With them the pump bench reads 4.143 to 4.810 ns, at least 1.068 ns (ss_hot) above the same sum, and over 16 phases of the clock `benches/pfd_phase.py` gives 4.05 to 4.81 ns (runs in `doc/failures/pfd-frac-threshold-chain.md`).
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| frac_lock, ps (largest error less the accumulated phase, last twenty cycles) | at most 100 | 2737.3 | 2750.0 | 2757.8 |
+| Mean of the error less the accumulated phase, ps | | 2726.6 | 2742.8 | 2752.0 |
+| Spread about that mean, ps | | 10.7 | 9.0 | 5.8 |
+| Largest difference from the model, ps | | 19.5 | 7.4 | 38.0 |
+| Band at R = 15.625 | | 12 | 18 | 5 |
+| CPU seconds of the fractional run | | 157 | 155 | 184 |
+
+The loop holds a steady fractional lock, but the mean is the pump offset's 1.5 ns less the accumulated phase's own mean of −1.15 ns, and the row's figure keeps both constants, so frac_lock misses and stands in `signoff/pending` (`doc/failures/frac-lock-offset.md`). The model keeps its tt values of the fractional pump and filter at every corner, which is most of the 38 ps at ff_cold.
+
+The detector's fractional threshold is counted by a three-bit ripple counter on the rising edges of the 1.6 GHz clock. In the pump bench of the same run it reads 4.143 to 4.810 ns, at least 1.068 ns (ss_hot) above the lock pulse, two quanta and the overlap, with the 6 ns pulse flagged and the lock pulses not at every corner. Over 16 phases of the clock `benches/pfd_phase.py` gives 4.05 to 4.81 ns (runs in `doc/failures/pfd-frac-threshold-chain.md`). With the counter's fewer devices every pump mismatch sample draws new values, and static_phase_error now misses at ss_hot (41.22 ps) and ss_cold (40.27 ps) against 40 ps (`doc/failures/pfd-cp-mismatch-draws.md`).
 
 ## The drawn core
 
@@ -303,11 +314,11 @@ WIDE_CYCLES and SETTLE_CYCLES are the medians over 16 seeded start phases of the
 
 The logic bench runs two copies of `pll_ctrl` on one reference, reset and register port (`benches/logic/core_tb.sv`). One closes its loops around the Python model through the cocotb harness, and the other around the SystemVerilog model with that corner's macro. In run mode from reset both must land on the same band and amp codes, release preset in the same reference cycle, and lock within a window. Lock follows the last wide pulse by the lock detector's 128 quiet cycles, and the Python model's last wide pulse depends on its seeded start phase, so the window is the span of the corner's WIDE_CYCLES range plus one 32-cycle detector window. In lock the SystemVerilog model must give exactly 320 `clk_out`, 40 `cnt_clk` and 20 `fb_clk` cycles in 20 reference cycles, with `amp_ok` high and `wide_pulse` low. At tt the bench also checks band hold (lock in the landed code, and in a code that cannot reach the target no lock, `lost` on both and feedback counts within 2 cycles of the Python model's over 500 reference cycles), reference bypass and power-down.
 
-The figures below are from the logic bench of the CI run of commit 94409b4, on the committed tables. Cycles count from reset release.
+The figures below are from the logic bench of the CI run of commit dfe59c9, on the committed tables. Cycles count from reset release.
 
 | Corner | Band, amp | Lock, Python model | Lock, SystemVerilog model |
 |---|---|---|---|
-| tt | 17, 1 | 2161 | 2168 |
+| tt | 17, 1 | 2236 | 2168 |
 | ss_hot | 22, 4 | 2262 | 2195 |
 | ff_cold | 11, 0 | 2163 | 2202 |
 | ss_cold | 6, 0 | 2169 | 2233 |
