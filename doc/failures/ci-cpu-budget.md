@@ -131,3 +131,24 @@ The model bench was run at tt and ss_hot on the tree of ef7f2c7 (before) and of 
 The before runs do not log their fractional parts. The load of the machine shows in the integer deck, which did not change but took about half the CPU in the later runs, so the saving is best read from the single-sample trials above (207.3 against 79.6 CPU s). In the clean-clone run of 94409b4 the ten samples took about 1100 s a corner, so about 420 s are expected there, and about 60 s for the nominal run. The fault run reruns the same bench at every corner.
 
 The integer filter and detector deck (`blocks.write_detector_deck`, 73 s a corner in the clean-clone run) was left on the default solver. KLU was not tried there, because its charges also set the switching charges of the integer model.
+
+## The counter, the KLU sweep and the resting clock together
+
+Three changes of this round hold every figure and cut what the fractional mode had added. The detector counts its fractional threshold with three flip-flops in place of fourteen (`doc/failures/pfd-frac-threshold-chain.md`), so the detector holds 532 transistors against 832. The model bench runs its fractional pump decks on KLU at the same time points, as set out above. The loop bench's fractional settling run holds the 1.6 GHz clock low, because it reads no `wide_pulse`, and the clock through the counter and the output buffer had tripled its time points (`doc/failures/frac-lock-offset.md`).
+
+The clean-clone `.ci/run` of commit dfe59c9 (empty HOME, 8 cores, nothing else running) took 327.6 CPU minutes (user 324.1, system 3.5) and 69.4 minutes, against 598.2 and 127.4 for commit 94409b4. Its spec phase took 40 minutes and its planted faults 27. By the `cpu_s` that each bench prints:
+
+| Bench | 94409b4 | dfe59c9 |
+|---|---|---|
+| loop (tt, ss_hot, ff_cold) | 117.2 | 72.1 |
+| model (five corners) | 145.4 | 55.1 |
+| pfd_cp (55 runs) | 91.0 | 34.5 |
+| hold (ss_cold, ff_hot) | 35.3 | 27.9 |
+| the others | 88.7 | 71.0 |
+| all benches | 477.6 | 260.6 |
+| model bench under the planted filter fault | about 110 | 49.4 |
+
+The loop bench now also makes the fractional settling run (155 to 184 CPU s a corner), and the hold bench at ss_cold four longer pre-runs (`doc/failures/hold-ss-cold-first-cycle.md`). The loop bench's integer settling run took 364 to 462 CPU s, against 1074 at tt before.
+
+What is left over the budget is mostly the loop and hold benches' transistor runs (about 100 CPU minutes together), the model bench with its ten fractional pump samples at every corner, run twice because of the planted filter fault (about 105), and the pump bench's 55 runs. ci_cpu_minutes stays in `signoff/pending`.
+

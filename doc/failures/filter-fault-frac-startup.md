@@ -25,3 +25,6 @@ Under the fault at ss_hot the bench printed every integer row and the fractional
 ## Status
 
 The bench no longer hides the integer rows. At ss_hot the fault leaves phase_margin met (55.23 deg against at least 50). Halving the resistor moves the zero and the filter's second pole up by two together, while the crossover falls from 1.40 to 0.83 MHz, so the crossover nears the zero but moves away from the pole, and the margin falls by 3.5 deg only. At ff_cold the fault takes phase_margin to 42.18 deg, which fails, so the fault can be caught there. signoff's fault check over all five corners has not been run since the fix.
+
+In the clean-clone `.ci/run` of commit dfe59c9 the fault was caught: under it phase_margin read 47.55 deg at tt, 42.18 at ff_cold and 41.23 at ss_cold, and 55.23 at ss_hot, against at least 50.
+

@@ -23,8 +23,23 @@ The fractional pump sinks an offset current of about 15 % of its up current at a
 
 ## Fix
 
-No design change was made. The offset current is what keeps the detector on one side for frac_jitter and frac_spur (DR23), and the run shows that the loop holds a steady fractional lock on the transistor detector, pump and filter: over the last twenty cycles the error less the accumulated phase moves by at most 9.2 ps about its mean, and `wide_pulse` stays low. The bench prints that spread as frac_lock_spread_ps beside the row's figure. The row stands in `signoff/pending`.
+No design change was made. The offset current is what keeps the detector on one side for frac_jitter and frac_spur (DR23), and the run shows that the loop holds a steady fractional lock on the transistor detector, pump and filter: over the last twenty cycles the error less the accumulated phase moves by at most 9.2 ps about its mean, and in those runs of commit e62e107, with the clock running, `wide_pulse` stayed low. The bench prints that spread as frac_lock_spread_ps beside the row's figure. The row stands in `signoff/pending`.
 
 ## Cost
 
-The run took 1008 to 1396 CPU seconds a corner, against an aim of 600, of which the ngspice run of 40 cycles took 931 to 1315. The 1.5625 GHz clock on the detector's `clk` pin toggles its counting flip-flops, which triples the time points: the first 30 ns of the tt deck took 135 s with the clock and 42 s with it held at half the supply (ngspice alone on copies of a development deck). Forty cycles is the least that gives twenty cycles of settling from the model's lock before the twenty that the row reads.
+The run first took 1008 to 1396 CPU seconds a corner, against an aim of 600, of which the ngspice run of 40 cycles took 931 to 1315. The 1.5625 GHz clock on the detector's `clk` pin and the output buffer tripled the time points: the first 30 ns of the tt deck took 135 s with the clock and 42 s with it held at half the supply (ngspice alone on copies of a development deck). The run reads no `wide_pulse`, and up and dn do not depend on the counter, so the stand-in now holds the clock low (commit dfe59c9), as the pump bench's mismatch samples do. Forty cycles is the least that gives twenty cycles of settling from the model's lock before the twenty that the row reads.
+
+## The CI run
+
+With the clock held low and the detector's three-bit counter, the loop bench of the clean-clone `.ci/run` of commit dfe59c9 gave:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| frac_band_code | 12 | 18 | 5 |
+| frac_lock_error_ps | 2737.29 | 2749.96 | 2757.77 |
+| frac_lock_mean_ps | 2726.56 | 2742.75 | 2752.02 |
+| frac_lock_spread_ps | 10.73 | 9.03 | 5.80 |
+| frac_model_error_ps | 19.51 | 7.44 | 38.03 |
+| frac_settle_cpu_s | 157 | 155 | 184 |
+
+Every integer loop row was met at the three corners in the same run.

@@ -34,4 +34,5 @@ The loop bench shares the pre-runs. `signoff sim signoff/ventankpll.toml loop --
 
 ## Status
 
-Met. Row lock_frequency_crossings holds at ss_cold and ff_hot with the fix.
+Met. Row lock_frequency_crossings holds at ss_cold and ff_hot with the fix. In the clean-clone `.ci/run` of commit dfe59c9, with the detector's three-bit counter, the hold bench read 1.6001 GHz and 17.94 ps at ss_cold and 1.5997 GHz and 19.09 ps at ff_hot.
+
