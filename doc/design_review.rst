@@ -213,7 +213,7 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - serious
      - CI stood near 186 CPU minutes before the fractional benches, and separate fractional runs would add 60 and more, past the 120-minute limit on a 2-core machine.
      - Fractional figures come from runs that already exist, and the whole CI is brought under 160 CPU minutes first.
-     - CPU by bench in the README from the CI run that its results table names. The clean-clone run of commit 2206872 took 243.5 CPU minutes, so the 160 are not yet met and the item stands in ``signoff/pending`` as ci_cpu_minutes (``doc/failures/ci-cpu-budget.md``).
+     - CPU by bench in the README from the CI run that its results table names. The clean-clone run of commit 2206872 took 243.5 CPU minutes before the fractional runs, and that of commit dfe59c9 with them took 327.6 CPU minutes and 69.4 minutes on 8 cores, so neither the 160 nor the 200 ceiling is met and the item stands in ``signoff/pending`` as ci_cpu_minutes (``doc/failures/ci-cpu-budget.md``). The fractional rows come from the model, loop and pump benches that already existed.
    * - DR25
      - moderate
      - At R just under 16 the modulator asks for ratio 12, so ``fb_clk`` runs at 7.2 to 7.5 ns while the flow times it at 10 ns, and ``cnt_clk`` runs at 4.4 ns in the top bands against its 5 ns constraint.
