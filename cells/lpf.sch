@@ -46,8 +46,8 @@ C {lab_pin.sym} 660 930 0 0 {name=lMS2d lab=c2f}
 C {lab_pin.sym} 660 990 0 0 {name=lMS2s lab=vss}
 C {lab_pin.sym} 620 960 0 0 {name=lMS2g lab=frac}
 C {lab_pin.sym} 660 960 0 0 {name=lMS2b lab=vss}
-T {third pole, 25 kohm to 0.3 pf and the core's varactors on vco_in, 5.3 mhz at 1.2 pf} 340 1090 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R3 W=1 L=78.5 model=res_high_po spiceprefix=X mult=1}
+T {third pole, 10 kohm to 0.3 pf and the core's varactors on vco_in, 13 mhz at 1.2 pf} 340 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R3 W=1 L=31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1170 0 0 {name=lR3a lab=vctrl}
 C {lab_pin.sym} 400 1230 0 0 {name=lR3b lab=vco_in}
 C {lab_pin.sym} 380 1200 0 0 {name=lR3c lab=vss}
