@@ -203,7 +203,7 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - serious
      - A third pole at five to six times the crossover costs 9.5 to 11.3°, and Kvco/N spreads 1.58 to 1 over the ratio range, so with the integer loop's shape the margin at the highest crossover falls to about 45 to 47° at ff_hot.
      - The fractional filter has C1/C2 about 30 and its third pole near 4.8 MHz, and frac_phase_margin is taken at R = 15.6 and 16.4.
-     - The ``lpf`` cell switches in the fractional C1, C2 and third pole with ``frac``, and ``benches/lpf_modes.py`` fits the filter's values from an AC run in both modes and gives the fractional crossover and margin at both ends of R (``doc/failures/frac-third-pole-loading.md``). The ``model`` bench gives frac_phase_margin as the lower of R = 15.6 and 16.4, each at the band and voltage where its own fractional start-up lands, at every corner. It is unmet at ss_hot and ff_hot at R = 16.4 (49.72 and 46.78°, model bench of commit 9110905) and stands in ``signoff/pending`` (``doc/failures/frac-phase-margin-high-passives.md``).
+     - The ``lpf`` cell switches in the fractional C1, C2 and third pole with ``frac``, and ``benches/lpf_modes.py`` fits the filter's values from an AC run in both modes and gives the fractional crossover and margin at both ends of R (``doc/failures/frac-third-pole-loading.md``). The ``model`` bench gives frac_phase_margin as the lower of R = 15.6 and 16.4, each at the band and voltage where its own fractional start-up lands, at every corner. It was unmet at ss_hot and ff_hot at R = 16.4 (49.72 and 46.78°, clean-clone CI run of commit dfe59c9). With the third pole's resistor shortened (commit 4160c44) the model bench of ``make delivered`` gives 51.70 to 60.80° at the five corners, and the row has left ``signoff/pending`` (``doc/failures/frac-phase-margin-high-passives.md``).
    * - DR23
      - serious
      - At 2.5 % up/down mismatch the pump folds the modulator's ±1.97 quanta into 0.72 to 0.99 ps of noise and a tone near −46 dBc, and an offset current that cures it makes the longest up pulse about 3.0 ns, which a 3 ns ``wide_pulse`` threshold trips about once in 200 cycles.

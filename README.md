@@ -166,7 +166,18 @@ With `frac` set, `pll_sdm` drives `mmd`'s ratio on every fb cycle, the pump runs
 | frac_lock_time, µs | at most 25 | 20.87 | 21.32 | 19.71 | 19.94 | 20.06 |
 | Band at R = 15.625 | | 12 | 18 | 5 | 1 | 21 |
 
-The largest spur is at 1.41 MHz at R = 15.625 except at ss_cold, where it is the reference line at 100 MHz at R = 16 + 1/128. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_phase_margin misses at R = 16.4 at ss_hot and ff_hot, where the high passives put the third pole at 4.1 to 5.0 MHz beside the filter's second pole (`doc/failures/frac-phase-margin-high-passives.md`). Both stand in `signoff/pending`.
+The largest spur is at 1.41 MHz at R = 15.625 except at ss_cold, where it is the reference line at 100 MHz at R = 16 + 1/128. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_jitter stands in `signoff/pending`. In that run frac_phase_margin missed at R = 16.4 at ss_hot and ff_hot, where the high passives put the third pole at 4.1 to 5.0 MHz beside the filter's second pole.
+
+After that run the fractional third pole's resistor was shortened from 78.5 to 31 squares (commit 4160c44, `doc/failures/frac-phase-margin-high-passives.md`), which moves the third pole to 10 to 13 MHz. The model bench of `make delivered` on that commit, one run a corner, gives:
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| frac_phase_margin, deg | at least 50 | 57.00 | 54.23 | 56.98 | 60.80 | 51.70 |
+| frac_jitter, ps rms | at most 1.5 | 1.9691 | 2.0161 | 2.2110 | 2.0566 | 2.0416 |
+| frac_spur, dBc | at most −45 | −54.09 | −55.96 | −50.29 | −49.09 | −56.52 |
+| frac_lock_time, µs | at most 25 | 20.94 | 21.24 | 19.78 | 19.96 | 20.05 |
+
+frac_phase_margin is met at every corner there and has left `signoff/pending`. The wider filter passes more of the offset current's ripple at 100 MHz, so frac_spur's least margin fell to 4.1 dB (ss_cold), and frac_jitter rose by 2 to 4 %. No whole CI run was made on that commit, so the tables above it still give the run of commit dfe59c9.
 
 The loop bench's fractional settling run holds the detector, pump and filter on transistors with `frac` high, and a behavioural oscillator and divider, the divider taking `ventankpll/sdm.py`'s ratios at R = 15.625. The detector's 1.6 GHz clock rests low there, because the run reads no `wide_pulse` and the clock tripled its time points. It starts from the model's lock after 400 cycles of the modulator and runs 40 reference cycles. In the CI run named above:
 

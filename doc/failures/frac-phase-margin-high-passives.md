@@ -25,8 +25,16 @@ The third pole is R3 with C3, and C3 is the cell's 0.3 pF with the core's varact
 
 ## Fix
 
-No fix has been made. A larger fractional C2 (C2F), which brings C1/C2 toward 30, or a smaller R3, which raises the third pole, would each gain a few degrees. Both let more of the modulator's noise through, and row frac_jitter is already missed (`frac-pump-noise.md`), so the filter should be chosen again together with the pump change that the jitter needs.
+The fractional third pole's resistor R3 was shortened, which raises the third pole away from the filter's second pole. R3 is bypassed by a pass gate of about 0.9 kΩ in the integer mode, so the integer filter is unchanged to within the pass gate's share (phase_margin moved by at most 0.03°). Each attempt was run with `signoff sim signoff/ventankpll.toml model --corner C -j 1`, one run a corner, at the two corners that missed.
+
+| Attempt | R3 drawn | R3 at ss_hot, ff_hot | frac_phase_margin ss_hot, ff_hot (deg) | frac_jitter ss_hot, ff_hot (ps) | frac_spur ss_hot, ff_hot (dBc) |
+|---|---|---|---|---|---|
+| 1, none (CI run of dfe59c9) | 78.5 squares | 28.7, 30.0 kΩ | 49.72, 46.78 | 1.9772, 2.0263 | −56.16, −56.78 |
+| 2 (branch lpf-r3, from commit 1e35d69) | 47 squares | 17.2, 18.1 kΩ | 52.64, 49.95 | 1.9970, 2.0311 | −56.13, −56.56 |
+| 3 (branch lpf-r3b, from commit 1e35d69) | 31 squares | 11.4, 12.0 kΩ | 54.23, 51.70 | 2.0161, 2.0416 | −55.96, −56.52 |
+
+Attempt 2 left ff_hot 0.05° short. Attempt 3 is taken into the cell (commit 4160c44). Its third pole lies at 13.0 MHz at tt and 10.2 MHz at ff_hot. The modulator's noise through the wider filter raises frac_jitter by about 2 %, and that row is missed by far more for the pump's flicker noise (`frac-pump-noise.md`). The model bench of `make delivered` on commit 4160c44 (`signoff sim signoff/ventankpll.toml model --corner tt,ss_hot,ff_cold,ss_cold,ff_hot -j 5`) gives frac_phase_margin 57.00, 54.23, 56.98, 60.80 and 51.70° at tt, ss_hot, ff_cold, ss_cold and ff_hot, and frac_jitter 1.9691, 2.0161, 2.2110, 2.0566 and 2.0416 ps. The third pole now filters less of the offset current's ripple at 100 MHz, so frac_spur, still met, rose to −54.09, −55.96, −50.29, −49.09 and −56.52 dBc (−57.11 to −55.56 before), the reference line at 100 MHz being the largest at tt, ff_cold and ss_cold. The least margin of that row is now 4.1 dB, at ss_cold.
 
 ## Status
 
-Open. The row stands in `signoff/pending` with the figure at ff_hot.
+Met at every corner in the model bench runs of commit 4160c44. The row has left `signoff/pending`. No whole CI run was made on that commit.
