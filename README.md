@@ -177,7 +177,7 @@ After that run the fractional third pole's resistor was shortened from 78.5 to 3
 | frac_spur, dBc | at most −45 | −54.09 | −55.96 | −50.29 | −49.09 | −56.52 |
 | frac_lock_time, µs | at most 25 | 20.94 | 21.24 | 19.78 | 19.96 | 20.05 |
 
-frac_phase_margin is met at every corner there and has left `signoff/pending`. The wider filter passes more of the offset current's ripple at 100 MHz, so frac_spur's least margin fell to 4.1 dB (ss_cold), and frac_jitter rose by 2 to 4 %. No whole CI run was made on that commit, so the tables above it still give the run of commit dfe59c9.
+frac_phase_margin is met at every corner there and has left `signoff/pending`. The wider filter passes more of the offset current's ripple at 100 MHz, so frac_spur's least margin fell to 4.1 dB (ss_cold), and frac_jitter rose by 2 to 4 %. The loop bench on the same tree (`signoff sim signoff/ventankpll.toml loop --corner C -j 1` at tt, ss_hot and ff_cold) met every integer loop row, with frac_lock at 2736.4 to 2752.0 ps, and the logic bench passed 53 of 53 cases on the new tables. No whole CI run was made on that commit, so the tables above it still give the run of commit dfe59c9.
 
 The loop bench's fractional settling run holds the detector, pump and filter on transistors with `frac` high, and a behavioural oscillator and divider, the divider taking `ventankpll/sdm.py`'s ratios at R = 15.625. The detector's 1.6 GHz clock rests low there, because the run reads no `wide_pulse` and the clock tripled its time points. It starts from the model's lock after 400 cycles of the modulator and runs 40 reference cycles. In the CI run named above:
 
