@@ -115,9 +115,10 @@ def control(name, stop, saves, temperature, rise=None, max_step=6.25e-12):
     return lines
 
 
-def write_tank(deck, directory, name, code, temperature, control_block=True):
+def write_tank(deck, directory, name, code, temperature, control_block=True, kicked=True):
     """The tank with its bias, peak detector and div2 as in the core, under preset at the trim band. Without
-    control_block, the deck ends before its control block, for a session."""
+    control_block, the deck ends before its control block, for a session. Without kicked, the tank and divider
+    start from their operating point."""
     lines = absolute_preamble(deck, name, TRIM_BAND, code)
     lines += [
         "",
@@ -140,8 +141,7 @@ def write_tank(deck, directory, name, code, temperature, control_block=True):
         "cw_d2p d2p 0 3f",
         "cw_d2n d2n 0 3f",
         "cw_clk1g6 clk1g6 0 15f",
-        ".ic v(tankp)=1.0 v(tankn)=0.8",
-        *deck.divider_kick(""),
+        *([".ic v(tankp)=1.0 v(tankn)=0.8", *deck.divider_kick("")] if kicked else []),
         "",
     ]
     lines += control(name, TANK_STOP, list(TANK_NODES), temperature) if control_block else [".end"]
