@@ -21,7 +21,9 @@ C {ipin.sym} -600 -360 0 0 {name=p13 lab=amp3}
 C {ipin.sym} -600 -340 0 0 {name=p14 lab=ib}
 C {ipin.sym} -600 -320 0 0 {name=p15 lab=pd}
 C {ipin.sym} -600 -300 0 0 {name=p17 lab=settle}
-T {pmos about 1.8x nmos for a symmetric swing; nmos fingers 2.8 um, because the drawn core starts at ss_cold from its starved operating point only with that gm} -60 -240 0 0 0.2 0.2 {}
+T {pmos about 1.8x nmos for a symmetric swing; nmos fingers 2.8 um} -60 -240 0 0 0.2 0.2 {}
+T {half of each nmos is lvt, so the stack starts from rest at ss, 1.71 V and -40 C, where the standard pairs need the whole supply} 340 -20 0 0 0.2 0.2 {}
+T {lvt at l = 0.18: the same start-up gm as 0.15 and half its extra drift with temperature} 340 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +40,7 @@ C {lab_pin.sym} 220 -130 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=67.2 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=33.6 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +48,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=67.2 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN2 L=0.15 W=33.6 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -54,6 +56,22 @@ C {lab_pin.sym} 220 70 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 180 100 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 220 130 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 220 100 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MN1L L=0.18 W=33.6 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l9l lab=outp}
+C {lab_pin.sym} 380 100 0 0 {name=l10l lab=outn}
+C {lab_pin.sym} 420 130 0 0 {name=l11l lab=tail}
+C {lab_pin.sym} 420 100 0 0 {name=l12l lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MN2L L=0.18 W=33.6 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l13l lab=outn}
+C {lab_pin.sym} 580 100 0 0 {name=l14l lab=outp}
+C {lab_pin.sym} 620 130 0 0 {name=l15l lab=tail}
+C {lab_pin.sym} 620 100 0 0 {name=l16l lab=vss}
 T {ib diode and copy at the shared l = 1 density} -60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MD L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

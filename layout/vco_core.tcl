@@ -42,27 +42,31 @@ proc pad_offset {kind} { expr {$kind eq "nfet" ? 0.275 : 0.32} }
 
 # one segment of six fingers: drains on stripes 1 3 5, sources on 0 2 4 6;
 # side -1 joins the gate bars on its left edge, +1 on its right edge
-proc pair_segment {name kind w cx cy side drain_to gate_to} {
-    place $name sky130_fd_pr__${kind}_01v8 $cx $cy w $w l 0.15 nf 6
+proc pair_segment {name gen w l cx cy side drain_to gate_to} {
+    place $name sky130_fd_pr__$gen $cx $cy w $w l $l nf 6
+    set kind [string range $gen 0 3]
+    set p [expr {$l + 0.33}]
     set ytop [expr {$cy + $w/2.0 + [pad_offset $kind]}]
     set ybot [expr {$cy - $w/2.0 - [pad_offset $kind]}]
     set dmid [expr {$cy + $w/4.0 + 0.025}]
 
     # drain bar and its stub to a tank track
-    foreach k {1 3 5} { v1 [expr {$cx + ($k-3)*0.48}] $dmid }
-    rect metal2 [expr {$cx - 1.165}] [expr {$dmid - 0.4}] [expr {$cx + 1.165}] [expr {$dmid + 0.4}]
+    foreach k {1 3 5} { v1 [expr {$cx + ($k-3)*$p}] $dmid }
+    rect metal2 [expr {$cx - 2*$p - 0.205}] [expr {$dmid - 0.4}] [expr {$cx + 2*$p + 0.205}] [expr {$dmid + 0.4}]
     v2 $cx $dmid
     set yd [expr {$drain_to eq "top" ? $ytop : $ybot}]
     rect metal3 [expr {$cx - 0.21}] [expr {min($dmid,$yd) - 0.21}] [expr {$cx + 0.21}] [expr {max($dmid,$yd) + 0.21}]
     v3 $cx $yd
 
     # sources onto the row's bar
-    foreach k {0 2 4 6} { v1 [expr {$cx + ($k-3)*0.48}] [expr {2*$cy - $dmid}] }
+    foreach k {0 2 4 6} { v1 [expr {$cx + ($k-3)*$p}] [expr {2*$cy - $dmid}] }
 
     # gate bars joined on the segment edge
-    set xe [expr {$cx + $side*1.94}]
-    rect metal1 [expr {min($xe, $cx - 0.865)}] [expr {$ytop - 0.115}] [expr {max($xe, $cx + 1.345)}] [expr {$ytop + 0.115}]
-    rect metal1 [expr {min($xe, $cx - 1.345)}] [expr {$ybot - 0.115}] [expr {max($xe, $cx + 0.865)}] [expr {$ybot + 0.115}]
+    set near [expr {2*$p - 0.095}]
+    set far [expr {3*$p - 0.095}]
+    set xe [expr {$cx + $side*(3*$p + 0.5)}]
+    rect metal1 [expr {min($xe, $cx - $near)}] [expr {$ytop - 0.115}] [expr {max($xe, $cx + $far)}] [expr {$ytop + 0.115}]
+    rect metal1 [expr {min($xe, $cx - $far)}] [expr {$ybot - 0.115}] [expr {max($xe, $cx + $near)}] [expr {$ybot + 0.115}]
     foreach y [list $ytop $ybot] { v1 $xe $y; v2 $xe $y }
     rect metal3 [expr {$xe - 0.21}] [expr {$ybot - 0.21}] [expr {$xe + 0.21}] [expr {$ytop + 0.21}]
     v3 $xe [expr {$gate_to eq "top" ? $ytop : $ybot}]
@@ -78,14 +82,22 @@ proc pair_dummy {name kind w cx cy} {
 
 # A has its drain on outp (top track) and its gate on outn (bottom track), B the reverse;
 # the rows alternate A B A B and B A B A, so either device's centroid sits on the axis
+# In the NMOS rows the outer segments are low-threshold at l = 0.18, so each device is half
+# low-threshold with one such segment in each row
 proc pair_row {prefix kind w cy pattern} {
     set index 0
     foreach x {-6.63 -2.61 2.61 6.63} role $pattern {
         set side [expr {$x < 0 ? -1 : 1}]
+        set gen ${kind}_01v8
+        set l 0.15
+        if {$kind eq "nfet" && abs($x) > 5} {
+            set gen nfet_01v8_lvt
+            set l 0.18
+        }
         if {$role eq "A"} {
-            pair_segment ${prefix}$index $kind $w $x $cy $side top bottom
+            pair_segment ${prefix}$index $gen $w $l $x $cy $side top bottom
         } else {
-            pair_segment ${prefix}$index $kind $w $x $cy $side bottom top
+            pair_segment ${prefix}$index $gen $w $l $x $cy $side bottom top
         }
         incr index
     }
