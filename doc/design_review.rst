@@ -224,3 +224,8 @@ The band search on transistors with ``pll_ctrl`` through d_cosim showed that the
      - R = 16.4 and R = 15.6 differ in all three bytes, so every byte order of a retune passes through a ratio outside the range and raises ``cal_fail`` three times over, and in integer mode a ratio write would restart a locked loop for nothing.
      - The ratio registers and dither are staged and loaded only at a restart, and only that load is range-checked.
      - ``logic`` bench case ``frac_retune_byte_orders`` writes a retune between 16.4 and 15.6 byte by byte in each of the six orders while locked, and expects the loop to stay locked through the writes, then one restart with no ``cal_fail`` and lock at the new R, ``frac_ratio_limits`` takes 15.59 and 16.41 (``cal_fail`` with no search) and 15.6 and 16.4 (lock), and ``ratio_registers`` checks that in integer lock a ratio or dither write restarts nothing.
+   * - DR27
+     - serious
+     - From rest at ss_cold the drawn core's pairs fell 0.27 mS short of the tank's loss, so the trim failed.
+     - Half of each NMOS pair low-threshold at l = 0.18.
+     - ``start`` bench rows start_conductance and start_amplitude at every corner.

@@ -357,7 +357,7 @@ At tt and R = 15.625 bands 12 and 13 lie 6.3 MHz below and 6.6 MHz above the tar
 
 `pll_ctrl` also runs in Icarus inside ngspice through the XSPICE `d_cosim` model and drives the whole `pll_core` on transistors (the extracted `vco_core` and the schematics of the other leaves) through kit buffers, while it reads ref_in, fb_clk, cnt_clk, amp_ok and wide_pulse from the core. `doc/modes.md` describes the connection, the start states and the runs. Bench `modes` writes CTRL with mode 3 (power-down) on a running core and with mode 2 (reference bypass) after reset, at tt and ff_hot, in three to four CPU minutes a corner. Its rows (pd_write_clk_out, pd_write_leakage, bypass_write_clock, bypass_write_swing) are in the results table above.
 
-The start-up and the lock are too long for CI and are recorded in `doc/modes.md`. In `make cosim_startup CORNER=tt` on the present core the logic came out of reset, lowered pd at 130.7 ns, and amp_ok rose 329 ns later. The amplitude trim on the real amp_ok tried codes 7, 3, 1 and 0 and chose code 1, as the model bench's own trim does at tt, and the band search's first two steps counted 255 in band 16 and 266 in band 24, the counts of the model's tuning law, on whose search the model bench lands in band 17 (6466 and 6762 CPU seconds). The lock run of `make cosim_lock` was made on an earlier core at amp code 8 and is kept there with that caveat.
+The start-up and the lock are too long for CI and are recorded in `doc/modes.md`. In `make cosim_startup CORNER=tt` on the core before its NMOS pairs were made half low-threshold, the logic came out of reset, lowered pd at 130.7 ns, and amp_ok rose 329 ns later. The amplitude trim on the real amp_ok tried codes 7, 3, 1 and 0 and chose code 1, as the model bench's own trim does at tt, and the band search's first two steps counted 255 in band 16 and 266 in band 24, the counts of the model's tuning law, on whose search the model bench lands in band 17 (6466 and 6762 CPU seconds). The lock run of `make cosim_lock` was made on an earlier core at amp code 8 and is kept there with that caveat.
 
 ## Use
 

@@ -88,7 +88,7 @@ The count is the low byte of the search's 12-bit window count in COUNT, and the 
 
 ## Start-up at the landed code
 
-After the benches moved to the amp code that the trim lands on (`doc/failures/vco-trim-operating-point.md`), both halves of `make cosim_startup CORNER=tt` were made again, side by side, on the present core (wider NMOS fingers, the later vmid divider) and the logic with its count registers: `python3 benches/modes.py startup --corner tt` and `python3 benches/modes.py search --corner tt`, the second at the code of its own block measurements, working tree of commit 3053381 of 2026-12-24. The bias cell's vmid divider was changed after these runs, and they were not repeated on it.
+After the benches moved to the amp code that the trim lands on (`doc/failures/vco-trim-operating-point.md`), both halves of `make cosim_startup CORNER=tt` were made again, side by side, on the core with wider NMOS fingers, still all of standard threshold, and the later vmid divider and the logic with its count registers: `python3 benches/modes.py startup --corner tt` and `python3 benches/modes.py search --corner tt`, the second at the code of its own block measurements, working tree of commit 3053381 of 2026-12-24. The bias cell's vmid divider and the NMOS pairs' threshold were changed after these runs, and they were not repeated on either.
 
 | Figure | Real logic on transistors | Model bench at tt on the same tree |
 |---|---|---|

@@ -42,4 +42,4 @@ The wider pairs start the core, keep the range and row core_top, and leave duty_
 | drift_cool (V) | 0.166 | 0.032 | 0.141 | 0.213 | 0.035 |
 | range_low, range_high (GHz) | 2.909, 3.456 | 2.800, 3.378 | 3.019, 3.534 | 3.082, 3.616 | 2.760, 3.334 |
 
-Row core_top gave 3.334 GHz at ff_hot, bias_settling 0.327 µs at tt, and duty_cycle at tt stayed inside its limits. The layout has an LVS match and no DRC error but the licon.16 tool row. This attempt holds, and amplitude_reach left `signoff/pending`.
+Row core_top gave 3.334 GHz at ff_hot, bias_settling 0.327 µs at tt, and duty_cycle at tt stayed inside its limits. The layout has an LVS match and no DRC error but the licon.16 tool row. Every run above started the tank from an initial condition or a 2 mA kick. From rest this core still did not start at ss_cold, which `vco-start-from-rest.md` covers.
