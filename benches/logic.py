@@ -39,6 +39,11 @@ LISTED_MISSES = {
                             "phase decides between them (one code, as the band search allows); the SystemVerilog model "
                             "starts at another phase than the Python model's seed and can land one code higher (it did on the "
                             "tables of commit 2206872)",
+    "core_frac_startup_15_625_ss_hot": "at R = 15.625 the target lies between bands 18 and 19 at ss_hot (5.6 MHz "
+                                       "above band 18 and 1.7 MHz below band 19 at vmid on the tables of the core "
+                                       "with half low-threshold NMOS pairs), and the two models, run from their "
+                                       "own start phases, land one code apart, as the band search allows: the "
+                                       "Python model on 18 and the SystemVerilog model on 19",
 }
 
 def cpu_seconds():

@@ -217,7 +217,7 @@ def test_groups_outside_the_core():
 
 
 # the schematic's groups by instance name, before the core was grouped by its nets
-SCHEMATIC_GROUPS = [("pairs", r"^xm[np][12]$"), ("varactor_bias", r"^xr[gd]"), ("bank", r"^xm(s|l|h|pib|nib)\d")]
+SCHEMATIC_GROUPS = [("pairs", r"^xm[np][12]l?$"), ("varactor_bias", r"^xr[gd]"), ("bank", r"^xm(s|l|h|pib|nib)\d")]
 
 
 def schematic_core():
