@@ -89,6 +89,8 @@ Every figure that depends on the oscillator is taken at the amp code on which th
 | Tail current noise at 10 kHz and 1 MHz, pA/√Hz | 4503, 142 | 4370, 137 | 5052, 168 | 3326, 105 | 5055, 148 |
 | Tail's share of the jitter, ps | 0.227 | 0.214 | 0.327 | 0.042 | 0.265 |
 
+The oscillator's benches start the tank from a kick, so the start bench (`benches/start.py`) starts it from rest, as the logic does. It runs the trim's tank deck at band 16 with vctrl held at vmid under preset and no initial condition on the tank. An ac run at the operating point gives the net negative conductance across the tank at resonance at every amp code (row start_conductance), and a transient at the reset code 8, seeded only by the 2 fF route imbalance and 20 fC, gives the amplitude at the end of the trim's 300 ns step over that of the trim's kicked start (row start_amplitude). Half of each NMOS pair device is low-threshold (`nfet_01v8_lvt` at l = 0.18), because with standard devices the stack needed nearly the whole supply at ss_cold and the core did not start from rest there (`doc/failures/vco-start-from-rest.md`). The least conductance falls at amp code 0 at every corner, and it is smallest at ss_cold, where the envelope then grows with a time constant of about 3 ns.
+
 At ss_cold the trim lands on code 0 with the tail in triode, so its pushing and its share of the jitter are small there (`doc/failures/noise-ss-cold-tail.md`). The jitter breakdown at tt is 0.399 ps from the pump, 0.227 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.103 ps from the filter resistor and less than 0.06 ps from each other source. The model's C2 is the lpf cell's C2 with the varactors' capacitance on vctrl, which the model bench measures at its landed band and lock voltage (`doc/failures/vctrl-varactor-load.md`).
 
 The benches of that run took 260.6 CPU minutes, summed from the `cpu_s` that each prints, and the planted faults about 60 more, against 477.6 for the benches in the CI run of commit 94409b4. The detector's fractional threshold is now counted by three flip-flops in place of fourteen, which made every deck that holds the detector cheaper (the pump bench from 91.0 to 34.5 CPU minutes), the model bench runs its fractional pump decks on KLU at the same time points (145.4 to 55.1), and the loop bench's fractional settling run holds the 1.6 GHz clock low. The whole run is still over the CI budget of about 200 CPU minutes and stands in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). The figures below are from the same run.
