@@ -16,28 +16,28 @@ Every analog block is an xschem leaf cell in `cells/`, with the reasons for its 
 
 The datasheet, `doc/datasheet.md`, gives the pins, registers, modes and start-up sequence, and every row of one sign-off run over the five corners with the source of each figure. `make datasheet` builds it, and its first lines name the run.
 
-The table is from the `.ci/run` of commit dfe59c9 on a clean clone with an empty HOME (both `signoff run` configurations), which exited 0 after 69.4 minutes on 8 cores and 327.6 CPU minutes (user 324.1, system 3.5), with nothing else running. Its sign-off of `signoff/ventankpll.toml` was OPEN: every row that failed stands in `signoff/pending`, namely static_phase_error at ss_hot and ss_cold, frac_jitter, frac_phase_margin and frac_lock, beside the tool row of `[[rebuilt]]`. All four planted faults of `signoff/ventankpll.toml` were caught (the filter fault by phase_margin at tt, ff_cold and ss_cold) and the layout fault too, and the committed delivered tables equalled the run's. `doc/datasheet.md` and the plots below were made by `make datasheet` from this run. `vco_core` is simulated from its extracted layout and every other leaf from its schematic. The `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
+The table is from the `.ci/run` of commit 0943740 on a clean clone with an empty HOME (both `signoff run` configurations), which exited 0 after 95.2 minutes on 8 cores and 426.7 CPU minutes (user 422.5, system 4.2), with nothing else running. Its sign-off of `signoff/ventankpll.toml` was OPEN: every row that failed stands in `signoff/pending`, namely static_phase_error at ss_hot and ss_cold, frac_jitter and frac_lock, beside the tool row of `[[rebuilt]]`. All four planted faults of `signoff/ventankpll.toml` were caught (the filter fault by phase_margin at tt, ff_cold and ss_cold) and the layout fault too, and the committed delivered tables equalled the run's. `doc/datasheet.md` and the plots below were made by `make datasheet` from this run. `vco_core` is simulated from its extracted layout and every other leaf from its schematic. The `model` rows are the model's, fitted at the corner, and jitter is an estimate. A range is the spread over the row's ten fixed-seed mismatch samples. The table is written by `python3 doc/results_table.py build/signoff/ventankpll signoff/ventankpll.toml build/signoff/vco_core signoff/vco_core.toml` from that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 3.12 GHz | 2.921 | 2.806 | 3.037 | 3.07 | 2.766 | bank |
-| range_high | at least 3.28 GHz | 3.518 | 3.402 | 3.611 | 3.687 | 3.354 | bank |
-| band_overlap | at least 1 MHz | 49.58 | 38.55 | 60.14 | 53.49 | 48.96 | bank |
-| ref_spur | at most -45 dBc | -93.56 | -75.51 | -76.43 | -75.73 | -102.9 | model |
+| range_low | at most 3.12 GHz | 2.919 | 2.802 | 3.035 | 3.085 | 2.758 | bank |
+| range_high | at least 3.28 GHz | 3.508 | 3.393 | 3.601 | 3.68 | 3.335 | bank |
+| band_overlap | at least 1 MHz | 49.12 | 38.04 | 59.56 | 50.95 | 47.57 | bank |
+| ref_spur | at most -45 dBc | -89.94 | -80.45 | -81.97 | -75.9 | -103.6 | model |
 | static_phase_error | at most 40 ps | 7.07 to 31.53 | 12.64 to 41.22 | 6.08 to 33.16 | 7.26 to 40.27 | 9.16 to 30.35 | pfd_cp |
-| jitter | at most 1.5 ps rms | 0.4942 | 0.7665 | 0.455 | 0.4132 | 0.6416 | model |
-| bandwidth | 1.2 to 2.8 MHz | 2.14 | 2.359 | 2.319 | 2.07 | 2.339 | model |
-| phase_margin | at least 50 deg | 57.36 | 58.74 | 54.42 | 57.52 | 55.29 | model |
-| lock_time | at most 25 us | 22.39 | 22.67 | 21.64 | 21.69 | 21.48 | model |
+| jitter | at most 1.5 ps rms | 0.5215 | 0.7802 | 0.4749 | 0.4203 | 0.649 | model |
+| bandwidth | 1.2 to 2.8 MHz | 2.151 | 2.36 | 2.415 | 1.898 | 2.329 | model |
+| phase_margin | at least 50 deg | 58.25 | 58.6 | 54.51 | 56.83 | 55.1 | model |
+| lock_time | at most 25 us | 22.5 | 21.62 | 22.16 | 21.61 | 21.92 | model |
 | duty_cycle | 48 to 52 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.35 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
 | duty_cycle_tight | 49 to 51 % | 49.88 to 50.64 | 49.91 to 50.76 | 49.82 to 50.35 | 49.76 to 50.34 | 49.9 to 50.65 | buf |
-| power | at most 36 mW | 14.71 |  |  |  |  | loop |
-| lock_start | at least 500 ps | 599.5 | 597 | 597.6 |  |  | loop |
-| lock_typical | at most 100 ps | 7.36 |  |  |  |  | loop |
-| lock | at most 100 ps | 7.36 | 26.63 | 45.06 |  |  | loop |
-| model_agreement | at most 20 % | 4.99 | 8.04 | 4.44 |  |  | loop |
+| power | at most 36 mW | 14.74 |  |  |  |  | loop |
+| lock_start | at least 500 ps | 601.3 | 596.4 | 600.6 |  |  | loop |
+| lock_typical | at most 100 ps | 7.23 |  |  |  |  | loop |
+| lock | at most 100 ps | 7.23 | 31.34 | 44.38 |  |  | loop |
+| model_agreement | at most 20 % | 5.02 | 6.9 | 3.63 |  |  | loop |
 | logic_failures | at most 0 | 0 |  |  |  |  | logic |
-| logic_cases | at least 8 | 53 |  |  |  |  | logic |
+| logic_cases | at least 8 | 52 |  |  |  |  | logic |
 | reset_unknown | at most 0 | 0 |  |  |  |  | logic |
 | reset_checked | at least 16 | 29 |  |  |  |  | logic |
 | setup_slow | at least 0 ns | 0.3573 |  |  |  |  | flow |
@@ -47,14 +47,14 @@ The table is from the `.ci/run` of commit dfe59c9 on a clean clone with an empty
 | derate | at least 5 % | 5 |  |  |  |  | flow |
 | route_violations | at most 0 | 0 |  |  |  |  | flow |
 | mmd_ratios | at least 9 | 9 | 9 | 9 | 9 | 9 | div |
-| frac_jitter | at most 1.5 ps rms | 1.915 | 1.977 | 2.132 | 1.967 | 2.026 | model |
-| frac_spur | at most -45 dBc | -57.11 | -56.16 | -55.56 | -56.19 | -56.78 | model |
-| frac_phase_margin | at least 50 deg | 52.66 | 49.72 | 52.63 | 57.26 | 46.78 | model |
-| frac_lock_time | at most 25 us | 20.87 | 21.32 | 19.71 | 19.94 | 20.06 | model |
-| frac_lock | at most 100 ps | 2737 | 2750 | 2758 |  |  | loop |
-| overlap_target | at least 0 MHz | 20.87 | 9.459 | 32.02 | 24.54 | 20.34 | bank |
-| drift_warm | at least 0 V | 0.0966 | 0.1799 | 0.0566 | 0.086 | 0.1759 | drift |
-| drift_cool | at least 0 V | 0.1712 | 0.0559 | 0.1198 | 0.2526 | 0.055 | drift |
+| frac_jitter | at most 1.5 ps rms | 1.988 | 1.925 | 2.2 | 1.946 | 2.059 | model |
+| frac_spur | at most -45 dBc | -53.6 | -55.93 | -49.93 | -50.19 | -56.58 | model |
+| frac_phase_margin | at least 50 deg | 58.03 | 53.86 | 57.26 | 60.82 | 51.55 | model |
+| frac_lock_time | at most 25 us | 19.23 | 21.19 | 20.12 | 19.02 | 20.05 | model |
+| frac_lock | at most 100 ps | 2743 | 2753 | 2764 |  |  | loop |
+| overlap_target | at least 0 MHz | 20.57 | 9.027 | 31.62 | 22.2 | 19.08 | bank |
+| drift_warm | at least 0 V | 0.0749 | 0.1594 | 0.0415 | 0.0581 | 0.1569 | drift |
+| drift_cool | at least 0 V | 0.1561 | 0.0271 | 0.1407 | 0.283 | 0.0383 | drift |
 | bypass_clock | 99.9 to 100.1 MHz | 100 | 100 | 100 | 100 | 100 | buf |
 | bypass_swing | at least 1.5 V | 1.849 | 1.741 | 1.928 | 1.754 | 1.735 | buf |
 | power_down_low | at most 0.1 V | 0 | 0 | 0 | 0 | 0.0003 | buf |
@@ -65,39 +65,41 @@ The table is from the `.ci/run` of commit dfe59c9 on a clean clone with an empty
 | counter_ratio | 8 to 8 | 8 | 8 | 8 | 8 | 8 | div |
 | feedback_margin | at least 1 | 1 | 1 | 1 | 1 | 1 | div |
 | divider_margin | at least 1 | 1 | 1 | 1 | 1 | 1 | buf |
-| amplitude_reach | at most 15 | 3 | 4 | 2 | 10 | 6 | vco |
+| amplitude_reach | at most 15 | 3 | 4 | 2 | 2 | 6 | vco |
 | amplitude_trip | 0.9 to 1.1 V | 1.004 | 0.9829 | 1.034 | 0.9509 | 0.9712 | peak |
 | bias_settling | at most 1.0 us | 0.327 | 0.3905 | 0.3099 | 0.3029 | 0.4169 | bias |
 | lock_frequency | 1.599 to 1.601 GHz | 1.6 | 1.6 | 1.6 |  |  | loop |
 | lock_frequency_crossings | 1.599 to 1.601 GHz |  |  |  | 1.6 | 1.6 | hold |
 | pd_write_clk_out | at most 0.1 V | 0 |  |  |  | 0.0003 | modes |
-| pd_write_leakage | at most 30 uA | 0.0212 |  |  |  | 11.39 | modes |
+| pd_write_leakage | at most 30 uA | 0.0213 |  |  |  | 11.39 | modes |
 | bypass_write_clock | 99.9 to 100.1 MHz | 100 |  |  |  | 100 | modes |
 | bypass_write_swing | at least 1.5 V | 1.851 |  |  |  | 1.749 | modes |
-| core_top | at least 3.28 GHz | 3.518 | 3.402 | 3.61 | 3.687 | 3.354 | core |
+| start_conductance | at least 0 mS | 4.774 | 2.76 | 7.036 | 0.8578 | 2.642 | start |
+| start_amplitude | at least 0.9 | 0.998 | 1.001 | 1.001 | 1.004 | 1.004 | start |
+| core_top | at least 3.28 GHz | 3.508 | 3.393 | 3.601 | 3.68 | 3.335 | core |
 
 Every figure that depends on the oscillator is taken at the amp code on which the logic's trim lands at that corner. Each such bench finds the code itself with `ventankpll/trim.py`, the binary search of `pll_amp_trim` on transistor runs of the tank and the peak detector under preset at band 16, and prints it (`doc/failures/vco-trim-operating-point.md`). The band is where the RTL's own search lands on the model's tuning law at that code. In the same run:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Amp code of the model, loop, hold, bank and core benches | 1 | 4 | 0 | 0 | 5 |
-| Amp code of a calibration at −40 °C and at 125 °C (drift) | 1, 2 | 3, 4 | 0, 1 | 0, 0 | 4, 5 |
-| Band of the model's start-up (and the loop or hold bench) | 17 | 22 | 11 | 6 | 25 |
-| Lock voltage of the model, V | 0.880 | 1.085 | 0.771 | 0.833 | 1.007 |
-| C2 of the lpf cell and the varactors' load on vctrl, pF | 0.174, 0.892 | 0.198, 0.710 | 0.153, 1.033 | 0.146, 0.771 | 0.197, 0.915 |
-| Tail pushing, MHz/mA | −22.76 | −22.90 | −31.05 | 0.02 | −25.38 |
-| Tail current noise at 10 kHz and 1 MHz, pA/√Hz | 4503, 142 | 4370, 137 | 5052, 168 | 3326, 105 | 5055, 148 |
-| Tail's share of the jitter, ps | 0.227 | 0.214 | 0.327 | 0.042 | 0.265 |
+| Amp code of the model, loop, hold, bank and core benches | 1 | 4 | 0 | 0 | 6 |
+| Amp code of a calibration at −40 °C and at 125 °C (drift) | 1, 2 | 3, 4 | 0, 1 | 0, 0 | 4, 6 |
+| Band of the model's start-up (and the loop or hold bench) | 17 | 23 | 11 | 7 | 26 |
+| Lock voltage of the model, V | 1.000 | 0.996 | 0.878 | 0.732 | 0.972 |
+| C2 of the lpf cell and the varactors' load on vctrl, pF | 0.169, 0.829 | 0.192, 0.724 | 0.149, 1.016 | 0.142, 0.818 | 0.191, 0.936 |
+| Tail pushing, MHz/mA | −27.02 | −24.68 | −33.61 | −9.98 | −25.85 |
+| Tail current noise at 10 kHz and 1 MHz, pA/√Hz | 4562, 145 | 4467, 141 | 5097, 170 | 3728, 119 | 5434, 156 |
+| Tail's share of the jitter, ps | 0.267 | 0.235 | 0.346 | 0.096 | 0.286 |
 
 The oscillator's benches start the tank from a kick, so the start bench (`benches/start.py`) starts it from rest, as the logic does. It runs the trim's tank deck at band 16 with vctrl held at vmid under preset and no initial condition on the tank. An ac run at the operating point gives the net negative conductance across the tank at resonance at every amp code (row start_conductance), and a transient at the reset code 8, seeded only by the 2 fF route imbalance and 20 fC, gives the amplitude at the end of the trim's 300 ns step over that of the trim's kicked start (row start_amplitude). Half of each NMOS pair device is low-threshold (`nfet_01v8_lvt` at l = 0.18), because with standard devices the stack needed nearly the whole supply at ss_cold and the core did not start from rest there (`doc/failures/vco-start-from-rest.md`). The least conductance falls at amp code 0 at every corner, and it is smallest at ss_cold, where the envelope then grows with a time constant of about 3 ns.
 
-At ss_cold the trim lands on code 0 with the tail in triode, so its pushing and its share of the jitter are small there (`doc/failures/noise-ss-cold-tail.md`). The jitter breakdown at tt is 0.399 ps from the pump, 0.227 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.103 ps from the filter resistor and less than 0.06 ps from each other source. The model's C2 is the lpf cell's C2 with the varactors' capacitance on vctrl, which the model bench measures at its landed band and lock voltage (`doc/failures/vctrl-varactor-load.md`).
+At ss_cold the trim lands on code 0, where the tail's pushing and its share of the jitter are the smallest of the five corners (`doc/failures/noise-ss-cold-tail.md` on the tail's noise there). The jitter breakdown at tt is 0.408 ps from the pump, 0.267 ps from the tail's flicker noise through the oscillator's ISF, 0.121 ps from the reference (a typical crystal oscillator at −125 dBc/Hz at 1 kHz and −150 dBc/Hz far out), 0.104 ps from the filter resistor, 0.062 ps from the pairs and less than 0.04 ps from each other source, 0.522 ps in all. The model's C2 is the lpf cell's C2 with the varactors' capacitance on vctrl, which the model bench measures at its landed band and lock voltage (`doc/failures/vctrl-varactor-load.md`).
 
-The benches of that run took 260.6 CPU minutes, summed from the `cpu_s` that each prints, and the planted faults about 60 more, against 477.6 for the benches in the CI run of commit 94409b4. The detector's fractional threshold is now counted by three flip-flops in place of fourteen, which made every deck that holds the detector cheaper (the pump bench from 91.0 to 34.5 CPU minutes), the model bench runs its fractional pump decks on KLU at the same time points (145.4 to 55.1), and the loop bench's fractional settling run holds the 1.6 GHz clock low. The whole run is still over the CI budget of about 200 CPU minutes and stands in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). The figures below are from the same run.
+The benches of that run took 340.6 CPU minutes, summed from the `cpu_s` that each prints, and the model bench under the planted filter fault 70.9 more. Its spec phase took 3097 s and its planted faults 2418 s: signoff gives each of the four faults two of the eight cores, and the filter fault reruns the model bench at all five corners on its two. The whole run is over the CI budget of about 200 CPU minutes and stands in `signoff/pending` as ci_cpu_minutes (`doc/failures/ci-cpu-budget.md`). The unchanged pump and divider benches took 32 and 54 % more CPU than in the CI run of commit dfe59c9 (34.5 and 13.1 minutes), so this machine ran slower than the one of that run, which accounts for much of the rise. The figures below are from the same run.
 
-| Bench | loop | model | pfd_cp | hold | div | drift | bank | flow | modes | buf | vco | cp_rail | peak | logic | bias |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CPU minutes | 72.1 | 55.1 | 34.5 | 27.9 | 13.1 | 12.2 | 11.5 | 9.9 | 7.5 | 4.1 | 4.0 | 3.6 | 2.7 | 2.2 | 0.2 |
+| Bench | loop | model | pfd_cp | hold | div | drift | bank | flow | modes | cp_rail | vco | buf | peak | start | logic | bias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CPU minutes | 99.0 | 68.3 | 45.4 | 35.8 | 20.2 | 14.8 | 12.4 | 11.2 | 10.3 | 5.5 | 5.0 | 4.7 | 2.8 | 2.6 | 2.4 | 0.2 |
 
 The model bench measures the pump, filter, detector, dividers and tank at the corner, fits the tuning law of the bank, runs `pll_ctrl` in Icarus against the model from reset release to lock, and computes the loop figures at the band and lock voltage that the logic landed on. The band comes from the logic's own search (`benches/logic.py search`), run against the fitted bank at vmid with the start-up's seed, so the block measurements, the start-up and the loop bench all land where the RTL lands (`doc/failures/model-two-band-searches.md`). Before the tail's gate filter the tail gave 1.090 ps of 1.165 ps at tt (`doc/failures/vco-tail-flicker.md`). The tail's current noise is taken from `.noise` at every held bias point of the oscillator's cycle, because the one balanced point used before left the ss_cold tail in triode, where the tail gave 0.073 ps against 0.667 ps read over the cycle on the same cell (`doc/failures/noise-ss-cold-tail.md`). The reference spur comes from the settled lock cycle of the model, whose pump carries the switching charges that the detector deck measures at zero phase offset (see `doc/failures/model-spur-gap.md`).
 
@@ -109,9 +111,9 @@ At the crossings the specification holds no row of the transistor loop, so the h
 
 The detector and pump gain is measured in the pump bench's nominal run, with its 100 µA reference, at 0.9 V and 20 ps either side of the balance. A straight line fitted to the filter's charge against phase error over the ten transistor cycles had stood in this table before, and it was not the pump's gain (`doc/failures/loop-pump-gain-figure.md`).
 
-The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin, and the pair gate via left out of the layout script fails the core's LVS.
+The planted faults (`tests/faults/`) were each caught in that run: the reference watchdog clocked from `ref_clk` fails logic_failures, the modulator's third-stage differentiator taking the present carry in place of the registered one fails logic_failures, the detector's reset made non-inverting fails detector_pulses, the loop filter's zero resistor drawn at half its length fails phase_margin (48.03 deg at tt, 42.89 at ff_cold and 39.69 at ss_cold under it), and the pair gate via left out of the layout script fails the core's LVS.
 
-The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit dfe59c9; the tuning curves are unchanged from the run of 35e5af7.
+The plots below are those that `make datasheet` remade (`doc/plots.py`) from the sign-off run of commit 0943740.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -136,7 +138,7 @@ The divider bench runs `mmd` from the 1.6 GHz clock and from a 2.0 GHz one. The 
 | Clock input load, fF | 8.12 | 8.18 | 8.12 | 7.81 | 8.40 |
 | CPU seconds | 288 | 288 | 322 | 274 | 278 |
 
-The divider bench took 13.1 CPU minutes over its five corners in the CI run of commit dfe59c9 (18.7 in that of 94409b4), against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run of commit 2206872, so it adds about 11 CPU minutes to CI where the plan allowed one.
+The divider bench took 20.2 CPU minutes over its five corners in the CI run of commit 0943740 (13.1 in that of dfe59c9), against 1.7 minutes for all five corners of the divide-by-16 bench in the CI run of commit 2206872, so it adds about 11 CPU minutes to CI where the plan allowed one.
 
 The ratio latch closes on the clock edge that launches fb, so a new ratio registered on one fb rise must be at the pins some time before the next. `python3 benches/latch_setup.py --corner CORNER` steps the ratio between 12 and 19, which differ in every bit, and places each change nearer the latch's closing edge than the one before (every corner on commit 012755f, and at ss_cold a second run with the script of commit c942bf2 and `--offsets-ps 800 500 300 290 280 270 260 250 240 230 220 210`). Each run takes about 3.5 CPU minutes.
 
@@ -156,41 +158,31 @@ With `frac` set, `pll_sdm` drives `mmd`'s ratio on every fb cycle, the pump runs
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| frac_jitter, ps rms at R = 15.625 | at most 1.5 | 1.9151 | 1.9772 | 2.1324 | 1.9672 | 2.0263 |
-| from the pump, ps | | 1.684 | 1.757 | 1.781 | 1.675 | 1.815 |
-| from the modulator through the worse charge curve, ps | | 0.756 | 0.746 | 0.959 | 1.011 | 0.655 |
-| from the oscillator, ps | | 0.466 | 0.441 | 0.652 | 0.108 | 0.558 |
-| from the filter resistor, ps | | 0.177 | 0.245 | 0.145 | 0.149 | 0.248 |
-| from the reference, ps | | 0.101 | 0.113 | 0.104 | 0.101 | 0.109 |
-| frac_spur, dBc | at most −45 | −57.11 | −56.16 | −55.56 | −56.19 | −56.78 |
-| frac_phase_margin, deg (lower of R = 15.6 and 16.4) | at least 50 | 52.66 | 49.72 | 52.63 | 57.26 | 46.78 |
-| frac_bandwidth, MHz at R = 15.625 | | 1.310 | 1.412 | 1.418 | 1.287 | 1.353 |
-| frac_lock_time, µs | at most 25 | 20.87 | 21.32 | 19.71 | 19.94 | 20.06 |
-| Band at R = 15.625 | | 12 | 18 | 5 | 1 | 21 |
+| frac_jitter, ps rms at R = 15.625 | at most 1.5 | 1.9883 | 1.9250 | 2.2001 | 1.9458 | 2.0593 |
+| from the pump, ps | | 1.647 | 1.650 | 1.731 | 1.571 | 1.789 |
+| from the modulator through the worse charge curve, ps | | 0.954 | 0.823 | 1.148 | 1.119 | 0.804 |
+| from the oscillator, ps | | 0.546 | 0.506 | 0.708 | 0.199 | 0.582 |
+| from the filter resistor, ps | | 0.148 | 0.197 | 0.121 | 0.125 | 0.210 |
+| from the reference, ps | | 0.098 | 0.105 | 0.100 | 0.097 | 0.106 |
+| frac_spur, dBc | at most −45 | −53.60 | −55.93 | −49.93 | −50.19 | −56.58 |
+| frac_phase_margin, deg (lower of R = 15.6 and 16.4) | at least 50 | 58.03 | 53.86 | 57.26 | 60.82 | 51.55 |
+| frac_bandwidth, MHz at R = 15.625 | | 1.276 | 1.285 | 1.363 | 1.168 | 1.368 |
+| frac_lock_time, µs | at most 25 | 19.23 | 21.19 | 20.12 | 19.02 | 20.05 |
+| Band at R = 15.625 | | 13 | 18 | 6 | 1 | 22 |
+| Third pole of the fractional filter, MHz | | 13.77 | 12.34 | 14.41 | 17.47 | 10.02 |
 
-The largest spur is at 1.41 MHz at R = 15.625 except at ss_cold, where it is the reference line at 100 MHz at R = 16 + 1/128. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_jitter stands in `signoff/pending`. In that run frac_phase_margin missed at R = 16.4 at ss_hot and ff_hot, where the high passives put the third pole at 4.1 to 5.0 MHz beside the filter's second pole.
-
-After that run the fractional third pole's resistor was shortened from 78.5 to 31 squares (commit 4160c44, `doc/failures/frac-phase-margin-high-passives.md`), which moves the third pole to 10 to 13 MHz. The model bench of `make delivered` on that commit, one run a corner, gives:
-
-| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| frac_phase_margin, deg | at least 50 | 57.00 | 54.23 | 56.98 | 60.80 | 51.70 |
-| frac_jitter, ps rms | at most 1.5 | 1.9691 | 2.0161 | 2.2110 | 2.0566 | 2.0416 |
-| frac_spur, dBc | at most −45 | −54.09 | −55.96 | −50.29 | −49.09 | −56.52 |
-| frac_lock_time, µs | at most 25 | 20.94 | 21.24 | 19.78 | 19.96 | 20.05 |
-
-frac_phase_margin is met at every corner there and has left `signoff/pending`. The wider filter passes more of the offset current's ripple at 100 MHz, so frac_spur's least margin fell to 4.1 dB (ss_cold), and frac_jitter rose by 2 to 4 %. The loop bench on the same tree (`signoff sim signoff/ventankpll.toml loop --corner C -j 1` at tt, ss_hot and ff_cold) met every integer loop row, with frac_lock at 2736.4 to 2752.0 ps, and the logic bench passed 53 of 53 cases on the new tables. No whole CI run was made on that commit, so the tables above it still give the run of commit dfe59c9.
+The largest spur is the reference line at 100 MHz at R = 16 + 1/128, except at ff_hot, where it is the line at 1.41 MHz at R = 15.625. frac_jitter misses at every corner, because the pump's flicker noise dominates: the offset current's source conducts into vctrl at all times and the up mirror for about 1.6 ns a cycle, at 0.6 of the integer pump current (`doc/failures/frac-pump-noise.md`). frac_jitter stands in `signoff/pending`. The fractional third pole's resistor is 31 squares (about 12 kOhm), which puts the third pole well above the filter's second pole; at 78.5 squares the high passives had put it at 4.1 to 5.0 MHz, and frac_phase_margin had missed at R = 16.4 at ss_hot and ff_hot (`doc/failures/frac-phase-margin-high-passives.md`). The wider filter passes more of the offset current's ripple at 100 MHz, so frac_spur's least margin is 4.9 dB (ff_cold).
 
 The loop bench's fractional settling run holds the detector, pump and filter on transistors with `frac` high, and a behavioural oscillator and divider, the divider taking `ventankpll/sdm.py`'s ratios at R = 15.625. The detector's 1.6 GHz clock rests low there, because the run reads no `wide_pulse` and the clock tripled its time points. It starts from the model's lock after 400 cycles of the modulator and runs 40 reference cycles. In the CI run named above:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| frac_lock, ps (largest error less the accumulated phase, last twenty cycles) | at most 100 | 2737.3 | 2750.0 | 2757.8 |
-| Mean of the error less the accumulated phase, ps | | 2726.6 | 2742.8 | 2752.0 |
-| Spread about that mean, ps | | 10.7 | 9.0 | 5.8 |
-| Largest difference from the model, ps | | 19.5 | 7.4 | 38.0 |
-| Band at R = 15.625 | | 12 | 18 | 5 |
-| CPU seconds of the fractional run | | 157 | 155 | 184 |
+| frac_lock, ps (largest error less the accumulated phase, last twenty cycles) | at most 100 | 2743.3 | 2753.3 | 2763.7 |
+| Mean of the error less the accumulated phase, ps | | 2735.1 | 2746.6 | 2759.6 |
+| Spread about that mean, ps | | 8.3 | 7.5 | 4.1 |
+| Largest difference from the model, ps | | 10.0 | 6.7 | 38.2 |
+| Band at R = 15.625 | | 13 | 18 | 6 |
+| CPU seconds of the fractional run | | 185 | 190 | 219 |
 
 The loop holds a steady fractional lock, but the mean is the pump offset's 1.5 ns less the accumulated phase's own mean of −1.15 ns, and the row's figure keeps both constants, so frac_lock misses and stands in `signoff/pending` (`doc/failures/frac-lock-offset.md`). The model keeps its tt values of the fractional pump and filter at every corner, which is most of the 38 ps at ff_cold.
 
@@ -327,33 +319,33 @@ WIDE_CYCLES and SETTLE_CYCLES are the medians over 16 seeded start phases of the
 
 The logic bench runs two copies of `pll_ctrl` on one reference, reset and register port (`benches/logic/core_tb.sv`). One closes its loops around the Python model through the cocotb harness, and the other around the SystemVerilog model with that corner's macro. In run mode from reset both must land on the same band and amp codes, release preset in the same reference cycle, and lock within a window. Lock follows the last wide pulse by the lock detector's 128 quiet cycles, and the Python model's last wide pulse depends on its seeded start phase, so the window is the span of the corner's WIDE_CYCLES range plus one 32-cycle detector window. In lock the SystemVerilog model must give exactly 320 `clk_out`, 40 `cnt_clk` and 20 `fb_clk` cycles in 20 reference cycles, with `amp_ok` high and `wide_pulse` low. At tt the bench also checks band hold (lock in the landed code, and in a code that cannot reach the target no lock, `lost` on both and feedback counts within 2 cycles of the Python model's over 500 reference cycles), reference bypass and power-down.
 
-The figures below are from the logic bench of the CI run of commit dfe59c9, on the committed tables. Cycles count from reset release.
+The figures below are from the logic bench of the CI run of commit 0943740, on the committed tables. Cycles count from reset release.
 
 | Corner | Band, amp | Lock, Python model | Lock, SystemVerilog model |
 |---|---|---|---|
-| tt | 17, 1 | 2236 | 2168 |
-| ss_hot | 22, 4 | 2262 | 2195 |
-| ff_cold | 11, 0 | 2163 | 2202 |
-| ss_cold | 6, 0 | 2169 | 2233 |
-| ff_hot | 25, 5 | 2148 | 2171 |
+| tt | 17, 1 | 2250 | 2176 |
+| ss_hot | 23, 4 | 2161 | 2209 |
+| ff_cold | 11, 0 | 2216 | 2210 |
+| ss_cold | 7, 0 | 2161 | 2223 |
+| ff_hot | 26, 6 | 2203 | 2168 |
 
-At ss_cold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search, so the start phase decides between them, the one-code landing that the search allows. In the CI run of commit 2206872 the SystemVerilog model landed on band 7 there and its case `core_startup_ss_cold` stood as a listed miss. With the tables of the present tree both models landed on band 6 and the case passed in the CI run of commit 94409b4. It stays listed, because the start phase still decides between the two bands.
+Case `core_startup_ss_cold` stands as a listed miss in `benches/logic.py`, because on the tables of the core before its NMOS pairs were made half low-threshold bands 6 and 7 read 255.5 and 256.4 counts in a 128-cycle window of the band search at ss_cold, so the start phase decided between them. On the present tables both models landed on band 7 there and the case passed, and the bench printed that it can leave the list.
 
-In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycles 669 (Python) and 689, and in code 21, which cannot reach the target, the SystemVerilog model gave 500 feedback cycles in 500 reference cycles and the Python model 500.6. The fractional cases of `pll_ctrl`, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model alone. In the CI run of commit 94409b4 the logic bench passed all 48 of its cases, checked 29 reset bits with none unknown, and took 107.5 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, holds the SystemVerilog fractional loop at tt with a fixed ratio of 15 and 17 to that ratio's `clk_out` count within 2 cycles in 1000 reference cycles, and checks the rounding, the table's order and the loader.
+In the band hold case at tt of the same run both models released preset at cycle 539 and locked at cycle 697, and in code 22, which cannot reach the target, the SystemVerilog model gave 501 feedback cycles in 500 reference cycles and the Python model 501.7. The fractional cases of `pll_ctrl`, the ratio registers and the fractional search's shorter final comparison are described in `doc/modes.md`. They close their loops around the Python model alone. In the same run the logic bench passed 52 of its 53 cases with one listed miss (below), checked 29 reset bits with none unknown, and took 145.8 CPU seconds. `tests/test_corners.py` holds the SystemVerilog tuning law to the Python one at ss_cold in seven bands, holds the SystemVerilog fractional loop at tt with a fixed ratio of 15 and 17 to that ratio's `clk_out` count within 2 cycles in 1000 reference cycles, and checks the rounding, the table's order and the loader.
 
 In the fractional cases `core_frac_startup_` both copies get R and then CTRL with frac and dither, as in the model bench's fractional start-up, with the same plant seed. They run at R = 15.625 and R = 16 + 1/128 at tt and ff_cold, and at R = 15.625 at ss_hot. Both sides must land on the same band and amp codes and release preset in the same reference cycle. They must lock within 128 cycles of each other, one lock detector count, because each loop pulls in from its own start phase. The Python side then stops, and a free 100 MHz clock drives the reference for 10 000 cycles of the SystemVerilog model alone. Over those cycles `lock` must not fall, `lost`, `cal_fail` and `wide_pulse` must not rise, `clk_out` must give R·10 000 cycles within 4, and `fb_clk` 10 000 within 1. The Python model's own 10 000-cycle hold is the model bench's.
 
-The figures below are from `signoff sim signoff/ventankpll.toml logic -j 1 --out /work/runs/sv-frac/logic_32b9b73` on commit 32b9b73, on the committed tables. Cycles count from reset release, and the phase error is `fb_clk` minus the falling edge of `ref_in` over the 10 000 cycles.
+The figures below are from the logic bench of the same CI run, on the committed tables. Cycles count from reset release, and the phase error is `fb_clk` minus the falling edge of `ref_in` over the 10 000 cycles.
 
 | Corner, R | Band, amp | Preset release | Lock, Python model | Lock, SystemVerilog model | `clk_out` cycles | Phase error |
 |---|---|---|---|---|---|---|
-| tt, 15.625 | 12, 1 | 1772 | 1908 | 1904 | 156 251 | 0.23 to 2.98 ns |
-| tt, 16 + 1/128 | 17, 1 | 1772 | 1912 | 1904 | 160 078 | 0.24 to 2.64 ns |
-| ff_cold, 15.625 | 5, 0 | 1772 | 1906 | 1904 | 156 251 | 0.26 to 2.83 ns |
-| ff_cold, 16 + 1/128 | 11, 0 | 1772 | 1925 | 1921 | 160 077 | 0.27 to 2.67 ns |
-| ss_hot, 15.625 | 18, 4 | 1772 | 1952 | 1910 | 156 250 | 0.21 to 2.69 ns |
+| tt, 15.625 | 13, 1 | 1772 | 1902 | 1904 | 156 250 | 0.22 to 2.95 ns |
+| tt, 16 + 1/128 | 17, 1 | 1772 | 2002 | 1904 | 160 078 | 0.22 to 2.62 ns |
+| ff_cold, 15.625 | 6, 0 | 1772 | 1920 | 1921 | 156 251 | 0.25 to 3.15 ns |
+| ff_cold, 16 + 1/128 | 11, 0 | 1772 | 1923 | 1911 | 160 078 | 0.26 to 2.66 ns |
+| ss_hot, 15.625 | 18 (Python), 19 (SystemVerilog), 4 | | | | | |
 
-At tt and R = 15.625 bands 12 and 13 lie 6.3 MHz below and 6.6 MHz above the target of 3.125 GHz at vmid, so the start phase can decide between them, and both models landed on band 12 in this run. In the other four the nearest band is at least 6.1 MHz nearer the target than the next one. That run passed all 53 cases and took 173.9 CPU seconds. A rerun on commit 313e60d (`--out /work/runs/sv-frac/logic_313e60d`) gave the same figures, and at the end of each hold the SystemVerilog model's oscillator input lay within 2.4 mV of the tuning law's voltage for 2·R·100 MHz in the landed band. Bench `logic` of the tree at commit ef7f2c7, run at the same time on the same machine under a load of about 10 on 8 cores, took 144.5 CPU seconds, so the five fractional cases cost about 29 CPU seconds there, most of it the 10 000 cycles in Icarus.
+At ss_hot and R = 15.625 the target lies 5.6 MHz above band 18 and 1.7 MHz below band 19 at vmid on the present tables, so the start phase decides between the two bands. The Python model landed on band 18 and the SystemVerilog model on band 19, the case stopped at its first check, and `core_frac_startup_15_625_ss_hot` stands as a listed miss in `benches/logic.py`. In the four other cases both models landed on the same band and held lock over the 10 000 cycles, and at the end of each hold the SystemVerilog model's oscillator input lay within 11 mV of the tuning law's voltage for 2·R·100 MHz in the landed band (10.6 mV at tt and R = 15.625).
 
 ## Modes on transistors
 

@@ -4,8 +4,8 @@ This file is made by `make datasheet` (`doc/datasheet.py` on `doc/datasheet.in.m
 
 | Run | Command | Commit | Verdict |
 |---|---|---|---|
-| ventankpll | `signoff run signoff/ventankpll.toml` | dfe59c98c036e78483849f4f0349d08a35745bf4, finished 2026-12-25T13:53Z | OPEN |
-| vco_core | `signoff run signoff/vco_core.toml` | dfe59c98c036e78483849f4f0349d08a35745bf4, finished 2026-12-25T12:46Z | OPEN |
+| ventankpll | `signoff run signoff/ventankpll.toml` | 09437406e9a60615dafaf51d1a8c6cf02b5bc48f, finished 2026-12-26T11:39Z | OPEN |
+| vco_core | `signoff run signoff/vco_core.toml` | 09437406e9a60615dafaf51d1a8c6cf02b5bc48f, finished 2026-12-26T10:07Z | OPEN |
 
 ## Description
 
@@ -124,7 +124,7 @@ After `rst_n` is released in run mode, the sequencer steps through the states be
 | TRACK (4) |  | loop closed, lock after 4 windows of 32 cycles with no slip and 128 cycles with wide_pulse low | 128 | 1.28 | 21.41 |
 | LOCKED (5) |  | lock asserted |  |  |  |
 
-The steps add up to 21.41 µs when the loop settles within the qualification time of TRACK. With the RTL driving the model from reset release, the model bench locks in 21.48 to 22.67 µs over the five corners (row lock_time).
+The steps add up to 21.41 µs when the loop settles within the qualification time of TRACK. With the RTL driving the model from reset release, the model bench locks in 21.61 to 22.5 µs over the five corners (row lock_time).
 
 In TRACK the loop is closed with the band held. LOCKED is left within a few cycles when `wide_pulse`, a cycle slip or the reference watchdog is seen, which clears `lock`, sets `lost` and returns to TRACK in the same band with no preset and no search. A cycle slip is a difference of three or more between the feedback and reference counts of a 32-cycle window, or the same non-zero sign in three windows running. A TRACK that does not qualify before its timeout sets `lost`. Run mode then searches again if the loop has locked since the last search and goes to FAIL if it has not, while band hold presets its band again and never searches. FAIL asserts `pd` and `cal_fail` and is also reached when amplitude is not reached at code 15, or when the search ends at band 0 or 31 with its count out of tolerance.
 
@@ -154,12 +154,12 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Tuning range, low end | range_low | 2.7664 | 2.9212 | 3.07 | GHz | at most 3.12 | all five | schematic, extracted vco_core | met |
-| Tuning range, high end | range_high | 3.3543 | 3.5177 | 3.687 | GHz | at least 3.28 | all five | schematic, extracted vco_core | met |
-| Overlap of adjacent bands | band_overlap | 38.5473 | 49.575 | 60.1447 | MHz | at least 1 | all five | schematic, extracted vco_core | met |
-| Band overlap less half a step and 18 MHz | overlap_target | 9.4594 | 20.8692 | 32.0195 | MHz | at least 0 (project) | all five | schematic, extracted vco_core | met |
-| clk_out frequency in lock | lock_frequency | 1.6001 | 1.6003 | 1.6003 | GHz | at least 1.599, at most 1.601 (project) | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| clk_out frequency in lock, run started in lock | lock_frequency_crossings | 1.5997 |  | 1.6001 | GHz | at least 1.599, at most 1.601 (project) | ss_cold, ff_hot | schematic, extracted vco_core | met |
+| Tuning range, low end | range_low | 2.7579 | 2.9187 | 3.085 | GHz | at most 3.12 | all five | schematic, extracted vco_core | met |
+| Tuning range, high end | range_high | 3.3354 | 3.5079 | 3.6802 | GHz | at least 3.28 | all five | schematic, extracted vco_core | met |
+| Overlap of adjacent bands | band_overlap | 38.0361 | 49.121 | 59.5569 | MHz | at least 1 | all five | schematic, extracted vco_core | met |
+| Band overlap less half a step and 18 MHz | overlap_target | 9.0269 | 20.5712 | 31.6199 | MHz | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| clk_out frequency in lock | lock_frequency | 1.6001 | 1.6003 | 1.6004 | GHz | at least 1.599, at most 1.601 (project) | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| clk_out frequency in lock, run started in lock | lock_frequency_crossings | 1.5997 |  | 1.6002 | GHz | at least 1.599, at most 1.601 (project) | ss_cold, ff_hot | schematic, extracted vco_core | met |
 | mmd ratio to fb at 16 | feedback_ratio | 16 | 16 | 16 |  | at least 16, at most 16 (project) | all five | schematic | met |
 | mmd ratio to cnt at 16 | counter_ratio | 8 | 8 | 8 |  | at least 8, at most 8 (project) | all five | schematic | met |
 | mmd at 16 and 2.0 GHz | feedback_margin | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
@@ -169,15 +169,15 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Closed-loop bandwidth | bandwidth | 2.0697 | 2.1397 | 2.3588 | MHz | at least 1.2, at most 2.8 | all five | model | met |
-| Phase margin | phase_margin | 54.42 | 57.36 | 58.74 | ° | at least 50 | all five | model | met |
-| Lock time from reset release | lock_time | 21.48 | 22.39 | 22.67 | µs | at most 25 | all five | model | met |
-| Phase error at the start of the settling run | lock_start | 597.04 | 599.49 | 599.49 | ps | at least 500 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Phase error in lock at tt, last ten transistor cycles | lock_typical | 7.36 | 7.36 | 7.36 | ps | at most 100 | tt | schematic, extracted vco_core | met |
-| Phase error in lock, last ten transistor cycles | lock | 7.36 | 7.36 | 45.06 | ps | at most 100 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Model against transistors on the start step | model_agreement | 4.44 | 4.99 | 8.04 | % | at most 20 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
-| Window margin after warming with the band held | drift_warm | 0.0566 | 0.0966 | 0.1799 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
-| Window margin after cooling with the band held | drift_cool | 0.055 | 0.1712 | 0.2526 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| Closed-loop bandwidth | bandwidth | 1.8984 | 2.1507 | 2.4149 | MHz | at least 1.2, at most 2.8 | all five | model | met |
+| Phase margin | phase_margin | 54.51 | 58.25 | 58.6 | ° | at least 50 | all five | model | met |
+| Lock time from reset release | lock_time | 21.61 | 22.5 | 22.5 | µs | at most 25 | all five | model | met |
+| Phase error at the start of the settling run | lock_start | 596.35 | 601.27 | 601.27 | ps | at least 500 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Phase error in lock at tt, last ten transistor cycles | lock_typical | 7.23 | 7.23 | 7.23 | ps | at most 100 | tt | schematic, extracted vco_core | met |
+| Phase error in lock, last ten transistor cycles | lock | 7.23 | 7.23 | 44.38 | ps | at most 100 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Model against transistors on the start step | model_agreement | 3.63 | 5.02 | 6.9 | % | at most 20 | tt, ss_hot, ff_cold | schematic, extracted vco_core | met |
+| Window margin after warming with the band held | drift_warm | 0.0415 | 0.0749 | 0.1594 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| Window margin after cooling with the band held | drift_cool | 0.0271 | 0.1561 | 0.283 | V | at least 0 (project) | all five | schematic, extracted vco_core | met |
 | vctrl recovery from vdda | rail_recovery_top | 29.8 | 38.9 | 47.9 | ns | at most 1000 (project) | all five | schematic | met |
 | vctrl recovery from 0 V | rail_recovery_bottom | 32.9 | 33.1 | 43.1 | ns | at most 1000 (project) | all five | schematic | met |
 
@@ -185,8 +185,8 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 50 MHz (estimate) | jitter | 0.4132 | 0.4942 | 0.7665 | ps rms | at most 1.5 | all five | model | met |
-| Reference spur | ref_spur | -102.89 | -93.56 | -75.51 | dBc | at most -45 | all five | model | met |
+| Integrated jitter, 10 kHz to 50 MHz (estimate) | jitter | 0.4203 | 0.5215 | 0.7802 | ps rms | at most 1.5 | all five | model | met |
+| Reference spur | ref_spur | -103.56 | -89.94 | -75.9 | dBc | at most -45 | all five | model | met |
 | Static phase error before trim | static_phase_error | 6.08 | 20.81 | 41.22 | ps | at most 40 | all five, 10 samples each | schematic | **not met**, open |
 | Up and down pulses at every phase offset | detector_pulses | 1 | 1 | 1 |  | at least 1 (project) | all five | schematic | met |
 
@@ -204,9 +204,9 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Power from both supplies in lock | power | 14.705 | 14.705 | 14.705 | mW | at most 36 | tt | schematic, extracted vco_core | met |
+| Power from both supplies in lock | power | 14.736 | 14.736 | 14.736 | mW | at most 36 | tt | schematic, extracted vco_core | met |
 | Bias settling after the supply ramp | bias_settling | 0.3029 | 0.327 | 0.4169 | µs | at most 1 (project) | all five | schematic | met |
-| Least amp code reaching 1.0 V differential peak | amplitude_reach | 2 | 3 | 10 |  | at most 15 (project) | all five | extracted layout | met |
+| Least amp code reaching 1.0 V differential peak | amplitude_reach | 2 | 3 | 6 |  | at most 15 (project) | all five | extracted layout | met |
 | amp_ok trip amplitude, differential peak | amplitude_trip | 0.9509 | 1.0036 | 1.0335 | V | at least 0.9, at most 1.1 (project) | all five | schematic | met |
 
 ### Other rows
@@ -214,9 +214,11 @@ Min and Max span every corner and every mismatch sample of the row. Typ is the t
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | highest clk_out level from one reference cycle after pd rises, after a CTRL write of mode 3 (transistors, logic through d_cosim) | pd_write_clk_out | 0 | 0 | 0.0003 | V | at most 0.1 (project) | tt, ff_hot | schematic, extracted vco_core | met |
-| static current into vdda and vddd of the core held at the levels that the logic drove after a CTRL write of mode 3 (operating point) | pd_write_leakage | 0.0212 | 0.0212 | 11.394 | uA | at most 30 (project) | tt, ff_hot | schematic, extracted vco_core | met |
+| static current into vdda and vddd of the core held at the levels that the logic drove after a CTRL write of mode 3 (operating point) | pd_write_leakage | 0.0213 | 0.0213 | 11.3943 | uA | at most 30 (project) | tt, ff_hot | schematic, extracted vco_core | met |
 | clk_out frequency after a CTRL write of mode 2 from reset, with a 100 MHz reference (transistors, logic through d_cosim) | bypass_write_clock | 99.9998 | 99.9998 | 100 | MHz | at least 99.9, at most 100.1 (project) | tt, ff_hot | schematic, extracted vco_core | met |
 | clk_out swing after a CTRL write of mode 2 from reset (transistors, logic through d_cosim) | bypass_write_swing | 1.7492 | 1.8506 | 1.8506 | V | at least 1.5 (project) | tt, ff_hot | schematic, extracted vco_core | met |
+| least net negative conductance across the tank at resonance over amp codes 0 to 15, small signal at the operating point under preset at band 16 (start bench) | start_conductance | 0.857767 | 4.77399 | 7.03568 | mS | at least 0 (project) | all five | schematic, extracted vco_core | met |
+| amplitude at the reset amp code 300 ns after a 20 fC seed on the tank at its operating point, over that of the trim's kicked start (start bench) | start_amplitude | 0.998034 | 0.998034 | 1.00441 |  | at least 0.9 (project) | all five | schematic, extracted vco_core | met |
 
 ### Loop parameters
 
@@ -224,22 +226,22 @@ The model bench measures the pump, filter, detector, dividers and tank at each c
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Band landed by the logic | 17 | 22 | 11 | 6 | 25 |  |
-| Amp code landed by the logic | 1 | 4 | 0 | 0 | 5 |  |
-| Lock voltage | 0.8795 | 1.0854 | 0.7705 | 0.8327 | 1.0065 | V |
-| Oscillator gain at lock | 76.77 | 88.27 | 80.39 | 84.08 | 88.12 | MHz/V |
-| Pump current | 94.19 | 75.77 | 115.26 | 100.08 | 75.28 | µA |
+| Band landed by the logic | 17 | 23 | 11 | 7 | 26 |  |
+| Amp code landed by the logic | 1 | 4 | 0 | 0 | 6 |  |
+| Lock voltage | 1.0001 | 0.9964 | 0.8783 | 0.7321 | 0.9720 | V |
+| Oscillator gain at lock | 77.25 | 87.99 | 83.54 | 76.46 | 87.82 | MHz/V |
+| Pump current | 94.00 | 76.06 | 115.55 | 100.63 | 75.33 | µA |
 | Up and down current mismatch | 0.156 | 0.874 | 0.170 | 0.510 | 0.705 | % |
-| Filter R | 39.159 | 46.789 | 32.805 | 31.997 | 47.850 | kΩ |
-| Filter C1 | 14.260 | 16.046 | 12.577 | 12.578 | 16.051 | pF |
-| Filter C2 of the lpf cell | 0.1740 | 0.1976 | 0.1529 | 0.1456 | 0.1970 | pF |
-| Varactor load on vctrl | 0.8916 | 0.7098 | 1.0326 | 0.7708 | 0.9146 | pF |
-| Filter C2 with the varactor load | 1.0656 | 0.9074 | 1.1855 | 0.9165 | 1.1117 | pF |
-| Open-loop crossover | 1.2812 | 1.4041 | 1.3722 | 1.2765 | 1.3722 | MHz |
-| Closed-loop bandwidth (−3 dB) | 2.1397 | 2.3588 | 2.3191 | 2.0697 | 2.3389 | MHz |
-| Closed-loop peaking | 1.580 | 1.140 | 1.985 | 1.972 | 1.270 | dB |
-| Phase margin | 57.36 | 58.74 | 54.42 | 57.52 | 55.29 | ° |
-| Lock time from reset release | 22.390 | 22.670 | 21.640 | 21.690 | 21.480 | µs |
+| Filter R | 39.163 | 46.794 | 32.803 | 32.035 | 47.851 | kΩ |
+| Filter C1 | 14.260 | 16.047 | 12.577 | 12.578 | 16.051 | pF |
+| Filter C2 of the lpf cell | 0.1690 | 0.1916 | 0.1489 | 0.1424 | 0.1911 | pF |
+| Varactor load on vctrl | 0.8291 | 0.7235 | 1.0162 | 0.8178 | 0.9356 | pF |
+| Filter C2 with the varactor load | 0.9981 | 0.9151 | 1.1651 | 0.9603 | 1.1267 | pF |
+| Open-loop crossover | 1.2971 | 1.4035 | 1.4251 | 1.1755 | 1.3658 | MHz |
+| Closed-loop bandwidth (−3 dB) | 2.1507 | 2.3600 | 2.4149 | 1.8984 | 2.3290 | MHz |
+| Closed-loop peaking | 1.536 | 1.144 | 1.933 | 2.102 | 1.284 | dB |
+| Phase margin | 58.25 | 58.60 | 54.51 | 56.83 | 55.10 | ° |
+| Lock time from reset release | 22.500 | 21.620 | 22.160 | 21.610 | 21.920 | µs |
 
 ### Power and lock on transistors
 
@@ -247,9 +249,9 @@ The transistor runs of the whole `pll_core` (every block on its schematic, `vco_
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Power from both supplies (mW) | 14.705 | 13.400 | 16.804 | 11.989 | 14.297 |
-| clk_out frequency (GHz) | 1.6003 | 1.6001 | 1.6003 | 1.6001 | 1.5997 |
-| Largest phase error, last ten cycles (ps) | 7.36 | 26.63 | 45.06 | 17.94 | 19.09 |
+| Power from both supplies (mW) | 14.736 | 13.421 | 16.849 | 12.140 | 14.608 |
+| clk_out frequency (GHz) | 1.6003 | 1.6001 | 1.6004 | 1.6002 | 1.5997 |
+| Largest phase error, last ten cycles (ps) | 7.23 | 31.34 | 44.38 | 12.16 | 20.23 |
 
 ## Phase noise and jitter
 
@@ -259,18 +261,18 @@ The reference is taken as a typical crystal oscillator, with −125 dBc/Hz at 1 
 
 | Source (ps rms) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump | 0.3989 | 0.7025 | 0.2651 | 0.3708 | 0.5412 |
-| oscillator tail | 0.2268 | 0.2140 | 0.3269 | 0.0421 | 0.2646 |
-| reference | 0.1206 | 0.1234 | 0.1283 | 0.1225 | 0.1239 |
-| filter resistor | 0.1028 | 0.1402 | 0.0841 | 0.0956 | 0.1408 |
-| oscillator pairs | 0.0584 | 0.0665 | 0.0495 | 0.0486 | 0.0758 |
-| oscillator coil | 0.0385 | 0.0410 | 0.0324 | 0.0366 | 0.0440 |
-| detector | 0.0383 | 0.0547 | 0.0338 | 0.0390 | 0.0477 |
-| dividers | 0.0352 | 0.0503 | 0.0311 | 0.0359 | 0.0439 |
-| oscillator varactor bias | 0.0296 | 0.0378 | 0.0255 | 0.0270 | 0.0398 |
-| oscillator bank | 0.0109 | 0.0134 | 0.0072 | 0.0109 | 0.0112 |
-| oscillator loads | 0.0035 | 0.0031 | 0.0034 | 0.0026 | 0.0037 |
-| **total** | **0.4942** | **0.7665** | **0.4550** | **0.4132** | **0.6416** |
+| pump | 0.4076 | 0.7105 | 0.2736 | 0.3713 | 0.5390 |
+| oscillator tail | 0.2673 | 0.2353 | 0.3456 | 0.0958 | 0.2858 |
+| reference | 0.1208 | 0.1234 | 0.1305 | 0.1183 | 0.1237 |
+| filter resistor | 0.1035 | 0.1400 | 0.0857 | 0.0879 | 0.1405 |
+| oscillator pairs | 0.0619 | 0.0695 | 0.0533 | 0.0548 | 0.0789 |
+| oscillator coil | 0.0389 | 0.0416 | 0.0331 | 0.0375 | 0.0432 |
+| detector | 0.0383 | 0.0547 | 0.0343 | 0.0376 | 0.0476 |
+| dividers | 0.0353 | 0.0503 | 0.0316 | 0.0346 | 0.0438 |
+| oscillator varactor bias | 0.0296 | 0.0377 | 0.0259 | 0.0261 | 0.0398 |
+| oscillator bank | 0.0110 | 0.0129 | 0.0073 | 0.0111 | 0.0103 |
+| oscillator loads | 0.0036 | 0.0031 | 0.0035 | 0.0027 | 0.0037 |
+| **total** | **0.5215** | **0.7802** | **0.4749** | **0.4203** | **0.6490** |
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
@@ -282,10 +284,10 @@ The spur is computed by the model from the control-voltage ripple of its settled
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Spur at 100 MHz offset, model (dBc) | -93.56 | -75.51 | -76.43 | -75.73 | -102.89 |
-| Control-voltage ripple at 100 MHz, model (µV) | 54.6640 | 379.8331 | 375.3893 | 388.6955 | 16.2716 |
+| Spur at 100 MHz offset, model (dBc) | -89.94 | -80.45 | -81.97 | -75.9 | -103.56 |
+| Control-voltage ripple at 100 MHz, model (µV) | 82.4513 | 215.6974 | 190.8485 | 419.6213 | 15.1181 |
 | Up and down current mismatch, model bench (%) | 0.156 | 0.874 | 0.170 | 0.510 | 0.705 |
-| Spur over the last ten settling cycles, schematic pump and detector with a fitted oscillator stand-in (dBc) | -91.08 | -77.37 | -76.02 | not run | not run |
+| Spur over the last ten settling cycles, schematic pump and detector with a fitted oscillator stand-in (dBc) | -94.47 | -82.73 | -80.70 | not run | not run |
 
 ## Tuning and lock
 
@@ -325,12 +327,12 @@ The model's figures come from the model bench's fractional part at each corner, 
 | Parameter | Row | tt | ss_hot | ff_cold | ss_cold | ff_hot | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Ratios from 12 to 20 that mmd divides exactly | mmd_ratios | 9 | 9 | 9 | 9 | 9 |  | at least 9 | schematic | met |
-| Integrated jitter at R = 15.625, 10 kHz to 50 MHz (estimate) | frac_jitter | **1.9151** | **1.9772** | **2.1324** | **1.9672** | **2.0263** | ps rms | at most 1.5 | model | **not met**, open |
-| Largest spur at R = 15.625 and at R = 16 + 1/128 | frac_spur | -57.11 | -56.16 | -55.56 | -56.19 | -56.78 | dBc | at most -45 | model | met |
-| Phase margin, lower of R = 15.6 and R = 16.4 | frac_phase_margin | 52.66 | **49.72** | 52.63 | 57.26 | **46.78** | ° | at least 50 | model | **not met**, open |
-| Lock time from reset release at R = 15.625 | frac_lock_time | 20.872 | 21.321 | 19.711 | 19.942 | 20.062 | µs | at most 25 | model | met |
-| Phase error in lock at R = 15.625, last twenty transistor cycles | frac_lock | **2737.29** | **2749.96** | **2757.77** |  |  | ps | at most 100 | schematic, extracted vco_core | **not met**, open |
-| Closed-loop bandwidth at R = 15.625 |  | 1.3095 | 1.4123 | 1.4179 | 1.2870 | 1.3527 | MHz | none | model |  |
+| Integrated jitter at R = 15.625, 10 kHz to 50 MHz (estimate) | frac_jitter | **1.9883** | **1.925** | **2.2001** | **1.9458** | **2.0593** | ps rms | at most 1.5 | model | **not met**, open |
+| Largest spur at R = 15.625 and at R = 16 + 1/128 | frac_spur | -53.6 | -55.93 | -49.93 | -50.19 | -56.58 | dBc | at most -45 | model | met |
+| Phase margin, lower of R = 15.6 and R = 16.4 | frac_phase_margin | 58.03 | 53.86 | 57.26 | 60.82 | 51.55 | ° | at least 50 | model | met |
+| Lock time from reset release at R = 15.625 | frac_lock_time | 19.231 | 21.191 | 20.122 | 19.02 | 20.051 | µs | at most 25 | model | met |
+| Phase error in lock at R = 15.625, last twenty transistor cycles | frac_lock | **2743.34** | **2753.3** | **2763.68** |  |  | ps | at most 100 | schematic, extracted vco_core | **not met**, open |
+| Closed-loop bandwidth at R = 15.625 |  | 1.2762 | 1.2850 | 1.3627 | 1.1684 | 1.3676 | MHz | none | model |  |
 
 ### Loop parameters in fractional mode
 
@@ -338,28 +340,28 @@ Every figure below is the model's, at the band and lock voltage where the logic 
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Band landed at R = 15.625 | 12 | 18 | 5 | 1 | 21 |  |
-| Band landed at R = 15.6 | 12 | 18 | 5 | 0 | 21 |  |
-| Band landed at R = 16.4 | 21 | 26 | 16 | 12 | 29 |  |
-| Lock voltage at R = 15.625 | 0.9751 | 1.0775 | 0.8191 | 0.7433 | 1.0266 | V |
-| Oscillator gain at R = 15.625 | 72.77 | 82.58 | 76.86 | 76.22 | 81.99 | MHz/V |
-| Pump up current | 58.839 | 48.185 | 71.431 | 65.887 | 47.026 | µA |
-| Pump down current | 55.695 | 43.717 | 70.513 | 62.664 | 42.929 | µA |
-| Offset current | 8.676 | 7.008 | 10.760 | 9.400 | 7.052 | µA |
-| Feedback offset of zero charge, the mean pulse in lock | 1.512 | 1.501 | 1.523 | 1.465 | 1.538 | ns |
-| Filter R | 39.317 | 47.016 | 32.912 | 32.213 | 48.040 | kΩ |
-| Filter C1 | 40.081 | 45.110 | 35.345 | 35.347 | 45.105 | pF |
-| Filter C2 | 0.6707 | 0.7513 | 0.5907 | 0.5893 | 0.7554 | pF |
-| Filter R3 | 24.769 | 28.680 | 21.068 | 20.329 | 29.978 | kΩ |
-| Filter C3 with the varactor load | 1.2282 | 1.1103 | 1.3190 | 1.0656 | 1.3008 | pF |
-| Third pole | 5.231 | 4.998 | 5.727 | 7.347 | 4.082 | MHz |
-| Open-loop crossover at R = 15.625 | 0.7555 | 0.8097 | 0.8182 | 0.7625 | 0.7784 | MHz |
-| Closed-loop bandwidth at R = 15.6 | 1.2908 | 1.4218 | 1.3639 | 1.3168 | 1.3524 | MHz |
-| Closed-loop bandwidth at R = 16.4 | 1.4425 | 1.5116 | 1.5655 | 1.4293 | 1.4575 | MHz |
-| Phase margin at R = 15.6 | 54.63 | 51.22 | 54.63 | 58.09 | 48.75 | ° |
-| Phase margin at R = 15.625 | 54.39 | 51.37 | 54.12 | 58.29 | 48.74 | ° |
-| Phase margin at R = 16 + 1/128 | 53.86 | 50.77 | 53.68 | 57.56 | 47.78 | ° |
-| Phase margin at R = 16.4 | 52.66 | 49.72 | 52.63 | 57.26 | 46.78 | ° |
+| Band landed at R = 15.625 | 13 | 18 | 6 | 1 | 22 |  |
+| Band landed at R = 15.6 | 13 | 18 | 5 | 1 | 21 |  |
+| Band landed at R = 16.4 | 22 | 27 | 17 | 12 | 30 |  |
+| Lock voltage at R = 15.625 | 0.9004 | 1.1690 | 0.7568 | 0.7666 | 0.9741 | V |
+| Oscillator gain at R = 15.625 | 70.91 | 74.09 | 73.99 | 72.05 | 81.77 | MHz/V |
+| Pump up current | 59.276 | 48.290 | 72.053 | 65.340 | 46.999 | µA |
+| Pump down current | 54.861 | 44.128 | 70.029 | 62.271 | 43.072 | µA |
+| Offset current | 8.662 | 7.029 | 10.762 | 9.408 | 7.061 | µA |
+| Feedback offset of zero charge, the mean pulse in lock | 1.500 | 1.504 | 1.520 | 1.476 | 1.542 | ns |
+| Filter R | 39.291 | 46.983 | 32.892 | 32.191 | 48.013 | kΩ |
+| Filter C1 | 40.084 | 45.113 | 35.347 | 35.348 | 45.108 | pF |
+| Filter C2 | 0.6585 | 0.7318 | 0.5832 | 0.5790 | 0.7417 | pF |
+| Filter R3 | 9.934 | 11.416 | 8.508 | 8.207 | 12.002 | kΩ |
+| Filter C3 with the varactor load | 1.1637 | 1.1294 | 1.2979 | 1.1101 | 1.3231 | pF |
+| Third pole | 13.767 | 12.344 | 14.413 | 17.469 | 10.023 | MHz |
+| Open-loop crossover at R = 15.625 | 0.7625 | 0.7568 | 0.8141 | 0.7253 | 0.7981 | MHz |
+| Closed-loop bandwidth at R = 15.6 | 1.2584 | 1.3716 | 1.4235 | 1.1289 | 1.3465 | MHz |
+| Closed-loop bandwidth at R = 16.4 | 1.4124 | 1.5394 | 1.5498 | 1.3066 | 1.4820 | MHz |
+| Phase margin at R = 15.6 | 59.55 | 56.19 | 58.24 | 61.70 | 53.67 | ° |
+| Phase margin at R = 15.625 | 59.38 | 57.35 | 58.68 | 61.53 | 53.34 | ° |
+| Phase margin at R = 16 + 1/128 | 58.53 | 54.74 | 57.60 | 61.26 | 52.49 | ° |
+| Phase margin at R = 16.4 | 58.03 | 53.86 | 57.26 | 60.82 | 51.55 | ° |
 
 ### Jitter in fractional mode
 
@@ -367,17 +369,17 @@ The modulator's noise is taken through the pump's charge against phase offset, o
 
 | Part (ps rms) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Modulator through a straight charge curve, nominal pump | 0.7375 | 0.7265 | 0.9167 | 0.9654 | 0.6395 |
-| Mismatch folding by the nominal charge curve | 0.0325 | 0.0357 | 0.1431 | 0.1837 | 0.0156 |
-| Modulator through the nominal charge curve | 0.7382 | 0.7273 | 0.9278 | 0.9827 | 0.6397 |
-| Mismatch folding by the worst sample's curve | 0.0266 | 0.0415 | 0.1927 | 0.1954 | 0.0118 |
-| Modulator through the worst sample's curve | 0.7562 | 0.7457 | 0.9588 | 1.0108 | 0.6552 |
+| Modulator through a straight charge curve, nominal pump | 0.9303 | 0.8027 | 1.1185 | 1.0827 | 0.7848 |
+| Mismatch folding by the nominal charge curve | 0.0560 | 0.0371 | 0.0641 | 0.0959 | 0.0063 |
+| Modulator through the nominal charge curve | 0.9320 | 0.8036 | 1.1203 | 1.0870 | 0.7849 |
+| Mismatch folding by the worst sample's curve | 0.0574 | 0.0411 | 0.0961 | 0.1328 | 0.0156 |
+| Modulator through the worst sample's curve | 0.9544 | 0.8234 | 1.1483 | 1.1193 | 0.8040 |
 | Worst mismatch sample for the modulator, by its number | 5 | 5 | 5 | 5 | 5 |
-| Pump | 1.6842 | 1.7567 | 1.7808 | 1.6745 | 1.8145 |
-| Filter resistor | 0.1771 | 0.2451 | 0.1447 | 0.1493 | 0.2475 |
-| Oscillator | 0.4664 | 0.4407 | 0.6521 | 0.1082 | 0.5576 |
-| Reference, detector and dividers | 0.1010 | 0.1129 | 0.1035 | 0.1007 | 0.1089 |
-| **total** | **1.9151** | **1.9772** | **2.1324** | **1.9672** | **2.0263** |
+| Pump | 1.6468 | 1.6497 | 1.7308 | 1.5713 | 1.7890 |
+| Filter resistor | 0.1485 | 0.1965 | 0.1206 | 0.1247 | 0.2100 |
+| Oscillator | 0.5465 | 0.5065 | 0.7080 | 0.1993 | 0.5816 |
+| Reference, detector and dividers | 0.0983 | 0.1050 | 0.1004 | 0.0966 | 0.1063 |
+| **total** | **1.9883** | **1.9250** | **2.2001** | **1.9458** | **2.0593** |
 
 ### Spurs in fractional mode
 
@@ -385,14 +387,14 @@ The largest spur is taken over the modulator's lines through the charge curve at
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Largest line at R = 15.625, nominal pump (dBc) | -57.35 at 1.4100 MHz | -56.41 at 1.4100 MHz | -56.02 at 1.4100 MHz | -56.81 at 1.4100 MHz | -57.05 at 1.4100 MHz |
-| Largest line at R = 15.625, worst mismatch sample (dBc) | -57.11 at 1.4100 MHz | -56.16 at 1.4100 MHz | -55.56 at 1.4100 MHz | -56.56 at 1.4100 MHz | -56.78 at 1.4100 MHz |
-| Offset current's ripple at 100 MHz at R = 15.625, nominal and worst sample (dBc) | -62.59, -62.60 | -64.66, -64.25 | -58.47, -58.02 | -57.54, -57.05 | -66.48, -66.08 |
-| Largest line at R = 16 + 1/128, nominal pump (dBc) | -58.12 at 1.6200 MHz | -57.44 at 1.6200 MHz | -56.62 at 1.6200 MHz | -56.97 at 1.7200 MHz | -58.16 at 1.6200 MHz |
-| Largest line at R = 16 + 1/128, worst mismatch sample (dBc) | -57.94 at 1.6200 MHz | -57.15 at 1.6200 MHz | -56.26 at 1.6200 MHz | -56.69 at 1.7200 MHz | -57.87 at 1.6200 MHz |
-| Offset current's ripple at 100 MHz at R = 16 + 1/128, nominal and worst sample (dBc) | -62.08, -62.09 | -64.18, -63.77 | -57.97, -57.52 | -56.68, -56.19 | -65.85, -65.44 |
-| Worst mismatch sample for the spur, by its number | 10 | 5 | 5 | 5 | 5 |
-| **Largest spur** (dBc) | **-57.11** at 1.4100 MHz, R = 15.625 | **-56.16** at 1.4100 MHz, R = 15.625 | **-55.56** at 1.4100 MHz, R = 15.625 | **-56.19** at 100.0000 MHz, R = 16 + 1/128 | **-56.78** at 1.4100 MHz, R = 15.625 |
+| Largest line at R = 15.625, nominal pump (dBc) | -57.46 at 1.4100 MHz | -57.51 at 1.4100 MHz | -56.64 at 1.4100 MHz | -57.91 at 1.4100 MHz | -56.84 at 1.4100 MHz |
+| Largest line at R = 15.625, worst mismatch sample (dBc) | -57.24 at 1.4100 MHz | -57.29 at 1.4100 MHz | -56.31 at 1.4100 MHz | -57.54 at 1.4100 MHz | -56.58 at 1.4100 MHz |
+| Offset current's ripple at 100 MHz at R = 15.625, nominal and worst sample (dBc) | -54.82, -54.38 | -57.88, -57.47 | -51.47, -51.02 | -51.27, -50.78 | -58.84, -58.44 |
+| Largest line at R = 16 + 1/128, nominal pump (dBc) | -57.46 at 1.7200 MHz | -56.88 at 1.7200 MHz | -56.36 at 1.6200 MHz | -58.05 at 1.7200 MHz | -57.66 at 1.7200 MHz |
+| Largest line at R = 16 + 1/128, worst mismatch sample (dBc) | -57.21 at 1.7200 MHz | -56.62 at 1.7200 MHz | -56.10 at 1.6200 MHz | -57.76 at 1.7200 MHz | -57.40 at 1.7200 MHz |
+| Offset current's ripple at 100 MHz at R = 16 + 1/128, nominal and worst sample (dBc) | -54.03, -53.60 | -56.34, -55.93 | -50.38, -49.93 | -50.67, -50.19 | -58.22, -57.82 |
+| Worst mismatch sample for the spur, by its number | 5 | 5 | 5 | 5 | 5 |
+| **Largest spur** (dBc) | **-53.60** at 100.0000 MHz, R = 16 + 1/128 | **-55.93** at 100.0000 MHz, R = 16 + 1/128 | **-49.93** at 100.0000 MHz, R = 16 + 1/128 | **-50.19** at 100.0000 MHz, R = 16 + 1/128 | **-56.58** at 1.4100 MHz, R = 15.625 |
 
 ## Layout
 
@@ -404,7 +406,7 @@ The oscillator core `vco_core` is drawn by one Magic script on the kit's device 
 | Wiring capacitance extracted | 2411 fF |
 | Layout against schematic (lvs) | pass |
 | Design rules (drc) | open, see the open items |
-| Top band at vctrl = 1.4 V (core_top), min, typ, max | 3.35425, 3.51774, 3.68704 GHz (extracted layout, met) |
+| Top band at vctrl = 1.4 V (core_top), min, typ, max | 3.33543, 3.50792, 3.68019 GHz (extracted layout, met) |
 
 ![Layout of vco_core](img/vco_core_layout.png)
 
@@ -417,7 +419,7 @@ The logic's rows come from the self-checking cocotb bench that closes its loops 
 | Description | Row | Figure | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|
 | failed cases of the self-checking cocotb bench around the model | logic_failures | 0 |  | at most 0 | RTL | met |
-| passed cases of the cocotb bench: start-up and lock, band hold, reference bypass, power-down, failed calibration, loss of lock, registers, reset in lock | logic_cases | 53 |  | at least 8 | RTL | met |
+| passed cases of the cocotb bench: start-up and lock, band hold, reference bypass, power-down, failed calibration, loss of lock, registers, reset in lock | logic_cases | 52 |  | at least 8 | RTL | met |
 | output bits that are x or z after reset in Icarus | reset_unknown | 0 |  | at most 0 | RTL | met |
 | output bits that the Icarus reset test examines | reset_checked | 29 |  | at least 16 | RTL | met |
 | worst setup slack at the slow standard-cell corner with a 5 % derate, after routing | setup_slow | 0.3573 | ns | at least 0 | routed netlist | met |
@@ -433,11 +435,10 @@ Rows that the sign-off runs did not meet or did not measure, and rows that stand
 
 | Row or part | Limit | Figure in the run | Reason |
 |---|---|---|---|
-| Static phase error before trim (`ventankpll:spec:static_phase_error`) | at most 40 | 41.22 ps at ss_hot sample 8, 6.08 to 41.22 over the run | unmet at ss_hot (41.22 ps, sample 8) and ss_cold (40.27 ps, sample 10), met at tt (31.53), ff_cold (33.16) and ff_hot (30.35) (signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 --out /work/runs/pfd-lean/pfd_cp_C on the trees of commits 007cff5 and 2296405); the detector's three-bit counter has fewer devices than the chains, so each sample's pump draws new mismatch values, while on the same draws the two detectors agree to 0.04 ps; the chains' draws gave 38.49 and 38.75 ps; no design change made yet (doc/failures/pfd-cp-mismatch-draws.md) |
-| Integrated jitter at R = 15.625, 10 kHz to 50 MHz (estimate) (`ventankpll:spec:frac_jitter`) | at most 1.5 | 2.1324 ps rms at ff_cold, 1.9151 to 2.1324 over the run | unmet at every corner: the model's estimate at R = 15.625 is 1.9144 ps rms at tt, 1.976 at ss_hot, 2.1274 at ff_cold, 1.9638 at ss_cold and 2.0257 at ff_hot (signoff sim model of commit 9110905 at each corner), of which the pump's flicker noise is 1.67 to 1.81 ps, because the offset current source conducts into vctrl at all times and the up mirror for 1.6 ns a cycle; the modulator through the worst of ten mismatch samples gives 0.65 to 1.00 ps; no design change made yet (doc/failures/frac-pump-noise.md) |
-| Phase margin, lower of R = 15.6 and R = 16.4 (`ventankpll:spec:frac_phase_margin`) | at least 50 | 46.78 ° at ff_hot, 46.78 to 57.26 over the run | unmet at ff_hot (46.78 deg) and ss_hot (49.72 deg) at R = 16.4, met at tt (52.66), ff_cold (52.63) and ss_cold (57.26) (signoff sim model of commit 9110905 at each corner); at the high passives R3 and the varactors put the third pole at 4.1 to 5.0 MHz beside the filter's second pole; no design change made yet (doc/failures/frac-phase-margin-high-passives.md) |
-| Phase error in lock at R = 15.625, last twenty transistor cycles (`ventankpll:spec:frac_lock`) | at most 100 | 2757.8 ps at ff_cold, 2737.3 to 2757.8 over the run | unmet at tt (2738.13 ps in signoff sim signoff/ventankpll.toml loop --corner tt -j 1 on commit e62e107, every integer loop row met), and at ss_hot (2745.99) and ff_cold (2754.37) in the fractional settling run alone (benches/loop_frac.py's call of benches/loop.py on commit e62e107, on the block measurements of the model bench in the CI run of commit 94409b4), because the figure keeps the fractional pump's designed offset of about 1.5 ns and the mean of the modulator's accumulated phase (-1.15 ns); the error less the accumulated phase lies within 9.18 ps of its mean over the twenty cycles (frac_lock_spread_ps) with wide_pulse low; no design change made (doc/failures/frac-lock-offset.md) |
+| Static phase error before trim (`ventankpll:spec:static_phase_error`) | at most 40 | 41.22 ps at ss_hot sample 8, 6.08 to 41.22 over the run | unmet at ss_hot (41.22 ps, sample 8) and ss_cold (40.27 ps, sample 10), met at tt (31.53), ff_cold (33.16) and ff_hot (30.35) (the clean-clone .ci/run of commit dfe59c9, equal to signoff sim signoff/ventankpll.toml pfd_cp --corner C -j 1 on the trees of commits 007cff5 and 2296405); the detector's three-bit counter has fewer devices than the chains, so each sample's pump draws new mismatch values, while on the same draws the two detectors agree to 0.04 ps; the chains' draws gave 38.49 and 38.75 ps, and the ten samples at ss_hot spread with a sigma of 9.2 ps about a nominal 27.5 ps at 1.4 V; no design change made yet (doc/failures/pfd-cp-mismatch-draws.md) |
+| Integrated jitter at R = 15.625, 10 kHz to 50 MHz (estimate) (`ventankpll:spec:frac_jitter`) | at most 1.5 | 2.2001 ps rms at ff_cold, 1.925 to 2.2001 over the run | unmet at every corner: the model's estimate at R = 15.625 is 1.9691 ps rms at tt, 2.0161 at ss_hot, 2.2110 at ff_cold, 2.0566 at ss_cold and 2.0416 at ff_hot (the model bench of make delivered on commit 4160c44, with the fractional third pole's resistor shortened; 1.9151 to 2.1324 in the clean-clone .ci/run of commit dfe59c9 before it), of which the pump's flicker noise is 1.64 to 1.78 ps, because the offset current source conducts into vctrl at all times and the up mirror for 1.6 ns a cycle; the modulator through the worse of the nominal and the worst of ten mismatch charge curves gives about 0.8 to 1.2 ps; no design change made for it yet (doc/failures/frac-pump-noise.md) |
+| Phase error in lock at R = 15.625, last twenty transistor cycles (`ventankpll:spec:frac_lock`) | at most 100 | 2763.7 ps at ff_cold, 2743.3 to 2763.7 over the run | unmet at tt (2737.3 ps), ss_hot (2750.0) and ff_cold (2757.8) in the loop bench of the clean-clone .ci/run of commit dfe59c9, where every integer loop row was met, because the figure keeps the fractional pump's designed offset of about 1.5 ns and the mean of the modulator's accumulated phase (-1.15 ns); over the last twenty cycles the error less the accumulated phase lies within 10.7 ps of its mean (frac_lock_spread_ps), so the loop holds a steady fractional lock; no design change made (doc/failures/frac-lock-offset.md) |
 | `ventankpll:rebuilt:run` |  | rebuilt.built: there is no file build/signoff/ventankpll/spec/model/*/parameters_*.json | tool: signoff judges [[rebuilt]] before the benches run, in a folder it has just emptied, so the tables that this run's model bench writes are never there when it looks; .ci/run holds them to the committed ones after the run (python3 -m ventankpll.corners check) |
 | `vco_core:drc:vco_core/licon.16` |  | Magic: 150 of 'All taps must be contacted (licon.16)' at (-36.925, 287.005), (-34.075, 287.005), (-31.225, 287.005) and 147 more | tool: Magic's full rules report licon.16 (every tap contacted) on each cap_var_lvt unit that the kit's own generator draws, and a bare generated varactor gives the same error; the kit's KLayout deck finds no error in the drawn core (signoff run signoff/vco_core.toml --only drc) |
-| `ci_cpu_minutes` |  | not judged by the run | the clean-clone .ci/run of commit 2206872 with an empty HOME took 243.5 CPU minutes (51.1 minutes on 8 cores), against 306.5 for 35e5af7 and the 160 that the fractional mode needs before its runs are added; the amplitude trim, the pump, rail, peak, buffer and modes benches and the pre-runs were cut (doc/failures/ci-cpu-budget.md), and what is left is mostly the loop and hold benches' transistor runs, the block measurements that the model, loop and hold benches and the planted filter fault each make, and the pump bench's 50 mismatch samples; the model bench's fractional part, with ten mismatch samples of the fractional pump and four start-ups held for 10 000 cycles, brings that bench to 963 to 1155 CPU seconds a corner on commit 9110905, against 367 to 447 on commit 43e93dd without the samples; in the clean-clone .ci/run of commit 94409b4 the benches alone took 477.6 CPU minutes by their own cpu_s (model 145.4, loop 117.2, pump 91.0), before the planted faults, with the fractional mode's runs added and the detector's counting flip-flops (doc/failures/ci-cpu-budget.md) |
-| `frac_pump_memory` |  | not judged by the run | the fractional pump's charge at one phase offset moves with the pulses before it, by 38.2 ps of phase at tt between two on-time cycles of the pump bench's fractional sweep (frac_repeat_ps of signoff sim signoff/ventankpll.toml pfd_cp --corner tt -j 1 --out /work/runs/wide2/pfd_cp_tt on the tree of commit c0bb166), while long pulses leave the dummy node up to 106 mV off vctrl, and the path that carries the charge is not yet isolated (doc/failures/frac-pump-memory.md) |
+| `ci_cpu_minutes` |  | not judged by the run | the clean-clone .ci/run of commit dfe59c9 with an empty HOME took 327.6 CPU minutes (69.4 minutes on 8 cores), against the 160 that the fractional mode was to fit in and the 200 ceiling; its benches took 260.6 CPU minutes by their own cpu_s (loop 72.1, model 55.1, pump 34.5, hold 27.9) and the planted faults about 60, of which 49.4 are the model bench rerun at every corner under the filter fault; the detector's counter of three flip-flops, the fractional pump decks on KLU and the clock held low in the fractional settling run cut 270 CPU minutes from the run of commit 94409b4 (598.2) with every figure held, and what is left is mostly the loop and hold benches' transistor runs and the model bench's ten fractional pump samples at every corner (doc/failures/ci-cpu-budget.md) |
+| `frac_pump_memory` |  | not judged by the run | the fractional pump's charge at one phase offset moves with the pulses before it, by 5.4 to 42.2 ps of phase (38.8 at tt, 42.2 at ff_cold) between two on-time cycles of the pump bench's fractional sweep (frac_repeat_ps in the clean-clone .ci/run of commit dfe59c9), while long pulses leave the dummy node up to 106 mV off vctrl, and the path that carries the charge is not yet isolated (doc/failures/frac-pump-memory.md) |

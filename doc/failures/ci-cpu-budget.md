@@ -152,3 +152,43 @@ The loop bench now also makes the fractional settling run (155 to 184 CPU s a co
 
 What is left over the budget is mostly the loop and hold benches' transistor runs (about 100 CPU minutes together), the model bench with its ten fractional pump samples at every corner, run twice because of the planted filter fault (about 105), and the pump bench's 55 runs. ci_cpu_minutes stays in `signoff/pending`.
 
+
+## The CI run of commit fa29ad7 over its 120 minutes
+
+The CI run of commit fa29ad7, the first whole run on the core whose NMOS pairs are half low-threshold, did not finish inside its 120 minutes. Its spec phase alone took 5091 s, and it was stopped while the planted faults ran. A clean-clone `.ci/run` of commit 6e496d9, which ended at 05:02 UTC on 26 December, took 2 h 14 min and 564 CPU minutes and exited 1, because the filter fault's run passed signoff's 60-minute time-out for a fault; every bench's `cpu_s` was higher in that run, the unchanged pump bench's by 69 % (64 CPU s a run against 38 in the run of dfe59c9). `patience = 2` in `signoff/ventankpll.toml` doubles signoff's time-outs since then.
+
+### Where the time goes
+
+The clean-clone `.ci/run` of commit fa29ad7 on 26 December (empty HOME, 8 cores, nothing else running) exited 0 after 98.6 minutes and 448.8 CPU minutes (user 444.1, system 4.7). Its spec phase took 3296 s and its planted faults 2378 s. signoff gives each of the four planted faults of `signoff/ventankpll.toml` an equal share of the cores, 8 // 4 = 2, and the filter fault reruns the model bench at all five corners on its two, in three rounds of 12 to 14 minutes (731 to 824 CPU s a run), while the other three faults end within minutes. Of a model bench run, 58 % went to its ten fractional mismatch samples (452 of 777 CPU s at tt under the fault). In the spec phase the loop bench's three runs (2001 to 2317 CPU s) start only after the bank, model, pump and buffer runs that the earlier rows ask for, and end last.
+
+### Cut
+
+ngspice kept every node of the block decks that the model, loop and hold benches write (`blocks.write_detector_deck`, `blocks.write_fractional_deck`) in memory, though the decks write five to seven vectors. Each deck now names them in a `save` line (commit 0943740). Each pair below is the deck of the run above, as written and with the save line, run side by side in plain ngspice with signoff's `.spiceinit`; every output file of the two was byte for byte the same.
+
+| Deck | CPU s as written | CPU s with the save line |
+|---|---|---|
+| fractional mismatch sample 1, ff_cold | 40.0 | 35.2 |
+| detector, tt | 30.1 | 24.9 |
+| fractional filter and pump, nominal, tt | 52.9 | 35.8 |
+
+### Runs
+
+The clean-clone `.ci/run` of commit 0943740 (empty HOME, 8 cores, nothing else running) exited 0 after 95.2 minutes and 426.7 CPU minutes (user 422.5, system 4.2), against 98.6 and 448.8 for commit fa29ad7 on the same day. Every figure of its sign-off table (`spec/values.csv`) equalled that of the run of fa29ad7, and every figure that the model bench printed at each corner was the same to the printed digit. The four planted faults were caught as before (phase_margin at 48.03 deg at tt, 42.89 at ff_cold and 39.69 at ss_cold under the filter fault).
+
+| Part of the run | dfe59c9 | fa29ad7 | 0943740 |
+|---|---|---|---|
+| loop bench | 72.1 | 106.3 | 99.0 |
+| model bench | 55.1 | 74.1 | 68.3 |
+| ten fractional samples of the model bench, CPU s a corner | | 483 to 539 | 450 to 486 |
+| pump bench (unchanged) | 34.5 | 46.8 | 45.4 |
+| hold bench | 27.9 | 39.1 | 35.8 |
+| divider bench (unchanged) | 13.1 | 19.6 | 20.2 |
+| all benches | 260.6 | 362.2 | 340.6 |
+| model bench under the filter fault | 49.4 | 70.2 | 70.9 |
+| spec phase, minutes | 40 | 54.9 | 51.6 |
+| planted faults, minutes | 27 | 39.6 | 40.3 |
+| whole run, minutes | 69.4 | 98.6 | 95.2 |
+
+The table gives CPU minutes by the benches' own `cpu_s` unless a row says otherwise. The pump and divider benches did not change between these runs and took 32 and 54 % more CPU than in the run of dfe59c9, so the machine ran slower on 26 December than on the day of that run, and the rise of the other benches cannot be laid on the core's change alone. The filter fault's rounds took 700 to 888 CPU s a run in the run of 0943740, against 731 to 824 before, because its second round ran slower than its first; the fault phase therefore gained nothing from the cut in that run.
+
+On two cores the run would take about 3.5 hours, and on eight it leaves about 25 minutes of the CI's 120 for a slower machine. What is left is what the runs above show: the model bench at ten corner runs (five of them under the filter fault, on two cores), the loop and hold benches' transistor runs, and the pump bench's 55 runs. ci_cpu_minutes stays in `signoff/pending`.
