@@ -52,7 +52,7 @@ Bench `modes` of `signoff/ventankpll.toml` makes two short runs at each corner w
 | pd at the core after the mode 3 write, bypass after the mode 2 write |  | 20.9, 20.5 ns | 20.9, 20.5 ns |
 | CPU time of the bench (both runs and the operating point) |  | 172 to 214 s | 151 to 209 s |
 
-The figures come from `signoff sim signoff/ventankpll.toml modes --corner tt --out build/sim_modes` and `--corner ff_hot`, working tree of 2026-12-24 (branched from commit 0ce42a9, like the runs below), on the extracted `vco_core` and the schematics of the other leaves. The CI run of commit 3c33e32 holds the same rows on the present tree (README, results). The CPU times span three runs at tt and two at ff_hot, made while the long runs below and other simulations shared the machine. The leakage row is held to 30 µA, three times the ff_hot figure, to leave room for the kit's leakage spread beyond its corner while standby stays near 50 µW. The rows stand at tt and at ff_hot, where the core leaks most, because the bench costs three to four CPU minutes a corner and the buffer bench already holds bypass and power-down at every corner.
+The figures come from `signoff sim signoff/ventankpll.toml modes --corner tt --out build/sim_modes` and `--corner ff_hot`, working tree of 2026-12-24 (branched from commit 0ce42a9, like the runs below), on the extracted `vco_core` and the schematics of the other leaves. The CI run of commit 0943740 holds the same rows on the present tree (README, results). The CPU times span three runs at tt and two at ff_hot, made while the long runs below and other simulations shared the machine. The leakage row is held to 30 µA, three times the ff_hot figure, to leave room for the kit's leakage spread beyond its corner while standby stays near 50 µW. The rows stand at tt and at ff_hot, where the core leaks most, because the bench costs three to four CPU minutes a corner and the buffer bench already holds bypass and power-down at every corner.
 
 ## Start-up
 
