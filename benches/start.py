@@ -179,7 +179,8 @@ def main(args):
     run_dir.mkdir(parents=True, exist_ok=True)
     log = Progress(run_dir / "start_progress.txt")
     deck = Deck(run_dir, (), args.corner, log=log)
-    figures = {}
+    # the sequencer's start state, not a trim's landing: the start rows judge the tank before any code is trimmed
+    figures = {"band_code": trim.TRIM_BAND, "amp_code": RESET_CODE}
 
     # small signal at the preset operating point
     lines, path = tank_lines(deck, run_dir, "start_ac", RESET_CODE, kicked=False)
