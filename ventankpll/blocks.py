@@ -143,6 +143,11 @@ def write_pump_deck(deck, directory):
     return path
 
 
+# the transient vectors that the detector decks write; a deck's save line keeps these alone, which leaves the
+# solution as it is and saves a tenth to a third of the CPU that storing every node took
+DETECTOR_VECTORS = "v(ref) v(fb) v(up) v(dn) i(vctrl_det)"
+
+
 def write_detector_deck(deck, directory, vctrl):
     """The lpf cell driven for AC, and the detector driving a pump held at vctrl, on aligned 100 MHz edges and
     then with the feedback FEEDBACK_OFFSET late."""
@@ -188,15 +193,13 @@ def write_detector_deck(deck, directory, vctrl):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        # only the vectors written below are kept, which leaves the solution as it is and saves about a sixth of
-        # the CPU that storing every node took
-        "save i(vlpf) v(ref) v(fb) v(up) v(dn) i(vctrl_det)",
+        f"save i(vlpf) {DETECTOR_VECTORS}",
         "ac dec 10 10k 1g",
         "let yr = real(-i(vlpf))",
         "let yi = imag(-i(vlpf))",
         "wrdata detector_ac.txt yr yi",
         f"tran 5p {stop:.4e} 0 20p",
-        "wrdata detector_tran.txt v(ref) v(fb) v(up) v(dn) i(vctrl_det)",
+        f"wrdata detector_tran.txt {DETECTOR_VECTORS}",
         ".endc",
         ".end",
     ]
@@ -489,10 +492,7 @@ def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", h
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    # only the vectors written below are kept, which leaves the solution as it is and saves a tenth to a third of
-    # the CPU that storing every node took
-    saves = "v(ref) v(fb) v(up) v(dn) i(vctrl_det)"
-    lines.append(f"save {saves}" if header is not None else f"save i(vlpf) v(lpfin_vco) {saves}")
+    lines.append(f"save {DETECTOR_VECTORS}" if header is not None else f"save i(vlpf) v(lpfin_vco) {DETECTOR_VECTORS}")
     if header is None:
         lines += [
             "ac dec 20 1k 1g",
@@ -504,7 +504,7 @@ def write_fractional_deck(deck, directory, vctrl, vco_load, name="fractional", h
         ]
     lines += [
         f"tran 5p {stop:.4e} 0 20p",
-        f"wrdata {name}_tran.txt {saves}",
+        f"wrdata {name}_tran.txt {DETECTOR_VECTORS}",
         ".endc",
         ".end",
     ]
